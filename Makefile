@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+PYTHON ?= python3
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG = signoff/adc_core.toml
+RENDER = build/render
+
+.PHONY: all render views layout guard build signoff pending check clean
+
+all: build signoff
+
+# The committed cells/ and layout/ are views; signoff holds them equal to this render.
+render:
+	mkdir -p $(RENDER)/cells $(RENDER)/layout
+	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
+
+views: render
+	cp $(RENDER)/cells/*.spice cells/
+	cp $(RENDER)/layout/*.tcl layout/
+
+layout: render
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../render/layout/dac_array.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/layout/dac_array.gds
+
+guard: layout
+	$(PYTHON) -m fogsize.checks.guard_ring build/layout/dac_array.gds --cell dac_array --net vss
+
+build: layout guard
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+signoff: pending
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff.out
+	tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+check:
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; echo "step pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory build; echo "step build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "step signoff: $$(( $$(date +%s) - start )) s"
+
+clean:
+	rm -rf build
