@@ -5,9 +5,17 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all render views layout guard build signoff pending check clean
+.PHONY: all install render views layout guard build signoff pending check clean
 
-all: build signoff
+all: install
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory signoff
+
+install: build/installed
+
+build/installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
+	mkdir -p build && touch $@
 
 # The committed cells/ and layout/ are views; signoff holds them equal to this render.
 render:
@@ -38,7 +46,7 @@ signoff: pending
 	signoff run $(CONFIG) | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-check:
+check: install
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; echo "step pytest: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory build; echo "step build: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "step signoff: $$(( $$(date +%s) - start )) s"

@@ -472,21 +472,21 @@ box values 12178 -760 12298 13166
 paint locali
 box values 12178 -760 12298 13166
 paint metal1
-box values -2316 -717 12278 -683
+box values -2293 -717 12255 -683
 paint psubdiffcont
-box values -2316 -717 12278 -683
+box values -2293 13089 12255 13123
+paint psubdiffcont
+box values -2293 -683 -2259 13089
+paint psubdiffcont
+box values 12221 -683 12255 13089
+paint psubdiffcont
+box values -2293 -717 12255 -683
 paint viali
-box values -2316 13089 12278 13123
-paint psubdiffcont
-box values -2316 13089 12278 13123
+box values -2293 13089 12255 13123
 paint viali
-box values -2293 -740 -2259 13146
-paint psubdiffcont
-box values -2293 -740 -2259 13146
+box values -2293 -683 -2259 13089
 paint viali
-box values 12221 -740 12255 13146
-paint psubdiffcont
-box values 12221 -740 12255 13146
+box values 12221 -683 12255 13089
 paint viali
 box values -1624 -760 -1224 -420
 paint metal3

@@ -225,16 +225,15 @@ def build(design):
     for x0, y0, x1, y1 in ring:
         for layer in ("psubdiff", "locali", "metal1"):
             drawing.box(layer, x0, y0, x1, y1)
+    # one closed row of contacts along the middle of the ring
     contact = 170
-    for x0, y0, x1, y1 in ring:
-        if x1 - x0 > y1 - y0:
-            middle = (y0 + y1) / 2
-            for layer in ("psubdiffcont", "viali"):
-                drawing.box(layer, x0 + 100, middle - contact / 2, x1 - 100, middle + contact / 2)
-        else:
-            middle = (x0 + x1) / 2
-            for layer in ("psubdiffcont", "viali"):
-                drawing.box(layer, middle - contact / 2, y0 + 100, middle + contact / 2, y1 - 100)
+    low, high = left - RING_WIDTH / 2, right + RING_WIDTH / 2
+    floor, ceiling = bottom - RING_WIDTH / 2, top + RING_WIDTH / 2
+    for layer in ("psubdiffcont", "viali"):
+        for y in (floor, ceiling):
+            drawing.box(layer, low - contact / 2, y - contact / 2, high + contact / 2, y + contact / 2)
+        for x in (low, high):
+            drawing.box(layer, x - contact / 2, floor + contact / 2, x + contact / 2, ceiling - contact / 2)
     drawing.label("vss", "metal1", (left + right) / 2, top + RING_WIDTH / 2, RING_WIDTH)
 
     # dummy chain to the ring

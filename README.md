@@ -1,0 +1,42 @@
+# fogsize
+
+fogsize turns a converter specification into device sizes, schematics, layouts and views for a 10-bit split-capacitor SAR converter with a time-domain comparator on SKY130. The converter is meant for passive RFID sensor tags, so every microwatt of the core costs reading distance.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+```
+make          # build and sign off the default specification
+make check    # run the tests, build, and sign off
+```
+
+Both install the Python packages that the project imports (`pip install -e .`) on their first run.
+
+## Tools
+
+The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (`signoff help`) |
+| Magic | layout generation, DRC and extraction |
+| Netgen | LVS, through signoff |
+| KLayout (Python module `klayout`) | DRC through signoff, and the guard-ring check |
+| ngspice | benches, through signoff |
+
+`signoff run signoff/adc_core.toml` judges the design against the locked table in `signoff/adc_core.limits.toml`. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. A release needs that list empty.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| fogsize/ | the tool: sizes, layout writers, own checks |
+| templates/ | Jinja2 sources of netlists and Magic Tcl |
+| cells/, layout/ | rendered netlists and Magic Tcl, held equal to a fresh render by signoff |
+| design/sizes.toml | device sizes |
+| signoff/ | the configuration, the locked table and the pending list |
+| tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
+| docs/ | design notes and the review table |
+
+`make views` copies a fresh render over cells/ and layout/ after a change to a writer, a template or the sizes.

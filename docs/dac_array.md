@@ -1,0 +1,59 @@
+# dac_array
+
+The array holds the 64 units of the split DAC, the bridge capacitor C_S and a ring of 35 dummy units, all sky130_fd_pr__cap_mim_m3_1, inside a ptap guard ring on vss. The MIM top plate (capm, reached on metal4) of every unit goes to vout or vx, and the metal3 bottom plate goes to the unit's group net. Sizes come from design/sizes.toml.
+
+## Ports
+
+| port | side | contents |
+|---|---|---|
+| vout | MSB | top plates of the 32 MSB-side units, bottom plate of C_S |
+| vx | LSB | top plates of the 32 LSB-side units, top plate of C_S |
+| bottom9 to bottom5 | MSB | 16, 8, 4, 2 and 1 units |
+| bottom4 to bottom0 | LSB | 16, 8, 4, 2 and 1 units |
+| term_msb | MSB | the MSB termination unit, which stays on vrefn |
+| term_lsb | LSB | the LSB termination unit |
+| vss | | guard ring and dummies |
+
+C_S has its top plate on vx because the bottom plate carries the larger parasitic to the substrate, and that parasitic only attenuates vout while on vx it would be a weight error.
+
+## Placement
+
+Rows 2 to 5 hold the LSB side, so that vx stays short, and rows 0, 1, 6 and 7 the MSB side. Bits are numbered as in the ports, with TM and TL for the terminations.
+
+| row | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
+|---|---|---|---|---|---|---|---|---|
+| 7 | 9 | 8 | 9 | 6 | 7 | 9 | 8 | 9 |
+| 6 | 8 | 9 | 9 | 7 | TM | 9 | 9 | 8 |
+| 5 | 4 | 3 | 4 | 1 | 2 | 4 | 3 | 4 |
+| 4 | 3 | 4 | 4 | 2 | TL | 4 | 4 | 3 |
+| 3 | 3 | 4 | 4 | 0 | 2 | 4 | 4 | 3 |
+| 2 | 4 | 3 | 4 | 2 | 1 | 4 | 3 | 4 |
+| 1 | 8 | 9 | 9 | 5 | 7 | 9 | 9 | 8 |
+| 0 | 9 | 8 | 9 | 7 | 6 | 9 | 8 | 9 |
+
+Every unit has a partner at the point reflection through the array centre, in the same group, so every group of two or more units has its centroid on the centre in both axes. A single unit cannot sit on the centre of an even array. The unit bit and the termination of each side are therefore each other's partners, each half a pitch off the centre on both axes, with their joint centroid on it. On the MSB side the bit-5 unit and TM lie in rows 1 and 6.
+
+The carries are balanced by row as well as by position. At 511/512, bit 9 holds four pairs from rows 0 and 7 and four from rows 1 and 6, and so do bits 8 to 5 with TM taken together. The same holds at 255/256 and 127/128.
+
+C_S replaces the dummy at row 3 of the left dummy column, mirrored so that its bottom-plate contact faces outward.
+
+## Wiring
+
+- Bottom plates reach metal2 lines that run under each row, one line for each group present in the row, through a via2 between the capm and the bottom-plate contact stripe. The lines leave to the right, under the dummy column and the ring, to one metal3 bus per net. No top-plate metal lies over the lines outside the units.
+- Magic refuses a via4 on the MIM contact, so each top plate reaches a metal4 strap in the channel above its row through a metal4 tab.
+- Every unit sees a strap of its own top net just above and just below its plate, at the same distance (0.4 um), so the plate-to-strap parasitic is the same for every unit of a side. Where the MSB and LSB rows meet, the channel holds the vout strap, a vss shield and a vx strap, so vout and vx do not face each other there. Straps run on over both dummy columns.
+- vx straps are joined by a metal4 joint left of the ring. vout straps reach a metal5 bus further left. C_S's bottom plate reaches that bus over metal5, which crosses only the vx joint.
+- Dummies have their top and bottom plates shorted, and their plates are joined in metal3 into one chain tied to the ring through a via stack at the lower left corner.
+- The guard ring is a closed band of tap, li1 and metal1, 0.6 um wide, with one row of licon1 and one of mcon along its middle.
+
+## Checks
+
+| check | what it shows | run |
+|---|---|---|
+| signoff drc | KLayout deck and Magic's full rules | `make check` |
+| signoff lvs | 100 devices and 15 ports match, sizes within 1 % | `make check` |
+| signoff pex | the extracted netlist used by the benches | `make check` |
+| guard-ring check | closed ring around every MIM, contacts and metal along it, on vss | `make build` |
+| tests/test_dac_array.py | unit counts, centroids, C_S's effective area, labels | pytest |
+
+The first extraction (signoff pex of the layout in this commit) shows a parasitic of about 2.5 fF from each unit's bottom plate to its own top net, which varies with position by up to 0.12 fF per unit, largest in the middle columns. No bench measures the resulting DNL yet. The linearity bench will judge it on the extracted weights, and the C_S trim will absorb the parasitic on vx.
