@@ -1,16 +1,8 @@
 import klayout.db as db
 
+from fogsize.checks.guard_ring import LAYERS
+
 DBU = 0.001
-LAYERS = {
-    "tap": (65, 44),
-    "psdm": (94, 20),
-    "licon1": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met3": (70, 20),
-    "capm": (89, 44),
-}
 LABEL = (68, 5)
 PIN = (68, 16)
 PITCHES = {"licon1": 340, "mcon": 360}
