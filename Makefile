@@ -17,14 +17,16 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	mkdir -p build && touch $@
 
-# The committed cells/ and layout/ are views; signoff holds them equal to this render.
+# The committed cells/, layout/ and generated docs are views; signoff holds them equal to this render.
 render:
-	mkdir -p $(RENDER)/cells $(RENDER)/layout
+	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/docs
 	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
+	$(PYTHON) -m fogsize equations --write $(RENDER)/docs/paper-comparison.md
 
 views: render
 	cp $(RENDER)/cells/*.spice cells/
 	cp $(RENDER)/layout/*.tcl layout/
+	cp $(RENDER)/docs/*.md docs/
 
 layout: render
 	rm -rf build/layout && mkdir -p build/layout

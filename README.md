@@ -31,12 +31,14 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 | path | contents |
 |---|---|
-| fogsize/ | the tool: sizes, layout writers, own checks |
+| fogsize/ | the tool: equations, sizes, layout writers, own checks |
 | templates/ | Jinja2 sources of netlists and Magic Tcl |
 | cells/, layout/ | rendered netlists and Magic Tcl, held equal to a fresh render by signoff |
 | design/sizes.toml | device sizes |
 | signoff/ | the configuration, the locked table and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
 | docs/ | design notes and the review table |
+
+`python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (docs/paper-comparison.md).
 
 `make views` copies a fresh render over cells/ and layout/ after a change to a writer, a template or the sizes.

@@ -10,7 +10,7 @@ One row for each finding of the design review of the architecture, and one for e
 | DR-2 noise missed C1's reset noise and did not repeat | .noise at a frozen mid-ramp bias, seeded trrandom over 1000 decisions, precharge kT/C in quadrature | not built yet: noise bench |
 | DR-3 resolution measured the bench's own step | resolution from the flip-flop window and the time gain | not built yet: comparator bench |
 | DR-4 MSB termination sampled vin | the MSB termination stays on vrefn | partly: the array gives the MSB termination its own bottom-plate net (`test_msb_termination_is_its_own_net`, and lvs of dac_array); the switches that hold it on vrefn and the linearity test of vin's weight are not built yet |
-| DR-5 a kT/C-sized unit fails DNL on mismatch | C_U sized for mismatch, effective area of at least 15 um² | partly: design/sizes.toml holds a unit of 17.2 um² effective area (`test_bridge_effective_area`); the sizer's 40-seed Monte Carlo is not built yet |
+| DR-5 a kT/C-sized unit fails DNL on mismatch | C_U sized for mismatch, effective area of at least 15 um² | partly: the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (`test_matching_bound_at_the_ktc_unit`) and agrees with a seeded Monte Carlo of the carry (`test_matching_bound_against_monte_carlo`); design/sizes.toml holds a unit of 17.2 um² effective area (`test_bridge_effective_area`); the sizer's 40-seed Monte Carlo is not built yet |
 | DR-6 the DAC was given the whole phase to settle | 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold | not built yet: switch sizing and the carry bench |
 | DR-7 leakage and full C1 discharge broke 10 uW | hvt or long PMOS, discharge stops at cmp_out, leakage point at ff_hot | not built yet: supply bench |
 | DR-8 the CI time table could not hold the fault runs | one process per linearity run, .ci/run prints each step's time | partly: .ci/run and `make check` print the time of install, pytest, build and signoff; no bench runs yet |
