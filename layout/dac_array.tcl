@@ -11,1014 +11,1996 @@ load dac_array
 box values 0 1254 0 1254
 getcell $unit  child 0 0
 identify u_0_0
-box values 1424 1254 1424 1254
+box values 1584 1254 1584 1254
 getcell $unit  child 0 0
 identify u_0_1
-box values 2848 1254 2848 1254
+box values 3168 1254 3168 1254
 getcell $unit  child 0 0
 identify u_0_2
-box values 4272 1254 4272 1254
+box values 4752 1254 4752 1254
 getcell $unit  child 0 0
 identify u_0_3
-box values 5696 1254 5696 1254
+box values 6336 1254 6336 1254
 getcell $unit  child 0 0
 identify u_0_4
-box values 7120 1254 7120 1254
+box values 7920 1254 7920 1254
 getcell $unit  child 0 0
 identify u_0_5
-box values 8544 1254 8544 1254
+box values 9504 1254 9504 1254
 getcell $unit  child 0 0
 identify u_0_6
-box values 9968 1254 9968 1254
+box values 11088 1254 11088 1254
 getcell $unit  child 0 0
 identify u_0_7
 box values 0 2508 0 2508
 getcell $unit  child 0 0
 identify u_1_0
-box values 1424 2508 1424 2508
+box values 1584 2508 1584 2508
 getcell $unit  child 0 0
 identify u_1_1
-box values 2848 2508 2848 2508
+box values 3168 2508 3168 2508
 getcell $unit  child 0 0
 identify u_1_2
-box values 4272 2508 4272 2508
+box values 4752 2508 4752 2508
 getcell $unit  child 0 0
 identify u_1_3
-box values 5696 2508 5696 2508
+box values 6336 2508 6336 2508
 getcell $unit  child 0 0
 identify u_1_4
-box values 7120 2508 7120 2508
+box values 7920 2508 7920 2508
 getcell $unit  child 0 0
 identify u_1_5
-box values 8544 2508 8544 2508
+box values 9504 2508 9504 2508
 getcell $unit  child 0 0
 identify u_1_6
-box values 9968 2508 9968 2508
+box values 11088 2508 11088 2508
 getcell $unit  child 0 0
 identify u_1_7
 box values 0 4322 0 4322
 getcell $unit  child 0 0
 identify u_2_0
-box values 1424 4322 1424 4322
+box values 1584 4322 1584 4322
 getcell $unit  child 0 0
 identify u_2_1
-box values 2848 4322 2848 4322
+box values 3168 4322 3168 4322
 getcell $unit  child 0 0
 identify u_2_2
-box values 4272 4322 4272 4322
+box values 4752 4322 4752 4322
 getcell $unit  child 0 0
 identify u_2_3
-box values 5696 4322 5696 4322
+box values 6336 4322 6336 4322
 getcell $unit  child 0 0
 identify u_2_4
-box values 7120 4322 7120 4322
+box values 7920 4322 7920 4322
 getcell $unit  child 0 0
 identify u_2_5
-box values 8544 4322 8544 4322
+box values 9504 4322 9504 4322
 getcell $unit  child 0 0
 identify u_2_6
-box values 9968 4322 9968 4322
+box values 11088 4322 11088 4322
 getcell $unit  child 0 0
 identify u_2_7
 box values 0 5576 0 5576
 getcell $unit  child 0 0
 identify u_3_0
-box values 1424 5576 1424 5576
+box values 1584 5576 1584 5576
 getcell $unit  child 0 0
 identify u_3_1
-box values 2848 5576 2848 5576
+box values 3168 5576 3168 5576
 getcell $unit  child 0 0
 identify u_3_2
-box values 4272 5576 4272 5576
+box values 4752 5576 4752 5576
 getcell $unit  child 0 0
 identify u_3_3
-box values 5696 5576 5696 5576
+box values 6336 5576 6336 5576
 getcell $unit  child 0 0
 identify u_3_4
-box values 7120 5576 7120 5576
+box values 7920 5576 7920 5576
 getcell $unit  child 0 0
 identify u_3_5
-box values 8544 5576 8544 5576
+box values 9504 5576 9504 5576
 getcell $unit  child 0 0
 identify u_3_6
-box values 9968 5576 9968 5576
+box values 11088 5576 11088 5576
 getcell $unit  child 0 0
 identify u_3_7
 box values 0 6830 0 6830
 getcell $unit  child 0 0
 identify u_4_0
-box values 1424 6830 1424 6830
+box values 1584 6830 1584 6830
 getcell $unit  child 0 0
 identify u_4_1
-box values 2848 6830 2848 6830
+box values 3168 6830 3168 6830
 getcell $unit  child 0 0
 identify u_4_2
-box values 4272 6830 4272 6830
+box values 4752 6830 4752 6830
 getcell $unit  child 0 0
 identify u_4_3
-box values 5696 6830 5696 6830
+box values 6336 6830 6336 6830
 getcell $unit  child 0 0
 identify u_4_4
-box values 7120 6830 7120 6830
+box values 7920 6830 7920 6830
 getcell $unit  child 0 0
 identify u_4_5
-box values 8544 6830 8544 6830
+box values 9504 6830 9504 6830
 getcell $unit  child 0 0
 identify u_4_6
-box values 9968 6830 9968 6830
+box values 11088 6830 11088 6830
 getcell $unit  child 0 0
 identify u_4_7
 box values 0 8084 0 8084
 getcell $unit  child 0 0
 identify u_5_0
-box values 1424 8084 1424 8084
+box values 1584 8084 1584 8084
 getcell $unit  child 0 0
 identify u_5_1
-box values 2848 8084 2848 8084
+box values 3168 8084 3168 8084
 getcell $unit  child 0 0
 identify u_5_2
-box values 4272 8084 4272 8084
+box values 4752 8084 4752 8084
 getcell $unit  child 0 0
 identify u_5_3
-box values 5696 8084 5696 8084
+box values 6336 8084 6336 8084
 getcell $unit  child 0 0
 identify u_5_4
-box values 7120 8084 7120 8084
+box values 7920 8084 7920 8084
 getcell $unit  child 0 0
 identify u_5_5
-box values 8544 8084 8544 8084
+box values 9504 8084 9504 8084
 getcell $unit  child 0 0
 identify u_5_6
-box values 9968 8084 9968 8084
+box values 11088 8084 11088 8084
 getcell $unit  child 0 0
 identify u_5_7
 box values 0 9898 0 9898
 getcell $unit  child 0 0
 identify u_6_0
-box values 1424 9898 1424 9898
+box values 1584 9898 1584 9898
 getcell $unit  child 0 0
 identify u_6_1
-box values 2848 9898 2848 9898
+box values 3168 9898 3168 9898
 getcell $unit  child 0 0
 identify u_6_2
-box values 4272 9898 4272 9898
+box values 4752 9898 4752 9898
 getcell $unit  child 0 0
 identify u_6_3
-box values 5696 9898 5696 9898
+box values 6336 9898 6336 9898
 getcell $unit  child 0 0
 identify u_6_4
-box values 7120 9898 7120 9898
+box values 7920 9898 7920 9898
 getcell $unit  child 0 0
 identify u_6_5
-box values 8544 9898 8544 9898
+box values 9504 9898 9504 9898
 getcell $unit  child 0 0
 identify u_6_6
-box values 9968 9898 9968 9898
+box values 11088 9898 11088 9898
 getcell $unit  child 0 0
 identify u_6_7
 box values 0 11152 0 11152
 getcell $unit  child 0 0
 identify u_7_0
-box values 1424 11152 1424 11152
+box values 1584 11152 1584 11152
 getcell $unit  child 0 0
 identify u_7_1
-box values 2848 11152 2848 11152
+box values 3168 11152 3168 11152
 getcell $unit  child 0 0
 identify u_7_2
-box values 4272 11152 4272 11152
+box values 4752 11152 4752 11152
 getcell $unit  child 0 0
 identify u_7_3
-box values 5696 11152 5696 11152
+box values 6336 11152 6336 11152
 getcell $unit  child 0 0
 identify u_7_4
-box values 7120 11152 7120 11152
+box values 7920 11152 7920 11152
 getcell $unit  child 0 0
 identify u_7_5
-box values 8544 11152 8544 11152
+box values 9504 11152 9504 11152
 getcell $unit  child 0 0
 identify u_7_6
-box values 9968 11152 9968 11152
+box values 11088 11152 11088 11152
 getcell $unit  child 0 0
 identify u_7_7
-box values -1424 0 -1424 0
+box values -1584 0 -1584 0
 getcell $unit  child 0 0
 identify d_0_0
 box values 0 0 0 0
 getcell $unit  child 0 0
 identify d_0_1
-box values 1424 0 1424 0
+box values 1584 0 1584 0
 getcell $unit  child 0 0
 identify d_0_2
-box values 2848 0 2848 0
+box values 3168 0 3168 0
 getcell $unit  child 0 0
 identify d_0_3
-box values 4272 0 4272 0
+box values 4752 0 4752 0
 getcell $unit  child 0 0
 identify d_0_4
-box values 5696 0 5696 0
+box values 6336 0 6336 0
 getcell $unit  child 0 0
 identify d_0_5
-box values 7120 0 7120 0
+box values 7920 0 7920 0
 getcell $unit  child 0 0
 identify d_0_6
-box values 8544 0 8544 0
+box values 9504 0 9504 0
 getcell $unit  child 0 0
 identify d_0_7
-box values 9968 0 9968 0
+box values 11088 0 11088 0
 getcell $unit  child 0 0
 identify d_0_8
-box values 11392 0 11392 0
+box values 12672 0 12672 0
 getcell $unit  child 0 0
 identify d_0_9
-box values -1424 1254 -1424 1254
+box values -1584 1254 -1584 1254
 getcell $unit  child 0 0
 identify d_1_0
-box values 11392 1254 11392 1254
+box values 12672 1254 12672 1254
 getcell $unit  child 0 0
 identify d_1_9
-box values -1424 2508 -1424 2508
+box values -1584 2508 -1584 2508
 getcell $unit  child 0 0
 identify d_2_0
-box values 11392 2508 11392 2508
+box values 12672 2508 12672 2508
 getcell $unit  child 0 0
 identify d_2_9
-box values -1424 4322 -1424 4322
+box values -1584 4322 -1584 4322
 getcell $unit  child 0 0
 identify d_3_0
-box values 11392 4322 11392 4322
+box values 12672 4322 12672 4322
 getcell $unit  child 0 0
 identify d_3_9
-box values 11392 5576 11392 5576
+box values 12672 5576 12672 5576
 getcell $unit  child 0 0
 identify d_4_9
-box values -1424 6830 -1424 6830
+box values -1584 6830 -1584 6830
 getcell $unit  child 0 0
 identify d_5_0
-box values 11392 6830 11392 6830
+box values 12672 6830 12672 6830
 getcell $unit  child 0 0
 identify d_5_9
-box values -1424 8084 -1424 8084
+box values -1584 8084 -1584 8084
 getcell $unit  child 0 0
 identify d_6_0
-box values 11392 8084 11392 8084
+box values 12672 8084 12672 8084
 getcell $unit  child 0 0
 identify d_6_9
-box values -1424 9898 -1424 9898
+box values -1584 9898 -1584 9898
 getcell $unit  child 0 0
 identify d_7_0
-box values 11392 9898 11392 9898
+box values 12672 9898 12672 9898
 getcell $unit  child 0 0
 identify d_7_9
-box values -1424 11152 -1424 11152
+box values -1584 11152 -1584 11152
 getcell $unit  child 0 0
 identify d_8_0
-box values 11392 11152 11392 11152
+box values 12672 11152 12672 11152
 getcell $unit  child 0 0
 identify d_8_9
-box values -1424 12406 -1424 12406
+box values -1584 12406 -1584 12406
 getcell $unit  child 0 0
 identify d_9_0
 box values 0 12406 0 12406
 getcell $unit  child 0 0
 identify d_9_1
-box values 1424 12406 1424 12406
+box values 1584 12406 1584 12406
 getcell $unit  child 0 0
 identify d_9_2
-box values 2848 12406 2848 12406
+box values 3168 12406 3168 12406
 getcell $unit  child 0 0
 identify d_9_3
-box values 4272 12406 4272 12406
+box values 4752 12406 4752 12406
 getcell $unit  child 0 0
 identify d_9_4
-box values 5696 12406 5696 12406
+box values 6336 12406 6336 12406
 getcell $unit  child 0 0
 identify d_9_5
-box values 7120 12406 7120 12406
+box values 7920 12406 7920 12406
 getcell $unit  child 0 0
 identify d_9_6
-box values 8544 12406 8544 12406
+box values 9504 12406 9504 12406
 getcell $unit  child 0 0
 identify d_9_7
-box values 9968 12406 9968 12406
+box values 11088 12406 11088 12406
 getcell $unit  child 0 0
 identify d_9_8
-box values 11392 12406 11392 12406
+box values 12672 12406 12672 12406
 getcell $unit  child 0 0
 identify d_9_9
-box values -1424 5576 -1424 5576
-getcell $bridge h child 0 0
+box values -1584 5576 -1584 5576
+getcell $bridge  child 0 0
 identify cs
 
 # WIRING
-box values -1570 -100 -862 100
+box values -1730 -100 -1022 100
 paint metal4
 box values -146 -100 562 100
 paint metal4
-box values 1278 -100 1986 100
+box values 1438 -100 2146 100
 paint metal4
-box values 2702 -100 3410 100
+box values 3022 -100 3730 100
 paint metal4
-box values 4126 -100 4834 100
+box values 4606 -100 5314 100
 paint metal4
-box values 5550 -100 6258 100
+box values 6190 -100 6898 100
 paint metal4
-box values 6974 -100 7682 100
+box values 7774 -100 8482 100
 paint metal4
-box values 8398 -100 9106 100
+box values 9358 -100 10066 100
 paint metal4
-box values 9822 -100 10530 100
+box values 10942 -100 11650 100
 paint metal4
-box values 11246 -100 11954 100
+box values 12526 -100 13234 100
 paint metal4
-box values -1570 1154 -862 1354
+box values -1730 1154 -1022 1354
 paint metal4
-box values 11246 1154 11954 1354
+box values 12526 1154 13234 1354
 paint metal4
-box values -1570 2408 -862 2608
+box values -1730 2408 -1022 2608
 paint metal4
-box values 11246 2408 11954 2608
+box values 12526 2408 13234 2608
 paint metal4
-box values -1570 4222 -862 4422
+box values -1730 4222 -1022 4422
 paint metal4
-box values 11246 4222 11954 4422
+box values 12526 4222 13234 4422
 paint metal4
-box values 11246 5476 11954 5676
+box values 12526 5476 13234 5676
 paint metal4
-box values -1570 6730 -862 6930
+box values -1730 6730 -1022 6930
 paint metal4
-box values 11246 6730 11954 6930
+box values 12526 6730 13234 6930
 paint metal4
-box values -1570 7984 -862 8184
+box values -1730 7984 -1022 8184
 paint metal4
-box values 11246 7984 11954 8184
+box values 12526 7984 13234 8184
 paint metal4
-box values -1570 9798 -862 9998
+box values -1730 9798 -1022 9998
 paint metal4
-box values 11246 9798 11954 9998
+box values 12526 9798 13234 9998
 paint metal4
-box values -1570 11052 -862 11252
+box values -1730 11052 -1022 11252
 paint metal4
-box values 11246 11052 11954 11252
+box values 12526 11052 13234 11252
 paint metal4
-box values -1570 12306 -862 12506
+box values -1730 12306 -1022 12506
 paint metal4
 box values -146 12306 562 12506
 paint metal4
-box values 1278 12306 1986 12506
+box values 1438 12306 2146 12506
 paint metal4
-box values 2702 12306 3410 12506
+box values 3022 12306 3730 12506
 paint metal4
-box values 4126 12306 4834 12506
+box values 4606 12306 5314 12506
 paint metal4
-box values 5550 12306 6258 12506
+box values 6190 12306 6898 12506
 paint metal4
-box values 6974 12306 7682 12506
+box values 7774 12306 8482 12506
 paint metal4
-box values 8398 12306 9106 12506
+box values 9358 12306 10066 12506
 paint metal4
-box values 9822 12306 10530 12506
+box values 10942 12306 11650 12506
 paint metal4
-box values 11246 12306 11954 12506
+box values 12526 12306 13234 12506
 paint metal4
-box values -1424 -440 0 440
+box values -1584 -440 0 440
 paint metal3
-box values -2010 0 -838 1254
+box values -2170 0 -998 1254
 paint metal3
-box values 0 -440 1424 440
+box values 0 -440 1584 440
 paint metal3
-box values 1424 -440 2848 440
+box values 1584 -440 3168 440
 paint metal3
-box values 2848 -440 4272 440
+box values 3168 -440 4752 440
 paint metal3
-box values 4272 -440 5696 440
+box values 4752 -440 6336 440
 paint metal3
-box values 5696 -440 7120 440
+box values 6336 -440 7920 440
 paint metal3
-box values 7120 -440 8544 440
+box values 7920 -440 9504 440
 paint metal3
-box values 8544 -440 9968 440
+box values 9504 -440 11088 440
 paint metal3
-box values 9968 -440 11392 440
+box values 11088 -440 12672 440
 paint metal3
-box values 10806 0 11978 1254
+box values 12086 0 13258 1254
 paint metal3
-box values -2010 1254 -838 2508
+box values -2170 1254 -998 2508
 paint metal3
-box values 10806 1254 11978 2508
+box values 12086 1254 13258 2508
 paint metal3
-box values -2010 2508 -838 4322
+box values -2170 2508 -998 4322
 paint metal3
-box values 10806 2508 11978 4322
+box values 12086 2508 13258 4322
 paint metal3
-box values 10806 4322 11978 5576
+box values 12086 4322 13258 5576
 paint metal3
-box values 10806 5576 11978 6830
+box values 12086 5576 13258 6830
 paint metal3
-box values -2010 6830 -838 8084
+box values -2170 6830 -998 8084
 paint metal3
-box values 10806 6830 11978 8084
+box values 12086 6830 13258 8084
 paint metal3
-box values -2010 8084 -838 9898
+box values -2170 8084 -998 9898
 paint metal3
-box values 10806 8084 11978 9898
+box values 12086 8084 13258 9898
 paint metal3
-box values -2010 9898 -838 11152
+box values -2170 9898 -998 11152
 paint metal3
-box values 10806 9898 11978 11152
+box values 12086 9898 13258 11152
 paint metal3
-box values -2010 11152 -838 12406
+box values -2170 11152 -998 12406
 paint metal3
-box values 10806 11152 11978 12406
+box values 12086 11152 13258 12406
 paint metal3
-box values -1424 11966 0 12846
+box values -1584 11966 0 12846
 paint metal3
-box values 0 11966 1424 12846
+box values 0 11966 1584 12846
 paint metal3
-box values 1424 11966 2848 12846
+box values 1584 11966 3168 12846
 paint metal3
-box values 2848 11966 4272 12846
+box values 3168 11966 4752 12846
 paint metal3
-box values 4272 11966 5696 12846
+box values 4752 11966 6336 12846
 paint metal3
-box values 5696 11966 7120 12846
+box values 6336 11966 7920 12846
 paint metal3
-box values 7120 11966 8544 12846
+box values 7920 11966 9504 12846
 paint metal3
-box values 8544 11966 9968 12846
+box values 9504 11966 11088 12846
 paint metal3
-box values 9968 11966 11392 12846
+box values 11088 11966 12672 12846
 paint metal3
-box values -2336 -760 12298 -640
+box values -2496 -760 13578 -640
 paint psubdiff
-box values -2336 -760 12298 -640
+box values -2496 -760 13578 -640
 paint locali
-box values -2336 -760 12298 -640
+box values -2496 -760 13578 -640
 paint metal1
-box values -2336 13046 12298 13166
+box values -2496 13046 13578 13166
 paint psubdiff
-box values -2336 13046 12298 13166
+box values -2496 13046 13578 13166
 paint locali
-box values -2336 13046 12298 13166
+box values -2496 13046 13578 13166
 paint metal1
-box values -2336 -760 -2216 13166
+box values -2496 -760 -2376 13166
 paint psubdiff
-box values -2336 -760 -2216 13166
+box values -2496 -760 -2376 13166
 paint locali
-box values -2336 -760 -2216 13166
+box values -2496 -760 -2376 13166
 paint metal1
-box values 12178 -760 12298 13166
+box values 13458 -760 13578 13166
 paint psubdiff
-box values 12178 -760 12298 13166
+box values 13458 -760 13578 13166
 paint locali
-box values 12178 -760 12298 13166
+box values 13458 -760 13578 13166
 paint metal1
-box values -2293 -717 12255 -683
+box values -2453 -717 13535 -683
 paint psubdiffcont
-box values -2293 13089 12255 13123
+box values -2453 13089 13535 13123
 paint psubdiffcont
-box values -2293 -683 -2259 13089
+box values -2453 -683 -2419 13089
 paint psubdiffcont
-box values 12221 -683 12255 13089
+box values 13501 -683 13535 13089
 paint psubdiffcont
-box values -2293 -717 12255 -683
+box values -2453 -717 13535 -683
 paint viali
-box values -2293 13089 12255 13123
+box values -2453 13089 13535 13123
 paint viali
-box values -2293 -683 -2259 13089
+box values -2453 -683 -2419 13089
 paint viali
-box values 12221 -683 12255 13089
+box values 13501 -683 13535 13089
 paint viali
-box values -1624 -760 -1224 -420
+box values -1784 -760 -1384 -420
 paint metal3
-box values -1604 -760 -1244 -640
+box values -1764 -760 -1404 -640
 paint metal2
-box values -1564 -740 -1484 -660
+box values -1724 -740 -1644 -660
 paint via2
-box values -1364 -740 -1284 -660
+box values -1524 -740 -1444 -660
 paint via1
-box values 310 914 12658 994
+box values 370 914 13398 994
+paint metal1
+box values 270 904 470 1004
 paint metal2
-box values 330 914 410 994
+box values 280 914 360 994
 paint via2
-box values 3178 914 3258 994
-paint via2
-box values 7450 914 7530 994
-paint via2
-box values 10298 914 10378 994
-paint via2
-box values 12558 914 12638 994
-paint via2
-box values 1734 1114 12898 1194
+box values 390 924 450 984
+paint via1
+box values 3438 904 3638 1004
 paint metal2
-box values 1754 1114 1834 1194
+box values 3448 914 3528 994
 paint via2
-box values 8874 1114 8954 1194
-paint via2
-box values 12798 1114 12878 1194
-paint via2
-box values 4582 1314 13138 1394
+box values 3558 924 3618 984
+paint via1
+box values 8190 904 8390 1004
 paint metal2
-box values 4602 1314 4682 1394
+box values 8200 914 8280 994
 paint via2
-box values 13038 1314 13118 1394
-paint via2
-box values 6006 1514 13378 1594
+box values 8310 924 8370 984
+paint via1
+box values 11358 904 11558 1004
 paint metal2
-box values 6026 1514 6106 1594
+box values 11368 914 11448 994
 paint via2
-box values 13278 1514 13358 1594
-paint via2
-box values 310 2168 12898 2248
+box values 11478 924 11538 984
+paint via1
+box values 13328 924 13388 984
+paint via1
+box values 13318 914 13938 994
 paint metal2
-box values 330 2168 410 2248
+box values 13838 914 13918 994
 paint via2
-box values 10298 2168 10378 2248
-paint via2
-box values 12798 2168 12878 2248
-paint via2
-box values 1734 2368 12658 2448
+box values 1954 1114 13398 1194
+paint metal1
+box values 1854 1104 2054 1204
 paint metal2
-box values 1754 2368 1834 2448
+box values 1864 1114 1944 1194
 paint via2
-box values 3178 2368 3258 2448
-paint via2
-box values 7450 2368 7530 2448
-paint via2
-box values 8874 2368 8954 2448
-paint via2
-box values 12558 2368 12638 2448
-paint via2
-box values 4582 2568 13618 2648
+box values 1974 1124 2034 1184
+paint via1
+box values 9774 1104 9974 1204
 paint metal2
-box values 4602 2568 4682 2648
+box values 9784 1114 9864 1194
 paint via2
-box values 13518 2568 13598 2648
-paint via2
-box values 6006 2768 13138 2848
+box values 9894 1124 9954 1184
+paint via1
+box values 13328 1124 13388 1184
+paint via1
+box values 13318 1114 14178 1194
 paint metal2
-box values 6026 2768 6106 2848
+box values 14078 1114 14158 1194
 paint via2
-box values 13038 2768 13118 2848
-paint via2
-box values 310 3982 13858 4062
+box values 5122 1314 13398 1394
+paint metal1
+box values 5022 1304 5222 1404
 paint metal2
-box values 330 3982 410 4062
+box values 5032 1314 5112 1394
 paint via2
-box values 3178 3982 3258 4062
-paint via2
-box values 7450 3982 7530 4062
-paint via2
-box values 10298 3982 10378 4062
-paint via2
-box values 13758 3982 13838 4062
-paint via2
-box values 1734 4182 14098 4262
+box values 5142 1324 5202 1384
+paint via1
+box values 13328 1324 13388 1384
+paint via1
+box values 13318 1314 14418 1394
 paint metal2
-box values 1754 4182 1834 4262
+box values 14318 1314 14398 1394
 paint via2
-box values 8874 4182 8954 4262
-paint via2
-box values 13998 4182 14078 4262
-paint via2
-box values 4582 4382 14338 4462
+box values 6706 1514 13398 1594
+paint metal1
+box values 6606 1504 6806 1604
 paint metal2
-box values 4602 4382 4682 4462
+box values 6616 1514 6696 1594
 paint via2
-box values 14238 4382 14318 4462
-paint via2
-box values 6006 4582 14578 4662
+box values 6726 1524 6786 1584
+paint via1
+box values 13328 1524 13388 1584
+paint via1
+box values 13318 1514 14658 1594
 paint metal2
-box values 6026 4582 6106 4662
+box values 14558 1514 14638 1594
 paint via2
-box values 14478 4582 14558 4662
-paint via2
-box values 310 5236 14098 5316
+box values 370 2168 13398 2248
+paint metal1
+box values 270 2158 470 2258
 paint metal2
-box values 330 5236 410 5316
+box values 280 2168 360 2248
 paint via2
-box values 10298 5236 10378 5316
-paint via2
-box values 13998 5236 14078 5316
-paint via2
-box values 1734 5436 13858 5516
+box values 390 2178 450 2238
+paint via1
+box values 11358 2158 11558 2258
 paint metal2
-box values 1754 5436 1834 5516
+box values 11368 2168 11448 2248
 paint via2
-box values 3178 5436 3258 5516
-paint via2
-box values 7450 5436 7530 5516
-paint via2
-box values 8874 5436 8954 5516
-paint via2
-box values 13758 5436 13838 5516
-paint via2
-box values 4582 5636 14818 5716
+box values 11478 2178 11538 2238
+paint via1
+box values 13328 2178 13388 2238
+paint via1
+box values 13318 2168 14178 2248
 paint metal2
-box values 4602 5636 4682 5716
+box values 14078 2168 14158 2248
 paint via2
-box values 14718 5636 14798 5716
-paint via2
-box values 6006 5836 14338 5916
+box values 1954 2368 13398 2448
+paint metal1
+box values 1854 2358 2054 2458
 paint metal2
-box values 6026 5836 6106 5916
+box values 1864 2368 1944 2448
 paint via2
-box values 14238 5836 14318 5916
-paint via2
-box values 310 6490 14098 6570
+box values 1974 2378 2034 2438
+paint via1
+box values 3438 2358 3638 2458
 paint metal2
-box values 330 6490 410 6570
+box values 3448 2368 3528 2448
 paint via2
-box values 10298 6490 10378 6570
-paint via2
-box values 13998 6490 14078 6570
-paint via2
-box values 1734 6690 13858 6770
+box values 3558 2378 3618 2438
+paint via1
+box values 8190 2358 8390 2458
 paint metal2
-box values 1754 6690 1834 6770
+box values 8200 2368 8280 2448
 paint via2
-box values 3178 6690 3258 6770
-paint via2
-box values 7450 6690 7530 6770
-paint via2
-box values 8874 6690 8954 6770
-paint via2
-box values 13758 6690 13838 6770
-paint via2
-box values 4582 6890 14338 6970
+box values 8310 2378 8370 2438
+paint via1
+box values 9774 2358 9974 2458
 paint metal2
-box values 4602 6890 4682 6970
+box values 9784 2368 9864 2448
 paint via2
-box values 14238 6890 14318 6970
-paint via2
-box values 6006 7090 15298 7170
+box values 9894 2378 9954 2438
+paint via1
+box values 13328 2378 13388 2438
+paint via1
+box values 13318 2368 13938 2448
 paint metal2
-box values 6026 7090 6106 7170
+box values 13838 2368 13918 2448
 paint via2
-box values 15198 7090 15278 7170
-paint via2
-box values 310 7744 13858 7824
+box values 5122 2568 13398 2648
+paint metal1
+box values 5022 2558 5222 2658
 paint metal2
-box values 330 7744 410 7824
+box values 5032 2568 5112 2648
 paint via2
-box values 3178 7744 3258 7824
-paint via2
-box values 7450 7744 7530 7824
-paint via2
-box values 10298 7744 10378 7824
-paint via2
-box values 13758 7744 13838 7824
-paint via2
-box values 1734 7944 14098 8024
+box values 5142 2578 5202 2638
+paint via1
+box values 13328 2578 13388 2638
+paint via1
+box values 13318 2568 14898 2648
 paint metal2
-box values 1754 7944 1834 8024
+box values 14798 2568 14878 2648
 paint via2
-box values 8874 7944 8954 8024
-paint via2
-box values 13998 7944 14078 8024
-paint via2
-box values 4582 8144 14578 8224
+box values 6706 2768 13398 2848
+paint metal1
+box values 6606 2758 6806 2858
 paint metal2
-box values 4602 8144 4682 8224
+box values 6616 2768 6696 2848
 paint via2
-box values 14478 8144 14558 8224
-paint via2
-box values 6006 8344 14338 8424
+box values 6726 2778 6786 2838
+paint via1
+box values 13328 2778 13388 2838
+paint via1
+box values 13318 2768 14418 2848
 paint metal2
-box values 6026 8344 6106 8424
+box values 14318 2768 14398 2848
 paint via2
-box values 14238 8344 14318 8424
-paint via2
-box values 310 9558 12898 9638
+box values 370 3982 13398 4062
+paint metal1
+box values 270 3972 470 4072
 paint metal2
-box values 330 9558 410 9638
+box values 280 3982 360 4062
 paint via2
-box values 10298 9558 10378 9638
-paint via2
-box values 12798 9558 12878 9638
-paint via2
-box values 1734 9758 12658 9838
+box values 390 3992 450 4052
+paint via1
+box values 3438 3972 3638 4072
 paint metal2
-box values 1754 9758 1834 9838
+box values 3448 3982 3528 4062
 paint via2
-box values 3178 9758 3258 9838
-paint via2
-box values 7450 9758 7530 9838
-paint via2
-box values 8874 9758 8954 9838
-paint via2
-box values 12558 9758 12638 9838
-paint via2
-box values 4582 9958 13138 10038
+box values 3558 3992 3618 4052
+paint via1
+box values 8190 3972 8390 4072
 paint metal2
-box values 4602 9958 4682 10038
+box values 8200 3982 8280 4062
 paint via2
-box values 13038 9958 13118 10038
-paint via2
-box values 6006 10158 15058 10238
+box values 8310 3992 8370 4052
+paint via1
+box values 11358 3972 11558 4072
 paint metal2
-box values 6026 10158 6106 10238
+box values 11368 3982 11448 4062
 paint via2
-box values 14958 10158 15038 10238
-paint via2
-box values 310 10812 12658 10892
+box values 11478 3992 11538 4052
+paint via1
+box values 13328 3992 13388 4052
+paint via1
+box values 13318 3982 15138 4062
 paint metal2
-box values 330 10812 410 10892
+box values 15038 3982 15118 4062
 paint via2
-box values 3178 10812 3258 10892
-paint via2
-box values 7450 10812 7530 10892
-paint via2
-box values 10298 10812 10378 10892
-paint via2
-box values 12558 10812 12638 10892
-paint via2
-box values 1734 11012 12898 11092
+box values 1954 4182 13398 4262
+paint metal1
+box values 1854 4172 2054 4272
 paint metal2
-box values 1754 11012 1834 11092
+box values 1864 4182 1944 4262
 paint via2
-box values 8874 11012 8954 11092
-paint via2
-box values 12798 11012 12878 11092
-paint via2
-box values 4582 11212 13378 11292
+box values 1974 4192 2034 4252
+paint via1
+box values 9774 4172 9974 4272
 paint metal2
-box values 4602 11212 4682 11292
+box values 9784 4182 9864 4262
 paint via2
-box values 13278 11212 13358 11292
-paint via2
-box values 6006 11412 13138 11492
+box values 9894 4192 9954 4252
+paint via1
+box values 13328 4192 13388 4252
+paint via1
+box values 13318 4182 15378 4262
 paint metal2
-box values 6026 11412 6106 11492
+box values 15278 4182 15358 4262
 paint via2
-box values 13038 11412 13118 11492
+box values 5122 4382 13398 4462
+paint metal1
+box values 5022 4372 5222 4472
+paint metal2
+box values 5032 4382 5112 4462
 paint via2
-box values 12538 854 12658 10952
+box values 5142 4392 5202 4452
+paint via1
+box values 13328 4392 13388 4452
+paint via1
+box values 13318 4382 15618 4462
+paint metal2
+box values 15518 4382 15598 4462
+paint via2
+box values 6706 4582 13398 4662
+paint metal1
+box values 6606 4572 6806 4672
+paint metal2
+box values 6616 4582 6696 4662
+paint via2
+box values 6726 4592 6786 4652
+paint via1
+box values 13328 4592 13388 4652
+paint via1
+box values 13318 4582 15858 4662
+paint metal2
+box values 15758 4582 15838 4662
+paint via2
+box values 370 5236 13398 5316
+paint metal1
+box values 270 5226 470 5326
+paint metal2
+box values 280 5236 360 5316
+paint via2
+box values 390 5246 450 5306
+paint via1
+box values 11358 5226 11558 5326
+paint metal2
+box values 11368 5236 11448 5316
+paint via2
+box values 11478 5246 11538 5306
+paint via1
+box values 13328 5246 13388 5306
+paint via1
+box values 13318 5236 15378 5316
+paint metal2
+box values 15278 5236 15358 5316
+paint via2
+box values 1954 5436 13398 5516
+paint metal1
+box values 1854 5426 2054 5526
+paint metal2
+box values 1864 5436 1944 5516
+paint via2
+box values 1974 5446 2034 5506
+paint via1
+box values 3438 5426 3638 5526
+paint metal2
+box values 3448 5436 3528 5516
+paint via2
+box values 3558 5446 3618 5506
+paint via1
+box values 8190 5426 8390 5526
+paint metal2
+box values 8200 5436 8280 5516
+paint via2
+box values 8310 5446 8370 5506
+paint via1
+box values 9774 5426 9974 5526
+paint metal2
+box values 9784 5436 9864 5516
+paint via2
+box values 9894 5446 9954 5506
+paint via1
+box values 13328 5446 13388 5506
+paint via1
+box values 13318 5436 15138 5516
+paint metal2
+box values 15038 5436 15118 5516
+paint via2
+box values 5122 5636 13398 5716
+paint metal1
+box values 5022 5626 5222 5726
+paint metal2
+box values 5032 5636 5112 5716
+paint via2
+box values 5142 5646 5202 5706
+paint via1
+box values 13328 5646 13388 5706
+paint via1
+box values 13318 5636 16098 5716
+paint metal2
+box values 15998 5636 16078 5716
+paint via2
+box values 6706 5836 13398 5916
+paint metal1
+box values 6606 5826 6806 5926
+paint metal2
+box values 6616 5836 6696 5916
+paint via2
+box values 6726 5846 6786 5906
+paint via1
+box values 13328 5846 13388 5906
+paint via1
+box values 13318 5836 15618 5916
+paint metal2
+box values 15518 5836 15598 5916
+paint via2
+box values 370 6490 13398 6570
+paint metal1
+box values 270 6480 470 6580
+paint metal2
+box values 280 6490 360 6570
+paint via2
+box values 390 6500 450 6560
+paint via1
+box values 11358 6480 11558 6580
+paint metal2
+box values 11368 6490 11448 6570
+paint via2
+box values 11478 6500 11538 6560
+paint via1
+box values 13328 6500 13388 6560
+paint via1
+box values 13318 6490 15378 6570
+paint metal2
+box values 15278 6490 15358 6570
+paint via2
+box values 1954 6690 13398 6770
+paint metal1
+box values 1854 6680 2054 6780
+paint metal2
+box values 1864 6690 1944 6770
+paint via2
+box values 1974 6700 2034 6760
+paint via1
+box values 3438 6680 3638 6780
+paint metal2
+box values 3448 6690 3528 6770
+paint via2
+box values 3558 6700 3618 6760
+paint via1
+box values 8190 6680 8390 6780
+paint metal2
+box values 8200 6690 8280 6770
+paint via2
+box values 8310 6700 8370 6760
+paint via1
+box values 9774 6680 9974 6780
+paint metal2
+box values 9784 6690 9864 6770
+paint via2
+box values 9894 6700 9954 6760
+paint via1
+box values 13328 6700 13388 6760
+paint via1
+box values 13318 6690 15138 6770
+paint metal2
+box values 15038 6690 15118 6770
+paint via2
+box values 5122 6890 13398 6970
+paint metal1
+box values 5022 6880 5222 6980
+paint metal2
+box values 5032 6890 5112 6970
+paint via2
+box values 5142 6900 5202 6960
+paint via1
+box values 13328 6900 13388 6960
+paint via1
+box values 13318 6890 15618 6970
+paint metal2
+box values 15518 6890 15598 6970
+paint via2
+box values 6706 7090 13398 7170
+paint metal1
+box values 6606 7080 6806 7180
+paint metal2
+box values 6616 7090 6696 7170
+paint via2
+box values 6726 7100 6786 7160
+paint via1
+box values 13328 7100 13388 7160
+paint via1
+box values 13318 7090 16578 7170
+paint metal2
+box values 16478 7090 16558 7170
+paint via2
+box values 370 7744 13398 7824
+paint metal1
+box values 270 7734 470 7834
+paint metal2
+box values 280 7744 360 7824
+paint via2
+box values 390 7754 450 7814
+paint via1
+box values 3438 7734 3638 7834
+paint metal2
+box values 3448 7744 3528 7824
+paint via2
+box values 3558 7754 3618 7814
+paint via1
+box values 8190 7734 8390 7834
+paint metal2
+box values 8200 7744 8280 7824
+paint via2
+box values 8310 7754 8370 7814
+paint via1
+box values 11358 7734 11558 7834
+paint metal2
+box values 11368 7744 11448 7824
+paint via2
+box values 11478 7754 11538 7814
+paint via1
+box values 13328 7754 13388 7814
+paint via1
+box values 13318 7744 15138 7824
+paint metal2
+box values 15038 7744 15118 7824
+paint via2
+box values 1954 7944 13398 8024
+paint metal1
+box values 1854 7934 2054 8034
+paint metal2
+box values 1864 7944 1944 8024
+paint via2
+box values 1974 7954 2034 8014
+paint via1
+box values 9774 7934 9974 8034
+paint metal2
+box values 9784 7944 9864 8024
+paint via2
+box values 9894 7954 9954 8014
+paint via1
+box values 13328 7954 13388 8014
+paint via1
+box values 13318 7944 15378 8024
+paint metal2
+box values 15278 7944 15358 8024
+paint via2
+box values 5122 8144 13398 8224
+paint metal1
+box values 5022 8134 5222 8234
+paint metal2
+box values 5032 8144 5112 8224
+paint via2
+box values 5142 8154 5202 8214
+paint via1
+box values 13328 8154 13388 8214
+paint via1
+box values 13318 8144 15858 8224
+paint metal2
+box values 15758 8144 15838 8224
+paint via2
+box values 6706 8344 13398 8424
+paint metal1
+box values 6606 8334 6806 8434
+paint metal2
+box values 6616 8344 6696 8424
+paint via2
+box values 6726 8354 6786 8414
+paint via1
+box values 13328 8354 13388 8414
+paint via1
+box values 13318 8344 15618 8424
+paint metal2
+box values 15518 8344 15598 8424
+paint via2
+box values 370 9558 13398 9638
+paint metal1
+box values 270 9548 470 9648
+paint metal2
+box values 280 9558 360 9638
+paint via2
+box values 390 9568 450 9628
+paint via1
+box values 11358 9548 11558 9648
+paint metal2
+box values 11368 9558 11448 9638
+paint via2
+box values 11478 9568 11538 9628
+paint via1
+box values 13328 9568 13388 9628
+paint via1
+box values 13318 9558 14178 9638
+paint metal2
+box values 14078 9558 14158 9638
+paint via2
+box values 1954 9758 13398 9838
+paint metal1
+box values 1854 9748 2054 9848
+paint metal2
+box values 1864 9758 1944 9838
+paint via2
+box values 1974 9768 2034 9828
+paint via1
+box values 3438 9748 3638 9848
+paint metal2
+box values 3448 9758 3528 9838
+paint via2
+box values 3558 9768 3618 9828
+paint via1
+box values 8190 9748 8390 9848
+paint metal2
+box values 8200 9758 8280 9838
+paint via2
+box values 8310 9768 8370 9828
+paint via1
+box values 9774 9748 9974 9848
+paint metal2
+box values 9784 9758 9864 9838
+paint via2
+box values 9894 9768 9954 9828
+paint via1
+box values 13328 9768 13388 9828
+paint via1
+box values 13318 9758 13938 9838
+paint metal2
+box values 13838 9758 13918 9838
+paint via2
+box values 5122 9958 13398 10038
+paint metal1
+box values 5022 9948 5222 10048
+paint metal2
+box values 5032 9958 5112 10038
+paint via2
+box values 5142 9968 5202 10028
+paint via1
+box values 13328 9968 13388 10028
+paint via1
+box values 13318 9958 14418 10038
+paint metal2
+box values 14318 9958 14398 10038
+paint via2
+box values 6706 10158 13398 10238
+paint metal1
+box values 6606 10148 6806 10248
+paint metal2
+box values 6616 10158 6696 10238
+paint via2
+box values 6726 10168 6786 10228
+paint via1
+box values 13328 10168 13388 10228
+paint via1
+box values 13318 10158 16338 10238
+paint metal2
+box values 16238 10158 16318 10238
+paint via2
+box values 370 10812 13398 10892
+paint metal1
+box values 270 10802 470 10902
+paint metal2
+box values 280 10812 360 10892
+paint via2
+box values 390 10822 450 10882
+paint via1
+box values 3438 10802 3638 10902
+paint metal2
+box values 3448 10812 3528 10892
+paint via2
+box values 3558 10822 3618 10882
+paint via1
+box values 8190 10802 8390 10902
+paint metal2
+box values 8200 10812 8280 10892
+paint via2
+box values 8310 10822 8370 10882
+paint via1
+box values 11358 10802 11558 10902
+paint metal2
+box values 11368 10812 11448 10892
+paint via2
+box values 11478 10822 11538 10882
+paint via1
+box values 13328 10822 13388 10882
+paint via1
+box values 13318 10812 13938 10892
+paint metal2
+box values 13838 10812 13918 10892
+paint via2
+box values 1954 11012 13398 11092
+paint metal1
+box values 1854 11002 2054 11102
+paint metal2
+box values 1864 11012 1944 11092
+paint via2
+box values 1974 11022 2034 11082
+paint via1
+box values 9774 11002 9974 11102
+paint metal2
+box values 9784 11012 9864 11092
+paint via2
+box values 9894 11022 9954 11082
+paint via1
+box values 13328 11022 13388 11082
+paint via1
+box values 13318 11012 14178 11092
+paint metal2
+box values 14078 11012 14158 11092
+paint via2
+box values 5122 11212 13398 11292
+paint metal1
+box values 5022 11202 5222 11302
+paint metal2
+box values 5032 11212 5112 11292
+paint via2
+box values 5142 11222 5202 11282
+paint via1
+box values 13328 11222 13388 11282
+paint via1
+box values 13318 11212 14658 11292
+paint metal2
+box values 14558 11212 14638 11292
+paint via2
+box values 6706 11412 13398 11492
+paint metal1
+box values 6606 11402 6806 11502
+paint metal2
+box values 6616 11412 6696 11492
+paint via2
+box values 6726 11422 6786 11482
+paint via1
+box values 13328 11422 13388 11482
+paint via1
+box values 13318 11412 14418 11492
+paint metal2
+box values 14318 11412 14398 11492
+paint via2
+box values 13818 854 13938 10952
 paint metal3
-box values 12778 1054 12898 11152
+box values 14058 1054 14178 11152
 paint metal3
-box values 13018 1254 13138 11552
+box values 14298 1254 14418 11552
 paint metal3
-box values 13258 1454 13378 11352
+box values 14538 1454 14658 11352
 paint metal3
-box values 13498 2508 13618 2708
+box values 14778 2508 14898 2708
 paint metal3
-box values 13738 3922 13858 7884
+box values 15018 3922 15138 7884
 paint metal3
-box values 13978 4122 14098 8084
+box values 15258 4122 15378 8084
 paint metal3
-box values 14218 4322 14338 8484
+box values 15498 4322 15618 8484
 paint metal3
-box values 14458 4522 14578 8284
+box values 15738 4522 15858 8284
 paint metal3
-box values 14698 5576 14818 5776
+box values 15978 5576 16098 5776
 paint metal3
-box values 14938 10098 15058 10298
+box values 16218 10098 16338 10298
 paint metal3
-box values 15178 7030 15298 7230
+box values 16458 7030 16578 7230
 paint metal3
-box values -3696 527 11978 727
+box values -3856 527 12672 727
 paint metal4
-box values -3726 497 -3466 757
+box values -3886 497 -3626 757
 paint metal4
-box values -3714 509 -3478 745
+box values -3874 509 -3638 745
 paint via4
-box values -3696 1781 11978 1981
+box values -3856 1781 12672 1981
 paint metal4
-box values -3726 1751 -3466 2011
+box values -3886 1751 -3626 2011
 paint metal4
-box values -3714 1763 -3478 1999
+box values -3874 1763 -3638 1999
 paint via4
 box values -246 1254 -46 1881
 paint metal4
-box values 1178 1254 1378 1881
+box values 1338 1254 1538 1881
 paint metal4
-box values 2602 1254 2802 1881
+box values 2922 1254 3122 1881
 paint metal4
-box values 4026 1254 4226 1881
+box values 4506 1254 4706 1881
 paint metal4
-box values 5450 1254 5650 1881
+box values 6090 1254 6290 1881
 paint metal4
-box values 6874 1254 7074 1881
+box values 7674 1254 7874 1881
 paint metal4
-box values 8298 1254 8498 1881
+box values 9258 1254 9458 1881
 paint metal4
-box values 9722 1254 9922 1881
+box values 10842 1254 11042 1881
 paint metal4
-box values -3696 3035 11978 3235
+box values -3856 3035 12672 3235
 paint metal4
-box values -3726 3005 -3466 3265
+box values -3886 3005 -3626 3265
 paint metal4
-box values -3714 3017 -3478 3253
+box values -3874 3017 -3638 3253
 paint via4
 box values -246 2508 -46 3135
 paint metal4
-box values 1178 2508 1378 3135
+box values 1338 2508 1538 3135
 paint metal4
-box values 2602 2508 2802 3135
+box values 2922 2508 3122 3135
 paint metal4
-box values 4026 2508 4226 3135
+box values 4506 2508 4706 3135
 paint metal4
-box values 5450 2508 5650 3135
+box values 6090 2508 6290 3135
 paint metal4
-box values 6874 2508 7074 3135
+box values 7674 2508 7874 3135
 paint metal4
-box values 8298 2508 8498 3135
+box values 9258 2508 9458 3135
 paint metal4
-box values 9722 2508 9922 3135
+box values 10842 2508 11042 3135
 paint metal4
-box values -1624 3355 11592 3475
+box values -1784 3355 12872 3475
 paint metal4
-box values -1464 3375 -1384 3455
+box values -1624 3375 -1544 3455
 paint via3
-box values 11352 3375 11432 3455
+box values 12632 3375 12712 3455
 paint via3
-box values -3036 3595 11978 3795
+box values -3196 3595 12672 3795
 paint metal4
-box values -3036 4849 11978 5049
+box values -3196 4849 12672 5049
 paint metal4
 box values -246 4322 -46 4949
 paint metal4
-box values 1178 4322 1378 4949
+box values 1338 4322 1538 4949
 paint metal4
-box values 2602 4322 2802 4949
+box values 2922 4322 3122 4949
 paint metal4
-box values 4026 4322 4226 4949
+box values 4506 4322 4706 4949
 paint metal4
-box values 5450 4322 5650 4949
+box values 6090 4322 6290 4949
 paint metal4
-box values 6874 4322 7074 4949
+box values 7674 4322 7874 4949
 paint metal4
-box values 8298 4322 8498 4949
+box values 9258 4322 9458 4949
 paint metal4
-box values 9722 4322 9922 4949
+box values 10842 4322 11042 4949
 paint metal4
-box values -3036 6103 11978 6303
+box values -3196 6103 12672 6303
 paint metal4
 box values -246 5576 -46 6203
 paint metal4
-box values 1178 5576 1378 6203
+box values 1338 5576 1538 6203
 paint metal4
-box values 2602 5576 2802 6203
+box values 2922 5576 3122 6203
 paint metal4
-box values 4026 5576 4226 6203
+box values 4506 5576 4706 6203
 paint metal4
-box values 5450 5576 5650 6203
+box values 6090 5576 6290 6203
 paint metal4
-box values 6874 5576 7074 6203
+box values 7674 5576 7874 6203
 paint metal4
-box values 8298 5576 8498 6203
+box values 9258 5576 9458 6203
 paint metal4
-box values 9722 5576 9922 6203
+box values 10842 5576 11042 6203
 paint metal4
-box values -3036 7357 11978 7557
+box values -3196 7357 12672 7557
 paint metal4
 box values -246 6830 -46 7457
 paint metal4
-box values 1178 6830 1378 7457
+box values 1338 6830 1538 7457
 paint metal4
-box values 2602 6830 2802 7457
+box values 2922 6830 3122 7457
 paint metal4
-box values 4026 6830 4226 7457
+box values 4506 6830 4706 7457
 paint metal4
-box values 5450 6830 5650 7457
+box values 6090 6830 6290 7457
 paint metal4
-box values 6874 6830 7074 7457
+box values 7674 6830 7874 7457
 paint metal4
-box values 8298 6830 8498 7457
+box values 9258 6830 9458 7457
 paint metal4
-box values 9722 6830 9922 7457
+box values 10842 6830 11042 7457
 paint metal4
-box values -3036 8611 11978 8811
+box values -3196 8611 12672 8811
 paint metal4
 box values -246 8084 -46 8711
 paint metal4
-box values 1178 8084 1378 8711
+box values 1338 8084 1538 8711
 paint metal4
-box values 2602 8084 2802 8711
+box values 2922 8084 3122 8711
 paint metal4
-box values 4026 8084 4226 8711
+box values 4506 8084 4706 8711
 paint metal4
-box values 5450 8084 5650 8711
+box values 6090 8084 6290 8711
 paint metal4
-box values 6874 8084 7074 8711
+box values 7674 8084 7874 8711
 paint metal4
-box values 8298 8084 8498 8711
+box values 9258 8084 9458 8711
 paint metal4
-box values 9722 8084 9922 8711
+box values 10842 8084 11042 8711
 paint metal4
-box values -1624 8931 11592 9051
+box values -1784 8931 12872 9051
 paint metal4
-box values -1464 8951 -1384 9031
+box values -1624 8951 -1544 9031
 paint via3
-box values 11352 8951 11432 9031
+box values 12632 8951 12712 9031
 paint via3
-box values -3696 9171 11978 9371
+box values -3856 9171 12672 9371
 paint metal4
-box values -3726 9141 -3466 9401
+box values -3886 9141 -3626 9401
 paint metal4
-box values -3714 9153 -3478 9389
+box values -3874 9153 -3638 9389
 paint via4
-box values -3696 10425 11978 10625
+box values -3856 10425 12672 10625
 paint metal4
-box values -3726 10395 -3466 10655
+box values -3886 10395 -3626 10655
 paint metal4
-box values -3714 10407 -3478 10643
+box values -3874 10407 -3638 10643
 paint via4
 box values -246 9898 -46 10525
 paint metal4
-box values 1178 9898 1378 10525
+box values 1338 9898 1538 10525
 paint metal4
-box values 2602 9898 2802 10525
+box values 2922 9898 3122 10525
 paint metal4
-box values 4026 9898 4226 10525
+box values 4506 9898 4706 10525
 paint metal4
-box values 5450 9898 5650 10525
+box values 6090 9898 6290 10525
 paint metal4
-box values 6874 9898 7074 10525
+box values 7674 9898 7874 10525
 paint metal4
-box values 8298 9898 8498 10525
+box values 9258 9898 9458 10525
 paint metal4
-box values 9722 9898 9922 10525
+box values 10842 9898 11042 10525
 paint metal4
-box values -3696 11679 11978 11879
+box values -3856 11679 12672 11879
 paint metal4
-box values -3726 11649 -3466 11909
+box values -3886 11649 -3626 11909
 paint metal4
-box values -3714 11661 -3478 11897
+box values -3874 11661 -3638 11897
 paint via4
 box values -246 11152 -46 11779
 paint metal4
-box values 1178 11152 1378 11779
+box values 1338 11152 1538 11779
 paint metal4
-box values 2602 11152 2802 11779
+box values 2922 11152 3122 11779
 paint metal4
-box values 4026 11152 4226 11779
+box values 4506 11152 4706 11779
 paint metal4
-box values 5450 11152 5650 11779
+box values 6090 11152 6290 11779
 paint metal4
-box values 6874 11152 7074 11779
+box values 7674 11152 7874 11779
 paint metal4
-box values 8298 11152 8498 11779
+box values 9258 11152 9458 11779
 paint metal4
-box values 9722 11152 9922 11779
+box values 10842 11152 11042 11779
 paint metal4
-box values -3036 3595 -2836 8811
+box values -3196 3595 -2996 8811
 paint metal4
-box values -3756 467 -3436 11939
+box values -3916 467 -3596 11939
 paint metal5
-box values -1378 5576 -1178 6203
+box values -1830 5576 -1630 6203
 paint metal4
-box values -2666 5446 -1916 5706
+box values -2826 5446 -2156 5706
+paint metal3
+box values -2826 5446 -2566 5706
 paint metal4
-box values -2654 5458 -2418 5694
+box values -2736 5536 -2656 5616
+paint via3
+box values -2814 5458 -2578 5694
 paint via4
-box values -3756 5416 -2376 5736
+box values -3916 5416 -2536 5736
 paint metal5
+box values -894 0 -814 12406
+paint metal3
+box values -894 834 -814 1674
+paint metal4
+box values -886 1222 -822 1286
+paint via3
+box values -1052 834 -526 1674
+paint metal2
+box values -882 1546 -826 1602
+paint via2
+box values -894 2088 -814 2928
+paint metal4
+box values -886 2476 -822 2540
+paint via3
+box values -1052 2088 -526 2928
+paint metal2
+box values -882 2800 -826 2856
+paint via2
+box values -894 3902 -814 4742
+paint metal4
+box values -886 4290 -822 4354
+paint via3
+box values -1052 3902 -526 4742
+paint metal2
+box values -882 4614 -826 4670
+paint via2
+box values -894 5156 -814 5996
+paint metal4
+box values -886 5544 -822 5608
+paint via3
+box values -1052 5156 -526 5996
+paint metal2
+box values -882 5868 -826 5924
+paint via2
+box values -894 6410 -814 7250
+paint metal4
+box values -886 6798 -822 6862
+paint via3
+box values -1052 6410 -526 7250
+paint metal2
+box values -882 7122 -826 7178
+paint via2
+box values -894 7664 -814 8504
+paint metal4
+box values -886 8052 -822 8116
+paint via3
+box values -1052 7664 -526 8504
+paint metal2
+box values -882 8376 -826 8432
+paint via2
+box values -894 9478 -814 10318
+paint metal4
+box values -886 9866 -822 9930
+paint via3
+box values -1052 9478 -526 10318
+paint metal2
+box values -882 10190 -826 10246
+paint via2
+box values -894 10732 -814 11572
+paint metal4
+box values -886 11120 -822 11184
+paint via3
+box values -1052 10732 -526 11572
+paint metal2
+box values -882 11444 -826 11500
+paint via2
+box values 690 0 770 12406
+paint metal3
+box values 690 834 770 1674
+paint metal4
+box values 698 1222 762 1286
+paint via3
+box values 532 834 1058 1674
+paint metal2
+box values 702 1546 758 1602
+paint via2
+box values 690 2088 770 2928
+paint metal4
+box values 698 2476 762 2540
+paint via3
+box values 532 2088 1058 2928
+paint metal2
+box values 702 2800 758 2856
+paint via2
+box values 690 3902 770 4742
+paint metal4
+box values 698 4290 762 4354
+paint via3
+box values 532 3902 1058 4742
+paint metal2
+box values 702 4614 758 4670
+paint via2
+box values 690 5156 770 5996
+paint metal4
+box values 698 5544 762 5608
+paint via3
+box values 532 5156 1058 5996
+paint metal2
+box values 702 5868 758 5924
+paint via2
+box values 690 6410 770 7250
+paint metal4
+box values 698 6798 762 6862
+paint via3
+box values 532 6410 1058 7250
+paint metal2
+box values 702 7122 758 7178
+paint via2
+box values 690 7664 770 8504
+paint metal4
+box values 698 8052 762 8116
+paint via3
+box values 532 7664 1058 8504
+paint metal2
+box values 702 8376 758 8432
+paint via2
+box values 690 9478 770 10318
+paint metal4
+box values 698 9866 762 9930
+paint via3
+box values 532 9478 1058 10318
+paint metal2
+box values 702 10190 758 10246
+paint via2
+box values 690 10732 770 11572
+paint metal4
+box values 698 11120 762 11184
+paint via3
+box values 532 10732 1058 11572
+paint metal2
+box values 702 11444 758 11500
+paint via2
+box values 2274 0 2354 12406
+paint metal3
+box values 2274 834 2354 1674
+paint metal4
+box values 2282 1222 2346 1286
+paint via3
+box values 2116 834 2642 1674
+paint metal2
+box values 2286 1546 2342 1602
+paint via2
+box values 2274 2088 2354 2928
+paint metal4
+box values 2282 2476 2346 2540
+paint via3
+box values 2116 2088 2642 2928
+paint metal2
+box values 2286 2800 2342 2856
+paint via2
+box values 2274 3902 2354 4742
+paint metal4
+box values 2282 4290 2346 4354
+paint via3
+box values 2116 3902 2642 4742
+paint metal2
+box values 2286 4614 2342 4670
+paint via2
+box values 2274 5156 2354 5996
+paint metal4
+box values 2282 5544 2346 5608
+paint via3
+box values 2116 5156 2642 5996
+paint metal2
+box values 2286 5868 2342 5924
+paint via2
+box values 2274 6410 2354 7250
+paint metal4
+box values 2282 6798 2346 6862
+paint via3
+box values 2116 6410 2642 7250
+paint metal2
+box values 2286 7122 2342 7178
+paint via2
+box values 2274 7664 2354 8504
+paint metal4
+box values 2282 8052 2346 8116
+paint via3
+box values 2116 7664 2642 8504
+paint metal2
+box values 2286 8376 2342 8432
+paint via2
+box values 2274 9478 2354 10318
+paint metal4
+box values 2282 9866 2346 9930
+paint via3
+box values 2116 9478 2642 10318
+paint metal2
+box values 2286 10190 2342 10246
+paint via2
+box values 2274 10732 2354 11572
+paint metal4
+box values 2282 11120 2346 11184
+paint via3
+box values 2116 10732 2642 11572
+paint metal2
+box values 2286 11444 2342 11500
+paint via2
+box values 3858 0 3938 12406
+paint metal3
+box values 3858 834 3938 1674
+paint metal4
+box values 3866 1222 3930 1286
+paint via3
+box values 3700 834 4226 1674
+paint metal2
+box values 3870 1546 3926 1602
+paint via2
+box values 3858 2088 3938 2928
+paint metal4
+box values 3866 2476 3930 2540
+paint via3
+box values 3700 2088 4226 2928
+paint metal2
+box values 3870 2800 3926 2856
+paint via2
+box values 3858 3902 3938 4742
+paint metal4
+box values 3866 4290 3930 4354
+paint via3
+box values 3700 3902 4226 4742
+paint metal2
+box values 3870 4614 3926 4670
+paint via2
+box values 3858 5156 3938 5996
+paint metal4
+box values 3866 5544 3930 5608
+paint via3
+box values 3700 5156 4226 5996
+paint metal2
+box values 3870 5868 3926 5924
+paint via2
+box values 3858 6410 3938 7250
+paint metal4
+box values 3866 6798 3930 6862
+paint via3
+box values 3700 6410 4226 7250
+paint metal2
+box values 3870 7122 3926 7178
+paint via2
+box values 3858 7664 3938 8504
+paint metal4
+box values 3866 8052 3930 8116
+paint via3
+box values 3700 7664 4226 8504
+paint metal2
+box values 3870 8376 3926 8432
+paint via2
+box values 3858 9478 3938 10318
+paint metal4
+box values 3866 9866 3930 9930
+paint via3
+box values 3700 9478 4226 10318
+paint metal2
+box values 3870 10190 3926 10246
+paint via2
+box values 3858 10732 3938 11572
+paint metal4
+box values 3866 11120 3930 11184
+paint via3
+box values 3700 10732 4226 11572
+paint metal2
+box values 3870 11444 3926 11500
+paint via2
+box values 5442 0 5522 12406
+paint metal3
+box values 5442 834 5522 1674
+paint metal4
+box values 5450 1222 5514 1286
+paint via3
+box values 5284 834 5810 1674
+paint metal2
+box values 5454 1546 5510 1602
+paint via2
+box values 5442 2088 5522 2928
+paint metal4
+box values 5450 2476 5514 2540
+paint via3
+box values 5284 2088 5810 2928
+paint metal2
+box values 5454 2800 5510 2856
+paint via2
+box values 5442 3902 5522 4742
+paint metal4
+box values 5450 4290 5514 4354
+paint via3
+box values 5284 3902 5810 4742
+paint metal2
+box values 5454 4614 5510 4670
+paint via2
+box values 5442 5156 5522 5996
+paint metal4
+box values 5450 5544 5514 5608
+paint via3
+box values 5284 5156 5810 5996
+paint metal2
+box values 5454 5868 5510 5924
+paint via2
+box values 5442 6410 5522 7250
+paint metal4
+box values 5450 6798 5514 6862
+paint via3
+box values 5284 6410 5810 7250
+paint metal2
+box values 5454 7122 5510 7178
+paint via2
+box values 5442 7664 5522 8504
+paint metal4
+box values 5450 8052 5514 8116
+paint via3
+box values 5284 7664 5810 8504
+paint metal2
+box values 5454 8376 5510 8432
+paint via2
+box values 5442 9478 5522 10318
+paint metal4
+box values 5450 9866 5514 9930
+paint via3
+box values 5284 9478 5810 10318
+paint metal2
+box values 5454 10190 5510 10246
+paint via2
+box values 5442 10732 5522 11572
+paint metal4
+box values 5450 11120 5514 11184
+paint via3
+box values 5284 10732 5810 11572
+paint metal2
+box values 5454 11444 5510 11500
+paint via2
+box values 7026 0 7106 12406
+paint metal3
+box values 7026 834 7106 1674
+paint metal4
+box values 7034 1222 7098 1286
+paint via3
+box values 6868 834 7394 1674
+paint metal2
+box values 7038 1546 7094 1602
+paint via2
+box values 7026 2088 7106 2928
+paint metal4
+box values 7034 2476 7098 2540
+paint via3
+box values 6868 2088 7394 2928
+paint metal2
+box values 7038 2800 7094 2856
+paint via2
+box values 7026 3902 7106 4742
+paint metal4
+box values 7034 4290 7098 4354
+paint via3
+box values 6868 3902 7394 4742
+paint metal2
+box values 7038 4614 7094 4670
+paint via2
+box values 7026 5156 7106 5996
+paint metal4
+box values 7034 5544 7098 5608
+paint via3
+box values 6868 5156 7394 5996
+paint metal2
+box values 7038 5868 7094 5924
+paint via2
+box values 7026 6410 7106 7250
+paint metal4
+box values 7034 6798 7098 6862
+paint via3
+box values 6868 6410 7394 7250
+paint metal2
+box values 7038 7122 7094 7178
+paint via2
+box values 7026 7664 7106 8504
+paint metal4
+box values 7034 8052 7098 8116
+paint via3
+box values 6868 7664 7394 8504
+paint metal2
+box values 7038 8376 7094 8432
+paint via2
+box values 7026 9478 7106 10318
+paint metal4
+box values 7034 9866 7098 9930
+paint via3
+box values 6868 9478 7394 10318
+paint metal2
+box values 7038 10190 7094 10246
+paint via2
+box values 7026 10732 7106 11572
+paint metal4
+box values 7034 11120 7098 11184
+paint via3
+box values 6868 10732 7394 11572
+paint metal2
+box values 7038 11444 7094 11500
+paint via2
+box values 8610 0 8690 12406
+paint metal3
+box values 8610 834 8690 1674
+paint metal4
+box values 8618 1222 8682 1286
+paint via3
+box values 8452 834 8978 1674
+paint metal2
+box values 8622 1546 8678 1602
+paint via2
+box values 8610 2088 8690 2928
+paint metal4
+box values 8618 2476 8682 2540
+paint via3
+box values 8452 2088 8978 2928
+paint metal2
+box values 8622 2800 8678 2856
+paint via2
+box values 8610 3902 8690 4742
+paint metal4
+box values 8618 4290 8682 4354
+paint via3
+box values 8452 3902 8978 4742
+paint metal2
+box values 8622 4614 8678 4670
+paint via2
+box values 8610 5156 8690 5996
+paint metal4
+box values 8618 5544 8682 5608
+paint via3
+box values 8452 5156 8978 5996
+paint metal2
+box values 8622 5868 8678 5924
+paint via2
+box values 8610 6410 8690 7250
+paint metal4
+box values 8618 6798 8682 6862
+paint via3
+box values 8452 6410 8978 7250
+paint metal2
+box values 8622 7122 8678 7178
+paint via2
+box values 8610 7664 8690 8504
+paint metal4
+box values 8618 8052 8682 8116
+paint via3
+box values 8452 7664 8978 8504
+paint metal2
+box values 8622 8376 8678 8432
+paint via2
+box values 8610 9478 8690 10318
+paint metal4
+box values 8618 9866 8682 9930
+paint via3
+box values 8452 9478 8978 10318
+paint metal2
+box values 8622 10190 8678 10246
+paint via2
+box values 8610 10732 8690 11572
+paint metal4
+box values 8618 11120 8682 11184
+paint via3
+box values 8452 10732 8978 11572
+paint metal2
+box values 8622 11444 8678 11500
+paint via2
+box values 10194 0 10274 12406
+paint metal3
+box values 10194 834 10274 1674
+paint metal4
+box values 10202 1222 10266 1286
+paint via3
+box values 10036 834 10562 1674
+paint metal2
+box values 10206 1546 10262 1602
+paint via2
+box values 10194 2088 10274 2928
+paint metal4
+box values 10202 2476 10266 2540
+paint via3
+box values 10036 2088 10562 2928
+paint metal2
+box values 10206 2800 10262 2856
+paint via2
+box values 10194 3902 10274 4742
+paint metal4
+box values 10202 4290 10266 4354
+paint via3
+box values 10036 3902 10562 4742
+paint metal2
+box values 10206 4614 10262 4670
+paint via2
+box values 10194 5156 10274 5996
+paint metal4
+box values 10202 5544 10266 5608
+paint via3
+box values 10036 5156 10562 5996
+paint metal2
+box values 10206 5868 10262 5924
+paint via2
+box values 10194 6410 10274 7250
+paint metal4
+box values 10202 6798 10266 6862
+paint via3
+box values 10036 6410 10562 7250
+paint metal2
+box values 10206 7122 10262 7178
+paint via2
+box values 10194 7664 10274 8504
+paint metal4
+box values 10202 8052 10266 8116
+paint via3
+box values 10036 7664 10562 8504
+paint metal2
+box values 10206 8376 10262 8432
+paint via2
+box values 10194 9478 10274 10318
+paint metal4
+box values 10202 9866 10266 9930
+paint via3
+box values 10036 9478 10562 10318
+paint metal2
+box values 10206 10190 10262 10246
+paint via2
+box values 10194 10732 10274 11572
+paint metal4
+box values 10202 11120 10266 11184
+paint via3
+box values 10036 10732 10562 11572
+paint metal2
+box values 10206 11444 10262 11500
+paint via2
+box values 11778 0 11858 12406
+paint metal3
+box values 11778 834 11858 1674
+paint metal4
+box values 11786 1222 11850 1286
+paint via3
+box values 11620 834 12146 1674
+paint metal2
+box values 11790 1546 11846 1602
+paint via2
+box values 11778 2088 11858 2928
+paint metal4
+box values 11786 2476 11850 2540
+paint via3
+box values 11620 2088 12146 2928
+paint metal2
+box values 11790 2800 11846 2856
+paint via2
+box values 11778 3902 11858 4742
+paint metal4
+box values 11786 4290 11850 4354
+paint via3
+box values 11620 3902 12146 4742
+paint metal2
+box values 11790 4614 11846 4670
+paint via2
+box values 11778 5156 11858 5996
+paint metal4
+box values 11786 5544 11850 5608
+paint via3
+box values 11620 5156 12146 5996
+paint metal2
+box values 11790 5868 11846 5924
+paint via2
+box values 11778 6410 11858 7250
+paint metal4
+box values 11786 6798 11850 6862
+paint via3
+box values 11620 6410 12146 7250
+paint metal2
+box values 11790 7122 11846 7178
+paint via2
+box values 11778 7664 11858 8504
+paint metal4
+box values 11786 8052 11850 8116
+paint via3
+box values 11620 7664 12146 8504
+paint metal2
+box values 11790 8376 11846 8432
+paint via2
+box values 11778 9478 11858 10318
+paint metal4
+box values 11786 9866 11850 9930
+paint via3
+box values 11620 9478 12146 10318
+paint metal2
+box values 11790 10190 11846 10246
+paint via2
+box values 11778 10732 11858 11572
+paint metal4
+box values 11786 11120 11850 11184
+paint via3
+box values 11620 10732 12146 11572
+paint metal2
+box values 11790 11444 11846 11500
+paint via2
 
 # PORTS
-box values 4921 13046 5041 13166
+box values 5481 13046 5601 13166
 label vss FreeSans 0.4 0 0 0 c metal1
 port make 15
-box values 12538 844 12658 964
+box values 13818 844 13938 964
 label bottom9 FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 12778 1044 12898 1164
+box values 14058 1044 14178 1164
 label bottom8 FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values 13018 1244 13138 1364
+box values 14298 1244 14418 1364
 label bottom7 FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 13258 1444 13378 1564
+box values 14538 1444 14658 1564
 label bottom6 FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 13498 2498 13618 2618
+box values 14778 2498 14898 2618
 label bottom5 FreeSans 0.4 0 0 0 c metal3
 port make 7
-box values 13738 3912 13858 4032
+box values 15018 3912 15138 4032
 label bottom4 FreeSans 0.4 0 0 0 c metal3
 port make 8
-box values 13978 4112 14098 4232
+box values 15258 4112 15378 4232
 label bottom3 FreeSans 0.4 0 0 0 c metal3
 port make 9
-box values 14218 4312 14338 4432
+box values 15498 4312 15618 4432
 label bottom2 FreeSans 0.4 0 0 0 c metal3
 port make 10
-box values 14458 4512 14578 4632
+box values 15738 4512 15858 4632
 label bottom1 FreeSans 0.4 0 0 0 c metal3
 port make 11
-box values 14698 5566 14818 5686
+box values 15978 5566 16098 5686
 label bottom0 FreeSans 0.4 0 0 0 c metal3
 port make 12
-box values 14938 10088 15058 10208
+box values 16218 10088 16338 10208
 label term_msb FreeSans 0.4 0 0 0 c metal3
 port make 13
-box values 15178 7020 15298 7140
+box values 16458 7020 16578 7140
 label term_lsb FreeSans 0.4 0 0 0 c metal3
 port make 14
-box values -3036 6103 -2836 6303
+box values -3196 6103 -2996 6303
 label vx FreeSans 0.4 0 0 0 c metal4
 port make 2
-box values -3756 6043 -3436 6363
+box values -3916 6043 -3596 6363
 label vout FreeSans 0.4 0 0 0 c metal5
 port make 1
 

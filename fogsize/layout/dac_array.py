@@ -21,7 +21,11 @@ SIDE_ROWS = {"msb": (0, 1), "lsb": (2, 3)}
 
 # GEOMETRY in nm, on the 5 nm grid
 GRID = 5
-GAP_X = 1200  # plate to plate: capm keeps 1.34 um from other metal3
+GAP_X = 2000  # plate to plate: a vss strip 0.4 um from one plate and 1.34 um from the next capm
+GAP_SHIELD = 400
+COVER_OVERLAP = 300  # gap cover under each plate edge
+GAP_SPACE = 400  # metal3 beside a wide plate
+CAPM_CLEARANCE = 1340  # capm to unrelated metal3
 GAP_Y = 1800  # room for the top-plate strap between rows
 STRAP_CLEARANCE = 400  # plate edge to strap, alike for every unit
 SHIELD_WIDTH = 600
@@ -35,6 +39,7 @@ BUS_PITCH = 1200
 BUS_OFFSET = 1500  # ring to the first bottom-plate bus
 STRAP_WIDTH = 1000
 M5_WIDTH = 1600
+VIA1 = 300
 VIA2 = 400
 VIA4 = 1180
 
@@ -197,7 +202,7 @@ def build(design):
             x, y = centre(row, column)
             drawing.instances.append(("unit", f"d_{row + 1}_{column + 1}", x // GRID, y // GRID, ""))
     bridge_x, bridge_y = centre(bridge_row, -1)
-    drawing.instances.append(("bridge", "cs", bridge_x // GRID, bridge_y // GRID, "h"))
+    drawing.instances.append(("bridge", "cs", bridge_x // GRID, bridge_y // GRID, ""))
 
     # dummies shorted, plates joined into one chain
     for row, column in dummies:
@@ -245,8 +250,12 @@ def build(design):
     drawing.square("via1", x + 500, ring_mid, VIA2)
 
     # bottom-plate lines under each row, buses right of the ring
+    # The lines run on metal1, under the plates inside the array and under a
+    # vss metal2 cover in each gap, so no top-plate metal sees them. They rise
+    # to metal2 between the dummy column and the ring.
     bus_x = {net: right + RING_WIDTH + BUS_OFFSET + k * BUS_PITCH
              for k, net in enumerate(BOTTOM_NETS)}
+    exit_x = centre(0, COLUMNS)[0] + unit.half_width + RING_CLEARANCE / 2
     bus_span = {}
     for row in range(ROWS):
         nets = []
@@ -261,10 +270,14 @@ def build(design):
             y = y_row + (k - (len(nets) - 1) / 2) * LINE_PITCH
             columns = [c for c in range(COLUMNS) if net_name(*units[(row, c)]) == net]
             first = centre(row, columns[0])[0] + unit.via2_lane()
-            drawing.box("metal2", first - 300, y - LINE_WIDTH / 2, bus_x[net] + 300, y + LINE_WIDTH / 2)
+            drawing.box("metal1", first, y - LINE_WIDTH / 2, exit_x + 200, y + LINE_WIDTH / 2)
             for column in columns:
-                x = centre(row, column)[0] + unit.via2_lane()
-                drawing.square("via2", x, y, VIA2)
+                lane = centre(row, column)[0] + unit.via2_lane()
+                drawing.box("metal2", lane - 500, y - 250, lane + 500, y + 250)
+                drawing.square("via2", lane - 250, y, VIA2)
+                drawing.square("via1", lane + 250, y, VIA1)
+            drawing.square("via1", exit_x, y, VIA1)
+            drawing.box("metal2", exit_x - 200, y - LINE_WIDTH / 2, bus_x[net] + 300, y + LINE_WIDTH / 2)
             drawing.square("via2", bus_x[net], y, VIA2)
             low, high = bus_span.get(net, (y, y))
             bus_span[net] = (min(low, y), max(high, y))
@@ -279,9 +292,9 @@ def build(design):
     # the ring: vx on a metal4 joint, vout on a metal5 bus beyond it.
     vx_joint = left - RING_WIDTH - 2500 - STRAP_WIDTH / 2
     vout_bus = vx_joint - STRAP_WIDTH / 2 - 2000 - M5_WIDTH / 2
-    # straps run on over the dummy column, as they do on the left, so that the
-    # last column sees the same strap as the others
-    strap_end = centre(0, COLUMNS)[0] + unit.half_width
+    # straps run on to the middle of the dummy column, so that the last column
+    # sees the same strap as the others and the lines leave far from its end
+    strap_end = centre(0, COLUMNS)[0]
     vx_lines, vout_lines = [], []
     for row in straps:
         for y, width, net, tabs in strap_lines(row):
@@ -309,17 +322,40 @@ def build(design):
     drawing.label("vx", "metal4", vx_joint, (row_y[3] + row_y[4]) / 2, STRAP_WIDTH)
     drawing.label("vout", "metal5", vout_bus, (row_y[3] + row_y[4]) / 2, M5_WIDTH)
 
-    # bridge capacitor: top plate to the strap above its row, bottom plate to
-    # the vout bus over metal5, which crosses the vx joint and nothing else of vx
+    # bridge capacitor: top plate to the strap above its row, bottom plate
+    # from its left edge to the vout bus over metal5, which crosses the vx
+    # joint and nothing else of vx
     tab_end = strap_lines(bridge_row)[0][0]
-    drawing.box("metal4", bridge_x - bridge.top_centre() - 500, bridge_y,
-                bridge_x - bridge.top_centre() + 500, tab_end)
-    stripe_inner = bridge_x - bridge.stripe()[0]
+    drawing.box("metal4", bridge_x + bridge.top_centre() - 500, bridge_y,
+                bridge_x + bridge.top_centre() + 500, tab_end)
     hop = left - RING_WIDTH - 1000
-    drawing.box("metal4", hop - 650, bridge_y - 650, stripe_inner, bridge_y + 650)
+    drawing.box("metal3", hop - 650, bridge_y - 650, bridge_x - bridge.half_width + 100, bridge_y + 650)
+    drawing.box("metal4", hop - 650, bridge_y - 650, hop + 650, bridge_y + 650)
+    drawing.square("via3", hop, bridge_y, 400)
     drawing.square("via4", hop, bridge_y, VIA4)
     drawing.box("metal5", vout_bus - M5_WIDTH / 2, bridge_y - M5_WIDTH / 2, hop + M5_WIDTH / 2,
                 bridge_y + M5_WIDTH / 2)
+
+    # gap shields
+    # Every unit sees the same vss metal on both sides: a metal3 strip in
+    # each column gap keeps neighbouring plates apart, a metal4 piece beside
+    # each bottom-plate contact stripe keeps it from the next unit's top
+    # plate, and a metal2 cover hides the lines below from both.
+    for column in range(-1, COLUMNS):
+        right_plate = centre(0, column + 1)[0] - unit.half_width
+        x1 = right_plate - (CAPM_CLEARANCE - 200)
+        x0 = x1 - GAP_SHIELD
+        left_plate = centre(0, column)[0] + max(unit.half_width, bridge.half_width)
+        if x0 - left_plate < GAP_SPACE:
+            raise ValueError(f"gap shield {x0 - left_plate} nm from the plate at column {column}")
+        drawing.box("metal3", x0, row_y[-1], x1, row_y[ROWS])
+        for row in range(ROWS):
+            y = row_y[row]
+            drawing.box("metal4", x0, y - unit.half_height + 100, x1, y + unit.half_height - 100)
+            drawing.square("via3", (x0 + x1) / 2, y, GAP_SHIELD - 80)
+            drawing.box("metal2", left_plate - COVER_OVERLAP, y - unit.half_height + 100,
+                        right_plate + COVER_OVERLAP, y + unit.half_height - 100)
+            drawing.square("via2", (x0 + x1) / 2, y + unit.half_height - 600, GAP_SHIELD - 120)
 
     return {
         "cell": CELL,

@@ -39,11 +39,12 @@ C_S replaces the dummy at row 3 of the left dummy column, mirrored so that its b
 
 ## Wiring
 
-- Bottom plates reach metal2 lines that run under each row, one line for each group present in the row, through a via2 between the capm and the bottom-plate contact stripe. The lines leave to the right, under the dummy column and the ring, to one metal3 bus per net. No top-plate metal lies over the lines outside the units.
+- Bottom plates reach metal1 lines that run under each row, one line for each group present in the row, through a via2 and via1 stack in the lane between the capm and the bottom-plate contact stripe. The lines leave to the right and rise to metal2 between the dummy column and the ring, then run to one metal3 bus per net.
 - Magic refuses a via4 on the MIM contact, so each top plate reaches a metal4 strap in the channel above its row through a metal4 tab.
-- Every unit sees a strap of its own top net just above and just below its plate, at the same distance (0.4 um), so the plate-to-strap parasitic is the same for every unit of a side. Where the MSB and LSB rows meet, the channel holds the vout strap, a vss shield and a vx strap, so vout and vx do not face each other there. Straps run on over both dummy columns.
-- vx straps are joined by a metal4 joint left of the ring. vout straps reach a metal5 bus further left. C_S's bottom plate reaches that bus over metal5, which crosses only the vx joint.
-- Dummies have their top and bottom plates shorted, and their plates are joined in metal3 into one chain tied to the ring through a via stack at the lower left corner.
+- Every unit sees a strap of its own top net just above and just below its plate, at the same distance (0.4 um), so the plate-to-strap parasitic is the same for every unit of a side. Where the MSB and LSB rows meet, the channel holds the vout strap, a vss shield and a vx strap, so vout and vx do not face each other there. Straps run on to the middle of both dummy columns.
+- vx straps are joined by a metal4 joint left of the ring. vout straps reach a metal5 bus further left. C_S's bottom plate leaves from its left edge in metal3 and reaches that bus over metal5, which crosses only the vx joint.
+- Each column gap holds vss metal on three levels: a metal3 strip between the plates, a metal4 piece beside each bottom-plate contact stripe, and a metal2 cover over the lines. Without them, units beside a dummy lost the coupling of their contact stripe to the next top plate, the unit beside C_S coupled straight to vout, and the lines coupled to the top plates through the gaps, each by 0.1 to 0.2 fF. The gap is 2 um wide because capm keeps 1.34 um from unrelated metal3.
+- Dummies have their top and bottom plates shorted, and their plates are joined in metal3 into one chain tied to the ring through a via stack at the lower left corner. The gap strips join that chain in the dummy rows.
 - The guard ring is a closed band of tap, li1 and metal1, 0.6 um wide, with one row of licon1 and one of mcon along its middle.
 
 ## Checks
@@ -56,4 +57,4 @@ C_S replaces the dummy at row 3 of the left dummy column, mirrored so that its b
 | guard-ring check | closed ring around every MIM, contacts and metal along it, on vss | `make build` |
 | tests/test_dac_array.py | unit counts, centroids, C_S's effective area, labels | pytest |
 
-The first extraction (signoff pex of the layout in this commit) shows a parasitic of about 2.5 fF from each unit's bottom plate to its own top net, which varies with position by up to 0.12 fF per unit, largest in the middle columns. No bench measures the resulting DNL yet. The linearity bench will judge it on the extracted weights, and the C_S trim will absorb the parasitic on vx.
+Signoff's pex netlist of this layout (`make check`) gives each unit about 2.33 fF of parasitic from its bottom plate to its own top net. Per unit, this parasitic differs between groups by up to 0.05 fF, and that spread comes from the wiring below the plates. On the layout before the gap shields the spread was 0.12 fF. We have not run a bench on these weights yet. Solving the extracted capacitances for the weight of each group and running the behavioural loop (fogsize.behavioural) gives a worst DNL of -0.45 LSB at 511/512 with nominal MIMs and no mismatch. About -0.2 LSB of that repeats at every 32-code carry and is left for the C_S trim. The linearity bench will judge this figure when it exists.
