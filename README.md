@@ -41,4 +41,6 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (docs/paper-comparison.md).
 
+`python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries.
+
 `make views` copies a fresh render over cells/ and layout/ after a change to a writer, a template or the sizes.
