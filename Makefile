@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install render views layout guard build signoff pending check clean
+.PHONY: all install size render views layout guard build signoff pending check clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -17,13 +17,22 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	mkdir -p build && touch $@
 
-# The committed cells/, layout/ and generated docs are views; signoff holds them equal to this render.
+# The committed sizes, cells/, layout/ and generated docs are views; signoff holds
+# them equal to this render. The layout is built from the committed sizes.
+size:
+	$(PYTHON) -m fogsize size --folder build/size
+
 render:
-	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/docs
+	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/docs $(RENDER)/design
+	$(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/docs/sizing.md > /dev/null
 	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
 	$(PYTHON) -m fogsize equations --write $(RENDER)/docs/paper-comparison.md
 
-views: render
+# Sizes first, because the array renders from the committed sizes.
+views:
+	$(MAKE) --no-print-directory render
+	cp $(RENDER)/design/sizes.toml design/
+	$(MAKE) --no-print-directory render
 	cp $(RENDER)/cells/*.spice cells/
 	cp $(RENDER)/layout/*.tcl layout/
 	cp $(RENDER)/docs/*.md docs/

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from fogsize import extracted, paper
+from fogsize import extracted, paper, sizer, spec
 
 
 def equations(arguments):
@@ -23,12 +23,36 @@ def weights(arguments):
     return 0
 
 
+def size(arguments):
+    try:
+        specification = spec.load(arguments.spec)
+        choices, _ = sizer.run(specification, Path(arguments.folder), arguments.vx_parasitic * 1e-15)
+    except (spec.SpecError, sizer.SizingError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    table = sizer.render_table(choices)
+    sys.stdout.write(table)
+    if arguments.sizes:
+        Path(arguments.sizes).write_text(sizer.render_toml(choices, arguments.spec))
+    if arguments.doc:
+        Path(arguments.doc).write_text(sizer.render_document(choices, table))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fogsize")
     commands = parser.add_subparsers(dest="command", required=True)
     table = commands.add_parser("equations", help="the paper's numbers beside ours")
     table.add_argument("--write", metavar="FILE", help="write the comparison document to FILE")
     table.set_defaults(run=equations)
+    sizing = commands.add_parser("size", help="first-cut device sizes from the specification")
+    sizing.add_argument("--spec", default=str(spec.SPEC))
+    sizing.add_argument("--vx-parasitic", type=float, default=0.0, metavar="FF",
+                        help="parasitic capacitance on vx, in fF, that the bridge capacitor absorbs")
+    sizing.add_argument("--folder", default="build/size", help="run folder of the characterisation")
+    sizing.add_argument("--sizes", metavar="FILE", help="write the sizes to FILE")
+    sizing.add_argument("--doc", metavar="FILE", help="write the sizing note to FILE")
+    sizing.set_defaults(run=size)
     solve = commands.add_parser("weights", help="bit weights and carry DNL of an array netlist")
     solve.add_argument("netlist")
     solve.add_argument("--cell", default="dac_array")

@@ -3,2004 +3,2004 @@ drc off
 snap internal
 
 # DEVICES
-set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.0 l 4.0]
-set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.06 l 4.07]
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.66 l 4.66]
+set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.73 l 4.74]
 load dac_array
 
 # PLACEMENT
-box values 0 1254 0 1254
+box values 0 1388 0 1388
 getcell $unit  child 0 0
 identify u_0_0
-box values 1584 1254 1584 1254
+box values 1718 1388 1718 1388
 getcell $unit  child 0 0
 identify u_0_1
-box values 3168 1254 3168 1254
+box values 3436 1388 3436 1388
 getcell $unit  child 0 0
 identify u_0_2
-box values 4752 1254 4752 1254
+box values 5154 1388 5154 1388
 getcell $unit  child 0 0
 identify u_0_3
-box values 6336 1254 6336 1254
+box values 6872 1388 6872 1388
 getcell $unit  child 0 0
 identify u_0_4
-box values 7920 1254 7920 1254
+box values 8590 1388 8590 1388
 getcell $unit  child 0 0
 identify u_0_5
-box values 9504 1254 9504 1254
+box values 10308 1388 10308 1388
 getcell $unit  child 0 0
 identify u_0_6
-box values 11088 1254 11088 1254
+box values 12026 1388 12026 1388
 getcell $unit  child 0 0
 identify u_0_7
-box values 0 2508 0 2508
+box values 0 2776 0 2776
 getcell $unit  child 0 0
 identify u_1_0
-box values 1584 2508 1584 2508
+box values 1718 2776 1718 2776
 getcell $unit  child 0 0
 identify u_1_1
-box values 3168 2508 3168 2508
+box values 3436 2776 3436 2776
 getcell $unit  child 0 0
 identify u_1_2
-box values 4752 2508 4752 2508
+box values 5154 2776 5154 2776
 getcell $unit  child 0 0
 identify u_1_3
-box values 6336 2508 6336 2508
+box values 6872 2776 6872 2776
 getcell $unit  child 0 0
 identify u_1_4
-box values 7920 2508 7920 2508
+box values 8590 2776 8590 2776
 getcell $unit  child 0 0
 identify u_1_5
-box values 9504 2508 9504 2508
+box values 10308 2776 10308 2776
 getcell $unit  child 0 0
 identify u_1_6
-box values 11088 2508 11088 2508
+box values 12026 2776 12026 2776
 getcell $unit  child 0 0
 identify u_1_7
-box values 0 4322 0 4322
+box values 0 4724 0 4724
 getcell $unit  child 0 0
 identify u_2_0
-box values 1584 4322 1584 4322
+box values 1718 4724 1718 4724
 getcell $unit  child 0 0
 identify u_2_1
-box values 3168 4322 3168 4322
+box values 3436 4724 3436 4724
 getcell $unit  child 0 0
 identify u_2_2
-box values 4752 4322 4752 4322
+box values 5154 4724 5154 4724
 getcell $unit  child 0 0
 identify u_2_3
-box values 6336 4322 6336 4322
+box values 6872 4724 6872 4724
 getcell $unit  child 0 0
 identify u_2_4
-box values 7920 4322 7920 4322
+box values 8590 4724 8590 4724
 getcell $unit  child 0 0
 identify u_2_5
-box values 9504 4322 9504 4322
+box values 10308 4724 10308 4724
 getcell $unit  child 0 0
 identify u_2_6
-box values 11088 4322 11088 4322
+box values 12026 4724 12026 4724
 getcell $unit  child 0 0
 identify u_2_7
-box values 0 5576 0 5576
+box values 0 6112 0 6112
 getcell $unit  child 0 0
 identify u_3_0
-box values 1584 5576 1584 5576
+box values 1718 6112 1718 6112
 getcell $unit  child 0 0
 identify u_3_1
-box values 3168 5576 3168 5576
+box values 3436 6112 3436 6112
 getcell $unit  child 0 0
 identify u_3_2
-box values 4752 5576 4752 5576
+box values 5154 6112 5154 6112
 getcell $unit  child 0 0
 identify u_3_3
-box values 6336 5576 6336 5576
+box values 6872 6112 6872 6112
 getcell $unit  child 0 0
 identify u_3_4
-box values 7920 5576 7920 5576
+box values 8590 6112 8590 6112
 getcell $unit  child 0 0
 identify u_3_5
-box values 9504 5576 9504 5576
+box values 10308 6112 10308 6112
 getcell $unit  child 0 0
 identify u_3_6
-box values 11088 5576 11088 5576
+box values 12026 6112 12026 6112
 getcell $unit  child 0 0
 identify u_3_7
-box values 0 6830 0 6830
+box values 0 7500 0 7500
 getcell $unit  child 0 0
 identify u_4_0
-box values 1584 6830 1584 6830
+box values 1718 7500 1718 7500
 getcell $unit  child 0 0
 identify u_4_1
-box values 3168 6830 3168 6830
+box values 3436 7500 3436 7500
 getcell $unit  child 0 0
 identify u_4_2
-box values 4752 6830 4752 6830
+box values 5154 7500 5154 7500
 getcell $unit  child 0 0
 identify u_4_3
-box values 6336 6830 6336 6830
+box values 6872 7500 6872 7500
 getcell $unit  child 0 0
 identify u_4_4
-box values 7920 6830 7920 6830
+box values 8590 7500 8590 7500
 getcell $unit  child 0 0
 identify u_4_5
-box values 9504 6830 9504 6830
+box values 10308 7500 10308 7500
 getcell $unit  child 0 0
 identify u_4_6
-box values 11088 6830 11088 6830
+box values 12026 7500 12026 7500
 getcell $unit  child 0 0
 identify u_4_7
-box values 0 8084 0 8084
+box values 0 8888 0 8888
 getcell $unit  child 0 0
 identify u_5_0
-box values 1584 8084 1584 8084
+box values 1718 8888 1718 8888
 getcell $unit  child 0 0
 identify u_5_1
-box values 3168 8084 3168 8084
+box values 3436 8888 3436 8888
 getcell $unit  child 0 0
 identify u_5_2
-box values 4752 8084 4752 8084
+box values 5154 8888 5154 8888
 getcell $unit  child 0 0
 identify u_5_3
-box values 6336 8084 6336 8084
+box values 6872 8888 6872 8888
 getcell $unit  child 0 0
 identify u_5_4
-box values 7920 8084 7920 8084
+box values 8590 8888 8590 8888
 getcell $unit  child 0 0
 identify u_5_5
-box values 9504 8084 9504 8084
+box values 10308 8888 10308 8888
 getcell $unit  child 0 0
 identify u_5_6
-box values 11088 8084 11088 8084
+box values 12026 8888 12026 8888
 getcell $unit  child 0 0
 identify u_5_7
-box values 0 9898 0 9898
+box values 0 10836 0 10836
 getcell $unit  child 0 0
 identify u_6_0
-box values 1584 9898 1584 9898
+box values 1718 10836 1718 10836
 getcell $unit  child 0 0
 identify u_6_1
-box values 3168 9898 3168 9898
+box values 3436 10836 3436 10836
 getcell $unit  child 0 0
 identify u_6_2
-box values 4752 9898 4752 9898
+box values 5154 10836 5154 10836
 getcell $unit  child 0 0
 identify u_6_3
-box values 6336 9898 6336 9898
+box values 6872 10836 6872 10836
 getcell $unit  child 0 0
 identify u_6_4
-box values 7920 9898 7920 9898
+box values 8590 10836 8590 10836
 getcell $unit  child 0 0
 identify u_6_5
-box values 9504 9898 9504 9898
+box values 10308 10836 10308 10836
 getcell $unit  child 0 0
 identify u_6_6
-box values 11088 9898 11088 9898
+box values 12026 10836 12026 10836
 getcell $unit  child 0 0
 identify u_6_7
-box values 0 11152 0 11152
+box values 0 12224 0 12224
 getcell $unit  child 0 0
 identify u_7_0
-box values 1584 11152 1584 11152
+box values 1718 12224 1718 12224
 getcell $unit  child 0 0
 identify u_7_1
-box values 3168 11152 3168 11152
+box values 3436 12224 3436 12224
 getcell $unit  child 0 0
 identify u_7_2
-box values 4752 11152 4752 11152
+box values 5154 12224 5154 12224
 getcell $unit  child 0 0
 identify u_7_3
-box values 6336 11152 6336 11152
+box values 6872 12224 6872 12224
 getcell $unit  child 0 0
 identify u_7_4
-box values 7920 11152 7920 11152
+box values 8590 12224 8590 12224
 getcell $unit  child 0 0
 identify u_7_5
-box values 9504 11152 9504 11152
+box values 10308 12224 10308 12224
 getcell $unit  child 0 0
 identify u_7_6
-box values 11088 11152 11088 11152
+box values 12026 12224 12026 12224
 getcell $unit  child 0 0
 identify u_7_7
-box values -1584 0 -1584 0
+box values -1718 0 -1718 0
 getcell $unit  child 0 0
 identify d_0_0
 box values 0 0 0 0
 getcell $unit  child 0 0
 identify d_0_1
-box values 1584 0 1584 0
+box values 1718 0 1718 0
 getcell $unit  child 0 0
 identify d_0_2
-box values 3168 0 3168 0
+box values 3436 0 3436 0
 getcell $unit  child 0 0
 identify d_0_3
-box values 4752 0 4752 0
+box values 5154 0 5154 0
 getcell $unit  child 0 0
 identify d_0_4
-box values 6336 0 6336 0
+box values 6872 0 6872 0
 getcell $unit  child 0 0
 identify d_0_5
-box values 7920 0 7920 0
+box values 8590 0 8590 0
 getcell $unit  child 0 0
 identify d_0_6
-box values 9504 0 9504 0
+box values 10308 0 10308 0
 getcell $unit  child 0 0
 identify d_0_7
-box values 11088 0 11088 0
+box values 12026 0 12026 0
 getcell $unit  child 0 0
 identify d_0_8
-box values 12672 0 12672 0
+box values 13744 0 13744 0
 getcell $unit  child 0 0
 identify d_0_9
-box values -1584 1254 -1584 1254
+box values -1718 1388 -1718 1388
 getcell $unit  child 0 0
 identify d_1_0
-box values 12672 1254 12672 1254
+box values 13744 1388 13744 1388
 getcell $unit  child 0 0
 identify d_1_9
-box values -1584 2508 -1584 2508
+box values -1718 2776 -1718 2776
 getcell $unit  child 0 0
 identify d_2_0
-box values 12672 2508 12672 2508
+box values 13744 2776 13744 2776
 getcell $unit  child 0 0
 identify d_2_9
-box values -1584 4322 -1584 4322
+box values -1718 4724 -1718 4724
 getcell $unit  child 0 0
 identify d_3_0
-box values 12672 4322 12672 4322
+box values 13744 4724 13744 4724
 getcell $unit  child 0 0
 identify d_3_9
-box values 12672 5576 12672 5576
+box values 13744 6112 13744 6112
 getcell $unit  child 0 0
 identify d_4_9
-box values -1584 6830 -1584 6830
+box values -1718 7500 -1718 7500
 getcell $unit  child 0 0
 identify d_5_0
-box values 12672 6830 12672 6830
+box values 13744 7500 13744 7500
 getcell $unit  child 0 0
 identify d_5_9
-box values -1584 8084 -1584 8084
+box values -1718 8888 -1718 8888
 getcell $unit  child 0 0
 identify d_6_0
-box values 12672 8084 12672 8084
+box values 13744 8888 13744 8888
 getcell $unit  child 0 0
 identify d_6_9
-box values -1584 9898 -1584 9898
+box values -1718 10836 -1718 10836
 getcell $unit  child 0 0
 identify d_7_0
-box values 12672 9898 12672 9898
+box values 13744 10836 13744 10836
 getcell $unit  child 0 0
 identify d_7_9
-box values -1584 11152 -1584 11152
+box values -1718 12224 -1718 12224
 getcell $unit  child 0 0
 identify d_8_0
-box values 12672 11152 12672 11152
+box values 13744 12224 13744 12224
 getcell $unit  child 0 0
 identify d_8_9
-box values -1584 12406 -1584 12406
+box values -1718 13612 -1718 13612
 getcell $unit  child 0 0
 identify d_9_0
-box values 0 12406 0 12406
+box values 0 13612 0 13612
 getcell $unit  child 0 0
 identify d_9_1
-box values 1584 12406 1584 12406
+box values 1718 13612 1718 13612
 getcell $unit  child 0 0
 identify d_9_2
-box values 3168 12406 3168 12406
+box values 3436 13612 3436 13612
 getcell $unit  child 0 0
 identify d_9_3
-box values 4752 12406 4752 12406
+box values 5154 13612 5154 13612
 getcell $unit  child 0 0
 identify d_9_4
-box values 6336 12406 6336 12406
+box values 6872 13612 6872 13612
 getcell $unit  child 0 0
 identify d_9_5
-box values 7920 12406 7920 12406
+box values 8590 13612 8590 13612
 getcell $unit  child 0 0
 identify d_9_6
-box values 9504 12406 9504 12406
+box values 10308 13612 10308 13612
 getcell $unit  child 0 0
 identify d_9_7
-box values 11088 12406 11088 12406
+box values 12026 13612 12026 13612
 getcell $unit  child 0 0
 identify d_9_8
-box values 12672 12406 12672 12406
+box values 13744 13612 13744 13612
 getcell $unit  child 0 0
 identify d_9_9
-box values -1584 5576 -1584 5576
+box values -1718 6112 -1718 6112
 getcell $bridge  child 0 0
 identify cs
 
 # WIRING
-box values -1730 -100 -1022 100
+box values -1864 -100 -1090 100
 paint metal4
-box values -146 -100 562 100
+box values -146 -100 628 100
 paint metal4
-box values 1438 -100 2146 100
+box values 1572 -100 2346 100
 paint metal4
-box values 3022 -100 3730 100
+box values 3290 -100 4064 100
 paint metal4
-box values 4606 -100 5314 100
+box values 5008 -100 5782 100
 paint metal4
-box values 6190 -100 6898 100
+box values 6726 -100 7500 100
 paint metal4
-box values 7774 -100 8482 100
+box values 8444 -100 9218 100
 paint metal4
-box values 9358 -100 10066 100
+box values 10162 -100 10936 100
 paint metal4
-box values 10942 -100 11650 100
+box values 11880 -100 12654 100
 paint metal4
-box values 12526 -100 13234 100
+box values 13598 -100 14372 100
 paint metal4
-box values -1730 1154 -1022 1354
+box values -1864 1288 -1090 1488
 paint metal4
-box values 12526 1154 13234 1354
+box values 13598 1288 14372 1488
 paint metal4
-box values -1730 2408 -1022 2608
+box values -1864 2676 -1090 2876
 paint metal4
-box values 12526 2408 13234 2608
+box values 13598 2676 14372 2876
 paint metal4
-box values -1730 4222 -1022 4422
+box values -1864 4624 -1090 4824
 paint metal4
-box values 12526 4222 13234 4422
+box values 13598 4624 14372 4824
 paint metal4
-box values 12526 5476 13234 5676
+box values 13598 6012 14372 6212
 paint metal4
-box values -1730 6730 -1022 6930
+box values -1864 7400 -1090 7600
 paint metal4
-box values 12526 6730 13234 6930
+box values 13598 7400 14372 7600
 paint metal4
-box values -1730 7984 -1022 8184
+box values -1864 8788 -1090 8988
 paint metal4
-box values 12526 7984 13234 8184
+box values 13598 8788 14372 8988
 paint metal4
-box values -1730 9798 -1022 9998
+box values -1864 10736 -1090 10936
 paint metal4
-box values 12526 9798 13234 9998
+box values 13598 10736 14372 10936
 paint metal4
-box values -1730 11052 -1022 11252
+box values -1864 12124 -1090 12324
 paint metal4
-box values 12526 11052 13234 11252
+box values 13598 12124 14372 12324
 paint metal4
-box values -1730 12306 -1022 12506
+box values -1864 13512 -1090 13712
 paint metal4
-box values -146 12306 562 12506
+box values -146 13512 628 13712
 paint metal4
-box values 1438 12306 2146 12506
+box values 1572 13512 2346 13712
 paint metal4
-box values 3022 12306 3730 12506
+box values 3290 13512 4064 13712
 paint metal4
-box values 4606 12306 5314 12506
+box values 5008 13512 5782 13712
 paint metal4
-box values 6190 12306 6898 12506
+box values 6726 13512 7500 13712
 paint metal4
-box values 7774 12306 8482 12506
+box values 8444 13512 9218 13712
 paint metal4
-box values 9358 12306 10066 12506
+box values 10162 13512 10936 13712
 paint metal4
-box values 10942 12306 11650 12506
+box values 11880 13512 12654 13712
 paint metal4
-box values 12526 12306 13234 12506
+box values 13598 13512 14372 13712
 paint metal4
-box values -1584 -440 0 440
+box values -1718 -506 0 506
 paint metal3
-box values -2170 0 -998 1254
+box values -2370 0 -1066 1388
 paint metal3
-box values 0 -440 1584 440
+box values 0 -506 1718 506
 paint metal3
-box values 1584 -440 3168 440
+box values 1718 -506 3436 506
 paint metal3
-box values 3168 -440 4752 440
+box values 3436 -506 5154 506
 paint metal3
-box values 4752 -440 6336 440
+box values 5154 -506 6872 506
 paint metal3
-box values 6336 -440 7920 440
+box values 6872 -506 8590 506
 paint metal3
-box values 7920 -440 9504 440
+box values 8590 -506 10308 506
 paint metal3
-box values 9504 -440 11088 440
+box values 10308 -506 12026 506
 paint metal3
-box values 11088 -440 12672 440
+box values 12026 -506 13744 506
 paint metal3
-box values 12086 0 13258 1254
+box values 13092 0 14396 1388
 paint metal3
-box values -2170 1254 -998 2508
+box values -2370 1388 -1066 2776
 paint metal3
-box values 12086 1254 13258 2508
+box values 13092 1388 14396 2776
 paint metal3
-box values -2170 2508 -998 4322
+box values -2370 2776 -1066 4724
 paint metal3
-box values 12086 2508 13258 4322
+box values 13092 2776 14396 4724
 paint metal3
-box values 12086 4322 13258 5576
+box values 13092 4724 14396 6112
 paint metal3
-box values 12086 5576 13258 6830
+box values 13092 6112 14396 7500
 paint metal3
-box values -2170 6830 -998 8084
+box values -2370 7500 -1066 8888
 paint metal3
-box values 12086 6830 13258 8084
+box values 13092 7500 14396 8888
 paint metal3
-box values -2170 8084 -998 9898
+box values -2370 8888 -1066 10836
 paint metal3
-box values 12086 8084 13258 9898
+box values 13092 8888 14396 10836
 paint metal3
-box values -2170 9898 -998 11152
+box values -2370 10836 -1066 12224
 paint metal3
-box values 12086 9898 13258 11152
+box values 13092 10836 14396 12224
 paint metal3
-box values -2170 11152 -998 12406
+box values -2370 12224 -1066 13612
 paint metal3
-box values 12086 11152 13258 12406
+box values 13092 12224 14396 13612
 paint metal3
-box values -1584 11966 0 12846
+box values -1718 13106 0 14118
 paint metal3
-box values 0 11966 1584 12846
+box values 0 13106 1718 14118
 paint metal3
-box values 1584 11966 3168 12846
+box values 1718 13106 3436 14118
 paint metal3
-box values 3168 11966 4752 12846
+box values 3436 13106 5154 14118
 paint metal3
-box values 4752 11966 6336 12846
+box values 5154 13106 6872 14118
 paint metal3
-box values 6336 11966 7920 12846
+box values 6872 13106 8590 14118
 paint metal3
-box values 7920 11966 9504 12846
+box values 8590 13106 10308 14118
 paint metal3
-box values 9504 11966 11088 12846
+box values 10308 13106 12026 14118
 paint metal3
-box values 11088 11966 12672 12846
+box values 12026 13106 13744 14118
 paint metal3
-box values -2496 -760 13578 -640
+box values -2697 -826 14716 -706
 paint psubdiff
-box values -2496 -760 13578 -640
+box values -2697 -826 14716 -706
 paint locali
-box values -2496 -760 13578 -640
+box values -2697 -826 14716 -706
 paint metal1
-box values -2496 13046 13578 13166
+box values -2697 14318 14716 14438
 paint psubdiff
-box values -2496 13046 13578 13166
+box values -2697 14318 14716 14438
 paint locali
-box values -2496 13046 13578 13166
+box values -2697 14318 14716 14438
 paint metal1
-box values -2496 -760 -2376 13166
+box values -2697 -826 -2577 14438
 paint psubdiff
-box values -2496 -760 -2376 13166
+box values -2697 -826 -2577 14438
 paint locali
-box values -2496 -760 -2376 13166
+box values -2697 -826 -2577 14438
 paint metal1
-box values 13458 -760 13578 13166
+box values 14596 -826 14716 14438
 paint psubdiff
-box values 13458 -760 13578 13166
+box values 14596 -826 14716 14438
 paint locali
-box values 13458 -760 13578 13166
+box values 14596 -826 14716 14438
 paint metal1
-box values -2453 -717 13535 -683
+box values -2654 -783 14673 -749
 paint psubdiffcont
-box values -2453 13089 13535 13123
+box values -2654 14361 14673 14395
 paint psubdiffcont
-box values -2453 -683 -2419 13089
+box values -2654 -749 -2620 14361
 paint psubdiffcont
-box values 13501 -683 13535 13089
+box values 14639 -749 14673 14361
 paint psubdiffcont
-box values -2453 -717 13535 -683
+box values -2654 -783 14673 -749
 paint viali
-box values -2453 13089 13535 13123
+box values -2654 14361 14673 14395
 paint viali
-box values -2453 -683 -2419 13089
+box values -2654 -749 -2620 14361
 paint viali
-box values 13501 -683 13535 13089
+box values 14639 -749 14673 14361
 paint viali
-box values -1784 -760 -1384 -420
+box values -1918 -826 -1518 -486
 paint metal3
-box values -1764 -760 -1404 -640
+box values -1898 -826 -1538 -706
 paint metal2
-box values -1724 -740 -1644 -660
+box values -1858 -806 -1778 -726
 paint via2
-box values -1524 -740 -1444 -660
+box values -1658 -806 -1578 -726
 paint via1
-box values 370 914 13398 994
+box values 436 1048 14536 1128
 paint metal1
-box values 270 904 470 1004
+box values 336 1038 536 1138
 paint metal2
-box values 280 914 360 994
+box values 346 1048 426 1128
 paint via2
-box values 390 924 450 984
+box values 456 1058 516 1118
 paint via1
-box values 3438 904 3638 1004
+box values 3772 1038 3972 1138
 paint metal2
-box values 3448 914 3528 994
+box values 3782 1048 3862 1128
 paint via2
-box values 3558 924 3618 984
+box values 3892 1058 3952 1118
 paint via1
-box values 8190 904 8390 1004
+box values 8926 1038 9126 1138
 paint metal2
-box values 8200 914 8280 994
+box values 8936 1048 9016 1128
 paint via2
-box values 8310 924 8370 984
+box values 9046 1058 9106 1118
 paint via1
-box values 11358 904 11558 1004
+box values 12362 1038 12562 1138
 paint metal2
-box values 11368 914 11448 994
+box values 12372 1048 12452 1128
 paint via2
-box values 11478 924 11538 984
+box values 12482 1058 12542 1118
 paint via1
-box values 13328 924 13388 984
+box values 14466 1058 14526 1118
 paint via1
-box values 13318 914 13938 994
+box values 14456 1048 15076 1128
 paint metal2
-box values 13838 914 13918 994
+box values 14976 1048 15056 1128
 paint via2
-box values 1954 1114 13398 1194
+box values 2154 1248 14536 1328
 paint metal1
-box values 1854 1104 2054 1204
+box values 2054 1238 2254 1338
 paint metal2
-box values 1864 1114 1944 1194
+box values 2064 1248 2144 1328
 paint via2
-box values 1974 1124 2034 1184
+box values 2174 1258 2234 1318
 paint via1
-box values 9774 1104 9974 1204
+box values 10644 1238 10844 1338
 paint metal2
-box values 9784 1114 9864 1194
+box values 10654 1248 10734 1328
 paint via2
-box values 9894 1124 9954 1184
+box values 10764 1258 10824 1318
 paint via1
-box values 13328 1124 13388 1184
+box values 14466 1258 14526 1318
 paint via1
-box values 13318 1114 14178 1194
+box values 14456 1248 15316 1328
 paint metal2
-box values 14078 1114 14158 1194
+box values 15216 1248 15296 1328
 paint via2
-box values 5122 1314 13398 1394
+box values 5590 1448 14536 1528
 paint metal1
-box values 5022 1304 5222 1404
+box values 5490 1438 5690 1538
 paint metal2
-box values 5032 1314 5112 1394
+box values 5500 1448 5580 1528
 paint via2
-box values 5142 1324 5202 1384
+box values 5610 1458 5670 1518
 paint via1
-box values 13328 1324 13388 1384
+box values 14466 1458 14526 1518
 paint via1
-box values 13318 1314 14418 1394
+box values 14456 1448 15556 1528
 paint metal2
-box values 14318 1314 14398 1394
+box values 15456 1448 15536 1528
 paint via2
-box values 6706 1514 13398 1594
+box values 7308 1648 14536 1728
 paint metal1
-box values 6606 1504 6806 1604
+box values 7208 1638 7408 1738
 paint metal2
-box values 6616 1514 6696 1594
+box values 7218 1648 7298 1728
 paint via2
-box values 6726 1524 6786 1584
+box values 7328 1658 7388 1718
 paint via1
-box values 13328 1524 13388 1584
+box values 14466 1658 14526 1718
 paint via1
-box values 13318 1514 14658 1594
+box values 14456 1648 15796 1728
 paint metal2
-box values 14558 1514 14638 1594
+box values 15696 1648 15776 1728
 paint via2
-box values 370 2168 13398 2248
+box values 436 2436 14536 2516
 paint metal1
-box values 270 2158 470 2258
+box values 336 2426 536 2526
 paint metal2
-box values 280 2168 360 2248
+box values 346 2436 426 2516
 paint via2
-box values 390 2178 450 2238
+box values 456 2446 516 2506
 paint via1
-box values 11358 2158 11558 2258
+box values 12362 2426 12562 2526
 paint metal2
-box values 11368 2168 11448 2248
+box values 12372 2436 12452 2516
 paint via2
-box values 11478 2178 11538 2238
+box values 12482 2446 12542 2506
 paint via1
-box values 13328 2178 13388 2238
+box values 14466 2446 14526 2506
 paint via1
-box values 13318 2168 14178 2248
+box values 14456 2436 15316 2516
 paint metal2
-box values 14078 2168 14158 2248
+box values 15216 2436 15296 2516
 paint via2
-box values 1954 2368 13398 2448
+box values 2154 2636 14536 2716
 paint metal1
-box values 1854 2358 2054 2458
+box values 2054 2626 2254 2726
 paint metal2
-box values 1864 2368 1944 2448
+box values 2064 2636 2144 2716
 paint via2
-box values 1974 2378 2034 2438
+box values 2174 2646 2234 2706
 paint via1
-box values 3438 2358 3638 2458
+box values 3772 2626 3972 2726
 paint metal2
-box values 3448 2368 3528 2448
+box values 3782 2636 3862 2716
 paint via2
-box values 3558 2378 3618 2438
+box values 3892 2646 3952 2706
 paint via1
-box values 8190 2358 8390 2458
+box values 8926 2626 9126 2726
 paint metal2
-box values 8200 2368 8280 2448
+box values 8936 2636 9016 2716
 paint via2
-box values 8310 2378 8370 2438
+box values 9046 2646 9106 2706
 paint via1
-box values 9774 2358 9974 2458
+box values 10644 2626 10844 2726
 paint metal2
-box values 9784 2368 9864 2448
+box values 10654 2636 10734 2716
 paint via2
-box values 9894 2378 9954 2438
+box values 10764 2646 10824 2706
 paint via1
-box values 13328 2378 13388 2438
+box values 14466 2646 14526 2706
 paint via1
-box values 13318 2368 13938 2448
+box values 14456 2636 15076 2716
 paint metal2
-box values 13838 2368 13918 2448
+box values 14976 2636 15056 2716
 paint via2
-box values 5122 2568 13398 2648
+box values 5590 2836 14536 2916
 paint metal1
-box values 5022 2558 5222 2658
+box values 5490 2826 5690 2926
 paint metal2
-box values 5032 2568 5112 2648
+box values 5500 2836 5580 2916
 paint via2
-box values 5142 2578 5202 2638
+box values 5610 2846 5670 2906
 paint via1
-box values 13328 2578 13388 2638
+box values 14466 2846 14526 2906
 paint via1
-box values 13318 2568 14898 2648
+box values 14456 2836 16036 2916
 paint metal2
-box values 14798 2568 14878 2648
+box values 15936 2836 16016 2916
 paint via2
-box values 6706 2768 13398 2848
+box values 7308 3036 14536 3116
 paint metal1
-box values 6606 2758 6806 2858
+box values 7208 3026 7408 3126
 paint metal2
-box values 6616 2768 6696 2848
+box values 7218 3036 7298 3116
 paint via2
-box values 6726 2778 6786 2838
+box values 7328 3046 7388 3106
 paint via1
-box values 13328 2778 13388 2838
+box values 14466 3046 14526 3106
 paint via1
-box values 13318 2768 14418 2848
+box values 14456 3036 15556 3116
 paint metal2
-box values 14318 2768 14398 2848
+box values 15456 3036 15536 3116
 paint via2
-box values 370 3982 13398 4062
+box values 436 4384 14536 4464
 paint metal1
-box values 270 3972 470 4072
+box values 336 4374 536 4474
 paint metal2
-box values 280 3982 360 4062
+box values 346 4384 426 4464
 paint via2
-box values 390 3992 450 4052
+box values 456 4394 516 4454
 paint via1
-box values 3438 3972 3638 4072
+box values 3772 4374 3972 4474
 paint metal2
-box values 3448 3982 3528 4062
+box values 3782 4384 3862 4464
 paint via2
-box values 3558 3992 3618 4052
+box values 3892 4394 3952 4454
 paint via1
-box values 8190 3972 8390 4072
+box values 8926 4374 9126 4474
 paint metal2
-box values 8200 3982 8280 4062
+box values 8936 4384 9016 4464
 paint via2
-box values 8310 3992 8370 4052
+box values 9046 4394 9106 4454
 paint via1
-box values 11358 3972 11558 4072
+box values 12362 4374 12562 4474
 paint metal2
-box values 11368 3982 11448 4062
+box values 12372 4384 12452 4464
 paint via2
-box values 11478 3992 11538 4052
+box values 12482 4394 12542 4454
 paint via1
-box values 13328 3992 13388 4052
+box values 14466 4394 14526 4454
 paint via1
-box values 13318 3982 15138 4062
+box values 14456 4384 16276 4464
 paint metal2
-box values 15038 3982 15118 4062
+box values 16176 4384 16256 4464
 paint via2
-box values 1954 4182 13398 4262
+box values 2154 4584 14536 4664
 paint metal1
-box values 1854 4172 2054 4272
+box values 2054 4574 2254 4674
 paint metal2
-box values 1864 4182 1944 4262
+box values 2064 4584 2144 4664
 paint via2
-box values 1974 4192 2034 4252
+box values 2174 4594 2234 4654
 paint via1
-box values 9774 4172 9974 4272
+box values 10644 4574 10844 4674
 paint metal2
-box values 9784 4182 9864 4262
+box values 10654 4584 10734 4664
 paint via2
-box values 9894 4192 9954 4252
+box values 10764 4594 10824 4654
 paint via1
-box values 13328 4192 13388 4252
+box values 14466 4594 14526 4654
 paint via1
-box values 13318 4182 15378 4262
+box values 14456 4584 16516 4664
 paint metal2
-box values 15278 4182 15358 4262
+box values 16416 4584 16496 4664
 paint via2
-box values 5122 4382 13398 4462
+box values 5590 4784 14536 4864
 paint metal1
-box values 5022 4372 5222 4472
+box values 5490 4774 5690 4874
 paint metal2
-box values 5032 4382 5112 4462
+box values 5500 4784 5580 4864
 paint via2
-box values 5142 4392 5202 4452
+box values 5610 4794 5670 4854
 paint via1
-box values 13328 4392 13388 4452
+box values 14466 4794 14526 4854
 paint via1
-box values 13318 4382 15618 4462
+box values 14456 4784 16756 4864
 paint metal2
-box values 15518 4382 15598 4462
+box values 16656 4784 16736 4864
 paint via2
-box values 6706 4582 13398 4662
+box values 7308 4984 14536 5064
 paint metal1
-box values 6606 4572 6806 4672
+box values 7208 4974 7408 5074
 paint metal2
-box values 6616 4582 6696 4662
+box values 7218 4984 7298 5064
 paint via2
-box values 6726 4592 6786 4652
+box values 7328 4994 7388 5054
 paint via1
-box values 13328 4592 13388 4652
+box values 14466 4994 14526 5054
 paint via1
-box values 13318 4582 15858 4662
+box values 14456 4984 16996 5064
 paint metal2
-box values 15758 4582 15838 4662
+box values 16896 4984 16976 5064
 paint via2
-box values 370 5236 13398 5316
+box values 436 5772 14536 5852
 paint metal1
-box values 270 5226 470 5326
+box values 336 5762 536 5862
 paint metal2
-box values 280 5236 360 5316
+box values 346 5772 426 5852
 paint via2
-box values 390 5246 450 5306
+box values 456 5782 516 5842
 paint via1
-box values 11358 5226 11558 5326
+box values 12362 5762 12562 5862
 paint metal2
-box values 11368 5236 11448 5316
+box values 12372 5772 12452 5852
 paint via2
-box values 11478 5246 11538 5306
+box values 12482 5782 12542 5842
 paint via1
-box values 13328 5246 13388 5306
+box values 14466 5782 14526 5842
 paint via1
-box values 13318 5236 15378 5316
+box values 14456 5772 16516 5852
 paint metal2
-box values 15278 5236 15358 5316
+box values 16416 5772 16496 5852
 paint via2
-box values 1954 5436 13398 5516
+box values 2154 5972 14536 6052
 paint metal1
-box values 1854 5426 2054 5526
+box values 2054 5962 2254 6062
 paint metal2
-box values 1864 5436 1944 5516
+box values 2064 5972 2144 6052
 paint via2
-box values 1974 5446 2034 5506
+box values 2174 5982 2234 6042
 paint via1
-box values 3438 5426 3638 5526
+box values 3772 5962 3972 6062
 paint metal2
-box values 3448 5436 3528 5516
+box values 3782 5972 3862 6052
 paint via2
-box values 3558 5446 3618 5506
+box values 3892 5982 3952 6042
 paint via1
-box values 8190 5426 8390 5526
+box values 8926 5962 9126 6062
 paint metal2
-box values 8200 5436 8280 5516
+box values 8936 5972 9016 6052
 paint via2
-box values 8310 5446 8370 5506
+box values 9046 5982 9106 6042
 paint via1
-box values 9774 5426 9974 5526
+box values 10644 5962 10844 6062
 paint metal2
-box values 9784 5436 9864 5516
+box values 10654 5972 10734 6052
 paint via2
-box values 9894 5446 9954 5506
+box values 10764 5982 10824 6042
 paint via1
-box values 13328 5446 13388 5506
+box values 14466 5982 14526 6042
 paint via1
-box values 13318 5436 15138 5516
+box values 14456 5972 16276 6052
 paint metal2
-box values 15038 5436 15118 5516
+box values 16176 5972 16256 6052
 paint via2
-box values 5122 5636 13398 5716
+box values 5590 6172 14536 6252
 paint metal1
-box values 5022 5626 5222 5726
+box values 5490 6162 5690 6262
 paint metal2
-box values 5032 5636 5112 5716
+box values 5500 6172 5580 6252
 paint via2
-box values 5142 5646 5202 5706
+box values 5610 6182 5670 6242
 paint via1
-box values 13328 5646 13388 5706
+box values 14466 6182 14526 6242
 paint via1
-box values 13318 5636 16098 5716
+box values 14456 6172 17236 6252
 paint metal2
-box values 15998 5636 16078 5716
+box values 17136 6172 17216 6252
 paint via2
-box values 6706 5836 13398 5916
+box values 7308 6372 14536 6452
 paint metal1
-box values 6606 5826 6806 5926
+box values 7208 6362 7408 6462
 paint metal2
-box values 6616 5836 6696 5916
+box values 7218 6372 7298 6452
 paint via2
-box values 6726 5846 6786 5906
+box values 7328 6382 7388 6442
 paint via1
-box values 13328 5846 13388 5906
+box values 14466 6382 14526 6442
 paint via1
-box values 13318 5836 15618 5916
+box values 14456 6372 16756 6452
 paint metal2
-box values 15518 5836 15598 5916
+box values 16656 6372 16736 6452
 paint via2
-box values 370 6490 13398 6570
+box values 436 7160 14536 7240
 paint metal1
-box values 270 6480 470 6580
+box values 336 7150 536 7250
 paint metal2
-box values 280 6490 360 6570
+box values 346 7160 426 7240
 paint via2
-box values 390 6500 450 6560
+box values 456 7170 516 7230
 paint via1
-box values 11358 6480 11558 6580
+box values 12362 7150 12562 7250
 paint metal2
-box values 11368 6490 11448 6570
+box values 12372 7160 12452 7240
 paint via2
-box values 11478 6500 11538 6560
+box values 12482 7170 12542 7230
 paint via1
-box values 13328 6500 13388 6560
+box values 14466 7170 14526 7230
 paint via1
-box values 13318 6490 15378 6570
+box values 14456 7160 16516 7240
 paint metal2
-box values 15278 6490 15358 6570
+box values 16416 7160 16496 7240
 paint via2
-box values 1954 6690 13398 6770
+box values 2154 7360 14536 7440
 paint metal1
-box values 1854 6680 2054 6780
+box values 2054 7350 2254 7450
 paint metal2
-box values 1864 6690 1944 6770
+box values 2064 7360 2144 7440
 paint via2
-box values 1974 6700 2034 6760
+box values 2174 7370 2234 7430
 paint via1
-box values 3438 6680 3638 6780
+box values 3772 7350 3972 7450
 paint metal2
-box values 3448 6690 3528 6770
+box values 3782 7360 3862 7440
 paint via2
-box values 3558 6700 3618 6760
+box values 3892 7370 3952 7430
 paint via1
-box values 8190 6680 8390 6780
+box values 8926 7350 9126 7450
 paint metal2
-box values 8200 6690 8280 6770
+box values 8936 7360 9016 7440
 paint via2
-box values 8310 6700 8370 6760
+box values 9046 7370 9106 7430
 paint via1
-box values 9774 6680 9974 6780
+box values 10644 7350 10844 7450
 paint metal2
-box values 9784 6690 9864 6770
+box values 10654 7360 10734 7440
 paint via2
-box values 9894 6700 9954 6760
+box values 10764 7370 10824 7430
 paint via1
-box values 13328 6700 13388 6760
+box values 14466 7370 14526 7430
 paint via1
-box values 13318 6690 15138 6770
+box values 14456 7360 16276 7440
 paint metal2
-box values 15038 6690 15118 6770
+box values 16176 7360 16256 7440
 paint via2
-box values 5122 6890 13398 6970
+box values 5590 7560 14536 7640
 paint metal1
-box values 5022 6880 5222 6980
+box values 5490 7550 5690 7650
 paint metal2
-box values 5032 6890 5112 6970
+box values 5500 7560 5580 7640
 paint via2
-box values 5142 6900 5202 6960
+box values 5610 7570 5670 7630
 paint via1
-box values 13328 6900 13388 6960
+box values 14466 7570 14526 7630
 paint via1
-box values 13318 6890 15618 6970
+box values 14456 7560 16756 7640
 paint metal2
-box values 15518 6890 15598 6970
+box values 16656 7560 16736 7640
 paint via2
-box values 6706 7090 13398 7170
+box values 7308 7760 14536 7840
 paint metal1
-box values 6606 7080 6806 7180
+box values 7208 7750 7408 7850
 paint metal2
-box values 6616 7090 6696 7170
+box values 7218 7760 7298 7840
 paint via2
-box values 6726 7100 6786 7160
+box values 7328 7770 7388 7830
 paint via1
-box values 13328 7100 13388 7160
+box values 14466 7770 14526 7830
 paint via1
-box values 13318 7090 16578 7170
+box values 14456 7760 17716 7840
 paint metal2
-box values 16478 7090 16558 7170
+box values 17616 7760 17696 7840
 paint via2
-box values 370 7744 13398 7824
+box values 436 8548 14536 8628
 paint metal1
-box values 270 7734 470 7834
+box values 336 8538 536 8638
 paint metal2
-box values 280 7744 360 7824
+box values 346 8548 426 8628
 paint via2
-box values 390 7754 450 7814
+box values 456 8558 516 8618
 paint via1
-box values 3438 7734 3638 7834
+box values 3772 8538 3972 8638
 paint metal2
-box values 3448 7744 3528 7824
+box values 3782 8548 3862 8628
 paint via2
-box values 3558 7754 3618 7814
+box values 3892 8558 3952 8618
 paint via1
-box values 8190 7734 8390 7834
+box values 8926 8538 9126 8638
 paint metal2
-box values 8200 7744 8280 7824
+box values 8936 8548 9016 8628
 paint via2
-box values 8310 7754 8370 7814
+box values 9046 8558 9106 8618
 paint via1
-box values 11358 7734 11558 7834
+box values 12362 8538 12562 8638
 paint metal2
-box values 11368 7744 11448 7824
+box values 12372 8548 12452 8628
 paint via2
-box values 11478 7754 11538 7814
+box values 12482 8558 12542 8618
 paint via1
-box values 13328 7754 13388 7814
+box values 14466 8558 14526 8618
 paint via1
-box values 13318 7744 15138 7824
+box values 14456 8548 16276 8628
 paint metal2
-box values 15038 7744 15118 7824
+box values 16176 8548 16256 8628
 paint via2
-box values 1954 7944 13398 8024
+box values 2154 8748 14536 8828
 paint metal1
-box values 1854 7934 2054 8034
+box values 2054 8738 2254 8838
 paint metal2
-box values 1864 7944 1944 8024
+box values 2064 8748 2144 8828
 paint via2
-box values 1974 7954 2034 8014
+box values 2174 8758 2234 8818
 paint via1
-box values 9774 7934 9974 8034
+box values 10644 8738 10844 8838
 paint metal2
-box values 9784 7944 9864 8024
+box values 10654 8748 10734 8828
 paint via2
-box values 9894 7954 9954 8014
+box values 10764 8758 10824 8818
 paint via1
-box values 13328 7954 13388 8014
+box values 14466 8758 14526 8818
 paint via1
-box values 13318 7944 15378 8024
+box values 14456 8748 16516 8828
 paint metal2
-box values 15278 7944 15358 8024
+box values 16416 8748 16496 8828
 paint via2
-box values 5122 8144 13398 8224
+box values 5590 8948 14536 9028
 paint metal1
-box values 5022 8134 5222 8234
+box values 5490 8938 5690 9038
 paint metal2
-box values 5032 8144 5112 8224
+box values 5500 8948 5580 9028
 paint via2
-box values 5142 8154 5202 8214
+box values 5610 8958 5670 9018
 paint via1
-box values 13328 8154 13388 8214
+box values 14466 8958 14526 9018
 paint via1
-box values 13318 8144 15858 8224
+box values 14456 8948 16996 9028
 paint metal2
-box values 15758 8144 15838 8224
+box values 16896 8948 16976 9028
 paint via2
-box values 6706 8344 13398 8424
+box values 7308 9148 14536 9228
 paint metal1
-box values 6606 8334 6806 8434
+box values 7208 9138 7408 9238
 paint metal2
-box values 6616 8344 6696 8424
+box values 7218 9148 7298 9228
 paint via2
-box values 6726 8354 6786 8414
+box values 7328 9158 7388 9218
 paint via1
-box values 13328 8354 13388 8414
+box values 14466 9158 14526 9218
 paint via1
-box values 13318 8344 15618 8424
+box values 14456 9148 16756 9228
 paint metal2
-box values 15518 8344 15598 8424
+box values 16656 9148 16736 9228
 paint via2
-box values 370 9558 13398 9638
+box values 436 10496 14536 10576
 paint metal1
-box values 270 9548 470 9648
+box values 336 10486 536 10586
 paint metal2
-box values 280 9558 360 9638
+box values 346 10496 426 10576
 paint via2
-box values 390 9568 450 9628
+box values 456 10506 516 10566
 paint via1
-box values 11358 9548 11558 9648
+box values 12362 10486 12562 10586
 paint metal2
-box values 11368 9558 11448 9638
+box values 12372 10496 12452 10576
 paint via2
-box values 11478 9568 11538 9628
+box values 12482 10506 12542 10566
 paint via1
-box values 13328 9568 13388 9628
+box values 14466 10506 14526 10566
 paint via1
-box values 13318 9558 14178 9638
+box values 14456 10496 15316 10576
 paint metal2
-box values 14078 9558 14158 9638
+box values 15216 10496 15296 10576
 paint via2
-box values 1954 9758 13398 9838
+box values 2154 10696 14536 10776
 paint metal1
-box values 1854 9748 2054 9848
+box values 2054 10686 2254 10786
 paint metal2
-box values 1864 9758 1944 9838
+box values 2064 10696 2144 10776
 paint via2
-box values 1974 9768 2034 9828
+box values 2174 10706 2234 10766
 paint via1
-box values 3438 9748 3638 9848
+box values 3772 10686 3972 10786
 paint metal2
-box values 3448 9758 3528 9838
+box values 3782 10696 3862 10776
 paint via2
-box values 3558 9768 3618 9828
+box values 3892 10706 3952 10766
 paint via1
-box values 8190 9748 8390 9848
+box values 8926 10686 9126 10786
 paint metal2
-box values 8200 9758 8280 9838
+box values 8936 10696 9016 10776
 paint via2
-box values 8310 9768 8370 9828
+box values 9046 10706 9106 10766
 paint via1
-box values 9774 9748 9974 9848
+box values 10644 10686 10844 10786
 paint metal2
-box values 9784 9758 9864 9838
+box values 10654 10696 10734 10776
 paint via2
-box values 9894 9768 9954 9828
+box values 10764 10706 10824 10766
 paint via1
-box values 13328 9768 13388 9828
+box values 14466 10706 14526 10766
 paint via1
-box values 13318 9758 13938 9838
+box values 14456 10696 15076 10776
 paint metal2
-box values 13838 9758 13918 9838
+box values 14976 10696 15056 10776
 paint via2
-box values 5122 9958 13398 10038
+box values 5590 10896 14536 10976
 paint metal1
-box values 5022 9948 5222 10048
+box values 5490 10886 5690 10986
 paint metal2
-box values 5032 9958 5112 10038
+box values 5500 10896 5580 10976
 paint via2
-box values 5142 9968 5202 10028
+box values 5610 10906 5670 10966
 paint via1
-box values 13328 9968 13388 10028
+box values 14466 10906 14526 10966
 paint via1
-box values 13318 9958 14418 10038
+box values 14456 10896 15556 10976
 paint metal2
-box values 14318 9958 14398 10038
+box values 15456 10896 15536 10976
 paint via2
-box values 6706 10158 13398 10238
+box values 7308 11096 14536 11176
 paint metal1
-box values 6606 10148 6806 10248
+box values 7208 11086 7408 11186
 paint metal2
-box values 6616 10158 6696 10238
+box values 7218 11096 7298 11176
 paint via2
-box values 6726 10168 6786 10228
+box values 7328 11106 7388 11166
 paint via1
-box values 13328 10168 13388 10228
+box values 14466 11106 14526 11166
 paint via1
-box values 13318 10158 16338 10238
+box values 14456 11096 17476 11176
 paint metal2
-box values 16238 10158 16318 10238
+box values 17376 11096 17456 11176
 paint via2
-box values 370 10812 13398 10892
+box values 436 11884 14536 11964
 paint metal1
-box values 270 10802 470 10902
+box values 336 11874 536 11974
 paint metal2
-box values 280 10812 360 10892
+box values 346 11884 426 11964
 paint via2
-box values 390 10822 450 10882
+box values 456 11894 516 11954
 paint via1
-box values 3438 10802 3638 10902
+box values 3772 11874 3972 11974
 paint metal2
-box values 3448 10812 3528 10892
+box values 3782 11884 3862 11964
 paint via2
-box values 3558 10822 3618 10882
+box values 3892 11894 3952 11954
 paint via1
-box values 8190 10802 8390 10902
+box values 8926 11874 9126 11974
 paint metal2
-box values 8200 10812 8280 10892
+box values 8936 11884 9016 11964
 paint via2
-box values 8310 10822 8370 10882
+box values 9046 11894 9106 11954
 paint via1
-box values 11358 10802 11558 10902
+box values 12362 11874 12562 11974
 paint metal2
-box values 11368 10812 11448 10892
+box values 12372 11884 12452 11964
 paint via2
-box values 11478 10822 11538 10882
+box values 12482 11894 12542 11954
 paint via1
-box values 13328 10822 13388 10882
+box values 14466 11894 14526 11954
 paint via1
-box values 13318 10812 13938 10892
+box values 14456 11884 15076 11964
 paint metal2
-box values 13838 10812 13918 10892
+box values 14976 11884 15056 11964
 paint via2
-box values 1954 11012 13398 11092
+box values 2154 12084 14536 12164
 paint metal1
-box values 1854 11002 2054 11102
+box values 2054 12074 2254 12174
 paint metal2
-box values 1864 11012 1944 11092
+box values 2064 12084 2144 12164
 paint via2
-box values 1974 11022 2034 11082
+box values 2174 12094 2234 12154
 paint via1
-box values 9774 11002 9974 11102
+box values 10644 12074 10844 12174
 paint metal2
-box values 9784 11012 9864 11092
+box values 10654 12084 10734 12164
 paint via2
-box values 9894 11022 9954 11082
+box values 10764 12094 10824 12154
 paint via1
-box values 13328 11022 13388 11082
+box values 14466 12094 14526 12154
 paint via1
-box values 13318 11012 14178 11092
+box values 14456 12084 15316 12164
 paint metal2
-box values 14078 11012 14158 11092
+box values 15216 12084 15296 12164
 paint via2
-box values 5122 11212 13398 11292
+box values 5590 12284 14536 12364
 paint metal1
-box values 5022 11202 5222 11302
+box values 5490 12274 5690 12374
 paint metal2
-box values 5032 11212 5112 11292
+box values 5500 12284 5580 12364
 paint via2
-box values 5142 11222 5202 11282
+box values 5610 12294 5670 12354
 paint via1
-box values 13328 11222 13388 11282
+box values 14466 12294 14526 12354
 paint via1
-box values 13318 11212 14658 11292
+box values 14456 12284 15796 12364
 paint metal2
-box values 14558 11212 14638 11292
+box values 15696 12284 15776 12364
 paint via2
-box values 6706 11412 13398 11492
+box values 7308 12484 14536 12564
 paint metal1
-box values 6606 11402 6806 11502
+box values 7208 12474 7408 12574
 paint metal2
-box values 6616 11412 6696 11492
+box values 7218 12484 7298 12564
 paint via2
-box values 6726 11422 6786 11482
+box values 7328 12494 7388 12554
 paint via1
-box values 13328 11422 13388 11482
+box values 14466 12494 14526 12554
 paint via1
-box values 13318 11412 14418 11492
+box values 14456 12484 15556 12564
 paint metal2
-box values 14318 11412 14398 11492
+box values 15456 12484 15536 12564
 paint via2
-box values 13818 854 13938 10952
+box values 14956 988 15076 12024
 paint metal3
-box values 14058 1054 14178 11152
+box values 15196 1188 15316 12224
 paint metal3
-box values 14298 1254 14418 11552
+box values 15436 1388 15556 12624
 paint metal3
-box values 14538 1454 14658 11352
+box values 15676 1588 15796 12424
 paint metal3
-box values 14778 2508 14898 2708
+box values 15916 2776 16036 2976
 paint metal3
-box values 15018 3922 15138 7884
+box values 16156 4324 16276 8688
 paint metal3
-box values 15258 4122 15378 8084
+box values 16396 4524 16516 8888
 paint metal3
-box values 15498 4322 15618 8484
+box values 16636 4724 16756 9288
 paint metal3
-box values 15738 4522 15858 8284
+box values 16876 4924 16996 9088
 paint metal3
-box values 15978 5576 16098 5776
+box values 17116 6112 17236 6312
 paint metal3
-box values 16218 10098 16338 10298
+box values 17356 11036 17476 11236
 paint metal3
-box values 16458 7030 16578 7230
+box values 17596 7700 17716 7900
 paint metal3
-box values -3856 527 12672 727
+box values -4057 594 13744 794
 paint metal4
-box values -3886 497 -3626 757
+box values -4087 564 -3827 824
 paint metal4
-box values -3874 509 -3638 745
+box values -4075 576 -3839 812
 paint via4
-box values -3856 1781 12672 1981
+box values -4057 1982 13744 2182
 paint metal4
-box values -3886 1751 -3626 2011
+box values -4087 1952 -3827 2212
 paint metal4
-box values -3874 1763 -3638 1999
+box values -4075 1964 -3839 2200
 paint via4
-box values -246 1254 -46 1881
+box values -246 1388 -46 2082
 paint metal4
-box values 1338 1254 1538 1881
+box values 1472 1388 1672 2082
 paint metal4
-box values 2922 1254 3122 1881
+box values 3190 1388 3390 2082
 paint metal4
-box values 4506 1254 4706 1881
+box values 4908 1388 5108 2082
 paint metal4
-box values 6090 1254 6290 1881
+box values 6626 1388 6826 2082
 paint metal4
-box values 7674 1254 7874 1881
+box values 8344 1388 8544 2082
 paint metal4
-box values 9258 1254 9458 1881
+box values 10062 1388 10262 2082
 paint metal4
-box values 10842 1254 11042 1881
+box values 11780 1388 11980 2082
 paint metal4
-box values -3856 3035 12672 3235
+box values -4057 3370 13744 3570
 paint metal4
-box values -3886 3005 -3626 3265
+box values -4087 3340 -3827 3600
 paint metal4
-box values -3874 3017 -3638 3253
+box values -4075 3352 -3839 3588
 paint via4
-box values -246 2508 -46 3135
+box values -246 2776 -46 3470
 paint metal4
-box values 1338 2508 1538 3135
+box values 1472 2776 1672 3470
 paint metal4
-box values 2922 2508 3122 3135
+box values 3190 2776 3390 3470
 paint metal4
-box values 4506 2508 4706 3135
+box values 4908 2776 5108 3470
 paint metal4
-box values 6090 2508 6290 3135
+box values 6626 2776 6826 3470
 paint metal4
-box values 7674 2508 7874 3135
+box values 8344 2776 8544 3470
 paint metal4
-box values 9258 2508 9458 3135
+box values 10062 2776 10262 3470
 paint metal4
-box values 10842 2508 11042 3135
+box values 11780 2776 11980 3470
 paint metal4
-box values -1784 3355 12872 3475
+box values -1918 3690 13944 3810
 paint metal4
-box values -1624 3375 -1544 3455
+box values -1758 3710 -1678 3790
 paint via3
-box values 12632 3375 12712 3455
+box values 13704 3710 13784 3790
 paint via3
-box values -3196 3595 12672 3795
+box values -3397 3930 13744 4130
 paint metal4
-box values -3196 4849 12672 5049
+box values -3397 5318 13744 5518
 paint metal4
-box values -246 4322 -46 4949
+box values -246 4724 -46 5418
 paint metal4
-box values 1338 4322 1538 4949
+box values 1472 4724 1672 5418
 paint metal4
-box values 2922 4322 3122 4949
+box values 3190 4724 3390 5418
 paint metal4
-box values 4506 4322 4706 4949
+box values 4908 4724 5108 5418
 paint metal4
-box values 6090 4322 6290 4949
+box values 6626 4724 6826 5418
 paint metal4
-box values 7674 4322 7874 4949
+box values 8344 4724 8544 5418
 paint metal4
-box values 9258 4322 9458 4949
+box values 10062 4724 10262 5418
 paint metal4
-box values 10842 4322 11042 4949
+box values 11780 4724 11980 5418
 paint metal4
-box values -3196 6103 12672 6303
+box values -3397 6706 13744 6906
 paint metal4
-box values -246 5576 -46 6203
+box values -246 6112 -46 6806
 paint metal4
-box values 1338 5576 1538 6203
+box values 1472 6112 1672 6806
 paint metal4
-box values 2922 5576 3122 6203
+box values 3190 6112 3390 6806
 paint metal4
-box values 4506 5576 4706 6203
+box values 4908 6112 5108 6806
 paint metal4
-box values 6090 5576 6290 6203
+box values 6626 6112 6826 6806
 paint metal4
-box values 7674 5576 7874 6203
+box values 8344 6112 8544 6806
 paint metal4
-box values 9258 5576 9458 6203
+box values 10062 6112 10262 6806
 paint metal4
-box values 10842 5576 11042 6203
+box values 11780 6112 11980 6806
 paint metal4
-box values -3196 7357 12672 7557
+box values -3397 8094 13744 8294
 paint metal4
-box values -246 6830 -46 7457
+box values -246 7500 -46 8194
 paint metal4
-box values 1338 6830 1538 7457
+box values 1472 7500 1672 8194
 paint metal4
-box values 2922 6830 3122 7457
+box values 3190 7500 3390 8194
 paint metal4
-box values 4506 6830 4706 7457
+box values 4908 7500 5108 8194
 paint metal4
-box values 6090 6830 6290 7457
+box values 6626 7500 6826 8194
 paint metal4
-box values 7674 6830 7874 7457
+box values 8344 7500 8544 8194
 paint metal4
-box values 9258 6830 9458 7457
+box values 10062 7500 10262 8194
 paint metal4
-box values 10842 6830 11042 7457
+box values 11780 7500 11980 8194
 paint metal4
-box values -3196 8611 12672 8811
+box values -3397 9482 13744 9682
 paint metal4
-box values -246 8084 -46 8711
+box values -246 8888 -46 9582
 paint metal4
-box values 1338 8084 1538 8711
+box values 1472 8888 1672 9582
 paint metal4
-box values 2922 8084 3122 8711
+box values 3190 8888 3390 9582
 paint metal4
-box values 4506 8084 4706 8711
+box values 4908 8888 5108 9582
 paint metal4
-box values 6090 8084 6290 8711
+box values 6626 8888 6826 9582
 paint metal4
-box values 7674 8084 7874 8711
+box values 8344 8888 8544 9582
 paint metal4
-box values 9258 8084 9458 8711
+box values 10062 8888 10262 9582
 paint metal4
-box values 10842 8084 11042 8711
+box values 11780 8888 11980 9582
 paint metal4
-box values -1784 8931 12872 9051
+box values -1918 9802 13944 9922
 paint metal4
-box values -1624 8951 -1544 9031
+box values -1758 9822 -1678 9902
 paint via3
-box values 12632 8951 12712 9031
+box values 13704 9822 13784 9902
 paint via3
-box values -3856 9171 12672 9371
+box values -4057 10042 13744 10242
 paint metal4
-box values -3886 9141 -3626 9401
+box values -4087 10012 -3827 10272
 paint metal4
-box values -3874 9153 -3638 9389
+box values -4075 10024 -3839 10260
 paint via4
-box values -3856 10425 12672 10625
+box values -4057 11430 13744 11630
 paint metal4
-box values -3886 10395 -3626 10655
+box values -4087 11400 -3827 11660
 paint metal4
-box values -3874 10407 -3638 10643
+box values -4075 11412 -3839 11648
 paint via4
-box values -246 9898 -46 10525
+box values -246 10836 -46 11530
 paint metal4
-box values 1338 9898 1538 10525
+box values 1472 10836 1672 11530
 paint metal4
-box values 2922 9898 3122 10525
+box values 3190 10836 3390 11530
 paint metal4
-box values 4506 9898 4706 10525
+box values 4908 10836 5108 11530
 paint metal4
-box values 6090 9898 6290 10525
+box values 6626 10836 6826 11530
 paint metal4
-box values 7674 9898 7874 10525
+box values 8344 10836 8544 11530
 paint metal4
-box values 9258 9898 9458 10525
+box values 10062 10836 10262 11530
 paint metal4
-box values 10842 9898 11042 10525
+box values 11780 10836 11980 11530
 paint metal4
-box values -3856 11679 12672 11879
+box values -4057 12818 13744 13018
 paint metal4
-box values -3886 11649 -3626 11909
+box values -4087 12788 -3827 13048
 paint metal4
-box values -3874 11661 -3638 11897
+box values -4075 12800 -3839 13036
 paint via4
-box values -246 11152 -46 11779
+box values -246 12224 -46 12918
 paint metal4
-box values 1338 11152 1538 11779
+box values 1472 12224 1672 12918
 paint metal4
-box values 2922 11152 3122 11779
+box values 3190 12224 3390 12918
 paint metal4
-box values 4506 11152 4706 11779
+box values 4908 12224 5108 12918
 paint metal4
-box values 6090 11152 6290 11779
+box values 6626 12224 6826 12918
 paint metal4
-box values 7674 11152 7874 11779
+box values 8344 12224 8544 12918
 paint metal4
-box values 9258 11152 9458 11779
+box values 10062 12224 10262 12918
 paint metal4
-box values 10842 11152 11042 11779
+box values 11780 12224 11980 12918
 paint metal4
-box values -3196 3595 -2996 8811
+box values -3397 3930 -3197 9682
 paint metal4
-box values -3916 467 -3596 11939
+box values -4117 534 -3797 13078
 paint metal5
-box values -1830 5576 -1630 6203
+box values -1964 6112 -1764 6806
 paint metal4
-box values -2826 5446 -2156 5706
+box values -3027 5982 -2357 6242
 paint metal3
-box values -2826 5446 -2566 5706
+box values -3027 5982 -2767 6242
 paint metal4
-box values -2736 5536 -2656 5616
+box values -2937 6072 -2857 6152
 paint via3
-box values -2814 5458 -2578 5694
+box values -3015 5994 -2779 6230
 paint via4
-box values -3916 5416 -2536 5736
+box values -4117 5952 -2737 6272
 paint metal5
-box values -894 0 -814 12406
+box values -960 0 -880 13612
 paint metal3
-box values -894 834 -814 1674
+box values -960 902 -880 1874
 paint metal4
-box values -886 1222 -822 1286
+box values -952 1356 -888 1420
 paint via3
-box values -1052 834 -526 1674
+box values -1119 902 -592 1874
 paint metal2
-box values -882 1546 -826 1602
+box values -948 1746 -892 1802
 paint via2
-box values -894 2088 -814 2928
+box values -960 2290 -880 3262
 paint metal4
-box values -886 2476 -822 2540
+box values -952 2744 -888 2808
 paint via3
-box values -1052 2088 -526 2928
+box values -1119 2290 -592 3262
 paint metal2
-box values -882 2800 -826 2856
+box values -948 3134 -892 3190
 paint via2
-box values -894 3902 -814 4742
+box values -960 4238 -880 5210
 paint metal4
-box values -886 4290 -822 4354
+box values -952 4692 -888 4756
 paint via3
-box values -1052 3902 -526 4742
+box values -1119 4238 -592 5210
 paint metal2
-box values -882 4614 -826 4670
+box values -948 5082 -892 5138
 paint via2
-box values -894 5156 -814 5996
+box values -960 5626 -880 6598
 paint metal4
-box values -886 5544 -822 5608
+box values -952 6080 -888 6144
 paint via3
-box values -1052 5156 -526 5996
+box values -1119 5626 -592 6598
 paint metal2
-box values -882 5868 -826 5924
+box values -948 6470 -892 6526
 paint via2
-box values -894 6410 -814 7250
+box values -960 7014 -880 7986
 paint metal4
-box values -886 6798 -822 6862
+box values -952 7468 -888 7532
 paint via3
-box values -1052 6410 -526 7250
+box values -1119 7014 -592 7986
 paint metal2
-box values -882 7122 -826 7178
+box values -948 7858 -892 7914
 paint via2
-box values -894 7664 -814 8504
+box values -960 8402 -880 9374
 paint metal4
-box values -886 8052 -822 8116
+box values -952 8856 -888 8920
 paint via3
-box values -1052 7664 -526 8504
+box values -1119 8402 -592 9374
 paint metal2
-box values -882 8376 -826 8432
+box values -948 9246 -892 9302
 paint via2
-box values -894 9478 -814 10318
+box values -960 10350 -880 11322
 paint metal4
-box values -886 9866 -822 9930
+box values -952 10804 -888 10868
 paint via3
-box values -1052 9478 -526 10318
+box values -1119 10350 -592 11322
 paint metal2
-box values -882 10190 -826 10246
+box values -948 11194 -892 11250
 paint via2
-box values -894 10732 -814 11572
+box values -960 11738 -880 12710
 paint metal4
-box values -886 11120 -822 11184
+box values -952 12192 -888 12256
 paint via3
-box values -1052 10732 -526 11572
+box values -1119 11738 -592 12710
 paint metal2
-box values -882 11444 -826 11500
+box values -948 12582 -892 12638
 paint via2
-box values 690 0 770 12406
+box values 758 0 838 13612
 paint metal3
-box values 690 834 770 1674
+box values 758 902 838 1874
 paint metal4
-box values 698 1222 762 1286
+box values 766 1356 830 1420
 paint via3
-box values 532 834 1058 1674
+box values 599 902 1126 1874
 paint metal2
-box values 702 1546 758 1602
+box values 770 1746 826 1802
 paint via2
-box values 690 2088 770 2928
+box values 758 2290 838 3262
 paint metal4
-box values 698 2476 762 2540
+box values 766 2744 830 2808
 paint via3
-box values 532 2088 1058 2928
+box values 599 2290 1126 3262
 paint metal2
-box values 702 2800 758 2856
+box values 770 3134 826 3190
 paint via2
-box values 690 3902 770 4742
+box values 758 4238 838 5210
 paint metal4
-box values 698 4290 762 4354
+box values 766 4692 830 4756
 paint via3
-box values 532 3902 1058 4742
+box values 599 4238 1126 5210
 paint metal2
-box values 702 4614 758 4670
+box values 770 5082 826 5138
 paint via2
-box values 690 5156 770 5996
+box values 758 5626 838 6598
 paint metal4
-box values 698 5544 762 5608
+box values 766 6080 830 6144
 paint via3
-box values 532 5156 1058 5996
+box values 599 5626 1126 6598
 paint metal2
-box values 702 5868 758 5924
+box values 770 6470 826 6526
 paint via2
-box values 690 6410 770 7250
+box values 758 7014 838 7986
 paint metal4
-box values 698 6798 762 6862
+box values 766 7468 830 7532
 paint via3
-box values 532 6410 1058 7250
+box values 599 7014 1126 7986
 paint metal2
-box values 702 7122 758 7178
+box values 770 7858 826 7914
 paint via2
-box values 690 7664 770 8504
+box values 758 8402 838 9374
 paint metal4
-box values 698 8052 762 8116
+box values 766 8856 830 8920
 paint via3
-box values 532 7664 1058 8504
+box values 599 8402 1126 9374
 paint metal2
-box values 702 8376 758 8432
+box values 770 9246 826 9302
 paint via2
-box values 690 9478 770 10318
+box values 758 10350 838 11322
 paint metal4
-box values 698 9866 762 9930
+box values 766 10804 830 10868
 paint via3
-box values 532 9478 1058 10318
+box values 599 10350 1126 11322
 paint metal2
-box values 702 10190 758 10246
+box values 770 11194 826 11250
 paint via2
-box values 690 10732 770 11572
+box values 758 11738 838 12710
 paint metal4
-box values 698 11120 762 11184
+box values 766 12192 830 12256
 paint via3
-box values 532 10732 1058 11572
+box values 599 11738 1126 12710
 paint metal2
-box values 702 11444 758 11500
+box values 770 12582 826 12638
 paint via2
-box values 2274 0 2354 12406
+box values 2476 0 2556 13612
 paint metal3
-box values 2274 834 2354 1674
+box values 2476 902 2556 1874
 paint metal4
-box values 2282 1222 2346 1286
+box values 2484 1356 2548 1420
 paint via3
-box values 2116 834 2642 1674
+box values 2317 902 2844 1874
 paint metal2
-box values 2286 1546 2342 1602
+box values 2488 1746 2544 1802
 paint via2
-box values 2274 2088 2354 2928
+box values 2476 2290 2556 3262
 paint metal4
-box values 2282 2476 2346 2540
+box values 2484 2744 2548 2808
 paint via3
-box values 2116 2088 2642 2928
+box values 2317 2290 2844 3262
 paint metal2
-box values 2286 2800 2342 2856
+box values 2488 3134 2544 3190
 paint via2
-box values 2274 3902 2354 4742
+box values 2476 4238 2556 5210
 paint metal4
-box values 2282 4290 2346 4354
+box values 2484 4692 2548 4756
 paint via3
-box values 2116 3902 2642 4742
+box values 2317 4238 2844 5210
 paint metal2
-box values 2286 4614 2342 4670
+box values 2488 5082 2544 5138
 paint via2
-box values 2274 5156 2354 5996
+box values 2476 5626 2556 6598
 paint metal4
-box values 2282 5544 2346 5608
+box values 2484 6080 2548 6144
 paint via3
-box values 2116 5156 2642 5996
+box values 2317 5626 2844 6598
 paint metal2
-box values 2286 5868 2342 5924
+box values 2488 6470 2544 6526
 paint via2
-box values 2274 6410 2354 7250
+box values 2476 7014 2556 7986
 paint metal4
-box values 2282 6798 2346 6862
+box values 2484 7468 2548 7532
 paint via3
-box values 2116 6410 2642 7250
+box values 2317 7014 2844 7986
 paint metal2
-box values 2286 7122 2342 7178
+box values 2488 7858 2544 7914
 paint via2
-box values 2274 7664 2354 8504
+box values 2476 8402 2556 9374
 paint metal4
-box values 2282 8052 2346 8116
+box values 2484 8856 2548 8920
 paint via3
-box values 2116 7664 2642 8504
+box values 2317 8402 2844 9374
 paint metal2
-box values 2286 8376 2342 8432
+box values 2488 9246 2544 9302
 paint via2
-box values 2274 9478 2354 10318
+box values 2476 10350 2556 11322
 paint metal4
-box values 2282 9866 2346 9930
+box values 2484 10804 2548 10868
 paint via3
-box values 2116 9478 2642 10318
+box values 2317 10350 2844 11322
 paint metal2
-box values 2286 10190 2342 10246
+box values 2488 11194 2544 11250
 paint via2
-box values 2274 10732 2354 11572
+box values 2476 11738 2556 12710
 paint metal4
-box values 2282 11120 2346 11184
+box values 2484 12192 2548 12256
 paint via3
-box values 2116 10732 2642 11572
+box values 2317 11738 2844 12710
 paint metal2
-box values 2286 11444 2342 11500
+box values 2488 12582 2544 12638
 paint via2
-box values 3858 0 3938 12406
+box values 4194 0 4274 13612
 paint metal3
-box values 3858 834 3938 1674
+box values 4194 902 4274 1874
 paint metal4
-box values 3866 1222 3930 1286
+box values 4202 1356 4266 1420
 paint via3
-box values 3700 834 4226 1674
+box values 4035 902 4562 1874
 paint metal2
-box values 3870 1546 3926 1602
+box values 4206 1746 4262 1802
 paint via2
-box values 3858 2088 3938 2928
+box values 4194 2290 4274 3262
 paint metal4
-box values 3866 2476 3930 2540
+box values 4202 2744 4266 2808
 paint via3
-box values 3700 2088 4226 2928
+box values 4035 2290 4562 3262
 paint metal2
-box values 3870 2800 3926 2856
+box values 4206 3134 4262 3190
 paint via2
-box values 3858 3902 3938 4742
+box values 4194 4238 4274 5210
 paint metal4
-box values 3866 4290 3930 4354
+box values 4202 4692 4266 4756
 paint via3
-box values 3700 3902 4226 4742
+box values 4035 4238 4562 5210
 paint metal2
-box values 3870 4614 3926 4670
+box values 4206 5082 4262 5138
 paint via2
-box values 3858 5156 3938 5996
+box values 4194 5626 4274 6598
 paint metal4
-box values 3866 5544 3930 5608
+box values 4202 6080 4266 6144
 paint via3
-box values 3700 5156 4226 5996
+box values 4035 5626 4562 6598
 paint metal2
-box values 3870 5868 3926 5924
+box values 4206 6470 4262 6526
 paint via2
-box values 3858 6410 3938 7250
+box values 4194 7014 4274 7986
 paint metal4
-box values 3866 6798 3930 6862
+box values 4202 7468 4266 7532
 paint via3
-box values 3700 6410 4226 7250
+box values 4035 7014 4562 7986
 paint metal2
-box values 3870 7122 3926 7178
+box values 4206 7858 4262 7914
 paint via2
-box values 3858 7664 3938 8504
+box values 4194 8402 4274 9374
 paint metal4
-box values 3866 8052 3930 8116
+box values 4202 8856 4266 8920
 paint via3
-box values 3700 7664 4226 8504
+box values 4035 8402 4562 9374
 paint metal2
-box values 3870 8376 3926 8432
+box values 4206 9246 4262 9302
 paint via2
-box values 3858 9478 3938 10318
+box values 4194 10350 4274 11322
 paint metal4
-box values 3866 9866 3930 9930
+box values 4202 10804 4266 10868
 paint via3
-box values 3700 9478 4226 10318
+box values 4035 10350 4562 11322
 paint metal2
-box values 3870 10190 3926 10246
+box values 4206 11194 4262 11250
 paint via2
-box values 3858 10732 3938 11572
+box values 4194 11738 4274 12710
 paint metal4
-box values 3866 11120 3930 11184
+box values 4202 12192 4266 12256
 paint via3
-box values 3700 10732 4226 11572
+box values 4035 11738 4562 12710
 paint metal2
-box values 3870 11444 3926 11500
+box values 4206 12582 4262 12638
 paint via2
-box values 5442 0 5522 12406
+box values 5912 0 5992 13612
 paint metal3
-box values 5442 834 5522 1674
+box values 5912 902 5992 1874
 paint metal4
-box values 5450 1222 5514 1286
+box values 5920 1356 5984 1420
 paint via3
-box values 5284 834 5810 1674
+box values 5753 902 6280 1874
 paint metal2
-box values 5454 1546 5510 1602
+box values 5924 1746 5980 1802
 paint via2
-box values 5442 2088 5522 2928
+box values 5912 2290 5992 3262
 paint metal4
-box values 5450 2476 5514 2540
+box values 5920 2744 5984 2808
 paint via3
-box values 5284 2088 5810 2928
+box values 5753 2290 6280 3262
 paint metal2
-box values 5454 2800 5510 2856
+box values 5924 3134 5980 3190
 paint via2
-box values 5442 3902 5522 4742
+box values 5912 4238 5992 5210
 paint metal4
-box values 5450 4290 5514 4354
+box values 5920 4692 5984 4756
 paint via3
-box values 5284 3902 5810 4742
+box values 5753 4238 6280 5210
 paint metal2
-box values 5454 4614 5510 4670
+box values 5924 5082 5980 5138
 paint via2
-box values 5442 5156 5522 5996
+box values 5912 5626 5992 6598
 paint metal4
-box values 5450 5544 5514 5608
+box values 5920 6080 5984 6144
 paint via3
-box values 5284 5156 5810 5996
+box values 5753 5626 6280 6598
 paint metal2
-box values 5454 5868 5510 5924
+box values 5924 6470 5980 6526
 paint via2
-box values 5442 6410 5522 7250
+box values 5912 7014 5992 7986
 paint metal4
-box values 5450 6798 5514 6862
+box values 5920 7468 5984 7532
 paint via3
-box values 5284 6410 5810 7250
+box values 5753 7014 6280 7986
 paint metal2
-box values 5454 7122 5510 7178
+box values 5924 7858 5980 7914
 paint via2
-box values 5442 7664 5522 8504
+box values 5912 8402 5992 9374
 paint metal4
-box values 5450 8052 5514 8116
+box values 5920 8856 5984 8920
 paint via3
-box values 5284 7664 5810 8504
+box values 5753 8402 6280 9374
 paint metal2
-box values 5454 8376 5510 8432
+box values 5924 9246 5980 9302
 paint via2
-box values 5442 9478 5522 10318
+box values 5912 10350 5992 11322
 paint metal4
-box values 5450 9866 5514 9930
+box values 5920 10804 5984 10868
 paint via3
-box values 5284 9478 5810 10318
+box values 5753 10350 6280 11322
 paint metal2
-box values 5454 10190 5510 10246
+box values 5924 11194 5980 11250
 paint via2
-box values 5442 10732 5522 11572
+box values 5912 11738 5992 12710
 paint metal4
-box values 5450 11120 5514 11184
+box values 5920 12192 5984 12256
 paint via3
-box values 5284 10732 5810 11572
+box values 5753 11738 6280 12710
 paint metal2
-box values 5454 11444 5510 11500
+box values 5924 12582 5980 12638
 paint via2
-box values 7026 0 7106 12406
+box values 7630 0 7710 13612
 paint metal3
-box values 7026 834 7106 1674
+box values 7630 902 7710 1874
 paint metal4
-box values 7034 1222 7098 1286
+box values 7638 1356 7702 1420
 paint via3
-box values 6868 834 7394 1674
+box values 7471 902 7998 1874
 paint metal2
-box values 7038 1546 7094 1602
+box values 7642 1746 7698 1802
 paint via2
-box values 7026 2088 7106 2928
+box values 7630 2290 7710 3262
 paint metal4
-box values 7034 2476 7098 2540
+box values 7638 2744 7702 2808
 paint via3
-box values 6868 2088 7394 2928
+box values 7471 2290 7998 3262
 paint metal2
-box values 7038 2800 7094 2856
+box values 7642 3134 7698 3190
 paint via2
-box values 7026 3902 7106 4742
+box values 7630 4238 7710 5210
 paint metal4
-box values 7034 4290 7098 4354
+box values 7638 4692 7702 4756
 paint via3
-box values 6868 3902 7394 4742
+box values 7471 4238 7998 5210
 paint metal2
-box values 7038 4614 7094 4670
+box values 7642 5082 7698 5138
 paint via2
-box values 7026 5156 7106 5996
+box values 7630 5626 7710 6598
 paint metal4
-box values 7034 5544 7098 5608
+box values 7638 6080 7702 6144
 paint via3
-box values 6868 5156 7394 5996
+box values 7471 5626 7998 6598
 paint metal2
-box values 7038 5868 7094 5924
+box values 7642 6470 7698 6526
 paint via2
-box values 7026 6410 7106 7250
+box values 7630 7014 7710 7986
 paint metal4
-box values 7034 6798 7098 6862
+box values 7638 7468 7702 7532
 paint via3
-box values 6868 6410 7394 7250
+box values 7471 7014 7998 7986
 paint metal2
-box values 7038 7122 7094 7178
+box values 7642 7858 7698 7914
 paint via2
-box values 7026 7664 7106 8504
+box values 7630 8402 7710 9374
 paint metal4
-box values 7034 8052 7098 8116
+box values 7638 8856 7702 8920
 paint via3
-box values 6868 7664 7394 8504
+box values 7471 8402 7998 9374
 paint metal2
-box values 7038 8376 7094 8432
+box values 7642 9246 7698 9302
 paint via2
-box values 7026 9478 7106 10318
+box values 7630 10350 7710 11322
 paint metal4
-box values 7034 9866 7098 9930
+box values 7638 10804 7702 10868
 paint via3
-box values 6868 9478 7394 10318
+box values 7471 10350 7998 11322
 paint metal2
-box values 7038 10190 7094 10246
+box values 7642 11194 7698 11250
 paint via2
-box values 7026 10732 7106 11572
+box values 7630 11738 7710 12710
 paint metal4
-box values 7034 11120 7098 11184
+box values 7638 12192 7702 12256
 paint via3
-box values 6868 10732 7394 11572
+box values 7471 11738 7998 12710
 paint metal2
-box values 7038 11444 7094 11500
+box values 7642 12582 7698 12638
 paint via2
-box values 8610 0 8690 12406
+box values 9348 0 9428 13612
 paint metal3
-box values 8610 834 8690 1674
+box values 9348 902 9428 1874
 paint metal4
-box values 8618 1222 8682 1286
+box values 9356 1356 9420 1420
 paint via3
-box values 8452 834 8978 1674
+box values 9189 902 9716 1874
 paint metal2
-box values 8622 1546 8678 1602
+box values 9360 1746 9416 1802
 paint via2
-box values 8610 2088 8690 2928
+box values 9348 2290 9428 3262
 paint metal4
-box values 8618 2476 8682 2540
+box values 9356 2744 9420 2808
 paint via3
-box values 8452 2088 8978 2928
+box values 9189 2290 9716 3262
 paint metal2
-box values 8622 2800 8678 2856
+box values 9360 3134 9416 3190
 paint via2
-box values 8610 3902 8690 4742
+box values 9348 4238 9428 5210
 paint metal4
-box values 8618 4290 8682 4354
+box values 9356 4692 9420 4756
 paint via3
-box values 8452 3902 8978 4742
+box values 9189 4238 9716 5210
 paint metal2
-box values 8622 4614 8678 4670
+box values 9360 5082 9416 5138
 paint via2
-box values 8610 5156 8690 5996
+box values 9348 5626 9428 6598
 paint metal4
-box values 8618 5544 8682 5608
+box values 9356 6080 9420 6144
 paint via3
-box values 8452 5156 8978 5996
+box values 9189 5626 9716 6598
 paint metal2
-box values 8622 5868 8678 5924
+box values 9360 6470 9416 6526
 paint via2
-box values 8610 6410 8690 7250
+box values 9348 7014 9428 7986
 paint metal4
-box values 8618 6798 8682 6862
+box values 9356 7468 9420 7532
 paint via3
-box values 8452 6410 8978 7250
+box values 9189 7014 9716 7986
 paint metal2
-box values 8622 7122 8678 7178
+box values 9360 7858 9416 7914
 paint via2
-box values 8610 7664 8690 8504
+box values 9348 8402 9428 9374
 paint metal4
-box values 8618 8052 8682 8116
+box values 9356 8856 9420 8920
 paint via3
-box values 8452 7664 8978 8504
+box values 9189 8402 9716 9374
 paint metal2
-box values 8622 8376 8678 8432
+box values 9360 9246 9416 9302
 paint via2
-box values 8610 9478 8690 10318
+box values 9348 10350 9428 11322
 paint metal4
-box values 8618 9866 8682 9930
+box values 9356 10804 9420 10868
 paint via3
-box values 8452 9478 8978 10318
+box values 9189 10350 9716 11322
 paint metal2
-box values 8622 10190 8678 10246
+box values 9360 11194 9416 11250
 paint via2
-box values 8610 10732 8690 11572
+box values 9348 11738 9428 12710
 paint metal4
-box values 8618 11120 8682 11184
+box values 9356 12192 9420 12256
 paint via3
-box values 8452 10732 8978 11572
+box values 9189 11738 9716 12710
 paint metal2
-box values 8622 11444 8678 11500
+box values 9360 12582 9416 12638
 paint via2
-box values 10194 0 10274 12406
+box values 11066 0 11146 13612
 paint metal3
-box values 10194 834 10274 1674
+box values 11066 902 11146 1874
 paint metal4
-box values 10202 1222 10266 1286
+box values 11074 1356 11138 1420
 paint via3
-box values 10036 834 10562 1674
+box values 10907 902 11434 1874
 paint metal2
-box values 10206 1546 10262 1602
+box values 11078 1746 11134 1802
 paint via2
-box values 10194 2088 10274 2928
+box values 11066 2290 11146 3262
 paint metal4
-box values 10202 2476 10266 2540
+box values 11074 2744 11138 2808
 paint via3
-box values 10036 2088 10562 2928
+box values 10907 2290 11434 3262
 paint metal2
-box values 10206 2800 10262 2856
+box values 11078 3134 11134 3190
 paint via2
-box values 10194 3902 10274 4742
+box values 11066 4238 11146 5210
 paint metal4
-box values 10202 4290 10266 4354
+box values 11074 4692 11138 4756
 paint via3
-box values 10036 3902 10562 4742
+box values 10907 4238 11434 5210
 paint metal2
-box values 10206 4614 10262 4670
+box values 11078 5082 11134 5138
 paint via2
-box values 10194 5156 10274 5996
+box values 11066 5626 11146 6598
 paint metal4
-box values 10202 5544 10266 5608
+box values 11074 6080 11138 6144
 paint via3
-box values 10036 5156 10562 5996
+box values 10907 5626 11434 6598
 paint metal2
-box values 10206 5868 10262 5924
+box values 11078 6470 11134 6526
 paint via2
-box values 10194 6410 10274 7250
+box values 11066 7014 11146 7986
 paint metal4
-box values 10202 6798 10266 6862
+box values 11074 7468 11138 7532
 paint via3
-box values 10036 6410 10562 7250
+box values 10907 7014 11434 7986
 paint metal2
-box values 10206 7122 10262 7178
+box values 11078 7858 11134 7914
 paint via2
-box values 10194 7664 10274 8504
+box values 11066 8402 11146 9374
 paint metal4
-box values 10202 8052 10266 8116
+box values 11074 8856 11138 8920
 paint via3
-box values 10036 7664 10562 8504
+box values 10907 8402 11434 9374
 paint metal2
-box values 10206 8376 10262 8432
+box values 11078 9246 11134 9302
 paint via2
-box values 10194 9478 10274 10318
+box values 11066 10350 11146 11322
 paint metal4
-box values 10202 9866 10266 9930
+box values 11074 10804 11138 10868
 paint via3
-box values 10036 9478 10562 10318
+box values 10907 10350 11434 11322
 paint metal2
-box values 10206 10190 10262 10246
+box values 11078 11194 11134 11250
 paint via2
-box values 10194 10732 10274 11572
+box values 11066 11738 11146 12710
 paint metal4
-box values 10202 11120 10266 11184
+box values 11074 12192 11138 12256
 paint via3
-box values 10036 10732 10562 11572
+box values 10907 11738 11434 12710
 paint metal2
-box values 10206 11444 10262 11500
+box values 11078 12582 11134 12638
 paint via2
-box values 11778 0 11858 12406
+box values 12784 0 12864 13612
 paint metal3
-box values 11778 834 11858 1674
+box values 12784 902 12864 1874
 paint metal4
-box values 11786 1222 11850 1286
+box values 12792 1356 12856 1420
 paint via3
-box values 11620 834 12146 1674
+box values 12625 902 13152 1874
 paint metal2
-box values 11790 1546 11846 1602
+box values 12796 1746 12852 1802
 paint via2
-box values 11778 2088 11858 2928
+box values 12784 2290 12864 3262
 paint metal4
-box values 11786 2476 11850 2540
+box values 12792 2744 12856 2808
 paint via3
-box values 11620 2088 12146 2928
+box values 12625 2290 13152 3262
 paint metal2
-box values 11790 2800 11846 2856
+box values 12796 3134 12852 3190
 paint via2
-box values 11778 3902 11858 4742
+box values 12784 4238 12864 5210
 paint metal4
-box values 11786 4290 11850 4354
+box values 12792 4692 12856 4756
 paint via3
-box values 11620 3902 12146 4742
+box values 12625 4238 13152 5210
 paint metal2
-box values 11790 4614 11846 4670
+box values 12796 5082 12852 5138
 paint via2
-box values 11778 5156 11858 5996
+box values 12784 5626 12864 6598
 paint metal4
-box values 11786 5544 11850 5608
+box values 12792 6080 12856 6144
 paint via3
-box values 11620 5156 12146 5996
+box values 12625 5626 13152 6598
 paint metal2
-box values 11790 5868 11846 5924
+box values 12796 6470 12852 6526
 paint via2
-box values 11778 6410 11858 7250
+box values 12784 7014 12864 7986
 paint metal4
-box values 11786 6798 11850 6862
+box values 12792 7468 12856 7532
 paint via3
-box values 11620 6410 12146 7250
+box values 12625 7014 13152 7986
 paint metal2
-box values 11790 7122 11846 7178
+box values 12796 7858 12852 7914
 paint via2
-box values 11778 7664 11858 8504
+box values 12784 8402 12864 9374
 paint metal4
-box values 11786 8052 11850 8116
+box values 12792 8856 12856 8920
 paint via3
-box values 11620 7664 12146 8504
+box values 12625 8402 13152 9374
 paint metal2
-box values 11790 8376 11846 8432
+box values 12796 9246 12852 9302
 paint via2
-box values 11778 9478 11858 10318
+box values 12784 10350 12864 11322
 paint metal4
-box values 11786 9866 11850 9930
+box values 12792 10804 12856 10868
 paint via3
-box values 11620 9478 12146 10318
+box values 12625 10350 13152 11322
 paint metal2
-box values 11790 10190 11846 10246
+box values 12796 11194 12852 11250
 paint via2
-box values 11778 10732 11858 11572
+box values 12784 11738 12864 12710
 paint metal4
-box values 11786 11120 11850 11184
+box values 12792 12192 12856 12256
 paint via3
-box values 11620 10732 12146 11572
+box values 12625 11738 13152 12710
 paint metal2
-box values 11790 11444 11846 11500
+box values 12796 12582 12852 12638
 paint via2
 
 # PORTS
-box values 5481 13046 5601 13166
+box values 5950 14318 6070 14438
 label vss FreeSans 0.4 0 0 0 c metal1
 port make 15
-box values 13818 844 13938 964
+box values 14956 978 15076 1098
 label bottom9 FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 14058 1044 14178 1164
+box values 15196 1178 15316 1298
 label bottom8 FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values 14298 1244 14418 1364
+box values 15436 1378 15556 1498
 label bottom7 FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 14538 1444 14658 1564
+box values 15676 1578 15796 1698
 label bottom6 FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 14778 2498 14898 2618
+box values 15916 2766 16036 2886
 label bottom5 FreeSans 0.4 0 0 0 c metal3
 port make 7
-box values 15018 3912 15138 4032
+box values 16156 4314 16276 4434
 label bottom4 FreeSans 0.4 0 0 0 c metal3
 port make 8
-box values 15258 4112 15378 4232
+box values 16396 4514 16516 4634
 label bottom3 FreeSans 0.4 0 0 0 c metal3
 port make 9
-box values 15498 4312 15618 4432
+box values 16636 4714 16756 4834
 label bottom2 FreeSans 0.4 0 0 0 c metal3
 port make 10
-box values 15738 4512 15858 4632
+box values 16876 4914 16996 5034
 label bottom1 FreeSans 0.4 0 0 0 c metal3
 port make 11
-box values 15978 5566 16098 5686
+box values 17116 6102 17236 6222
 label bottom0 FreeSans 0.4 0 0 0 c metal3
 port make 12
-box values 16218 10088 16338 10208
+box values 17356 11026 17476 11146
 label term_msb FreeSans 0.4 0 0 0 c metal3
 port make 13
-box values 16458 7020 16578 7140
+box values 17596 7690 17716 7810
 label term_lsb FreeSans 0.4 0 0 0 c metal3
 port make 14
-box values -3196 6103 -2996 6303
+box values -3397 6706 -3197 6906
 label vx FreeSans 0.4 0 0 0 c metal4
 port make 2
-box values -3916 6043 -3596 6363
+box values -4117 6646 -3797 6966
 label vout FreeSans 0.4 0 0 0 c metal5
 port make 1
 

@@ -1,0 +1,574 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from fogsize import behavioural, equations, sizes
+
+GENERATOR = "python3 -m fogsize size"
+
+# ASSUMPTIONS
+# Each is a stated guess that a later bench replaces with a measurement.
+FLOP_WINDOW = 30e-12  # the flip-flop's decision window, between the paper's 26 ps and a standard cell
+FLOP_DELAY = 150e-9  # clock to settled output, taken from the decision time
+NONOVERLAP = 5e-9  # gate delays between the phase edge and the bottom-plate switches
+CMP_OUT_LOAD = 10e-15  # flip-flop input and wiring on each cmp_out
+DRIVER_COUNT = 40  # control inverters of the switches, minimum hvt devices
+MASTER_TICKS = 16  # master clock periods a phase
+COMPARE_MIN = 1e-6  # compare stays high at least this long in every mode
+SEEDS = tuple(range(1, 41))  # the 40 mismatch samples
+SIGMA_SAMPLES = 2000
+
+# MARGINS
+KTC_MARGIN = 2.0  # on capacitance, at the hottest corner
+DNL_MARGIN = 1.5  # on the dnl row, for the worst of the 40 samples
+TAU_MARGIN = 1.5
+NOISE_MARGIN = 1.25  # on rms noise
+RAMP_MARGIN = 1.25
+RESOLUTION_MARGIN = 1.25
+POWER_MARGIN = 2.0
+
+# KIT
+BOLTZMANN = equations.BOLTZMANN
+MIM_MIN_SIDE = 2.0
+MIM_MAX_SIDE = 30.0
+GRID = 0.01
+FET_MIN_WIDTH = 0.42
+XHIGH_PO_WIDTH = 0.69
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass
+class Choice:
+    device: str
+    size: str
+    set_by: str
+    margin: float
+    values: dict = field(default_factory=dict)
+
+
+def up(value, grid=GRID):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def mim_capacitance(w, l, data):
+    return data["mim_c_per_um2"] * (w + data["mim_dw"] * 1e6) * (l + data["mim_dw"] * 1e6)
+
+
+# UNIT CAPACITOR
+def unit_capacitor(spec, data, seeds=SEEDS):
+    hot = max(spec.corners.values(), key=lambda corner: corner.temp)
+    bits = hot.params["bits"]
+    low = min(data.values(), key=lambda corner_data: corner_data["mim_c_per_um2"])
+    dw_low = low["mim_dw"] * 1e6
+    dw_nom = sizes.MIM_DW_UM["nom"]
+
+    # kT/C bound at the hottest corner, on the lowest capacitance
+    ktc = KTC_MARGIN * equations.ktc_bound(bits, kelvin(hot.temp), hot.params["input_range"])
+    side_ktc = math.sqrt(ktc / low["mim_c_per_um2"]) - dw_low
+
+    # matching: the smallest square unit whose worst sample stays inside the
+    # margin, on the smallest effective area of the cap corners
+    target = spec.limit("dnl") / DNL_MARGIN
+    dw_small = min(sizes.MIM_DW_UM.values())
+
+    def worst(side, dw=dw_small):
+        area = (side + dw) ** 2
+        bridge_area = area * 2 ** (bits // 2) / (2 ** (bits // 2) - 1)
+        return behavioural.monte_carlo(area, bridge_area, seeds, bits=bits)[0].max()
+
+    side_matching = MIM_MIN_SIDE
+    while worst(side_matching) > target:
+        side_matching = round(side_matching + 0.1, 2)
+        if side_matching > MIM_MAX_SIDE:
+            raise SizingError(f"no MIM unit up to {MIM_MAX_SIDE} um keeps the worst DNL of {len(seeds)} samples under {target:.2f} LSB")
+    while side_matching > MIM_MIN_SIDE and worst(round(side_matching - GRID, 2)) <= target:
+        side_matching = round(side_matching - GRID, 2)
+
+    candidates = {
+        "MIM minimum side": MIM_MIN_SIDE,
+        f"kT/C bound x{KTC_MARGIN:g} at {hot.temp:g} C": up(side_ktc),
+        f"worst DNL of {len(seeds)} samples under {target:.2f} LSB": side_matching,
+    }
+    set_by, side = max(candidates.items(), key=lambda item: item[1])
+
+    area = (side + dw_nom) ** 2
+    bridge_area = area * 2 ** (bits // 2) / (2 ** (bits // 2) - 1)
+    worst_dnl, _ = behavioural.monte_carlo(area, bridge_area, seeds, bits=bits)
+    _, midscale = behavioural.monte_carlo(area, bridge_area, range(1000, 1000 + SIGMA_SAMPLES), bits=bits)
+    c_low = mim_capacitance(side, side, low)
+    by_corner = {cap: round(float(worst(side, dw)), 4) for cap, dw in sizes.MIM_DW_UM.items()}
+    margins = {
+        "kt/c": c_low / ktc * KTC_MARGIN,
+        "dnl": spec.limit("dnl") / max(by_corner.values()),
+    }
+    return Choice(
+        device="C_U",
+        size=f"w {side:.2f} l {side:.2f} um",
+        set_by=set_by,
+        margin=float(min(margins.values())),
+        values={
+            "w": round(side, 2), "l": round(side, 2),
+            "effective_area_um2": round(area, 3),
+            "ktc_bound_fF": round(ktc / KTC_MARGIN * 1e15, 3),
+            "c_low_fF": round(c_low * 1e15, 3),
+            "sigma_dnl_511": round(float(np.std(midscale)), 4),
+            "sigma_dnl_511_formula": round(equations.sigma_dnl_midscale(area, bits), 4),
+            "worst_dnl_40": round(float(worst_dnl.max()), 4),
+            "worst_dnl_40_by_cap_corner": by_corner,
+            "candidates": {name: round(value, 2) for name, value in candidates.items()},
+        },
+    )
+
+
+# BRIDGE CAPACITOR
+def bridge_capacitor(unit, vx_parasitic, bits=10, data=None):
+    """C_S = (2^(N/2) C_U + C_PX) / (2^(N/2) - 1), drawn on effective dimensions."""
+    units = 2 ** (bits // 2)
+    dw = sizes.MIM_DW_UM["nom"]
+    unit_area = sizes.effective_area(unit["w"], unit["l"])
+    target = (units * unit_area + vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)) / (units - 1)
+    side = math.sqrt(target)
+
+    best = None
+    for w in (round(side - dw + k * GRID, 2) for k in range(-3, 4)):
+        l = round(target / (w + dw) - dw, 2)
+        error = (w + dw) * (l + dw) / target - 1
+        if best is None or abs(error) < abs(best[2]):
+            best = (w, l, error)
+    w, l, error = best
+
+    corners = {}
+    for cap, dw_corner in sizes.MIM_DW_UM.items():
+        ratio = sizes.effective_area(w, l, cap) / sizes.effective_area(unit["w"], unit["l"], cap)
+        ideal = target / unit_area
+        corners[cap] = round(ratio / ideal - 1, 5)
+    return Choice(
+        device="C_S",
+        size=f"w {w:.2f} l {l:.2f} um",
+        set_by=f"(2^(N/2) C_U + C_PX) / (2^(N/2) - 1) with C_PX {vx_parasitic * 1e15:g} fF",
+        margin=float("nan"),
+        values={
+            "w": w, "l": l,
+            "effective_area_um2": round((w + dw) * (l + dw), 4),
+            "target_area_um2": round(target, 4),
+            "area_error": round(error, 6),
+            "ratio_error_by_cap_corner": corners,
+            "vx_parasitic_fF": vx_parasitic * 1e15,
+        },
+    )
+
+
+# SWITCHES
+def settling_budget(corner, decision_time):
+    bits = corner.params["bits"]
+    phase = 1 / (corner.params["sample_rate"] * (bits + 3))
+    tick = phase / MASTER_TICKS
+    compare = math.ceil(round(max(COMPARE_MIN, decision_time) / tick, 6)) * tick
+    settle = phase - compare - NONOVERLAP
+    if settle <= 0:
+        raise SizingError(f"corner {corner.name}: a {compare * 1e9:.0f} ns compare window leaves no time to settle in a {phase * 1e9:.0f} ns phase")
+    return settle / math.log(4 * 2 ** bits), phase, compare
+
+
+def transmission_gate(points, r_target):
+    """Smallest total width (n + p, in um) whose worst on-resistance over the points meets r_target.
+
+    points holds (conductance of 1 um of nfet, of 1 um of pfet) at each voltage.
+    """
+    best = None
+    for percent in range(5, 96):
+        share = percent / 100
+        conductance = min(share * gn + (1 - share) * gp for gn, gp in points)
+        if conductance <= 0:
+            continue
+        total = 1 / (r_target * conductance)
+        if best is None or total < best[0]:
+            best = (total, share)
+    if best is None:
+        raise SizingError("no mix of nfet and pfet conducts over the whole range")
+    total, share = best
+    return max(FET_MIN_WIDTH, up(total * share)), max(FET_MIN_WIDTH, up(total * (1 - share)))
+
+
+def conductances(data, low, high):
+    points = []
+    for millivolts in range(500, 1301, 50):
+        if low - 1e-9 <= millivolts / 1000 <= high + 1e-9:
+            points.append((1 / data[f"ron_n_{millivolts}"], 1 / data[f"ron_p_{millivolts}"]))
+    if not points:
+        raise SizingError(f"no on-resistance point between {low} and {high} V")
+    return points
+
+
+def worst_resistance(data, low, high, wn, wp):
+    return max(1 / (wn * gn + wp * gp) for gn, gp in conductances(data, low, high))
+
+
+def switches(spec, data, c_unit_high, vcm, decision_time):
+    slow = spec.corner("ss_cold")
+    tau_max, phase, compare = settling_budget(slow, decision_time)
+    vrefn = vcm - spec.corner("tt").params["input_range"] / 2
+    vrefp = vrefn + spec.corner("tt").params["input_range"]
+
+    # bottom plate: every group is n units of this gate, so each has R C of the unit
+    r_unit = tau_max / (TAU_MARGIN * c_unit_high)
+    wn, wp = transmission_gate(conductances(data["ss_cold"], vrefn, vrefp), r_unit)
+    r_worst = worst_resistance(data["ss_cold"], vrefn, vrefp, wn, wp)
+    tau = r_worst * c_unit_high
+    bottom = Choice(
+        device="bottom-plate switch, one unit",
+        size=f"n {wn:.2f} p {wp:.2f} / 0.15 um",
+        set_by=f"MSB trial to 1/4 LSB in {tau_max * 1e9:.1f} ns tau at ss_cold",
+        margin=tau_max / tau,
+        values={"wn": wn, "wp": wp, "l": 0.15, "ron_worst_ohm": round(r_worst), "tau_ns": round(tau * 1e9, 2),
+                "tau_max_ns": round(tau_max * 1e9, 2), "phase_ns": round(phase * 1e9, 1),
+                "compare_ns": round(compare * 1e9, 1), "scaling": "width times the units of the group"},
+    )
+
+    # top plate: holds each side's 33 units at vcm through the sampling phase
+    units = 2 ** (slow.params["bits"] // 2) + 1
+    tau_sample = phase / math.log(4 * 2 ** slow.params["bits"])
+    r_top = tau_sample / (TAU_MARGIN * units * c_unit_high)
+    tn, tp = transmission_gate(conductances(data["ss_cold"], vcm, vcm), r_top)
+    r_top_worst = worst_resistance(data["ss_cold"], vcm, vcm, tn, tp)
+    top = Choice(
+        device="top-plate switch",
+        size=f"n {tn:.2f} p {tp:.2f} / 0.15 um",
+        set_by=f"reset of {units} units at vcm within the sampling phase at ss_cold",
+        margin=tau_sample / (r_top_worst * units * c_unit_high),
+        values={"wn": tn, "wp": tp, "l": 0.15, "ron_worst_ohm": round(r_top_worst)},
+    )
+    return bottom, top
+
+
+# COMPARATOR
+def operating_point(data, r1_squares, vcm):
+    """V_R1 of the VTC's input branch: M4's source node where id(vs) R1 = vs."""
+    r1 = data["r1_sheet"] * r1_squares
+    previous = None
+    for millivolts in range(50, 601, 10):
+        vs = millivolts / 1000
+        balance = data[f"m4_id_{millivolts}"] * r1 - vs
+        if balance <= 0:
+            if previous is None:
+                return vs, r1
+            v0, b0 = previous
+            return v0 + (vs - v0) * b0 / (b0 - balance), r1
+        previous = (vs, balance)
+    raise SizingError(f"M4 and {r1:.0f} ohm hold V_R1 above 0.6 V, past the characterised range")
+
+
+def comparator(spec, data, vcm):
+    fast, slow = spec.corner("ff_hot"), spec.corner("ss_cold")
+    noise_limit = spec.limit("noise") * 1e-6 / NOISE_MARGIN
+    decision = spec.limit("decision_time") * 1e-9
+    resolution_limit = spec.limit("resolution") * 1e-6 / RESOLUTION_MARGIN
+    ramp_limit = (decision - FLOP_DELAY) / RAMP_MARGIN
+
+    # R1 in squares of xhigh_po: the longest that still meets the ramp at ss_cold
+    best = None
+    for squares in range(4, 400):
+        vr1_fast, r1_fast = operating_point(data["ff_hot"], squares, vcm)
+        vr1_slow, r1_slow = operating_point(data["ss_cold"], squares, vcm)
+        dvout_fast, dvout_slow = data["ff_hot"]["m6_vtrip"], data["ss_cold"]["m6_vtrip"]
+
+        # C1 from the noise at ff_hot: two sides of (kT/C1)(2r + r^2)
+        ratio = vr1_fast / dvout_fast
+        c1 = 2 * BOLTZMANN * kelvin(fast.temp) * (2 * ratio + ratio ** 2) / noise_limit ** 2
+        c1_slow = c1 * data["ss_cold"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+        c1_fast = c1 * data["ff_hot"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+        ramp = r1_slow * c1_slow * dvout_slow / vr1_slow
+        resolution = max(
+            equations.resolution(FLOP_WINDOW, r1_fast * c1_fast, vr1_fast, dvout_fast),
+            equations.resolution(FLOP_WINDOW, r1_slow * c1_slow, vr1_slow, dvout_slow),
+        )
+        if ramp > ramp_limit:
+            break
+        best = {
+            "squares": squares, "r1_tt": data["tt"]["r1_sheet"] * squares, "c1": c1,
+            "vr1_fast": vr1_fast, "vr1_slow": vr1_slow, "dvout_fast": dvout_fast, "dvout_slow": dvout_slow,
+            "ramp": ramp, "resolution": resolution, "ratio": ratio,
+            "noise": math.sqrt(2 * BOLTZMANN * kelvin(fast.temp) * (2 * ratio + ratio ** 2) / c1),
+        }
+    if best is None:
+        raise SizingError(f"no R1 of 4 squares or more ramps within {ramp_limit * 1e9:.0f} ns at ss_cold")
+    if best["resolution"] > resolution_limit:
+        raise SizingError(
+            f"resolution {best['resolution'] * 1e6:.0f} uV at the longest R1 that meets the ramp, "
+            f"over {resolution_limit * 1e6:.0f} uV with a {FLOP_WINDOW * 1e12:g} ps flip-flop window")
+    return best
+
+
+# COMPARATOR DEVICES
+A_VT = 5e-3 * 1e-6  # V m, threshold mismatch of the kit's thin-oxide nfet, assumed
+OFFSET_TARGET = 2e-3  # the offset_sigma row, V
+GATE_CAP = 8.4e-3  # F/m2 of thin gate oxide, 4.1 nm
+M6_TRIP_CURRENT = 2e-6  # charges CMP_OUT_LOAD to mid-rail in under 5 ns
+
+
+def input_transistor(spec):
+    """M4 from offset: the pair's sigma sqrt(2) A_VT / sqrt(W L) within the offset row."""
+    area = 2 * (A_VT / (spec.limit("offset_sigma") * 1e-3)) ** 2 * 1e12
+    length = up(math.sqrt(area / 2), 0.05)
+    width = up(area / length, 0.05)
+    return {"w": width, "l": length, "model": "sky130_fd_pr__nfet_01v8"}
+
+
+# Fixed first-cut devices. M1 can sit off with nearly the full supply across
+# it when its side never fires, so it is hvt; M6 always can, so it is 0.5 um long.
+M1 = {"name": "m1", "w": 2.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"}
+M2 = {"name": "m2", "w": 0.84, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
+M3 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
+M5 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
+M6 = {"w": 4.0, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8", "trip_current": M6_TRIP_CURRENT}
+M7 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
+PRECHARGE_ERROR = 1e-4  # V left on C1 when compare rises
+M2_SHARE = 1 / 20  # of R1
+
+
+def characterisation_devices(spec):
+    return {
+        "switch_n": {"w": 1.0, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
+        "switch_p": {"w": 1.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8"},
+        "m4": input_transistor(spec),
+        "m6": dict(M6),
+        "r1": {"w": XHIGH_PO_WIDTH, "l": 10.0, "model": "sky130_fd_pr__res_xhigh_po"},
+        "on": [dict(M1), dict(M2)],
+    }
+
+
+def short(model):
+    return model.removeprefix("sky130_fd_pr__")
+
+
+def mim_array(capacitance, data):
+    """Square MIM units, at most 30 um a side, that together give the capacitance at this corner."""
+    count = 1
+    while True:
+        side = math.sqrt(capacitance / count / data["mim_c_per_um2"]) - data["mim_dw"] * 1e6
+        if side <= MIM_MAX_SIDE:
+            return up(side), count
+        count += 1
+
+
+# POWER
+def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
+    fast = spec.corner("ff_hot")
+    bits = fast.params["bits"]
+    rate = fast.params["sample_rate"]
+    vdd = fast.vdd
+    corner = data["ff_hot"]
+    c_unit = mim_capacitance(unit_choice.values["w"], unit_choice.values["l"], corner)
+    units = 2 ** (bits // 2)
+
+    # comparator: each side recharges C1 by dV_out and its cmp_out once a decision
+    c1 = comparator_choice["c1"] * corner["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+    comparator_power = 2 * bits * rate * vdd * (c1 * comparator_choice["dvout_fast"] + CMP_OUT_LOAD * vdd)
+
+    # array: every unit charged across the input range twice a conversion, from vin and the references
+    array_power = 2 * 2 * units * c_unit * fast.params["input_range"] ** 2 * rate
+
+    # switch drivers: gate charge of every switch device, toggled twice a conversion
+    width = 3 * 2 * (units - 1) * (bottom.values["wn"] + bottom.values["wp"]) + 2 * (top.values["wn"] + top.values["wp"])
+    gate = width * 1e-6 * 0.15e-6 * GATE_CAP
+    driver_power = 2 * rate * gate * vdd ** 2
+
+    # leakage: drivers with the full supply across one device, and the two off
+    # paths of every bottom-plate switch between the references
+    leak_driver = DRIVER_COUNT * FET_MIN_WIDTH * max(corner["leak_nfet"], corner["leak_pfet_hvt"])
+    scale = max(bottom.values["wn"], bottom.values["wp"]) / devices["switch_n"]["w"]
+    leak_switch = 2 * 2 * (units - 1) * scale * corner["leak_tg_off"]
+    leak_m6 = 2 * devices["m6"]["w"] * corner["leak_pfet_long"]
+    leakage_power = vdd * (leak_driver + leak_m6) + fast.params["input_range"] * leak_switch
+
+    parts = {
+        "comparator_uw": comparator_power * 1e6,
+        "array_uw": array_power * 1e6,
+        "drivers_uw": driver_power * 1e6,
+        "leakage_uw": leakage_power * 1e6,
+    }
+    parts["total_uw"] = sum(parts.values())
+    return {name: round(value, 4) for name, value in parts.items()}
+
+
+# SIZING
+VCM = 0.9
+
+
+def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
+    bits = spec.corner("tt").params["bits"]
+    decision = spec.limit("decision_time") * 1e-9
+
+    unit = unit_capacitor(spec, data)
+    bridge = bridge_capacitor(unit.values, vx_parasitic, bits)
+    c_unit_high = max(mim_capacitance(unit.values["w"], unit.values["l"], corner_data) for corner_data in data.values())
+    bottom, top = switches(spec, data, c_unit_high, vcm, decision)
+    ramp = comparator(spec, data, vcm)
+
+    r1_length = round(ramp["squares"] * devices["r1"]["w"], 2)
+    r1 = Choice(
+        device="R1",
+        size=f"w {devices['r1']['w']:.2f} l {r1_length:.2f} um, {ramp['r1_tt'] / 1e3:.0f} kohm at tt",
+        set_by=f"vcm ramp within {(decision - FLOP_DELAY) * 1e9 / RAMP_MARGIN:.0f} ns at ss_cold",
+        margin=(decision - FLOP_DELAY) / ramp["ramp"],
+        values={"w": devices["r1"]["w"], "l": r1_length, "model": devices["r1"]["model"],
+                "ohm_tt": round(ramp["r1_tt"]), "ramp_ns": round(ramp["ramp"] * 1e9, 1)},
+    )
+    c1_side, c1_count = mim_array(ramp["c1"], data["tt"])
+    c1 = Choice(
+        device="C1",
+        size=f"{c1_count} x w {c1_side:.2f} l {c1_side:.2f} um, {ramp['c1'] * 1e12:.2f} pF",
+        set_by=f"noise (kT/C1)(2r + r^2) a side at ff_hot, r = {ramp['ratio']:.2f}",
+        margin=spec.limit("noise") * 1e-6 / ramp["noise"],
+        values={"w": c1_side, "l": c1_side, "m": c1_count, "pf": round(ramp["c1"] * 1e12, 3),
+                "noise_uv": round(ramp["noise"] * 1e6, 1), "ratio_ff_hot": round(ramp["ratio"], 3)},
+    )
+    resolution = Choice(
+        device="resolution",
+        size=f"{ramp['resolution'] * 1e6:.1f} uV",
+        set_by=f"equation (6) with a {FLOP_WINDOW * 1e12:g} ps window, worst corner",
+        margin=spec.limit("resolution") * 1e-6 / ramp["resolution"],
+        values={"uv": round(ramp["resolution"] * 1e6, 2), "flop_window_ps": FLOP_WINDOW * 1e12},
+    )
+    m4 = devices["m4"]
+    slow = spec.corner("ss_cold")
+    _, phase, compare = settling_budget(slow, decision)
+    precharge = (phase - compare - NONOVERLAP) / math.log(ramp["dvout_slow"] / PRECHARGE_ERROR)
+    m1_margin = min(precharge / (data[name]["ron_m1"] * ramp["c1"] * data[name]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"])
+                    for name in data)
+    m2_margin = min(M2_SHARE * data[name]["r1_sheet"] * ramp["squares"] / data[name]["ron_m2"] for name in data)
+    transistors = [
+        Choice("M4", f"{short(m4['model'])} w {m4['w']:.2f} l {m4['l']:.2f} um",
+               "offset sigma: sqrt(2) A_VT / sqrt(W L) at 5 mV um",
+               spec.limit("offset_sigma") * 1e-3 / (math.sqrt(2) * A_VT / math.sqrt(m4["w"] * m4["l"] * 1e-12)),
+               {"w": m4["w"], "l": m4["l"], "model": m4["model"], "vr1_ss_cold_mv": round(ramp["vr1_slow"] * 1e3, 1),
+                "vr1_ff_hot_mv": round(ramp["vr1_fast"] * 1e3, 1)}),
+        Choice("M6", f"{short(M6['model'])} w {M6['w']:.2f} l {M6['l']:.2f} um",
+               "off with the full supply across it, so 0.5 um long; width for a small dV_out",
+               float("nan"), {**M6, "dvout_ss_cold_mv": round(ramp["dvout_slow"] * 1e3, 1),
+                              "dvout_ff_hot_mv": round(ramp["dvout_fast"] * 1e3, 1)}),
+        Choice("M1", f"{short(M1['model'])} w {M1['w']:.2f} l {M1['l']:.2f} um",
+               f"precharge of C1 to {PRECHARGE_ERROR * 1e3:g} mV between compares, every corner",
+               m1_margin, {key: M1[key] for key in ("w", "l", "model")}),
+        Choice("M2", f"{short(M2['model'])} w {M2['w']:.2f} l {M2['l']:.2f} um",
+               f"discharge switch below R1, at most {M2_SHARE:.2f} of R1, every corner",
+               m2_margin, {key: M2[key] for key in ("w", "l", "model")}),
+        Choice("M3", f"{short(M3['model'])} w {M3['w']:.2f} l {M3['l']:.2f} um", "dummy of M2, half its width",
+               float("nan"), dict(M3)),
+        Choice("M5", f"{short(M5['model'])} w {M5['w']:.2f} l {M5['l']:.2f} um", "clears the R1 node, minimum",
+               float("nan"), dict(M5)),
+        Choice("M7", f"{short(M7['model'])} w {M7['w']:.2f} l {M7['l']:.2f} um", "clears cmp_out, minimum",
+               float("nan"), dict(M7)),
+    ]
+    estimate = power(spec, data, unit, bottom, top, ramp, devices)
+    supply = Choice(
+        device="core power",
+        size=f"{estimate['total_uw']:.2f} uW at ff_hot",
+        set_by="C1 charge, array, drivers and leakage",
+        margin=spec.limit("core_power") / estimate["total_uw"],
+        values=estimate,
+    )
+    if supply.margin < POWER_MARGIN:
+        raise SizingError(f"core power estimate {estimate['total_uw']:.2f} uW leaves less than x{POWER_MARGIN:g} to the {spec.limit('core_power'):g} uW row")
+    return [unit, bridge, bottom, top, r1, c1, resolution, *transistors, supply]
+
+
+# OUTPUT
+def _value(value):
+    if isinstance(value, np.generic):
+        value = value.item()
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        if isinstance(value, float) and not math.isfinite(value):
+            return '"n/a"'
+        return repr(value)
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f'"{key}" = {_value(item)}' for key, item in value.items()) + " }"
+    return '"' + str(value).replace('"', "'") + '"'
+
+
+SECTIONS = {
+    "C_U": "dac.unit", "C_S": "dac.bridge", "bottom-plate switch, one unit": "dac.switch_bottom",
+    "top-plate switch": "dac.switch_top", "R1": "comparator.r1", "C1": "comparator.c1",
+    "resolution": "estimate.resolution", "M1": "comparator.m1", "M2": "comparator.m2", "M3": "comparator.m3",
+    "M4": "comparator.m4", "M5": "comparator.m5", "M6": "comparator.m6", "M7": "comparator.m7",
+    "core power": "estimate.power",
+}
+
+
+def render_toml(choices, source):
+    lines = [f"# generated by {GENERATOR} from {source}", ""]
+    lines += ["[assumptions]"]
+    for name, value in (("flop_window_ps", FLOP_WINDOW * 1e12), ("flop_delay_ns", FLOP_DELAY * 1e9),
+                        ("nonoverlap_ns", NONOVERLAP * 1e9), ("cmp_out_load_ff", CMP_OUT_LOAD * 1e15),
+                        ("a_vt_mv_um", A_VT * 1e9), ("vcm", VCM), ("seeds", f"{SEEDS[0]} to {SEEDS[-1]}")):
+        lines.append(f"{name} = {_value(round(value, 6) if isinstance(value, float) else value)}")
+    for choice in choices:
+        lines += ["", f"[{SECTIONS[choice.device]}]"]
+        if choice.device in ("C_U", "C_S"):
+            lines.append('device = "sky130_fd_pr__cap_mim_m3_1"')
+        for key, value in choice.values.items():
+            lines.append(f"{key} = {_value(value)}")
+        lines.append(f"set_by = {_value(choice.set_by)}")
+        lines.append(f"margin = {_value(round(choice.margin, 3) if math.isfinite(choice.margin) else choice.margin)}")
+    return "\n".join(lines) + "\n"
+
+
+def render_table(choices):
+    rows = [("device", "size", "set by", "margin")]
+    for choice in choices:
+        margin = f"x{choice.margin:.2f}" if math.isfinite(choice.margin) else "-"
+        rows.append((choice.device, choice.size, choice.set_by, margin))
+    widths = [max(len(row[k]) for row in rows) for k in range(4)]
+    lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.insert(1, "  ".join("-" * width for width in widths))
+    return "\n".join(lines) + "\n"
+
+
+def run(spec, folder, vx_parasitic=0.0):
+    from fogsize import characterise
+
+    devices = characterisation_devices(spec)
+    corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
+    data = characterise.characterise_all(corners, devices, folder)
+    return size(spec, data, devices, vx_parasitic), data
+
+
+def render_document(choices, table):
+    values = {choice.device: choice.values for choice in choices}
+    unit, c1, m6 = values["C_U"], values["C1"], values["M6"]
+    return (
+        f"<!-- generated by {GENERATOR} --sizes design/sizes.toml --doc docs/sizing.md -->\n"
+        "# First-cut sizes\n\n"
+        "The sizer picks each device from the specification's corners and rows, with device data from one "
+        "ngspice characterisation a corner (tt, ss_cold and ff_hot). Each row names the constraint that set "
+        "the size and the margin to it. The assumptions are listed in design/sizes.toml. No bench has "
+        "measured these figures yet.\n\n"
+        "```\n" + table + "```\n\n"
+        "## Notes\n\n"
+        f"- The unit is set by mismatch. Our numpy Monte Carlo gives sigma(DNL) at 511/512 of "
+        f"{unit['sigma_dnl_511']} LSB over {SIGMA_SAMPLES} samples, against {unit['sigma_dnl_511_formula']} LSB "
+        f"from the formula, and a worst DNL of 40 samples of {unit['worst_dnl_40']} LSB at nominal dw. Its seeds "
+        "are numpy's 1 to 40, not the ones signoff gives ngspice.\n"
+        "- C_S absorbs no parasitic yet. The layout loop will feed it the extracted capacitance on vx.\n"
+        "- Mid-rail at ss_cold both halves of a transmission gate are nearly off, so the top-plate switch, "
+        "which only passes vcm, is mostly pfet.\n"
+        f"- M6 is a 0.5 um pfet_01v8, and it trips only after the C1 node has fallen by "
+        f"{m6['dvout_ss_cold_mv']:.0f} mV at ss_cold and {m6['dvout_ff_hot_mv']:.0f} mV at ff_hot. "
+        f"That keeps r = V_R1/dV_out near {c1['ratio_ff_hot']:.2f}, so C1 stays small, but it takes M4's "
+        "drain close to its source at ss_cold. The ngspice iteration has to check that M4 stays in saturation.\n"
+        "- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review "
+        "found can be as large as the rest. It stands in signoff/pending.\n"
+        "- M4 meets the offset row's 2 mV sigma with no margin, and its gate (12.5 um2) kicks back onto the "
+        "floating vout. Both stand in signoff/pending until the comparator is drawn.\n"
+    )

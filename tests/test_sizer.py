@@ -1,0 +1,166 @@
+import dataclasses
+import math
+
+import pytest
+
+from fogsize import characterise, equations, sizer, spec
+from fogsize.__main__ import main
+
+
+@pytest.fixture(scope="module")
+def specification():
+    return spec.load()
+
+
+@pytest.fixture(scope="module")
+def data(specification, tmp_path_factory):
+    devices = sizer.characterisation_devices(specification)
+    corners = [specification.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
+    return characterise.characterise_all(corners, devices, tmp_path_factory.mktemp("size"))
+
+
+def with_params(specification, **params):
+    corners = {name: dataclasses.replace(corner, params={**corner.params, **params})
+               for name, corner in specification.corners.items()}
+    return dataclasses.replace(specification, corners=corners)
+
+
+def with_limit(specification, row, value):
+    rows = dict(specification.rows)
+    rows[row] = dataclasses.replace(rows[row], max=value)
+    return dataclasses.replace(specification, rows=rows)
+
+
+# UNIT CAPACITOR
+
+def test_matching_binds_the_unit_at_the_specified_range(specification, data):
+    unit = sizer.unit_capacitor(specification, data)
+    assert unit.set_by.startswith("worst DNL of 40 samples")
+    assert sizer.sizes.effective_area(unit.values["w"], unit.values["l"]) >= 15
+    assert unit.values["worst_dnl_40"] <= specification.limit("dnl") / sizer.DNL_MARGIN
+
+
+def test_sigma_of_the_sizer_against_the_formula(specification, data):
+    unit = sizer.unit_capacitor(specification, data)
+    formula = equations.sigma_dnl_midscale(unit.values["effective_area_um2"])
+    assert unit.values["sigma_dnl_511"] == pytest.approx(formula, rel=0.1)
+
+
+@pytest.mark.parametrize("input_range, binds", [(0.45, "kT/C"), (0.47, "worst DNL")])
+def test_ktc_and_matching_each_bind_on_its_side(specification, data, input_range, binds):
+    # the kT/C side grows as 1/range; near 0.46 V it meets the matching side
+    unit = sizer.unit_capacitor(with_params(specification, input_range=input_range), data)
+    assert unit.set_by.startswith(binds)
+    assert unit.values["w"] == max(value for value in unit.values["candidates"].values())
+
+
+def test_no_unit_meets_an_impossible_dnl(specification, data):
+    tight = with_limit(specification, "dnl", 0.02)
+    with pytest.raises(sizer.SizingError, match="no MIM unit up to 30"):
+        sizer.unit_capacitor(tight, data, seeds=range(1, 4))
+
+
+# BRIDGE
+
+def test_bridge_absorbs_the_vx_parasitic(specification, data):
+    unit = sizer.unit_capacitor(specification, data).values
+    plain = sizer.bridge_capacitor(unit, 0.0).values
+    loaded = sizer.bridge_capacitor(unit, 31e-15).values
+    # 31 fF on vx needs 1 fF more bridge, 0.5 um2 of effective area
+    assert loaded["target_area_um2"] - plain["target_area_um2"] == pytest.approx(0.5, rel=1e-6)
+    assert abs(plain["area_error"]) < 1e-3
+
+
+# SWITCHES
+
+def test_switch_meets_its_tau(specification, data):
+    c_unit = 40e-15
+    bottom, _ = sizer.switches(specification, data, c_unit, 0.9, 1e-6)
+    assert bottom.values["tau_ns"] * sizer.TAU_MARGIN <= bottom.values["tau_max_ns"] * 1.001
+    smaller, _ = sizer.switches(specification, data, c_unit / 2, 0.9, 1e-6)
+    assert smaller.values["wn"] + smaller.values["wp"] < bottom.values["wn"] + bottom.values["wp"]
+
+
+def test_settling_budget_just_inside_and_past_the_phase(specification):
+    corner = specification.corner("ss_cold")
+    # a 1 us compare needs at least 15 of 16 ticks when a phase is 16/15 us
+    inside = dataclasses.replace(corner, params={**corner.params, "sample_rate": 15 / 16e-6 / 13 * 0.99})
+    past = dataclasses.replace(corner, params={**corner.params, "sample_rate": 15 / 16e-6 / 13 * 1.01})
+    assert sizer.settling_budget(inside, 1e-6)[0] > 0
+    with pytest.raises(sizer.SizingError, match="no time to settle"):
+        sizer.settling_budget(past, 1e-6)
+
+
+def test_compare_window_holds_the_decision_time_in_every_mode(specification):
+    for bits in (10, 8, 6):
+        corner = dataclasses.replace(specification.corner("ss_cold"),
+                                     params={**specification.corner("ss_cold").params, "bits": bits})
+        _, phase, compare = sizer.settling_budget(corner, 1e-6)
+        assert compare >= 1e-6
+        assert compare - phase / sizer.MASTER_TICKS < 1e-6
+
+
+# COMPARATOR
+
+def test_comparator_meets_its_rows(specification, data):
+    ramp = sizer.comparator(specification, data, 0.9)
+    assert ramp["noise"] * sizer.NOISE_MARGIN == pytest.approx(specification.limit("noise") * 1e-6)
+    assert ramp["ramp"] * sizer.RAMP_MARGIN <= specification.limit("decision_time") * 1e-9 - sizer.FLOP_DELAY
+    assert ramp["resolution"] * sizer.RESOLUTION_MARGIN <= specification.limit("resolution") * 1e-6
+
+
+def test_noise_hand_check(specification, data):
+    ramp = sizer.comparator(specification, data, 0.9)
+    ratio = ramp["vr1_fast"] / ramp["dvout_fast"]
+    hand = math.sqrt(2 * 1.380649e-23 * 398.15 * (2 * ratio + ratio ** 2) / ramp["c1"])
+    assert ramp["noise"] == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_noise_row_moves_c1_the_other_way(specification, data, scale):
+    plain = sizer.comparator(specification, data, 0.9)
+    moved = sizer.comparator(with_limit(specification, "noise", specification.limit("noise") * scale), data, 0.9)
+    assert (moved["c1"] > plain["c1"]) == (scale < 1)
+
+
+def test_short_decision_time_fails(specification, data):
+    with pytest.raises(sizer.SizingError, match="ramps within"):
+        sizer.comparator(with_limit(specification, "decision_time", 160), data, 0.9)
+
+
+def test_tight_resolution_fails(specification, data):
+    with pytest.raises(sizer.SizingError, match="resolution"):
+        sizer.comparator(with_limit(specification, "resolution", 5), data, 0.9)
+
+
+# WHOLE SIZING
+
+def test_whole_sizing_and_power(specification, data):
+    devices = sizer.characterisation_devices(specification)
+    choices = sizer.size(specification, data, devices)
+    power = next(choice for choice in choices if choice.device == "core power")
+    assert power.margin >= sizer.POWER_MARGIN
+    text = sizer.render_toml(choices, "signoff/adc_core.limits.toml")
+    assert text.startswith("# generated by python3 -m fogsize size")
+    assert "np.float64" not in text
+
+
+def test_power_row_too_low_fails(specification, data):
+    devices = sizer.characterisation_devices(specification)
+    with pytest.raises(sizer.SizingError, match="core power"):
+        sizer.size(with_limit(specification, "core_power", 1.0), data, devices)
+
+
+def test_missing_and_garbled_specification_fail(tmp_path, capsys):
+    assert main(["size", "--spec", str(tmp_path / "none.toml"), "--folder", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = \n")
+    assert main(["size", "--spec", str(garbled), "--folder", str(tmp_path)]) == 1
+    assert "not TOML" in capsys.readouterr().err
+
+
+def test_pmos_that_can_sit_off_are_hvt_or_long():
+    # transmission gates are exempt: their off gate is reverse-biased
+    for device in (sizer.M1, sizer.M6):
+        assert device["model"].endswith("pfet_01v8_hvt") or device["l"] >= 0.5, device

@@ -7,7 +7,7 @@ fogsize turns a converter specification into device sizes, schematics, layouts a
 On a fresh machine, from the repository's root:
 
 ```
-make          # build and sign off the default specification
+make          # size, build and sign off the default specification
 make check    # run the tests, build, and sign off
 ```
 
@@ -31,7 +31,7 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 | path | contents |
 |---|---|
-| fogsize/ | the tool: equations, sizes, layout writers, own checks |
+| fogsize/ | the tool: specification, equations, sizer, characterisation, layout writers, own checks |
 | templates/ | Jinja2 sources of netlists and Magic Tcl |
 | cells/, layout/ | rendered netlists and Magic Tcl, held equal to a fresh render by signoff |
 | design/sizes.toml | device sizes |
@@ -40,6 +40,8 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | docs/ | design notes and the review table |
 
 `python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (docs/paper-comparison.md).
+
+`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (docs/sizing.md, design/sizes.toml).
 
 `python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries.
 

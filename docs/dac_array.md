@@ -1,6 +1,6 @@
 # dac_array
 
-The array holds the 64 units of the split DAC, the bridge capacitor C_S and a ring of 35 dummy units, all sky130_fd_pr__cap_mim_m3_1, inside a ptap guard ring on vss. The MIM top plate (capm, reached on metal4) of every unit goes to vout or vx, and the metal3 bottom plate goes to the unit's group net. Sizes come from design/sizes.toml.
+The array holds the 64 units of the split DAC, the bridge capacitor C_S and a ring of 35 dummy units, all sky130_fd_pr__cap_mim_m3_1, inside a ptap guard ring on vss. The MIM top plate (capm, reached on metal4) of every unit goes to vout or vx, and the metal3 bottom plate goes to the unit's group net. Sizes come from design/sizes.toml, which the sizer writes (docs/sizing.md).
 
 ## Ports
 
@@ -57,4 +57,4 @@ C_S replaces the dummy at row 3 of the left dummy column, mirrored so that its b
 | guard-ring check | closed ring around every MIM, contacts and metal along it, on vss | `make build` |
 | tests/test_dac_array.py | unit counts, centroids, C_S's effective area, labels | pytest |
 
-Signoff's pex netlist of this layout (`make check`) gives each unit about 2.33 fF of parasitic from its bottom plate to its own top net. Per unit, this parasitic differs between groups by up to 0.05 fF, and that spread comes from the wiring below the plates. On the layout before the gap shields the spread was 0.12 fF. No bench has measured these weights yet. `python3 -m fogsize weights build/signoff/adc_core/netlists/dac_array.spice`, run after `make check`, solves the extracted capacitances for the weight of each group and runs the behavioural loop on them. On this layout it gives a worst DNL of -0.45 LSB at 511/512, with nominal MIMs and no mismatch. About -0.2 LSB of that repeats at every 32-code carry and is left for the C_S trim. The linearity bench will judge this figure when it exists.
+Signoff's pex netlist of this layout (`make check`) gives each unit about 2.9 fF of parasitic from its bottom plate to its own top net. Per unit, this parasitic differs between groups by up to 0.05 fF, and that spread comes from the wiring below the plates. On the first layout, before the gap shields, the spread was 0.12 fF. No bench has measured these weights yet. `python3 -m fogsize weights build/signoff/adc_core/netlists/dac_array.spice`, run after `make check`, solves the extracted capacitances for the weight of each group and runs the behavioural loop on them. On the layout in this commit it gives a worst DNL of -0.28 LSB at 511/512, with nominal MIMs and no mismatch. About -0.08 LSB of that repeats at every 32-code carry and is left for the C_S trim. The linearity bench will judge this figure when it exists.
