@@ -17,11 +17,11 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	mkdir -p build && touch $@
 
-# The committed sizes, cells/, layout/ and generated docs are views; signoff holds
-# them equal to this render. The layout is built from the committed sizes.
 size:
 	$(PYTHON) -m fogsize size --folder build/size
 
+# The committed sizes, cells/, layout/ and generated docs are views; signoff holds
+# them equal to this render. The layout is built from the committed sizes.
 render:
 	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/docs $(RENDER)/design
 	$(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/docs/sizing.md > /dev/null
@@ -57,10 +57,13 @@ signoff: pending
 	signoff run $(CONFIG) | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
+# Each step prints its wall time and then passes on its own exit status.
+STEP = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
 check: install
-	@start=$$(date +%s); $(PYTHON) -m pytest -q; echo "step pytest: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory build; echo "step build: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "step signoff: $$(( $$(date +%s) - start )) s"
+	@$(call STEP,pytest,$(PYTHON) -m pytest -q)
+	@$(call STEP,build,$(MAKE) --no-print-directory build)
+	@$(call STEP,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:
 	rm -rf build

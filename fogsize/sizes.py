@@ -1,5 +1,6 @@
-import tomllib
 from pathlib import Path
+
+from fogsize.files import read_toml
 
 SIZES = Path("design/sizes.toml")
 MIM_DW_UM = {"low": 0.055, "nom": 0.15, "high": 0.245}  # sw_cap_mim_dw at each cap corner
@@ -12,13 +13,7 @@ class SizesError(ValueError):
 
 def load(path=SIZES):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            sizes = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not TOML: {error}") from None
+    sizes = read_toml(path, SizesError)
 
     for part in ("unit", "bridge"):
         device = sizes.get("dac", {}).get(part)

@@ -1,7 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from fogsize.files import read_toml
 
 SPEC = Path("signoff/adc_core.limits.toml")
 REQUIRED_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -66,13 +67,7 @@ class Spec:
 
 def load(path=SPEC, required=REQUIRED_CORNERS):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path, SpecError)
 
     kind = _text(path, data, "kind", "the file")
     kit = _text(path, data, "kit", "the file")

@@ -164,3 +164,23 @@ def test_pmos_that_can_sit_off_are_hvt_or_long():
     # transmission gates are exempt: their off gate is reverse-biased
     for device in (sizer.M1, sizer.M6):
         assert device["model"].endswith("pfet_01v8_hvt") or device["l"] >= 0.5, device
+
+
+def test_operating_point_balances_r1_and_m4(data):
+    vr1, r1 = sizer.operating_point(data["tt"], 50, 0.9)
+    below, above = (math.floor(vr1 * 100) * 10, math.ceil(vr1 * 100) * 10)
+    current = data["tt"][f"m4_id_{below}"] + (data["tt"][f"m4_id_{above}"] - data["tt"][f"m4_id_{below}"]) * (vr1 * 1e3 - below) / 10
+    assert current * r1 == pytest.approx(vr1, rel=0.02)
+
+
+def test_comparator_power_against_hand_calculation(specification, data):
+    devices = sizer.characterisation_devices(specification)
+    choices = sizer.size(specification, data, devices)
+    power = next(choice for choice in choices if choice.device == "core power").values
+    c1 = next(choice for choice in choices if choice.device == "C1").values["pf"] * 1e-12
+    m6 = next(choice for choice in choices if choice.device == "M6").values
+    fast = data["ff_hot"]
+    # two sides, ten decisions at 50 kS/s, each recharging C1 by dV_out and cmp_out by vdd from 1.98 V
+    c1_fast = c1 * fast["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+    hand = 2 * 10 * 50e3 * 1.98 * (c1_fast * m6["dvout_ff_hot_mv"] * 1e-3 + 10e-15 * 1.98)
+    assert power["comparator_uw"] == pytest.approx(hand * 1e6, rel=0.01)
