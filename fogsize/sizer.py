@@ -568,7 +568,7 @@ def render_document(choices, table):
         f"That keeps r = V_R1/dV_out near {c1['ratio_ff_hot']:.2f}, so C1 stays small, but it takes M4's "
         "drain close to its source at ss_cold. The ngspice iteration has to check that M4 stays in saturation.\n"
         "- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review "
-        "found can be as large as the rest. It stands in signoff/pending.\n"
+        "estimates, from reading the plan, can be as large as the rest. It stands in signoff/pending.\n"
         "- M4 meets the offset row's 2 mV sigma with no margin, and its gate (12.5 um2) kicks back onto the "
         "floating vout. Both stand in signoff/pending until the comparator is drawn.\n"
     )

@@ -29,5 +29,5 @@ core power                     1.29 uW at ff_hot                  C1 charge, arr
 - C_S absorbs no parasitic yet. The layout loop will feed it the extracted capacitance on vx.
 - Mid-rail at ss_cold both halves of a transmission gate are nearly off, so the top-plate switch, which only passes vcm, is mostly pfet.
 - M6 is a 0.5 um pfet_01v8, and it trips only after the C1 node has fallen by 1142 mV at ss_cold and 807 mV at ff_hot. That keeps r = V_R1/dV_out near 0.34, so C1 stays small, but it takes M4's drain close to its source at ss_cold. The ngspice iteration has to check that M4 stays in saturation.
-- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review found can be as large as the rest. It stands in signoff/pending.
+- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review estimates, from reading the plan, can be as large as the rest. It stands in signoff/pending.
 - M4 meets the offset row's 2 mV sigma with no margin, and its gate (12.5 um2) kicks back onto the floating vout. Both stand in signoff/pending until the comparator is drawn.
