@@ -78,7 +78,7 @@ def unit_capacitor(spec, data, seeds=SEEDS):
     # matching: the smallest square unit whose worst sample stays inside the
     # margin, on the smallest effective area of the cap corners
     target = spec.limit("dnl") / DNL_MARGIN
-    dw_small = min(sizes.MIM_DW_UM.values())
+    dw_small = min(corner_data["mim_dw"] for corner_data in data.values()) * 1e6
 
     def worst(side, dw=dw_small):
         area = (side + dw) ** 2
@@ -102,7 +102,6 @@ def unit_capacitor(spec, data, seeds=SEEDS):
 
     area = (side + dw_nom) ** 2
     bridge_area = area * 2 ** (bits // 2) / (2 ** (bits // 2) - 1)
-    worst_dnl, _ = behavioural.monte_carlo(area, bridge_area, seeds, bits=bits)
     _, midscale = behavioural.monte_carlo(area, bridge_area, range(1000, 1000 + SIGMA_SAMPLES), bits=bits)
     c_low = mim_capacitance(side, side, low)
     by_corner = {cap: round(float(worst(side, dw)), 4) for cap, dw in sizes.MIM_DW_UM.items()}
@@ -122,7 +121,7 @@ def unit_capacitor(spec, data, seeds=SEEDS):
             "c_low_fF": round(c_low * 1e15, 3),
             "sigma_dnl_511": round(float(np.std(midscale)), 4),
             "sigma_dnl_511_formula": round(equations.sigma_dnl_midscale(area, bits), 4),
-            "worst_dnl_40": round(float(worst_dnl.max()), 4),
+            "worst_dnl_40": by_corner["nom"],
             "worst_dnl_40_by_cap_corner": by_corner,
             "candidates": {name: round(value, 2) for name, value in candidates.items()},
         },
@@ -130,7 +129,7 @@ def unit_capacitor(spec, data, seeds=SEEDS):
 
 
 # BRIDGE CAPACITOR
-def bridge_capacitor(unit, vx_parasitic, bits=10, data=None):
+def bridge_capacitor(unit, vx_parasitic, bits=10):
     """C_S = (2^(N/2) C_U + C_PX) / (2^(N/2) - 1), drawn on effective dimensions."""
     units = 2 ** (bits // 2)
     dw = sizes.MIM_DW_UM["nom"]

@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from fogsize.checks.guard_ring import check, main
@@ -133,3 +134,15 @@ def test_two_faults_print_both_in_any_order(tmp_path, capsys):
     assert "guard ring: FAIL: ring width 0.28 um, under 0.29 um, near (20.78, 5.48)" in lines
     assert "guard ring: FAIL: licon1 gap of 0.51 um near (8.54, -3.70)" in lines
     assert set(check(first)) == set(check(second))
+
+
+def test_ring_shorted_to_another_labelled_net_fails(tmp_path):
+    path = write_array(tmp_path / "array.gds")
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell("dac_array")
+    ring = db.Region(cell.begin_shapes_rec(layout.find_layer(68, 20))).merged()
+    corner = ring.bbox().p1
+    cell.shapes(layout.layer(68, 5)).insert(db.Text("vdd", db.Trans(corner.x + 100, corner.y + 100)))
+    layout.write(path)
+    assert named(check(path), "ring net vss is shorted to vdd")

@@ -332,8 +332,12 @@ def _spacing(first, second):
 
 def _net(shapes, ring, net):
     labels = _labels(shapes, ring)
-    if any(text.string == net for text in labels):
+    names = {text.string for text in labels}
+    if names == {net}:
         return []
+    if net in names:
+        others = ", ".join(sorted(names - {net}))
+        return [f"ring net {net} is shorted to {others}"]
     if labels:
         names = ", ".join(sorted({text.string for text in labels}))
         return [f"ring net is labelled {names}, not {net}, "
