@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size render views layout guard build signoff pending check clean
+.PHONY: all install size render views layout guard sequencer build signoff pending check clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -20,22 +20,28 @@ build/installed: pyproject.toml
 size:
 	$(PYTHON) -m fogsize size --folder build/size
 
-# The committed sizes, cells/, layout/ and generated docs are views; signoff holds
+# The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
-render:
-	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/docs $(RENDER)/design
-	$(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/docs/sizing.md > /dev/null
-	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
-	$(PYTHON) -m fogsize equations --write $(RENDER)/docs/paper-comparison.md
+SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md > /dev/null
 
-# Sizes first, because the array renders from the committed sizes.
+render:
+	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches
+	$(SIZE_VIEWS)
+	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
+	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
+	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
+	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
+
+# Sizes first, because the cells and the array render from the committed sizes.
 views:
-	$(MAKE) --no-print-directory render
+	mkdir -p $(RENDER)/design $(RENDER)/doc
+	$(SIZE_VIEWS)
 	cp $(RENDER)/design/sizes.toml design/
 	$(MAKE) --no-print-directory render
 	cp $(RENDER)/cells/*.spice cells/
 	cp $(RENDER)/layout/*.tcl layout/
-	cp $(RENDER)/docs/*.md docs/
+	cp $(RENDER)/benches/*.sp benches/
+	cp $(RENDER)/doc/*.md doc/
 
 layout: render
 	rm -rf build/layout && mkdir -p build/layout
@@ -46,7 +52,14 @@ layout: render
 guard: layout
 	$(PYTHON) -m fogsize.checks.guard_ring build/layout/dac_array.gds --cell dac_array --net vss
 
-build: layout guard
+# The benches run the sequencer inside ngspice through d_cosim.
+sequencer: build/sequencer/sar_sequencer.vvp
+
+build/sequencer/sar_sequencer.vvp: rtl/sar_sequencer.v
+	mkdir -p build/sequencer
+	iverilog -g2005 -o $@ $<
+
+build: layout guard sequencer
 
 pending:
 	@echo "signoff/pending:"

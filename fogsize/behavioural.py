@@ -1,5 +1,7 @@
 import numpy as np
 
+from fogsize import sizes
+
 def array_capacitors(c_unit, c_bridge, bits=10):
     """Nominal capacitors of the split array as a dict of arrays, one entry a unit."""
     if not isinstance(bits, int) or bits < 2 or bits % 2:
@@ -91,3 +93,32 @@ def monte_carlo(c_unit_area, c_bridge_area, seeds, mismatch=0.0047, vx_parasitic
         worst.append(np.abs(dnl).max())
         midscale.append(carry_dnl(dnl, 2 ** (bits - 1) - 1))
     return np.array(worst), np.array(midscale)
+
+
+def convert(x, bit_weights, bits=None):
+    """Code of a SAR loop that keeps each trial bit while the DAC level stays at or below x.
+
+    Only the top `bits` weights are tried, as in the reduced-resolution mode,
+    and the code is returned in units of that mode's LSB.
+    """
+    bit_weights = np.asarray(bit_weights, dtype=float)
+    total = len(bit_weights)
+    bits = total if bits is None else bits
+    if not isinstance(bits, int) or not 1 <= bits <= total:
+        raise ValueError(f"bits must be a whole number from 1 to {total}, got {bits!r}")
+    level, code = 0.0, 0
+    for k in range(total - 1, total - 1 - bits, -1):
+        if level + bit_weights[k] <= x:
+            level += bit_weights[k]
+            code |= 1 << k
+    return code >> (total - bits)
+
+
+def nominal_weights(design, cap="nom"):
+    """Bit weights and vin's weight of the drawn units, from their effective areas alone."""
+    unit = design["dac"]["unit"]
+    bridge = design["dac"]["bridge"]
+    c_unit = sizes.effective_area(unit["w"], unit["l"], cap)
+    c_bridge = sizes.effective_area(bridge["w"], bridge["l"], cap)
+    capacitors = array_capacitors(c_unit, c_bridge)
+    return weights(capacitors["lsb"], capacitors["msb"], c_bridge)

@@ -167,6 +167,12 @@ def bridge_capacitor(unit, vx_parasitic, bits=10):
 
 
 # SWITCHES
+# Transmission gates pass levels between the references and vcm, so their
+# pfets never hold the full supply and may stay at the standard threshold.
+SWITCH_N = "sky130_fd_pr__nfet_01v8"
+SWITCH_P = "sky130_fd_pr__pfet_01v8"
+
+
 def settling_budget(corner, decision_time):
     bits = corner.params["bits"]
     phase = 1 / (corner.params["sample_rate"] * (bits + 3))
@@ -228,7 +234,7 @@ def switches(spec, data, c_unit_high, vcm, decision_time):
         size=f"n {wn:.2f} p {wp:.2f} / 0.15 um",
         set_by=f"MSB trial to 1/4 LSB in {tau_max * 1e9:.1f} ns tau at ss_cold",
         margin=tau_max / tau,
-        values={"wn": wn, "wp": wp, "l": 0.15, "ron_worst_ohm": round(r_worst), "tau_ns": round(tau * 1e9, 2),
+        values={"wn": wn, "wp": wp, "l": 0.15, "nfet_model": SWITCH_N, "pfet_model": SWITCH_P, "ron_worst_ohm": round(r_worst), "tau_ns": round(tau * 1e9, 2),
                 "tau_max_ns": round(tau_max * 1e9, 2), "phase_ns": round(phase * 1e9, 1),
                 "compare_ns": round(compare * 1e9, 1), "scaling": "width times the units of the group"},
     )
@@ -244,7 +250,8 @@ def switches(spec, data, c_unit_high, vcm, decision_time):
         size=f"n {tn:.2f} p {tp:.2f} / 0.15 um",
         set_by=f"reset of {units} units at vcm within the sampling phase at ss_cold",
         margin=tau_sample / (r_top_worst * units * c_unit_high),
-        values={"wn": tn, "wp": tp, "l": 0.15, "ron_worst_ohm": round(r_top_worst)},
+        values={"wn": tn, "wp": tp, "l": 0.15, "nfet_model": SWITCH_N, "pfet_model": SWITCH_P,
+                "ron_worst_ohm": round(r_top_worst)},
     )
     return bottom, top
 
@@ -332,6 +339,28 @@ M6 = {"w": 4.0, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8", "trip_current": M6
 M7 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
 PRECHARGE_ERROR = 1e-4  # V left on C1 when compare rises
 M2_SHARE = 1 / 20  # of R1
+
+# LOGIC
+# Every logic pfet can sit off with the full supply across it, so it is hvt.
+LOGIC = {
+    "nfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
+    "pfet": {"w": 0.84, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+    "driver_nfet": {"w": 1.0, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
+    "driver_pfet": {"w": 2.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+}
+# The first inverter after M6 sees cmp_out rise slowly, so its pfet is weak
+# and long to keep the crossing current small.
+SHARPENER = {
+    "nfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
+    "pfet": {"w": 0.42, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+}
+# The keepers of both latches are long, so that the forward inverter and the
+# data input overwrite them while the clock edge opens one latch and shuts
+# the other.
+FLOP_KEEPER = {
+    "nfet": {"w": 0.42, "l": 0.5, "model": "sky130_fd_pr__nfet_01v8"},
+    "pfet": {"w": 0.42, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+}
 
 
 def characterisation_devices(spec):
@@ -459,7 +488,7 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
                f"precharge of C1 to {PRECHARGE_ERROR * 1e3:g} mV between compares, every corner",
                m1_margin, {key: M1[key] for key in ("w", "l", "model")}),
         Choice("M2", f"{short(M2['model'])} w {M2['w']:.2f} l {M2['l']:.2f} um",
-               f"discharge switch below R1, at most {M2_SHARE:.2f} of R1, every corner",
+               f"discharge switch above M4, at most {M2_SHARE:.2f} of R1, every corner",
                m2_margin, {key: M2[key] for key in ("w", "l", "model")}),
         Choice("M3", f"{short(M3['model'])} w {M3['w']:.2f} l {M3['l']:.2f} um", "dummy of M2, half its width",
                float("nan"), dict(M3)),
@@ -467,6 +496,14 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
                float("nan"), dict(M5)),
         Choice("M7", f"{short(M7['model'])} w {M7['w']:.2f} l {M7['l']:.2f} um", "clears cmp_out, minimum",
                float("nan"), dict(M7)),
+    ]
+    logic = [
+        Choice("logic", "nfet w 0.42, hvt pfet w 0.84, drivers twice that, l 0.15 um",
+               "smallest devices; hvt pfets for leakage at ff_hot", float("nan"), dict(LOGIC)),
+        Choice("sharpener", "nfet w 0.42 l 0.15, hvt pfet w 0.42 l 0.50 um",
+               "first inverter on the slow cmp_out", float("nan"), dict(SHARPENER)),
+        Choice("flip-flop keeper", "nfet w 0.42 l 0.50, hvt pfet w 0.42 l 0.50 um",
+               "weaker than the logic devices that overwrite it", float("nan"), dict(FLOP_KEEPER)),
     ]
     estimate = power(spec, data, unit, bottom, top, ramp, devices)
     supply = Choice(
@@ -478,7 +515,7 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
     )
     if supply.margin < POWER_MARGIN:
         raise SizingError(f"core power estimate {estimate['total_uw']:.2f} uW leaves less than x{POWER_MARGIN:g} to the {spec.limit('core_power'):g} uW row")
-    return [unit, bridge, bottom, top, r1, c1, resolution, *transistors, supply]
+    return [unit, bridge, bottom, top, r1, c1, resolution, *transistors, *logic, supply]
 
 
 # OUTPUT
@@ -501,7 +538,8 @@ SECTIONS = {
     "top-plate switch": "dac.switch_top", "R1": "comparator.r1", "C1": "comparator.c1",
     "resolution": "estimate.resolution", "M1": "comparator.m1", "M2": "comparator.m2", "M3": "comparator.m3",
     "M4": "comparator.m4", "M5": "comparator.m5", "M6": "comparator.m6", "M7": "comparator.m7",
-    "core power": "estimate.power",
+    "core power": "estimate.power", "logic": "logic", "sharpener": "comparator.sharpener",
+    "flip-flop keeper": "flop.keeper",
 }
 
 
@@ -514,7 +552,7 @@ def render_toml(choices, source):
         lines.append(f"{name} = {_value(round(value, 6) if isinstance(value, float) else value)}")
     for choice in choices:
         lines += ["", f"[{SECTIONS[choice.device]}]"]
-        if choice.device in ("C_U", "C_S"):
+        if choice.device in ("C_U", "C_S", "C1"):
             lines.append('device = "sky130_fd_pr__cap_mim_m3_1"')
         for key, value in choice.values.items():
             lines.append(f"{key} = {_value(value)}")
@@ -547,7 +585,7 @@ def render_document(choices, table):
     values = {choice.device: choice.values for choice in choices}
     unit, c1, m6 = values["C_U"], values["C1"], values["M6"]
     return (
-        f"<!-- generated by {GENERATOR} --sizes design/sizes.toml --doc docs/sizing.md -->\n"
+        f"<!-- generated by {GENERATOR} --sizes design/sizes.toml --doc doc/sizing.md -->\n"
         "# First-cut sizes\n\n"
         "The sizer picks each device from the specification's corners and rows, with device data from one "
         "ngspice characterisation a corner (tt, ss_cold and ff_hot). Each row names the constraint that set "

@@ -1,0 +1,89 @@
+Review table
+============
+
+One row for each finding of the design review of the architecture, and one for each case of the second review. Each names the test or run that shows the fix, or says that the part is not built yet. A part that is not built yet also stands in signoff/pending.
+
+Design review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - finding
+     - fix
+     - shown by
+   * - DR-1 flip-flop always latched 0
+     - fixed roles: the vcm side clocks, the vout side is the data
+     - partly: the comparator schematic wires the vcm side's edge to the clock and the vout side's to the data (``test_the_vcm_side_clocks_the_flip_flop``), and tdc_flop in ngspice takes whichever edge came first, in both orders (``test_the_flip_flop_takes_the_data_that_came_first``); the conversion bench converts inputs at both ends of the range at three corners; the comparator bench's ±1 mV cases at every corner are not built yet
+   * - DR-2 noise missed C1's reset noise and did not repeat
+     - .noise at a frozen mid-ramp bias, seeded trrandom over 1000 decisions, precharge kT/C in quadrature
+     - not built yet: noise bench
+   * - DR-3 resolution measured the bench's own step
+     - resolution from the flip-flop window and the time gain
+     - not built yet: comparator bench
+   * - DR-4 MSB termination sampled vin
+     - the MSB termination stays on vrefn
+     - partly: the array gives the MSB termination its own bottom-plate net (``test_msb_termination_is_its_own_net``, and lvs of dac_array), and the only switch of that net in dac_switches goes to vrefn (``test_the_msb_termination_never_sees_vin``); the linearity test of vin's weight is not built yet
+   * - DR-5 a kT/C-sized unit fails DNL on mismatch
+     - C_U sized for mismatch, effective area of at least 15 um²
+     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's own 40 samples run once the linearity bench exists
+   * - DR-6 the DAC was given the whole phase to settle
+     - 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold
+     - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
+   * - DR-7 leakage and full C1 discharge broke 10 uW
+     - hvt or long PMOS, discharge stops at cmp_out, leakage point at ff_hot
+     - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench is not built yet
+   * - DR-8 the CI time table could not hold the fault runs
+     - one process per linearity run, .ci/run prints each step's time
+     - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion bench prints its analysis and post times; the linearity bench is not built yet
+   * - DR-9 benches probed unreachable nets
+     - vout and vx labelled in the top cell, size faults patch design/sizes.toml
+     - partly: vout and vx are ports labelled in dac_array's top cell (``test_every_port_labelled``, lvs) and nets of the adc_core schematic that the conversion bench reads; adc_core's layout and the linearity bench are not built yet
+   * - DR-10 the carry bench could not see transistor-level errors
+     - offset taken out at code 16, at least 5 steps an edge, void without both codes
+     - not built yet: carry bench
+   * - DR-11 fault entries landed before they could be caught
+     - each entry comes with its part, patches a source and rebuilds
+     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; the other three faults stand in signoff/pending
+   * - DR-12 the flip-flop's window was measured with sharp edges
+     - resolution measured in place; a sharpening stage before the flip-flop
+     - partly: each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench is not built yet
+   * - DR-13 comparator cases were placed about vcm on mismatch samples
+     - each run finds its trip point by bisection first
+     - not built yet: comparator bench
+   * - DR-14 fault entries named rows that fail for want of a layout
+     - schematic items until the layout lands, extracted items after
+     - not built yet: cs_equals_cu and c1_quarter stand in signoff/pending with their benches
+   * - DR-15 the conversion bench's code limit lay inside offsets the design already has
+     - the code error is held to a written offset budget
+     - the offset budget in the conversion note ("Offset budget") gives each term at three corners, and the code_error row of our configuration holds the converted codes to it at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
+   * - DR-16 weights from large floating steps carried M4's gate capacitance
+     - weights measured about vout = vcm
+     - not built yet: linearity bench
+
+Second review
+-------------
+
+These cases were found by reading the plan. Each held for the plan as written, and the rule below is what the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 30 20
+
+   * - case
+     - held for the plan because
+     - rule for the part
+     - status
+   * - M6's noise is left out of the noise figure
+     - the bench freezes the bias at mid-ramp, where M6 is off, and adds only the precharge term; the estimated M6 term (about 0.19 mV per side at r near 1) does not fall with C1
+     - the noise bench adds the drain-current noise of both M6 devices, integrated through the cmp_out crossing and referred to the input by the measured gain, and the sizer counts this term when it sizes M6 and the cmp_out load
+     - not built yet (review:m6_noise)
+   * - kickback shifts the whole transfer curve
+     - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
+     - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin
+     - measured, not cancelled yet: the conversion bench reads a step of 12 to 23 mV on vout at the compare edge (27 to 53 LSB), which is most of the code error (review:kickback)
+   * - the compare window can be shorter than the allowed decision time
+     - in 8-bit mode at 50 kS/s a master-clock tick is 114 ns, so the longest window under 1 us is 909 ns, below the 1000 ns the decision_time row allows, and every locked corner runs 10 bits
+     - compare stays high for at least 1 us in every mode, with ticks rounded up (11 ticks in 10-bit mode), the switch tau limit drops to about 55 ns, and a bench case runs below 10 bits
+     - the sizer holds compare at 1 us or more in 10, 8 and 6-bit mode (``test_compare_window_holds_the_decision_time_in_every_mode``); the sequencer gives at least 1 us at N = 1, 6 and 10 under Icarus (``test_conversions_meet_the_timing``), and the conversion bench's compare_window row holds it at three corners in 10-bit and 6-bit mode

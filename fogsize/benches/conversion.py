@@ -1,0 +1,333 @@
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from fogsize import behavioural, render, sequencer, sizes
+from fogsize.cells import BIT_PORTS, BOTTOMS
+
+GENERATOR = "python3 -m fogsize.benches.conversion"
+INPUT_CODES = (24, 520, 1000)  # near each end and at mid-scale, each 8 codes into a 6-bit code
+MODES = (10, 6)
+DATA = "conversion.data"
+LOG = "run.log"
+SETTINGS = ("setting_vdd", "setting_vcm", "setting_bits", "setting_tick")
+RAIL_NETS = ("vx", "vout", *BOTTOMS, "term_msb", "term_lsb")
+LOGIC = ("reset", "compare", "end_conv", *BIT_PORTS)
+BUSES = (("bits", "n", 4), ("compare_ticks", "c", 4))  # parameter, node stem, width
+RESET_TICKS = 2
+GUARD_LEAD = 0.5e-9  # as in the deck
+PULSE_WIDTH = 1e-9
+KICK_DELAY = 20e-9  # after the compare edge, once M4's channel has formed
+EDGE_GUARD = 1e-9  # before a control edge
+
+NUMBER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def inputs(design):
+    """Each input with its fraction of the range and its ideal code in every mode."""
+    bit_weights, vin_weight = behavioural.nominal_weights(design)
+    levels = behavioural.levels(bit_weights)
+    found = []
+    for code in INPUT_CODES:
+        fraction = round((levels[code] + levels[code + 1]) / 2 / vin_weight, 6)
+        ideal = {bits: behavioural.convert(fraction * vin_weight, bit_weights, bits) for bits in MODES}
+        found.append({"code": code, "fraction": fraction, "ideal": ideal})
+    return found
+
+
+def deck(design):
+    probes = [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in RAIL_NETS]
+    return render.environment().get_template("conversion.sp.j2").render(
+        generator=GENERATOR,
+        vcm=design["assumptions"]["vcm"],
+        ticks=sequencer.TICKS,
+        inputs=inputs(design),
+        bits=BIT_PORTS,
+        code_nets=[name.replace("bit", "code") + "_d" for name in BIT_PORTS],
+        buses=BUSES,
+        inputs_analog=[f"{name}{k}" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
+        inputs_logic=[f"{name}{k}_d" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
+        settings=SETTINGS,
+        probes=probes,
+    )
+
+
+def clock_events(tick, stop):
+    """Lines of the d_source file: the master clock, its reset and the decision strobe.
+
+    The clock rises on every whole tick and falls a pulse width later. The
+    strobe rises half a guard lead before each rising edge, so the decision
+    that the sequencer reads on that edge was taken just before it.
+    """
+    if not (math.isfinite(tick) and math.isfinite(stop)) or tick <= 10 * PULSE_WIDTH or stop <= 0:
+        raise BenchError(f"no master clock for a tick of {tick} s up to {stop} s")
+    lines = ["0.0 0s 1s 0s"]
+    for edge in range(1, math.ceil(stop / tick) + 2):
+        at = edge * tick
+        held = "1s" if edge <= RESET_TICKS else "0s"
+        after = "1s" if edge < RESET_TICKS else "0s"
+        lines.append(f"{at - GUARD_LEAD / 2:.12e} 0s {held} 1s")
+        lines.append(f"{at:.12e} 1s {held} 1s")
+        lines.append(f"{at + PULSE_WIDTH:.12e} 0s {after} 0s")
+    return "\n".join(lines) + "\n"
+
+
+# READING
+
+def read_log(text):
+    values = {}
+    for line in text.splitlines():
+        match = NUMBER_LINE.match(line)
+        if not match:
+            continue
+        name, number = match.groups()
+        try:
+            values[name] = float(number)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
+    missing = [name for name in SETTINGS if name not in values]
+    if missing:
+        raise BenchError(f"the run's log lacks {', '.join(missing)}")
+    for name in SETTINGS:
+        if not math.isfinite(values[name]):
+            raise BenchError(f"{name} is not finite")
+    bits = values["setting_bits"]
+    if bits != int(bits) or not 1 <= bits <= 10:
+        raise BenchError(f"setting_bits = {bits} is not a mode of the converter")
+    ideal = {}
+    for name, value in values.items():
+        match = re.fullmatch(rf"setting_ideal_{int(bits)}_(\d+)", name)
+        if match:
+            ideal[int(match.group(1))] = int(value)
+    if not ideal or sorted(ideal) != list(range(len(ideal))):
+        raise BenchError(f"the run's log lacks the ideal codes of the {int(bits)}-bit mode")
+    times = [float(match.group(1)) for line in text.splitlines() if (match := ANALYSIS_TIME.match(line))]
+    return {
+        "vdd": values["setting_vdd"],
+        "vcm": values["setting_vcm"],
+        "bits": int(bits),
+        "tick": values["setting_tick"],
+        "ideal": [ideal[k] for k in sorted(ideal)],
+        "analysis_s": times[-1] if times else None,
+    }
+
+
+def read_data(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path}: no waveform")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a line is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path}: rows do not have the {len(names)} columns of the header")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: a value is not finite")
+    data = {name: rows[:, k] for k, name in enumerate(names)}
+    wanted = ["time"] + [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in RAIL_NETS]
+    missing = [name for name in wanted if name not in data]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    if np.any(np.diff(data["time"]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return data
+
+
+# MEASURES
+
+def crossings(time_axis, values, level, rising):
+    above = values >= level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    t0, t1 = time_axis[edges], time_axis[edges + 1]
+    v0, v1 = values[edges], values[edges + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time_axis, values, at):
+    if at < time_axis[0] or at > time_axis[-1]:
+        raise BenchError(f"no waveform at {at * 1e9:.0f} ns")
+    return float(np.interp(at, time_axis, values))
+
+
+def codes(data, settings):
+    """The code of each conversion, read half way through its end phase."""
+    half = settings["vdd"] / 2
+    ends = crossings(data["time"], data["v(end_conv)"], half, True)
+    if len(ends) != len(settings["ideal"]):
+        raise BenchError(f"{len(ends)} conversions ended, expected {len(settings['ideal'])}")
+    found = []
+    for end in ends:
+        at = end + sequencer.TICKS / 2 * settings["tick"]
+        word = 0
+        for name in BIT_PORTS:
+            word = word << 1 | (sample(data["time"], data[f"v({name})"], at) > half)
+        found.append(word >> (10 - settings["bits"]))
+    return found
+
+
+def compare_windows(data, settings):
+    half = settings["vdd"] / 2
+    rises = crossings(data["time"], data["v(compare)"], half, True)
+    falls = crossings(data["time"], data["v(compare)"], half, False)
+    expected = len(settings["ideal"]) * settings["bits"]
+    if len(rises) != expected or len(falls) != expected:
+        raise BenchError(f"compare rose {len(rises)} and fell {len(falls)} times, expected {expected}")
+    widths = falls - rises
+    if np.any(widths <= 0):
+        raise BenchError("compare fell before it rose")
+    return widths
+
+
+def headroom(data, settings):
+    """Least distance of every rail net from either rail, from the end of the first sampling phase.
+
+    The first sampling phase pulls the top plates from the arbitrary levels
+    of the initial operating point and is left out. Every later one starts
+    from a conversion and counts.
+    """
+    releases = crossings(data["time"], data["v(reset)"], settings["vdd"] / 2, False)
+    if len(releases) == 0:
+        raise BenchError("reset never fell")
+    keep = data["time"] >= releases[0]
+    least = {}
+    for net in RAIL_NETS:
+        values = data[f"v(xdut.{net})"][keep]
+        least[net] = float(min(values.min(), settings["vdd"] - values.max()))
+    return least
+
+
+def offsets(data, settings):
+    """Injection at the top-plate release and the step of vout at the compare edge, in volts.
+
+    The kick is taken at the trial whose vout lies closest to vcm, where the
+    decisions that set the code are made. The MSB trial's step of vout, 512
+    LSB of the nominal array, gives the LSB as vout sees it.
+    """
+    half = settings["vdd"] / 2
+    time_axis, vout = data["time"], data["v(xdut.vout)"]
+    release = crossings(time_axis, data["v(reset)"], half, False)
+    msb = crossings(time_axis, data["v(bit9)"], half, True)
+    rises = crossings(time_axis, data["v(compare)"], half, True)
+    if len(release) == 0 or len(msb) == 0 or len(rises) == 0:
+        raise BenchError("reset, bit9 or compare never switched")
+    before = sample(time_axis, vout, release[0] - settings["tick"] / 4)
+    injection = sample(time_axis, vout, release[0] + settings["tick"] / 2) - before
+    step = sample(time_axis, vout, rises[0] - EDGE_GUARD) - sample(time_axis, vout, msb[0] - EDGE_GUARD)
+    levels = np.array([sample(time_axis, vout, rise - EDGE_GUARD) for rise in rises])
+    closest = int(np.argmin(np.abs(levels - settings["vcm"])))
+    kick = sample(time_axis, vout, rises[closest] + KICK_DELAY) - levels[closest]
+    if step <= 0:
+        raise BenchError("vout did not rise at the MSB trial")
+    return {"injection": injection, "kick": kick, "lsb": step / 512}
+
+
+def measure(settings, data):
+    found = codes(data, settings)
+    errors = [abs(code - ideal) for code, ideal in zip(found, settings["ideal"])]
+    worst = int(np.argmax(errors))
+    widths = compare_windows(data, settings)
+    least = headroom(data, settings)
+    closest = min(least, key=least.get)
+    return {
+        "codes": found,
+        "code_error_lsb": errors[worst],
+        "worst_input": worst,
+        "compare_window_ns": float(widths.min() * 1e9),
+        "headroom_mv": least[closest] * 1e3,
+        "headroom_net": closest,
+        **{f"{name}_mv": value * 1e3 for name, value in offsets(data, settings).items()},
+    }
+
+
+def report(settings, figures):
+    lines = [f"conversion of {len(settings['ideal'])} inputs in {settings['bits']}-bit mode"]
+    for k, (code, ideal) in enumerate(zip(figures["codes"], settings["ideal"])):
+        lines.append(f"input {k}: code {code}, ideal {ideal}")
+    lines.append(f"worst code error at input {figures['worst_input']}")
+    lines.append(f"least headroom on {figures['headroom_net']}")
+    lines.append(f"code_error_lsb = {figures['code_error_lsb']}")
+    lines.append(f"compare_window_ns = {figures['compare_window_ns']:.2f}")
+    lines.append(f"headroom_mv = {figures['headroom_mv']:.2f}")
+    lines.append(f"lsb_mv = {figures['lsb_mv']:.4f}")
+    lines.append(f"injection_mv = {figures['injection_mv']:.3f}")
+    lines.append(f"kick_mv = {figures['kick_mv']:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+# COMMANDS
+
+def write(arguments):
+    Path(arguments.deck).write_text(deck(sizes.load(arguments.sizes)))
+    return 0
+
+
+def clock(arguments):
+    try:
+        Path(arguments.file).write_text(clock_events(arguments.tick, arguments.stop))
+    except BenchError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def post(arguments):
+    started = time.process_time()
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        try:
+            log = (folder / LOG).read_text()
+        except FileNotFoundError:
+            raise BenchError(f"{folder / LOG}: no such file") from None
+        settings = read_log(log)
+        figures = measure(settings, read_data(folder / DATA))
+    except BenchError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(report(settings, figures))
+    if settings["analysis_s"] is not None:
+        print(f"step ngspice: {settings['analysis_s']:.1f} s of analysis")
+    print(f"step post: {time.process_time() - started:.2f} s of CPU")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    commands = parser.add_subparsers(dest="command", required=True)
+    render_command = commands.add_parser("deck", help="render the bench deck from the sizes")
+    render_command.add_argument("--sizes", default=str(sizes.SIZES))
+    render_command.add_argument("--deck", default="benches/conversion.sp")
+    render_command.set_defaults(run=write)
+    clock_command = commands.add_parser("clock", help="write the master clock's events for d_source")
+    clock_command.add_argument("--tick", type=float, required=True, help="master clock period, s")
+    clock_command.add_argument("--stop", type=float, required=True, help="end of the run, s")
+    clock_command.add_argument("--file", required=True)
+    clock_command.set_defaults(run=clock)
+    post_command = commands.add_parser("post", help="figures of one run, read from its folder")
+    post_command.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
+    post_command.set_defaults(run=post)
+    arguments = parser.parse_args(argv)
+    return arguments.run(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,6 +24,7 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | Netgen | LVS, through signoff |
 | KLayout (Python module `klayout`) | DRC through signoff, and the guard-ring check |
 | ngspice | benches, through signoff |
+| Icarus Verilog (`iverilog`, `vvp`) | the SAR sequencer, which the benches run inside ngspice through d_cosim |
 
 `signoff run signoff/adc_core.toml` judges the design against the locked table in `signoff/adc_core.limits.toml`. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. A release needs that list empty.
 
@@ -31,18 +32,23 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 | path | contents |
 |---|---|
-| fogsize/ | the tool: specification, equations, sizer, characterisation, layout writers, own checks |
-| templates/ | Jinja2 sources of netlists and Magic Tcl |
-| cells/, layout/ | rendered netlists and Magic Tcl, held equal to a fresh render by signoff |
+| fogsize/ | the tool: specification, equations, sizer, characterisation, cell and layout writers, bench scripts, own checks |
+| templates/ | Jinja2 sources of netlists, bench decks and Magic Tcl |
+| cells/, benches/, layout/ | rendered netlists, bench decks and Magic Tcl, held equal to a fresh render by signoff |
+| rtl/ | the SAR sequencer |
 | design/sizes.toml | device sizes |
 | signoff/ | the configuration, the locked table and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
-| docs/ | design notes and the review table |
+| doc/ | design notes and the review table |
 
-`python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (docs/paper-comparison.md).
+`python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (doc/paper-comparison.md).
 
-`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (docs/sizing.md, design/sizes.toml).
+`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (doc/sizing.md, design/sizes.toml).
 
 `python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries.
 
-`make views` copies a fresh render over cells/ and layout/ after a change to a writer, a template or the sizes.
+`python3 -m fogsize.cells` renders the schematics of dac_switches, vtc, tdc_flop, comparator and adc_core from the sizes.
+
+`make sequencer` compiles the sequencer for d_cosim into build/sequencer/. The conversion bench (doc/conversion.md) runs it against the adc_core schematic.
+
+`make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.

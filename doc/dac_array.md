@@ -1,6 +1,6 @@
 # dac_array
 
-The array holds the 64 units of the split DAC, the bridge capacitor C_S and a ring of 35 dummy units, all sky130_fd_pr__cap_mim_m3_1, inside a ptap guard ring on vss. The MIM top plate (capm, reached on metal4) of every unit goes to vout or vx, and the metal3 bottom plate goes to the unit's group net. Sizes come from design/sizes.toml, which the sizer writes (docs/sizing.md).
+The array holds the 64 units of the split DAC, the bridge capacitor C_S and a ring of 35 dummy units, all sky130_fd_pr__cap_mim_m3_1, inside a ptap guard ring on vss. The MIM top plate (capm, reached on metal4) of every unit goes to vout or vx, and the metal3 bottom plate goes to the unit's group net. Sizes come from design/sizes.toml, which the sizer writes (doc/sizing.md).
 
 ## Ports
 
