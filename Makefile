@@ -22,7 +22,7 @@ size:
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
-SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md > /dev/null
+SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
 
 render:
 	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches

@@ -24,10 +24,10 @@ Design review
      - not built yet: comparator bench
    * - DR-4 MSB termination sampled vin
      - the MSB termination stays on vrefn
-     - partly: the array gives the MSB termination its own bottom-plate net (``test_msb_termination_is_its_own_net``, and lvs of dac_array), and the only switch of that net in dac_switches goes to vrefn (``test_the_msb_termination_never_sees_vin``); the linearity test of vin's weight is not built yet
+     - partly: the array gives the MSB termination its own bottom-plate net (``test_msb_termination_is_its_own_net``, and lvs of dac_array), and the only switch of that net in dac_switches goes to vrefn (``test_the_msb_termination_never_sees_vin``); the linearity bench measures vin's weight on the adc_core schematic at 31.989 to 32.002 of the 33 units at vout over 40 samples at three corners (linearity note, "Results on the schematic")
    * - DR-5 a kT/C-sized unit fails DNL on mismatch
      - C_U sized for mismatch, effective area of at least 15 um²
-     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's own 40 samples run once the linearity bench exists
+     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.578 to 0.587 LSB at tt, ss_cold and ff_hot, beside the sizer's 0.587 LSB (linearity note, "Sizer comparison")
    * - DR-6 the DAC was given the whole phase to settle
      - 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold
      - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
@@ -36,16 +36,16 @@ Design review
      - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench is not built yet
    * - DR-8 the CI time table could not hold the fault runs
      - one process per linearity run, .ci/run prints each step's time
-     - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion bench prints its analysis and post times; the linearity bench is not built yet
+     - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion bench prints its analysis and post times; the linearity bench runs one process per sample and prints its ngspice, post and total CPU, 1.3 to 2.3 s of ngspice CPU a run (linearity note, "Cost")
    * - DR-9 benches probed unreachable nets
      - vout and vx labelled in the top cell, size faults patch design/sizes.toml
-     - partly: vout and vx are ports labelled in dac_array's top cell (``test_every_port_labelled``, lvs) and nets of the adc_core schematic that the conversion bench reads; adc_core's layout and the linearity bench are not built yet
+     - partly: vout and vx are ports labelled in dac_array's top cell (``test_every_port_labelled``, lvs) and nets of the adc_core schematic that the conversion and linearity benches read; the linearity bench fails with a message on a netlist without vout, a garbled netlist and a missing environment (``test_the_command_fails_without_vout``, ``test_the_command_fails_on_a_garbled_netlist``, ``test_the_command_fails_without_its_environment``); adc_core's layout is not built yet
    * - DR-10 the carry bench could not see transistor-level errors
      - offset taken out at code 16, at least 5 steps an edge, void without both codes
      - not built yet: carry bench
    * - DR-11 fault entries landed before they could be caught
      - each entry comes with its part, patches a source and rebuilds
-     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; the other three faults stand in signoff/pending
+     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu patches design/sizes.toml and rebuilds the cells with ``make render``; the other two faults stand in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
      - partly: each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench is not built yet
@@ -54,13 +54,13 @@ Design review
      - not built yet: comparator bench
    * - DR-14 fault entries named rows that fail for want of a layout
      - schematic items until the layout lands, extracted items after
-     - not built yet: cs_equals_cu and c1_quarter stand in signoff/pending with their benches
+     - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter stands in signoff/pending with the noise bench
    * - DR-15 the conversion bench's code limit lay inside offsets the design already has
      - the code error is held to a written offset budget
      - the offset budget in the conversion note ("Offset budget") gives each term at three corners, and the code_error row of our configuration holds the converted codes to it at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
-     - not built yet: linearity bench
+     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.10 % apart and the DNL at 511/512 moved by 0.28 LSB (linearity note, "Large floating steps")
 
 Second review
 -------------

@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from fogsize import extracted, paper, sizer, spec
@@ -35,7 +36,14 @@ def size(arguments):
     if arguments.sizes:
         Path(arguments.sizes).write_text(sizer.render_toml(choices, arguments.spec))
     if arguments.doc:
-        Path(arguments.doc).write_text(sizer.render_document(choices, table))
+        measured = None
+        if arguments.measured:
+            try:
+                measured = tomllib.loads(Path(arguments.measured).read_text())
+            except (OSError, tomllib.TOMLDecodeError) as error:
+                print(f"size: {arguments.measured}: {error}", file=sys.stderr)
+                return 1
+        Path(arguments.doc).write_text(sizer.render_document(choices, table, measured))
     return 0
 
 
@@ -52,6 +60,7 @@ def main(argv=None):
     sizing.add_argument("--folder", default="build/size", help="run folder of the characterisation")
     sizing.add_argument("--sizes", metavar="FILE", help="write the sizes to FILE")
     sizing.add_argument("--doc", metavar="FILE", help="write the sizing note to FILE")
+    sizing.add_argument("--measured", metavar="FILE", help="the linearity bench's summary, for the sizing note")
     sizing.set_defaults(run=size)
     solve = commands.add_parser("weights", help="bit weights and carry DNL of an array netlist")
     solve.add_argument("netlist")

@@ -122,3 +122,28 @@ def nominal_weights(design, cap="nom"):
     c_bridge = sizes.effective_area(bridge["w"], bridge["l"], cap)
     capacitors = array_capacitors(c_unit, c_bridge)
     return weights(capacitors["lsb"], capacitors["msb"], c_bridge)
+
+
+def convert_all(x, bit_weights, noise=0.0, rng=None):
+    """Codes of the SAR loop for an array of inputs, with Gaussian noise of this rms on every decision."""
+    x = np.asarray(x, dtype=float)
+    bit_weights = np.asarray(bit_weights, dtype=float)
+    if noise and rng is None:
+        raise ValueError("noise needs a seeded generator")
+    level = np.zeros_like(x)
+    code = np.zeros(x.shape, dtype=np.int64)
+    for k in range(len(bit_weights) - 1, -1, -1):
+        seen = x + noise * rng.standard_normal(x.shape) if noise else x
+        keep = level + bit_weights[k] <= seen
+        level = np.where(keep, level + bit_weights[k], level)
+        code |= keep.astype(np.int64) << k
+    return code
+
+
+def code_density(bit_weights, vin_weight, per_code=16):
+    """DNL from the histogram of a slow noiseless ramp over the input range, per_code samples a code."""
+    codes_total = 2 ** len(bit_weights)
+    x = (np.arange(codes_total * per_code) + 0.5) / (codes_total * per_code) * vin_weight
+    counts = np.bincount(convert_all(x, bit_weights), minlength=codes_total)
+    inner = counts[1:-1]
+    return inner / inner.mean() - 1

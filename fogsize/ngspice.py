@@ -16,8 +16,17 @@ ERROR_LINE = re.compile(
 )
 
 
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def analysis_time(log):
+    """The last analysis time that ngspice's rusage printed, in seconds, or None."""
+    found = ANALYSIS_TIME.findall(log)
+    return float(found[-1]) if found else None
 
 
 # CORNER LIBRARY

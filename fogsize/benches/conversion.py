@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fogsize import behavioural, render, sequencer, sizes
+from fogsize import behavioural, ngspice, render, sequencer, sizes
 from fogsize.cells import BIT_PORTS, BOTTOMS
 
 GENERATOR = "python3 -m fogsize.benches.conversion"
@@ -27,7 +27,6 @@ KICK_DELAY = 20e-9  # after the compare edge, once M4's channel has formed
 EDGE_GUARD = 1e-9  # before a control edge
 
 NUMBER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
 
 
 class BenchError(RuntimeError):
@@ -114,14 +113,13 @@ def read_log(text):
             ideal[int(match.group(1))] = int(value)
     if not ideal or sorted(ideal) != list(range(len(ideal))):
         raise BenchError(f"the run's log lacks the ideal codes of the {int(bits)}-bit mode")
-    times = [float(match.group(1)) for line in text.splitlines() if (match := ANALYSIS_TIME.match(line))]
     return {
         "vdd": values["setting_vdd"],
         "vcm": values["setting_vcm"],
         "bits": int(bits),
         "tick": values["setting_tick"],
         "ideal": [ideal[k] for k in sorted(ideal)],
-        "analysis_s": times[-1] if times else None,
+        "analysis_s": ngspice.analysis_time(text),
     }
 
 

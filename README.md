@@ -51,4 +51,6 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `make sequencer` compiles the sequencer for d_cosim into build/sequencer/. The conversion bench (doc/conversion.md) runs it against the adc_core schematic.
 
+`python3 -m fogsize.benches.linearity` is the linearity bench, which signoff runs once for each corner and mismatch sample (doc/linearity.md). Its `steps` command compares the weights about vcm with large floating steps, and its `summary` command writes the worst figures of a signoff run to design/linearity.toml for the sizing note.
+
 `make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.

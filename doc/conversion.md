@@ -28,11 +28,11 @@ The compare window is checked by hand against the sequencer's ticks: 11 ticks of
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit.
+From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (the sharpener's and the flip-flop keeper's hvt pfets 1 um long).
 
 | corner | mode | codes | ideal | code error | compare window | headroom |
 |---|---|---|---|---|---|---|
-| tt | 10 bit | 0, 483, 963 | 24, 520, 1000 | 37 LSB | 1057.7 ns | 417 mV (vx) |
+| tt | 10 bit | 0, 483, 962 | 24, 520, 1000 | 38 LSB | 1057.7 ns | 417 mV (vx) |
 | ss_cold | 10 bit | 0, 491, 972 | 24, 520, 1000 | 29 LSB | 1057.7 ns | 399 mV (bottom3) |
 | ff_hot | 10 bit | 0, 465, 945 | 24, 520, 1000 | 55 LSB | 1057.7 ns | 417 mV (vx) |
 | tt | 6 bit | 0, 30, 60 | 1, 32, 62 | 2 LSB | 1111.1 ns | 417 mV (vx) |
@@ -52,7 +52,7 @@ The code error is an offset as much as a linearity figure, and the core has offs
 | comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row, to which M4 is sized | 6 mV, 13.5 LSB | 6 mV, 13.4 LSB | 6 mV, 13.7 LSB |
 | sum | | 54.9 LSB | 42.7 LSB | 74.4 LSB |
 
-The code_error row takes the worst corner's sum, 75 LSB. Both the injection and the kickback raise vout, so the converter reads low, as the results show. The schematic has no mismatch, so the measured error is the first two terms, and it lies within 4 to 6 LSB of them. The kickback is most of the budget. It is left as it is here and cancelled in the core by the comparator work, after which this budget and the row shrink.
+The code_error row takes the worst corner's sum, 75 LSB. Both the injection and the kickback raise vout, so the converter reads low, as the results show. The schematic has no mismatch, so the measured error is the first two terms: 41.4, 29.3 and 60.7 LSB at tt, ss_cold and ff_hot, against 38, 29 and 55 LSB measured. The kickback is most of the budget. It is left as it is here and cancelled in the core by the comparator work, after which this budget and the row shrink.
 
 By hand, M4 (5 by 2.5 um) leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises. About 33 fC of channel charge returns to a vout of about 1.6 pF at tt, 20 mV against the 16.5 mV the bench reads. Half the channel charge of the 16.9 um top-plate pfet and its overlap feedthrough give about 3 mV against the 1.8 mV read.
 
@@ -66,4 +66,4 @@ The run needs tighter settings than ngspice's defaults, and each was found by a 
 
 ## Cost
 
-In the run above each 10-bit run took 128 to 136 s of ngspice analysis and each 6-bit run 91 to 96 s, about 11 minutes of CPU for the six runs, with six runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.
+In the run above each 10-bit run took 98 to 104 s of ngspice analysis and each 6-bit run 70 to 75 s, 518 s or about 8.6 minutes of CPU for the six runs, with six runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.

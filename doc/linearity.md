@@ -1,0 +1,63 @@
+# Linearity bench
+
+The linearity bench gives the binding rows dnl and inl and the stretch row enob. Signoff runs it once for each of 40 fixed-seed mismatch samples at tt, ss_cold and ff_hot, 120 runs, each a separate process (`python3 -m fogsize.benches.linearity`, a command bench on adc_core). Until adc_core has a layout, signoff runs it on the adc_core schematic, as the dnl/schematic, inl/schematic and enob/schematic items; the rows themselves stay in signoff/pending until the extracted core gives them.
+
+## Method
+
+One ngspice process reads signoff's header (models, corner, sample) and netlist and measures the weight of every bit group and of vin at vout, about vout = vcm, where every decision of the converter is made.
+
+- vx and vout float in the core. The deck holds each near vcm through 100 MOhm, which sets the operating point and is an open circuit at 100 kHz. The bench checks that the operating point puts both within 50 mV of vcm, and fails otherwise.
+- Reset, sample and compare are low, so the top plates float, the comparator precharges and every group rests on vrefn until its bit is raised.
+- For each group, its bit is raised (its bottom plate moves to vrefp), and an .ac at 100 kHz with 1 V on vrefp gives the group's weight as the real part of v(vout). vin's weight comes the same way with sample high and 1 V on vin, and the total with 1 V on vrefn and every bit low.
+- The weights are simulated responses, never capacitor values read from the netlist, so any coupling between vout and vx counts.
+- The behavioural SAR loop (fogsize/behavioural.py) turns the weights into transitions, and DNL and INL against the end-point line. ENOB comes from a coherent FFT of 4096 conversions of a sine of 67 cycles at 0.999 of full scale, with 150 uV rms of comparator noise, the noise row's limit, on every decision, drawn from a generator of seed 1.
+
+The bench prints dnl_lsb, inl_lsb and enob_bits, the code of the worst DNL and INL (dnl_code, inl_code), and vin_units, vin's weight in units of the 33 unit capacitors that vout sees. With the MSB termination on vrefn (review DR-4), vin must weigh 32 of them. A missing node or port, a garbled netlist, a failed measure or an ngspice error exits non-zero with a message that names it (review DR-9), and the tests in tests/test_linearity.py run each of these.
+
+## Results on the schematic
+
+From `signoff sim signoff/adc_core.toml linearity --schematic` on the schematics of this commit, summarised into design/linearity.toml by `python3 -m fogsize.benches.linearity summary`.
+
+| corner | worst DNL of 40 | its sample and code | median DNL | worst INL | least ENOB | vin's units |
+|---|---|---|---|---|---|---|
+| tt | 0.582 LSB | 16, 511 | 0.315 LSB | 0.356 LSB | 9.39 bit | 31.997 to 32.002 |
+| ss_cold | 0.578 LSB | 16, 511 | 0.317 LSB | 0.354 LSB | 9.38 bit | 31.989 to 31.995 |
+| ff_hot | 0.587 LSB | 16, 511 | 0.314 LSB | 0.357 LSB | 9.39 bit | 31.997 to 32.002 |
+
+All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB and ENOB at least 9.0 bits. The worst sample is the same at each corner because signoff's samples draw the same mismatch at each corner. The ENOB of 9.38 to 9.43 bits is set by the 150 uV of comparator noise the bench assumes, which alone takes an ideal converter to 9.46 bits.
+
+Without mismatch (the tt header of that run with MC_MM_SWITCH=0, run by hand) the schematic has a worst DNL of 0.20 LSB at code 671, a 32-code carry. The LSB group weighs 0.65 % less than half of the next group, because C_S is drawn for no parasitic on vx, while the top-plate reset switch of vx (a 16.94 um pfet beside a 0.9 um nfet) loads vx with its drain junction and overlap: about 0.19 of a unit, or 9 fF, as the weights show. The sizer's note says C_S absorbs no parasitic yet; the layout loop will trim it to the extracted value.
+
+## Second methods
+
+| figure | second method | where |
+|---|---|---|
+| weights | ratios of the weights within each side of the bridge against the ratios of the MIM areas of design/sizes.toml, within 0.02 %; across the bridge within 2 %, since the vx parasitic counts there | `test_the_schematic_weights_follow_the_mim_areas`, tt, no mismatch |
+| vin's weight | 32 of 33 units within 0.01 unit | the same test |
+| DNL | code density of a noiseless slow ramp at 16 samples a code against DNL from the transitions on the same weights, within 1.5/16 LSB for C_S = 32/31, 1 and 33/31 units | `test_code_density_agrees_with_the_transitions` |
+| DNL | the C_S = C_U hand case: +0.94 LSB at every 32-code carry with ideal units; the bench gives +0.941 LSB at a code that is 31 modulo 32 | `test_the_bridge_equal_to_the_unit_gives_the_hand_case` |
+| ENOB | ideal weights against the hand value: 141 uV of quantisation noise and 150 uV of comparator noise give 206 uV against a sine of 177 mV rms, 58.7 dB or 9.46 bits; the bench gives 9.46 within 0.03 bits, and 10.0 bits with no noise | `test_enob_of_ideal_weights_against_the_hand_value` |
+
+## Large floating steps
+
+Weights from large steps at a floating vout would carry M4's gate capacitance, which changes along the quarter volt that the MSB group moves vout (review DR-16). `python3 -m fogsize.benches.linearity steps` measures both ways on one header and netlist, once, at ss_cold sample 1 of the run above. The steps deck releases vout and vx after a hold at vcm and raises and lowers each group in turn.
+
+| figure | about vcm (the bench) | large floating steps |
+|---|---|---|
+| largest difference of a bit weight, scaled to bit 9 | | 0.10 % |
+| DNL at 511/512 | -0.063 LSB | -0.345 LSB |
+| worst DNL | +0.234 LSB | -0.345 LSB |
+
+A 0.1 % difference in weights moves the mid-scale carry by 0.28 LSB, about what the review expected (0.5 LSB for 0.1 % at 511/512 in its reckoning), and it is why the bench measures about vcm.
+
+## Sizer comparison
+
+The sizer estimated a worst DNL of 40 samples of 0.587 LSB from its own numpy draws, seeds 1 to 40, with the kit's MIM mismatch per unit area and no parasitic on vx. The bench's worst of 40 is 0.578 to 0.587 LSB, within 2 % of it at every corner. The two differ in the draws (numpy against the kit's mismatch models in ngspice) and in the schematic's 0.2 LSB of systematic error at the 32-code carries, which the sizer leaves out. Run by hand on the sizer's own draws with that parasitic (0.19 of a unit on vx), the median of the 40 worst DNLs rises from 0.18 to 0.33 LSB, beside the bench's 0.31 to 0.32 LSB, while the worst of 40 stays at 0.56 LSB, because the worst samples are set by the MSB mismatch at 511/512 and not by the LSB side's carries. So the close agreement of the worst figures is partly chance, and the medians show the systematic term; both are listed in the sizing note.
+
+## Cost
+
+Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s of analysis) and 0.01 s of post, within the 5 s each run was given (review DR-8). The 120 runs of the run above took 181 s of ngspice CPU in all, with Python's start, about 0.7 s a run, on top. Each run prints its step times: ngspice, post and the total of the process with ngspice.
+
+## Fault
+
+cs_equals_cu (tests/faults/cs_equals_cu.patch) gives the bridge the unit's geometry in design/sizes.toml, and signoff's faults check rebuilds the cells with `make render` and expects the dnl/schematic item to fail. By the hand case above it puts about +0.94 LSB at every 32-code carry, past the 0.9 LSB row, and mismatch adds to it in most samples. When adc_core is laid out, the entry moves to the extracted item with a build that redraws the layout.
