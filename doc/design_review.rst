@@ -15,19 +15,19 @@ Design review
      - shown by
    * - DR-1 flip-flop always latched 0
      - fixed roles: the vcm side clocks, the vout side is the data
-     - partly: the comparator schematic wires the vcm side's edge to the clock and the vout side's to the data (``test_the_vcm_side_clocks_the_flip_flop``), and tdc_flop in ngspice takes whichever edge came first, in both orders (``test_the_flip_flop_takes_the_data_that_came_first``); the conversion bench converts inputs at both ends of the range at three corners; the comparator bench's ±1 mV cases at every corner are not built yet
+     - partly: the comparator schematic wires the vcm side's edge to the clock and the vout side's to the data (``test_the_vcm_side_clocks_the_flip_flop``), and tdc_flop in ngspice takes whichever edge came first, in both orders (``test_the_flip_flop_takes_the_data_that_came_first``); the conversion bench converts inputs at both ends of the range at three corners; the comparator bench places ±1 mV cases about each run's trip point at tt, ss_cold and ff_hot and fails when the decision is low above the trip point or the vout side's cmp_out does not lead above it and lag below it (``test_a_swapped_sense_fails``, ``test_swapped_sides_fail``; comparator note, "Results")
    * - DR-2 noise missed C1's reset noise and did not repeat
      - .noise at a frozen mid-ramp bias, seeded trrandom over 1000 decisions, precharge kT/C in quadrature
      - not built yet: noise bench
    * - DR-3 resolution measured the bench's own step
      - resolution from the flip-flop window and the time gain
-     - not built yet: comparator bench
+     - the comparator bench gives the window in place and on tdc_flop alone driven by the recorded edges, each over the measured time gain, and feeds both windows with the measured V_R1, ΔV_out and R1 C1 into equation (6) through fogsize.equations (``test_equation_6_on_the_measured_window``; comparator note, "Second methods")
    * - DR-4 MSB termination sampled vin
      - the MSB termination stays on vrefn
      - partly: the array gives the MSB termination its own bottom-plate net (``test_msb_termination_is_its_own_net``, and lvs of dac_array), and the only switch of that net in dac_switches goes to vrefn (``test_the_msb_termination_never_sees_vin``); the linearity bench measures vin's weight on the adc_core schematic at 31.989 to 32.002 of the 33 units at vout over 40 samples at three corners (linearity note, "Results on the schematic")
    * - DR-5 a kT/C-sized unit fails DNL on mismatch
      - C_U sized for mismatch, effective area of at least 15 um²
-     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.578 to 0.587 LSB at tt, ss_cold and ff_hot, beside the sizer's 0.587 LSB (linearity note, "Sizer comparison")
+     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.578 to 0.586 LSB at tt, ss_cold and ff_hot, beside the sizer's 0.587 LSB (linearity note, "Sizer comparison")
    * - DR-6 the DAC was given the whole phase to settle
      - 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold
      - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
@@ -48,19 +48,19 @@ Design review
      - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu patches design/sizes.toml and rebuilds the cells with ``make render``; the other two faults stand in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
-     - partly: each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench is not built yet
+     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 46 to 85 uV, and tdc_flop alone driven by the recorded edges as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
    * - DR-13 comparator cases were placed about vcm on mismatch samples
      - each run finds its trip point by bisection first
-     - not built yet: comparator bench
+     - every comparator run bisects its trip point first and places each case about it; a planted offset of 3 mV in series with the input moves the trip point by 3 mV and keeps the time gain within 2 % (``test_a_planted_offset_still_gives_the_time_gain``); the 40 samples of the offset row lie from -3.3 to +4.7 mV (comparator note, "Offset")
    * - DR-14 fault entries named rows that fail for want of a layout
      - schematic items until the layout lands, extracted items after
      - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter stands in signoff/pending with the noise bench
    * - DR-15 the conversion bench's code limit lay inside offsets the design already has
      - the code error is held to a written offset budget
-     - the offset budget in the conversion note ("Offset budget") gives each term at three corners, and the code_error row of our configuration holds the converted codes to it at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
+     - the offset budget in the conversion note ("Offset budget") gives each term at three corners, now the injection and kick left between vout and hold, the reset residue and 3 sigma of the comparator's offset, and the code_error row of our configuration holds the converted codes to it, 20 LSB, at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
-     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.10 % apart and the DNL at 511/512 moved by 0.28 LSB (linearity note, "Large floating steps")
+     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.27 % apart and the DNL at 511/512 moved by 0.78 LSB with the 10.65 by 5.35 um M4 (linearity note, "Large floating steps")
 
 Second review
 -------------
@@ -82,7 +82,7 @@ These cases were found by reading the plan. Each held for the plan as written, a
    * - kickback shifts the whole transfer curve
      - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
      - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin
-     - measured, not cancelled yet: the conversion bench reads a step of 12 to 23 mV on vout at the compare edge (27 to 53 LSB), which is most of the code error (review:kickback)
+     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 55 to 102 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 55 uV at worst (conversion note, "Results"); the carry run's void rule is not built yet (review:kickback)
    * - the compare window can be shorter than the allowed decision time
      - in 8-bit mode at 50 kS/s a master-clock tick is 114 ns, so the longest window under 1 us is 909 ns, below the 1000 ns the decision_time row allows, and every locked corner runs 10 bits
      - compare stays high for at least 1 us in every mode, with ticks rounded up (11 ticks in 10-bit mode), the switch tau limit drops to about 55 ns, and a bench case runs below 10 bits

@@ -10,8 +10,9 @@ BIT_PORTS = [f"bit{bit}" for bit in reversed(range(BITS))]
 BOTTOMS = [f"bottom{bit}" for bit in reversed(range(BITS))]
 
 PORTS = {
-    "dac_switches": ["vin", "vrefp", "vrefn", "vcm", "reset", "sample", *BIT_PORTS, "vx", "vout",
+    "dac_switches": ["vin", "vrefp", "vrefn", "vcm", "reset", "sample", *BIT_PORTS, "vx", "vout", "hold",
                      *BOTTOMS, "term_msb", "term_lsb", "vdd", "vss"],
+    "hold_array": ["hold", "vss"],
     "vtc": ["vin", "compare", "compare_b", "cap", "cmp_out", "edge", "vdd", "vss"],
     "tdc_flop": ["d", "clk", "q", "vdd", "vss"],
     "comparator": ["vinp", "vinn", "compare", "decision", "vdd", "vss"],
@@ -27,6 +28,16 @@ def transmission_gate(section, units=1):
     }
 
 
+def hold_load(dac):
+    hold = dac.get("hold")
+    if hold is None:
+        raise sizes.SizesError("the sizes have no [dac.hold] table")
+    units = hold.get("units")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise sizes.SizesError(f"[dac.hold] needs a whole number of units, not {units!r}")
+    return {key: hold[key] for key in ("units", "w", "l", "device")}
+
+
 def context(design):
     dac, comparator = design["dac"], design["comparator"]
     groups = [
@@ -39,6 +50,7 @@ def context(design):
         "groups": groups,
         "unit": transmission_gate(dac["switch_bottom"]),
         "top": transmission_gate(dac["switch_top"]),
+        "hold": hold_load(dac),
         "sharpener": comparator["sharpener"],
         "keeper": design["flop"]["keeper"],
         "bits": BIT_PORTS,

@@ -27,6 +27,7 @@ TG_STEP = 50
 TG_POINTS = list(range(500, 1300 + 1, TG_STEP))
 M4_STEP = 10
 M4_POINTS = list(range(50, 600 + 1, M4_STEP))
+M4_GATE_STEP = 10  # above the gate's 0.9 V, for gm
 
 
 def merge_devices(devices):
@@ -63,6 +64,7 @@ def expected_names(devices):
     for mv in TG_POINTS:
         names += [f"ron_tg_{mv}", f"ron_n_{mv}", f"ron_p_{mv}"]
     names += [f"m4_id_{mv}" for mv in M4_POINTS]
+    names += [f"m4_idu_{mv}" for mv in M4_POINTS]
     names += ["r1_ohm", "r1_sheet", "m6_vtrip", "leak_tg_off"]
     names += [f"leak_{flavour['name']}" for flavour in devices["leakage"]]
     names += [f"ron_{device['name']}" for device in devices["on"]]
@@ -91,6 +93,7 @@ def deck(corner, devices):
         tg_step=TG_STEP,
         m4_points=M4_POINTS,
         m4_step=M4_STEP,
+        m4_gate_step=M4_GATE_STEP,
     )
 
 

@@ -31,7 +31,7 @@ def analysis_time(log):
 
 # CORNER LIBRARY
 
-def library(process, res="nom", cap="nom"):
+def library(process, res="nom", cap="nom", mismatch=False):
     for kind, name, allowed in (("process", process, PROCESSES), ("res", res, PASSIVES), ("cap", cap, PASSIVES)):
         if name not in allowed:
             raise ValueError(f"unknown {kind} {name!r}, expected one of {', '.join(allowed)}")
@@ -44,7 +44,7 @@ def library(process, res="nom", cap="nom"):
 
     # The kit's .lib sections set these five before any include.
     lines = [
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={int(bool(mismatch))}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -71,22 +71,26 @@ def run(deck, folder, expect=(), name="run"):
         env=environment,
         stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
+        stderr=subprocess.PIPE,
         text=True,
         errors="replace",
     )
+    # ngspice writes its model checks to stderr while its printed values wait
+    # in the stdout buffer, so one pipe for both can split a value's line.
+    # Values are read from stdout alone; errors are looked for in both.
     output = finished.stdout
-    (folder / f"{name}.log").write_text(output)
+    (folder / f"{name}.log").write_text(output + finished.stderr)
 
     def fail(reason):
         raise SimulationError(f"ngspice run in {folder}: {reason} (log {folder / name}.log)")
 
     lines = output.splitlines()
-    errors = [index for index, line in enumerate(lines) if ERROR_LINE.search(line)]
+    everything = lines + finished.stderr.splitlines()
+    errors = [index for index, line in enumerate(everything) if ERROR_LINE.search(line)]
     # ngspice often names the fault on the lines after the one that says Error.
     quote = ""
     if errors:
-        first = [line.strip() for line in lines[errors[0]:errors[0] + 3] if line.strip()]
+        first = [line.strip() for line in everything[errors[0]:errors[0] + 3] if line.strip()]
         quote = repr(" / ".join(first))
     if finished.returncode != 0:
         fail(f"exit status {finished.returncode}" + (f": {quote}" if quote else ""))

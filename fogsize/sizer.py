@@ -27,6 +27,7 @@ TAU_MARGIN = 1.5
 NOISE_MARGIN = 1.25  # on rms noise
 RAMP_MARGIN = 1.25
 RESOLUTION_MARGIN = 1.25
+OFFSET_MARGIN = 1.25  # on the offset sigma
 POWER_MARGIN = 2.0
 
 # KIT
@@ -35,7 +36,10 @@ MIM_MIN_SIDE = 2.0
 MIM_MAX_SIDE = 30.0
 GRID = 0.01
 FET_MIN_WIDTH = 0.42
-XHIGH_PO_WIDTH = 0.69
+# R1's mismatch, referred to the input by V_R1, is the largest offset term at
+# the narrow widths: 1 % on 0.69 um gives about 4 mV. At 2.85 um, a width
+# that the kit's xhigh_po is drawn in, it fits the offset budget.
+XHIGH_PO_WIDTH = 2.85
 
 
 class SizingError(ValueError):
@@ -163,6 +167,33 @@ def bridge_capacitor(unit, vx_parasitic, bits=10):
             "ratio_error_by_cap_corner": corners,
             "vx_parasitic_fF": vx_parasitic * 1e15,
         },
+    )
+
+
+# HOLD LOAD
+# The comparator's reference input sits on its own node with the capacitance
+# that vout sees, so M4's channel charge moves both inputs alike at compare.
+def hold_load(spec, data, unit, bridge, vx_parasitic=0.0):
+    """2^(N/2) + 1 units of the unit's geometry, against the MSB units plus C_S in series with the LSB side."""
+    hot = max(spec.corners.values(), key=lambda corner: corner.temp)
+    units = 2 ** (hot.params["bits"] // 2)
+    parasitic_area = vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)
+    errors = {}
+    for cap in sizes.MIM_DW_UM:
+        unit_area = sizes.effective_area(unit["w"], unit["l"], cap)
+        bridge_area = sizes.effective_area(bridge["w"], bridge["l"], cap)
+        lsb_side = units * unit_area + parasitic_area
+        vout_area = units * unit_area + bridge_area * lsb_side / (bridge_area + lsb_side)
+        errors[cap] = round((units + 1) * unit_area / vout_area - 1, 6)
+    c_hold = (units + 1) * mim_capacitance(unit["w"], unit["l"], data[hot.name])
+    return Choice(
+        device="hold load",
+        size=f"{units + 1} x w {unit['w']:.2f} l {unit['l']:.2f} um",
+        set_by=f"2^(N/2) + 1 units, the capacitance that vout sees, with C_PX {vx_parasitic * 1e15:g} fF",
+        margin=float("nan"),
+        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "capacitance_error_by_cap_corner": errors,
+                "pf_hot": round(c_hold * 1e12, 3),
+                "ktc_uv_hot": round(math.sqrt(BOLTZMANN * kelvin(hot.temp) / c_hold) * 1e6, 1)},
     )
 
 
@@ -315,27 +346,131 @@ def comparator(spec, data, vcm):
 
 
 # COMPARATOR DEVICES
-A_VT = 5e-3 * 1e-6  # V m, threshold mismatch of the kit's thin-oxide nfet, assumed
 OFFSET_TARGET = 2e-3  # the offset_sigma row, V
 GATE_CAP = 8.4e-3  # F/m2 of thin gate oxide, 4.1 nm
 M6_TRIP_CURRENT = 2e-6  # charges CMP_OUT_LOAD to mid-rail in under 5 ns
+M4_ASPECT = 2.0  # W / L, which with R1 sets V_R1
+M6_ASPECT = 8.0  # W / L, which with the trip current sets dV_out
+OFFSET_PASSES = 6  # characterisations until M4 and M6 settle
+
+# OFFSET
+# The comparator's offset is the quadrature sum of three pairs, each
+# referred to the input. M4's threshold sits at the input itself. R1's
+# mismatch moves the ramp current by dR/R, which the input must move by
+# k dR/R to undo, with k = I (1 + g_s R1) / g_m the inverse of the
+# degenerated gain's current ratio (g_s = g_m + g_mbs + g_ds). M6's
+# threshold moves the C1 level at which it trips, a time dV_T C1 / I that the
+# input undoes at k dV_T / dV_out. The coefficients come from the kit's
+# mismatch models (fogsize.mismatch).
+def m4_small_signal(data, vs):
+    """M4's current, g_m and g_s at source voltage vs, from the characterised sweeps."""
+    step = characterise_step()
+    below = math.floor(round(vs * 1e3 / step, 6)) * step
+    above = below + step
+    if f"m4_id_{below}" not in data or f"m4_id_{above}" not in data:
+        raise SizingError(f"M4's source at {vs * 1e3:.0f} mV lies outside the characterised sweep")
+    share = (vs * 1e3 - below) / step
+
+    def at(stem):
+        return data[f"{stem}_{below}"] + (data[f"{stem}_{above}"] - data[f"{stem}_{below}"]) * share
+
+    current = at("m4_id")
+    g_m = (at("m4_idu") - current) / (gate_step() * 1e-3)
+    g_s = (data[f"m4_id_{below}"] - data[f"m4_id_{above}"]) / (step * 1e-3)
+    if current <= 0 or g_m <= 0 or g_s <= 0:
+        raise SizingError(f"M4 at {vs * 1e3:.0f} mV has a current or slope that is not positive")
+    return current, g_m, g_s
 
 
-def input_transistor(spec):
-    """M4 from offset: the pair's sigma sqrt(2) A_VT / sqrt(W L) within the offset row."""
-    area = 2 * (A_VT / (spec.limit("offset_sigma") * 1e-3)) ** 2 * 1e12
-    length = up(math.sqrt(area / 2), 0.05)
-    width = up(area / length, 0.05)
-    return {"w": width, "l": length, "model": "sky130_fd_pr__nfet_01v8"}
+def characterise_step():
+    from fogsize import characterise
+    return characterise.M4_STEP
+
+
+def gate_step():
+    from fogsize import characterise
+    return characterise.M4_GATE_STEP
+
+
+def offset_referral(data, squares, vcm):
+    """k in V: the input move that undoes a relative change of the ramp current, at this corner."""
+    vr1, r1 = operating_point(data, squares, vcm)
+    current, g_m, g_s = m4_small_signal(data, vr1)
+    return current * (1 + g_s * r1) / g_m, vr1, current
+
+
+def offset_terms(coefficients, m4, m6, r1, k, dvout):
+    """Input-referred sigma of each pair in V, for devices of these sizes."""
+    def sigma(name, device):
+        return coefficients[name]["a_mv_um" if name != "r1" else "a_percent_um"] / math.sqrt(device["w"] * device["l"])
+
+    return {
+        "m4": math.sqrt(2) * sigma("m4", m4) * 1e-3,
+        "r1": math.sqrt(2) * k * sigma("r1", r1) / 100,
+        "m6": math.sqrt(2) * k / dvout * sigma("m6", m6) * 1e-3,
+    }
+
+
+def shaped(area, aspect, least_length):
+    """W and L of a fet of at least this area (um2) and this W / L."""
+    length = max(least_length, round(up(math.sqrt(area / aspect), 0.05), 2))
+    return round(up(area / length, 0.05), 2), length
+
+
+def offset_devices(spec, data, squares, vcm, coefficients):
+    """M4 and M6 that, with R1 as drawn, keep the offset within the row over the margin at tt.
+
+    R1's term is fixed by its width and length. M4 and M6 share what is
+    left in quadrature equally.
+    """
+    target = spec.limit("offset_sigma") * 1e-3 / OFFSET_MARGIN
+    k, _, _ = offset_referral(data["tt"], squares, vcm)
+    dvout = data["tt"]["m6_vtrip"]
+    r1 = {"w": XHIGH_PO_WIDTH, "l": squares * XHIGH_PO_WIDTH}
+    r1_term = offset_terms(coefficients, {"w": 1, "l": 1}, {"w": 1, "l": 1}, r1, k, dvout)["r1"]
+    if r1_term >= target:
+        raise SizingError(f"R1's offset term {r1_term * 1e3:.2f} mV fills the {target * 1e3:.2f} mV budget "
+                          f"at {XHIGH_PO_WIDTH} um width")
+    share = math.sqrt((target ** 2 - r1_term ** 2) / 2)
+    m4_area = 2 * (coefficients["m4"]["a_mv_um"] * 1e-3 / share) ** 2
+    m6_area = 2 * (k / dvout * coefficients["m6"]["a_mv_um"] * 1e-3 / share) ** 2
+    m4_w, m4_l = shaped(m4_area, M4_ASPECT, 0.15)
+    m6_w, m6_l = shaped(m6_area, M6_ASPECT, 0.5)
+    m4 = {"w": m4_w, "l": m4_l, "model": "sky130_fd_pr__nfet_01v8"}
+    m6 = {"w": m6_w, "l": m6_l, "model": "sky130_fd_pr__pfet_01v8", "trip_current": M6_TRIP_CURRENT}
+    return m4, m6
+
+
+def offset_estimate(spec, data, ramp, devices, coefficients, vcm):
+    """The offset sigma at tt of the devices as characterised, with each pair's term."""
+    k, vr1, _ = offset_referral(data["tt"], ramp["squares"], vcm)
+    dvout = data["tt"]["m6_vtrip"]
+    r1 = {"w": XHIGH_PO_WIDTH, "l": ramp["squares"] * XHIGH_PO_WIDTH}
+    terms = offset_terms(coefficients, devices["m4"], devices["m6"], r1, k, dvout)
+    total = math.sqrt(sum(term ** 2 for term in terms.values()))
+    return Choice(
+        device="offset",
+        size=f"{total * 1e3:.2f} mV sigma at tt",
+        set_by=f"M4, R1 and M6 pairs in quadrature, k = {k * 1e3:.0f} mV",
+        margin=spec.limit("offset_sigma") * 1e-3 / total,
+        values={"sigma_mv": round(total * 1e3, 3), **{f"{name}_mv": round(term * 1e3, 3) for name, term in terms.items()},
+                "k_mv": round(k * 1e3, 1), "vr1_tt_mv": round(vr1 * 1e3, 1), "dvout_tt_mv": round(dvout * 1e3, 1),
+                "a_m4_mv_um": round(coefficients["m4"]["a_mv_um"], 3),
+                "a_m6_mv_um": round(coefficients["m6"]["a_mv_um"], 3),
+                "a_r1_percent_um": round(coefficients["r1"]["a_percent_um"], 3)},
+    )
 
 
 # Fixed first-cut devices. M1 can sit off with nearly the full supply across
-# it when its side never fires, so it is hvt; M6 always can, so it is 0.5 um long.
+# it when its side never fires, so it is hvt; M6 always can, so it is at
+# least 0.5 um long.
 M1 = {"name": "m1", "w": 2.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"}
 M2 = {"name": "m2", "w": 0.84, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
 M3 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
 M5 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
-M6 = {"w": 4.0, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8", "trip_current": M6_TRIP_CURRENT}
+# M4 and M6 of the first characterisation, before the offset sizes them.
+M4_FIRST = {"w": 5.0, "l": 2.5, "model": "sky130_fd_pr__nfet_01v8"}
+M6_FIRST = {"w": 4.0, "l": 0.5, "model": "sky130_fd_pr__pfet_01v8", "trip_current": M6_TRIP_CURRENT}
 M7 = {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"}
 PRECHARGE_ERROR = 1e-4  # V left on C1 when compare rises
 M2_SHARE = 1 / 20  # of R1
@@ -356,23 +491,35 @@ SHARPENER = {
     "nfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
     "pfet": {"w": 0.42, "l": 1.0, "model": "sky130_fd_pr__pfet_01v8_hvt"},
 }
-# The keepers of both latches are long, so that the forward inverter and the
-# data input overwrite them while the clock edge opens one latch and shuts
-# the other.
+# A latch that shut on a data edge half way regenerates through its keeper,
+# and that time is the comparator's resolution, so the keepers are short.
+# Each keeper's gate is open only while its latch's input gate is shut. With
+# keepers 0.5 and 1 um long the falling decision needed 175 uV at ff_hot.
 FLOP_KEEPER = {
-    "nfet": {"w": 0.42, "l": 0.5, "model": "sky130_fd_pr__nfet_01v8"},
-    "pfet": {"w": 0.42, "l": 1.0, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+    "nfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
+    "pfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"},
 }
 
 
-def characterisation_devices(spec):
+def characterisation_devices(spec, m4=None, m6=None):
     return {
         "switch_n": {"w": 1.0, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
         "switch_p": {"w": 1.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8"},
-        "m4": input_transistor(spec),
-        "m6": dict(M6),
-        "r1": {"w": XHIGH_PO_WIDTH, "l": 10.0, "model": "sky130_fd_pr__res_xhigh_po"},
+        "m4": dict(m4 or M4_FIRST),
+        "m6": dict(m6 or M6_FIRST),
+        "r1": {"w": XHIGH_PO_WIDTH, "l": 10 * XHIGH_PO_WIDTH, "model": "sky130_fd_pr__res_xhigh_po"},
         "on": [dict(M1), dict(M2)],
+    }
+
+
+def mismatch_devices(devices, data, squares, vcm):
+    """M4, M6 and R1 as characterised, each at its current at tt, for fogsize.mismatch."""
+    _, vr1, current = offset_referral(data["tt"], squares, vcm)
+    return {
+        "m4": {**devices["m4"], "current": current},
+        "m6": {key: devices["m6"][key] for key in ("w", "l", "model")} | {"current": devices["m6"]["trip_current"]},
+        "r1": {"w": XHIGH_PO_WIDTH, "l": squares * XHIGH_PO_WIDTH, "model": devices["r1"]["model"],
+               "current": current},
     }
 
 
@@ -407,8 +554,9 @@ def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
     # array: every unit charged across the input range twice a conversion, from vin and the references
     array_power = 2 * 2 * units * c_unit * fast.params["input_range"] ** 2 * rate
 
-    # switch drivers: gate charge of every switch device, toggled twice a conversion
-    width = 3 * 2 * (units - 1) * (bottom.values["wn"] + bottom.values["wp"]) + 2 * (top.values["wn"] + top.values["wp"])
+    # switch drivers: gate charge of every switch device, toggled twice a conversion,
+    # with a top-plate switch on each of vx, vout and hold
+    width = 3 * 2 * (units - 1) * (bottom.values["wn"] + bottom.values["wp"]) + 3 * (top.values["wn"] + top.values["wp"])
     gate = width * 1e-6 * 0.15e-6 * GATE_CAP
     driver_power = 2 * rate * gate * vdd ** 2
 
@@ -434,7 +582,7 @@ def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
 VCM = 0.9
 
 
-def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
+def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
     bits = spec.corner("tt").params["bits"]
     decision = spec.limit("decision_time") * 1e-9
 
@@ -442,6 +590,7 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
     bridge = bridge_capacitor(unit.values, vx_parasitic, bits)
     c_unit_high = max(mim_capacitance(unit.values["w"], unit.values["l"], corner_data) for corner_data in data.values())
     bottom, top = switches(spec, data, c_unit_high, vcm, decision)
+    hold = hold_load(spec, data, unit.values, bridge.values, vx_parasitic)
     ramp = comparator(spec, data, vcm)
 
     r1_length = round(ramp["squares"] * devices["r1"]["w"], 2)
@@ -469,7 +618,8 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
         margin=spec.limit("resolution") * 1e-6 / ramp["resolution"],
         values={"uv": round(ramp["resolution"] * 1e6, 2), "flop_window_ps": FLOP_WINDOW * 1e12},
     )
-    m4 = devices["m4"]
+    m4, m6 = devices["m4"], devices["m6"]
+    offset = offset_estimate(spec, data, ramp, devices, coefficients, vcm)
     slow = spec.corner("ss_cold")
     _, phase, compare = settling_budget(slow, decision)
     precharge = (phase - compare - NONOVERLAP) / math.log(ramp["dvout_slow"] / PRECHARGE_ERROR)
@@ -478,14 +628,15 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
     m2_margin = min(M2_SHARE * data[name]["r1_sheet"] * ramp["squares"] / data[name]["ron_m2"] for name in data)
     transistors = [
         Choice("M4", f"{short(m4['model'])} w {m4['w']:.2f} l {m4['l']:.2f} um",
-               "offset sigma: sqrt(2) A_VT / sqrt(W L) at 5 mV um",
-               spec.limit("offset_sigma") * 1e-3 / (math.sqrt(2) * A_VT / math.sqrt(m4["w"] * m4["l"] * 1e-12)),
+               "offset: an equal share with M6 of what R1 leaves, W / L 2",
+               offset.margin,
                {"w": m4["w"], "l": m4["l"], "model": m4["model"], "vr1_ss_cold_mv": round(ramp["vr1_slow"] * 1e3, 1),
                 "vr1_ff_hot_mv": round(ramp["vr1_fast"] * 1e3, 1)}),
-        Choice("M6", f"{short(M6['model'])} w {M6['w']:.2f} l {M6['l']:.2f} um",
-               "off with the full supply across it, so 0.5 um long; width for a small dV_out",
-               float("nan"), {**M6, "dvout_ss_cold_mv": round(ramp["dvout_slow"] * 1e3, 1),
-                              "dvout_ff_hot_mv": round(ramp["dvout_fast"] * 1e3, 1)}),
+        Choice("M6", f"{short(m6['model'])} w {m6['w']:.2f} l {m6['l']:.2f} um",
+               "offset: an equal share with M4 of what R1 leaves, W / L 8; at least 0.5 um long, as it sits "
+               "off with the full supply across it",
+               offset.margin, {**m6, "dvout_ss_cold_mv": round(ramp["dvout_slow"] * 1e3, 1),
+                               "dvout_ff_hot_mv": round(ramp["dvout_fast"] * 1e3, 1)}),
         Choice("M1", f"{short(M1['model'])} w {M1['w']:.2f} l {M1['l']:.2f} um",
                f"precharge of C1 to {PRECHARGE_ERROR * 1e3:g} mV between compares, every corner",
                m1_margin, {key: M1[key] for key in ("w", "l", "model")}),
@@ -504,8 +655,9 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
                "smallest devices; hvt pfets for leakage at ff_hot", float("nan"), dict(LOGIC)),
         Choice("sharpener", "nfet w 0.42 l 0.15, hvt pfet w 0.42 l 1.00 um",
                "first inverter on the slow cmp_out", float("nan"), dict(SHARPENER)),
-        Choice("flip-flop keeper", "nfet w 0.42 l 0.50, hvt pfet w 0.42 l 1.00 um",
-               "weaker than the logic devices that overwrite it", float("nan"), dict(FLOP_KEEPER)),
+        Choice("flip-flop keeper", "nfet w 0.42, hvt pfet w 0.42, l 0.15 um",
+               "regeneration of a latch shut on a data edge, for the comparator's resolution",
+               float("nan"), dict(FLOP_KEEPER)),
     ]
     estimate = power(spec, data, unit, bottom, top, ramp, devices)
     supply = Choice(
@@ -517,7 +669,7 @@ def size(spec, data, devices, vx_parasitic=0.0, vcm=VCM):
     )
     if supply.margin < POWER_MARGIN:
         raise SizingError(f"core power estimate {estimate['total_uw']:.2f} uW leaves less than x{POWER_MARGIN:g} to the {spec.limit('core_power'):g} uW row")
-    return [unit, bridge, bottom, top, r1, c1, resolution, *transistors, *logic, supply]
+    return [unit, bridge, bottom, top, hold, r1, c1, resolution, offset, *transistors, *logic, supply]
 
 
 # OUTPUT
@@ -537,8 +689,8 @@ def _value(value):
 
 SECTIONS = {
     "C_U": "dac.unit", "C_S": "dac.bridge", "bottom-plate switch, one unit": "dac.switch_bottom",
-    "top-plate switch": "dac.switch_top", "R1": "comparator.r1", "C1": "comparator.c1",
-    "resolution": "estimate.resolution", "M1": "comparator.m1", "M2": "comparator.m2", "M3": "comparator.m3",
+    "top-plate switch": "dac.switch_top", "hold load": "dac.hold", "R1": "comparator.r1", "C1": "comparator.c1",
+    "resolution": "estimate.resolution", "offset": "estimate.offset", "M1": "comparator.m1", "M2": "comparator.m2", "M3": "comparator.m3",
     "M4": "comparator.m4", "M5": "comparator.m5", "M6": "comparator.m6", "M7": "comparator.m7",
     "core power": "estimate.power", "logic": "logic", "sharpener": "comparator.sharpener",
     "flip-flop keeper": "flop.keeper",
@@ -550,11 +702,11 @@ def render_toml(choices, source):
     lines += ["[assumptions]"]
     for name, value in (("flop_window_ps", FLOP_WINDOW * 1e12), ("flop_delay_ns", FLOP_DELAY * 1e9),
                         ("nonoverlap_ns", NONOVERLAP * 1e9), ("cmp_out_load_ff", CMP_OUT_LOAD * 1e15),
-                        ("a_vt_mv_um", A_VT * 1e9), ("vcm", VCM), ("seeds", f"{SEEDS[0]} to {SEEDS[-1]}")):
+                        ("vcm", VCM), ("seeds", f"{SEEDS[0]} to {SEEDS[-1]}")):
         lines.append(f"{name} = {_value(round(value, 6) if isinstance(value, float) else value)}")
     for choice in choices:
         lines += ["", f"[{SECTIONS[choice.device]}]"]
-        if choice.device in ("C_U", "C_S", "C1"):
+        if choice.device in ("C_U", "C_S", "hold load", "C1"):
             lines.append('device = "sky130_fd_pr__cap_mim_m3_1"')
         for key, value in choice.values.items():
             lines.append(f"{key} = {_value(value)}")
@@ -574,13 +726,25 @@ def render_table(choices):
     return "\n".join(lines) + "\n"
 
 
-def run(spec, folder, vx_parasitic=0.0):
-    from fogsize import characterise
+def run(spec, folder, vx_parasitic=0.0, vcm=VCM):
+    """Characterise, measure the offset devices' mismatch, and size M4 and M6 until they settle."""
+    from fogsize import characterise, mismatch
 
-    devices = characterisation_devices(spec)
+    folder = Path(folder)
     corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
-    data = characterise.characterise_all(corners, devices, folder)
-    return size(spec, data, devices, vx_parasitic), data
+    devices = characterisation_devices(spec)
+    data = characterise.characterise_all(corners, devices, folder / "pass_0")
+    ramp = comparator(spec, data, vcm)
+    coefficients = mismatch.run(mismatch_devices(devices, data, ramp["squares"], vcm), spec.corner("tt"),
+                                folder / "mismatch")
+    for attempt in range(1, OFFSET_PASSES + 1):
+        m4, m6 = offset_devices(spec, data, ramp["squares"], vcm, coefficients)
+        if m4 == devices["m4"] and m6 == devices["m6"]:
+            return size(spec, data, devices, coefficients, vx_parasitic, vcm), data
+        devices = characterisation_devices(spec, m4, m6)
+        data = characterise.characterise_all(corners, devices, folder / f"pass_{attempt}")
+        ramp = comparator(spec, data, vcm)
+    raise SizingError(f"M4 and M6 still changed after {OFFSET_PASSES} characterisations")
 
 
 def measured_note(measured, estimate):
@@ -598,14 +762,17 @@ def measured_note(measured, estimate):
 
 def render_document(choices, table, measured=None):
     values = {choice.device: choice.values for choice in choices}
-    unit, c1, m6 = values["C_U"], values["C1"], values["M6"]
+    unit, c1, m4, m6, hold = values["C_U"], values["C1"], values["M4"], values["M6"], values["hold load"]
+    offset = values["offset"]
     return (
         f"<!-- generated by {GENERATOR} --sizes design/sizes.toml --doc doc/sizing.md --measured design/linearity.toml -->\n"
         "# First-cut sizes\n\n"
-        "The sizer picks each device from the specification's corners and rows, with device data from one "
-        "ngspice characterisation a corner (tt, ss_cold and ff_hot). Each row names the constraint that set "
+        "The sizer picks each device from the specification's corners and rows, with device data from "
+        "ngspice characterisations at tt, ss_cold and ff_hot, repeated with the new M4 and M6 until they "
+        "settle, and the kit's mismatch of M4, M6 and R1 at tt. Each row names the constraint that set "
         "the size and the margin to it. The assumptions are listed in design/sizes.toml. Of these "
-        "figures only the unit's worst DNL has been measured by a bench, in the notes below.\n\n"
+        "figures the unit's worst DNL is set beside a bench's measurement in the notes below, and the offset "
+        "is measured by the comparator bench; the others are estimates.\n\n"
         "```\n" + table + "```\n\n"
         "## Notes\n\n"
         f"- The unit is set by mismatch. Our numpy Monte Carlo gives sigma(DNL) at 511/512 of "
@@ -616,12 +783,23 @@ def render_document(choices, table, measured=None):
         "- C_S absorbs no parasitic yet. The layout loop will feed it the extracted capacitance on vx.\n"
         "- Mid-rail at ss_cold both halves of a transmission gate are nearly off, so the top-plate switch, "
         "which only passes vcm, is mostly pfet.\n"
-        f"- M6 is a 0.5 um pfet_01v8, and it trips only after the C1 node has fallen by "
+        f"- M6 is a pfet_01v8 {m6['w']:g} by {m6['l']:g} um, and it trips only after the C1 node has fallen by "
         f"{m6['dvout_ss_cold_mv']:.0f} mV at ss_cold and {m6['dvout_ff_hot_mv']:.0f} mV at ff_hot. "
         f"That keeps r = V_R1/dV_out near {c1['ratio_ff_hot']:.2f}, so C1 stays small, but it takes M4's "
-        "drain close to its source at ss_cold. The ngspice iteration has to check that M4 stays in saturation.\n"
+        "drain close to its source at ss_cold. The comparator bench prints M4's margin from saturation.\n"
         "- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review "
         "estimates, from reading the plan, can be as large as the rest. It stands in signoff/pending.\n"
-        "- M4 meets the offset row's 2 mV sigma with no margin, and its gate (12.5 um2) kicks back onto the "
-        "floating vout. Both stand in signoff/pending until the comparator is drawn.\n"
+        f"- The offset is sized from the kit's mismatch models: {offset['a_m4_mv_um']} mV um for M4, "
+        f"{offset['a_m6_mv_um']} mV um for M6 and {offset['a_r1_percent_um']} % um for R1, each the spread of "
+        "60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn "
+        f"{XHIGH_PO_WIDTH} um wide, and M4 and M6 share what it leaves of the offset row over a x{OFFSET_MARGIN:g} "
+        f"margin: {offset['m4_mv']} mV from M4, {offset['r1_mv']} mV from R1 and {offset['m6_mv']} mV from M6, "
+        f"{offset['sigma_mv']} mV in all. The comparator bench measures the sigma of 40 samples on the "
+        "schematic (Comparator bench, section Offset).\n"
+        f"- M4's gate ({m4['w'] * m4['l']:.1f} um2) kicks back onto the floating vout when compare rises. The "
+        f"comparator's other input is the node hold, {hold['units']} units of the unit's geometry reset to vcm "
+        "by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs "
+        f"alike. The hold load adds its own kT/C, {hold['ktc_uv_hot']} uV rms on {hold['pf_hot']} pF at the "
+        "hottest corner, sampled "
+        "once a conversion.\n"
     )

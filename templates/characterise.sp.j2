@@ -48,6 +48,10 @@ vm4_d m4_d 0 {{ vdd - 0.25 }}
 vm4_g m4_g 0 0.9
 vm4_s m4_s 0 {{ m4_points[0] / 1000 }}
 xm4 m4_d m4_g m4_s 0 {{ m4.model }} {{ geometry(m4) }}
+* A copy with its gate {{ m4_gate_step }} mV higher gives gm by difference.
+vm4_gu m4_gu 0 {{ 0.9 + m4_gate_step / 1000 }}
+vm4_du m4_du 0 {{ vdd - 0.25 }}
+xm4_up m4_du m4_gu m4_s 0 {{ m4.model }} {{ geometry(m4) }}
 
 * R1
 ir1 0 r1 10e-6
@@ -123,9 +127,12 @@ if length(v(m4_s)) <> {{ m4_points | length }}
   echo Error: the M4 source sweep does not have {{ m4_points | length }} points
 end
 let m4_id = -i(vm4_d)
+let m4_idu = -i(vm4_du)
 {% for mv in m4_points %}
 let m4_id_{{ mv }} = m4_id[{{ loop.index0 }}]
+let m4_idu_{{ mv }} = m4_idu[{{ loop.index0 }}]
 print m4_id_{{ mv }}
+print m4_idu_{{ mv }}
 {% endfor %}
 
 * M6

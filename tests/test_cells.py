@@ -102,6 +102,66 @@ def test_the_top_plates_reset_to_vcm(rendered):
     assert connections(rendered["dac_switches"], "vout") == {"vcm"}
 
 
+def test_the_hold_switch_copies_the_vout_switch(rendered):
+    switches = {name: (nets, model, parameters) for name, nets, model, parameters in fets(rendered["dac_switches"])}
+    for kind in "np":
+        nets, model, parameters = switches[f"xtop_hold{kind}"]
+        vout_nets, vout_model, vout_parameters = switches[f"xtop_vout{kind}"]
+        assert nets == ["hold" if net == "vout" else net for net in vout_nets]
+        assert (model, parameters) == (vout_model, vout_parameters)
+    assert connections(rendered["dac_switches"], "hold") == {"vcm"}
+
+
+def test_the_hold_switch_follows_the_sizes(rendered):
+    top = sizes.load()["dac"]["switch_top"]
+    widths = {model: parameters["w"] for name, _, model, parameters in fets(rendered["dac_switches"])
+              if name.startswith("xtop_hold")}
+    assert widths == {top["nfet_model"]: top["wn"], top["pfet_model"]: top["wp"]}
+
+
+# HOLD LOAD
+
+def test_the_hold_load_has_the_units_that_vout_sees(rendered):
+    design = sizes.load()
+    unit = design["dac"]["unit"]
+    found = instances(rendered["hold_array"])
+    assert design["dac"]["hold"]["units"] == 2 ** (cells.BITS // 2) + 1 == len(found) == 33
+    assert len({name for name, _, _, _ in found}) == 33
+    for name, nets, model, parameters in found:
+        assert model == unit["device"] == "sky130_fd_pr__cap_mim_m3_1"
+        assert nets == ["hold", "vss"]
+        assert {key: float(value) for key, value in parameters.items()} == {"w": unit["w"], "l": unit["l"]}
+
+    # top plate first, as the array's units put it on vout or vx
+    array = instances(open("cells/dac_array.spice").read())
+    assert {nets[0] for name, nets, _, _ in array if name.startswith("xu_")} == {"vout", "vx"}
+
+
+def test_the_comparator_compares_vout_with_hold(rendered):
+    core = {words[-1]: words[1:-1] for words in map(str.split, rendered["adc_core"].splitlines())
+            if words and words[0].startswith("x")}
+    assert core["comparator"][:2] == ["vout", "hold"]
+    assert core["hold_array"] == ["hold", "vss"]
+    switch_ports = dict(zip(cells.PORTS["dac_switches"], core["dac_switches"]))
+    assert switch_ports["hold"] == "hold" and switch_ports["vout"] == "vout" and switch_ports["vcm"] == "vcm"
+
+
+@pytest.mark.parametrize("garble", [lambda hold: hold.clear(), lambda hold: hold.update(units=32.5),
+                                    lambda hold: hold.update(units=0)])
+def test_the_hold_load_fails_without_its_sizes(garble):
+    design = sizes.load()
+    garble(design["dac"]["hold"])
+    with pytest.raises(sizes.SizesError, match=r"\[dac.hold\]"):
+        cells.render_all(design)
+
+
+def test_the_hold_load_fails_without_its_table():
+    design = sizes.load()
+    del design["dac"]["hold"]
+    with pytest.raises(sizes.SizesError, match="no \\[dac.hold\\] table"):
+        cells.render_all(design)
+
+
 # COMPARATOR
 
 def test_the_vcm_side_clocks_the_flip_flop(rendered):

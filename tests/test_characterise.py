@@ -31,7 +31,7 @@ def extremes(tmp_path_factory):
 
 def test_every_name_is_present_and_positive(tt):
     expected = characterise.expected_names(characterise.DEFAULT_DEVICES)
-    assert len(expected) == 17 * 3 + 56 + 4 + 6 + 2
+    assert len(expected) == 17 * 3 + 2 * 56 + 4 + 6 + 2
     assert list(tt) == expected
     for name in ("ron_tg_500", "ron_n_650", "ron_p_1300", "m4_id_50", "m4_id_600", "r1_ohm", "r1_sheet",
                  "m6_vtrip", "leak_tg_off", "leak_pfet_lvt", "mim_c_per_um2", "mim_dw"):
@@ -46,6 +46,13 @@ def test_off_paths_are_capped(tt):
 def test_the_discharge_current_falls_as_the_source_rises(tt):
     currents = [tt[f"m4_id_{mv}"] for mv in characterise.M4_POINTS]
     assert all(later < earlier for earlier, later in zip(currents, currents[1:]))
+
+
+def test_the_raised_gate_gives_more_current_at_every_source(tt):
+    # gm by difference: the copy with its gate 10 mV higher carries more, by less than a 10 mV source step
+    for earlier, mv in zip(characterise.M4_POINTS, characterise.M4_POINTS[1:]):
+        raised = tt[f"m4_idu_{mv}"] - tt[f"m4_id_{mv}"]
+        assert 0 < raised < tt[f"m4_id_{earlier}"] - tt[f"m4_id_{mv}"], mv
 
 
 def test_r1_and_m6_are_in_their_ranges(tt):

@@ -165,7 +165,7 @@ def test_the_command_fails_on_a_garbled_netlist(tmp_path):
 
 def test_the_command_fails_without_vout(tmp_path):
     renamed = netlist(tmp_path, lambda text: text.replace("xarray vout vx", "xarray vout_moved vx").replace(
-        "vx vout bottom9", "vx vout_moved bottom9").replace("xcomparator vout vcm", "xcomparator vout_moved vcm"))
+        "vx vout hold bottom9", "vx vout_moved hold bottom9").replace("xcomparator vout hold", "xcomparator vout_moved hold"))
     ran = command(tmp_path, header(tmp_path), renamed)
     assert ran.returncode != 0 and "vout" in ran.stderr
 

@@ -140,3 +140,14 @@ def test_the_library_simulates_like_the_kits_section(tmp_path):
     kits = ngspice.run(small_deck(control, f'.lib "{combined}/sky130.lib.spice" tt\n' + devices), tmp_path / "kits", expect=names)
     for name in names:
         assert ours[name] == pytest.approx(kits[name], rel=1e-9)
+
+
+def test_values_survive_the_kits_warnings_on_stderr(tmp_path):
+    # The kit's model checks print to stderr while the printed values wait in
+    # stdout's buffer; read from one pipe, a warning once split a value's line.
+    lines = [f"xp{k} d{k} 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15" for k in range(40)]
+    netlist = ngspice.library("ff") + "vdd vdd 0 1.98\n" + "".join(f"vd{k} d{k} 0 0\n" for k in range(40)) + "\n".join(lines) + "\n"
+    control = "op\n" + "".join(f"let value_{k} = {k} + 0.123456789\nprint value_{k}\n" for k in range(300)) + "dc vd0 0 1 0.5"
+    values = ngspice.run(small_deck(control, netlist), tmp_path, expect=[f"value_{k}" for k in range(300)])
+    assert all(values[f"value_{k}"] == pytest.approx(k + 0.123456789) for k in range(300))
+    assert "Warning" in (tmp_path / "run.log").read_text()

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from fogsize import characterise, equations, sizer, spec
+from fogsize import characterise, equations, mismatch, sizer, spec
 from fogsize.__main__ import main
 
 
@@ -17,6 +17,14 @@ def data(specification, tmp_path_factory):
     devices = sizer.characterisation_devices(specification)
     corners = [specification.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
     return characterise.characterise_all(corners, devices, tmp_path_factory.mktemp("size"))
+
+
+@pytest.fixture(scope="module")
+def coefficients(specification, data, tmp_path_factory):
+    devices = sizer.characterisation_devices(specification)
+    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    return mismatch.run(sizer.mismatch_devices(devices, data, squares, sizer.VCM), specification.corner("tt"),
+                        tmp_path_factory.mktemp("mismatch"))
 
 
 def with_params(specification, **params):
@@ -69,6 +77,29 @@ def test_bridge_absorbs_the_vx_parasitic(specification, data):
     # 31 fF on vx needs 1 fF more bridge, 0.5 um2 of effective area
     assert loaded["target_area_um2"] - plain["target_area_um2"] == pytest.approx(0.5, rel=1e-6)
     assert abs(plain["area_error"]) < 1e-3
+
+
+# HOLD LOAD
+
+UNIT = {"w": 4.66, "l": 4.66}
+
+
+def test_the_hold_load_matches_vout(specification, data):
+    bridge = sizer.bridge_capacitor(UNIT, 0.0).values
+    hold = sizer.hold_load(specification, data, UNIT, bridge).values
+    assert (hold["units"], hold["w"], hold["l"]) == (33, UNIT["w"], UNIT["l"])
+    assert max(abs(error) for error in hold["capacitance_error_by_cap_corner"].values()) < 1e-4
+    c_hot = 33 * sizer.mim_capacitance(UNIT["w"], UNIT["l"], data["ff_hot"])
+    assert hold["ktc_uv_hot"] == pytest.approx(math.sqrt(1.380649e-23 * 398.15 / c_hot) * 1e6, abs=0.05)
+
+
+@pytest.mark.parametrize("bridge_units, sign", [(2.0, -1), (0.5, 1)])
+def test_the_hold_load_reports_a_wrong_bridge(specification, data, bridge_units, sign):
+    # C_S of 2 units puts 33.88 units on vout, of half a unit 32.49
+    side = ((UNIT["w"] + 0.15) ** 2 * bridge_units) ** 0.5 - 0.15
+    hold = sizer.hold_load(specification, data, UNIT, {"w": side, "l": side}).values
+    error = hold["capacitance_error_by_cap_corner"]["nom"]
+    assert sign * error > 0.015
 
 
 # SWITCHES
@@ -135,9 +166,9 @@ def test_tight_resolution_fails(specification, data):
 
 # WHOLE SIZING
 
-def test_whole_sizing_and_power(specification, data):
+def test_whole_sizing_and_power(specification, data, coefficients):
     devices = sizer.characterisation_devices(specification)
-    choices = sizer.size(specification, data, devices)
+    choices = sizer.size(specification, data, devices, coefficients)
     power = next(choice for choice in choices if choice.device == "core power")
     assert power.margin >= sizer.POWER_MARGIN
     text = sizer.render_toml(choices, "signoff/adc_core.limits.toml")
@@ -145,10 +176,10 @@ def test_whole_sizing_and_power(specification, data):
     assert "np.float64" not in text
 
 
-def test_power_row_too_low_fails(specification, data):
+def test_power_row_too_low_fails(specification, data, coefficients):
     devices = sizer.characterisation_devices(specification)
     with pytest.raises(sizer.SizingError, match="core power"):
-        sizer.size(with_limit(specification, "core_power", 1.0), data, devices)
+        sizer.size(with_limit(specification, "core_power", 1.0), data, devices, coefficients)
 
 
 def test_missing_and_garbled_specification_fail(tmp_path, capsys):
@@ -162,7 +193,7 @@ def test_missing_and_garbled_specification_fail(tmp_path, capsys):
 
 def test_pmos_that_can_sit_off_are_hvt_or_long():
     # transmission gates are exempt: their off gate is reverse-biased
-    for device in (sizer.M1, sizer.M6):
+    for device in (sizer.M1, sizer.M6_FIRST):
         assert device["model"].endswith("pfet_01v8_hvt") or device["l"] >= 0.5, device
 
 
@@ -173,9 +204,9 @@ def test_operating_point_balances_r1_and_m4(data):
     assert current * r1 == pytest.approx(vr1, rel=0.02)
 
 
-def test_comparator_power_against_hand_calculation(specification, data):
+def test_comparator_power_against_hand_calculation(specification, data, coefficients):
     devices = sizer.characterisation_devices(specification)
-    choices = sizer.size(specification, data, devices)
+    choices = sizer.size(specification, data, devices, coefficients)
     power = next(choice for choice in choices if choice.device == "core power").values
     c1 = next(choice for choice in choices if choice.device == "C1").values["pf"] * 1e-12
     m6 = next(choice for choice in choices if choice.device == "M6").values
@@ -184,3 +215,65 @@ def test_comparator_power_against_hand_calculation(specification, data):
     c1_fast = c1 * fast["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
     hand = 2 * 10 * 50e3 * 1.98 * (c1_fast * m6["dvout_ff_hot_mv"] * 1e-3 + 10e-15 * 1.98)
     assert power["comparator_uw"] == pytest.approx(hand * 1e6, rel=0.01)
+
+
+# OFFSET
+
+def test_offset_terms_against_hand_calculation():
+    found = {"m4": {"a_mv_um": 4.0}, "m6": {"a_mv_um": 6.0}, "r1": {"a_percent_um": 5.0}}
+    terms = sizer.offset_terms(found, {"w": 8.0, "l": 2.0}, {"w": 4.0, "l": 1.0}, {"w": 2.0, "l": 50.0},
+                               k=0.3, dvout=1.0)
+    # M4: sqrt(2) 4 mV um / 4 um; R1: sqrt(2) 300 mV 0.5 %; M6: sqrt(2) 0.3 6 mV um / 2 um
+    assert terms["m4"] == pytest.approx(1.4142e-3, rel=1e-4)
+    assert terms["r1"] == pytest.approx(2.1213e-3, rel=1e-4)
+    assert terms["m6"] == pytest.approx(1.2728e-3, rel=1e-4)
+
+
+def test_offset_devices_meet_their_budget_and_grow_when_it_tightens(specification, data, coefficients):
+    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    m4, m6 = sizer.offset_devices(specification, data, squares, sizer.VCM, coefficients)
+    k, _, _ = sizer.offset_referral(data["tt"], squares, sizer.VCM)
+    r1 = {"w": sizer.XHIGH_PO_WIDTH, "l": squares * sizer.XHIGH_PO_WIDTH}
+    terms = sizer.offset_terms(coefficients, m4, m6, r1, k, data["tt"]["m6_vtrip"])
+    total = math.sqrt(sum(term ** 2 for term in terms.values()))
+    assert total <= specification.limit("offset_sigma") * 1e-3 / sizer.OFFSET_MARGIN * (1 + 1e-9)
+    assert total >= specification.limit("offset_sigma") * 1e-3 / sizer.OFFSET_MARGIN * 0.97
+    assert m4["w"] / m4["l"] == pytest.approx(sizer.M4_ASPECT, rel=0.02)
+    assert m6["l"] >= 0.5
+    tight_m4, tight_m6 = sizer.offset_devices(with_limit(specification, "offset_sigma", 1.8), data, squares,
+                                              sizer.VCM, coefficients)
+    assert tight_m4["w"] * tight_m4["l"] > m4["w"] * m4["l"]
+    assert tight_m6["w"] * tight_m6["l"] > m6["w"] * m6["l"]
+
+
+def test_an_offset_row_that_r1_alone_fills_fails(specification, data, coefficients):
+    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    k, _, _ = sizer.offset_referral(data["tt"], squares, sizer.VCM)
+    r1 = {"w": sizer.XHIGH_PO_WIDTH, "l": squares * sizer.XHIGH_PO_WIDTH}
+    r1_term = sizer.offset_terms(coefficients, r1, r1, r1, k, 1.0)["r1"]
+    # just below R1's own term once the margin is taken, and just above it
+    below = r1_term * sizer.OFFSET_MARGIN * 0.99 * 1e3
+    with pytest.raises(sizer.SizingError, match="fills the"):
+        sizer.offset_devices(with_limit(specification, "offset_sigma", below), data, squares, sizer.VCM, coefficients)
+    sizer.offset_devices(with_limit(specification, "offset_sigma", below / 0.99 * 1.01), data, squares, sizer.VCM,
+                         coefficients)
+
+
+def test_referral_against_the_ideal_degeneration(data):
+    # k = I (1 + g_s R1) / g_m lies between V_R1 and V_R1 plus a few I / g_m
+    squares = 70
+    k, vr1, current = sizer.offset_referral(data["tt"], squares, sizer.VCM)
+    _, g_m, g_s = sizer.m4_small_signal(data["tt"], vr1)
+    assert vr1 < k < vr1 + 3 * current / g_m * g_s / g_m
+    assert g_s > g_m
+
+
+def test_a_source_outside_the_sweep_fails(data):
+    with pytest.raises(sizer.SizingError, match="outside the characterised sweep"):
+        sizer.m4_small_signal(data["tt"], 0.7)
+
+
+def test_sizing_that_does_not_settle_fails(specification, tmp_path, monkeypatch):
+    monkeypatch.setattr(sizer, "OFFSET_PASSES", 1)
+    with pytest.raises(sizer.SizingError, match="still changed after 1 characterisations"):
+        sizer.run(specification, tmp_path)

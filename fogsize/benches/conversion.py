@@ -16,8 +16,9 @@ INPUT_CODES = (24, 520, 1000)  # near each end and at mid-scale, each 8 codes in
 MODES = (10, 6)
 DATA = "conversion.data"
 LOG = "run.log"
-SETTINGS = ("setting_vdd", "setting_vcm", "setting_bits", "setting_tick")
+SETTINGS = ("setting_vdd", "setting_vcm", "setting_bits", "setting_tick", "setting_input_range")
 RAIL_NETS = ("vx", "vout", *BOTTOMS, "term_msb", "term_lsb")
+INNER_NETS = ("hold", "xcomparator.edge_p", "xcomparator.edge_n")  # reference input, flip-flop data and clock
 LOGIC = ("reset", "compare", "end_conv", *BIT_PORTS)
 BUSES = (("bits", "n", 4), ("compare_ticks", "c", 4))  # parameter, node stem, width
 RESET_TICKS = 2
@@ -25,6 +26,7 @@ GUARD_LEAD = 0.5e-9  # as in the deck
 PULSE_WIDTH = 1e-9
 KICK_DELAY = 20e-9  # after the compare edge, once M4's channel has formed
 EDGE_GUARD = 1e-9  # before a control edge
+CODES = 1024  # of the input range, for input-referred figures
 
 NUMBER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -48,7 +50,7 @@ def inputs(design):
 
 
 def deck(design):
-    probes = [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in RAIL_NETS]
+    probes = [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in (*RAIL_NETS, *INNER_NETS)]
     return render.environment().get_template("conversion.sp.j2").render(
         generator=GENERATOR,
         vcm=design["assumptions"]["vcm"],
@@ -103,6 +105,8 @@ def read_log(text):
     for name in SETTINGS:
         if not math.isfinite(values[name]):
             raise BenchError(f"{name} is not finite")
+    if values["setting_input_range"] <= 0:
+        raise BenchError(f"setting_input_range = {values['setting_input_range']} is not a range")
     bits = values["setting_bits"]
     if bits != int(bits) or not 1 <= bits <= 10:
         raise BenchError(f"setting_bits = {bits} is not a mode of the converter")
@@ -118,6 +122,7 @@ def read_log(text):
         "vcm": values["setting_vcm"],
         "bits": int(bits),
         "tick": values["setting_tick"],
+        "input_range": values["setting_input_range"],
         "ideal": [ideal[k] for k in sorted(ideal)],
         "analysis_s": ngspice.analysis_time(text),
     }
@@ -141,7 +146,7 @@ def read_data(path):
     if not np.all(np.isfinite(rows)):
         raise BenchError(f"{path}: a value is not finite")
     data = {name: rows[:, k] for k, name in enumerate(names)}
-    wanted = ["time"] + [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in RAIL_NETS]
+    wanted = ["time"] + [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in (*RAIL_NETS, *INNER_NETS)]
     missing = [name for name in wanted if name not in data]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
@@ -214,29 +219,103 @@ def headroom(data, settings):
     return least
 
 
-def offsets(data, settings):
-    """Injection at the top-plate release and the step of vout at the compare edge, in volts.
+def first_edge(data, settings, rise):
+    """The decision instant of the trial whose compare rose at rise: the earlier side's edge.
 
-    The kick is taken at the trial whose vout lies closest to vcm, where the
-    decisions that set the code are made. The MSB trial's step of vout, 512
-    LSB of the nominal array, gives the LSB as vout sees it.
+    The reference side clocks the flip-flop. When the vout side fires first,
+    the data is in, and its own kick from stopping its discharge moves
+    nothing that decides.
     """
     half = settings["vdd"] / 2
-    time_axis, vout = data["time"], data["v(xdut.vout)"]
+    falls = crossings(data["time"], data["v(compare)"], half, False)
+    end = falls[falls > rise][0] if np.any(falls > rise) else np.inf
+    edges = {}
+    for side in ("edge_p", "edge_n"):
+        found = crossings(data["time"], data[f"v(xdut.xcomparator.{side})"], half, True)
+        found = found[(found > rise + EDGE_GUARD) & (found < end)]
+        if len(found):
+            edges[side] = found[0]
+    if "edge_n" not in edges:
+        raise BenchError(f"the reference side never clocked the flip-flop in the compare window at {rise * 1e9:.0f} ns")
+    return min(edges.values())
+
+
+def trip_gap(gaps, after):
+    """The gap before the edge at which the difference after it is zero, between two trials."""
+    (g1, a1), (g2, a2) = zip(gaps, after)
+    if a1 == a2:
+        raise BenchError("the difference after the compare edge does not follow the gap before it")
+    return g1 - a1 * (g2 - g1) / (a2 - a1)
+
+
+def offsets(data, settings):
+    """Injection at the top-plate release and the steps at the compare edge.
+
+    The comparator sees vout against hold, so each step is read on both and
+    on their difference, as is the largest difference left just before any
+    top-plate release. The steps at the compare edge are read at the trial whose vout lies
+    closest to hold. There the difference still moves by a few percent of
+    its own gap, from M4's gate capacitance on each side, which scales the
+    residue and moves no decision. The kick error is therefore the gap
+    between vout and hold before the edge at which their difference after it
+    is zero, found between the nearest trials on either side of hold, both
+    KICK_DELAY after the edge and just before the first side fires, the
+    worse of the two, and referred to the input. The MSB trial's step of
+    vout, 512 LSB of the nominal array, gives the LSB as vout sees it.
+    """
+    half = settings["vdd"] / 2
+    time_axis, vout, hold = data["time"], data["v(xdut.vout)"], data["v(xdut.hold)"]
+    difference = vout - hold
     release = crossings(time_axis, data["v(reset)"], half, False)
     msb = crossings(time_axis, data["v(bit9)"], half, True)
     rises = crossings(time_axis, data["v(compare)"], half, True)
     if len(release) == 0 or len(msb) == 0 or len(rises) == 0:
         raise BenchError("reset, bit9 or compare never switched")
-    before = sample(time_axis, vout, release[0] - settings["tick"] / 4)
-    injection = sample(time_axis, vout, release[0] + settings["tick"] / 2) - before
-    step = sample(time_axis, vout, rises[0] - EDGE_GUARD) - sample(time_axis, vout, msb[0] - EDGE_GUARD)
-    levels = np.array([sample(time_axis, vout, rise - EDGE_GUARD) for rise in rises])
-    closest = int(np.argmin(np.abs(levels - settings["vcm"])))
-    kick = sample(time_axis, vout, rises[closest] + KICK_DELAY) - levels[closest]
-    if step <= 0:
+
+    def step(values, before, after):
+        return sample(time_axis, values, after) - sample(time_axis, values, before)
+
+    early, late = release[0] - settings["tick"] / 4, release[0] + settings["tick"] / 2
+    residue = max((sample(time_axis, difference, at - settings["tick"] / 4) for at in release), key=abs)
+    lsb = step(vout, msb[0] - EDGE_GUARD, rises[0] - EDGE_GUARD) / 512
+    if lsb <= 0:
         raise BenchError("vout did not rise at the MSB trial")
-    return {"injection": injection, "kick": kick, "lsb": step / 512}
+
+    gaps = np.array([sample(time_axis, difference, rise - EDGE_GUARD) for rise in rises])
+    nearest = int(np.argmin(np.abs(gaps)))
+    above, below = np.flatnonzero(gaps > 0), np.flatnonzero(gaps < 0)
+    if len(above) == 0 or len(below) == 0:
+        raise BenchError("no trial has vout on each side of hold, so the kick error has no trip point")
+    pair = (int(above[np.argmin(gaps[above])]), int(below[np.argmax(gaps[below])]))
+
+    def instants(trial):
+        return {"delay": rises[trial] + KICK_DELAY, "decision": first_edge(data, settings, rises[trial]) - EDGE_GUARD}
+
+    at = {trial: instants(trial) for trial in {nearest, *pair}}
+    trips = {name: trip_gap([gaps[trial] for trial in pair],
+                            [sample(time_axis, difference, at[trial][name]) for trial in pair])
+             for name in ("delay", "decision")}
+    worst = max(trips, key=lambda name: abs(trips[name]))
+    to_input = settings["input_range"] / CODES / lsb * 1e6
+    before = rises[nearest] - EDGE_GUARD
+    return {
+        "lsb_mv": lsb * 1e3,
+        "injection_mv": step(vout, early, late) * 1e3,
+        "injection_hold_mv": step(hold, early, late) * 1e3,
+        "injection_difference_mv": step(difference, early, late) * 1e3,
+        "reset_difference_mv": residue * 1e3,
+        "kick_mv": step(vout, before, at[nearest]["delay"]) * 1e3,
+        "kick_hold_mv": step(hold, before, at[nearest]["delay"]) * 1e3,
+        "kick_difference_mv": step(difference, before, at[nearest]["delay"]) * 1e3,
+        "kick_difference_decision_mv": step(difference, before, at[nearest]["decision"]) * 1e3,
+        "kick_error_delay_uv": abs(trips["delay"]) * to_input,
+        "kick_error_decision_uv": abs(trips["decision"]) * to_input,
+        "kick_error_uv": abs(trips[worst]) * to_input,
+        "kick_error_at": worst,
+        "kick_trials": (nearest, *pair),
+        "kick_gaps_mv": tuple(float(gaps[trial]) * 1e3 for trial in (nearest, *pair)),
+        "decision_ns": (at[nearest]["decision"] + EDGE_GUARD - rises[nearest]) * 1e9,
+    }
 
 
 def measure(settings, data):
@@ -253,7 +332,7 @@ def measure(settings, data):
         "compare_window_ns": float(widths.min() * 1e9),
         "headroom_mv": least[closest] * 1e3,
         "headroom_net": closest,
-        **{f"{name}_mv": value * 1e3 for name, value in offsets(data, settings).items()},
+        **offsets(data, settings),
     }
 
 
@@ -266,9 +345,19 @@ def report(settings, figures):
     lines.append(f"code_error_lsb = {figures['code_error_lsb']}")
     lines.append(f"compare_window_ns = {figures['compare_window_ns']:.2f}")
     lines.append(f"headroom_mv = {figures['headroom_mv']:.2f}")
-    lines.append(f"lsb_mv = {figures['lsb_mv']:.4f}")
-    lines.append(f"injection_mv = {figures['injection_mv']:.3f}")
-    lines.append(f"kick_mv = {figures['kick_mv']:.3f}")
+    nearest, above, below = figures["kick_trials"]
+    gap, gap_above, gap_below = figures["kick_gaps_mv"]
+    instant = "just before the first side fired" if figures["kick_error_at"] == "decision" else "after the compare edge"
+    lines.append(f"kick read at trial {nearest}, {gap:+.3f} mV from hold, first side fired "
+                 f"{figures['decision_ns']:.1f} ns after compare rose")
+    lines.append(f"trip point between trials {above} ({gap_above:+.3f} mV) and {below} ({gap_below:+.3f} mV), "
+                 f"worse {instant}")
+    for name in ("lsb_mv", "injection_mv", "injection_hold_mv", "injection_difference_mv", "reset_difference_mv",
+                 "kick_mv", "kick_hold_mv",
+                 "kick_difference_mv", "kick_difference_decision_mv"):
+        lines.append(f"{name} = {figures[name]:.4f}")
+    for name in ("kick_error_delay_uv", "kick_error_decision_uv", "kick_error_uv"):
+        lines.append(f"{name} = {figures[name]:.2f}")
     return "\n".join(lines) + "\n"
 
 

@@ -18,43 +18,59 @@ The fractions and the ideal codes come from the behavioural SAR loop (fogsize.be
 
 | figure | meaning | row of our configuration |
 |---|---|---|
-| code_error_lsb | worst distance of a converted code from its ideal code, in LSB of the mode | at most 75 LSB, the offset budget below |
+| code_error_lsb | worst distance of a converted code from its ideal code, in LSB of the mode | at most 20 LSB, the offset budget below |
 | compare_window_ns | shortest time compare is high | at least 1000 ns |
 | headroom_mv | least distance of vx, vout and every bottom plate from either rail, from the end of the first sampling phase on | at least 150 mV |
+| kick_error_uv | input-referred offset that the comparator's kickback leaves between vout and hold | at most 122 uV, a quarter LSB |
 
-The post script (`python3 -m fogsize.benches.conversion post`) reads the waveforms that the deck writes and prints these, with each code, the net of least headroom, and three offsets: the step of vout when the top plates are released (injection_mv), the step of vout across the compare edge at the trial nearest vcm (kick_mv), and the LSB as vout sees it, taken as 1/512 of vout's step at the MSB trial (lsb_mv). The first sampling phase is left out of the headroom because it pulls the top plates from the arbitrary levels of the initial operating point.
+The comparator compares vout with hold, a node of its own that carries 33 units of the unit's geometry, the capacitance that vout sees, and that is reset to vcm and released by a copy of vout's top-plate switch. Both inputs therefore take the same top-plate injection and the same kickback from their M4 when compare rises, and only the difference decides.
 
-The compare window is checked by hand against the sequencer's ticks: 11 ticks of 96.15 ns give 1057.7 ns in 10-bit mode and 8 ticks of 138.9 ns give 1111.1 ns at `bits = 6`, which is what the bench prints. The headroom is set by vx at the input near vrefp, where vx falls to about vcm - (vin - vrefn) = 0.41 V, and the bench prints 417 mV.
+The post script (`python3 -m fogsize.benches.conversion post`) reads the waveforms that the deck writes and prints these, with each code, the net of least headroom, and the terms of the offset budget, each on vout, on hold and on their difference:
+
+- injection: the step when reset falls, before sample falls (injection_mv, injection_hold_mv, injection_difference_mv);
+- reset residue: the largest difference of vout and hold just before any top-plate release (reset_difference_mv);
+- kick: the step across the compare edge at the trial whose vout lies nearest hold (kick_mv, kick_hold_mv, kick_difference_mv), read 20 ns after the edge and again just before the first side fires;
+- kick error: the gap between vout and hold before the edge at which their difference after it is zero, found between the nearest trials on either side of hold at both instants, the worse of the two, and referred to the input by the LSB as vout sees it (kick_error_uv). A difference that only scales with the gap, as M4's gate capacitance on each side makes it, moves no decision and gives no kick error;
+- the LSB as vout sees it, 1/512 of vout's step at the MSB trial (lsb_mv).
+
+The first sampling phase is left out of the headroom because it pulls the top plates from the arbitrary levels of the initial operating point.
+
+The compare window agrees with the hand calculation from the sequencer's ticks: 11 ticks of 96.15 ns give 1057.7 ns in 10-bit mode and 8 ticks of 138.9 ns give 1111.1 ns at `bits = 6`, which is what the bench prints. The headroom is set by vx at the input near vrefp, where vx falls to about vcm - (vin - vrefn) = 0.41 V, and the bench prints 418 mV.
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (the sharpener's and the flip-flop keeper's hvt pfets 1 um long).
+From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (M4 10.65 by 5.35 um, R1 2.85 um wide, the hold load on the comparator's reference input).
 
-| corner | mode | codes | ideal | code error | compare window | headroom |
-|---|---|---|---|---|---|---|
-| tt | 10 bit | 0, 483, 962 | 24, 520, 1000 | 38 LSB | 1057.7 ns | 417 mV (vx) |
-| ss_cold | 10 bit | 0, 491, 972 | 24, 520, 1000 | 29 LSB | 1057.7 ns | 399 mV (bottom3) |
-| ff_hot | 10 bit | 0, 465, 945 | 24, 520, 1000 | 55 LSB | 1057.7 ns | 417 mV (vx) |
-| tt | 6 bit | 0, 30, 60 | 1, 32, 62 | 2 LSB | 1111.1 ns | 417 mV (vx) |
-| ss_cold | 6 bit | 0, 30, 60 | 1, 32, 62 | 2 LSB | 1111.1 ns | 416 mV (vx) |
-| ff_hot | 6 bit | 0, 29, 59 | 1, 32, 62 | 3 LSB | 1111.1 ns | 418 mV (vx) |
+| corner | mode | codes | ideal | code error | compare window | headroom | kick error |
+|---|---|---|---|---|---|---|---|
+| tt | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 418 mV (vx) | 14.3 uV |
+| ss_cold | 10 bit | 21, 516, 998 | 24, 520, 1000 | 4 LSB | 1057.7 ns | 341 mV (vx) | 31.9 uV |
+| ff_hot | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 387 mV (term_lsb) | 5.4 uV |
+| tt | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 15.6 uV |
+| ss_cold | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 417 mV (vx) | 55.4 uV |
+| ff_hot | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 6.9 uV |
 
-Every code lies below its ideal code by about the same amount, which is an offset and not a linearity error. The input near vrefn converts to 0 at every corner because the offset is larger than its code, so for that input the error is clipped.
+Every row holds. Before the hold load the comparator's reference input was the vcm port, and every code lay 29 to 55 LSB below its ideal code, mostly from the kickback onto the floating vout (the previous commit's version of this note). With the hold load the codes are exact at tt and ff_hot. At ss_cold in 10-bit mode they lie 2 to 4 LSB low, from the reset residue below.
 
 ## Offset budget
 
-The code error is an offset as much as a linearity figure, and the core has offsets that no binding row limits. We hold the code error to the sum of three terms, each referred to vout and turned into LSB by the bench's lsb_mv.
+The code error is an offset as much as a linearity figure. We hold it to the sum of the terms that the schematic leaves, each on vout and turned into LSB by the bench's lsb_mv in 10-bit mode, with the comparator's own offset, which the schematic has no mismatch to show.
 
 | term | how it was found | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| top-plate injection | vout step when reset falls, before sample falls (injection_mv) | 1.81 mV, 4.1 LSB | 1.15 mV, 2.6 LSB | 3.44 mV, 7.8 LSB |
-| kickback | vout step across the compare edge at the trial nearest vcm (kick_mv) | 16.52 mV, 37.3 LSB | 11.94 mV, 26.7 LSB | 23.22 mV, 52.9 LSB |
-| comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row, to which M4 is sized | 6 mV, 13.5 LSB | 6 mV, 13.4 LSB | 6 mV, 13.7 LSB |
-| sum | | 54.9 LSB | 42.7 LSB | 74.4 LSB |
+| injection difference | injection_difference_mv | 0.041 mV, 0.11 LSB | 0.049 mV, 0.13 LSB | 0.040 mV, 0.11 LSB |
+| reset residue | reset_difference_mv | 0, 0 LSB | 1.405 mV, 3.71 LSB | 0, 0 LSB |
+| kick error | kick_error_uv, worse mode, over 488 uV a 10-bit LSB at the input | 15.6 uV, 0.03 LSB | 55.4 uV, 0.11 LSB | 6.9 uV, 0.01 LSB |
+| comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row | 6 mV, 16.34 LSB | 6 mV, 15.86 LSB | 6 mV, 16.91 LSB |
+| sum | | 16.5 LSB | 19.8 LSB | 17.0 LSB |
 
-The code_error row takes the worst corner's sum, 75 LSB. Both the injection and the kickback raise vout, so the converter reads low, as the results show. The schematic has no mismatch, so the measured error is the first two terms: 41.4, 29.3 and 60.7 LSB at tt, ss_cold and ff_hot, against 38, 29 and 55 LSB measured. The kickback is most of the budget. It is left as it is here and cancelled in the core by the comparator work, after which this budget and the row shrink.
+The code_error row takes the worst corner's sum rounded up, 20 LSB, where it was 75 LSB before the hold load. What the comparator's offset is in the core, against the comparator bench's 1.65 mV of 40 samples (the note "Comparator bench", section Offset), has two more parts. M4's threshold mismatch changes its channel charge and so the kick on its own side, about 2/3 C_ox W L / C_vout = 0.18 of M4's own term, which raises M4's 0.80 mV to about 0.94 mV and the sigma to about 1.7 mV. The hold load and vout's capacitance differ in the kit's mismatch by a few hundredths of a percent, a few tens of microvolts of the 55 to 100 mV kick. Both lie inside the 2 mV that the budget takes.
 
-By hand, M4 (5 by 2.5 um) leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises. About 33 fC of channel charge returns to a vout of about 1.6 pF at tt, 20 mV against the 16.5 mV the bench reads. Half the channel charge of the 16.9 um top-plate pfet and its overlap feedthrough give about 3 mV against the 1.8 mV read.
+The vout and hold steps themselves are large: the kick is 74 mV at tt, 55 mV at ss_cold and 101 mV at ff_hot on each input, against 17, 12 and 23 mV with the 5 by 2.5 um M4 before, because M4's gate grew 4.6 times for the offset row. Each input stays more than 300 mV from either rail through it.
+
+The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.4 mV above hold when the top plates open. The top-plate switch is not resized in this change, so the residue stays in the budget.
+
+By hand, M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 57 um2 gate that is about 150 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 86 mV against the 74 mV the bench reads.
 
 ## Simulation settings
 
@@ -66,4 +82,4 @@ The run needs tighter settings than ngspice's defaults, and each was found by a 
 
 ## Cost
 
-In the run above each 10-bit run took 98 to 104 s of ngspice analysis and each 6-bit run 70 to 75 s, 518 s or about 8.6 minutes of CPU for the six runs, with six runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.
+In the run above each 10-bit run took 108 to 113 s of ngspice analysis and each 6-bit run 72 to 78 s, 559 s or about 9.3 minutes of CPU for the six runs, with six runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.

@@ -6,7 +6,7 @@ The linearity bench gives the binding rows dnl and inl and the stretch row enob.
 
 One ngspice process reads signoff's header (models, corner, sample) and netlist and measures the weight of every bit group and of vin at vout, about vout = vcm, where every decision of the converter is made.
 
-- vx and vout float in the core. The deck holds each near vcm through 100 MOhm, which sets the operating point and is an open circuit at 100 kHz. The bench checks that the operating point puts both within 50 mV of vcm, and fails otherwise.
+- vx, vout and hold float in the core. The deck holds each near vcm through 100 MOhm, which sets the operating point and is an open circuit at 100 kHz. The bench checks that the operating point puts both within 50 mV of vcm, and fails otherwise.
 - Reset, sample and compare are low, so the top plates float, the comparator precharges and every group rests on vrefn until its bit is raised.
 - For each group, its bit is raised (its bottom plate moves to vrefp), and an .ac at 100 kHz with 1 V on vrefp gives the group's weight as the real part of v(vout). vin's weight comes the same way with sample high and 1 V on vin, and the total with 1 V on vrefn and every bit low.
 - The weights are simulated responses, never capacitor values read from the netlist, so any coupling between vout and vx counts.
@@ -20,13 +20,13 @@ From `signoff sim signoff/adc_core.toml linearity --schematic` on the schematics
 
 | corner | worst DNL of 40 | its sample and code | median DNL | worst INL | least ENOB | vin's units |
 |---|---|---|---|---|---|---|
-| tt | 0.582 LSB | 16, 511 | 0.315 LSB | 0.356 LSB | 9.39 bit | 31.997 to 32.002 |
-| ss_cold | 0.578 LSB | 16, 511 | 0.317 LSB | 0.354 LSB | 9.38 bit | 31.989 to 31.995 |
-| ff_hot | 0.587 LSB | 16, 511 | 0.314 LSB | 0.357 LSB | 9.39 bit | 31.997 to 32.002 |
+| tt | 0.582 LSB | 16, 511 | 0.315 LSB | 0.355 LSB | 9.39 bit | 31.997 to 32.002 |
+| ss_cold | 0.578 LSB | 16, 511 | 0.316 LSB | 0.354 LSB | 9.38 bit | 31.990 to 31.995 |
+| ff_hot | 0.586 LSB | 16, 511 | 0.314 LSB | 0.357 LSB | 9.39 bit | 31.997 to 32.002 |
 
 All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB and ENOB at least 9.0 bits. The worst sample is the same at each corner because signoff's samples draw the same mismatch at each corner. The ENOB of 9.38 to 9.43 bits is set by the 150 uV of comparator noise the bench assumes, which alone takes an ideal converter to 9.46 bits.
 
-Without mismatch (the tt header of that run with MC_MM_SWITCH=0, run by hand) the schematic has a worst DNL of 0.20 LSB at code 671, a 32-code carry. The LSB group weighs 0.65 % less than half of the next group, because C_S is drawn for no parasitic on vx, while the top-plate reset switch of vx (a 16.94 um pfet beside a 0.9 um nfet) loads vx with its drain junction and overlap: about 0.19 of a unit, or 9 fF, as the weights show. The sizer's note says C_S absorbs no parasitic yet; the layout loop will trim it to the extracted value.
+Without mismatch (the tt header of that run with MC_MM_SWITCH=0, run once outside signoff on the previous commit's schematic) the schematic has a worst DNL of 0.20 LSB at code 671, a 32-code carry. The LSB group weighs 0.65 % less than half of the next group, because C_S is drawn for no parasitic on vx, while the top-plate reset switch of vx (a 16.94 um pfet beside a 0.9 um nfet) loads vx with its drain junction and overlap: about 0.19 of a unit, or 9 fF, as the weights show. The sizer's note says C_S absorbs no parasitic yet; the layout loop will trim it to the extracted value.
 
 ## Second methods
 
@@ -44,15 +44,15 @@ Weights from large steps at a floating vout would carry M4's gate capacitance, w
 
 | figure | about vcm (the bench) | large floating steps |
 |---|---|---|
-| largest difference of a bit weight, scaled to bit 9 | | 0.10 % |
-| DNL at 511/512 | -0.063 LSB | -0.345 LSB |
-| worst DNL | +0.234 LSB | -0.345 LSB |
+| largest difference of a bit weight, scaled to bit 9 | | 0.27 % |
+| DNL at 511/512 | -0.063 LSB | -0.844 LSB |
+| worst DNL | +0.234 LSB | -0.844 LSB |
 
-A 0.1 % difference in weights moves the mid-scale carry by 0.28 LSB, about what the review expected (0.5 LSB for 0.1 % at 511/512 in its reckoning), and it is why the bench measures about vcm.
+A 0.27 % difference in weights moves the mid-scale carry by 0.78 LSB, in line with the review's reckoning of 0.5 LSB for 0.1 % at 511/512, and it is why the bench measures about vcm. M4 is 10.65 by 5.35 um since the offset sizing (the note "Comparator bench", section Offset), and its larger gate gives a larger difference here than the 0.10 % that the 5 by 2.5 um M4 of the previous commit gave. In a conversion each decision is taken with vout near vcm, where the gate holds the charge it held when the top plates were released, so the nonlinear gate moves no transition.
 
 ## Sizer comparison
 
-The sizer estimated a worst DNL of 40 samples of 0.587 LSB from its own numpy draws, seeds 1 to 40, with the kit's MIM mismatch per unit area and no parasitic on vx. The bench's worst of 40 is 0.578 to 0.587 LSB, within 2 % of it at every corner. The two differ in the draws (numpy against the kit's mismatch models in ngspice) and in the schematic's 0.2 LSB of systematic error at the 32-code carries, which the sizer leaves out. Run by hand on the sizer's own draws with that parasitic (0.19 of a unit on vx), the median of the 40 worst DNLs rises from 0.18 to 0.33 LSB, beside the bench's 0.31 to 0.32 LSB, while the worst of 40 stays at 0.56 LSB, because the worst samples are set by the MSB mismatch at 511/512 and not by the LSB side's carries. So the close agreement of the worst figures is partly chance, and the medians show the systematic term; both are listed in the sizing note.
+The sizer estimated a worst DNL of 40 samples of 0.587 LSB from its own numpy draws, seeds 1 to 40, with the kit's MIM mismatch per unit area and no parasitic on vx. The bench's worst of 40 is 0.578 to 0.586 LSB, within 2 % of it at every corner. The two differ in the draws (numpy against the kit's mismatch models in ngspice) and in the schematic's 0.2 LSB of systematic error at the 32-code carries, which the sizer leaves out. Run once outside the sizer on its own draws with that parasitic (0.19 of a unit on vx), the median of the 40 worst DNLs rises from 0.18 to 0.33 LSB, beside the bench's 0.31 to 0.32 LSB, while the worst of 40 stays at 0.56 LSB, because the worst samples are set by the MSB mismatch at 511/512 and not by the LSB side's carries. So the close agreement of the worst figures is partly chance, and the medians show the systematic term; both are listed in the sizing note.
 
 ## Cost
 
