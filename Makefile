@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size render views layout guard sequencer build signoff pending check clean
+.PHONY: all install size render views layout guard sequencer build signoff pending check characterise clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -19,6 +19,11 @@ build/installed: pyproject.toml
 
 size:
 	$(PYTHON) -m fogsize size --folder build/size
+
+# Once outside CI: the noise bench's decisions with trnoise, which does not
+# repeat under a seed, against the density that the seeded bench uses.
+characterise: install
+	$(PYTHON) -m fogsize.benches.noise --trnoise build/characterise/trnoise
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.

@@ -18,7 +18,7 @@ Design review
      - partly: the comparator schematic wires the vcm side's edge to the clock and the vout side's to the data (``test_the_vcm_side_clocks_the_flip_flop``), and tdc_flop in ngspice takes whichever edge came first, in both orders (``test_the_flip_flop_takes_the_data_that_came_first``); the conversion bench converts inputs at both ends of the range at three corners; the comparator bench places ±1 mV cases about each run's trip point at tt, ss_cold and ff_hot and fails when the decision is low above the trip point or the vout side's cmp_out does not lead above it and lag below it (``test_a_swapped_sense_fails``, ``test_swapped_sides_fail``; comparator note, "Results")
    * - DR-2 noise missed C1's reset noise and did not repeat
      - .noise at a frozen mid-ramp bias, seeded trrandom over 1000 decisions, precharge kT/C in quadrature
-     - not built yet: noise bench
+     - the noise bench prints the ramp term from 1000 seeded decisions, the ramp term from the density, the precharge term and the M6 term separately at tt, ss_cold and ff_hot (``test_the_total_is_the_terms_in_quadrature``); the hand value sqrt(kT/C1 (2r + r^2)) and the trnoise run of ``make characterise`` stand beside them (noise note, "Second methods")
    * - DR-3 resolution measured the bench's own step
      - resolution from the flip-flop window and the time gain
      - the comparator bench gives the window in place and on tdc_flop alone driven by the recorded edges, each over the measured time gain, and feeds both windows with the measured V_R1, ΔV_out and R1 C1 into equation (6) through fogsize.equations (``test_equation_6_on_the_measured_window``; comparator note, "Second methods")
@@ -45,22 +45,22 @@ Design review
      - not built yet: carry bench
    * - DR-11 fault entries landed before they could be caught
      - each entry comes with its part, patches a source and rebuilds
-     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu patches design/sizes.toml and rebuilds the cells with ``make render``; the other two faults stand in signoff/pending
+     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch design/sizes.toml and rebuild the cells with ``make render``; open_bottom_plate_dnl stands in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
-     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 46 to 85 uV, and tdc_flop alone driven by the recorded edges as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
+     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
    * - DR-13 comparator cases were placed about vcm on mismatch samples
      - each run finds its trip point by bisection first
-     - every comparator run bisects its trip point first and places each case about it; a planted offset of 3 mV in series with the input moves the trip point by 3 mV and keeps the time gain within 2 % (``test_a_planted_offset_still_gives_the_time_gain``); the 40 samples of the offset row lie from -3.3 to +4.7 mV (comparator note, "Offset")
+     - every comparator run bisects its trip point first and places each case about it; a planted offset of 3 mV in series with the input moves the trip point by 3 mV and keeps the time gain within 2 % (``test_a_planted_offset_still_gives_the_time_gain``); the 40 samples of the offset row lie from -3.6 to +3.0 mV (comparator note, "Offset")
    * - DR-14 fault entries named rows that fail for want of a layout
      - schematic items until the layout lands, extracted items after
-     - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter stands in signoff/pending with the noise bench
+     - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter names the noise/schematic item in the same way, and the quarter C1 gives 185 uV at ff_hot against the row's 150 uV (noise note, "Fault")
    * - DR-15 the conversion bench's code limit lay inside offsets the design already has
      - the code error is held to a written offset budget
      - the offset budget in the conversion note ("Offset budget") gives each term at three corners, now the injection and kick left between vout and hold, the reset residue and 3 sigma of the comparator's offset, and the code_error row of our configuration holds the converted codes to it, 20 LSB, at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
-     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.27 % apart and the DNL at 511/512 moved by 0.78 LSB with the 10.65 by 5.35 um M4 (linearity note, "Large floating steps")
+     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
 
 Second review
 -------------
@@ -78,11 +78,11 @@ These cases were found by reading the plan. Each held for the plan as written, a
    * - M6's noise is left out of the noise figure
      - the bench freezes the bias at mid-ramp, where M6 is off, and adds only the precharge term; the estimated M6 term (about 0.19 mV per side at r near 1) does not fall with C1
      - the noise bench adds the drain-current noise of both M6 devices, integrated through the cmp_out crossing and referred to the input by the measured gain, and the sizer counts this term when it sizes M6 and the cmp_out load
-     - not built yet (review:m6_noise)
+     - the noise bench integrates the kit's drain-current noise into cmp_out at eight frozen points through the crossing, referred by the charging current and the measured gain, and the sizer counts the term and shares the noise between C1 and a MIM load on cmp_out (noise note; sizing note); on the extraction it is not run yet, as the bench reads M6's current by its schematic name (review:m6_noise)
    * - kickback shifts the whole transfer curve
      - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
      - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin
-     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 55 to 102 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 55 uV at worst (conversion note, "Results"); the carry run's void rule is not built yet (review:kickback)
+     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 42 to 76 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 26 uV at worst (conversion note, "Results"); the carry run's void rule is not built yet (review:kickback)
    * - the compare window can be shorter than the allowed decision time
      - in 8-bit mode at 50 kS/s a master-clock tick is 114 ns, so the longest window under 1 us is 909 ns, below the 1000 ns the decision_time row allows, and every locked corner runs 10 bits
      - compare stays high for at least 1 us in every mode, with ticks rounded up (11 ticks in 10-bit mode), the switch tau limit drops to about 55 ns, and a bench case runs below 10 bits

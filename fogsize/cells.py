@@ -55,7 +55,7 @@ def context(design):
         "keeper": design["flop"]["keeper"],
         "bits": BIT_PORTS,
         "bottoms": BOTTOMS,
-        **{name: comparator[name] for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "r1", "c1")},
+        **{name: comparator[name] for name in ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "r1", "c1", "cmp_load")},
     }
 
 

@@ -84,3 +84,16 @@ def area_for_sigma(sigma_lsb, bits=10, mismatch=MIM_MISMATCH):
     lsb_per_unit, compared = _carry_units(bits)
     scale = lsb_per_unit * math.sqrt(compared) * _positive("mismatch", mismatch)
     return (scale / _positive("sigma_lsb", sigma_lsb)) ** 2
+
+
+def comparator_noise(c1, temperature, v_r1, dv_out):
+    """Input-referred noise of one side of the time-domain comparator, sqrt(kT/C1 (2r + r^2)) with r = V_R1 / dV_out.
+
+    2r is the ramp's discharge noise and r^2 the reset noise that M1 leaves
+    on C1, each referred to the input. temperature in Celsius.
+    """
+    _positive("C1", c1)
+    _positive("V_R1", v_r1)
+    _positive("dV_out", dv_out)
+    ratio = v_r1 / dv_out
+    return math.sqrt(BOLTZMANN * (temperature + 273.15) / c1 * (2 * ratio + ratio ** 2))

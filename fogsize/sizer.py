@@ -13,7 +13,7 @@ GENERATOR = "python3 -m fogsize size"
 FLOP_WINDOW = 30e-12  # the flip-flop's decision window, between the paper's 26 ps and a standard cell
 FLOP_DELAY = 150e-9  # clock to settled output, taken from the decision time
 NONOVERLAP = 5e-9  # gate delays between the phase edge and the bottom-plate switches
-CMP_OUT_LOAD = 10e-15  # flip-flop input and wiring on each cmp_out
+CMP_OUT_LOAD = 25e-15  # M6's drain, M7 and the sharpener's gates on each cmp_out
 DRIVER_COUNT = 40  # control inverters of the switches, minimum hvt devices
 MASTER_TICKS = 16  # master clock periods a phase
 COMPARE_MIN = 1e-6  # compare stays high at least this long in every mode
@@ -37,9 +37,10 @@ MIM_MAX_SIDE = 30.0
 GRID = 0.01
 FET_MIN_WIDTH = 0.42
 # R1's mismatch, referred to the input by V_R1, is the largest offset term at
-# the narrow widths: 1 % on 0.69 um gives about 4 mV. At 2.85 um, a width
-# that the kit's xhigh_po is drawn in, it fits the offset budget.
-XHIGH_PO_WIDTH = 2.85
+# the narrow widths: 1 % on 0.69 um gives about 4 mV. C1 is sized for the
+# noise at ff_hot, and R1 is short to keep the ramp, so R1 takes the widest
+# of the kit's xhigh_po widths to keep its area.
+XHIGH_PO_WIDTH = 5.73
 
 
 class SizingError(ValueError):
@@ -304,12 +305,54 @@ def operating_point(data, r1_squares, vcm):
     raise SizingError(f"M4 and {r1:.0f} ohm hold V_R1 above 0.6 V, past the characterised range")
 
 
-def comparator(spec, data, vcm):
-    fast, slow = spec.corner("ff_hot"), spec.corner("ss_cold")
-    noise_limit = spec.limit("noise") * 1e-6 / NOISE_MARGIN
+# NOISE
+# Each side's input-referred noise has three terms. The ramp's is the
+# discharge path's density 4kT (R1 + gamma/g_m) over twice the ramp time
+# C1 dV_out / I. The precharge's is kT/C1 that M1 leaves on C1, over the
+# C1 node's slope times the time gain, which is dV_out / k. M6's is the
+# noise charge it puts on cmp_out up to the crossing, sqrt(rho q C_out
+# V_swing), over its current there, C_out V_swing / tau with tau = n U_T /
+# slope, and over the time gain: n U_T k / dV_out sqrt(rho q / (C_out
+# V_swing)). Each estimate is scaled by the noise bench's measurement over it
+# at its worst corner, on the comparator schematic with C1 0.571 pF, M4
+# 10.65 by 5.35 um and no cmp_out load, where these figures came from: the
+# ramp is then shorter than C1 dV_out / I, as C1 also charges M4's source
+# node, and above R1's corner with that node M4's own noise is not
+# degenerated.
+CHARGE = 1.602176634e-19  # C
+GAMMA = 2 / 3  # M4's channel noise factor, assumed
+M6_NOISE_RATIO = 0.65  # M6's density at the crossing over 2 q I, the largest of three corners
+M6_SLOPE_FACTOR = 2.5  # tau slope / U_T of M6's current near the crossing, the largest of three corners
+CMP_OUT_SWING = 0.85  # V, cmp_out from its low to its level at the edge, the least of three corners
+NOISE_SCALE = {"ramp": 2.75, "precharge": 1.98, "m6": 1.45}  # bench over estimate, variance, at ff_hot
+NOISE_SHARES = tuple(k / 20 for k in range(1, 20))  # of the noise variance given to C1, the rest to cmp_out
+
+
+def noise_terms(data, corner, squares, vcm):
+    """Per-side variances at the input in V^2 for C1 of 1 F at tt and C_out of 1 F, scaled as measured."""
+    found = data[corner.name]
+    k, vr1, current = offset_referral(found, squares, vcm)
+    _, g_m, _ = m4_small_signal(found, vr1)
+    r1 = found["r1_sheet"] * squares
+    thermal = BOLTZMANN * kelvin(corner.temp)
+    drop = found["m6_vtrip"]
+    c1_per_farad = found["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+    return {
+        "ramp": NOISE_SCALE["ramp"] * 4 * thermal * (r1 + GAMMA / g_m) * current / (2 * c1_per_farad * drop),
+        "precharge": NOISE_SCALE["precharge"] * thermal / c1_per_farad * (k / drop) ** 2,
+        "m6": NOISE_SCALE["m6"] * (M6_SLOPE_FACTOR * thermal / CHARGE * k / drop) ** 2
+        * M6_NOISE_RATIO * CHARGE / CMP_OUT_SWING,
+    }
+
+
+def comparator(spec, data, vcm, share):
+    """R1, C1 and the cmp_out load with this share of the noise variance given to C1's terms."""
+    slow = spec.corner("ss_cold")
+    target = spec.limit("noise") * 1e-6 / NOISE_MARGIN
     decision = spec.limit("decision_time") * 1e-9
     resolution_limit = spec.limit("resolution") * 1e-6 / RESOLUTION_MARGIN
     ramp_limit = (decision - FLOP_DELAY) / RAMP_MARGIN
+    corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
 
     # R1 in squares of xhigh_po: the longest that still meets the ramp at ss_cold
     best = None
@@ -318,9 +361,10 @@ def comparator(spec, data, vcm):
         vr1_slow, r1_slow = operating_point(data["ss_cold"], squares, vcm)
         dvout_fast, dvout_slow = data["ff_hot"]["m6_vtrip"], data["ss_cold"]["m6_vtrip"]
 
-        # C1 from the noise at ff_hot: two sides of (kT/C1)(2r + r^2)
-        ratio = vr1_fast / dvout_fast
-        c1 = 2 * BOLTZMANN * kelvin(fast.temp) * (2 * ratio + ratio ** 2) / noise_limit ** 2
+        # C1 and the cmp_out load from the noise of both sides, at the worst corner of each
+        terms = {corner.name: noise_terms(data, corner, squares, vcm) for corner in corners}
+        c1 = max(2 * (found["ramp"] + found["precharge"]) for found in terms.values()) / (share * target ** 2)
+        c_out = max(2 * found["m6"] for found in terms.values()) / ((1 - share) * target ** 2)
         c1_slow = c1 * data["ss_cold"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
         c1_fast = c1 * data["ff_hot"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
         ramp = r1_slow * c1_slow * dvout_slow / vr1_slow
@@ -330,11 +374,16 @@ def comparator(spec, data, vcm):
         )
         if ramp > ramp_limit:
             break
+        noise = {name: math.sqrt(2 * ((found["ramp"] + found["precharge"]) / c1 + found["m6"] / c_out))
+                 for name, found in terms.items()}
+        worst = max(noise, key=noise.get)
         best = {
-            "squares": squares, "r1_tt": data["tt"]["r1_sheet"] * squares, "c1": c1,
+            "squares": squares, "r1_tt": data["tt"]["r1_sheet"] * squares, "c1": c1, "c_out": c_out,
             "vr1_fast": vr1_fast, "vr1_slow": vr1_slow, "dvout_fast": dvout_fast, "dvout_slow": dvout_slow,
-            "ramp": ramp, "resolution": resolution, "ratio": ratio,
-            "noise": math.sqrt(2 * BOLTZMANN * kelvin(fast.temp) * (2 * ratio + ratio ** 2) / c1),
+            "ramp": ramp, "resolution": resolution, "ratio": vr1_fast / dvout_fast, "share": share,
+            "noise": noise[worst], "noise_corner": worst,
+            "noise_terms": {name: math.sqrt(2 * value / (c_out if name == "m6" else c1))
+                            for name, value in terms[worst].items()},
         }
     if best is None:
         raise SizingError(f"no R1 of 4 squares or more ramps within {ramp_limit * 1e9:.0f} ns at ss_cold")
@@ -345,10 +394,30 @@ def comparator(spec, data, vcm):
     return best
 
 
+def charge_per_decision(spec, data, found):
+    """Charge from the supply a side and a decision at ff_hot: C1 by its drop and cmp_out by the supply."""
+    fast = spec.corner("ff_hot")
+    c1 = found["c1"] * data["ff_hot"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+    return c1 * found["dvout_fast"] + found["c_out"] * fast.vdd
+
+
+def comparator_for_noise(spec, data, vcm):
+    """The comparator of least charge a decision over the shares of the noise between C1 and cmp_out."""
+    found, reasons = [], []
+    for share in NOISE_SHARES:
+        try:
+            found.append(comparator(spec, data, vcm, share))
+        except SizingError as error:
+            reasons.append(f"{share:.2f}: {error}")
+    if not found:
+        raise SizingError("no share of the noise between C1 and cmp_out gives a comparator; " + "; ".join(reasons))
+    return min(found, key=lambda candidate: charge_per_decision(spec, data, candidate))
+
+
 # COMPARATOR DEVICES
 OFFSET_TARGET = 2e-3  # the offset_sigma row, V
 GATE_CAP = 8.4e-3  # F/m2 of thin gate oxide, 4.1 nm
-M6_TRIP_CURRENT = 2e-6  # charges CMP_OUT_LOAD to mid-rail in under 5 ns
+M6_TRIP_CURRENT = 2e-6  # where the characterisation reads M6's trip; the noise bench reads about 3.6 uA at the edge at tt
 M4_ASPECT = 2.0  # W / L, which with R1 sets V_R1
 M6_ASPECT = 8.0  # W / L, which with the trip current sets dV_out
 OFFSET_PASSES = 6  # characterisations until M4 and M6 settle
@@ -484,12 +553,17 @@ LOGIC = {
     "driver_pfet": {"w": 2.0, "l": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt"},
 }
 # The first inverter after M6 sees cmp_out rise slowly, so its pfet is weak
-# and long to keep the crossing current small. The kit's hvt pfet of 0.42 um
-# width has a negative Dsub and Pclm at ss for lengths of 0.5 and 0.6 um, which
-# ngspice's model check calls fatal, so the weak hvt pfets are 1 um long.
+# and long to keep the crossing current small. Its threshold sets when each
+# side's edge leaves, so its mismatch is offset: the kit gives 52 mV sigma
+# for a 0.42 by 0.15 um nfet and 5.2 mV for 1.4 by 0.5 um (fogsize.mismatch,
+# 60 copies), and 10 mV on the threshold moved the comparator's trip point
+# by 0.27 mV at tt. With the 0.42 by 0.15 um nfet the offset of 40 samples
+# was 2.47 mV. The devices keep the W / L of that first cut, 2.8 and 0.42.
+# The kit's hvt pfet of 0.42 um width has a negative Dsub and Pclm at ss for
+# lengths of 0.5 and 0.6 um, which ngspice's model check calls fatal.
 SHARPENER = {
-    "nfet": {"w": 0.42, "l": 0.15, "model": "sky130_fd_pr__nfet_01v8"},
-    "pfet": {"w": 0.42, "l": 1.0, "model": "sky130_fd_pr__pfet_01v8_hvt"},
+    "nfet": {"w": 1.4, "l": 0.5, "model": "sky130_fd_pr__nfet_01v8"},
+    "pfet": {"w": 0.84, "l": 2.0, "model": "sky130_fd_pr__pfet_01v8_hvt"},
 }
 # A latch that shut on a data edge half way regenerates through its keeper,
 # and that time is the comparator's resolution, so the keepers are short.
@@ -527,6 +601,12 @@ def short(model):
     return model.removeprefix("sky130_fd_pr__")
 
 
+def cmp_out_load(c_out, data):
+    """Side of the square MIM that, with the devices' CMP_OUT_LOAD, gives c_out at tt, at least the kit's least."""
+    extra = max(c_out - CMP_OUT_LOAD, 0.0)
+    return max(MIM_MIN_SIDE, up(math.sqrt(extra / data["mim_c_per_um2"]) - data["mim_dw"] * 1e6))
+
+
 def mim_array(capacitance, data):
     """Square MIM units, at most 30 um a side, that together give the capacitance at this corner."""
     count = 1
@@ -549,7 +629,7 @@ def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
 
     # comparator: each side recharges C1 by dV_out and its cmp_out once a decision
     c1 = comparator_choice["c1"] * corner["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
-    comparator_power = 2 * bits * rate * vdd * (c1 * comparator_choice["dvout_fast"] + CMP_OUT_LOAD * vdd)
+    comparator_power = 2 * bits * rate * vdd * (c1 * comparator_choice["dvout_fast"] + comparator_choice["c_out"] * vdd)
 
     # array: every unit charged across the input range twice a conversion, from vin and the references
     array_power = 2 * 2 * units * c_unit * fast.params["input_range"] ** 2 * rate
@@ -591,7 +671,7 @@ def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
     c_unit_high = max(mim_capacitance(unit.values["w"], unit.values["l"], corner_data) for corner_data in data.values())
     bottom, top = switches(spec, data, c_unit_high, vcm, decision)
     hold = hold_load(spec, data, unit.values, bridge.values, vx_parasitic)
-    ramp = comparator(spec, data, vcm)
+    ramp = comparator_for_noise(spec, data, vcm)
 
     r1_length = round(ramp["squares"] * devices["r1"]["w"], 2)
     r1 = Choice(
@@ -606,10 +686,26 @@ def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
     c1 = Choice(
         device="C1",
         size=f"{c1_count} x w {c1_side:.2f} l {c1_side:.2f} um, {ramp['c1'] * 1e12:.2f} pF",
-        set_by=f"noise (kT/C1)(2r + r^2) a side at ff_hot, r = {ramp['ratio']:.2f}",
+        set_by=f"ramp and precharge noise, {ramp['share']:.2f} of the noise variance, least charge with the cmp_out load",
         margin=spec.limit("noise") * 1e-6 / ramp["noise"],
         values={"w": c1_side, "l": c1_side, "m": c1_count, "pf": round(ramp["c1"] * 1e12, 3),
-                "noise_uv": round(ramp["noise"] * 1e6, 1), "ratio_ff_hot": round(ramp["ratio"], 3)},
+                "ratio_ff_hot": round(ramp["ratio"], 3), "noise_share": ramp["share"]},
+    )
+    load_side = cmp_out_load(ramp["c_out"], data["tt"])
+    cmp_load = Choice(
+        device="cmp_out load",
+        size=f"w {load_side:.2f} l {load_side:.2f} um, {ramp['c_out'] * 1e15:.0f} fF with {CMP_OUT_LOAD * 1e15:g} fF of devices",
+        set_by=f"M6 noise, {1 - ramp['share']:.2f} of the noise variance",
+        margin=spec.limit("noise") * 1e-6 / ramp["noise"],
+        values={"w": load_side, "l": load_side, "ff": round(ramp["c_out"] * 1e15, 1)},
+    )
+    noise = Choice(
+        device="noise",
+        size=f"{ramp['noise'] * 1e6:.1f} uV at {ramp['noise_corner']}",
+        set_by="ramp, precharge and M6 of both sides, scaled by the noise bench",
+        margin=spec.limit("noise") * 1e-6 / ramp["noise"],
+        values={"uv": round(ramp["noise"] * 1e6, 1), "corner": ramp["noise_corner"],
+                **{f"{name}_uv": round(value * 1e6, 1) for name, value in ramp["noise_terms"].items()}},
     )
     resolution = Choice(
         device="resolution",
@@ -653,8 +749,8 @@ def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
     logic = [
         Choice("logic", "nfet w 0.42, hvt pfet w 0.84, drivers twice that, l 0.15 um",
                "smallest devices; hvt pfets for leakage at ff_hot", float("nan"), dict(LOGIC)),
-        Choice("sharpener", "nfet w 0.42 l 0.15, hvt pfet w 0.42 l 1.00 um",
-               "first inverter on the slow cmp_out", float("nan"), dict(SHARPENER)),
+        Choice("sharpener", "nfet w 1.40 l 0.50, hvt pfet w 0.84 l 2.00 um",
+               "first inverter on the slow cmp_out, long for its threshold's mismatch", float("nan"), dict(SHARPENER)),
         Choice("flip-flop keeper", "nfet w 0.42, hvt pfet w 0.42, l 0.15 um",
                "regeneration of a latch shut on a data edge, for the comparator's resolution",
                float("nan"), dict(FLOP_KEEPER)),
@@ -669,7 +765,7 @@ def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
     )
     if supply.margin < POWER_MARGIN:
         raise SizingError(f"core power estimate {estimate['total_uw']:.2f} uW leaves less than x{POWER_MARGIN:g} to the {spec.limit('core_power'):g} uW row")
-    return [unit, bridge, bottom, top, hold, r1, c1, resolution, offset, *transistors, *logic, supply]
+    return [unit, bridge, bottom, top, hold, r1, c1, cmp_load, noise, resolution, offset, *transistors, *logic, supply]
 
 
 # OUTPUT
@@ -690,6 +786,7 @@ def _value(value):
 SECTIONS = {
     "C_U": "dac.unit", "C_S": "dac.bridge", "bottom-plate switch, one unit": "dac.switch_bottom",
     "top-plate switch": "dac.switch_top", "hold load": "dac.hold", "R1": "comparator.r1", "C1": "comparator.c1",
+    "cmp_out load": "comparator.cmp_load", "noise": "estimate.noise",
     "resolution": "estimate.resolution", "offset": "estimate.offset", "M1": "comparator.m1", "M2": "comparator.m2", "M3": "comparator.m3",
     "M4": "comparator.m4", "M5": "comparator.m5", "M6": "comparator.m6", "M7": "comparator.m7",
     "core power": "estimate.power", "logic": "logic", "sharpener": "comparator.sharpener",
@@ -706,7 +803,7 @@ def render_toml(choices, source):
         lines.append(f"{name} = {_value(round(value, 6) if isinstance(value, float) else value)}")
     for choice in choices:
         lines += ["", f"[{SECTIONS[choice.device]}]"]
-        if choice.device in ("C_U", "C_S", "hold load", "C1"):
+        if choice.device in ("C_U", "C_S", "hold load", "C1", "cmp_out load"):
             lines.append('device = "sky130_fd_pr__cap_mim_m3_1"')
         for key, value in choice.values.items():
             lines.append(f"{key} = {_value(value)}")
@@ -734,16 +831,19 @@ def run(spec, folder, vx_parasitic=0.0, vcm=VCM):
     corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
     devices = characterisation_devices(spec)
     data = characterise.characterise_all(corners, devices, folder / "pass_0")
-    ramp = comparator(spec, data, vcm)
+    ramp = comparator_for_noise(spec, data, vcm)
     coefficients = mismatch.run(mismatch_devices(devices, data, ramp["squares"], vcm), spec.corner("tt"),
                                 folder / "mismatch")
     for attempt in range(1, OFFSET_PASSES + 1):
-        m4, m6 = offset_devices(spec, data, ramp["squares"], vcm, coefficients)
+        # M4 and M6 only grow from one pass to the next, so that the discrete
+        # lengths, which move M6's trip level, cannot swing between two sizes
+        m4, m6 = (max(new, devices[name], key=lambda device: device["w"] * device["l"])
+                  for name, new in zip(("m4", "m6"), offset_devices(spec, data, ramp["squares"], vcm, coefficients)))
         if m4 == devices["m4"] and m6 == devices["m6"]:
             return size(spec, data, devices, coefficients, vx_parasitic, vcm), data
         devices = characterisation_devices(spec, m4, m6)
         data = characterise.characterise_all(corners, devices, folder / f"pass_{attempt}")
-        ramp = comparator(spec, data, vcm)
+        ramp = comparator_for_noise(spec, data, vcm)
     raise SizingError(f"M4 and M6 still changed after {OFFSET_PASSES} characterisations")
 
 
@@ -763,7 +863,7 @@ def measured_note(measured, estimate):
 def render_document(choices, table, measured=None):
     values = {choice.device: choice.values for choice in choices}
     unit, c1, m4, m6, hold = values["C_U"], values["C1"], values["M4"], values["M6"], values["hold load"]
-    offset = values["offset"]
+    offset, noise = values["offset"], values["noise"]
     return (
         f"<!-- generated by {GENERATOR} --sizes design/sizes.toml --doc doc/sizing.md --measured design/linearity.toml -->\n"
         "# First-cut sizes\n\n"
@@ -787,8 +887,14 @@ def render_document(choices, table, measured=None):
         f"{m6['dvout_ss_cold_mv']:.0f} mV at ss_cold and {m6['dvout_ff_hot_mv']:.0f} mV at ff_hot. "
         f"That keeps r = V_R1/dV_out near {c1['ratio_ff_hot']:.2f}, so C1 stays small, but it takes M4's "
         "drain close to its source at ss_cold. The comparator bench prints M4's margin from saturation.\n"
-        "- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review "
-        "estimates, from reading the plan, can be as large as the rest. It stands in signoff/pending.\n"
+        f"- The noise estimate counts the ramp, the precharge and M6's noise through the cmp_out crossing, "
+        f"{noise['ramp_uv']}, {noise['precharge_uv']} and {noise['m6_uv']} uV of both sides at "
+        f"{noise['corner']}, each scaled by the noise bench's measurement over the formula on the comparator "
+        f"with C1 0.571 pF (x{NOISE_SCALE['ramp']:g}, x{NOISE_SCALE['precharge']:g} and x{NOISE_SCALE['m6']:g} "
+        "in variance). M6's term does not fall with C1 but with the load on cmp_out, so the sizer shares the "
+        "noise between C1 and that load for the least charge a decision, "
+        f"{c1['noise_share']:.2f} of the variance to C1. The noise bench measures the sum on the schematic "
+        "(Noise bench, section Results).\n"
         f"- The offset is sized from the kit's mismatch models: {offset['a_m4_mv_um']} mV um for M4, "
         f"{offset['a_m6_mv_um']} mV um for M6 and {offset['a_r1_percent_um']} % um for R1, each the spread of "
         "60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn "

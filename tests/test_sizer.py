@@ -22,7 +22,7 @@ def data(specification, tmp_path_factory):
 @pytest.fixture(scope="module")
 def coefficients(specification, data, tmp_path_factory):
     devices = sizer.characterisation_devices(specification)
-    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    squares = sizer.comparator_for_noise(specification, data, sizer.VCM)["squares"]
     return mismatch.run(sizer.mismatch_devices(devices, data, squares, sizer.VCM), specification.corner("tt"),
                         tmp_path_factory.mktemp("mismatch"))
 
@@ -134,34 +134,91 @@ def test_compare_window_holds_the_decision_time_in_every_mode(specification):
 # COMPARATOR
 
 def test_comparator_meets_its_rows(specification, data):
-    ramp = sizer.comparator(specification, data, 0.9)
+    ramp = sizer.comparator_for_noise(specification, data, 0.9)
     assert ramp["noise"] * sizer.NOISE_MARGIN == pytest.approx(specification.limit("noise") * 1e-6)
     assert ramp["ramp"] * sizer.RAMP_MARGIN <= specification.limit("decision_time") * 1e-9 - sizer.FLOP_DELAY
     assert ramp["resolution"] * sizer.RESOLUTION_MARGIN <= specification.limit("resolution") * 1e-6
 
 
-def test_noise_hand_check(specification, data):
-    ramp = sizer.comparator(specification, data, 0.9)
-    ratio = ramp["vr1_fast"] / ramp["dvout_fast"]
-    hand = math.sqrt(2 * 1.380649e-23 * 398.15 * (2 * ratio + ratio ** 2) / ramp["c1"])
-    assert ramp["noise"] == pytest.approx(hand, rel=1e-6)
+def test_noise_terms_against_the_hand_formulas(specification, data):
+    corner = specification.corner("ff_hot")
+    found = data["ff_hot"]
+    squares = 20
+    terms = sizer.noise_terms(data, corner, squares, 0.9)
+    k, vr1, current = sizer.offset_referral(found, squares, 0.9)
+    _, g_m, _ = sizer.m4_small_signal(found, vr1)
+    kt = 1.380649e-23 * 398.15
+    scale = found["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
+    drop = found["m6_vtrip"]
+    # 4kT (R1 + gamma/g_m) over 2 C1 dV_out / I, kT/C1 (k/dV_out)^2, (n U_T k/dV_out)^2 rho q / V_swing
+    ramp = 4 * kt * (found["r1_sheet"] * squares + (2 / 3) / g_m) * current / (2 * scale * drop)
+    assert terms["ramp"] == pytest.approx(sizer.NOISE_SCALE["ramp"] * ramp, rel=1e-9)
+    assert terms["precharge"] == pytest.approx(sizer.NOISE_SCALE["precharge"] * kt / scale * (k / drop) ** 2, rel=1e-9)
+    m6 = (2.5 * kt / 1.602176634e-19 * k / drop) ** 2 * 0.65 * 1.602176634e-19 / 0.85
+    assert terms["m6"] == pytest.approx(sizer.NOISE_SCALE["m6"] * m6, rel=1e-9)
 
 
-@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_the_shares_meet_the_noise_target(specification, data):
+    target = specification.limit("noise") * 1e-6 / sizer.NOISE_MARGIN
+    for share in (0.5, 0.8):
+        ramp = sizer.comparator(specification, data, 0.9, share)
+        assert ramp["noise"] <= target * (1 + 1e-9)
+        terms = ramp["noise_terms"]
+        assert terms["ramp"] ** 2 + terms["precharge"] ** 2 == pytest.approx(share * ramp["noise"] ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+def test_the_least_charge_in_any_order(specification, data, monkeypatch, order):
+    candidates = [{"c1": 2e-12, "c_out": 1e-13, "dvout_fast": 0.9}, {"c1": 1e-12, "c_out": 5e-13, "dvout_fast": 0.9},
+                  {"c1": 1.5e-12, "c_out": 1e-13, "dvout_fast": 0.9}]
+    shares = iter([candidates[k] for k in order] + [candidates[0]] * len(sizer.NOISE_SHARES))
+    monkeypatch.setattr(sizer, "comparator", lambda *arguments: next(shares))
+    # charge 1.5 pF 0.9 V + 0.1 pF 1.98 V is the least of the three
+    assert sizer.comparator_for_noise(specification, data, 0.9)["c1"] == 1.5e-12
+
+
+def test_no_share_that_fits_fails(specification, data):
+    with pytest.raises(sizer.SizingError, match="no share of the noise"):
+        sizer.comparator_for_noise(with_limit(specification, "decision_time", 160), data, 0.9)
+
+
+@pytest.mark.parametrize("worst", ["tt", "ff_hot"])
+def test_the_worst_noise_corner_in_either_order(specification, data, monkeypatch, worst):
+    real = sizer.noise_terms
+
+    def terms(data, corner, squares, vcm):
+        # the named corner gets twice the largest ramp term of the three
+        found = real(data, corner, squares, vcm)
+        if corner.name == worst:
+            found["ramp"] = 2 * max(real(data, specification.corner(name), squares, vcm)["ramp"]
+                                    for name in ("tt", "ss_cold", "ff_hot"))
+        return found
+    monkeypatch.setattr(sizer, "noise_terms", terms)
+    assert sizer.comparator(specification, data, 0.9, 0.8)["noise_corner"] == worst
+
+
+def test_the_cmp_out_load(data):
+    tt = data["tt"]
+    assert sizer.cmp_out_load(sizer.CMP_OUT_LOAD / 2, tt) == sizer.MIM_MIN_SIDE
+    side = sizer.cmp_out_load(sizer.CMP_OUT_LOAD + 100e-15, tt)
+    assert (side + tt["mim_dw"] * 1e6) ** 2 * tt["mim_c_per_um2"] == pytest.approx(100e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.9, 2.0])
 def test_noise_row_moves_c1_the_other_way(specification, data, scale):
-    plain = sizer.comparator(specification, data, 0.9)
-    moved = sizer.comparator(with_limit(specification, "noise", specification.limit("noise") * scale), data, 0.9)
+    plain = sizer.comparator(specification, data, 0.9, 0.8)
+    moved = sizer.comparator(with_limit(specification, "noise", specification.limit("noise") * scale), data, 0.9, 0.8)
     assert (moved["c1"] > plain["c1"]) == (scale < 1)
 
 
 def test_short_decision_time_fails(specification, data):
     with pytest.raises(sizer.SizingError, match="ramps within"):
-        sizer.comparator(with_limit(specification, "decision_time", 160), data, 0.9)
+        sizer.comparator(with_limit(specification, "decision_time", 160), data, 0.9, 0.8)
 
 
 def test_tight_resolution_fails(specification, data):
     with pytest.raises(sizer.SizingError, match="resolution"):
-        sizer.comparator(with_limit(specification, "resolution", 5), data, 0.9)
+        sizer.comparator(with_limit(specification, "resolution", 5), data, 0.9, 0.8)
 
 
 # WHOLE SIZING
@@ -210,10 +267,11 @@ def test_comparator_power_against_hand_calculation(specification, data, coeffici
     power = next(choice for choice in choices if choice.device == "core power").values
     c1 = next(choice for choice in choices if choice.device == "C1").values["pf"] * 1e-12
     m6 = next(choice for choice in choices if choice.device == "M6").values
+    c_out = next(choice for choice in choices if choice.device == "cmp_out load").values["ff"] * 1e-15
     fast = data["ff_hot"]
     # two sides, ten decisions at 50 kS/s, each recharging C1 by dV_out and cmp_out by vdd from 1.98 V
     c1_fast = c1 * fast["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
-    hand = 2 * 10 * 50e3 * 1.98 * (c1_fast * m6["dvout_ff_hot_mv"] * 1e-3 + 10e-15 * 1.98)
+    hand = 2 * 10 * 50e3 * 1.98 * (c1_fast * m6["dvout_ff_hot_mv"] * 1e-3 + c_out * 1.98)
     assert power["comparator_uw"] == pytest.approx(hand * 1e6, rel=0.01)
 
 
@@ -230,7 +288,7 @@ def test_offset_terms_against_hand_calculation():
 
 
 def test_offset_devices_meet_their_budget_and_grow_when_it_tightens(specification, data, coefficients):
-    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    squares = sizer.comparator_for_noise(specification, data, sizer.VCM)["squares"]
     m4, m6 = sizer.offset_devices(specification, data, squares, sizer.VCM, coefficients)
     k, _, _ = sizer.offset_referral(data["tt"], squares, sizer.VCM)
     r1 = {"w": sizer.XHIGH_PO_WIDTH, "l": squares * sizer.XHIGH_PO_WIDTH}
@@ -247,7 +305,7 @@ def test_offset_devices_meet_their_budget_and_grow_when_it_tightens(specificatio
 
 
 def test_an_offset_row_that_r1_alone_fills_fails(specification, data, coefficients):
-    squares = sizer.comparator(specification, data, sizer.VCM)["squares"]
+    squares = sizer.comparator_for_noise(specification, data, sizer.VCM)["squares"]
     k, _, _ = sizer.offset_referral(data["tt"], squares, sizer.VCM)
     r1 = {"w": sizer.XHIGH_PO_WIDTH, "l": squares * sizer.XHIGH_PO_WIDTH}
     r1_term = sizer.offset_terms(coefficients, r1, r1, r1, k, 1.0)["r1"]

@@ -39,16 +39,16 @@ The compare window agrees with the hand calculation from the sequencer's ticks: 
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (M4 10.65 by 5.35 um, R1 2.85 um wide, the hold load on the comparator's reference input).
+From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (M4 10.1 by 5.05 um, C1 2.10 pF, the hold load on the comparator's reference input).
 
 | corner | mode | codes | ideal | code error | compare window | headroom | kick error |
 |---|---|---|---|---|---|---|---|
-| tt | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 418 mV (vx) | 14.3 uV |
-| ss_cold | 10 bit | 21, 516, 998 | 24, 520, 1000 | 4 LSB | 1057.7 ns | 341 mV (vx) | 31.9 uV |
-| ff_hot | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 387 mV (term_lsb) | 5.4 uV |
-| tt | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 15.6 uV |
-| ss_cold | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 417 mV (vx) | 55.4 uV |
-| ff_hot | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 6.9 uV |
+| tt | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 418 mV (vx) | 1.2 uV |
+| ss_cold | 10 bit | 21, 516, 998 | 24, 520, 1000 | 4 LSB | 1057.7 ns | 341 mV (vx) | 16.3 uV |
+| ff_hot | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 387 mV (term_lsb) | 0.5 uV |
+| tt | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 1.3 uV |
+| ss_cold | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 417 mV (vx) | 26.1 uV |
+| ff_hot | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 418 mV (vx) | 0.3 uV |
 
 Every row holds. Before the hold load the comparator's reference input was the vcm port, and every code lay 29 to 55 LSB below its ideal code, mostly from the kickback onto the floating vout (the previous commit's version of this note). With the hold load the codes are exact at tt and ff_hot. At ss_cold in 10-bit mode they lie 2 to 4 LSB low, from the reset residue below.
 
@@ -58,19 +58,19 @@ The code error is an offset as much as a linearity figure. We hold it to the sum
 
 | term | how it was found | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| injection difference | injection_difference_mv | 0.041 mV, 0.11 LSB | 0.049 mV, 0.13 LSB | 0.040 mV, 0.11 LSB |
-| reset residue | reset_difference_mv | 0, 0 LSB | 1.405 mV, 3.71 LSB | 0, 0 LSB |
-| kick error | kick_error_uv, worse mode, over 488 uV a 10-bit LSB at the input | 15.6 uV, 0.03 LSB | 55.4 uV, 0.11 LSB | 6.9 uV, 0.01 LSB |
-| comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row | 6 mV, 16.34 LSB | 6 mV, 15.86 LSB | 6 mV, 16.91 LSB |
-| sum | | 16.5 LSB | 19.8 LSB | 17.0 LSB |
+| injection difference | injection_difference_mv | 0.042 mV, 0.11 LSB | 0.047 mV, 0.12 LSB | 0.041 mV, 0.11 LSB |
+| reset residue | reset_difference_mv | 0, 0 LSB | 1.316 mV, 3.41 LSB | 0, 0 LSB |
+| kick error | kick_error_uv, worse mode, over 488 uV a 10-bit LSB at the input | 1.3 uV, 0.003 LSB | 26.1 uV, 0.05 LSB | 0.5 uV, 0.001 LSB |
+| comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row | 6 mV, 15.96 LSB | 6 mV, 15.53 LSB | 6 mV, 16.47 LSB |
+| sum | | 16.1 LSB | 19.1 LSB | 16.6 LSB |
 
-The code_error row takes the worst corner's sum rounded up, 20 LSB, where it was 75 LSB before the hold load. What the comparator's offset is in the core, against the comparator bench's 1.65 mV of 40 samples (the note "Comparator bench", section Offset), has two more parts. M4's threshold mismatch changes its channel charge and so the kick on its own side, about 2/3 C_ox W L / C_vout = 0.18 of M4's own term, which raises M4's 0.80 mV to about 0.94 mV and the sigma to about 1.7 mV. The hold load and vout's capacitance differ in the kit's mismatch by a few hundredths of a percent, a few tens of microvolts of the 55 to 100 mV kick. Both lie inside the 2 mV that the budget takes.
+The code_error row takes the worst corner's sum rounded up, 20 LSB, where it was 75 LSB before the hold load. What the comparator's offset is in the core, against the comparator bench's 1.33 mV of 40 samples (the note "Comparator bench", section Offset), has two more parts. M4's threshold mismatch changes its channel charge and so the kick on its own side, about 2/3 C_ox W L / C_vout = 0.16 of M4's own term, which raises M4's 0.84 mV to about 0.98 mV. The hold load and vout's capacitance differ in the kit's mismatch by a few hundredths of a percent, a few tens of microvolts of the 42 to 75 mV kick. Both lie inside the 2 mV that the budget takes.
 
-The vout and hold steps themselves are large: the kick is 74 mV at tt, 55 mV at ss_cold and 101 mV at ff_hot on each input, against 17, 12 and 23 mV with the 5 by 2.5 um M4 before, because M4's gate grew 4.6 times for the offset row. Each input stays more than 300 mV from either rail through it.
+The vout and hold steps themselves are large: the kick is 56 mV at tt, 42 mV at ss_cold and 75 mV at ff_hot on each input, against 17, 12 and 23 mV with the 5 by 2.5 um M4 before, because M4's gate grew four times for the offset row. Each input stays more than 300 mV from either rail through it.
 
-The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.4 mV above hold when the top plates open. The top-plate switch is not resized in this change, so the residue stays in the budget.
+The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.3 mV above hold when the top plates open. The top-plate switch is not resized in this change, so the residue stays in the budget.
 
-By hand, M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 57 um2 gate that is about 150 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 86 mV against the 74 mV the bench reads.
+By hand, M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 51 um2 gate that is about 135 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 77 mV against the 56 mV the bench reads. The scaling keeps M4's bias of the previous design, while M4 now carries about four times the current at a lower V_R1; the hand value is meant to catch a factor of 2, not to predict the step.
 
 ## Simulation settings
 
@@ -82,4 +82,4 @@ The run needs tighter settings than ngspice's defaults, and each was found by a 
 
 ## Cost
 
-In the run above each 10-bit run took 108 to 113 s of ngspice analysis and each 6-bit run 72 to 78 s, 559 s or about 9.3 minutes of CPU for the six runs, with six runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.
+In the run above each 10-bit run took 111 to 114 s of ngspice analysis and each 6-bit run 67 to 73 s, 551 s or about 9.2 minutes of CPU for the six runs, with five runs sharing eight cores. That is far past the 3 minutes the bench was given. The cost is the tolerances above, which were all needed for a right answer, on about 330 transistors. It stands in signoff/pending.

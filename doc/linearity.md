@@ -44,11 +44,11 @@ Weights from large steps at a floating vout would carry M4's gate capacitance, w
 
 | figure | about vcm (the bench) | large floating steps |
 |---|---|---|
-| largest difference of a bit weight, scaled to bit 9 | | 0.27 % |
-| DNL at 511/512 | -0.063 LSB | -0.844 LSB |
-| worst DNL | +0.234 LSB | -0.844 LSB |
+| largest difference of a bit weight, scaled to bit 9 | | 0.24 % |
+| DNL at 511/512 | -0.063 LSB | -0.792 LSB |
+| worst DNL | +0.234 LSB | -0.792 LSB |
 
-A 0.27 % difference in weights moves the mid-scale carry by 0.78 LSB, in line with the review's reckoning of 0.5 LSB for 0.1 % at 511/512, and it is why the bench measures about vcm. M4 is 10.65 by 5.35 um since the offset sizing (the note "Comparator bench", section Offset), and its larger gate gives a larger difference here than the 0.10 % that the 5 by 2.5 um M4 of the previous commit gave. In a conversion each decision is taken with vout near vcm, where the gate holds the charge it held when the top plates were released, so the nonlinear gate moves no transition.
+A 0.24 % difference in weights moves the mid-scale carry by 0.73 LSB, in line with the review's reckoning of 0.5 LSB for 0.1 % at 511/512, and it is why the bench measures about vcm. M4 is 10.1 by 5.05 um since the offset sizing (the note "Comparator bench", section Offset), and its larger gate gives a larger difference here than the 0.10 % that the 5 by 2.5 um M4 of the previous commit gave. In a conversion each decision is taken with vout near vcm, where the gate holds the charge it held when the top plates were released, so the nonlinear gate moves no transition.
 
 ## Sizer comparison
 

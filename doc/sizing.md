@@ -11,21 +11,23 @@ C_S                            w 4.73 l 4.74 um                                 
 bottom-plate switch, one unit  n 1.22 p 1.49 / 0.15 um                                      MSB trial to 1/4 LSB in 57.2 ns tau at ss_cold                                                                                  x1.50
 top-plate switch               n 0.90 p 16.94 / 0.15 um                                     reset of 33 units at vcm within the sampling phase at ss_cold                                                                   x1.50
 hold load                      33 x w 4.66 l 4.66 um                                        2^(N/2) + 1 units, the capacitance that vout sees, with C_PX 0 fF                                                               -
-R1                             w 2.85 l 230.85 um, 165 kohm at tt                           vcm ramp within 680 ns at ss_cold                                                                                               x1.25
-C1                             1 x w 16.75 l 16.75 um, 0.57 pF                              noise (kT/C1)(2r + r^2) a side at ff_hot, r = 0.32                                                                              x1.25
-resolution                     39.3 uV                                                      equation (6) with a 30 ps window, worst corner                                                                                  x3.05
-offset                         1.60 mV sigma at tt                                          M4, R1 and M6 pairs in quadrature, k = 357 mV                                                                                   x1.25
-M4                             nfet_01v8 w 10.65 l 5.35 um                                  offset: an equal share with M6 of what R1 leaves, W / L 2                                                                       x1.25
-M6                             pfet_01v8 w 9.25 l 1.25 um                                   offset: an equal share with M4 of what R1 leaves, W / L 8; at least 0.5 um long, as it sits off with the full supply across it  x1.25
-M1                             pfet_01v8_hvt w 2.00 l 0.15 um                               precharge of C1 to 0.1 mV between compares, every corner                                                                        x30.38
-M2                             nfet_01v8 w 0.84 l 0.15 um                                   discharge switch above M4, at most 0.05 of R1, every corner                                                                     x6.62
+R1                             w 5.73 l 91.68 um, 32 kohm at tt                             vcm ramp within 680 ns at ss_cold                                                                                               x1.30
+C1                             2 x w 22.78 l 22.78 um, 2.10 pF                              ramp and precharge noise, 0.80 of the noise variance, least charge with the cmp_out load                                        x1.25
+cmp_out load                   w 7.16 l 7.16 um, 132 fF with 25 fF of devices               M6 noise, 0.20 of the noise variance                                                                                            x1.25
+noise                          120.0 uV at ff_hot                                           ramp, precharge and M6 of both sides, scaled by the noise bench                                                                 x1.25
+resolution                     26.7 uV                                                      equation (6) with a 30 ps window, worst corner                                                                                  x4.50
+offset                         1.53 mV sigma at tt                                          M4, R1 and M6 pairs in quadrature, k = 280 mV                                                                                   x1.31
+M4                             nfet_01v8 w 10.10 l 5.05 um                                  offset: an equal share with M6 of what R1 leaves, W / L 2                                                                       x1.31
+M6                             pfet_01v8 w 7.40 l 1.00 um                                   offset: an equal share with M4 of what R1 leaves, W / L 8; at least 0.5 um long, as it sits off with the full supply across it  x1.31
+M1                             pfet_01v8_hvt w 2.00 l 0.15 um                               precharge of C1 to 0.1 mV between compares, every corner                                                                        x8.26
+M2                             nfet_01v8 w 0.84 l 0.15 um                                   discharge switch above M4, at most 0.05 of R1, every corner                                                                     x1.30
 M3                             nfet_01v8 w 0.42 l 0.15 um                                   dummy of M2, half its width                                                                                                     -
 M5                             nfet_01v8 w 0.42 l 0.15 um                                   clears the R1 node, minimum                                                                                                     -
 M7                             nfet_01v8 w 0.42 l 0.15 um                                   clears cmp_out, minimum                                                                                                         -
 logic                          nfet w 0.42, hvt pfet w 0.84, drivers twice that, l 0.15 um  smallest devices; hvt pfets for leakage at ff_hot                                                                               -
-sharpener                      nfet w 0.42 l 0.15, hvt pfet w 0.42 l 1.00 um                first inverter on the slow cmp_out                                                                                              -
+sharpener                      nfet w 1.40 l 0.50, hvt pfet w 0.84 l 2.00 um                first inverter on the slow cmp_out, long for its threshold's mismatch                                                           -
 flip-flop keeper               nfet w 0.42, hvt pfet w 0.42, l 0.15 um                      regeneration of a latch shut on a data edge, for the comparator's resolution                                                    -
-core power                     1.33 uW at ff_hot                                            C1 charge, array, drivers and leakage                                                                                           x7.54
+core power                     4.19 uW at ff_hot                                            C1 charge, array, drivers and leakage                                                                                           x2.38
 ```
 
 ## Notes
@@ -34,7 +36,7 @@ core power                     1.33 uW at ff_hot                                
 - The linearity bench's worst DNL of 40 samples on the adc_core schematic is tt 0.582, ss_cold 0.578, ff_hot 0.586 LSB, against the 0.587 LSB above, from the run that design/linearity.toml names (signoff sim signoff/adc_core.toml linearity --schematic, on the schematics of the commit that wrote this file). Its samples use the kit's mismatch models, and the schematic adds about 0.2 LSB at the 32-code carries because C_S absorbs no parasitic on vx; the linearity note compares the two in full.
 - C_S absorbs no parasitic yet. The layout loop will feed it the extracted capacitance on vx.
 - Mid-rail at ss_cold both halves of a transmission gate are nearly off, so the top-plate switch, which only passes vcm, is mostly pfet.
-- M6 is a pfet_01v8 9.25 by 1.25 um, and it trips only after the C1 node has fallen by 1193 mV at ss_cold and 901 mV at ff_hot. That keeps r = V_R1/dV_out near 0.32, so C1 stays small, but it takes M4's drain close to its source at ss_cold. The comparator bench prints M4's margin from saturation.
-- The noise estimate leaves out M6's own noise through the cmp_out crossing, which the second review estimates, from reading the plan, can be as large as the rest. It stands in signoff/pending.
-- The offset is sized from the kit's mismatch models: 4.243 mV um for M4, 5.75 mV um for M6 and 5.787 % um for R1, each the spread of 60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn 2.85 um wide, and M4 and M6 share what it leaves of the offset row over a x1.25 margin: 0.795 mV from M4, 1.138 mV from R1 and 0.795 mV from M6, 1.6 mV in all. The comparator bench measures the sigma of 40 samples on the schematic (Comparator bench, section Offset).
-- M4's gate (57.0 um2) kicks back onto the floating vout when compare rises. The comparator's other input is the node hold, 33 units of the unit's geometry reset to vcm by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs alike. The hold load adds its own kT/C, 64.9 uV rms on 1.306 pF at the hottest corner, sampled once a conversion.
+- M6 is a pfet_01v8 7.4 by 1 um, and it trips only after the C1 node has fallen by 1185 mV at ss_cold and 890 mV at ff_hot. That keeps r = V_R1/dV_out near 0.23, so C1 stays small, but it takes M4's drain close to its source at ss_cold. The comparator bench prints M4's margin from saturation.
+- The noise estimate counts the ramp, the precharge and M6's noise through the cmp_out crossing, 99.2, 41.1 and 53.7 uV of both sides at ff_hot, each scaled by the noise bench's measurement over the formula on the comparator with C1 0.571 pF (x2.75, x1.98 and x1.45 in variance). M6's term does not fall with C1 but with the load on cmp_out, so the sizer shares the noise between C1 and that load for the least charge a decision, 0.80 of the variance to C1. The noise bench measures the sum on the schematic (Noise bench, section Results).
+- The offset is sized from the kit's mismatch models: 4.26 mV um for M4, 5.75 mV um for M6 and 5.781 % um for R1, each the spread of 60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn 5.73 um wide, and M4 and M6 share what it leaves of the offset row over a x1.25 margin: 0.843 mV from M4, 0.999 mV from R1 and 0.787 mV from M6, 1.526 mV in all. The comparator bench measures the sigma of 40 samples on the schematic (Comparator bench, section Offset).
+- M4's gate (51.0 um2) kicks back onto the floating vout when compare rises. The comparator's other input is the node hold, 33 units of the unit's geometry reset to vcm by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs alike. The hold load adds its own kT/C, 64.9 uV rms on 1.306 pF at the hottest corner, sampled once a conversion.

@@ -1,0 +1,63 @@
+# Noise bench
+
+The noise bench (`python3 -m fogsize.benches.noise`) judges the row noise (at most 150 uV rms, input-referred) on the comparator cell. Until the comparator has a layout, signoff runs it on the schematic, once at each of tt, ss_cold and ff_hot. It prints input_noise_uv and each of its terms.
+
+## Method
+
+Each run makes three ngspice processes on signoff's header and netlist.
+
+- Levels. Two compares from the operating point at vcm ± 1 mV give the time gain from the leads of the two sharpened edges (edge_n minus edge_p through half the supply), and the trip point where the lead is zero. A third compare at that trip point records each side's C1 node, cmp_out, edge, M4's source and the drain currents of M4 and M6, and its remaining lead moves the trip point once more. From it come each side's ramp (compare edge to its edge), the C1 node's mid-ramp slope and drop, V_R1, and M6's current through the crossing. The run fails when the vout side does not lead above vcm and lag below it, or when the trip point lies outside the ±1 mV.
+- Frozen biases. Each C1 node and each cmp_out is held by a source through a noiseless 1 ohm resistor, whose voltage is the current noise into the node.
+  - Ramp: compare high, the C1 node at vdd less half its drop, cmp_out low. `.noise` from 1 kHz to 10 GHz, with each side's own input as the source, gives that side's input-referred density S(f). The ramp term from the density is the integral of S(f) |sinc(π f T)|² over the band, the variance of the mean of the noise over the side's ramp T, summed over both sides.
+  - Precharge: compare low, the C1 nodes released, so M1 holds them at vdd. `.noise` of each C1 node integrated from 100 kHz to 100 GHz is the noise that M1 leaves on C1 (DR-2); over the C1 node's slope and the time gain it is an input-referred term.
+  - M6: compare high, the C1 node and cmp_out frozen at eight points of the recorded crossing, where M6's current is 1/128 to all of its value at the edge, halving back from it. `.noise` at 10 MHz gives the current noise into cmp_out at each point. Its ratio to 2 q I of M6's current there, interpolated in time, scales 2 q I(t) of the transient; half of that, integrated up to the edge, is the variance of the noise charge on cmp_out. Over M6's current at the edge it is a time, and over the time gain an input-referred term (second review, M6 noise).
+- Decisions. A seeded trrandom source in series with vinp, whose sigma is the ramp term from the density, takes a new value in the middle of each precharge and holds it through the compare. vinp alternates between the trip point plus and minus that sigma, 1000 compares in all (a count, seed 1). Each decision is read as the order of the two sharpened edges, so the flip-flop's memory, whose trip points from the two presets differ by 11 to 46 uV in the comparator bench, does not bias it. With gaussian noise the fractions of ones above and below are Φ(±δ/σ), so σ = 2δ / (z+ − z−); this is the ramp term, and its standard error is carried from the two fractions. The run fails when every decision on one side was the same, or when the fractions are in the wrong order.
+
+The total is the ramp term from the decisions, the precharge term and the M6 term, each of both sides, in quadrature.
+
+A source that changes within the ramp is not the device noise it stands for. Held for a twentieth of the ramp, it reached the C1 node through M4's source capacitance at frequencies where the discharge path's own noise does not, and the decisions gave 1.2 to 1.8 times the ramp term from the density at tt, ss_cold and ff_hot (100 decisions, an earlier design with C1 0.571 pF). Held for each compare it gives the density's term within 6 %.
+
+At reltol 1e-4 the lead of the two edges moved by up to 100 ps from one noiseless compare to the next, more than the noise it is to show; the decisions run at reltol 1e-5, where twenty noiseless compares repeated their leads within 0.1 ps.
+
+## Results
+
+From `signoff sim signoff/adc_core.toml noise --schematic` on the schematics of this commit (C1 2.10 pF, a 132 fF load on each cmp_out, M4 10.1 by 5.05 um, M6 7.4 by 1 um).
+
+| corner | input_noise_uv | ramp, decisions | ramp, density | precharge | M6 | time gain |
+|---|---|---|---|---|---|---|
+| tt | 56.4 uV | 44.7 uV | 43.0 uV | 17.2 uV | 29.8 uV | 1.264 ns/mV |
+| ss_cold | 37.7 uV | 32.3 uV | 30.7 uV | 10.5 uV | 16.3 uV | 2.550 ns/mV |
+| ff_hot | 95.6 uV | 69.5 uV | 66.6 uV | 30.2 uV | 58.3 uV | 0.591 ns/mV |
+
+The row holds on the schematic at every corner, 95.6 uV at worst at ff_hot. The standard error of each ramp term from the decisions is 4.9 %.
+
+The bench's time gain is taken on the sharpened edges that the flip-flop sees, and it is 7 % under the comparator bench's, which is taken on cmp_out through half the supply: the sharpener switches at about 0.7 V, and a side with more input reaches it with a steeper cmp_out, so its edge leads its cmp_out crossing by less.
+
+## Second methods
+
+| figure | bench | second method | agreement |
+|---|---|---|---|
+| ramp term | decisions: 44.7, 32.3, 69.5 uV | the density integrated over each side's measured ramp: 43.0, 30.7, 66.6 uV | 0.8 to 1.1 standard errors high at each corner |
+| ramp and precharge at tt | sqrt(44.7² + 17.2²) = 47.9 uV | sqrt(kT/C1 (2r + r²)) of both sides with r = V_R1/ΔV_out = 0.162 and C1 = 2.12 pF from M4's current over the C1 node's slope: 37.0 uV | the bench is 1.29 times the hand value |
+| ramp term, repeated | trrandom: 44.7 uV | trnoise of the same density, once with `make characterise`: 45.1 uV against the density's 43.0 uV | +0.97 standard errors of 2.1 uV |
+| M6 density | 0.60 to 0.70 of 2 q I at the edge | shot noise 2 q I of M6's current | the kit's model gives less than shot noise in moderate inversion |
+
+The hand value takes the ramp current's sensitivity to the input as 1/R1 and the noise of R1 alone; the bench's time gain is that of M4 degenerated by R1, which the comparator note finds 1.7 to 1.9 times lower than equation (6)'s, and M4's own channel noise adds. Both raise the bench's figure over the hand value.
+
+The trnoise run (build/characterise/trnoise, `make characterise`) uses trnoise sampled once a period from time 0 and linear between samples, scaled so that its mean over a ramp has the same sigma as the trrandom source; it does not repeat under a seed, which is why CI uses trrandom (DR-2). It ran once, on the schematic of this commit at tt, and gave 45.1 uV from 1000 decisions.
+
+## Sizing
+
+The sizer's noise estimate was first kT/C1 (2r + r²) at ff_hot, which left out M6. On the earlier design (C1 0.571 pF, no load on cmp_out) this bench gave 144.7, 82.2 and 312.2 uV at tt, ss_cold and ff_hot, with M6's term alone 105, 57 and 216 uV: as the second review estimated from reading the plan, as large as the rest. M6 charges cmp_out in weak to moderate inversion while the C1 node falls slowly, and its noise charge up to the edge does not fall with C1. It falls with the load on cmp_out, as sqrt(1 / (C_out V_swing)), while M6's current at the edge grows with C_out and the edge keeps its rate.
+
+The sizer now counts three terms (sizing note): the ramp's 4kT (R1 + γ/g_m) over twice C1 ΔV_out / I, the precharge's kT/C1 times (k/ΔV_out)², and M6's (n U_T k/ΔV_out)² ρ q / (C_out V_swing), with n = 2.5, ρ = 0.65 and V_swing = 0.85 V from this bench on the earlier design. Each is scaled by what this bench measured over it on that design at ff_hot (2.75, 1.98 and 1.45 in variance), where the short ramp and M4's source capacitance made the formulas low. It shares the noise between C1 and a MIM load on cmp_out for the least charge a decision: 0.80 of the variance to C1 (2.10 pF) and 0.20 to the load (132 fF with the devices on cmp_out). Its estimate, 120 uV at ff_hot, is over the 95.6 uV measured here, because the scales came from a design where C1 was a quarter as large.
+
+The cost is power: the sizer's estimate of the core rose from 1.33 to 4.19 uW at ff_hot, within the 10 uW row, mostly C1's charge a decision.
+
+## Fault
+
+c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff rerenders the cells with `make render`. It names the noise/schematic item (review DR-14). Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it at every corner in CI.
+
+## Cost
+
+In the run above each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. The fault runs the bench again.
