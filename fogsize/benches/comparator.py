@@ -1,13 +1,11 @@
 import argparse
-import math
-import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from fogsize import equations, ngspice, render, sizes
+from fogsize.benches.common import BenchError, environment, load_table, number, print_steps
 
 GENERATOR = "python3 -m fogsize.benches.comparator"
 SIMULATION = {"reltol": "1e-5", "trtol": "1", "tstep": "5n"}
@@ -41,10 +39,6 @@ LEAD_STEPS = 16
 BASE_DELAY = 50e-9
 FLOP_GAP = 20e-9  # after the recorded window, before the second clock edge
 PWL_TOLERANCE = 1e-3  # V, when the recorded edges are thinned
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def seconds(value):
@@ -237,13 +231,7 @@ def measure(values, drive):
 
 def read_edges(path, start, stop):
     """Time, data and clock of the recorded edges inside [start, stop]."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file, so the run recorded no edges")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: not a table of numbers ({error})") from None
+    table = load_table(path)
     if table.shape[1] != 4 or len(table) < 10:
         raise BenchError(f"{path}: expected four columns (time and edge_p, time and edge_n), got {table.shape}")
     if not np.array_equal(table[:, 0], table[:, 2]):
@@ -357,23 +345,6 @@ def report(figures):
 
 # COMMAND
 
-def environment(name, allow_empty=False):
-    value = os.environ.get(name)
-    if value is None or (not value and not allow_empty):
-        raise BenchError(f"{name} is not set; signoff sets it for a command bench")
-    return value
-
-
-def number(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} = {text!r} is not a positive number")
-    return value
-
 
 def run(header, netlist, folder, vcm, drive, corner, counts=None):
     """Figures of one run, and the CPU seconds of each ngspice step."""
@@ -412,13 +383,7 @@ def main(argv=None):
         print(f"comparator: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(report(figures))
-    for name, analysis in steps.items():
-        print(f"step {name}: " + (f"{analysis:.2f} s of analysis" if analysis is not None else "no analysis time in its log"))
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"step ngspice: {child.ru_utime + child.ru_stime:.2f} s of CPU with the library loads")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"step python: {own.ru_utime + own.ru_stime:.2f} s of CPU")
-    print(f"step total: {own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime:.2f} s of CPU, Python and ngspice")
+    print_steps(steps)
     return 0
 
 

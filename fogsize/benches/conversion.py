@@ -10,6 +10,7 @@ import numpy as np
 
 from fogsize import behavioural, ngspice, render, sequencer, sizes
 from fogsize.cells import BIT_PORTS, BOTTOMS
+from fogsize.benches.common import BenchError
 
 GENERATOR = "python3 -m fogsize.benches.conversion"
 INPUT_CODES = (24, 520, 1000)  # near each end and at mid-scale, each 8 codes into a 6-bit code
@@ -29,10 +30,6 @@ EDGE_GUARD = 1e-9  # before a control edge
 CODES = 1024  # of the input range, for input-referred figures
 
 NUMBER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # DECK

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import resource
 import sys
 import time
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fogsize import behavioural, ngspice, render, sizes
+from fogsize.benches.common import BenchError, environment, number
 from fogsize.cells import BIT_PORTS
 
 GENERATOR = "python3 -m fogsize.benches.linearity"
@@ -23,10 +23,6 @@ FFT_SAMPLES = 4096
 FFT_CYCLES = 67  # prime, so every code is visited
 FFT_AMPLITUDE = 0.999  # of half the range
 NOISE_SEED = 1
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # DECK
@@ -238,23 +234,6 @@ def summary(arguments):
 
 
 # COMMAND
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff sets it for a command bench")
-    return value
-
-
-def number(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} = {text!r} is not a positive number")
-    return value
 
 
 def main(argv=None):

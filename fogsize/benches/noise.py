@@ -7,12 +7,11 @@ Each run measures its own time gain and levels at the trip point, then:
 - the precharge term, the noise M1 leaves on C1, over the C1 node's slope and the time gain;
 - the M6 term, the current noise into cmp_out from frozen points through the crossing, integrated up to the
   crossing over the charging current and the time gain.
-The total is the four in quadrature: ramp, precharge and M6, the last two of both sides.
+The total is three of them in quadrature: the ramp term from the decisions, and the precharge and M6 terms of
+both sides. The ramp term from the density is printed beside it as its second method.
 """
 import argparse
 import math
-import os
-import resource
 import sys
 from pathlib import Path
 from statistics import NormalDist
@@ -20,6 +19,7 @@ from statistics import NormalDist
 import numpy as np
 
 from fogsize import equations, ngspice, render, sizes
+from fogsize.benches.common import BenchError, environment, load_table, number, print_steps
 
 GENERATOR = "python3 -m fogsize.benches.noise"
 CHARGE = 1.602176634e-19  # C
@@ -60,10 +60,6 @@ LEVELS_FILE = "levels.data"
 EDGES_FILE = "decisions.data"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def seconds(value):
     return f"{value * 1e9:.4f}n"
 
@@ -96,13 +92,7 @@ def levels_deck(header, netlist, vcm, models):
 
 def read_table(path, columns):
     """Time and one wave per column from an ngspice wrdata file of these columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: not a table of numbers ({error})") from None
+    table = load_table(path)
     if table.shape[1] != 2 * columns or len(table) < 10:
         raise BenchError(f"{path}: expected {2 * columns} columns of at least 10 rows, got {table.shape}")
     if not np.all(np.isfinite(table)):
@@ -211,13 +201,7 @@ M6_FREQUENCY = 10e6  # Hz, above the flicker corner and below the crossing's own
 
 
 def read_spectrum(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: not a table of numbers ({error})") from None
+    table = load_table(path)
     if table.shape[1] != 2 or len(table) < PER_DECADE:
         raise BenchError(f"{path}: expected two columns, frequency and density, got {table.shape}")
     frequency, density = table[:, 0], table[:, 1]
@@ -390,23 +374,6 @@ def figures(ramp, ramp_density, precharge, m6, levels, temperature):
     }
 
 
-def environment(name, allow_empty=False):
-    value = os.environ.get(name)
-    if value is None or (not value and not allow_empty):
-        raise BenchError(f"{name} is not set; signoff sets it for a command bench")
-    return value
-
-
-def number(name):
-    text = environment(name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {text!r} is not a number")
-    return value
-
 
 def run(header, netlist, folder, vcm, drive, temperature, models, decisions=DECISIONS, trnoise=False):
     folder = Path(folder)
@@ -492,8 +459,7 @@ def trnoise_run(folder, sizes_path):
     error = found["ramp_relative_error"] * found["ramp_density_uv"]
     print(f"trnoise against the density: {found['ramp_uv']:.2f} uV against {found['ramp_density_uv']:.2f} uV, "
           f"{(found['ramp_uv'] - found['ramp_density_uv']) / error:+.2f} standard errors of {error:.2f} uV")
-    for name, analysis in steps.items():
-        print(f"step {name}: " + (f"{analysis:.2f} s of analysis" if analysis is not None else "no analysis time in its log"))
+    print_steps(steps)
     return 0
 
 
@@ -512,9 +478,7 @@ def main(argv=None):
     try:
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         folder = Path(environment("SIGNOFF_DIR"))
-        drive, temperature = number("SIGNOFF_VDD"), number("SIGNOFF_TEMP")
-        if drive <= 0:
-            raise BenchError(f"SIGNOFF_VDD = {drive} is not a supply")
+        drive, temperature = number("SIGNOFF_VDD"), number("SIGNOFF_TEMP", positive=False)
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
@@ -525,11 +489,7 @@ def main(argv=None):
         print(f"noise: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(report(found))
-    for name, analysis in steps.items():
-        print(f"step {name}: " + (f"{analysis:.2f} s of analysis" if analysis is not None else "no analysis time in its log"))
-    child = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"step total: {own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime:.2f} s of CPU, Python and ngspice")
+    print_steps(steps)
     return 0
 
 

@@ -70,7 +70,7 @@ The vout and hold steps themselves are large: the kick is 56 mV at tt, 42 mV at 
 
 The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.3 mV above hold when the top plates open. The top-plate switch is not resized in this change, so the residue stays in the budget.
 
-By hand, M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 51 um2 gate that is about 135 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 77 mV against the 56 mV the bench reads. The scaling keeps M4's bias of the previous design, while M4 now carries about four times the current at a lower V_R1; the hand value is meant to catch a factor of 2, not to predict the step.
+As a hand calculation: M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 51 um2 gate that is about 135 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 77 mV against the 56 mV the bench reads. The scaling keeps M4's bias of the previous design, while M4 now carries about four times the current at a lower V_R1; the hand value is meant to catch a factor of 2, not to predict the step.
 
 ## Simulation settings
 
