@@ -48,7 +48,7 @@ Design review
      - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch design/sizes.toml and rebuild the cells with ``make render``; open_bottom_plate_dnl stands in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
-     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
+     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges, in both directions of the decision, as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
    * - DR-13 comparator cases were placed about vcm on mismatch samples
      - each run finds its trip point by bisection first
      - every comparator run bisects its trip point first and places each case about it; a planted offset of 3 mV in series with the input moves the trip point by 3 mV and keeps the time gain within 2 % (``test_a_planted_offset_still_gives_the_time_gain``); the 40 samples of the offset row lie from -3.6 to +3.0 mV (comparator note, "Offset")

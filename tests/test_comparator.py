@@ -264,3 +264,28 @@ def test_a_planted_offset_still_gives_the_time_gain(tmp_path):
     gains = {name: comparator.time_gain(values, DRIVE) for name, values in found.items()}
     assert found["planted"]["trip"] - found["clean"]["trip"] == pytest.approx(3e-3, abs=20e-6)
     assert gains["planted"] == pytest.approx(gains["clean"], rel=0.02)
+
+
+def test_the_falling_window_of_the_flip_flop_alone():
+    figures = comparator.measure(values(), DRIVE)
+    flop = {"lead_trip": 0.0, "flop_large_q": 0.0, "flop_delay_large": 203e-12, "flop_window": 34.8e-12}
+    found = comparator.flop_figures(flop, figures, DRIVE, "down")
+    assert found["resolution_flop_down_uv"] == pytest.approx(34.8e-12 / figures["gain"] * 1e6)
+    assert "resolution_flop_uv" not in found
+    # a falling case that ends high took the wrong decision
+    flop["flop_large_q"] = DRIVE
+    with pytest.raises(BenchError, match="lags"):
+        comparator.flop_figures(flop, figures, DRIVE, "down")
+
+
+def test_the_falling_deck_presets_the_flip_flop_high():
+    times = np.linspace(0, 400e-9, 401)
+    data = np.where(times > 300e-9, DRIVE, 0.0)
+    clock = np.where(times > 301e-9, DRIVE, 0.0)
+    up = comparator.flop_deck("h.spice", "n.spice", (times, data, clock), DRIVE, 1e-6, "up")
+    down = comparator.flop_deck("h.spice", "n.spice", (times, data, clock), DRIVE, 1e-6, "down")
+    assert "fall=1" in down and "fall=1" not in up
+    # the falling deck's first data copy rises in the first cycle; the rising deck's stays low
+    first_data = [line for line in down.split("vdata")[1].splitlines() if line.startswith("+ ")][:4]
+    assert any(float(line.split()[2]) > DRIVE / 2 for line in first_data)
+    assert "lead_trip + 1" not in up and "lead_trip +" in down

@@ -39,6 +39,13 @@ LEAD_STEPS = 16
 BASE_DELAY = 50e-9
 FLOP_GAP = 20e-9  # after the recorded window, before the second clock edge
 PWL_TOLERANCE = 1e-3  # V, when the recorded edges are thinned
+PRESET_LEAD = 20e-9  # lead of the data in the first cycle that presets a falling decision, past the largest lag
+# The decision rises when the data leads the clock from a low preset, and
+# falls when it lags from a high one.
+FLOP_DIRECTIONS = {
+    "up": {"sign": "-", "test": ">", "edge": "rise", "preset_words": "low"},
+    "down": {"sign": "+", "test": "<", "edge": "fall", "preset_words": "the recorded edge ahead of the clock"},
+}
 
 
 def seconds(value):
@@ -201,6 +208,7 @@ def measure(values, drive):
     if min(values["m4_gm"], values["m4_id"], values["ramp"]) <= 0:
         raise BenchError("M4's gm or current, or the ramp time, is not positive")
     window = values["resolution_up"] * gain
+    window_down = values["resolution_down"] * gain
     margin_side = min(("signal", "reference"), key=lambda side: values[f"m4_margin_{side}"])
     return {
         "offset_mv": offset(values),
@@ -220,6 +228,7 @@ def measure(values, drive):
         "dvout_mv": values["dvout"] * 1e3,
         "r1_c1_ns": r1_c1 * 1e9,
         "window_ps": window * 1e12,
+        "window_down_ps": window_down * 1e12,
         "resolution_equation_uv": equations.resolution(window, r1_c1, values["vr1"], values["dvout"]) * 1e6,
         "time_gain_equation_ns_per_mv": r1_c1 * values["dvout"] / values["vr1"] ** 2 * 1e-3 * 1e9,
         "time_gain_model_ns_per_mv": degenerated_gain(values) * 1e-3 * 1e9,
@@ -270,17 +279,28 @@ def pwl(times, values):
     return [f"{seconds(t)} {v:.6f}" for t, v in zip(times, values)]
 
 
-def flop_deck(header, netlist, edges, drive, gain):
+def flop_deck(header, netlist, edges, drive, gain, direction="up"):
+    """tdc_flop alone, twice clocked by the recorded clock edge; the second data edge is moved by td.
+
+    For a falling decision the clock comes BASE_DELAY + the preset lead late,
+    so that the first data copy, placed at zero, leads the first clock edge by
+    the preset lead once td has delayed it by about BASE_DELAY. td also delays
+    that copy by the lag of the case, at most the large one, so the preset lead
+    is PRESET_LEAD past it.
+    """
     times, data, clock = edges
     cycle = times[-1] + FLOP_GAP
     natural_lead = crossing(times, clock, drive / 2) - crossing(times, data, drive / 2)
     clock_times, clock = simplified(times, clock)
     data_times, data = simplified(times, data)
-    clock_points = pwl(clock_times, clock) + pwl(clock_times + cycle, clock)
-    data_points = pwl([0.0], [0.0]) + pwl(data_times + cycle - BASE_DELAY, data)
-    stop = 2 * cycle
+    late = 0.0 if direction == "up" else BASE_DELAY + PRESET_LEAD + gain * LARGE
+    clock_points = pwl(clock_times + late, clock) + pwl(clock_times + cycle + late, clock)
+    first = pwl([0.0], [0.0]) if direction == "up" else pwl(data_times, data)
+    data_points = first + pwl(data_times + cycle + late - BASE_DELAY, data)
+    stop = 2 * cycle + late
     return render.environment().get_template("comparator_flop.sp.j2").render(
         generator=GENERATOR, header=header, netlist=netlist, clock=clock_points, data=data_points,
+        second=seconds(cycle + late), **FLOP_DIRECTIONS[direction],
         base_delay=seconds(BASE_DELAY), natural_lead=seconds(natural_lead), lead_span=seconds(LEAD_SPAN),
         trip_steps=LEAD_STEPS, large_lead=seconds(gain * LARGE), growth=GROWTH,
         window_low=seconds(gain * RESOLUTION_LOW), window_high=seconds(gain * RESOLUTION_HIGH),
@@ -288,21 +308,26 @@ def flop_deck(header, netlist, edges, drive, gain):
         read=seconds(stop - READ_BEFORE_FALL), **SIMULATION)
 
 
-def flop_figures(values, figures, drive):
+def flop_figures(values, figures, drive, direction="up"):
+    """The window of the flip-flop alone, over the time gain, in one direction; falling figures end in _down."""
     require(values, ("lead_trip", "flop_large_q", "flop_delay_large", "flop_window"))
-    if not high(values["flop_large_q"], drive):
-        raise BenchError("the flip-flop alone did not take a data edge that leads its clock by the large lead")
+    if high(values["flop_large_q"], drive) != (direction == "up"):
+        raise BenchError(f"the flip-flop alone did not take a data edge that {'leads' if direction == 'up' else 'lags'} "
+                         "its clock by the large lead")
     if values["flop_window"] >= figures["gain"] * RESOLUTION_HIGH * (1 - 1e-9):
         raise BenchError("the flip-flop alone never decided within the growth, so its window search is undecided")
     window = values["flop_window"]
-    return {
-        "flop_window_ps": window * 1e12,
-        "flop_lead_trip_ps": values["lead_trip"] * 1e12,
-        "flop_delay_large_ps": values["flop_delay_large"] * 1e12,
-        "resolution_flop_uv": window / figures["gain"] * 1e6,
-        "resolution_flop_equation_uv": equations.resolution(
-            window, figures["r1_c1_ns"] * 1e-9, figures["vr1_mv"] * 1e-3, figures["dvout_mv"] * 1e-3) * 1e6,
+    tail = "" if direction == "up" else "_down"
+    found = {
+        f"flop_window{tail}_ps": window * 1e12,
+        f"flop_lead_trip{tail}_ps": values["lead_trip"] * 1e12,
+        f"flop_delay_large{tail}_ps": values["flop_delay_large"] * 1e12,
+        f"resolution_flop{tail}_uv": window / figures["gain"] * 1e6,
     }
+    if direction == "up":
+        found["resolution_flop_equation_uv"] = equations.resolution(
+            window, figures["r1_c1_ns"] * 1e-9, figures["vr1_mv"] * 1e-3, figures["dvout_mv"] * 1e-3) * 1e6
+    return found
 
 
 # REPORT
@@ -319,7 +344,8 @@ def report(figures):
         f"resolution {figures['resolution_up_uv']:.2f} uV rising, {figures['resolution_down_uv']:.2f} uV falling; "
         f"window {figures['window_ps']:.2f} ps in place",
         f"flip-flop alone on the recorded edges: window {figures['flop_window_ps']:.2f} ps, "
-        f"{figures['resolution_flop_uv']:.2f} uV",
+        f"{figures['resolution_flop_uv']:.2f} uV rising; {figures['flop_window_down_ps']:.2f} ps, "
+        f"{figures['resolution_flop_down_uv']:.2f} uV falling against {figures['window_down_ps']:.2f} ps in place",
         f"equation (6): {figures['resolution_equation_uv']:.2f} uV on the window in place, "
         f"{figures['resolution_flop_equation_uv']:.2f} uV on the flip-flop's",
         f"M4 margin from saturation, least on the {figures['m4_margin_side']} side",
@@ -339,6 +365,9 @@ def report(figures):
         f"flop_window_ps = {figures['flop_window_ps']:.3f}",
         f"resolution_flop_uv = {figures['resolution_flop_uv']:.3f}",
         f"resolution_flop_equation_uv = {figures['resolution_flop_equation_uv']:.3f}",
+        f"window_down_ps = {figures['window_down_ps']:.3f}",
+        f"flop_window_down_ps = {figures['flop_window_down_ps']:.3f}",
+        f"resolution_flop_down_uv = {figures['resolution_flop_down_uv']:.3f}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -357,10 +386,11 @@ def run(header, netlist, folder, vcm, drive, corner, counts=None):
     figures = measure(values, drive)
     points = timing()
     edges = read_edges(folder / EDGES, points["second_rise"], points["second_fall_end"])
-    flop = ngspice.run(flop_deck(header, netlist, edges, drive, figures["gain"]), folder,
-                       expect=("lead_trip", "flop_large_q", "flop_delay_large", "flop_window"), name="flop")
-    steps["flip-flop alone"] = ngspice.analysis_time((folder / "flop.log").read_text())
-    figures.update(flop_figures(flop, figures, drive))
+    for direction, name in (("up", "flop"), ("down", "flop_down")):
+        flop = ngspice.run(flop_deck(header, netlist, edges, drive, figures["gain"], direction), folder,
+                           expect=("lead_trip", "flop_large_q", "flop_delay_large", "flop_window"), name=name)
+        steps[f"flip-flop alone, {direction}"] = ngspice.analysis_time((folder / f"{name}.log").read_text())
+        figures.update(flop_figures(flop, figures, drive, direction))
     return figures, steps
 
 

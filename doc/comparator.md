@@ -9,7 +9,7 @@ Each run is one ngspice process on signoff's header and netlist. The inputs are 
 - Trip point. A single compare from the operating point, bisected over ±30 mV about vcm in 15 steps, gives the trip point to about 2 uV. The run fails when every decision of the search was the same. Every later case is placed about the trip point, never about vcm (review DR-13).
 - Paired compares. From here each case is the second of two compares. The first presets the flip-flop with the input 40 mV past the trip point the other way, so the measured compare must move the decision. The trip point is found again from each preset, within ±300 uV of the first in 10 steps, and the run fails when either end of that bracket gives the wrong decision: trip_up rises from a low preset, trip_down falls from a high one.
 - Time gain. At the midpoint of trip_up and trip_down ± 1 mV, from the crossings of both cmp_out nodes through half the supply, in both orders: dt/dV_in = (lead above - lead below) / 2 mV, where lead is the reference side's crossing minus the vout side's. The run fails when the decision is low above the trip point or high below it (a swapped sense), or when the vout side does not lead above and lag below (swapped clock and data), review DR-1.
-- Resolution, in place (review DR-12). For each direction of the decision, the delay from the flip-flop's clock edge (the reference side's sharpened edge, edge_n, through half the supply) to the decision's crossing of half the supply at 10 mV from the trip point is the base. A log bisection from 0.3 uV to 1 mV in 11 steps finds the least difference at which the decision is right and its delay is at most 1.2 times the base. resolution_uv is the worse direction. The delay is counted from the clock edge and not from the compare edge: the whole compare-to-decision delay is 227 to 671 ns, and 20 % of it is tens of nanoseconds of metastability, which needs an input difference far below what a transient can resolve. Review DR-3 defines the window by the growth of clock-to-Q, which is what the bench measures, with the comparator's own cmp_out edges and sharpening stages in place.
+- Resolution, in place (review DR-12), with the flip-flop alone on the recorded edges as its second method in both directions (below). For each direction of the decision, the delay from the flip-flop's clock edge (the reference side's sharpened edge, edge_n, through half the supply) to the decision's crossing of half the supply at 10 mV from the trip point is the base. A log bisection from 0.3 uV to 1 mV in 11 steps finds the least difference at which the decision is right and its delay is at most 1.2 times the base. resolution_uv is the worse direction. The delay is counted from the clock edge and not from the compare edge: the whole compare-to-decision delay is 227 to 671 ns, and 20 % of it is tens of nanoseconds of metastability, which needs an input difference far below what a transient can resolve. Review DR-3 defines the window by the growth of clock-to-Q, which is what the bench measures, with the comparator's own cmp_out edges and sharpening stages in place.
 - Decision time. With the input at the resolution limit from the trip point, the time from the compare edge to the decision settling at 90 % (rising) or 10 % (falling) of the supply; decision_ns is the slower direction.
 - M4 in saturation. On the +1 mV compare, vds - vdsat of each M4 from 2 ns after the compare edge until its own side's edge rises, when the side stops its own discharge on purpose. m4_margin_mv is the lesser of the two sides.
 - Offset. A mismatch sample runs the trip-point bisection alone and prints offset_mv, the trip point's distance from vcm. Signoff takes the sigma of the 40 samples.
@@ -51,13 +51,15 @@ The falling decision needs 3.5 to 6.4 times the difference that the rising one n
 |---|---|---|---|
 | window (rising) | tt 12.1, ss_cold 28.7, ff_hot 3.8 ps | tdc_flop alone driven by the recorded edges: 10.3, 29.2, 3.2 ps | within 2 to 16 % |
 | resolution (rising) | 8.9, 10.9, 5.8 uV | the flip-flop alone's window over the measured time gain: 7.6, 11.1, 4.9 uV | within 2 to 16 % |
+| window (falling) | 42.2, 149.5, 24.3 ps | tdc_flop alone, preset high and its data edge after the clock: 34.8, 129.5, 21.8 ps | within 10 to 18 % |
+| resolution (falling) | 31.1, 57.1, 37.1 uV | the flip-flop alone's falling window over the measured time gain: 25.7, 49.4, 33.2 uV | within 10 to 18 % |
 | resolution by equation (6) | on the window in place: 5.1, 6.5, 3.1 uV | on the flip-flop alone's window: 4.4, 6.6, 2.6 uV | |
 | time gain | 1.355, 2.620, 0.657 ns/mV | M4's degenerated gain, gm / (1 + (gm + gmbs) R1), at mid-ramp: 1.375, 2.670, 0.669 ns/mV | within 2 % |
 | time gain | | equation (6)'s own gain, R1 C1 ΔV_out / V_R1²: 2.36, 4.44, 1.22 ns/mV | 1.7 to 1.9 times the measured |
 | decision time | 404 ns at tt | the ramp from the compare edge to the reference side's cmp_out crossing: 410 ns | within 2 % |
 | decision time | 404 ns at tt | ΔV_out over the C1 node's mid-ramp slope: 1105.6 mV at 2.61 mV/ns, 423 ns | within 5 % |
 
-The flip-flop alone (templates/comparator_flop.sp.j2) is driven by the recorded edge_p and edge_n of the +1 mV compare, thinned to a piecewise-linear wave within 1 mV. Its data edge is moved against its clock edge, a bisection of 16 steps finds the lead at which it just decides high, and a log bisection finds the lead at which clock-to-Q has grown by 20 % over its value at a lead of 10 mV times the time gain. The window it gives matches the window in place for the rising decision, which is the direction the flip-flop alone can be driven in. The falling direction, with the data edge just after the clock edge, has no such second method yet.
+The flip-flop alone (templates/comparator_flop.sp.j2) is driven by the recorded edge_p and edge_n of the +1 mV compare, thinned to a piecewise-linear wave within 1 mV. Its data edge is moved against its clock edge, a bisection of 16 steps finds the lead at which it just decides high, and a log bisection finds the lead at which clock-to-Q has grown by 20 % over its value at a lead of 10 mV times the time gain. For the falling decision the first data copy leads the first clock edge by 20 ns more than the largest lag, so that the flip-flop starts high, and the window is the lag of the data behind the clock at which clock-to-Q of the falling output has grown by 20 %. In both directions the flip-flop alone gives 82 to 102 % of the window in place, so the falling side's larger window is the flip-flop's own, not the bench's.
 
 Equation (6) on the measured windows gives 0.54 to 0.59 of the resolution from the window over the time gain, because its own gain, R1 C1 ΔV_out / V_R1², takes the ramp current's sensitivity to the input as 1/R1, the limit of a large gm. With M4's own gm and gmbs at mid-ramp the degenerated gain agrees with the measured one within 2 %.
 
@@ -82,4 +84,4 @@ The costs are a larger M4 gate on vout (the kick on each input grew from 17 to 5
 
 ## Cost
 
-In the run above each corner run took 32.7 to 34.7 s of CPU, most of it the in-place analysis, and the 40 samples took 135 s in all, 3.4 s each, which is the trip-point search alone. The 43 runs took 237 s of CPU.
+In the run above each corner run took 39.3 to 42.6 s of CPU, most of it the in-place analysis and about 8 to 11 s the flip-flop alone in both directions, and the 40 samples took 149 s in all, 3.7 s each, which is the trip-point search alone. The 43 runs took 270 s of CPU, with a CI run sharing the machine's eight cores.
