@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fogsize import behavioural, equations, sizes
+from fogsize import behavioural, characterise, equations, mismatch, sizes
 
 GENERATOR = "python3 -m fogsize size"
 
@@ -415,7 +415,6 @@ def comparator_for_noise(spec, data, vcm):
 
 
 # COMPARATOR DEVICES
-OFFSET_TARGET = 2e-3  # the offset_sigma row, V
 GATE_CAP = 8.4e-3  # F/m2 of thin gate oxide, 4.1 nm
 M6_TRIP_CURRENT = 2e-6  # where the characterisation reads M6's trip; the noise bench reads about 3.6 uA at the edge at tt
 M4_ASPECT = 2.0  # W / L, which with R1 sets V_R1
@@ -433,7 +432,7 @@ OFFSET_PASSES = 6  # characterisations until M4 and M6 settle
 # mismatch models (fogsize.mismatch).
 def m4_small_signal(data, vs):
     """M4's current, g_m and g_s at source voltage vs, from the characterised sweeps."""
-    step = characterise_step()
+    step = characterise.M4_STEP
     below = math.floor(round(vs * 1e3 / step, 6)) * step
     above = below + step
     if f"m4_id_{below}" not in data or f"m4_id_{above}" not in data:
@@ -444,21 +443,11 @@ def m4_small_signal(data, vs):
         return data[f"{stem}_{below}"] + (data[f"{stem}_{above}"] - data[f"{stem}_{below}"]) * share
 
     current = at("m4_id")
-    g_m = (at("m4_idu") - current) / (gate_step() * 1e-3)
+    g_m = (at("m4_idu") - current) / (characterise.M4_GATE_STEP * 1e-3)
     g_s = (data[f"m4_id_{below}"] - data[f"m4_id_{above}"]) / (step * 1e-3)
     if current <= 0 or g_m <= 0 or g_s <= 0:
         raise SizingError(f"M4 at {vs * 1e3:.0f} mV has a current or slope that is not positive")
     return current, g_m, g_s
-
-
-def characterise_step():
-    from fogsize import characterise
-    return characterise.M4_STEP
-
-
-def gate_step():
-    from fogsize import characterise
-    return characterise.M4_GATE_STEP
 
 
 def offset_referral(data, squares, vcm):
@@ -825,8 +814,6 @@ def render_table(choices):
 
 def run(spec, folder, vx_parasitic=0.0, vcm=VCM):
     """Characterise, measure the offset devices' mismatch, and size M4 and M6 until they settle."""
-    from fogsize import characterise, mismatch
-
     folder = Path(folder)
     corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
     devices = characterisation_devices(spec)

@@ -400,17 +400,18 @@ def run(header, netlist, folder, vcm, drive, temperature, models, decisions=DECI
     # The source stands for both sides' ramp noise at vinp: one value a
     # compare, whose sigma is the ramp term from the density.
     timing = decision_timing(levels)
-    expected = ramp_density
-    ngspice.run(decisions_deck(header, netlist, vcm, trip, expected, expected, timing, decisions, trnoise=trnoise),
+    # the offset of the decisions from the trip point is the same sigma, so the fractions sit near 0.84 and 0.16
+    ngspice.run(decisions_deck(header, netlist, vcm, trip, ramp_density, ramp_density, timing, decisions,
+                               trnoise=trnoise),
                 folder, name="decisions")
     steps["decisions"] = ngspice.analysis_time((folder / "decisions.log").read_text())
-    fractions = sigma_from_fractions(read_decisions(folder / EDGES_FILE, timing, decisions, drive), expected)
+    fractions = sigma_from_fractions(read_decisions(folder / EDGES_FILE, timing, decisions, drive), ramp_density)
 
     found = figures(fractions["sigma"], ramp_density, precharge, m6, levels, temperature)
     found.update({
-        "time_gain_ns_per_mv": gain * 1e-3 * 1e9, "trip_uv": trip * 1e6, "offset_uv": expected * 1e6,
+        "time_gain_ns_per_mv": gain * 1e-3 * 1e9, "trip_uv": trip * 1e6, "offset_uv": ramp_density * 1e6,
         "fraction_above": fractions["high"], "fraction_below": fractions["low"],
-        "ramp_relative_error": fractions["relative_error"], "ramp_expected_uv": expected * 1e6,
+        "ramp_relative_error": fractions["relative_error"],
         "vr1_mv": levels["n"]["vr1"] * 1e3, "dvout_mv": levels["n"]["drop"] * 1e3,
         "ramp_ns": levels["n"]["ramp"] * 1e9, "switch_mv": levels["n"]["switch"] * 1e3,
         "c1_pf": levels["n"]["c1"] * 1e12, "decisions": decisions,
@@ -432,7 +433,7 @@ def report(found):
         f"charge over current at the crossing {found['m6_rise_ns']:.2f} ns, cmp_out swing {found['m6_swing_mv']:.0f} mV "
         f"onto {found['m6_load_ff']:.1f} fF",
     ]
-    for name in ("input_noise_uv", "ramp_uv", "ramp_density_uv", "ramp_expected_uv", "precharge_uv", "m6_uv",
+    for name in ("input_noise_uv", "ramp_uv", "ramp_density_uv", "precharge_uv", "m6_uv",
                  "hand_uv", "time_gain_ns_per_mv"):
         lines.append(f"{name} = {found[name]:.4f}")
     return "\n".join(lines) + "\n"
