@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size render views layout guard sequencer build signoff pending check characterise clean
+.PHONY: all install size render views layout guard picture sequencer build signoff pending check characterise clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -33,6 +33,9 @@ render:
 	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches
 	$(SIZE_VIEWS)
 	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
+	$(PYTHON) -m fogsize.layout.tdc_flop --tcl $(RENDER)/layout/tdc_flop.tcl
+	$(PYTHON) -m fogsize.layout.vtc --tcl $(RENDER)/layout/vtc.tcl
+	$(PYTHON) -m fogsize.layout.comparator --tcl $(RENDER)/layout/comparator.tcl
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
 	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
@@ -48,14 +51,29 @@ views:
 	cp $(RENDER)/benches/*.sp benches/
 	cp $(RENDER)/doc/*.md doc/
 
+# The comparator reads the vtc and tdc_flop that Magic wrote before it.
+LAYOUTS = dac_array tdc_flop vtc comparator
+
 layout: render
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../render/layout/dac_array.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	test -s build/layout/dac_array.gds
+	cd build/layout && for cell in $(LAYOUTS); do \
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) ../render/layout/$$cell.tcl > magic_$$cell.log 2>&1 \
+			|| { tail -20 magic_$$cell.log; exit 1; }; \
+		test -s $$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
+	done
+
+# The check asks for a closed vss tap ring about every MIM device, so it has
+# nothing to judge in tdc_flop, which holds none.
+GUARDED = dac_array vtc comparator
 
 guard: layout
-	$(PYTHON) -m fogsize.checks.guard_ring build/layout/dac_array.gds --cell dac_array --net vss
+	for cell in $(GUARDED); do \
+		$(PYTHON) -m fogsize.checks.guard_ring build/layout/$$cell.gds --cell $$cell --net vss || exit 1; \
+	done
+
+# The picture of the comparator in doc/, drawn again by hand after a change to its layout.
+picture: layout
+	$(PYTHON) -m fogsize.layout.picture build/layout/comparator.gds doc/comparator_layout.png
 
 # The benches run the sequencer inside ngspice through d_cosim.
 sequencer: build/sequencer/sar_sequencer.vvp

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from fogsize import cells, equations, ngspice, sizes
-from fogsize.benches import comparator
+from fogsize.benches import comparator, netlists
 from fogsize.benches.comparator import BenchError
 
 DRIVE = 1.8
@@ -258,7 +258,8 @@ def test_a_planted_offset_still_gives_the_time_gain(tmp_path):
     folder = tmp_path / "run"
     found = {}
     for name, path in (("clean", netlist(tmp_path)), ("planted", planted)):
-        values = ngspice.run(comparator.deck(str(header(tmp_path)), str(path), VCM, True, counts),
+        names = netlists.names(path, netlists.schematic(sizes.load()))
+        values = ngspice.run(comparator.deck(str(header(tmp_path)), str(path), VCM, True, names, counts),
                              folder / name, expect=comparator.expected(True), name="comparator")
         found[name] = values
     gains = {name: comparator.time_gain(values, DRIVE) for name, values in found.items()}

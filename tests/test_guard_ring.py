@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from fogsize.checks.guard_ring import check, main
+from fogsize.checks.guard_ring import LAYERS, check, main
 from tests.layouts import write_array
 
 
@@ -146,3 +146,32 @@ def test_ring_shorted_to_another_labelled_net_fails(tmp_path):
     cell.shapes(layout.layer(68, 5)).insert(db.Text("vdd", db.Trans(corner.x + 100, corner.y + 100)))
     layout.write(path)
     assert named(check(path), "ring net vss is shorted to vdd")
+
+
+def plate_on_ring(path, cuts):
+    """The first unit's bottom plate tied to the ring and its top plate labelled cap, with via3 cuts at cuts."""
+    layout = db.Layout()
+    layout.read(path)
+    cell = layout.cell("dac_array")
+    layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+    ring_x = -3700
+    cell.shapes(layer["met3"]).insert(db.Box(ring_x - 300, 1000, 100, 1600))
+    cell.shapes(layer["met2"]).insert(db.Box(ring_x - 300, 1000, ring_x + 300, 1600))
+    cell.shapes(layer["via2"]).insert(db.Box(ring_x - 100, 1200, ring_x + 100, 1400))
+    cell.shapes(layer["via"]).insert(db.Box(ring_x - 75, 1225, ring_x + 75, 1375))
+    cell.shapes(layer["met4"]).insert(db.Box(0, 0, 4200, 4000))
+    for x in cuts:
+        cell.shapes(layer["via3"]).insert(db.Box(x, 2000, x + 200, 2200))
+    cell.shapes(layout.layer(71, 5)).insert(db.Text("cap", db.Trans(2000, 3000)))
+    layout.write(path)
+    return path
+
+
+def test_top_plate_contact_on_capm_does_not_join_the_bottom_plate(tmp_path):
+    path = plate_on_ring(write_array(tmp_path / "array.gds"), cuts=[1000])
+    assert check(path) == []
+
+
+def test_via3_beside_capm_joins_the_top_plate_to_the_ring(tmp_path):
+    path = plate_on_ring(write_array(tmp_path / "array.gds"), cuts=[1000, 4000])
+    assert named(check(path), "ring net vss is shorted to cap")

@@ -8,12 +8,18 @@ import numpy as np
 import pytest
 
 from fogsize import cells, equations, ngspice, sizes
-from fogsize.benches import noise
+from fogsize.benches import netlists, noise
 from fogsize.benches.noise import BenchError
 
 DRIVE = 1.8
 VCM = 0.9
-MODELS = {"m4": "sky130_fd_pr__nfet_01v8", "m6": "sky130_fd_pr__pfet_01v8"}
+
+
+@pytest.fixture(scope="module")
+def columns(tmp_path_factory):
+    path = tmp_path_factory.mktemp("schematic") / "cells.spice"
+    path.write_text(netlists.schematic(sizes.load()))
+    return noise.levels_columns(netlists.names(path, path.read_text()))
 
 
 # TIME GAIN AND TRIP POINT
@@ -87,21 +93,21 @@ def write_levels(path, columns):
     np.savetxt(path, table)
 
 
-def test_the_levels_file_is_read_for_both_sides(tmp_path):
+def test_the_levels_file_is_read_for_both_sides(tmp_path, columns):
     p = ramp_waves(fire=300e-9)
     n = ramp_waves(fire=310e-9)
     write_levels(tmp_path / "levels.data", [p[0], *p[1:], *n[1:]])
-    found = noise.read_levels(tmp_path / "levels.data", DRIVE, MODELS)
+    found = noise.read_levels(tmp_path / "levels.data", DRIVE, columns)
     assert found["n"]["fired"] - found["p"]["fired"] == pytest.approx(10e-9, abs=1e-9)
 
 
 @pytest.mark.parametrize("text", [None, "not a number\n", "1 2 3\n4 5 6\n"])
-def test_a_missing_or_garbled_levels_file_fails(tmp_path, text):
+def test_a_missing_or_garbled_levels_file_fails(tmp_path, text, columns):
     path = tmp_path / "levels.data"
     if text is not None:
         path.write_text(text)
     with pytest.raises(BenchError):
-        noise.read_levels(path, DRIVE, MODELS)
+        noise.read_levels(path, DRIVE, columns)
 
 
 def test_the_m6_points_halve_the_current_back_from_the_crossing():
@@ -325,9 +331,8 @@ def test_the_command_fails_on_a_garbled_netlist(tmp_path):
 def test_a_short_run_on_the_schematic(tmp_path):
     # 40 decisions, so the fractions give the ramp term to about 25 %
     header, netlist = schematic(tmp_path)
-    design = sizes.load()
-    models = {device: design["comparator"][device]["model"] for device in ("m4", "m6")}
-    found, steps = noise.run(header, netlist, tmp_path / "run", VCM, DRIVE, 27, models, decisions=40)
+    names = netlists.names(netlist, netlist.read_text())
+    found, steps = noise.run(header, netlist, tmp_path / "run", VCM, DRIVE, 27, names, decisions=40)
     for name in ("ramp_uv", "ramp_density_uv", "precharge_uv", "m6_uv"):
         assert found[name] > 0, name
     assert found["ramp_uv"] == pytest.approx(found["ramp_density_uv"], rel=0.5)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from fogsize import equations, ngspice, render, sizes
+from fogsize.benches import netlists
 from fogsize.benches.common import BenchError, environment, load_table, number, print_steps
 
 GENERATOR = "python3 -m fogsize.benches.comparator"
@@ -84,11 +85,7 @@ SIDES = (
     {"name": "down", "word": "decision falling", "preset_word": "a high preset", "preset_sign": "+",
      "gain_sign": "-", "edge": "fall", "test": "<", "settled": "settled_low"},
 )
-M4 = "@m.xdut.{side}.xm4.msky130_fd_pr__nfet_01v8[{parameter}]"
-
-
-def m4_vectors(side):
-    return M4.format(side=side, parameter="vds"), M4.format(side=side, parameter="vdsat")
+M4 = "xm4"
 
 
 # DECK
@@ -96,16 +93,18 @@ def m4_vectors(side):
 COUNTS = {"trip_steps": TRIP_STEPS, "bracket_steps": BRACKET_STEPS, "resolution_steps": RESOLUTION_STEPS}
 
 
-def deck(header, netlist, vcm, corner, counts=None):
+def deck(header, netlist, vcm, corner, names, counts=None):
     counts = {**COUNTS, **(counts or {})}
     points = timing()
-    small = {name: M4.format(side="xreference", parameter=name) for name in ("gm", "gmbs", "id")}
-    saves = [vector for side in ("xsignal", "xreference") for vector in m4_vectors(side)] + list(small.values())
-    margin = {name: "{} - {}".format(*m4_vectors(side)) for name, side in
+    m4 = {side: names.device(side, M4) for side in ("xsignal", "xreference")}
+    small = {name: m4["xreference"].vector(name) for name in ("gm", "gmbs", "id")}
+    saves = [m4[side].vector(name) for side in ("xsignal", "xreference") for name in ("vds", "vdsat")]
+    margin = {name: f"{m4[side].vds()} - {m4[side].vector('vdsat')}" for name, side in
               (("signal", "xsignal"), ("reference", "xreference"))}
     return render.environment().get_template("comparator_bench.sp.j2").render(
         generator=GENERATOR, header=header, netlist=netlist, vcm=vcm, corner=corner,
-        sides=SIDES, m4_saves=" ".join(saves), m4_margin=margin, m4_small=small,
+        sides=SIDES, m4_saves=" ".join(saves + list(small.values())), m4_margin=margin, m4_small=small,
+        reference_source=names.net("xreference", "source"),
         span=SPAN, bracket=BRACKET,
         preset=PRESET, gain_step=GAIN_STEP, gain_step_words=f"{GAIN_STEP * 1e3:g} mV", large=LARGE,
         growth=GROWTH, resolution_low=RESOLUTION_LOW, resolution_high=RESOLUTION_HIGH,
@@ -375,10 +374,10 @@ def report(figures):
 # COMMAND
 
 
-def run(header, netlist, folder, vcm, drive, corner, counts=None):
+def run(header, netlist, folder, vcm, drive, corner, names, counts=None):
     """Figures of one run, and the CPU seconds of each ngspice step."""
     folder = Path(folder)
-    values = ngspice.run(deck(header, netlist, vcm, corner, counts), folder, expect=expected(corner),
+    values = ngspice.run(deck(header, netlist, vcm, corner, names, counts), folder, expect=expected(corner),
                          name="comparator")
     steps = {"in place": ngspice.analysis_time((folder / "comparator.log").read_text())}
     if not corner:
@@ -386,8 +385,13 @@ def run(header, netlist, folder, vcm, drive, corner, counts=None):
     figures = measure(values, drive)
     points = timing()
     edges = read_edges(folder / EDGES, points["second_rise"], points["second_fall_end"])
+    # signoff's netlist holds only the cells that the bench names, so an
+    # extraction comes without tdc_flop. The flip-flop alone is then cut out of
+    # that same extraction, with the wiring that it has in place; a layout of
+    # tdc_flop by itself would lack the comparator's wiring around it.
+    flop_netlist = names.flop_netlist(folder)
     for direction, name in (("up", "flop"), ("down", "flop_down")):
-        flop = ngspice.run(flop_deck(header, netlist, edges, drive, figures["gain"], direction), folder,
+        flop = ngspice.run(flop_deck(header, flop_netlist, edges, drive, figures["gain"], direction), folder,
                            expect=("lead_trip", "flop_large_q", "flop_delay_large", "flop_window"), name=name)
         steps[f"flip-flop alone, {direction}"] = ngspice.analysis_time((folder / f"{name}.log").read_text())
         figures.update(flop_figures(flop, figures, drive, direction))
@@ -407,8 +411,9 @@ def main(argv=None):
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
-        vcm = sizes.load(arguments.sizes)["assumptions"]["vcm"]
-        figures, steps = run(header, netlist, folder, vcm, drive, corner)
+        design = sizes.load(arguments.sizes)
+        names = netlists.names(netlist, netlists.schematic(design))
+        figures, steps = run(header, netlist, folder, design["assumptions"]["vcm"], drive, corner, names)
     except (BenchError, ngspice.SimulationError, sizes.SizesError, ValueError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,7 @@ from statistics import NormalDist
 import numpy as np
 
 from fogsize import equations, ngspice, render, sizes
+from fogsize.benches import netlists
 from fogsize.benches.common import BenchError, environment, load_table, number, print_steps
 
 GENERATOR = "python3 -m fogsize.benches.noise"
@@ -64,24 +65,21 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def device_vector(instance, device, model):
-    return f"@m.xdut.{instance}.x{device}.m{model}[id]"
-
-
 # LEVELS
 
-def levels_columns(models):
+def levels_columns(names):
     """Per side: C1 node, cmp_out, edge, M4's source, M6's and M4's drain currents."""
     columns = []
     for side in SIDES:
         columns += [f"v(xdut.{net}_{side['name']})" for net in ("cap", "cmp", "edge")]
-        columns += [f"v(xdut.{side['instance']}.source)"]
-        columns += [device_vector(side["instance"], device, models[device]) for device in ("m6", "m4")]
+        columns += [f"v({names.net(side['instance'], 'source')})"]
+        # ngspice gives id in the channel's own direction, whichever terminal the netlist names drain
+        columns += [names.device(side["instance"], device).vector("id") for device in ("xm6", "xm4")]
     return columns
 
 
-def levels_deck(header, netlist, vcm, models):
-    columns = levels_columns(models)
+def levels_deck(header, netlist, vcm, names):
+    columns = levels_columns(names)
     return render.environment().get_template("noise_levels.sp.j2").render(
         generator=GENERATOR, header=header, netlist=netlist, vcm=vcm, gain_step=GAIN_STEP,
         sides=({"name": "up", "sign": "+"}, {"name": "down", "sign": "-"}),
@@ -142,8 +140,8 @@ def side_levels(times, cap, cmp, edge, source, m6, m4, drive):
     }
 
 
-def read_levels(path, drive, models):
-    times, waves = read_table(path, len(levels_columns(models)))
+def read_levels(path, drive, columns):
+    times, waves = read_table(path, len(columns))
     found = {}
     for k, side in enumerate(SIDES):
         found[side["name"]] = side_levels(times, *waves[6 * k: 6 * k + 6], drive)
@@ -375,14 +373,14 @@ def figures(ramp, ramp_density, precharge, m6, levels, temperature):
 
 
 
-def run(header, netlist, folder, vcm, drive, temperature, models, decisions=DECISIONS, trnoise=False):
+def run(header, netlist, folder, vcm, drive, temperature, names, decisions=DECISIONS, trnoise=False):
     folder = Path(folder)
     steps = {}
-    values = ngspice.run(levels_deck(header, netlist, vcm, models), folder, name="levels",
+    values = ngspice.run(levels_deck(header, netlist, vcm, names), folder, name="levels",
                          expect=("lead_up", "lead_down", "gain", "trip"))
     steps["levels"] = ngspice.analysis_time((folder / "levels.log").read_text())
     gain, trip = gain_and_trip(values)
-    levels = read_levels(folder / LEVELS_FILE, drive, models)
+    levels = read_levels(folder / LEVELS_FILE, drive, levels_columns(names))
     # the lead left at the first estimate of the trip point moves it once more
     trip -= (levels["n"]["fired"] - levels["p"]["fired"]) / gain
     for level in levels.values():
@@ -441,20 +439,20 @@ def report(found):
 
 def trnoise_run(folder, sizes_path):
     """Once outside CI: the committed schematic at tt with a trnoise source in place of trrandom."""
-    from fogsize import cells, spec
+    from fogsize import spec
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load(sizes_path)
-    rendered = cells.render_all(design)
+    rendered = netlists.schematic(design)
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(rendered[name] for name in ("vtc", "tdc_flop", "comparator")))
+    netlist.write_text(rendered)
     corner = spec.load().corner("tt")
     header = folder / "header.spice"
     header.write_text(ngspice.library(corner.process, corner.res, corner.cap)
                       + f".temp {corner.temp}\n.param vdd={corner.vdd}\n")
-    models = {device: design["comparator"][device]["model"] for device in ("m4", "m6")}
-    found, steps = run(header, netlist, folder, design["assumptions"]["vcm"], corner.vdd, corner.temp, models,
+    names = netlists.names(netlist, rendered)
+    found, steps = run(header, netlist, folder, design["assumptions"]["vcm"], corner.vdd, corner.temp, names,
                        trnoise=True)
     sys.stdout.write(report(found))
     error = found["ramp_relative_error"] * found["ramp_density_uv"]
@@ -484,8 +482,8 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: no such file")
         design = sizes.load(arguments.sizes)
-        models = {device: design["comparator"][device]["model"] for device in ("m4", "m6")}
-        found, steps = run(header, netlist, folder, design["assumptions"]["vcm"], drive, temperature, models)
+        names = netlists.names(netlist, netlists.schematic(design))
+        found, steps = run(header, netlist, folder, design["assumptions"]["vcm"], drive, temperature, names)
     except (BenchError, ngspice.SimulationError, sizes.SizesError, ValueError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -349,6 +349,8 @@ def _labels(shapes, ring):
     conductors = {name: shapes.region(name).merged() for name, _, _ in STACK}
     conductors["met5"] = shapes.region("met5").merged()
     cuts = {cut: shapes.region(cut).merged() for _, cut, _ in STACK}
+    # via3 over capm joins a MIM's top plate to metal4, not to its metal3 bottom plate
+    cuts["via3"] = cuts["via3"] - shapes.region("capm")
     selected = {name: db.Region() for name in conductors}
     selected["tap"] = ring
 

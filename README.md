@@ -53,8 +53,12 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.benches.linearity` is the linearity bench, which signoff runs once for each corner and mismatch sample (doc/linearity.md). Its `steps` command compares the weights about vcm with large floating steps, and its `summary` command writes the worst figures of a signoff run to design/linearity.toml for the sizing note.
 
-`python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the comparator cell once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
+`python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the extracted comparator once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
 
-`python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the comparator cell once for each corner (the note "Noise bench"): the ramp term from 1000 seeded decisions and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.
+`python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the extracted comparator once for each corner (the note "Noise bench"): the ramp term from 1000 seeded decisions and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.
 
 `make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
+
+`make layout` runs Magic on the Tcl of dac_array, tdc_flop, vtc and comparator, in that order, into build/layout/. The writers `python3 -m fogsize.layout.tdc_flop`, `fogsize.layout.vtc` and `fogsize.layout.comparator` read each cell's schematic as rendered from the sizes (the note "Comparator layout"). `make guard` runs the guard-ring check on dac_array, vtc and comparator. `make picture` draws the picture in the note "Comparator layout" again from the comparator's GDS.
+
+`python3 -m fogsize.benches.differences` writes the note "Comparator figures, schematic and extraction" from four `signoff sim` runs of the comparator and noise benches, two with `--schematic` and two on the extraction.

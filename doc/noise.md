@@ -1,10 +1,10 @@
 # Noise bench
 
-The noise bench (`python3 -m fogsize.benches.noise`) judges the row noise (at most 150 uV rms, input-referred) on the comparator cell. Until the comparator has a layout, signoff runs it on the schematic, once at each of tt, ss_cold and ff_hot. It prints input_noise_uv and each of its terms.
+The noise bench (`python3 -m fogsize.benches.noise`) judges the row noise (at most 150 uV rms, input-referred) on the comparator cell. Signoff runs it on its extraction of the comparator's layout (the note "Comparator layout"), once at each of tt, ss_cold and ff_hot, and `signoff sim ... --schematic` on the schematic. It prints input_noise_uv and each of its terms.
 
 ## Method
 
-Each run makes three ngspice processes on signoff's header and netlist.
+Each run makes three ngspice processes on signoff's header and netlist. It reaches M4's source and the devices M4 and M6 on the schematic or on the flat extraction as the comparator bench does (the note "Comparator bench").
 
 - Levels. Two compares from the operating point at vcm ± 1 mV give the time gain from the leads of the two sharpened edges (edge_n minus edge_p through half the supply), and the trip point where the lead is zero. A third compare at that trip point records each side's C1 node, cmp_out, edge, M4's source and the drain currents of M4 and M6, and its remaining lead moves the trip point once more. From it come each side's ramp (compare edge to its edge), the C1 node's mid-ramp slope and drop, V_R1, and M6's current through the crossing. The run fails when the vout side does not lead above vcm and lag below it, or when the trip point lies outside the ±1 mV.
 - Frozen biases. Each C1 node and each cmp_out is held by a source through a noiseless 1 ohm resistor, whose voltage is the current noise into the node.
@@ -21,7 +21,7 @@ At reltol 1e-4 the lead of the two edges moved by up to 100 ps from one noiseles
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml noise --schematic` on the schematics of this commit (C1 2.10 pF, a 132 fF load on each cmp_out, M4 10.1 by 5.05 um, M6 7.4 by 1 um).
+From `signoff sim signoff/adc_core.toml noise --schematic` (run nz7) on the schematics of the commit before the layout (C1 2.10 pF, a 132 fF load on each cmp_out, M4 10.1 by 5.05 um, M6 7.4 by 1 um). The same sizes with the flip-flop's buffered data give 56.4, 37.6 and 94.3 uV on the schematic (run nz_s2) and 53.3, 36.1 and 86.9 uV on the extraction (run nz_x1); every term of both is in the note "Comparator figures, schematic and extraction". The wiring adds to C1 and to cmp_out, and the extraction's time gain is 6 to 9 % higher, so every term is lower there.
 
 | corner | input_noise_uv | ramp, decisions | ramp, density | precharge | M6 | time gain |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ From `signoff sim signoff/adc_core.toml noise --schematic` on the schematics of 
 | ss_cold | 37.7 uV | 32.3 uV | 30.7 uV | 10.5 uV | 16.3 uV | 2.550 ns/mV |
 | ff_hot | 95.6 uV | 69.5 uV | 66.6 uV | 30.2 uV | 58.3 uV | 0.591 ns/mV |
 
-The row holds on the schematic at every corner, 95.6 uV at worst at ff_hot. The standard error of each ramp term from the decisions is 4.9 %.
+The row holds on the schematic at every corner, 95.6 uV at worst at ff_hot, and on the extraction, 86.9 uV at worst at ff_hot. The standard error of each ramp term from the decisions is 4.9 %.
 
 The bench's time gain is taken on the sharpened edges that the flip-flop sees, and it is 7 % under the comparator bench's, which is taken on cmp_out through half the supply: the sharpener switches at about 0.7 V, and a side with more input reaches it with a steeper cmp_out, so its edge leads its cmp_out crossing by less.
 
@@ -56,8 +56,8 @@ The cost is power: the sizer's estimate of the core rose from 1.33 to 4.19 uW at
 
 ## Fault
 
-c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff rerenders the cells with `make render`. It names the noise/schematic item (review DR-14). Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it at every corner in CI.
+c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it on the extraction at every corner in CI.
 
 ## Cost
 
-In the run above each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. The fault runs the bench again.
+In run nz7 each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. On the extraction (run nz_x1) the three took 330 to 395 s each, 1084 s in all. The fault runs the bench again on the patched extraction.
