@@ -1,7 +1,4 @@
-import argparse
-from pathlib import Path
-
-from fogsize import cells, sizes
+from fogsize import cells
 from fogsize.layout import rows, tdc_flop, vtc
 
 CELL = "comparator"
@@ -153,16 +150,8 @@ def build(design):
     return {"drawing": drawing, "ports": ports, "labels": labels, "gap": gap, "pair": pair}
 
 
-def write(design, tcl_path):
-    Path(tcl_path).write_text(rows.tcl(CELL, build(design)["drawing"], GENERATOR))
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}")
-    parser.add_argument("--sizes", default=str(sizes.SIZES))
-    parser.add_argument("--tcl", default=f"layout/{CELL}.tcl")
-    arguments = parser.parse_args(argv)
-    write(sizes.load(arguments.sizes), arguments.tcl)
+    rows.command(CELL, GENERATOR, lambda design: build(design)["drawing"], argv)
 
 
 if __name__ == "__main__":

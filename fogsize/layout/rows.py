@@ -1,7 +1,8 @@
-import re
+import argparse
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from fogsize import render
+from fogsize import render, sizes
 
 GRID = 5  # nm, Magic's internal unit under the kit's magscale
 
@@ -143,6 +144,15 @@ def tcl(cell, drawing, generator):
         cell=cell, drawing=drawing, generator=generator)
 
 
+def command(cell, generator, drawing_of, argv=None):
+    """A writer's command line: the sizes in, the cell's Magic Tcl out."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {generator}")
+    parser.add_argument("--sizes", default=str(sizes.SIZES))
+    parser.add_argument("--tcl", default=f"layout/{cell}.tcl")
+    arguments = parser.parse_args(argv)
+    Path(arguments.tcl).write_text(tcl(cell, drawing_of(sizes.load(arguments.sizes)), generator))
+
+
 # DEVICES
 
 @dataclass
@@ -193,27 +203,6 @@ def fet(element):
     drain, gate, source, _ = element.nets
     return Fet(element.name, element.model, nm(element.parameters["w"]), nm(element.parameters["l"]),
                drain, gate, source)
-
-
-@dataclass
-class Mim:
-    w: int
-    l: int
-
-    @property
-    def half_width(self):
-        return snap((self.w + 1860) / 2)
-
-    @property
-    def half_height(self):
-        return snap(self.l / 2 + 200)
-
-    def top_centre(self):
-        # Magic's generator puts capm 0.2 um inside the plate's left edge
-        return -self.half_width + 200 + self.w // 2
-
-    def stripe(self):
-        return (self.half_width - 500, self.half_width - 20)
 
 
 # RINGS

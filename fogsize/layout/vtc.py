@@ -1,8 +1,5 @@
-import argparse
-from pathlib import Path
-
-from fogsize import cells, sizes
-from fogsize.layout import rows
+from fogsize import cells
+from fogsize.layout import dac_array, rows
 
 CELL = "vtc"
 GENERATOR = "fogsize.layout.vtc"
@@ -46,7 +43,7 @@ def build(design):
     r_length = rows.nm(resistor.parameters["l"])
     head_inner = R1_HEAD_INNER + (r_length - 91680) // 2
     head_outer = R1_HEAD_OUTER + (r_length - 91680) // 2
-    mims = [(element, rows.Mim(rows.nm(element.parameters["w"]), rows.nm(element.parameters["l"])))
+    mims = [(element, dac_array.Device(rows.nm(element.parameters["w"]), rows.nm(element.parameters["l"])))
             for element in capacitors]
     for element, _ in mims:
         if element.nets[1] != "vss":
@@ -111,16 +108,8 @@ def build(design):
     return block.finish()
 
 
-def write(design, tcl_path):
-    Path(tcl_path).write_text(rows.tcl(CELL, build(design).drawing, GENERATOR))
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}")
-    parser.add_argument("--sizes", default=str(sizes.SIZES))
-    parser.add_argument("--tcl", default=f"layout/{CELL}.tcl")
-    arguments = parser.parse_args(argv)
-    write(sizes.load(arguments.sizes), arguments.tcl)
+    rows.command(CELL, GENERATOR, lambda design: build(design).drawing, argv)
 
 
 if __name__ == "__main__":
