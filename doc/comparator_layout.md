@@ -81,7 +81,7 @@ The note "Comparator figures, schematic and extraction" lists every figure that 
 | offset_sigma | at most 2 mV | 1.33 mV, 40 samples | 1.22 mV, 40 samples |
 | noise | at most 150 uV rms | see the note | 86.9 uV, ff_hot |
 
-The falling decision's window grew four times on the extraction (36.7 to 146.9 ps at ss_cold), while the time gain grew by 6 to 8 %. The decision time grew by 23 to 48 ns, mostly from a slower ramp: the C1 node carries 117 fF of wiring, and R1 C1 from the ramp grew from 68.7 to 72.7 ns at tt. The flip-flop's clock-to-Q at a large difference grew from 213 to 817 ps at tt. M4's margin from saturation fell from 136 to 123 mV at ss_cold, and that is still the comparator's least margin.
+The falling decision's window grew four times on the extraction (36.7 to 146.9 ps at ss_cold), while the time gain grew by 6 to 8 %. The decision time grew by 23 to 48 ns, mostly from a slower ramp: the C1 node carries 125 fF of wiring, and R1 C1 from the ramp grew from 68.7 to 72.7 ns at tt. The flip-flop's clock-to-Q at a large difference grew from 213 to 817 ps at tt. M4's margin from saturation fell from 136 to 123 mV at ss_cold, and that is still the comparator's least margin.
 
 ## Offset of the layout alone
 

@@ -56,7 +56,7 @@ The cost is power: the sizer's estimate of the core rose from 1.33 to 4.19 uW at
 
 ## Fault
 
-c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it on the extraction at every corner in CI.
+c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it on the extraction at every corner in CI; in the clean-clone CI run on commit 624abed it gave 160.4 uV at ff_hot, against 86.9 uV without the fault. That catch is closer to the limit than on the schematic, because the extraction's wiring adds about 125 fF to each quarter C1 and its time gain is higher.
 
 ## Cost
 
