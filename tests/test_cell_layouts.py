@@ -215,6 +215,17 @@ def test_vtc_without_its_resistor_fails(design):
         vtc.elements_by_kind([element for element in elements if "res_" not in element.model])
 
 
+@pytest.mark.parametrize("width, passes", [(5.73, True), (2.85, False)])
+def test_resistor_width_the_layout_knows(design, width, passes):
+    other = copy.deepcopy(design)
+    other["comparator"]["r1"]["w"] = width
+    if passes:
+        vtc.build(other)
+        return
+    with pytest.raises(rows.LayoutError, match="5.73 um wide resistor, not 2.85 um"):
+        vtc.build(other)
+
+
 def test_comparator_without_its_flop_fails(design):
     text = cells.render_all(design)["comparator"]
     text = "\n".join(line for line in text.splitlines() if not line.startswith("xflop"))

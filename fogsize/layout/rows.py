@@ -462,12 +462,11 @@ def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=
                 rail = rail_y if net == "vss" else n_ring_top + RING_WIDTH / 2
                 drawing.box("metal1", x0, edge - toward * device.w, x1, rail)
                 continue
-            sign = -1 if side == "source" else 1
-            access = (x0 + x1) / 2 + sign * ACCESS
+            column = access(device, x_at, side)
             y0, y1 = sorted((edge, edge - toward * VIA1_LONG))
-            drawing.box("metal1", min(access - VIA1_SHORT / 2, x0), y0, max(access + VIA1_SHORT / 2, x1), y1)
-            drawing.via("via1", access, (y0 + y1) / 2, VIA1_SHORT, VIA1_LONG)
-            block.stub(net, access, (y0 + y1) / 2)
+            drawing.box("metal1", min(column - VIA1_SHORT / 2, x0), y0, max(column + VIA1_SHORT / 2, x1), y1)
+            drawing.via("via1", column, (y0 + y1) / 2, VIA1_SHORT, VIA1_LONG)
+            block.stub(net, column, (y0 + y1) / 2)
 
     # outer ring, tied to the vss track on both sides
     block.bounds = ring(drawing, inner_left, inner_bottom, inner_right, inner_top, kind="p")

@@ -5,8 +5,11 @@ CELL = "vtc"
 GENERATOR = "fogsize.layout.vtc"
 
 # GEOMETRY in nm
+# The head offsets are those that Magic's generator draws for the 5.73 um wide
+# resistor of 91.68 um; the heads move with the length, not with the width.
+R1_WIDTH = 5730
 R1_CLEARANCE = 1500  # resistor body and heads to anything else
-R1_HEAD_INNER = 45815  # head metal1 from the body's centre, along the body, as Magic draws it
+R1_HEAD_INNER = 45815  # head metal1 from the body's centre, along the body
 R1_HEAD_OUTER = 47860
 R1_HEAD_HALF = 2845  # head metal1 across the body
 MIM_GAP = 2000
@@ -40,6 +43,9 @@ def build(design):
     if r_bottom != "vss":
         raise rows.LayoutError(f"{resistor.name}: the layout puts its second end on vss, not {r_bottom}")
     r_width = rows.nm(resistor.parameters["w"])
+    if r_width != R1_WIDTH:
+        raise rows.LayoutError(f"{resistor.name}: the layout knows the heads of a {rows.um(R1_WIDTH)} um wide "
+                               f"resistor, not {rows.um(r_width)} um")
     r_length = rows.nm(resistor.parameters["l"])
     head_inner = R1_HEAD_INNER + (r_length - 91680) // 2
     head_outer = R1_HEAD_OUTER + (r_length - 91680) // 2
