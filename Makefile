@@ -38,6 +38,7 @@ render:
 	$(PYTHON) -m fogsize.layout.comparator --tcl $(RENDER)/layout/comparator.tcl
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
+	$(PYTHON) -m fogsize.benches.supply deck --deck $(RENDER)/benches/supply.sp
 	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
 
 # Sizes first, because the cells and the array render from the committed sizes.

@@ -33,10 +33,10 @@ Design review
      - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
    * - DR-7 leakage and full C1 discharge broke 10 uW
      - hvt or long PMOS, discharge stops at cmp_out, leakage point at ff_hot
-     - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench is not built yet
+     - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench on the adc_core schematic gives 4.70 uW at ff_hot while converting and prints the idle period's leakage apart, 0.115 uW (supply note, "Results"); on the extraction it does not run yet, as adc_core has no layout
    * - DR-8 the CI time table could not hold the fault runs
      - one process per linearity run, .ci/run prints each step's time
-     - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion bench prints its analysis and post times; the linearity bench runs one process per sample and prints its ngspice, post and total CPU, 1.3 to 2.3 s of ngspice CPU a run (linearity note, "Cost")
+     - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion and supply benches print their analysis and post times; the linearity bench runs one process per sample and prints its ngspice, post and total CPU, 1.3 to 2.3 s of ngspice CPU a run (linearity note, "Cost")
    * - DR-9 benches probed unreachable nets
      - vout and vx labelled in the top cell, size faults patch design/sizes.toml
      - partly: vout and vx are ports labelled in dac_array's top cell (``test_every_port_labelled``, lvs) and nets of the adc_core schematic that the conversion and linearity benches read; the linearity bench fails with a message on a netlist without vout, a garbled netlist and a missing environment (``test_the_command_fails_without_vout``, ``test_the_command_fails_on_a_garbled_netlist``, ``test_the_command_fails_without_its_environment``); adc_core's layout is not built yet
@@ -61,6 +61,9 @@ Design review
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
      - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
+   * - DR-21 the supply hand check counted 13 decisions and credited returned power
+     - decisions counted from the bench's compare edges, each side's C1 fall from its own waveform, and a source that takes power back counted as zero
+     - the supply bench's second method counts ten decisions a conversion from its compare edges and takes each side's fall from its own C1 node, 1.12 V on each side at mid-scale and 1.110 V against 1.119 V near vrefp at tt, and its sum lies within 1.2 % of core_power_uw at tt (supply note, "Second method"; ``test_the_c1_and_cmp_out_terms_follow_the_drops``); core_power_uw counts vrefn and vcm, which take power back, as zero and prints net_power_uw beside it (``test_a_source_that_takes_power_back_counts_as_zero``), with each source's sign taken from a resistor deck in ngspice (``test_each_source_delivers_the_power_of_its_resistors``)
 
 Second review
 -------------

@@ -2,6 +2,8 @@
 import math
 import os
 import resource
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +42,75 @@ def load_table(path):
         return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path}: not a table of numbers ({error})") from None
+
+
+def read_waveforms(path, wanted):
+    """The columns of an ngspice wrdata file with its vector names, by name.
+
+    A missing file, a word among the numbers, a value that is not finite, a
+    missing column or a time that does not increase fails.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such file") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path}: no waveform")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a line is not numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path}: rows do not have the {len(names)} columns of the header")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: a value is not finite")
+    data = {name: rows[:, k] for k, name in enumerate(names)}
+    missing = [name for name in ["time", *wanted] if name not in data]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    if np.any(np.diff(data["time"]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return data
+
+
+def crossings(time_axis, values, level, rising):
+    above = values >= level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    t0, t1 = time_axis[edges], time_axis[edges + 1]
+    v0, v1 = values[edges], values[edges + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time_axis, values, at):
+    if at < time_axis[0] or at > time_axis[-1]:
+        raise BenchError(f"no waveform at {at * 1e9:.0f} ns")
+    return float(np.interp(at, time_axis, values))
+
+
+def run_post(name, folder, log, work):
+    """A deck's post script: work(folder, log text) gives the report and the analysis time.
+
+    A missing log, or any BenchError of the work, prints the reason and exits 1.
+    """
+    started = time.process_time()
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        try:
+            text = (folder / log).read_text()
+        except FileNotFoundError:
+            raise BenchError(f"{folder / log}: no such file") from None
+        report, analysis = work(folder, text)
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(report)
+    if analysis is not None:
+        print(f"step ngspice: {analysis:.1f} s of analysis")
+    print(f"step post: {time.process_time() - started:.2f} s of CPU")
+    return 0
 
 
 def print_steps(steps):

@@ -1,16 +1,14 @@
 import argparse
 import math
-import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from fogsize import behavioural, ngspice, render, sequencer, sizes
 from fogsize.cells import BIT_PORTS, BOTTOMS
-from fogsize.benches.common import BenchError
+from fogsize.benches.common import BenchError, crossings, read_waveforms, run_post, sample
 
 GENERATOR = "python3 -m fogsize.benches.conversion"
 INPUT_CODES = (24, 520, 1000)  # near each end and at mid-scale, each 8 codes into a 6-bit code
@@ -34,32 +32,39 @@ NUMBER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # DECK
 
-def inputs(design):
+def inputs(design, codes=INPUT_CODES):
     """Each input with its fraction of the range and its ideal code in every mode."""
     bit_weights, vin_weight = behavioural.nominal_weights(design)
     levels = behavioural.levels(bit_weights)
     found = []
-    for code in INPUT_CODES:
+    for code in codes:
         fraction = round((levels[code] + levels[code + 1]) / 2 / vin_weight, 6)
         ideal = {bits: behavioural.convert(fraction * vin_weight, bit_weights, bits) for bits in MODES}
         found.append({"code": code, "fraction": fraction, "ideal": ideal})
     return found
 
 
+def sequencer_context(design):
+    """What the shared macros of the sequencer need, for every deck that converts."""
+    return {
+        "vcm": design["assumptions"]["vcm"],
+        "ticks": sequencer.TICKS,
+        "bits": BIT_PORTS,
+        "code_nets": [name.replace("bit", "code") + "_d" for name in BIT_PORTS],
+        "buses": BUSES,
+        "inputs_analog": [f"{name}{k}" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
+        "inputs_logic": [f"{name}{k}_d" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
+    }
+
+
 def deck(design):
     probes = [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in (*RAIL_NETS, *INNER_NETS)]
     return render.environment().get_template("conversion.sp.j2").render(
         generator=GENERATOR,
-        vcm=design["assumptions"]["vcm"],
-        ticks=sequencer.TICKS,
         inputs=inputs(design),
-        bits=BIT_PORTS,
-        code_nets=[name.replace("bit", "code") + "_d" for name in BIT_PORTS],
-        buses=BUSES,
-        inputs_analog=[f"{name}{k}" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
-        inputs_logic=[f"{name}{k}_d" for _, name, width in BUSES for k in range(width - 1, -1, -1)],
         settings=SETTINGS,
         probes=probes,
+        **sequencer_context(design),
     )
 
 
@@ -85,7 +90,8 @@ def clock_events(tick, stop):
 
 # READING
 
-def read_log(text):
+def read_settings(text, names):
+    """The numbers that a run's log prints as `name = value`; every name asked for must be there and finite."""
     values = {}
     for line in text.splitlines():
         match = NUMBER_LINE.match(line)
@@ -96,78 +102,55 @@ def read_log(text):
             values[name] = float(number)
         except ValueError:
             raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
-    missing = [name for name in SETTINGS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"the run's log lacks {', '.join(missing)}")
-    for name in SETTINGS:
+    for name in names:
         if not math.isfinite(values[name]):
             raise BenchError(f"{name} is not finite")
-    if values["setting_input_range"] <= 0:
+    if values.get("setting_input_range", 1) <= 0:
         raise BenchError(f"setting_input_range = {values['setting_input_range']} is not a range")
-    bits = values["setting_bits"]
+    bits = values.get("setting_bits", 10)
     if bits != int(bits) or not 1 <= bits <= 10:
         raise BenchError(f"setting_bits = {bits} is not a mode of the converter")
-    ideal = {}
+    return values
+
+
+def numbered(values, stem):
+    """The values of stem_0, stem_1 and so on as whole numbers, in order, or None where none is there or one is missing."""
+    found = {}
     for name, value in values.items():
-        match = re.fullmatch(rf"setting_ideal_{int(bits)}_(\d+)", name)
+        match = re.fullmatch(rf"{stem}_(\d+)", name)
         if match:
-            ideal[int(match.group(1))] = int(value)
-    if not ideal or sorted(ideal) != list(range(len(ideal))):
-        raise BenchError(f"the run's log lacks the ideal codes of the {int(bits)}-bit mode")
+            found[int(match.group(1))] = int(value)
+    if not found or sorted(found) != list(range(len(found))):
+        return None
+    return [found[k] for k in sorted(found)]
+
+
+def read_log(text):
+    values = read_settings(text, SETTINGS)
+    bits = int(values["setting_bits"])
+    ideal = numbered(values, f"setting_ideal_{bits}")
+    if ideal is None:
+        raise BenchError(f"the run's log lacks the ideal codes of the {bits}-bit mode")
     return {
         "vdd": values["setting_vdd"],
         "vcm": values["setting_vcm"],
-        "bits": int(bits),
+        "bits": bits,
         "tick": values["setting_tick"],
         "input_range": values["setting_input_range"],
-        "ideal": [ideal[k] for k in sorted(ideal)],
+        "ideal": ideal,
         "analysis_s": ngspice.analysis_time(text),
     }
 
 
 def read_data(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such file") from None
-    if len(lines) < 3:
-        raise BenchError(f"{path}: no waveform")
-    names = lines[0].split()
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise BenchError(f"{path}: a line is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise BenchError(f"{path}: rows do not have the {len(names)} columns of the header")
-    if not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path}: a value is not finite")
-    data = {name: rows[:, k] for k, name in enumerate(names)}
-    wanted = ["time"] + [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in (*RAIL_NETS, *INNER_NETS)]
-    missing = [name for name in wanted if name not in data]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)}")
-    if np.any(np.diff(data["time"]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
-    return data
+    wanted = [f"v({net})" for net in LOGIC] + [f"v(xdut.{net})" for net in (*RAIL_NETS, *INNER_NETS)]
+    return read_waveforms(path, wanted)
 
 
 # MEASURES
-
-def crossings(time_axis, values, level, rising):
-    above = values >= level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    edges = edges[above[edges + 1] == rising]
-    t0, t1 = time_axis[edges], time_axis[edges + 1]
-    v0, v1 = values[edges], values[edges + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def sample(time_axis, values, at):
-    if at < time_axis[0] or at > time_axis[-1]:
-        raise BenchError(f"no waveform at {at * 1e9:.0f} ns")
-    return float(np.interp(at, time_axis, values))
-
 
 def codes(data, settings):
     """The code of each conversion, read half way through its end phase."""
@@ -375,23 +358,11 @@ def clock(arguments):
 
 
 def post(arguments):
-    started = time.process_time()
-    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        try:
-            log = (folder / LOG).read_text()
-        except FileNotFoundError:
-            raise BenchError(f"{folder / LOG}: no such file") from None
+    def work(folder, log):
         settings = read_log(log)
-        figures = measure(settings, read_data(folder / DATA))
-    except BenchError as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
-    sys.stdout.write(report(settings, figures))
-    if settings["analysis_s"] is not None:
-        print(f"step ngspice: {settings['analysis_s']:.1f} s of analysis")
-    print(f"step post: {time.process_time() - started:.2f} s of CPU")
-    return 0
+        return report(settings, measure(settings, read_data(folder / DATA))), settings["analysis_s"]
+
+    return run_post("conversion", arguments.folder, LOG, work)
 
 
 def main(argv=None):

@@ -41,17 +41,19 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design notes and the review table |
 
-`python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (doc/paper-comparison.md).
+`python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (the note "Comparison with the paper").
 
-`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (doc/sizing.md, design/sizes.toml). It characterises the kit's devices at three corners and the mismatch of M4, M6 and R1 at tt (fogsize.mismatch), and sizes M4 and M6 for the offset row.
+`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (the note "First-cut sizes" and design/sizes.toml). It characterises the kit's devices at three corners and the mismatch of M4, M6 and R1 at tt (fogsize.mismatch), and sizes M4 and M6 for the offset row.
 
 `python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries.
 
 `python3 -m fogsize.cells` renders the schematics of hold_array, dac_switches, vtc, tdc_flop, comparator and adc_core from the sizes.
 
-`make sequencer` compiles the sequencer for d_cosim into build/sequencer/. The conversion bench (doc/conversion.md) runs it against the adc_core schematic.
+`make sequencer` compiles the sequencer for d_cosim into build/sequencer/. The conversion bench (the note "Conversion bench") and the supply bench run it against the adc_core schematic.
 
-`python3 -m fogsize.benches.linearity` is the linearity bench, which signoff runs once for each corner and mismatch sample (doc/linearity.md). Its `steps` command compares the weights about vcm with large floating steps, and its `summary` command writes the worst figures of a signoff run to design/linearity.toml for the sizing note.
+`benches/supply.sp` is the supply bench, which signoff runs on adc_core at each corner with the sequencer, and its post script `python3 -m fogsize.benches.supply post` prints the core's power while it converts at 50 kS/s, each source's share, the idle period's leakage and the hand calculation beside them (the note "Supply bench").
+
+`python3 -m fogsize.benches.linearity` is the linearity bench, which signoff runs once for each corner and mismatch sample (the note "Linearity bench"). Its `steps` command compares the weights about vcm with large floating steps, and its `summary` command writes the worst figures of a signoff run to design/linearity.toml for the sizing note.
 
 `python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the extracted comparator once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
 
