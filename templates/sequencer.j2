@@ -1,4 +1,3 @@
-{# Timing, settings, references and the d_cosim sequencer that the conversion and supply decks share. #}
 {% macro timing(vcm, ticks) -%}
 .param vcm={{ vcm }}
 .param vrefn={vcm - input_range / 2}
