@@ -159,7 +159,7 @@ def test_a_pfet_leaks_far_more_hot_than_cold(extremes):
 # MIM
 
 def test_mim_reads_back_the_kit_constants(tt):
-    assert tt["mim_c_per_um2"] == pytest.approx(2e-15, rel=0.02)
+    assert tt["mim_c_per_um2"] == pytest.approx(2e-15, rel=0.02, abs=0)
     assert tt["mim_dw"] == pytest.approx(0.15e-6, rel=0.02)
 
 

@@ -14,12 +14,12 @@ def test_split_capacitor_is_32_31_at_ten_bits():
 
 def test_ktc_bound_against_hand_calculation():
     hand = 24 * 1.380649e-23 * 300 * 2 ** 20 / (0.25 * 33)
-    assert hand == pytest.approx(12.63e-15, rel=1e-3)
+    assert hand == pytest.approx(12.63e-15, rel=1e-3, abs=0)
     assert equations.ktc_bound(10, 300, 0.5) == pytest.approx(hand, rel=1e-3)
 
 
 def test_figure_of_merit_recomputes_the_paper():
-    assert equations.walden(7.29e-6, 9.5, 118e3) == pytest.approx(85.3e-15, rel=1e-3)
+    assert equations.walden(7.29e-6, 9.5, 118e3) == pytest.approx(85.3e-15, rel=1e-3, abs=0)
 
 
 def test_comparator_example_gives_a_tenth_of_the_printed_value():

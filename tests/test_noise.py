@@ -71,7 +71,7 @@ def test_the_levels_of_one_side():
     assert found["drop"] == pytest.approx(0.9, abs=2e-3)
     assert found["vr1"] == pytest.approx(0.25)
     # C1 from the discharge current over the slope: 1.5 uA over 3 mV/ns is 0.5 pF
-    assert found["c1"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert found["c1"] == pytest.approx(0.5e-12, rel=1e-3, abs=0)
     assert found["times"][-1] == pytest.approx(found["fired"])
 
 
@@ -134,7 +134,7 @@ def test_a_white_density_over_a_window_against_the_hand_value():
     # a white one-sided density S averaged over T has the variance S / (2 T)
     frequency = np.logspace(0, 12, 12 * 200 + 1)
     density = np.full_like(frequency, 1e-7)  # V/sqrt(Hz)
-    assert noise.windowed(frequency, density, 300e-9) == pytest.approx(1e-14 / 600e-9, rel=0.01)
+    assert noise.windowed(frequency, density, 300e-9) == pytest.approx(1e-14 / 600e-9, rel=0.01, abs=0)
 
 
 def spectra(density):
@@ -146,8 +146,8 @@ def test_the_ramp_term_adds_both_sides():
     levels = {"p": {"ramp": 300e-9}, "n": {"ramp": 300e-9}}
     found = noise.ramp_term(spectra({"p": 1e-7, "n": 2e-7}), levels)
     # the spectrum from 1 kHz to 10 GHz holds all but a few tenths of a percent of S / (2 T)
-    assert found["p"] == pytest.approx(1e-14 / 600e-9, rel=0.01)
-    assert found["n"] == pytest.approx(4e-14 / 600e-9, rel=0.01)
+    assert found["p"] == pytest.approx(1e-14 / 600e-9, rel=0.01, abs=0)
+    assert found["n"] == pytest.approx(4e-14 / 600e-9, rel=0.01, abs=0)
 
 
 def test_the_precharge_term_over_slope_and_gain():

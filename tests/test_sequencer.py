@@ -48,7 +48,7 @@ def top(target, bits):
 
 def test_master_period_at_50k():
     assert sequencer.master_period(SAMPLE_RATE, 10) == pytest.approx(96.1538e-9, rel=1e-6)
-    assert sequencer.master_period(SAMPLE_RATE, 1) == pytest.approx(312.5e-9, rel=1e-12)
+    assert sequencer.master_period(SAMPLE_RATE, 1) == pytest.approx(312.5e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("bits, ticks", [(10, 11), (6, 8), (1, 4)])

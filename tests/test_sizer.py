@@ -164,7 +164,7 @@ def test_the_shares_meet_the_noise_target(specification, data):
         ramp = sizer.comparator(specification, data, 0.9, share)
         assert ramp["noise"] <= target * (1 + 1e-9)
         terms = ramp["noise_terms"]
-        assert terms["ramp"] ** 2 + terms["precharge"] ** 2 == pytest.approx(share * ramp["noise"] ** 2, rel=1e-6)
+        assert terms["ramp"] ** 2 + terms["precharge"] ** 2 == pytest.approx(share * ramp["noise"] ** 2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
@@ -201,7 +201,7 @@ def test_the_cmp_out_load(data):
     tt = data["tt"]
     assert sizer.cmp_out_load(sizer.CMP_OUT_LOAD / 2, tt) == sizer.MIM_MIN_SIDE
     side = sizer.cmp_out_load(sizer.CMP_OUT_LOAD + 100e-15, tt)
-    assert (side + tt["mim_dw"] * 1e6) ** 2 * tt["mim_c_per_um2"] == pytest.approx(100e-15, rel=0.01)
+    assert (side + tt["mim_dw"] * 1e6) ** 2 * tt["mim_c_per_um2"] == pytest.approx(100e-15, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("scale", [0.9, 2.0])
