@@ -31,7 +31,8 @@ def analysis_time(log):
 
 # CORNER LIBRARY
 
-def library(process, res="nom", cap="nom", mismatch=False):
+def library_files(process, res="nom", cap="nom"):
+    """The combined library's files for one corner, its three parameter files first."""
     for kind, name, allowed in (("process", process, PROCESSES), ("res", res, PASSIVES), ("cap", cap, PASSIVES)):
         if name not in allowed:
             raise ValueError(f"unknown {kind} {name!r}, expected one of {', '.join(allowed)}")
@@ -42,6 +43,14 @@ def library(process, res="nom", cap="nom", mismatch=False):
     if not continuous.is_dir():
         raise ValueError(f"PDK_ROOT={root} holds no combined sky130A library at {continuous}")
 
+    parameters = (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}")
+    models = tuple(f"models_{name}" for name in MODEL_FILES)
+    return [continuous / f"{stem}.spice" for stem in parameters + models]
+
+
+def library(process, res="nom", cap="nom", mismatch=False):
+    files = library_files(process, res, cap)
+
     # The kit's .lib sections set these five before any include.
     lines = [
         f".param MC_MM_SWITCH={int(bool(mismatch))}",
@@ -50,10 +59,7 @@ def library(process, res="nom", cap="nom", mismatch=False):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
     ]
-    parameters = (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}")
-    models = tuple(f"models_{name}" for name in MODEL_FILES)
-    for stem in parameters + models:
-        lines.append(f'.include "{continuous / stem}.spice"')
+    lines += [f'.include "{path}"' for path in files]
     return "\n".join(lines) + "\n"
 
 

@@ -127,6 +127,36 @@ def test_the_library_follows_the_kits_section():
     assert our_includes == kit_includes
 
 
+def section_includes(library_file, name):
+    """The files that one .lib section of a kit library includes, resolved from the library's folder."""
+    found = re.search(rf"^\.lib {name}[ \t]*\n(.*?)^\.endl {name}\b", library_file.read_text(), re.MULTILINE | re.DOTALL)
+    assert found, f"{library_file}: no .lib {name} section"
+    includes = []
+    for line in found.group(1).splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            includes.append((library_file.parent / words[1].strip().strip("\"'")).resolve())
+    return includes
+
+
+def test_the_tt_files_are_the_continuous_files_of_the_kits_tt_section():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    # Not libs.tech/ngspice/sky130.lib.spice, whose sections load the older binned models.
+    combined = (Path(root) / "sky130A" / "libs.tech" / "combined").resolve()
+    library_file = combined / "sky130.lib.spice"
+    assert library_file.is_file(), f"{library_file}: no such file"
+    includes = section_includes(library_file, "tt")
+
+    ours = [path.resolve() for path in ngspice.library_files("tt")]
+    assert ours == [path for path in includes if path.parent == combined / "continuous"]
+    assert all(path.is_file() for path in ours)
+
+    # the rest are the legacy discrete models (RF, vpp caps, SONOS, SRAM), none of which the cells use
+    left_out = {path.relative_to(combined).parts[0] for path in includes if path not in ours}
+    assert left_out == {"corners", "rescap"}
+
+
 def test_the_library_simulates_like_the_kits_section(tmp_path):
     combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
     devices = (
