@@ -40,6 +40,14 @@ def test_the_bridge_equal_to_the_unit_gives_the_hand_case():
     found = linearity.measure(values_of(ideal(bridge=1.0)[0]), VCM, RANGE)
     assert found["dnl_signed"] == pytest.approx(0.941, abs=0.001)
     assert found["dnl_code"] % 32 == 31
+    assert found["carry_31_lsb"] == pytest.approx(0.941, abs=0.001)
+
+
+def test_the_weights_are_printed_in_lsb_of_the_msb_side():
+    found = linearity.measure(values_of(ideal(bridge=1.0)[0]), VCM, RANGE)
+    assert found["weights_lsb"][5] == pytest.approx(32) and found["weights_lsb"][9] == pytest.approx(512)
+    printed = dict(line.split(" = ") for line in linearity.report(found).splitlines() if " = " in line)
+    assert float(printed["weight_bit5"]) == pytest.approx(32) and float(printed["carry_31_lsb"]) > 0.9
 
 
 def test_a_dnl_just_past_the_row():
@@ -196,7 +204,7 @@ def test_the_schematic_weights_follow_the_mim_areas(measured):
 
 def test_the_command_prints_its_figures(measured):
     _, out = measured
-    for name in ("dnl_lsb", "inl_lsb", "enob_bits", "vin_units"):
+    for name in ("dnl_lsb", "inl_lsb", "enob_bits", "vin_units", "carry_31_lsb", "weight_bit0"):
         assert f"\n{name} = " in "\n" + out
 
 

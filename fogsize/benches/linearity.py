@@ -84,6 +84,8 @@ def measure(values, vcm, input_range):
         "vin_ratio": vin_weight / total,
         "bias_vout": values["bias_vout"],
         "bias_vx": values["bias_vx"],
+        "carry_31_lsb": float(behavioural.carry_dnl(dnl, 31)),
+        "weights_lsb": bit_weights / (bit_weights[5] / 32),
     }
 
 
@@ -99,6 +101,8 @@ def report(figures):
         f"inl_code = {figures['inl_code']}",
         f"enob_bits = {figures['enob_bits']:.4f}",
         f"vin_units = {figures['vin_ratio'] * UNITS_SEEN:.5f}",
+        f"carry_31_lsb = {figures['carry_31_lsb']:.5f}",
+        *(f"weight_bit{k} = {weight:.6f}" for k, weight in enumerate(figures["weights_lsb"])),
     ]
     return "\n".join(lines) + "\n"
 
