@@ -45,8 +45,12 @@ class Conversion:
 
 # CLOCKING
 
+def phase_period(sample_rate, bits):
+    return 1 / (sample_rate * (bits + 3))
+
+
 def master_period(sample_rate, bits):
-    return 1 / (TICKS * sample_rate * (bits + 3))
+    return phase_period(sample_rate, bits) / TICKS
 
 
 def compare_ticks(sample_rate, bits, compare_min=COMPARE_MIN):
@@ -59,6 +63,10 @@ def compare_ticks(sample_rate, bits, compare_min=COMPARE_MIN):
             f" and {bits} bits, but only 1 to {TICKS - 1} fit after the tick that switches the bit"
         )
     return ticks
+
+
+def compare_window(sample_rate, bits, compare_min=COMPARE_MIN):
+    return compare_ticks(sample_rate, bits, compare_min) * master_period(sample_rate, bits)
 
 
 # TRACE PARSING

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fogsize import behavioural, characterise, equations, mismatch, sizes
+from fogsize import behavioural, characterise, equations, mismatch, sequencer, sizes
 
 GENERATOR = "python3 -m fogsize size"
 
@@ -15,8 +15,6 @@ FLOP_DELAY = 150e-9  # clock to settled output, taken from the decision time
 NONOVERLAP = 5e-9  # gate delays between the phase edge and the bottom-plate switches
 CMP_OUT_LOAD = 25e-15  # M6's drain, M7 and the sharpener's gates on each cmp_out
 DRIVER_COUNT = 40  # control inverters of the switches, minimum hvt devices
-MASTER_TICKS = 16  # master clock periods a phase
-COMPARE_MIN = 1e-6  # compare stays high at least this long in every mode
 SEEDS = tuple(range(1, 41))  # the 40 mismatch samples
 SIGMA_SAMPLES = 2000
 
@@ -207,9 +205,12 @@ SWITCH_P = "sky130_fd_pr__pfet_01v8"
 
 def settling_budget(corner, decision_time):
     bits = corner.params["bits"]
-    phase = 1 / (corner.params["sample_rate"] * (bits + 3))
-    tick = phase / MASTER_TICKS
-    compare = math.ceil(round(max(COMPARE_MIN, decision_time) / tick, 6)) * tick
+    sample_rate = corner.params["sample_rate"]
+    phase = sequencer.phase_period(sample_rate, bits)
+    try:
+        compare = sequencer.compare_window(sample_rate, bits, max(sequencer.COMPARE_MIN, decision_time))
+    except ValueError as error:
+        raise SizingError(f"corner {corner.name}: {error}, which leaves no time to settle") from None
     settle = phase - compare - NONOVERLAP
     if settle <= 0:
         raise SizingError(f"corner {corner.name}: a {compare * 1e9:.0f} ns compare window leaves no time to settle in a {phase * 1e9:.0f} ns phase")

@@ -49,11 +49,16 @@ def top(target, bits):
 def test_master_period_at_50k():
     assert sequencer.master_period(SAMPLE_RATE, 10) == pytest.approx(96.1538e-9, rel=1e-6)
     assert sequencer.master_period(SAMPLE_RATE, 1) == pytest.approx(312.5e-9, rel=1e-12, abs=0)
+    assert sequencer.phase_period(SAMPLE_RATE, 10) == sequencer.TICKS * sequencer.master_period(SAMPLE_RATE, 10)
 
 
 @pytest.mark.parametrize("bits, ticks", [(10, 11), (6, 8), (1, 4)])
 def test_compare_ticks_at_50k(bits, ticks):
     assert sequencer.compare_ticks(SAMPLE_RATE, bits) == ticks
+
+
+def test_compare_window_is_whole_ticks_at_50k():
+    assert sequencer.compare_window(SAMPLE_RATE, 10) == pytest.approx(11 / 16 / (SAMPLE_RATE * 13), rel=1e-12, abs=0)
 
 
 def test_a_window_of_exactly_whole_ticks_does_not_round_up():

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from fogsize import characterise, equations, mismatch, sizer, spec
+from fogsize import characterise, equations, mismatch, sequencer, sizer, spec
 from fogsize.__main__ import main
 
 
@@ -128,7 +128,7 @@ def test_compare_window_holds_the_decision_time_in_every_mode(specification):
                                      params={**specification.corner("ss_cold").params, "bits": bits})
         _, phase, compare = sizer.settling_budget(corner, 1e-6)
         assert compare >= 1e-6
-        assert compare - phase / sizer.MASTER_TICKS < 1e-6
+        assert compare - sequencer.master_period(corner.params["sample_rate"], bits) < 1e-6
 
 
 # COMPARATOR
