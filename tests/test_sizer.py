@@ -1,10 +1,16 @@
 import dataclasses
+import importlib
 import math
+from pathlib import Path
 
 import pytest
 
 from fogsize import characterise, equations, mismatch, sequencer, sizer, spec
 from fogsize.__main__ import main
+from fogsize.sizer import stages
+
+# sizer.comparator is the function, so the module is found by its full name.
+comparator_module = importlib.import_module("fogsize.sizer.comparator")
 
 
 @pytest.fixture(scope="module")
@@ -15,16 +21,13 @@ def specification():
 @pytest.fixture(scope="module")
 def data(specification, tmp_path_factory):
     devices = sizer.characterisation_devices(specification)
-    corners = [specification.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
-    return characterise.characterise_all(corners, devices, tmp_path_factory.mktemp("size"))
+    return stages.characterisation(specification, devices, tmp_path_factory.mktemp("size"))
 
 
 @pytest.fixture(scope="module")
 def coefficients(specification, data, tmp_path_factory):
     devices = sizer.characterisation_devices(specification)
-    squares = sizer.comparator_for_noise(specification, data, sizer.VCM)["squares"]
-    return mismatch.run(sizer.mismatch_devices(devices, data, squares, sizer.VCM), specification.corner("tt"),
-                        tmp_path_factory.mktemp("mismatch"))
+    return stages.mismatch_run(specification, devices, data, tmp_path_factory.mktemp("mismatch"))
 
 
 def with_params(specification, **params):
@@ -172,7 +175,7 @@ def test_the_least_charge_in_any_order(specification, data, monkeypatch, order):
     candidates = [{"c1": 2e-12, "c_out": 1e-13, "dvout_fast": 0.9}, {"c1": 1e-12, "c_out": 5e-13, "dvout_fast": 0.9},
                   {"c1": 1.5e-12, "c_out": 1e-13, "dvout_fast": 0.9}]
     shares = iter([candidates[k] for k in order] + [candidates[0]] * len(sizer.NOISE_SHARES))
-    monkeypatch.setattr(sizer, "comparator", lambda *arguments: next(shares))
+    monkeypatch.setattr(comparator_module, "comparator", lambda *arguments: next(shares))
     # charge 1.5 pF 0.9 V + 0.1 pF 1.98 V is the least of the three
     assert sizer.comparator_for_noise(specification, data, 0.9)["c1"] == 1.5e-12
 
@@ -193,7 +196,7 @@ def test_the_worst_noise_corner_in_either_order(specification, data, monkeypatch
             found["ramp"] = 2 * max(real(data, specification.corner(name), squares, vcm)["ramp"]
                                     for name in ("tt", "ss_cold", "ff_hot"))
         return found
-    monkeypatch.setattr(sizer, "noise_terms", terms)
+    monkeypatch.setattr(comparator_module, "noise_terms", terms)
     assert sizer.comparator(specification, data, 0.9, 0.8)["noise_corner"] == worst
 
 
@@ -237,6 +240,36 @@ def test_power_row_too_low_fails(specification, data, coefficients):
     devices = sizer.characterisation_devices(specification)
     with pytest.raises(sizer.SizingError, match="core power"):
         sizer.size(with_limit(specification, "core_power", 1.0), data, devices, coefficients)
+
+
+def test_the_blocks_run_no_stage(specification, data, coefficients, monkeypatch):
+    def refuse(*arguments):
+        raise AssertionError("a block ran ngspice")
+
+    monkeypatch.setattr(characterise, "characterise_all", refuse)
+    monkeypatch.setattr(mismatch, "run", refuse)
+    devices = sizer.characterisation_devices(specification)
+    assert sizer.size(specification, data, devices, coefficients)[0].device == "C_U"
+
+
+def test_the_stages_run_in_order_before_the_blocks(specification, data, coefficients, tmp_path, monkeypatch):
+    # every pass returns the first pass's data, so M4 and M6 settle on the second
+    calls = []
+
+    def characterised(corners, devices, folder):
+        calls.append(Path(folder).name)
+        return data
+
+    def measured(devices, corner, folder):
+        calls.append(Path(folder).name)
+        return coefficients
+
+    monkeypatch.setattr(characterise, "characterise_all", characterised)
+    monkeypatch.setattr(mismatch, "run", measured)
+    choices, found = sizer.run(specification, tmp_path)
+    assert calls == ["pass_0", "mismatch", "pass_1"]
+    assert found is data
+    assert choices[-1].device == "core power"
 
 
 def test_missing_and_garbled_specification_fail(tmp_path, capsys):
@@ -332,6 +365,6 @@ def test_a_source_outside_the_sweep_fails(data):
 
 
 def test_sizing_that_does_not_settle_fails(specification, tmp_path, monkeypatch):
-    monkeypatch.setattr(sizer, "OFFSET_PASSES", 1)
+    monkeypatch.setattr(stages, "OFFSET_PASSES", 1)
     with pytest.raises(sizer.SizingError, match="still changed after 1 characterisations"):
         sizer.run(specification, tmp_path)

@@ -1,0 +1,148 @@
+import math
+
+import numpy as np
+
+from fogsize import behavioural, equations, sizes
+from fogsize.sizer import (BOLTZMANN, DNL_MARGIN, GRID, KTC_MARGIN, MIM_MAX_SIDE, MIM_MIN_SIDE, SEEDS,
+                           SIGMA_SAMPLES, Choice, SizingError, kelvin, mim_capacitance, up)
+
+
+# UNIT CAPACITOR
+def unit_capacitor(spec, data, seeds=SEEDS):
+    hot = max(spec.corners.values(), key=lambda corner: corner.temp)
+    bits = hot.params["bits"]
+    low = min(data.values(), key=lambda corner_data: corner_data["mim_c_per_um2"])
+    dw_low = low["mim_dw"] * 1e6
+    dw_nom = sizes.MIM_DW_UM["nom"]
+
+    # kT/C bound at the hottest corner, on the lowest capacitance
+    ktc = KTC_MARGIN * equations.ktc_bound(bits, kelvin(hot.temp), hot.params["input_range"])
+    side_ktc = math.sqrt(ktc / low["mim_c_per_um2"]) - dw_low
+
+    # matching: the smallest square unit whose worst sample stays inside the
+    # margin, on the smallest effective area of the cap corners
+    target = spec.limit("dnl") / DNL_MARGIN
+    dw_small = min(corner_data["mim_dw"] for corner_data in data.values()) * 1e6
+
+    def worst(side, dw=dw_small):
+        area = (side + dw) ** 2
+        bridge_area = area * 2 ** (bits // 2) / (2 ** (bits // 2) - 1)
+        return behavioural.monte_carlo(area, bridge_area, seeds, bits=bits)[0].max()
+
+    side_matching = MIM_MIN_SIDE
+    while worst(side_matching) > target:
+        side_matching = round(side_matching + 0.1, 2)
+        if side_matching > MIM_MAX_SIDE:
+            raise SizingError(f"no MIM unit up to {MIM_MAX_SIDE} um keeps the worst DNL of {len(seeds)} samples under {target:.2f} LSB")
+    while side_matching > MIM_MIN_SIDE and worst(round(side_matching - GRID, 2)) <= target:
+        side_matching = round(side_matching - GRID, 2)
+
+    candidates = {
+        "MIM minimum side": MIM_MIN_SIDE,
+        f"kT/C bound x{KTC_MARGIN:g} at {hot.temp:g} C": up(side_ktc),
+        f"worst DNL of {len(seeds)} samples under {target:.2f} LSB": side_matching,
+    }
+    set_by, side = max(candidates.items(), key=lambda item: item[1])
+
+    area = (side + dw_nom) ** 2
+    bridge_area = area * 2 ** (bits // 2) / (2 ** (bits // 2) - 1)
+    _, midscale = behavioural.monte_carlo(area, bridge_area, range(1000, 1000 + SIGMA_SAMPLES), bits=bits)
+    c_low = mim_capacitance(side, side, low)
+    by_corner = {cap: round(float(worst(side, dw)), 4) for cap, dw in sizes.MIM_DW_UM.items()}
+    margins = {
+        "kt/c": c_low / ktc * KTC_MARGIN,
+        "dnl": spec.limit("dnl") / max(by_corner.values()),
+    }
+    return Choice(
+        device="C_U",
+        size=f"w {side:.2f} l {side:.2f} um",
+        set_by=set_by,
+        margin=float(min(margins.values())),
+        values={
+            "w": round(side, 2), "l": round(side, 2),
+            "effective_area_um2": round(area, 3),
+            "ktc_bound_fF": round(ktc / KTC_MARGIN * 1e15, 3),
+            "c_low_fF": round(c_low * 1e15, 3),
+            "sigma_dnl_511": round(float(np.std(midscale)), 4),
+            "sigma_dnl_511_formula": round(equations.sigma_dnl_midscale(area, bits), 4),
+            "worst_dnl_40": by_corner["nom"],
+            "worst_dnl_40_by_cap_corner": by_corner,
+            "candidates": {name: round(value, 2) for name, value in candidates.items()},
+        },
+    )
+
+
+# BRIDGE CAPACITOR
+def bridge_capacitor(unit, vx_parasitic, bits=10):
+    """C_S = (2^(N/2) C_U + C_PX) / (2^(N/2) - 1), drawn on effective dimensions."""
+    units = 2 ** (bits // 2)
+    dw = sizes.MIM_DW_UM["nom"]
+    unit_area = sizes.effective_area(unit["w"], unit["l"])
+    target = (units * unit_area + vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)) / (units - 1)
+    side = math.sqrt(target)
+
+    best = None
+    for w in (round(side - dw + k * GRID, 2) for k in range(-3, 4)):
+        l = round(target / (w + dw) - dw, 2)
+        error = (w + dw) * (l + dw) / target - 1
+        if best is None or abs(error) < abs(best[2]):
+            best = (w, l, error)
+    w, l, error = best
+
+    corners = {}
+    for cap, dw_corner in sizes.MIM_DW_UM.items():
+        ratio = sizes.effective_area(w, l, cap) / sizes.effective_area(unit["w"], unit["l"], cap)
+        ideal = target / unit_area
+        corners[cap] = round(ratio / ideal - 1, 5)
+    return Choice(
+        device="C_S",
+        size=f"w {w:.2f} l {l:.2f} um",
+        set_by=f"(2^(N/2) C_U + C_PX) / (2^(N/2) - 1) with C_PX {vx_parasitic * 1e15:g} fF",
+        margin=float("nan"),
+        values={
+            "w": w, "l": l,
+            "effective_area_um2": round((w + dw) * (l + dw), 4),
+            "target_area_um2": round(target, 4),
+            "area_error": round(error, 6),
+            "ratio_error_by_cap_corner": corners,
+            "vx_parasitic_fF": vx_parasitic * 1e15,
+        },
+    )
+
+
+# HOLD LOAD
+# The comparator's reference input sits on its own node with the capacitance
+# that vout sees, so M4's channel charge moves both inputs alike at compare.
+def hold_load(spec, data, unit, bridge, vx_parasitic=0.0):
+    """2^(N/2) + 1 units of the unit's geometry, against the MSB units plus C_S in series with the LSB side."""
+    hot = max(spec.corners.values(), key=lambda corner: corner.temp)
+    units = 2 ** (hot.params["bits"] // 2)
+    parasitic_area = vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)
+    errors = {}
+    for cap in sizes.MIM_DW_UM:
+        unit_area = sizes.effective_area(unit["w"], unit["l"], cap)
+        bridge_area = sizes.effective_area(bridge["w"], bridge["l"], cap)
+        lsb_side = units * unit_area + parasitic_area
+        vout_area = units * unit_area + bridge_area * lsb_side / (bridge_area + lsb_side)
+        errors[cap] = round((units + 1) * unit_area / vout_area - 1, 6)
+    c_hold = (units + 1) * mim_capacitance(unit["w"], unit["l"], data[hot.name])
+    return Choice(
+        device="hold load",
+        size=f"{units + 1} x w {unit['w']:.2f} l {unit['l']:.2f} um",
+        set_by=f"2^(N/2) + 1 units, the capacitance that vout sees, with C_PX {vx_parasitic * 1e15:g} fF",
+        margin=float("nan"),
+        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "capacitance_error_by_cap_corner": errors,
+                "pf_hot": round(c_hold * 1e12, 3),
+                "ktc_uv_hot": round(math.sqrt(BOLTZMANN * kelvin(hot.temp) / c_hold) * 1e6, 1)},
+    )
+
+
+# MIM ARRAY
+def mim_array(capacitance, data):
+    """Square MIM units, at most 30 um a side, that together give the capacitance at this corner."""
+    count = 1
+    while True:
+        side = math.sqrt(capacitance / count / data["mim_c_per_um2"]) - data["mim_dw"] * 1e6
+        if side <= MIM_MAX_SIDE:
+            return up(side), count
+        count += 1
