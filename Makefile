@@ -17,8 +17,11 @@ build/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	mkdir -p build && touch $@
 
-size:
-	$(PYTHON) -m fogsize size --folder build/size
+# The ngspice iteration: every candidate is built and measured in its own tree
+# under build/iteration, and the chosen corrections go into design/iteration.toml.
+size: install
+	$(PYTHON) -m fogsize.sizer.iteration --folder build/iteration
+	$(MAKE) --no-print-directory views
 
 # Once outside CI: the noise bench's decisions with trnoise, which does not
 # repeat under a seed, against the density that the seeded bench uses.
@@ -27,7 +30,7 @@ characterise: install
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
-SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
+SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --record design/iteration.toml --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
 
 render:
 	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches

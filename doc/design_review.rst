@@ -45,7 +45,7 @@ Design review
      - not built yet: carry bench
    * - DR-11 fault entries landed before they could be caught
      - each entry comes with its part, patches a source and rebuilds
-     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch design/sizes.toml and rebuild the cells with ``make render``; open_bottom_plate_dnl stands in signoff/pending
+     - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch the array's writer and the cell renderer, not design/sizes.toml, so that a resize leaves them applicable, and every patch is applied with ``patch --dry-run -p1`` in pytest (``test_every_patch_applies_to_the_tree``); open_bottom_plate_dnl stands in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
      - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges, in both directions of the decision, as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout

@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from fogsize import extracted, paper, sizer, spec
+from fogsize.sizer import iteration
 
 
 def equations(arguments):
@@ -27,14 +28,17 @@ def weights(arguments):
 def size(arguments):
     try:
         specification = spec.load(arguments.spec)
-        choices, _ = sizer.run(specification, Path(arguments.folder), arguments.vx_parasitic * 1e-15)
-    except (spec.SpecError, sizer.SizingError) as error:
+        corrections = iteration.read_record(arguments.record) if arguments.record else sizer.first_cut()
+        if arguments.vx_parasitic is not None:
+            corrections["vx_parasitic_ff"] = arguments.vx_parasitic
+        choices, _ = sizer.run(specification, Path(arguments.folder), corrections)
+    except (spec.SpecError, sizer.SizingError, iteration.IterationError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     table = sizer.render_table(choices)
     sys.stdout.write(table)
     if arguments.sizes:
-        Path(arguments.sizes).write_text(sizer.render_toml(choices, arguments.spec))
+        Path(arguments.sizes).write_text(sizer.render_toml(choices, arguments.spec, corrections, arguments.record))
     if arguments.doc:
         measured = None
         if arguments.measured:
@@ -43,7 +47,8 @@ def size(arguments):
             except (OSError, tomllib.TOMLDecodeError) as error:
                 print(f"size: {arguments.measured}: {error}", file=sys.stderr)
                 return 1
-        Path(arguments.doc).write_text(sizer.render_document(choices, table, measured))
+        record = tomllib.loads(Path(arguments.record).read_text()) if arguments.record else None
+        Path(arguments.doc).write_text(sizer.render_document(choices, table, measured, record, corrections))
     return 0
 
 
@@ -55,8 +60,10 @@ def main(argv=None):
     table.set_defaults(run=equations)
     sizing = commands.add_parser("size", help="first-cut device sizes from the specification")
     sizing.add_argument("--spec", default=str(spec.SPEC))
-    sizing.add_argument("--vx-parasitic", type=float, default=0.0, metavar="FF",
-                        help="parasitic capacitance on vx, in fF, that the bridge capacitor absorbs")
+    sizing.add_argument("--vx-parasitic", type=float, metavar="FF",
+                        help="parasitic capacitance on vx, in fF, that the bridge capacitor absorbs, over the record's")
+    sizing.add_argument("--record", metavar="FILE",
+                        help="the ngspice iteration's record, whose chosen corrections apply to the first cut")
     sizing.add_argument("--folder", default="build/size", help="run folder of the characterisation")
     sizing.add_argument("--sizes", metavar="FILE", help="write the sizes to FILE")
     sizing.add_argument("--doc", metavar="FILE", help="write the sizing note to FILE")

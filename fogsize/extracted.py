@@ -4,6 +4,8 @@ from collections import defaultdict
 import numpy as np
 
 from fogsize import behavioural, sizes
+from fogsize.sizer import SizingError
+from fogsize.sizer.array import bridge_trim
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
@@ -95,13 +97,27 @@ def bit_weights(weight, bits=10):
 
 
 def report(text, cell="dac_array", cap="nom"):
-    weight = weights(capacitors(subcircuit(text, cell), cap))
+    found = capacitors(subcircuit(text, cell), cap)
+    weight = weights(found)
     bits = bit_weights(weight)
     dnl, inl = behavioural.linearity(bits)
     lsb = bits[5] / 32
     lines = [f"{net} = {weight[net] / lsb:.4f}" for net in sorted(weight) if net != "vss"]
     for code in (31, 63, 127, 255, 511, 767):
         lines.append(f"dnl_{code} = {behavioural.carry_dnl(dnl, code):.4f}")
+
+    # the bridge trim: C_S and C_PX in units of the MSB side's unit
+    bridge = sum(farads for a, b, farads in found if {a, b} == {"vx", "vout"})
+    unit = sum(farads for a, b, farads in found if {a, b} == {"bottom5", "vout"})
+    if bridge <= 0 or unit <= 0:
+        raise NetlistError("no capacitance between vx and vout or between bottom5 and vout")
+    try:
+        parasitic = bridge_trim(list(bits), bridge / unit)
+    except SizingError as error:
+        raise NetlistError(str(error)) from None
+    lines.append(f"bridge_units = {bridge / unit:.5f}")
+    lines.append(f"vx_parasitic_units = {parasitic:.5f}")
+    lines.append(f"bridge_trimmed_units = {(32 + parasitic) / 31:.5f}")
     worst = int(np.abs(dnl).argmax())
     lines.append(f"dnl_worst = {dnl[worst]:.4f}")
     lines.append(f"dnl_worst_code = {worst + 1}")

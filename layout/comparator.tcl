@@ -11,10 +11,10 @@ set pfet_01v8_hvt_2000_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_0
 load comparator
 
 # PLACEMENT
-box values -25790 0 -25790 0
+box values -62462 0 -62462 0
 getcell vtc  child 0 0
 identify xsignal
-box values 25790 0 25790 0
+box values 62462 0 62462 0
 getcell vtc h child 0 0
 identify xreference
 box values -4890 677 -4890 677
@@ -23,38 +23,38 @@ identify xcompare_invn
 box values -4490 2428 -4490 2428
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xcompare_invp
-box values -5090 7304 -5090 7304
+box values -5090 6924 -5090 6924
 getcell tdc_flop  child 0 0
 identify xflop
 
 # WIRING
-box values -5750 4925 5750 5005
+box values -5750 4545 5750 4625
 paint metal3
-box values -5750 5165 5750 5245
+box values -5750 4785 5750 4865
 paint metal3
-box values -5750 6845 5750 6925
+box values -5750 6465 5750 6545
 paint metal3
-box values -5750 4205 5750 4285
+box values -5750 3825 5750 3905
 paint metal3
-box values -5770 6365 -5640 6445
+box values -5770 5985 -5640 6065
 paint metal3
-box values -5770 4445 -5640 4525
+box values -5770 4065 -5640 4145
 paint metal3
-box values -5770 4685 -5640 4765
+box values -5770 4305 -5640 4385
 paint metal3
-box values -5770 6605 -5640 6685
+box values -5770 6225 -5640 6305
 paint metal3
-box values -5770 5405 -5640 5485
+box values -5770 5025 -5640 5105
 paint metal3
-box values 5640 6365 5770 6445
+box values 5640 5985 5770 6065
 paint metal3
-box values 5640 4445 5770 4525
+box values 5640 4065 5770 4145
 paint metal3
-box values 5640 4685 5770 4765
+box values 5640 4305 5770 4385
 paint metal3
-box values 5640 6605 5770 6685
+box values 5640 6225 5770 6305
 paint metal3
-box values 5640 5405 5770 5485
+box values 5640 5025 5770 5105
 paint metal3
 box values -4830 1947 -4150 2067
 paint nsubdiff
@@ -266,7 +266,7 @@ box values -4790 1667 -3740 1747
 paint metal3
 box values -3930 1187 -3540 1267
 paint metal3
-box values -3610 1227 -3570 4965
+box values -3610 1227 -3570 4585
 paint metal2
 box values -3620 1197 -3560 1257
 paint via2
@@ -274,15 +274,15 @@ box values -3630 1197 -3550 1257
 paint metal2
 box values -3630 1197 -3550 1257
 paint metal3
-box values -3620 4935 -3560 4995
+box values -3620 4555 -3560 4615
 paint via2
-box values -3630 4935 -3550 4995
+box values -3630 4555 -3550 4615
 paint metal2
-box values -3630 4935 -3550 4995
+box values -3630 4555 -3550 4615
 paint metal3
 box values -3930 1427 -3380 1507
 paint metal3
-box values -3450 1467 -3410 5205
+box values -3450 1467 -3410 4825
 paint metal2
 box values -3460 1437 -3400 1497
 paint via2
@@ -290,15 +290,15 @@ box values -3470 1437 -3390 1497
 paint metal2
 box values -3470 1437 -3390 1497
 paint metal3
-box values -3460 5175 -3400 5235
+box values -3460 4795 -3400 4855
 paint via2
-box values -3470 5175 -3390 5235
+box values -3470 4795 -3390 4855
 paint metal2
-box values -3470 5175 -3390 5235
+box values -3470 4795 -3390 4855
 paint metal3
 box values -3930 1667 -3220 1747
 paint metal3
-box values -3290 1707 -3250 6885
+box values -3290 1707 -3250 6505
 paint metal2
 box values -3300 1677 -3240 1737
 paint via2
@@ -306,15 +306,15 @@ box values -3310 1677 -3230 1737
 paint metal2
 box values -3310 1677 -3230 1737
 paint metal3
-box values -3300 6855 -3240 6915
+box values -3300 6475 -3240 6535
 paint via2
-box values -3310 6855 -3230 6915
+box values -3310 6475 -3230 6535
 paint metal2
-box values -3310 6855 -3230 6915
+box values -3310 6475 -3230 6535
 paint metal3
 box values -3930 947 -3060 1027
 paint metal3
-box values -3130 987 -3090 4245
+box values -3130 987 -3090 3865
 paint metal2
 box values -3140 957 -3080 1017
 paint via2
@@ -322,164 +322,164 @@ box values -3150 957 -3070 1017
 paint metal2
 box values -3150 957 -3070 1017
 paint metal3
-box values -3140 4215 -3080 4275
+box values -3140 3835 -3080 3895
 paint via2
-box values -3150 4215 -3070 4275
+box values -3150 3835 -3070 3895
 paint metal2
-box values -3150 4215 -3070 4275
+box values -3150 3835 -3070 3895
 paint metal3
-box values -5780 6605 -5480 6685
+box values -5780 6225 -5480 6305
 paint metal3
-box values -5550 6645 -5510 8231
+box values -5550 6265 -5510 7851
 paint metal2
-box values -5560 6615 -5500 6675
+box values -5560 6235 -5500 6295
 paint via2
-box values -5570 6615 -5490 6675
+box values -5570 6235 -5490 6295
 paint metal2
-box values -5570 6615 -5490 6675
+box values -5570 6235 -5490 6295
 paint metal3
-box values -5560 8201 -5500 8261
+box values -5560 7821 -5500 7881
 paint via2
-box values -5570 8201 -5490 8261
+box values -5570 7821 -5490 7881
 paint metal2
-box values -5570 8201 -5490 8261
+box values -5570 7821 -5490 7881
 paint metal3
-box values -5580 8191 -5280 8271
+box values -5580 7811 -5280 7891
 paint metal3
-box values 5480 6605 5780 6685
+box values 5480 6225 5780 6305
 paint metal3
-box values 5510 6645 5550 8471
+box values 5510 6265 5550 8091
 paint metal2
-box values 5500 6615 5560 6675
+box values 5500 6235 5560 6295
 paint via2
-box values 5490 6615 5570 6675
+box values 5490 6235 5570 6295
 paint metal2
-box values 5490 6615 5570 6675
+box values 5490 6235 5570 6295
 paint metal3
-box values 5500 8441 5560 8501
+box values 5500 8061 5560 8121
 paint via2
-box values 5490 8441 5570 8501
+box values 5490 8061 5570 8121
 paint metal2
-box values 5490 8441 5570 8501
+box values 5490 8061 5570 8121
 paint metal3
-box values 4960 8431 5580 8511
+box values 4960 8051 5580 8131
 paint metal3
-box values 5350 4245 5390 7991
+box values 5350 3865 5390 7611
 paint metal2
-box values 5340 4215 5400 4275
+box values 5340 3835 5400 3895
 paint via2
-box values 5330 4215 5410 4275
+box values 5330 3835 5410 3895
 paint metal2
-box values 5330 4215 5410 4275
+box values 5330 3835 5410 3895
 paint metal3
-box values 5340 7961 5400 8021
+box values 5340 7581 5400 7641
 paint via2
-box values 5330 7961 5410 8021
+box values 5330 7581 5410 7641
 paint metal2
-box values 5330 7961 5410 8021
+box values 5330 7581 5410 7641
 paint metal3
-box values 4960 7951 5420 8031
+box values 4960 7571 5420 7651
 paint metal3
-box values 5190 6885 5230 9431
+box values 5190 6505 5230 9051
 paint metal2
-box values 5180 6855 5240 6915
+box values 5180 6475 5240 6535
 paint via2
-box values 5170 6855 5250 6915
+box values 5170 6475 5250 6535
 paint metal2
-box values 5170 6855 5250 6915
+box values 5170 6475 5250 6535
 paint metal3
-box values 5180 9401 5240 9461
+box values 5180 9021 5240 9081
 paint via2
-box values 5170 9401 5250 9461
+box values 5170 9021 5250 9081
 paint metal2
-box values 5170 9401 5250 9461
+box values 5170 9021 5250 9081
 paint metal3
-box values 4960 9391 5260 9471
+box values 4960 9011 5260 9091
 paint metal3
-box values 4970 8191 5100 8271
+box values 4970 7811 5100 7891
 paint metal3
-box values -26350 -440 26350 -320
+box values -63022 -440 63022 -320
 paint psubdiff
-box values -26350 -440 26350 -320
+box values -63022 -440 63022 -320
 paint locali
-box values -26350 -440 26350 -320
+box values -63022 -440 63022 -320
 paint metal1
-box values -26350 15124 26350 15244
+box values -63022 14292 63022 14412
 paint psubdiff
-box values -26350 15124 26350 15244
+box values -63022 14292 63022 14412
 paint locali
-box values -26350 15124 26350 15244
+box values -63022 14292 63022 14412
 paint metal1
-box values -26350 -440 -26230 15244
+box values -63022 -440 -62902 14412
 paint psubdiff
-box values -26350 -440 -26230 15244
+box values -63022 -440 -62902 14412
 paint locali
-box values -26350 -440 -26230 15244
+box values -63022 -440 -62902 14412
 paint metal1
-box values 26230 -440 26350 15244
+box values 62902 -440 63022 14412
 paint psubdiff
-box values 26230 -440 26350 15244
+box values 62902 -440 63022 14412
 paint locali
-box values 26230 -440 26350 15244
+box values 62902 -440 63022 14412
 paint metal1
-box values -26307 -397 26307 -363
+box values -62979 -397 62979 -363
 paint psubdiffcont
-box values -26307 15167 26307 15201
+box values -62979 14335 62979 14369
 paint psubdiffcont
-box values -26307 -363 -26273 15167
+box values -62979 -363 -62945 14335
 paint psubdiffcont
-box values 26273 -363 26307 15167
+box values 62945 -363 62979 14335
 paint psubdiffcont
-box values -26307 -397 26307 -363
+box values -62979 -397 62979 -363
 paint viali
-box values -26307 15167 26307 15201
+box values -62979 14335 62979 14369
 paint viali
-box values -26307 -363 -26273 15167
+box values -62979 -363 -62945 14335
 paint viali
-box values 26273 -363 26307 15167
+box values 62945 -363 62979 14335
 paint viali
-box values -21055 -380 -20855 -60
+box values -48559 -380 -48359 -60
 paint metal1
-box values 20855 -380 21055 -60
+box values 48359 -380 48559 -60
 paint metal1
-box values -10905 -380 -10705 -60
+box values -20073 -380 -19873 -60
 paint metal1
-box values 10705 -380 10905 -60
+box values 19873 -380 20073 -60
 paint metal1
 
 # LABELS
-box values -5750 6365 -5670 6445
+box values -5750 5985 -5670 6065
 label vinp FreeSans 0.4 0 0 0 c metal3
 port make 1
-box values -5750 4445 -5670 4525
+box values -5750 4065 -5670 4145
 label cap_p FreeSans 0.4 0 0 0 c metal3
-box values -5750 4685 -5670 4765
+box values -5750 4305 -5670 4385
 label cmp_p FreeSans 0.4 0 0 0 c metal3
-box values -5750 6605 -5670 6685
+box values -5750 6225 -5670 6305
 label edge_p FreeSans 0.4 0 0 0 c metal3
-box values -5750 5405 -5670 5485
+box values -5750 5025 -5670 5105
 label xsignal_source FreeSans 0.4 0 0 0 c metal3
-box values 5670 6365 5750 6445
+box values 5670 5985 5750 6065
 label vinn FreeSans 0.4 0 0 0 c metal3
 port make 2
-box values 5670 4445 5750 4525
+box values 5670 4065 5750 4145
 label cap_n FreeSans 0.4 0 0 0 c metal3
-box values 5670 4685 5750 4765
+box values 5670 4305 5750 4385
 label cmp_n FreeSans 0.4 0 0 0 c metal3
-box values 5670 6605 5750 6685
+box values 5670 6225 5750 6305
 label edge_n FreeSans 0.4 0 0 0 c metal3
-box values 5670 5405 5750 5485
+box values 5670 5025 5750 5105
 label xreference_source FreeSans 0.4 0 0 0 c metal3
-box values 4990 8191 5070 8271
+box values 4990 7811 5070 7891
 label decision FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values -40 4925 40 5005
+box values -40 4545 40 4625
 label compare FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values -40 6845 40 6925
+box values -40 6465 40 6545
 label vdd FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values -40 4205 40 4285
+box values -40 3825 40 3905
 label vss FreeSans 0.4 0 0 0 c metal3
 port make 6
 

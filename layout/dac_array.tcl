@@ -4,2003 +4,2003 @@ snap internal
 
 # DEVICES
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.66 l 4.66]
-set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.73 l 4.74]
+set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.76 l 4.76]
 load dac_array
 
 # PLACEMENT
-box values 0 1388 0 1388
+box values 0 1392 0 1392
 getcell $unit  child 0 0
 identify u_0_0
-box values 1718 1388 1718 1388
+box values 1724 1392 1724 1392
 getcell $unit  child 0 0
 identify u_0_1
-box values 3436 1388 3436 1388
+box values 3448 1392 3448 1392
 getcell $unit  child 0 0
 identify u_0_2
-box values 5154 1388 5154 1388
+box values 5172 1392 5172 1392
 getcell $unit  child 0 0
 identify u_0_3
-box values 6872 1388 6872 1388
+box values 6896 1392 6896 1392
 getcell $unit  child 0 0
 identify u_0_4
-box values 8590 1388 8590 1388
+box values 8620 1392 8620 1392
 getcell $unit  child 0 0
 identify u_0_5
-box values 10308 1388 10308 1388
+box values 10344 1392 10344 1392
 getcell $unit  child 0 0
 identify u_0_6
-box values 12026 1388 12026 1388
+box values 12068 1392 12068 1392
 getcell $unit  child 0 0
 identify u_0_7
-box values 0 2776 0 2776
+box values 0 2784 0 2784
 getcell $unit  child 0 0
 identify u_1_0
-box values 1718 2776 1718 2776
+box values 1724 2784 1724 2784
 getcell $unit  child 0 0
 identify u_1_1
-box values 3436 2776 3436 2776
+box values 3448 2784 3448 2784
 getcell $unit  child 0 0
 identify u_1_2
-box values 5154 2776 5154 2776
+box values 5172 2784 5172 2784
 getcell $unit  child 0 0
 identify u_1_3
-box values 6872 2776 6872 2776
+box values 6896 2784 6896 2784
 getcell $unit  child 0 0
 identify u_1_4
-box values 8590 2776 8590 2776
+box values 8620 2784 8620 2784
 getcell $unit  child 0 0
 identify u_1_5
-box values 10308 2776 10308 2776
+box values 10344 2784 10344 2784
 getcell $unit  child 0 0
 identify u_1_6
-box values 12026 2776 12026 2776
+box values 12068 2784 12068 2784
 getcell $unit  child 0 0
 identify u_1_7
-box values 0 4724 0 4724
+box values 0 4736 0 4736
 getcell $unit  child 0 0
 identify u_2_0
-box values 1718 4724 1718 4724
+box values 1724 4736 1724 4736
 getcell $unit  child 0 0
 identify u_2_1
-box values 3436 4724 3436 4724
+box values 3448 4736 3448 4736
 getcell $unit  child 0 0
 identify u_2_2
-box values 5154 4724 5154 4724
+box values 5172 4736 5172 4736
 getcell $unit  child 0 0
 identify u_2_3
-box values 6872 4724 6872 4724
+box values 6896 4736 6896 4736
 getcell $unit  child 0 0
 identify u_2_4
-box values 8590 4724 8590 4724
+box values 8620 4736 8620 4736
 getcell $unit  child 0 0
 identify u_2_5
-box values 10308 4724 10308 4724
+box values 10344 4736 10344 4736
 getcell $unit  child 0 0
 identify u_2_6
-box values 12026 4724 12026 4724
+box values 12068 4736 12068 4736
 getcell $unit  child 0 0
 identify u_2_7
-box values 0 6112 0 6112
+box values 0 6128 0 6128
 getcell $unit  child 0 0
 identify u_3_0
-box values 1718 6112 1718 6112
+box values 1724 6128 1724 6128
 getcell $unit  child 0 0
 identify u_3_1
-box values 3436 6112 3436 6112
+box values 3448 6128 3448 6128
 getcell $unit  child 0 0
 identify u_3_2
-box values 5154 6112 5154 6112
+box values 5172 6128 5172 6128
 getcell $unit  child 0 0
 identify u_3_3
-box values 6872 6112 6872 6112
+box values 6896 6128 6896 6128
 getcell $unit  child 0 0
 identify u_3_4
-box values 8590 6112 8590 6112
+box values 8620 6128 8620 6128
 getcell $unit  child 0 0
 identify u_3_5
-box values 10308 6112 10308 6112
+box values 10344 6128 10344 6128
 getcell $unit  child 0 0
 identify u_3_6
-box values 12026 6112 12026 6112
+box values 12068 6128 12068 6128
 getcell $unit  child 0 0
 identify u_3_7
-box values 0 7500 0 7500
+box values 0 7520 0 7520
 getcell $unit  child 0 0
 identify u_4_0
-box values 1718 7500 1718 7500
+box values 1724 7520 1724 7520
 getcell $unit  child 0 0
 identify u_4_1
-box values 3436 7500 3436 7500
+box values 3448 7520 3448 7520
 getcell $unit  child 0 0
 identify u_4_2
-box values 5154 7500 5154 7500
+box values 5172 7520 5172 7520
 getcell $unit  child 0 0
 identify u_4_3
-box values 6872 7500 6872 7500
+box values 6896 7520 6896 7520
 getcell $unit  child 0 0
 identify u_4_4
-box values 8590 7500 8590 7500
+box values 8620 7520 8620 7520
 getcell $unit  child 0 0
 identify u_4_5
-box values 10308 7500 10308 7500
+box values 10344 7520 10344 7520
 getcell $unit  child 0 0
 identify u_4_6
-box values 12026 7500 12026 7500
+box values 12068 7520 12068 7520
 getcell $unit  child 0 0
 identify u_4_7
-box values 0 8888 0 8888
+box values 0 8912 0 8912
 getcell $unit  child 0 0
 identify u_5_0
-box values 1718 8888 1718 8888
+box values 1724 8912 1724 8912
 getcell $unit  child 0 0
 identify u_5_1
-box values 3436 8888 3436 8888
+box values 3448 8912 3448 8912
 getcell $unit  child 0 0
 identify u_5_2
-box values 5154 8888 5154 8888
+box values 5172 8912 5172 8912
 getcell $unit  child 0 0
 identify u_5_3
-box values 6872 8888 6872 8888
+box values 6896 8912 6896 8912
 getcell $unit  child 0 0
 identify u_5_4
-box values 8590 8888 8590 8888
+box values 8620 8912 8620 8912
 getcell $unit  child 0 0
 identify u_5_5
-box values 10308 8888 10308 8888
+box values 10344 8912 10344 8912
 getcell $unit  child 0 0
 identify u_5_6
-box values 12026 8888 12026 8888
+box values 12068 8912 12068 8912
 getcell $unit  child 0 0
 identify u_5_7
-box values 0 10836 0 10836
+box values 0 10864 0 10864
 getcell $unit  child 0 0
 identify u_6_0
-box values 1718 10836 1718 10836
+box values 1724 10864 1724 10864
 getcell $unit  child 0 0
 identify u_6_1
-box values 3436 10836 3436 10836
+box values 3448 10864 3448 10864
 getcell $unit  child 0 0
 identify u_6_2
-box values 5154 10836 5154 10836
+box values 5172 10864 5172 10864
 getcell $unit  child 0 0
 identify u_6_3
-box values 6872 10836 6872 10836
+box values 6896 10864 6896 10864
 getcell $unit  child 0 0
 identify u_6_4
-box values 8590 10836 8590 10836
+box values 8620 10864 8620 10864
 getcell $unit  child 0 0
 identify u_6_5
-box values 10308 10836 10308 10836
+box values 10344 10864 10344 10864
 getcell $unit  child 0 0
 identify u_6_6
-box values 12026 10836 12026 10836
+box values 12068 10864 12068 10864
 getcell $unit  child 0 0
 identify u_6_7
-box values 0 12224 0 12224
+box values 0 12256 0 12256
 getcell $unit  child 0 0
 identify u_7_0
-box values 1718 12224 1718 12224
+box values 1724 12256 1724 12256
 getcell $unit  child 0 0
 identify u_7_1
-box values 3436 12224 3436 12224
+box values 3448 12256 3448 12256
 getcell $unit  child 0 0
 identify u_7_2
-box values 5154 12224 5154 12224
+box values 5172 12256 5172 12256
 getcell $unit  child 0 0
 identify u_7_3
-box values 6872 12224 6872 12224
+box values 6896 12256 6896 12256
 getcell $unit  child 0 0
 identify u_7_4
-box values 8590 12224 8590 12224
+box values 8620 12256 8620 12256
 getcell $unit  child 0 0
 identify u_7_5
-box values 10308 12224 10308 12224
+box values 10344 12256 10344 12256
 getcell $unit  child 0 0
 identify u_7_6
-box values 12026 12224 12026 12224
+box values 12068 12256 12068 12256
 getcell $unit  child 0 0
 identify u_7_7
-box values -1718 0 -1718 0
+box values -1724 0 -1724 0
 getcell $unit  child 0 0
 identify d_0_0
 box values 0 0 0 0
 getcell $unit  child 0 0
 identify d_0_1
-box values 1718 0 1718 0
+box values 1724 0 1724 0
 getcell $unit  child 0 0
 identify d_0_2
-box values 3436 0 3436 0
+box values 3448 0 3448 0
 getcell $unit  child 0 0
 identify d_0_3
-box values 5154 0 5154 0
+box values 5172 0 5172 0
 getcell $unit  child 0 0
 identify d_0_4
-box values 6872 0 6872 0
+box values 6896 0 6896 0
 getcell $unit  child 0 0
 identify d_0_5
-box values 8590 0 8590 0
+box values 8620 0 8620 0
 getcell $unit  child 0 0
 identify d_0_6
-box values 10308 0 10308 0
+box values 10344 0 10344 0
 getcell $unit  child 0 0
 identify d_0_7
-box values 12026 0 12026 0
+box values 12068 0 12068 0
 getcell $unit  child 0 0
 identify d_0_8
-box values 13744 0 13744 0
+box values 13792 0 13792 0
 getcell $unit  child 0 0
 identify d_0_9
-box values -1718 1388 -1718 1388
+box values -1724 1392 -1724 1392
 getcell $unit  child 0 0
 identify d_1_0
-box values 13744 1388 13744 1388
+box values 13792 1392 13792 1392
 getcell $unit  child 0 0
 identify d_1_9
-box values -1718 2776 -1718 2776
+box values -1724 2784 -1724 2784
 getcell $unit  child 0 0
 identify d_2_0
-box values 13744 2776 13744 2776
+box values 13792 2784 13792 2784
 getcell $unit  child 0 0
 identify d_2_9
-box values -1718 4724 -1718 4724
+box values -1724 4736 -1724 4736
 getcell $unit  child 0 0
 identify d_3_0
-box values 13744 4724 13744 4724
+box values 13792 4736 13792 4736
 getcell $unit  child 0 0
 identify d_3_9
-box values 13744 6112 13744 6112
+box values 13792 6128 13792 6128
 getcell $unit  child 0 0
 identify d_4_9
-box values -1718 7500 -1718 7500
+box values -1724 7520 -1724 7520
 getcell $unit  child 0 0
 identify d_5_0
-box values 13744 7500 13744 7500
+box values 13792 7520 13792 7520
 getcell $unit  child 0 0
 identify d_5_9
-box values -1718 8888 -1718 8888
+box values -1724 8912 -1724 8912
 getcell $unit  child 0 0
 identify d_6_0
-box values 13744 8888 13744 8888
+box values 13792 8912 13792 8912
 getcell $unit  child 0 0
 identify d_6_9
-box values -1718 10836 -1718 10836
+box values -1724 10864 -1724 10864
 getcell $unit  child 0 0
 identify d_7_0
-box values 13744 10836 13744 10836
+box values 13792 10864 13792 10864
 getcell $unit  child 0 0
 identify d_7_9
-box values -1718 12224 -1718 12224
+box values -1724 12256 -1724 12256
 getcell $unit  child 0 0
 identify d_8_0
-box values 13744 12224 13744 12224
+box values 13792 12256 13792 12256
 getcell $unit  child 0 0
 identify d_8_9
-box values -1718 13612 -1718 13612
+box values -1724 13648 -1724 13648
 getcell $unit  child 0 0
 identify d_9_0
-box values 0 13612 0 13612
+box values 0 13648 0 13648
 getcell $unit  child 0 0
 identify d_9_1
-box values 1718 13612 1718 13612
+box values 1724 13648 1724 13648
 getcell $unit  child 0 0
 identify d_9_2
-box values 3436 13612 3436 13612
+box values 3448 13648 3448 13648
 getcell $unit  child 0 0
 identify d_9_3
-box values 5154 13612 5154 13612
+box values 5172 13648 5172 13648
 getcell $unit  child 0 0
 identify d_9_4
-box values 6872 13612 6872 13612
+box values 6896 13648 6896 13648
 getcell $unit  child 0 0
 identify d_9_5
-box values 8590 13612 8590 13612
+box values 8620 13648 8620 13648
 getcell $unit  child 0 0
 identify d_9_6
-box values 10308 13612 10308 13612
+box values 10344 13648 10344 13648
 getcell $unit  child 0 0
 identify d_9_7
-box values 12026 13612 12026 13612
+box values 12068 13648 12068 13648
 getcell $unit  child 0 0
 identify d_9_8
-box values 13744 13612 13744 13612
+box values 13792 13648 13792 13648
 getcell $unit  child 0 0
 identify d_9_9
-box values -1718 6112 -1718 6112
+box values -1724 6128 -1724 6128
 getcell $bridge  child 0 0
 identify cs
 
 # WIRING
-box values -1864 -100 -1090 100
+box values -1870 -100 -1096 100
 paint metal4
 box values -146 -100 628 100
 paint metal4
-box values 1572 -100 2346 100
+box values 1578 -100 2352 100
 paint metal4
-box values 3290 -100 4064 100
+box values 3302 -100 4076 100
 paint metal4
-box values 5008 -100 5782 100
+box values 5026 -100 5800 100
 paint metal4
-box values 6726 -100 7500 100
+box values 6750 -100 7524 100
 paint metal4
-box values 8444 -100 9218 100
+box values 8474 -100 9248 100
 paint metal4
-box values 10162 -100 10936 100
+box values 10198 -100 10972 100
 paint metal4
-box values 11880 -100 12654 100
+box values 11922 -100 12696 100
 paint metal4
-box values 13598 -100 14372 100
+box values 13646 -100 14420 100
 paint metal4
-box values -1864 1288 -1090 1488
+box values -1870 1292 -1096 1492
 paint metal4
-box values 13598 1288 14372 1488
+box values 13646 1292 14420 1492
 paint metal4
-box values -1864 2676 -1090 2876
+box values -1870 2684 -1096 2884
 paint metal4
-box values 13598 2676 14372 2876
+box values 13646 2684 14420 2884
 paint metal4
-box values -1864 4624 -1090 4824
+box values -1870 4636 -1096 4836
 paint metal4
-box values 13598 4624 14372 4824
+box values 13646 4636 14420 4836
 paint metal4
-box values 13598 6012 14372 6212
+box values 13646 6028 14420 6228
 paint metal4
-box values -1864 7400 -1090 7600
+box values -1870 7420 -1096 7620
 paint metal4
-box values 13598 7400 14372 7600
+box values 13646 7420 14420 7620
 paint metal4
-box values -1864 8788 -1090 8988
+box values -1870 8812 -1096 9012
 paint metal4
-box values 13598 8788 14372 8988
+box values 13646 8812 14420 9012
 paint metal4
-box values -1864 10736 -1090 10936
+box values -1870 10764 -1096 10964
 paint metal4
-box values 13598 10736 14372 10936
+box values 13646 10764 14420 10964
 paint metal4
-box values -1864 12124 -1090 12324
+box values -1870 12156 -1096 12356
 paint metal4
-box values 13598 12124 14372 12324
+box values 13646 12156 14420 12356
 paint metal4
-box values -1864 13512 -1090 13712
+box values -1870 13548 -1096 13748
 paint metal4
-box values -146 13512 628 13712
+box values -146 13548 628 13748
 paint metal4
-box values 1572 13512 2346 13712
+box values 1578 13548 2352 13748
 paint metal4
-box values 3290 13512 4064 13712
+box values 3302 13548 4076 13748
 paint metal4
-box values 5008 13512 5782 13712
+box values 5026 13548 5800 13748
 paint metal4
-box values 6726 13512 7500 13712
+box values 6750 13548 7524 13748
 paint metal4
-box values 8444 13512 9218 13712
+box values 8474 13548 9248 13748
 paint metal4
-box values 10162 13512 10936 13712
+box values 10198 13548 10972 13748
 paint metal4
-box values 11880 13512 12654 13712
+box values 11922 13548 12696 13748
 paint metal4
-box values 13598 13512 14372 13712
+box values 13646 13548 14420 13748
 paint metal4
-box values -1718 -506 0 506
+box values -1724 -506 0 506
 paint metal3
-box values -2370 0 -1066 1388
+box values -2376 0 -1072 1392
 paint metal3
-box values 0 -506 1718 506
+box values 0 -506 1724 506
 paint metal3
-box values 1718 -506 3436 506
+box values 1724 -506 3448 506
 paint metal3
-box values 3436 -506 5154 506
+box values 3448 -506 5172 506
 paint metal3
-box values 5154 -506 6872 506
+box values 5172 -506 6896 506
 paint metal3
-box values 6872 -506 8590 506
+box values 6896 -506 8620 506
 paint metal3
-box values 8590 -506 10308 506
+box values 8620 -506 10344 506
 paint metal3
-box values 10308 -506 12026 506
+box values 10344 -506 12068 506
 paint metal3
-box values 12026 -506 13744 506
+box values 12068 -506 13792 506
 paint metal3
-box values 13092 0 14396 1388
+box values 13140 0 14444 1392
 paint metal3
-box values -2370 1388 -1066 2776
+box values -2376 1392 -1072 2784
 paint metal3
-box values 13092 1388 14396 2776
+box values 13140 1392 14444 2784
 paint metal3
-box values -2370 2776 -1066 4724
+box values -2376 2784 -1072 4736
 paint metal3
-box values 13092 2776 14396 4724
+box values 13140 2784 14444 4736
 paint metal3
-box values 13092 4724 14396 6112
+box values 13140 4736 14444 6128
 paint metal3
-box values 13092 6112 14396 7500
+box values 13140 6128 14444 7520
 paint metal3
-box values -2370 7500 -1066 8888
+box values -2376 7520 -1072 8912
 paint metal3
-box values 13092 7500 14396 8888
+box values 13140 7520 14444 8912
 paint metal3
-box values -2370 8888 -1066 10836
+box values -2376 8912 -1072 10864
 paint metal3
-box values 13092 8888 14396 10836
+box values 13140 8912 14444 10864
 paint metal3
-box values -2370 10836 -1066 12224
+box values -2376 10864 -1072 12256
 paint metal3
-box values 13092 10836 14396 12224
+box values 13140 10864 14444 12256
 paint metal3
-box values -2370 12224 -1066 13612
+box values -2376 12256 -1072 13648
 paint metal3
-box values 13092 12224 14396 13612
+box values 13140 12256 14444 13648
 paint metal3
-box values -1718 13106 0 14118
+box values -1724 13142 0 14154
 paint metal3
-box values 0 13106 1718 14118
+box values 0 13142 1724 14154
 paint metal3
-box values 1718 13106 3436 14118
+box values 1724 13142 3448 14154
 paint metal3
-box values 3436 13106 5154 14118
+box values 3448 13142 5172 14154
 paint metal3
-box values 5154 13106 6872 14118
+box values 5172 13142 6896 14154
 paint metal3
-box values 6872 13106 8590 14118
+box values 6896 13142 8620 14154
 paint metal3
-box values 8590 13106 10308 14118
+box values 8620 13142 10344 14154
 paint metal3
-box values 10308 13106 12026 14118
+box values 10344 13142 12068 14154
 paint metal3
-box values 12026 13106 13744 14118
+box values 12068 13142 13792 14154
 paint metal3
-box values -2697 -826 14716 -706
+box values -2706 -826 14764 -706
 paint psubdiff
-box values -2697 -826 14716 -706
+box values -2706 -826 14764 -706
 paint locali
-box values -2697 -826 14716 -706
+box values -2706 -826 14764 -706
 paint metal1
-box values -2697 14318 14716 14438
+box values -2706 14354 14764 14474
 paint psubdiff
-box values -2697 14318 14716 14438
+box values -2706 14354 14764 14474
 paint locali
-box values -2697 14318 14716 14438
+box values -2706 14354 14764 14474
 paint metal1
-box values -2697 -826 -2577 14438
+box values -2706 -826 -2586 14474
 paint psubdiff
-box values -2697 -826 -2577 14438
+box values -2706 -826 -2586 14474
 paint locali
-box values -2697 -826 -2577 14438
+box values -2706 -826 -2586 14474
 paint metal1
-box values 14596 -826 14716 14438
+box values 14644 -826 14764 14474
 paint psubdiff
-box values 14596 -826 14716 14438
+box values 14644 -826 14764 14474
 paint locali
-box values 14596 -826 14716 14438
+box values 14644 -826 14764 14474
 paint metal1
-box values -2654 -783 14673 -749
+box values -2663 -783 14721 -749
 paint psubdiffcont
-box values -2654 14361 14673 14395
+box values -2663 14397 14721 14431
 paint psubdiffcont
-box values -2654 -749 -2620 14361
+box values -2663 -749 -2629 14397
 paint psubdiffcont
-box values 14639 -749 14673 14361
+box values 14687 -749 14721 14397
 paint psubdiffcont
-box values -2654 -783 14673 -749
+box values -2663 -783 14721 -749
 paint viali
-box values -2654 14361 14673 14395
+box values -2663 14397 14721 14431
 paint viali
-box values -2654 -749 -2620 14361
+box values -2663 -749 -2629 14397
 paint viali
-box values 14639 -749 14673 14361
+box values 14687 -749 14721 14397
 paint viali
-box values -1918 -826 -1518 -486
+box values -1924 -826 -1524 -486
 paint metal3
-box values -1898 -826 -1538 -706
+box values -1904 -826 -1544 -706
 paint metal2
-box values -1858 -806 -1778 -726
+box values -1864 -806 -1784 -726
 paint via2
-box values -1658 -806 -1578 -726
+box values -1664 -806 -1584 -726
 paint via1
-box values 436 1048 14536 1128
+box values 436 1052 14584 1132
 paint metal1
-box values 336 1038 536 1138
+box values 336 1042 536 1142
 paint metal2
-box values 346 1048 426 1128
+box values 346 1052 426 1132
 paint via2
-box values 456 1058 516 1118
+box values 456 1062 516 1122
 paint via1
-box values 3772 1038 3972 1138
+box values 3784 1042 3984 1142
 paint metal2
-box values 3782 1048 3862 1128
+box values 3794 1052 3874 1132
 paint via2
-box values 3892 1058 3952 1118
+box values 3904 1062 3964 1122
 paint via1
-box values 8926 1038 9126 1138
+box values 8956 1042 9156 1142
 paint metal2
-box values 8936 1048 9016 1128
+box values 8966 1052 9046 1132
 paint via2
-box values 9046 1058 9106 1118
+box values 9076 1062 9136 1122
 paint via1
-box values 12362 1038 12562 1138
+box values 12404 1042 12604 1142
 paint metal2
-box values 12372 1048 12452 1128
+box values 12414 1052 12494 1132
 paint via2
-box values 12482 1058 12542 1118
+box values 12524 1062 12584 1122
 paint via1
-box values 14466 1058 14526 1118
+box values 14514 1062 14574 1122
 paint via1
-box values 14456 1048 15076 1128
+box values 14504 1052 15124 1132
 paint metal2
-box values 14976 1048 15056 1128
+box values 15024 1052 15104 1132
 paint via2
-box values 2154 1248 14536 1328
+box values 2160 1252 14584 1332
 paint metal1
-box values 2054 1238 2254 1338
+box values 2060 1242 2260 1342
 paint metal2
-box values 2064 1248 2144 1328
+box values 2070 1252 2150 1332
 paint via2
-box values 2174 1258 2234 1318
+box values 2180 1262 2240 1322
 paint via1
-box values 10644 1238 10844 1338
+box values 10680 1242 10880 1342
 paint metal2
-box values 10654 1248 10734 1328
+box values 10690 1252 10770 1332
 paint via2
-box values 10764 1258 10824 1318
+box values 10800 1262 10860 1322
 paint via1
-box values 14466 1258 14526 1318
+box values 14514 1262 14574 1322
 paint via1
-box values 14456 1248 15316 1328
+box values 14504 1252 15364 1332
 paint metal2
-box values 15216 1248 15296 1328
+box values 15264 1252 15344 1332
 paint via2
-box values 5590 1448 14536 1528
+box values 5608 1452 14584 1532
 paint metal1
-box values 5490 1438 5690 1538
+box values 5508 1442 5708 1542
 paint metal2
-box values 5500 1448 5580 1528
+box values 5518 1452 5598 1532
 paint via2
-box values 5610 1458 5670 1518
+box values 5628 1462 5688 1522
 paint via1
-box values 14466 1458 14526 1518
+box values 14514 1462 14574 1522
 paint via1
-box values 14456 1448 15556 1528
+box values 14504 1452 15604 1532
 paint metal2
-box values 15456 1448 15536 1528
+box values 15504 1452 15584 1532
 paint via2
-box values 7308 1648 14536 1728
+box values 7332 1652 14584 1732
 paint metal1
-box values 7208 1638 7408 1738
+box values 7232 1642 7432 1742
 paint metal2
-box values 7218 1648 7298 1728
+box values 7242 1652 7322 1732
 paint via2
-box values 7328 1658 7388 1718
+box values 7352 1662 7412 1722
 paint via1
-box values 14466 1658 14526 1718
+box values 14514 1662 14574 1722
 paint via1
-box values 14456 1648 15796 1728
+box values 14504 1652 15844 1732
 paint metal2
-box values 15696 1648 15776 1728
+box values 15744 1652 15824 1732
 paint via2
-box values 436 2436 14536 2516
+box values 436 2444 14584 2524
 paint metal1
-box values 336 2426 536 2526
+box values 336 2434 536 2534
 paint metal2
-box values 346 2436 426 2516
+box values 346 2444 426 2524
 paint via2
-box values 456 2446 516 2506
+box values 456 2454 516 2514
 paint via1
-box values 12362 2426 12562 2526
+box values 12404 2434 12604 2534
 paint metal2
-box values 12372 2436 12452 2516
+box values 12414 2444 12494 2524
 paint via2
-box values 12482 2446 12542 2506
+box values 12524 2454 12584 2514
 paint via1
-box values 14466 2446 14526 2506
+box values 14514 2454 14574 2514
 paint via1
-box values 14456 2436 15316 2516
+box values 14504 2444 15364 2524
 paint metal2
-box values 15216 2436 15296 2516
+box values 15264 2444 15344 2524
 paint via2
-box values 2154 2636 14536 2716
+box values 2160 2644 14584 2724
 paint metal1
-box values 2054 2626 2254 2726
+box values 2060 2634 2260 2734
 paint metal2
-box values 2064 2636 2144 2716
+box values 2070 2644 2150 2724
 paint via2
-box values 2174 2646 2234 2706
+box values 2180 2654 2240 2714
 paint via1
-box values 3772 2626 3972 2726
+box values 3784 2634 3984 2734
 paint metal2
-box values 3782 2636 3862 2716
+box values 3794 2644 3874 2724
 paint via2
-box values 3892 2646 3952 2706
+box values 3904 2654 3964 2714
 paint via1
-box values 8926 2626 9126 2726
+box values 8956 2634 9156 2734
 paint metal2
-box values 8936 2636 9016 2716
+box values 8966 2644 9046 2724
 paint via2
-box values 9046 2646 9106 2706
+box values 9076 2654 9136 2714
 paint via1
-box values 10644 2626 10844 2726
+box values 10680 2634 10880 2734
 paint metal2
-box values 10654 2636 10734 2716
+box values 10690 2644 10770 2724
 paint via2
-box values 10764 2646 10824 2706
+box values 10800 2654 10860 2714
 paint via1
-box values 14466 2646 14526 2706
+box values 14514 2654 14574 2714
 paint via1
-box values 14456 2636 15076 2716
+box values 14504 2644 15124 2724
 paint metal2
-box values 14976 2636 15056 2716
+box values 15024 2644 15104 2724
 paint via2
-box values 5590 2836 14536 2916
+box values 5608 2844 14584 2924
 paint metal1
-box values 5490 2826 5690 2926
+box values 5508 2834 5708 2934
 paint metal2
-box values 5500 2836 5580 2916
+box values 5518 2844 5598 2924
 paint via2
-box values 5610 2846 5670 2906
+box values 5628 2854 5688 2914
 paint via1
-box values 14466 2846 14526 2906
+box values 14514 2854 14574 2914
 paint via1
-box values 14456 2836 16036 2916
+box values 14504 2844 16084 2924
 paint metal2
-box values 15936 2836 16016 2916
+box values 15984 2844 16064 2924
 paint via2
-box values 7308 3036 14536 3116
+box values 7332 3044 14584 3124
 paint metal1
-box values 7208 3026 7408 3126
+box values 7232 3034 7432 3134
 paint metal2
-box values 7218 3036 7298 3116
+box values 7242 3044 7322 3124
 paint via2
-box values 7328 3046 7388 3106
+box values 7352 3054 7412 3114
 paint via1
-box values 14466 3046 14526 3106
+box values 14514 3054 14574 3114
 paint via1
-box values 14456 3036 15556 3116
+box values 14504 3044 15604 3124
 paint metal2
-box values 15456 3036 15536 3116
+box values 15504 3044 15584 3124
 paint via2
-box values 436 4384 14536 4464
+box values 436 4396 14584 4476
 paint metal1
-box values 336 4374 536 4474
+box values 336 4386 536 4486
 paint metal2
-box values 346 4384 426 4464
+box values 346 4396 426 4476
 paint via2
-box values 456 4394 516 4454
+box values 456 4406 516 4466
 paint via1
-box values 3772 4374 3972 4474
+box values 3784 4386 3984 4486
 paint metal2
-box values 3782 4384 3862 4464
+box values 3794 4396 3874 4476
 paint via2
-box values 3892 4394 3952 4454
+box values 3904 4406 3964 4466
 paint via1
-box values 8926 4374 9126 4474
+box values 8956 4386 9156 4486
 paint metal2
-box values 8936 4384 9016 4464
+box values 8966 4396 9046 4476
 paint via2
-box values 9046 4394 9106 4454
+box values 9076 4406 9136 4466
 paint via1
-box values 12362 4374 12562 4474
+box values 12404 4386 12604 4486
 paint metal2
-box values 12372 4384 12452 4464
+box values 12414 4396 12494 4476
 paint via2
-box values 12482 4394 12542 4454
+box values 12524 4406 12584 4466
 paint via1
-box values 14466 4394 14526 4454
+box values 14514 4406 14574 4466
 paint via1
-box values 14456 4384 16276 4464
+box values 14504 4396 16324 4476
 paint metal2
-box values 16176 4384 16256 4464
+box values 16224 4396 16304 4476
 paint via2
-box values 2154 4584 14536 4664
+box values 2160 4596 14584 4676
 paint metal1
-box values 2054 4574 2254 4674
+box values 2060 4586 2260 4686
 paint metal2
-box values 2064 4584 2144 4664
+box values 2070 4596 2150 4676
 paint via2
-box values 2174 4594 2234 4654
+box values 2180 4606 2240 4666
 paint via1
-box values 10644 4574 10844 4674
+box values 10680 4586 10880 4686
 paint metal2
-box values 10654 4584 10734 4664
+box values 10690 4596 10770 4676
 paint via2
-box values 10764 4594 10824 4654
+box values 10800 4606 10860 4666
 paint via1
-box values 14466 4594 14526 4654
+box values 14514 4606 14574 4666
 paint via1
-box values 14456 4584 16516 4664
+box values 14504 4596 16564 4676
 paint metal2
-box values 16416 4584 16496 4664
+box values 16464 4596 16544 4676
 paint via2
-box values 5590 4784 14536 4864
+box values 5608 4796 14584 4876
 paint metal1
-box values 5490 4774 5690 4874
+box values 5508 4786 5708 4886
 paint metal2
-box values 5500 4784 5580 4864
+box values 5518 4796 5598 4876
 paint via2
-box values 5610 4794 5670 4854
+box values 5628 4806 5688 4866
 paint via1
-box values 14466 4794 14526 4854
+box values 14514 4806 14574 4866
 paint via1
-box values 14456 4784 16756 4864
+box values 14504 4796 16804 4876
 paint metal2
-box values 16656 4784 16736 4864
+box values 16704 4796 16784 4876
 paint via2
-box values 7308 4984 14536 5064
+box values 7332 4996 14584 5076
 paint metal1
-box values 7208 4974 7408 5074
+box values 7232 4986 7432 5086
 paint metal2
-box values 7218 4984 7298 5064
+box values 7242 4996 7322 5076
 paint via2
-box values 7328 4994 7388 5054
+box values 7352 5006 7412 5066
 paint via1
-box values 14466 4994 14526 5054
+box values 14514 5006 14574 5066
 paint via1
-box values 14456 4984 16996 5064
+box values 14504 4996 17044 5076
 paint metal2
-box values 16896 4984 16976 5064
+box values 16944 4996 17024 5076
 paint via2
-box values 436 5772 14536 5852
+box values 436 5788 14584 5868
 paint metal1
-box values 336 5762 536 5862
+box values 336 5778 536 5878
 paint metal2
-box values 346 5772 426 5852
+box values 346 5788 426 5868
 paint via2
-box values 456 5782 516 5842
+box values 456 5798 516 5858
 paint via1
-box values 12362 5762 12562 5862
+box values 12404 5778 12604 5878
 paint metal2
-box values 12372 5772 12452 5852
+box values 12414 5788 12494 5868
 paint via2
-box values 12482 5782 12542 5842
+box values 12524 5798 12584 5858
 paint via1
-box values 14466 5782 14526 5842
+box values 14514 5798 14574 5858
 paint via1
-box values 14456 5772 16516 5852
+box values 14504 5788 16564 5868
 paint metal2
-box values 16416 5772 16496 5852
+box values 16464 5788 16544 5868
 paint via2
-box values 2154 5972 14536 6052
+box values 2160 5988 14584 6068
 paint metal1
-box values 2054 5962 2254 6062
+box values 2060 5978 2260 6078
 paint metal2
-box values 2064 5972 2144 6052
+box values 2070 5988 2150 6068
 paint via2
-box values 2174 5982 2234 6042
+box values 2180 5998 2240 6058
 paint via1
-box values 3772 5962 3972 6062
+box values 3784 5978 3984 6078
 paint metal2
-box values 3782 5972 3862 6052
+box values 3794 5988 3874 6068
 paint via2
-box values 3892 5982 3952 6042
+box values 3904 5998 3964 6058
 paint via1
-box values 8926 5962 9126 6062
+box values 8956 5978 9156 6078
 paint metal2
-box values 8936 5972 9016 6052
+box values 8966 5988 9046 6068
 paint via2
-box values 9046 5982 9106 6042
+box values 9076 5998 9136 6058
 paint via1
-box values 10644 5962 10844 6062
+box values 10680 5978 10880 6078
 paint metal2
-box values 10654 5972 10734 6052
+box values 10690 5988 10770 6068
 paint via2
-box values 10764 5982 10824 6042
+box values 10800 5998 10860 6058
 paint via1
-box values 14466 5982 14526 6042
+box values 14514 5998 14574 6058
 paint via1
-box values 14456 5972 16276 6052
+box values 14504 5988 16324 6068
 paint metal2
-box values 16176 5972 16256 6052
+box values 16224 5988 16304 6068
 paint via2
-box values 5590 6172 14536 6252
+box values 5608 6188 14584 6268
 paint metal1
-box values 5490 6162 5690 6262
+box values 5508 6178 5708 6278
 paint metal2
-box values 5500 6172 5580 6252
+box values 5518 6188 5598 6268
 paint via2
-box values 5610 6182 5670 6242
+box values 5628 6198 5688 6258
 paint via1
-box values 14466 6182 14526 6242
+box values 14514 6198 14574 6258
 paint via1
-box values 14456 6172 17236 6252
+box values 14504 6188 17284 6268
 paint metal2
-box values 17136 6172 17216 6252
+box values 17184 6188 17264 6268
 paint via2
-box values 7308 6372 14536 6452
+box values 7332 6388 14584 6468
 paint metal1
-box values 7208 6362 7408 6462
+box values 7232 6378 7432 6478
 paint metal2
-box values 7218 6372 7298 6452
+box values 7242 6388 7322 6468
 paint via2
-box values 7328 6382 7388 6442
+box values 7352 6398 7412 6458
 paint via1
-box values 14466 6382 14526 6442
+box values 14514 6398 14574 6458
 paint via1
-box values 14456 6372 16756 6452
+box values 14504 6388 16804 6468
 paint metal2
-box values 16656 6372 16736 6452
+box values 16704 6388 16784 6468
 paint via2
-box values 436 7160 14536 7240
+box values 436 7180 14584 7260
 paint metal1
-box values 336 7150 536 7250
+box values 336 7170 536 7270
 paint metal2
-box values 346 7160 426 7240
+box values 346 7180 426 7260
 paint via2
-box values 456 7170 516 7230
+box values 456 7190 516 7250
 paint via1
-box values 12362 7150 12562 7250
+box values 12404 7170 12604 7270
 paint metal2
-box values 12372 7160 12452 7240
+box values 12414 7180 12494 7260
 paint via2
-box values 12482 7170 12542 7230
+box values 12524 7190 12584 7250
 paint via1
-box values 14466 7170 14526 7230
+box values 14514 7190 14574 7250
 paint via1
-box values 14456 7160 16516 7240
+box values 14504 7180 16564 7260
 paint metal2
-box values 16416 7160 16496 7240
+box values 16464 7180 16544 7260
 paint via2
-box values 2154 7360 14536 7440
+box values 2160 7380 14584 7460
 paint metal1
-box values 2054 7350 2254 7450
+box values 2060 7370 2260 7470
 paint metal2
-box values 2064 7360 2144 7440
+box values 2070 7380 2150 7460
 paint via2
-box values 2174 7370 2234 7430
+box values 2180 7390 2240 7450
 paint via1
-box values 3772 7350 3972 7450
+box values 3784 7370 3984 7470
 paint metal2
-box values 3782 7360 3862 7440
+box values 3794 7380 3874 7460
 paint via2
-box values 3892 7370 3952 7430
+box values 3904 7390 3964 7450
 paint via1
-box values 8926 7350 9126 7450
+box values 8956 7370 9156 7470
 paint metal2
-box values 8936 7360 9016 7440
+box values 8966 7380 9046 7460
 paint via2
-box values 9046 7370 9106 7430
+box values 9076 7390 9136 7450
 paint via1
-box values 10644 7350 10844 7450
+box values 10680 7370 10880 7470
 paint metal2
-box values 10654 7360 10734 7440
+box values 10690 7380 10770 7460
 paint via2
-box values 10764 7370 10824 7430
+box values 10800 7390 10860 7450
 paint via1
-box values 14466 7370 14526 7430
+box values 14514 7390 14574 7450
 paint via1
-box values 14456 7360 16276 7440
+box values 14504 7380 16324 7460
 paint metal2
-box values 16176 7360 16256 7440
+box values 16224 7380 16304 7460
 paint via2
-box values 5590 7560 14536 7640
+box values 5608 7580 14584 7660
 paint metal1
-box values 5490 7550 5690 7650
+box values 5508 7570 5708 7670
 paint metal2
-box values 5500 7560 5580 7640
+box values 5518 7580 5598 7660
 paint via2
-box values 5610 7570 5670 7630
+box values 5628 7590 5688 7650
 paint via1
-box values 14466 7570 14526 7630
+box values 14514 7590 14574 7650
 paint via1
-box values 14456 7560 16756 7640
+box values 14504 7580 16804 7660
 paint metal2
-box values 16656 7560 16736 7640
+box values 16704 7580 16784 7660
 paint via2
-box values 7308 7760 14536 7840
+box values 7332 7780 14584 7860
 paint metal1
-box values 7208 7750 7408 7850
+box values 7232 7770 7432 7870
 paint metal2
-box values 7218 7760 7298 7840
+box values 7242 7780 7322 7860
 paint via2
-box values 7328 7770 7388 7830
+box values 7352 7790 7412 7850
 paint via1
-box values 14466 7770 14526 7830
+box values 14514 7790 14574 7850
 paint via1
-box values 14456 7760 17716 7840
+box values 14504 7780 17764 7860
 paint metal2
-box values 17616 7760 17696 7840
+box values 17664 7780 17744 7860
 paint via2
-box values 436 8548 14536 8628
+box values 436 8572 14584 8652
 paint metal1
-box values 336 8538 536 8638
+box values 336 8562 536 8662
 paint metal2
-box values 346 8548 426 8628
+box values 346 8572 426 8652
 paint via2
-box values 456 8558 516 8618
+box values 456 8582 516 8642
 paint via1
-box values 3772 8538 3972 8638
+box values 3784 8562 3984 8662
 paint metal2
-box values 3782 8548 3862 8628
+box values 3794 8572 3874 8652
 paint via2
-box values 3892 8558 3952 8618
+box values 3904 8582 3964 8642
 paint via1
-box values 8926 8538 9126 8638
+box values 8956 8562 9156 8662
 paint metal2
-box values 8936 8548 9016 8628
+box values 8966 8572 9046 8652
 paint via2
-box values 9046 8558 9106 8618
+box values 9076 8582 9136 8642
 paint via1
-box values 12362 8538 12562 8638
+box values 12404 8562 12604 8662
 paint metal2
-box values 12372 8548 12452 8628
+box values 12414 8572 12494 8652
 paint via2
-box values 12482 8558 12542 8618
+box values 12524 8582 12584 8642
 paint via1
-box values 14466 8558 14526 8618
+box values 14514 8582 14574 8642
 paint via1
-box values 14456 8548 16276 8628
+box values 14504 8572 16324 8652
 paint metal2
-box values 16176 8548 16256 8628
+box values 16224 8572 16304 8652
 paint via2
-box values 2154 8748 14536 8828
+box values 2160 8772 14584 8852
 paint metal1
-box values 2054 8738 2254 8838
+box values 2060 8762 2260 8862
 paint metal2
-box values 2064 8748 2144 8828
+box values 2070 8772 2150 8852
 paint via2
-box values 2174 8758 2234 8818
+box values 2180 8782 2240 8842
 paint via1
-box values 10644 8738 10844 8838
+box values 10680 8762 10880 8862
 paint metal2
-box values 10654 8748 10734 8828
+box values 10690 8772 10770 8852
 paint via2
-box values 10764 8758 10824 8818
+box values 10800 8782 10860 8842
 paint via1
-box values 14466 8758 14526 8818
+box values 14514 8782 14574 8842
 paint via1
-box values 14456 8748 16516 8828
+box values 14504 8772 16564 8852
 paint metal2
-box values 16416 8748 16496 8828
+box values 16464 8772 16544 8852
 paint via2
-box values 5590 8948 14536 9028
+box values 5608 8972 14584 9052
 paint metal1
-box values 5490 8938 5690 9038
+box values 5508 8962 5708 9062
 paint metal2
-box values 5500 8948 5580 9028
+box values 5518 8972 5598 9052
 paint via2
-box values 5610 8958 5670 9018
+box values 5628 8982 5688 9042
 paint via1
-box values 14466 8958 14526 9018
+box values 14514 8982 14574 9042
 paint via1
-box values 14456 8948 16996 9028
+box values 14504 8972 17044 9052
 paint metal2
-box values 16896 8948 16976 9028
+box values 16944 8972 17024 9052
 paint via2
-box values 7308 9148 14536 9228
+box values 7332 9172 14584 9252
 paint metal1
-box values 7208 9138 7408 9238
+box values 7232 9162 7432 9262
 paint metal2
-box values 7218 9148 7298 9228
+box values 7242 9172 7322 9252
 paint via2
-box values 7328 9158 7388 9218
+box values 7352 9182 7412 9242
 paint via1
-box values 14466 9158 14526 9218
+box values 14514 9182 14574 9242
 paint via1
-box values 14456 9148 16756 9228
+box values 14504 9172 16804 9252
 paint metal2
-box values 16656 9148 16736 9228
+box values 16704 9172 16784 9252
 paint via2
-box values 436 10496 14536 10576
+box values 436 10524 14584 10604
 paint metal1
-box values 336 10486 536 10586
+box values 336 10514 536 10614
 paint metal2
-box values 346 10496 426 10576
+box values 346 10524 426 10604
 paint via2
-box values 456 10506 516 10566
+box values 456 10534 516 10594
 paint via1
-box values 12362 10486 12562 10586
+box values 12404 10514 12604 10614
 paint metal2
-box values 12372 10496 12452 10576
+box values 12414 10524 12494 10604
 paint via2
-box values 12482 10506 12542 10566
+box values 12524 10534 12584 10594
 paint via1
-box values 14466 10506 14526 10566
+box values 14514 10534 14574 10594
 paint via1
-box values 14456 10496 15316 10576
+box values 14504 10524 15364 10604
 paint metal2
-box values 15216 10496 15296 10576
+box values 15264 10524 15344 10604
 paint via2
-box values 2154 10696 14536 10776
+box values 2160 10724 14584 10804
 paint metal1
-box values 2054 10686 2254 10786
+box values 2060 10714 2260 10814
 paint metal2
-box values 2064 10696 2144 10776
+box values 2070 10724 2150 10804
 paint via2
-box values 2174 10706 2234 10766
+box values 2180 10734 2240 10794
 paint via1
-box values 3772 10686 3972 10786
+box values 3784 10714 3984 10814
 paint metal2
-box values 3782 10696 3862 10776
+box values 3794 10724 3874 10804
 paint via2
-box values 3892 10706 3952 10766
+box values 3904 10734 3964 10794
 paint via1
-box values 8926 10686 9126 10786
+box values 8956 10714 9156 10814
 paint metal2
-box values 8936 10696 9016 10776
+box values 8966 10724 9046 10804
 paint via2
-box values 9046 10706 9106 10766
+box values 9076 10734 9136 10794
 paint via1
-box values 10644 10686 10844 10786
+box values 10680 10714 10880 10814
 paint metal2
-box values 10654 10696 10734 10776
+box values 10690 10724 10770 10804
 paint via2
-box values 10764 10706 10824 10766
+box values 10800 10734 10860 10794
 paint via1
-box values 14466 10706 14526 10766
+box values 14514 10734 14574 10794
 paint via1
-box values 14456 10696 15076 10776
+box values 14504 10724 15124 10804
 paint metal2
-box values 14976 10696 15056 10776
+box values 15024 10724 15104 10804
 paint via2
-box values 5590 10896 14536 10976
+box values 5608 10924 14584 11004
 paint metal1
-box values 5490 10886 5690 10986
+box values 5508 10914 5708 11014
 paint metal2
-box values 5500 10896 5580 10976
+box values 5518 10924 5598 11004
 paint via2
-box values 5610 10906 5670 10966
+box values 5628 10934 5688 10994
 paint via1
-box values 14466 10906 14526 10966
+box values 14514 10934 14574 10994
 paint via1
-box values 14456 10896 15556 10976
+box values 14504 10924 15604 11004
 paint metal2
-box values 15456 10896 15536 10976
+box values 15504 10924 15584 11004
 paint via2
-box values 7308 11096 14536 11176
+box values 7332 11124 14584 11204
 paint metal1
-box values 7208 11086 7408 11186
+box values 7232 11114 7432 11214
 paint metal2
-box values 7218 11096 7298 11176
+box values 7242 11124 7322 11204
 paint via2
-box values 7328 11106 7388 11166
+box values 7352 11134 7412 11194
 paint via1
-box values 14466 11106 14526 11166
+box values 14514 11134 14574 11194
 paint via1
-box values 14456 11096 17476 11176
+box values 14504 11124 17524 11204
 paint metal2
-box values 17376 11096 17456 11176
+box values 17424 11124 17504 11204
 paint via2
-box values 436 11884 14536 11964
+box values 436 11916 14584 11996
 paint metal1
-box values 336 11874 536 11974
+box values 336 11906 536 12006
 paint metal2
-box values 346 11884 426 11964
+box values 346 11916 426 11996
 paint via2
-box values 456 11894 516 11954
+box values 456 11926 516 11986
 paint via1
-box values 3772 11874 3972 11974
+box values 3784 11906 3984 12006
 paint metal2
-box values 3782 11884 3862 11964
+box values 3794 11916 3874 11996
 paint via2
-box values 3892 11894 3952 11954
+box values 3904 11926 3964 11986
 paint via1
-box values 8926 11874 9126 11974
+box values 8956 11906 9156 12006
 paint metal2
-box values 8936 11884 9016 11964
+box values 8966 11916 9046 11996
 paint via2
-box values 9046 11894 9106 11954
+box values 9076 11926 9136 11986
 paint via1
-box values 12362 11874 12562 11974
+box values 12404 11906 12604 12006
 paint metal2
-box values 12372 11884 12452 11964
+box values 12414 11916 12494 11996
 paint via2
-box values 12482 11894 12542 11954
+box values 12524 11926 12584 11986
 paint via1
-box values 14466 11894 14526 11954
+box values 14514 11926 14574 11986
 paint via1
-box values 14456 11884 15076 11964
+box values 14504 11916 15124 11996
 paint metal2
-box values 14976 11884 15056 11964
+box values 15024 11916 15104 11996
 paint via2
-box values 2154 12084 14536 12164
+box values 2160 12116 14584 12196
 paint metal1
-box values 2054 12074 2254 12174
+box values 2060 12106 2260 12206
 paint metal2
-box values 2064 12084 2144 12164
+box values 2070 12116 2150 12196
 paint via2
-box values 2174 12094 2234 12154
+box values 2180 12126 2240 12186
 paint via1
-box values 10644 12074 10844 12174
+box values 10680 12106 10880 12206
 paint metal2
-box values 10654 12084 10734 12164
+box values 10690 12116 10770 12196
 paint via2
-box values 10764 12094 10824 12154
+box values 10800 12126 10860 12186
 paint via1
-box values 14466 12094 14526 12154
+box values 14514 12126 14574 12186
 paint via1
-box values 14456 12084 15316 12164
+box values 14504 12116 15364 12196
 paint metal2
-box values 15216 12084 15296 12164
+box values 15264 12116 15344 12196
 paint via2
-box values 5590 12284 14536 12364
+box values 5608 12316 14584 12396
 paint metal1
-box values 5490 12274 5690 12374
+box values 5508 12306 5708 12406
 paint metal2
-box values 5500 12284 5580 12364
+box values 5518 12316 5598 12396
 paint via2
-box values 5610 12294 5670 12354
+box values 5628 12326 5688 12386
 paint via1
-box values 14466 12294 14526 12354
+box values 14514 12326 14574 12386
 paint via1
-box values 14456 12284 15796 12364
+box values 14504 12316 15844 12396
 paint metal2
-box values 15696 12284 15776 12364
+box values 15744 12316 15824 12396
 paint via2
-box values 7308 12484 14536 12564
+box values 7332 12516 14584 12596
 paint metal1
-box values 7208 12474 7408 12574
+box values 7232 12506 7432 12606
 paint metal2
-box values 7218 12484 7298 12564
+box values 7242 12516 7322 12596
 paint via2
-box values 7328 12494 7388 12554
+box values 7352 12526 7412 12586
 paint via1
-box values 14466 12494 14526 12554
+box values 14514 12526 14574 12586
 paint via1
-box values 14456 12484 15556 12564
+box values 14504 12516 15604 12596
 paint metal2
-box values 15456 12484 15536 12564
+box values 15504 12516 15584 12596
 paint via2
-box values 14956 988 15076 12024
+box values 15004 992 15124 12056
 paint metal3
-box values 15196 1188 15316 12224
+box values 15244 1192 15364 12256
 paint metal3
-box values 15436 1388 15556 12624
+box values 15484 1392 15604 12656
 paint metal3
-box values 15676 1588 15796 12424
+box values 15724 1592 15844 12456
 paint metal3
-box values 15916 2776 16036 2976
+box values 15964 2784 16084 2984
 paint metal3
-box values 16156 4324 16276 8688
+box values 16204 4336 16324 8712
 paint metal3
-box values 16396 4524 16516 8888
+box values 16444 4536 16564 8912
 paint metal3
-box values 16636 4724 16756 9288
+box values 16684 4736 16804 9312
 paint metal3
-box values 16876 4924 16996 9088
+box values 16924 4936 17044 9112
 paint metal3
-box values 17116 6112 17236 6312
+box values 17164 6128 17284 6328
 paint metal3
-box values 17356 11036 17476 11236
+box values 17404 11064 17524 11264
 paint metal3
-box values 17596 7700 17716 7900
+box values 17644 7720 17764 7920
 paint metal3
-box values -4057 594 13744 794
+box values -4066 596 13792 796
 paint metal4
-box values -4087 564 -3827 824
+box values -4096 566 -3836 826
 paint metal4
-box values -4075 576 -3839 812
+box values -4084 578 -3848 814
 paint via4
-box values -4057 1982 13744 2182
+box values -4066 1988 13792 2188
 paint metal4
-box values -4087 1952 -3827 2212
+box values -4096 1958 -3836 2218
 paint metal4
-box values -4075 1964 -3839 2200
+box values -4084 1970 -3848 2206
 paint via4
-box values -246 1388 -46 2082
+box values -246 1392 -46 2088
 paint metal4
-box values 1472 1388 1672 2082
+box values 1478 1392 1678 2088
 paint metal4
-box values 3190 1388 3390 2082
+box values 3202 1392 3402 2088
 paint metal4
-box values 4908 1388 5108 2082
+box values 4926 1392 5126 2088
 paint metal4
-box values 6626 1388 6826 2082
+box values 6650 1392 6850 2088
 paint metal4
-box values 8344 1388 8544 2082
+box values 8374 1392 8574 2088
 paint metal4
-box values 10062 1388 10262 2082
+box values 10098 1392 10298 2088
 paint metal4
-box values 11780 1388 11980 2082
+box values 11822 1392 12022 2088
 paint metal4
-box values -4057 3370 13744 3570
+box values -4066 3380 13792 3580
 paint metal4
-box values -4087 3340 -3827 3600
+box values -4096 3350 -3836 3610
 paint metal4
-box values -4075 3352 -3839 3588
+box values -4084 3362 -3848 3598
 paint via4
-box values -246 2776 -46 3470
+box values -246 2784 -46 3480
 paint metal4
-box values 1472 2776 1672 3470
+box values 1478 2784 1678 3480
 paint metal4
-box values 3190 2776 3390 3470
+box values 3202 2784 3402 3480
 paint metal4
-box values 4908 2776 5108 3470
+box values 4926 2784 5126 3480
 paint metal4
-box values 6626 2776 6826 3470
+box values 6650 2784 6850 3480
 paint metal4
-box values 8344 2776 8544 3470
+box values 8374 2784 8574 3480
 paint metal4
-box values 10062 2776 10262 3470
+box values 10098 2784 10298 3480
 paint metal4
-box values 11780 2776 11980 3470
+box values 11822 2784 12022 3480
 paint metal4
-box values -1918 3690 13944 3810
+box values -1924 3700 13992 3820
 paint metal4
-box values -1758 3710 -1678 3790
+box values -1764 3720 -1684 3800
 paint via3
-box values 13704 3710 13784 3790
+box values 13752 3720 13832 3800
 paint via3
-box values -3397 3930 13744 4130
+box values -3406 3940 13792 4140
 paint metal4
-box values -3397 5318 13744 5518
+box values -3406 5332 13792 5532
 paint metal4
-box values -246 4724 -46 5418
+box values -246 4736 -46 5432
 paint metal4
-box values 1472 4724 1672 5418
+box values 1478 4736 1678 5432
 paint metal4
-box values 3190 4724 3390 5418
+box values 3202 4736 3402 5432
 paint metal4
-box values 4908 4724 5108 5418
+box values 4926 4736 5126 5432
 paint metal4
-box values 6626 4724 6826 5418
+box values 6650 4736 6850 5432
 paint metal4
-box values 8344 4724 8544 5418
+box values 8374 4736 8574 5432
 paint metal4
-box values 10062 4724 10262 5418
+box values 10098 4736 10298 5432
 paint metal4
-box values 11780 4724 11980 5418
+box values 11822 4736 12022 5432
 paint metal4
-box values -3397 6706 13744 6906
+box values -3406 6724 13792 6924
 paint metal4
-box values -246 6112 -46 6806
+box values -246 6128 -46 6824
 paint metal4
-box values 1472 6112 1672 6806
+box values 1478 6128 1678 6824
 paint metal4
-box values 3190 6112 3390 6806
+box values 3202 6128 3402 6824
 paint metal4
-box values 4908 6112 5108 6806
+box values 4926 6128 5126 6824
 paint metal4
-box values 6626 6112 6826 6806
+box values 6650 6128 6850 6824
 paint metal4
-box values 8344 6112 8544 6806
+box values 8374 6128 8574 6824
 paint metal4
-box values 10062 6112 10262 6806
+box values 10098 6128 10298 6824
 paint metal4
-box values 11780 6112 11980 6806
+box values 11822 6128 12022 6824
 paint metal4
-box values -3397 8094 13744 8294
+box values -3406 8116 13792 8316
 paint metal4
-box values -246 7500 -46 8194
+box values -246 7520 -46 8216
 paint metal4
-box values 1472 7500 1672 8194
+box values 1478 7520 1678 8216
 paint metal4
-box values 3190 7500 3390 8194
+box values 3202 7520 3402 8216
 paint metal4
-box values 4908 7500 5108 8194
+box values 4926 7520 5126 8216
 paint metal4
-box values 6626 7500 6826 8194
+box values 6650 7520 6850 8216
 paint metal4
-box values 8344 7500 8544 8194
+box values 8374 7520 8574 8216
 paint metal4
-box values 10062 7500 10262 8194
+box values 10098 7520 10298 8216
 paint metal4
-box values 11780 7500 11980 8194
+box values 11822 7520 12022 8216
 paint metal4
-box values -3397 9482 13744 9682
+box values -3406 9508 13792 9708
 paint metal4
-box values -246 8888 -46 9582
+box values -246 8912 -46 9608
 paint metal4
-box values 1472 8888 1672 9582
+box values 1478 8912 1678 9608
 paint metal4
-box values 3190 8888 3390 9582
+box values 3202 8912 3402 9608
 paint metal4
-box values 4908 8888 5108 9582
+box values 4926 8912 5126 9608
 paint metal4
-box values 6626 8888 6826 9582
+box values 6650 8912 6850 9608
 paint metal4
-box values 8344 8888 8544 9582
+box values 8374 8912 8574 9608
 paint metal4
-box values 10062 8888 10262 9582
+box values 10098 8912 10298 9608
 paint metal4
-box values 11780 8888 11980 9582
+box values 11822 8912 12022 9608
 paint metal4
-box values -1918 9802 13944 9922
+box values -1924 9828 13992 9948
 paint metal4
-box values -1758 9822 -1678 9902
+box values -1764 9848 -1684 9928
 paint via3
-box values 13704 9822 13784 9902
+box values 13752 9848 13832 9928
 paint via3
-box values -4057 10042 13744 10242
+box values -4066 10068 13792 10268
 paint metal4
-box values -4087 10012 -3827 10272
+box values -4096 10038 -3836 10298
 paint metal4
-box values -4075 10024 -3839 10260
+box values -4084 10050 -3848 10286
 paint via4
-box values -4057 11430 13744 11630
+box values -4066 11460 13792 11660
 paint metal4
-box values -4087 11400 -3827 11660
+box values -4096 11430 -3836 11690
 paint metal4
-box values -4075 11412 -3839 11648
+box values -4084 11442 -3848 11678
 paint via4
-box values -246 10836 -46 11530
+box values -246 10864 -46 11560
 paint metal4
-box values 1472 10836 1672 11530
+box values 1478 10864 1678 11560
 paint metal4
-box values 3190 10836 3390 11530
+box values 3202 10864 3402 11560
 paint metal4
-box values 4908 10836 5108 11530
+box values 4926 10864 5126 11560
 paint metal4
-box values 6626 10836 6826 11530
+box values 6650 10864 6850 11560
 paint metal4
-box values 8344 10836 8544 11530
+box values 8374 10864 8574 11560
 paint metal4
-box values 10062 10836 10262 11530
+box values 10098 10864 10298 11560
 paint metal4
-box values 11780 10836 11980 11530
+box values 11822 10864 12022 11560
 paint metal4
-box values -4057 12818 13744 13018
+box values -4066 12852 13792 13052
 paint metal4
-box values -4087 12788 -3827 13048
+box values -4096 12822 -3836 13082
 paint metal4
-box values -4075 12800 -3839 13036
+box values -4084 12834 -3848 13070
 paint via4
-box values -246 12224 -46 12918
+box values -246 12256 -46 12952
 paint metal4
-box values 1472 12224 1672 12918
+box values 1478 12256 1678 12952
 paint metal4
-box values 3190 12224 3390 12918
+box values 3202 12256 3402 12952
 paint metal4
-box values 4908 12224 5108 12918
+box values 4926 12256 5126 12952
 paint metal4
-box values 6626 12224 6826 12918
+box values 6650 12256 6850 12952
 paint metal4
-box values 8344 12224 8544 12918
+box values 8374 12256 8574 12952
 paint metal4
-box values 10062 12224 10262 12918
+box values 10098 12256 10298 12952
 paint metal4
-box values 11780 12224 11980 12918
+box values 11822 12256 12022 12952
 paint metal4
-box values -3397 3930 -3197 9682
+box values -3406 3940 -3206 9708
 paint metal4
-box values -4117 534 -3797 13078
+box values -4126 536 -3806 13112
 paint metal5
-box values -1964 6112 -1764 6806
+box values -1970 6128 -1770 6824
 paint metal4
-box values -3027 5982 -2357 6242
+box values -3036 5998 -2366 6258
 paint metal3
-box values -3027 5982 -2767 6242
+box values -3036 5998 -2776 6258
 paint metal4
-box values -2937 6072 -2857 6152
+box values -2946 6088 -2866 6168
 paint via3
-box values -3015 5994 -2779 6230
+box values -3024 6010 -2788 6246
 paint via4
-box values -4117 5952 -2737 6272
+box values -4126 5968 -2746 6288
 paint metal5
-box values -960 0 -880 13612
+box values -960 0 -880 13648
 paint metal3
-box values -960 902 -880 1874
+box values -960 906 -880 1878
 paint metal4
-box values -952 1356 -888 1420
+box values -952 1360 -888 1424
 paint via3
-box values -1119 902 -592 1874
+box values -1122 906 -592 1878
 paint metal2
-box values -948 1746 -892 1802
+box values -948 1750 -892 1806
 paint via2
-box values -960 2290 -880 3262
+box values -960 2298 -880 3270
 paint metal4
-box values -952 2744 -888 2808
+box values -952 2752 -888 2816
 paint via3
-box values -1119 2290 -592 3262
+box values -1122 2298 -592 3270
 paint metal2
-box values -948 3134 -892 3190
+box values -948 3142 -892 3198
 paint via2
-box values -960 4238 -880 5210
+box values -960 4250 -880 5222
 paint metal4
-box values -952 4692 -888 4756
+box values -952 4704 -888 4768
 paint via3
-box values -1119 4238 -592 5210
+box values -1122 4250 -592 5222
 paint metal2
-box values -948 5082 -892 5138
+box values -948 5094 -892 5150
 paint via2
-box values -960 5626 -880 6598
+box values -960 5642 -880 6614
 paint metal4
-box values -952 6080 -888 6144
+box values -952 6096 -888 6160
 paint via3
-box values -1119 5626 -592 6598
+box values -1122 5642 -592 6614
 paint metal2
-box values -948 6470 -892 6526
+box values -948 6486 -892 6542
 paint via2
-box values -960 7014 -880 7986
+box values -960 7034 -880 8006
 paint metal4
-box values -952 7468 -888 7532
+box values -952 7488 -888 7552
 paint via3
-box values -1119 7014 -592 7986
+box values -1122 7034 -592 8006
 paint metal2
-box values -948 7858 -892 7914
+box values -948 7878 -892 7934
 paint via2
-box values -960 8402 -880 9374
+box values -960 8426 -880 9398
 paint metal4
-box values -952 8856 -888 8920
+box values -952 8880 -888 8944
 paint via3
-box values -1119 8402 -592 9374
+box values -1122 8426 -592 9398
 paint metal2
-box values -948 9246 -892 9302
+box values -948 9270 -892 9326
 paint via2
-box values -960 10350 -880 11322
+box values -960 10378 -880 11350
 paint metal4
-box values -952 10804 -888 10868
+box values -952 10832 -888 10896
 paint via3
-box values -1119 10350 -592 11322
+box values -1122 10378 -592 11350
 paint metal2
-box values -948 11194 -892 11250
+box values -948 11222 -892 11278
 paint via2
-box values -960 11738 -880 12710
+box values -960 11770 -880 12742
 paint metal4
-box values -952 12192 -888 12256
+box values -952 12224 -888 12288
 paint via3
-box values -1119 11738 -592 12710
+box values -1122 11770 -592 12742
 paint metal2
-box values -948 12582 -892 12638
+box values -948 12614 -892 12670
 paint via2
-box values 758 0 838 13612
+box values 764 0 844 13648
 paint metal3
-box values 758 902 838 1874
+box values 764 906 844 1878
 paint metal4
-box values 766 1356 830 1420
+box values 772 1360 836 1424
 paint via3
-box values 599 902 1126 1874
+box values 602 906 1132 1878
 paint metal2
-box values 770 1746 826 1802
+box values 776 1750 832 1806
 paint via2
-box values 758 2290 838 3262
+box values 764 2298 844 3270
 paint metal4
-box values 766 2744 830 2808
+box values 772 2752 836 2816
 paint via3
-box values 599 2290 1126 3262
+box values 602 2298 1132 3270
 paint metal2
-box values 770 3134 826 3190
+box values 776 3142 832 3198
 paint via2
-box values 758 4238 838 5210
+box values 764 4250 844 5222
 paint metal4
-box values 766 4692 830 4756
+box values 772 4704 836 4768
 paint via3
-box values 599 4238 1126 5210
+box values 602 4250 1132 5222
 paint metal2
-box values 770 5082 826 5138
+box values 776 5094 832 5150
 paint via2
-box values 758 5626 838 6598
+box values 764 5642 844 6614
 paint metal4
-box values 766 6080 830 6144
+box values 772 6096 836 6160
 paint via3
-box values 599 5626 1126 6598
+box values 602 5642 1132 6614
 paint metal2
-box values 770 6470 826 6526
+box values 776 6486 832 6542
 paint via2
-box values 758 7014 838 7986
+box values 764 7034 844 8006
 paint metal4
-box values 766 7468 830 7532
+box values 772 7488 836 7552
 paint via3
-box values 599 7014 1126 7986
+box values 602 7034 1132 8006
 paint metal2
-box values 770 7858 826 7914
+box values 776 7878 832 7934
 paint via2
-box values 758 8402 838 9374
+box values 764 8426 844 9398
 paint metal4
-box values 766 8856 830 8920
+box values 772 8880 836 8944
 paint via3
-box values 599 8402 1126 9374
+box values 602 8426 1132 9398
 paint metal2
-box values 770 9246 826 9302
+box values 776 9270 832 9326
 paint via2
-box values 758 10350 838 11322
+box values 764 10378 844 11350
 paint metal4
-box values 766 10804 830 10868
+box values 772 10832 836 10896
 paint via3
-box values 599 10350 1126 11322
+box values 602 10378 1132 11350
 paint metal2
-box values 770 11194 826 11250
+box values 776 11222 832 11278
 paint via2
-box values 758 11738 838 12710
+box values 764 11770 844 12742
 paint metal4
-box values 766 12192 830 12256
+box values 772 12224 836 12288
 paint via3
-box values 599 11738 1126 12710
+box values 602 11770 1132 12742
 paint metal2
-box values 770 12582 826 12638
+box values 776 12614 832 12670
 paint via2
-box values 2476 0 2556 13612
+box values 2488 0 2568 13648
 paint metal3
-box values 2476 902 2556 1874
+box values 2488 906 2568 1878
 paint metal4
-box values 2484 1356 2548 1420
+box values 2496 1360 2560 1424
 paint via3
-box values 2317 902 2844 1874
+box values 2326 906 2856 1878
 paint metal2
-box values 2488 1746 2544 1802
+box values 2500 1750 2556 1806
 paint via2
-box values 2476 2290 2556 3262
+box values 2488 2298 2568 3270
 paint metal4
-box values 2484 2744 2548 2808
+box values 2496 2752 2560 2816
 paint via3
-box values 2317 2290 2844 3262
+box values 2326 2298 2856 3270
 paint metal2
-box values 2488 3134 2544 3190
+box values 2500 3142 2556 3198
 paint via2
-box values 2476 4238 2556 5210
+box values 2488 4250 2568 5222
 paint metal4
-box values 2484 4692 2548 4756
+box values 2496 4704 2560 4768
 paint via3
-box values 2317 4238 2844 5210
+box values 2326 4250 2856 5222
 paint metal2
-box values 2488 5082 2544 5138
+box values 2500 5094 2556 5150
 paint via2
-box values 2476 5626 2556 6598
+box values 2488 5642 2568 6614
 paint metal4
-box values 2484 6080 2548 6144
+box values 2496 6096 2560 6160
 paint via3
-box values 2317 5626 2844 6598
+box values 2326 5642 2856 6614
 paint metal2
-box values 2488 6470 2544 6526
+box values 2500 6486 2556 6542
 paint via2
-box values 2476 7014 2556 7986
+box values 2488 7034 2568 8006
 paint metal4
-box values 2484 7468 2548 7532
+box values 2496 7488 2560 7552
 paint via3
-box values 2317 7014 2844 7986
+box values 2326 7034 2856 8006
 paint metal2
-box values 2488 7858 2544 7914
+box values 2500 7878 2556 7934
 paint via2
-box values 2476 8402 2556 9374
+box values 2488 8426 2568 9398
 paint metal4
-box values 2484 8856 2548 8920
+box values 2496 8880 2560 8944
 paint via3
-box values 2317 8402 2844 9374
+box values 2326 8426 2856 9398
 paint metal2
-box values 2488 9246 2544 9302
+box values 2500 9270 2556 9326
 paint via2
-box values 2476 10350 2556 11322
+box values 2488 10378 2568 11350
 paint metal4
-box values 2484 10804 2548 10868
+box values 2496 10832 2560 10896
 paint via3
-box values 2317 10350 2844 11322
+box values 2326 10378 2856 11350
 paint metal2
-box values 2488 11194 2544 11250
+box values 2500 11222 2556 11278
 paint via2
-box values 2476 11738 2556 12710
+box values 2488 11770 2568 12742
 paint metal4
-box values 2484 12192 2548 12256
+box values 2496 12224 2560 12288
 paint via3
-box values 2317 11738 2844 12710
+box values 2326 11770 2856 12742
 paint metal2
-box values 2488 12582 2544 12638
+box values 2500 12614 2556 12670
 paint via2
-box values 4194 0 4274 13612
+box values 4212 0 4292 13648
 paint metal3
-box values 4194 902 4274 1874
+box values 4212 906 4292 1878
 paint metal4
-box values 4202 1356 4266 1420
+box values 4220 1360 4284 1424
 paint via3
-box values 4035 902 4562 1874
+box values 4050 906 4580 1878
 paint metal2
-box values 4206 1746 4262 1802
+box values 4224 1750 4280 1806
 paint via2
-box values 4194 2290 4274 3262
+box values 4212 2298 4292 3270
 paint metal4
-box values 4202 2744 4266 2808
+box values 4220 2752 4284 2816
 paint via3
-box values 4035 2290 4562 3262
+box values 4050 2298 4580 3270
 paint metal2
-box values 4206 3134 4262 3190
+box values 4224 3142 4280 3198
 paint via2
-box values 4194 4238 4274 5210
+box values 4212 4250 4292 5222
 paint metal4
-box values 4202 4692 4266 4756
+box values 4220 4704 4284 4768
 paint via3
-box values 4035 4238 4562 5210
+box values 4050 4250 4580 5222
 paint metal2
-box values 4206 5082 4262 5138
+box values 4224 5094 4280 5150
 paint via2
-box values 4194 5626 4274 6598
+box values 4212 5642 4292 6614
 paint metal4
-box values 4202 6080 4266 6144
+box values 4220 6096 4284 6160
 paint via3
-box values 4035 5626 4562 6598
+box values 4050 5642 4580 6614
 paint metal2
-box values 4206 6470 4262 6526
+box values 4224 6486 4280 6542
 paint via2
-box values 4194 7014 4274 7986
+box values 4212 7034 4292 8006
 paint metal4
-box values 4202 7468 4266 7532
+box values 4220 7488 4284 7552
 paint via3
-box values 4035 7014 4562 7986
+box values 4050 7034 4580 8006
 paint metal2
-box values 4206 7858 4262 7914
+box values 4224 7878 4280 7934
 paint via2
-box values 4194 8402 4274 9374
+box values 4212 8426 4292 9398
 paint metal4
-box values 4202 8856 4266 8920
+box values 4220 8880 4284 8944
 paint via3
-box values 4035 8402 4562 9374
+box values 4050 8426 4580 9398
 paint metal2
-box values 4206 9246 4262 9302
+box values 4224 9270 4280 9326
 paint via2
-box values 4194 10350 4274 11322
+box values 4212 10378 4292 11350
 paint metal4
-box values 4202 10804 4266 10868
+box values 4220 10832 4284 10896
 paint via3
-box values 4035 10350 4562 11322
+box values 4050 10378 4580 11350
 paint metal2
-box values 4206 11194 4262 11250
+box values 4224 11222 4280 11278
 paint via2
-box values 4194 11738 4274 12710
+box values 4212 11770 4292 12742
 paint metal4
-box values 4202 12192 4266 12256
+box values 4220 12224 4284 12288
 paint via3
-box values 4035 11738 4562 12710
+box values 4050 11770 4580 12742
 paint metal2
-box values 4206 12582 4262 12638
+box values 4224 12614 4280 12670
 paint via2
-box values 5912 0 5992 13612
+box values 5936 0 6016 13648
 paint metal3
-box values 5912 902 5992 1874
+box values 5936 906 6016 1878
 paint metal4
-box values 5920 1356 5984 1420
+box values 5944 1360 6008 1424
 paint via3
-box values 5753 902 6280 1874
+box values 5774 906 6304 1878
 paint metal2
-box values 5924 1746 5980 1802
+box values 5948 1750 6004 1806
 paint via2
-box values 5912 2290 5992 3262
+box values 5936 2298 6016 3270
 paint metal4
-box values 5920 2744 5984 2808
+box values 5944 2752 6008 2816
 paint via3
-box values 5753 2290 6280 3262
+box values 5774 2298 6304 3270
 paint metal2
-box values 5924 3134 5980 3190
+box values 5948 3142 6004 3198
 paint via2
-box values 5912 4238 5992 5210
+box values 5936 4250 6016 5222
 paint metal4
-box values 5920 4692 5984 4756
+box values 5944 4704 6008 4768
 paint via3
-box values 5753 4238 6280 5210
+box values 5774 4250 6304 5222
 paint metal2
-box values 5924 5082 5980 5138
+box values 5948 5094 6004 5150
 paint via2
-box values 5912 5626 5992 6598
+box values 5936 5642 6016 6614
 paint metal4
-box values 5920 6080 5984 6144
+box values 5944 6096 6008 6160
 paint via3
-box values 5753 5626 6280 6598
+box values 5774 5642 6304 6614
 paint metal2
-box values 5924 6470 5980 6526
+box values 5948 6486 6004 6542
 paint via2
-box values 5912 7014 5992 7986
+box values 5936 7034 6016 8006
 paint metal4
-box values 5920 7468 5984 7532
+box values 5944 7488 6008 7552
 paint via3
-box values 5753 7014 6280 7986
+box values 5774 7034 6304 8006
 paint metal2
-box values 5924 7858 5980 7914
+box values 5948 7878 6004 7934
 paint via2
-box values 5912 8402 5992 9374
+box values 5936 8426 6016 9398
 paint metal4
-box values 5920 8856 5984 8920
+box values 5944 8880 6008 8944
 paint via3
-box values 5753 8402 6280 9374
+box values 5774 8426 6304 9398
 paint metal2
-box values 5924 9246 5980 9302
+box values 5948 9270 6004 9326
 paint via2
-box values 5912 10350 5992 11322
+box values 5936 10378 6016 11350
 paint metal4
-box values 5920 10804 5984 10868
+box values 5944 10832 6008 10896
 paint via3
-box values 5753 10350 6280 11322
+box values 5774 10378 6304 11350
 paint metal2
-box values 5924 11194 5980 11250
+box values 5948 11222 6004 11278
 paint via2
-box values 5912 11738 5992 12710
+box values 5936 11770 6016 12742
 paint metal4
-box values 5920 12192 5984 12256
+box values 5944 12224 6008 12288
 paint via3
-box values 5753 11738 6280 12710
+box values 5774 11770 6304 12742
 paint metal2
-box values 5924 12582 5980 12638
+box values 5948 12614 6004 12670
 paint via2
-box values 7630 0 7710 13612
+box values 7660 0 7740 13648
 paint metal3
-box values 7630 902 7710 1874
+box values 7660 906 7740 1878
 paint metal4
-box values 7638 1356 7702 1420
+box values 7668 1360 7732 1424
 paint via3
-box values 7471 902 7998 1874
+box values 7498 906 8028 1878
 paint metal2
-box values 7642 1746 7698 1802
+box values 7672 1750 7728 1806
 paint via2
-box values 7630 2290 7710 3262
+box values 7660 2298 7740 3270
 paint metal4
-box values 7638 2744 7702 2808
+box values 7668 2752 7732 2816
 paint via3
-box values 7471 2290 7998 3262
+box values 7498 2298 8028 3270
 paint metal2
-box values 7642 3134 7698 3190
+box values 7672 3142 7728 3198
 paint via2
-box values 7630 4238 7710 5210
+box values 7660 4250 7740 5222
 paint metal4
-box values 7638 4692 7702 4756
+box values 7668 4704 7732 4768
 paint via3
-box values 7471 4238 7998 5210
+box values 7498 4250 8028 5222
 paint metal2
-box values 7642 5082 7698 5138
+box values 7672 5094 7728 5150
 paint via2
-box values 7630 5626 7710 6598
+box values 7660 5642 7740 6614
 paint metal4
-box values 7638 6080 7702 6144
+box values 7668 6096 7732 6160
 paint via3
-box values 7471 5626 7998 6598
+box values 7498 5642 8028 6614
 paint metal2
-box values 7642 6470 7698 6526
+box values 7672 6486 7728 6542
 paint via2
-box values 7630 7014 7710 7986
+box values 7660 7034 7740 8006
 paint metal4
-box values 7638 7468 7702 7532
+box values 7668 7488 7732 7552
 paint via3
-box values 7471 7014 7998 7986
+box values 7498 7034 8028 8006
 paint metal2
-box values 7642 7858 7698 7914
+box values 7672 7878 7728 7934
 paint via2
-box values 7630 8402 7710 9374
+box values 7660 8426 7740 9398
 paint metal4
-box values 7638 8856 7702 8920
+box values 7668 8880 7732 8944
 paint via3
-box values 7471 8402 7998 9374
+box values 7498 8426 8028 9398
 paint metal2
-box values 7642 9246 7698 9302
+box values 7672 9270 7728 9326
 paint via2
-box values 7630 10350 7710 11322
+box values 7660 10378 7740 11350
 paint metal4
-box values 7638 10804 7702 10868
+box values 7668 10832 7732 10896
 paint via3
-box values 7471 10350 7998 11322
+box values 7498 10378 8028 11350
 paint metal2
-box values 7642 11194 7698 11250
+box values 7672 11222 7728 11278
 paint via2
-box values 7630 11738 7710 12710
+box values 7660 11770 7740 12742
 paint metal4
-box values 7638 12192 7702 12256
+box values 7668 12224 7732 12288
 paint via3
-box values 7471 11738 7998 12710
+box values 7498 11770 8028 12742
 paint metal2
-box values 7642 12582 7698 12638
+box values 7672 12614 7728 12670
 paint via2
-box values 9348 0 9428 13612
+box values 9384 0 9464 13648
 paint metal3
-box values 9348 902 9428 1874
+box values 9384 906 9464 1878
 paint metal4
-box values 9356 1356 9420 1420
+box values 9392 1360 9456 1424
 paint via3
-box values 9189 902 9716 1874
+box values 9222 906 9752 1878
 paint metal2
-box values 9360 1746 9416 1802
+box values 9396 1750 9452 1806
 paint via2
-box values 9348 2290 9428 3262
+box values 9384 2298 9464 3270
 paint metal4
-box values 9356 2744 9420 2808
+box values 9392 2752 9456 2816
 paint via3
-box values 9189 2290 9716 3262
+box values 9222 2298 9752 3270
 paint metal2
-box values 9360 3134 9416 3190
+box values 9396 3142 9452 3198
 paint via2
-box values 9348 4238 9428 5210
+box values 9384 4250 9464 5222
 paint metal4
-box values 9356 4692 9420 4756
+box values 9392 4704 9456 4768
 paint via3
-box values 9189 4238 9716 5210
+box values 9222 4250 9752 5222
 paint metal2
-box values 9360 5082 9416 5138
+box values 9396 5094 9452 5150
 paint via2
-box values 9348 5626 9428 6598
+box values 9384 5642 9464 6614
 paint metal4
-box values 9356 6080 9420 6144
+box values 9392 6096 9456 6160
 paint via3
-box values 9189 5626 9716 6598
+box values 9222 5642 9752 6614
 paint metal2
-box values 9360 6470 9416 6526
+box values 9396 6486 9452 6542
 paint via2
-box values 9348 7014 9428 7986
+box values 9384 7034 9464 8006
 paint metal4
-box values 9356 7468 9420 7532
+box values 9392 7488 9456 7552
 paint via3
-box values 9189 7014 9716 7986
+box values 9222 7034 9752 8006
 paint metal2
-box values 9360 7858 9416 7914
+box values 9396 7878 9452 7934
 paint via2
-box values 9348 8402 9428 9374
+box values 9384 8426 9464 9398
 paint metal4
-box values 9356 8856 9420 8920
+box values 9392 8880 9456 8944
 paint via3
-box values 9189 8402 9716 9374
+box values 9222 8426 9752 9398
 paint metal2
-box values 9360 9246 9416 9302
+box values 9396 9270 9452 9326
 paint via2
-box values 9348 10350 9428 11322
+box values 9384 10378 9464 11350
 paint metal4
-box values 9356 10804 9420 10868
+box values 9392 10832 9456 10896
 paint via3
-box values 9189 10350 9716 11322
+box values 9222 10378 9752 11350
 paint metal2
-box values 9360 11194 9416 11250
+box values 9396 11222 9452 11278
 paint via2
-box values 9348 11738 9428 12710
+box values 9384 11770 9464 12742
 paint metal4
-box values 9356 12192 9420 12256
+box values 9392 12224 9456 12288
 paint via3
-box values 9189 11738 9716 12710
+box values 9222 11770 9752 12742
 paint metal2
-box values 9360 12582 9416 12638
+box values 9396 12614 9452 12670
 paint via2
-box values 11066 0 11146 13612
+box values 11108 0 11188 13648
 paint metal3
-box values 11066 902 11146 1874
+box values 11108 906 11188 1878
 paint metal4
-box values 11074 1356 11138 1420
+box values 11116 1360 11180 1424
 paint via3
-box values 10907 902 11434 1874
+box values 10946 906 11476 1878
 paint metal2
-box values 11078 1746 11134 1802
+box values 11120 1750 11176 1806
 paint via2
-box values 11066 2290 11146 3262
+box values 11108 2298 11188 3270
 paint metal4
-box values 11074 2744 11138 2808
+box values 11116 2752 11180 2816
 paint via3
-box values 10907 2290 11434 3262
+box values 10946 2298 11476 3270
 paint metal2
-box values 11078 3134 11134 3190
+box values 11120 3142 11176 3198
 paint via2
-box values 11066 4238 11146 5210
+box values 11108 4250 11188 5222
 paint metal4
-box values 11074 4692 11138 4756
+box values 11116 4704 11180 4768
 paint via3
-box values 10907 4238 11434 5210
+box values 10946 4250 11476 5222
 paint metal2
-box values 11078 5082 11134 5138
+box values 11120 5094 11176 5150
 paint via2
-box values 11066 5626 11146 6598
+box values 11108 5642 11188 6614
 paint metal4
-box values 11074 6080 11138 6144
+box values 11116 6096 11180 6160
 paint via3
-box values 10907 5626 11434 6598
+box values 10946 5642 11476 6614
 paint metal2
-box values 11078 6470 11134 6526
+box values 11120 6486 11176 6542
 paint via2
-box values 11066 7014 11146 7986
+box values 11108 7034 11188 8006
 paint metal4
-box values 11074 7468 11138 7532
+box values 11116 7488 11180 7552
 paint via3
-box values 10907 7014 11434 7986
+box values 10946 7034 11476 8006
 paint metal2
-box values 11078 7858 11134 7914
+box values 11120 7878 11176 7934
 paint via2
-box values 11066 8402 11146 9374
+box values 11108 8426 11188 9398
 paint metal4
-box values 11074 8856 11138 8920
+box values 11116 8880 11180 8944
 paint via3
-box values 10907 8402 11434 9374
+box values 10946 8426 11476 9398
 paint metal2
-box values 11078 9246 11134 9302
+box values 11120 9270 11176 9326
 paint via2
-box values 11066 10350 11146 11322
+box values 11108 10378 11188 11350
 paint metal4
-box values 11074 10804 11138 10868
+box values 11116 10832 11180 10896
 paint via3
-box values 10907 10350 11434 11322
+box values 10946 10378 11476 11350
 paint metal2
-box values 11078 11194 11134 11250
+box values 11120 11222 11176 11278
 paint via2
-box values 11066 11738 11146 12710
+box values 11108 11770 11188 12742
 paint metal4
-box values 11074 12192 11138 12256
+box values 11116 12224 11180 12288
 paint via3
-box values 10907 11738 11434 12710
+box values 10946 11770 11476 12742
 paint metal2
-box values 11078 12582 11134 12638
+box values 11120 12614 11176 12670
 paint via2
-box values 12784 0 12864 13612
+box values 12832 0 12912 13648
 paint metal3
-box values 12784 902 12864 1874
+box values 12832 906 12912 1878
 paint metal4
-box values 12792 1356 12856 1420
+box values 12840 1360 12904 1424
 paint via3
-box values 12625 902 13152 1874
+box values 12670 906 13200 1878
 paint metal2
-box values 12796 1746 12852 1802
+box values 12844 1750 12900 1806
 paint via2
-box values 12784 2290 12864 3262
+box values 12832 2298 12912 3270
 paint metal4
-box values 12792 2744 12856 2808
+box values 12840 2752 12904 2816
 paint via3
-box values 12625 2290 13152 3262
+box values 12670 2298 13200 3270
 paint metal2
-box values 12796 3134 12852 3190
+box values 12844 3142 12900 3198
 paint via2
-box values 12784 4238 12864 5210
+box values 12832 4250 12912 5222
 paint metal4
-box values 12792 4692 12856 4756
+box values 12840 4704 12904 4768
 paint via3
-box values 12625 4238 13152 5210
+box values 12670 4250 13200 5222
 paint metal2
-box values 12796 5082 12852 5138
+box values 12844 5094 12900 5150
 paint via2
-box values 12784 5626 12864 6598
+box values 12832 5642 12912 6614
 paint metal4
-box values 12792 6080 12856 6144
+box values 12840 6096 12904 6160
 paint via3
-box values 12625 5626 13152 6598
+box values 12670 5642 13200 6614
 paint metal2
-box values 12796 6470 12852 6526
+box values 12844 6486 12900 6542
 paint via2
-box values 12784 7014 12864 7986
+box values 12832 7034 12912 8006
 paint metal4
-box values 12792 7468 12856 7532
+box values 12840 7488 12904 7552
 paint via3
-box values 12625 7014 13152 7986
+box values 12670 7034 13200 8006
 paint metal2
-box values 12796 7858 12852 7914
+box values 12844 7878 12900 7934
 paint via2
-box values 12784 8402 12864 9374
+box values 12832 8426 12912 9398
 paint metal4
-box values 12792 8856 12856 8920
+box values 12840 8880 12904 8944
 paint via3
-box values 12625 8402 13152 9374
+box values 12670 8426 13200 9398
 paint metal2
-box values 12796 9246 12852 9302
+box values 12844 9270 12900 9326
 paint via2
-box values 12784 10350 12864 11322
+box values 12832 10378 12912 11350
 paint metal4
-box values 12792 10804 12856 10868
+box values 12840 10832 12904 10896
 paint via3
-box values 12625 10350 13152 11322
+box values 12670 10378 13200 11350
 paint metal2
-box values 12796 11194 12852 11250
+box values 12844 11222 12900 11278
 paint via2
-box values 12784 11738 12864 12710
+box values 12832 11770 12912 12742
 paint metal4
-box values 12792 12192 12856 12256
+box values 12840 12224 12904 12288
 paint via3
-box values 12625 11738 13152 12710
+box values 12670 11770 13200 12742
 paint metal2
-box values 12796 12582 12852 12638
+box values 12844 12614 12900 12670
 paint via2
 
 # PORTS
-box values 5950 14318 6070 14438
+box values 5969 14354 6089 14474
 label vss FreeSans 0.4 0 0 0 c metal1
 port make 15
-box values 14956 978 15076 1098
+box values 15004 982 15124 1102
 label bottom9 FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 15196 1178 15316 1298
+box values 15244 1182 15364 1302
 label bottom8 FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values 15436 1378 15556 1498
+box values 15484 1382 15604 1502
 label bottom7 FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 15676 1578 15796 1698
+box values 15724 1582 15844 1702
 label bottom6 FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 15916 2766 16036 2886
+box values 15964 2774 16084 2894
 label bottom5 FreeSans 0.4 0 0 0 c metal3
 port make 7
-box values 16156 4314 16276 4434
+box values 16204 4326 16324 4446
 label bottom4 FreeSans 0.4 0 0 0 c metal3
 port make 8
-box values 16396 4514 16516 4634
+box values 16444 4526 16564 4646
 label bottom3 FreeSans 0.4 0 0 0 c metal3
 port make 9
-box values 16636 4714 16756 4834
+box values 16684 4726 16804 4846
 label bottom2 FreeSans 0.4 0 0 0 c metal3
 port make 10
-box values 16876 4914 16996 5034
+box values 16924 4926 17044 5046
 label bottom1 FreeSans 0.4 0 0 0 c metal3
 port make 11
-box values 17116 6102 17236 6222
+box values 17164 6118 17284 6238
 label bottom0 FreeSans 0.4 0 0 0 c metal3
 port make 12
-box values 17356 11026 17476 11146
+box values 17404 11054 17524 11174
 label term_msb FreeSans 0.4 0 0 0 c metal3
 port make 13
-box values 17596 7690 17716 7810
+box values 17644 7710 17764 7830
 label term_lsb FreeSans 0.4 0 0 0 c metal3
 port make 14
-box values -3397 6706 -3197 6906
+box values -3406 6724 -3206 6924
 label vx FreeSans 0.4 0 0 0 c metal4
 port make 2
-box values -4117 6646 -3797 6966
+box values -4126 6664 -3806 6984
 label vout FreeSans 0.4 0 0 0 c metal5
 port make 1
 

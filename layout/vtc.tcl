@@ -9,960 +9,937 @@ snap internal
 set pfet_01v8_hvt_2000_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set nfet_01v8_420_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set nfet_01v8_840_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0]
-set nfet_01v8_10100_5050 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 10.1 l 5.05 nf 1 guard 0 topc 1 botc 0]
-set pfet_01v8_7400_1000 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 7.4 l 1 nf 1 guard 0 topc 0 botc 1]
+set nfet_01v8_8200_4150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8.2 l 4.15 nf 1 guard 0 topc 1 botc 0]
+set pfet_01v8_6650_850 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 6.65 l 0.85 nf 1 guard 0 topc 0 botc 1]
 set nfet_01v8_1400_500 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.4 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set pfet_01v8_hvt_840_2000 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt w 0.84 l 2 nf 1 guard 0 topc 0 botc 1]
 set pfet_01v8_hvt_840_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set res_5730_91680 [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_5p73 w 5.73 l 91.68 guard 0]
-set mim_22780_22780 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.78 l 22.78]
-set mim_7160_7160 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.16 l 7.16]
+set res_5730_275040 [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_5p73 w 5.73 l 275.04 guard 0]
+set mim_21270_21270 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21.27 l 21.27]
+set mim_5580_5580 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5.58 l 5.58]
 load vtc
 
 # PLACEMENT
-box values 10970 7606 10970 7606
+box values 47852 7226 47852 7226
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xm1
-box values 11370 3993 11370 3993
+box values 48252 3613 48252 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xm5
-box values 11770 3993 11770 3993
+box values 48652 3613 48652 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xm7
-box values 12170 3951 12170 3951
+box values 49052 3571 49052 3571
 getcell $nfet_01v8_840_150  child 0 0
 identify xm2
-box values 12570 3993 12570 3993
+box values 49452 3613 49452 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xm3
-box values 13460 3025 13460 3025
-getcell $nfet_01v8_10100_5050  child 0 0
+box values 50252 2835 50252 2835
+getcell $nfet_01v8_8200_4150  child 0 0
 identify xm4
-box values 14435 8146 14435 8146
-getcell $pfet_01v8_7400_1000  child 0 0
+box values 51122 7691 51122 7691
+getcell $pfet_01v8_6650_850  child 0 0
 identify xm6
-box values 14955 3895 14955 3895
+box values 51627 3515 51627 3515
 getcell $nfet_01v8_1400_500  child 0 0
 identify xsharp_an
-box values 15575 7490 15575 7490
+box values 52247 7110 52247 7110
 getcell $pfet_01v8_hvt_840_2000  child 0 0
 identify xsharp_ap
-box values 16160 3993 16160 3993
+box values 52832 3613 52832 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xsharp_bn
-box values 16560 7490 16560 7490
+box values 53232 7110 53232 7110
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xsharp_bp
-box values 16960 3993 16960 3993
+box values 53632 3613 53632 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xrun_norn0
-box values 17360 3993 17360 3993
+box values 54032 3613 54032 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xrun_norn1
-box values 17760 7490 17760 7490
+box values 54432 7110 54432 7110
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrun_norp0
-box values 18160 7490 18160 7490
+box values 54832 7110 54832 7110
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrun_norp1
-box values 18560 3993 18560 3993
+box values 55232 3613 55232 3613
 getcell $nfet_01v8_420_150  child 0 0
 identify xrun_invn
-box values 18960 7490 18960 7490
+box values 55632 7110 55632 7110
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrun_invp
-box values 9993 869 9993 869
-getcell $res_5730_91680 90 child 0 0
+box values 28329 869 28329 869
+getcell $res_5730_275040 90 child 0 0
 identify xr1
-box values 9544 12186 9544 12186
-getcell $mim_22780_22780  child 0 0
+box values 52011 11505 52011 11505
+getcell $mim_21270_21270  child 0 0
 identify xc1_0
-box values 14872 12186 14872 12186
-getcell $mim_22780_22780  child 0 0
-identify xc1_1
-box values 18638 10624 18638 10624
-getcell $mim_7160_7160  child 0 0
+box values 55468 9936 55468 9936
+getcell $mim_5580_5580  child 0 0
 identify xcmp_load
 
 # WIRING
-box values 10630 7125 19300 7245
+box values 47512 6745 55972 6865
 paint nsubdiff
-box values 10630 7125 19300 7245
+box values 47512 6745 55972 6865
 paint locali
-box values 10630 7125 19300 7245
+box values 47512 6745 55972 6865
 paint metal1
-box values 10630 9048 19300 9168
+box values 47512 8518 55972 8638
 paint nsubdiff
-box values 10630 9048 19300 9168
+box values 47512 8518 55972 8638
 paint locali
-box values 10630 9048 19300 9168
+box values 47512 8518 55972 8638
 paint metal1
-box values 10630 7125 10750 9168
+box values 47512 6745 47632 8638
 paint nsubdiff
-box values 10630 7125 10750 9168
+box values 47512 6745 47632 8638
 paint locali
-box values 10630 7125 10750 9168
+box values 47512 6745 47632 8638
 paint metal1
-box values 19180 7125 19300 9168
+box values 55852 6745 55972 8638
 paint nsubdiff
-box values 19180 7125 19300 9168
+box values 55852 6745 55972 8638
 paint locali
-box values 19180 7125 19300 9168
+box values 55852 6745 55972 8638
 paint metal1
-box values 10673 7168 19257 7202
+box values 47555 6788 55929 6822
 paint nsubdiffcont
-box values 10673 9091 19257 9125
+box values 47555 8561 55929 8595
 paint nsubdiffcont
-box values 10673 7202 10707 9091
+box values 47555 6822 47589 8561
 paint nsubdiffcont
-box values 19223 7202 19257 9091
+box values 55895 6822 55929 8561
 paint nsubdiffcont
-box values 10673 7168 19257 7202
+box values 47555 6788 55929 6822
 paint viali
-box values 10673 9091 19257 9125
+box values 47555 8561 55929 8595
 paint viali
-box values 10673 7202 10707 9091
+box values 47555 6822 47589 8561
 paint viali
-box values 19223 7202 19257 9091
+box values 55895 6822 55929 8561
 paint viali
-box values 10550 7045 19380 9248
+box values 47432 6665 56052 8718
 paint nwell
-box values 10630 6835 10750 7245
+box values 47512 6455 47632 6865
 paint metal1
-box values 10610 6835 10770 6935
+box values 47492 6455 47652 6555
 paint metal2
-box values 10634 6859 10686 6911
+box values 47516 6479 47568 6531
 paint via1
-box values 10624 6859 10696 6911
+box values 47506 6479 47578 6531
 paint metal1
-box values 10624 6859 10696 6911
+box values 47506 6479 47578 6531
 paint metal2
-box values 10690 6855 10750 6915
+box values 47572 6475 47632 6535
 paint via2
-box values 10680 6855 10760 6915
+box values 47562 6475 47642 6535
 paint metal2
-box values 10680 6855 10760 6915
+box values 47562 6475 47642 6535
 paint metal3
-box values -120 1738 19940 1858
+box values -120 1738 56612 1858
 paint psubdiff
-box values -120 1738 19940 1858
+box values -120 1738 56612 1858
 paint locali
-box values -120 1738 19940 1858
+box values -120 1738 56612 1858
 paint metal1
-box values -77 1781 19897 1815
+box values -77 1781 56569 1815
 paint psubdiffcont
-box values -77 1781 19897 1815
+box values -77 1781 56569 1815
 paint viali
-box values 10938 7352 11002 7404
+box values 47820 6972 47884 7024
 paint via1
-box values 10928 7352 11012 7404
+box values 47810 6972 47894 7024
 paint metal1
-box values 10928 7352 11012 7404
+box values 47810 6972 47894 7024
 paint metal2
-box values 10950 4965 10990 7378
+box values 47832 4585 47872 6998
 paint metal2
-box values 10940 4935 11000 4995
+box values 47822 4555 47882 4615
 paint via2
-box values 10930 4935 11010 4995
+box values 47812 4555 47892 4615
 paint metal2
-box values 10930 4935 11010 4995
+box values 47812 4555 47892 4615
 paint metal3
-box values 10903 7842 10949 9108
+box values 47785 7462 47831 8578
 paint metal1
-box values 10991 7442 11130 7506
+box values 47873 7062 48012 7126
 paint metal1
-box values 11078 7442 11130 7506
+box values 47960 7062 48012 7126
 paint via1
-box values 11068 7442 11140 7506
+box values 47950 7062 48022 7126
 paint metal1
-box values 11068 7442 11140 7506
+box values 47950 7062 48022 7126
 paint metal2
-box values 11084 4485 11124 7474
+box values 47966 4105 48006 7094
 paint metal2
-box values 11074 4455 11134 4515
+box values 47956 4075 48016 4135
 paint via2
-box values 11064 4455 11144 4515
+box values 47946 4075 48026 4135
 paint metal2
-box values 11064 4455 11144 4515
+box values 47946 4075 48026 4135
 paint metal3
-box values 11338 4033 11402 4085
+box values 48220 3653 48284 3705
 paint via1
-box values 11328 4033 11412 4085
+box values 48210 3653 48294 3705
 paint metal1
-box values 11328 4033 11412 4085
+box values 48210 3653 48294 3705
 paint metal2
-box values 11350 4059 11390 5205
+box values 48232 3679 48272 4825
 paint metal2
-box values 11340 5175 11400 5235
+box values 48222 4795 48282 4855
 paint via2
-box values 11330 5175 11410 5235
+box values 48212 4795 48292 4855
 paint metal2
-box values 11330 5175 11410 5235
+box values 48212 4795 48292 4855
 paint metal3
-box values 11303 1798 11349 3920
+box values 48185 1798 48231 3540
 paint metal1
-box values 11391 3940 11530 4004
+box values 48273 3560 48412 3624
 paint metal1
-box values 11478 3940 11530 4004
+box values 48360 3560 48412 3624
 paint via1
-box values 11468 3940 11540 4004
+box values 48350 3560 48422 3624
 paint metal1
-box values 11468 3940 11540 4004
+box values 48350 3560 48422 3624
 paint metal2
-box values 11484 3972 11524 5445
+box values 48366 3592 48406 5065
 paint metal2
-box values 11474 5415 11534 5475
+box values 48356 5035 48416 5095
 paint via2
-box values 11464 5415 11544 5475
+box values 48346 5035 48426 5095
 paint metal2
-box values 11464 5415 11544 5475
+box values 48346 5035 48426 5095
 paint metal3
-box values 11738 4033 11802 4085
+box values 48620 3653 48684 3705
 paint via1
-box values 11728 4033 11812 4085
+box values 48610 3653 48694 3705
 paint metal1
-box values 11728 4033 11812 4085
+box values 48610 3653 48694 3705
 paint metal2
-box values 11750 4059 11790 5205
+box values 48632 3679 48672 4825
 paint metal2
-box values 11740 5175 11800 5235
+box values 48622 4795 48682 4855
 paint via2
-box values 11730 5175 11810 5235
+box values 48612 4795 48692 4855
 paint metal2
-box values 11730 5175 11810 5235
+box values 48612 4795 48692 4855
 paint metal3
-box values 11703 1798 11749 3920
+box values 48585 1798 48631 3540
 paint metal1
-box values 11791 3940 11930 4004
+box values 48673 3560 48812 3624
 paint metal1
-box values 11878 3940 11930 4004
+box values 48760 3560 48812 3624
 paint via1
-box values 11868 3940 11940 4004
+box values 48750 3560 48822 3624
 paint metal1
-box values 11868 3940 11940 4004
+box values 48750 3560 48822 3624
 paint metal2
-box values 11884 3972 11924 4725
+box values 48766 3592 48806 4345
 paint metal2
-box values 11874 4695 11934 4755
+box values 48756 4315 48816 4375
 paint via2
-box values 11864 4695 11944 4755
+box values 48746 4315 48826 4375
 paint metal2
-box values 11864 4695 11944 4755
+box values 48746 4315 48826 4375
 paint metal3
-box values 12138 4033 12202 4085
+box values 49020 3653 49084 3705
 paint via1
-box values 12128 4033 12212 4085
+box values 49010 3653 49094 3705
 paint metal1
-box values 12128 4033 12212 4085
+box values 49010 3653 49094 3705
 paint metal2
-box values 12150 4059 12190 5925
+box values 49032 3679 49072 5545
 paint metal2
-box values 12140 5895 12200 5955
+box values 49022 5515 49082 5575
 paint via2
-box values 12130 5895 12210 5955
+box values 49012 5515 49092 5575
 paint metal2
-box values 12130 5895 12210 5955
+box values 49012 5515 49092 5575
 paint metal3
-box values 12010 3940 12149 4004
+box values 48892 3560 49031 3624
 paint metal1
-box values 12010 3940 12062 4004
+box values 48892 3560 48944 3624
 paint via1
-box values 12000 3940 12072 4004
+box values 48882 3560 48954 3624
 paint metal1
-box values 12000 3940 12072 4004
+box values 48882 3560 48954 3624
 paint metal2
-box values 12016 3972 12056 5685
+box values 48898 3592 48938 5305
 paint metal2
-box values 12006 5655 12066 5715
+box values 48888 5275 48948 5335
 paint via2
-box values 11996 5655 12076 5715
+box values 48878 5275 48958 5335
 paint metal2
-box values 11996 5655 12076 5715
+box values 48878 5275 48958 5335
 paint metal3
-box values 12191 3940 12330 4004
+box values 49073 3560 49212 3624
 paint metal1
-box values 12278 3940 12330 4004
+box values 49160 3560 49212 3624
 paint via1
-box values 12268 3940 12340 4004
+box values 49150 3560 49222 3624
 paint metal1
-box values 12268 3940 12340 4004
+box values 49150 3560 49222 3624
 paint metal2
-box values 12284 3972 12324 4485
+box values 49166 3592 49206 4105
 paint metal2
-box values 12274 4455 12334 4515
+box values 49156 4075 49216 4135
 paint via2
-box values 12264 4455 12344 4515
+box values 49146 4075 49226 4135
 paint metal2
-box values 12264 4455 12344 4515
+box values 49146 4075 49226 4135
 paint metal3
-box values 12538 4033 12602 4085
+box values 49420 3653 49484 3705
 paint via1
-box values 12528 4033 12612 4085
+box values 49410 3653 49494 3705
 paint metal1
-box values 12528 4033 12612 4085
+box values 49410 3653 49494 3705
 paint metal2
-box values 12550 4059 12590 6165
+box values 49432 3679 49472 5785
 paint metal2
-box values 12540 6135 12600 6195
+box values 49422 5755 49482 5815
 paint via2
-box values 12530 6135 12610 6195
+box values 49412 5755 49492 5815
 paint metal2
-box values 12530 6135 12610 6195
+box values 49412 5755 49492 5815
 paint metal3
-box values 12410 3940 12549 4004
+box values 49292 3560 49431 3624
 paint metal1
-box values 12410 3940 12462 4004
+box values 49292 3560 49344 3624
 paint via1
-box values 12400 3940 12472 4004
+box values 49282 3560 49354 3624
 paint metal1
-box values 12400 3940 12472 4004
+box values 49282 3560 49354 3624
 paint metal2
-box values 12416 3972 12456 4485
+box values 49298 3592 49338 4105
 paint metal2
-box values 12406 4455 12466 4515
+box values 49288 4075 49348 4135
 paint via2
-box values 12396 4455 12476 4515
+box values 49278 4075 49358 4135
 paint metal2
-box values 12396 4455 12476 4515
+box values 49278 4075 49358 4135
 paint metal3
-box values 12591 3940 12730 4004
+box values 49473 3560 49612 3624
 paint metal1
-box values 12678 3940 12730 4004
+box values 49560 3560 49612 3624
 paint via1
-box values 12668 3940 12740 4004
+box values 49550 3560 49622 3624
 paint metal1
-box values 12668 3940 12740 4004
+box values 49550 3560 49622 3624
 paint metal2
-box values 12684 3972 12724 4485
+box values 49566 3592 49606 4105
 paint metal2
-box values 12674 4455 12734 4515
+box values 49556 4075 49616 4135
 paint via2
-box values 12664 4455 12744 4515
+box values 49546 4075 49626 4135
 paint metal2
-box values 12664 4455 12744 4515
+box values 49546 4075 49626 4135
 paint metal3
-box values 13428 4033 13492 4085
+box values 50220 3653 50284 3705
 paint via1
-box values 13418 4033 13502 4085
+box values 50210 3653 50294 3705
 paint metal1
-box values 13418 4033 13502 4085
+box values 50210 3653 50294 3705
 paint metal2
-box values 13440 4059 13480 6405
+box values 50232 3679 50272 6025
 paint metal2
-box values 13430 6375 13490 6435
+box values 50222 5995 50282 6055
 paint via2
-box values 13420 6375 13500 6435
+box values 50212 5995 50292 6055
 paint metal2
-box values 13420 6375 13500 6435
+box values 50212 5995 50292 6055
 paint metal3
-box values 12810 3940 12949 4004
+box values 49692 3560 49831 3624
 paint metal1
-box values 12810 3940 12862 4004
+box values 49692 3560 49744 3624
 paint via1
-box values 12800 3940 12872 4004
+box values 49682 3560 49754 3624
 paint metal1
-box values 12800 3940 12872 4004
+box values 49682 3560 49754 3624
 paint metal2
-box values 12816 3972 12856 5445
+box values 49698 3592 49738 5065
 paint metal2
-box values 12806 5415 12866 5475
+box values 49688 5035 49748 5095
 paint via2
-box values 12796 5415 12876 5475
+box values 49678 5035 49758 5095
 paint metal2
-box values 12796 5415 12876 5475
+box values 49678 5035 49758 5095
 paint metal3
-box values 13971 3940 14110 4004
+box values 50673 3560 50812 3624
 paint metal1
-box values 14058 3940 14110 4004
+box values 50760 3560 50812 3624
 paint via1
-box values 14048 3940 14120 4004
+box values 50750 3560 50822 3624
 paint metal1
-box values 14048 3940 14120 4004
+box values 50750 3560 50822 3624
 paint metal2
-box values 14064 3972 14104 5685
+box values 50766 3592 50806 5305
 paint metal2
-box values 14054 5655 14114 5715
+box values 50756 5275 50816 5335
 paint via2
-box values 14044 5655 14124 5715
+box values 50746 5275 50826 5335
 paint metal2
-box values 14044 5655 14124 5715
+box values 50746 5275 50826 5335
 paint metal3
-box values 14403 7352 14467 7404
+box values 51090 6972 51154 7024
 paint via1
-box values 14393 7352 14477 7404
+box values 51080 6972 51164 7024
 paint metal1
-box values 14393 7352 14477 7404
+box values 51080 6972 51164 7024
 paint metal2
-box values 14415 4485 14455 7378
+box values 51102 4105 51142 6998
 paint metal2
-box values 14405 4455 14465 4515
+box values 51092 4075 51152 4135
 paint via2
-box values 14395 4455 14475 4515
+box values 51082 4075 51162 4135
 paint metal2
-box values 14395 4455 14475 4515
+box values 51082 4075 51162 4135
 paint metal3
-box values 14283 8922 14329 9108
+box values 50985 8392 51031 8578
 paint metal1
-box values 14541 7442 14680 7506
+box values 51213 7062 51352 7126
 paint metal1
-box values 14628 7442 14680 7506
+box values 51300 7062 51352 7126
 paint via1
-box values 14618 7442 14690 7506
+box values 51290 7062 51362 7126
 paint metal1
-box values 14618 7442 14690 7506
+box values 51290 7062 51362 7126
 paint metal2
-box values 14634 4725 14674 7474
+box values 51306 4345 51346 7094
 paint metal2
-box values 14624 4695 14684 4755
+box values 51296 4315 51356 4375
 paint via2
-box values 14614 4695 14694 4755
+box values 51286 4315 51366 4375
 paint metal2
-box values 14614 4695 14694 4755
+box values 51286 4315 51366 4375
 paint metal3
-box values 14923 4033 14987 4085
+box values 51595 3653 51659 3705
 paint via1
-box values 14913 4033 14997 4085
+box values 51585 3653 51669 3705
 paint metal1
-box values 14913 4033 14997 4085
+box values 51585 3653 51669 3705
 paint metal2
-box values 14935 4059 14975 4725
+box values 51607 3679 51647 4345
 paint metal2
-box values 14925 4695 14985 4755
+box values 51597 4315 51657 4375
 paint via2
-box values 14915 4695 14995 4755
+box values 51587 4315 51667 4375
 paint metal2
-box values 14915 4695 14995 4755
+box values 51587 4315 51667 4375
 paint metal3
-box values 14853 1798 14899 3724
+box values 51525 1798 51571 3344
 paint metal1
-box values 15011 3940 15150 4004
+box values 51683 3560 51822 3624
 paint metal1
-box values 15098 3940 15150 4004
+box values 51770 3560 51822 3624
 paint via1
-box values 15088 3940 15160 4004
+box values 51760 3560 51832 3624
 paint metal1
-box values 15088 3940 15160 4004
+box values 51760 3560 51832 3624
 paint metal2
-box values 15104 3972 15144 5685
+box values 51776 3592 51816 5305
 paint metal2
-box values 15094 5655 15154 5715
+box values 51766 5275 51826 5335
 paint via2
-box values 15084 5655 15164 5715
+box values 51756 5275 51836 5335
 paint metal2
-box values 15084 5655 15164 5715
+box values 51756 5275 51836 5335
 paint metal3
-box values 15543 7352 15607 7404
+box values 52215 6972 52279 7024
 paint via1
-box values 15533 7352 15617 7404
+box values 52205 6972 52289 7024
 paint metal1
-box values 15533 7352 15617 7404
+box values 52205 6972 52289 7024
 paint metal2
-box values 15555 4725 15595 7378
+box values 52227 4345 52267 6998
 paint metal2
-box values 15545 4695 15605 4755
+box values 52217 4315 52277 4375
 paint via2
-box values 15535 4695 15615 4755
+box values 52207 4315 52287 4375
 paint metal2
-box values 15535 4695 15615 4755
+box values 52207 4315 52287 4375
 paint metal3
-box values 15323 7610 15369 9108
+box values 51995 7230 52041 8578
 paint metal1
-box values 15781 7442 15920 7506
+box values 52453 7062 52592 7126
 paint metal1
-box values 15868 7442 15920 7506
+box values 52540 7062 52592 7126
 paint via1
-box values 15858 7442 15930 7506
+box values 52530 7062 52602 7126
 paint metal1
-box values 15858 7442 15930 7506
+box values 52530 7062 52602 7126
 paint metal2
-box values 15874 5685 15914 7474
+box values 52546 5305 52586 7094
 paint metal2
-box values 15864 5655 15924 5715
+box values 52536 5275 52596 5335
 paint via2
-box values 15854 5655 15934 5715
+box values 52526 5275 52606 5335
 paint metal2
-box values 15854 5655 15934 5715
+box values 52526 5275 52606 5335
 paint metal3
-box values 16128 4033 16192 4085
+box values 52800 3653 52864 3705
 paint via1
-box values 16118 4033 16202 4085
+box values 52790 3653 52874 3705
 paint metal1
-box values 16118 4033 16202 4085
+box values 52790 3653 52874 3705
 paint metal2
-box values 16140 4059 16180 5685
+box values 52812 3679 52852 5305
 paint metal2
-box values 16130 5655 16190 5715
+box values 52802 5275 52862 5335
 paint via2
-box values 16120 5655 16200 5715
+box values 52792 5275 52872 5335
 paint metal2
-box values 16120 5655 16200 5715
+box values 52792 5275 52872 5335
 paint metal3
-box values 16093 1798 16139 3920
+box values 52765 1798 52811 3540
 paint metal1
-box values 16181 3940 16320 4004
+box values 52853 3560 52992 3624
 paint metal1
-box values 16268 3940 16320 4004
+box values 52940 3560 52992 3624
 paint via1
-box values 16258 3940 16330 4004
+box values 52930 3560 53002 3624
 paint metal1
-box values 16258 3940 16330 4004
+box values 52930 3560 53002 3624
 paint metal2
-box values 16274 3972 16314 6645
+box values 52946 3592 52986 6265
 paint metal2
-box values 16264 6615 16324 6675
+box values 52936 6235 52996 6295
 paint via2
-box values 16254 6615 16334 6675
+box values 52926 6235 53006 6295
 paint metal2
-box values 16254 6615 16334 6675
+box values 52926 6235 53006 6295
 paint metal3
-box values 16528 7352 16592 7404
+box values 53200 6972 53264 7024
 paint via1
-box values 16518 7352 16602 7404
+box values 53190 6972 53274 7024
 paint metal1
-box values 16518 7352 16602 7404
+box values 53190 6972 53274 7024
 paint metal2
-box values 16540 5685 16580 7378
+box values 53212 5305 53252 6998
 paint metal2
-box values 16530 5655 16590 5715
+box values 53202 5275 53262 5335
 paint via2
-box values 16520 5655 16600 5715
+box values 53192 5275 53272 5335
 paint metal2
-box values 16520 5655 16600 5715
+box values 53192 5275 53272 5335
 paint metal3
-box values 16493 7610 16539 9108
+box values 53165 7230 53211 8578
 paint metal1
-box values 16581 7442 16720 7506
+box values 53253 7062 53392 7126
 paint metal1
-box values 16668 7442 16720 7506
+box values 53340 7062 53392 7126
 paint via1
-box values 16658 7442 16730 7506
+box values 53330 7062 53402 7126
 paint metal1
-box values 16658 7442 16730 7506
+box values 53330 7062 53402 7126
 paint metal2
-box values 16674 6645 16714 7474
+box values 53346 6265 53386 7094
 paint metal2
-box values 16664 6615 16724 6675
+box values 53336 6235 53396 6295
 paint via2
-box values 16654 6615 16734 6675
+box values 53326 6235 53406 6295
 paint metal2
-box values 16654 6615 16734 6675
+box values 53326 6235 53406 6295
 paint metal3
-box values 16928 4033 16992 4085
+box values 53600 3653 53664 3705
 paint via1
-box values 16918 4033 17002 4085
+box values 53590 3653 53674 3705
 paint metal1
-box values 16918 4033 17002 4085
+box values 53590 3653 53674 3705
 paint metal2
-box values 16940 4059 16980 5205
+box values 53612 3679 53652 4825
 paint metal2
-box values 16930 5175 16990 5235
+box values 53602 4795 53662 4855
 paint via2
-box values 16920 5175 17000 5235
+box values 53592 4795 53672 4855
 paint metal2
-box values 16920 5175 17000 5235
+box values 53592 4795 53672 4855
 paint metal3
-box values 16893 1798 16939 3920
+box values 53565 1798 53611 3540
 paint metal1
-box values 16981 3940 17120 4004
+box values 53653 3560 53792 3624
 paint metal1
-box values 17068 3940 17120 4004
+box values 53740 3560 53792 3624
 paint via1
-box values 17058 3940 17130 4004
+box values 53730 3560 53802 3624
 paint metal1
-box values 17058 3940 17130 4004
+box values 53730 3560 53802 3624
 paint metal2
-box values 17074 3972 17114 5925
+box values 53746 3592 53786 5545
 paint metal2
-box values 17064 5895 17124 5955
+box values 53736 5515 53796 5575
 paint via2
-box values 17054 5895 17134 5955
+box values 53726 5515 53806 5575
 paint metal2
-box values 17054 5895 17134 5955
+box values 53726 5515 53806 5575
 paint metal3
-box values 17328 4033 17392 4085
+box values 54000 3653 54064 3705
 paint via1
-box values 17318 4033 17402 4085
+box values 53990 3653 54074 3705
 paint metal1
-box values 17318 4033 17402 4085
+box values 53990 3653 54074 3705
 paint metal2
-box values 17340 4059 17380 6645
+box values 54012 3679 54052 6265
 paint metal2
-box values 17330 6615 17390 6675
+box values 54002 6235 54062 6295
 paint via2
-box values 17320 6615 17400 6675
+box values 53992 6235 54072 6295
 paint metal2
-box values 17320 6615 17400 6675
+box values 53992 6235 54072 6295
 paint metal3
-box values 17293 1798 17339 3920
+box values 53965 1798 54011 3540
 paint metal1
-box values 17381 3940 17520 4004
+box values 54053 3560 54192 3624
 paint metal1
-box values 17468 3940 17520 4004
+box values 54140 3560 54192 3624
 paint via1
-box values 17458 3940 17530 4004
+box values 54130 3560 54202 3624
 paint metal1
-box values 17458 3940 17530 4004
+box values 54130 3560 54202 3624
 paint metal2
-box values 17474 3972 17514 5925
+box values 54146 3592 54186 5545
 paint metal2
-box values 17464 5895 17524 5955
+box values 54136 5515 54196 5575
 paint via2
-box values 17454 5895 17534 5955
+box values 54126 5515 54206 5575
 paint metal2
-box values 17454 5895 17534 5955
+box values 54126 5515 54206 5575
 paint metal3
-box values 17728 7352 17792 7404
+box values 54400 6972 54464 7024
 paint via1
-box values 17718 7352 17802 7404
+box values 54390 6972 54474 7024
 paint metal1
-box values 17718 7352 17802 7404
+box values 54390 6972 54474 7024
 paint metal2
-box values 17740 5205 17780 7378
+box values 54412 4825 54452 6998
 paint metal2
-box values 17730 5175 17790 5235
+box values 54402 4795 54462 4855
 paint via2
-box values 17720 5175 17800 5235
+box values 54392 4795 54472 4855
 paint metal2
-box values 17720 5175 17800 5235
+box values 54392 4795 54472 4855
 paint metal3
-box values 17600 7442 17739 7506
+box values 54272 7062 54411 7126
 paint metal1
-box values 17600 7442 17652 7506
+box values 54272 7062 54324 7126
 paint via1
-box values 17590 7442 17662 7506
+box values 54262 7062 54334 7126
 paint metal1
-box values 17590 7442 17662 7506
+box values 54262 7062 54334 7126
 paint metal2
-box values 17606 5685 17646 7474
+box values 54278 5305 54318 7094
 paint metal2
-box values 17596 5655 17656 5715
+box values 54268 5275 54328 5335
 paint via2
-box values 17586 5655 17666 5715
+box values 54258 5275 54338 5335
 paint metal2
-box values 17586 5655 17666 5715
+box values 54258 5275 54338 5335
 paint metal3
-box values 17781 7442 17920 7506
+box values 54453 7062 54592 7126
 paint metal1
-box values 17868 7442 17920 7506
+box values 54540 7062 54592 7126
 paint via1
-box values 17858 7442 17930 7506
+box values 54530 7062 54602 7126
 paint metal1
-box values 17858 7442 17930 7506
+box values 54530 7062 54602 7126
 paint metal2
-box values 17874 5925 17914 7474
+box values 54546 5545 54586 7094
 paint metal2
-box values 17864 5895 17924 5955
+box values 54536 5515 54596 5575
 paint via2
-box values 17854 5895 17934 5955
+box values 54526 5515 54606 5575
 paint metal2
-box values 17854 5895 17934 5955
+box values 54526 5515 54606 5575
 paint metal3
-box values 18128 7352 18192 7404
+box values 54800 6972 54864 7024
 paint via1
-box values 18118 7352 18202 7404
+box values 54790 6972 54874 7024
 paint metal1
-box values 18118 7352 18202 7404
+box values 54790 6972 54874 7024
 paint metal2
-box values 18140 6645 18180 7378
+box values 54812 6265 54852 6998
 paint metal2
-box values 18130 6615 18190 6675
+box values 54802 6235 54862 6295
 paint via2
-box values 18120 6615 18200 6675
+box values 54792 6235 54872 6295
 paint metal2
-box values 18120 6615 18200 6675
+box values 54792 6235 54872 6295
 paint metal3
-box values 18093 7610 18139 9108
+box values 54765 7230 54811 8578
 paint metal1
-box values 18181 7442 18320 7506
+box values 54853 7062 54992 7126
 paint metal1
-box values 18268 7442 18320 7506
+box values 54940 7062 54992 7126
 paint via1
-box values 18258 7442 18330 7506
+box values 54930 7062 55002 7126
 paint metal1
-box values 18258 7442 18330 7506
+box values 54930 7062 55002 7126
 paint metal2
-box values 18274 5685 18314 7474
+box values 54946 5305 54986 7094
 paint metal2
-box values 18264 5655 18324 5715
+box values 54936 5275 54996 5335
 paint via2
-box values 18254 5655 18334 5715
+box values 54926 5275 55006 5335
 paint metal2
-box values 18254 5655 18334 5715
+box values 54926 5275 55006 5335
 paint metal3
-box values 18528 4033 18592 4085
+box values 55200 3653 55264 3705
 paint via1
-box values 18518 4033 18602 4085
+box values 55190 3653 55274 3705
 paint metal1
-box values 18518 4033 18602 4085
+box values 55190 3653 55274 3705
 paint metal2
-box values 18540 4059 18580 5925
+box values 55212 3679 55252 5545
 paint metal2
-box values 18530 5895 18590 5955
+box values 55202 5515 55262 5575
 paint via2
-box values 18520 5895 18600 5955
+box values 55192 5515 55272 5575
 paint metal2
-box values 18520 5895 18600 5955
+box values 55192 5515 55272 5575
 paint metal3
-box values 18493 1798 18539 3920
+box values 55165 1798 55211 3540
 paint metal1
-box values 18581 3940 18720 4004
+box values 55253 3560 55392 3624
 paint metal1
-box values 18668 3940 18720 4004
+box values 55340 3560 55392 3624
 paint via1
-box values 18658 3940 18730 4004
+box values 55330 3560 55402 3624
 paint metal1
-box values 18658 3940 18730 4004
+box values 55330 3560 55402 3624
 paint metal2
-box values 18674 3972 18714 6165
+box values 55346 3592 55386 5785
 paint metal2
-box values 18664 6135 18724 6195
+box values 55336 5755 55396 5815
 paint via2
-box values 18654 6135 18734 6195
+box values 55326 5755 55406 5815
 paint metal2
-box values 18654 6135 18734 6195
+box values 55326 5755 55406 5815
 paint metal3
-box values 18928 7352 18992 7404
+box values 55600 6972 55664 7024
 paint via1
-box values 18918 7352 19002 7404
+box values 55590 6972 55674 7024
 paint metal1
-box values 18918 7352 19002 7404
+box values 55590 6972 55674 7024
 paint metal2
-box values 18940 5925 18980 7378
+box values 55612 5545 55652 6998
 paint metal2
-box values 18930 5895 18990 5955
+box values 55602 5515 55662 5575
 paint via2
-box values 18920 5895 19000 5955
+box values 55592 5515 55672 5575
 paint metal2
-box values 18920 5895 19000 5955
+box values 55592 5515 55672 5575
 paint metal3
-box values 18893 7610 18939 9108
+box values 55565 7230 55611 8578
 paint metal1
-box values 18981 7442 19120 7506
+box values 55653 7062 55792 7126
 paint metal1
-box values 19068 7442 19120 7506
+box values 55740 7062 55792 7126
 paint via1
-box values 19058 7442 19130 7506
+box values 55730 7062 55802 7126
 paint metal1
-box values 19058 7442 19130 7506
+box values 55730 7062 55802 7126
 paint metal2
-box values 19074 6165 19114 7474
+box values 55746 5785 55786 7094
 paint metal2
-box values 19064 6135 19124 6195
+box values 55736 5755 55796 5815
 paint via2
-box values 19054 6135 19134 6195
+box values 55726 5755 55806 5815
 paint metal2
-box values 19054 6135 19134 6195
+box values 55726 5755 55806 5815
 paint metal3
-box values -240 -120 20060 0
+box values -240 -120 56732 0
 paint psubdiff
-box values -240 -120 20060 0
+box values -240 -120 56732 0
 paint locali
-box values -240 -120 20060 0
+box values -240 -120 56732 0
 paint metal1
-box values -240 14804 20060 14924
+box values -240 13972 56732 14092
 paint psubdiff
-box values -240 14804 20060 14924
+box values -240 13972 56732 14092
 paint locali
-box values -240 14804 20060 14924
+box values -240 13972 56732 14092
 paint metal1
-box values -240 -120 -120 14924
+box values -240 -120 -120 14092
 paint psubdiff
-box values -240 -120 -120 14924
+box values -240 -120 -120 14092
 paint locali
-box values -240 -120 -120 14924
+box values -240 -120 -120 14092
 paint metal1
-box values 19940 -120 20060 14924
+box values 56612 -120 56732 14092
 paint psubdiff
-box values 19940 -120 20060 14924
+box values 56612 -120 56732 14092
 paint locali
-box values 19940 -120 20060 14924
+box values 56612 -120 56732 14092
 paint metal1
-box values -197 -77 20017 -43
+box values -197 -77 56689 -43
 paint psubdiffcont
-box values -197 14847 20017 14881
+box values -197 14015 56689 14049
 paint psubdiffcont
-box values -197 -43 -163 14847
+box values -197 -43 -163 14015
 paint psubdiffcont
-box values 19983 -43 20017 14847
+box values 56655 -43 56689 14015
 paint psubdiffcont
-box values -197 -77 20017 -43
+box values -197 -77 56689 -43
 paint viali
-box values -197 14847 20017 14881
+box values -197 14015 56689 14049
 paint viali
-box values -197 -43 -163 14847
+box values -197 -43 -163 14015
 paint viali
-box values 19983 -43 20017 14847
+box values 56655 -43 56689 14015
 paint viali
-box values -260 4195 -100 4295
+box values -260 3815 -100 3915
 paint metal2
-box values -236 4219 -184 4271
+box values -236 3839 -184 3891
 paint via1
-box values -246 4219 -174 4271
+box values -246 3839 -174 3891
 paint metal1
-box values -246 4219 -174 4271
+box values -246 3839 -174 3891
 paint metal2
-box values -180 4215 -120 4275
+box values -180 3835 -120 3895
 paint via2
-box values -190 4215 -110 4275
+box values -190 3835 -110 3895
 paint metal2
-box values -190 4215 -110 4275
+box values -190 3835 -110 3895
 paint metal3
-box values 19920 4195 20080 4295
+box values 56592 3815 56752 3915
 paint metal2
-box values 19944 4219 19996 4271
+box values 56616 3839 56668 3891
 paint via1
-box values 19934 4219 20006 4271
+box values 56606 3839 56678 3891
 paint metal1
-box values 19934 4219 20006 4271
+box values 56606 3839 56678 3891
 paint metal2
-box values 20000 4215 20060 4275
+box values 56672 3835 56732 3895
 paint via2
-box values 19990 4215 20070 4275
+box values 56662 3835 56742 3895
 paint metal2
-box values 19990 4215 20070 4275
+box values 56662 3835 56742 3895
 paint metal3
-box values 19334 837 19386 901
+box values 56006 837 56058 901
 paint via1
-box values 19324 837 19396 901
+box values 55996 837 56068 901
 paint metal1
-box values 19324 837 19396 901
+box values 55996 837 56068 901
 paint metal2
-box values 19340 869 19380 5445
+box values 56012 869 56052 5065
 paint metal2
-box values 19330 5415 19390 5475
+box values 56002 5035 56062 5095
 paint via2
-box values 19320 5415 19400 5475
+box values 55992 5035 56072 5095
 paint metal2
-box values 19320 5415 19400 5475
+box values 55992 5035 56072 5095
 paint metal3
 box values 525 -60 725 869
 paint metal1
-box values 9344 14464 9744 14914
+box values 51811 13632 52211 14082
 paint metal3
-box values 9464 14814 9624 14914
+box values 51931 13982 52091 14082
 paint metal2
-box values 9488 14838 9540 14890
+box values 51955 14006 52007 14058
 paint via1
-box values 9478 14838 9550 14890
+box values 51945 14006 52017 14058
 paint metal1
-box values 9478 14838 9550 14890
+box values 51945 14006 52017 14058
 paint metal2
-box values 9544 14834 9604 14894
+box values 52011 14002 52071 14062
 paint via2
-box values 9534 14834 9614 14894
+box values 52001 14002 52081 14062
 paint metal2
-box values 9534 14834 9614 14894
+box values 52001 14002 52081 14062
 paint metal3
-box values 14672 14464 15072 14914
+box values 55268 10494 55668 14082
 paint metal3
-box values 14792 14814 14952 14914
+box values 55388 13982 55548 14082
 paint metal2
-box values 14816 14838 14868 14890
+box values 55412 14006 55464 14058
 paint via1
-box values 14806 14838 14878 14890
+box values 55402 14006 55474 14058
 paint metal1
-box values 14806 14838 14878 14890
+box values 55402 14006 55474 14058
 paint metal2
-box values 14872 14834 14932 14894
+box values 55468 14002 55528 14062
 paint via2
-box values 14862 14834 14942 14894
+box values 55458 14002 55538 14062
 paint metal2
-box values 14862 14834 14942 14894
+box values 55458 14002 55538 14062
 paint metal3
-box values 18438 11340 18838 14914
-paint metal3
-box values 18558 14814 18718 14914
-paint metal2
-box values 18582 14838 18634 14890
-paint via1
-box values 18572 14838 18644 14890
-paint metal1
-box values 18572 14838 18644 14890
-paint metal2
-box values 18638 14834 18698 14894
-paint via2
-box values 18628 14834 18708 14894
-paint metal2
-box values 18628 14834 18708 14894
-paint metal3
-box values 9298 9578 9498 12186
+box values 51765 9048 51965 11505
 paint metal4
-box values 14626 9578 14826 12186
+box values 51765 4065 51965 9048
 paint metal4
-box values 9298 9478 14826 9678
-paint metal4
-box values 14626 4445 14826 9578
-paint metal4
-box values 14686 4445 14766 4525
+box values 51825 4065 51905 4145
 paint via3
-box values 14676 4445 14776 4525
+box values 51815 4065 51915 4145
 paint metal3
-box values 14678 4437 14774 4533
+box values 51817 4057 51913 4153
 paint metal4
-box values 18392 9578 18592 10624
+box values 55222 9048 55422 9936
 paint metal4
-box values 18392 4685 18592 9578
+box values 55222 4305 55422 9048
 paint metal4
-box values 18452 4685 18532 4765
+box values 55282 4305 55362 4385
 paint via3
-box values 18442 4685 18542 4765
+box values 55272 4305 55372 4385
 paint metal3
-box values 18444 4677 18540 4773
+box values 55274 4297 55370 4393
 paint metal4
-box values -200 4205 20110 4285
+box values -200 3825 56782 3905
 paint metal3
-box values 10920 4925 20110 5005
+box values 47802 4545 56782 4625
 paint metal3
-box values -170 4445 20110 4525
+box values -170 4065 56782 4145
 paint metal3
-box values 11320 5165 20110 5245
+box values 48202 4785 56782 4865
 paint metal3
-box values 11454 5405 20110 5485
+box values 48336 5025 56782 5105
 paint metal3
-box values -170 4685 20110 4765
+box values -170 4305 56782 4385
 paint metal3
-box values 12120 5885 19010 5965
+box values 49002 5505 55682 5585
 paint metal3
-box values 11986 5645 14134 5725
+box values 48868 5265 50836 5345
 paint metal3
-box values 12520 6125 19144 6205
+box values 49402 5745 55816 5825
 paint metal3
-box values 13410 6365 20110 6445
+box values 50202 5985 56782 6065
 paint metal3
-box values 15074 5645 16610 5725
+box values 51746 5265 53282 5345
 paint metal3
-box values 16244 6605 20110 6685
+box values 52916 6225 56782 6305
 paint metal3
-box values 17576 5645 18344 5725
+box values 54248 5265 55016 5345
 paint metal3
-box values 10670 6845 20110 6925
+box values 47552 6465 56782 6545
 paint metal3
 
 # LABELS
-box values 19980 4925 20060 5005
+box values 56652 4545 56732 4625
 label compare FreeSans 0.4 0 0 0 c metal3
 port make 2
-box values 19980 4445 20060 4525
+box values 56652 4065 56732 4145
 label cap FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values 19980 5165 20060 5245
+box values 56652 4785 56732 4865
 label compare_b FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 19980 5405 20060 5485
+box values 56652 5025 56732 5105
 label source FreeSans 0.4 0 0 0 c metal3
-box values 19980 4685 20060 4765
+box values 56652 4305 56732 4385
 label cmp_out FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 19980 6365 20060 6445
+box values 56652 5985 56732 6065
 label vin FreeSans 0.4 0 0 0 c metal3
 port make 1
-box values 19980 6605 20060 6685
+box values 56652 6225 56732 6305
 label edge FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 19980 4205 20060 4285
+box values 56652 3825 56732 3905
 label vss FreeSans 0.4 0 0 0 c metal3
 port make 8
-box values 19980 6845 20060 6925
+box values 56652 6465 56732 6545
 label vdd FreeSans 0.4 0 0 0 c metal3
 port make 7
 
@@ -970,6 +947,6 @@ port make 7
 # Only this cell and its own devices are saved: cells that an earlier run
 # wrote are read here and left as they are on disk.
 select top cell
-writeall force vtc $pfet_01v8_hvt_2000_150 $nfet_01v8_420_150 $nfet_01v8_840_150 $nfet_01v8_10100_5050 $pfet_01v8_7400_1000 $nfet_01v8_1400_500 $pfet_01v8_hvt_840_2000 $pfet_01v8_hvt_840_150 $res_5730_91680 $mim_22780_22780 $mim_7160_7160
+writeall force vtc $pfet_01v8_hvt_2000_150 $nfet_01v8_420_150 $nfet_01v8_840_150 $nfet_01v8_8200_4150 $pfet_01v8_6650_850 $nfet_01v8_1400_500 $pfet_01v8_hvt_840_2000 $pfet_01v8_hvt_840_150 $res_5730_275040 $mim_21270_21270 $mim_5580_5580
 gds write vtc
 quit -noprompt

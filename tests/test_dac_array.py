@@ -73,7 +73,10 @@ def test_bridge_effective_area(design):
     unit, bridge = design["dac"]["unit"], design["dac"]["bridge"]
     assert sizes.effective_area(unit["w"], unit["l"]) >= 15
     ratio = sizes.effective_area(bridge["w"], bridge["l"]) / sizes.effective_area(unit["w"], unit["l"])
-    assert ratio == pytest.approx(32 / 31, rel=1e-3)
+    # C_S = (32 C_U + C_PX) / 31, with C_PX the parasitic on vx that the bridge absorbs
+    parasitic = bridge["vx_parasitic_fF"] / (sizes.effective_area(unit["w"], unit["l"]) * sizes.MIM_FF_PER_UM2)
+    assert 0 <= parasitic < 1
+    assert ratio == pytest.approx((32 + parasitic) / 31, rel=1e-3)
 
 
 def test_bridge_ratio_check_catches_a_square_bridge(design):

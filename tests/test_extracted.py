@@ -24,11 +24,16 @@ def test_hand_network():
     assert weight["a"] == pytest.approx((1 * 5 + 2 * 1) / determinant)
 
 
-def test_rendered_schematic_is_binary(schematic):
-    weight = extracted.weights(extracted.capacitors(extracted.subcircuit(schematic, "dac_array")))
-    bits = extracted.bit_weights(weight)
+def test_rendered_schematic_is_binary_with_the_parasitic_that_c_s_absorbs(schematic):
+    # C_S is drawn for the parasitic on vx that the schematic's bench showed;
+    # the capacitors of the netlist alone lack it
+    parasitic = sizes.load()["dac"]["bridge"]["vx_parasitic_fF"] * 1e-15
+    found = extracted.capacitors(extracted.subcircuit(schematic, "dac_array"))
+    bits = extracted.bit_weights(extracted.weights([*found, ("vx", "vss", parasitic)]))
     assert bits / bits[0] == pytest.approx([2 ** k for k in range(10)], rel=2e-3)
-    assert abs(float(values(extracted.report(schematic))["dnl_worst"])) < 0.05
+    if parasitic > 0:
+        bare = extracted.bit_weights(extracted.weights(found))
+        assert bare / bare[0] != pytest.approx([2 ** k for k in range(10)], rel=2e-3)
 
 
 def test_bridge_equal_to_unit_agrees_with_the_behavioural_hand_case(schematic):
@@ -58,3 +63,19 @@ def test_bad_netlists_fail(text, message):
 def test_command_fails_on_a_missing_file(tmp_path, capsys):
     assert main(["weights", str(tmp_path / "none.spice")]) == 1
     assert "weights:" in capsys.readouterr().err
+
+
+def test_the_bridge_trim_of_the_schematic_finds_no_parasitic(schematic):
+    # the rendered array holds no capacitance on vx but C_S and the LSB side
+    result = values(extracted.report(schematic))
+    assert abs(float(result["vx_parasitic_units"])) < 0.02
+    assert float(result["bridge_trimmed_units"]) == pytest.approx(32 / 31, rel=1e-3)
+
+
+def test_the_bridge_trim_finds_an_added_parasitic(schematic):
+    unit = sizes.load()["dac"]["unit"]
+    side = unit["w"]
+    text = schematic.replace("xcs vx vout", f"xpx vx vss {extracted.MIM} w={side} l={side}\nxcs vx vout", 1)
+    result = values(extracted.report(text))
+    assert float(result["vx_parasitic_units"]) == pytest.approx(1.0, abs=0.02)
+    assert float(result["bridge_trimmed_units"]) == pytest.approx(33 / 31, rel=1e-3)

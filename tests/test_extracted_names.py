@@ -276,9 +276,14 @@ def test_the_flat_form_gives_the_schematic_s_figures_in_place(both):
         assert names.flat == (name == "flat")
         found[name] = ngspice.run(comparator.deck(str(header(folder)), str(path), VCM, True, names, counts),
                                   folder / name, expect=comparator.expected(True), name="comparator")
-    for value in ("m4_margin_signal", "m4_margin_reference", "vr1", "m4_id", "m4_gm", "m4_gmbs", "gain_tp_up",
-                  "gain_tn_up", "slope"):
+    for value in ("vr1", "m4_id", "m4_gm", "m4_gmbs", "gain_tp_up", "gain_tn_up", "slope"):
         assert found["flat"][value] == pytest.approx(found["schematic"][value], rel=1e-3), value
+    # M4's margin is a least value taken where it falls fast, and the two
+    # netlists' time steps land there 4 ps apart, 0.68 mV apart in the
+    # margin at the sizes of the ngspice iteration; so it is compared within
+    # 2 mV, not 0.1 %
+    for value in ("m4_margin_signal", "m4_margin_reference"):
+        assert found["flat"][value] == pytest.approx(found["schematic"][value], abs=2e-3), value
     # M4's margin is its own, not vds + vdsat of a device written source first
     assert 0 < found["flat"]["m4_margin_reference"] < 1
 

@@ -139,8 +139,31 @@ def test_compare_window_holds_the_decision_time_in_every_mode(specification):
 def test_comparator_meets_its_rows(specification, data):
     ramp = sizer.comparator_for_noise(specification, data, 0.9)
     assert ramp["noise"] * sizer.NOISE_MARGIN == pytest.approx(specification.limit("noise") * 1e-6)
-    assert ramp["ramp"] * sizer.RAMP_MARGIN <= specification.limit("decision_time") * 1e-9 - sizer.FLOP_DELAY
+    assert (ramp["ramp"] + sizer.FLOP_DELAY) * sizer.RAMP_MARGIN <= specification.limit("decision_time") * 1e-9
     assert ramp["resolution"] * sizer.RESOLUTION_MARGIN <= specification.limit("resolution") * 1e-6
+
+
+def test_the_corrections_scale_the_noise_ramp_and_resolution(specification, data):
+    plain = sizer.comparator(specification, data, 0.9, 0.8)
+    corrections = sizer.first_cut()
+    corrections["noise_scale"] = {name: value / 2 for name, value in corrections["noise_scale"].items()}
+    quieter = sizer.comparator(specification, data, 0.9, 0.8, corrections)
+    # half the variance a farad at the same R1 halves C1 and the load
+    if quieter["squares"] == plain["squares"]:
+        assert quieter["c1"] == pytest.approx(plain["c1"] / 2, rel=1e-9)
+    assert quieter["c1"] < plain["c1"]
+    slower = dict(sizer.first_cut(), ramp_scale=1.3)
+    assert sizer.comparator(specification, data, 0.9, 0.8, slower)["squares"] < plain["squares"]
+    worse = dict(sizer.first_cut(), resolution_scale=2.0)
+    assert sizer.comparator(specification, data, 0.9, 0.8, worse)["resolution"] == pytest.approx(2 * plain["resolution"])
+
+
+def test_the_top_plate_switch_widens_by_its_correction(specification, data):
+    c_unit = sizer.mim_capacitance(4.66, 4.66, data["ss_cold"])
+    _, plain = sizer.switches(specification, data, c_unit, 0.9, 1e-6)
+    _, wide = sizer.switches(specification, data, c_unit, 0.9, 1e-6, top_scale=1.5)
+    total = plain.values["wn"] + plain.values["wp"]
+    assert wide.values["wn"] + wide.values["wp"] == pytest.approx(1.5 * total, rel=0.01)
 
 
 def test_noise_terms_against_the_hand_formulas(specification, data):
@@ -189,7 +212,7 @@ def test_no_share_that_fits_fails(specification, data):
 def test_the_worst_noise_corner_in_either_order(specification, data, monkeypatch, worst):
     real = sizer.noise_terms
 
-    def terms(data, corner, squares, vcm):
+    def terms(data, corner, squares, vcm, scale=sizer.NOISE_SCALE):
         # the named corner gets twice the largest ramp term of the three
         found = real(data, corner, squares, vcm)
         if corner.name == worst:
@@ -215,7 +238,7 @@ def test_noise_row_moves_c1_the_other_way(specification, data, scale):
 
 
 def test_short_decision_time_fails(specification, data):
-    with pytest.raises(sizer.SizingError, match="ramps within"):
+    with pytest.raises(sizer.SizingError, match="decides within"):
         sizer.comparator(with_limit(specification, "decision_time", 160), data, 0.9, 0.8)
 
 
@@ -306,6 +329,8 @@ def test_comparator_power_against_hand_calculation(specification, data, coeffici
     c1_fast = c1 * fast["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
     hand = 2 * 10 * 50e3 * 1.98 * (c1_fast * m6["dvout_ff_hot_mv"] * 1e-3 + c_out * 1.98)
     assert power["comparator_uw"] == pytest.approx(hand * 1e6, rel=0.01)
+    # the logic: about 10.7 um2 of gate at 8.4 fF/um2 moved once a decision from 1.98 V
+    assert power["logic_uw"] == pytest.approx(10.7 * 8.4e-15 * 1.98 ** 2 * 10 * 50e3 * 1e6, rel=0.02)
 
 
 # OFFSET

@@ -209,7 +209,10 @@ def test_the_c1_and_cmp_out_terms_follow_the_drops(tmp_path):
 def test_c1_at_the_high_cap_corner_is_larger():
     c1 = sizes.load()["comparator"]["c1"]
     assert supply.mim(c1, "high") > supply.mim(c1, "nom") > supply.mim(c1, "low")
-    assert supply.mim(c1, "nom") == pytest.approx(2.101e-12, rel=0.01, abs=0)
+    assert supply.mim(c1, "nom") == pytest.approx(c1["pf"] * 1e-12, rel=0.01, abs=0)
+    # by hand: 2 fF/um2 on the drawn area of the m units, within the edge's few percent
+    hand = 2e-15 * c1["w"] * c1["l"] * c1.get("m", 1)
+    assert supply.mim(c1, "nom") == pytest.approx(hand, rel=0.05, abs=0)
 
 
 def test_a_step_of_one_group_against_the_series_capacitance():
@@ -223,14 +226,24 @@ def test_a_step_of_one_group_against_the_series_capacitance():
     high = dict(low, bit9=("vrefp", LEVELS["vrefp"]))
     states = [(0.0, True, low), (1.0, False, low), (2.0, False, high)]
     steps = supply.array_energy(design, "nom", s, states)
-    group = 16 * unit
-    x_side = 32 * unit  # LSB groups and termination, with no parasitic
-    rest = 16 * unit + bridge * x_side / (bridge + x_side)
-    charge = group * rest / (group + rest) * RANGE
+    charge, q_parasitic, _ = series_step(design, unit, bridge)
     assert abs(steps[0][1]["vrefn"]) < 1e-9 * LEVELS["vrefn"] * charge
     assert steps[1][1]["vrefp"] == pytest.approx(LEVELS["vrefp"] * charge, rel=1e-9, abs=0)
-    # the same charge leaves through every plate that stays on vrefn
-    assert steps[1][1]["vrefn"] == pytest.approx(-LEVELS["vrefn"] * charge, rel=1e-9, abs=0)
+    # the same charge leaves through every plate that stays on vrefn, less
+    # what vx's parasitic to vss takes
+    assert steps[1][1]["vrefn"] == pytest.approx(-LEVELS["vrefn"] * (charge - q_parasitic), rel=1e-9, abs=0)
+
+
+def series_step(design, unit, bridge):
+    """By hand: the charge that one MSB group's step over the range draws, what vx's parasitic takes of it, and the series capacitance."""
+    parasitic = design["dac"]["bridge"].get("vx_parasitic_fF", 0.0) * 1e-15
+    group = 16 * unit
+    x_side = 32 * unit + parasitic  # LSB groups, termination and vx's parasitic
+    rest = 16 * unit + bridge * x_side / (bridge + x_side)
+    series = group * rest / (group + rest)
+    vout_step = RANGE * group / (group + rest)
+    vx_step = vout_step * bridge / (bridge + x_side)
+    return series * RANGE, parasitic * vx_step, series
 
 
 def test_a_round_trip_costs_the_series_capacitance_times_the_range_squared():
@@ -242,11 +255,11 @@ def test_a_round_trip_costs_the_series_capacitance_times_the_range_squared():
     low = {plate: ("vrefn", LEVELS["vrefn"]) for plate in supply.plates(design, "nom")}
     high = dict(low, bit9=("vrefp", LEVELS["vrefp"]))
     steps = supply.array_energy(design, "nom", settings(), [(0.0, True, low), (1.0, False, high), (2.0, False, low)])
-    for _, energy in steps:
+    _, q_parasitic, series = series_step(design, unit, bridge)
+    # the references' charges differ only by what vx's parasitic to vss takes, up and back
+    for (_, energy), sign in zip(steps, (1, -1)):
         moved = energy["vrefp"] / LEVELS["vrefp"] + energy["vrefn"] / LEVELS["vrefn"]
-        assert abs(moved) < 1e-9 * unit * RANGE
-    rest = 16 * unit + bridge * 32 * unit / (bridge + 32 * unit)
-    series = 16 * unit * rest / (16 * unit + rest)
+        assert moved == pytest.approx(sign * q_parasitic, rel=1e-6, abs=1e-9 * unit * RANGE)
     total = sum(energy["vrefp"] + energy["vrefn"] for _, energy in steps)
     assert total == pytest.approx(series * RANGE ** 2, rel=1e-9, abs=0)
 

@@ -39,6 +39,18 @@ XHIGH_PO_WIDTH = 5.73
 # COMMON MODE
 VCM = 0.9
 
+# FIRST CUT
+# The corrections of the estimates before any iteration: the noise bench's
+# figure over the estimate of each noise term, in variance at ff_hot, on the
+# comparator schematic with C1 0.571 pF, and none other. The ngspice
+# iteration replaces them with what its benches measured.
+NOISE_SCALE = {"ramp": 2.75, "precharge": 1.98, "m6": 1.45}
+
+
+def first_cut():
+    return {"noise_scale": dict(NOISE_SCALE), "ramp_scale": 1.0, "resolution_scale": 1.0, "top_scale": 1.0,
+            "vx_parasitic_ff": 0.0}
+
 
 class SizingError(ValueError):
     pass
@@ -70,7 +82,7 @@ def mim_capacitance(w, l, data):
 # after them. Here sizer.comparator and sizer.switches are the functions, which
 # hide the modules of the same names.
 from fogsize.sizer.array import bridge_capacitor, hold_load, unit_capacitor
-from fogsize.sizer.comparator import (M1, M4_ASPECT, M6_FIRST, NOISE_SCALE, NOISE_SHARES, cmp_out_load, comparator,
+from fogsize.sizer.comparator import (M1, M4_ASPECT, M6_FIRST, NOISE_SHARES, cmp_out_load, comparator,
                                       comparator_choices, comparator_for_noise, m4_small_signal, noise_terms,
                                       offset_devices, offset_referral, offset_terms, operating_point)
 from fogsize.sizer.power import GATE_CAP, logic_choices, power_choice
@@ -81,27 +93,30 @@ from fogsize.sizer.switches import settling_budget, switches
 
 
 # SIZING
-def size(spec, data, devices, coefficients, vx_parasitic=0.0, vcm=VCM):
+def size(spec, data, devices, coefficients, vcm=VCM, corrections=None):
+    corrections = corrections or first_cut()
     bits = spec.corner("tt").params["bits"]
     decision = spec.limit("decision_time") * 1e-9
+    vx_parasitic = corrections["vx_parasitic_ff"] * 1e-15
 
     unit = unit_capacitor(spec, data)
     bridge = bridge_capacitor(unit.values, vx_parasitic, bits)
     c_unit_high = max(mim_capacitance(unit.values["w"], unit.values["l"], corner_data) for corner_data in data.values())
-    bottom, top = switches(spec, data, c_unit_high, vcm, decision)
+    bottom, top = switches(spec, data, c_unit_high, vcm, decision, corrections["top_scale"])
     hold = hold_load(spec, data, unit.values, bridge.values, vx_parasitic)
 
-    ramp = comparator_for_noise(spec, data, vcm)
+    ramp = comparator_for_noise(spec, data, vcm, corrections)
     comparator_rows = comparator_choices(spec, data, ramp, devices, coefficients, vcm)
     supply = power_choice(spec, data, unit, bottom, top, ramp, devices)
     return [unit, bridge, bottom, top, hold, *comparator_rows, *logic_choices(), supply]
 
 
-def run(spec, folder, vx_parasitic=0.0, vcm=VCM):
+def run(spec, folder, corrections=None, vcm=VCM):
     """Characterise, measure the offset devices' mismatch and settle M4 and M6, then size every block on the last pass."""
     folder = Path(folder)
+    corrections = corrections or first_cut()
     devices = characterisation_devices(spec)
     data = characterisation(spec, devices, folder / "pass_0")
-    coefficients = mismatch_run(spec, devices, data, folder / "mismatch", vcm)
-    devices, data = offset_passes(spec, devices, data, coefficients, folder, vcm)
-    return size(spec, data, devices, coefficients, vx_parasitic, vcm), data
+    coefficients = mismatch_run(spec, devices, data, folder / "mismatch", vcm, corrections)
+    devices, data = offset_passes(spec, devices, data, coefficients, folder, vcm, corrections)
+    return size(spec, data, devices, coefficients, vcm, corrections), data

@@ -110,6 +110,23 @@ def bridge_capacitor(unit, vx_parasitic, bits=10):
     )
 
 
+def bridge_trim(bit_weights, bridge_units, bits=10):
+    """C_PX in units of C_U, from the weights at vout of a split array whose C_S is bridge_units units.
+
+    The LSB side's bits hold 2^(N/2) - 1 units and the next bit one unit of
+    the MSB side, so their weights' ratio over 2^(N/2) - 1 is the LSB side's
+    attenuation C_S / (C_S + 2^(N/2) C_U + C_PX). The bridge that absorbs
+    C_PX is then (2^(N/2) + C_PX) / (2^(N/2) - 1) units. The weights may
+    come from a bench on the schematic or from an extraction.
+    """
+    half = bits // 2
+    units = 2 ** half
+    if len(bit_weights) < half + 1 or min(bit_weights[:half + 1]) <= 0:
+        raise SizingError(f"the bit weights are fewer than {half + 1} or not all positive")
+    attenuation = sum(bit_weights[:half]) / ((units - 1) * bit_weights[half])
+    return bridge_units / attenuation - bridge_units - units
+
+
 # HOLD LOAD
 # The comparator's reference input sits on its own node with the capacitance
 # that vout sees, so M4's channel charge moves both inputs alike at compare.

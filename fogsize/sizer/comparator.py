@@ -3,7 +3,7 @@ import math
 from fogsize import characterise, equations
 from fogsize.sizer import (BOLTZMANN, CMP_OUT_LOAD, FLOP_DELAY, FLOP_WINDOW, MIM_MIN_SIDE, NOISE_MARGIN, NONOVERLAP,
                            OFFSET_MARGIN, RAMP_MARGIN, RESOLUTION_MARGIN, XHIGH_PO_WIDTH, Choice, SizingError,
-                           kelvin, up)
+                           NOISE_SCALE, first_cut, kelvin, up)
 from fogsize.sizer.array import mim_array
 from fogsize.sizer.switches import settling_budget
 
@@ -44,11 +44,10 @@ GAMMA = 2 / 3  # M4's channel noise factor, assumed
 M6_NOISE_RATIO = 0.65  # M6's density at the crossing over 2 q I, the largest of three corners
 M6_SLOPE_FACTOR = 2.5  # tau slope / U_T of M6's current near the crossing, the largest of three corners
 CMP_OUT_SWING = 0.85  # V, cmp_out from its low to its level at the edge, the least of three corners
-NOISE_SCALE = {"ramp": 2.75, "precharge": 1.98, "m6": 1.45}  # bench over estimate, variance, at ff_hot
 NOISE_SHARES = tuple(k / 20 for k in range(1, 20))  # of the noise variance given to C1, the rest to cmp_out
 
 
-def noise_terms(data, corner, squares, vcm):
+def noise_terms(data, corner, squares, vcm, scale=NOISE_SCALE):
     """Per-side variances at the input in V^2 for C1 of 1 F at tt and C_out of 1 F, scaled as measured."""
     found = data[corner.name]
     k, vr1, current = offset_referral(found, squares, vcm)
@@ -58,23 +57,27 @@ def noise_terms(data, corner, squares, vcm):
     drop = found["m6_vtrip"]
     c1_per_farad = found["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
     return {
-        "ramp": NOISE_SCALE["ramp"] * 4 * thermal * (r1 + GAMMA / g_m) * current / (2 * c1_per_farad * drop),
-        "precharge": NOISE_SCALE["precharge"] * thermal / c1_per_farad * (k / drop) ** 2,
-        "m6": NOISE_SCALE["m6"] * (M6_SLOPE_FACTOR * thermal / CHARGE * k / drop) ** 2
+        "ramp": scale["ramp"] * 4 * thermal * (r1 + GAMMA / g_m) * current / (2 * c1_per_farad * drop),
+        "precharge": scale["precharge"] * thermal / c1_per_farad * (k / drop) ** 2,
+        "m6": scale["m6"] * (M6_SLOPE_FACTOR * thermal / CHARGE * k / drop) ** 2
         * M6_NOISE_RATIO * CHARGE / CMP_OUT_SWING,
     }
 
 
-def comparator(spec, data, vcm, share):
-    """R1, C1 and the cmp_out load with this share of the noise variance given to C1's terms."""
-    slow = spec.corner("ss_cold")
+def comparator(spec, data, vcm, share, corrections=None):
+    """R1, C1 and the cmp_out load with this share of the noise variance given to C1's terms.
+
+    The corrections scale the noise terms, the ramp and the resolution to
+    what the benches measured of an earlier design.
+    """
+    corrections = corrections or first_cut()
     target = spec.limit("noise") * 1e-6 / NOISE_MARGIN
-    decision = spec.limit("decision_time") * 1e-9
+    decision_limit = spec.limit("decision_time") * 1e-9 / RAMP_MARGIN
     resolution_limit = spec.limit("resolution") * 1e-6 / RESOLUTION_MARGIN
-    ramp_limit = (decision - FLOP_DELAY) / RAMP_MARGIN
+    ramp_scale, resolution_scale = corrections["ramp_scale"], corrections["resolution_scale"]
     corners = [spec.corner(name) for name in ("tt", "ss_cold", "ff_hot")]
 
-    # R1 in squares of xhigh_po: the longest that still meets the ramp at ss_cold
+    # R1 in squares of xhigh_po: the longest whose decision at ss_cold keeps the margin
     best = None
     for squares in range(4, 400):
         vr1_fast, r1_fast = operating_point(data["ff_hot"], squares, vcm)
@@ -82,7 +85,7 @@ def comparator(spec, data, vcm, share):
         dvout_fast, dvout_slow = data["ff_hot"]["m6_vtrip"], data["ss_cold"]["m6_vtrip"]
 
         # C1 and the cmp_out load from the noise of both sides, at the worst corner of each
-        terms = {corner.name: noise_terms(data, corner, squares, vcm) for corner in corners}
+        terms = {corner.name: noise_terms(data, corner, squares, vcm, corrections["noise_scale"]) for corner in corners}
         c1 = max(2 * (found["ramp"] + found["precharge"]) for found in terms.values()) / (share * target ** 2)
         c_out = max(2 * found["m6"] for found in terms.values()) / ((1 - share) * target ** 2)
         c1_slow = c1 * data["ss_cold"]["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
@@ -92,7 +95,7 @@ def comparator(spec, data, vcm, share):
             equations.resolution(FLOP_WINDOW, r1_fast * c1_fast, vr1_fast, dvout_fast),
             equations.resolution(FLOP_WINDOW, r1_slow * c1_slow, vr1_slow, dvout_slow),
         )
-        if ramp > ramp_limit:
+        if ramp * ramp_scale + FLOP_DELAY > decision_limit:
             break
         noise = {name: math.sqrt(2 * ((found["ramp"] + found["precharge"]) / c1 + found["m6"] / c_out))
                  for name, found in terms.items()}
@@ -100,13 +103,16 @@ def comparator(spec, data, vcm, share):
         best = {
             "squares": squares, "r1_tt": data["tt"]["r1_sheet"] * squares, "c1": c1, "c_out": c_out,
             "vr1_fast": vr1_fast, "vr1_slow": vr1_slow, "dvout_fast": dvout_fast, "dvout_slow": dvout_slow,
-            "ramp": ramp, "resolution": resolution, "ratio": vr1_fast / dvout_fast, "share": share,
+            "ramp": ramp, "decision": ramp * ramp_scale + FLOP_DELAY, "resolution_unscaled": resolution,
+            "resolution": resolution * resolution_scale, "ratio": vr1_fast / dvout_fast, "share": share,
             "noise": noise[worst], "noise_corner": worst,
             "noise_terms": {name: math.sqrt(2 * value / (c_out if name == "m6" else c1))
                             for name, value in terms[worst].items()},
+            "noise_by_corner": {corner: {name: math.sqrt(2 * value / (c_out if name == "m6" else c1))
+                                         for name, value in found.items()} for corner, found in terms.items()},
         }
     if best is None:
-        raise SizingError(f"no R1 of 4 squares or more ramps within {ramp_limit * 1e9:.0f} ns at ss_cold")
+        raise SizingError(f"no R1 of 4 squares or more decides within {decision_limit * 1e9:.0f} ns at ss_cold")
     if best["resolution"] > resolution_limit:
         raise SizingError(
             f"resolution {best['resolution'] * 1e6:.0f} uV at the longest R1 that meets the ramp, "
@@ -121,12 +127,12 @@ def charge_per_decision(spec, data, found):
     return c1 * found["dvout_fast"] + found["c_out"] * fast.vdd
 
 
-def comparator_for_noise(spec, data, vcm):
+def comparator_for_noise(spec, data, vcm, corrections=None):
     """The comparator of least charge a decision over the shares of the noise between C1 and cmp_out."""
     found, reasons = [], []
     for share in NOISE_SHARES:
         try:
-            found.append(comparator(spec, data, vcm, share))
+            found.append(comparator(spec, data, vcm, share, corrections))
         except SizingError as error:
             reasons.append(f"{share:.2f}: {error}")
     if not found:
@@ -271,10 +277,11 @@ def comparator_choices(spec, data, ramp, devices, coefficients, vcm):
     r1 = Choice(
         device="R1",
         size=f"w {devices['r1']['w']:.2f} l {r1_length:.2f} um, {ramp['r1_tt'] / 1e3:.0f} kohm at tt",
-        set_by=f"vcm ramp within {(decision - FLOP_DELAY) * 1e9 / RAMP_MARGIN:.0f} ns at ss_cold",
-        margin=(decision - FLOP_DELAY) / ramp["ramp"],
+        set_by=f"decision within {decision * 1e9 / RAMP_MARGIN:.0f} ns at ss_cold",
+        margin=decision / ramp["decision"],
         values={"w": devices["r1"]["w"], "l": r1_length, "model": devices["r1"]["model"],
-                "ohm_tt": round(ramp["r1_tt"]), "ramp_ns": round(ramp["ramp"] * 1e9, 1)},
+                "ohm_tt": round(ramp["r1_tt"]), "ramp_ns": round(ramp["ramp"] * 1e9, 1),
+                "decision_ns": round(ramp["decision"] * 1e9, 1)},
     )
     c1_side, c1_count = mim_array(ramp["c1"], data["tt"])
     c1 = Choice(
@@ -299,14 +306,17 @@ def comparator_choices(spec, data, ramp, devices, coefficients, vcm):
         set_by="ramp, precharge and M6 of both sides, scaled by the noise bench",
         margin=spec.limit("noise") * 1e-6 / ramp["noise"],
         values={"uv": round(ramp["noise"] * 1e6, 1), "corner": ramp["noise_corner"],
-                **{f"{name}_uv": round(value * 1e6, 1) for name, value in ramp["noise_terms"].items()}},
+                **{f"{name}_uv": round(value * 1e6, 1) for name, value in ramp["noise_terms"].items()},
+                **{f"{corner}_{name}_uv": round(value * 1e6, 2) for corner, found in ramp["noise_by_corner"].items()
+                   for name, value in found.items()}},
     )
     resolution = Choice(
         device="resolution",
         size=f"{ramp['resolution'] * 1e6:.1f} uV",
         set_by=f"equation (6) with a {FLOP_WINDOW * 1e12:g} ps window, worst corner",
         margin=spec.limit("resolution") * 1e-6 / ramp["resolution"],
-        values={"uv": round(ramp["resolution"] * 1e6, 2), "flop_window_ps": FLOP_WINDOW * 1e12},
+        values={"uv": round(ramp["resolution"] * 1e6, 2), "uv_unscaled": round(ramp["resolution_unscaled"] * 1e6, 3),
+                "flop_window_ps": FLOP_WINDOW * 1e12},
     )
     m4, m6 = devices["m4"], devices["m6"]
     offset = offset_estimate(spec, data, ramp, devices, coefficients, vcm)

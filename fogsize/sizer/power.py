@@ -1,4 +1,5 @@
 from fogsize.sizer import DRIVER_COUNT, FET_MIN_WIDTH, POWER_MARGIN, Choice, SizingError, mim_capacitance
+from fogsize.sizer.comparator import M2, M3, M5, M7
 
 
 # LOGIC
@@ -34,6 +35,21 @@ FLOP_KEEPER = {
 
 # POWER
 GATE_CAP = 8.4e-3  # F/m2 of thin gate oxide, 4.1 nm
+FLOP_GATE_AREA = 2.93  # um2, the gates of tdc_flop's 24 devices, each taken as toggled once a decision
+
+
+def gate_area(*devices):
+    return sum(device["w"] * device["l"] for device in devices)
+
+
+def logic_charge(vdd):
+    """Charge from the supply a decision for the comparator's logic: sharpeners, edge gates, compare line and flip-flop."""
+    inverter = gate_area(LOGIC["nfet"], LOGIC["pfet"])
+    driver = gate_area(LOGIC["driver_nfet"], LOGIC["driver_pfet"])
+    sharpeners = 2 * gate_area(SHARPENER["nfet"], SHARPENER["pfet"])
+    edges = 2 * (2 * inverter + driver)  # the second sharpener, the NOR and the flip-flop's input
+    compare = 2 * gate_area(M2, M3, M5, M7) + 4 * inverter
+    return (sharpeners + edges + compare + FLOP_GATE_AREA) * 1e-12 * GATE_CAP * vdd
 
 
 def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
@@ -48,6 +64,7 @@ def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
     # comparator: each side recharges C1 by dV_out and its cmp_out once a decision
     c1 = comparator_choice["c1"] * corner["mim_c_per_um2"] / data["tt"]["mim_c_per_um2"]
     comparator_power = 2 * bits * rate * vdd * (c1 * comparator_choice["dvout_fast"] + comparator_choice["c_out"] * vdd)
+    logic_power = bits * rate * vdd * logic_charge(vdd)
 
     # array: every unit charged across the input range twice a conversion, from vin and the references
     array_power = 2 * 2 * units * c_unit * fast.params["input_range"] ** 2 * rate
@@ -68,6 +85,7 @@ def power(spec, data, unit_choice, bottom, top, comparator_choice, devices):
 
     parts = {
         "comparator_uw": comparator_power * 1e6,
+        "logic_uw": logic_power * 1e6,
         "array_uw": array_power * 1e6,
         "drivers_uw": driver_power * 1e6,
         "leakage_uw": leakage_power * 1e6,
@@ -94,7 +112,7 @@ def power_choice(spec, data, unit, bottom, top, ramp, devices):
     supply = Choice(
         device="core power",
         size=f"{estimate['total_uw']:.2f} uW at ff_hot",
-        set_by="C1 charge, array, drivers and leakage",
+        set_by="C1 and cmp_out charge, comparator logic, array, drivers and leakage",
         margin=spec.limit("core_power") / estimate["total_uw"],
         values=estimate,
     )

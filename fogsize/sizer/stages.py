@@ -37,16 +37,16 @@ def characterisation(spec, devices, folder):
     return characterise.characterise_all([spec.corner(name) for name in CORNERS], devices, folder)
 
 
-def mismatch_run(spec, devices, data, folder, vcm=VCM):
+def mismatch_run(spec, devices, data, folder, vcm=VCM, corrections=None):
     """Pelgrom coefficients of M4, M6 and R1 at tt, with the R1 that the comparator takes on this pass."""
-    squares = comparator_for_noise(spec, data, vcm)["squares"]
+    squares = comparator_for_noise(spec, data, vcm, corrections)["squares"]
     return mismatch.run(mismatch_devices(devices, data, squares, vcm), spec.corner("tt"), folder)
 
 
-def offset_passes(spec, devices, data, coefficients, folder, vcm=VCM):
+def offset_passes(spec, devices, data, coefficients, folder, vcm=VCM, corrections=None):
     """Characterise again with the M4 and M6 that the offset asks for until they settle, and give the last pass."""
     for attempt in range(1, OFFSET_PASSES + 1):
-        squares = comparator_for_noise(spec, data, vcm)["squares"]
+        squares = comparator_for_noise(spec, data, vcm, corrections)["squares"]
 
         # M4 and M6 only grow from one pass to the next, so that the discrete
         # lengths, which move M6's trip level, cannot swing between two sizes

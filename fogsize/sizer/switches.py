@@ -57,7 +57,7 @@ def worst_resistance(data, low, high, wn, wp):
     return max(1 / (wn * gn + wp * gp) for gn, gp in conductances(data, low, high))
 
 
-def switches(spec, data, c_unit_high, vcm, decision_time):
+def switches(spec, data, c_unit_high, vcm, decision_time, top_scale=1.0):
     slow = spec.corner("ss_cold")
     tau_max, phase, compare = settling_budget(slow, decision_time)
     vrefn = vcm - spec.corner("tt").params["input_range"] / 2
@@ -78,18 +78,20 @@ def switches(spec, data, c_unit_high, vcm, decision_time):
                 "compare_ns": round(compare * 1e9, 1), "scaling": "width times the units of the group"},
     )
 
-    # top plate: holds each side's 33 units at vcm through the sampling phase
+    # top plate: holds each side's 33 units at vcm through the sampling phase;
+    # the iteration widens it by top_scale where the bench leaves a residue
     units = 2 ** (slow.params["bits"] // 2) + 1
     tau_sample = phase / math.log(4 * 2 ** slow.params["bits"])
-    r_top = tau_sample / (TAU_MARGIN * units * c_unit_high)
+    r_top = tau_sample / (TAU_MARGIN * units * c_unit_high * top_scale)
     tn, tp = transmission_gate(conductances(data["ss_cold"], vcm, vcm), r_top)
     r_top_worst = worst_resistance(data["ss_cold"], vcm, vcm, tn, tp)
     top = Choice(
         device="top-plate switch",
         size=f"n {tn:.2f} p {tp:.2f} / 0.15 um",
-        set_by=f"reset of {units} units at vcm within the sampling phase at ss_cold",
+        set_by=f"reset of {units} units at vcm within the sampling phase at ss_cold"
+               + (f", widened x{top_scale:.3f} for the bench's residue" if top_scale != 1.0 else ""),
         margin=tau_sample / (r_top_worst * units * c_unit_high),
         values={"wn": tn, "wp": tp, "l": 0.15, "nfet_model": SWITCH_N, "pfet_model": SWITCH_P,
-                "ron_worst_ohm": round(r_top_worst)},
+                "ron_worst_ohm": round(r_top_worst), "widened": round(top_scale, 4)},
     )
     return bottom, top

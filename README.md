@@ -37,15 +37,18 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | cells/, benches/, layout/ | rendered netlists, bench decks and Magic Tcl, held equal to a fresh render by signoff |
 | rtl/ | the SAR sequencer |
 | design/sizes.toml | device sizes |
+| design/iteration.toml | the ngspice iteration's chosen corrections and every candidate's figures |
 | signoff/ | the configuration, the locked table and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design notes and the review table |
 
 `python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (the note "Comparison with the paper").
 
-`python3 -m fogsize size` prints the first-cut device sizes, each with the constraint that set it and its margin (the note "First-cut sizes" and design/sizes.toml). It characterises the kit's devices at three corners and the mismatch of M4, M6 and R1 at tt (fogsize.mismatch), and sizes M4 and M6 for the offset row.
+`python3 -m fogsize size` prints the device sizes, each with the constraint that set it and its margin (the note "Sizes" and design/sizes.toml). It characterises the kit's devices at three corners and the mismatch of M4, M6 and R1 at tt (fogsize.mismatch), sizes M4 and M6 for the offset row, and sizes the rest on its estimates. With `--record design/iteration.toml` the estimates carry the corrections that the ngspice iteration measured, which is how CI rebuilds the committed sizes.
 
-`python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries.
+`make size` runs the ngspice iteration, `python3 -m fogsize.sizer.iteration`, which CI does not run. It builds every candidate in its own tree under build/iteration, measures it through `signoff sim` at ss_cold and ff_hot, corrects the estimates and resizes for the least core power with every constraint held, and writes the chosen corrections and every candidate's figures to design/iteration.toml (the note "Sizes", section Iteration). It takes about an hour and a quarter on eight cores.
+
+`python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries, the parasitic on vx in units of C_U and the C_S that would absorb it.
 
 `python3 -m fogsize.cells` renders the schematics of hold_array, dac_switches, vtc, tdc_flop, comparator and adc_core from the sizes.
 

@@ -20,7 +20,7 @@ The bench reads signoff's netlist to tell its two forms apart (fogsize/benches/n
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml comparator --schematic` (run cmp_s2) on the schematics of this commit (C1 2.10 pF, R1 5.73 by 91.68 um, M4 10.1 by 5.05 um, M6 7.4 by 1 um, a 132 fF load on each cmp_out, the flip-flop's data buffered). The same bench on the extraction (run cmp_x2) and the difference of every figure are in the note "Comparator figures, schematic and extraction".
+From `signoff sim signoff/adc_core.toml comparator --schematic` (run cmp_s2) on the schematics of the first-cut sizes that commit bb482da holds (C1 2.10 pF, R1 5.73 by 91.68 um, M4 10.1 by 5.05 um, M6 7.4 by 1 um, a 132 fF load on each cmp_out, the flip-flop's data buffered). The same bench on the extraction (run cmp_x2) and the difference of every figure are in the note "Comparator figures, schematic and extraction".
 
 | corner | trip point | time gain | resolution rising / falling | decision | M4 margin | V_R1 | ΔV_out |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Three sizings led here, each measured by the same bench on 40 samples:
 | M4 5 by 2.5 um for 2 mV alone, M6 4 by 0.5 um, R1 0.69 um wide | 4.22 mV |
 | M4, M6 and R1 sized from the kit's mismatch, C1 0.571 pF | 1.65 mV |
 | C1 2.10 pF and R1 of 16 squares for the noise row, the sharpener's input 0.42 by 0.15 um | 2.47 mV |
-| the sharpener's input 1.4 by 0.5 um (this commit) | 1.33 mV |
+| the sharpener's input 1.4 by 0.5 um (commit bb482da) | 1.33 mV |
 
 R1 was the largest term of the first: 1 % on 0.69 um gives about 4 mV at the input. In the third the sharpener, the first inverter on cmp_out, set it. Its threshold decides when each side's edge leaves, and 10 mV on it moved the trip point by 0.27 mV at tt; the kit gives a 0.42 by 0.15 um nfet 52 mV of threshold sigma, and a 1.4 by 0.5 um one 5.2 mV. Making that nfet 100 times larger in area on twelve of the samples cut their spread from 2.08 to 0.82 mV, which found it. The sizer now draws the sharpener 1.4 by 0.5 um (nfet) and 0.84 by 2 um (hvt pfet), with the W / L of the first cut.
 

@@ -39,7 +39,7 @@ The compare window agrees with the hand calculation from the sequencer's ticks: 
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of this commit (M4 10.1 by 5.05 um, C1 2.10 pF, the hold load on the comparator's reference input).
+From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematics of the first-cut sizes that commit bb482da holds (M4 10.1 by 5.05 um, C1 2.10 pF, the hold load on the comparator's reference input).
 
 | corner | mode | codes | ideal | code error | compare window | headroom | kick error |
 |---|---|---|---|---|---|---|---|

@@ -16,17 +16,17 @@ The bench prints dnl_lsb, inl_lsb and enob_bits, the code of the worst DNL and I
 
 ## Results on the schematic
 
-From `signoff sim signoff/adc_core.toml linearity --schematic` on the schematics of this commit, summarised into design/linearity.toml by `python3 -m fogsize.benches.linearity summary`.
+From `signoff sim signoff/adc_core.toml linearity --schematic --corner tt,ss_cold,ff_hot --samples 40` on the schematics of this commit, summarised into design/linearity.toml by `python3 -m fogsize.benches.linearity summary`.
 
 | corner | worst DNL of 40 | its sample and code | median DNL | worst INL | least ENOB | vin's units |
 |---|---|---|---|---|---|---|
-| tt | 0.582 LSB | 16, 511 | 0.315 LSB | 0.355 LSB | 9.39 bit | 31.997 to 32.002 |
-| ss_cold | 0.578 LSB | 16, 511 | 0.316 LSB | 0.354 LSB | 9.38 bit | 31.990 to 31.995 |
-| ff_hot | 0.586 LSB | 16, 511 | 0.314 LSB | 0.357 LSB | 9.39 bit | 31.997 to 32.002 |
+| tt | 0.430 LSB | 29, 511 | 0.182 LSB | 0.243 LSB | 9.40 bit | 31.997 to 32.002 |
+| ss_cold | 0.421 LSB | 29, 511 | 0.177 LSB | 0.239 LSB | 9.40 bit | 31.990 to 31.995 |
+| ff_hot | 0.438 LSB | 29, 511 | 0.185 LSB | 0.248 LSB | 9.40 bit | 31.997 to 32.002 |
 
-All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB and ENOB at least 9.0 bits. The worst sample is the same at each corner because signoff's samples draw the same mismatch at each corner. The ENOB of 9.38 to 9.43 bits is set by the 150 uV of comparator noise the bench assumes, which alone takes an ideal converter to 9.46 bits.
+All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB and ENOB at least 9.0 bits. The worst sample is the same at each corner because signoff's samples draw the same mismatch at each corner. The ENOB of 9.40 bits is set by the 150 uV of comparator noise the bench assumes, which alone takes an ideal converter to 9.46 bits.
 
-Without mismatch (the tt header of that run with MC_MM_SWITCH=0, run once outside signoff on the previous commit's schematic) the schematic has a worst DNL of 0.20 LSB at code 671, a 32-code carry. The LSB group weighs 0.65 % less than half of the next group, because C_S is drawn for no parasitic on vx, while the top-plate reset switch of vx (a 16.94 um pfet beside a 0.9 um nfet) loads vx with its drain junction and overlap: about 0.19 of a unit, or 9 fF, as the weights show. The sizer's note says C_S absorbs no parasitic yet; the layout loop will trim it to the extracted value.
+The sizes are those that the sizer's ngspice iteration chose (the sizing note, section Iteration). With the first-cut sizes of commit bb482da the same run gave a worst DNL of 0.578 to 0.586 LSB (sample 16, code 511), a median of 0.314 to 0.316 LSB and a worst INL of 0.354 to 0.357 LSB. The fall comes from C_S: the first cut drew it for no parasitic on vx, and the LSB group weighed 0.65 % less than half of the next group, because the top-plate reset switch of vx loads vx with its drain junction and overlap, about 0.19 of a unit as the weights showed. That put 0.20 LSB at every 32-code carry and at 511/512 in the schematic without mismatch. The iteration now trims C_S from the nominal weights at tt, (32 C_U + C_PX) / 31 with C_PX 14.8 fF, and the weights run of its chosen candidate (tt, no mismatch, in build/iteration/iteration_4 of that `make size`) gives a carry of 0.026 LSB at 31/32 and a worst DNL of 0.026 LSB without mismatch. The layout loop will trim C_S again to the extracted value.
 
 ## Second methods
 
@@ -40,7 +40,7 @@ Without mismatch (the tt header of that run with MC_MM_SWITCH=0, run once outsid
 
 ## Large floating steps
 
-Weights from large steps at a floating vout would carry M4's gate capacitance, which changes along the quarter volt that the MSB group moves vout (review DR-16). `python3 -m fogsize.benches.linearity steps` measures both ways on one header and netlist, once, at ss_cold sample 1 of the run above. The steps deck releases vout and vx after a hold at vcm and raises and lowers each group in turn.
+Weights from large steps at a floating vout would carry M4's gate capacitance, which changes along the quarter volt that the MSB group moves vout (review DR-16). `python3 -m fogsize.benches.linearity steps` measures both ways on one header and netlist, once, at ss_cold sample 1 of the first-cut run of commit bb482da. The steps deck releases vout and vx after a hold at vcm and raises and lowers each group in turn.
 
 | figure | about vcm (the bench) | large floating steps |
 |---|---|---|
@@ -48,16 +48,16 @@ Weights from large steps at a floating vout would carry M4's gate capacitance, w
 | DNL at 511/512 | -0.063 LSB | -0.792 LSB |
 | worst DNL | +0.234 LSB | -0.792 LSB |
 
-A 0.24 % difference in weights moves the mid-scale carry by 0.73 LSB, in line with the review's reckoning of 0.5 LSB for 0.1 % at 511/512, and it is why the bench measures about vcm. M4 is 10.1 by 5.05 um since the offset sizing (the note "Comparator bench", section Offset), and its larger gate gives a larger difference here than the 0.10 % that the 5 by 2.5 um M4 of the previous commit gave. In a conversion each decision is taken with vout near vcm, where the gate holds the charge it held when the top plates were released, so the nonlinear gate moves no transition.
+A 0.24 % difference in weights moves the mid-scale carry by 0.73 LSB, in line with the review's reckoning of 0.5 LSB for 0.1 % at 511/512, and it is why the bench measures about vcm. That run was on the first-cut sizes of commit bb482da, with M4 10.1 by 5.05 um from the offset sizing (the note "Comparator bench", section Offset), and its larger gate gives a larger difference here than the 0.10 % that the 5 by 2.5 um M4 of the previous commit gave. In a conversion each decision is taken with vout near vcm, where the gate holds the charge it held when the top plates were released, so the nonlinear gate moves no transition.
 
 ## Sizer comparison
 
-The sizer estimated a worst DNL of 40 samples of 0.587 LSB from its own numpy draws, seeds 1 to 40, with the kit's MIM mismatch per unit area and no parasitic on vx. The bench's worst of 40 is 0.578 to 0.586 LSB, within 2 % of it at every corner. The two differ in the draws (numpy against the kit's mismatch models in ngspice) and in the schematic's 0.2 LSB of systematic error at the 32-code carries, which the sizer leaves out. Run once outside the sizer on its own draws with that parasitic (0.19 of a unit on vx), the median of the 40 worst DNLs rises from 0.18 to 0.33 LSB, beside the bench's 0.31 to 0.32 LSB, while the worst of 40 stays at 0.56 LSB, because the worst samples are set by the MSB mismatch at 511/512 and not by the LSB side's carries. So the close agreement of the worst figures is partly chance, and the medians show the systematic term; both are listed in the sizing note.
+The sizer estimates a worst DNL of 40 samples of 0.587 LSB from its own numpy draws, seeds 1 to 40, with the kit's MIM mismatch per unit area and no parasitic on vx, and a median of 0.18 LSB. With C_S trimmed the schematic has almost no systematic error left, and the bench's median of 0.177 to 0.185 LSB agrees with the sizer's median. The bench's worst of 40 is 0.421 to 0.438 LSB, 0.15 LSB below the sizer's. The two worst figures come from different draws (numpy against the kit's mismatch models in ngspice), and the worst of 40 is set by the single largest MSB mismatch at 511/512, so they differ by more than the medians do. Before the trim the bench's worst of 40 lay within 2 % of the sizer's, but only because the systematic 0.2 LSB at 511/512 added to the worst kit sample: run once outside the sizer on its own draws with that parasitic (0.19 of a unit on vx, on the first-cut sizes), the sizer's worst stayed at 0.56 LSB while its median rose from 0.18 to 0.33 LSB. The sizer's figure is therefore the more pessimistic of the two, and C_U is not resized on the bench's figure.
 
 ## Cost
 
-Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s of analysis) and 0.01 s of post, within the 5 s each run was given (review DR-8). The 120 runs of the run above took 181 s of ngspice CPU in all, with Python's start, about 0.7 s a run, on top. Each run prints its step times: ngspice, post and the total of the process with ngspice.
+Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s of analysis) and 0.01 s of post, within the 5 s each run was given (review DR-8). The 120 runs of the first-cut run of commit bb482da took 181 s of ngspice CPU in all, with Python's start, about 0.7 s a run, on top. Each run prints its step times: ngspice, post and the total of the process with ngspice.
 
 ## Fault
 
-cs_equals_cu (tests/faults/cs_equals_cu.patch) gives the bridge the unit's geometry in design/sizes.toml, and signoff's faults check rebuilds the cells with `make render` and expects the dnl/schematic item to fail. By the hand case above it puts about +0.94 LSB at every 32-code carry, past the 0.9 LSB row, and mismatch adds to it in most samples. When adc_core is laid out, the entry moves to the extracted item with a build that redraws the layout.
+cs_equals_cu (tests/faults/cs_equals_cu.patch) gives the bridge the unit's geometry where the cells are rendered and where the array's layout is written, so that a resize leaves the patch applicable, and signoff's faults check rebuilds the cells with `make render` and expects the dnl/schematic item to fail. By the hand case above it puts about +0.94 LSB at every 32-code carry, past the 0.9 LSB row, and mismatch adds to it in most samples. When adc_core is laid out, the entry moves to the extracted item with a build that redraws the layout.

@@ -36,7 +36,7 @@ The run fails when end_conv does not rise exactly three times, when compare does
 
 ## Results
 
-From `signoff sim signoff/adc_core.toml supply --schematic` on the schematics of this commit (C1 2.10 pF, M4 10.1 by 5.05 um, a 132 fF load on each cmp_out). Powers are in uW.
+From `signoff sim signoff/adc_core.toml supply --schematic` on the schematics of the first-cut sizes that commit bb482da holds (C1 2.10 pF, M4 10.1 by 5.05 um, a 132 fF load on each cmp_out). Powers are in uW.
 
 | corner | core_power_uw | worse input | vdd | vrefp | vrefn | vcm | net | vin | pJ a conversion | leakage |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -95,4 +95,4 @@ The sizer is 11 % under the bench at ff_hot. Its comparator term takes each side
 
 Each corner takes 161 to 167 s of ngspice analysis when the three corners run side by side on an otherwise idle machine, about 8.2 minutes of CPU for the three, and 204 to 226 s in the run of the Results, which shared the machine with the test suite. The post script takes about 1 s. The three periods of conversion cost about 16 000 time points each and the idle period about 4 000. The deck needs the conversion bench's tolerances (reltol 1e-4, chgtol 1e-16) to convert correctly, and the architecture's CI budget gives the supply bench at most 3 conversions a corner, which it uses. Each run writes a 27 MB data file into its run folder.
 
-A clean-clone `.ci/run` of this commit's code under `taskset -c 0,1` took 63.8 minutes, about 4 minutes over the 60 that the architecture allows on two cores: install 7 s, pytest 192 s, build 12 s, signoff's spec check 1987 s and its faults 1626 s. The supply bench's three runs took 148 to 169 s of analysis there and ran beside the comparator and noise benches. The faults' serial path, c1_quarter rerunning the noise bench's three corners in one job, was most of the 27 minutes of faults. The overrun stands in signoff/pending (ci:two_core_budget).
+A clean-clone `.ci/run` with the supply bench and the first-cut sizes, before the sizer's iteration, under `taskset -c 0,1` took 63.8 minutes, about 4 minutes over the 60 that the architecture allows on two cores: install 7 s, pytest 192 s, build 12 s, signoff's spec check 1987 s and its faults 1626 s. The supply bench's three runs took 148 to 169 s of analysis there and ran beside the comparator and noise benches. The faults' serial path, c1_quarter rerunning the noise bench's three corners in one job, was most of the 27 minutes of faults. The overrun stands in signoff/pending (ci:two_core_budget).
