@@ -80,21 +80,165 @@ box values -4270 1947 -4150 2910
 paint locali
 box values -4270 1947 -4150 2910
 paint metal1
-box values -4787 1990 -4193 2024
+box values -4787 1990 -4753 2024
 paint nsubdiffcont
-box values -4787 2833 -4193 2867
+box values -4707 1990 -4673 2024
 paint nsubdiffcont
-box values -4787 2024 -4753 2833
+box values -4627 1990 -4593 2024
 paint nsubdiffcont
-box values -4227 2024 -4193 2833
+box values -4547 1990 -4513 2024
 paint nsubdiffcont
-box values -4787 1990 -4193 2024
+box values -4467 1990 -4433 2024
+paint nsubdiffcont
+box values -4387 1990 -4353 2024
+paint nsubdiffcont
+box values -4307 1990 -4273 2024
+paint nsubdiffcont
+box values -4227 1990 -4193 2024
+paint nsubdiffcont
+box values -4787 2833 -4753 2867
+paint nsubdiffcont
+box values -4707 2833 -4673 2867
+paint nsubdiffcont
+box values -4627 2833 -4593 2867
+paint nsubdiffcont
+box values -4547 2833 -4513 2867
+paint nsubdiffcont
+box values -4467 2833 -4433 2867
+paint nsubdiffcont
+box values -4387 2833 -4353 2867
+paint nsubdiffcont
+box values -4307 2833 -4273 2867
+paint nsubdiffcont
+box values -4227 2833 -4193 2867
+paint nsubdiffcont
+box values -4787 1990 -4753 2024
+paint nsubdiffcont
+box values -4787 2067 -4753 2101
+paint nsubdiffcont
+box values -4787 2143 -4753 2177
+paint nsubdiffcont
+box values -4787 2220 -4753 2254
+paint nsubdiffcont
+box values -4787 2297 -4753 2331
+paint nsubdiffcont
+box values -4787 2373 -4753 2407
+paint nsubdiffcont
+box values -4787 2450 -4753 2484
+paint nsubdiffcont
+box values -4787 2526 -4753 2560
+paint nsubdiffcont
+box values -4787 2603 -4753 2637
+paint nsubdiffcont
+box values -4787 2680 -4753 2714
+paint nsubdiffcont
+box values -4787 2756 -4753 2790
+paint nsubdiffcont
+box values -4787 2833 -4753 2867
+paint nsubdiffcont
+box values -4227 1990 -4193 2024
+paint nsubdiffcont
+box values -4227 2067 -4193 2101
+paint nsubdiffcont
+box values -4227 2143 -4193 2177
+paint nsubdiffcont
+box values -4227 2220 -4193 2254
+paint nsubdiffcont
+box values -4227 2297 -4193 2331
+paint nsubdiffcont
+box values -4227 2373 -4193 2407
+paint nsubdiffcont
+box values -4227 2450 -4193 2484
+paint nsubdiffcont
+box values -4227 2526 -4193 2560
+paint nsubdiffcont
+box values -4227 2603 -4193 2637
+paint nsubdiffcont
+box values -4227 2680 -4193 2714
+paint nsubdiffcont
+box values -4227 2756 -4193 2790
+paint nsubdiffcont
+box values -4227 2833 -4193 2867
+paint nsubdiffcont
+box values -4787 1990 -4753 2024
 paint viali
-box values -4787 2833 -4193 2867
+box values -4707 1990 -4673 2024
 paint viali
-box values -4787 2024 -4753 2833
+box values -4627 1990 -4593 2024
 paint viali
-box values -4227 2024 -4193 2833
+box values -4547 1990 -4513 2024
+paint viali
+box values -4467 1990 -4433 2024
+paint viali
+box values -4387 1990 -4353 2024
+paint viali
+box values -4307 1990 -4273 2024
+paint viali
+box values -4227 1990 -4193 2024
+paint viali
+box values -4787 2833 -4753 2867
+paint viali
+box values -4707 2833 -4673 2867
+paint viali
+box values -4627 2833 -4593 2867
+paint viali
+box values -4547 2833 -4513 2867
+paint viali
+box values -4467 2833 -4433 2867
+paint viali
+box values -4387 2833 -4353 2867
+paint viali
+box values -4307 2833 -4273 2867
+paint viali
+box values -4227 2833 -4193 2867
+paint viali
+box values -4787 1990 -4753 2024
+paint viali
+box values -4787 2067 -4753 2101
+paint viali
+box values -4787 2143 -4753 2177
+paint viali
+box values -4787 2220 -4753 2254
+paint viali
+box values -4787 2297 -4753 2331
+paint viali
+box values -4787 2373 -4753 2407
+paint viali
+box values -4787 2450 -4753 2484
+paint viali
+box values -4787 2526 -4753 2560
+paint viali
+box values -4787 2603 -4753 2637
+paint viali
+box values -4787 2680 -4753 2714
+paint viali
+box values -4787 2756 -4753 2790
+paint viali
+box values -4787 2833 -4753 2867
+paint viali
+box values -4227 1990 -4193 2024
+paint viali
+box values -4227 2067 -4193 2101
+paint viali
+box values -4227 2143 -4193 2177
+paint viali
+box values -4227 2220 -4193 2254
+paint viali
+box values -4227 2297 -4193 2331
+paint viali
+box values -4227 2373 -4193 2407
+paint viali
+box values -4227 2450 -4193 2484
+paint viali
+box values -4227 2526 -4193 2560
+paint viali
+box values -4227 2603 -4193 2637
+paint viali
+box values -4227 2680 -4193 2714
+paint viali
+box values -4227 2756 -4193 2790
+paint viali
+box values -4227 2833 -4193 2867
 paint viali
 box values -4910 1867 -4070 2990
 paint nwell
@@ -212,21 +356,493 @@ box values -3910 180 -3790 3270
 paint locali
 box values -3910 180 -3790 3270
 paint metal1
-box values -5287 223 -3833 257
+box values -5287 223 -5253 257
 paint psubdiffcont
-box values -5287 3193 -3833 3227
+box values -5212 223 -5178 257
 paint psubdiffcont
-box values -5287 257 -5253 3193
+box values -5138 223 -5104 257
 paint psubdiffcont
-box values -3867 257 -3833 3193
+box values -5063 223 -5029 257
 paint psubdiffcont
-box values -5287 223 -3833 257
+box values -4988 223 -4954 257
+paint psubdiffcont
+box values -4913 223 -4879 257
+paint psubdiffcont
+box values -4839 223 -4805 257
+paint psubdiffcont
+box values -4764 223 -4730 257
+paint psubdiffcont
+box values -4689 223 -4655 257
+paint psubdiffcont
+box values -4614 223 -4580 257
+paint psubdiffcont
+box values -4540 223 -4506 257
+paint psubdiffcont
+box values -4465 223 -4431 257
+paint psubdiffcont
+box values -4390 223 -4356 257
+paint psubdiffcont
+box values -4315 223 -4281 257
+paint psubdiffcont
+box values -4241 223 -4207 257
+paint psubdiffcont
+box values -4166 223 -4132 257
+paint psubdiffcont
+box values -4091 223 -4057 257
+paint psubdiffcont
+box values -4016 223 -3982 257
+paint psubdiffcont
+box values -3942 223 -3908 257
+paint psubdiffcont
+box values -3867 223 -3833 257
+paint psubdiffcont
+box values -5287 3193 -5253 3227
+paint psubdiffcont
+box values -5212 3193 -5178 3227
+paint psubdiffcont
+box values -5138 3193 -5104 3227
+paint psubdiffcont
+box values -5063 3193 -5029 3227
+paint psubdiffcont
+box values -4988 3193 -4954 3227
+paint psubdiffcont
+box values -4913 3193 -4879 3227
+paint psubdiffcont
+box values -4839 3193 -4805 3227
+paint psubdiffcont
+box values -4764 3193 -4730 3227
+paint psubdiffcont
+box values -4689 3193 -4655 3227
+paint psubdiffcont
+box values -4614 3193 -4580 3227
+paint psubdiffcont
+box values -4540 3193 -4506 3227
+paint psubdiffcont
+box values -4465 3193 -4431 3227
+paint psubdiffcont
+box values -4390 3193 -4356 3227
+paint psubdiffcont
+box values -4315 3193 -4281 3227
+paint psubdiffcont
+box values -4241 3193 -4207 3227
+paint psubdiffcont
+box values -4166 3193 -4132 3227
+paint psubdiffcont
+box values -4091 3193 -4057 3227
+paint psubdiffcont
+box values -4016 3193 -3982 3227
+paint psubdiffcont
+box values -3942 3193 -3908 3227
+paint psubdiffcont
+box values -3867 3193 -3833 3227
+paint psubdiffcont
+box values -5287 223 -5253 257
+paint psubdiffcont
+box values -5287 297 -5253 331
+paint psubdiffcont
+box values -5287 371 -5253 405
+paint psubdiffcont
+box values -5287 446 -5253 480
+paint psubdiffcont
+box values -5287 520 -5253 554
+paint psubdiffcont
+box values -5287 594 -5253 628
+paint psubdiffcont
+box values -5287 669 -5253 703
+paint psubdiffcont
+box values -5287 743 -5253 777
+paint psubdiffcont
+box values -5287 817 -5253 851
+paint psubdiffcont
+box values -5287 891 -5253 925
+paint psubdiffcont
+box values -5287 965 -5253 999
+paint psubdiffcont
+box values -5287 1040 -5253 1074
+paint psubdiffcont
+box values -5287 1114 -5253 1148
+paint psubdiffcont
+box values -5287 1188 -5253 1222
+paint psubdiffcont
+box values -5287 1263 -5253 1297
+paint psubdiffcont
+box values -5287 1337 -5253 1371
+paint psubdiffcont
+box values -5287 1411 -5253 1445
+paint psubdiffcont
+box values -5287 1485 -5253 1519
+paint psubdiffcont
+box values -5287 1559 -5253 1593
+paint psubdiffcont
+box values -5287 1634 -5253 1668
+paint psubdiffcont
+box values -5287 1708 -5253 1742
+paint psubdiffcont
+box values -5287 1782 -5253 1816
+paint psubdiffcont
+box values -5287 1857 -5253 1891
+paint psubdiffcont
+box values -5287 1931 -5253 1965
+paint psubdiffcont
+box values -5287 2005 -5253 2039
+paint psubdiffcont
+box values -5287 2079 -5253 2113
+paint psubdiffcont
+box values -5287 2153 -5253 2187
+paint psubdiffcont
+box values -5287 2228 -5253 2262
+paint psubdiffcont
+box values -5287 2302 -5253 2336
+paint psubdiffcont
+box values -5287 2376 -5253 2410
+paint psubdiffcont
+box values -5287 2451 -5253 2485
+paint psubdiffcont
+box values -5287 2525 -5253 2559
+paint psubdiffcont
+box values -5287 2599 -5253 2633
+paint psubdiffcont
+box values -5287 2673 -5253 2707
+paint psubdiffcont
+box values -5287 2747 -5253 2781
+paint psubdiffcont
+box values -5287 2822 -5253 2856
+paint psubdiffcont
+box values -5287 2896 -5253 2930
+paint psubdiffcont
+box values -5287 2970 -5253 3004
+paint psubdiffcont
+box values -5287 3045 -5253 3079
+paint psubdiffcont
+box values -5287 3119 -5253 3153
+paint psubdiffcont
+box values -5287 3193 -5253 3227
+paint psubdiffcont
+box values -3867 223 -3833 257
+paint psubdiffcont
+box values -3867 297 -3833 331
+paint psubdiffcont
+box values -3867 371 -3833 405
+paint psubdiffcont
+box values -3867 446 -3833 480
+paint psubdiffcont
+box values -3867 520 -3833 554
+paint psubdiffcont
+box values -3867 594 -3833 628
+paint psubdiffcont
+box values -3867 669 -3833 703
+paint psubdiffcont
+box values -3867 743 -3833 777
+paint psubdiffcont
+box values -3867 817 -3833 851
+paint psubdiffcont
+box values -3867 891 -3833 925
+paint psubdiffcont
+box values -3867 965 -3833 999
+paint psubdiffcont
+box values -3867 1040 -3833 1074
+paint psubdiffcont
+box values -3867 1114 -3833 1148
+paint psubdiffcont
+box values -3867 1188 -3833 1222
+paint psubdiffcont
+box values -3867 1263 -3833 1297
+paint psubdiffcont
+box values -3867 1337 -3833 1371
+paint psubdiffcont
+box values -3867 1411 -3833 1445
+paint psubdiffcont
+box values -3867 1485 -3833 1519
+paint psubdiffcont
+box values -3867 1559 -3833 1593
+paint psubdiffcont
+box values -3867 1634 -3833 1668
+paint psubdiffcont
+box values -3867 1708 -3833 1742
+paint psubdiffcont
+box values -3867 1782 -3833 1816
+paint psubdiffcont
+box values -3867 1857 -3833 1891
+paint psubdiffcont
+box values -3867 1931 -3833 1965
+paint psubdiffcont
+box values -3867 2005 -3833 2039
+paint psubdiffcont
+box values -3867 2079 -3833 2113
+paint psubdiffcont
+box values -3867 2153 -3833 2187
+paint psubdiffcont
+box values -3867 2228 -3833 2262
+paint psubdiffcont
+box values -3867 2302 -3833 2336
+paint psubdiffcont
+box values -3867 2376 -3833 2410
+paint psubdiffcont
+box values -3867 2451 -3833 2485
+paint psubdiffcont
+box values -3867 2525 -3833 2559
+paint psubdiffcont
+box values -3867 2599 -3833 2633
+paint psubdiffcont
+box values -3867 2673 -3833 2707
+paint psubdiffcont
+box values -3867 2747 -3833 2781
+paint psubdiffcont
+box values -3867 2822 -3833 2856
+paint psubdiffcont
+box values -3867 2896 -3833 2930
+paint psubdiffcont
+box values -3867 2970 -3833 3004
+paint psubdiffcont
+box values -3867 3045 -3833 3079
+paint psubdiffcont
+box values -3867 3119 -3833 3153
+paint psubdiffcont
+box values -3867 3193 -3833 3227
+paint psubdiffcont
+box values -5287 223 -5253 257
 paint viali
-box values -5287 3193 -3833 3227
+box values -5212 223 -5178 257
 paint viali
-box values -5287 257 -5253 3193
+box values -5138 223 -5104 257
 paint viali
-box values -3867 257 -3833 3193
+box values -5063 223 -5029 257
+paint viali
+box values -4988 223 -4954 257
+paint viali
+box values -4913 223 -4879 257
+paint viali
+box values -4839 223 -4805 257
+paint viali
+box values -4764 223 -4730 257
+paint viali
+box values -4689 223 -4655 257
+paint viali
+box values -4614 223 -4580 257
+paint viali
+box values -4540 223 -4506 257
+paint viali
+box values -4465 223 -4431 257
+paint viali
+box values -4390 223 -4356 257
+paint viali
+box values -4315 223 -4281 257
+paint viali
+box values -4241 223 -4207 257
+paint viali
+box values -4166 223 -4132 257
+paint viali
+box values -4091 223 -4057 257
+paint viali
+box values -4016 223 -3982 257
+paint viali
+box values -3942 223 -3908 257
+paint viali
+box values -3867 223 -3833 257
+paint viali
+box values -5287 3193 -5253 3227
+paint viali
+box values -5212 3193 -5178 3227
+paint viali
+box values -5138 3193 -5104 3227
+paint viali
+box values -5063 3193 -5029 3227
+paint viali
+box values -4988 3193 -4954 3227
+paint viali
+box values -4913 3193 -4879 3227
+paint viali
+box values -4839 3193 -4805 3227
+paint viali
+box values -4764 3193 -4730 3227
+paint viali
+box values -4689 3193 -4655 3227
+paint viali
+box values -4614 3193 -4580 3227
+paint viali
+box values -4540 3193 -4506 3227
+paint viali
+box values -4465 3193 -4431 3227
+paint viali
+box values -4390 3193 -4356 3227
+paint viali
+box values -4315 3193 -4281 3227
+paint viali
+box values -4241 3193 -4207 3227
+paint viali
+box values -4166 3193 -4132 3227
+paint viali
+box values -4091 3193 -4057 3227
+paint viali
+box values -4016 3193 -3982 3227
+paint viali
+box values -3942 3193 -3908 3227
+paint viali
+box values -3867 3193 -3833 3227
+paint viali
+box values -5287 223 -5253 257
+paint viali
+box values -5287 297 -5253 331
+paint viali
+box values -5287 371 -5253 405
+paint viali
+box values -5287 446 -5253 480
+paint viali
+box values -5287 520 -5253 554
+paint viali
+box values -5287 594 -5253 628
+paint viali
+box values -5287 669 -5253 703
+paint viali
+box values -5287 743 -5253 777
+paint viali
+box values -5287 817 -5253 851
+paint viali
+box values -5287 891 -5253 925
+paint viali
+box values -5287 965 -5253 999
+paint viali
+box values -5287 1040 -5253 1074
+paint viali
+box values -5287 1114 -5253 1148
+paint viali
+box values -5287 1188 -5253 1222
+paint viali
+box values -5287 1263 -5253 1297
+paint viali
+box values -5287 1337 -5253 1371
+paint viali
+box values -5287 1411 -5253 1445
+paint viali
+box values -5287 1485 -5253 1519
+paint viali
+box values -5287 1559 -5253 1593
+paint viali
+box values -5287 1634 -5253 1668
+paint viali
+box values -5287 1708 -5253 1742
+paint viali
+box values -5287 1782 -5253 1816
+paint viali
+box values -5287 1857 -5253 1891
+paint viali
+box values -5287 1931 -5253 1965
+paint viali
+box values -5287 2005 -5253 2039
+paint viali
+box values -5287 2079 -5253 2113
+paint viali
+box values -5287 2153 -5253 2187
+paint viali
+box values -5287 2228 -5253 2262
+paint viali
+box values -5287 2302 -5253 2336
+paint viali
+box values -5287 2376 -5253 2410
+paint viali
+box values -5287 2451 -5253 2485
+paint viali
+box values -5287 2525 -5253 2559
+paint viali
+box values -5287 2599 -5253 2633
+paint viali
+box values -5287 2673 -5253 2707
+paint viali
+box values -5287 2747 -5253 2781
+paint viali
+box values -5287 2822 -5253 2856
+paint viali
+box values -5287 2896 -5253 2930
+paint viali
+box values -5287 2970 -5253 3004
+paint viali
+box values -5287 3045 -5253 3079
+paint viali
+box values -5287 3119 -5253 3153
+paint viali
+box values -5287 3193 -5253 3227
+paint viali
+box values -3867 223 -3833 257
+paint viali
+box values -3867 297 -3833 331
+paint viali
+box values -3867 371 -3833 405
+paint viali
+box values -3867 446 -3833 480
+paint viali
+box values -3867 520 -3833 554
+paint viali
+box values -3867 594 -3833 628
+paint viali
+box values -3867 669 -3833 703
+paint viali
+box values -3867 743 -3833 777
+paint viali
+box values -3867 817 -3833 851
+paint viali
+box values -3867 891 -3833 925
+paint viali
+box values -3867 965 -3833 999
+paint viali
+box values -3867 1040 -3833 1074
+paint viali
+box values -3867 1114 -3833 1148
+paint viali
+box values -3867 1188 -3833 1222
+paint viali
+box values -3867 1263 -3833 1297
+paint viali
+box values -3867 1337 -3833 1371
+paint viali
+box values -3867 1411 -3833 1445
+paint viali
+box values -3867 1485 -3833 1519
+paint viali
+box values -3867 1559 -3833 1593
+paint viali
+box values -3867 1634 -3833 1668
+paint viali
+box values -3867 1708 -3833 1742
+paint viali
+box values -3867 1782 -3833 1816
+paint viali
+box values -3867 1857 -3833 1891
+paint viali
+box values -3867 1931 -3833 1965
+paint viali
+box values -3867 2005 -3833 2039
+paint viali
+box values -3867 2079 -3833 2113
+paint viali
+box values -3867 2153 -3833 2187
+paint viali
+box values -3867 2228 -3833 2262
+paint viali
+box values -3867 2302 -3833 2336
+paint viali
+box values -3867 2376 -3833 2410
+paint viali
+box values -3867 2451 -3833 2485
+paint viali
+box values -3867 2525 -3833 2559
+paint viali
+box values -3867 2599 -3833 2633
+paint viali
+box values -3867 2673 -3833 2707
+paint viali
+box values -3867 2747 -3833 2781
+paint viali
+box values -3867 2822 -3833 2856
+paint viali
+box values -3867 2896 -3833 2930
+paint viali
+box values -3867 2970 -3833 3004
+paint viali
+box values -3867 3045 -3833 3079
+paint viali
+box values -3867 3119 -3833 3153
+paint viali
+box values -3867 3193 -3833 3227
 paint viali
 box values -5350 937 -5190 1037
 paint metal2
@@ -422,21 +1038,15421 @@ box values 62902 -440 63022 14412
 paint locali
 box values 62902 -440 63022 14412
 paint metal1
-box values -62979 -397 62979 -363
+box values -62979 -397 -62945 -363
 paint psubdiffcont
-box values -62979 14335 62979 14369
+box values -62906 -397 -62872 -363
 paint psubdiffcont
-box values -62979 -363 -62945 14335
+box values -62833 -397 -62799 -363
 paint psubdiffcont
-box values 62945 -363 62979 14335
+box values -62760 -397 -62726 -363
 paint psubdiffcont
-box values -62979 -397 62979 -363
+box values -62687 -397 -62653 -363
+paint psubdiffcont
+box values -62614 -397 -62580 -363
+paint psubdiffcont
+box values -62541 -397 -62507 -363
+paint psubdiffcont
+box values -62468 -397 -62434 -363
+paint psubdiffcont
+box values -62395 -397 -62361 -363
+paint psubdiffcont
+box values -62322 -397 -62288 -363
+paint psubdiffcont
+box values -62249 -397 -62215 -363
+paint psubdiffcont
+box values -62176 -397 -62142 -363
+paint psubdiffcont
+box values -62102 -397 -62068 -363
+paint psubdiffcont
+box values -62029 -397 -61995 -363
+paint psubdiffcont
+box values -61956 -397 -61922 -363
+paint psubdiffcont
+box values -61883 -397 -61849 -363
+paint psubdiffcont
+box values -61810 -397 -61776 -363
+paint psubdiffcont
+box values -61737 -397 -61703 -363
+paint psubdiffcont
+box values -61664 -397 -61630 -363
+paint psubdiffcont
+box values -61591 -397 -61557 -363
+paint psubdiffcont
+box values -61518 -397 -61484 -363
+paint psubdiffcont
+box values -61445 -397 -61411 -363
+paint psubdiffcont
+box values -61372 -397 -61338 -363
+paint psubdiffcont
+box values -61299 -397 -61265 -363
+paint psubdiffcont
+box values -61226 -397 -61192 -363
+paint psubdiffcont
+box values -61153 -397 -61119 -363
+paint psubdiffcont
+box values -61080 -397 -61046 -363
+paint psubdiffcont
+box values -61007 -397 -60973 -363
+paint psubdiffcont
+box values -60934 -397 -60900 -363
+paint psubdiffcont
+box values -60861 -397 -60827 -363
+paint psubdiffcont
+box values -60788 -397 -60754 -363
+paint psubdiffcont
+box values -60715 -397 -60681 -363
+paint psubdiffcont
+box values -60642 -397 -60608 -363
+paint psubdiffcont
+box values -60569 -397 -60535 -363
+paint psubdiffcont
+box values -60496 -397 -60462 -363
+paint psubdiffcont
+box values -60423 -397 -60389 -363
+paint psubdiffcont
+box values -60349 -397 -60315 -363
+paint psubdiffcont
+box values -60276 -397 -60242 -363
+paint psubdiffcont
+box values -60203 -397 -60169 -363
+paint psubdiffcont
+box values -60130 -397 -60096 -363
+paint psubdiffcont
+box values -60057 -397 -60023 -363
+paint psubdiffcont
+box values -59984 -397 -59950 -363
+paint psubdiffcont
+box values -59911 -397 -59877 -363
+paint psubdiffcont
+box values -59838 -397 -59804 -363
+paint psubdiffcont
+box values -59765 -397 -59731 -363
+paint psubdiffcont
+box values -59692 -397 -59658 -363
+paint psubdiffcont
+box values -59619 -397 -59585 -363
+paint psubdiffcont
+box values -59546 -397 -59512 -363
+paint psubdiffcont
+box values -59473 -397 -59439 -363
+paint psubdiffcont
+box values -59400 -397 -59366 -363
+paint psubdiffcont
+box values -59327 -397 -59293 -363
+paint psubdiffcont
+box values -59254 -397 -59220 -363
+paint psubdiffcont
+box values -59181 -397 -59147 -363
+paint psubdiffcont
+box values -59108 -397 -59074 -363
+paint psubdiffcont
+box values -59035 -397 -59001 -363
+paint psubdiffcont
+box values -58962 -397 -58928 -363
+paint psubdiffcont
+box values -58889 -397 -58855 -363
+paint psubdiffcont
+box values -58816 -397 -58782 -363
+paint psubdiffcont
+box values -58743 -397 -58709 -363
+paint psubdiffcont
+box values -58670 -397 -58636 -363
+paint psubdiffcont
+box values -58596 -397 -58562 -363
+paint psubdiffcont
+box values -58523 -397 -58489 -363
+paint psubdiffcont
+box values -58450 -397 -58416 -363
+paint psubdiffcont
+box values -58377 -397 -58343 -363
+paint psubdiffcont
+box values -58304 -397 -58270 -363
+paint psubdiffcont
+box values -58231 -397 -58197 -363
+paint psubdiffcont
+box values -58158 -397 -58124 -363
+paint psubdiffcont
+box values -58085 -397 -58051 -363
+paint psubdiffcont
+box values -58012 -397 -57978 -363
+paint psubdiffcont
+box values -57939 -397 -57905 -363
+paint psubdiffcont
+box values -57866 -397 -57832 -363
+paint psubdiffcont
+box values -57793 -397 -57759 -363
+paint psubdiffcont
+box values -57720 -397 -57686 -363
+paint psubdiffcont
+box values -57647 -397 -57613 -363
+paint psubdiffcont
+box values -57574 -397 -57540 -363
+paint psubdiffcont
+box values -57501 -397 -57467 -363
+paint psubdiffcont
+box values -57428 -397 -57394 -363
+paint psubdiffcont
+box values -57355 -397 -57321 -363
+paint psubdiffcont
+box values -57282 -397 -57248 -363
+paint psubdiffcont
+box values -57209 -397 -57175 -363
+paint psubdiffcont
+box values -57136 -397 -57102 -363
+paint psubdiffcont
+box values -57063 -397 -57029 -363
+paint psubdiffcont
+box values -56990 -397 -56956 -363
+paint psubdiffcont
+box values -56917 -397 -56883 -363
+paint psubdiffcont
+box values -56843 -397 -56809 -363
+paint psubdiffcont
+box values -56770 -397 -56736 -363
+paint psubdiffcont
+box values -56697 -397 -56663 -363
+paint psubdiffcont
+box values -56624 -397 -56590 -363
+paint psubdiffcont
+box values -56551 -397 -56517 -363
+paint psubdiffcont
+box values -56478 -397 -56444 -363
+paint psubdiffcont
+box values -56405 -397 -56371 -363
+paint psubdiffcont
+box values -56332 -397 -56298 -363
+paint psubdiffcont
+box values -56259 -397 -56225 -363
+paint psubdiffcont
+box values -56186 -397 -56152 -363
+paint psubdiffcont
+box values -56113 -397 -56079 -363
+paint psubdiffcont
+box values -56040 -397 -56006 -363
+paint psubdiffcont
+box values -55967 -397 -55933 -363
+paint psubdiffcont
+box values -55894 -397 -55860 -363
+paint psubdiffcont
+box values -55821 -397 -55787 -363
+paint psubdiffcont
+box values -55748 -397 -55714 -363
+paint psubdiffcont
+box values -55675 -397 -55641 -363
+paint psubdiffcont
+box values -55602 -397 -55568 -363
+paint psubdiffcont
+box values -55529 -397 -55495 -363
+paint psubdiffcont
+box values -55456 -397 -55422 -363
+paint psubdiffcont
+box values -55383 -397 -55349 -363
+paint psubdiffcont
+box values -55310 -397 -55276 -363
+paint psubdiffcont
+box values -55237 -397 -55203 -363
+paint psubdiffcont
+box values -55164 -397 -55130 -363
+paint psubdiffcont
+box values -55090 -397 -55056 -363
+paint psubdiffcont
+box values -55017 -397 -54983 -363
+paint psubdiffcont
+box values -54944 -397 -54910 -363
+paint psubdiffcont
+box values -54871 -397 -54837 -363
+paint psubdiffcont
+box values -54798 -397 -54764 -363
+paint psubdiffcont
+box values -54725 -397 -54691 -363
+paint psubdiffcont
+box values -54652 -397 -54618 -363
+paint psubdiffcont
+box values -54579 -397 -54545 -363
+paint psubdiffcont
+box values -54506 -397 -54472 -363
+paint psubdiffcont
+box values -54433 -397 -54399 -363
+paint psubdiffcont
+box values -54360 -397 -54326 -363
+paint psubdiffcont
+box values -54287 -397 -54253 -363
+paint psubdiffcont
+box values -54214 -397 -54180 -363
+paint psubdiffcont
+box values -54141 -397 -54107 -363
+paint psubdiffcont
+box values -54068 -397 -54034 -363
+paint psubdiffcont
+box values -53995 -397 -53961 -363
+paint psubdiffcont
+box values -53922 -397 -53888 -363
+paint psubdiffcont
+box values -53849 -397 -53815 -363
+paint psubdiffcont
+box values -53776 -397 -53742 -363
+paint psubdiffcont
+box values -53703 -397 -53669 -363
+paint psubdiffcont
+box values -53630 -397 -53596 -363
+paint psubdiffcont
+box values -53557 -397 -53523 -363
+paint psubdiffcont
+box values -53484 -397 -53450 -363
+paint psubdiffcont
+box values -53411 -397 -53377 -363
+paint psubdiffcont
+box values -53337 -397 -53303 -363
+paint psubdiffcont
+box values -53264 -397 -53230 -363
+paint psubdiffcont
+box values -53191 -397 -53157 -363
+paint psubdiffcont
+box values -53118 -397 -53084 -363
+paint psubdiffcont
+box values -53045 -397 -53011 -363
+paint psubdiffcont
+box values -52972 -397 -52938 -363
+paint psubdiffcont
+box values -52899 -397 -52865 -363
+paint psubdiffcont
+box values -52826 -397 -52792 -363
+paint psubdiffcont
+box values -52753 -397 -52719 -363
+paint psubdiffcont
+box values -52680 -397 -52646 -363
+paint psubdiffcont
+box values -52607 -397 -52573 -363
+paint psubdiffcont
+box values -52534 -397 -52500 -363
+paint psubdiffcont
+box values -52461 -397 -52427 -363
+paint psubdiffcont
+box values -52388 -397 -52354 -363
+paint psubdiffcont
+box values -52315 -397 -52281 -363
+paint psubdiffcont
+box values -52242 -397 -52208 -363
+paint psubdiffcont
+box values -52169 -397 -52135 -363
+paint psubdiffcont
+box values -52096 -397 -52062 -363
+paint psubdiffcont
+box values -52023 -397 -51989 -363
+paint psubdiffcont
+box values -51950 -397 -51916 -363
+paint psubdiffcont
+box values -51877 -397 -51843 -363
+paint psubdiffcont
+box values -51804 -397 -51770 -363
+paint psubdiffcont
+box values -51731 -397 -51697 -363
+paint psubdiffcont
+box values -51658 -397 -51624 -363
+paint psubdiffcont
+box values -51584 -397 -51550 -363
+paint psubdiffcont
+box values -51511 -397 -51477 -363
+paint psubdiffcont
+box values -51438 -397 -51404 -363
+paint psubdiffcont
+box values -51365 -397 -51331 -363
+paint psubdiffcont
+box values -51292 -397 -51258 -363
+paint psubdiffcont
+box values -51219 -397 -51185 -363
+paint psubdiffcont
+box values -51146 -397 -51112 -363
+paint psubdiffcont
+box values -51073 -397 -51039 -363
+paint psubdiffcont
+box values -51000 -397 -50966 -363
+paint psubdiffcont
+box values -50927 -397 -50893 -363
+paint psubdiffcont
+box values -50854 -397 -50820 -363
+paint psubdiffcont
+box values -50781 -397 -50747 -363
+paint psubdiffcont
+box values -50708 -397 -50674 -363
+paint psubdiffcont
+box values -50635 -397 -50601 -363
+paint psubdiffcont
+box values -50562 -397 -50528 -363
+paint psubdiffcont
+box values -50489 -397 -50455 -363
+paint psubdiffcont
+box values -50416 -397 -50382 -363
+paint psubdiffcont
+box values -50343 -397 -50309 -363
+paint psubdiffcont
+box values -50270 -397 -50236 -363
+paint psubdiffcont
+box values -50197 -397 -50163 -363
+paint psubdiffcont
+box values -50124 -397 -50090 -363
+paint psubdiffcont
+box values -50051 -397 -50017 -363
+paint psubdiffcont
+box values -49978 -397 -49944 -363
+paint psubdiffcont
+box values -49905 -397 -49871 -363
+paint psubdiffcont
+box values -49831 -397 -49797 -363
+paint psubdiffcont
+box values -49758 -397 -49724 -363
+paint psubdiffcont
+box values -49685 -397 -49651 -363
+paint psubdiffcont
+box values -49612 -397 -49578 -363
+paint psubdiffcont
+box values -49539 -397 -49505 -363
+paint psubdiffcont
+box values -49466 -397 -49432 -363
+paint psubdiffcont
+box values -49393 -397 -49359 -363
+paint psubdiffcont
+box values -49320 -397 -49286 -363
+paint psubdiffcont
+box values -49247 -397 -49213 -363
+paint psubdiffcont
+box values -49174 -397 -49140 -363
+paint psubdiffcont
+box values -49101 -397 -49067 -363
+paint psubdiffcont
+box values -49028 -397 -48994 -363
+paint psubdiffcont
+box values -48955 -397 -48921 -363
+paint psubdiffcont
+box values -48882 -397 -48848 -363
+paint psubdiffcont
+box values -48809 -397 -48775 -363
+paint psubdiffcont
+box values -48736 -397 -48702 -363
+paint psubdiffcont
+box values -48663 -397 -48629 -363
+paint psubdiffcont
+box values -48590 -397 -48556 -363
+paint psubdiffcont
+box values -48517 -397 -48483 -363
+paint psubdiffcont
+box values -48444 -397 -48410 -363
+paint psubdiffcont
+box values -48371 -397 -48337 -363
+paint psubdiffcont
+box values -48298 -397 -48264 -363
+paint psubdiffcont
+box values -48225 -397 -48191 -363
+paint psubdiffcont
+box values -48152 -397 -48118 -363
+paint psubdiffcont
+box values -48078 -397 -48044 -363
+paint psubdiffcont
+box values -48005 -397 -47971 -363
+paint psubdiffcont
+box values -47932 -397 -47898 -363
+paint psubdiffcont
+box values -47859 -397 -47825 -363
+paint psubdiffcont
+box values -47786 -397 -47752 -363
+paint psubdiffcont
+box values -47713 -397 -47679 -363
+paint psubdiffcont
+box values -47640 -397 -47606 -363
+paint psubdiffcont
+box values -47567 -397 -47533 -363
+paint psubdiffcont
+box values -47494 -397 -47460 -363
+paint psubdiffcont
+box values -47421 -397 -47387 -363
+paint psubdiffcont
+box values -47348 -397 -47314 -363
+paint psubdiffcont
+box values -47275 -397 -47241 -363
+paint psubdiffcont
+box values -47202 -397 -47168 -363
+paint psubdiffcont
+box values -47129 -397 -47095 -363
+paint psubdiffcont
+box values -47056 -397 -47022 -363
+paint psubdiffcont
+box values -46983 -397 -46949 -363
+paint psubdiffcont
+box values -46910 -397 -46876 -363
+paint psubdiffcont
+box values -46837 -397 -46803 -363
+paint psubdiffcont
+box values -46764 -397 -46730 -363
+paint psubdiffcont
+box values -46691 -397 -46657 -363
+paint psubdiffcont
+box values -46618 -397 -46584 -363
+paint psubdiffcont
+box values -46545 -397 -46511 -363
+paint psubdiffcont
+box values -46472 -397 -46438 -363
+paint psubdiffcont
+box values -46399 -397 -46365 -363
+paint psubdiffcont
+box values -46325 -397 -46291 -363
+paint psubdiffcont
+box values -46252 -397 -46218 -363
+paint psubdiffcont
+box values -46179 -397 -46145 -363
+paint psubdiffcont
+box values -46106 -397 -46072 -363
+paint psubdiffcont
+box values -46033 -397 -45999 -363
+paint psubdiffcont
+box values -45960 -397 -45926 -363
+paint psubdiffcont
+box values -45887 -397 -45853 -363
+paint psubdiffcont
+box values -45814 -397 -45780 -363
+paint psubdiffcont
+box values -45741 -397 -45707 -363
+paint psubdiffcont
+box values -45668 -397 -45634 -363
+paint psubdiffcont
+box values -45595 -397 -45561 -363
+paint psubdiffcont
+box values -45522 -397 -45488 -363
+paint psubdiffcont
+box values -45449 -397 -45415 -363
+paint psubdiffcont
+box values -45376 -397 -45342 -363
+paint psubdiffcont
+box values -45303 -397 -45269 -363
+paint psubdiffcont
+box values -45230 -397 -45196 -363
+paint psubdiffcont
+box values -45157 -397 -45123 -363
+paint psubdiffcont
+box values -45084 -397 -45050 -363
+paint psubdiffcont
+box values -45011 -397 -44977 -363
+paint psubdiffcont
+box values -44938 -397 -44904 -363
+paint psubdiffcont
+box values -44865 -397 -44831 -363
+paint psubdiffcont
+box values -44792 -397 -44758 -363
+paint psubdiffcont
+box values -44719 -397 -44685 -363
+paint psubdiffcont
+box values -44646 -397 -44612 -363
+paint psubdiffcont
+box values -44572 -397 -44538 -363
+paint psubdiffcont
+box values -44499 -397 -44465 -363
+paint psubdiffcont
+box values -44426 -397 -44392 -363
+paint psubdiffcont
+box values -44353 -397 -44319 -363
+paint psubdiffcont
+box values -44280 -397 -44246 -363
+paint psubdiffcont
+box values -44207 -397 -44173 -363
+paint psubdiffcont
+box values -44134 -397 -44100 -363
+paint psubdiffcont
+box values -44061 -397 -44027 -363
+paint psubdiffcont
+box values -43988 -397 -43954 -363
+paint psubdiffcont
+box values -43915 -397 -43881 -363
+paint psubdiffcont
+box values -43842 -397 -43808 -363
+paint psubdiffcont
+box values -43769 -397 -43735 -363
+paint psubdiffcont
+box values -43696 -397 -43662 -363
+paint psubdiffcont
+box values -43623 -397 -43589 -363
+paint psubdiffcont
+box values -43550 -397 -43516 -363
+paint psubdiffcont
+box values -43477 -397 -43443 -363
+paint psubdiffcont
+box values -43404 -397 -43370 -363
+paint psubdiffcont
+box values -43331 -397 -43297 -363
+paint psubdiffcont
+box values -43258 -397 -43224 -363
+paint psubdiffcont
+box values -43185 -397 -43151 -363
+paint psubdiffcont
+box values -43112 -397 -43078 -363
+paint psubdiffcont
+box values -43039 -397 -43005 -363
+paint psubdiffcont
+box values -42966 -397 -42932 -363
+paint psubdiffcont
+box values -42893 -397 -42859 -363
+paint psubdiffcont
+box values -42819 -397 -42785 -363
+paint psubdiffcont
+box values -42746 -397 -42712 -363
+paint psubdiffcont
+box values -42673 -397 -42639 -363
+paint psubdiffcont
+box values -42600 -397 -42566 -363
+paint psubdiffcont
+box values -42527 -397 -42493 -363
+paint psubdiffcont
+box values -42454 -397 -42420 -363
+paint psubdiffcont
+box values -42381 -397 -42347 -363
+paint psubdiffcont
+box values -42308 -397 -42274 -363
+paint psubdiffcont
+box values -42235 -397 -42201 -363
+paint psubdiffcont
+box values -42162 -397 -42128 -363
+paint psubdiffcont
+box values -42089 -397 -42055 -363
+paint psubdiffcont
+box values -42016 -397 -41982 -363
+paint psubdiffcont
+box values -41943 -397 -41909 -363
+paint psubdiffcont
+box values -41870 -397 -41836 -363
+paint psubdiffcont
+box values -41797 -397 -41763 -363
+paint psubdiffcont
+box values -41724 -397 -41690 -363
+paint psubdiffcont
+box values -41651 -397 -41617 -363
+paint psubdiffcont
+box values -41578 -397 -41544 -363
+paint psubdiffcont
+box values -41505 -397 -41471 -363
+paint psubdiffcont
+box values -41432 -397 -41398 -363
+paint psubdiffcont
+box values -41359 -397 -41325 -363
+paint psubdiffcont
+box values -41286 -397 -41252 -363
+paint psubdiffcont
+box values -41213 -397 -41179 -363
+paint psubdiffcont
+box values -41140 -397 -41106 -363
+paint psubdiffcont
+box values -41066 -397 -41032 -363
+paint psubdiffcont
+box values -40993 -397 -40959 -363
+paint psubdiffcont
+box values -40920 -397 -40886 -363
+paint psubdiffcont
+box values -40847 -397 -40813 -363
+paint psubdiffcont
+box values -40774 -397 -40740 -363
+paint psubdiffcont
+box values -40701 -397 -40667 -363
+paint psubdiffcont
+box values -40628 -397 -40594 -363
+paint psubdiffcont
+box values -40555 -397 -40521 -363
+paint psubdiffcont
+box values -40482 -397 -40448 -363
+paint psubdiffcont
+box values -40409 -397 -40375 -363
+paint psubdiffcont
+box values -40336 -397 -40302 -363
+paint psubdiffcont
+box values -40263 -397 -40229 -363
+paint psubdiffcont
+box values -40190 -397 -40156 -363
+paint psubdiffcont
+box values -40117 -397 -40083 -363
+paint psubdiffcont
+box values -40044 -397 -40010 -363
+paint psubdiffcont
+box values -39971 -397 -39937 -363
+paint psubdiffcont
+box values -39898 -397 -39864 -363
+paint psubdiffcont
+box values -39825 -397 -39791 -363
+paint psubdiffcont
+box values -39752 -397 -39718 -363
+paint psubdiffcont
+box values -39679 -397 -39645 -363
+paint psubdiffcont
+box values -39606 -397 -39572 -363
+paint psubdiffcont
+box values -39533 -397 -39499 -363
+paint psubdiffcont
+box values -39460 -397 -39426 -363
+paint psubdiffcont
+box values -39387 -397 -39353 -363
+paint psubdiffcont
+box values -39313 -397 -39279 -363
+paint psubdiffcont
+box values -39240 -397 -39206 -363
+paint psubdiffcont
+box values -39167 -397 -39133 -363
+paint psubdiffcont
+box values -39094 -397 -39060 -363
+paint psubdiffcont
+box values -39021 -397 -38987 -363
+paint psubdiffcont
+box values -38948 -397 -38914 -363
+paint psubdiffcont
+box values -38875 -397 -38841 -363
+paint psubdiffcont
+box values -38802 -397 -38768 -363
+paint psubdiffcont
+box values -38729 -397 -38695 -363
+paint psubdiffcont
+box values -38656 -397 -38622 -363
+paint psubdiffcont
+box values -38583 -397 -38549 -363
+paint psubdiffcont
+box values -38510 -397 -38476 -363
+paint psubdiffcont
+box values -38437 -397 -38403 -363
+paint psubdiffcont
+box values -38364 -397 -38330 -363
+paint psubdiffcont
+box values -38291 -397 -38257 -363
+paint psubdiffcont
+box values -38218 -397 -38184 -363
+paint psubdiffcont
+box values -38145 -397 -38111 -363
+paint psubdiffcont
+box values -38072 -397 -38038 -363
+paint psubdiffcont
+box values -37999 -397 -37965 -363
+paint psubdiffcont
+box values -37926 -397 -37892 -363
+paint psubdiffcont
+box values -37853 -397 -37819 -363
+paint psubdiffcont
+box values -37780 -397 -37746 -363
+paint psubdiffcont
+box values -37707 -397 -37673 -363
+paint psubdiffcont
+box values -37634 -397 -37600 -363
+paint psubdiffcont
+box values -37560 -397 -37526 -363
+paint psubdiffcont
+box values -37487 -397 -37453 -363
+paint psubdiffcont
+box values -37414 -397 -37380 -363
+paint psubdiffcont
+box values -37341 -397 -37307 -363
+paint psubdiffcont
+box values -37268 -397 -37234 -363
+paint psubdiffcont
+box values -37195 -397 -37161 -363
+paint psubdiffcont
+box values -37122 -397 -37088 -363
+paint psubdiffcont
+box values -37049 -397 -37015 -363
+paint psubdiffcont
+box values -36976 -397 -36942 -363
+paint psubdiffcont
+box values -36903 -397 -36869 -363
+paint psubdiffcont
+box values -36830 -397 -36796 -363
+paint psubdiffcont
+box values -36757 -397 -36723 -363
+paint psubdiffcont
+box values -36684 -397 -36650 -363
+paint psubdiffcont
+box values -36611 -397 -36577 -363
+paint psubdiffcont
+box values -36538 -397 -36504 -363
+paint psubdiffcont
+box values -36465 -397 -36431 -363
+paint psubdiffcont
+box values -36392 -397 -36358 -363
+paint psubdiffcont
+box values -36319 -397 -36285 -363
+paint psubdiffcont
+box values -36246 -397 -36212 -363
+paint psubdiffcont
+box values -36173 -397 -36139 -363
+paint psubdiffcont
+box values -36100 -397 -36066 -363
+paint psubdiffcont
+box values -36027 -397 -35993 -363
+paint psubdiffcont
+box values -35954 -397 -35920 -363
+paint psubdiffcont
+box values -35881 -397 -35847 -363
+paint psubdiffcont
+box values -35807 -397 -35773 -363
+paint psubdiffcont
+box values -35734 -397 -35700 -363
+paint psubdiffcont
+box values -35661 -397 -35627 -363
+paint psubdiffcont
+box values -35588 -397 -35554 -363
+paint psubdiffcont
+box values -35515 -397 -35481 -363
+paint psubdiffcont
+box values -35442 -397 -35408 -363
+paint psubdiffcont
+box values -35369 -397 -35335 -363
+paint psubdiffcont
+box values -35296 -397 -35262 -363
+paint psubdiffcont
+box values -35223 -397 -35189 -363
+paint psubdiffcont
+box values -35150 -397 -35116 -363
+paint psubdiffcont
+box values -35077 -397 -35043 -363
+paint psubdiffcont
+box values -35004 -397 -34970 -363
+paint psubdiffcont
+box values -34931 -397 -34897 -363
+paint psubdiffcont
+box values -34858 -397 -34824 -363
+paint psubdiffcont
+box values -34785 -397 -34751 -363
+paint psubdiffcont
+box values -34712 -397 -34678 -363
+paint psubdiffcont
+box values -34639 -397 -34605 -363
+paint psubdiffcont
+box values -34566 -397 -34532 -363
+paint psubdiffcont
+box values -34493 -397 -34459 -363
+paint psubdiffcont
+box values -34420 -397 -34386 -363
+paint psubdiffcont
+box values -34347 -397 -34313 -363
+paint psubdiffcont
+box values -34274 -397 -34240 -363
+paint psubdiffcont
+box values -34201 -397 -34167 -363
+paint psubdiffcont
+box values -34128 -397 -34094 -363
+paint psubdiffcont
+box values -34054 -397 -34020 -363
+paint psubdiffcont
+box values -33981 -397 -33947 -363
+paint psubdiffcont
+box values -33908 -397 -33874 -363
+paint psubdiffcont
+box values -33835 -397 -33801 -363
+paint psubdiffcont
+box values -33762 -397 -33728 -363
+paint psubdiffcont
+box values -33689 -397 -33655 -363
+paint psubdiffcont
+box values -33616 -397 -33582 -363
+paint psubdiffcont
+box values -33543 -397 -33509 -363
+paint psubdiffcont
+box values -33470 -397 -33436 -363
+paint psubdiffcont
+box values -33397 -397 -33363 -363
+paint psubdiffcont
+box values -33324 -397 -33290 -363
+paint psubdiffcont
+box values -33251 -397 -33217 -363
+paint psubdiffcont
+box values -33178 -397 -33144 -363
+paint psubdiffcont
+box values -33105 -397 -33071 -363
+paint psubdiffcont
+box values -33032 -397 -32998 -363
+paint psubdiffcont
+box values -32959 -397 -32925 -363
+paint psubdiffcont
+box values -32886 -397 -32852 -363
+paint psubdiffcont
+box values -32813 -397 -32779 -363
+paint psubdiffcont
+box values -32740 -397 -32706 -363
+paint psubdiffcont
+box values -32667 -397 -32633 -363
+paint psubdiffcont
+box values -32594 -397 -32560 -363
+paint psubdiffcont
+box values -32521 -397 -32487 -363
+paint psubdiffcont
+box values -32448 -397 -32414 -363
+paint psubdiffcont
+box values -32375 -397 -32341 -363
+paint psubdiffcont
+box values -32301 -397 -32267 -363
+paint psubdiffcont
+box values -32228 -397 -32194 -363
+paint psubdiffcont
+box values -32155 -397 -32121 -363
+paint psubdiffcont
+box values -32082 -397 -32048 -363
+paint psubdiffcont
+box values -32009 -397 -31975 -363
+paint psubdiffcont
+box values -31936 -397 -31902 -363
+paint psubdiffcont
+box values -31863 -397 -31829 -363
+paint psubdiffcont
+box values -31790 -397 -31756 -363
+paint psubdiffcont
+box values -31717 -397 -31683 -363
+paint psubdiffcont
+box values -31644 -397 -31610 -363
+paint psubdiffcont
+box values -31571 -397 -31537 -363
+paint psubdiffcont
+box values -31498 -397 -31464 -363
+paint psubdiffcont
+box values -31425 -397 -31391 -363
+paint psubdiffcont
+box values -31352 -397 -31318 -363
+paint psubdiffcont
+box values -31279 -397 -31245 -363
+paint psubdiffcont
+box values -31206 -397 -31172 -363
+paint psubdiffcont
+box values -31133 -397 -31099 -363
+paint psubdiffcont
+box values -31060 -397 -31026 -363
+paint psubdiffcont
+box values -30987 -397 -30953 -363
+paint psubdiffcont
+box values -30914 -397 -30880 -363
+paint psubdiffcont
+box values -30841 -397 -30807 -363
+paint psubdiffcont
+box values -30768 -397 -30734 -363
+paint psubdiffcont
+box values -30695 -397 -30661 -363
+paint psubdiffcont
+box values -30621 -397 -30587 -363
+paint psubdiffcont
+box values -30548 -397 -30514 -363
+paint psubdiffcont
+box values -30475 -397 -30441 -363
+paint psubdiffcont
+box values -30402 -397 -30368 -363
+paint psubdiffcont
+box values -30329 -397 -30295 -363
+paint psubdiffcont
+box values -30256 -397 -30222 -363
+paint psubdiffcont
+box values -30183 -397 -30149 -363
+paint psubdiffcont
+box values -30110 -397 -30076 -363
+paint psubdiffcont
+box values -30037 -397 -30003 -363
+paint psubdiffcont
+box values -29964 -397 -29930 -363
+paint psubdiffcont
+box values -29891 -397 -29857 -363
+paint psubdiffcont
+box values -29818 -397 -29784 -363
+paint psubdiffcont
+box values -29745 -397 -29711 -363
+paint psubdiffcont
+box values -29672 -397 -29638 -363
+paint psubdiffcont
+box values -29599 -397 -29565 -363
+paint psubdiffcont
+box values -29526 -397 -29492 -363
+paint psubdiffcont
+box values -29453 -397 -29419 -363
+paint psubdiffcont
+box values -29380 -397 -29346 -363
+paint psubdiffcont
+box values -29307 -397 -29273 -363
+paint psubdiffcont
+box values -29234 -397 -29200 -363
+paint psubdiffcont
+box values -29161 -397 -29127 -363
+paint psubdiffcont
+box values -29088 -397 -29054 -363
+paint psubdiffcont
+box values -29015 -397 -28981 -363
+paint psubdiffcont
+box values -28942 -397 -28908 -363
+paint psubdiffcont
+box values -28868 -397 -28834 -363
+paint psubdiffcont
+box values -28795 -397 -28761 -363
+paint psubdiffcont
+box values -28722 -397 -28688 -363
+paint psubdiffcont
+box values -28649 -397 -28615 -363
+paint psubdiffcont
+box values -28576 -397 -28542 -363
+paint psubdiffcont
+box values -28503 -397 -28469 -363
+paint psubdiffcont
+box values -28430 -397 -28396 -363
+paint psubdiffcont
+box values -28357 -397 -28323 -363
+paint psubdiffcont
+box values -28284 -397 -28250 -363
+paint psubdiffcont
+box values -28211 -397 -28177 -363
+paint psubdiffcont
+box values -28138 -397 -28104 -363
+paint psubdiffcont
+box values -28065 -397 -28031 -363
+paint psubdiffcont
+box values -27992 -397 -27958 -363
+paint psubdiffcont
+box values -27919 -397 -27885 -363
+paint psubdiffcont
+box values -27846 -397 -27812 -363
+paint psubdiffcont
+box values -27773 -397 -27739 -363
+paint psubdiffcont
+box values -27700 -397 -27666 -363
+paint psubdiffcont
+box values -27627 -397 -27593 -363
+paint psubdiffcont
+box values -27554 -397 -27520 -363
+paint psubdiffcont
+box values -27481 -397 -27447 -363
+paint psubdiffcont
+box values -27408 -397 -27374 -363
+paint psubdiffcont
+box values -27335 -397 -27301 -363
+paint psubdiffcont
+box values -27262 -397 -27228 -363
+paint psubdiffcont
+box values -27189 -397 -27155 -363
+paint psubdiffcont
+box values -27115 -397 -27081 -363
+paint psubdiffcont
+box values -27042 -397 -27008 -363
+paint psubdiffcont
+box values -26969 -397 -26935 -363
+paint psubdiffcont
+box values -26896 -397 -26862 -363
+paint psubdiffcont
+box values -26823 -397 -26789 -363
+paint psubdiffcont
+box values -26750 -397 -26716 -363
+paint psubdiffcont
+box values -26677 -397 -26643 -363
+paint psubdiffcont
+box values -26604 -397 -26570 -363
+paint psubdiffcont
+box values -26531 -397 -26497 -363
+paint psubdiffcont
+box values -26458 -397 -26424 -363
+paint psubdiffcont
+box values -26385 -397 -26351 -363
+paint psubdiffcont
+box values -26312 -397 -26278 -363
+paint psubdiffcont
+box values -26239 -397 -26205 -363
+paint psubdiffcont
+box values -26166 -397 -26132 -363
+paint psubdiffcont
+box values -26093 -397 -26059 -363
+paint psubdiffcont
+box values -26020 -397 -25986 -363
+paint psubdiffcont
+box values -25947 -397 -25913 -363
+paint psubdiffcont
+box values -25874 -397 -25840 -363
+paint psubdiffcont
+box values -25801 -397 -25767 -363
+paint psubdiffcont
+box values -25728 -397 -25694 -363
+paint psubdiffcont
+box values -25655 -397 -25621 -363
+paint psubdiffcont
+box values -25582 -397 -25548 -363
+paint psubdiffcont
+box values -25509 -397 -25475 -363
+paint psubdiffcont
+box values -25436 -397 -25402 -363
+paint psubdiffcont
+box values -25362 -397 -25328 -363
+paint psubdiffcont
+box values -25289 -397 -25255 -363
+paint psubdiffcont
+box values -25216 -397 -25182 -363
+paint psubdiffcont
+box values -25143 -397 -25109 -363
+paint psubdiffcont
+box values -25070 -397 -25036 -363
+paint psubdiffcont
+box values -24997 -397 -24963 -363
+paint psubdiffcont
+box values -24924 -397 -24890 -363
+paint psubdiffcont
+box values -24851 -397 -24817 -363
+paint psubdiffcont
+box values -24778 -397 -24744 -363
+paint psubdiffcont
+box values -24705 -397 -24671 -363
+paint psubdiffcont
+box values -24632 -397 -24598 -363
+paint psubdiffcont
+box values -24559 -397 -24525 -363
+paint psubdiffcont
+box values -24486 -397 -24452 -363
+paint psubdiffcont
+box values -24413 -397 -24379 -363
+paint psubdiffcont
+box values -24340 -397 -24306 -363
+paint psubdiffcont
+box values -24267 -397 -24233 -363
+paint psubdiffcont
+box values -24194 -397 -24160 -363
+paint psubdiffcont
+box values -24121 -397 -24087 -363
+paint psubdiffcont
+box values -24048 -397 -24014 -363
+paint psubdiffcont
+box values -23975 -397 -23941 -363
+paint psubdiffcont
+box values -23902 -397 -23868 -363
+paint psubdiffcont
+box values -23829 -397 -23795 -363
+paint psubdiffcont
+box values -23756 -397 -23722 -363
+paint psubdiffcont
+box values -23683 -397 -23649 -363
+paint psubdiffcont
+box values -23609 -397 -23575 -363
+paint psubdiffcont
+box values -23536 -397 -23502 -363
+paint psubdiffcont
+box values -23463 -397 -23429 -363
+paint psubdiffcont
+box values -23390 -397 -23356 -363
+paint psubdiffcont
+box values -23317 -397 -23283 -363
+paint psubdiffcont
+box values -23244 -397 -23210 -363
+paint psubdiffcont
+box values -23171 -397 -23137 -363
+paint psubdiffcont
+box values -23098 -397 -23064 -363
+paint psubdiffcont
+box values -23025 -397 -22991 -363
+paint psubdiffcont
+box values -22952 -397 -22918 -363
+paint psubdiffcont
+box values -22879 -397 -22845 -363
+paint psubdiffcont
+box values -22806 -397 -22772 -363
+paint psubdiffcont
+box values -22733 -397 -22699 -363
+paint psubdiffcont
+box values -22660 -397 -22626 -363
+paint psubdiffcont
+box values -22587 -397 -22553 -363
+paint psubdiffcont
+box values -22514 -397 -22480 -363
+paint psubdiffcont
+box values -22441 -397 -22407 -363
+paint psubdiffcont
+box values -22368 -397 -22334 -363
+paint psubdiffcont
+box values -22295 -397 -22261 -363
+paint psubdiffcont
+box values -22222 -397 -22188 -363
+paint psubdiffcont
+box values -22149 -397 -22115 -363
+paint psubdiffcont
+box values -22076 -397 -22042 -363
+paint psubdiffcont
+box values -22003 -397 -21969 -363
+paint psubdiffcont
+box values -21930 -397 -21896 -363
+paint psubdiffcont
+box values -21856 -397 -21822 -363
+paint psubdiffcont
+box values -21783 -397 -21749 -363
+paint psubdiffcont
+box values -21710 -397 -21676 -363
+paint psubdiffcont
+box values -21637 -397 -21603 -363
+paint psubdiffcont
+box values -21564 -397 -21530 -363
+paint psubdiffcont
+box values -21491 -397 -21457 -363
+paint psubdiffcont
+box values -21418 -397 -21384 -363
+paint psubdiffcont
+box values -21345 -397 -21311 -363
+paint psubdiffcont
+box values -21272 -397 -21238 -363
+paint psubdiffcont
+box values -21199 -397 -21165 -363
+paint psubdiffcont
+box values -21126 -397 -21092 -363
+paint psubdiffcont
+box values -21053 -397 -21019 -363
+paint psubdiffcont
+box values -20980 -397 -20946 -363
+paint psubdiffcont
+box values -20907 -397 -20873 -363
+paint psubdiffcont
+box values -20834 -397 -20800 -363
+paint psubdiffcont
+box values -20761 -397 -20727 -363
+paint psubdiffcont
+box values -20688 -397 -20654 -363
+paint psubdiffcont
+box values -20615 -397 -20581 -363
+paint psubdiffcont
+box values -20542 -397 -20508 -363
+paint psubdiffcont
+box values -20469 -397 -20435 -363
+paint psubdiffcont
+box values -20396 -397 -20362 -363
+paint psubdiffcont
+box values -20323 -397 -20289 -363
+paint psubdiffcont
+box values -20250 -397 -20216 -363
+paint psubdiffcont
+box values -20177 -397 -20143 -363
+paint psubdiffcont
+box values -20103 -397 -20069 -363
+paint psubdiffcont
+box values -20030 -397 -19996 -363
+paint psubdiffcont
+box values -19957 -397 -19923 -363
+paint psubdiffcont
+box values -19884 -397 -19850 -363
+paint psubdiffcont
+box values -19811 -397 -19777 -363
+paint psubdiffcont
+box values -19738 -397 -19704 -363
+paint psubdiffcont
+box values -19665 -397 -19631 -363
+paint psubdiffcont
+box values -19592 -397 -19558 -363
+paint psubdiffcont
+box values -19519 -397 -19485 -363
+paint psubdiffcont
+box values -19446 -397 -19412 -363
+paint psubdiffcont
+box values -19373 -397 -19339 -363
+paint psubdiffcont
+box values -19300 -397 -19266 -363
+paint psubdiffcont
+box values -19227 -397 -19193 -363
+paint psubdiffcont
+box values -19154 -397 -19120 -363
+paint psubdiffcont
+box values -19081 -397 -19047 -363
+paint psubdiffcont
+box values -19008 -397 -18974 -363
+paint psubdiffcont
+box values -18935 -397 -18901 -363
+paint psubdiffcont
+box values -18862 -397 -18828 -363
+paint psubdiffcont
+box values -18789 -397 -18755 -363
+paint psubdiffcont
+box values -18716 -397 -18682 -363
+paint psubdiffcont
+box values -18643 -397 -18609 -363
+paint psubdiffcont
+box values -18570 -397 -18536 -363
+paint psubdiffcont
+box values -18497 -397 -18463 -363
+paint psubdiffcont
+box values -18424 -397 -18390 -363
+paint psubdiffcont
+box values -18350 -397 -18316 -363
+paint psubdiffcont
+box values -18277 -397 -18243 -363
+paint psubdiffcont
+box values -18204 -397 -18170 -363
+paint psubdiffcont
+box values -18131 -397 -18097 -363
+paint psubdiffcont
+box values -18058 -397 -18024 -363
+paint psubdiffcont
+box values -17985 -397 -17951 -363
+paint psubdiffcont
+box values -17912 -397 -17878 -363
+paint psubdiffcont
+box values -17839 -397 -17805 -363
+paint psubdiffcont
+box values -17766 -397 -17732 -363
+paint psubdiffcont
+box values -17693 -397 -17659 -363
+paint psubdiffcont
+box values -17620 -397 -17586 -363
+paint psubdiffcont
+box values -17547 -397 -17513 -363
+paint psubdiffcont
+box values -17474 -397 -17440 -363
+paint psubdiffcont
+box values -17401 -397 -17367 -363
+paint psubdiffcont
+box values -17328 -397 -17294 -363
+paint psubdiffcont
+box values -17255 -397 -17221 -363
+paint psubdiffcont
+box values -17182 -397 -17148 -363
+paint psubdiffcont
+box values -17109 -397 -17075 -363
+paint psubdiffcont
+box values -17036 -397 -17002 -363
+paint psubdiffcont
+box values -16963 -397 -16929 -363
+paint psubdiffcont
+box values -16890 -397 -16856 -363
+paint psubdiffcont
+box values -16817 -397 -16783 -363
+paint psubdiffcont
+box values -16744 -397 -16710 -363
+paint psubdiffcont
+box values -16671 -397 -16637 -363
+paint psubdiffcont
+box values -16597 -397 -16563 -363
+paint psubdiffcont
+box values -16524 -397 -16490 -363
+paint psubdiffcont
+box values -16451 -397 -16417 -363
+paint psubdiffcont
+box values -16378 -397 -16344 -363
+paint psubdiffcont
+box values -16305 -397 -16271 -363
+paint psubdiffcont
+box values -16232 -397 -16198 -363
+paint psubdiffcont
+box values -16159 -397 -16125 -363
+paint psubdiffcont
+box values -16086 -397 -16052 -363
+paint psubdiffcont
+box values -16013 -397 -15979 -363
+paint psubdiffcont
+box values -15940 -397 -15906 -363
+paint psubdiffcont
+box values -15867 -397 -15833 -363
+paint psubdiffcont
+box values -15794 -397 -15760 -363
+paint psubdiffcont
+box values -15721 -397 -15687 -363
+paint psubdiffcont
+box values -15648 -397 -15614 -363
+paint psubdiffcont
+box values -15575 -397 -15541 -363
+paint psubdiffcont
+box values -15502 -397 -15468 -363
+paint psubdiffcont
+box values -15429 -397 -15395 -363
+paint psubdiffcont
+box values -15356 -397 -15322 -363
+paint psubdiffcont
+box values -15283 -397 -15249 -363
+paint psubdiffcont
+box values -15210 -397 -15176 -363
+paint psubdiffcont
+box values -15137 -397 -15103 -363
+paint psubdiffcont
+box values -15064 -397 -15030 -363
+paint psubdiffcont
+box values -14991 -397 -14957 -363
+paint psubdiffcont
+box values -14918 -397 -14884 -363
+paint psubdiffcont
+box values -14844 -397 -14810 -363
+paint psubdiffcont
+box values -14771 -397 -14737 -363
+paint psubdiffcont
+box values -14698 -397 -14664 -363
+paint psubdiffcont
+box values -14625 -397 -14591 -363
+paint psubdiffcont
+box values -14552 -397 -14518 -363
+paint psubdiffcont
+box values -14479 -397 -14445 -363
+paint psubdiffcont
+box values -14406 -397 -14372 -363
+paint psubdiffcont
+box values -14333 -397 -14299 -363
+paint psubdiffcont
+box values -14260 -397 -14226 -363
+paint psubdiffcont
+box values -14187 -397 -14153 -363
+paint psubdiffcont
+box values -14114 -397 -14080 -363
+paint psubdiffcont
+box values -14041 -397 -14007 -363
+paint psubdiffcont
+box values -13968 -397 -13934 -363
+paint psubdiffcont
+box values -13895 -397 -13861 -363
+paint psubdiffcont
+box values -13822 -397 -13788 -363
+paint psubdiffcont
+box values -13749 -397 -13715 -363
+paint psubdiffcont
+box values -13676 -397 -13642 -363
+paint psubdiffcont
+box values -13603 -397 -13569 -363
+paint psubdiffcont
+box values -13530 -397 -13496 -363
+paint psubdiffcont
+box values -13457 -397 -13423 -363
+paint psubdiffcont
+box values -13384 -397 -13350 -363
+paint psubdiffcont
+box values -13311 -397 -13277 -363
+paint psubdiffcont
+box values -13238 -397 -13204 -363
+paint psubdiffcont
+box values -13165 -397 -13131 -363
+paint psubdiffcont
+box values -13091 -397 -13057 -363
+paint psubdiffcont
+box values -13018 -397 -12984 -363
+paint psubdiffcont
+box values -12945 -397 -12911 -363
+paint psubdiffcont
+box values -12872 -397 -12838 -363
+paint psubdiffcont
+box values -12799 -397 -12765 -363
+paint psubdiffcont
+box values -12726 -397 -12692 -363
+paint psubdiffcont
+box values -12653 -397 -12619 -363
+paint psubdiffcont
+box values -12580 -397 -12546 -363
+paint psubdiffcont
+box values -12507 -397 -12473 -363
+paint psubdiffcont
+box values -12434 -397 -12400 -363
+paint psubdiffcont
+box values -12361 -397 -12327 -363
+paint psubdiffcont
+box values -12288 -397 -12254 -363
+paint psubdiffcont
+box values -12215 -397 -12181 -363
+paint psubdiffcont
+box values -12142 -397 -12108 -363
+paint psubdiffcont
+box values -12069 -397 -12035 -363
+paint psubdiffcont
+box values -11996 -397 -11962 -363
+paint psubdiffcont
+box values -11923 -397 -11889 -363
+paint psubdiffcont
+box values -11850 -397 -11816 -363
+paint psubdiffcont
+box values -11777 -397 -11743 -363
+paint psubdiffcont
+box values -11704 -397 -11670 -363
+paint psubdiffcont
+box values -11631 -397 -11597 -363
+paint psubdiffcont
+box values -11558 -397 -11524 -363
+paint psubdiffcont
+box values -11485 -397 -11451 -363
+paint psubdiffcont
+box values -11412 -397 -11378 -363
+paint psubdiffcont
+box values -11338 -397 -11304 -363
+paint psubdiffcont
+box values -11265 -397 -11231 -363
+paint psubdiffcont
+box values -11192 -397 -11158 -363
+paint psubdiffcont
+box values -11119 -397 -11085 -363
+paint psubdiffcont
+box values -11046 -397 -11012 -363
+paint psubdiffcont
+box values -10973 -397 -10939 -363
+paint psubdiffcont
+box values -10900 -397 -10866 -363
+paint psubdiffcont
+box values -10827 -397 -10793 -363
+paint psubdiffcont
+box values -10754 -397 -10720 -363
+paint psubdiffcont
+box values -10681 -397 -10647 -363
+paint psubdiffcont
+box values -10608 -397 -10574 -363
+paint psubdiffcont
+box values -10535 -397 -10501 -363
+paint psubdiffcont
+box values -10462 -397 -10428 -363
+paint psubdiffcont
+box values -10389 -397 -10355 -363
+paint psubdiffcont
+box values -10316 -397 -10282 -363
+paint psubdiffcont
+box values -10243 -397 -10209 -363
+paint psubdiffcont
+box values -10170 -397 -10136 -363
+paint psubdiffcont
+box values -10097 -397 -10063 -363
+paint psubdiffcont
+box values -10024 -397 -9990 -363
+paint psubdiffcont
+box values -9951 -397 -9917 -363
+paint psubdiffcont
+box values -9878 -397 -9844 -363
+paint psubdiffcont
+box values -9805 -397 -9771 -363
+paint psubdiffcont
+box values -9732 -397 -9698 -363
+paint psubdiffcont
+box values -9659 -397 -9625 -363
+paint psubdiffcont
+box values -9585 -397 -9551 -363
+paint psubdiffcont
+box values -9512 -397 -9478 -363
+paint psubdiffcont
+box values -9439 -397 -9405 -363
+paint psubdiffcont
+box values -9366 -397 -9332 -363
+paint psubdiffcont
+box values -9293 -397 -9259 -363
+paint psubdiffcont
+box values -9220 -397 -9186 -363
+paint psubdiffcont
+box values -9147 -397 -9113 -363
+paint psubdiffcont
+box values -9074 -397 -9040 -363
+paint psubdiffcont
+box values -9001 -397 -8967 -363
+paint psubdiffcont
+box values -8928 -397 -8894 -363
+paint psubdiffcont
+box values -8855 -397 -8821 -363
+paint psubdiffcont
+box values -8782 -397 -8748 -363
+paint psubdiffcont
+box values -8709 -397 -8675 -363
+paint psubdiffcont
+box values -8636 -397 -8602 -363
+paint psubdiffcont
+box values -8563 -397 -8529 -363
+paint psubdiffcont
+box values -8490 -397 -8456 -363
+paint psubdiffcont
+box values -8417 -397 -8383 -363
+paint psubdiffcont
+box values -8344 -397 -8310 -363
+paint psubdiffcont
+box values -8271 -397 -8237 -363
+paint psubdiffcont
+box values -8198 -397 -8164 -363
+paint psubdiffcont
+box values -8125 -397 -8091 -363
+paint psubdiffcont
+box values -8052 -397 -8018 -363
+paint psubdiffcont
+box values -7979 -397 -7945 -363
+paint psubdiffcont
+box values -7906 -397 -7872 -363
+paint psubdiffcont
+box values -7832 -397 -7798 -363
+paint psubdiffcont
+box values -7759 -397 -7725 -363
+paint psubdiffcont
+box values -7686 -397 -7652 -363
+paint psubdiffcont
+box values -7613 -397 -7579 -363
+paint psubdiffcont
+box values -7540 -397 -7506 -363
+paint psubdiffcont
+box values -7467 -397 -7433 -363
+paint psubdiffcont
+box values -7394 -397 -7360 -363
+paint psubdiffcont
+box values -7321 -397 -7287 -363
+paint psubdiffcont
+box values -7248 -397 -7214 -363
+paint psubdiffcont
+box values -7175 -397 -7141 -363
+paint psubdiffcont
+box values -7102 -397 -7068 -363
+paint psubdiffcont
+box values -7029 -397 -6995 -363
+paint psubdiffcont
+box values -6956 -397 -6922 -363
+paint psubdiffcont
+box values -6883 -397 -6849 -363
+paint psubdiffcont
+box values -6810 -397 -6776 -363
+paint psubdiffcont
+box values -6737 -397 -6703 -363
+paint psubdiffcont
+box values -6664 -397 -6630 -363
+paint psubdiffcont
+box values -6591 -397 -6557 -363
+paint psubdiffcont
+box values -6518 -397 -6484 -363
+paint psubdiffcont
+box values -6445 -397 -6411 -363
+paint psubdiffcont
+box values -6372 -397 -6338 -363
+paint psubdiffcont
+box values -6299 -397 -6265 -363
+paint psubdiffcont
+box values -6226 -397 -6192 -363
+paint psubdiffcont
+box values -6153 -397 -6119 -363
+paint psubdiffcont
+box values -6079 -397 -6045 -363
+paint psubdiffcont
+box values -6006 -397 -5972 -363
+paint psubdiffcont
+box values -5933 -397 -5899 -363
+paint psubdiffcont
+box values -5860 -397 -5826 -363
+paint psubdiffcont
+box values -5787 -397 -5753 -363
+paint psubdiffcont
+box values -5714 -397 -5680 -363
+paint psubdiffcont
+box values -5641 -397 -5607 -363
+paint psubdiffcont
+box values -5568 -397 -5534 -363
+paint psubdiffcont
+box values -5495 -397 -5461 -363
+paint psubdiffcont
+box values -5422 -397 -5388 -363
+paint psubdiffcont
+box values -5349 -397 -5315 -363
+paint psubdiffcont
+box values -5276 -397 -5242 -363
+paint psubdiffcont
+box values -5203 -397 -5169 -363
+paint psubdiffcont
+box values -5130 -397 -5096 -363
+paint psubdiffcont
+box values -5057 -397 -5023 -363
+paint psubdiffcont
+box values -4984 -397 -4950 -363
+paint psubdiffcont
+box values -4911 -397 -4877 -363
+paint psubdiffcont
+box values -4838 -397 -4804 -363
+paint psubdiffcont
+box values -4765 -397 -4731 -363
+paint psubdiffcont
+box values -4692 -397 -4658 -363
+paint psubdiffcont
+box values -4619 -397 -4585 -363
+paint psubdiffcont
+box values -4546 -397 -4512 -363
+paint psubdiffcont
+box values -4473 -397 -4439 -363
+paint psubdiffcont
+box values -4400 -397 -4366 -363
+paint psubdiffcont
+box values -4326 -397 -4292 -363
+paint psubdiffcont
+box values -4253 -397 -4219 -363
+paint psubdiffcont
+box values -4180 -397 -4146 -363
+paint psubdiffcont
+box values -4107 -397 -4073 -363
+paint psubdiffcont
+box values -4034 -397 -4000 -363
+paint psubdiffcont
+box values -3961 -397 -3927 -363
+paint psubdiffcont
+box values -3888 -397 -3854 -363
+paint psubdiffcont
+box values -3815 -397 -3781 -363
+paint psubdiffcont
+box values -3742 -397 -3708 -363
+paint psubdiffcont
+box values -3669 -397 -3635 -363
+paint psubdiffcont
+box values -3596 -397 -3562 -363
+paint psubdiffcont
+box values -3523 -397 -3489 -363
+paint psubdiffcont
+box values -3450 -397 -3416 -363
+paint psubdiffcont
+box values -3377 -397 -3343 -363
+paint psubdiffcont
+box values -3304 -397 -3270 -363
+paint psubdiffcont
+box values -3231 -397 -3197 -363
+paint psubdiffcont
+box values -3158 -397 -3124 -363
+paint psubdiffcont
+box values -3085 -397 -3051 -363
+paint psubdiffcont
+box values -3012 -397 -2978 -363
+paint psubdiffcont
+box values -2939 -397 -2905 -363
+paint psubdiffcont
+box values -2866 -397 -2832 -363
+paint psubdiffcont
+box values -2793 -397 -2759 -363
+paint psubdiffcont
+box values -2720 -397 -2686 -363
+paint psubdiffcont
+box values -2647 -397 -2613 -363
+paint psubdiffcont
+box values -2573 -397 -2539 -363
+paint psubdiffcont
+box values -2500 -397 -2466 -363
+paint psubdiffcont
+box values -2427 -397 -2393 -363
+paint psubdiffcont
+box values -2354 -397 -2320 -363
+paint psubdiffcont
+box values -2281 -397 -2247 -363
+paint psubdiffcont
+box values -2208 -397 -2174 -363
+paint psubdiffcont
+box values -2135 -397 -2101 -363
+paint psubdiffcont
+box values -2062 -397 -2028 -363
+paint psubdiffcont
+box values -1989 -397 -1955 -363
+paint psubdiffcont
+box values -1916 -397 -1882 -363
+paint psubdiffcont
+box values -1843 -397 -1809 -363
+paint psubdiffcont
+box values -1770 -397 -1736 -363
+paint psubdiffcont
+box values -1697 -397 -1663 -363
+paint psubdiffcont
+box values -1624 -397 -1590 -363
+paint psubdiffcont
+box values -1551 -397 -1517 -363
+paint psubdiffcont
+box values -1478 -397 -1444 -363
+paint psubdiffcont
+box values -1405 -397 -1371 -363
+paint psubdiffcont
+box values -1332 -397 -1298 -363
+paint psubdiffcont
+box values -1259 -397 -1225 -363
+paint psubdiffcont
+box values -1186 -397 -1152 -363
+paint psubdiffcont
+box values -1113 -397 -1079 -363
+paint psubdiffcont
+box values -1040 -397 -1006 -363
+paint psubdiffcont
+box values -967 -397 -933 -363
+paint psubdiffcont
+box values -894 -397 -860 -363
+paint psubdiffcont
+box values -820 -397 -786 -363
+paint psubdiffcont
+box values -747 -397 -713 -363
+paint psubdiffcont
+box values -674 -397 -640 -363
+paint psubdiffcont
+box values -601 -397 -567 -363
+paint psubdiffcont
+box values -528 -397 -494 -363
+paint psubdiffcont
+box values -455 -397 -421 -363
+paint psubdiffcont
+box values -382 -397 -348 -363
+paint psubdiffcont
+box values -309 -397 -275 -363
+paint psubdiffcont
+box values -236 -397 -202 -363
+paint psubdiffcont
+box values -163 -397 -129 -363
+paint psubdiffcont
+box values -90 -397 -56 -363
+paint psubdiffcont
+box values -17 -397 17 -363
+paint psubdiffcont
+box values 56 -397 90 -363
+paint psubdiffcont
+box values 129 -397 163 -363
+paint psubdiffcont
+box values 202 -397 236 -363
+paint psubdiffcont
+box values 275 -397 309 -363
+paint psubdiffcont
+box values 348 -397 382 -363
+paint psubdiffcont
+box values 421 -397 455 -363
+paint psubdiffcont
+box values 494 -397 528 -363
+paint psubdiffcont
+box values 567 -397 601 -363
+paint psubdiffcont
+box values 640 -397 674 -363
+paint psubdiffcont
+box values 713 -397 747 -363
+paint psubdiffcont
+box values 786 -397 820 -363
+paint psubdiffcont
+box values 860 -397 894 -363
+paint psubdiffcont
+box values 933 -397 967 -363
+paint psubdiffcont
+box values 1006 -397 1040 -363
+paint psubdiffcont
+box values 1079 -397 1113 -363
+paint psubdiffcont
+box values 1152 -397 1186 -363
+paint psubdiffcont
+box values 1225 -397 1259 -363
+paint psubdiffcont
+box values 1298 -397 1332 -363
+paint psubdiffcont
+box values 1371 -397 1405 -363
+paint psubdiffcont
+box values 1444 -397 1478 -363
+paint psubdiffcont
+box values 1517 -397 1551 -363
+paint psubdiffcont
+box values 1590 -397 1624 -363
+paint psubdiffcont
+box values 1663 -397 1697 -363
+paint psubdiffcont
+box values 1736 -397 1770 -363
+paint psubdiffcont
+box values 1809 -397 1843 -363
+paint psubdiffcont
+box values 1882 -397 1916 -363
+paint psubdiffcont
+box values 1955 -397 1989 -363
+paint psubdiffcont
+box values 2028 -397 2062 -363
+paint psubdiffcont
+box values 2101 -397 2135 -363
+paint psubdiffcont
+box values 2174 -397 2208 -363
+paint psubdiffcont
+box values 2247 -397 2281 -363
+paint psubdiffcont
+box values 2320 -397 2354 -363
+paint psubdiffcont
+box values 2393 -397 2427 -363
+paint psubdiffcont
+box values 2466 -397 2500 -363
+paint psubdiffcont
+box values 2539 -397 2573 -363
+paint psubdiffcont
+box values 2613 -397 2647 -363
+paint psubdiffcont
+box values 2686 -397 2720 -363
+paint psubdiffcont
+box values 2759 -397 2793 -363
+paint psubdiffcont
+box values 2832 -397 2866 -363
+paint psubdiffcont
+box values 2905 -397 2939 -363
+paint psubdiffcont
+box values 2978 -397 3012 -363
+paint psubdiffcont
+box values 3051 -397 3085 -363
+paint psubdiffcont
+box values 3124 -397 3158 -363
+paint psubdiffcont
+box values 3197 -397 3231 -363
+paint psubdiffcont
+box values 3270 -397 3304 -363
+paint psubdiffcont
+box values 3343 -397 3377 -363
+paint psubdiffcont
+box values 3416 -397 3450 -363
+paint psubdiffcont
+box values 3489 -397 3523 -363
+paint psubdiffcont
+box values 3562 -397 3596 -363
+paint psubdiffcont
+box values 3635 -397 3669 -363
+paint psubdiffcont
+box values 3708 -397 3742 -363
+paint psubdiffcont
+box values 3781 -397 3815 -363
+paint psubdiffcont
+box values 3854 -397 3888 -363
+paint psubdiffcont
+box values 3927 -397 3961 -363
+paint psubdiffcont
+box values 4000 -397 4034 -363
+paint psubdiffcont
+box values 4073 -397 4107 -363
+paint psubdiffcont
+box values 4146 -397 4180 -363
+paint psubdiffcont
+box values 4219 -397 4253 -363
+paint psubdiffcont
+box values 4292 -397 4326 -363
+paint psubdiffcont
+box values 4366 -397 4400 -363
+paint psubdiffcont
+box values 4439 -397 4473 -363
+paint psubdiffcont
+box values 4512 -397 4546 -363
+paint psubdiffcont
+box values 4585 -397 4619 -363
+paint psubdiffcont
+box values 4658 -397 4692 -363
+paint psubdiffcont
+box values 4731 -397 4765 -363
+paint psubdiffcont
+box values 4804 -397 4838 -363
+paint psubdiffcont
+box values 4877 -397 4911 -363
+paint psubdiffcont
+box values 4950 -397 4984 -363
+paint psubdiffcont
+box values 5023 -397 5057 -363
+paint psubdiffcont
+box values 5096 -397 5130 -363
+paint psubdiffcont
+box values 5169 -397 5203 -363
+paint psubdiffcont
+box values 5242 -397 5276 -363
+paint psubdiffcont
+box values 5315 -397 5349 -363
+paint psubdiffcont
+box values 5388 -397 5422 -363
+paint psubdiffcont
+box values 5461 -397 5495 -363
+paint psubdiffcont
+box values 5534 -397 5568 -363
+paint psubdiffcont
+box values 5607 -397 5641 -363
+paint psubdiffcont
+box values 5680 -397 5714 -363
+paint psubdiffcont
+box values 5753 -397 5787 -363
+paint psubdiffcont
+box values 5826 -397 5860 -363
+paint psubdiffcont
+box values 5899 -397 5933 -363
+paint psubdiffcont
+box values 5972 -397 6006 -363
+paint psubdiffcont
+box values 6045 -397 6079 -363
+paint psubdiffcont
+box values 6119 -397 6153 -363
+paint psubdiffcont
+box values 6192 -397 6226 -363
+paint psubdiffcont
+box values 6265 -397 6299 -363
+paint psubdiffcont
+box values 6338 -397 6372 -363
+paint psubdiffcont
+box values 6411 -397 6445 -363
+paint psubdiffcont
+box values 6484 -397 6518 -363
+paint psubdiffcont
+box values 6557 -397 6591 -363
+paint psubdiffcont
+box values 6630 -397 6664 -363
+paint psubdiffcont
+box values 6703 -397 6737 -363
+paint psubdiffcont
+box values 6776 -397 6810 -363
+paint psubdiffcont
+box values 6849 -397 6883 -363
+paint psubdiffcont
+box values 6922 -397 6956 -363
+paint psubdiffcont
+box values 6995 -397 7029 -363
+paint psubdiffcont
+box values 7068 -397 7102 -363
+paint psubdiffcont
+box values 7141 -397 7175 -363
+paint psubdiffcont
+box values 7214 -397 7248 -363
+paint psubdiffcont
+box values 7287 -397 7321 -363
+paint psubdiffcont
+box values 7360 -397 7394 -363
+paint psubdiffcont
+box values 7433 -397 7467 -363
+paint psubdiffcont
+box values 7506 -397 7540 -363
+paint psubdiffcont
+box values 7579 -397 7613 -363
+paint psubdiffcont
+box values 7652 -397 7686 -363
+paint psubdiffcont
+box values 7725 -397 7759 -363
+paint psubdiffcont
+box values 7798 -397 7832 -363
+paint psubdiffcont
+box values 7872 -397 7906 -363
+paint psubdiffcont
+box values 7945 -397 7979 -363
+paint psubdiffcont
+box values 8018 -397 8052 -363
+paint psubdiffcont
+box values 8091 -397 8125 -363
+paint psubdiffcont
+box values 8164 -397 8198 -363
+paint psubdiffcont
+box values 8237 -397 8271 -363
+paint psubdiffcont
+box values 8310 -397 8344 -363
+paint psubdiffcont
+box values 8383 -397 8417 -363
+paint psubdiffcont
+box values 8456 -397 8490 -363
+paint psubdiffcont
+box values 8529 -397 8563 -363
+paint psubdiffcont
+box values 8602 -397 8636 -363
+paint psubdiffcont
+box values 8675 -397 8709 -363
+paint psubdiffcont
+box values 8748 -397 8782 -363
+paint psubdiffcont
+box values 8821 -397 8855 -363
+paint psubdiffcont
+box values 8894 -397 8928 -363
+paint psubdiffcont
+box values 8967 -397 9001 -363
+paint psubdiffcont
+box values 9040 -397 9074 -363
+paint psubdiffcont
+box values 9113 -397 9147 -363
+paint psubdiffcont
+box values 9186 -397 9220 -363
+paint psubdiffcont
+box values 9259 -397 9293 -363
+paint psubdiffcont
+box values 9332 -397 9366 -363
+paint psubdiffcont
+box values 9405 -397 9439 -363
+paint psubdiffcont
+box values 9478 -397 9512 -363
+paint psubdiffcont
+box values 9551 -397 9585 -363
+paint psubdiffcont
+box values 9625 -397 9659 -363
+paint psubdiffcont
+box values 9698 -397 9732 -363
+paint psubdiffcont
+box values 9771 -397 9805 -363
+paint psubdiffcont
+box values 9844 -397 9878 -363
+paint psubdiffcont
+box values 9917 -397 9951 -363
+paint psubdiffcont
+box values 9990 -397 10024 -363
+paint psubdiffcont
+box values 10063 -397 10097 -363
+paint psubdiffcont
+box values 10136 -397 10170 -363
+paint psubdiffcont
+box values 10209 -397 10243 -363
+paint psubdiffcont
+box values 10282 -397 10316 -363
+paint psubdiffcont
+box values 10355 -397 10389 -363
+paint psubdiffcont
+box values 10428 -397 10462 -363
+paint psubdiffcont
+box values 10501 -397 10535 -363
+paint psubdiffcont
+box values 10574 -397 10608 -363
+paint psubdiffcont
+box values 10647 -397 10681 -363
+paint psubdiffcont
+box values 10720 -397 10754 -363
+paint psubdiffcont
+box values 10793 -397 10827 -363
+paint psubdiffcont
+box values 10866 -397 10900 -363
+paint psubdiffcont
+box values 10939 -397 10973 -363
+paint psubdiffcont
+box values 11012 -397 11046 -363
+paint psubdiffcont
+box values 11085 -397 11119 -363
+paint psubdiffcont
+box values 11158 -397 11192 -363
+paint psubdiffcont
+box values 11231 -397 11265 -363
+paint psubdiffcont
+box values 11304 -397 11338 -363
+paint psubdiffcont
+box values 11378 -397 11412 -363
+paint psubdiffcont
+box values 11451 -397 11485 -363
+paint psubdiffcont
+box values 11524 -397 11558 -363
+paint psubdiffcont
+box values 11597 -397 11631 -363
+paint psubdiffcont
+box values 11670 -397 11704 -363
+paint psubdiffcont
+box values 11743 -397 11777 -363
+paint psubdiffcont
+box values 11816 -397 11850 -363
+paint psubdiffcont
+box values 11889 -397 11923 -363
+paint psubdiffcont
+box values 11962 -397 11996 -363
+paint psubdiffcont
+box values 12035 -397 12069 -363
+paint psubdiffcont
+box values 12108 -397 12142 -363
+paint psubdiffcont
+box values 12181 -397 12215 -363
+paint psubdiffcont
+box values 12254 -397 12288 -363
+paint psubdiffcont
+box values 12327 -397 12361 -363
+paint psubdiffcont
+box values 12400 -397 12434 -363
+paint psubdiffcont
+box values 12473 -397 12507 -363
+paint psubdiffcont
+box values 12546 -397 12580 -363
+paint psubdiffcont
+box values 12619 -397 12653 -363
+paint psubdiffcont
+box values 12692 -397 12726 -363
+paint psubdiffcont
+box values 12765 -397 12799 -363
+paint psubdiffcont
+box values 12838 -397 12872 -363
+paint psubdiffcont
+box values 12911 -397 12945 -363
+paint psubdiffcont
+box values 12984 -397 13018 -363
+paint psubdiffcont
+box values 13057 -397 13091 -363
+paint psubdiffcont
+box values 13131 -397 13165 -363
+paint psubdiffcont
+box values 13204 -397 13238 -363
+paint psubdiffcont
+box values 13277 -397 13311 -363
+paint psubdiffcont
+box values 13350 -397 13384 -363
+paint psubdiffcont
+box values 13423 -397 13457 -363
+paint psubdiffcont
+box values 13496 -397 13530 -363
+paint psubdiffcont
+box values 13569 -397 13603 -363
+paint psubdiffcont
+box values 13642 -397 13676 -363
+paint psubdiffcont
+box values 13715 -397 13749 -363
+paint psubdiffcont
+box values 13788 -397 13822 -363
+paint psubdiffcont
+box values 13861 -397 13895 -363
+paint psubdiffcont
+box values 13934 -397 13968 -363
+paint psubdiffcont
+box values 14007 -397 14041 -363
+paint psubdiffcont
+box values 14080 -397 14114 -363
+paint psubdiffcont
+box values 14153 -397 14187 -363
+paint psubdiffcont
+box values 14226 -397 14260 -363
+paint psubdiffcont
+box values 14299 -397 14333 -363
+paint psubdiffcont
+box values 14372 -397 14406 -363
+paint psubdiffcont
+box values 14445 -397 14479 -363
+paint psubdiffcont
+box values 14518 -397 14552 -363
+paint psubdiffcont
+box values 14591 -397 14625 -363
+paint psubdiffcont
+box values 14664 -397 14698 -363
+paint psubdiffcont
+box values 14737 -397 14771 -363
+paint psubdiffcont
+box values 14810 -397 14844 -363
+paint psubdiffcont
+box values 14884 -397 14918 -363
+paint psubdiffcont
+box values 14957 -397 14991 -363
+paint psubdiffcont
+box values 15030 -397 15064 -363
+paint psubdiffcont
+box values 15103 -397 15137 -363
+paint psubdiffcont
+box values 15176 -397 15210 -363
+paint psubdiffcont
+box values 15249 -397 15283 -363
+paint psubdiffcont
+box values 15322 -397 15356 -363
+paint psubdiffcont
+box values 15395 -397 15429 -363
+paint psubdiffcont
+box values 15468 -397 15502 -363
+paint psubdiffcont
+box values 15541 -397 15575 -363
+paint psubdiffcont
+box values 15614 -397 15648 -363
+paint psubdiffcont
+box values 15687 -397 15721 -363
+paint psubdiffcont
+box values 15760 -397 15794 -363
+paint psubdiffcont
+box values 15833 -397 15867 -363
+paint psubdiffcont
+box values 15906 -397 15940 -363
+paint psubdiffcont
+box values 15979 -397 16013 -363
+paint psubdiffcont
+box values 16052 -397 16086 -363
+paint psubdiffcont
+box values 16125 -397 16159 -363
+paint psubdiffcont
+box values 16198 -397 16232 -363
+paint psubdiffcont
+box values 16271 -397 16305 -363
+paint psubdiffcont
+box values 16344 -397 16378 -363
+paint psubdiffcont
+box values 16417 -397 16451 -363
+paint psubdiffcont
+box values 16490 -397 16524 -363
+paint psubdiffcont
+box values 16563 -397 16597 -363
+paint psubdiffcont
+box values 16637 -397 16671 -363
+paint psubdiffcont
+box values 16710 -397 16744 -363
+paint psubdiffcont
+box values 16783 -397 16817 -363
+paint psubdiffcont
+box values 16856 -397 16890 -363
+paint psubdiffcont
+box values 16929 -397 16963 -363
+paint psubdiffcont
+box values 17002 -397 17036 -363
+paint psubdiffcont
+box values 17075 -397 17109 -363
+paint psubdiffcont
+box values 17148 -397 17182 -363
+paint psubdiffcont
+box values 17221 -397 17255 -363
+paint psubdiffcont
+box values 17294 -397 17328 -363
+paint psubdiffcont
+box values 17367 -397 17401 -363
+paint psubdiffcont
+box values 17440 -397 17474 -363
+paint psubdiffcont
+box values 17513 -397 17547 -363
+paint psubdiffcont
+box values 17586 -397 17620 -363
+paint psubdiffcont
+box values 17659 -397 17693 -363
+paint psubdiffcont
+box values 17732 -397 17766 -363
+paint psubdiffcont
+box values 17805 -397 17839 -363
+paint psubdiffcont
+box values 17878 -397 17912 -363
+paint psubdiffcont
+box values 17951 -397 17985 -363
+paint psubdiffcont
+box values 18024 -397 18058 -363
+paint psubdiffcont
+box values 18097 -397 18131 -363
+paint psubdiffcont
+box values 18170 -397 18204 -363
+paint psubdiffcont
+box values 18243 -397 18277 -363
+paint psubdiffcont
+box values 18316 -397 18350 -363
+paint psubdiffcont
+box values 18390 -397 18424 -363
+paint psubdiffcont
+box values 18463 -397 18497 -363
+paint psubdiffcont
+box values 18536 -397 18570 -363
+paint psubdiffcont
+box values 18609 -397 18643 -363
+paint psubdiffcont
+box values 18682 -397 18716 -363
+paint psubdiffcont
+box values 18755 -397 18789 -363
+paint psubdiffcont
+box values 18828 -397 18862 -363
+paint psubdiffcont
+box values 18901 -397 18935 -363
+paint psubdiffcont
+box values 18974 -397 19008 -363
+paint psubdiffcont
+box values 19047 -397 19081 -363
+paint psubdiffcont
+box values 19120 -397 19154 -363
+paint psubdiffcont
+box values 19193 -397 19227 -363
+paint psubdiffcont
+box values 19266 -397 19300 -363
+paint psubdiffcont
+box values 19339 -397 19373 -363
+paint psubdiffcont
+box values 19412 -397 19446 -363
+paint psubdiffcont
+box values 19485 -397 19519 -363
+paint psubdiffcont
+box values 19558 -397 19592 -363
+paint psubdiffcont
+box values 19631 -397 19665 -363
+paint psubdiffcont
+box values 19704 -397 19738 -363
+paint psubdiffcont
+box values 19777 -397 19811 -363
+paint psubdiffcont
+box values 19850 -397 19884 -363
+paint psubdiffcont
+box values 19923 -397 19957 -363
+paint psubdiffcont
+box values 19996 -397 20030 -363
+paint psubdiffcont
+box values 20069 -397 20103 -363
+paint psubdiffcont
+box values 20143 -397 20177 -363
+paint psubdiffcont
+box values 20216 -397 20250 -363
+paint psubdiffcont
+box values 20289 -397 20323 -363
+paint psubdiffcont
+box values 20362 -397 20396 -363
+paint psubdiffcont
+box values 20435 -397 20469 -363
+paint psubdiffcont
+box values 20508 -397 20542 -363
+paint psubdiffcont
+box values 20581 -397 20615 -363
+paint psubdiffcont
+box values 20654 -397 20688 -363
+paint psubdiffcont
+box values 20727 -397 20761 -363
+paint psubdiffcont
+box values 20800 -397 20834 -363
+paint psubdiffcont
+box values 20873 -397 20907 -363
+paint psubdiffcont
+box values 20946 -397 20980 -363
+paint psubdiffcont
+box values 21019 -397 21053 -363
+paint psubdiffcont
+box values 21092 -397 21126 -363
+paint psubdiffcont
+box values 21165 -397 21199 -363
+paint psubdiffcont
+box values 21238 -397 21272 -363
+paint psubdiffcont
+box values 21311 -397 21345 -363
+paint psubdiffcont
+box values 21384 -397 21418 -363
+paint psubdiffcont
+box values 21457 -397 21491 -363
+paint psubdiffcont
+box values 21530 -397 21564 -363
+paint psubdiffcont
+box values 21603 -397 21637 -363
+paint psubdiffcont
+box values 21676 -397 21710 -363
+paint psubdiffcont
+box values 21749 -397 21783 -363
+paint psubdiffcont
+box values 21822 -397 21856 -363
+paint psubdiffcont
+box values 21896 -397 21930 -363
+paint psubdiffcont
+box values 21969 -397 22003 -363
+paint psubdiffcont
+box values 22042 -397 22076 -363
+paint psubdiffcont
+box values 22115 -397 22149 -363
+paint psubdiffcont
+box values 22188 -397 22222 -363
+paint psubdiffcont
+box values 22261 -397 22295 -363
+paint psubdiffcont
+box values 22334 -397 22368 -363
+paint psubdiffcont
+box values 22407 -397 22441 -363
+paint psubdiffcont
+box values 22480 -397 22514 -363
+paint psubdiffcont
+box values 22553 -397 22587 -363
+paint psubdiffcont
+box values 22626 -397 22660 -363
+paint psubdiffcont
+box values 22699 -397 22733 -363
+paint psubdiffcont
+box values 22772 -397 22806 -363
+paint psubdiffcont
+box values 22845 -397 22879 -363
+paint psubdiffcont
+box values 22918 -397 22952 -363
+paint psubdiffcont
+box values 22991 -397 23025 -363
+paint psubdiffcont
+box values 23064 -397 23098 -363
+paint psubdiffcont
+box values 23137 -397 23171 -363
+paint psubdiffcont
+box values 23210 -397 23244 -363
+paint psubdiffcont
+box values 23283 -397 23317 -363
+paint psubdiffcont
+box values 23356 -397 23390 -363
+paint psubdiffcont
+box values 23429 -397 23463 -363
+paint psubdiffcont
+box values 23502 -397 23536 -363
+paint psubdiffcont
+box values 23575 -397 23609 -363
+paint psubdiffcont
+box values 23649 -397 23683 -363
+paint psubdiffcont
+box values 23722 -397 23756 -363
+paint psubdiffcont
+box values 23795 -397 23829 -363
+paint psubdiffcont
+box values 23868 -397 23902 -363
+paint psubdiffcont
+box values 23941 -397 23975 -363
+paint psubdiffcont
+box values 24014 -397 24048 -363
+paint psubdiffcont
+box values 24087 -397 24121 -363
+paint psubdiffcont
+box values 24160 -397 24194 -363
+paint psubdiffcont
+box values 24233 -397 24267 -363
+paint psubdiffcont
+box values 24306 -397 24340 -363
+paint psubdiffcont
+box values 24379 -397 24413 -363
+paint psubdiffcont
+box values 24452 -397 24486 -363
+paint psubdiffcont
+box values 24525 -397 24559 -363
+paint psubdiffcont
+box values 24598 -397 24632 -363
+paint psubdiffcont
+box values 24671 -397 24705 -363
+paint psubdiffcont
+box values 24744 -397 24778 -363
+paint psubdiffcont
+box values 24817 -397 24851 -363
+paint psubdiffcont
+box values 24890 -397 24924 -363
+paint psubdiffcont
+box values 24963 -397 24997 -363
+paint psubdiffcont
+box values 25036 -397 25070 -363
+paint psubdiffcont
+box values 25109 -397 25143 -363
+paint psubdiffcont
+box values 25182 -397 25216 -363
+paint psubdiffcont
+box values 25255 -397 25289 -363
+paint psubdiffcont
+box values 25328 -397 25362 -363
+paint psubdiffcont
+box values 25402 -397 25436 -363
+paint psubdiffcont
+box values 25475 -397 25509 -363
+paint psubdiffcont
+box values 25548 -397 25582 -363
+paint psubdiffcont
+box values 25621 -397 25655 -363
+paint psubdiffcont
+box values 25694 -397 25728 -363
+paint psubdiffcont
+box values 25767 -397 25801 -363
+paint psubdiffcont
+box values 25840 -397 25874 -363
+paint psubdiffcont
+box values 25913 -397 25947 -363
+paint psubdiffcont
+box values 25986 -397 26020 -363
+paint psubdiffcont
+box values 26059 -397 26093 -363
+paint psubdiffcont
+box values 26132 -397 26166 -363
+paint psubdiffcont
+box values 26205 -397 26239 -363
+paint psubdiffcont
+box values 26278 -397 26312 -363
+paint psubdiffcont
+box values 26351 -397 26385 -363
+paint psubdiffcont
+box values 26424 -397 26458 -363
+paint psubdiffcont
+box values 26497 -397 26531 -363
+paint psubdiffcont
+box values 26570 -397 26604 -363
+paint psubdiffcont
+box values 26643 -397 26677 -363
+paint psubdiffcont
+box values 26716 -397 26750 -363
+paint psubdiffcont
+box values 26789 -397 26823 -363
+paint psubdiffcont
+box values 26862 -397 26896 -363
+paint psubdiffcont
+box values 26935 -397 26969 -363
+paint psubdiffcont
+box values 27008 -397 27042 -363
+paint psubdiffcont
+box values 27081 -397 27115 -363
+paint psubdiffcont
+box values 27155 -397 27189 -363
+paint psubdiffcont
+box values 27228 -397 27262 -363
+paint psubdiffcont
+box values 27301 -397 27335 -363
+paint psubdiffcont
+box values 27374 -397 27408 -363
+paint psubdiffcont
+box values 27447 -397 27481 -363
+paint psubdiffcont
+box values 27520 -397 27554 -363
+paint psubdiffcont
+box values 27593 -397 27627 -363
+paint psubdiffcont
+box values 27666 -397 27700 -363
+paint psubdiffcont
+box values 27739 -397 27773 -363
+paint psubdiffcont
+box values 27812 -397 27846 -363
+paint psubdiffcont
+box values 27885 -397 27919 -363
+paint psubdiffcont
+box values 27958 -397 27992 -363
+paint psubdiffcont
+box values 28031 -397 28065 -363
+paint psubdiffcont
+box values 28104 -397 28138 -363
+paint psubdiffcont
+box values 28177 -397 28211 -363
+paint psubdiffcont
+box values 28250 -397 28284 -363
+paint psubdiffcont
+box values 28323 -397 28357 -363
+paint psubdiffcont
+box values 28396 -397 28430 -363
+paint psubdiffcont
+box values 28469 -397 28503 -363
+paint psubdiffcont
+box values 28542 -397 28576 -363
+paint psubdiffcont
+box values 28615 -397 28649 -363
+paint psubdiffcont
+box values 28688 -397 28722 -363
+paint psubdiffcont
+box values 28761 -397 28795 -363
+paint psubdiffcont
+box values 28834 -397 28868 -363
+paint psubdiffcont
+box values 28908 -397 28942 -363
+paint psubdiffcont
+box values 28981 -397 29015 -363
+paint psubdiffcont
+box values 29054 -397 29088 -363
+paint psubdiffcont
+box values 29127 -397 29161 -363
+paint psubdiffcont
+box values 29200 -397 29234 -363
+paint psubdiffcont
+box values 29273 -397 29307 -363
+paint psubdiffcont
+box values 29346 -397 29380 -363
+paint psubdiffcont
+box values 29419 -397 29453 -363
+paint psubdiffcont
+box values 29492 -397 29526 -363
+paint psubdiffcont
+box values 29565 -397 29599 -363
+paint psubdiffcont
+box values 29638 -397 29672 -363
+paint psubdiffcont
+box values 29711 -397 29745 -363
+paint psubdiffcont
+box values 29784 -397 29818 -363
+paint psubdiffcont
+box values 29857 -397 29891 -363
+paint psubdiffcont
+box values 29930 -397 29964 -363
+paint psubdiffcont
+box values 30003 -397 30037 -363
+paint psubdiffcont
+box values 30076 -397 30110 -363
+paint psubdiffcont
+box values 30149 -397 30183 -363
+paint psubdiffcont
+box values 30222 -397 30256 -363
+paint psubdiffcont
+box values 30295 -397 30329 -363
+paint psubdiffcont
+box values 30368 -397 30402 -363
+paint psubdiffcont
+box values 30441 -397 30475 -363
+paint psubdiffcont
+box values 30514 -397 30548 -363
+paint psubdiffcont
+box values 30587 -397 30621 -363
+paint psubdiffcont
+box values 30661 -397 30695 -363
+paint psubdiffcont
+box values 30734 -397 30768 -363
+paint psubdiffcont
+box values 30807 -397 30841 -363
+paint psubdiffcont
+box values 30880 -397 30914 -363
+paint psubdiffcont
+box values 30953 -397 30987 -363
+paint psubdiffcont
+box values 31026 -397 31060 -363
+paint psubdiffcont
+box values 31099 -397 31133 -363
+paint psubdiffcont
+box values 31172 -397 31206 -363
+paint psubdiffcont
+box values 31245 -397 31279 -363
+paint psubdiffcont
+box values 31318 -397 31352 -363
+paint psubdiffcont
+box values 31391 -397 31425 -363
+paint psubdiffcont
+box values 31464 -397 31498 -363
+paint psubdiffcont
+box values 31537 -397 31571 -363
+paint psubdiffcont
+box values 31610 -397 31644 -363
+paint psubdiffcont
+box values 31683 -397 31717 -363
+paint psubdiffcont
+box values 31756 -397 31790 -363
+paint psubdiffcont
+box values 31829 -397 31863 -363
+paint psubdiffcont
+box values 31902 -397 31936 -363
+paint psubdiffcont
+box values 31975 -397 32009 -363
+paint psubdiffcont
+box values 32048 -397 32082 -363
+paint psubdiffcont
+box values 32121 -397 32155 -363
+paint psubdiffcont
+box values 32194 -397 32228 -363
+paint psubdiffcont
+box values 32267 -397 32301 -363
+paint psubdiffcont
+box values 32341 -397 32375 -363
+paint psubdiffcont
+box values 32414 -397 32448 -363
+paint psubdiffcont
+box values 32487 -397 32521 -363
+paint psubdiffcont
+box values 32560 -397 32594 -363
+paint psubdiffcont
+box values 32633 -397 32667 -363
+paint psubdiffcont
+box values 32706 -397 32740 -363
+paint psubdiffcont
+box values 32779 -397 32813 -363
+paint psubdiffcont
+box values 32852 -397 32886 -363
+paint psubdiffcont
+box values 32925 -397 32959 -363
+paint psubdiffcont
+box values 32998 -397 33032 -363
+paint psubdiffcont
+box values 33071 -397 33105 -363
+paint psubdiffcont
+box values 33144 -397 33178 -363
+paint psubdiffcont
+box values 33217 -397 33251 -363
+paint psubdiffcont
+box values 33290 -397 33324 -363
+paint psubdiffcont
+box values 33363 -397 33397 -363
+paint psubdiffcont
+box values 33436 -397 33470 -363
+paint psubdiffcont
+box values 33509 -397 33543 -363
+paint psubdiffcont
+box values 33582 -397 33616 -363
+paint psubdiffcont
+box values 33655 -397 33689 -363
+paint psubdiffcont
+box values 33728 -397 33762 -363
+paint psubdiffcont
+box values 33801 -397 33835 -363
+paint psubdiffcont
+box values 33874 -397 33908 -363
+paint psubdiffcont
+box values 33947 -397 33981 -363
+paint psubdiffcont
+box values 34020 -397 34054 -363
+paint psubdiffcont
+box values 34094 -397 34128 -363
+paint psubdiffcont
+box values 34167 -397 34201 -363
+paint psubdiffcont
+box values 34240 -397 34274 -363
+paint psubdiffcont
+box values 34313 -397 34347 -363
+paint psubdiffcont
+box values 34386 -397 34420 -363
+paint psubdiffcont
+box values 34459 -397 34493 -363
+paint psubdiffcont
+box values 34532 -397 34566 -363
+paint psubdiffcont
+box values 34605 -397 34639 -363
+paint psubdiffcont
+box values 34678 -397 34712 -363
+paint psubdiffcont
+box values 34751 -397 34785 -363
+paint psubdiffcont
+box values 34824 -397 34858 -363
+paint psubdiffcont
+box values 34897 -397 34931 -363
+paint psubdiffcont
+box values 34970 -397 35004 -363
+paint psubdiffcont
+box values 35043 -397 35077 -363
+paint psubdiffcont
+box values 35116 -397 35150 -363
+paint psubdiffcont
+box values 35189 -397 35223 -363
+paint psubdiffcont
+box values 35262 -397 35296 -363
+paint psubdiffcont
+box values 35335 -397 35369 -363
+paint psubdiffcont
+box values 35408 -397 35442 -363
+paint psubdiffcont
+box values 35481 -397 35515 -363
+paint psubdiffcont
+box values 35554 -397 35588 -363
+paint psubdiffcont
+box values 35627 -397 35661 -363
+paint psubdiffcont
+box values 35700 -397 35734 -363
+paint psubdiffcont
+box values 35773 -397 35807 -363
+paint psubdiffcont
+box values 35847 -397 35881 -363
+paint psubdiffcont
+box values 35920 -397 35954 -363
+paint psubdiffcont
+box values 35993 -397 36027 -363
+paint psubdiffcont
+box values 36066 -397 36100 -363
+paint psubdiffcont
+box values 36139 -397 36173 -363
+paint psubdiffcont
+box values 36212 -397 36246 -363
+paint psubdiffcont
+box values 36285 -397 36319 -363
+paint psubdiffcont
+box values 36358 -397 36392 -363
+paint psubdiffcont
+box values 36431 -397 36465 -363
+paint psubdiffcont
+box values 36504 -397 36538 -363
+paint psubdiffcont
+box values 36577 -397 36611 -363
+paint psubdiffcont
+box values 36650 -397 36684 -363
+paint psubdiffcont
+box values 36723 -397 36757 -363
+paint psubdiffcont
+box values 36796 -397 36830 -363
+paint psubdiffcont
+box values 36869 -397 36903 -363
+paint psubdiffcont
+box values 36942 -397 36976 -363
+paint psubdiffcont
+box values 37015 -397 37049 -363
+paint psubdiffcont
+box values 37088 -397 37122 -363
+paint psubdiffcont
+box values 37161 -397 37195 -363
+paint psubdiffcont
+box values 37234 -397 37268 -363
+paint psubdiffcont
+box values 37307 -397 37341 -363
+paint psubdiffcont
+box values 37380 -397 37414 -363
+paint psubdiffcont
+box values 37453 -397 37487 -363
+paint psubdiffcont
+box values 37526 -397 37560 -363
+paint psubdiffcont
+box values 37600 -397 37634 -363
+paint psubdiffcont
+box values 37673 -397 37707 -363
+paint psubdiffcont
+box values 37746 -397 37780 -363
+paint psubdiffcont
+box values 37819 -397 37853 -363
+paint psubdiffcont
+box values 37892 -397 37926 -363
+paint psubdiffcont
+box values 37965 -397 37999 -363
+paint psubdiffcont
+box values 38038 -397 38072 -363
+paint psubdiffcont
+box values 38111 -397 38145 -363
+paint psubdiffcont
+box values 38184 -397 38218 -363
+paint psubdiffcont
+box values 38257 -397 38291 -363
+paint psubdiffcont
+box values 38330 -397 38364 -363
+paint psubdiffcont
+box values 38403 -397 38437 -363
+paint psubdiffcont
+box values 38476 -397 38510 -363
+paint psubdiffcont
+box values 38549 -397 38583 -363
+paint psubdiffcont
+box values 38622 -397 38656 -363
+paint psubdiffcont
+box values 38695 -397 38729 -363
+paint psubdiffcont
+box values 38768 -397 38802 -363
+paint psubdiffcont
+box values 38841 -397 38875 -363
+paint psubdiffcont
+box values 38914 -397 38948 -363
+paint psubdiffcont
+box values 38987 -397 39021 -363
+paint psubdiffcont
+box values 39060 -397 39094 -363
+paint psubdiffcont
+box values 39133 -397 39167 -363
+paint psubdiffcont
+box values 39206 -397 39240 -363
+paint psubdiffcont
+box values 39279 -397 39313 -363
+paint psubdiffcont
+box values 39353 -397 39387 -363
+paint psubdiffcont
+box values 39426 -397 39460 -363
+paint psubdiffcont
+box values 39499 -397 39533 -363
+paint psubdiffcont
+box values 39572 -397 39606 -363
+paint psubdiffcont
+box values 39645 -397 39679 -363
+paint psubdiffcont
+box values 39718 -397 39752 -363
+paint psubdiffcont
+box values 39791 -397 39825 -363
+paint psubdiffcont
+box values 39864 -397 39898 -363
+paint psubdiffcont
+box values 39937 -397 39971 -363
+paint psubdiffcont
+box values 40010 -397 40044 -363
+paint psubdiffcont
+box values 40083 -397 40117 -363
+paint psubdiffcont
+box values 40156 -397 40190 -363
+paint psubdiffcont
+box values 40229 -397 40263 -363
+paint psubdiffcont
+box values 40302 -397 40336 -363
+paint psubdiffcont
+box values 40375 -397 40409 -363
+paint psubdiffcont
+box values 40448 -397 40482 -363
+paint psubdiffcont
+box values 40521 -397 40555 -363
+paint psubdiffcont
+box values 40594 -397 40628 -363
+paint psubdiffcont
+box values 40667 -397 40701 -363
+paint psubdiffcont
+box values 40740 -397 40774 -363
+paint psubdiffcont
+box values 40813 -397 40847 -363
+paint psubdiffcont
+box values 40886 -397 40920 -363
+paint psubdiffcont
+box values 40959 -397 40993 -363
+paint psubdiffcont
+box values 41032 -397 41066 -363
+paint psubdiffcont
+box values 41106 -397 41140 -363
+paint psubdiffcont
+box values 41179 -397 41213 -363
+paint psubdiffcont
+box values 41252 -397 41286 -363
+paint psubdiffcont
+box values 41325 -397 41359 -363
+paint psubdiffcont
+box values 41398 -397 41432 -363
+paint psubdiffcont
+box values 41471 -397 41505 -363
+paint psubdiffcont
+box values 41544 -397 41578 -363
+paint psubdiffcont
+box values 41617 -397 41651 -363
+paint psubdiffcont
+box values 41690 -397 41724 -363
+paint psubdiffcont
+box values 41763 -397 41797 -363
+paint psubdiffcont
+box values 41836 -397 41870 -363
+paint psubdiffcont
+box values 41909 -397 41943 -363
+paint psubdiffcont
+box values 41982 -397 42016 -363
+paint psubdiffcont
+box values 42055 -397 42089 -363
+paint psubdiffcont
+box values 42128 -397 42162 -363
+paint psubdiffcont
+box values 42201 -397 42235 -363
+paint psubdiffcont
+box values 42274 -397 42308 -363
+paint psubdiffcont
+box values 42347 -397 42381 -363
+paint psubdiffcont
+box values 42420 -397 42454 -363
+paint psubdiffcont
+box values 42493 -397 42527 -363
+paint psubdiffcont
+box values 42566 -397 42600 -363
+paint psubdiffcont
+box values 42639 -397 42673 -363
+paint psubdiffcont
+box values 42712 -397 42746 -363
+paint psubdiffcont
+box values 42785 -397 42819 -363
+paint psubdiffcont
+box values 42859 -397 42893 -363
+paint psubdiffcont
+box values 42932 -397 42966 -363
+paint psubdiffcont
+box values 43005 -397 43039 -363
+paint psubdiffcont
+box values 43078 -397 43112 -363
+paint psubdiffcont
+box values 43151 -397 43185 -363
+paint psubdiffcont
+box values 43224 -397 43258 -363
+paint psubdiffcont
+box values 43297 -397 43331 -363
+paint psubdiffcont
+box values 43370 -397 43404 -363
+paint psubdiffcont
+box values 43443 -397 43477 -363
+paint psubdiffcont
+box values 43516 -397 43550 -363
+paint psubdiffcont
+box values 43589 -397 43623 -363
+paint psubdiffcont
+box values 43662 -397 43696 -363
+paint psubdiffcont
+box values 43735 -397 43769 -363
+paint psubdiffcont
+box values 43808 -397 43842 -363
+paint psubdiffcont
+box values 43881 -397 43915 -363
+paint psubdiffcont
+box values 43954 -397 43988 -363
+paint psubdiffcont
+box values 44027 -397 44061 -363
+paint psubdiffcont
+box values 44100 -397 44134 -363
+paint psubdiffcont
+box values 44173 -397 44207 -363
+paint psubdiffcont
+box values 44246 -397 44280 -363
+paint psubdiffcont
+box values 44319 -397 44353 -363
+paint psubdiffcont
+box values 44392 -397 44426 -363
+paint psubdiffcont
+box values 44465 -397 44499 -363
+paint psubdiffcont
+box values 44538 -397 44572 -363
+paint psubdiffcont
+box values 44612 -397 44646 -363
+paint psubdiffcont
+box values 44685 -397 44719 -363
+paint psubdiffcont
+box values 44758 -397 44792 -363
+paint psubdiffcont
+box values 44831 -397 44865 -363
+paint psubdiffcont
+box values 44904 -397 44938 -363
+paint psubdiffcont
+box values 44977 -397 45011 -363
+paint psubdiffcont
+box values 45050 -397 45084 -363
+paint psubdiffcont
+box values 45123 -397 45157 -363
+paint psubdiffcont
+box values 45196 -397 45230 -363
+paint psubdiffcont
+box values 45269 -397 45303 -363
+paint psubdiffcont
+box values 45342 -397 45376 -363
+paint psubdiffcont
+box values 45415 -397 45449 -363
+paint psubdiffcont
+box values 45488 -397 45522 -363
+paint psubdiffcont
+box values 45561 -397 45595 -363
+paint psubdiffcont
+box values 45634 -397 45668 -363
+paint psubdiffcont
+box values 45707 -397 45741 -363
+paint psubdiffcont
+box values 45780 -397 45814 -363
+paint psubdiffcont
+box values 45853 -397 45887 -363
+paint psubdiffcont
+box values 45926 -397 45960 -363
+paint psubdiffcont
+box values 45999 -397 46033 -363
+paint psubdiffcont
+box values 46072 -397 46106 -363
+paint psubdiffcont
+box values 46145 -397 46179 -363
+paint psubdiffcont
+box values 46218 -397 46252 -363
+paint psubdiffcont
+box values 46291 -397 46325 -363
+paint psubdiffcont
+box values 46365 -397 46399 -363
+paint psubdiffcont
+box values 46438 -397 46472 -363
+paint psubdiffcont
+box values 46511 -397 46545 -363
+paint psubdiffcont
+box values 46584 -397 46618 -363
+paint psubdiffcont
+box values 46657 -397 46691 -363
+paint psubdiffcont
+box values 46730 -397 46764 -363
+paint psubdiffcont
+box values 46803 -397 46837 -363
+paint psubdiffcont
+box values 46876 -397 46910 -363
+paint psubdiffcont
+box values 46949 -397 46983 -363
+paint psubdiffcont
+box values 47022 -397 47056 -363
+paint psubdiffcont
+box values 47095 -397 47129 -363
+paint psubdiffcont
+box values 47168 -397 47202 -363
+paint psubdiffcont
+box values 47241 -397 47275 -363
+paint psubdiffcont
+box values 47314 -397 47348 -363
+paint psubdiffcont
+box values 47387 -397 47421 -363
+paint psubdiffcont
+box values 47460 -397 47494 -363
+paint psubdiffcont
+box values 47533 -397 47567 -363
+paint psubdiffcont
+box values 47606 -397 47640 -363
+paint psubdiffcont
+box values 47679 -397 47713 -363
+paint psubdiffcont
+box values 47752 -397 47786 -363
+paint psubdiffcont
+box values 47825 -397 47859 -363
+paint psubdiffcont
+box values 47898 -397 47932 -363
+paint psubdiffcont
+box values 47971 -397 48005 -363
+paint psubdiffcont
+box values 48044 -397 48078 -363
+paint psubdiffcont
+box values 48118 -397 48152 -363
+paint psubdiffcont
+box values 48191 -397 48225 -363
+paint psubdiffcont
+box values 48264 -397 48298 -363
+paint psubdiffcont
+box values 48337 -397 48371 -363
+paint psubdiffcont
+box values 48410 -397 48444 -363
+paint psubdiffcont
+box values 48483 -397 48517 -363
+paint psubdiffcont
+box values 48556 -397 48590 -363
+paint psubdiffcont
+box values 48629 -397 48663 -363
+paint psubdiffcont
+box values 48702 -397 48736 -363
+paint psubdiffcont
+box values 48775 -397 48809 -363
+paint psubdiffcont
+box values 48848 -397 48882 -363
+paint psubdiffcont
+box values 48921 -397 48955 -363
+paint psubdiffcont
+box values 48994 -397 49028 -363
+paint psubdiffcont
+box values 49067 -397 49101 -363
+paint psubdiffcont
+box values 49140 -397 49174 -363
+paint psubdiffcont
+box values 49213 -397 49247 -363
+paint psubdiffcont
+box values 49286 -397 49320 -363
+paint psubdiffcont
+box values 49359 -397 49393 -363
+paint psubdiffcont
+box values 49432 -397 49466 -363
+paint psubdiffcont
+box values 49505 -397 49539 -363
+paint psubdiffcont
+box values 49578 -397 49612 -363
+paint psubdiffcont
+box values 49651 -397 49685 -363
+paint psubdiffcont
+box values 49724 -397 49758 -363
+paint psubdiffcont
+box values 49797 -397 49831 -363
+paint psubdiffcont
+box values 49871 -397 49905 -363
+paint psubdiffcont
+box values 49944 -397 49978 -363
+paint psubdiffcont
+box values 50017 -397 50051 -363
+paint psubdiffcont
+box values 50090 -397 50124 -363
+paint psubdiffcont
+box values 50163 -397 50197 -363
+paint psubdiffcont
+box values 50236 -397 50270 -363
+paint psubdiffcont
+box values 50309 -397 50343 -363
+paint psubdiffcont
+box values 50382 -397 50416 -363
+paint psubdiffcont
+box values 50455 -397 50489 -363
+paint psubdiffcont
+box values 50528 -397 50562 -363
+paint psubdiffcont
+box values 50601 -397 50635 -363
+paint psubdiffcont
+box values 50674 -397 50708 -363
+paint psubdiffcont
+box values 50747 -397 50781 -363
+paint psubdiffcont
+box values 50820 -397 50854 -363
+paint psubdiffcont
+box values 50893 -397 50927 -363
+paint psubdiffcont
+box values 50966 -397 51000 -363
+paint psubdiffcont
+box values 51039 -397 51073 -363
+paint psubdiffcont
+box values 51112 -397 51146 -363
+paint psubdiffcont
+box values 51185 -397 51219 -363
+paint psubdiffcont
+box values 51258 -397 51292 -363
+paint psubdiffcont
+box values 51331 -397 51365 -363
+paint psubdiffcont
+box values 51404 -397 51438 -363
+paint psubdiffcont
+box values 51477 -397 51511 -363
+paint psubdiffcont
+box values 51550 -397 51584 -363
+paint psubdiffcont
+box values 51624 -397 51658 -363
+paint psubdiffcont
+box values 51697 -397 51731 -363
+paint psubdiffcont
+box values 51770 -397 51804 -363
+paint psubdiffcont
+box values 51843 -397 51877 -363
+paint psubdiffcont
+box values 51916 -397 51950 -363
+paint psubdiffcont
+box values 51989 -397 52023 -363
+paint psubdiffcont
+box values 52062 -397 52096 -363
+paint psubdiffcont
+box values 52135 -397 52169 -363
+paint psubdiffcont
+box values 52208 -397 52242 -363
+paint psubdiffcont
+box values 52281 -397 52315 -363
+paint psubdiffcont
+box values 52354 -397 52388 -363
+paint psubdiffcont
+box values 52427 -397 52461 -363
+paint psubdiffcont
+box values 52500 -397 52534 -363
+paint psubdiffcont
+box values 52573 -397 52607 -363
+paint psubdiffcont
+box values 52646 -397 52680 -363
+paint psubdiffcont
+box values 52719 -397 52753 -363
+paint psubdiffcont
+box values 52792 -397 52826 -363
+paint psubdiffcont
+box values 52865 -397 52899 -363
+paint psubdiffcont
+box values 52938 -397 52972 -363
+paint psubdiffcont
+box values 53011 -397 53045 -363
+paint psubdiffcont
+box values 53084 -397 53118 -363
+paint psubdiffcont
+box values 53157 -397 53191 -363
+paint psubdiffcont
+box values 53230 -397 53264 -363
+paint psubdiffcont
+box values 53303 -397 53337 -363
+paint psubdiffcont
+box values 53377 -397 53411 -363
+paint psubdiffcont
+box values 53450 -397 53484 -363
+paint psubdiffcont
+box values 53523 -397 53557 -363
+paint psubdiffcont
+box values 53596 -397 53630 -363
+paint psubdiffcont
+box values 53669 -397 53703 -363
+paint psubdiffcont
+box values 53742 -397 53776 -363
+paint psubdiffcont
+box values 53815 -397 53849 -363
+paint psubdiffcont
+box values 53888 -397 53922 -363
+paint psubdiffcont
+box values 53961 -397 53995 -363
+paint psubdiffcont
+box values 54034 -397 54068 -363
+paint psubdiffcont
+box values 54107 -397 54141 -363
+paint psubdiffcont
+box values 54180 -397 54214 -363
+paint psubdiffcont
+box values 54253 -397 54287 -363
+paint psubdiffcont
+box values 54326 -397 54360 -363
+paint psubdiffcont
+box values 54399 -397 54433 -363
+paint psubdiffcont
+box values 54472 -397 54506 -363
+paint psubdiffcont
+box values 54545 -397 54579 -363
+paint psubdiffcont
+box values 54618 -397 54652 -363
+paint psubdiffcont
+box values 54691 -397 54725 -363
+paint psubdiffcont
+box values 54764 -397 54798 -363
+paint psubdiffcont
+box values 54837 -397 54871 -363
+paint psubdiffcont
+box values 54910 -397 54944 -363
+paint psubdiffcont
+box values 54983 -397 55017 -363
+paint psubdiffcont
+box values 55056 -397 55090 -363
+paint psubdiffcont
+box values 55130 -397 55164 -363
+paint psubdiffcont
+box values 55203 -397 55237 -363
+paint psubdiffcont
+box values 55276 -397 55310 -363
+paint psubdiffcont
+box values 55349 -397 55383 -363
+paint psubdiffcont
+box values 55422 -397 55456 -363
+paint psubdiffcont
+box values 55495 -397 55529 -363
+paint psubdiffcont
+box values 55568 -397 55602 -363
+paint psubdiffcont
+box values 55641 -397 55675 -363
+paint psubdiffcont
+box values 55714 -397 55748 -363
+paint psubdiffcont
+box values 55787 -397 55821 -363
+paint psubdiffcont
+box values 55860 -397 55894 -363
+paint psubdiffcont
+box values 55933 -397 55967 -363
+paint psubdiffcont
+box values 56006 -397 56040 -363
+paint psubdiffcont
+box values 56079 -397 56113 -363
+paint psubdiffcont
+box values 56152 -397 56186 -363
+paint psubdiffcont
+box values 56225 -397 56259 -363
+paint psubdiffcont
+box values 56298 -397 56332 -363
+paint psubdiffcont
+box values 56371 -397 56405 -363
+paint psubdiffcont
+box values 56444 -397 56478 -363
+paint psubdiffcont
+box values 56517 -397 56551 -363
+paint psubdiffcont
+box values 56590 -397 56624 -363
+paint psubdiffcont
+box values 56663 -397 56697 -363
+paint psubdiffcont
+box values 56736 -397 56770 -363
+paint psubdiffcont
+box values 56809 -397 56843 -363
+paint psubdiffcont
+box values 56883 -397 56917 -363
+paint psubdiffcont
+box values 56956 -397 56990 -363
+paint psubdiffcont
+box values 57029 -397 57063 -363
+paint psubdiffcont
+box values 57102 -397 57136 -363
+paint psubdiffcont
+box values 57175 -397 57209 -363
+paint psubdiffcont
+box values 57248 -397 57282 -363
+paint psubdiffcont
+box values 57321 -397 57355 -363
+paint psubdiffcont
+box values 57394 -397 57428 -363
+paint psubdiffcont
+box values 57467 -397 57501 -363
+paint psubdiffcont
+box values 57540 -397 57574 -363
+paint psubdiffcont
+box values 57613 -397 57647 -363
+paint psubdiffcont
+box values 57686 -397 57720 -363
+paint psubdiffcont
+box values 57759 -397 57793 -363
+paint psubdiffcont
+box values 57832 -397 57866 -363
+paint psubdiffcont
+box values 57905 -397 57939 -363
+paint psubdiffcont
+box values 57978 -397 58012 -363
+paint psubdiffcont
+box values 58051 -397 58085 -363
+paint psubdiffcont
+box values 58124 -397 58158 -363
+paint psubdiffcont
+box values 58197 -397 58231 -363
+paint psubdiffcont
+box values 58270 -397 58304 -363
+paint psubdiffcont
+box values 58343 -397 58377 -363
+paint psubdiffcont
+box values 58416 -397 58450 -363
+paint psubdiffcont
+box values 58489 -397 58523 -363
+paint psubdiffcont
+box values 58562 -397 58596 -363
+paint psubdiffcont
+box values 58636 -397 58670 -363
+paint psubdiffcont
+box values 58709 -397 58743 -363
+paint psubdiffcont
+box values 58782 -397 58816 -363
+paint psubdiffcont
+box values 58855 -397 58889 -363
+paint psubdiffcont
+box values 58928 -397 58962 -363
+paint psubdiffcont
+box values 59001 -397 59035 -363
+paint psubdiffcont
+box values 59074 -397 59108 -363
+paint psubdiffcont
+box values 59147 -397 59181 -363
+paint psubdiffcont
+box values 59220 -397 59254 -363
+paint psubdiffcont
+box values 59293 -397 59327 -363
+paint psubdiffcont
+box values 59366 -397 59400 -363
+paint psubdiffcont
+box values 59439 -397 59473 -363
+paint psubdiffcont
+box values 59512 -397 59546 -363
+paint psubdiffcont
+box values 59585 -397 59619 -363
+paint psubdiffcont
+box values 59658 -397 59692 -363
+paint psubdiffcont
+box values 59731 -397 59765 -363
+paint psubdiffcont
+box values 59804 -397 59838 -363
+paint psubdiffcont
+box values 59877 -397 59911 -363
+paint psubdiffcont
+box values 59950 -397 59984 -363
+paint psubdiffcont
+box values 60023 -397 60057 -363
+paint psubdiffcont
+box values 60096 -397 60130 -363
+paint psubdiffcont
+box values 60169 -397 60203 -363
+paint psubdiffcont
+box values 60242 -397 60276 -363
+paint psubdiffcont
+box values 60315 -397 60349 -363
+paint psubdiffcont
+box values 60389 -397 60423 -363
+paint psubdiffcont
+box values 60462 -397 60496 -363
+paint psubdiffcont
+box values 60535 -397 60569 -363
+paint psubdiffcont
+box values 60608 -397 60642 -363
+paint psubdiffcont
+box values 60681 -397 60715 -363
+paint psubdiffcont
+box values 60754 -397 60788 -363
+paint psubdiffcont
+box values 60827 -397 60861 -363
+paint psubdiffcont
+box values 60900 -397 60934 -363
+paint psubdiffcont
+box values 60973 -397 61007 -363
+paint psubdiffcont
+box values 61046 -397 61080 -363
+paint psubdiffcont
+box values 61119 -397 61153 -363
+paint psubdiffcont
+box values 61192 -397 61226 -363
+paint psubdiffcont
+box values 61265 -397 61299 -363
+paint psubdiffcont
+box values 61338 -397 61372 -363
+paint psubdiffcont
+box values 61411 -397 61445 -363
+paint psubdiffcont
+box values 61484 -397 61518 -363
+paint psubdiffcont
+box values 61557 -397 61591 -363
+paint psubdiffcont
+box values 61630 -397 61664 -363
+paint psubdiffcont
+box values 61703 -397 61737 -363
+paint psubdiffcont
+box values 61776 -397 61810 -363
+paint psubdiffcont
+box values 61849 -397 61883 -363
+paint psubdiffcont
+box values 61922 -397 61956 -363
+paint psubdiffcont
+box values 61995 -397 62029 -363
+paint psubdiffcont
+box values 62068 -397 62102 -363
+paint psubdiffcont
+box values 62142 -397 62176 -363
+paint psubdiffcont
+box values 62215 -397 62249 -363
+paint psubdiffcont
+box values 62288 -397 62322 -363
+paint psubdiffcont
+box values 62361 -397 62395 -363
+paint psubdiffcont
+box values 62434 -397 62468 -363
+paint psubdiffcont
+box values 62507 -397 62541 -363
+paint psubdiffcont
+box values 62580 -397 62614 -363
+paint psubdiffcont
+box values 62653 -397 62687 -363
+paint psubdiffcont
+box values 62726 -397 62760 -363
+paint psubdiffcont
+box values 62799 -397 62833 -363
+paint psubdiffcont
+box values 62872 -397 62906 -363
+paint psubdiffcont
+box values 62945 -397 62979 -363
+paint psubdiffcont
+box values -62979 14335 -62945 14369
+paint psubdiffcont
+box values -62906 14335 -62872 14369
+paint psubdiffcont
+box values -62833 14335 -62799 14369
+paint psubdiffcont
+box values -62760 14335 -62726 14369
+paint psubdiffcont
+box values -62687 14335 -62653 14369
+paint psubdiffcont
+box values -62614 14335 -62580 14369
+paint psubdiffcont
+box values -62541 14335 -62507 14369
+paint psubdiffcont
+box values -62468 14335 -62434 14369
+paint psubdiffcont
+box values -62395 14335 -62361 14369
+paint psubdiffcont
+box values -62322 14335 -62288 14369
+paint psubdiffcont
+box values -62249 14335 -62215 14369
+paint psubdiffcont
+box values -62176 14335 -62142 14369
+paint psubdiffcont
+box values -62102 14335 -62068 14369
+paint psubdiffcont
+box values -62029 14335 -61995 14369
+paint psubdiffcont
+box values -61956 14335 -61922 14369
+paint psubdiffcont
+box values -61883 14335 -61849 14369
+paint psubdiffcont
+box values -61810 14335 -61776 14369
+paint psubdiffcont
+box values -61737 14335 -61703 14369
+paint psubdiffcont
+box values -61664 14335 -61630 14369
+paint psubdiffcont
+box values -61591 14335 -61557 14369
+paint psubdiffcont
+box values -61518 14335 -61484 14369
+paint psubdiffcont
+box values -61445 14335 -61411 14369
+paint psubdiffcont
+box values -61372 14335 -61338 14369
+paint psubdiffcont
+box values -61299 14335 -61265 14369
+paint psubdiffcont
+box values -61226 14335 -61192 14369
+paint psubdiffcont
+box values -61153 14335 -61119 14369
+paint psubdiffcont
+box values -61080 14335 -61046 14369
+paint psubdiffcont
+box values -61007 14335 -60973 14369
+paint psubdiffcont
+box values -60934 14335 -60900 14369
+paint psubdiffcont
+box values -60861 14335 -60827 14369
+paint psubdiffcont
+box values -60788 14335 -60754 14369
+paint psubdiffcont
+box values -60715 14335 -60681 14369
+paint psubdiffcont
+box values -60642 14335 -60608 14369
+paint psubdiffcont
+box values -60569 14335 -60535 14369
+paint psubdiffcont
+box values -60496 14335 -60462 14369
+paint psubdiffcont
+box values -60423 14335 -60389 14369
+paint psubdiffcont
+box values -60349 14335 -60315 14369
+paint psubdiffcont
+box values -60276 14335 -60242 14369
+paint psubdiffcont
+box values -60203 14335 -60169 14369
+paint psubdiffcont
+box values -60130 14335 -60096 14369
+paint psubdiffcont
+box values -60057 14335 -60023 14369
+paint psubdiffcont
+box values -59984 14335 -59950 14369
+paint psubdiffcont
+box values -59911 14335 -59877 14369
+paint psubdiffcont
+box values -59838 14335 -59804 14369
+paint psubdiffcont
+box values -59765 14335 -59731 14369
+paint psubdiffcont
+box values -59692 14335 -59658 14369
+paint psubdiffcont
+box values -59619 14335 -59585 14369
+paint psubdiffcont
+box values -59546 14335 -59512 14369
+paint psubdiffcont
+box values -59473 14335 -59439 14369
+paint psubdiffcont
+box values -59400 14335 -59366 14369
+paint psubdiffcont
+box values -59327 14335 -59293 14369
+paint psubdiffcont
+box values -59254 14335 -59220 14369
+paint psubdiffcont
+box values -59181 14335 -59147 14369
+paint psubdiffcont
+box values -59108 14335 -59074 14369
+paint psubdiffcont
+box values -59035 14335 -59001 14369
+paint psubdiffcont
+box values -58962 14335 -58928 14369
+paint psubdiffcont
+box values -58889 14335 -58855 14369
+paint psubdiffcont
+box values -58816 14335 -58782 14369
+paint psubdiffcont
+box values -58743 14335 -58709 14369
+paint psubdiffcont
+box values -58670 14335 -58636 14369
+paint psubdiffcont
+box values -58596 14335 -58562 14369
+paint psubdiffcont
+box values -58523 14335 -58489 14369
+paint psubdiffcont
+box values -58450 14335 -58416 14369
+paint psubdiffcont
+box values -58377 14335 -58343 14369
+paint psubdiffcont
+box values -58304 14335 -58270 14369
+paint psubdiffcont
+box values -58231 14335 -58197 14369
+paint psubdiffcont
+box values -58158 14335 -58124 14369
+paint psubdiffcont
+box values -58085 14335 -58051 14369
+paint psubdiffcont
+box values -58012 14335 -57978 14369
+paint psubdiffcont
+box values -57939 14335 -57905 14369
+paint psubdiffcont
+box values -57866 14335 -57832 14369
+paint psubdiffcont
+box values -57793 14335 -57759 14369
+paint psubdiffcont
+box values -57720 14335 -57686 14369
+paint psubdiffcont
+box values -57647 14335 -57613 14369
+paint psubdiffcont
+box values -57574 14335 -57540 14369
+paint psubdiffcont
+box values -57501 14335 -57467 14369
+paint psubdiffcont
+box values -57428 14335 -57394 14369
+paint psubdiffcont
+box values -57355 14335 -57321 14369
+paint psubdiffcont
+box values -57282 14335 -57248 14369
+paint psubdiffcont
+box values -57209 14335 -57175 14369
+paint psubdiffcont
+box values -57136 14335 -57102 14369
+paint psubdiffcont
+box values -57063 14335 -57029 14369
+paint psubdiffcont
+box values -56990 14335 -56956 14369
+paint psubdiffcont
+box values -56917 14335 -56883 14369
+paint psubdiffcont
+box values -56843 14335 -56809 14369
+paint psubdiffcont
+box values -56770 14335 -56736 14369
+paint psubdiffcont
+box values -56697 14335 -56663 14369
+paint psubdiffcont
+box values -56624 14335 -56590 14369
+paint psubdiffcont
+box values -56551 14335 -56517 14369
+paint psubdiffcont
+box values -56478 14335 -56444 14369
+paint psubdiffcont
+box values -56405 14335 -56371 14369
+paint psubdiffcont
+box values -56332 14335 -56298 14369
+paint psubdiffcont
+box values -56259 14335 -56225 14369
+paint psubdiffcont
+box values -56186 14335 -56152 14369
+paint psubdiffcont
+box values -56113 14335 -56079 14369
+paint psubdiffcont
+box values -56040 14335 -56006 14369
+paint psubdiffcont
+box values -55967 14335 -55933 14369
+paint psubdiffcont
+box values -55894 14335 -55860 14369
+paint psubdiffcont
+box values -55821 14335 -55787 14369
+paint psubdiffcont
+box values -55748 14335 -55714 14369
+paint psubdiffcont
+box values -55675 14335 -55641 14369
+paint psubdiffcont
+box values -55602 14335 -55568 14369
+paint psubdiffcont
+box values -55529 14335 -55495 14369
+paint psubdiffcont
+box values -55456 14335 -55422 14369
+paint psubdiffcont
+box values -55383 14335 -55349 14369
+paint psubdiffcont
+box values -55310 14335 -55276 14369
+paint psubdiffcont
+box values -55237 14335 -55203 14369
+paint psubdiffcont
+box values -55164 14335 -55130 14369
+paint psubdiffcont
+box values -55090 14335 -55056 14369
+paint psubdiffcont
+box values -55017 14335 -54983 14369
+paint psubdiffcont
+box values -54944 14335 -54910 14369
+paint psubdiffcont
+box values -54871 14335 -54837 14369
+paint psubdiffcont
+box values -54798 14335 -54764 14369
+paint psubdiffcont
+box values -54725 14335 -54691 14369
+paint psubdiffcont
+box values -54652 14335 -54618 14369
+paint psubdiffcont
+box values -54579 14335 -54545 14369
+paint psubdiffcont
+box values -54506 14335 -54472 14369
+paint psubdiffcont
+box values -54433 14335 -54399 14369
+paint psubdiffcont
+box values -54360 14335 -54326 14369
+paint psubdiffcont
+box values -54287 14335 -54253 14369
+paint psubdiffcont
+box values -54214 14335 -54180 14369
+paint psubdiffcont
+box values -54141 14335 -54107 14369
+paint psubdiffcont
+box values -54068 14335 -54034 14369
+paint psubdiffcont
+box values -53995 14335 -53961 14369
+paint psubdiffcont
+box values -53922 14335 -53888 14369
+paint psubdiffcont
+box values -53849 14335 -53815 14369
+paint psubdiffcont
+box values -53776 14335 -53742 14369
+paint psubdiffcont
+box values -53703 14335 -53669 14369
+paint psubdiffcont
+box values -53630 14335 -53596 14369
+paint psubdiffcont
+box values -53557 14335 -53523 14369
+paint psubdiffcont
+box values -53484 14335 -53450 14369
+paint psubdiffcont
+box values -53411 14335 -53377 14369
+paint psubdiffcont
+box values -53337 14335 -53303 14369
+paint psubdiffcont
+box values -53264 14335 -53230 14369
+paint psubdiffcont
+box values -53191 14335 -53157 14369
+paint psubdiffcont
+box values -53118 14335 -53084 14369
+paint psubdiffcont
+box values -53045 14335 -53011 14369
+paint psubdiffcont
+box values -52972 14335 -52938 14369
+paint psubdiffcont
+box values -52899 14335 -52865 14369
+paint psubdiffcont
+box values -52826 14335 -52792 14369
+paint psubdiffcont
+box values -52753 14335 -52719 14369
+paint psubdiffcont
+box values -52680 14335 -52646 14369
+paint psubdiffcont
+box values -52607 14335 -52573 14369
+paint psubdiffcont
+box values -52534 14335 -52500 14369
+paint psubdiffcont
+box values -52461 14335 -52427 14369
+paint psubdiffcont
+box values -52388 14335 -52354 14369
+paint psubdiffcont
+box values -52315 14335 -52281 14369
+paint psubdiffcont
+box values -52242 14335 -52208 14369
+paint psubdiffcont
+box values -52169 14335 -52135 14369
+paint psubdiffcont
+box values -52096 14335 -52062 14369
+paint psubdiffcont
+box values -52023 14335 -51989 14369
+paint psubdiffcont
+box values -51950 14335 -51916 14369
+paint psubdiffcont
+box values -51877 14335 -51843 14369
+paint psubdiffcont
+box values -51804 14335 -51770 14369
+paint psubdiffcont
+box values -51731 14335 -51697 14369
+paint psubdiffcont
+box values -51658 14335 -51624 14369
+paint psubdiffcont
+box values -51584 14335 -51550 14369
+paint psubdiffcont
+box values -51511 14335 -51477 14369
+paint psubdiffcont
+box values -51438 14335 -51404 14369
+paint psubdiffcont
+box values -51365 14335 -51331 14369
+paint psubdiffcont
+box values -51292 14335 -51258 14369
+paint psubdiffcont
+box values -51219 14335 -51185 14369
+paint psubdiffcont
+box values -51146 14335 -51112 14369
+paint psubdiffcont
+box values -51073 14335 -51039 14369
+paint psubdiffcont
+box values -51000 14335 -50966 14369
+paint psubdiffcont
+box values -50927 14335 -50893 14369
+paint psubdiffcont
+box values -50854 14335 -50820 14369
+paint psubdiffcont
+box values -50781 14335 -50747 14369
+paint psubdiffcont
+box values -50708 14335 -50674 14369
+paint psubdiffcont
+box values -50635 14335 -50601 14369
+paint psubdiffcont
+box values -50562 14335 -50528 14369
+paint psubdiffcont
+box values -50489 14335 -50455 14369
+paint psubdiffcont
+box values -50416 14335 -50382 14369
+paint psubdiffcont
+box values -50343 14335 -50309 14369
+paint psubdiffcont
+box values -50270 14335 -50236 14369
+paint psubdiffcont
+box values -50197 14335 -50163 14369
+paint psubdiffcont
+box values -50124 14335 -50090 14369
+paint psubdiffcont
+box values -50051 14335 -50017 14369
+paint psubdiffcont
+box values -49978 14335 -49944 14369
+paint psubdiffcont
+box values -49905 14335 -49871 14369
+paint psubdiffcont
+box values -49831 14335 -49797 14369
+paint psubdiffcont
+box values -49758 14335 -49724 14369
+paint psubdiffcont
+box values -49685 14335 -49651 14369
+paint psubdiffcont
+box values -49612 14335 -49578 14369
+paint psubdiffcont
+box values -49539 14335 -49505 14369
+paint psubdiffcont
+box values -49466 14335 -49432 14369
+paint psubdiffcont
+box values -49393 14335 -49359 14369
+paint psubdiffcont
+box values -49320 14335 -49286 14369
+paint psubdiffcont
+box values -49247 14335 -49213 14369
+paint psubdiffcont
+box values -49174 14335 -49140 14369
+paint psubdiffcont
+box values -49101 14335 -49067 14369
+paint psubdiffcont
+box values -49028 14335 -48994 14369
+paint psubdiffcont
+box values -48955 14335 -48921 14369
+paint psubdiffcont
+box values -48882 14335 -48848 14369
+paint psubdiffcont
+box values -48809 14335 -48775 14369
+paint psubdiffcont
+box values -48736 14335 -48702 14369
+paint psubdiffcont
+box values -48663 14335 -48629 14369
+paint psubdiffcont
+box values -48590 14335 -48556 14369
+paint psubdiffcont
+box values -48517 14335 -48483 14369
+paint psubdiffcont
+box values -48444 14335 -48410 14369
+paint psubdiffcont
+box values -48371 14335 -48337 14369
+paint psubdiffcont
+box values -48298 14335 -48264 14369
+paint psubdiffcont
+box values -48225 14335 -48191 14369
+paint psubdiffcont
+box values -48152 14335 -48118 14369
+paint psubdiffcont
+box values -48078 14335 -48044 14369
+paint psubdiffcont
+box values -48005 14335 -47971 14369
+paint psubdiffcont
+box values -47932 14335 -47898 14369
+paint psubdiffcont
+box values -47859 14335 -47825 14369
+paint psubdiffcont
+box values -47786 14335 -47752 14369
+paint psubdiffcont
+box values -47713 14335 -47679 14369
+paint psubdiffcont
+box values -47640 14335 -47606 14369
+paint psubdiffcont
+box values -47567 14335 -47533 14369
+paint psubdiffcont
+box values -47494 14335 -47460 14369
+paint psubdiffcont
+box values -47421 14335 -47387 14369
+paint psubdiffcont
+box values -47348 14335 -47314 14369
+paint psubdiffcont
+box values -47275 14335 -47241 14369
+paint psubdiffcont
+box values -47202 14335 -47168 14369
+paint psubdiffcont
+box values -47129 14335 -47095 14369
+paint psubdiffcont
+box values -47056 14335 -47022 14369
+paint psubdiffcont
+box values -46983 14335 -46949 14369
+paint psubdiffcont
+box values -46910 14335 -46876 14369
+paint psubdiffcont
+box values -46837 14335 -46803 14369
+paint psubdiffcont
+box values -46764 14335 -46730 14369
+paint psubdiffcont
+box values -46691 14335 -46657 14369
+paint psubdiffcont
+box values -46618 14335 -46584 14369
+paint psubdiffcont
+box values -46545 14335 -46511 14369
+paint psubdiffcont
+box values -46472 14335 -46438 14369
+paint psubdiffcont
+box values -46399 14335 -46365 14369
+paint psubdiffcont
+box values -46325 14335 -46291 14369
+paint psubdiffcont
+box values -46252 14335 -46218 14369
+paint psubdiffcont
+box values -46179 14335 -46145 14369
+paint psubdiffcont
+box values -46106 14335 -46072 14369
+paint psubdiffcont
+box values -46033 14335 -45999 14369
+paint psubdiffcont
+box values -45960 14335 -45926 14369
+paint psubdiffcont
+box values -45887 14335 -45853 14369
+paint psubdiffcont
+box values -45814 14335 -45780 14369
+paint psubdiffcont
+box values -45741 14335 -45707 14369
+paint psubdiffcont
+box values -45668 14335 -45634 14369
+paint psubdiffcont
+box values -45595 14335 -45561 14369
+paint psubdiffcont
+box values -45522 14335 -45488 14369
+paint psubdiffcont
+box values -45449 14335 -45415 14369
+paint psubdiffcont
+box values -45376 14335 -45342 14369
+paint psubdiffcont
+box values -45303 14335 -45269 14369
+paint psubdiffcont
+box values -45230 14335 -45196 14369
+paint psubdiffcont
+box values -45157 14335 -45123 14369
+paint psubdiffcont
+box values -45084 14335 -45050 14369
+paint psubdiffcont
+box values -45011 14335 -44977 14369
+paint psubdiffcont
+box values -44938 14335 -44904 14369
+paint psubdiffcont
+box values -44865 14335 -44831 14369
+paint psubdiffcont
+box values -44792 14335 -44758 14369
+paint psubdiffcont
+box values -44719 14335 -44685 14369
+paint psubdiffcont
+box values -44646 14335 -44612 14369
+paint psubdiffcont
+box values -44572 14335 -44538 14369
+paint psubdiffcont
+box values -44499 14335 -44465 14369
+paint psubdiffcont
+box values -44426 14335 -44392 14369
+paint psubdiffcont
+box values -44353 14335 -44319 14369
+paint psubdiffcont
+box values -44280 14335 -44246 14369
+paint psubdiffcont
+box values -44207 14335 -44173 14369
+paint psubdiffcont
+box values -44134 14335 -44100 14369
+paint psubdiffcont
+box values -44061 14335 -44027 14369
+paint psubdiffcont
+box values -43988 14335 -43954 14369
+paint psubdiffcont
+box values -43915 14335 -43881 14369
+paint psubdiffcont
+box values -43842 14335 -43808 14369
+paint psubdiffcont
+box values -43769 14335 -43735 14369
+paint psubdiffcont
+box values -43696 14335 -43662 14369
+paint psubdiffcont
+box values -43623 14335 -43589 14369
+paint psubdiffcont
+box values -43550 14335 -43516 14369
+paint psubdiffcont
+box values -43477 14335 -43443 14369
+paint psubdiffcont
+box values -43404 14335 -43370 14369
+paint psubdiffcont
+box values -43331 14335 -43297 14369
+paint psubdiffcont
+box values -43258 14335 -43224 14369
+paint psubdiffcont
+box values -43185 14335 -43151 14369
+paint psubdiffcont
+box values -43112 14335 -43078 14369
+paint psubdiffcont
+box values -43039 14335 -43005 14369
+paint psubdiffcont
+box values -42966 14335 -42932 14369
+paint psubdiffcont
+box values -42893 14335 -42859 14369
+paint psubdiffcont
+box values -42819 14335 -42785 14369
+paint psubdiffcont
+box values -42746 14335 -42712 14369
+paint psubdiffcont
+box values -42673 14335 -42639 14369
+paint psubdiffcont
+box values -42600 14335 -42566 14369
+paint psubdiffcont
+box values -42527 14335 -42493 14369
+paint psubdiffcont
+box values -42454 14335 -42420 14369
+paint psubdiffcont
+box values -42381 14335 -42347 14369
+paint psubdiffcont
+box values -42308 14335 -42274 14369
+paint psubdiffcont
+box values -42235 14335 -42201 14369
+paint psubdiffcont
+box values -42162 14335 -42128 14369
+paint psubdiffcont
+box values -42089 14335 -42055 14369
+paint psubdiffcont
+box values -42016 14335 -41982 14369
+paint psubdiffcont
+box values -41943 14335 -41909 14369
+paint psubdiffcont
+box values -41870 14335 -41836 14369
+paint psubdiffcont
+box values -41797 14335 -41763 14369
+paint psubdiffcont
+box values -41724 14335 -41690 14369
+paint psubdiffcont
+box values -41651 14335 -41617 14369
+paint psubdiffcont
+box values -41578 14335 -41544 14369
+paint psubdiffcont
+box values -41505 14335 -41471 14369
+paint psubdiffcont
+box values -41432 14335 -41398 14369
+paint psubdiffcont
+box values -41359 14335 -41325 14369
+paint psubdiffcont
+box values -41286 14335 -41252 14369
+paint psubdiffcont
+box values -41213 14335 -41179 14369
+paint psubdiffcont
+box values -41140 14335 -41106 14369
+paint psubdiffcont
+box values -41066 14335 -41032 14369
+paint psubdiffcont
+box values -40993 14335 -40959 14369
+paint psubdiffcont
+box values -40920 14335 -40886 14369
+paint psubdiffcont
+box values -40847 14335 -40813 14369
+paint psubdiffcont
+box values -40774 14335 -40740 14369
+paint psubdiffcont
+box values -40701 14335 -40667 14369
+paint psubdiffcont
+box values -40628 14335 -40594 14369
+paint psubdiffcont
+box values -40555 14335 -40521 14369
+paint psubdiffcont
+box values -40482 14335 -40448 14369
+paint psubdiffcont
+box values -40409 14335 -40375 14369
+paint psubdiffcont
+box values -40336 14335 -40302 14369
+paint psubdiffcont
+box values -40263 14335 -40229 14369
+paint psubdiffcont
+box values -40190 14335 -40156 14369
+paint psubdiffcont
+box values -40117 14335 -40083 14369
+paint psubdiffcont
+box values -40044 14335 -40010 14369
+paint psubdiffcont
+box values -39971 14335 -39937 14369
+paint psubdiffcont
+box values -39898 14335 -39864 14369
+paint psubdiffcont
+box values -39825 14335 -39791 14369
+paint psubdiffcont
+box values -39752 14335 -39718 14369
+paint psubdiffcont
+box values -39679 14335 -39645 14369
+paint psubdiffcont
+box values -39606 14335 -39572 14369
+paint psubdiffcont
+box values -39533 14335 -39499 14369
+paint psubdiffcont
+box values -39460 14335 -39426 14369
+paint psubdiffcont
+box values -39387 14335 -39353 14369
+paint psubdiffcont
+box values -39313 14335 -39279 14369
+paint psubdiffcont
+box values -39240 14335 -39206 14369
+paint psubdiffcont
+box values -39167 14335 -39133 14369
+paint psubdiffcont
+box values -39094 14335 -39060 14369
+paint psubdiffcont
+box values -39021 14335 -38987 14369
+paint psubdiffcont
+box values -38948 14335 -38914 14369
+paint psubdiffcont
+box values -38875 14335 -38841 14369
+paint psubdiffcont
+box values -38802 14335 -38768 14369
+paint psubdiffcont
+box values -38729 14335 -38695 14369
+paint psubdiffcont
+box values -38656 14335 -38622 14369
+paint psubdiffcont
+box values -38583 14335 -38549 14369
+paint psubdiffcont
+box values -38510 14335 -38476 14369
+paint psubdiffcont
+box values -38437 14335 -38403 14369
+paint psubdiffcont
+box values -38364 14335 -38330 14369
+paint psubdiffcont
+box values -38291 14335 -38257 14369
+paint psubdiffcont
+box values -38218 14335 -38184 14369
+paint psubdiffcont
+box values -38145 14335 -38111 14369
+paint psubdiffcont
+box values -38072 14335 -38038 14369
+paint psubdiffcont
+box values -37999 14335 -37965 14369
+paint psubdiffcont
+box values -37926 14335 -37892 14369
+paint psubdiffcont
+box values -37853 14335 -37819 14369
+paint psubdiffcont
+box values -37780 14335 -37746 14369
+paint psubdiffcont
+box values -37707 14335 -37673 14369
+paint psubdiffcont
+box values -37634 14335 -37600 14369
+paint psubdiffcont
+box values -37560 14335 -37526 14369
+paint psubdiffcont
+box values -37487 14335 -37453 14369
+paint psubdiffcont
+box values -37414 14335 -37380 14369
+paint psubdiffcont
+box values -37341 14335 -37307 14369
+paint psubdiffcont
+box values -37268 14335 -37234 14369
+paint psubdiffcont
+box values -37195 14335 -37161 14369
+paint psubdiffcont
+box values -37122 14335 -37088 14369
+paint psubdiffcont
+box values -37049 14335 -37015 14369
+paint psubdiffcont
+box values -36976 14335 -36942 14369
+paint psubdiffcont
+box values -36903 14335 -36869 14369
+paint psubdiffcont
+box values -36830 14335 -36796 14369
+paint psubdiffcont
+box values -36757 14335 -36723 14369
+paint psubdiffcont
+box values -36684 14335 -36650 14369
+paint psubdiffcont
+box values -36611 14335 -36577 14369
+paint psubdiffcont
+box values -36538 14335 -36504 14369
+paint psubdiffcont
+box values -36465 14335 -36431 14369
+paint psubdiffcont
+box values -36392 14335 -36358 14369
+paint psubdiffcont
+box values -36319 14335 -36285 14369
+paint psubdiffcont
+box values -36246 14335 -36212 14369
+paint psubdiffcont
+box values -36173 14335 -36139 14369
+paint psubdiffcont
+box values -36100 14335 -36066 14369
+paint psubdiffcont
+box values -36027 14335 -35993 14369
+paint psubdiffcont
+box values -35954 14335 -35920 14369
+paint psubdiffcont
+box values -35881 14335 -35847 14369
+paint psubdiffcont
+box values -35807 14335 -35773 14369
+paint psubdiffcont
+box values -35734 14335 -35700 14369
+paint psubdiffcont
+box values -35661 14335 -35627 14369
+paint psubdiffcont
+box values -35588 14335 -35554 14369
+paint psubdiffcont
+box values -35515 14335 -35481 14369
+paint psubdiffcont
+box values -35442 14335 -35408 14369
+paint psubdiffcont
+box values -35369 14335 -35335 14369
+paint psubdiffcont
+box values -35296 14335 -35262 14369
+paint psubdiffcont
+box values -35223 14335 -35189 14369
+paint psubdiffcont
+box values -35150 14335 -35116 14369
+paint psubdiffcont
+box values -35077 14335 -35043 14369
+paint psubdiffcont
+box values -35004 14335 -34970 14369
+paint psubdiffcont
+box values -34931 14335 -34897 14369
+paint psubdiffcont
+box values -34858 14335 -34824 14369
+paint psubdiffcont
+box values -34785 14335 -34751 14369
+paint psubdiffcont
+box values -34712 14335 -34678 14369
+paint psubdiffcont
+box values -34639 14335 -34605 14369
+paint psubdiffcont
+box values -34566 14335 -34532 14369
+paint psubdiffcont
+box values -34493 14335 -34459 14369
+paint psubdiffcont
+box values -34420 14335 -34386 14369
+paint psubdiffcont
+box values -34347 14335 -34313 14369
+paint psubdiffcont
+box values -34274 14335 -34240 14369
+paint psubdiffcont
+box values -34201 14335 -34167 14369
+paint psubdiffcont
+box values -34128 14335 -34094 14369
+paint psubdiffcont
+box values -34054 14335 -34020 14369
+paint psubdiffcont
+box values -33981 14335 -33947 14369
+paint psubdiffcont
+box values -33908 14335 -33874 14369
+paint psubdiffcont
+box values -33835 14335 -33801 14369
+paint psubdiffcont
+box values -33762 14335 -33728 14369
+paint psubdiffcont
+box values -33689 14335 -33655 14369
+paint psubdiffcont
+box values -33616 14335 -33582 14369
+paint psubdiffcont
+box values -33543 14335 -33509 14369
+paint psubdiffcont
+box values -33470 14335 -33436 14369
+paint psubdiffcont
+box values -33397 14335 -33363 14369
+paint psubdiffcont
+box values -33324 14335 -33290 14369
+paint psubdiffcont
+box values -33251 14335 -33217 14369
+paint psubdiffcont
+box values -33178 14335 -33144 14369
+paint psubdiffcont
+box values -33105 14335 -33071 14369
+paint psubdiffcont
+box values -33032 14335 -32998 14369
+paint psubdiffcont
+box values -32959 14335 -32925 14369
+paint psubdiffcont
+box values -32886 14335 -32852 14369
+paint psubdiffcont
+box values -32813 14335 -32779 14369
+paint psubdiffcont
+box values -32740 14335 -32706 14369
+paint psubdiffcont
+box values -32667 14335 -32633 14369
+paint psubdiffcont
+box values -32594 14335 -32560 14369
+paint psubdiffcont
+box values -32521 14335 -32487 14369
+paint psubdiffcont
+box values -32448 14335 -32414 14369
+paint psubdiffcont
+box values -32375 14335 -32341 14369
+paint psubdiffcont
+box values -32301 14335 -32267 14369
+paint psubdiffcont
+box values -32228 14335 -32194 14369
+paint psubdiffcont
+box values -32155 14335 -32121 14369
+paint psubdiffcont
+box values -32082 14335 -32048 14369
+paint psubdiffcont
+box values -32009 14335 -31975 14369
+paint psubdiffcont
+box values -31936 14335 -31902 14369
+paint psubdiffcont
+box values -31863 14335 -31829 14369
+paint psubdiffcont
+box values -31790 14335 -31756 14369
+paint psubdiffcont
+box values -31717 14335 -31683 14369
+paint psubdiffcont
+box values -31644 14335 -31610 14369
+paint psubdiffcont
+box values -31571 14335 -31537 14369
+paint psubdiffcont
+box values -31498 14335 -31464 14369
+paint psubdiffcont
+box values -31425 14335 -31391 14369
+paint psubdiffcont
+box values -31352 14335 -31318 14369
+paint psubdiffcont
+box values -31279 14335 -31245 14369
+paint psubdiffcont
+box values -31206 14335 -31172 14369
+paint psubdiffcont
+box values -31133 14335 -31099 14369
+paint psubdiffcont
+box values -31060 14335 -31026 14369
+paint psubdiffcont
+box values -30987 14335 -30953 14369
+paint psubdiffcont
+box values -30914 14335 -30880 14369
+paint psubdiffcont
+box values -30841 14335 -30807 14369
+paint psubdiffcont
+box values -30768 14335 -30734 14369
+paint psubdiffcont
+box values -30695 14335 -30661 14369
+paint psubdiffcont
+box values -30621 14335 -30587 14369
+paint psubdiffcont
+box values -30548 14335 -30514 14369
+paint psubdiffcont
+box values -30475 14335 -30441 14369
+paint psubdiffcont
+box values -30402 14335 -30368 14369
+paint psubdiffcont
+box values -30329 14335 -30295 14369
+paint psubdiffcont
+box values -30256 14335 -30222 14369
+paint psubdiffcont
+box values -30183 14335 -30149 14369
+paint psubdiffcont
+box values -30110 14335 -30076 14369
+paint psubdiffcont
+box values -30037 14335 -30003 14369
+paint psubdiffcont
+box values -29964 14335 -29930 14369
+paint psubdiffcont
+box values -29891 14335 -29857 14369
+paint psubdiffcont
+box values -29818 14335 -29784 14369
+paint psubdiffcont
+box values -29745 14335 -29711 14369
+paint psubdiffcont
+box values -29672 14335 -29638 14369
+paint psubdiffcont
+box values -29599 14335 -29565 14369
+paint psubdiffcont
+box values -29526 14335 -29492 14369
+paint psubdiffcont
+box values -29453 14335 -29419 14369
+paint psubdiffcont
+box values -29380 14335 -29346 14369
+paint psubdiffcont
+box values -29307 14335 -29273 14369
+paint psubdiffcont
+box values -29234 14335 -29200 14369
+paint psubdiffcont
+box values -29161 14335 -29127 14369
+paint psubdiffcont
+box values -29088 14335 -29054 14369
+paint psubdiffcont
+box values -29015 14335 -28981 14369
+paint psubdiffcont
+box values -28942 14335 -28908 14369
+paint psubdiffcont
+box values -28868 14335 -28834 14369
+paint psubdiffcont
+box values -28795 14335 -28761 14369
+paint psubdiffcont
+box values -28722 14335 -28688 14369
+paint psubdiffcont
+box values -28649 14335 -28615 14369
+paint psubdiffcont
+box values -28576 14335 -28542 14369
+paint psubdiffcont
+box values -28503 14335 -28469 14369
+paint psubdiffcont
+box values -28430 14335 -28396 14369
+paint psubdiffcont
+box values -28357 14335 -28323 14369
+paint psubdiffcont
+box values -28284 14335 -28250 14369
+paint psubdiffcont
+box values -28211 14335 -28177 14369
+paint psubdiffcont
+box values -28138 14335 -28104 14369
+paint psubdiffcont
+box values -28065 14335 -28031 14369
+paint psubdiffcont
+box values -27992 14335 -27958 14369
+paint psubdiffcont
+box values -27919 14335 -27885 14369
+paint psubdiffcont
+box values -27846 14335 -27812 14369
+paint psubdiffcont
+box values -27773 14335 -27739 14369
+paint psubdiffcont
+box values -27700 14335 -27666 14369
+paint psubdiffcont
+box values -27627 14335 -27593 14369
+paint psubdiffcont
+box values -27554 14335 -27520 14369
+paint psubdiffcont
+box values -27481 14335 -27447 14369
+paint psubdiffcont
+box values -27408 14335 -27374 14369
+paint psubdiffcont
+box values -27335 14335 -27301 14369
+paint psubdiffcont
+box values -27262 14335 -27228 14369
+paint psubdiffcont
+box values -27189 14335 -27155 14369
+paint psubdiffcont
+box values -27115 14335 -27081 14369
+paint psubdiffcont
+box values -27042 14335 -27008 14369
+paint psubdiffcont
+box values -26969 14335 -26935 14369
+paint psubdiffcont
+box values -26896 14335 -26862 14369
+paint psubdiffcont
+box values -26823 14335 -26789 14369
+paint psubdiffcont
+box values -26750 14335 -26716 14369
+paint psubdiffcont
+box values -26677 14335 -26643 14369
+paint psubdiffcont
+box values -26604 14335 -26570 14369
+paint psubdiffcont
+box values -26531 14335 -26497 14369
+paint psubdiffcont
+box values -26458 14335 -26424 14369
+paint psubdiffcont
+box values -26385 14335 -26351 14369
+paint psubdiffcont
+box values -26312 14335 -26278 14369
+paint psubdiffcont
+box values -26239 14335 -26205 14369
+paint psubdiffcont
+box values -26166 14335 -26132 14369
+paint psubdiffcont
+box values -26093 14335 -26059 14369
+paint psubdiffcont
+box values -26020 14335 -25986 14369
+paint psubdiffcont
+box values -25947 14335 -25913 14369
+paint psubdiffcont
+box values -25874 14335 -25840 14369
+paint psubdiffcont
+box values -25801 14335 -25767 14369
+paint psubdiffcont
+box values -25728 14335 -25694 14369
+paint psubdiffcont
+box values -25655 14335 -25621 14369
+paint psubdiffcont
+box values -25582 14335 -25548 14369
+paint psubdiffcont
+box values -25509 14335 -25475 14369
+paint psubdiffcont
+box values -25436 14335 -25402 14369
+paint psubdiffcont
+box values -25362 14335 -25328 14369
+paint psubdiffcont
+box values -25289 14335 -25255 14369
+paint psubdiffcont
+box values -25216 14335 -25182 14369
+paint psubdiffcont
+box values -25143 14335 -25109 14369
+paint psubdiffcont
+box values -25070 14335 -25036 14369
+paint psubdiffcont
+box values -24997 14335 -24963 14369
+paint psubdiffcont
+box values -24924 14335 -24890 14369
+paint psubdiffcont
+box values -24851 14335 -24817 14369
+paint psubdiffcont
+box values -24778 14335 -24744 14369
+paint psubdiffcont
+box values -24705 14335 -24671 14369
+paint psubdiffcont
+box values -24632 14335 -24598 14369
+paint psubdiffcont
+box values -24559 14335 -24525 14369
+paint psubdiffcont
+box values -24486 14335 -24452 14369
+paint psubdiffcont
+box values -24413 14335 -24379 14369
+paint psubdiffcont
+box values -24340 14335 -24306 14369
+paint psubdiffcont
+box values -24267 14335 -24233 14369
+paint psubdiffcont
+box values -24194 14335 -24160 14369
+paint psubdiffcont
+box values -24121 14335 -24087 14369
+paint psubdiffcont
+box values -24048 14335 -24014 14369
+paint psubdiffcont
+box values -23975 14335 -23941 14369
+paint psubdiffcont
+box values -23902 14335 -23868 14369
+paint psubdiffcont
+box values -23829 14335 -23795 14369
+paint psubdiffcont
+box values -23756 14335 -23722 14369
+paint psubdiffcont
+box values -23683 14335 -23649 14369
+paint psubdiffcont
+box values -23609 14335 -23575 14369
+paint psubdiffcont
+box values -23536 14335 -23502 14369
+paint psubdiffcont
+box values -23463 14335 -23429 14369
+paint psubdiffcont
+box values -23390 14335 -23356 14369
+paint psubdiffcont
+box values -23317 14335 -23283 14369
+paint psubdiffcont
+box values -23244 14335 -23210 14369
+paint psubdiffcont
+box values -23171 14335 -23137 14369
+paint psubdiffcont
+box values -23098 14335 -23064 14369
+paint psubdiffcont
+box values -23025 14335 -22991 14369
+paint psubdiffcont
+box values -22952 14335 -22918 14369
+paint psubdiffcont
+box values -22879 14335 -22845 14369
+paint psubdiffcont
+box values -22806 14335 -22772 14369
+paint psubdiffcont
+box values -22733 14335 -22699 14369
+paint psubdiffcont
+box values -22660 14335 -22626 14369
+paint psubdiffcont
+box values -22587 14335 -22553 14369
+paint psubdiffcont
+box values -22514 14335 -22480 14369
+paint psubdiffcont
+box values -22441 14335 -22407 14369
+paint psubdiffcont
+box values -22368 14335 -22334 14369
+paint psubdiffcont
+box values -22295 14335 -22261 14369
+paint psubdiffcont
+box values -22222 14335 -22188 14369
+paint psubdiffcont
+box values -22149 14335 -22115 14369
+paint psubdiffcont
+box values -22076 14335 -22042 14369
+paint psubdiffcont
+box values -22003 14335 -21969 14369
+paint psubdiffcont
+box values -21930 14335 -21896 14369
+paint psubdiffcont
+box values -21856 14335 -21822 14369
+paint psubdiffcont
+box values -21783 14335 -21749 14369
+paint psubdiffcont
+box values -21710 14335 -21676 14369
+paint psubdiffcont
+box values -21637 14335 -21603 14369
+paint psubdiffcont
+box values -21564 14335 -21530 14369
+paint psubdiffcont
+box values -21491 14335 -21457 14369
+paint psubdiffcont
+box values -21418 14335 -21384 14369
+paint psubdiffcont
+box values -21345 14335 -21311 14369
+paint psubdiffcont
+box values -21272 14335 -21238 14369
+paint psubdiffcont
+box values -21199 14335 -21165 14369
+paint psubdiffcont
+box values -21126 14335 -21092 14369
+paint psubdiffcont
+box values -21053 14335 -21019 14369
+paint psubdiffcont
+box values -20980 14335 -20946 14369
+paint psubdiffcont
+box values -20907 14335 -20873 14369
+paint psubdiffcont
+box values -20834 14335 -20800 14369
+paint psubdiffcont
+box values -20761 14335 -20727 14369
+paint psubdiffcont
+box values -20688 14335 -20654 14369
+paint psubdiffcont
+box values -20615 14335 -20581 14369
+paint psubdiffcont
+box values -20542 14335 -20508 14369
+paint psubdiffcont
+box values -20469 14335 -20435 14369
+paint psubdiffcont
+box values -20396 14335 -20362 14369
+paint psubdiffcont
+box values -20323 14335 -20289 14369
+paint psubdiffcont
+box values -20250 14335 -20216 14369
+paint psubdiffcont
+box values -20177 14335 -20143 14369
+paint psubdiffcont
+box values -20103 14335 -20069 14369
+paint psubdiffcont
+box values -20030 14335 -19996 14369
+paint psubdiffcont
+box values -19957 14335 -19923 14369
+paint psubdiffcont
+box values -19884 14335 -19850 14369
+paint psubdiffcont
+box values -19811 14335 -19777 14369
+paint psubdiffcont
+box values -19738 14335 -19704 14369
+paint psubdiffcont
+box values -19665 14335 -19631 14369
+paint psubdiffcont
+box values -19592 14335 -19558 14369
+paint psubdiffcont
+box values -19519 14335 -19485 14369
+paint psubdiffcont
+box values -19446 14335 -19412 14369
+paint psubdiffcont
+box values -19373 14335 -19339 14369
+paint psubdiffcont
+box values -19300 14335 -19266 14369
+paint psubdiffcont
+box values -19227 14335 -19193 14369
+paint psubdiffcont
+box values -19154 14335 -19120 14369
+paint psubdiffcont
+box values -19081 14335 -19047 14369
+paint psubdiffcont
+box values -19008 14335 -18974 14369
+paint psubdiffcont
+box values -18935 14335 -18901 14369
+paint psubdiffcont
+box values -18862 14335 -18828 14369
+paint psubdiffcont
+box values -18789 14335 -18755 14369
+paint psubdiffcont
+box values -18716 14335 -18682 14369
+paint psubdiffcont
+box values -18643 14335 -18609 14369
+paint psubdiffcont
+box values -18570 14335 -18536 14369
+paint psubdiffcont
+box values -18497 14335 -18463 14369
+paint psubdiffcont
+box values -18424 14335 -18390 14369
+paint psubdiffcont
+box values -18350 14335 -18316 14369
+paint psubdiffcont
+box values -18277 14335 -18243 14369
+paint psubdiffcont
+box values -18204 14335 -18170 14369
+paint psubdiffcont
+box values -18131 14335 -18097 14369
+paint psubdiffcont
+box values -18058 14335 -18024 14369
+paint psubdiffcont
+box values -17985 14335 -17951 14369
+paint psubdiffcont
+box values -17912 14335 -17878 14369
+paint psubdiffcont
+box values -17839 14335 -17805 14369
+paint psubdiffcont
+box values -17766 14335 -17732 14369
+paint psubdiffcont
+box values -17693 14335 -17659 14369
+paint psubdiffcont
+box values -17620 14335 -17586 14369
+paint psubdiffcont
+box values -17547 14335 -17513 14369
+paint psubdiffcont
+box values -17474 14335 -17440 14369
+paint psubdiffcont
+box values -17401 14335 -17367 14369
+paint psubdiffcont
+box values -17328 14335 -17294 14369
+paint psubdiffcont
+box values -17255 14335 -17221 14369
+paint psubdiffcont
+box values -17182 14335 -17148 14369
+paint psubdiffcont
+box values -17109 14335 -17075 14369
+paint psubdiffcont
+box values -17036 14335 -17002 14369
+paint psubdiffcont
+box values -16963 14335 -16929 14369
+paint psubdiffcont
+box values -16890 14335 -16856 14369
+paint psubdiffcont
+box values -16817 14335 -16783 14369
+paint psubdiffcont
+box values -16744 14335 -16710 14369
+paint psubdiffcont
+box values -16671 14335 -16637 14369
+paint psubdiffcont
+box values -16597 14335 -16563 14369
+paint psubdiffcont
+box values -16524 14335 -16490 14369
+paint psubdiffcont
+box values -16451 14335 -16417 14369
+paint psubdiffcont
+box values -16378 14335 -16344 14369
+paint psubdiffcont
+box values -16305 14335 -16271 14369
+paint psubdiffcont
+box values -16232 14335 -16198 14369
+paint psubdiffcont
+box values -16159 14335 -16125 14369
+paint psubdiffcont
+box values -16086 14335 -16052 14369
+paint psubdiffcont
+box values -16013 14335 -15979 14369
+paint psubdiffcont
+box values -15940 14335 -15906 14369
+paint psubdiffcont
+box values -15867 14335 -15833 14369
+paint psubdiffcont
+box values -15794 14335 -15760 14369
+paint psubdiffcont
+box values -15721 14335 -15687 14369
+paint psubdiffcont
+box values -15648 14335 -15614 14369
+paint psubdiffcont
+box values -15575 14335 -15541 14369
+paint psubdiffcont
+box values -15502 14335 -15468 14369
+paint psubdiffcont
+box values -15429 14335 -15395 14369
+paint psubdiffcont
+box values -15356 14335 -15322 14369
+paint psubdiffcont
+box values -15283 14335 -15249 14369
+paint psubdiffcont
+box values -15210 14335 -15176 14369
+paint psubdiffcont
+box values -15137 14335 -15103 14369
+paint psubdiffcont
+box values -15064 14335 -15030 14369
+paint psubdiffcont
+box values -14991 14335 -14957 14369
+paint psubdiffcont
+box values -14918 14335 -14884 14369
+paint psubdiffcont
+box values -14844 14335 -14810 14369
+paint psubdiffcont
+box values -14771 14335 -14737 14369
+paint psubdiffcont
+box values -14698 14335 -14664 14369
+paint psubdiffcont
+box values -14625 14335 -14591 14369
+paint psubdiffcont
+box values -14552 14335 -14518 14369
+paint psubdiffcont
+box values -14479 14335 -14445 14369
+paint psubdiffcont
+box values -14406 14335 -14372 14369
+paint psubdiffcont
+box values -14333 14335 -14299 14369
+paint psubdiffcont
+box values -14260 14335 -14226 14369
+paint psubdiffcont
+box values -14187 14335 -14153 14369
+paint psubdiffcont
+box values -14114 14335 -14080 14369
+paint psubdiffcont
+box values -14041 14335 -14007 14369
+paint psubdiffcont
+box values -13968 14335 -13934 14369
+paint psubdiffcont
+box values -13895 14335 -13861 14369
+paint psubdiffcont
+box values -13822 14335 -13788 14369
+paint psubdiffcont
+box values -13749 14335 -13715 14369
+paint psubdiffcont
+box values -13676 14335 -13642 14369
+paint psubdiffcont
+box values -13603 14335 -13569 14369
+paint psubdiffcont
+box values -13530 14335 -13496 14369
+paint psubdiffcont
+box values -13457 14335 -13423 14369
+paint psubdiffcont
+box values -13384 14335 -13350 14369
+paint psubdiffcont
+box values -13311 14335 -13277 14369
+paint psubdiffcont
+box values -13238 14335 -13204 14369
+paint psubdiffcont
+box values -13165 14335 -13131 14369
+paint psubdiffcont
+box values -13091 14335 -13057 14369
+paint psubdiffcont
+box values -13018 14335 -12984 14369
+paint psubdiffcont
+box values -12945 14335 -12911 14369
+paint psubdiffcont
+box values -12872 14335 -12838 14369
+paint psubdiffcont
+box values -12799 14335 -12765 14369
+paint psubdiffcont
+box values -12726 14335 -12692 14369
+paint psubdiffcont
+box values -12653 14335 -12619 14369
+paint psubdiffcont
+box values -12580 14335 -12546 14369
+paint psubdiffcont
+box values -12507 14335 -12473 14369
+paint psubdiffcont
+box values -12434 14335 -12400 14369
+paint psubdiffcont
+box values -12361 14335 -12327 14369
+paint psubdiffcont
+box values -12288 14335 -12254 14369
+paint psubdiffcont
+box values -12215 14335 -12181 14369
+paint psubdiffcont
+box values -12142 14335 -12108 14369
+paint psubdiffcont
+box values -12069 14335 -12035 14369
+paint psubdiffcont
+box values -11996 14335 -11962 14369
+paint psubdiffcont
+box values -11923 14335 -11889 14369
+paint psubdiffcont
+box values -11850 14335 -11816 14369
+paint psubdiffcont
+box values -11777 14335 -11743 14369
+paint psubdiffcont
+box values -11704 14335 -11670 14369
+paint psubdiffcont
+box values -11631 14335 -11597 14369
+paint psubdiffcont
+box values -11558 14335 -11524 14369
+paint psubdiffcont
+box values -11485 14335 -11451 14369
+paint psubdiffcont
+box values -11412 14335 -11378 14369
+paint psubdiffcont
+box values -11338 14335 -11304 14369
+paint psubdiffcont
+box values -11265 14335 -11231 14369
+paint psubdiffcont
+box values -11192 14335 -11158 14369
+paint psubdiffcont
+box values -11119 14335 -11085 14369
+paint psubdiffcont
+box values -11046 14335 -11012 14369
+paint psubdiffcont
+box values -10973 14335 -10939 14369
+paint psubdiffcont
+box values -10900 14335 -10866 14369
+paint psubdiffcont
+box values -10827 14335 -10793 14369
+paint psubdiffcont
+box values -10754 14335 -10720 14369
+paint psubdiffcont
+box values -10681 14335 -10647 14369
+paint psubdiffcont
+box values -10608 14335 -10574 14369
+paint psubdiffcont
+box values -10535 14335 -10501 14369
+paint psubdiffcont
+box values -10462 14335 -10428 14369
+paint psubdiffcont
+box values -10389 14335 -10355 14369
+paint psubdiffcont
+box values -10316 14335 -10282 14369
+paint psubdiffcont
+box values -10243 14335 -10209 14369
+paint psubdiffcont
+box values -10170 14335 -10136 14369
+paint psubdiffcont
+box values -10097 14335 -10063 14369
+paint psubdiffcont
+box values -10024 14335 -9990 14369
+paint psubdiffcont
+box values -9951 14335 -9917 14369
+paint psubdiffcont
+box values -9878 14335 -9844 14369
+paint psubdiffcont
+box values -9805 14335 -9771 14369
+paint psubdiffcont
+box values -9732 14335 -9698 14369
+paint psubdiffcont
+box values -9659 14335 -9625 14369
+paint psubdiffcont
+box values -9585 14335 -9551 14369
+paint psubdiffcont
+box values -9512 14335 -9478 14369
+paint psubdiffcont
+box values -9439 14335 -9405 14369
+paint psubdiffcont
+box values -9366 14335 -9332 14369
+paint psubdiffcont
+box values -9293 14335 -9259 14369
+paint psubdiffcont
+box values -9220 14335 -9186 14369
+paint psubdiffcont
+box values -9147 14335 -9113 14369
+paint psubdiffcont
+box values -9074 14335 -9040 14369
+paint psubdiffcont
+box values -9001 14335 -8967 14369
+paint psubdiffcont
+box values -8928 14335 -8894 14369
+paint psubdiffcont
+box values -8855 14335 -8821 14369
+paint psubdiffcont
+box values -8782 14335 -8748 14369
+paint psubdiffcont
+box values -8709 14335 -8675 14369
+paint psubdiffcont
+box values -8636 14335 -8602 14369
+paint psubdiffcont
+box values -8563 14335 -8529 14369
+paint psubdiffcont
+box values -8490 14335 -8456 14369
+paint psubdiffcont
+box values -8417 14335 -8383 14369
+paint psubdiffcont
+box values -8344 14335 -8310 14369
+paint psubdiffcont
+box values -8271 14335 -8237 14369
+paint psubdiffcont
+box values -8198 14335 -8164 14369
+paint psubdiffcont
+box values -8125 14335 -8091 14369
+paint psubdiffcont
+box values -8052 14335 -8018 14369
+paint psubdiffcont
+box values -7979 14335 -7945 14369
+paint psubdiffcont
+box values -7906 14335 -7872 14369
+paint psubdiffcont
+box values -7832 14335 -7798 14369
+paint psubdiffcont
+box values -7759 14335 -7725 14369
+paint psubdiffcont
+box values -7686 14335 -7652 14369
+paint psubdiffcont
+box values -7613 14335 -7579 14369
+paint psubdiffcont
+box values -7540 14335 -7506 14369
+paint psubdiffcont
+box values -7467 14335 -7433 14369
+paint psubdiffcont
+box values -7394 14335 -7360 14369
+paint psubdiffcont
+box values -7321 14335 -7287 14369
+paint psubdiffcont
+box values -7248 14335 -7214 14369
+paint psubdiffcont
+box values -7175 14335 -7141 14369
+paint psubdiffcont
+box values -7102 14335 -7068 14369
+paint psubdiffcont
+box values -7029 14335 -6995 14369
+paint psubdiffcont
+box values -6956 14335 -6922 14369
+paint psubdiffcont
+box values -6883 14335 -6849 14369
+paint psubdiffcont
+box values -6810 14335 -6776 14369
+paint psubdiffcont
+box values -6737 14335 -6703 14369
+paint psubdiffcont
+box values -6664 14335 -6630 14369
+paint psubdiffcont
+box values -6591 14335 -6557 14369
+paint psubdiffcont
+box values -6518 14335 -6484 14369
+paint psubdiffcont
+box values -6445 14335 -6411 14369
+paint psubdiffcont
+box values -6372 14335 -6338 14369
+paint psubdiffcont
+box values -6299 14335 -6265 14369
+paint psubdiffcont
+box values -6226 14335 -6192 14369
+paint psubdiffcont
+box values -6153 14335 -6119 14369
+paint psubdiffcont
+box values -6079 14335 -6045 14369
+paint psubdiffcont
+box values -6006 14335 -5972 14369
+paint psubdiffcont
+box values -5933 14335 -5899 14369
+paint psubdiffcont
+box values -5860 14335 -5826 14369
+paint psubdiffcont
+box values -5787 14335 -5753 14369
+paint psubdiffcont
+box values -5714 14335 -5680 14369
+paint psubdiffcont
+box values -5641 14335 -5607 14369
+paint psubdiffcont
+box values -5568 14335 -5534 14369
+paint psubdiffcont
+box values -5495 14335 -5461 14369
+paint psubdiffcont
+box values -5422 14335 -5388 14369
+paint psubdiffcont
+box values -5349 14335 -5315 14369
+paint psubdiffcont
+box values -5276 14335 -5242 14369
+paint psubdiffcont
+box values -5203 14335 -5169 14369
+paint psubdiffcont
+box values -5130 14335 -5096 14369
+paint psubdiffcont
+box values -5057 14335 -5023 14369
+paint psubdiffcont
+box values -4984 14335 -4950 14369
+paint psubdiffcont
+box values -4911 14335 -4877 14369
+paint psubdiffcont
+box values -4838 14335 -4804 14369
+paint psubdiffcont
+box values -4765 14335 -4731 14369
+paint psubdiffcont
+box values -4692 14335 -4658 14369
+paint psubdiffcont
+box values -4619 14335 -4585 14369
+paint psubdiffcont
+box values -4546 14335 -4512 14369
+paint psubdiffcont
+box values -4473 14335 -4439 14369
+paint psubdiffcont
+box values -4400 14335 -4366 14369
+paint psubdiffcont
+box values -4326 14335 -4292 14369
+paint psubdiffcont
+box values -4253 14335 -4219 14369
+paint psubdiffcont
+box values -4180 14335 -4146 14369
+paint psubdiffcont
+box values -4107 14335 -4073 14369
+paint psubdiffcont
+box values -4034 14335 -4000 14369
+paint psubdiffcont
+box values -3961 14335 -3927 14369
+paint psubdiffcont
+box values -3888 14335 -3854 14369
+paint psubdiffcont
+box values -3815 14335 -3781 14369
+paint psubdiffcont
+box values -3742 14335 -3708 14369
+paint psubdiffcont
+box values -3669 14335 -3635 14369
+paint psubdiffcont
+box values -3596 14335 -3562 14369
+paint psubdiffcont
+box values -3523 14335 -3489 14369
+paint psubdiffcont
+box values -3450 14335 -3416 14369
+paint psubdiffcont
+box values -3377 14335 -3343 14369
+paint psubdiffcont
+box values -3304 14335 -3270 14369
+paint psubdiffcont
+box values -3231 14335 -3197 14369
+paint psubdiffcont
+box values -3158 14335 -3124 14369
+paint psubdiffcont
+box values -3085 14335 -3051 14369
+paint psubdiffcont
+box values -3012 14335 -2978 14369
+paint psubdiffcont
+box values -2939 14335 -2905 14369
+paint psubdiffcont
+box values -2866 14335 -2832 14369
+paint psubdiffcont
+box values -2793 14335 -2759 14369
+paint psubdiffcont
+box values -2720 14335 -2686 14369
+paint psubdiffcont
+box values -2647 14335 -2613 14369
+paint psubdiffcont
+box values -2573 14335 -2539 14369
+paint psubdiffcont
+box values -2500 14335 -2466 14369
+paint psubdiffcont
+box values -2427 14335 -2393 14369
+paint psubdiffcont
+box values -2354 14335 -2320 14369
+paint psubdiffcont
+box values -2281 14335 -2247 14369
+paint psubdiffcont
+box values -2208 14335 -2174 14369
+paint psubdiffcont
+box values -2135 14335 -2101 14369
+paint psubdiffcont
+box values -2062 14335 -2028 14369
+paint psubdiffcont
+box values -1989 14335 -1955 14369
+paint psubdiffcont
+box values -1916 14335 -1882 14369
+paint psubdiffcont
+box values -1843 14335 -1809 14369
+paint psubdiffcont
+box values -1770 14335 -1736 14369
+paint psubdiffcont
+box values -1697 14335 -1663 14369
+paint psubdiffcont
+box values -1624 14335 -1590 14369
+paint psubdiffcont
+box values -1551 14335 -1517 14369
+paint psubdiffcont
+box values -1478 14335 -1444 14369
+paint psubdiffcont
+box values -1405 14335 -1371 14369
+paint psubdiffcont
+box values -1332 14335 -1298 14369
+paint psubdiffcont
+box values -1259 14335 -1225 14369
+paint psubdiffcont
+box values -1186 14335 -1152 14369
+paint psubdiffcont
+box values -1113 14335 -1079 14369
+paint psubdiffcont
+box values -1040 14335 -1006 14369
+paint psubdiffcont
+box values -967 14335 -933 14369
+paint psubdiffcont
+box values -894 14335 -860 14369
+paint psubdiffcont
+box values -820 14335 -786 14369
+paint psubdiffcont
+box values -747 14335 -713 14369
+paint psubdiffcont
+box values -674 14335 -640 14369
+paint psubdiffcont
+box values -601 14335 -567 14369
+paint psubdiffcont
+box values -528 14335 -494 14369
+paint psubdiffcont
+box values -455 14335 -421 14369
+paint psubdiffcont
+box values -382 14335 -348 14369
+paint psubdiffcont
+box values -309 14335 -275 14369
+paint psubdiffcont
+box values -236 14335 -202 14369
+paint psubdiffcont
+box values -163 14335 -129 14369
+paint psubdiffcont
+box values -90 14335 -56 14369
+paint psubdiffcont
+box values -17 14335 17 14369
+paint psubdiffcont
+box values 56 14335 90 14369
+paint psubdiffcont
+box values 129 14335 163 14369
+paint psubdiffcont
+box values 202 14335 236 14369
+paint psubdiffcont
+box values 275 14335 309 14369
+paint psubdiffcont
+box values 348 14335 382 14369
+paint psubdiffcont
+box values 421 14335 455 14369
+paint psubdiffcont
+box values 494 14335 528 14369
+paint psubdiffcont
+box values 567 14335 601 14369
+paint psubdiffcont
+box values 640 14335 674 14369
+paint psubdiffcont
+box values 713 14335 747 14369
+paint psubdiffcont
+box values 786 14335 820 14369
+paint psubdiffcont
+box values 860 14335 894 14369
+paint psubdiffcont
+box values 933 14335 967 14369
+paint psubdiffcont
+box values 1006 14335 1040 14369
+paint psubdiffcont
+box values 1079 14335 1113 14369
+paint psubdiffcont
+box values 1152 14335 1186 14369
+paint psubdiffcont
+box values 1225 14335 1259 14369
+paint psubdiffcont
+box values 1298 14335 1332 14369
+paint psubdiffcont
+box values 1371 14335 1405 14369
+paint psubdiffcont
+box values 1444 14335 1478 14369
+paint psubdiffcont
+box values 1517 14335 1551 14369
+paint psubdiffcont
+box values 1590 14335 1624 14369
+paint psubdiffcont
+box values 1663 14335 1697 14369
+paint psubdiffcont
+box values 1736 14335 1770 14369
+paint psubdiffcont
+box values 1809 14335 1843 14369
+paint psubdiffcont
+box values 1882 14335 1916 14369
+paint psubdiffcont
+box values 1955 14335 1989 14369
+paint psubdiffcont
+box values 2028 14335 2062 14369
+paint psubdiffcont
+box values 2101 14335 2135 14369
+paint psubdiffcont
+box values 2174 14335 2208 14369
+paint psubdiffcont
+box values 2247 14335 2281 14369
+paint psubdiffcont
+box values 2320 14335 2354 14369
+paint psubdiffcont
+box values 2393 14335 2427 14369
+paint psubdiffcont
+box values 2466 14335 2500 14369
+paint psubdiffcont
+box values 2539 14335 2573 14369
+paint psubdiffcont
+box values 2613 14335 2647 14369
+paint psubdiffcont
+box values 2686 14335 2720 14369
+paint psubdiffcont
+box values 2759 14335 2793 14369
+paint psubdiffcont
+box values 2832 14335 2866 14369
+paint psubdiffcont
+box values 2905 14335 2939 14369
+paint psubdiffcont
+box values 2978 14335 3012 14369
+paint psubdiffcont
+box values 3051 14335 3085 14369
+paint psubdiffcont
+box values 3124 14335 3158 14369
+paint psubdiffcont
+box values 3197 14335 3231 14369
+paint psubdiffcont
+box values 3270 14335 3304 14369
+paint psubdiffcont
+box values 3343 14335 3377 14369
+paint psubdiffcont
+box values 3416 14335 3450 14369
+paint psubdiffcont
+box values 3489 14335 3523 14369
+paint psubdiffcont
+box values 3562 14335 3596 14369
+paint psubdiffcont
+box values 3635 14335 3669 14369
+paint psubdiffcont
+box values 3708 14335 3742 14369
+paint psubdiffcont
+box values 3781 14335 3815 14369
+paint psubdiffcont
+box values 3854 14335 3888 14369
+paint psubdiffcont
+box values 3927 14335 3961 14369
+paint psubdiffcont
+box values 4000 14335 4034 14369
+paint psubdiffcont
+box values 4073 14335 4107 14369
+paint psubdiffcont
+box values 4146 14335 4180 14369
+paint psubdiffcont
+box values 4219 14335 4253 14369
+paint psubdiffcont
+box values 4292 14335 4326 14369
+paint psubdiffcont
+box values 4366 14335 4400 14369
+paint psubdiffcont
+box values 4439 14335 4473 14369
+paint psubdiffcont
+box values 4512 14335 4546 14369
+paint psubdiffcont
+box values 4585 14335 4619 14369
+paint psubdiffcont
+box values 4658 14335 4692 14369
+paint psubdiffcont
+box values 4731 14335 4765 14369
+paint psubdiffcont
+box values 4804 14335 4838 14369
+paint psubdiffcont
+box values 4877 14335 4911 14369
+paint psubdiffcont
+box values 4950 14335 4984 14369
+paint psubdiffcont
+box values 5023 14335 5057 14369
+paint psubdiffcont
+box values 5096 14335 5130 14369
+paint psubdiffcont
+box values 5169 14335 5203 14369
+paint psubdiffcont
+box values 5242 14335 5276 14369
+paint psubdiffcont
+box values 5315 14335 5349 14369
+paint psubdiffcont
+box values 5388 14335 5422 14369
+paint psubdiffcont
+box values 5461 14335 5495 14369
+paint psubdiffcont
+box values 5534 14335 5568 14369
+paint psubdiffcont
+box values 5607 14335 5641 14369
+paint psubdiffcont
+box values 5680 14335 5714 14369
+paint psubdiffcont
+box values 5753 14335 5787 14369
+paint psubdiffcont
+box values 5826 14335 5860 14369
+paint psubdiffcont
+box values 5899 14335 5933 14369
+paint psubdiffcont
+box values 5972 14335 6006 14369
+paint psubdiffcont
+box values 6045 14335 6079 14369
+paint psubdiffcont
+box values 6119 14335 6153 14369
+paint psubdiffcont
+box values 6192 14335 6226 14369
+paint psubdiffcont
+box values 6265 14335 6299 14369
+paint psubdiffcont
+box values 6338 14335 6372 14369
+paint psubdiffcont
+box values 6411 14335 6445 14369
+paint psubdiffcont
+box values 6484 14335 6518 14369
+paint psubdiffcont
+box values 6557 14335 6591 14369
+paint psubdiffcont
+box values 6630 14335 6664 14369
+paint psubdiffcont
+box values 6703 14335 6737 14369
+paint psubdiffcont
+box values 6776 14335 6810 14369
+paint psubdiffcont
+box values 6849 14335 6883 14369
+paint psubdiffcont
+box values 6922 14335 6956 14369
+paint psubdiffcont
+box values 6995 14335 7029 14369
+paint psubdiffcont
+box values 7068 14335 7102 14369
+paint psubdiffcont
+box values 7141 14335 7175 14369
+paint psubdiffcont
+box values 7214 14335 7248 14369
+paint psubdiffcont
+box values 7287 14335 7321 14369
+paint psubdiffcont
+box values 7360 14335 7394 14369
+paint psubdiffcont
+box values 7433 14335 7467 14369
+paint psubdiffcont
+box values 7506 14335 7540 14369
+paint psubdiffcont
+box values 7579 14335 7613 14369
+paint psubdiffcont
+box values 7652 14335 7686 14369
+paint psubdiffcont
+box values 7725 14335 7759 14369
+paint psubdiffcont
+box values 7798 14335 7832 14369
+paint psubdiffcont
+box values 7872 14335 7906 14369
+paint psubdiffcont
+box values 7945 14335 7979 14369
+paint psubdiffcont
+box values 8018 14335 8052 14369
+paint psubdiffcont
+box values 8091 14335 8125 14369
+paint psubdiffcont
+box values 8164 14335 8198 14369
+paint psubdiffcont
+box values 8237 14335 8271 14369
+paint psubdiffcont
+box values 8310 14335 8344 14369
+paint psubdiffcont
+box values 8383 14335 8417 14369
+paint psubdiffcont
+box values 8456 14335 8490 14369
+paint psubdiffcont
+box values 8529 14335 8563 14369
+paint psubdiffcont
+box values 8602 14335 8636 14369
+paint psubdiffcont
+box values 8675 14335 8709 14369
+paint psubdiffcont
+box values 8748 14335 8782 14369
+paint psubdiffcont
+box values 8821 14335 8855 14369
+paint psubdiffcont
+box values 8894 14335 8928 14369
+paint psubdiffcont
+box values 8967 14335 9001 14369
+paint psubdiffcont
+box values 9040 14335 9074 14369
+paint psubdiffcont
+box values 9113 14335 9147 14369
+paint psubdiffcont
+box values 9186 14335 9220 14369
+paint psubdiffcont
+box values 9259 14335 9293 14369
+paint psubdiffcont
+box values 9332 14335 9366 14369
+paint psubdiffcont
+box values 9405 14335 9439 14369
+paint psubdiffcont
+box values 9478 14335 9512 14369
+paint psubdiffcont
+box values 9551 14335 9585 14369
+paint psubdiffcont
+box values 9625 14335 9659 14369
+paint psubdiffcont
+box values 9698 14335 9732 14369
+paint psubdiffcont
+box values 9771 14335 9805 14369
+paint psubdiffcont
+box values 9844 14335 9878 14369
+paint psubdiffcont
+box values 9917 14335 9951 14369
+paint psubdiffcont
+box values 9990 14335 10024 14369
+paint psubdiffcont
+box values 10063 14335 10097 14369
+paint psubdiffcont
+box values 10136 14335 10170 14369
+paint psubdiffcont
+box values 10209 14335 10243 14369
+paint psubdiffcont
+box values 10282 14335 10316 14369
+paint psubdiffcont
+box values 10355 14335 10389 14369
+paint psubdiffcont
+box values 10428 14335 10462 14369
+paint psubdiffcont
+box values 10501 14335 10535 14369
+paint psubdiffcont
+box values 10574 14335 10608 14369
+paint psubdiffcont
+box values 10647 14335 10681 14369
+paint psubdiffcont
+box values 10720 14335 10754 14369
+paint psubdiffcont
+box values 10793 14335 10827 14369
+paint psubdiffcont
+box values 10866 14335 10900 14369
+paint psubdiffcont
+box values 10939 14335 10973 14369
+paint psubdiffcont
+box values 11012 14335 11046 14369
+paint psubdiffcont
+box values 11085 14335 11119 14369
+paint psubdiffcont
+box values 11158 14335 11192 14369
+paint psubdiffcont
+box values 11231 14335 11265 14369
+paint psubdiffcont
+box values 11304 14335 11338 14369
+paint psubdiffcont
+box values 11378 14335 11412 14369
+paint psubdiffcont
+box values 11451 14335 11485 14369
+paint psubdiffcont
+box values 11524 14335 11558 14369
+paint psubdiffcont
+box values 11597 14335 11631 14369
+paint psubdiffcont
+box values 11670 14335 11704 14369
+paint psubdiffcont
+box values 11743 14335 11777 14369
+paint psubdiffcont
+box values 11816 14335 11850 14369
+paint psubdiffcont
+box values 11889 14335 11923 14369
+paint psubdiffcont
+box values 11962 14335 11996 14369
+paint psubdiffcont
+box values 12035 14335 12069 14369
+paint psubdiffcont
+box values 12108 14335 12142 14369
+paint psubdiffcont
+box values 12181 14335 12215 14369
+paint psubdiffcont
+box values 12254 14335 12288 14369
+paint psubdiffcont
+box values 12327 14335 12361 14369
+paint psubdiffcont
+box values 12400 14335 12434 14369
+paint psubdiffcont
+box values 12473 14335 12507 14369
+paint psubdiffcont
+box values 12546 14335 12580 14369
+paint psubdiffcont
+box values 12619 14335 12653 14369
+paint psubdiffcont
+box values 12692 14335 12726 14369
+paint psubdiffcont
+box values 12765 14335 12799 14369
+paint psubdiffcont
+box values 12838 14335 12872 14369
+paint psubdiffcont
+box values 12911 14335 12945 14369
+paint psubdiffcont
+box values 12984 14335 13018 14369
+paint psubdiffcont
+box values 13057 14335 13091 14369
+paint psubdiffcont
+box values 13131 14335 13165 14369
+paint psubdiffcont
+box values 13204 14335 13238 14369
+paint psubdiffcont
+box values 13277 14335 13311 14369
+paint psubdiffcont
+box values 13350 14335 13384 14369
+paint psubdiffcont
+box values 13423 14335 13457 14369
+paint psubdiffcont
+box values 13496 14335 13530 14369
+paint psubdiffcont
+box values 13569 14335 13603 14369
+paint psubdiffcont
+box values 13642 14335 13676 14369
+paint psubdiffcont
+box values 13715 14335 13749 14369
+paint psubdiffcont
+box values 13788 14335 13822 14369
+paint psubdiffcont
+box values 13861 14335 13895 14369
+paint psubdiffcont
+box values 13934 14335 13968 14369
+paint psubdiffcont
+box values 14007 14335 14041 14369
+paint psubdiffcont
+box values 14080 14335 14114 14369
+paint psubdiffcont
+box values 14153 14335 14187 14369
+paint psubdiffcont
+box values 14226 14335 14260 14369
+paint psubdiffcont
+box values 14299 14335 14333 14369
+paint psubdiffcont
+box values 14372 14335 14406 14369
+paint psubdiffcont
+box values 14445 14335 14479 14369
+paint psubdiffcont
+box values 14518 14335 14552 14369
+paint psubdiffcont
+box values 14591 14335 14625 14369
+paint psubdiffcont
+box values 14664 14335 14698 14369
+paint psubdiffcont
+box values 14737 14335 14771 14369
+paint psubdiffcont
+box values 14810 14335 14844 14369
+paint psubdiffcont
+box values 14884 14335 14918 14369
+paint psubdiffcont
+box values 14957 14335 14991 14369
+paint psubdiffcont
+box values 15030 14335 15064 14369
+paint psubdiffcont
+box values 15103 14335 15137 14369
+paint psubdiffcont
+box values 15176 14335 15210 14369
+paint psubdiffcont
+box values 15249 14335 15283 14369
+paint psubdiffcont
+box values 15322 14335 15356 14369
+paint psubdiffcont
+box values 15395 14335 15429 14369
+paint psubdiffcont
+box values 15468 14335 15502 14369
+paint psubdiffcont
+box values 15541 14335 15575 14369
+paint psubdiffcont
+box values 15614 14335 15648 14369
+paint psubdiffcont
+box values 15687 14335 15721 14369
+paint psubdiffcont
+box values 15760 14335 15794 14369
+paint psubdiffcont
+box values 15833 14335 15867 14369
+paint psubdiffcont
+box values 15906 14335 15940 14369
+paint psubdiffcont
+box values 15979 14335 16013 14369
+paint psubdiffcont
+box values 16052 14335 16086 14369
+paint psubdiffcont
+box values 16125 14335 16159 14369
+paint psubdiffcont
+box values 16198 14335 16232 14369
+paint psubdiffcont
+box values 16271 14335 16305 14369
+paint psubdiffcont
+box values 16344 14335 16378 14369
+paint psubdiffcont
+box values 16417 14335 16451 14369
+paint psubdiffcont
+box values 16490 14335 16524 14369
+paint psubdiffcont
+box values 16563 14335 16597 14369
+paint psubdiffcont
+box values 16637 14335 16671 14369
+paint psubdiffcont
+box values 16710 14335 16744 14369
+paint psubdiffcont
+box values 16783 14335 16817 14369
+paint psubdiffcont
+box values 16856 14335 16890 14369
+paint psubdiffcont
+box values 16929 14335 16963 14369
+paint psubdiffcont
+box values 17002 14335 17036 14369
+paint psubdiffcont
+box values 17075 14335 17109 14369
+paint psubdiffcont
+box values 17148 14335 17182 14369
+paint psubdiffcont
+box values 17221 14335 17255 14369
+paint psubdiffcont
+box values 17294 14335 17328 14369
+paint psubdiffcont
+box values 17367 14335 17401 14369
+paint psubdiffcont
+box values 17440 14335 17474 14369
+paint psubdiffcont
+box values 17513 14335 17547 14369
+paint psubdiffcont
+box values 17586 14335 17620 14369
+paint psubdiffcont
+box values 17659 14335 17693 14369
+paint psubdiffcont
+box values 17732 14335 17766 14369
+paint psubdiffcont
+box values 17805 14335 17839 14369
+paint psubdiffcont
+box values 17878 14335 17912 14369
+paint psubdiffcont
+box values 17951 14335 17985 14369
+paint psubdiffcont
+box values 18024 14335 18058 14369
+paint psubdiffcont
+box values 18097 14335 18131 14369
+paint psubdiffcont
+box values 18170 14335 18204 14369
+paint psubdiffcont
+box values 18243 14335 18277 14369
+paint psubdiffcont
+box values 18316 14335 18350 14369
+paint psubdiffcont
+box values 18390 14335 18424 14369
+paint psubdiffcont
+box values 18463 14335 18497 14369
+paint psubdiffcont
+box values 18536 14335 18570 14369
+paint psubdiffcont
+box values 18609 14335 18643 14369
+paint psubdiffcont
+box values 18682 14335 18716 14369
+paint psubdiffcont
+box values 18755 14335 18789 14369
+paint psubdiffcont
+box values 18828 14335 18862 14369
+paint psubdiffcont
+box values 18901 14335 18935 14369
+paint psubdiffcont
+box values 18974 14335 19008 14369
+paint psubdiffcont
+box values 19047 14335 19081 14369
+paint psubdiffcont
+box values 19120 14335 19154 14369
+paint psubdiffcont
+box values 19193 14335 19227 14369
+paint psubdiffcont
+box values 19266 14335 19300 14369
+paint psubdiffcont
+box values 19339 14335 19373 14369
+paint psubdiffcont
+box values 19412 14335 19446 14369
+paint psubdiffcont
+box values 19485 14335 19519 14369
+paint psubdiffcont
+box values 19558 14335 19592 14369
+paint psubdiffcont
+box values 19631 14335 19665 14369
+paint psubdiffcont
+box values 19704 14335 19738 14369
+paint psubdiffcont
+box values 19777 14335 19811 14369
+paint psubdiffcont
+box values 19850 14335 19884 14369
+paint psubdiffcont
+box values 19923 14335 19957 14369
+paint psubdiffcont
+box values 19996 14335 20030 14369
+paint psubdiffcont
+box values 20069 14335 20103 14369
+paint psubdiffcont
+box values 20143 14335 20177 14369
+paint psubdiffcont
+box values 20216 14335 20250 14369
+paint psubdiffcont
+box values 20289 14335 20323 14369
+paint psubdiffcont
+box values 20362 14335 20396 14369
+paint psubdiffcont
+box values 20435 14335 20469 14369
+paint psubdiffcont
+box values 20508 14335 20542 14369
+paint psubdiffcont
+box values 20581 14335 20615 14369
+paint psubdiffcont
+box values 20654 14335 20688 14369
+paint psubdiffcont
+box values 20727 14335 20761 14369
+paint psubdiffcont
+box values 20800 14335 20834 14369
+paint psubdiffcont
+box values 20873 14335 20907 14369
+paint psubdiffcont
+box values 20946 14335 20980 14369
+paint psubdiffcont
+box values 21019 14335 21053 14369
+paint psubdiffcont
+box values 21092 14335 21126 14369
+paint psubdiffcont
+box values 21165 14335 21199 14369
+paint psubdiffcont
+box values 21238 14335 21272 14369
+paint psubdiffcont
+box values 21311 14335 21345 14369
+paint psubdiffcont
+box values 21384 14335 21418 14369
+paint psubdiffcont
+box values 21457 14335 21491 14369
+paint psubdiffcont
+box values 21530 14335 21564 14369
+paint psubdiffcont
+box values 21603 14335 21637 14369
+paint psubdiffcont
+box values 21676 14335 21710 14369
+paint psubdiffcont
+box values 21749 14335 21783 14369
+paint psubdiffcont
+box values 21822 14335 21856 14369
+paint psubdiffcont
+box values 21896 14335 21930 14369
+paint psubdiffcont
+box values 21969 14335 22003 14369
+paint psubdiffcont
+box values 22042 14335 22076 14369
+paint psubdiffcont
+box values 22115 14335 22149 14369
+paint psubdiffcont
+box values 22188 14335 22222 14369
+paint psubdiffcont
+box values 22261 14335 22295 14369
+paint psubdiffcont
+box values 22334 14335 22368 14369
+paint psubdiffcont
+box values 22407 14335 22441 14369
+paint psubdiffcont
+box values 22480 14335 22514 14369
+paint psubdiffcont
+box values 22553 14335 22587 14369
+paint psubdiffcont
+box values 22626 14335 22660 14369
+paint psubdiffcont
+box values 22699 14335 22733 14369
+paint psubdiffcont
+box values 22772 14335 22806 14369
+paint psubdiffcont
+box values 22845 14335 22879 14369
+paint psubdiffcont
+box values 22918 14335 22952 14369
+paint psubdiffcont
+box values 22991 14335 23025 14369
+paint psubdiffcont
+box values 23064 14335 23098 14369
+paint psubdiffcont
+box values 23137 14335 23171 14369
+paint psubdiffcont
+box values 23210 14335 23244 14369
+paint psubdiffcont
+box values 23283 14335 23317 14369
+paint psubdiffcont
+box values 23356 14335 23390 14369
+paint psubdiffcont
+box values 23429 14335 23463 14369
+paint psubdiffcont
+box values 23502 14335 23536 14369
+paint psubdiffcont
+box values 23575 14335 23609 14369
+paint psubdiffcont
+box values 23649 14335 23683 14369
+paint psubdiffcont
+box values 23722 14335 23756 14369
+paint psubdiffcont
+box values 23795 14335 23829 14369
+paint psubdiffcont
+box values 23868 14335 23902 14369
+paint psubdiffcont
+box values 23941 14335 23975 14369
+paint psubdiffcont
+box values 24014 14335 24048 14369
+paint psubdiffcont
+box values 24087 14335 24121 14369
+paint psubdiffcont
+box values 24160 14335 24194 14369
+paint psubdiffcont
+box values 24233 14335 24267 14369
+paint psubdiffcont
+box values 24306 14335 24340 14369
+paint psubdiffcont
+box values 24379 14335 24413 14369
+paint psubdiffcont
+box values 24452 14335 24486 14369
+paint psubdiffcont
+box values 24525 14335 24559 14369
+paint psubdiffcont
+box values 24598 14335 24632 14369
+paint psubdiffcont
+box values 24671 14335 24705 14369
+paint psubdiffcont
+box values 24744 14335 24778 14369
+paint psubdiffcont
+box values 24817 14335 24851 14369
+paint psubdiffcont
+box values 24890 14335 24924 14369
+paint psubdiffcont
+box values 24963 14335 24997 14369
+paint psubdiffcont
+box values 25036 14335 25070 14369
+paint psubdiffcont
+box values 25109 14335 25143 14369
+paint psubdiffcont
+box values 25182 14335 25216 14369
+paint psubdiffcont
+box values 25255 14335 25289 14369
+paint psubdiffcont
+box values 25328 14335 25362 14369
+paint psubdiffcont
+box values 25402 14335 25436 14369
+paint psubdiffcont
+box values 25475 14335 25509 14369
+paint psubdiffcont
+box values 25548 14335 25582 14369
+paint psubdiffcont
+box values 25621 14335 25655 14369
+paint psubdiffcont
+box values 25694 14335 25728 14369
+paint psubdiffcont
+box values 25767 14335 25801 14369
+paint psubdiffcont
+box values 25840 14335 25874 14369
+paint psubdiffcont
+box values 25913 14335 25947 14369
+paint psubdiffcont
+box values 25986 14335 26020 14369
+paint psubdiffcont
+box values 26059 14335 26093 14369
+paint psubdiffcont
+box values 26132 14335 26166 14369
+paint psubdiffcont
+box values 26205 14335 26239 14369
+paint psubdiffcont
+box values 26278 14335 26312 14369
+paint psubdiffcont
+box values 26351 14335 26385 14369
+paint psubdiffcont
+box values 26424 14335 26458 14369
+paint psubdiffcont
+box values 26497 14335 26531 14369
+paint psubdiffcont
+box values 26570 14335 26604 14369
+paint psubdiffcont
+box values 26643 14335 26677 14369
+paint psubdiffcont
+box values 26716 14335 26750 14369
+paint psubdiffcont
+box values 26789 14335 26823 14369
+paint psubdiffcont
+box values 26862 14335 26896 14369
+paint psubdiffcont
+box values 26935 14335 26969 14369
+paint psubdiffcont
+box values 27008 14335 27042 14369
+paint psubdiffcont
+box values 27081 14335 27115 14369
+paint psubdiffcont
+box values 27155 14335 27189 14369
+paint psubdiffcont
+box values 27228 14335 27262 14369
+paint psubdiffcont
+box values 27301 14335 27335 14369
+paint psubdiffcont
+box values 27374 14335 27408 14369
+paint psubdiffcont
+box values 27447 14335 27481 14369
+paint psubdiffcont
+box values 27520 14335 27554 14369
+paint psubdiffcont
+box values 27593 14335 27627 14369
+paint psubdiffcont
+box values 27666 14335 27700 14369
+paint psubdiffcont
+box values 27739 14335 27773 14369
+paint psubdiffcont
+box values 27812 14335 27846 14369
+paint psubdiffcont
+box values 27885 14335 27919 14369
+paint psubdiffcont
+box values 27958 14335 27992 14369
+paint psubdiffcont
+box values 28031 14335 28065 14369
+paint psubdiffcont
+box values 28104 14335 28138 14369
+paint psubdiffcont
+box values 28177 14335 28211 14369
+paint psubdiffcont
+box values 28250 14335 28284 14369
+paint psubdiffcont
+box values 28323 14335 28357 14369
+paint psubdiffcont
+box values 28396 14335 28430 14369
+paint psubdiffcont
+box values 28469 14335 28503 14369
+paint psubdiffcont
+box values 28542 14335 28576 14369
+paint psubdiffcont
+box values 28615 14335 28649 14369
+paint psubdiffcont
+box values 28688 14335 28722 14369
+paint psubdiffcont
+box values 28761 14335 28795 14369
+paint psubdiffcont
+box values 28834 14335 28868 14369
+paint psubdiffcont
+box values 28908 14335 28942 14369
+paint psubdiffcont
+box values 28981 14335 29015 14369
+paint psubdiffcont
+box values 29054 14335 29088 14369
+paint psubdiffcont
+box values 29127 14335 29161 14369
+paint psubdiffcont
+box values 29200 14335 29234 14369
+paint psubdiffcont
+box values 29273 14335 29307 14369
+paint psubdiffcont
+box values 29346 14335 29380 14369
+paint psubdiffcont
+box values 29419 14335 29453 14369
+paint psubdiffcont
+box values 29492 14335 29526 14369
+paint psubdiffcont
+box values 29565 14335 29599 14369
+paint psubdiffcont
+box values 29638 14335 29672 14369
+paint psubdiffcont
+box values 29711 14335 29745 14369
+paint psubdiffcont
+box values 29784 14335 29818 14369
+paint psubdiffcont
+box values 29857 14335 29891 14369
+paint psubdiffcont
+box values 29930 14335 29964 14369
+paint psubdiffcont
+box values 30003 14335 30037 14369
+paint psubdiffcont
+box values 30076 14335 30110 14369
+paint psubdiffcont
+box values 30149 14335 30183 14369
+paint psubdiffcont
+box values 30222 14335 30256 14369
+paint psubdiffcont
+box values 30295 14335 30329 14369
+paint psubdiffcont
+box values 30368 14335 30402 14369
+paint psubdiffcont
+box values 30441 14335 30475 14369
+paint psubdiffcont
+box values 30514 14335 30548 14369
+paint psubdiffcont
+box values 30587 14335 30621 14369
+paint psubdiffcont
+box values 30661 14335 30695 14369
+paint psubdiffcont
+box values 30734 14335 30768 14369
+paint psubdiffcont
+box values 30807 14335 30841 14369
+paint psubdiffcont
+box values 30880 14335 30914 14369
+paint psubdiffcont
+box values 30953 14335 30987 14369
+paint psubdiffcont
+box values 31026 14335 31060 14369
+paint psubdiffcont
+box values 31099 14335 31133 14369
+paint psubdiffcont
+box values 31172 14335 31206 14369
+paint psubdiffcont
+box values 31245 14335 31279 14369
+paint psubdiffcont
+box values 31318 14335 31352 14369
+paint psubdiffcont
+box values 31391 14335 31425 14369
+paint psubdiffcont
+box values 31464 14335 31498 14369
+paint psubdiffcont
+box values 31537 14335 31571 14369
+paint psubdiffcont
+box values 31610 14335 31644 14369
+paint psubdiffcont
+box values 31683 14335 31717 14369
+paint psubdiffcont
+box values 31756 14335 31790 14369
+paint psubdiffcont
+box values 31829 14335 31863 14369
+paint psubdiffcont
+box values 31902 14335 31936 14369
+paint psubdiffcont
+box values 31975 14335 32009 14369
+paint psubdiffcont
+box values 32048 14335 32082 14369
+paint psubdiffcont
+box values 32121 14335 32155 14369
+paint psubdiffcont
+box values 32194 14335 32228 14369
+paint psubdiffcont
+box values 32267 14335 32301 14369
+paint psubdiffcont
+box values 32341 14335 32375 14369
+paint psubdiffcont
+box values 32414 14335 32448 14369
+paint psubdiffcont
+box values 32487 14335 32521 14369
+paint psubdiffcont
+box values 32560 14335 32594 14369
+paint psubdiffcont
+box values 32633 14335 32667 14369
+paint psubdiffcont
+box values 32706 14335 32740 14369
+paint psubdiffcont
+box values 32779 14335 32813 14369
+paint psubdiffcont
+box values 32852 14335 32886 14369
+paint psubdiffcont
+box values 32925 14335 32959 14369
+paint psubdiffcont
+box values 32998 14335 33032 14369
+paint psubdiffcont
+box values 33071 14335 33105 14369
+paint psubdiffcont
+box values 33144 14335 33178 14369
+paint psubdiffcont
+box values 33217 14335 33251 14369
+paint psubdiffcont
+box values 33290 14335 33324 14369
+paint psubdiffcont
+box values 33363 14335 33397 14369
+paint psubdiffcont
+box values 33436 14335 33470 14369
+paint psubdiffcont
+box values 33509 14335 33543 14369
+paint psubdiffcont
+box values 33582 14335 33616 14369
+paint psubdiffcont
+box values 33655 14335 33689 14369
+paint psubdiffcont
+box values 33728 14335 33762 14369
+paint psubdiffcont
+box values 33801 14335 33835 14369
+paint psubdiffcont
+box values 33874 14335 33908 14369
+paint psubdiffcont
+box values 33947 14335 33981 14369
+paint psubdiffcont
+box values 34020 14335 34054 14369
+paint psubdiffcont
+box values 34094 14335 34128 14369
+paint psubdiffcont
+box values 34167 14335 34201 14369
+paint psubdiffcont
+box values 34240 14335 34274 14369
+paint psubdiffcont
+box values 34313 14335 34347 14369
+paint psubdiffcont
+box values 34386 14335 34420 14369
+paint psubdiffcont
+box values 34459 14335 34493 14369
+paint psubdiffcont
+box values 34532 14335 34566 14369
+paint psubdiffcont
+box values 34605 14335 34639 14369
+paint psubdiffcont
+box values 34678 14335 34712 14369
+paint psubdiffcont
+box values 34751 14335 34785 14369
+paint psubdiffcont
+box values 34824 14335 34858 14369
+paint psubdiffcont
+box values 34897 14335 34931 14369
+paint psubdiffcont
+box values 34970 14335 35004 14369
+paint psubdiffcont
+box values 35043 14335 35077 14369
+paint psubdiffcont
+box values 35116 14335 35150 14369
+paint psubdiffcont
+box values 35189 14335 35223 14369
+paint psubdiffcont
+box values 35262 14335 35296 14369
+paint psubdiffcont
+box values 35335 14335 35369 14369
+paint psubdiffcont
+box values 35408 14335 35442 14369
+paint psubdiffcont
+box values 35481 14335 35515 14369
+paint psubdiffcont
+box values 35554 14335 35588 14369
+paint psubdiffcont
+box values 35627 14335 35661 14369
+paint psubdiffcont
+box values 35700 14335 35734 14369
+paint psubdiffcont
+box values 35773 14335 35807 14369
+paint psubdiffcont
+box values 35847 14335 35881 14369
+paint psubdiffcont
+box values 35920 14335 35954 14369
+paint psubdiffcont
+box values 35993 14335 36027 14369
+paint psubdiffcont
+box values 36066 14335 36100 14369
+paint psubdiffcont
+box values 36139 14335 36173 14369
+paint psubdiffcont
+box values 36212 14335 36246 14369
+paint psubdiffcont
+box values 36285 14335 36319 14369
+paint psubdiffcont
+box values 36358 14335 36392 14369
+paint psubdiffcont
+box values 36431 14335 36465 14369
+paint psubdiffcont
+box values 36504 14335 36538 14369
+paint psubdiffcont
+box values 36577 14335 36611 14369
+paint psubdiffcont
+box values 36650 14335 36684 14369
+paint psubdiffcont
+box values 36723 14335 36757 14369
+paint psubdiffcont
+box values 36796 14335 36830 14369
+paint psubdiffcont
+box values 36869 14335 36903 14369
+paint psubdiffcont
+box values 36942 14335 36976 14369
+paint psubdiffcont
+box values 37015 14335 37049 14369
+paint psubdiffcont
+box values 37088 14335 37122 14369
+paint psubdiffcont
+box values 37161 14335 37195 14369
+paint psubdiffcont
+box values 37234 14335 37268 14369
+paint psubdiffcont
+box values 37307 14335 37341 14369
+paint psubdiffcont
+box values 37380 14335 37414 14369
+paint psubdiffcont
+box values 37453 14335 37487 14369
+paint psubdiffcont
+box values 37526 14335 37560 14369
+paint psubdiffcont
+box values 37600 14335 37634 14369
+paint psubdiffcont
+box values 37673 14335 37707 14369
+paint psubdiffcont
+box values 37746 14335 37780 14369
+paint psubdiffcont
+box values 37819 14335 37853 14369
+paint psubdiffcont
+box values 37892 14335 37926 14369
+paint psubdiffcont
+box values 37965 14335 37999 14369
+paint psubdiffcont
+box values 38038 14335 38072 14369
+paint psubdiffcont
+box values 38111 14335 38145 14369
+paint psubdiffcont
+box values 38184 14335 38218 14369
+paint psubdiffcont
+box values 38257 14335 38291 14369
+paint psubdiffcont
+box values 38330 14335 38364 14369
+paint psubdiffcont
+box values 38403 14335 38437 14369
+paint psubdiffcont
+box values 38476 14335 38510 14369
+paint psubdiffcont
+box values 38549 14335 38583 14369
+paint psubdiffcont
+box values 38622 14335 38656 14369
+paint psubdiffcont
+box values 38695 14335 38729 14369
+paint psubdiffcont
+box values 38768 14335 38802 14369
+paint psubdiffcont
+box values 38841 14335 38875 14369
+paint psubdiffcont
+box values 38914 14335 38948 14369
+paint psubdiffcont
+box values 38987 14335 39021 14369
+paint psubdiffcont
+box values 39060 14335 39094 14369
+paint psubdiffcont
+box values 39133 14335 39167 14369
+paint psubdiffcont
+box values 39206 14335 39240 14369
+paint psubdiffcont
+box values 39279 14335 39313 14369
+paint psubdiffcont
+box values 39353 14335 39387 14369
+paint psubdiffcont
+box values 39426 14335 39460 14369
+paint psubdiffcont
+box values 39499 14335 39533 14369
+paint psubdiffcont
+box values 39572 14335 39606 14369
+paint psubdiffcont
+box values 39645 14335 39679 14369
+paint psubdiffcont
+box values 39718 14335 39752 14369
+paint psubdiffcont
+box values 39791 14335 39825 14369
+paint psubdiffcont
+box values 39864 14335 39898 14369
+paint psubdiffcont
+box values 39937 14335 39971 14369
+paint psubdiffcont
+box values 40010 14335 40044 14369
+paint psubdiffcont
+box values 40083 14335 40117 14369
+paint psubdiffcont
+box values 40156 14335 40190 14369
+paint psubdiffcont
+box values 40229 14335 40263 14369
+paint psubdiffcont
+box values 40302 14335 40336 14369
+paint psubdiffcont
+box values 40375 14335 40409 14369
+paint psubdiffcont
+box values 40448 14335 40482 14369
+paint psubdiffcont
+box values 40521 14335 40555 14369
+paint psubdiffcont
+box values 40594 14335 40628 14369
+paint psubdiffcont
+box values 40667 14335 40701 14369
+paint psubdiffcont
+box values 40740 14335 40774 14369
+paint psubdiffcont
+box values 40813 14335 40847 14369
+paint psubdiffcont
+box values 40886 14335 40920 14369
+paint psubdiffcont
+box values 40959 14335 40993 14369
+paint psubdiffcont
+box values 41032 14335 41066 14369
+paint psubdiffcont
+box values 41106 14335 41140 14369
+paint psubdiffcont
+box values 41179 14335 41213 14369
+paint psubdiffcont
+box values 41252 14335 41286 14369
+paint psubdiffcont
+box values 41325 14335 41359 14369
+paint psubdiffcont
+box values 41398 14335 41432 14369
+paint psubdiffcont
+box values 41471 14335 41505 14369
+paint psubdiffcont
+box values 41544 14335 41578 14369
+paint psubdiffcont
+box values 41617 14335 41651 14369
+paint psubdiffcont
+box values 41690 14335 41724 14369
+paint psubdiffcont
+box values 41763 14335 41797 14369
+paint psubdiffcont
+box values 41836 14335 41870 14369
+paint psubdiffcont
+box values 41909 14335 41943 14369
+paint psubdiffcont
+box values 41982 14335 42016 14369
+paint psubdiffcont
+box values 42055 14335 42089 14369
+paint psubdiffcont
+box values 42128 14335 42162 14369
+paint psubdiffcont
+box values 42201 14335 42235 14369
+paint psubdiffcont
+box values 42274 14335 42308 14369
+paint psubdiffcont
+box values 42347 14335 42381 14369
+paint psubdiffcont
+box values 42420 14335 42454 14369
+paint psubdiffcont
+box values 42493 14335 42527 14369
+paint psubdiffcont
+box values 42566 14335 42600 14369
+paint psubdiffcont
+box values 42639 14335 42673 14369
+paint psubdiffcont
+box values 42712 14335 42746 14369
+paint psubdiffcont
+box values 42785 14335 42819 14369
+paint psubdiffcont
+box values 42859 14335 42893 14369
+paint psubdiffcont
+box values 42932 14335 42966 14369
+paint psubdiffcont
+box values 43005 14335 43039 14369
+paint psubdiffcont
+box values 43078 14335 43112 14369
+paint psubdiffcont
+box values 43151 14335 43185 14369
+paint psubdiffcont
+box values 43224 14335 43258 14369
+paint psubdiffcont
+box values 43297 14335 43331 14369
+paint psubdiffcont
+box values 43370 14335 43404 14369
+paint psubdiffcont
+box values 43443 14335 43477 14369
+paint psubdiffcont
+box values 43516 14335 43550 14369
+paint psubdiffcont
+box values 43589 14335 43623 14369
+paint psubdiffcont
+box values 43662 14335 43696 14369
+paint psubdiffcont
+box values 43735 14335 43769 14369
+paint psubdiffcont
+box values 43808 14335 43842 14369
+paint psubdiffcont
+box values 43881 14335 43915 14369
+paint psubdiffcont
+box values 43954 14335 43988 14369
+paint psubdiffcont
+box values 44027 14335 44061 14369
+paint psubdiffcont
+box values 44100 14335 44134 14369
+paint psubdiffcont
+box values 44173 14335 44207 14369
+paint psubdiffcont
+box values 44246 14335 44280 14369
+paint psubdiffcont
+box values 44319 14335 44353 14369
+paint psubdiffcont
+box values 44392 14335 44426 14369
+paint psubdiffcont
+box values 44465 14335 44499 14369
+paint psubdiffcont
+box values 44538 14335 44572 14369
+paint psubdiffcont
+box values 44612 14335 44646 14369
+paint psubdiffcont
+box values 44685 14335 44719 14369
+paint psubdiffcont
+box values 44758 14335 44792 14369
+paint psubdiffcont
+box values 44831 14335 44865 14369
+paint psubdiffcont
+box values 44904 14335 44938 14369
+paint psubdiffcont
+box values 44977 14335 45011 14369
+paint psubdiffcont
+box values 45050 14335 45084 14369
+paint psubdiffcont
+box values 45123 14335 45157 14369
+paint psubdiffcont
+box values 45196 14335 45230 14369
+paint psubdiffcont
+box values 45269 14335 45303 14369
+paint psubdiffcont
+box values 45342 14335 45376 14369
+paint psubdiffcont
+box values 45415 14335 45449 14369
+paint psubdiffcont
+box values 45488 14335 45522 14369
+paint psubdiffcont
+box values 45561 14335 45595 14369
+paint psubdiffcont
+box values 45634 14335 45668 14369
+paint psubdiffcont
+box values 45707 14335 45741 14369
+paint psubdiffcont
+box values 45780 14335 45814 14369
+paint psubdiffcont
+box values 45853 14335 45887 14369
+paint psubdiffcont
+box values 45926 14335 45960 14369
+paint psubdiffcont
+box values 45999 14335 46033 14369
+paint psubdiffcont
+box values 46072 14335 46106 14369
+paint psubdiffcont
+box values 46145 14335 46179 14369
+paint psubdiffcont
+box values 46218 14335 46252 14369
+paint psubdiffcont
+box values 46291 14335 46325 14369
+paint psubdiffcont
+box values 46365 14335 46399 14369
+paint psubdiffcont
+box values 46438 14335 46472 14369
+paint psubdiffcont
+box values 46511 14335 46545 14369
+paint psubdiffcont
+box values 46584 14335 46618 14369
+paint psubdiffcont
+box values 46657 14335 46691 14369
+paint psubdiffcont
+box values 46730 14335 46764 14369
+paint psubdiffcont
+box values 46803 14335 46837 14369
+paint psubdiffcont
+box values 46876 14335 46910 14369
+paint psubdiffcont
+box values 46949 14335 46983 14369
+paint psubdiffcont
+box values 47022 14335 47056 14369
+paint psubdiffcont
+box values 47095 14335 47129 14369
+paint psubdiffcont
+box values 47168 14335 47202 14369
+paint psubdiffcont
+box values 47241 14335 47275 14369
+paint psubdiffcont
+box values 47314 14335 47348 14369
+paint psubdiffcont
+box values 47387 14335 47421 14369
+paint psubdiffcont
+box values 47460 14335 47494 14369
+paint psubdiffcont
+box values 47533 14335 47567 14369
+paint psubdiffcont
+box values 47606 14335 47640 14369
+paint psubdiffcont
+box values 47679 14335 47713 14369
+paint psubdiffcont
+box values 47752 14335 47786 14369
+paint psubdiffcont
+box values 47825 14335 47859 14369
+paint psubdiffcont
+box values 47898 14335 47932 14369
+paint psubdiffcont
+box values 47971 14335 48005 14369
+paint psubdiffcont
+box values 48044 14335 48078 14369
+paint psubdiffcont
+box values 48118 14335 48152 14369
+paint psubdiffcont
+box values 48191 14335 48225 14369
+paint psubdiffcont
+box values 48264 14335 48298 14369
+paint psubdiffcont
+box values 48337 14335 48371 14369
+paint psubdiffcont
+box values 48410 14335 48444 14369
+paint psubdiffcont
+box values 48483 14335 48517 14369
+paint psubdiffcont
+box values 48556 14335 48590 14369
+paint psubdiffcont
+box values 48629 14335 48663 14369
+paint psubdiffcont
+box values 48702 14335 48736 14369
+paint psubdiffcont
+box values 48775 14335 48809 14369
+paint psubdiffcont
+box values 48848 14335 48882 14369
+paint psubdiffcont
+box values 48921 14335 48955 14369
+paint psubdiffcont
+box values 48994 14335 49028 14369
+paint psubdiffcont
+box values 49067 14335 49101 14369
+paint psubdiffcont
+box values 49140 14335 49174 14369
+paint psubdiffcont
+box values 49213 14335 49247 14369
+paint psubdiffcont
+box values 49286 14335 49320 14369
+paint psubdiffcont
+box values 49359 14335 49393 14369
+paint psubdiffcont
+box values 49432 14335 49466 14369
+paint psubdiffcont
+box values 49505 14335 49539 14369
+paint psubdiffcont
+box values 49578 14335 49612 14369
+paint psubdiffcont
+box values 49651 14335 49685 14369
+paint psubdiffcont
+box values 49724 14335 49758 14369
+paint psubdiffcont
+box values 49797 14335 49831 14369
+paint psubdiffcont
+box values 49871 14335 49905 14369
+paint psubdiffcont
+box values 49944 14335 49978 14369
+paint psubdiffcont
+box values 50017 14335 50051 14369
+paint psubdiffcont
+box values 50090 14335 50124 14369
+paint psubdiffcont
+box values 50163 14335 50197 14369
+paint psubdiffcont
+box values 50236 14335 50270 14369
+paint psubdiffcont
+box values 50309 14335 50343 14369
+paint psubdiffcont
+box values 50382 14335 50416 14369
+paint psubdiffcont
+box values 50455 14335 50489 14369
+paint psubdiffcont
+box values 50528 14335 50562 14369
+paint psubdiffcont
+box values 50601 14335 50635 14369
+paint psubdiffcont
+box values 50674 14335 50708 14369
+paint psubdiffcont
+box values 50747 14335 50781 14369
+paint psubdiffcont
+box values 50820 14335 50854 14369
+paint psubdiffcont
+box values 50893 14335 50927 14369
+paint psubdiffcont
+box values 50966 14335 51000 14369
+paint psubdiffcont
+box values 51039 14335 51073 14369
+paint psubdiffcont
+box values 51112 14335 51146 14369
+paint psubdiffcont
+box values 51185 14335 51219 14369
+paint psubdiffcont
+box values 51258 14335 51292 14369
+paint psubdiffcont
+box values 51331 14335 51365 14369
+paint psubdiffcont
+box values 51404 14335 51438 14369
+paint psubdiffcont
+box values 51477 14335 51511 14369
+paint psubdiffcont
+box values 51550 14335 51584 14369
+paint psubdiffcont
+box values 51624 14335 51658 14369
+paint psubdiffcont
+box values 51697 14335 51731 14369
+paint psubdiffcont
+box values 51770 14335 51804 14369
+paint psubdiffcont
+box values 51843 14335 51877 14369
+paint psubdiffcont
+box values 51916 14335 51950 14369
+paint psubdiffcont
+box values 51989 14335 52023 14369
+paint psubdiffcont
+box values 52062 14335 52096 14369
+paint psubdiffcont
+box values 52135 14335 52169 14369
+paint psubdiffcont
+box values 52208 14335 52242 14369
+paint psubdiffcont
+box values 52281 14335 52315 14369
+paint psubdiffcont
+box values 52354 14335 52388 14369
+paint psubdiffcont
+box values 52427 14335 52461 14369
+paint psubdiffcont
+box values 52500 14335 52534 14369
+paint psubdiffcont
+box values 52573 14335 52607 14369
+paint psubdiffcont
+box values 52646 14335 52680 14369
+paint psubdiffcont
+box values 52719 14335 52753 14369
+paint psubdiffcont
+box values 52792 14335 52826 14369
+paint psubdiffcont
+box values 52865 14335 52899 14369
+paint psubdiffcont
+box values 52938 14335 52972 14369
+paint psubdiffcont
+box values 53011 14335 53045 14369
+paint psubdiffcont
+box values 53084 14335 53118 14369
+paint psubdiffcont
+box values 53157 14335 53191 14369
+paint psubdiffcont
+box values 53230 14335 53264 14369
+paint psubdiffcont
+box values 53303 14335 53337 14369
+paint psubdiffcont
+box values 53377 14335 53411 14369
+paint psubdiffcont
+box values 53450 14335 53484 14369
+paint psubdiffcont
+box values 53523 14335 53557 14369
+paint psubdiffcont
+box values 53596 14335 53630 14369
+paint psubdiffcont
+box values 53669 14335 53703 14369
+paint psubdiffcont
+box values 53742 14335 53776 14369
+paint psubdiffcont
+box values 53815 14335 53849 14369
+paint psubdiffcont
+box values 53888 14335 53922 14369
+paint psubdiffcont
+box values 53961 14335 53995 14369
+paint psubdiffcont
+box values 54034 14335 54068 14369
+paint psubdiffcont
+box values 54107 14335 54141 14369
+paint psubdiffcont
+box values 54180 14335 54214 14369
+paint psubdiffcont
+box values 54253 14335 54287 14369
+paint psubdiffcont
+box values 54326 14335 54360 14369
+paint psubdiffcont
+box values 54399 14335 54433 14369
+paint psubdiffcont
+box values 54472 14335 54506 14369
+paint psubdiffcont
+box values 54545 14335 54579 14369
+paint psubdiffcont
+box values 54618 14335 54652 14369
+paint psubdiffcont
+box values 54691 14335 54725 14369
+paint psubdiffcont
+box values 54764 14335 54798 14369
+paint psubdiffcont
+box values 54837 14335 54871 14369
+paint psubdiffcont
+box values 54910 14335 54944 14369
+paint psubdiffcont
+box values 54983 14335 55017 14369
+paint psubdiffcont
+box values 55056 14335 55090 14369
+paint psubdiffcont
+box values 55130 14335 55164 14369
+paint psubdiffcont
+box values 55203 14335 55237 14369
+paint psubdiffcont
+box values 55276 14335 55310 14369
+paint psubdiffcont
+box values 55349 14335 55383 14369
+paint psubdiffcont
+box values 55422 14335 55456 14369
+paint psubdiffcont
+box values 55495 14335 55529 14369
+paint psubdiffcont
+box values 55568 14335 55602 14369
+paint psubdiffcont
+box values 55641 14335 55675 14369
+paint psubdiffcont
+box values 55714 14335 55748 14369
+paint psubdiffcont
+box values 55787 14335 55821 14369
+paint psubdiffcont
+box values 55860 14335 55894 14369
+paint psubdiffcont
+box values 55933 14335 55967 14369
+paint psubdiffcont
+box values 56006 14335 56040 14369
+paint psubdiffcont
+box values 56079 14335 56113 14369
+paint psubdiffcont
+box values 56152 14335 56186 14369
+paint psubdiffcont
+box values 56225 14335 56259 14369
+paint psubdiffcont
+box values 56298 14335 56332 14369
+paint psubdiffcont
+box values 56371 14335 56405 14369
+paint psubdiffcont
+box values 56444 14335 56478 14369
+paint psubdiffcont
+box values 56517 14335 56551 14369
+paint psubdiffcont
+box values 56590 14335 56624 14369
+paint psubdiffcont
+box values 56663 14335 56697 14369
+paint psubdiffcont
+box values 56736 14335 56770 14369
+paint psubdiffcont
+box values 56809 14335 56843 14369
+paint psubdiffcont
+box values 56883 14335 56917 14369
+paint psubdiffcont
+box values 56956 14335 56990 14369
+paint psubdiffcont
+box values 57029 14335 57063 14369
+paint psubdiffcont
+box values 57102 14335 57136 14369
+paint psubdiffcont
+box values 57175 14335 57209 14369
+paint psubdiffcont
+box values 57248 14335 57282 14369
+paint psubdiffcont
+box values 57321 14335 57355 14369
+paint psubdiffcont
+box values 57394 14335 57428 14369
+paint psubdiffcont
+box values 57467 14335 57501 14369
+paint psubdiffcont
+box values 57540 14335 57574 14369
+paint psubdiffcont
+box values 57613 14335 57647 14369
+paint psubdiffcont
+box values 57686 14335 57720 14369
+paint psubdiffcont
+box values 57759 14335 57793 14369
+paint psubdiffcont
+box values 57832 14335 57866 14369
+paint psubdiffcont
+box values 57905 14335 57939 14369
+paint psubdiffcont
+box values 57978 14335 58012 14369
+paint psubdiffcont
+box values 58051 14335 58085 14369
+paint psubdiffcont
+box values 58124 14335 58158 14369
+paint psubdiffcont
+box values 58197 14335 58231 14369
+paint psubdiffcont
+box values 58270 14335 58304 14369
+paint psubdiffcont
+box values 58343 14335 58377 14369
+paint psubdiffcont
+box values 58416 14335 58450 14369
+paint psubdiffcont
+box values 58489 14335 58523 14369
+paint psubdiffcont
+box values 58562 14335 58596 14369
+paint psubdiffcont
+box values 58636 14335 58670 14369
+paint psubdiffcont
+box values 58709 14335 58743 14369
+paint psubdiffcont
+box values 58782 14335 58816 14369
+paint psubdiffcont
+box values 58855 14335 58889 14369
+paint psubdiffcont
+box values 58928 14335 58962 14369
+paint psubdiffcont
+box values 59001 14335 59035 14369
+paint psubdiffcont
+box values 59074 14335 59108 14369
+paint psubdiffcont
+box values 59147 14335 59181 14369
+paint psubdiffcont
+box values 59220 14335 59254 14369
+paint psubdiffcont
+box values 59293 14335 59327 14369
+paint psubdiffcont
+box values 59366 14335 59400 14369
+paint psubdiffcont
+box values 59439 14335 59473 14369
+paint psubdiffcont
+box values 59512 14335 59546 14369
+paint psubdiffcont
+box values 59585 14335 59619 14369
+paint psubdiffcont
+box values 59658 14335 59692 14369
+paint psubdiffcont
+box values 59731 14335 59765 14369
+paint psubdiffcont
+box values 59804 14335 59838 14369
+paint psubdiffcont
+box values 59877 14335 59911 14369
+paint psubdiffcont
+box values 59950 14335 59984 14369
+paint psubdiffcont
+box values 60023 14335 60057 14369
+paint psubdiffcont
+box values 60096 14335 60130 14369
+paint psubdiffcont
+box values 60169 14335 60203 14369
+paint psubdiffcont
+box values 60242 14335 60276 14369
+paint psubdiffcont
+box values 60315 14335 60349 14369
+paint psubdiffcont
+box values 60389 14335 60423 14369
+paint psubdiffcont
+box values 60462 14335 60496 14369
+paint psubdiffcont
+box values 60535 14335 60569 14369
+paint psubdiffcont
+box values 60608 14335 60642 14369
+paint psubdiffcont
+box values 60681 14335 60715 14369
+paint psubdiffcont
+box values 60754 14335 60788 14369
+paint psubdiffcont
+box values 60827 14335 60861 14369
+paint psubdiffcont
+box values 60900 14335 60934 14369
+paint psubdiffcont
+box values 60973 14335 61007 14369
+paint psubdiffcont
+box values 61046 14335 61080 14369
+paint psubdiffcont
+box values 61119 14335 61153 14369
+paint psubdiffcont
+box values 61192 14335 61226 14369
+paint psubdiffcont
+box values 61265 14335 61299 14369
+paint psubdiffcont
+box values 61338 14335 61372 14369
+paint psubdiffcont
+box values 61411 14335 61445 14369
+paint psubdiffcont
+box values 61484 14335 61518 14369
+paint psubdiffcont
+box values 61557 14335 61591 14369
+paint psubdiffcont
+box values 61630 14335 61664 14369
+paint psubdiffcont
+box values 61703 14335 61737 14369
+paint psubdiffcont
+box values 61776 14335 61810 14369
+paint psubdiffcont
+box values 61849 14335 61883 14369
+paint psubdiffcont
+box values 61922 14335 61956 14369
+paint psubdiffcont
+box values 61995 14335 62029 14369
+paint psubdiffcont
+box values 62068 14335 62102 14369
+paint psubdiffcont
+box values 62142 14335 62176 14369
+paint psubdiffcont
+box values 62215 14335 62249 14369
+paint psubdiffcont
+box values 62288 14335 62322 14369
+paint psubdiffcont
+box values 62361 14335 62395 14369
+paint psubdiffcont
+box values 62434 14335 62468 14369
+paint psubdiffcont
+box values 62507 14335 62541 14369
+paint psubdiffcont
+box values 62580 14335 62614 14369
+paint psubdiffcont
+box values 62653 14335 62687 14369
+paint psubdiffcont
+box values 62726 14335 62760 14369
+paint psubdiffcont
+box values 62799 14335 62833 14369
+paint psubdiffcont
+box values 62872 14335 62906 14369
+paint psubdiffcont
+box values 62945 14335 62979 14369
+paint psubdiffcont
+box values -62979 -397 -62945 -363
+paint psubdiffcont
+box values -62979 -324 -62945 -290
+paint psubdiffcont
+box values -62979 -250 -62945 -216
+paint psubdiffcont
+box values -62979 -177 -62945 -143
+paint psubdiffcont
+box values -62979 -104 -62945 -70
+paint psubdiffcont
+box values -62979 -31 -62945 3
+paint psubdiffcont
+box values -62979 43 -62945 77
+paint psubdiffcont
+box values -62979 116 -62945 150
+paint psubdiffcont
+box values -62979 189 -62945 223
+paint psubdiffcont
+box values -62979 263 -62945 297
+paint psubdiffcont
+box values -62979 336 -62945 370
+paint psubdiffcont
+box values -62979 409 -62945 443
+paint psubdiffcont
+box values -62979 483 -62945 517
+paint psubdiffcont
+box values -62979 556 -62945 590
+paint psubdiffcont
+box values -62979 629 -62945 663
+paint psubdiffcont
+box values -62979 702 -62945 736
+paint psubdiffcont
+box values -62979 776 -62945 810
+paint psubdiffcont
+box values -62979 849 -62945 883
+paint psubdiffcont
+box values -62979 922 -62945 956
+paint psubdiffcont
+box values -62979 996 -62945 1030
+paint psubdiffcont
+box values -62979 1069 -62945 1103
+paint psubdiffcont
+box values -62979 1142 -62945 1176
+paint psubdiffcont
+box values -62979 1215 -62945 1249
+paint psubdiffcont
+box values -62979 1289 -62945 1323
+paint psubdiffcont
+box values -62979 1362 -62945 1396
+paint psubdiffcont
+box values -62979 1435 -62945 1469
+paint psubdiffcont
+box values -62979 1509 -62945 1543
+paint psubdiffcont
+box values -62979 1582 -62945 1616
+paint psubdiffcont
+box values -62979 1655 -62945 1689
+paint psubdiffcont
+box values -62979 1729 -62945 1763
+paint psubdiffcont
+box values -62979 1802 -62945 1836
+paint psubdiffcont
+box values -62979 1875 -62945 1909
+paint psubdiffcont
+box values -62979 1948 -62945 1982
+paint psubdiffcont
+box values -62979 2022 -62945 2056
+paint psubdiffcont
+box values -62979 2095 -62945 2129
+paint psubdiffcont
+box values -62979 2168 -62945 2202
+paint psubdiffcont
+box values -62979 2242 -62945 2276
+paint psubdiffcont
+box values -62979 2315 -62945 2349
+paint psubdiffcont
+box values -62979 2388 -62945 2422
+paint psubdiffcont
+box values -62979 2461 -62945 2495
+paint psubdiffcont
+box values -62979 2535 -62945 2569
+paint psubdiffcont
+box values -62979 2608 -62945 2642
+paint psubdiffcont
+box values -62979 2681 -62945 2715
+paint psubdiffcont
+box values -62979 2755 -62945 2789
+paint psubdiffcont
+box values -62979 2828 -62945 2862
+paint psubdiffcont
+box values -62979 2901 -62945 2935
+paint psubdiffcont
+box values -62979 2975 -62945 3009
+paint psubdiffcont
+box values -62979 3048 -62945 3082
+paint psubdiffcont
+box values -62979 3121 -62945 3155
+paint psubdiffcont
+box values -62979 3194 -62945 3228
+paint psubdiffcont
+box values -62979 3268 -62945 3302
+paint psubdiffcont
+box values -62979 3341 -62945 3375
+paint psubdiffcont
+box values -62979 3414 -62945 3448
+paint psubdiffcont
+box values -62979 3488 -62945 3522
+paint psubdiffcont
+box values -62979 3561 -62945 3595
+paint psubdiffcont
+box values -62979 3634 -62945 3668
+paint psubdiffcont
+box values -62979 3707 -62945 3741
+paint psubdiffcont
+box values -62979 3781 -62945 3815
+paint psubdiffcont
+box values -62979 3854 -62945 3888
+paint psubdiffcont
+box values -62979 3927 -62945 3961
+paint psubdiffcont
+box values -62979 4001 -62945 4035
+paint psubdiffcont
+box values -62979 4074 -62945 4108
+paint psubdiffcont
+box values -62979 4147 -62945 4181
+paint psubdiffcont
+box values -62979 4220 -62945 4254
+paint psubdiffcont
+box values -62979 4294 -62945 4328
+paint psubdiffcont
+box values -62979 4367 -62945 4401
+paint psubdiffcont
+box values -62979 4440 -62945 4474
+paint psubdiffcont
+box values -62979 4514 -62945 4548
+paint psubdiffcont
+box values -62979 4587 -62945 4621
+paint psubdiffcont
+box values -62979 4660 -62945 4694
+paint psubdiffcont
+box values -62979 4734 -62945 4768
+paint psubdiffcont
+box values -62979 4807 -62945 4841
+paint psubdiffcont
+box values -62979 4880 -62945 4914
+paint psubdiffcont
+box values -62979 4953 -62945 4987
+paint psubdiffcont
+box values -62979 5027 -62945 5061
+paint psubdiffcont
+box values -62979 5100 -62945 5134
+paint psubdiffcont
+box values -62979 5173 -62945 5207
+paint psubdiffcont
+box values -62979 5247 -62945 5281
+paint psubdiffcont
+box values -62979 5320 -62945 5354
+paint psubdiffcont
+box values -62979 5393 -62945 5427
+paint psubdiffcont
+box values -62979 5466 -62945 5500
+paint psubdiffcont
+box values -62979 5540 -62945 5574
+paint psubdiffcont
+box values -62979 5613 -62945 5647
+paint psubdiffcont
+box values -62979 5686 -62945 5720
+paint psubdiffcont
+box values -62979 5760 -62945 5794
+paint psubdiffcont
+box values -62979 5833 -62945 5867
+paint psubdiffcont
+box values -62979 5906 -62945 5940
+paint psubdiffcont
+box values -62979 5980 -62945 6014
+paint psubdiffcont
+box values -62979 6053 -62945 6087
+paint psubdiffcont
+box values -62979 6126 -62945 6160
+paint psubdiffcont
+box values -62979 6199 -62945 6233
+paint psubdiffcont
+box values -62979 6273 -62945 6307
+paint psubdiffcont
+box values -62979 6346 -62945 6380
+paint psubdiffcont
+box values -62979 6419 -62945 6453
+paint psubdiffcont
+box values -62979 6493 -62945 6527
+paint psubdiffcont
+box values -62979 6566 -62945 6600
+paint psubdiffcont
+box values -62979 6639 -62945 6673
+paint psubdiffcont
+box values -62979 6712 -62945 6746
+paint psubdiffcont
+box values -62979 6786 -62945 6820
+paint psubdiffcont
+box values -62979 6859 -62945 6893
+paint psubdiffcont
+box values -62979 6932 -62945 6966
+paint psubdiffcont
+box values -62979 7006 -62945 7040
+paint psubdiffcont
+box values -62979 7079 -62945 7113
+paint psubdiffcont
+box values -62979 7152 -62945 7186
+paint psubdiffcont
+box values -62979 7226 -62945 7260
+paint psubdiffcont
+box values -62979 7299 -62945 7333
+paint psubdiffcont
+box values -62979 7372 -62945 7406
+paint psubdiffcont
+box values -62979 7445 -62945 7479
+paint psubdiffcont
+box values -62979 7519 -62945 7553
+paint psubdiffcont
+box values -62979 7592 -62945 7626
+paint psubdiffcont
+box values -62979 7665 -62945 7699
+paint psubdiffcont
+box values -62979 7739 -62945 7773
+paint psubdiffcont
+box values -62979 7812 -62945 7846
+paint psubdiffcont
+box values -62979 7885 -62945 7919
+paint psubdiffcont
+box values -62979 7958 -62945 7992
+paint psubdiffcont
+box values -62979 8032 -62945 8066
+paint psubdiffcont
+box values -62979 8105 -62945 8139
+paint psubdiffcont
+box values -62979 8178 -62945 8212
+paint psubdiffcont
+box values -62979 8252 -62945 8286
+paint psubdiffcont
+box values -62979 8325 -62945 8359
+paint psubdiffcont
+box values -62979 8398 -62945 8432
+paint psubdiffcont
+box values -62979 8472 -62945 8506
+paint psubdiffcont
+box values -62979 8545 -62945 8579
+paint psubdiffcont
+box values -62979 8618 -62945 8652
+paint psubdiffcont
+box values -62979 8691 -62945 8725
+paint psubdiffcont
+box values -62979 8765 -62945 8799
+paint psubdiffcont
+box values -62979 8838 -62945 8872
+paint psubdiffcont
+box values -62979 8911 -62945 8945
+paint psubdiffcont
+box values -62979 8985 -62945 9019
+paint psubdiffcont
+box values -62979 9058 -62945 9092
+paint psubdiffcont
+box values -62979 9131 -62945 9165
+paint psubdiffcont
+box values -62979 9204 -62945 9238
+paint psubdiffcont
+box values -62979 9278 -62945 9312
+paint psubdiffcont
+box values -62979 9351 -62945 9385
+paint psubdiffcont
+box values -62979 9424 -62945 9458
+paint psubdiffcont
+box values -62979 9498 -62945 9532
+paint psubdiffcont
+box values -62979 9571 -62945 9605
+paint psubdiffcont
+box values -62979 9644 -62945 9678
+paint psubdiffcont
+box values -62979 9718 -62945 9752
+paint psubdiffcont
+box values -62979 9791 -62945 9825
+paint psubdiffcont
+box values -62979 9864 -62945 9898
+paint psubdiffcont
+box values -62979 9937 -62945 9971
+paint psubdiffcont
+box values -62979 10011 -62945 10045
+paint psubdiffcont
+box values -62979 10084 -62945 10118
+paint psubdiffcont
+box values -62979 10157 -62945 10191
+paint psubdiffcont
+box values -62979 10231 -62945 10265
+paint psubdiffcont
+box values -62979 10304 -62945 10338
+paint psubdiffcont
+box values -62979 10377 -62945 10411
+paint psubdiffcont
+box values -62979 10450 -62945 10484
+paint psubdiffcont
+box values -62979 10524 -62945 10558
+paint psubdiffcont
+box values -62979 10597 -62945 10631
+paint psubdiffcont
+box values -62979 10670 -62945 10704
+paint psubdiffcont
+box values -62979 10744 -62945 10778
+paint psubdiffcont
+box values -62979 10817 -62945 10851
+paint psubdiffcont
+box values -62979 10890 -62945 10924
+paint psubdiffcont
+box values -62979 10963 -62945 10997
+paint psubdiffcont
+box values -62979 11037 -62945 11071
+paint psubdiffcont
+box values -62979 11110 -62945 11144
+paint psubdiffcont
+box values -62979 11183 -62945 11217
+paint psubdiffcont
+box values -62979 11257 -62945 11291
+paint psubdiffcont
+box values -62979 11330 -62945 11364
+paint psubdiffcont
+box values -62979 11403 -62945 11437
+paint psubdiffcont
+box values -62979 11477 -62945 11511
+paint psubdiffcont
+box values -62979 11550 -62945 11584
+paint psubdiffcont
+box values -62979 11623 -62945 11657
+paint psubdiffcont
+box values -62979 11696 -62945 11730
+paint psubdiffcont
+box values -62979 11770 -62945 11804
+paint psubdiffcont
+box values -62979 11843 -62945 11877
+paint psubdiffcont
+box values -62979 11916 -62945 11950
+paint psubdiffcont
+box values -62979 11990 -62945 12024
+paint psubdiffcont
+box values -62979 12063 -62945 12097
+paint psubdiffcont
+box values -62979 12136 -62945 12170
+paint psubdiffcont
+box values -62979 12209 -62945 12243
+paint psubdiffcont
+box values -62979 12283 -62945 12317
+paint psubdiffcont
+box values -62979 12356 -62945 12390
+paint psubdiffcont
+box values -62979 12429 -62945 12463
+paint psubdiffcont
+box values -62979 12503 -62945 12537
+paint psubdiffcont
+box values -62979 12576 -62945 12610
+paint psubdiffcont
+box values -62979 12649 -62945 12683
+paint psubdiffcont
+box values -62979 12723 -62945 12757
+paint psubdiffcont
+box values -62979 12796 -62945 12830
+paint psubdiffcont
+box values -62979 12869 -62945 12903
+paint psubdiffcont
+box values -62979 12942 -62945 12976
+paint psubdiffcont
+box values -62979 13016 -62945 13050
+paint psubdiffcont
+box values -62979 13089 -62945 13123
+paint psubdiffcont
+box values -62979 13162 -62945 13196
+paint psubdiffcont
+box values -62979 13236 -62945 13270
+paint psubdiffcont
+box values -62979 13309 -62945 13343
+paint psubdiffcont
+box values -62979 13382 -62945 13416
+paint psubdiffcont
+box values -62979 13455 -62945 13489
+paint psubdiffcont
+box values -62979 13529 -62945 13563
+paint psubdiffcont
+box values -62979 13602 -62945 13636
+paint psubdiffcont
+box values -62979 13675 -62945 13709
+paint psubdiffcont
+box values -62979 13749 -62945 13783
+paint psubdiffcont
+box values -62979 13822 -62945 13856
+paint psubdiffcont
+box values -62979 13895 -62945 13929
+paint psubdiffcont
+box values -62979 13969 -62945 14003
+paint psubdiffcont
+box values -62979 14042 -62945 14076
+paint psubdiffcont
+box values -62979 14115 -62945 14149
+paint psubdiffcont
+box values -62979 14188 -62945 14222
+paint psubdiffcont
+box values -62979 14262 -62945 14296
+paint psubdiffcont
+box values -62979 14335 -62945 14369
+paint psubdiffcont
+box values 62945 -397 62979 -363
+paint psubdiffcont
+box values 62945 -324 62979 -290
+paint psubdiffcont
+box values 62945 -250 62979 -216
+paint psubdiffcont
+box values 62945 -177 62979 -143
+paint psubdiffcont
+box values 62945 -104 62979 -70
+paint psubdiffcont
+box values 62945 -31 62979 3
+paint psubdiffcont
+box values 62945 43 62979 77
+paint psubdiffcont
+box values 62945 116 62979 150
+paint psubdiffcont
+box values 62945 189 62979 223
+paint psubdiffcont
+box values 62945 263 62979 297
+paint psubdiffcont
+box values 62945 336 62979 370
+paint psubdiffcont
+box values 62945 409 62979 443
+paint psubdiffcont
+box values 62945 483 62979 517
+paint psubdiffcont
+box values 62945 556 62979 590
+paint psubdiffcont
+box values 62945 629 62979 663
+paint psubdiffcont
+box values 62945 702 62979 736
+paint psubdiffcont
+box values 62945 776 62979 810
+paint psubdiffcont
+box values 62945 849 62979 883
+paint psubdiffcont
+box values 62945 922 62979 956
+paint psubdiffcont
+box values 62945 996 62979 1030
+paint psubdiffcont
+box values 62945 1069 62979 1103
+paint psubdiffcont
+box values 62945 1142 62979 1176
+paint psubdiffcont
+box values 62945 1215 62979 1249
+paint psubdiffcont
+box values 62945 1289 62979 1323
+paint psubdiffcont
+box values 62945 1362 62979 1396
+paint psubdiffcont
+box values 62945 1435 62979 1469
+paint psubdiffcont
+box values 62945 1509 62979 1543
+paint psubdiffcont
+box values 62945 1582 62979 1616
+paint psubdiffcont
+box values 62945 1655 62979 1689
+paint psubdiffcont
+box values 62945 1729 62979 1763
+paint psubdiffcont
+box values 62945 1802 62979 1836
+paint psubdiffcont
+box values 62945 1875 62979 1909
+paint psubdiffcont
+box values 62945 1948 62979 1982
+paint psubdiffcont
+box values 62945 2022 62979 2056
+paint psubdiffcont
+box values 62945 2095 62979 2129
+paint psubdiffcont
+box values 62945 2168 62979 2202
+paint psubdiffcont
+box values 62945 2242 62979 2276
+paint psubdiffcont
+box values 62945 2315 62979 2349
+paint psubdiffcont
+box values 62945 2388 62979 2422
+paint psubdiffcont
+box values 62945 2461 62979 2495
+paint psubdiffcont
+box values 62945 2535 62979 2569
+paint psubdiffcont
+box values 62945 2608 62979 2642
+paint psubdiffcont
+box values 62945 2681 62979 2715
+paint psubdiffcont
+box values 62945 2755 62979 2789
+paint psubdiffcont
+box values 62945 2828 62979 2862
+paint psubdiffcont
+box values 62945 2901 62979 2935
+paint psubdiffcont
+box values 62945 2975 62979 3009
+paint psubdiffcont
+box values 62945 3048 62979 3082
+paint psubdiffcont
+box values 62945 3121 62979 3155
+paint psubdiffcont
+box values 62945 3194 62979 3228
+paint psubdiffcont
+box values 62945 3268 62979 3302
+paint psubdiffcont
+box values 62945 3341 62979 3375
+paint psubdiffcont
+box values 62945 3414 62979 3448
+paint psubdiffcont
+box values 62945 3488 62979 3522
+paint psubdiffcont
+box values 62945 3561 62979 3595
+paint psubdiffcont
+box values 62945 3634 62979 3668
+paint psubdiffcont
+box values 62945 3707 62979 3741
+paint psubdiffcont
+box values 62945 3781 62979 3815
+paint psubdiffcont
+box values 62945 3854 62979 3888
+paint psubdiffcont
+box values 62945 3927 62979 3961
+paint psubdiffcont
+box values 62945 4001 62979 4035
+paint psubdiffcont
+box values 62945 4074 62979 4108
+paint psubdiffcont
+box values 62945 4147 62979 4181
+paint psubdiffcont
+box values 62945 4220 62979 4254
+paint psubdiffcont
+box values 62945 4294 62979 4328
+paint psubdiffcont
+box values 62945 4367 62979 4401
+paint psubdiffcont
+box values 62945 4440 62979 4474
+paint psubdiffcont
+box values 62945 4514 62979 4548
+paint psubdiffcont
+box values 62945 4587 62979 4621
+paint psubdiffcont
+box values 62945 4660 62979 4694
+paint psubdiffcont
+box values 62945 4734 62979 4768
+paint psubdiffcont
+box values 62945 4807 62979 4841
+paint psubdiffcont
+box values 62945 4880 62979 4914
+paint psubdiffcont
+box values 62945 4953 62979 4987
+paint psubdiffcont
+box values 62945 5027 62979 5061
+paint psubdiffcont
+box values 62945 5100 62979 5134
+paint psubdiffcont
+box values 62945 5173 62979 5207
+paint psubdiffcont
+box values 62945 5247 62979 5281
+paint psubdiffcont
+box values 62945 5320 62979 5354
+paint psubdiffcont
+box values 62945 5393 62979 5427
+paint psubdiffcont
+box values 62945 5466 62979 5500
+paint psubdiffcont
+box values 62945 5540 62979 5574
+paint psubdiffcont
+box values 62945 5613 62979 5647
+paint psubdiffcont
+box values 62945 5686 62979 5720
+paint psubdiffcont
+box values 62945 5760 62979 5794
+paint psubdiffcont
+box values 62945 5833 62979 5867
+paint psubdiffcont
+box values 62945 5906 62979 5940
+paint psubdiffcont
+box values 62945 5980 62979 6014
+paint psubdiffcont
+box values 62945 6053 62979 6087
+paint psubdiffcont
+box values 62945 6126 62979 6160
+paint psubdiffcont
+box values 62945 6199 62979 6233
+paint psubdiffcont
+box values 62945 6273 62979 6307
+paint psubdiffcont
+box values 62945 6346 62979 6380
+paint psubdiffcont
+box values 62945 6419 62979 6453
+paint psubdiffcont
+box values 62945 6493 62979 6527
+paint psubdiffcont
+box values 62945 6566 62979 6600
+paint psubdiffcont
+box values 62945 6639 62979 6673
+paint psubdiffcont
+box values 62945 6712 62979 6746
+paint psubdiffcont
+box values 62945 6786 62979 6820
+paint psubdiffcont
+box values 62945 6859 62979 6893
+paint psubdiffcont
+box values 62945 6932 62979 6966
+paint psubdiffcont
+box values 62945 7006 62979 7040
+paint psubdiffcont
+box values 62945 7079 62979 7113
+paint psubdiffcont
+box values 62945 7152 62979 7186
+paint psubdiffcont
+box values 62945 7226 62979 7260
+paint psubdiffcont
+box values 62945 7299 62979 7333
+paint psubdiffcont
+box values 62945 7372 62979 7406
+paint psubdiffcont
+box values 62945 7445 62979 7479
+paint psubdiffcont
+box values 62945 7519 62979 7553
+paint psubdiffcont
+box values 62945 7592 62979 7626
+paint psubdiffcont
+box values 62945 7665 62979 7699
+paint psubdiffcont
+box values 62945 7739 62979 7773
+paint psubdiffcont
+box values 62945 7812 62979 7846
+paint psubdiffcont
+box values 62945 7885 62979 7919
+paint psubdiffcont
+box values 62945 7958 62979 7992
+paint psubdiffcont
+box values 62945 8032 62979 8066
+paint psubdiffcont
+box values 62945 8105 62979 8139
+paint psubdiffcont
+box values 62945 8178 62979 8212
+paint psubdiffcont
+box values 62945 8252 62979 8286
+paint psubdiffcont
+box values 62945 8325 62979 8359
+paint psubdiffcont
+box values 62945 8398 62979 8432
+paint psubdiffcont
+box values 62945 8472 62979 8506
+paint psubdiffcont
+box values 62945 8545 62979 8579
+paint psubdiffcont
+box values 62945 8618 62979 8652
+paint psubdiffcont
+box values 62945 8691 62979 8725
+paint psubdiffcont
+box values 62945 8765 62979 8799
+paint psubdiffcont
+box values 62945 8838 62979 8872
+paint psubdiffcont
+box values 62945 8911 62979 8945
+paint psubdiffcont
+box values 62945 8985 62979 9019
+paint psubdiffcont
+box values 62945 9058 62979 9092
+paint psubdiffcont
+box values 62945 9131 62979 9165
+paint psubdiffcont
+box values 62945 9204 62979 9238
+paint psubdiffcont
+box values 62945 9278 62979 9312
+paint psubdiffcont
+box values 62945 9351 62979 9385
+paint psubdiffcont
+box values 62945 9424 62979 9458
+paint psubdiffcont
+box values 62945 9498 62979 9532
+paint psubdiffcont
+box values 62945 9571 62979 9605
+paint psubdiffcont
+box values 62945 9644 62979 9678
+paint psubdiffcont
+box values 62945 9718 62979 9752
+paint psubdiffcont
+box values 62945 9791 62979 9825
+paint psubdiffcont
+box values 62945 9864 62979 9898
+paint psubdiffcont
+box values 62945 9937 62979 9971
+paint psubdiffcont
+box values 62945 10011 62979 10045
+paint psubdiffcont
+box values 62945 10084 62979 10118
+paint psubdiffcont
+box values 62945 10157 62979 10191
+paint psubdiffcont
+box values 62945 10231 62979 10265
+paint psubdiffcont
+box values 62945 10304 62979 10338
+paint psubdiffcont
+box values 62945 10377 62979 10411
+paint psubdiffcont
+box values 62945 10450 62979 10484
+paint psubdiffcont
+box values 62945 10524 62979 10558
+paint psubdiffcont
+box values 62945 10597 62979 10631
+paint psubdiffcont
+box values 62945 10670 62979 10704
+paint psubdiffcont
+box values 62945 10744 62979 10778
+paint psubdiffcont
+box values 62945 10817 62979 10851
+paint psubdiffcont
+box values 62945 10890 62979 10924
+paint psubdiffcont
+box values 62945 10963 62979 10997
+paint psubdiffcont
+box values 62945 11037 62979 11071
+paint psubdiffcont
+box values 62945 11110 62979 11144
+paint psubdiffcont
+box values 62945 11183 62979 11217
+paint psubdiffcont
+box values 62945 11257 62979 11291
+paint psubdiffcont
+box values 62945 11330 62979 11364
+paint psubdiffcont
+box values 62945 11403 62979 11437
+paint psubdiffcont
+box values 62945 11477 62979 11511
+paint psubdiffcont
+box values 62945 11550 62979 11584
+paint psubdiffcont
+box values 62945 11623 62979 11657
+paint psubdiffcont
+box values 62945 11696 62979 11730
+paint psubdiffcont
+box values 62945 11770 62979 11804
+paint psubdiffcont
+box values 62945 11843 62979 11877
+paint psubdiffcont
+box values 62945 11916 62979 11950
+paint psubdiffcont
+box values 62945 11990 62979 12024
+paint psubdiffcont
+box values 62945 12063 62979 12097
+paint psubdiffcont
+box values 62945 12136 62979 12170
+paint psubdiffcont
+box values 62945 12209 62979 12243
+paint psubdiffcont
+box values 62945 12283 62979 12317
+paint psubdiffcont
+box values 62945 12356 62979 12390
+paint psubdiffcont
+box values 62945 12429 62979 12463
+paint psubdiffcont
+box values 62945 12503 62979 12537
+paint psubdiffcont
+box values 62945 12576 62979 12610
+paint psubdiffcont
+box values 62945 12649 62979 12683
+paint psubdiffcont
+box values 62945 12723 62979 12757
+paint psubdiffcont
+box values 62945 12796 62979 12830
+paint psubdiffcont
+box values 62945 12869 62979 12903
+paint psubdiffcont
+box values 62945 12942 62979 12976
+paint psubdiffcont
+box values 62945 13016 62979 13050
+paint psubdiffcont
+box values 62945 13089 62979 13123
+paint psubdiffcont
+box values 62945 13162 62979 13196
+paint psubdiffcont
+box values 62945 13236 62979 13270
+paint psubdiffcont
+box values 62945 13309 62979 13343
+paint psubdiffcont
+box values 62945 13382 62979 13416
+paint psubdiffcont
+box values 62945 13455 62979 13489
+paint psubdiffcont
+box values 62945 13529 62979 13563
+paint psubdiffcont
+box values 62945 13602 62979 13636
+paint psubdiffcont
+box values 62945 13675 62979 13709
+paint psubdiffcont
+box values 62945 13749 62979 13783
+paint psubdiffcont
+box values 62945 13822 62979 13856
+paint psubdiffcont
+box values 62945 13895 62979 13929
+paint psubdiffcont
+box values 62945 13969 62979 14003
+paint psubdiffcont
+box values 62945 14042 62979 14076
+paint psubdiffcont
+box values 62945 14115 62979 14149
+paint psubdiffcont
+box values 62945 14188 62979 14222
+paint psubdiffcont
+box values 62945 14262 62979 14296
+paint psubdiffcont
+box values 62945 14335 62979 14369
+paint psubdiffcont
+box values -62979 -397 -62945 -363
 paint viali
-box values -62979 14335 62979 14369
+box values -62906 -397 -62872 -363
 paint viali
-box values -62979 -363 -62945 14335
+box values -62833 -397 -62799 -363
 paint viali
-box values 62945 -363 62979 14335
+box values -62760 -397 -62726 -363
+paint viali
+box values -62687 -397 -62653 -363
+paint viali
+box values -62614 -397 -62580 -363
+paint viali
+box values -62541 -397 -62507 -363
+paint viali
+box values -62468 -397 -62434 -363
+paint viali
+box values -62395 -397 -62361 -363
+paint viali
+box values -62322 -397 -62288 -363
+paint viali
+box values -62249 -397 -62215 -363
+paint viali
+box values -62176 -397 -62142 -363
+paint viali
+box values -62102 -397 -62068 -363
+paint viali
+box values -62029 -397 -61995 -363
+paint viali
+box values -61956 -397 -61922 -363
+paint viali
+box values -61883 -397 -61849 -363
+paint viali
+box values -61810 -397 -61776 -363
+paint viali
+box values -61737 -397 -61703 -363
+paint viali
+box values -61664 -397 -61630 -363
+paint viali
+box values -61591 -397 -61557 -363
+paint viali
+box values -61518 -397 -61484 -363
+paint viali
+box values -61445 -397 -61411 -363
+paint viali
+box values -61372 -397 -61338 -363
+paint viali
+box values -61299 -397 -61265 -363
+paint viali
+box values -61226 -397 -61192 -363
+paint viali
+box values -61153 -397 -61119 -363
+paint viali
+box values -61080 -397 -61046 -363
+paint viali
+box values -61007 -397 -60973 -363
+paint viali
+box values -60934 -397 -60900 -363
+paint viali
+box values -60861 -397 -60827 -363
+paint viali
+box values -60788 -397 -60754 -363
+paint viali
+box values -60715 -397 -60681 -363
+paint viali
+box values -60642 -397 -60608 -363
+paint viali
+box values -60569 -397 -60535 -363
+paint viali
+box values -60496 -397 -60462 -363
+paint viali
+box values -60423 -397 -60389 -363
+paint viali
+box values -60349 -397 -60315 -363
+paint viali
+box values -60276 -397 -60242 -363
+paint viali
+box values -60203 -397 -60169 -363
+paint viali
+box values -60130 -397 -60096 -363
+paint viali
+box values -60057 -397 -60023 -363
+paint viali
+box values -59984 -397 -59950 -363
+paint viali
+box values -59911 -397 -59877 -363
+paint viali
+box values -59838 -397 -59804 -363
+paint viali
+box values -59765 -397 -59731 -363
+paint viali
+box values -59692 -397 -59658 -363
+paint viali
+box values -59619 -397 -59585 -363
+paint viali
+box values -59546 -397 -59512 -363
+paint viali
+box values -59473 -397 -59439 -363
+paint viali
+box values -59400 -397 -59366 -363
+paint viali
+box values -59327 -397 -59293 -363
+paint viali
+box values -59254 -397 -59220 -363
+paint viali
+box values -59181 -397 -59147 -363
+paint viali
+box values -59108 -397 -59074 -363
+paint viali
+box values -59035 -397 -59001 -363
+paint viali
+box values -58962 -397 -58928 -363
+paint viali
+box values -58889 -397 -58855 -363
+paint viali
+box values -58816 -397 -58782 -363
+paint viali
+box values -58743 -397 -58709 -363
+paint viali
+box values -58670 -397 -58636 -363
+paint viali
+box values -58596 -397 -58562 -363
+paint viali
+box values -58523 -397 -58489 -363
+paint viali
+box values -58450 -397 -58416 -363
+paint viali
+box values -58377 -397 -58343 -363
+paint viali
+box values -58304 -397 -58270 -363
+paint viali
+box values -58231 -397 -58197 -363
+paint viali
+box values -58158 -397 -58124 -363
+paint viali
+box values -58085 -397 -58051 -363
+paint viali
+box values -58012 -397 -57978 -363
+paint viali
+box values -57939 -397 -57905 -363
+paint viali
+box values -57866 -397 -57832 -363
+paint viali
+box values -57793 -397 -57759 -363
+paint viali
+box values -57720 -397 -57686 -363
+paint viali
+box values -57647 -397 -57613 -363
+paint viali
+box values -57574 -397 -57540 -363
+paint viali
+box values -57501 -397 -57467 -363
+paint viali
+box values -57428 -397 -57394 -363
+paint viali
+box values -57355 -397 -57321 -363
+paint viali
+box values -57282 -397 -57248 -363
+paint viali
+box values -57209 -397 -57175 -363
+paint viali
+box values -57136 -397 -57102 -363
+paint viali
+box values -57063 -397 -57029 -363
+paint viali
+box values -56990 -397 -56956 -363
+paint viali
+box values -56917 -397 -56883 -363
+paint viali
+box values -56843 -397 -56809 -363
+paint viali
+box values -56770 -397 -56736 -363
+paint viali
+box values -56697 -397 -56663 -363
+paint viali
+box values -56624 -397 -56590 -363
+paint viali
+box values -56551 -397 -56517 -363
+paint viali
+box values -56478 -397 -56444 -363
+paint viali
+box values -56405 -397 -56371 -363
+paint viali
+box values -56332 -397 -56298 -363
+paint viali
+box values -56259 -397 -56225 -363
+paint viali
+box values -56186 -397 -56152 -363
+paint viali
+box values -56113 -397 -56079 -363
+paint viali
+box values -56040 -397 -56006 -363
+paint viali
+box values -55967 -397 -55933 -363
+paint viali
+box values -55894 -397 -55860 -363
+paint viali
+box values -55821 -397 -55787 -363
+paint viali
+box values -55748 -397 -55714 -363
+paint viali
+box values -55675 -397 -55641 -363
+paint viali
+box values -55602 -397 -55568 -363
+paint viali
+box values -55529 -397 -55495 -363
+paint viali
+box values -55456 -397 -55422 -363
+paint viali
+box values -55383 -397 -55349 -363
+paint viali
+box values -55310 -397 -55276 -363
+paint viali
+box values -55237 -397 -55203 -363
+paint viali
+box values -55164 -397 -55130 -363
+paint viali
+box values -55090 -397 -55056 -363
+paint viali
+box values -55017 -397 -54983 -363
+paint viali
+box values -54944 -397 -54910 -363
+paint viali
+box values -54871 -397 -54837 -363
+paint viali
+box values -54798 -397 -54764 -363
+paint viali
+box values -54725 -397 -54691 -363
+paint viali
+box values -54652 -397 -54618 -363
+paint viali
+box values -54579 -397 -54545 -363
+paint viali
+box values -54506 -397 -54472 -363
+paint viali
+box values -54433 -397 -54399 -363
+paint viali
+box values -54360 -397 -54326 -363
+paint viali
+box values -54287 -397 -54253 -363
+paint viali
+box values -54214 -397 -54180 -363
+paint viali
+box values -54141 -397 -54107 -363
+paint viali
+box values -54068 -397 -54034 -363
+paint viali
+box values -53995 -397 -53961 -363
+paint viali
+box values -53922 -397 -53888 -363
+paint viali
+box values -53849 -397 -53815 -363
+paint viali
+box values -53776 -397 -53742 -363
+paint viali
+box values -53703 -397 -53669 -363
+paint viali
+box values -53630 -397 -53596 -363
+paint viali
+box values -53557 -397 -53523 -363
+paint viali
+box values -53484 -397 -53450 -363
+paint viali
+box values -53411 -397 -53377 -363
+paint viali
+box values -53337 -397 -53303 -363
+paint viali
+box values -53264 -397 -53230 -363
+paint viali
+box values -53191 -397 -53157 -363
+paint viali
+box values -53118 -397 -53084 -363
+paint viali
+box values -53045 -397 -53011 -363
+paint viali
+box values -52972 -397 -52938 -363
+paint viali
+box values -52899 -397 -52865 -363
+paint viali
+box values -52826 -397 -52792 -363
+paint viali
+box values -52753 -397 -52719 -363
+paint viali
+box values -52680 -397 -52646 -363
+paint viali
+box values -52607 -397 -52573 -363
+paint viali
+box values -52534 -397 -52500 -363
+paint viali
+box values -52461 -397 -52427 -363
+paint viali
+box values -52388 -397 -52354 -363
+paint viali
+box values -52315 -397 -52281 -363
+paint viali
+box values -52242 -397 -52208 -363
+paint viali
+box values -52169 -397 -52135 -363
+paint viali
+box values -52096 -397 -52062 -363
+paint viali
+box values -52023 -397 -51989 -363
+paint viali
+box values -51950 -397 -51916 -363
+paint viali
+box values -51877 -397 -51843 -363
+paint viali
+box values -51804 -397 -51770 -363
+paint viali
+box values -51731 -397 -51697 -363
+paint viali
+box values -51658 -397 -51624 -363
+paint viali
+box values -51584 -397 -51550 -363
+paint viali
+box values -51511 -397 -51477 -363
+paint viali
+box values -51438 -397 -51404 -363
+paint viali
+box values -51365 -397 -51331 -363
+paint viali
+box values -51292 -397 -51258 -363
+paint viali
+box values -51219 -397 -51185 -363
+paint viali
+box values -51146 -397 -51112 -363
+paint viali
+box values -51073 -397 -51039 -363
+paint viali
+box values -51000 -397 -50966 -363
+paint viali
+box values -50927 -397 -50893 -363
+paint viali
+box values -50854 -397 -50820 -363
+paint viali
+box values -50781 -397 -50747 -363
+paint viali
+box values -50708 -397 -50674 -363
+paint viali
+box values -50635 -397 -50601 -363
+paint viali
+box values -50562 -397 -50528 -363
+paint viali
+box values -50489 -397 -50455 -363
+paint viali
+box values -50416 -397 -50382 -363
+paint viali
+box values -50343 -397 -50309 -363
+paint viali
+box values -50270 -397 -50236 -363
+paint viali
+box values -50197 -397 -50163 -363
+paint viali
+box values -50124 -397 -50090 -363
+paint viali
+box values -50051 -397 -50017 -363
+paint viali
+box values -49978 -397 -49944 -363
+paint viali
+box values -49905 -397 -49871 -363
+paint viali
+box values -49831 -397 -49797 -363
+paint viali
+box values -49758 -397 -49724 -363
+paint viali
+box values -49685 -397 -49651 -363
+paint viali
+box values -49612 -397 -49578 -363
+paint viali
+box values -49539 -397 -49505 -363
+paint viali
+box values -49466 -397 -49432 -363
+paint viali
+box values -49393 -397 -49359 -363
+paint viali
+box values -49320 -397 -49286 -363
+paint viali
+box values -49247 -397 -49213 -363
+paint viali
+box values -49174 -397 -49140 -363
+paint viali
+box values -49101 -397 -49067 -363
+paint viali
+box values -49028 -397 -48994 -363
+paint viali
+box values -48955 -397 -48921 -363
+paint viali
+box values -48882 -397 -48848 -363
+paint viali
+box values -48809 -397 -48775 -363
+paint viali
+box values -48736 -397 -48702 -363
+paint viali
+box values -48663 -397 -48629 -363
+paint viali
+box values -48590 -397 -48556 -363
+paint viali
+box values -48517 -397 -48483 -363
+paint viali
+box values -48444 -397 -48410 -363
+paint viali
+box values -48371 -397 -48337 -363
+paint viali
+box values -48298 -397 -48264 -363
+paint viali
+box values -48225 -397 -48191 -363
+paint viali
+box values -48152 -397 -48118 -363
+paint viali
+box values -48078 -397 -48044 -363
+paint viali
+box values -48005 -397 -47971 -363
+paint viali
+box values -47932 -397 -47898 -363
+paint viali
+box values -47859 -397 -47825 -363
+paint viali
+box values -47786 -397 -47752 -363
+paint viali
+box values -47713 -397 -47679 -363
+paint viali
+box values -47640 -397 -47606 -363
+paint viali
+box values -47567 -397 -47533 -363
+paint viali
+box values -47494 -397 -47460 -363
+paint viali
+box values -47421 -397 -47387 -363
+paint viali
+box values -47348 -397 -47314 -363
+paint viali
+box values -47275 -397 -47241 -363
+paint viali
+box values -47202 -397 -47168 -363
+paint viali
+box values -47129 -397 -47095 -363
+paint viali
+box values -47056 -397 -47022 -363
+paint viali
+box values -46983 -397 -46949 -363
+paint viali
+box values -46910 -397 -46876 -363
+paint viali
+box values -46837 -397 -46803 -363
+paint viali
+box values -46764 -397 -46730 -363
+paint viali
+box values -46691 -397 -46657 -363
+paint viali
+box values -46618 -397 -46584 -363
+paint viali
+box values -46545 -397 -46511 -363
+paint viali
+box values -46472 -397 -46438 -363
+paint viali
+box values -46399 -397 -46365 -363
+paint viali
+box values -46325 -397 -46291 -363
+paint viali
+box values -46252 -397 -46218 -363
+paint viali
+box values -46179 -397 -46145 -363
+paint viali
+box values -46106 -397 -46072 -363
+paint viali
+box values -46033 -397 -45999 -363
+paint viali
+box values -45960 -397 -45926 -363
+paint viali
+box values -45887 -397 -45853 -363
+paint viali
+box values -45814 -397 -45780 -363
+paint viali
+box values -45741 -397 -45707 -363
+paint viali
+box values -45668 -397 -45634 -363
+paint viali
+box values -45595 -397 -45561 -363
+paint viali
+box values -45522 -397 -45488 -363
+paint viali
+box values -45449 -397 -45415 -363
+paint viali
+box values -45376 -397 -45342 -363
+paint viali
+box values -45303 -397 -45269 -363
+paint viali
+box values -45230 -397 -45196 -363
+paint viali
+box values -45157 -397 -45123 -363
+paint viali
+box values -45084 -397 -45050 -363
+paint viali
+box values -45011 -397 -44977 -363
+paint viali
+box values -44938 -397 -44904 -363
+paint viali
+box values -44865 -397 -44831 -363
+paint viali
+box values -44792 -397 -44758 -363
+paint viali
+box values -44719 -397 -44685 -363
+paint viali
+box values -44646 -397 -44612 -363
+paint viali
+box values -44572 -397 -44538 -363
+paint viali
+box values -44499 -397 -44465 -363
+paint viali
+box values -44426 -397 -44392 -363
+paint viali
+box values -44353 -397 -44319 -363
+paint viali
+box values -44280 -397 -44246 -363
+paint viali
+box values -44207 -397 -44173 -363
+paint viali
+box values -44134 -397 -44100 -363
+paint viali
+box values -44061 -397 -44027 -363
+paint viali
+box values -43988 -397 -43954 -363
+paint viali
+box values -43915 -397 -43881 -363
+paint viali
+box values -43842 -397 -43808 -363
+paint viali
+box values -43769 -397 -43735 -363
+paint viali
+box values -43696 -397 -43662 -363
+paint viali
+box values -43623 -397 -43589 -363
+paint viali
+box values -43550 -397 -43516 -363
+paint viali
+box values -43477 -397 -43443 -363
+paint viali
+box values -43404 -397 -43370 -363
+paint viali
+box values -43331 -397 -43297 -363
+paint viali
+box values -43258 -397 -43224 -363
+paint viali
+box values -43185 -397 -43151 -363
+paint viali
+box values -43112 -397 -43078 -363
+paint viali
+box values -43039 -397 -43005 -363
+paint viali
+box values -42966 -397 -42932 -363
+paint viali
+box values -42893 -397 -42859 -363
+paint viali
+box values -42819 -397 -42785 -363
+paint viali
+box values -42746 -397 -42712 -363
+paint viali
+box values -42673 -397 -42639 -363
+paint viali
+box values -42600 -397 -42566 -363
+paint viali
+box values -42527 -397 -42493 -363
+paint viali
+box values -42454 -397 -42420 -363
+paint viali
+box values -42381 -397 -42347 -363
+paint viali
+box values -42308 -397 -42274 -363
+paint viali
+box values -42235 -397 -42201 -363
+paint viali
+box values -42162 -397 -42128 -363
+paint viali
+box values -42089 -397 -42055 -363
+paint viali
+box values -42016 -397 -41982 -363
+paint viali
+box values -41943 -397 -41909 -363
+paint viali
+box values -41870 -397 -41836 -363
+paint viali
+box values -41797 -397 -41763 -363
+paint viali
+box values -41724 -397 -41690 -363
+paint viali
+box values -41651 -397 -41617 -363
+paint viali
+box values -41578 -397 -41544 -363
+paint viali
+box values -41505 -397 -41471 -363
+paint viali
+box values -41432 -397 -41398 -363
+paint viali
+box values -41359 -397 -41325 -363
+paint viali
+box values -41286 -397 -41252 -363
+paint viali
+box values -41213 -397 -41179 -363
+paint viali
+box values -41140 -397 -41106 -363
+paint viali
+box values -41066 -397 -41032 -363
+paint viali
+box values -40993 -397 -40959 -363
+paint viali
+box values -40920 -397 -40886 -363
+paint viali
+box values -40847 -397 -40813 -363
+paint viali
+box values -40774 -397 -40740 -363
+paint viali
+box values -40701 -397 -40667 -363
+paint viali
+box values -40628 -397 -40594 -363
+paint viali
+box values -40555 -397 -40521 -363
+paint viali
+box values -40482 -397 -40448 -363
+paint viali
+box values -40409 -397 -40375 -363
+paint viali
+box values -40336 -397 -40302 -363
+paint viali
+box values -40263 -397 -40229 -363
+paint viali
+box values -40190 -397 -40156 -363
+paint viali
+box values -40117 -397 -40083 -363
+paint viali
+box values -40044 -397 -40010 -363
+paint viali
+box values -39971 -397 -39937 -363
+paint viali
+box values -39898 -397 -39864 -363
+paint viali
+box values -39825 -397 -39791 -363
+paint viali
+box values -39752 -397 -39718 -363
+paint viali
+box values -39679 -397 -39645 -363
+paint viali
+box values -39606 -397 -39572 -363
+paint viali
+box values -39533 -397 -39499 -363
+paint viali
+box values -39460 -397 -39426 -363
+paint viali
+box values -39387 -397 -39353 -363
+paint viali
+box values -39313 -397 -39279 -363
+paint viali
+box values -39240 -397 -39206 -363
+paint viali
+box values -39167 -397 -39133 -363
+paint viali
+box values -39094 -397 -39060 -363
+paint viali
+box values -39021 -397 -38987 -363
+paint viali
+box values -38948 -397 -38914 -363
+paint viali
+box values -38875 -397 -38841 -363
+paint viali
+box values -38802 -397 -38768 -363
+paint viali
+box values -38729 -397 -38695 -363
+paint viali
+box values -38656 -397 -38622 -363
+paint viali
+box values -38583 -397 -38549 -363
+paint viali
+box values -38510 -397 -38476 -363
+paint viali
+box values -38437 -397 -38403 -363
+paint viali
+box values -38364 -397 -38330 -363
+paint viali
+box values -38291 -397 -38257 -363
+paint viali
+box values -38218 -397 -38184 -363
+paint viali
+box values -38145 -397 -38111 -363
+paint viali
+box values -38072 -397 -38038 -363
+paint viali
+box values -37999 -397 -37965 -363
+paint viali
+box values -37926 -397 -37892 -363
+paint viali
+box values -37853 -397 -37819 -363
+paint viali
+box values -37780 -397 -37746 -363
+paint viali
+box values -37707 -397 -37673 -363
+paint viali
+box values -37634 -397 -37600 -363
+paint viali
+box values -37560 -397 -37526 -363
+paint viali
+box values -37487 -397 -37453 -363
+paint viali
+box values -37414 -397 -37380 -363
+paint viali
+box values -37341 -397 -37307 -363
+paint viali
+box values -37268 -397 -37234 -363
+paint viali
+box values -37195 -397 -37161 -363
+paint viali
+box values -37122 -397 -37088 -363
+paint viali
+box values -37049 -397 -37015 -363
+paint viali
+box values -36976 -397 -36942 -363
+paint viali
+box values -36903 -397 -36869 -363
+paint viali
+box values -36830 -397 -36796 -363
+paint viali
+box values -36757 -397 -36723 -363
+paint viali
+box values -36684 -397 -36650 -363
+paint viali
+box values -36611 -397 -36577 -363
+paint viali
+box values -36538 -397 -36504 -363
+paint viali
+box values -36465 -397 -36431 -363
+paint viali
+box values -36392 -397 -36358 -363
+paint viali
+box values -36319 -397 -36285 -363
+paint viali
+box values -36246 -397 -36212 -363
+paint viali
+box values -36173 -397 -36139 -363
+paint viali
+box values -36100 -397 -36066 -363
+paint viali
+box values -36027 -397 -35993 -363
+paint viali
+box values -35954 -397 -35920 -363
+paint viali
+box values -35881 -397 -35847 -363
+paint viali
+box values -35807 -397 -35773 -363
+paint viali
+box values -35734 -397 -35700 -363
+paint viali
+box values -35661 -397 -35627 -363
+paint viali
+box values -35588 -397 -35554 -363
+paint viali
+box values -35515 -397 -35481 -363
+paint viali
+box values -35442 -397 -35408 -363
+paint viali
+box values -35369 -397 -35335 -363
+paint viali
+box values -35296 -397 -35262 -363
+paint viali
+box values -35223 -397 -35189 -363
+paint viali
+box values -35150 -397 -35116 -363
+paint viali
+box values -35077 -397 -35043 -363
+paint viali
+box values -35004 -397 -34970 -363
+paint viali
+box values -34931 -397 -34897 -363
+paint viali
+box values -34858 -397 -34824 -363
+paint viali
+box values -34785 -397 -34751 -363
+paint viali
+box values -34712 -397 -34678 -363
+paint viali
+box values -34639 -397 -34605 -363
+paint viali
+box values -34566 -397 -34532 -363
+paint viali
+box values -34493 -397 -34459 -363
+paint viali
+box values -34420 -397 -34386 -363
+paint viali
+box values -34347 -397 -34313 -363
+paint viali
+box values -34274 -397 -34240 -363
+paint viali
+box values -34201 -397 -34167 -363
+paint viali
+box values -34128 -397 -34094 -363
+paint viali
+box values -34054 -397 -34020 -363
+paint viali
+box values -33981 -397 -33947 -363
+paint viali
+box values -33908 -397 -33874 -363
+paint viali
+box values -33835 -397 -33801 -363
+paint viali
+box values -33762 -397 -33728 -363
+paint viali
+box values -33689 -397 -33655 -363
+paint viali
+box values -33616 -397 -33582 -363
+paint viali
+box values -33543 -397 -33509 -363
+paint viali
+box values -33470 -397 -33436 -363
+paint viali
+box values -33397 -397 -33363 -363
+paint viali
+box values -33324 -397 -33290 -363
+paint viali
+box values -33251 -397 -33217 -363
+paint viali
+box values -33178 -397 -33144 -363
+paint viali
+box values -33105 -397 -33071 -363
+paint viali
+box values -33032 -397 -32998 -363
+paint viali
+box values -32959 -397 -32925 -363
+paint viali
+box values -32886 -397 -32852 -363
+paint viali
+box values -32813 -397 -32779 -363
+paint viali
+box values -32740 -397 -32706 -363
+paint viali
+box values -32667 -397 -32633 -363
+paint viali
+box values -32594 -397 -32560 -363
+paint viali
+box values -32521 -397 -32487 -363
+paint viali
+box values -32448 -397 -32414 -363
+paint viali
+box values -32375 -397 -32341 -363
+paint viali
+box values -32301 -397 -32267 -363
+paint viali
+box values -32228 -397 -32194 -363
+paint viali
+box values -32155 -397 -32121 -363
+paint viali
+box values -32082 -397 -32048 -363
+paint viali
+box values -32009 -397 -31975 -363
+paint viali
+box values -31936 -397 -31902 -363
+paint viali
+box values -31863 -397 -31829 -363
+paint viali
+box values -31790 -397 -31756 -363
+paint viali
+box values -31717 -397 -31683 -363
+paint viali
+box values -31644 -397 -31610 -363
+paint viali
+box values -31571 -397 -31537 -363
+paint viali
+box values -31498 -397 -31464 -363
+paint viali
+box values -31425 -397 -31391 -363
+paint viali
+box values -31352 -397 -31318 -363
+paint viali
+box values -31279 -397 -31245 -363
+paint viali
+box values -31206 -397 -31172 -363
+paint viali
+box values -31133 -397 -31099 -363
+paint viali
+box values -31060 -397 -31026 -363
+paint viali
+box values -30987 -397 -30953 -363
+paint viali
+box values -30914 -397 -30880 -363
+paint viali
+box values -30841 -397 -30807 -363
+paint viali
+box values -30768 -397 -30734 -363
+paint viali
+box values -30695 -397 -30661 -363
+paint viali
+box values -30621 -397 -30587 -363
+paint viali
+box values -30548 -397 -30514 -363
+paint viali
+box values -30475 -397 -30441 -363
+paint viali
+box values -30402 -397 -30368 -363
+paint viali
+box values -30329 -397 -30295 -363
+paint viali
+box values -30256 -397 -30222 -363
+paint viali
+box values -30183 -397 -30149 -363
+paint viali
+box values -30110 -397 -30076 -363
+paint viali
+box values -30037 -397 -30003 -363
+paint viali
+box values -29964 -397 -29930 -363
+paint viali
+box values -29891 -397 -29857 -363
+paint viali
+box values -29818 -397 -29784 -363
+paint viali
+box values -29745 -397 -29711 -363
+paint viali
+box values -29672 -397 -29638 -363
+paint viali
+box values -29599 -397 -29565 -363
+paint viali
+box values -29526 -397 -29492 -363
+paint viali
+box values -29453 -397 -29419 -363
+paint viali
+box values -29380 -397 -29346 -363
+paint viali
+box values -29307 -397 -29273 -363
+paint viali
+box values -29234 -397 -29200 -363
+paint viali
+box values -29161 -397 -29127 -363
+paint viali
+box values -29088 -397 -29054 -363
+paint viali
+box values -29015 -397 -28981 -363
+paint viali
+box values -28942 -397 -28908 -363
+paint viali
+box values -28868 -397 -28834 -363
+paint viali
+box values -28795 -397 -28761 -363
+paint viali
+box values -28722 -397 -28688 -363
+paint viali
+box values -28649 -397 -28615 -363
+paint viali
+box values -28576 -397 -28542 -363
+paint viali
+box values -28503 -397 -28469 -363
+paint viali
+box values -28430 -397 -28396 -363
+paint viali
+box values -28357 -397 -28323 -363
+paint viali
+box values -28284 -397 -28250 -363
+paint viali
+box values -28211 -397 -28177 -363
+paint viali
+box values -28138 -397 -28104 -363
+paint viali
+box values -28065 -397 -28031 -363
+paint viali
+box values -27992 -397 -27958 -363
+paint viali
+box values -27919 -397 -27885 -363
+paint viali
+box values -27846 -397 -27812 -363
+paint viali
+box values -27773 -397 -27739 -363
+paint viali
+box values -27700 -397 -27666 -363
+paint viali
+box values -27627 -397 -27593 -363
+paint viali
+box values -27554 -397 -27520 -363
+paint viali
+box values -27481 -397 -27447 -363
+paint viali
+box values -27408 -397 -27374 -363
+paint viali
+box values -27335 -397 -27301 -363
+paint viali
+box values -27262 -397 -27228 -363
+paint viali
+box values -27189 -397 -27155 -363
+paint viali
+box values -27115 -397 -27081 -363
+paint viali
+box values -27042 -397 -27008 -363
+paint viali
+box values -26969 -397 -26935 -363
+paint viali
+box values -26896 -397 -26862 -363
+paint viali
+box values -26823 -397 -26789 -363
+paint viali
+box values -26750 -397 -26716 -363
+paint viali
+box values -26677 -397 -26643 -363
+paint viali
+box values -26604 -397 -26570 -363
+paint viali
+box values -26531 -397 -26497 -363
+paint viali
+box values -26458 -397 -26424 -363
+paint viali
+box values -26385 -397 -26351 -363
+paint viali
+box values -26312 -397 -26278 -363
+paint viali
+box values -26239 -397 -26205 -363
+paint viali
+box values -26166 -397 -26132 -363
+paint viali
+box values -26093 -397 -26059 -363
+paint viali
+box values -26020 -397 -25986 -363
+paint viali
+box values -25947 -397 -25913 -363
+paint viali
+box values -25874 -397 -25840 -363
+paint viali
+box values -25801 -397 -25767 -363
+paint viali
+box values -25728 -397 -25694 -363
+paint viali
+box values -25655 -397 -25621 -363
+paint viali
+box values -25582 -397 -25548 -363
+paint viali
+box values -25509 -397 -25475 -363
+paint viali
+box values -25436 -397 -25402 -363
+paint viali
+box values -25362 -397 -25328 -363
+paint viali
+box values -25289 -397 -25255 -363
+paint viali
+box values -25216 -397 -25182 -363
+paint viali
+box values -25143 -397 -25109 -363
+paint viali
+box values -25070 -397 -25036 -363
+paint viali
+box values -24997 -397 -24963 -363
+paint viali
+box values -24924 -397 -24890 -363
+paint viali
+box values -24851 -397 -24817 -363
+paint viali
+box values -24778 -397 -24744 -363
+paint viali
+box values -24705 -397 -24671 -363
+paint viali
+box values -24632 -397 -24598 -363
+paint viali
+box values -24559 -397 -24525 -363
+paint viali
+box values -24486 -397 -24452 -363
+paint viali
+box values -24413 -397 -24379 -363
+paint viali
+box values -24340 -397 -24306 -363
+paint viali
+box values -24267 -397 -24233 -363
+paint viali
+box values -24194 -397 -24160 -363
+paint viali
+box values -24121 -397 -24087 -363
+paint viali
+box values -24048 -397 -24014 -363
+paint viali
+box values -23975 -397 -23941 -363
+paint viali
+box values -23902 -397 -23868 -363
+paint viali
+box values -23829 -397 -23795 -363
+paint viali
+box values -23756 -397 -23722 -363
+paint viali
+box values -23683 -397 -23649 -363
+paint viali
+box values -23609 -397 -23575 -363
+paint viali
+box values -23536 -397 -23502 -363
+paint viali
+box values -23463 -397 -23429 -363
+paint viali
+box values -23390 -397 -23356 -363
+paint viali
+box values -23317 -397 -23283 -363
+paint viali
+box values -23244 -397 -23210 -363
+paint viali
+box values -23171 -397 -23137 -363
+paint viali
+box values -23098 -397 -23064 -363
+paint viali
+box values -23025 -397 -22991 -363
+paint viali
+box values -22952 -397 -22918 -363
+paint viali
+box values -22879 -397 -22845 -363
+paint viali
+box values -22806 -397 -22772 -363
+paint viali
+box values -22733 -397 -22699 -363
+paint viali
+box values -22660 -397 -22626 -363
+paint viali
+box values -22587 -397 -22553 -363
+paint viali
+box values -22514 -397 -22480 -363
+paint viali
+box values -22441 -397 -22407 -363
+paint viali
+box values -22368 -397 -22334 -363
+paint viali
+box values -22295 -397 -22261 -363
+paint viali
+box values -22222 -397 -22188 -363
+paint viali
+box values -22149 -397 -22115 -363
+paint viali
+box values -22076 -397 -22042 -363
+paint viali
+box values -22003 -397 -21969 -363
+paint viali
+box values -21930 -397 -21896 -363
+paint viali
+box values -21856 -397 -21822 -363
+paint viali
+box values -21783 -397 -21749 -363
+paint viali
+box values -21710 -397 -21676 -363
+paint viali
+box values -21637 -397 -21603 -363
+paint viali
+box values -21564 -397 -21530 -363
+paint viali
+box values -21491 -397 -21457 -363
+paint viali
+box values -21418 -397 -21384 -363
+paint viali
+box values -21345 -397 -21311 -363
+paint viali
+box values -21272 -397 -21238 -363
+paint viali
+box values -21199 -397 -21165 -363
+paint viali
+box values -21126 -397 -21092 -363
+paint viali
+box values -21053 -397 -21019 -363
+paint viali
+box values -20980 -397 -20946 -363
+paint viali
+box values -20907 -397 -20873 -363
+paint viali
+box values -20834 -397 -20800 -363
+paint viali
+box values -20761 -397 -20727 -363
+paint viali
+box values -20688 -397 -20654 -363
+paint viali
+box values -20615 -397 -20581 -363
+paint viali
+box values -20542 -397 -20508 -363
+paint viali
+box values -20469 -397 -20435 -363
+paint viali
+box values -20396 -397 -20362 -363
+paint viali
+box values -20323 -397 -20289 -363
+paint viali
+box values -20250 -397 -20216 -363
+paint viali
+box values -20177 -397 -20143 -363
+paint viali
+box values -20103 -397 -20069 -363
+paint viali
+box values -20030 -397 -19996 -363
+paint viali
+box values -19957 -397 -19923 -363
+paint viali
+box values -19884 -397 -19850 -363
+paint viali
+box values -19811 -397 -19777 -363
+paint viali
+box values -19738 -397 -19704 -363
+paint viali
+box values -19665 -397 -19631 -363
+paint viali
+box values -19592 -397 -19558 -363
+paint viali
+box values -19519 -397 -19485 -363
+paint viali
+box values -19446 -397 -19412 -363
+paint viali
+box values -19373 -397 -19339 -363
+paint viali
+box values -19300 -397 -19266 -363
+paint viali
+box values -19227 -397 -19193 -363
+paint viali
+box values -19154 -397 -19120 -363
+paint viali
+box values -19081 -397 -19047 -363
+paint viali
+box values -19008 -397 -18974 -363
+paint viali
+box values -18935 -397 -18901 -363
+paint viali
+box values -18862 -397 -18828 -363
+paint viali
+box values -18789 -397 -18755 -363
+paint viali
+box values -18716 -397 -18682 -363
+paint viali
+box values -18643 -397 -18609 -363
+paint viali
+box values -18570 -397 -18536 -363
+paint viali
+box values -18497 -397 -18463 -363
+paint viali
+box values -18424 -397 -18390 -363
+paint viali
+box values -18350 -397 -18316 -363
+paint viali
+box values -18277 -397 -18243 -363
+paint viali
+box values -18204 -397 -18170 -363
+paint viali
+box values -18131 -397 -18097 -363
+paint viali
+box values -18058 -397 -18024 -363
+paint viali
+box values -17985 -397 -17951 -363
+paint viali
+box values -17912 -397 -17878 -363
+paint viali
+box values -17839 -397 -17805 -363
+paint viali
+box values -17766 -397 -17732 -363
+paint viali
+box values -17693 -397 -17659 -363
+paint viali
+box values -17620 -397 -17586 -363
+paint viali
+box values -17547 -397 -17513 -363
+paint viali
+box values -17474 -397 -17440 -363
+paint viali
+box values -17401 -397 -17367 -363
+paint viali
+box values -17328 -397 -17294 -363
+paint viali
+box values -17255 -397 -17221 -363
+paint viali
+box values -17182 -397 -17148 -363
+paint viali
+box values -17109 -397 -17075 -363
+paint viali
+box values -17036 -397 -17002 -363
+paint viali
+box values -16963 -397 -16929 -363
+paint viali
+box values -16890 -397 -16856 -363
+paint viali
+box values -16817 -397 -16783 -363
+paint viali
+box values -16744 -397 -16710 -363
+paint viali
+box values -16671 -397 -16637 -363
+paint viali
+box values -16597 -397 -16563 -363
+paint viali
+box values -16524 -397 -16490 -363
+paint viali
+box values -16451 -397 -16417 -363
+paint viali
+box values -16378 -397 -16344 -363
+paint viali
+box values -16305 -397 -16271 -363
+paint viali
+box values -16232 -397 -16198 -363
+paint viali
+box values -16159 -397 -16125 -363
+paint viali
+box values -16086 -397 -16052 -363
+paint viali
+box values -16013 -397 -15979 -363
+paint viali
+box values -15940 -397 -15906 -363
+paint viali
+box values -15867 -397 -15833 -363
+paint viali
+box values -15794 -397 -15760 -363
+paint viali
+box values -15721 -397 -15687 -363
+paint viali
+box values -15648 -397 -15614 -363
+paint viali
+box values -15575 -397 -15541 -363
+paint viali
+box values -15502 -397 -15468 -363
+paint viali
+box values -15429 -397 -15395 -363
+paint viali
+box values -15356 -397 -15322 -363
+paint viali
+box values -15283 -397 -15249 -363
+paint viali
+box values -15210 -397 -15176 -363
+paint viali
+box values -15137 -397 -15103 -363
+paint viali
+box values -15064 -397 -15030 -363
+paint viali
+box values -14991 -397 -14957 -363
+paint viali
+box values -14918 -397 -14884 -363
+paint viali
+box values -14844 -397 -14810 -363
+paint viali
+box values -14771 -397 -14737 -363
+paint viali
+box values -14698 -397 -14664 -363
+paint viali
+box values -14625 -397 -14591 -363
+paint viali
+box values -14552 -397 -14518 -363
+paint viali
+box values -14479 -397 -14445 -363
+paint viali
+box values -14406 -397 -14372 -363
+paint viali
+box values -14333 -397 -14299 -363
+paint viali
+box values -14260 -397 -14226 -363
+paint viali
+box values -14187 -397 -14153 -363
+paint viali
+box values -14114 -397 -14080 -363
+paint viali
+box values -14041 -397 -14007 -363
+paint viali
+box values -13968 -397 -13934 -363
+paint viali
+box values -13895 -397 -13861 -363
+paint viali
+box values -13822 -397 -13788 -363
+paint viali
+box values -13749 -397 -13715 -363
+paint viali
+box values -13676 -397 -13642 -363
+paint viali
+box values -13603 -397 -13569 -363
+paint viali
+box values -13530 -397 -13496 -363
+paint viali
+box values -13457 -397 -13423 -363
+paint viali
+box values -13384 -397 -13350 -363
+paint viali
+box values -13311 -397 -13277 -363
+paint viali
+box values -13238 -397 -13204 -363
+paint viali
+box values -13165 -397 -13131 -363
+paint viali
+box values -13091 -397 -13057 -363
+paint viali
+box values -13018 -397 -12984 -363
+paint viali
+box values -12945 -397 -12911 -363
+paint viali
+box values -12872 -397 -12838 -363
+paint viali
+box values -12799 -397 -12765 -363
+paint viali
+box values -12726 -397 -12692 -363
+paint viali
+box values -12653 -397 -12619 -363
+paint viali
+box values -12580 -397 -12546 -363
+paint viali
+box values -12507 -397 -12473 -363
+paint viali
+box values -12434 -397 -12400 -363
+paint viali
+box values -12361 -397 -12327 -363
+paint viali
+box values -12288 -397 -12254 -363
+paint viali
+box values -12215 -397 -12181 -363
+paint viali
+box values -12142 -397 -12108 -363
+paint viali
+box values -12069 -397 -12035 -363
+paint viali
+box values -11996 -397 -11962 -363
+paint viali
+box values -11923 -397 -11889 -363
+paint viali
+box values -11850 -397 -11816 -363
+paint viali
+box values -11777 -397 -11743 -363
+paint viali
+box values -11704 -397 -11670 -363
+paint viali
+box values -11631 -397 -11597 -363
+paint viali
+box values -11558 -397 -11524 -363
+paint viali
+box values -11485 -397 -11451 -363
+paint viali
+box values -11412 -397 -11378 -363
+paint viali
+box values -11338 -397 -11304 -363
+paint viali
+box values -11265 -397 -11231 -363
+paint viali
+box values -11192 -397 -11158 -363
+paint viali
+box values -11119 -397 -11085 -363
+paint viali
+box values -11046 -397 -11012 -363
+paint viali
+box values -10973 -397 -10939 -363
+paint viali
+box values -10900 -397 -10866 -363
+paint viali
+box values -10827 -397 -10793 -363
+paint viali
+box values -10754 -397 -10720 -363
+paint viali
+box values -10681 -397 -10647 -363
+paint viali
+box values -10608 -397 -10574 -363
+paint viali
+box values -10535 -397 -10501 -363
+paint viali
+box values -10462 -397 -10428 -363
+paint viali
+box values -10389 -397 -10355 -363
+paint viali
+box values -10316 -397 -10282 -363
+paint viali
+box values -10243 -397 -10209 -363
+paint viali
+box values -10170 -397 -10136 -363
+paint viali
+box values -10097 -397 -10063 -363
+paint viali
+box values -10024 -397 -9990 -363
+paint viali
+box values -9951 -397 -9917 -363
+paint viali
+box values -9878 -397 -9844 -363
+paint viali
+box values -9805 -397 -9771 -363
+paint viali
+box values -9732 -397 -9698 -363
+paint viali
+box values -9659 -397 -9625 -363
+paint viali
+box values -9585 -397 -9551 -363
+paint viali
+box values -9512 -397 -9478 -363
+paint viali
+box values -9439 -397 -9405 -363
+paint viali
+box values -9366 -397 -9332 -363
+paint viali
+box values -9293 -397 -9259 -363
+paint viali
+box values -9220 -397 -9186 -363
+paint viali
+box values -9147 -397 -9113 -363
+paint viali
+box values -9074 -397 -9040 -363
+paint viali
+box values -9001 -397 -8967 -363
+paint viali
+box values -8928 -397 -8894 -363
+paint viali
+box values -8855 -397 -8821 -363
+paint viali
+box values -8782 -397 -8748 -363
+paint viali
+box values -8709 -397 -8675 -363
+paint viali
+box values -8636 -397 -8602 -363
+paint viali
+box values -8563 -397 -8529 -363
+paint viali
+box values -8490 -397 -8456 -363
+paint viali
+box values -8417 -397 -8383 -363
+paint viali
+box values -8344 -397 -8310 -363
+paint viali
+box values -8271 -397 -8237 -363
+paint viali
+box values -8198 -397 -8164 -363
+paint viali
+box values -8125 -397 -8091 -363
+paint viali
+box values -8052 -397 -8018 -363
+paint viali
+box values -7979 -397 -7945 -363
+paint viali
+box values -7906 -397 -7872 -363
+paint viali
+box values -7832 -397 -7798 -363
+paint viali
+box values -7759 -397 -7725 -363
+paint viali
+box values -7686 -397 -7652 -363
+paint viali
+box values -7613 -397 -7579 -363
+paint viali
+box values -7540 -397 -7506 -363
+paint viali
+box values -7467 -397 -7433 -363
+paint viali
+box values -7394 -397 -7360 -363
+paint viali
+box values -7321 -397 -7287 -363
+paint viali
+box values -7248 -397 -7214 -363
+paint viali
+box values -7175 -397 -7141 -363
+paint viali
+box values -7102 -397 -7068 -363
+paint viali
+box values -7029 -397 -6995 -363
+paint viali
+box values -6956 -397 -6922 -363
+paint viali
+box values -6883 -397 -6849 -363
+paint viali
+box values -6810 -397 -6776 -363
+paint viali
+box values -6737 -397 -6703 -363
+paint viali
+box values -6664 -397 -6630 -363
+paint viali
+box values -6591 -397 -6557 -363
+paint viali
+box values -6518 -397 -6484 -363
+paint viali
+box values -6445 -397 -6411 -363
+paint viali
+box values -6372 -397 -6338 -363
+paint viali
+box values -6299 -397 -6265 -363
+paint viali
+box values -6226 -397 -6192 -363
+paint viali
+box values -6153 -397 -6119 -363
+paint viali
+box values -6079 -397 -6045 -363
+paint viali
+box values -6006 -397 -5972 -363
+paint viali
+box values -5933 -397 -5899 -363
+paint viali
+box values -5860 -397 -5826 -363
+paint viali
+box values -5787 -397 -5753 -363
+paint viali
+box values -5714 -397 -5680 -363
+paint viali
+box values -5641 -397 -5607 -363
+paint viali
+box values -5568 -397 -5534 -363
+paint viali
+box values -5495 -397 -5461 -363
+paint viali
+box values -5422 -397 -5388 -363
+paint viali
+box values -5349 -397 -5315 -363
+paint viali
+box values -5276 -397 -5242 -363
+paint viali
+box values -5203 -397 -5169 -363
+paint viali
+box values -5130 -397 -5096 -363
+paint viali
+box values -5057 -397 -5023 -363
+paint viali
+box values -4984 -397 -4950 -363
+paint viali
+box values -4911 -397 -4877 -363
+paint viali
+box values -4838 -397 -4804 -363
+paint viali
+box values -4765 -397 -4731 -363
+paint viali
+box values -4692 -397 -4658 -363
+paint viali
+box values -4619 -397 -4585 -363
+paint viali
+box values -4546 -397 -4512 -363
+paint viali
+box values -4473 -397 -4439 -363
+paint viali
+box values -4400 -397 -4366 -363
+paint viali
+box values -4326 -397 -4292 -363
+paint viali
+box values -4253 -397 -4219 -363
+paint viali
+box values -4180 -397 -4146 -363
+paint viali
+box values -4107 -397 -4073 -363
+paint viali
+box values -4034 -397 -4000 -363
+paint viali
+box values -3961 -397 -3927 -363
+paint viali
+box values -3888 -397 -3854 -363
+paint viali
+box values -3815 -397 -3781 -363
+paint viali
+box values -3742 -397 -3708 -363
+paint viali
+box values -3669 -397 -3635 -363
+paint viali
+box values -3596 -397 -3562 -363
+paint viali
+box values -3523 -397 -3489 -363
+paint viali
+box values -3450 -397 -3416 -363
+paint viali
+box values -3377 -397 -3343 -363
+paint viali
+box values -3304 -397 -3270 -363
+paint viali
+box values -3231 -397 -3197 -363
+paint viali
+box values -3158 -397 -3124 -363
+paint viali
+box values -3085 -397 -3051 -363
+paint viali
+box values -3012 -397 -2978 -363
+paint viali
+box values -2939 -397 -2905 -363
+paint viali
+box values -2866 -397 -2832 -363
+paint viali
+box values -2793 -397 -2759 -363
+paint viali
+box values -2720 -397 -2686 -363
+paint viali
+box values -2647 -397 -2613 -363
+paint viali
+box values -2573 -397 -2539 -363
+paint viali
+box values -2500 -397 -2466 -363
+paint viali
+box values -2427 -397 -2393 -363
+paint viali
+box values -2354 -397 -2320 -363
+paint viali
+box values -2281 -397 -2247 -363
+paint viali
+box values -2208 -397 -2174 -363
+paint viali
+box values -2135 -397 -2101 -363
+paint viali
+box values -2062 -397 -2028 -363
+paint viali
+box values -1989 -397 -1955 -363
+paint viali
+box values -1916 -397 -1882 -363
+paint viali
+box values -1843 -397 -1809 -363
+paint viali
+box values -1770 -397 -1736 -363
+paint viali
+box values -1697 -397 -1663 -363
+paint viali
+box values -1624 -397 -1590 -363
+paint viali
+box values -1551 -397 -1517 -363
+paint viali
+box values -1478 -397 -1444 -363
+paint viali
+box values -1405 -397 -1371 -363
+paint viali
+box values -1332 -397 -1298 -363
+paint viali
+box values -1259 -397 -1225 -363
+paint viali
+box values -1186 -397 -1152 -363
+paint viali
+box values -1113 -397 -1079 -363
+paint viali
+box values -1040 -397 -1006 -363
+paint viali
+box values -967 -397 -933 -363
+paint viali
+box values -894 -397 -860 -363
+paint viali
+box values -820 -397 -786 -363
+paint viali
+box values -747 -397 -713 -363
+paint viali
+box values -674 -397 -640 -363
+paint viali
+box values -601 -397 -567 -363
+paint viali
+box values -528 -397 -494 -363
+paint viali
+box values -455 -397 -421 -363
+paint viali
+box values -382 -397 -348 -363
+paint viali
+box values -309 -397 -275 -363
+paint viali
+box values -236 -397 -202 -363
+paint viali
+box values -163 -397 -129 -363
+paint viali
+box values -90 -397 -56 -363
+paint viali
+box values -17 -397 17 -363
+paint viali
+box values 56 -397 90 -363
+paint viali
+box values 129 -397 163 -363
+paint viali
+box values 202 -397 236 -363
+paint viali
+box values 275 -397 309 -363
+paint viali
+box values 348 -397 382 -363
+paint viali
+box values 421 -397 455 -363
+paint viali
+box values 494 -397 528 -363
+paint viali
+box values 567 -397 601 -363
+paint viali
+box values 640 -397 674 -363
+paint viali
+box values 713 -397 747 -363
+paint viali
+box values 786 -397 820 -363
+paint viali
+box values 860 -397 894 -363
+paint viali
+box values 933 -397 967 -363
+paint viali
+box values 1006 -397 1040 -363
+paint viali
+box values 1079 -397 1113 -363
+paint viali
+box values 1152 -397 1186 -363
+paint viali
+box values 1225 -397 1259 -363
+paint viali
+box values 1298 -397 1332 -363
+paint viali
+box values 1371 -397 1405 -363
+paint viali
+box values 1444 -397 1478 -363
+paint viali
+box values 1517 -397 1551 -363
+paint viali
+box values 1590 -397 1624 -363
+paint viali
+box values 1663 -397 1697 -363
+paint viali
+box values 1736 -397 1770 -363
+paint viali
+box values 1809 -397 1843 -363
+paint viali
+box values 1882 -397 1916 -363
+paint viali
+box values 1955 -397 1989 -363
+paint viali
+box values 2028 -397 2062 -363
+paint viali
+box values 2101 -397 2135 -363
+paint viali
+box values 2174 -397 2208 -363
+paint viali
+box values 2247 -397 2281 -363
+paint viali
+box values 2320 -397 2354 -363
+paint viali
+box values 2393 -397 2427 -363
+paint viali
+box values 2466 -397 2500 -363
+paint viali
+box values 2539 -397 2573 -363
+paint viali
+box values 2613 -397 2647 -363
+paint viali
+box values 2686 -397 2720 -363
+paint viali
+box values 2759 -397 2793 -363
+paint viali
+box values 2832 -397 2866 -363
+paint viali
+box values 2905 -397 2939 -363
+paint viali
+box values 2978 -397 3012 -363
+paint viali
+box values 3051 -397 3085 -363
+paint viali
+box values 3124 -397 3158 -363
+paint viali
+box values 3197 -397 3231 -363
+paint viali
+box values 3270 -397 3304 -363
+paint viali
+box values 3343 -397 3377 -363
+paint viali
+box values 3416 -397 3450 -363
+paint viali
+box values 3489 -397 3523 -363
+paint viali
+box values 3562 -397 3596 -363
+paint viali
+box values 3635 -397 3669 -363
+paint viali
+box values 3708 -397 3742 -363
+paint viali
+box values 3781 -397 3815 -363
+paint viali
+box values 3854 -397 3888 -363
+paint viali
+box values 3927 -397 3961 -363
+paint viali
+box values 4000 -397 4034 -363
+paint viali
+box values 4073 -397 4107 -363
+paint viali
+box values 4146 -397 4180 -363
+paint viali
+box values 4219 -397 4253 -363
+paint viali
+box values 4292 -397 4326 -363
+paint viali
+box values 4366 -397 4400 -363
+paint viali
+box values 4439 -397 4473 -363
+paint viali
+box values 4512 -397 4546 -363
+paint viali
+box values 4585 -397 4619 -363
+paint viali
+box values 4658 -397 4692 -363
+paint viali
+box values 4731 -397 4765 -363
+paint viali
+box values 4804 -397 4838 -363
+paint viali
+box values 4877 -397 4911 -363
+paint viali
+box values 4950 -397 4984 -363
+paint viali
+box values 5023 -397 5057 -363
+paint viali
+box values 5096 -397 5130 -363
+paint viali
+box values 5169 -397 5203 -363
+paint viali
+box values 5242 -397 5276 -363
+paint viali
+box values 5315 -397 5349 -363
+paint viali
+box values 5388 -397 5422 -363
+paint viali
+box values 5461 -397 5495 -363
+paint viali
+box values 5534 -397 5568 -363
+paint viali
+box values 5607 -397 5641 -363
+paint viali
+box values 5680 -397 5714 -363
+paint viali
+box values 5753 -397 5787 -363
+paint viali
+box values 5826 -397 5860 -363
+paint viali
+box values 5899 -397 5933 -363
+paint viali
+box values 5972 -397 6006 -363
+paint viali
+box values 6045 -397 6079 -363
+paint viali
+box values 6119 -397 6153 -363
+paint viali
+box values 6192 -397 6226 -363
+paint viali
+box values 6265 -397 6299 -363
+paint viali
+box values 6338 -397 6372 -363
+paint viali
+box values 6411 -397 6445 -363
+paint viali
+box values 6484 -397 6518 -363
+paint viali
+box values 6557 -397 6591 -363
+paint viali
+box values 6630 -397 6664 -363
+paint viali
+box values 6703 -397 6737 -363
+paint viali
+box values 6776 -397 6810 -363
+paint viali
+box values 6849 -397 6883 -363
+paint viali
+box values 6922 -397 6956 -363
+paint viali
+box values 6995 -397 7029 -363
+paint viali
+box values 7068 -397 7102 -363
+paint viali
+box values 7141 -397 7175 -363
+paint viali
+box values 7214 -397 7248 -363
+paint viali
+box values 7287 -397 7321 -363
+paint viali
+box values 7360 -397 7394 -363
+paint viali
+box values 7433 -397 7467 -363
+paint viali
+box values 7506 -397 7540 -363
+paint viali
+box values 7579 -397 7613 -363
+paint viali
+box values 7652 -397 7686 -363
+paint viali
+box values 7725 -397 7759 -363
+paint viali
+box values 7798 -397 7832 -363
+paint viali
+box values 7872 -397 7906 -363
+paint viali
+box values 7945 -397 7979 -363
+paint viali
+box values 8018 -397 8052 -363
+paint viali
+box values 8091 -397 8125 -363
+paint viali
+box values 8164 -397 8198 -363
+paint viali
+box values 8237 -397 8271 -363
+paint viali
+box values 8310 -397 8344 -363
+paint viali
+box values 8383 -397 8417 -363
+paint viali
+box values 8456 -397 8490 -363
+paint viali
+box values 8529 -397 8563 -363
+paint viali
+box values 8602 -397 8636 -363
+paint viali
+box values 8675 -397 8709 -363
+paint viali
+box values 8748 -397 8782 -363
+paint viali
+box values 8821 -397 8855 -363
+paint viali
+box values 8894 -397 8928 -363
+paint viali
+box values 8967 -397 9001 -363
+paint viali
+box values 9040 -397 9074 -363
+paint viali
+box values 9113 -397 9147 -363
+paint viali
+box values 9186 -397 9220 -363
+paint viali
+box values 9259 -397 9293 -363
+paint viali
+box values 9332 -397 9366 -363
+paint viali
+box values 9405 -397 9439 -363
+paint viali
+box values 9478 -397 9512 -363
+paint viali
+box values 9551 -397 9585 -363
+paint viali
+box values 9625 -397 9659 -363
+paint viali
+box values 9698 -397 9732 -363
+paint viali
+box values 9771 -397 9805 -363
+paint viali
+box values 9844 -397 9878 -363
+paint viali
+box values 9917 -397 9951 -363
+paint viali
+box values 9990 -397 10024 -363
+paint viali
+box values 10063 -397 10097 -363
+paint viali
+box values 10136 -397 10170 -363
+paint viali
+box values 10209 -397 10243 -363
+paint viali
+box values 10282 -397 10316 -363
+paint viali
+box values 10355 -397 10389 -363
+paint viali
+box values 10428 -397 10462 -363
+paint viali
+box values 10501 -397 10535 -363
+paint viali
+box values 10574 -397 10608 -363
+paint viali
+box values 10647 -397 10681 -363
+paint viali
+box values 10720 -397 10754 -363
+paint viali
+box values 10793 -397 10827 -363
+paint viali
+box values 10866 -397 10900 -363
+paint viali
+box values 10939 -397 10973 -363
+paint viali
+box values 11012 -397 11046 -363
+paint viali
+box values 11085 -397 11119 -363
+paint viali
+box values 11158 -397 11192 -363
+paint viali
+box values 11231 -397 11265 -363
+paint viali
+box values 11304 -397 11338 -363
+paint viali
+box values 11378 -397 11412 -363
+paint viali
+box values 11451 -397 11485 -363
+paint viali
+box values 11524 -397 11558 -363
+paint viali
+box values 11597 -397 11631 -363
+paint viali
+box values 11670 -397 11704 -363
+paint viali
+box values 11743 -397 11777 -363
+paint viali
+box values 11816 -397 11850 -363
+paint viali
+box values 11889 -397 11923 -363
+paint viali
+box values 11962 -397 11996 -363
+paint viali
+box values 12035 -397 12069 -363
+paint viali
+box values 12108 -397 12142 -363
+paint viali
+box values 12181 -397 12215 -363
+paint viali
+box values 12254 -397 12288 -363
+paint viali
+box values 12327 -397 12361 -363
+paint viali
+box values 12400 -397 12434 -363
+paint viali
+box values 12473 -397 12507 -363
+paint viali
+box values 12546 -397 12580 -363
+paint viali
+box values 12619 -397 12653 -363
+paint viali
+box values 12692 -397 12726 -363
+paint viali
+box values 12765 -397 12799 -363
+paint viali
+box values 12838 -397 12872 -363
+paint viali
+box values 12911 -397 12945 -363
+paint viali
+box values 12984 -397 13018 -363
+paint viali
+box values 13057 -397 13091 -363
+paint viali
+box values 13131 -397 13165 -363
+paint viali
+box values 13204 -397 13238 -363
+paint viali
+box values 13277 -397 13311 -363
+paint viali
+box values 13350 -397 13384 -363
+paint viali
+box values 13423 -397 13457 -363
+paint viali
+box values 13496 -397 13530 -363
+paint viali
+box values 13569 -397 13603 -363
+paint viali
+box values 13642 -397 13676 -363
+paint viali
+box values 13715 -397 13749 -363
+paint viali
+box values 13788 -397 13822 -363
+paint viali
+box values 13861 -397 13895 -363
+paint viali
+box values 13934 -397 13968 -363
+paint viali
+box values 14007 -397 14041 -363
+paint viali
+box values 14080 -397 14114 -363
+paint viali
+box values 14153 -397 14187 -363
+paint viali
+box values 14226 -397 14260 -363
+paint viali
+box values 14299 -397 14333 -363
+paint viali
+box values 14372 -397 14406 -363
+paint viali
+box values 14445 -397 14479 -363
+paint viali
+box values 14518 -397 14552 -363
+paint viali
+box values 14591 -397 14625 -363
+paint viali
+box values 14664 -397 14698 -363
+paint viali
+box values 14737 -397 14771 -363
+paint viali
+box values 14810 -397 14844 -363
+paint viali
+box values 14884 -397 14918 -363
+paint viali
+box values 14957 -397 14991 -363
+paint viali
+box values 15030 -397 15064 -363
+paint viali
+box values 15103 -397 15137 -363
+paint viali
+box values 15176 -397 15210 -363
+paint viali
+box values 15249 -397 15283 -363
+paint viali
+box values 15322 -397 15356 -363
+paint viali
+box values 15395 -397 15429 -363
+paint viali
+box values 15468 -397 15502 -363
+paint viali
+box values 15541 -397 15575 -363
+paint viali
+box values 15614 -397 15648 -363
+paint viali
+box values 15687 -397 15721 -363
+paint viali
+box values 15760 -397 15794 -363
+paint viali
+box values 15833 -397 15867 -363
+paint viali
+box values 15906 -397 15940 -363
+paint viali
+box values 15979 -397 16013 -363
+paint viali
+box values 16052 -397 16086 -363
+paint viali
+box values 16125 -397 16159 -363
+paint viali
+box values 16198 -397 16232 -363
+paint viali
+box values 16271 -397 16305 -363
+paint viali
+box values 16344 -397 16378 -363
+paint viali
+box values 16417 -397 16451 -363
+paint viali
+box values 16490 -397 16524 -363
+paint viali
+box values 16563 -397 16597 -363
+paint viali
+box values 16637 -397 16671 -363
+paint viali
+box values 16710 -397 16744 -363
+paint viali
+box values 16783 -397 16817 -363
+paint viali
+box values 16856 -397 16890 -363
+paint viali
+box values 16929 -397 16963 -363
+paint viali
+box values 17002 -397 17036 -363
+paint viali
+box values 17075 -397 17109 -363
+paint viali
+box values 17148 -397 17182 -363
+paint viali
+box values 17221 -397 17255 -363
+paint viali
+box values 17294 -397 17328 -363
+paint viali
+box values 17367 -397 17401 -363
+paint viali
+box values 17440 -397 17474 -363
+paint viali
+box values 17513 -397 17547 -363
+paint viali
+box values 17586 -397 17620 -363
+paint viali
+box values 17659 -397 17693 -363
+paint viali
+box values 17732 -397 17766 -363
+paint viali
+box values 17805 -397 17839 -363
+paint viali
+box values 17878 -397 17912 -363
+paint viali
+box values 17951 -397 17985 -363
+paint viali
+box values 18024 -397 18058 -363
+paint viali
+box values 18097 -397 18131 -363
+paint viali
+box values 18170 -397 18204 -363
+paint viali
+box values 18243 -397 18277 -363
+paint viali
+box values 18316 -397 18350 -363
+paint viali
+box values 18390 -397 18424 -363
+paint viali
+box values 18463 -397 18497 -363
+paint viali
+box values 18536 -397 18570 -363
+paint viali
+box values 18609 -397 18643 -363
+paint viali
+box values 18682 -397 18716 -363
+paint viali
+box values 18755 -397 18789 -363
+paint viali
+box values 18828 -397 18862 -363
+paint viali
+box values 18901 -397 18935 -363
+paint viali
+box values 18974 -397 19008 -363
+paint viali
+box values 19047 -397 19081 -363
+paint viali
+box values 19120 -397 19154 -363
+paint viali
+box values 19193 -397 19227 -363
+paint viali
+box values 19266 -397 19300 -363
+paint viali
+box values 19339 -397 19373 -363
+paint viali
+box values 19412 -397 19446 -363
+paint viali
+box values 19485 -397 19519 -363
+paint viali
+box values 19558 -397 19592 -363
+paint viali
+box values 19631 -397 19665 -363
+paint viali
+box values 19704 -397 19738 -363
+paint viali
+box values 19777 -397 19811 -363
+paint viali
+box values 19850 -397 19884 -363
+paint viali
+box values 19923 -397 19957 -363
+paint viali
+box values 19996 -397 20030 -363
+paint viali
+box values 20069 -397 20103 -363
+paint viali
+box values 20143 -397 20177 -363
+paint viali
+box values 20216 -397 20250 -363
+paint viali
+box values 20289 -397 20323 -363
+paint viali
+box values 20362 -397 20396 -363
+paint viali
+box values 20435 -397 20469 -363
+paint viali
+box values 20508 -397 20542 -363
+paint viali
+box values 20581 -397 20615 -363
+paint viali
+box values 20654 -397 20688 -363
+paint viali
+box values 20727 -397 20761 -363
+paint viali
+box values 20800 -397 20834 -363
+paint viali
+box values 20873 -397 20907 -363
+paint viali
+box values 20946 -397 20980 -363
+paint viali
+box values 21019 -397 21053 -363
+paint viali
+box values 21092 -397 21126 -363
+paint viali
+box values 21165 -397 21199 -363
+paint viali
+box values 21238 -397 21272 -363
+paint viali
+box values 21311 -397 21345 -363
+paint viali
+box values 21384 -397 21418 -363
+paint viali
+box values 21457 -397 21491 -363
+paint viali
+box values 21530 -397 21564 -363
+paint viali
+box values 21603 -397 21637 -363
+paint viali
+box values 21676 -397 21710 -363
+paint viali
+box values 21749 -397 21783 -363
+paint viali
+box values 21822 -397 21856 -363
+paint viali
+box values 21896 -397 21930 -363
+paint viali
+box values 21969 -397 22003 -363
+paint viali
+box values 22042 -397 22076 -363
+paint viali
+box values 22115 -397 22149 -363
+paint viali
+box values 22188 -397 22222 -363
+paint viali
+box values 22261 -397 22295 -363
+paint viali
+box values 22334 -397 22368 -363
+paint viali
+box values 22407 -397 22441 -363
+paint viali
+box values 22480 -397 22514 -363
+paint viali
+box values 22553 -397 22587 -363
+paint viali
+box values 22626 -397 22660 -363
+paint viali
+box values 22699 -397 22733 -363
+paint viali
+box values 22772 -397 22806 -363
+paint viali
+box values 22845 -397 22879 -363
+paint viali
+box values 22918 -397 22952 -363
+paint viali
+box values 22991 -397 23025 -363
+paint viali
+box values 23064 -397 23098 -363
+paint viali
+box values 23137 -397 23171 -363
+paint viali
+box values 23210 -397 23244 -363
+paint viali
+box values 23283 -397 23317 -363
+paint viali
+box values 23356 -397 23390 -363
+paint viali
+box values 23429 -397 23463 -363
+paint viali
+box values 23502 -397 23536 -363
+paint viali
+box values 23575 -397 23609 -363
+paint viali
+box values 23649 -397 23683 -363
+paint viali
+box values 23722 -397 23756 -363
+paint viali
+box values 23795 -397 23829 -363
+paint viali
+box values 23868 -397 23902 -363
+paint viali
+box values 23941 -397 23975 -363
+paint viali
+box values 24014 -397 24048 -363
+paint viali
+box values 24087 -397 24121 -363
+paint viali
+box values 24160 -397 24194 -363
+paint viali
+box values 24233 -397 24267 -363
+paint viali
+box values 24306 -397 24340 -363
+paint viali
+box values 24379 -397 24413 -363
+paint viali
+box values 24452 -397 24486 -363
+paint viali
+box values 24525 -397 24559 -363
+paint viali
+box values 24598 -397 24632 -363
+paint viali
+box values 24671 -397 24705 -363
+paint viali
+box values 24744 -397 24778 -363
+paint viali
+box values 24817 -397 24851 -363
+paint viali
+box values 24890 -397 24924 -363
+paint viali
+box values 24963 -397 24997 -363
+paint viali
+box values 25036 -397 25070 -363
+paint viali
+box values 25109 -397 25143 -363
+paint viali
+box values 25182 -397 25216 -363
+paint viali
+box values 25255 -397 25289 -363
+paint viali
+box values 25328 -397 25362 -363
+paint viali
+box values 25402 -397 25436 -363
+paint viali
+box values 25475 -397 25509 -363
+paint viali
+box values 25548 -397 25582 -363
+paint viali
+box values 25621 -397 25655 -363
+paint viali
+box values 25694 -397 25728 -363
+paint viali
+box values 25767 -397 25801 -363
+paint viali
+box values 25840 -397 25874 -363
+paint viali
+box values 25913 -397 25947 -363
+paint viali
+box values 25986 -397 26020 -363
+paint viali
+box values 26059 -397 26093 -363
+paint viali
+box values 26132 -397 26166 -363
+paint viali
+box values 26205 -397 26239 -363
+paint viali
+box values 26278 -397 26312 -363
+paint viali
+box values 26351 -397 26385 -363
+paint viali
+box values 26424 -397 26458 -363
+paint viali
+box values 26497 -397 26531 -363
+paint viali
+box values 26570 -397 26604 -363
+paint viali
+box values 26643 -397 26677 -363
+paint viali
+box values 26716 -397 26750 -363
+paint viali
+box values 26789 -397 26823 -363
+paint viali
+box values 26862 -397 26896 -363
+paint viali
+box values 26935 -397 26969 -363
+paint viali
+box values 27008 -397 27042 -363
+paint viali
+box values 27081 -397 27115 -363
+paint viali
+box values 27155 -397 27189 -363
+paint viali
+box values 27228 -397 27262 -363
+paint viali
+box values 27301 -397 27335 -363
+paint viali
+box values 27374 -397 27408 -363
+paint viali
+box values 27447 -397 27481 -363
+paint viali
+box values 27520 -397 27554 -363
+paint viali
+box values 27593 -397 27627 -363
+paint viali
+box values 27666 -397 27700 -363
+paint viali
+box values 27739 -397 27773 -363
+paint viali
+box values 27812 -397 27846 -363
+paint viali
+box values 27885 -397 27919 -363
+paint viali
+box values 27958 -397 27992 -363
+paint viali
+box values 28031 -397 28065 -363
+paint viali
+box values 28104 -397 28138 -363
+paint viali
+box values 28177 -397 28211 -363
+paint viali
+box values 28250 -397 28284 -363
+paint viali
+box values 28323 -397 28357 -363
+paint viali
+box values 28396 -397 28430 -363
+paint viali
+box values 28469 -397 28503 -363
+paint viali
+box values 28542 -397 28576 -363
+paint viali
+box values 28615 -397 28649 -363
+paint viali
+box values 28688 -397 28722 -363
+paint viali
+box values 28761 -397 28795 -363
+paint viali
+box values 28834 -397 28868 -363
+paint viali
+box values 28908 -397 28942 -363
+paint viali
+box values 28981 -397 29015 -363
+paint viali
+box values 29054 -397 29088 -363
+paint viali
+box values 29127 -397 29161 -363
+paint viali
+box values 29200 -397 29234 -363
+paint viali
+box values 29273 -397 29307 -363
+paint viali
+box values 29346 -397 29380 -363
+paint viali
+box values 29419 -397 29453 -363
+paint viali
+box values 29492 -397 29526 -363
+paint viali
+box values 29565 -397 29599 -363
+paint viali
+box values 29638 -397 29672 -363
+paint viali
+box values 29711 -397 29745 -363
+paint viali
+box values 29784 -397 29818 -363
+paint viali
+box values 29857 -397 29891 -363
+paint viali
+box values 29930 -397 29964 -363
+paint viali
+box values 30003 -397 30037 -363
+paint viali
+box values 30076 -397 30110 -363
+paint viali
+box values 30149 -397 30183 -363
+paint viali
+box values 30222 -397 30256 -363
+paint viali
+box values 30295 -397 30329 -363
+paint viali
+box values 30368 -397 30402 -363
+paint viali
+box values 30441 -397 30475 -363
+paint viali
+box values 30514 -397 30548 -363
+paint viali
+box values 30587 -397 30621 -363
+paint viali
+box values 30661 -397 30695 -363
+paint viali
+box values 30734 -397 30768 -363
+paint viali
+box values 30807 -397 30841 -363
+paint viali
+box values 30880 -397 30914 -363
+paint viali
+box values 30953 -397 30987 -363
+paint viali
+box values 31026 -397 31060 -363
+paint viali
+box values 31099 -397 31133 -363
+paint viali
+box values 31172 -397 31206 -363
+paint viali
+box values 31245 -397 31279 -363
+paint viali
+box values 31318 -397 31352 -363
+paint viali
+box values 31391 -397 31425 -363
+paint viali
+box values 31464 -397 31498 -363
+paint viali
+box values 31537 -397 31571 -363
+paint viali
+box values 31610 -397 31644 -363
+paint viali
+box values 31683 -397 31717 -363
+paint viali
+box values 31756 -397 31790 -363
+paint viali
+box values 31829 -397 31863 -363
+paint viali
+box values 31902 -397 31936 -363
+paint viali
+box values 31975 -397 32009 -363
+paint viali
+box values 32048 -397 32082 -363
+paint viali
+box values 32121 -397 32155 -363
+paint viali
+box values 32194 -397 32228 -363
+paint viali
+box values 32267 -397 32301 -363
+paint viali
+box values 32341 -397 32375 -363
+paint viali
+box values 32414 -397 32448 -363
+paint viali
+box values 32487 -397 32521 -363
+paint viali
+box values 32560 -397 32594 -363
+paint viali
+box values 32633 -397 32667 -363
+paint viali
+box values 32706 -397 32740 -363
+paint viali
+box values 32779 -397 32813 -363
+paint viali
+box values 32852 -397 32886 -363
+paint viali
+box values 32925 -397 32959 -363
+paint viali
+box values 32998 -397 33032 -363
+paint viali
+box values 33071 -397 33105 -363
+paint viali
+box values 33144 -397 33178 -363
+paint viali
+box values 33217 -397 33251 -363
+paint viali
+box values 33290 -397 33324 -363
+paint viali
+box values 33363 -397 33397 -363
+paint viali
+box values 33436 -397 33470 -363
+paint viali
+box values 33509 -397 33543 -363
+paint viali
+box values 33582 -397 33616 -363
+paint viali
+box values 33655 -397 33689 -363
+paint viali
+box values 33728 -397 33762 -363
+paint viali
+box values 33801 -397 33835 -363
+paint viali
+box values 33874 -397 33908 -363
+paint viali
+box values 33947 -397 33981 -363
+paint viali
+box values 34020 -397 34054 -363
+paint viali
+box values 34094 -397 34128 -363
+paint viali
+box values 34167 -397 34201 -363
+paint viali
+box values 34240 -397 34274 -363
+paint viali
+box values 34313 -397 34347 -363
+paint viali
+box values 34386 -397 34420 -363
+paint viali
+box values 34459 -397 34493 -363
+paint viali
+box values 34532 -397 34566 -363
+paint viali
+box values 34605 -397 34639 -363
+paint viali
+box values 34678 -397 34712 -363
+paint viali
+box values 34751 -397 34785 -363
+paint viali
+box values 34824 -397 34858 -363
+paint viali
+box values 34897 -397 34931 -363
+paint viali
+box values 34970 -397 35004 -363
+paint viali
+box values 35043 -397 35077 -363
+paint viali
+box values 35116 -397 35150 -363
+paint viali
+box values 35189 -397 35223 -363
+paint viali
+box values 35262 -397 35296 -363
+paint viali
+box values 35335 -397 35369 -363
+paint viali
+box values 35408 -397 35442 -363
+paint viali
+box values 35481 -397 35515 -363
+paint viali
+box values 35554 -397 35588 -363
+paint viali
+box values 35627 -397 35661 -363
+paint viali
+box values 35700 -397 35734 -363
+paint viali
+box values 35773 -397 35807 -363
+paint viali
+box values 35847 -397 35881 -363
+paint viali
+box values 35920 -397 35954 -363
+paint viali
+box values 35993 -397 36027 -363
+paint viali
+box values 36066 -397 36100 -363
+paint viali
+box values 36139 -397 36173 -363
+paint viali
+box values 36212 -397 36246 -363
+paint viali
+box values 36285 -397 36319 -363
+paint viali
+box values 36358 -397 36392 -363
+paint viali
+box values 36431 -397 36465 -363
+paint viali
+box values 36504 -397 36538 -363
+paint viali
+box values 36577 -397 36611 -363
+paint viali
+box values 36650 -397 36684 -363
+paint viali
+box values 36723 -397 36757 -363
+paint viali
+box values 36796 -397 36830 -363
+paint viali
+box values 36869 -397 36903 -363
+paint viali
+box values 36942 -397 36976 -363
+paint viali
+box values 37015 -397 37049 -363
+paint viali
+box values 37088 -397 37122 -363
+paint viali
+box values 37161 -397 37195 -363
+paint viali
+box values 37234 -397 37268 -363
+paint viali
+box values 37307 -397 37341 -363
+paint viali
+box values 37380 -397 37414 -363
+paint viali
+box values 37453 -397 37487 -363
+paint viali
+box values 37526 -397 37560 -363
+paint viali
+box values 37600 -397 37634 -363
+paint viali
+box values 37673 -397 37707 -363
+paint viali
+box values 37746 -397 37780 -363
+paint viali
+box values 37819 -397 37853 -363
+paint viali
+box values 37892 -397 37926 -363
+paint viali
+box values 37965 -397 37999 -363
+paint viali
+box values 38038 -397 38072 -363
+paint viali
+box values 38111 -397 38145 -363
+paint viali
+box values 38184 -397 38218 -363
+paint viali
+box values 38257 -397 38291 -363
+paint viali
+box values 38330 -397 38364 -363
+paint viali
+box values 38403 -397 38437 -363
+paint viali
+box values 38476 -397 38510 -363
+paint viali
+box values 38549 -397 38583 -363
+paint viali
+box values 38622 -397 38656 -363
+paint viali
+box values 38695 -397 38729 -363
+paint viali
+box values 38768 -397 38802 -363
+paint viali
+box values 38841 -397 38875 -363
+paint viali
+box values 38914 -397 38948 -363
+paint viali
+box values 38987 -397 39021 -363
+paint viali
+box values 39060 -397 39094 -363
+paint viali
+box values 39133 -397 39167 -363
+paint viali
+box values 39206 -397 39240 -363
+paint viali
+box values 39279 -397 39313 -363
+paint viali
+box values 39353 -397 39387 -363
+paint viali
+box values 39426 -397 39460 -363
+paint viali
+box values 39499 -397 39533 -363
+paint viali
+box values 39572 -397 39606 -363
+paint viali
+box values 39645 -397 39679 -363
+paint viali
+box values 39718 -397 39752 -363
+paint viali
+box values 39791 -397 39825 -363
+paint viali
+box values 39864 -397 39898 -363
+paint viali
+box values 39937 -397 39971 -363
+paint viali
+box values 40010 -397 40044 -363
+paint viali
+box values 40083 -397 40117 -363
+paint viali
+box values 40156 -397 40190 -363
+paint viali
+box values 40229 -397 40263 -363
+paint viali
+box values 40302 -397 40336 -363
+paint viali
+box values 40375 -397 40409 -363
+paint viali
+box values 40448 -397 40482 -363
+paint viali
+box values 40521 -397 40555 -363
+paint viali
+box values 40594 -397 40628 -363
+paint viali
+box values 40667 -397 40701 -363
+paint viali
+box values 40740 -397 40774 -363
+paint viali
+box values 40813 -397 40847 -363
+paint viali
+box values 40886 -397 40920 -363
+paint viali
+box values 40959 -397 40993 -363
+paint viali
+box values 41032 -397 41066 -363
+paint viali
+box values 41106 -397 41140 -363
+paint viali
+box values 41179 -397 41213 -363
+paint viali
+box values 41252 -397 41286 -363
+paint viali
+box values 41325 -397 41359 -363
+paint viali
+box values 41398 -397 41432 -363
+paint viali
+box values 41471 -397 41505 -363
+paint viali
+box values 41544 -397 41578 -363
+paint viali
+box values 41617 -397 41651 -363
+paint viali
+box values 41690 -397 41724 -363
+paint viali
+box values 41763 -397 41797 -363
+paint viali
+box values 41836 -397 41870 -363
+paint viali
+box values 41909 -397 41943 -363
+paint viali
+box values 41982 -397 42016 -363
+paint viali
+box values 42055 -397 42089 -363
+paint viali
+box values 42128 -397 42162 -363
+paint viali
+box values 42201 -397 42235 -363
+paint viali
+box values 42274 -397 42308 -363
+paint viali
+box values 42347 -397 42381 -363
+paint viali
+box values 42420 -397 42454 -363
+paint viali
+box values 42493 -397 42527 -363
+paint viali
+box values 42566 -397 42600 -363
+paint viali
+box values 42639 -397 42673 -363
+paint viali
+box values 42712 -397 42746 -363
+paint viali
+box values 42785 -397 42819 -363
+paint viali
+box values 42859 -397 42893 -363
+paint viali
+box values 42932 -397 42966 -363
+paint viali
+box values 43005 -397 43039 -363
+paint viali
+box values 43078 -397 43112 -363
+paint viali
+box values 43151 -397 43185 -363
+paint viali
+box values 43224 -397 43258 -363
+paint viali
+box values 43297 -397 43331 -363
+paint viali
+box values 43370 -397 43404 -363
+paint viali
+box values 43443 -397 43477 -363
+paint viali
+box values 43516 -397 43550 -363
+paint viali
+box values 43589 -397 43623 -363
+paint viali
+box values 43662 -397 43696 -363
+paint viali
+box values 43735 -397 43769 -363
+paint viali
+box values 43808 -397 43842 -363
+paint viali
+box values 43881 -397 43915 -363
+paint viali
+box values 43954 -397 43988 -363
+paint viali
+box values 44027 -397 44061 -363
+paint viali
+box values 44100 -397 44134 -363
+paint viali
+box values 44173 -397 44207 -363
+paint viali
+box values 44246 -397 44280 -363
+paint viali
+box values 44319 -397 44353 -363
+paint viali
+box values 44392 -397 44426 -363
+paint viali
+box values 44465 -397 44499 -363
+paint viali
+box values 44538 -397 44572 -363
+paint viali
+box values 44612 -397 44646 -363
+paint viali
+box values 44685 -397 44719 -363
+paint viali
+box values 44758 -397 44792 -363
+paint viali
+box values 44831 -397 44865 -363
+paint viali
+box values 44904 -397 44938 -363
+paint viali
+box values 44977 -397 45011 -363
+paint viali
+box values 45050 -397 45084 -363
+paint viali
+box values 45123 -397 45157 -363
+paint viali
+box values 45196 -397 45230 -363
+paint viali
+box values 45269 -397 45303 -363
+paint viali
+box values 45342 -397 45376 -363
+paint viali
+box values 45415 -397 45449 -363
+paint viali
+box values 45488 -397 45522 -363
+paint viali
+box values 45561 -397 45595 -363
+paint viali
+box values 45634 -397 45668 -363
+paint viali
+box values 45707 -397 45741 -363
+paint viali
+box values 45780 -397 45814 -363
+paint viali
+box values 45853 -397 45887 -363
+paint viali
+box values 45926 -397 45960 -363
+paint viali
+box values 45999 -397 46033 -363
+paint viali
+box values 46072 -397 46106 -363
+paint viali
+box values 46145 -397 46179 -363
+paint viali
+box values 46218 -397 46252 -363
+paint viali
+box values 46291 -397 46325 -363
+paint viali
+box values 46365 -397 46399 -363
+paint viali
+box values 46438 -397 46472 -363
+paint viali
+box values 46511 -397 46545 -363
+paint viali
+box values 46584 -397 46618 -363
+paint viali
+box values 46657 -397 46691 -363
+paint viali
+box values 46730 -397 46764 -363
+paint viali
+box values 46803 -397 46837 -363
+paint viali
+box values 46876 -397 46910 -363
+paint viali
+box values 46949 -397 46983 -363
+paint viali
+box values 47022 -397 47056 -363
+paint viali
+box values 47095 -397 47129 -363
+paint viali
+box values 47168 -397 47202 -363
+paint viali
+box values 47241 -397 47275 -363
+paint viali
+box values 47314 -397 47348 -363
+paint viali
+box values 47387 -397 47421 -363
+paint viali
+box values 47460 -397 47494 -363
+paint viali
+box values 47533 -397 47567 -363
+paint viali
+box values 47606 -397 47640 -363
+paint viali
+box values 47679 -397 47713 -363
+paint viali
+box values 47752 -397 47786 -363
+paint viali
+box values 47825 -397 47859 -363
+paint viali
+box values 47898 -397 47932 -363
+paint viali
+box values 47971 -397 48005 -363
+paint viali
+box values 48044 -397 48078 -363
+paint viali
+box values 48118 -397 48152 -363
+paint viali
+box values 48191 -397 48225 -363
+paint viali
+box values 48264 -397 48298 -363
+paint viali
+box values 48337 -397 48371 -363
+paint viali
+box values 48410 -397 48444 -363
+paint viali
+box values 48483 -397 48517 -363
+paint viali
+box values 48556 -397 48590 -363
+paint viali
+box values 48629 -397 48663 -363
+paint viali
+box values 48702 -397 48736 -363
+paint viali
+box values 48775 -397 48809 -363
+paint viali
+box values 48848 -397 48882 -363
+paint viali
+box values 48921 -397 48955 -363
+paint viali
+box values 48994 -397 49028 -363
+paint viali
+box values 49067 -397 49101 -363
+paint viali
+box values 49140 -397 49174 -363
+paint viali
+box values 49213 -397 49247 -363
+paint viali
+box values 49286 -397 49320 -363
+paint viali
+box values 49359 -397 49393 -363
+paint viali
+box values 49432 -397 49466 -363
+paint viali
+box values 49505 -397 49539 -363
+paint viali
+box values 49578 -397 49612 -363
+paint viali
+box values 49651 -397 49685 -363
+paint viali
+box values 49724 -397 49758 -363
+paint viali
+box values 49797 -397 49831 -363
+paint viali
+box values 49871 -397 49905 -363
+paint viali
+box values 49944 -397 49978 -363
+paint viali
+box values 50017 -397 50051 -363
+paint viali
+box values 50090 -397 50124 -363
+paint viali
+box values 50163 -397 50197 -363
+paint viali
+box values 50236 -397 50270 -363
+paint viali
+box values 50309 -397 50343 -363
+paint viali
+box values 50382 -397 50416 -363
+paint viali
+box values 50455 -397 50489 -363
+paint viali
+box values 50528 -397 50562 -363
+paint viali
+box values 50601 -397 50635 -363
+paint viali
+box values 50674 -397 50708 -363
+paint viali
+box values 50747 -397 50781 -363
+paint viali
+box values 50820 -397 50854 -363
+paint viali
+box values 50893 -397 50927 -363
+paint viali
+box values 50966 -397 51000 -363
+paint viali
+box values 51039 -397 51073 -363
+paint viali
+box values 51112 -397 51146 -363
+paint viali
+box values 51185 -397 51219 -363
+paint viali
+box values 51258 -397 51292 -363
+paint viali
+box values 51331 -397 51365 -363
+paint viali
+box values 51404 -397 51438 -363
+paint viali
+box values 51477 -397 51511 -363
+paint viali
+box values 51550 -397 51584 -363
+paint viali
+box values 51624 -397 51658 -363
+paint viali
+box values 51697 -397 51731 -363
+paint viali
+box values 51770 -397 51804 -363
+paint viali
+box values 51843 -397 51877 -363
+paint viali
+box values 51916 -397 51950 -363
+paint viali
+box values 51989 -397 52023 -363
+paint viali
+box values 52062 -397 52096 -363
+paint viali
+box values 52135 -397 52169 -363
+paint viali
+box values 52208 -397 52242 -363
+paint viali
+box values 52281 -397 52315 -363
+paint viali
+box values 52354 -397 52388 -363
+paint viali
+box values 52427 -397 52461 -363
+paint viali
+box values 52500 -397 52534 -363
+paint viali
+box values 52573 -397 52607 -363
+paint viali
+box values 52646 -397 52680 -363
+paint viali
+box values 52719 -397 52753 -363
+paint viali
+box values 52792 -397 52826 -363
+paint viali
+box values 52865 -397 52899 -363
+paint viali
+box values 52938 -397 52972 -363
+paint viali
+box values 53011 -397 53045 -363
+paint viali
+box values 53084 -397 53118 -363
+paint viali
+box values 53157 -397 53191 -363
+paint viali
+box values 53230 -397 53264 -363
+paint viali
+box values 53303 -397 53337 -363
+paint viali
+box values 53377 -397 53411 -363
+paint viali
+box values 53450 -397 53484 -363
+paint viali
+box values 53523 -397 53557 -363
+paint viali
+box values 53596 -397 53630 -363
+paint viali
+box values 53669 -397 53703 -363
+paint viali
+box values 53742 -397 53776 -363
+paint viali
+box values 53815 -397 53849 -363
+paint viali
+box values 53888 -397 53922 -363
+paint viali
+box values 53961 -397 53995 -363
+paint viali
+box values 54034 -397 54068 -363
+paint viali
+box values 54107 -397 54141 -363
+paint viali
+box values 54180 -397 54214 -363
+paint viali
+box values 54253 -397 54287 -363
+paint viali
+box values 54326 -397 54360 -363
+paint viali
+box values 54399 -397 54433 -363
+paint viali
+box values 54472 -397 54506 -363
+paint viali
+box values 54545 -397 54579 -363
+paint viali
+box values 54618 -397 54652 -363
+paint viali
+box values 54691 -397 54725 -363
+paint viali
+box values 54764 -397 54798 -363
+paint viali
+box values 54837 -397 54871 -363
+paint viali
+box values 54910 -397 54944 -363
+paint viali
+box values 54983 -397 55017 -363
+paint viali
+box values 55056 -397 55090 -363
+paint viali
+box values 55130 -397 55164 -363
+paint viali
+box values 55203 -397 55237 -363
+paint viali
+box values 55276 -397 55310 -363
+paint viali
+box values 55349 -397 55383 -363
+paint viali
+box values 55422 -397 55456 -363
+paint viali
+box values 55495 -397 55529 -363
+paint viali
+box values 55568 -397 55602 -363
+paint viali
+box values 55641 -397 55675 -363
+paint viali
+box values 55714 -397 55748 -363
+paint viali
+box values 55787 -397 55821 -363
+paint viali
+box values 55860 -397 55894 -363
+paint viali
+box values 55933 -397 55967 -363
+paint viali
+box values 56006 -397 56040 -363
+paint viali
+box values 56079 -397 56113 -363
+paint viali
+box values 56152 -397 56186 -363
+paint viali
+box values 56225 -397 56259 -363
+paint viali
+box values 56298 -397 56332 -363
+paint viali
+box values 56371 -397 56405 -363
+paint viali
+box values 56444 -397 56478 -363
+paint viali
+box values 56517 -397 56551 -363
+paint viali
+box values 56590 -397 56624 -363
+paint viali
+box values 56663 -397 56697 -363
+paint viali
+box values 56736 -397 56770 -363
+paint viali
+box values 56809 -397 56843 -363
+paint viali
+box values 56883 -397 56917 -363
+paint viali
+box values 56956 -397 56990 -363
+paint viali
+box values 57029 -397 57063 -363
+paint viali
+box values 57102 -397 57136 -363
+paint viali
+box values 57175 -397 57209 -363
+paint viali
+box values 57248 -397 57282 -363
+paint viali
+box values 57321 -397 57355 -363
+paint viali
+box values 57394 -397 57428 -363
+paint viali
+box values 57467 -397 57501 -363
+paint viali
+box values 57540 -397 57574 -363
+paint viali
+box values 57613 -397 57647 -363
+paint viali
+box values 57686 -397 57720 -363
+paint viali
+box values 57759 -397 57793 -363
+paint viali
+box values 57832 -397 57866 -363
+paint viali
+box values 57905 -397 57939 -363
+paint viali
+box values 57978 -397 58012 -363
+paint viali
+box values 58051 -397 58085 -363
+paint viali
+box values 58124 -397 58158 -363
+paint viali
+box values 58197 -397 58231 -363
+paint viali
+box values 58270 -397 58304 -363
+paint viali
+box values 58343 -397 58377 -363
+paint viali
+box values 58416 -397 58450 -363
+paint viali
+box values 58489 -397 58523 -363
+paint viali
+box values 58562 -397 58596 -363
+paint viali
+box values 58636 -397 58670 -363
+paint viali
+box values 58709 -397 58743 -363
+paint viali
+box values 58782 -397 58816 -363
+paint viali
+box values 58855 -397 58889 -363
+paint viali
+box values 58928 -397 58962 -363
+paint viali
+box values 59001 -397 59035 -363
+paint viali
+box values 59074 -397 59108 -363
+paint viali
+box values 59147 -397 59181 -363
+paint viali
+box values 59220 -397 59254 -363
+paint viali
+box values 59293 -397 59327 -363
+paint viali
+box values 59366 -397 59400 -363
+paint viali
+box values 59439 -397 59473 -363
+paint viali
+box values 59512 -397 59546 -363
+paint viali
+box values 59585 -397 59619 -363
+paint viali
+box values 59658 -397 59692 -363
+paint viali
+box values 59731 -397 59765 -363
+paint viali
+box values 59804 -397 59838 -363
+paint viali
+box values 59877 -397 59911 -363
+paint viali
+box values 59950 -397 59984 -363
+paint viali
+box values 60023 -397 60057 -363
+paint viali
+box values 60096 -397 60130 -363
+paint viali
+box values 60169 -397 60203 -363
+paint viali
+box values 60242 -397 60276 -363
+paint viali
+box values 60315 -397 60349 -363
+paint viali
+box values 60389 -397 60423 -363
+paint viali
+box values 60462 -397 60496 -363
+paint viali
+box values 60535 -397 60569 -363
+paint viali
+box values 60608 -397 60642 -363
+paint viali
+box values 60681 -397 60715 -363
+paint viali
+box values 60754 -397 60788 -363
+paint viali
+box values 60827 -397 60861 -363
+paint viali
+box values 60900 -397 60934 -363
+paint viali
+box values 60973 -397 61007 -363
+paint viali
+box values 61046 -397 61080 -363
+paint viali
+box values 61119 -397 61153 -363
+paint viali
+box values 61192 -397 61226 -363
+paint viali
+box values 61265 -397 61299 -363
+paint viali
+box values 61338 -397 61372 -363
+paint viali
+box values 61411 -397 61445 -363
+paint viali
+box values 61484 -397 61518 -363
+paint viali
+box values 61557 -397 61591 -363
+paint viali
+box values 61630 -397 61664 -363
+paint viali
+box values 61703 -397 61737 -363
+paint viali
+box values 61776 -397 61810 -363
+paint viali
+box values 61849 -397 61883 -363
+paint viali
+box values 61922 -397 61956 -363
+paint viali
+box values 61995 -397 62029 -363
+paint viali
+box values 62068 -397 62102 -363
+paint viali
+box values 62142 -397 62176 -363
+paint viali
+box values 62215 -397 62249 -363
+paint viali
+box values 62288 -397 62322 -363
+paint viali
+box values 62361 -397 62395 -363
+paint viali
+box values 62434 -397 62468 -363
+paint viali
+box values 62507 -397 62541 -363
+paint viali
+box values 62580 -397 62614 -363
+paint viali
+box values 62653 -397 62687 -363
+paint viali
+box values 62726 -397 62760 -363
+paint viali
+box values 62799 -397 62833 -363
+paint viali
+box values 62872 -397 62906 -363
+paint viali
+box values 62945 -397 62979 -363
+paint viali
+box values -62979 14335 -62945 14369
+paint viali
+box values -62906 14335 -62872 14369
+paint viali
+box values -62833 14335 -62799 14369
+paint viali
+box values -62760 14335 -62726 14369
+paint viali
+box values -62687 14335 -62653 14369
+paint viali
+box values -62614 14335 -62580 14369
+paint viali
+box values -62541 14335 -62507 14369
+paint viali
+box values -62468 14335 -62434 14369
+paint viali
+box values -62395 14335 -62361 14369
+paint viali
+box values -62322 14335 -62288 14369
+paint viali
+box values -62249 14335 -62215 14369
+paint viali
+box values -62176 14335 -62142 14369
+paint viali
+box values -62102 14335 -62068 14369
+paint viali
+box values -62029 14335 -61995 14369
+paint viali
+box values -61956 14335 -61922 14369
+paint viali
+box values -61883 14335 -61849 14369
+paint viali
+box values -61810 14335 -61776 14369
+paint viali
+box values -61737 14335 -61703 14369
+paint viali
+box values -61664 14335 -61630 14369
+paint viali
+box values -61591 14335 -61557 14369
+paint viali
+box values -61518 14335 -61484 14369
+paint viali
+box values -61445 14335 -61411 14369
+paint viali
+box values -61372 14335 -61338 14369
+paint viali
+box values -61299 14335 -61265 14369
+paint viali
+box values -61226 14335 -61192 14369
+paint viali
+box values -61153 14335 -61119 14369
+paint viali
+box values -61080 14335 -61046 14369
+paint viali
+box values -61007 14335 -60973 14369
+paint viali
+box values -60934 14335 -60900 14369
+paint viali
+box values -60861 14335 -60827 14369
+paint viali
+box values -60788 14335 -60754 14369
+paint viali
+box values -60715 14335 -60681 14369
+paint viali
+box values -60642 14335 -60608 14369
+paint viali
+box values -60569 14335 -60535 14369
+paint viali
+box values -60496 14335 -60462 14369
+paint viali
+box values -60423 14335 -60389 14369
+paint viali
+box values -60349 14335 -60315 14369
+paint viali
+box values -60276 14335 -60242 14369
+paint viali
+box values -60203 14335 -60169 14369
+paint viali
+box values -60130 14335 -60096 14369
+paint viali
+box values -60057 14335 -60023 14369
+paint viali
+box values -59984 14335 -59950 14369
+paint viali
+box values -59911 14335 -59877 14369
+paint viali
+box values -59838 14335 -59804 14369
+paint viali
+box values -59765 14335 -59731 14369
+paint viali
+box values -59692 14335 -59658 14369
+paint viali
+box values -59619 14335 -59585 14369
+paint viali
+box values -59546 14335 -59512 14369
+paint viali
+box values -59473 14335 -59439 14369
+paint viali
+box values -59400 14335 -59366 14369
+paint viali
+box values -59327 14335 -59293 14369
+paint viali
+box values -59254 14335 -59220 14369
+paint viali
+box values -59181 14335 -59147 14369
+paint viali
+box values -59108 14335 -59074 14369
+paint viali
+box values -59035 14335 -59001 14369
+paint viali
+box values -58962 14335 -58928 14369
+paint viali
+box values -58889 14335 -58855 14369
+paint viali
+box values -58816 14335 -58782 14369
+paint viali
+box values -58743 14335 -58709 14369
+paint viali
+box values -58670 14335 -58636 14369
+paint viali
+box values -58596 14335 -58562 14369
+paint viali
+box values -58523 14335 -58489 14369
+paint viali
+box values -58450 14335 -58416 14369
+paint viali
+box values -58377 14335 -58343 14369
+paint viali
+box values -58304 14335 -58270 14369
+paint viali
+box values -58231 14335 -58197 14369
+paint viali
+box values -58158 14335 -58124 14369
+paint viali
+box values -58085 14335 -58051 14369
+paint viali
+box values -58012 14335 -57978 14369
+paint viali
+box values -57939 14335 -57905 14369
+paint viali
+box values -57866 14335 -57832 14369
+paint viali
+box values -57793 14335 -57759 14369
+paint viali
+box values -57720 14335 -57686 14369
+paint viali
+box values -57647 14335 -57613 14369
+paint viali
+box values -57574 14335 -57540 14369
+paint viali
+box values -57501 14335 -57467 14369
+paint viali
+box values -57428 14335 -57394 14369
+paint viali
+box values -57355 14335 -57321 14369
+paint viali
+box values -57282 14335 -57248 14369
+paint viali
+box values -57209 14335 -57175 14369
+paint viali
+box values -57136 14335 -57102 14369
+paint viali
+box values -57063 14335 -57029 14369
+paint viali
+box values -56990 14335 -56956 14369
+paint viali
+box values -56917 14335 -56883 14369
+paint viali
+box values -56843 14335 -56809 14369
+paint viali
+box values -56770 14335 -56736 14369
+paint viali
+box values -56697 14335 -56663 14369
+paint viali
+box values -56624 14335 -56590 14369
+paint viali
+box values -56551 14335 -56517 14369
+paint viali
+box values -56478 14335 -56444 14369
+paint viali
+box values -56405 14335 -56371 14369
+paint viali
+box values -56332 14335 -56298 14369
+paint viali
+box values -56259 14335 -56225 14369
+paint viali
+box values -56186 14335 -56152 14369
+paint viali
+box values -56113 14335 -56079 14369
+paint viali
+box values -56040 14335 -56006 14369
+paint viali
+box values -55967 14335 -55933 14369
+paint viali
+box values -55894 14335 -55860 14369
+paint viali
+box values -55821 14335 -55787 14369
+paint viali
+box values -55748 14335 -55714 14369
+paint viali
+box values -55675 14335 -55641 14369
+paint viali
+box values -55602 14335 -55568 14369
+paint viali
+box values -55529 14335 -55495 14369
+paint viali
+box values -55456 14335 -55422 14369
+paint viali
+box values -55383 14335 -55349 14369
+paint viali
+box values -55310 14335 -55276 14369
+paint viali
+box values -55237 14335 -55203 14369
+paint viali
+box values -55164 14335 -55130 14369
+paint viali
+box values -55090 14335 -55056 14369
+paint viali
+box values -55017 14335 -54983 14369
+paint viali
+box values -54944 14335 -54910 14369
+paint viali
+box values -54871 14335 -54837 14369
+paint viali
+box values -54798 14335 -54764 14369
+paint viali
+box values -54725 14335 -54691 14369
+paint viali
+box values -54652 14335 -54618 14369
+paint viali
+box values -54579 14335 -54545 14369
+paint viali
+box values -54506 14335 -54472 14369
+paint viali
+box values -54433 14335 -54399 14369
+paint viali
+box values -54360 14335 -54326 14369
+paint viali
+box values -54287 14335 -54253 14369
+paint viali
+box values -54214 14335 -54180 14369
+paint viali
+box values -54141 14335 -54107 14369
+paint viali
+box values -54068 14335 -54034 14369
+paint viali
+box values -53995 14335 -53961 14369
+paint viali
+box values -53922 14335 -53888 14369
+paint viali
+box values -53849 14335 -53815 14369
+paint viali
+box values -53776 14335 -53742 14369
+paint viali
+box values -53703 14335 -53669 14369
+paint viali
+box values -53630 14335 -53596 14369
+paint viali
+box values -53557 14335 -53523 14369
+paint viali
+box values -53484 14335 -53450 14369
+paint viali
+box values -53411 14335 -53377 14369
+paint viali
+box values -53337 14335 -53303 14369
+paint viali
+box values -53264 14335 -53230 14369
+paint viali
+box values -53191 14335 -53157 14369
+paint viali
+box values -53118 14335 -53084 14369
+paint viali
+box values -53045 14335 -53011 14369
+paint viali
+box values -52972 14335 -52938 14369
+paint viali
+box values -52899 14335 -52865 14369
+paint viali
+box values -52826 14335 -52792 14369
+paint viali
+box values -52753 14335 -52719 14369
+paint viali
+box values -52680 14335 -52646 14369
+paint viali
+box values -52607 14335 -52573 14369
+paint viali
+box values -52534 14335 -52500 14369
+paint viali
+box values -52461 14335 -52427 14369
+paint viali
+box values -52388 14335 -52354 14369
+paint viali
+box values -52315 14335 -52281 14369
+paint viali
+box values -52242 14335 -52208 14369
+paint viali
+box values -52169 14335 -52135 14369
+paint viali
+box values -52096 14335 -52062 14369
+paint viali
+box values -52023 14335 -51989 14369
+paint viali
+box values -51950 14335 -51916 14369
+paint viali
+box values -51877 14335 -51843 14369
+paint viali
+box values -51804 14335 -51770 14369
+paint viali
+box values -51731 14335 -51697 14369
+paint viali
+box values -51658 14335 -51624 14369
+paint viali
+box values -51584 14335 -51550 14369
+paint viali
+box values -51511 14335 -51477 14369
+paint viali
+box values -51438 14335 -51404 14369
+paint viali
+box values -51365 14335 -51331 14369
+paint viali
+box values -51292 14335 -51258 14369
+paint viali
+box values -51219 14335 -51185 14369
+paint viali
+box values -51146 14335 -51112 14369
+paint viali
+box values -51073 14335 -51039 14369
+paint viali
+box values -51000 14335 -50966 14369
+paint viali
+box values -50927 14335 -50893 14369
+paint viali
+box values -50854 14335 -50820 14369
+paint viali
+box values -50781 14335 -50747 14369
+paint viali
+box values -50708 14335 -50674 14369
+paint viali
+box values -50635 14335 -50601 14369
+paint viali
+box values -50562 14335 -50528 14369
+paint viali
+box values -50489 14335 -50455 14369
+paint viali
+box values -50416 14335 -50382 14369
+paint viali
+box values -50343 14335 -50309 14369
+paint viali
+box values -50270 14335 -50236 14369
+paint viali
+box values -50197 14335 -50163 14369
+paint viali
+box values -50124 14335 -50090 14369
+paint viali
+box values -50051 14335 -50017 14369
+paint viali
+box values -49978 14335 -49944 14369
+paint viali
+box values -49905 14335 -49871 14369
+paint viali
+box values -49831 14335 -49797 14369
+paint viali
+box values -49758 14335 -49724 14369
+paint viali
+box values -49685 14335 -49651 14369
+paint viali
+box values -49612 14335 -49578 14369
+paint viali
+box values -49539 14335 -49505 14369
+paint viali
+box values -49466 14335 -49432 14369
+paint viali
+box values -49393 14335 -49359 14369
+paint viali
+box values -49320 14335 -49286 14369
+paint viali
+box values -49247 14335 -49213 14369
+paint viali
+box values -49174 14335 -49140 14369
+paint viali
+box values -49101 14335 -49067 14369
+paint viali
+box values -49028 14335 -48994 14369
+paint viali
+box values -48955 14335 -48921 14369
+paint viali
+box values -48882 14335 -48848 14369
+paint viali
+box values -48809 14335 -48775 14369
+paint viali
+box values -48736 14335 -48702 14369
+paint viali
+box values -48663 14335 -48629 14369
+paint viali
+box values -48590 14335 -48556 14369
+paint viali
+box values -48517 14335 -48483 14369
+paint viali
+box values -48444 14335 -48410 14369
+paint viali
+box values -48371 14335 -48337 14369
+paint viali
+box values -48298 14335 -48264 14369
+paint viali
+box values -48225 14335 -48191 14369
+paint viali
+box values -48152 14335 -48118 14369
+paint viali
+box values -48078 14335 -48044 14369
+paint viali
+box values -48005 14335 -47971 14369
+paint viali
+box values -47932 14335 -47898 14369
+paint viali
+box values -47859 14335 -47825 14369
+paint viali
+box values -47786 14335 -47752 14369
+paint viali
+box values -47713 14335 -47679 14369
+paint viali
+box values -47640 14335 -47606 14369
+paint viali
+box values -47567 14335 -47533 14369
+paint viali
+box values -47494 14335 -47460 14369
+paint viali
+box values -47421 14335 -47387 14369
+paint viali
+box values -47348 14335 -47314 14369
+paint viali
+box values -47275 14335 -47241 14369
+paint viali
+box values -47202 14335 -47168 14369
+paint viali
+box values -47129 14335 -47095 14369
+paint viali
+box values -47056 14335 -47022 14369
+paint viali
+box values -46983 14335 -46949 14369
+paint viali
+box values -46910 14335 -46876 14369
+paint viali
+box values -46837 14335 -46803 14369
+paint viali
+box values -46764 14335 -46730 14369
+paint viali
+box values -46691 14335 -46657 14369
+paint viali
+box values -46618 14335 -46584 14369
+paint viali
+box values -46545 14335 -46511 14369
+paint viali
+box values -46472 14335 -46438 14369
+paint viali
+box values -46399 14335 -46365 14369
+paint viali
+box values -46325 14335 -46291 14369
+paint viali
+box values -46252 14335 -46218 14369
+paint viali
+box values -46179 14335 -46145 14369
+paint viali
+box values -46106 14335 -46072 14369
+paint viali
+box values -46033 14335 -45999 14369
+paint viali
+box values -45960 14335 -45926 14369
+paint viali
+box values -45887 14335 -45853 14369
+paint viali
+box values -45814 14335 -45780 14369
+paint viali
+box values -45741 14335 -45707 14369
+paint viali
+box values -45668 14335 -45634 14369
+paint viali
+box values -45595 14335 -45561 14369
+paint viali
+box values -45522 14335 -45488 14369
+paint viali
+box values -45449 14335 -45415 14369
+paint viali
+box values -45376 14335 -45342 14369
+paint viali
+box values -45303 14335 -45269 14369
+paint viali
+box values -45230 14335 -45196 14369
+paint viali
+box values -45157 14335 -45123 14369
+paint viali
+box values -45084 14335 -45050 14369
+paint viali
+box values -45011 14335 -44977 14369
+paint viali
+box values -44938 14335 -44904 14369
+paint viali
+box values -44865 14335 -44831 14369
+paint viali
+box values -44792 14335 -44758 14369
+paint viali
+box values -44719 14335 -44685 14369
+paint viali
+box values -44646 14335 -44612 14369
+paint viali
+box values -44572 14335 -44538 14369
+paint viali
+box values -44499 14335 -44465 14369
+paint viali
+box values -44426 14335 -44392 14369
+paint viali
+box values -44353 14335 -44319 14369
+paint viali
+box values -44280 14335 -44246 14369
+paint viali
+box values -44207 14335 -44173 14369
+paint viali
+box values -44134 14335 -44100 14369
+paint viali
+box values -44061 14335 -44027 14369
+paint viali
+box values -43988 14335 -43954 14369
+paint viali
+box values -43915 14335 -43881 14369
+paint viali
+box values -43842 14335 -43808 14369
+paint viali
+box values -43769 14335 -43735 14369
+paint viali
+box values -43696 14335 -43662 14369
+paint viali
+box values -43623 14335 -43589 14369
+paint viali
+box values -43550 14335 -43516 14369
+paint viali
+box values -43477 14335 -43443 14369
+paint viali
+box values -43404 14335 -43370 14369
+paint viali
+box values -43331 14335 -43297 14369
+paint viali
+box values -43258 14335 -43224 14369
+paint viali
+box values -43185 14335 -43151 14369
+paint viali
+box values -43112 14335 -43078 14369
+paint viali
+box values -43039 14335 -43005 14369
+paint viali
+box values -42966 14335 -42932 14369
+paint viali
+box values -42893 14335 -42859 14369
+paint viali
+box values -42819 14335 -42785 14369
+paint viali
+box values -42746 14335 -42712 14369
+paint viali
+box values -42673 14335 -42639 14369
+paint viali
+box values -42600 14335 -42566 14369
+paint viali
+box values -42527 14335 -42493 14369
+paint viali
+box values -42454 14335 -42420 14369
+paint viali
+box values -42381 14335 -42347 14369
+paint viali
+box values -42308 14335 -42274 14369
+paint viali
+box values -42235 14335 -42201 14369
+paint viali
+box values -42162 14335 -42128 14369
+paint viali
+box values -42089 14335 -42055 14369
+paint viali
+box values -42016 14335 -41982 14369
+paint viali
+box values -41943 14335 -41909 14369
+paint viali
+box values -41870 14335 -41836 14369
+paint viali
+box values -41797 14335 -41763 14369
+paint viali
+box values -41724 14335 -41690 14369
+paint viali
+box values -41651 14335 -41617 14369
+paint viali
+box values -41578 14335 -41544 14369
+paint viali
+box values -41505 14335 -41471 14369
+paint viali
+box values -41432 14335 -41398 14369
+paint viali
+box values -41359 14335 -41325 14369
+paint viali
+box values -41286 14335 -41252 14369
+paint viali
+box values -41213 14335 -41179 14369
+paint viali
+box values -41140 14335 -41106 14369
+paint viali
+box values -41066 14335 -41032 14369
+paint viali
+box values -40993 14335 -40959 14369
+paint viali
+box values -40920 14335 -40886 14369
+paint viali
+box values -40847 14335 -40813 14369
+paint viali
+box values -40774 14335 -40740 14369
+paint viali
+box values -40701 14335 -40667 14369
+paint viali
+box values -40628 14335 -40594 14369
+paint viali
+box values -40555 14335 -40521 14369
+paint viali
+box values -40482 14335 -40448 14369
+paint viali
+box values -40409 14335 -40375 14369
+paint viali
+box values -40336 14335 -40302 14369
+paint viali
+box values -40263 14335 -40229 14369
+paint viali
+box values -40190 14335 -40156 14369
+paint viali
+box values -40117 14335 -40083 14369
+paint viali
+box values -40044 14335 -40010 14369
+paint viali
+box values -39971 14335 -39937 14369
+paint viali
+box values -39898 14335 -39864 14369
+paint viali
+box values -39825 14335 -39791 14369
+paint viali
+box values -39752 14335 -39718 14369
+paint viali
+box values -39679 14335 -39645 14369
+paint viali
+box values -39606 14335 -39572 14369
+paint viali
+box values -39533 14335 -39499 14369
+paint viali
+box values -39460 14335 -39426 14369
+paint viali
+box values -39387 14335 -39353 14369
+paint viali
+box values -39313 14335 -39279 14369
+paint viali
+box values -39240 14335 -39206 14369
+paint viali
+box values -39167 14335 -39133 14369
+paint viali
+box values -39094 14335 -39060 14369
+paint viali
+box values -39021 14335 -38987 14369
+paint viali
+box values -38948 14335 -38914 14369
+paint viali
+box values -38875 14335 -38841 14369
+paint viali
+box values -38802 14335 -38768 14369
+paint viali
+box values -38729 14335 -38695 14369
+paint viali
+box values -38656 14335 -38622 14369
+paint viali
+box values -38583 14335 -38549 14369
+paint viali
+box values -38510 14335 -38476 14369
+paint viali
+box values -38437 14335 -38403 14369
+paint viali
+box values -38364 14335 -38330 14369
+paint viali
+box values -38291 14335 -38257 14369
+paint viali
+box values -38218 14335 -38184 14369
+paint viali
+box values -38145 14335 -38111 14369
+paint viali
+box values -38072 14335 -38038 14369
+paint viali
+box values -37999 14335 -37965 14369
+paint viali
+box values -37926 14335 -37892 14369
+paint viali
+box values -37853 14335 -37819 14369
+paint viali
+box values -37780 14335 -37746 14369
+paint viali
+box values -37707 14335 -37673 14369
+paint viali
+box values -37634 14335 -37600 14369
+paint viali
+box values -37560 14335 -37526 14369
+paint viali
+box values -37487 14335 -37453 14369
+paint viali
+box values -37414 14335 -37380 14369
+paint viali
+box values -37341 14335 -37307 14369
+paint viali
+box values -37268 14335 -37234 14369
+paint viali
+box values -37195 14335 -37161 14369
+paint viali
+box values -37122 14335 -37088 14369
+paint viali
+box values -37049 14335 -37015 14369
+paint viali
+box values -36976 14335 -36942 14369
+paint viali
+box values -36903 14335 -36869 14369
+paint viali
+box values -36830 14335 -36796 14369
+paint viali
+box values -36757 14335 -36723 14369
+paint viali
+box values -36684 14335 -36650 14369
+paint viali
+box values -36611 14335 -36577 14369
+paint viali
+box values -36538 14335 -36504 14369
+paint viali
+box values -36465 14335 -36431 14369
+paint viali
+box values -36392 14335 -36358 14369
+paint viali
+box values -36319 14335 -36285 14369
+paint viali
+box values -36246 14335 -36212 14369
+paint viali
+box values -36173 14335 -36139 14369
+paint viali
+box values -36100 14335 -36066 14369
+paint viali
+box values -36027 14335 -35993 14369
+paint viali
+box values -35954 14335 -35920 14369
+paint viali
+box values -35881 14335 -35847 14369
+paint viali
+box values -35807 14335 -35773 14369
+paint viali
+box values -35734 14335 -35700 14369
+paint viali
+box values -35661 14335 -35627 14369
+paint viali
+box values -35588 14335 -35554 14369
+paint viali
+box values -35515 14335 -35481 14369
+paint viali
+box values -35442 14335 -35408 14369
+paint viali
+box values -35369 14335 -35335 14369
+paint viali
+box values -35296 14335 -35262 14369
+paint viali
+box values -35223 14335 -35189 14369
+paint viali
+box values -35150 14335 -35116 14369
+paint viali
+box values -35077 14335 -35043 14369
+paint viali
+box values -35004 14335 -34970 14369
+paint viali
+box values -34931 14335 -34897 14369
+paint viali
+box values -34858 14335 -34824 14369
+paint viali
+box values -34785 14335 -34751 14369
+paint viali
+box values -34712 14335 -34678 14369
+paint viali
+box values -34639 14335 -34605 14369
+paint viali
+box values -34566 14335 -34532 14369
+paint viali
+box values -34493 14335 -34459 14369
+paint viali
+box values -34420 14335 -34386 14369
+paint viali
+box values -34347 14335 -34313 14369
+paint viali
+box values -34274 14335 -34240 14369
+paint viali
+box values -34201 14335 -34167 14369
+paint viali
+box values -34128 14335 -34094 14369
+paint viali
+box values -34054 14335 -34020 14369
+paint viali
+box values -33981 14335 -33947 14369
+paint viali
+box values -33908 14335 -33874 14369
+paint viali
+box values -33835 14335 -33801 14369
+paint viali
+box values -33762 14335 -33728 14369
+paint viali
+box values -33689 14335 -33655 14369
+paint viali
+box values -33616 14335 -33582 14369
+paint viali
+box values -33543 14335 -33509 14369
+paint viali
+box values -33470 14335 -33436 14369
+paint viali
+box values -33397 14335 -33363 14369
+paint viali
+box values -33324 14335 -33290 14369
+paint viali
+box values -33251 14335 -33217 14369
+paint viali
+box values -33178 14335 -33144 14369
+paint viali
+box values -33105 14335 -33071 14369
+paint viali
+box values -33032 14335 -32998 14369
+paint viali
+box values -32959 14335 -32925 14369
+paint viali
+box values -32886 14335 -32852 14369
+paint viali
+box values -32813 14335 -32779 14369
+paint viali
+box values -32740 14335 -32706 14369
+paint viali
+box values -32667 14335 -32633 14369
+paint viali
+box values -32594 14335 -32560 14369
+paint viali
+box values -32521 14335 -32487 14369
+paint viali
+box values -32448 14335 -32414 14369
+paint viali
+box values -32375 14335 -32341 14369
+paint viali
+box values -32301 14335 -32267 14369
+paint viali
+box values -32228 14335 -32194 14369
+paint viali
+box values -32155 14335 -32121 14369
+paint viali
+box values -32082 14335 -32048 14369
+paint viali
+box values -32009 14335 -31975 14369
+paint viali
+box values -31936 14335 -31902 14369
+paint viali
+box values -31863 14335 -31829 14369
+paint viali
+box values -31790 14335 -31756 14369
+paint viali
+box values -31717 14335 -31683 14369
+paint viali
+box values -31644 14335 -31610 14369
+paint viali
+box values -31571 14335 -31537 14369
+paint viali
+box values -31498 14335 -31464 14369
+paint viali
+box values -31425 14335 -31391 14369
+paint viali
+box values -31352 14335 -31318 14369
+paint viali
+box values -31279 14335 -31245 14369
+paint viali
+box values -31206 14335 -31172 14369
+paint viali
+box values -31133 14335 -31099 14369
+paint viali
+box values -31060 14335 -31026 14369
+paint viali
+box values -30987 14335 -30953 14369
+paint viali
+box values -30914 14335 -30880 14369
+paint viali
+box values -30841 14335 -30807 14369
+paint viali
+box values -30768 14335 -30734 14369
+paint viali
+box values -30695 14335 -30661 14369
+paint viali
+box values -30621 14335 -30587 14369
+paint viali
+box values -30548 14335 -30514 14369
+paint viali
+box values -30475 14335 -30441 14369
+paint viali
+box values -30402 14335 -30368 14369
+paint viali
+box values -30329 14335 -30295 14369
+paint viali
+box values -30256 14335 -30222 14369
+paint viali
+box values -30183 14335 -30149 14369
+paint viali
+box values -30110 14335 -30076 14369
+paint viali
+box values -30037 14335 -30003 14369
+paint viali
+box values -29964 14335 -29930 14369
+paint viali
+box values -29891 14335 -29857 14369
+paint viali
+box values -29818 14335 -29784 14369
+paint viali
+box values -29745 14335 -29711 14369
+paint viali
+box values -29672 14335 -29638 14369
+paint viali
+box values -29599 14335 -29565 14369
+paint viali
+box values -29526 14335 -29492 14369
+paint viali
+box values -29453 14335 -29419 14369
+paint viali
+box values -29380 14335 -29346 14369
+paint viali
+box values -29307 14335 -29273 14369
+paint viali
+box values -29234 14335 -29200 14369
+paint viali
+box values -29161 14335 -29127 14369
+paint viali
+box values -29088 14335 -29054 14369
+paint viali
+box values -29015 14335 -28981 14369
+paint viali
+box values -28942 14335 -28908 14369
+paint viali
+box values -28868 14335 -28834 14369
+paint viali
+box values -28795 14335 -28761 14369
+paint viali
+box values -28722 14335 -28688 14369
+paint viali
+box values -28649 14335 -28615 14369
+paint viali
+box values -28576 14335 -28542 14369
+paint viali
+box values -28503 14335 -28469 14369
+paint viali
+box values -28430 14335 -28396 14369
+paint viali
+box values -28357 14335 -28323 14369
+paint viali
+box values -28284 14335 -28250 14369
+paint viali
+box values -28211 14335 -28177 14369
+paint viali
+box values -28138 14335 -28104 14369
+paint viali
+box values -28065 14335 -28031 14369
+paint viali
+box values -27992 14335 -27958 14369
+paint viali
+box values -27919 14335 -27885 14369
+paint viali
+box values -27846 14335 -27812 14369
+paint viali
+box values -27773 14335 -27739 14369
+paint viali
+box values -27700 14335 -27666 14369
+paint viali
+box values -27627 14335 -27593 14369
+paint viali
+box values -27554 14335 -27520 14369
+paint viali
+box values -27481 14335 -27447 14369
+paint viali
+box values -27408 14335 -27374 14369
+paint viali
+box values -27335 14335 -27301 14369
+paint viali
+box values -27262 14335 -27228 14369
+paint viali
+box values -27189 14335 -27155 14369
+paint viali
+box values -27115 14335 -27081 14369
+paint viali
+box values -27042 14335 -27008 14369
+paint viali
+box values -26969 14335 -26935 14369
+paint viali
+box values -26896 14335 -26862 14369
+paint viali
+box values -26823 14335 -26789 14369
+paint viali
+box values -26750 14335 -26716 14369
+paint viali
+box values -26677 14335 -26643 14369
+paint viali
+box values -26604 14335 -26570 14369
+paint viali
+box values -26531 14335 -26497 14369
+paint viali
+box values -26458 14335 -26424 14369
+paint viali
+box values -26385 14335 -26351 14369
+paint viali
+box values -26312 14335 -26278 14369
+paint viali
+box values -26239 14335 -26205 14369
+paint viali
+box values -26166 14335 -26132 14369
+paint viali
+box values -26093 14335 -26059 14369
+paint viali
+box values -26020 14335 -25986 14369
+paint viali
+box values -25947 14335 -25913 14369
+paint viali
+box values -25874 14335 -25840 14369
+paint viali
+box values -25801 14335 -25767 14369
+paint viali
+box values -25728 14335 -25694 14369
+paint viali
+box values -25655 14335 -25621 14369
+paint viali
+box values -25582 14335 -25548 14369
+paint viali
+box values -25509 14335 -25475 14369
+paint viali
+box values -25436 14335 -25402 14369
+paint viali
+box values -25362 14335 -25328 14369
+paint viali
+box values -25289 14335 -25255 14369
+paint viali
+box values -25216 14335 -25182 14369
+paint viali
+box values -25143 14335 -25109 14369
+paint viali
+box values -25070 14335 -25036 14369
+paint viali
+box values -24997 14335 -24963 14369
+paint viali
+box values -24924 14335 -24890 14369
+paint viali
+box values -24851 14335 -24817 14369
+paint viali
+box values -24778 14335 -24744 14369
+paint viali
+box values -24705 14335 -24671 14369
+paint viali
+box values -24632 14335 -24598 14369
+paint viali
+box values -24559 14335 -24525 14369
+paint viali
+box values -24486 14335 -24452 14369
+paint viali
+box values -24413 14335 -24379 14369
+paint viali
+box values -24340 14335 -24306 14369
+paint viali
+box values -24267 14335 -24233 14369
+paint viali
+box values -24194 14335 -24160 14369
+paint viali
+box values -24121 14335 -24087 14369
+paint viali
+box values -24048 14335 -24014 14369
+paint viali
+box values -23975 14335 -23941 14369
+paint viali
+box values -23902 14335 -23868 14369
+paint viali
+box values -23829 14335 -23795 14369
+paint viali
+box values -23756 14335 -23722 14369
+paint viali
+box values -23683 14335 -23649 14369
+paint viali
+box values -23609 14335 -23575 14369
+paint viali
+box values -23536 14335 -23502 14369
+paint viali
+box values -23463 14335 -23429 14369
+paint viali
+box values -23390 14335 -23356 14369
+paint viali
+box values -23317 14335 -23283 14369
+paint viali
+box values -23244 14335 -23210 14369
+paint viali
+box values -23171 14335 -23137 14369
+paint viali
+box values -23098 14335 -23064 14369
+paint viali
+box values -23025 14335 -22991 14369
+paint viali
+box values -22952 14335 -22918 14369
+paint viali
+box values -22879 14335 -22845 14369
+paint viali
+box values -22806 14335 -22772 14369
+paint viali
+box values -22733 14335 -22699 14369
+paint viali
+box values -22660 14335 -22626 14369
+paint viali
+box values -22587 14335 -22553 14369
+paint viali
+box values -22514 14335 -22480 14369
+paint viali
+box values -22441 14335 -22407 14369
+paint viali
+box values -22368 14335 -22334 14369
+paint viali
+box values -22295 14335 -22261 14369
+paint viali
+box values -22222 14335 -22188 14369
+paint viali
+box values -22149 14335 -22115 14369
+paint viali
+box values -22076 14335 -22042 14369
+paint viali
+box values -22003 14335 -21969 14369
+paint viali
+box values -21930 14335 -21896 14369
+paint viali
+box values -21856 14335 -21822 14369
+paint viali
+box values -21783 14335 -21749 14369
+paint viali
+box values -21710 14335 -21676 14369
+paint viali
+box values -21637 14335 -21603 14369
+paint viali
+box values -21564 14335 -21530 14369
+paint viali
+box values -21491 14335 -21457 14369
+paint viali
+box values -21418 14335 -21384 14369
+paint viali
+box values -21345 14335 -21311 14369
+paint viali
+box values -21272 14335 -21238 14369
+paint viali
+box values -21199 14335 -21165 14369
+paint viali
+box values -21126 14335 -21092 14369
+paint viali
+box values -21053 14335 -21019 14369
+paint viali
+box values -20980 14335 -20946 14369
+paint viali
+box values -20907 14335 -20873 14369
+paint viali
+box values -20834 14335 -20800 14369
+paint viali
+box values -20761 14335 -20727 14369
+paint viali
+box values -20688 14335 -20654 14369
+paint viali
+box values -20615 14335 -20581 14369
+paint viali
+box values -20542 14335 -20508 14369
+paint viali
+box values -20469 14335 -20435 14369
+paint viali
+box values -20396 14335 -20362 14369
+paint viali
+box values -20323 14335 -20289 14369
+paint viali
+box values -20250 14335 -20216 14369
+paint viali
+box values -20177 14335 -20143 14369
+paint viali
+box values -20103 14335 -20069 14369
+paint viali
+box values -20030 14335 -19996 14369
+paint viali
+box values -19957 14335 -19923 14369
+paint viali
+box values -19884 14335 -19850 14369
+paint viali
+box values -19811 14335 -19777 14369
+paint viali
+box values -19738 14335 -19704 14369
+paint viali
+box values -19665 14335 -19631 14369
+paint viali
+box values -19592 14335 -19558 14369
+paint viali
+box values -19519 14335 -19485 14369
+paint viali
+box values -19446 14335 -19412 14369
+paint viali
+box values -19373 14335 -19339 14369
+paint viali
+box values -19300 14335 -19266 14369
+paint viali
+box values -19227 14335 -19193 14369
+paint viali
+box values -19154 14335 -19120 14369
+paint viali
+box values -19081 14335 -19047 14369
+paint viali
+box values -19008 14335 -18974 14369
+paint viali
+box values -18935 14335 -18901 14369
+paint viali
+box values -18862 14335 -18828 14369
+paint viali
+box values -18789 14335 -18755 14369
+paint viali
+box values -18716 14335 -18682 14369
+paint viali
+box values -18643 14335 -18609 14369
+paint viali
+box values -18570 14335 -18536 14369
+paint viali
+box values -18497 14335 -18463 14369
+paint viali
+box values -18424 14335 -18390 14369
+paint viali
+box values -18350 14335 -18316 14369
+paint viali
+box values -18277 14335 -18243 14369
+paint viali
+box values -18204 14335 -18170 14369
+paint viali
+box values -18131 14335 -18097 14369
+paint viali
+box values -18058 14335 -18024 14369
+paint viali
+box values -17985 14335 -17951 14369
+paint viali
+box values -17912 14335 -17878 14369
+paint viali
+box values -17839 14335 -17805 14369
+paint viali
+box values -17766 14335 -17732 14369
+paint viali
+box values -17693 14335 -17659 14369
+paint viali
+box values -17620 14335 -17586 14369
+paint viali
+box values -17547 14335 -17513 14369
+paint viali
+box values -17474 14335 -17440 14369
+paint viali
+box values -17401 14335 -17367 14369
+paint viali
+box values -17328 14335 -17294 14369
+paint viali
+box values -17255 14335 -17221 14369
+paint viali
+box values -17182 14335 -17148 14369
+paint viali
+box values -17109 14335 -17075 14369
+paint viali
+box values -17036 14335 -17002 14369
+paint viali
+box values -16963 14335 -16929 14369
+paint viali
+box values -16890 14335 -16856 14369
+paint viali
+box values -16817 14335 -16783 14369
+paint viali
+box values -16744 14335 -16710 14369
+paint viali
+box values -16671 14335 -16637 14369
+paint viali
+box values -16597 14335 -16563 14369
+paint viali
+box values -16524 14335 -16490 14369
+paint viali
+box values -16451 14335 -16417 14369
+paint viali
+box values -16378 14335 -16344 14369
+paint viali
+box values -16305 14335 -16271 14369
+paint viali
+box values -16232 14335 -16198 14369
+paint viali
+box values -16159 14335 -16125 14369
+paint viali
+box values -16086 14335 -16052 14369
+paint viali
+box values -16013 14335 -15979 14369
+paint viali
+box values -15940 14335 -15906 14369
+paint viali
+box values -15867 14335 -15833 14369
+paint viali
+box values -15794 14335 -15760 14369
+paint viali
+box values -15721 14335 -15687 14369
+paint viali
+box values -15648 14335 -15614 14369
+paint viali
+box values -15575 14335 -15541 14369
+paint viali
+box values -15502 14335 -15468 14369
+paint viali
+box values -15429 14335 -15395 14369
+paint viali
+box values -15356 14335 -15322 14369
+paint viali
+box values -15283 14335 -15249 14369
+paint viali
+box values -15210 14335 -15176 14369
+paint viali
+box values -15137 14335 -15103 14369
+paint viali
+box values -15064 14335 -15030 14369
+paint viali
+box values -14991 14335 -14957 14369
+paint viali
+box values -14918 14335 -14884 14369
+paint viali
+box values -14844 14335 -14810 14369
+paint viali
+box values -14771 14335 -14737 14369
+paint viali
+box values -14698 14335 -14664 14369
+paint viali
+box values -14625 14335 -14591 14369
+paint viali
+box values -14552 14335 -14518 14369
+paint viali
+box values -14479 14335 -14445 14369
+paint viali
+box values -14406 14335 -14372 14369
+paint viali
+box values -14333 14335 -14299 14369
+paint viali
+box values -14260 14335 -14226 14369
+paint viali
+box values -14187 14335 -14153 14369
+paint viali
+box values -14114 14335 -14080 14369
+paint viali
+box values -14041 14335 -14007 14369
+paint viali
+box values -13968 14335 -13934 14369
+paint viali
+box values -13895 14335 -13861 14369
+paint viali
+box values -13822 14335 -13788 14369
+paint viali
+box values -13749 14335 -13715 14369
+paint viali
+box values -13676 14335 -13642 14369
+paint viali
+box values -13603 14335 -13569 14369
+paint viali
+box values -13530 14335 -13496 14369
+paint viali
+box values -13457 14335 -13423 14369
+paint viali
+box values -13384 14335 -13350 14369
+paint viali
+box values -13311 14335 -13277 14369
+paint viali
+box values -13238 14335 -13204 14369
+paint viali
+box values -13165 14335 -13131 14369
+paint viali
+box values -13091 14335 -13057 14369
+paint viali
+box values -13018 14335 -12984 14369
+paint viali
+box values -12945 14335 -12911 14369
+paint viali
+box values -12872 14335 -12838 14369
+paint viali
+box values -12799 14335 -12765 14369
+paint viali
+box values -12726 14335 -12692 14369
+paint viali
+box values -12653 14335 -12619 14369
+paint viali
+box values -12580 14335 -12546 14369
+paint viali
+box values -12507 14335 -12473 14369
+paint viali
+box values -12434 14335 -12400 14369
+paint viali
+box values -12361 14335 -12327 14369
+paint viali
+box values -12288 14335 -12254 14369
+paint viali
+box values -12215 14335 -12181 14369
+paint viali
+box values -12142 14335 -12108 14369
+paint viali
+box values -12069 14335 -12035 14369
+paint viali
+box values -11996 14335 -11962 14369
+paint viali
+box values -11923 14335 -11889 14369
+paint viali
+box values -11850 14335 -11816 14369
+paint viali
+box values -11777 14335 -11743 14369
+paint viali
+box values -11704 14335 -11670 14369
+paint viali
+box values -11631 14335 -11597 14369
+paint viali
+box values -11558 14335 -11524 14369
+paint viali
+box values -11485 14335 -11451 14369
+paint viali
+box values -11412 14335 -11378 14369
+paint viali
+box values -11338 14335 -11304 14369
+paint viali
+box values -11265 14335 -11231 14369
+paint viali
+box values -11192 14335 -11158 14369
+paint viali
+box values -11119 14335 -11085 14369
+paint viali
+box values -11046 14335 -11012 14369
+paint viali
+box values -10973 14335 -10939 14369
+paint viali
+box values -10900 14335 -10866 14369
+paint viali
+box values -10827 14335 -10793 14369
+paint viali
+box values -10754 14335 -10720 14369
+paint viali
+box values -10681 14335 -10647 14369
+paint viali
+box values -10608 14335 -10574 14369
+paint viali
+box values -10535 14335 -10501 14369
+paint viali
+box values -10462 14335 -10428 14369
+paint viali
+box values -10389 14335 -10355 14369
+paint viali
+box values -10316 14335 -10282 14369
+paint viali
+box values -10243 14335 -10209 14369
+paint viali
+box values -10170 14335 -10136 14369
+paint viali
+box values -10097 14335 -10063 14369
+paint viali
+box values -10024 14335 -9990 14369
+paint viali
+box values -9951 14335 -9917 14369
+paint viali
+box values -9878 14335 -9844 14369
+paint viali
+box values -9805 14335 -9771 14369
+paint viali
+box values -9732 14335 -9698 14369
+paint viali
+box values -9659 14335 -9625 14369
+paint viali
+box values -9585 14335 -9551 14369
+paint viali
+box values -9512 14335 -9478 14369
+paint viali
+box values -9439 14335 -9405 14369
+paint viali
+box values -9366 14335 -9332 14369
+paint viali
+box values -9293 14335 -9259 14369
+paint viali
+box values -9220 14335 -9186 14369
+paint viali
+box values -9147 14335 -9113 14369
+paint viali
+box values -9074 14335 -9040 14369
+paint viali
+box values -9001 14335 -8967 14369
+paint viali
+box values -8928 14335 -8894 14369
+paint viali
+box values -8855 14335 -8821 14369
+paint viali
+box values -8782 14335 -8748 14369
+paint viali
+box values -8709 14335 -8675 14369
+paint viali
+box values -8636 14335 -8602 14369
+paint viali
+box values -8563 14335 -8529 14369
+paint viali
+box values -8490 14335 -8456 14369
+paint viali
+box values -8417 14335 -8383 14369
+paint viali
+box values -8344 14335 -8310 14369
+paint viali
+box values -8271 14335 -8237 14369
+paint viali
+box values -8198 14335 -8164 14369
+paint viali
+box values -8125 14335 -8091 14369
+paint viali
+box values -8052 14335 -8018 14369
+paint viali
+box values -7979 14335 -7945 14369
+paint viali
+box values -7906 14335 -7872 14369
+paint viali
+box values -7832 14335 -7798 14369
+paint viali
+box values -7759 14335 -7725 14369
+paint viali
+box values -7686 14335 -7652 14369
+paint viali
+box values -7613 14335 -7579 14369
+paint viali
+box values -7540 14335 -7506 14369
+paint viali
+box values -7467 14335 -7433 14369
+paint viali
+box values -7394 14335 -7360 14369
+paint viali
+box values -7321 14335 -7287 14369
+paint viali
+box values -7248 14335 -7214 14369
+paint viali
+box values -7175 14335 -7141 14369
+paint viali
+box values -7102 14335 -7068 14369
+paint viali
+box values -7029 14335 -6995 14369
+paint viali
+box values -6956 14335 -6922 14369
+paint viali
+box values -6883 14335 -6849 14369
+paint viali
+box values -6810 14335 -6776 14369
+paint viali
+box values -6737 14335 -6703 14369
+paint viali
+box values -6664 14335 -6630 14369
+paint viali
+box values -6591 14335 -6557 14369
+paint viali
+box values -6518 14335 -6484 14369
+paint viali
+box values -6445 14335 -6411 14369
+paint viali
+box values -6372 14335 -6338 14369
+paint viali
+box values -6299 14335 -6265 14369
+paint viali
+box values -6226 14335 -6192 14369
+paint viali
+box values -6153 14335 -6119 14369
+paint viali
+box values -6079 14335 -6045 14369
+paint viali
+box values -6006 14335 -5972 14369
+paint viali
+box values -5933 14335 -5899 14369
+paint viali
+box values -5860 14335 -5826 14369
+paint viali
+box values -5787 14335 -5753 14369
+paint viali
+box values -5714 14335 -5680 14369
+paint viali
+box values -5641 14335 -5607 14369
+paint viali
+box values -5568 14335 -5534 14369
+paint viali
+box values -5495 14335 -5461 14369
+paint viali
+box values -5422 14335 -5388 14369
+paint viali
+box values -5349 14335 -5315 14369
+paint viali
+box values -5276 14335 -5242 14369
+paint viali
+box values -5203 14335 -5169 14369
+paint viali
+box values -5130 14335 -5096 14369
+paint viali
+box values -5057 14335 -5023 14369
+paint viali
+box values -4984 14335 -4950 14369
+paint viali
+box values -4911 14335 -4877 14369
+paint viali
+box values -4838 14335 -4804 14369
+paint viali
+box values -4765 14335 -4731 14369
+paint viali
+box values -4692 14335 -4658 14369
+paint viali
+box values -4619 14335 -4585 14369
+paint viali
+box values -4546 14335 -4512 14369
+paint viali
+box values -4473 14335 -4439 14369
+paint viali
+box values -4400 14335 -4366 14369
+paint viali
+box values -4326 14335 -4292 14369
+paint viali
+box values -4253 14335 -4219 14369
+paint viali
+box values -4180 14335 -4146 14369
+paint viali
+box values -4107 14335 -4073 14369
+paint viali
+box values -4034 14335 -4000 14369
+paint viali
+box values -3961 14335 -3927 14369
+paint viali
+box values -3888 14335 -3854 14369
+paint viali
+box values -3815 14335 -3781 14369
+paint viali
+box values -3742 14335 -3708 14369
+paint viali
+box values -3669 14335 -3635 14369
+paint viali
+box values -3596 14335 -3562 14369
+paint viali
+box values -3523 14335 -3489 14369
+paint viali
+box values -3450 14335 -3416 14369
+paint viali
+box values -3377 14335 -3343 14369
+paint viali
+box values -3304 14335 -3270 14369
+paint viali
+box values -3231 14335 -3197 14369
+paint viali
+box values -3158 14335 -3124 14369
+paint viali
+box values -3085 14335 -3051 14369
+paint viali
+box values -3012 14335 -2978 14369
+paint viali
+box values -2939 14335 -2905 14369
+paint viali
+box values -2866 14335 -2832 14369
+paint viali
+box values -2793 14335 -2759 14369
+paint viali
+box values -2720 14335 -2686 14369
+paint viali
+box values -2647 14335 -2613 14369
+paint viali
+box values -2573 14335 -2539 14369
+paint viali
+box values -2500 14335 -2466 14369
+paint viali
+box values -2427 14335 -2393 14369
+paint viali
+box values -2354 14335 -2320 14369
+paint viali
+box values -2281 14335 -2247 14369
+paint viali
+box values -2208 14335 -2174 14369
+paint viali
+box values -2135 14335 -2101 14369
+paint viali
+box values -2062 14335 -2028 14369
+paint viali
+box values -1989 14335 -1955 14369
+paint viali
+box values -1916 14335 -1882 14369
+paint viali
+box values -1843 14335 -1809 14369
+paint viali
+box values -1770 14335 -1736 14369
+paint viali
+box values -1697 14335 -1663 14369
+paint viali
+box values -1624 14335 -1590 14369
+paint viali
+box values -1551 14335 -1517 14369
+paint viali
+box values -1478 14335 -1444 14369
+paint viali
+box values -1405 14335 -1371 14369
+paint viali
+box values -1332 14335 -1298 14369
+paint viali
+box values -1259 14335 -1225 14369
+paint viali
+box values -1186 14335 -1152 14369
+paint viali
+box values -1113 14335 -1079 14369
+paint viali
+box values -1040 14335 -1006 14369
+paint viali
+box values -967 14335 -933 14369
+paint viali
+box values -894 14335 -860 14369
+paint viali
+box values -820 14335 -786 14369
+paint viali
+box values -747 14335 -713 14369
+paint viali
+box values -674 14335 -640 14369
+paint viali
+box values -601 14335 -567 14369
+paint viali
+box values -528 14335 -494 14369
+paint viali
+box values -455 14335 -421 14369
+paint viali
+box values -382 14335 -348 14369
+paint viali
+box values -309 14335 -275 14369
+paint viali
+box values -236 14335 -202 14369
+paint viali
+box values -163 14335 -129 14369
+paint viali
+box values -90 14335 -56 14369
+paint viali
+box values -17 14335 17 14369
+paint viali
+box values 56 14335 90 14369
+paint viali
+box values 129 14335 163 14369
+paint viali
+box values 202 14335 236 14369
+paint viali
+box values 275 14335 309 14369
+paint viali
+box values 348 14335 382 14369
+paint viali
+box values 421 14335 455 14369
+paint viali
+box values 494 14335 528 14369
+paint viali
+box values 567 14335 601 14369
+paint viali
+box values 640 14335 674 14369
+paint viali
+box values 713 14335 747 14369
+paint viali
+box values 786 14335 820 14369
+paint viali
+box values 860 14335 894 14369
+paint viali
+box values 933 14335 967 14369
+paint viali
+box values 1006 14335 1040 14369
+paint viali
+box values 1079 14335 1113 14369
+paint viali
+box values 1152 14335 1186 14369
+paint viali
+box values 1225 14335 1259 14369
+paint viali
+box values 1298 14335 1332 14369
+paint viali
+box values 1371 14335 1405 14369
+paint viali
+box values 1444 14335 1478 14369
+paint viali
+box values 1517 14335 1551 14369
+paint viali
+box values 1590 14335 1624 14369
+paint viali
+box values 1663 14335 1697 14369
+paint viali
+box values 1736 14335 1770 14369
+paint viali
+box values 1809 14335 1843 14369
+paint viali
+box values 1882 14335 1916 14369
+paint viali
+box values 1955 14335 1989 14369
+paint viali
+box values 2028 14335 2062 14369
+paint viali
+box values 2101 14335 2135 14369
+paint viali
+box values 2174 14335 2208 14369
+paint viali
+box values 2247 14335 2281 14369
+paint viali
+box values 2320 14335 2354 14369
+paint viali
+box values 2393 14335 2427 14369
+paint viali
+box values 2466 14335 2500 14369
+paint viali
+box values 2539 14335 2573 14369
+paint viali
+box values 2613 14335 2647 14369
+paint viali
+box values 2686 14335 2720 14369
+paint viali
+box values 2759 14335 2793 14369
+paint viali
+box values 2832 14335 2866 14369
+paint viali
+box values 2905 14335 2939 14369
+paint viali
+box values 2978 14335 3012 14369
+paint viali
+box values 3051 14335 3085 14369
+paint viali
+box values 3124 14335 3158 14369
+paint viali
+box values 3197 14335 3231 14369
+paint viali
+box values 3270 14335 3304 14369
+paint viali
+box values 3343 14335 3377 14369
+paint viali
+box values 3416 14335 3450 14369
+paint viali
+box values 3489 14335 3523 14369
+paint viali
+box values 3562 14335 3596 14369
+paint viali
+box values 3635 14335 3669 14369
+paint viali
+box values 3708 14335 3742 14369
+paint viali
+box values 3781 14335 3815 14369
+paint viali
+box values 3854 14335 3888 14369
+paint viali
+box values 3927 14335 3961 14369
+paint viali
+box values 4000 14335 4034 14369
+paint viali
+box values 4073 14335 4107 14369
+paint viali
+box values 4146 14335 4180 14369
+paint viali
+box values 4219 14335 4253 14369
+paint viali
+box values 4292 14335 4326 14369
+paint viali
+box values 4366 14335 4400 14369
+paint viali
+box values 4439 14335 4473 14369
+paint viali
+box values 4512 14335 4546 14369
+paint viali
+box values 4585 14335 4619 14369
+paint viali
+box values 4658 14335 4692 14369
+paint viali
+box values 4731 14335 4765 14369
+paint viali
+box values 4804 14335 4838 14369
+paint viali
+box values 4877 14335 4911 14369
+paint viali
+box values 4950 14335 4984 14369
+paint viali
+box values 5023 14335 5057 14369
+paint viali
+box values 5096 14335 5130 14369
+paint viali
+box values 5169 14335 5203 14369
+paint viali
+box values 5242 14335 5276 14369
+paint viali
+box values 5315 14335 5349 14369
+paint viali
+box values 5388 14335 5422 14369
+paint viali
+box values 5461 14335 5495 14369
+paint viali
+box values 5534 14335 5568 14369
+paint viali
+box values 5607 14335 5641 14369
+paint viali
+box values 5680 14335 5714 14369
+paint viali
+box values 5753 14335 5787 14369
+paint viali
+box values 5826 14335 5860 14369
+paint viali
+box values 5899 14335 5933 14369
+paint viali
+box values 5972 14335 6006 14369
+paint viali
+box values 6045 14335 6079 14369
+paint viali
+box values 6119 14335 6153 14369
+paint viali
+box values 6192 14335 6226 14369
+paint viali
+box values 6265 14335 6299 14369
+paint viali
+box values 6338 14335 6372 14369
+paint viali
+box values 6411 14335 6445 14369
+paint viali
+box values 6484 14335 6518 14369
+paint viali
+box values 6557 14335 6591 14369
+paint viali
+box values 6630 14335 6664 14369
+paint viali
+box values 6703 14335 6737 14369
+paint viali
+box values 6776 14335 6810 14369
+paint viali
+box values 6849 14335 6883 14369
+paint viali
+box values 6922 14335 6956 14369
+paint viali
+box values 6995 14335 7029 14369
+paint viali
+box values 7068 14335 7102 14369
+paint viali
+box values 7141 14335 7175 14369
+paint viali
+box values 7214 14335 7248 14369
+paint viali
+box values 7287 14335 7321 14369
+paint viali
+box values 7360 14335 7394 14369
+paint viali
+box values 7433 14335 7467 14369
+paint viali
+box values 7506 14335 7540 14369
+paint viali
+box values 7579 14335 7613 14369
+paint viali
+box values 7652 14335 7686 14369
+paint viali
+box values 7725 14335 7759 14369
+paint viali
+box values 7798 14335 7832 14369
+paint viali
+box values 7872 14335 7906 14369
+paint viali
+box values 7945 14335 7979 14369
+paint viali
+box values 8018 14335 8052 14369
+paint viali
+box values 8091 14335 8125 14369
+paint viali
+box values 8164 14335 8198 14369
+paint viali
+box values 8237 14335 8271 14369
+paint viali
+box values 8310 14335 8344 14369
+paint viali
+box values 8383 14335 8417 14369
+paint viali
+box values 8456 14335 8490 14369
+paint viali
+box values 8529 14335 8563 14369
+paint viali
+box values 8602 14335 8636 14369
+paint viali
+box values 8675 14335 8709 14369
+paint viali
+box values 8748 14335 8782 14369
+paint viali
+box values 8821 14335 8855 14369
+paint viali
+box values 8894 14335 8928 14369
+paint viali
+box values 8967 14335 9001 14369
+paint viali
+box values 9040 14335 9074 14369
+paint viali
+box values 9113 14335 9147 14369
+paint viali
+box values 9186 14335 9220 14369
+paint viali
+box values 9259 14335 9293 14369
+paint viali
+box values 9332 14335 9366 14369
+paint viali
+box values 9405 14335 9439 14369
+paint viali
+box values 9478 14335 9512 14369
+paint viali
+box values 9551 14335 9585 14369
+paint viali
+box values 9625 14335 9659 14369
+paint viali
+box values 9698 14335 9732 14369
+paint viali
+box values 9771 14335 9805 14369
+paint viali
+box values 9844 14335 9878 14369
+paint viali
+box values 9917 14335 9951 14369
+paint viali
+box values 9990 14335 10024 14369
+paint viali
+box values 10063 14335 10097 14369
+paint viali
+box values 10136 14335 10170 14369
+paint viali
+box values 10209 14335 10243 14369
+paint viali
+box values 10282 14335 10316 14369
+paint viali
+box values 10355 14335 10389 14369
+paint viali
+box values 10428 14335 10462 14369
+paint viali
+box values 10501 14335 10535 14369
+paint viali
+box values 10574 14335 10608 14369
+paint viali
+box values 10647 14335 10681 14369
+paint viali
+box values 10720 14335 10754 14369
+paint viali
+box values 10793 14335 10827 14369
+paint viali
+box values 10866 14335 10900 14369
+paint viali
+box values 10939 14335 10973 14369
+paint viali
+box values 11012 14335 11046 14369
+paint viali
+box values 11085 14335 11119 14369
+paint viali
+box values 11158 14335 11192 14369
+paint viali
+box values 11231 14335 11265 14369
+paint viali
+box values 11304 14335 11338 14369
+paint viali
+box values 11378 14335 11412 14369
+paint viali
+box values 11451 14335 11485 14369
+paint viali
+box values 11524 14335 11558 14369
+paint viali
+box values 11597 14335 11631 14369
+paint viali
+box values 11670 14335 11704 14369
+paint viali
+box values 11743 14335 11777 14369
+paint viali
+box values 11816 14335 11850 14369
+paint viali
+box values 11889 14335 11923 14369
+paint viali
+box values 11962 14335 11996 14369
+paint viali
+box values 12035 14335 12069 14369
+paint viali
+box values 12108 14335 12142 14369
+paint viali
+box values 12181 14335 12215 14369
+paint viali
+box values 12254 14335 12288 14369
+paint viali
+box values 12327 14335 12361 14369
+paint viali
+box values 12400 14335 12434 14369
+paint viali
+box values 12473 14335 12507 14369
+paint viali
+box values 12546 14335 12580 14369
+paint viali
+box values 12619 14335 12653 14369
+paint viali
+box values 12692 14335 12726 14369
+paint viali
+box values 12765 14335 12799 14369
+paint viali
+box values 12838 14335 12872 14369
+paint viali
+box values 12911 14335 12945 14369
+paint viali
+box values 12984 14335 13018 14369
+paint viali
+box values 13057 14335 13091 14369
+paint viali
+box values 13131 14335 13165 14369
+paint viali
+box values 13204 14335 13238 14369
+paint viali
+box values 13277 14335 13311 14369
+paint viali
+box values 13350 14335 13384 14369
+paint viali
+box values 13423 14335 13457 14369
+paint viali
+box values 13496 14335 13530 14369
+paint viali
+box values 13569 14335 13603 14369
+paint viali
+box values 13642 14335 13676 14369
+paint viali
+box values 13715 14335 13749 14369
+paint viali
+box values 13788 14335 13822 14369
+paint viali
+box values 13861 14335 13895 14369
+paint viali
+box values 13934 14335 13968 14369
+paint viali
+box values 14007 14335 14041 14369
+paint viali
+box values 14080 14335 14114 14369
+paint viali
+box values 14153 14335 14187 14369
+paint viali
+box values 14226 14335 14260 14369
+paint viali
+box values 14299 14335 14333 14369
+paint viali
+box values 14372 14335 14406 14369
+paint viali
+box values 14445 14335 14479 14369
+paint viali
+box values 14518 14335 14552 14369
+paint viali
+box values 14591 14335 14625 14369
+paint viali
+box values 14664 14335 14698 14369
+paint viali
+box values 14737 14335 14771 14369
+paint viali
+box values 14810 14335 14844 14369
+paint viali
+box values 14884 14335 14918 14369
+paint viali
+box values 14957 14335 14991 14369
+paint viali
+box values 15030 14335 15064 14369
+paint viali
+box values 15103 14335 15137 14369
+paint viali
+box values 15176 14335 15210 14369
+paint viali
+box values 15249 14335 15283 14369
+paint viali
+box values 15322 14335 15356 14369
+paint viali
+box values 15395 14335 15429 14369
+paint viali
+box values 15468 14335 15502 14369
+paint viali
+box values 15541 14335 15575 14369
+paint viali
+box values 15614 14335 15648 14369
+paint viali
+box values 15687 14335 15721 14369
+paint viali
+box values 15760 14335 15794 14369
+paint viali
+box values 15833 14335 15867 14369
+paint viali
+box values 15906 14335 15940 14369
+paint viali
+box values 15979 14335 16013 14369
+paint viali
+box values 16052 14335 16086 14369
+paint viali
+box values 16125 14335 16159 14369
+paint viali
+box values 16198 14335 16232 14369
+paint viali
+box values 16271 14335 16305 14369
+paint viali
+box values 16344 14335 16378 14369
+paint viali
+box values 16417 14335 16451 14369
+paint viali
+box values 16490 14335 16524 14369
+paint viali
+box values 16563 14335 16597 14369
+paint viali
+box values 16637 14335 16671 14369
+paint viali
+box values 16710 14335 16744 14369
+paint viali
+box values 16783 14335 16817 14369
+paint viali
+box values 16856 14335 16890 14369
+paint viali
+box values 16929 14335 16963 14369
+paint viali
+box values 17002 14335 17036 14369
+paint viali
+box values 17075 14335 17109 14369
+paint viali
+box values 17148 14335 17182 14369
+paint viali
+box values 17221 14335 17255 14369
+paint viali
+box values 17294 14335 17328 14369
+paint viali
+box values 17367 14335 17401 14369
+paint viali
+box values 17440 14335 17474 14369
+paint viali
+box values 17513 14335 17547 14369
+paint viali
+box values 17586 14335 17620 14369
+paint viali
+box values 17659 14335 17693 14369
+paint viali
+box values 17732 14335 17766 14369
+paint viali
+box values 17805 14335 17839 14369
+paint viali
+box values 17878 14335 17912 14369
+paint viali
+box values 17951 14335 17985 14369
+paint viali
+box values 18024 14335 18058 14369
+paint viali
+box values 18097 14335 18131 14369
+paint viali
+box values 18170 14335 18204 14369
+paint viali
+box values 18243 14335 18277 14369
+paint viali
+box values 18316 14335 18350 14369
+paint viali
+box values 18390 14335 18424 14369
+paint viali
+box values 18463 14335 18497 14369
+paint viali
+box values 18536 14335 18570 14369
+paint viali
+box values 18609 14335 18643 14369
+paint viali
+box values 18682 14335 18716 14369
+paint viali
+box values 18755 14335 18789 14369
+paint viali
+box values 18828 14335 18862 14369
+paint viali
+box values 18901 14335 18935 14369
+paint viali
+box values 18974 14335 19008 14369
+paint viali
+box values 19047 14335 19081 14369
+paint viali
+box values 19120 14335 19154 14369
+paint viali
+box values 19193 14335 19227 14369
+paint viali
+box values 19266 14335 19300 14369
+paint viali
+box values 19339 14335 19373 14369
+paint viali
+box values 19412 14335 19446 14369
+paint viali
+box values 19485 14335 19519 14369
+paint viali
+box values 19558 14335 19592 14369
+paint viali
+box values 19631 14335 19665 14369
+paint viali
+box values 19704 14335 19738 14369
+paint viali
+box values 19777 14335 19811 14369
+paint viali
+box values 19850 14335 19884 14369
+paint viali
+box values 19923 14335 19957 14369
+paint viali
+box values 19996 14335 20030 14369
+paint viali
+box values 20069 14335 20103 14369
+paint viali
+box values 20143 14335 20177 14369
+paint viali
+box values 20216 14335 20250 14369
+paint viali
+box values 20289 14335 20323 14369
+paint viali
+box values 20362 14335 20396 14369
+paint viali
+box values 20435 14335 20469 14369
+paint viali
+box values 20508 14335 20542 14369
+paint viali
+box values 20581 14335 20615 14369
+paint viali
+box values 20654 14335 20688 14369
+paint viali
+box values 20727 14335 20761 14369
+paint viali
+box values 20800 14335 20834 14369
+paint viali
+box values 20873 14335 20907 14369
+paint viali
+box values 20946 14335 20980 14369
+paint viali
+box values 21019 14335 21053 14369
+paint viali
+box values 21092 14335 21126 14369
+paint viali
+box values 21165 14335 21199 14369
+paint viali
+box values 21238 14335 21272 14369
+paint viali
+box values 21311 14335 21345 14369
+paint viali
+box values 21384 14335 21418 14369
+paint viali
+box values 21457 14335 21491 14369
+paint viali
+box values 21530 14335 21564 14369
+paint viali
+box values 21603 14335 21637 14369
+paint viali
+box values 21676 14335 21710 14369
+paint viali
+box values 21749 14335 21783 14369
+paint viali
+box values 21822 14335 21856 14369
+paint viali
+box values 21896 14335 21930 14369
+paint viali
+box values 21969 14335 22003 14369
+paint viali
+box values 22042 14335 22076 14369
+paint viali
+box values 22115 14335 22149 14369
+paint viali
+box values 22188 14335 22222 14369
+paint viali
+box values 22261 14335 22295 14369
+paint viali
+box values 22334 14335 22368 14369
+paint viali
+box values 22407 14335 22441 14369
+paint viali
+box values 22480 14335 22514 14369
+paint viali
+box values 22553 14335 22587 14369
+paint viali
+box values 22626 14335 22660 14369
+paint viali
+box values 22699 14335 22733 14369
+paint viali
+box values 22772 14335 22806 14369
+paint viali
+box values 22845 14335 22879 14369
+paint viali
+box values 22918 14335 22952 14369
+paint viali
+box values 22991 14335 23025 14369
+paint viali
+box values 23064 14335 23098 14369
+paint viali
+box values 23137 14335 23171 14369
+paint viali
+box values 23210 14335 23244 14369
+paint viali
+box values 23283 14335 23317 14369
+paint viali
+box values 23356 14335 23390 14369
+paint viali
+box values 23429 14335 23463 14369
+paint viali
+box values 23502 14335 23536 14369
+paint viali
+box values 23575 14335 23609 14369
+paint viali
+box values 23649 14335 23683 14369
+paint viali
+box values 23722 14335 23756 14369
+paint viali
+box values 23795 14335 23829 14369
+paint viali
+box values 23868 14335 23902 14369
+paint viali
+box values 23941 14335 23975 14369
+paint viali
+box values 24014 14335 24048 14369
+paint viali
+box values 24087 14335 24121 14369
+paint viali
+box values 24160 14335 24194 14369
+paint viali
+box values 24233 14335 24267 14369
+paint viali
+box values 24306 14335 24340 14369
+paint viali
+box values 24379 14335 24413 14369
+paint viali
+box values 24452 14335 24486 14369
+paint viali
+box values 24525 14335 24559 14369
+paint viali
+box values 24598 14335 24632 14369
+paint viali
+box values 24671 14335 24705 14369
+paint viali
+box values 24744 14335 24778 14369
+paint viali
+box values 24817 14335 24851 14369
+paint viali
+box values 24890 14335 24924 14369
+paint viali
+box values 24963 14335 24997 14369
+paint viali
+box values 25036 14335 25070 14369
+paint viali
+box values 25109 14335 25143 14369
+paint viali
+box values 25182 14335 25216 14369
+paint viali
+box values 25255 14335 25289 14369
+paint viali
+box values 25328 14335 25362 14369
+paint viali
+box values 25402 14335 25436 14369
+paint viali
+box values 25475 14335 25509 14369
+paint viali
+box values 25548 14335 25582 14369
+paint viali
+box values 25621 14335 25655 14369
+paint viali
+box values 25694 14335 25728 14369
+paint viali
+box values 25767 14335 25801 14369
+paint viali
+box values 25840 14335 25874 14369
+paint viali
+box values 25913 14335 25947 14369
+paint viali
+box values 25986 14335 26020 14369
+paint viali
+box values 26059 14335 26093 14369
+paint viali
+box values 26132 14335 26166 14369
+paint viali
+box values 26205 14335 26239 14369
+paint viali
+box values 26278 14335 26312 14369
+paint viali
+box values 26351 14335 26385 14369
+paint viali
+box values 26424 14335 26458 14369
+paint viali
+box values 26497 14335 26531 14369
+paint viali
+box values 26570 14335 26604 14369
+paint viali
+box values 26643 14335 26677 14369
+paint viali
+box values 26716 14335 26750 14369
+paint viali
+box values 26789 14335 26823 14369
+paint viali
+box values 26862 14335 26896 14369
+paint viali
+box values 26935 14335 26969 14369
+paint viali
+box values 27008 14335 27042 14369
+paint viali
+box values 27081 14335 27115 14369
+paint viali
+box values 27155 14335 27189 14369
+paint viali
+box values 27228 14335 27262 14369
+paint viali
+box values 27301 14335 27335 14369
+paint viali
+box values 27374 14335 27408 14369
+paint viali
+box values 27447 14335 27481 14369
+paint viali
+box values 27520 14335 27554 14369
+paint viali
+box values 27593 14335 27627 14369
+paint viali
+box values 27666 14335 27700 14369
+paint viali
+box values 27739 14335 27773 14369
+paint viali
+box values 27812 14335 27846 14369
+paint viali
+box values 27885 14335 27919 14369
+paint viali
+box values 27958 14335 27992 14369
+paint viali
+box values 28031 14335 28065 14369
+paint viali
+box values 28104 14335 28138 14369
+paint viali
+box values 28177 14335 28211 14369
+paint viali
+box values 28250 14335 28284 14369
+paint viali
+box values 28323 14335 28357 14369
+paint viali
+box values 28396 14335 28430 14369
+paint viali
+box values 28469 14335 28503 14369
+paint viali
+box values 28542 14335 28576 14369
+paint viali
+box values 28615 14335 28649 14369
+paint viali
+box values 28688 14335 28722 14369
+paint viali
+box values 28761 14335 28795 14369
+paint viali
+box values 28834 14335 28868 14369
+paint viali
+box values 28908 14335 28942 14369
+paint viali
+box values 28981 14335 29015 14369
+paint viali
+box values 29054 14335 29088 14369
+paint viali
+box values 29127 14335 29161 14369
+paint viali
+box values 29200 14335 29234 14369
+paint viali
+box values 29273 14335 29307 14369
+paint viali
+box values 29346 14335 29380 14369
+paint viali
+box values 29419 14335 29453 14369
+paint viali
+box values 29492 14335 29526 14369
+paint viali
+box values 29565 14335 29599 14369
+paint viali
+box values 29638 14335 29672 14369
+paint viali
+box values 29711 14335 29745 14369
+paint viali
+box values 29784 14335 29818 14369
+paint viali
+box values 29857 14335 29891 14369
+paint viali
+box values 29930 14335 29964 14369
+paint viali
+box values 30003 14335 30037 14369
+paint viali
+box values 30076 14335 30110 14369
+paint viali
+box values 30149 14335 30183 14369
+paint viali
+box values 30222 14335 30256 14369
+paint viali
+box values 30295 14335 30329 14369
+paint viali
+box values 30368 14335 30402 14369
+paint viali
+box values 30441 14335 30475 14369
+paint viali
+box values 30514 14335 30548 14369
+paint viali
+box values 30587 14335 30621 14369
+paint viali
+box values 30661 14335 30695 14369
+paint viali
+box values 30734 14335 30768 14369
+paint viali
+box values 30807 14335 30841 14369
+paint viali
+box values 30880 14335 30914 14369
+paint viali
+box values 30953 14335 30987 14369
+paint viali
+box values 31026 14335 31060 14369
+paint viali
+box values 31099 14335 31133 14369
+paint viali
+box values 31172 14335 31206 14369
+paint viali
+box values 31245 14335 31279 14369
+paint viali
+box values 31318 14335 31352 14369
+paint viali
+box values 31391 14335 31425 14369
+paint viali
+box values 31464 14335 31498 14369
+paint viali
+box values 31537 14335 31571 14369
+paint viali
+box values 31610 14335 31644 14369
+paint viali
+box values 31683 14335 31717 14369
+paint viali
+box values 31756 14335 31790 14369
+paint viali
+box values 31829 14335 31863 14369
+paint viali
+box values 31902 14335 31936 14369
+paint viali
+box values 31975 14335 32009 14369
+paint viali
+box values 32048 14335 32082 14369
+paint viali
+box values 32121 14335 32155 14369
+paint viali
+box values 32194 14335 32228 14369
+paint viali
+box values 32267 14335 32301 14369
+paint viali
+box values 32341 14335 32375 14369
+paint viali
+box values 32414 14335 32448 14369
+paint viali
+box values 32487 14335 32521 14369
+paint viali
+box values 32560 14335 32594 14369
+paint viali
+box values 32633 14335 32667 14369
+paint viali
+box values 32706 14335 32740 14369
+paint viali
+box values 32779 14335 32813 14369
+paint viali
+box values 32852 14335 32886 14369
+paint viali
+box values 32925 14335 32959 14369
+paint viali
+box values 32998 14335 33032 14369
+paint viali
+box values 33071 14335 33105 14369
+paint viali
+box values 33144 14335 33178 14369
+paint viali
+box values 33217 14335 33251 14369
+paint viali
+box values 33290 14335 33324 14369
+paint viali
+box values 33363 14335 33397 14369
+paint viali
+box values 33436 14335 33470 14369
+paint viali
+box values 33509 14335 33543 14369
+paint viali
+box values 33582 14335 33616 14369
+paint viali
+box values 33655 14335 33689 14369
+paint viali
+box values 33728 14335 33762 14369
+paint viali
+box values 33801 14335 33835 14369
+paint viali
+box values 33874 14335 33908 14369
+paint viali
+box values 33947 14335 33981 14369
+paint viali
+box values 34020 14335 34054 14369
+paint viali
+box values 34094 14335 34128 14369
+paint viali
+box values 34167 14335 34201 14369
+paint viali
+box values 34240 14335 34274 14369
+paint viali
+box values 34313 14335 34347 14369
+paint viali
+box values 34386 14335 34420 14369
+paint viali
+box values 34459 14335 34493 14369
+paint viali
+box values 34532 14335 34566 14369
+paint viali
+box values 34605 14335 34639 14369
+paint viali
+box values 34678 14335 34712 14369
+paint viali
+box values 34751 14335 34785 14369
+paint viali
+box values 34824 14335 34858 14369
+paint viali
+box values 34897 14335 34931 14369
+paint viali
+box values 34970 14335 35004 14369
+paint viali
+box values 35043 14335 35077 14369
+paint viali
+box values 35116 14335 35150 14369
+paint viali
+box values 35189 14335 35223 14369
+paint viali
+box values 35262 14335 35296 14369
+paint viali
+box values 35335 14335 35369 14369
+paint viali
+box values 35408 14335 35442 14369
+paint viali
+box values 35481 14335 35515 14369
+paint viali
+box values 35554 14335 35588 14369
+paint viali
+box values 35627 14335 35661 14369
+paint viali
+box values 35700 14335 35734 14369
+paint viali
+box values 35773 14335 35807 14369
+paint viali
+box values 35847 14335 35881 14369
+paint viali
+box values 35920 14335 35954 14369
+paint viali
+box values 35993 14335 36027 14369
+paint viali
+box values 36066 14335 36100 14369
+paint viali
+box values 36139 14335 36173 14369
+paint viali
+box values 36212 14335 36246 14369
+paint viali
+box values 36285 14335 36319 14369
+paint viali
+box values 36358 14335 36392 14369
+paint viali
+box values 36431 14335 36465 14369
+paint viali
+box values 36504 14335 36538 14369
+paint viali
+box values 36577 14335 36611 14369
+paint viali
+box values 36650 14335 36684 14369
+paint viali
+box values 36723 14335 36757 14369
+paint viali
+box values 36796 14335 36830 14369
+paint viali
+box values 36869 14335 36903 14369
+paint viali
+box values 36942 14335 36976 14369
+paint viali
+box values 37015 14335 37049 14369
+paint viali
+box values 37088 14335 37122 14369
+paint viali
+box values 37161 14335 37195 14369
+paint viali
+box values 37234 14335 37268 14369
+paint viali
+box values 37307 14335 37341 14369
+paint viali
+box values 37380 14335 37414 14369
+paint viali
+box values 37453 14335 37487 14369
+paint viali
+box values 37526 14335 37560 14369
+paint viali
+box values 37600 14335 37634 14369
+paint viali
+box values 37673 14335 37707 14369
+paint viali
+box values 37746 14335 37780 14369
+paint viali
+box values 37819 14335 37853 14369
+paint viali
+box values 37892 14335 37926 14369
+paint viali
+box values 37965 14335 37999 14369
+paint viali
+box values 38038 14335 38072 14369
+paint viali
+box values 38111 14335 38145 14369
+paint viali
+box values 38184 14335 38218 14369
+paint viali
+box values 38257 14335 38291 14369
+paint viali
+box values 38330 14335 38364 14369
+paint viali
+box values 38403 14335 38437 14369
+paint viali
+box values 38476 14335 38510 14369
+paint viali
+box values 38549 14335 38583 14369
+paint viali
+box values 38622 14335 38656 14369
+paint viali
+box values 38695 14335 38729 14369
+paint viali
+box values 38768 14335 38802 14369
+paint viali
+box values 38841 14335 38875 14369
+paint viali
+box values 38914 14335 38948 14369
+paint viali
+box values 38987 14335 39021 14369
+paint viali
+box values 39060 14335 39094 14369
+paint viali
+box values 39133 14335 39167 14369
+paint viali
+box values 39206 14335 39240 14369
+paint viali
+box values 39279 14335 39313 14369
+paint viali
+box values 39353 14335 39387 14369
+paint viali
+box values 39426 14335 39460 14369
+paint viali
+box values 39499 14335 39533 14369
+paint viali
+box values 39572 14335 39606 14369
+paint viali
+box values 39645 14335 39679 14369
+paint viali
+box values 39718 14335 39752 14369
+paint viali
+box values 39791 14335 39825 14369
+paint viali
+box values 39864 14335 39898 14369
+paint viali
+box values 39937 14335 39971 14369
+paint viali
+box values 40010 14335 40044 14369
+paint viali
+box values 40083 14335 40117 14369
+paint viali
+box values 40156 14335 40190 14369
+paint viali
+box values 40229 14335 40263 14369
+paint viali
+box values 40302 14335 40336 14369
+paint viali
+box values 40375 14335 40409 14369
+paint viali
+box values 40448 14335 40482 14369
+paint viali
+box values 40521 14335 40555 14369
+paint viali
+box values 40594 14335 40628 14369
+paint viali
+box values 40667 14335 40701 14369
+paint viali
+box values 40740 14335 40774 14369
+paint viali
+box values 40813 14335 40847 14369
+paint viali
+box values 40886 14335 40920 14369
+paint viali
+box values 40959 14335 40993 14369
+paint viali
+box values 41032 14335 41066 14369
+paint viali
+box values 41106 14335 41140 14369
+paint viali
+box values 41179 14335 41213 14369
+paint viali
+box values 41252 14335 41286 14369
+paint viali
+box values 41325 14335 41359 14369
+paint viali
+box values 41398 14335 41432 14369
+paint viali
+box values 41471 14335 41505 14369
+paint viali
+box values 41544 14335 41578 14369
+paint viali
+box values 41617 14335 41651 14369
+paint viali
+box values 41690 14335 41724 14369
+paint viali
+box values 41763 14335 41797 14369
+paint viali
+box values 41836 14335 41870 14369
+paint viali
+box values 41909 14335 41943 14369
+paint viali
+box values 41982 14335 42016 14369
+paint viali
+box values 42055 14335 42089 14369
+paint viali
+box values 42128 14335 42162 14369
+paint viali
+box values 42201 14335 42235 14369
+paint viali
+box values 42274 14335 42308 14369
+paint viali
+box values 42347 14335 42381 14369
+paint viali
+box values 42420 14335 42454 14369
+paint viali
+box values 42493 14335 42527 14369
+paint viali
+box values 42566 14335 42600 14369
+paint viali
+box values 42639 14335 42673 14369
+paint viali
+box values 42712 14335 42746 14369
+paint viali
+box values 42785 14335 42819 14369
+paint viali
+box values 42859 14335 42893 14369
+paint viali
+box values 42932 14335 42966 14369
+paint viali
+box values 43005 14335 43039 14369
+paint viali
+box values 43078 14335 43112 14369
+paint viali
+box values 43151 14335 43185 14369
+paint viali
+box values 43224 14335 43258 14369
+paint viali
+box values 43297 14335 43331 14369
+paint viali
+box values 43370 14335 43404 14369
+paint viali
+box values 43443 14335 43477 14369
+paint viali
+box values 43516 14335 43550 14369
+paint viali
+box values 43589 14335 43623 14369
+paint viali
+box values 43662 14335 43696 14369
+paint viali
+box values 43735 14335 43769 14369
+paint viali
+box values 43808 14335 43842 14369
+paint viali
+box values 43881 14335 43915 14369
+paint viali
+box values 43954 14335 43988 14369
+paint viali
+box values 44027 14335 44061 14369
+paint viali
+box values 44100 14335 44134 14369
+paint viali
+box values 44173 14335 44207 14369
+paint viali
+box values 44246 14335 44280 14369
+paint viali
+box values 44319 14335 44353 14369
+paint viali
+box values 44392 14335 44426 14369
+paint viali
+box values 44465 14335 44499 14369
+paint viali
+box values 44538 14335 44572 14369
+paint viali
+box values 44612 14335 44646 14369
+paint viali
+box values 44685 14335 44719 14369
+paint viali
+box values 44758 14335 44792 14369
+paint viali
+box values 44831 14335 44865 14369
+paint viali
+box values 44904 14335 44938 14369
+paint viali
+box values 44977 14335 45011 14369
+paint viali
+box values 45050 14335 45084 14369
+paint viali
+box values 45123 14335 45157 14369
+paint viali
+box values 45196 14335 45230 14369
+paint viali
+box values 45269 14335 45303 14369
+paint viali
+box values 45342 14335 45376 14369
+paint viali
+box values 45415 14335 45449 14369
+paint viali
+box values 45488 14335 45522 14369
+paint viali
+box values 45561 14335 45595 14369
+paint viali
+box values 45634 14335 45668 14369
+paint viali
+box values 45707 14335 45741 14369
+paint viali
+box values 45780 14335 45814 14369
+paint viali
+box values 45853 14335 45887 14369
+paint viali
+box values 45926 14335 45960 14369
+paint viali
+box values 45999 14335 46033 14369
+paint viali
+box values 46072 14335 46106 14369
+paint viali
+box values 46145 14335 46179 14369
+paint viali
+box values 46218 14335 46252 14369
+paint viali
+box values 46291 14335 46325 14369
+paint viali
+box values 46365 14335 46399 14369
+paint viali
+box values 46438 14335 46472 14369
+paint viali
+box values 46511 14335 46545 14369
+paint viali
+box values 46584 14335 46618 14369
+paint viali
+box values 46657 14335 46691 14369
+paint viali
+box values 46730 14335 46764 14369
+paint viali
+box values 46803 14335 46837 14369
+paint viali
+box values 46876 14335 46910 14369
+paint viali
+box values 46949 14335 46983 14369
+paint viali
+box values 47022 14335 47056 14369
+paint viali
+box values 47095 14335 47129 14369
+paint viali
+box values 47168 14335 47202 14369
+paint viali
+box values 47241 14335 47275 14369
+paint viali
+box values 47314 14335 47348 14369
+paint viali
+box values 47387 14335 47421 14369
+paint viali
+box values 47460 14335 47494 14369
+paint viali
+box values 47533 14335 47567 14369
+paint viali
+box values 47606 14335 47640 14369
+paint viali
+box values 47679 14335 47713 14369
+paint viali
+box values 47752 14335 47786 14369
+paint viali
+box values 47825 14335 47859 14369
+paint viali
+box values 47898 14335 47932 14369
+paint viali
+box values 47971 14335 48005 14369
+paint viali
+box values 48044 14335 48078 14369
+paint viali
+box values 48118 14335 48152 14369
+paint viali
+box values 48191 14335 48225 14369
+paint viali
+box values 48264 14335 48298 14369
+paint viali
+box values 48337 14335 48371 14369
+paint viali
+box values 48410 14335 48444 14369
+paint viali
+box values 48483 14335 48517 14369
+paint viali
+box values 48556 14335 48590 14369
+paint viali
+box values 48629 14335 48663 14369
+paint viali
+box values 48702 14335 48736 14369
+paint viali
+box values 48775 14335 48809 14369
+paint viali
+box values 48848 14335 48882 14369
+paint viali
+box values 48921 14335 48955 14369
+paint viali
+box values 48994 14335 49028 14369
+paint viali
+box values 49067 14335 49101 14369
+paint viali
+box values 49140 14335 49174 14369
+paint viali
+box values 49213 14335 49247 14369
+paint viali
+box values 49286 14335 49320 14369
+paint viali
+box values 49359 14335 49393 14369
+paint viali
+box values 49432 14335 49466 14369
+paint viali
+box values 49505 14335 49539 14369
+paint viali
+box values 49578 14335 49612 14369
+paint viali
+box values 49651 14335 49685 14369
+paint viali
+box values 49724 14335 49758 14369
+paint viali
+box values 49797 14335 49831 14369
+paint viali
+box values 49871 14335 49905 14369
+paint viali
+box values 49944 14335 49978 14369
+paint viali
+box values 50017 14335 50051 14369
+paint viali
+box values 50090 14335 50124 14369
+paint viali
+box values 50163 14335 50197 14369
+paint viali
+box values 50236 14335 50270 14369
+paint viali
+box values 50309 14335 50343 14369
+paint viali
+box values 50382 14335 50416 14369
+paint viali
+box values 50455 14335 50489 14369
+paint viali
+box values 50528 14335 50562 14369
+paint viali
+box values 50601 14335 50635 14369
+paint viali
+box values 50674 14335 50708 14369
+paint viali
+box values 50747 14335 50781 14369
+paint viali
+box values 50820 14335 50854 14369
+paint viali
+box values 50893 14335 50927 14369
+paint viali
+box values 50966 14335 51000 14369
+paint viali
+box values 51039 14335 51073 14369
+paint viali
+box values 51112 14335 51146 14369
+paint viali
+box values 51185 14335 51219 14369
+paint viali
+box values 51258 14335 51292 14369
+paint viali
+box values 51331 14335 51365 14369
+paint viali
+box values 51404 14335 51438 14369
+paint viali
+box values 51477 14335 51511 14369
+paint viali
+box values 51550 14335 51584 14369
+paint viali
+box values 51624 14335 51658 14369
+paint viali
+box values 51697 14335 51731 14369
+paint viali
+box values 51770 14335 51804 14369
+paint viali
+box values 51843 14335 51877 14369
+paint viali
+box values 51916 14335 51950 14369
+paint viali
+box values 51989 14335 52023 14369
+paint viali
+box values 52062 14335 52096 14369
+paint viali
+box values 52135 14335 52169 14369
+paint viali
+box values 52208 14335 52242 14369
+paint viali
+box values 52281 14335 52315 14369
+paint viali
+box values 52354 14335 52388 14369
+paint viali
+box values 52427 14335 52461 14369
+paint viali
+box values 52500 14335 52534 14369
+paint viali
+box values 52573 14335 52607 14369
+paint viali
+box values 52646 14335 52680 14369
+paint viali
+box values 52719 14335 52753 14369
+paint viali
+box values 52792 14335 52826 14369
+paint viali
+box values 52865 14335 52899 14369
+paint viali
+box values 52938 14335 52972 14369
+paint viali
+box values 53011 14335 53045 14369
+paint viali
+box values 53084 14335 53118 14369
+paint viali
+box values 53157 14335 53191 14369
+paint viali
+box values 53230 14335 53264 14369
+paint viali
+box values 53303 14335 53337 14369
+paint viali
+box values 53377 14335 53411 14369
+paint viali
+box values 53450 14335 53484 14369
+paint viali
+box values 53523 14335 53557 14369
+paint viali
+box values 53596 14335 53630 14369
+paint viali
+box values 53669 14335 53703 14369
+paint viali
+box values 53742 14335 53776 14369
+paint viali
+box values 53815 14335 53849 14369
+paint viali
+box values 53888 14335 53922 14369
+paint viali
+box values 53961 14335 53995 14369
+paint viali
+box values 54034 14335 54068 14369
+paint viali
+box values 54107 14335 54141 14369
+paint viali
+box values 54180 14335 54214 14369
+paint viali
+box values 54253 14335 54287 14369
+paint viali
+box values 54326 14335 54360 14369
+paint viali
+box values 54399 14335 54433 14369
+paint viali
+box values 54472 14335 54506 14369
+paint viali
+box values 54545 14335 54579 14369
+paint viali
+box values 54618 14335 54652 14369
+paint viali
+box values 54691 14335 54725 14369
+paint viali
+box values 54764 14335 54798 14369
+paint viali
+box values 54837 14335 54871 14369
+paint viali
+box values 54910 14335 54944 14369
+paint viali
+box values 54983 14335 55017 14369
+paint viali
+box values 55056 14335 55090 14369
+paint viali
+box values 55130 14335 55164 14369
+paint viali
+box values 55203 14335 55237 14369
+paint viali
+box values 55276 14335 55310 14369
+paint viali
+box values 55349 14335 55383 14369
+paint viali
+box values 55422 14335 55456 14369
+paint viali
+box values 55495 14335 55529 14369
+paint viali
+box values 55568 14335 55602 14369
+paint viali
+box values 55641 14335 55675 14369
+paint viali
+box values 55714 14335 55748 14369
+paint viali
+box values 55787 14335 55821 14369
+paint viali
+box values 55860 14335 55894 14369
+paint viali
+box values 55933 14335 55967 14369
+paint viali
+box values 56006 14335 56040 14369
+paint viali
+box values 56079 14335 56113 14369
+paint viali
+box values 56152 14335 56186 14369
+paint viali
+box values 56225 14335 56259 14369
+paint viali
+box values 56298 14335 56332 14369
+paint viali
+box values 56371 14335 56405 14369
+paint viali
+box values 56444 14335 56478 14369
+paint viali
+box values 56517 14335 56551 14369
+paint viali
+box values 56590 14335 56624 14369
+paint viali
+box values 56663 14335 56697 14369
+paint viali
+box values 56736 14335 56770 14369
+paint viali
+box values 56809 14335 56843 14369
+paint viali
+box values 56883 14335 56917 14369
+paint viali
+box values 56956 14335 56990 14369
+paint viali
+box values 57029 14335 57063 14369
+paint viali
+box values 57102 14335 57136 14369
+paint viali
+box values 57175 14335 57209 14369
+paint viali
+box values 57248 14335 57282 14369
+paint viali
+box values 57321 14335 57355 14369
+paint viali
+box values 57394 14335 57428 14369
+paint viali
+box values 57467 14335 57501 14369
+paint viali
+box values 57540 14335 57574 14369
+paint viali
+box values 57613 14335 57647 14369
+paint viali
+box values 57686 14335 57720 14369
+paint viali
+box values 57759 14335 57793 14369
+paint viali
+box values 57832 14335 57866 14369
+paint viali
+box values 57905 14335 57939 14369
+paint viali
+box values 57978 14335 58012 14369
+paint viali
+box values 58051 14335 58085 14369
+paint viali
+box values 58124 14335 58158 14369
+paint viali
+box values 58197 14335 58231 14369
+paint viali
+box values 58270 14335 58304 14369
+paint viali
+box values 58343 14335 58377 14369
+paint viali
+box values 58416 14335 58450 14369
+paint viali
+box values 58489 14335 58523 14369
+paint viali
+box values 58562 14335 58596 14369
+paint viali
+box values 58636 14335 58670 14369
+paint viali
+box values 58709 14335 58743 14369
+paint viali
+box values 58782 14335 58816 14369
+paint viali
+box values 58855 14335 58889 14369
+paint viali
+box values 58928 14335 58962 14369
+paint viali
+box values 59001 14335 59035 14369
+paint viali
+box values 59074 14335 59108 14369
+paint viali
+box values 59147 14335 59181 14369
+paint viali
+box values 59220 14335 59254 14369
+paint viali
+box values 59293 14335 59327 14369
+paint viali
+box values 59366 14335 59400 14369
+paint viali
+box values 59439 14335 59473 14369
+paint viali
+box values 59512 14335 59546 14369
+paint viali
+box values 59585 14335 59619 14369
+paint viali
+box values 59658 14335 59692 14369
+paint viali
+box values 59731 14335 59765 14369
+paint viali
+box values 59804 14335 59838 14369
+paint viali
+box values 59877 14335 59911 14369
+paint viali
+box values 59950 14335 59984 14369
+paint viali
+box values 60023 14335 60057 14369
+paint viali
+box values 60096 14335 60130 14369
+paint viali
+box values 60169 14335 60203 14369
+paint viali
+box values 60242 14335 60276 14369
+paint viali
+box values 60315 14335 60349 14369
+paint viali
+box values 60389 14335 60423 14369
+paint viali
+box values 60462 14335 60496 14369
+paint viali
+box values 60535 14335 60569 14369
+paint viali
+box values 60608 14335 60642 14369
+paint viali
+box values 60681 14335 60715 14369
+paint viali
+box values 60754 14335 60788 14369
+paint viali
+box values 60827 14335 60861 14369
+paint viali
+box values 60900 14335 60934 14369
+paint viali
+box values 60973 14335 61007 14369
+paint viali
+box values 61046 14335 61080 14369
+paint viali
+box values 61119 14335 61153 14369
+paint viali
+box values 61192 14335 61226 14369
+paint viali
+box values 61265 14335 61299 14369
+paint viali
+box values 61338 14335 61372 14369
+paint viali
+box values 61411 14335 61445 14369
+paint viali
+box values 61484 14335 61518 14369
+paint viali
+box values 61557 14335 61591 14369
+paint viali
+box values 61630 14335 61664 14369
+paint viali
+box values 61703 14335 61737 14369
+paint viali
+box values 61776 14335 61810 14369
+paint viali
+box values 61849 14335 61883 14369
+paint viali
+box values 61922 14335 61956 14369
+paint viali
+box values 61995 14335 62029 14369
+paint viali
+box values 62068 14335 62102 14369
+paint viali
+box values 62142 14335 62176 14369
+paint viali
+box values 62215 14335 62249 14369
+paint viali
+box values 62288 14335 62322 14369
+paint viali
+box values 62361 14335 62395 14369
+paint viali
+box values 62434 14335 62468 14369
+paint viali
+box values 62507 14335 62541 14369
+paint viali
+box values 62580 14335 62614 14369
+paint viali
+box values 62653 14335 62687 14369
+paint viali
+box values 62726 14335 62760 14369
+paint viali
+box values 62799 14335 62833 14369
+paint viali
+box values 62872 14335 62906 14369
+paint viali
+box values 62945 14335 62979 14369
+paint viali
+box values -62979 -397 -62945 -363
+paint viali
+box values -62979 -324 -62945 -290
+paint viali
+box values -62979 -250 -62945 -216
+paint viali
+box values -62979 -177 -62945 -143
+paint viali
+box values -62979 -104 -62945 -70
+paint viali
+box values -62979 -31 -62945 3
+paint viali
+box values -62979 43 -62945 77
+paint viali
+box values -62979 116 -62945 150
+paint viali
+box values -62979 189 -62945 223
+paint viali
+box values -62979 263 -62945 297
+paint viali
+box values -62979 336 -62945 370
+paint viali
+box values -62979 409 -62945 443
+paint viali
+box values -62979 483 -62945 517
+paint viali
+box values -62979 556 -62945 590
+paint viali
+box values -62979 629 -62945 663
+paint viali
+box values -62979 702 -62945 736
+paint viali
+box values -62979 776 -62945 810
+paint viali
+box values -62979 849 -62945 883
+paint viali
+box values -62979 922 -62945 956
+paint viali
+box values -62979 996 -62945 1030
+paint viali
+box values -62979 1069 -62945 1103
+paint viali
+box values -62979 1142 -62945 1176
+paint viali
+box values -62979 1215 -62945 1249
+paint viali
+box values -62979 1289 -62945 1323
+paint viali
+box values -62979 1362 -62945 1396
+paint viali
+box values -62979 1435 -62945 1469
+paint viali
+box values -62979 1509 -62945 1543
+paint viali
+box values -62979 1582 -62945 1616
+paint viali
+box values -62979 1655 -62945 1689
+paint viali
+box values -62979 1729 -62945 1763
+paint viali
+box values -62979 1802 -62945 1836
+paint viali
+box values -62979 1875 -62945 1909
+paint viali
+box values -62979 1948 -62945 1982
+paint viali
+box values -62979 2022 -62945 2056
+paint viali
+box values -62979 2095 -62945 2129
+paint viali
+box values -62979 2168 -62945 2202
+paint viali
+box values -62979 2242 -62945 2276
+paint viali
+box values -62979 2315 -62945 2349
+paint viali
+box values -62979 2388 -62945 2422
+paint viali
+box values -62979 2461 -62945 2495
+paint viali
+box values -62979 2535 -62945 2569
+paint viali
+box values -62979 2608 -62945 2642
+paint viali
+box values -62979 2681 -62945 2715
+paint viali
+box values -62979 2755 -62945 2789
+paint viali
+box values -62979 2828 -62945 2862
+paint viali
+box values -62979 2901 -62945 2935
+paint viali
+box values -62979 2975 -62945 3009
+paint viali
+box values -62979 3048 -62945 3082
+paint viali
+box values -62979 3121 -62945 3155
+paint viali
+box values -62979 3194 -62945 3228
+paint viali
+box values -62979 3268 -62945 3302
+paint viali
+box values -62979 3341 -62945 3375
+paint viali
+box values -62979 3414 -62945 3448
+paint viali
+box values -62979 3488 -62945 3522
+paint viali
+box values -62979 3561 -62945 3595
+paint viali
+box values -62979 3634 -62945 3668
+paint viali
+box values -62979 3707 -62945 3741
+paint viali
+box values -62979 3781 -62945 3815
+paint viali
+box values -62979 3854 -62945 3888
+paint viali
+box values -62979 3927 -62945 3961
+paint viali
+box values -62979 4001 -62945 4035
+paint viali
+box values -62979 4074 -62945 4108
+paint viali
+box values -62979 4147 -62945 4181
+paint viali
+box values -62979 4220 -62945 4254
+paint viali
+box values -62979 4294 -62945 4328
+paint viali
+box values -62979 4367 -62945 4401
+paint viali
+box values -62979 4440 -62945 4474
+paint viali
+box values -62979 4514 -62945 4548
+paint viali
+box values -62979 4587 -62945 4621
+paint viali
+box values -62979 4660 -62945 4694
+paint viali
+box values -62979 4734 -62945 4768
+paint viali
+box values -62979 4807 -62945 4841
+paint viali
+box values -62979 4880 -62945 4914
+paint viali
+box values -62979 4953 -62945 4987
+paint viali
+box values -62979 5027 -62945 5061
+paint viali
+box values -62979 5100 -62945 5134
+paint viali
+box values -62979 5173 -62945 5207
+paint viali
+box values -62979 5247 -62945 5281
+paint viali
+box values -62979 5320 -62945 5354
+paint viali
+box values -62979 5393 -62945 5427
+paint viali
+box values -62979 5466 -62945 5500
+paint viali
+box values -62979 5540 -62945 5574
+paint viali
+box values -62979 5613 -62945 5647
+paint viali
+box values -62979 5686 -62945 5720
+paint viali
+box values -62979 5760 -62945 5794
+paint viali
+box values -62979 5833 -62945 5867
+paint viali
+box values -62979 5906 -62945 5940
+paint viali
+box values -62979 5980 -62945 6014
+paint viali
+box values -62979 6053 -62945 6087
+paint viali
+box values -62979 6126 -62945 6160
+paint viali
+box values -62979 6199 -62945 6233
+paint viali
+box values -62979 6273 -62945 6307
+paint viali
+box values -62979 6346 -62945 6380
+paint viali
+box values -62979 6419 -62945 6453
+paint viali
+box values -62979 6493 -62945 6527
+paint viali
+box values -62979 6566 -62945 6600
+paint viali
+box values -62979 6639 -62945 6673
+paint viali
+box values -62979 6712 -62945 6746
+paint viali
+box values -62979 6786 -62945 6820
+paint viali
+box values -62979 6859 -62945 6893
+paint viali
+box values -62979 6932 -62945 6966
+paint viali
+box values -62979 7006 -62945 7040
+paint viali
+box values -62979 7079 -62945 7113
+paint viali
+box values -62979 7152 -62945 7186
+paint viali
+box values -62979 7226 -62945 7260
+paint viali
+box values -62979 7299 -62945 7333
+paint viali
+box values -62979 7372 -62945 7406
+paint viali
+box values -62979 7445 -62945 7479
+paint viali
+box values -62979 7519 -62945 7553
+paint viali
+box values -62979 7592 -62945 7626
+paint viali
+box values -62979 7665 -62945 7699
+paint viali
+box values -62979 7739 -62945 7773
+paint viali
+box values -62979 7812 -62945 7846
+paint viali
+box values -62979 7885 -62945 7919
+paint viali
+box values -62979 7958 -62945 7992
+paint viali
+box values -62979 8032 -62945 8066
+paint viali
+box values -62979 8105 -62945 8139
+paint viali
+box values -62979 8178 -62945 8212
+paint viali
+box values -62979 8252 -62945 8286
+paint viali
+box values -62979 8325 -62945 8359
+paint viali
+box values -62979 8398 -62945 8432
+paint viali
+box values -62979 8472 -62945 8506
+paint viali
+box values -62979 8545 -62945 8579
+paint viali
+box values -62979 8618 -62945 8652
+paint viali
+box values -62979 8691 -62945 8725
+paint viali
+box values -62979 8765 -62945 8799
+paint viali
+box values -62979 8838 -62945 8872
+paint viali
+box values -62979 8911 -62945 8945
+paint viali
+box values -62979 8985 -62945 9019
+paint viali
+box values -62979 9058 -62945 9092
+paint viali
+box values -62979 9131 -62945 9165
+paint viali
+box values -62979 9204 -62945 9238
+paint viali
+box values -62979 9278 -62945 9312
+paint viali
+box values -62979 9351 -62945 9385
+paint viali
+box values -62979 9424 -62945 9458
+paint viali
+box values -62979 9498 -62945 9532
+paint viali
+box values -62979 9571 -62945 9605
+paint viali
+box values -62979 9644 -62945 9678
+paint viali
+box values -62979 9718 -62945 9752
+paint viali
+box values -62979 9791 -62945 9825
+paint viali
+box values -62979 9864 -62945 9898
+paint viali
+box values -62979 9937 -62945 9971
+paint viali
+box values -62979 10011 -62945 10045
+paint viali
+box values -62979 10084 -62945 10118
+paint viali
+box values -62979 10157 -62945 10191
+paint viali
+box values -62979 10231 -62945 10265
+paint viali
+box values -62979 10304 -62945 10338
+paint viali
+box values -62979 10377 -62945 10411
+paint viali
+box values -62979 10450 -62945 10484
+paint viali
+box values -62979 10524 -62945 10558
+paint viali
+box values -62979 10597 -62945 10631
+paint viali
+box values -62979 10670 -62945 10704
+paint viali
+box values -62979 10744 -62945 10778
+paint viali
+box values -62979 10817 -62945 10851
+paint viali
+box values -62979 10890 -62945 10924
+paint viali
+box values -62979 10963 -62945 10997
+paint viali
+box values -62979 11037 -62945 11071
+paint viali
+box values -62979 11110 -62945 11144
+paint viali
+box values -62979 11183 -62945 11217
+paint viali
+box values -62979 11257 -62945 11291
+paint viali
+box values -62979 11330 -62945 11364
+paint viali
+box values -62979 11403 -62945 11437
+paint viali
+box values -62979 11477 -62945 11511
+paint viali
+box values -62979 11550 -62945 11584
+paint viali
+box values -62979 11623 -62945 11657
+paint viali
+box values -62979 11696 -62945 11730
+paint viali
+box values -62979 11770 -62945 11804
+paint viali
+box values -62979 11843 -62945 11877
+paint viali
+box values -62979 11916 -62945 11950
+paint viali
+box values -62979 11990 -62945 12024
+paint viali
+box values -62979 12063 -62945 12097
+paint viali
+box values -62979 12136 -62945 12170
+paint viali
+box values -62979 12209 -62945 12243
+paint viali
+box values -62979 12283 -62945 12317
+paint viali
+box values -62979 12356 -62945 12390
+paint viali
+box values -62979 12429 -62945 12463
+paint viali
+box values -62979 12503 -62945 12537
+paint viali
+box values -62979 12576 -62945 12610
+paint viali
+box values -62979 12649 -62945 12683
+paint viali
+box values -62979 12723 -62945 12757
+paint viali
+box values -62979 12796 -62945 12830
+paint viali
+box values -62979 12869 -62945 12903
+paint viali
+box values -62979 12942 -62945 12976
+paint viali
+box values -62979 13016 -62945 13050
+paint viali
+box values -62979 13089 -62945 13123
+paint viali
+box values -62979 13162 -62945 13196
+paint viali
+box values -62979 13236 -62945 13270
+paint viali
+box values -62979 13309 -62945 13343
+paint viali
+box values -62979 13382 -62945 13416
+paint viali
+box values -62979 13455 -62945 13489
+paint viali
+box values -62979 13529 -62945 13563
+paint viali
+box values -62979 13602 -62945 13636
+paint viali
+box values -62979 13675 -62945 13709
+paint viali
+box values -62979 13749 -62945 13783
+paint viali
+box values -62979 13822 -62945 13856
+paint viali
+box values -62979 13895 -62945 13929
+paint viali
+box values -62979 13969 -62945 14003
+paint viali
+box values -62979 14042 -62945 14076
+paint viali
+box values -62979 14115 -62945 14149
+paint viali
+box values -62979 14188 -62945 14222
+paint viali
+box values -62979 14262 -62945 14296
+paint viali
+box values -62979 14335 -62945 14369
+paint viali
+box values 62945 -397 62979 -363
+paint viali
+box values 62945 -324 62979 -290
+paint viali
+box values 62945 -250 62979 -216
+paint viali
+box values 62945 -177 62979 -143
+paint viali
+box values 62945 -104 62979 -70
+paint viali
+box values 62945 -31 62979 3
+paint viali
+box values 62945 43 62979 77
+paint viali
+box values 62945 116 62979 150
+paint viali
+box values 62945 189 62979 223
+paint viali
+box values 62945 263 62979 297
+paint viali
+box values 62945 336 62979 370
+paint viali
+box values 62945 409 62979 443
+paint viali
+box values 62945 483 62979 517
+paint viali
+box values 62945 556 62979 590
+paint viali
+box values 62945 629 62979 663
+paint viali
+box values 62945 702 62979 736
+paint viali
+box values 62945 776 62979 810
+paint viali
+box values 62945 849 62979 883
+paint viali
+box values 62945 922 62979 956
+paint viali
+box values 62945 996 62979 1030
+paint viali
+box values 62945 1069 62979 1103
+paint viali
+box values 62945 1142 62979 1176
+paint viali
+box values 62945 1215 62979 1249
+paint viali
+box values 62945 1289 62979 1323
+paint viali
+box values 62945 1362 62979 1396
+paint viali
+box values 62945 1435 62979 1469
+paint viali
+box values 62945 1509 62979 1543
+paint viali
+box values 62945 1582 62979 1616
+paint viali
+box values 62945 1655 62979 1689
+paint viali
+box values 62945 1729 62979 1763
+paint viali
+box values 62945 1802 62979 1836
+paint viali
+box values 62945 1875 62979 1909
+paint viali
+box values 62945 1948 62979 1982
+paint viali
+box values 62945 2022 62979 2056
+paint viali
+box values 62945 2095 62979 2129
+paint viali
+box values 62945 2168 62979 2202
+paint viali
+box values 62945 2242 62979 2276
+paint viali
+box values 62945 2315 62979 2349
+paint viali
+box values 62945 2388 62979 2422
+paint viali
+box values 62945 2461 62979 2495
+paint viali
+box values 62945 2535 62979 2569
+paint viali
+box values 62945 2608 62979 2642
+paint viali
+box values 62945 2681 62979 2715
+paint viali
+box values 62945 2755 62979 2789
+paint viali
+box values 62945 2828 62979 2862
+paint viali
+box values 62945 2901 62979 2935
+paint viali
+box values 62945 2975 62979 3009
+paint viali
+box values 62945 3048 62979 3082
+paint viali
+box values 62945 3121 62979 3155
+paint viali
+box values 62945 3194 62979 3228
+paint viali
+box values 62945 3268 62979 3302
+paint viali
+box values 62945 3341 62979 3375
+paint viali
+box values 62945 3414 62979 3448
+paint viali
+box values 62945 3488 62979 3522
+paint viali
+box values 62945 3561 62979 3595
+paint viali
+box values 62945 3634 62979 3668
+paint viali
+box values 62945 3707 62979 3741
+paint viali
+box values 62945 3781 62979 3815
+paint viali
+box values 62945 3854 62979 3888
+paint viali
+box values 62945 3927 62979 3961
+paint viali
+box values 62945 4001 62979 4035
+paint viali
+box values 62945 4074 62979 4108
+paint viali
+box values 62945 4147 62979 4181
+paint viali
+box values 62945 4220 62979 4254
+paint viali
+box values 62945 4294 62979 4328
+paint viali
+box values 62945 4367 62979 4401
+paint viali
+box values 62945 4440 62979 4474
+paint viali
+box values 62945 4514 62979 4548
+paint viali
+box values 62945 4587 62979 4621
+paint viali
+box values 62945 4660 62979 4694
+paint viali
+box values 62945 4734 62979 4768
+paint viali
+box values 62945 4807 62979 4841
+paint viali
+box values 62945 4880 62979 4914
+paint viali
+box values 62945 4953 62979 4987
+paint viali
+box values 62945 5027 62979 5061
+paint viali
+box values 62945 5100 62979 5134
+paint viali
+box values 62945 5173 62979 5207
+paint viali
+box values 62945 5247 62979 5281
+paint viali
+box values 62945 5320 62979 5354
+paint viali
+box values 62945 5393 62979 5427
+paint viali
+box values 62945 5466 62979 5500
+paint viali
+box values 62945 5540 62979 5574
+paint viali
+box values 62945 5613 62979 5647
+paint viali
+box values 62945 5686 62979 5720
+paint viali
+box values 62945 5760 62979 5794
+paint viali
+box values 62945 5833 62979 5867
+paint viali
+box values 62945 5906 62979 5940
+paint viali
+box values 62945 5980 62979 6014
+paint viali
+box values 62945 6053 62979 6087
+paint viali
+box values 62945 6126 62979 6160
+paint viali
+box values 62945 6199 62979 6233
+paint viali
+box values 62945 6273 62979 6307
+paint viali
+box values 62945 6346 62979 6380
+paint viali
+box values 62945 6419 62979 6453
+paint viali
+box values 62945 6493 62979 6527
+paint viali
+box values 62945 6566 62979 6600
+paint viali
+box values 62945 6639 62979 6673
+paint viali
+box values 62945 6712 62979 6746
+paint viali
+box values 62945 6786 62979 6820
+paint viali
+box values 62945 6859 62979 6893
+paint viali
+box values 62945 6932 62979 6966
+paint viali
+box values 62945 7006 62979 7040
+paint viali
+box values 62945 7079 62979 7113
+paint viali
+box values 62945 7152 62979 7186
+paint viali
+box values 62945 7226 62979 7260
+paint viali
+box values 62945 7299 62979 7333
+paint viali
+box values 62945 7372 62979 7406
+paint viali
+box values 62945 7445 62979 7479
+paint viali
+box values 62945 7519 62979 7553
+paint viali
+box values 62945 7592 62979 7626
+paint viali
+box values 62945 7665 62979 7699
+paint viali
+box values 62945 7739 62979 7773
+paint viali
+box values 62945 7812 62979 7846
+paint viali
+box values 62945 7885 62979 7919
+paint viali
+box values 62945 7958 62979 7992
+paint viali
+box values 62945 8032 62979 8066
+paint viali
+box values 62945 8105 62979 8139
+paint viali
+box values 62945 8178 62979 8212
+paint viali
+box values 62945 8252 62979 8286
+paint viali
+box values 62945 8325 62979 8359
+paint viali
+box values 62945 8398 62979 8432
+paint viali
+box values 62945 8472 62979 8506
+paint viali
+box values 62945 8545 62979 8579
+paint viali
+box values 62945 8618 62979 8652
+paint viali
+box values 62945 8691 62979 8725
+paint viali
+box values 62945 8765 62979 8799
+paint viali
+box values 62945 8838 62979 8872
+paint viali
+box values 62945 8911 62979 8945
+paint viali
+box values 62945 8985 62979 9019
+paint viali
+box values 62945 9058 62979 9092
+paint viali
+box values 62945 9131 62979 9165
+paint viali
+box values 62945 9204 62979 9238
+paint viali
+box values 62945 9278 62979 9312
+paint viali
+box values 62945 9351 62979 9385
+paint viali
+box values 62945 9424 62979 9458
+paint viali
+box values 62945 9498 62979 9532
+paint viali
+box values 62945 9571 62979 9605
+paint viali
+box values 62945 9644 62979 9678
+paint viali
+box values 62945 9718 62979 9752
+paint viali
+box values 62945 9791 62979 9825
+paint viali
+box values 62945 9864 62979 9898
+paint viali
+box values 62945 9937 62979 9971
+paint viali
+box values 62945 10011 62979 10045
+paint viali
+box values 62945 10084 62979 10118
+paint viali
+box values 62945 10157 62979 10191
+paint viali
+box values 62945 10231 62979 10265
+paint viali
+box values 62945 10304 62979 10338
+paint viali
+box values 62945 10377 62979 10411
+paint viali
+box values 62945 10450 62979 10484
+paint viali
+box values 62945 10524 62979 10558
+paint viali
+box values 62945 10597 62979 10631
+paint viali
+box values 62945 10670 62979 10704
+paint viali
+box values 62945 10744 62979 10778
+paint viali
+box values 62945 10817 62979 10851
+paint viali
+box values 62945 10890 62979 10924
+paint viali
+box values 62945 10963 62979 10997
+paint viali
+box values 62945 11037 62979 11071
+paint viali
+box values 62945 11110 62979 11144
+paint viali
+box values 62945 11183 62979 11217
+paint viali
+box values 62945 11257 62979 11291
+paint viali
+box values 62945 11330 62979 11364
+paint viali
+box values 62945 11403 62979 11437
+paint viali
+box values 62945 11477 62979 11511
+paint viali
+box values 62945 11550 62979 11584
+paint viali
+box values 62945 11623 62979 11657
+paint viali
+box values 62945 11696 62979 11730
+paint viali
+box values 62945 11770 62979 11804
+paint viali
+box values 62945 11843 62979 11877
+paint viali
+box values 62945 11916 62979 11950
+paint viali
+box values 62945 11990 62979 12024
+paint viali
+box values 62945 12063 62979 12097
+paint viali
+box values 62945 12136 62979 12170
+paint viali
+box values 62945 12209 62979 12243
+paint viali
+box values 62945 12283 62979 12317
+paint viali
+box values 62945 12356 62979 12390
+paint viali
+box values 62945 12429 62979 12463
+paint viali
+box values 62945 12503 62979 12537
+paint viali
+box values 62945 12576 62979 12610
+paint viali
+box values 62945 12649 62979 12683
+paint viali
+box values 62945 12723 62979 12757
+paint viali
+box values 62945 12796 62979 12830
+paint viali
+box values 62945 12869 62979 12903
+paint viali
+box values 62945 12942 62979 12976
+paint viali
+box values 62945 13016 62979 13050
+paint viali
+box values 62945 13089 62979 13123
+paint viali
+box values 62945 13162 62979 13196
+paint viali
+box values 62945 13236 62979 13270
+paint viali
+box values 62945 13309 62979 13343
+paint viali
+box values 62945 13382 62979 13416
+paint viali
+box values 62945 13455 62979 13489
+paint viali
+box values 62945 13529 62979 13563
+paint viali
+box values 62945 13602 62979 13636
+paint viali
+box values 62945 13675 62979 13709
+paint viali
+box values 62945 13749 62979 13783
+paint viali
+box values 62945 13822 62979 13856
+paint viali
+box values 62945 13895 62979 13929
+paint viali
+box values 62945 13969 62979 14003
+paint viali
+box values 62945 14042 62979 14076
+paint viali
+box values 62945 14115 62979 14149
+paint viali
+box values 62945 14188 62979 14222
+paint viali
+box values 62945 14262 62979 14296
+paint viali
+box values 62945 14335 62979 14369
 paint viali
 box values -48559 -380 -48359 -60
 paint metal1

@@ -472,21 +472,3573 @@ box values 14644 -826 14764 14474
 paint locali
 box values 14644 -826 14764 14474
 paint metal1
-box values -2663 -783 14721 -749
+box values -2663 -783 -2629 -749
 paint psubdiffcont
-box values -2663 14397 14721 14431
+box values -2590 -783 -2556 -749
 paint psubdiffcont
-box values -2663 -749 -2629 14397
+box values -2517 -783 -2483 -749
 paint psubdiffcont
-box values 14687 -749 14721 14397
+box values -2443 -783 -2409 -749
 paint psubdiffcont
-box values -2663 -783 14721 -749
+box values -2370 -783 -2336 -749
+paint psubdiffcont
+box values -2297 -783 -2263 -749
+paint psubdiffcont
+box values -2224 -783 -2190 -749
+paint psubdiffcont
+box values -2151 -783 -2117 -749
+paint psubdiffcont
+box values -2077 -783 -2043 -749
+paint psubdiffcont
+box values -2004 -783 -1970 -749
+paint psubdiffcont
+box values -1931 -783 -1897 -749
+paint psubdiffcont
+box values -1858 -783 -1824 -749
+paint psubdiffcont
+box values -1785 -783 -1751 -749
+paint psubdiffcont
+box values -1711 -783 -1677 -749
+paint psubdiffcont
+box values -1638 -783 -1604 -749
+paint psubdiffcont
+box values -1565 -783 -1531 -749
+paint psubdiffcont
+box values -1492 -783 -1458 -749
+paint psubdiffcont
+box values -1418 -783 -1384 -749
+paint psubdiffcont
+box values -1345 -783 -1311 -749
+paint psubdiffcont
+box values -1272 -783 -1238 -749
+paint psubdiffcont
+box values -1199 -783 -1165 -749
+paint psubdiffcont
+box values -1126 -783 -1092 -749
+paint psubdiffcont
+box values -1052 -783 -1018 -749
+paint psubdiffcont
+box values -979 -783 -945 -749
+paint psubdiffcont
+box values -906 -783 -872 -749
+paint psubdiffcont
+box values -833 -783 -799 -749
+paint psubdiffcont
+box values -760 -783 -726 -749
+paint psubdiffcont
+box values -686 -783 -652 -749
+paint psubdiffcont
+box values -613 -783 -579 -749
+paint psubdiffcont
+box values -540 -783 -506 -749
+paint psubdiffcont
+box values -467 -783 -433 -749
+paint psubdiffcont
+box values -394 -783 -360 -749
+paint psubdiffcont
+box values -320 -783 -286 -749
+paint psubdiffcont
+box values -247 -783 -213 -749
+paint psubdiffcont
+box values -174 -783 -140 -749
+paint psubdiffcont
+box values -101 -783 -67 -749
+paint psubdiffcont
+box values -28 -783 6 -749
+paint psubdiffcont
+box values 46 -783 80 -749
+paint psubdiffcont
+box values 119 -783 153 -749
+paint psubdiffcont
+box values 192 -783 226 -749
+paint psubdiffcont
+box values 265 -783 299 -749
+paint psubdiffcont
+box values 338 -783 372 -749
+paint psubdiffcont
+box values 412 -783 446 -749
+paint psubdiffcont
+box values 485 -783 519 -749
+paint psubdiffcont
+box values 558 -783 592 -749
+paint psubdiffcont
+box values 631 -783 665 -749
+paint psubdiffcont
+box values 705 -783 739 -749
+paint psubdiffcont
+box values 778 -783 812 -749
+paint psubdiffcont
+box values 851 -783 885 -749
+paint psubdiffcont
+box values 924 -783 958 -749
+paint psubdiffcont
+box values 997 -783 1031 -749
+paint psubdiffcont
+box values 1071 -783 1105 -749
+paint psubdiffcont
+box values 1144 -783 1178 -749
+paint psubdiffcont
+box values 1217 -783 1251 -749
+paint psubdiffcont
+box values 1290 -783 1324 -749
+paint psubdiffcont
+box values 1363 -783 1397 -749
+paint psubdiffcont
+box values 1437 -783 1471 -749
+paint psubdiffcont
+box values 1510 -783 1544 -749
+paint psubdiffcont
+box values 1583 -783 1617 -749
+paint psubdiffcont
+box values 1656 -783 1690 -749
+paint psubdiffcont
+box values 1729 -783 1763 -749
+paint psubdiffcont
+box values 1803 -783 1837 -749
+paint psubdiffcont
+box values 1876 -783 1910 -749
+paint psubdiffcont
+box values 1949 -783 1983 -749
+paint psubdiffcont
+box values 2022 -783 2056 -749
+paint psubdiffcont
+box values 2095 -783 2129 -749
+paint psubdiffcont
+box values 2169 -783 2203 -749
+paint psubdiffcont
+box values 2242 -783 2276 -749
+paint psubdiffcont
+box values 2315 -783 2349 -749
+paint psubdiffcont
+box values 2388 -783 2422 -749
+paint psubdiffcont
+box values 2461 -783 2495 -749
+paint psubdiffcont
+box values 2535 -783 2569 -749
+paint psubdiffcont
+box values 2608 -783 2642 -749
+paint psubdiffcont
+box values 2681 -783 2715 -749
+paint psubdiffcont
+box values 2754 -783 2788 -749
+paint psubdiffcont
+box values 2828 -783 2862 -749
+paint psubdiffcont
+box values 2901 -783 2935 -749
+paint psubdiffcont
+box values 2974 -783 3008 -749
+paint psubdiffcont
+box values 3047 -783 3081 -749
+paint psubdiffcont
+box values 3120 -783 3154 -749
+paint psubdiffcont
+box values 3194 -783 3228 -749
+paint psubdiffcont
+box values 3267 -783 3301 -749
+paint psubdiffcont
+box values 3340 -783 3374 -749
+paint psubdiffcont
+box values 3413 -783 3447 -749
+paint psubdiffcont
+box values 3486 -783 3520 -749
+paint psubdiffcont
+box values 3560 -783 3594 -749
+paint psubdiffcont
+box values 3633 -783 3667 -749
+paint psubdiffcont
+box values 3706 -783 3740 -749
+paint psubdiffcont
+box values 3779 -783 3813 -749
+paint psubdiffcont
+box values 3852 -783 3886 -749
+paint psubdiffcont
+box values 3926 -783 3960 -749
+paint psubdiffcont
+box values 3999 -783 4033 -749
+paint psubdiffcont
+box values 4072 -783 4106 -749
+paint psubdiffcont
+box values 4145 -783 4179 -749
+paint psubdiffcont
+box values 4218 -783 4252 -749
+paint psubdiffcont
+box values 4292 -783 4326 -749
+paint psubdiffcont
+box values 4365 -783 4399 -749
+paint psubdiffcont
+box values 4438 -783 4472 -749
+paint psubdiffcont
+box values 4511 -783 4545 -749
+paint psubdiffcont
+box values 4584 -783 4618 -749
+paint psubdiffcont
+box values 4658 -783 4692 -749
+paint psubdiffcont
+box values 4731 -783 4765 -749
+paint psubdiffcont
+box values 4804 -783 4838 -749
+paint psubdiffcont
+box values 4877 -783 4911 -749
+paint psubdiffcont
+box values 4951 -783 4985 -749
+paint psubdiffcont
+box values 5024 -783 5058 -749
+paint psubdiffcont
+box values 5097 -783 5131 -749
+paint psubdiffcont
+box values 5170 -783 5204 -749
+paint psubdiffcont
+box values 5243 -783 5277 -749
+paint psubdiffcont
+box values 5317 -783 5351 -749
+paint psubdiffcont
+box values 5390 -783 5424 -749
+paint psubdiffcont
+box values 5463 -783 5497 -749
+paint psubdiffcont
+box values 5536 -783 5570 -749
+paint psubdiffcont
+box values 5609 -783 5643 -749
+paint psubdiffcont
+box values 5683 -783 5717 -749
+paint psubdiffcont
+box values 5756 -783 5790 -749
+paint psubdiffcont
+box values 5829 -783 5863 -749
+paint psubdiffcont
+box values 5902 -783 5936 -749
+paint psubdiffcont
+box values 5975 -783 6009 -749
+paint psubdiffcont
+box values 6049 -783 6083 -749
+paint psubdiffcont
+box values 6122 -783 6156 -749
+paint psubdiffcont
+box values 6195 -783 6229 -749
+paint psubdiffcont
+box values 6268 -783 6302 -749
+paint psubdiffcont
+box values 6341 -783 6375 -749
+paint psubdiffcont
+box values 6415 -783 6449 -749
+paint psubdiffcont
+box values 6488 -783 6522 -749
+paint psubdiffcont
+box values 6561 -783 6595 -749
+paint psubdiffcont
+box values 6634 -783 6668 -749
+paint psubdiffcont
+box values 6707 -783 6741 -749
+paint psubdiffcont
+box values 6781 -783 6815 -749
+paint psubdiffcont
+box values 6854 -783 6888 -749
+paint psubdiffcont
+box values 6927 -783 6961 -749
+paint psubdiffcont
+box values 7000 -783 7034 -749
+paint psubdiffcont
+box values 7073 -783 7107 -749
+paint psubdiffcont
+box values 7147 -783 7181 -749
+paint psubdiffcont
+box values 7220 -783 7254 -749
+paint psubdiffcont
+box values 7293 -783 7327 -749
+paint psubdiffcont
+box values 7366 -783 7400 -749
+paint psubdiffcont
+box values 7440 -783 7474 -749
+paint psubdiffcont
+box values 7513 -783 7547 -749
+paint psubdiffcont
+box values 7586 -783 7620 -749
+paint psubdiffcont
+box values 7659 -783 7693 -749
+paint psubdiffcont
+box values 7732 -783 7766 -749
+paint psubdiffcont
+box values 7806 -783 7840 -749
+paint psubdiffcont
+box values 7879 -783 7913 -749
+paint psubdiffcont
+box values 7952 -783 7986 -749
+paint psubdiffcont
+box values 8025 -783 8059 -749
+paint psubdiffcont
+box values 8098 -783 8132 -749
+paint psubdiffcont
+box values 8172 -783 8206 -749
+paint psubdiffcont
+box values 8245 -783 8279 -749
+paint psubdiffcont
+box values 8318 -783 8352 -749
+paint psubdiffcont
+box values 8391 -783 8425 -749
+paint psubdiffcont
+box values 8464 -783 8498 -749
+paint psubdiffcont
+box values 8538 -783 8572 -749
+paint psubdiffcont
+box values 8611 -783 8645 -749
+paint psubdiffcont
+box values 8684 -783 8718 -749
+paint psubdiffcont
+box values 8757 -783 8791 -749
+paint psubdiffcont
+box values 8830 -783 8864 -749
+paint psubdiffcont
+box values 8904 -783 8938 -749
+paint psubdiffcont
+box values 8977 -783 9011 -749
+paint psubdiffcont
+box values 9050 -783 9084 -749
+paint psubdiffcont
+box values 9123 -783 9157 -749
+paint psubdiffcont
+box values 9196 -783 9230 -749
+paint psubdiffcont
+box values 9270 -783 9304 -749
+paint psubdiffcont
+box values 9343 -783 9377 -749
+paint psubdiffcont
+box values 9416 -783 9450 -749
+paint psubdiffcont
+box values 9489 -783 9523 -749
+paint psubdiffcont
+box values 9563 -783 9597 -749
+paint psubdiffcont
+box values 9636 -783 9670 -749
+paint psubdiffcont
+box values 9709 -783 9743 -749
+paint psubdiffcont
+box values 9782 -783 9816 -749
+paint psubdiffcont
+box values 9855 -783 9889 -749
+paint psubdiffcont
+box values 9929 -783 9963 -749
+paint psubdiffcont
+box values 10002 -783 10036 -749
+paint psubdiffcont
+box values 10075 -783 10109 -749
+paint psubdiffcont
+box values 10148 -783 10182 -749
+paint psubdiffcont
+box values 10221 -783 10255 -749
+paint psubdiffcont
+box values 10295 -783 10329 -749
+paint psubdiffcont
+box values 10368 -783 10402 -749
+paint psubdiffcont
+box values 10441 -783 10475 -749
+paint psubdiffcont
+box values 10514 -783 10548 -749
+paint psubdiffcont
+box values 10587 -783 10621 -749
+paint psubdiffcont
+box values 10661 -783 10695 -749
+paint psubdiffcont
+box values 10734 -783 10768 -749
+paint psubdiffcont
+box values 10807 -783 10841 -749
+paint psubdiffcont
+box values 10880 -783 10914 -749
+paint psubdiffcont
+box values 10953 -783 10987 -749
+paint psubdiffcont
+box values 11027 -783 11061 -749
+paint psubdiffcont
+box values 11100 -783 11134 -749
+paint psubdiffcont
+box values 11173 -783 11207 -749
+paint psubdiffcont
+box values 11246 -783 11280 -749
+paint psubdiffcont
+box values 11319 -783 11353 -749
+paint psubdiffcont
+box values 11393 -783 11427 -749
+paint psubdiffcont
+box values 11466 -783 11500 -749
+paint psubdiffcont
+box values 11539 -783 11573 -749
+paint psubdiffcont
+box values 11612 -783 11646 -749
+paint psubdiffcont
+box values 11686 -783 11720 -749
+paint psubdiffcont
+box values 11759 -783 11793 -749
+paint psubdiffcont
+box values 11832 -783 11866 -749
+paint psubdiffcont
+box values 11905 -783 11939 -749
+paint psubdiffcont
+box values 11978 -783 12012 -749
+paint psubdiffcont
+box values 12052 -783 12086 -749
+paint psubdiffcont
+box values 12125 -783 12159 -749
+paint psubdiffcont
+box values 12198 -783 12232 -749
+paint psubdiffcont
+box values 12271 -783 12305 -749
+paint psubdiffcont
+box values 12344 -783 12378 -749
+paint psubdiffcont
+box values 12418 -783 12452 -749
+paint psubdiffcont
+box values 12491 -783 12525 -749
+paint psubdiffcont
+box values 12564 -783 12598 -749
+paint psubdiffcont
+box values 12637 -783 12671 -749
+paint psubdiffcont
+box values 12710 -783 12744 -749
+paint psubdiffcont
+box values 12784 -783 12818 -749
+paint psubdiffcont
+box values 12857 -783 12891 -749
+paint psubdiffcont
+box values 12930 -783 12964 -749
+paint psubdiffcont
+box values 13003 -783 13037 -749
+paint psubdiffcont
+box values 13076 -783 13110 -749
+paint psubdiffcont
+box values 13150 -783 13184 -749
+paint psubdiffcont
+box values 13223 -783 13257 -749
+paint psubdiffcont
+box values 13296 -783 13330 -749
+paint psubdiffcont
+box values 13369 -783 13403 -749
+paint psubdiffcont
+box values 13442 -783 13476 -749
+paint psubdiffcont
+box values 13516 -783 13550 -749
+paint psubdiffcont
+box values 13589 -783 13623 -749
+paint psubdiffcont
+box values 13662 -783 13696 -749
+paint psubdiffcont
+box values 13735 -783 13769 -749
+paint psubdiffcont
+box values 13809 -783 13843 -749
+paint psubdiffcont
+box values 13882 -783 13916 -749
+paint psubdiffcont
+box values 13955 -783 13989 -749
+paint psubdiffcont
+box values 14028 -783 14062 -749
+paint psubdiffcont
+box values 14101 -783 14135 -749
+paint psubdiffcont
+box values 14175 -783 14209 -749
+paint psubdiffcont
+box values 14248 -783 14282 -749
+paint psubdiffcont
+box values 14321 -783 14355 -749
+paint psubdiffcont
+box values 14394 -783 14428 -749
+paint psubdiffcont
+box values 14467 -783 14501 -749
+paint psubdiffcont
+box values 14541 -783 14575 -749
+paint psubdiffcont
+box values 14614 -783 14648 -749
+paint psubdiffcont
+box values 14687 -783 14721 -749
+paint psubdiffcont
+box values -2663 14397 -2629 14431
+paint psubdiffcont
+box values -2590 14397 -2556 14431
+paint psubdiffcont
+box values -2517 14397 -2483 14431
+paint psubdiffcont
+box values -2443 14397 -2409 14431
+paint psubdiffcont
+box values -2370 14397 -2336 14431
+paint psubdiffcont
+box values -2297 14397 -2263 14431
+paint psubdiffcont
+box values -2224 14397 -2190 14431
+paint psubdiffcont
+box values -2151 14397 -2117 14431
+paint psubdiffcont
+box values -2077 14397 -2043 14431
+paint psubdiffcont
+box values -2004 14397 -1970 14431
+paint psubdiffcont
+box values -1931 14397 -1897 14431
+paint psubdiffcont
+box values -1858 14397 -1824 14431
+paint psubdiffcont
+box values -1785 14397 -1751 14431
+paint psubdiffcont
+box values -1711 14397 -1677 14431
+paint psubdiffcont
+box values -1638 14397 -1604 14431
+paint psubdiffcont
+box values -1565 14397 -1531 14431
+paint psubdiffcont
+box values -1492 14397 -1458 14431
+paint psubdiffcont
+box values -1418 14397 -1384 14431
+paint psubdiffcont
+box values -1345 14397 -1311 14431
+paint psubdiffcont
+box values -1272 14397 -1238 14431
+paint psubdiffcont
+box values -1199 14397 -1165 14431
+paint psubdiffcont
+box values -1126 14397 -1092 14431
+paint psubdiffcont
+box values -1052 14397 -1018 14431
+paint psubdiffcont
+box values -979 14397 -945 14431
+paint psubdiffcont
+box values -906 14397 -872 14431
+paint psubdiffcont
+box values -833 14397 -799 14431
+paint psubdiffcont
+box values -760 14397 -726 14431
+paint psubdiffcont
+box values -686 14397 -652 14431
+paint psubdiffcont
+box values -613 14397 -579 14431
+paint psubdiffcont
+box values -540 14397 -506 14431
+paint psubdiffcont
+box values -467 14397 -433 14431
+paint psubdiffcont
+box values -394 14397 -360 14431
+paint psubdiffcont
+box values -320 14397 -286 14431
+paint psubdiffcont
+box values -247 14397 -213 14431
+paint psubdiffcont
+box values -174 14397 -140 14431
+paint psubdiffcont
+box values -101 14397 -67 14431
+paint psubdiffcont
+box values -28 14397 6 14431
+paint psubdiffcont
+box values 46 14397 80 14431
+paint psubdiffcont
+box values 119 14397 153 14431
+paint psubdiffcont
+box values 192 14397 226 14431
+paint psubdiffcont
+box values 265 14397 299 14431
+paint psubdiffcont
+box values 338 14397 372 14431
+paint psubdiffcont
+box values 412 14397 446 14431
+paint psubdiffcont
+box values 485 14397 519 14431
+paint psubdiffcont
+box values 558 14397 592 14431
+paint psubdiffcont
+box values 631 14397 665 14431
+paint psubdiffcont
+box values 705 14397 739 14431
+paint psubdiffcont
+box values 778 14397 812 14431
+paint psubdiffcont
+box values 851 14397 885 14431
+paint psubdiffcont
+box values 924 14397 958 14431
+paint psubdiffcont
+box values 997 14397 1031 14431
+paint psubdiffcont
+box values 1071 14397 1105 14431
+paint psubdiffcont
+box values 1144 14397 1178 14431
+paint psubdiffcont
+box values 1217 14397 1251 14431
+paint psubdiffcont
+box values 1290 14397 1324 14431
+paint psubdiffcont
+box values 1363 14397 1397 14431
+paint psubdiffcont
+box values 1437 14397 1471 14431
+paint psubdiffcont
+box values 1510 14397 1544 14431
+paint psubdiffcont
+box values 1583 14397 1617 14431
+paint psubdiffcont
+box values 1656 14397 1690 14431
+paint psubdiffcont
+box values 1729 14397 1763 14431
+paint psubdiffcont
+box values 1803 14397 1837 14431
+paint psubdiffcont
+box values 1876 14397 1910 14431
+paint psubdiffcont
+box values 1949 14397 1983 14431
+paint psubdiffcont
+box values 2022 14397 2056 14431
+paint psubdiffcont
+box values 2095 14397 2129 14431
+paint psubdiffcont
+box values 2169 14397 2203 14431
+paint psubdiffcont
+box values 2242 14397 2276 14431
+paint psubdiffcont
+box values 2315 14397 2349 14431
+paint psubdiffcont
+box values 2388 14397 2422 14431
+paint psubdiffcont
+box values 2461 14397 2495 14431
+paint psubdiffcont
+box values 2535 14397 2569 14431
+paint psubdiffcont
+box values 2608 14397 2642 14431
+paint psubdiffcont
+box values 2681 14397 2715 14431
+paint psubdiffcont
+box values 2754 14397 2788 14431
+paint psubdiffcont
+box values 2828 14397 2862 14431
+paint psubdiffcont
+box values 2901 14397 2935 14431
+paint psubdiffcont
+box values 2974 14397 3008 14431
+paint psubdiffcont
+box values 3047 14397 3081 14431
+paint psubdiffcont
+box values 3120 14397 3154 14431
+paint psubdiffcont
+box values 3194 14397 3228 14431
+paint psubdiffcont
+box values 3267 14397 3301 14431
+paint psubdiffcont
+box values 3340 14397 3374 14431
+paint psubdiffcont
+box values 3413 14397 3447 14431
+paint psubdiffcont
+box values 3486 14397 3520 14431
+paint psubdiffcont
+box values 3560 14397 3594 14431
+paint psubdiffcont
+box values 3633 14397 3667 14431
+paint psubdiffcont
+box values 3706 14397 3740 14431
+paint psubdiffcont
+box values 3779 14397 3813 14431
+paint psubdiffcont
+box values 3852 14397 3886 14431
+paint psubdiffcont
+box values 3926 14397 3960 14431
+paint psubdiffcont
+box values 3999 14397 4033 14431
+paint psubdiffcont
+box values 4072 14397 4106 14431
+paint psubdiffcont
+box values 4145 14397 4179 14431
+paint psubdiffcont
+box values 4218 14397 4252 14431
+paint psubdiffcont
+box values 4292 14397 4326 14431
+paint psubdiffcont
+box values 4365 14397 4399 14431
+paint psubdiffcont
+box values 4438 14397 4472 14431
+paint psubdiffcont
+box values 4511 14397 4545 14431
+paint psubdiffcont
+box values 4584 14397 4618 14431
+paint psubdiffcont
+box values 4658 14397 4692 14431
+paint psubdiffcont
+box values 4731 14397 4765 14431
+paint psubdiffcont
+box values 4804 14397 4838 14431
+paint psubdiffcont
+box values 4877 14397 4911 14431
+paint psubdiffcont
+box values 4951 14397 4985 14431
+paint psubdiffcont
+box values 5024 14397 5058 14431
+paint psubdiffcont
+box values 5097 14397 5131 14431
+paint psubdiffcont
+box values 5170 14397 5204 14431
+paint psubdiffcont
+box values 5243 14397 5277 14431
+paint psubdiffcont
+box values 5317 14397 5351 14431
+paint psubdiffcont
+box values 5390 14397 5424 14431
+paint psubdiffcont
+box values 5463 14397 5497 14431
+paint psubdiffcont
+box values 5536 14397 5570 14431
+paint psubdiffcont
+box values 5609 14397 5643 14431
+paint psubdiffcont
+box values 5683 14397 5717 14431
+paint psubdiffcont
+box values 5756 14397 5790 14431
+paint psubdiffcont
+box values 5829 14397 5863 14431
+paint psubdiffcont
+box values 5902 14397 5936 14431
+paint psubdiffcont
+box values 5975 14397 6009 14431
+paint psubdiffcont
+box values 6049 14397 6083 14431
+paint psubdiffcont
+box values 6122 14397 6156 14431
+paint psubdiffcont
+box values 6195 14397 6229 14431
+paint psubdiffcont
+box values 6268 14397 6302 14431
+paint psubdiffcont
+box values 6341 14397 6375 14431
+paint psubdiffcont
+box values 6415 14397 6449 14431
+paint psubdiffcont
+box values 6488 14397 6522 14431
+paint psubdiffcont
+box values 6561 14397 6595 14431
+paint psubdiffcont
+box values 6634 14397 6668 14431
+paint psubdiffcont
+box values 6707 14397 6741 14431
+paint psubdiffcont
+box values 6781 14397 6815 14431
+paint psubdiffcont
+box values 6854 14397 6888 14431
+paint psubdiffcont
+box values 6927 14397 6961 14431
+paint psubdiffcont
+box values 7000 14397 7034 14431
+paint psubdiffcont
+box values 7073 14397 7107 14431
+paint psubdiffcont
+box values 7147 14397 7181 14431
+paint psubdiffcont
+box values 7220 14397 7254 14431
+paint psubdiffcont
+box values 7293 14397 7327 14431
+paint psubdiffcont
+box values 7366 14397 7400 14431
+paint psubdiffcont
+box values 7440 14397 7474 14431
+paint psubdiffcont
+box values 7513 14397 7547 14431
+paint psubdiffcont
+box values 7586 14397 7620 14431
+paint psubdiffcont
+box values 7659 14397 7693 14431
+paint psubdiffcont
+box values 7732 14397 7766 14431
+paint psubdiffcont
+box values 7806 14397 7840 14431
+paint psubdiffcont
+box values 7879 14397 7913 14431
+paint psubdiffcont
+box values 7952 14397 7986 14431
+paint psubdiffcont
+box values 8025 14397 8059 14431
+paint psubdiffcont
+box values 8098 14397 8132 14431
+paint psubdiffcont
+box values 8172 14397 8206 14431
+paint psubdiffcont
+box values 8245 14397 8279 14431
+paint psubdiffcont
+box values 8318 14397 8352 14431
+paint psubdiffcont
+box values 8391 14397 8425 14431
+paint psubdiffcont
+box values 8464 14397 8498 14431
+paint psubdiffcont
+box values 8538 14397 8572 14431
+paint psubdiffcont
+box values 8611 14397 8645 14431
+paint psubdiffcont
+box values 8684 14397 8718 14431
+paint psubdiffcont
+box values 8757 14397 8791 14431
+paint psubdiffcont
+box values 8830 14397 8864 14431
+paint psubdiffcont
+box values 8904 14397 8938 14431
+paint psubdiffcont
+box values 8977 14397 9011 14431
+paint psubdiffcont
+box values 9050 14397 9084 14431
+paint psubdiffcont
+box values 9123 14397 9157 14431
+paint psubdiffcont
+box values 9196 14397 9230 14431
+paint psubdiffcont
+box values 9270 14397 9304 14431
+paint psubdiffcont
+box values 9343 14397 9377 14431
+paint psubdiffcont
+box values 9416 14397 9450 14431
+paint psubdiffcont
+box values 9489 14397 9523 14431
+paint psubdiffcont
+box values 9563 14397 9597 14431
+paint psubdiffcont
+box values 9636 14397 9670 14431
+paint psubdiffcont
+box values 9709 14397 9743 14431
+paint psubdiffcont
+box values 9782 14397 9816 14431
+paint psubdiffcont
+box values 9855 14397 9889 14431
+paint psubdiffcont
+box values 9929 14397 9963 14431
+paint psubdiffcont
+box values 10002 14397 10036 14431
+paint psubdiffcont
+box values 10075 14397 10109 14431
+paint psubdiffcont
+box values 10148 14397 10182 14431
+paint psubdiffcont
+box values 10221 14397 10255 14431
+paint psubdiffcont
+box values 10295 14397 10329 14431
+paint psubdiffcont
+box values 10368 14397 10402 14431
+paint psubdiffcont
+box values 10441 14397 10475 14431
+paint psubdiffcont
+box values 10514 14397 10548 14431
+paint psubdiffcont
+box values 10587 14397 10621 14431
+paint psubdiffcont
+box values 10661 14397 10695 14431
+paint psubdiffcont
+box values 10734 14397 10768 14431
+paint psubdiffcont
+box values 10807 14397 10841 14431
+paint psubdiffcont
+box values 10880 14397 10914 14431
+paint psubdiffcont
+box values 10953 14397 10987 14431
+paint psubdiffcont
+box values 11027 14397 11061 14431
+paint psubdiffcont
+box values 11100 14397 11134 14431
+paint psubdiffcont
+box values 11173 14397 11207 14431
+paint psubdiffcont
+box values 11246 14397 11280 14431
+paint psubdiffcont
+box values 11319 14397 11353 14431
+paint psubdiffcont
+box values 11393 14397 11427 14431
+paint psubdiffcont
+box values 11466 14397 11500 14431
+paint psubdiffcont
+box values 11539 14397 11573 14431
+paint psubdiffcont
+box values 11612 14397 11646 14431
+paint psubdiffcont
+box values 11686 14397 11720 14431
+paint psubdiffcont
+box values 11759 14397 11793 14431
+paint psubdiffcont
+box values 11832 14397 11866 14431
+paint psubdiffcont
+box values 11905 14397 11939 14431
+paint psubdiffcont
+box values 11978 14397 12012 14431
+paint psubdiffcont
+box values 12052 14397 12086 14431
+paint psubdiffcont
+box values 12125 14397 12159 14431
+paint psubdiffcont
+box values 12198 14397 12232 14431
+paint psubdiffcont
+box values 12271 14397 12305 14431
+paint psubdiffcont
+box values 12344 14397 12378 14431
+paint psubdiffcont
+box values 12418 14397 12452 14431
+paint psubdiffcont
+box values 12491 14397 12525 14431
+paint psubdiffcont
+box values 12564 14397 12598 14431
+paint psubdiffcont
+box values 12637 14397 12671 14431
+paint psubdiffcont
+box values 12710 14397 12744 14431
+paint psubdiffcont
+box values 12784 14397 12818 14431
+paint psubdiffcont
+box values 12857 14397 12891 14431
+paint psubdiffcont
+box values 12930 14397 12964 14431
+paint psubdiffcont
+box values 13003 14397 13037 14431
+paint psubdiffcont
+box values 13076 14397 13110 14431
+paint psubdiffcont
+box values 13150 14397 13184 14431
+paint psubdiffcont
+box values 13223 14397 13257 14431
+paint psubdiffcont
+box values 13296 14397 13330 14431
+paint psubdiffcont
+box values 13369 14397 13403 14431
+paint psubdiffcont
+box values 13442 14397 13476 14431
+paint psubdiffcont
+box values 13516 14397 13550 14431
+paint psubdiffcont
+box values 13589 14397 13623 14431
+paint psubdiffcont
+box values 13662 14397 13696 14431
+paint psubdiffcont
+box values 13735 14397 13769 14431
+paint psubdiffcont
+box values 13809 14397 13843 14431
+paint psubdiffcont
+box values 13882 14397 13916 14431
+paint psubdiffcont
+box values 13955 14397 13989 14431
+paint psubdiffcont
+box values 14028 14397 14062 14431
+paint psubdiffcont
+box values 14101 14397 14135 14431
+paint psubdiffcont
+box values 14175 14397 14209 14431
+paint psubdiffcont
+box values 14248 14397 14282 14431
+paint psubdiffcont
+box values 14321 14397 14355 14431
+paint psubdiffcont
+box values 14394 14397 14428 14431
+paint psubdiffcont
+box values 14467 14397 14501 14431
+paint psubdiffcont
+box values 14541 14397 14575 14431
+paint psubdiffcont
+box values 14614 14397 14648 14431
+paint psubdiffcont
+box values 14687 14397 14721 14431
+paint psubdiffcont
+box values -2663 -783 -2629 -749
+paint psubdiffcont
+box values -2663 -710 -2629 -676
+paint psubdiffcont
+box values -2663 -636 -2629 -602
+paint psubdiffcont
+box values -2663 -563 -2629 -529
+paint psubdiffcont
+box values -2663 -490 -2629 -456
+paint psubdiffcont
+box values -2663 -416 -2629 -382
+paint psubdiffcont
+box values -2663 -343 -2629 -309
+paint psubdiffcont
+box values -2663 -270 -2629 -236
+paint psubdiffcont
+box values -2663 -196 -2629 -162
+paint psubdiffcont
+box values -2663 -123 -2629 -89
+paint psubdiffcont
+box values -2663 -50 -2629 -16
+paint psubdiffcont
+box values -2663 24 -2629 58
+paint psubdiffcont
+box values -2663 97 -2629 131
+paint psubdiffcont
+box values -2663 170 -2629 204
+paint psubdiffcont
+box values -2663 244 -2629 278
+paint psubdiffcont
+box values -2663 317 -2629 351
+paint psubdiffcont
+box values -2663 390 -2629 424
+paint psubdiffcont
+box values -2663 464 -2629 498
+paint psubdiffcont
+box values -2663 537 -2629 571
+paint psubdiffcont
+box values -2663 610 -2629 644
+paint psubdiffcont
+box values -2663 684 -2629 718
+paint psubdiffcont
+box values -2663 757 -2629 791
+paint psubdiffcont
+box values -2663 830 -2629 864
+paint psubdiffcont
+box values -2663 904 -2629 938
+paint psubdiffcont
+box values -2663 977 -2629 1011
+paint psubdiffcont
+box values -2663 1050 -2629 1084
+paint psubdiffcont
+box values -2663 1124 -2629 1158
+paint psubdiffcont
+box values -2663 1197 -2629 1231
+paint psubdiffcont
+box values -2663 1270 -2629 1304
+paint psubdiffcont
+box values -2663 1344 -2629 1378
+paint psubdiffcont
+box values -2663 1417 -2629 1451
+paint psubdiffcont
+box values -2663 1490 -2629 1524
+paint psubdiffcont
+box values -2663 1564 -2629 1598
+paint psubdiffcont
+box values -2663 1637 -2629 1671
+paint psubdiffcont
+box values -2663 1710 -2629 1744
+paint psubdiffcont
+box values -2663 1784 -2629 1818
+paint psubdiffcont
+box values -2663 1857 -2629 1891
+paint psubdiffcont
+box values -2663 1930 -2629 1964
+paint psubdiffcont
+box values -2663 2004 -2629 2038
+paint psubdiffcont
+box values -2663 2077 -2629 2111
+paint psubdiffcont
+box values -2663 2150 -2629 2184
+paint psubdiffcont
+box values -2663 2224 -2629 2258
+paint psubdiffcont
+box values -2663 2297 -2629 2331
+paint psubdiffcont
+box values -2663 2370 -2629 2404
+paint psubdiffcont
+box values -2663 2444 -2629 2478
+paint psubdiffcont
+box values -2663 2517 -2629 2551
+paint psubdiffcont
+box values -2663 2590 -2629 2624
+paint psubdiffcont
+box values -2663 2664 -2629 2698
+paint psubdiffcont
+box values -2663 2737 -2629 2771
+paint psubdiffcont
+box values -2663 2810 -2629 2844
+paint psubdiffcont
+box values -2663 2884 -2629 2918
+paint psubdiffcont
+box values -2663 2957 -2629 2991
+paint psubdiffcont
+box values -2663 3030 -2629 3064
+paint psubdiffcont
+box values -2663 3104 -2629 3138
+paint psubdiffcont
+box values -2663 3177 -2629 3211
+paint psubdiffcont
+box values -2663 3250 -2629 3284
+paint psubdiffcont
+box values -2663 3324 -2629 3358
+paint psubdiffcont
+box values -2663 3397 -2629 3431
+paint psubdiffcont
+box values -2663 3470 -2629 3504
+paint psubdiffcont
+box values -2663 3544 -2629 3578
+paint psubdiffcont
+box values -2663 3617 -2629 3651
+paint psubdiffcont
+box values -2663 3690 -2629 3724
+paint psubdiffcont
+box values -2663 3764 -2629 3798
+paint psubdiffcont
+box values -2663 3837 -2629 3871
+paint psubdiffcont
+box values -2663 3910 -2629 3944
+paint psubdiffcont
+box values -2663 3984 -2629 4018
+paint psubdiffcont
+box values -2663 4057 -2629 4091
+paint psubdiffcont
+box values -2663 4130 -2629 4164
+paint psubdiffcont
+box values -2663 4204 -2629 4238
+paint psubdiffcont
+box values -2663 4277 -2629 4311
+paint psubdiffcont
+box values -2663 4350 -2629 4384
+paint psubdiffcont
+box values -2663 4424 -2629 4458
+paint psubdiffcont
+box values -2663 4497 -2629 4531
+paint psubdiffcont
+box values -2663 4570 -2629 4604
+paint psubdiffcont
+box values -2663 4644 -2629 4678
+paint psubdiffcont
+box values -2663 4717 -2629 4751
+paint psubdiffcont
+box values -2663 4790 -2629 4824
+paint psubdiffcont
+box values -2663 4864 -2629 4898
+paint psubdiffcont
+box values -2663 4937 -2629 4971
+paint psubdiffcont
+box values -2663 5010 -2629 5044
+paint psubdiffcont
+box values -2663 5084 -2629 5118
+paint psubdiffcont
+box values -2663 5157 -2629 5191
+paint psubdiffcont
+box values -2663 5230 -2629 5264
+paint psubdiffcont
+box values -2663 5304 -2629 5338
+paint psubdiffcont
+box values -2663 5377 -2629 5411
+paint psubdiffcont
+box values -2663 5450 -2629 5484
+paint psubdiffcont
+box values -2663 5524 -2629 5558
+paint psubdiffcont
+box values -2663 5597 -2629 5631
+paint psubdiffcont
+box values -2663 5670 -2629 5704
+paint psubdiffcont
+box values -2663 5744 -2629 5778
+paint psubdiffcont
+box values -2663 5817 -2629 5851
+paint psubdiffcont
+box values -2663 5890 -2629 5924
+paint psubdiffcont
+box values -2663 5964 -2629 5998
+paint psubdiffcont
+box values -2663 6037 -2629 6071
+paint psubdiffcont
+box values -2663 6110 -2629 6144
+paint psubdiffcont
+box values -2663 6184 -2629 6218
+paint psubdiffcont
+box values -2663 6257 -2629 6291
+paint psubdiffcont
+box values -2663 6330 -2629 6364
+paint psubdiffcont
+box values -2663 6404 -2629 6438
+paint psubdiffcont
+box values -2663 6477 -2629 6511
+paint psubdiffcont
+box values -2663 6550 -2629 6584
+paint psubdiffcont
+box values -2663 6624 -2629 6658
+paint psubdiffcont
+box values -2663 6697 -2629 6731
+paint psubdiffcont
+box values -2663 6770 -2629 6804
+paint psubdiffcont
+box values -2663 6844 -2629 6878
+paint psubdiffcont
+box values -2663 6917 -2629 6951
+paint psubdiffcont
+box values -2663 6990 -2629 7024
+paint psubdiffcont
+box values -2663 7064 -2629 7098
+paint psubdiffcont
+box values -2663 7137 -2629 7171
+paint psubdiffcont
+box values -2663 7210 -2629 7244
+paint psubdiffcont
+box values -2663 7284 -2629 7318
+paint psubdiffcont
+box values -2663 7357 -2629 7391
+paint psubdiffcont
+box values -2663 7430 -2629 7464
+paint psubdiffcont
+box values -2663 7504 -2629 7538
+paint psubdiffcont
+box values -2663 7577 -2629 7611
+paint psubdiffcont
+box values -2663 7650 -2629 7684
+paint psubdiffcont
+box values -2663 7724 -2629 7758
+paint psubdiffcont
+box values -2663 7797 -2629 7831
+paint psubdiffcont
+box values -2663 7870 -2629 7904
+paint psubdiffcont
+box values -2663 7944 -2629 7978
+paint psubdiffcont
+box values -2663 8017 -2629 8051
+paint psubdiffcont
+box values -2663 8090 -2629 8124
+paint psubdiffcont
+box values -2663 8164 -2629 8198
+paint psubdiffcont
+box values -2663 8237 -2629 8271
+paint psubdiffcont
+box values -2663 8310 -2629 8344
+paint psubdiffcont
+box values -2663 8384 -2629 8418
+paint psubdiffcont
+box values -2663 8457 -2629 8491
+paint psubdiffcont
+box values -2663 8530 -2629 8564
+paint psubdiffcont
+box values -2663 8604 -2629 8638
+paint psubdiffcont
+box values -2663 8677 -2629 8711
+paint psubdiffcont
+box values -2663 8750 -2629 8784
+paint psubdiffcont
+box values -2663 8824 -2629 8858
+paint psubdiffcont
+box values -2663 8897 -2629 8931
+paint psubdiffcont
+box values -2663 8970 -2629 9004
+paint psubdiffcont
+box values -2663 9044 -2629 9078
+paint psubdiffcont
+box values -2663 9117 -2629 9151
+paint psubdiffcont
+box values -2663 9190 -2629 9224
+paint psubdiffcont
+box values -2663 9264 -2629 9298
+paint psubdiffcont
+box values -2663 9337 -2629 9371
+paint psubdiffcont
+box values -2663 9410 -2629 9444
+paint psubdiffcont
+box values -2663 9484 -2629 9518
+paint psubdiffcont
+box values -2663 9557 -2629 9591
+paint psubdiffcont
+box values -2663 9630 -2629 9664
+paint psubdiffcont
+box values -2663 9704 -2629 9738
+paint psubdiffcont
+box values -2663 9777 -2629 9811
+paint psubdiffcont
+box values -2663 9850 -2629 9884
+paint psubdiffcont
+box values -2663 9924 -2629 9958
+paint psubdiffcont
+box values -2663 9997 -2629 10031
+paint psubdiffcont
+box values -2663 10070 -2629 10104
+paint psubdiffcont
+box values -2663 10144 -2629 10178
+paint psubdiffcont
+box values -2663 10217 -2629 10251
+paint psubdiffcont
+box values -2663 10290 -2629 10324
+paint psubdiffcont
+box values -2663 10364 -2629 10398
+paint psubdiffcont
+box values -2663 10437 -2629 10471
+paint psubdiffcont
+box values -2663 10510 -2629 10544
+paint psubdiffcont
+box values -2663 10584 -2629 10618
+paint psubdiffcont
+box values -2663 10657 -2629 10691
+paint psubdiffcont
+box values -2663 10730 -2629 10764
+paint psubdiffcont
+box values -2663 10804 -2629 10838
+paint psubdiffcont
+box values -2663 10877 -2629 10911
+paint psubdiffcont
+box values -2663 10950 -2629 10984
+paint psubdiffcont
+box values -2663 11024 -2629 11058
+paint psubdiffcont
+box values -2663 11097 -2629 11131
+paint psubdiffcont
+box values -2663 11170 -2629 11204
+paint psubdiffcont
+box values -2663 11244 -2629 11278
+paint psubdiffcont
+box values -2663 11317 -2629 11351
+paint psubdiffcont
+box values -2663 11390 -2629 11424
+paint psubdiffcont
+box values -2663 11464 -2629 11498
+paint psubdiffcont
+box values -2663 11537 -2629 11571
+paint psubdiffcont
+box values -2663 11610 -2629 11644
+paint psubdiffcont
+box values -2663 11684 -2629 11718
+paint psubdiffcont
+box values -2663 11757 -2629 11791
+paint psubdiffcont
+box values -2663 11830 -2629 11864
+paint psubdiffcont
+box values -2663 11904 -2629 11938
+paint psubdiffcont
+box values -2663 11977 -2629 12011
+paint psubdiffcont
+box values -2663 12050 -2629 12084
+paint psubdiffcont
+box values -2663 12124 -2629 12158
+paint psubdiffcont
+box values -2663 12197 -2629 12231
+paint psubdiffcont
+box values -2663 12270 -2629 12304
+paint psubdiffcont
+box values -2663 12344 -2629 12378
+paint psubdiffcont
+box values -2663 12417 -2629 12451
+paint psubdiffcont
+box values -2663 12490 -2629 12524
+paint psubdiffcont
+box values -2663 12564 -2629 12598
+paint psubdiffcont
+box values -2663 12637 -2629 12671
+paint psubdiffcont
+box values -2663 12710 -2629 12744
+paint psubdiffcont
+box values -2663 12784 -2629 12818
+paint psubdiffcont
+box values -2663 12857 -2629 12891
+paint psubdiffcont
+box values -2663 12930 -2629 12964
+paint psubdiffcont
+box values -2663 13004 -2629 13038
+paint psubdiffcont
+box values -2663 13077 -2629 13111
+paint psubdiffcont
+box values -2663 13150 -2629 13184
+paint psubdiffcont
+box values -2663 13224 -2629 13258
+paint psubdiffcont
+box values -2663 13297 -2629 13331
+paint psubdiffcont
+box values -2663 13370 -2629 13404
+paint psubdiffcont
+box values -2663 13444 -2629 13478
+paint psubdiffcont
+box values -2663 13517 -2629 13551
+paint psubdiffcont
+box values -2663 13590 -2629 13624
+paint psubdiffcont
+box values -2663 13664 -2629 13698
+paint psubdiffcont
+box values -2663 13737 -2629 13771
+paint psubdiffcont
+box values -2663 13810 -2629 13844
+paint psubdiffcont
+box values -2663 13884 -2629 13918
+paint psubdiffcont
+box values -2663 13957 -2629 13991
+paint psubdiffcont
+box values -2663 14030 -2629 14064
+paint psubdiffcont
+box values -2663 14104 -2629 14138
+paint psubdiffcont
+box values -2663 14177 -2629 14211
+paint psubdiffcont
+box values -2663 14250 -2629 14284
+paint psubdiffcont
+box values -2663 14324 -2629 14358
+paint psubdiffcont
+box values -2663 14397 -2629 14431
+paint psubdiffcont
+box values 14687 -783 14721 -749
+paint psubdiffcont
+box values 14687 -710 14721 -676
+paint psubdiffcont
+box values 14687 -636 14721 -602
+paint psubdiffcont
+box values 14687 -563 14721 -529
+paint psubdiffcont
+box values 14687 -490 14721 -456
+paint psubdiffcont
+box values 14687 -416 14721 -382
+paint psubdiffcont
+box values 14687 -343 14721 -309
+paint psubdiffcont
+box values 14687 -270 14721 -236
+paint psubdiffcont
+box values 14687 -196 14721 -162
+paint psubdiffcont
+box values 14687 -123 14721 -89
+paint psubdiffcont
+box values 14687 -50 14721 -16
+paint psubdiffcont
+box values 14687 24 14721 58
+paint psubdiffcont
+box values 14687 97 14721 131
+paint psubdiffcont
+box values 14687 170 14721 204
+paint psubdiffcont
+box values 14687 244 14721 278
+paint psubdiffcont
+box values 14687 317 14721 351
+paint psubdiffcont
+box values 14687 390 14721 424
+paint psubdiffcont
+box values 14687 464 14721 498
+paint psubdiffcont
+box values 14687 537 14721 571
+paint psubdiffcont
+box values 14687 610 14721 644
+paint psubdiffcont
+box values 14687 684 14721 718
+paint psubdiffcont
+box values 14687 757 14721 791
+paint psubdiffcont
+box values 14687 830 14721 864
+paint psubdiffcont
+box values 14687 904 14721 938
+paint psubdiffcont
+box values 14687 977 14721 1011
+paint psubdiffcont
+box values 14687 1050 14721 1084
+paint psubdiffcont
+box values 14687 1124 14721 1158
+paint psubdiffcont
+box values 14687 1197 14721 1231
+paint psubdiffcont
+box values 14687 1270 14721 1304
+paint psubdiffcont
+box values 14687 1344 14721 1378
+paint psubdiffcont
+box values 14687 1417 14721 1451
+paint psubdiffcont
+box values 14687 1490 14721 1524
+paint psubdiffcont
+box values 14687 1564 14721 1598
+paint psubdiffcont
+box values 14687 1637 14721 1671
+paint psubdiffcont
+box values 14687 1710 14721 1744
+paint psubdiffcont
+box values 14687 1784 14721 1818
+paint psubdiffcont
+box values 14687 1857 14721 1891
+paint psubdiffcont
+box values 14687 1930 14721 1964
+paint psubdiffcont
+box values 14687 2004 14721 2038
+paint psubdiffcont
+box values 14687 2077 14721 2111
+paint psubdiffcont
+box values 14687 2150 14721 2184
+paint psubdiffcont
+box values 14687 2224 14721 2258
+paint psubdiffcont
+box values 14687 2297 14721 2331
+paint psubdiffcont
+box values 14687 2370 14721 2404
+paint psubdiffcont
+box values 14687 2444 14721 2478
+paint psubdiffcont
+box values 14687 2517 14721 2551
+paint psubdiffcont
+box values 14687 2590 14721 2624
+paint psubdiffcont
+box values 14687 2664 14721 2698
+paint psubdiffcont
+box values 14687 2737 14721 2771
+paint psubdiffcont
+box values 14687 2810 14721 2844
+paint psubdiffcont
+box values 14687 2884 14721 2918
+paint psubdiffcont
+box values 14687 2957 14721 2991
+paint psubdiffcont
+box values 14687 3030 14721 3064
+paint psubdiffcont
+box values 14687 3104 14721 3138
+paint psubdiffcont
+box values 14687 3177 14721 3211
+paint psubdiffcont
+box values 14687 3250 14721 3284
+paint psubdiffcont
+box values 14687 3324 14721 3358
+paint psubdiffcont
+box values 14687 3397 14721 3431
+paint psubdiffcont
+box values 14687 3470 14721 3504
+paint psubdiffcont
+box values 14687 3544 14721 3578
+paint psubdiffcont
+box values 14687 3617 14721 3651
+paint psubdiffcont
+box values 14687 3690 14721 3724
+paint psubdiffcont
+box values 14687 3764 14721 3798
+paint psubdiffcont
+box values 14687 3837 14721 3871
+paint psubdiffcont
+box values 14687 3910 14721 3944
+paint psubdiffcont
+box values 14687 3984 14721 4018
+paint psubdiffcont
+box values 14687 4057 14721 4091
+paint psubdiffcont
+box values 14687 4130 14721 4164
+paint psubdiffcont
+box values 14687 4204 14721 4238
+paint psubdiffcont
+box values 14687 4277 14721 4311
+paint psubdiffcont
+box values 14687 4350 14721 4384
+paint psubdiffcont
+box values 14687 4424 14721 4458
+paint psubdiffcont
+box values 14687 4497 14721 4531
+paint psubdiffcont
+box values 14687 4570 14721 4604
+paint psubdiffcont
+box values 14687 4644 14721 4678
+paint psubdiffcont
+box values 14687 4717 14721 4751
+paint psubdiffcont
+box values 14687 4790 14721 4824
+paint psubdiffcont
+box values 14687 4864 14721 4898
+paint psubdiffcont
+box values 14687 4937 14721 4971
+paint psubdiffcont
+box values 14687 5010 14721 5044
+paint psubdiffcont
+box values 14687 5084 14721 5118
+paint psubdiffcont
+box values 14687 5157 14721 5191
+paint psubdiffcont
+box values 14687 5230 14721 5264
+paint psubdiffcont
+box values 14687 5304 14721 5338
+paint psubdiffcont
+box values 14687 5377 14721 5411
+paint psubdiffcont
+box values 14687 5450 14721 5484
+paint psubdiffcont
+box values 14687 5524 14721 5558
+paint psubdiffcont
+box values 14687 5597 14721 5631
+paint psubdiffcont
+box values 14687 5670 14721 5704
+paint psubdiffcont
+box values 14687 5744 14721 5778
+paint psubdiffcont
+box values 14687 5817 14721 5851
+paint psubdiffcont
+box values 14687 5890 14721 5924
+paint psubdiffcont
+box values 14687 5964 14721 5998
+paint psubdiffcont
+box values 14687 6037 14721 6071
+paint psubdiffcont
+box values 14687 6110 14721 6144
+paint psubdiffcont
+box values 14687 6184 14721 6218
+paint psubdiffcont
+box values 14687 6257 14721 6291
+paint psubdiffcont
+box values 14687 6330 14721 6364
+paint psubdiffcont
+box values 14687 6404 14721 6438
+paint psubdiffcont
+box values 14687 6477 14721 6511
+paint psubdiffcont
+box values 14687 6550 14721 6584
+paint psubdiffcont
+box values 14687 6624 14721 6658
+paint psubdiffcont
+box values 14687 6697 14721 6731
+paint psubdiffcont
+box values 14687 6770 14721 6804
+paint psubdiffcont
+box values 14687 6844 14721 6878
+paint psubdiffcont
+box values 14687 6917 14721 6951
+paint psubdiffcont
+box values 14687 6990 14721 7024
+paint psubdiffcont
+box values 14687 7064 14721 7098
+paint psubdiffcont
+box values 14687 7137 14721 7171
+paint psubdiffcont
+box values 14687 7210 14721 7244
+paint psubdiffcont
+box values 14687 7284 14721 7318
+paint psubdiffcont
+box values 14687 7357 14721 7391
+paint psubdiffcont
+box values 14687 7430 14721 7464
+paint psubdiffcont
+box values 14687 7504 14721 7538
+paint psubdiffcont
+box values 14687 7577 14721 7611
+paint psubdiffcont
+box values 14687 7650 14721 7684
+paint psubdiffcont
+box values 14687 7724 14721 7758
+paint psubdiffcont
+box values 14687 7797 14721 7831
+paint psubdiffcont
+box values 14687 7870 14721 7904
+paint psubdiffcont
+box values 14687 7944 14721 7978
+paint psubdiffcont
+box values 14687 8017 14721 8051
+paint psubdiffcont
+box values 14687 8090 14721 8124
+paint psubdiffcont
+box values 14687 8164 14721 8198
+paint psubdiffcont
+box values 14687 8237 14721 8271
+paint psubdiffcont
+box values 14687 8310 14721 8344
+paint psubdiffcont
+box values 14687 8384 14721 8418
+paint psubdiffcont
+box values 14687 8457 14721 8491
+paint psubdiffcont
+box values 14687 8530 14721 8564
+paint psubdiffcont
+box values 14687 8604 14721 8638
+paint psubdiffcont
+box values 14687 8677 14721 8711
+paint psubdiffcont
+box values 14687 8750 14721 8784
+paint psubdiffcont
+box values 14687 8824 14721 8858
+paint psubdiffcont
+box values 14687 8897 14721 8931
+paint psubdiffcont
+box values 14687 8970 14721 9004
+paint psubdiffcont
+box values 14687 9044 14721 9078
+paint psubdiffcont
+box values 14687 9117 14721 9151
+paint psubdiffcont
+box values 14687 9190 14721 9224
+paint psubdiffcont
+box values 14687 9264 14721 9298
+paint psubdiffcont
+box values 14687 9337 14721 9371
+paint psubdiffcont
+box values 14687 9410 14721 9444
+paint psubdiffcont
+box values 14687 9484 14721 9518
+paint psubdiffcont
+box values 14687 9557 14721 9591
+paint psubdiffcont
+box values 14687 9630 14721 9664
+paint psubdiffcont
+box values 14687 9704 14721 9738
+paint psubdiffcont
+box values 14687 9777 14721 9811
+paint psubdiffcont
+box values 14687 9850 14721 9884
+paint psubdiffcont
+box values 14687 9924 14721 9958
+paint psubdiffcont
+box values 14687 9997 14721 10031
+paint psubdiffcont
+box values 14687 10070 14721 10104
+paint psubdiffcont
+box values 14687 10144 14721 10178
+paint psubdiffcont
+box values 14687 10217 14721 10251
+paint psubdiffcont
+box values 14687 10290 14721 10324
+paint psubdiffcont
+box values 14687 10364 14721 10398
+paint psubdiffcont
+box values 14687 10437 14721 10471
+paint psubdiffcont
+box values 14687 10510 14721 10544
+paint psubdiffcont
+box values 14687 10584 14721 10618
+paint psubdiffcont
+box values 14687 10657 14721 10691
+paint psubdiffcont
+box values 14687 10730 14721 10764
+paint psubdiffcont
+box values 14687 10804 14721 10838
+paint psubdiffcont
+box values 14687 10877 14721 10911
+paint psubdiffcont
+box values 14687 10950 14721 10984
+paint psubdiffcont
+box values 14687 11024 14721 11058
+paint psubdiffcont
+box values 14687 11097 14721 11131
+paint psubdiffcont
+box values 14687 11170 14721 11204
+paint psubdiffcont
+box values 14687 11244 14721 11278
+paint psubdiffcont
+box values 14687 11317 14721 11351
+paint psubdiffcont
+box values 14687 11390 14721 11424
+paint psubdiffcont
+box values 14687 11464 14721 11498
+paint psubdiffcont
+box values 14687 11537 14721 11571
+paint psubdiffcont
+box values 14687 11610 14721 11644
+paint psubdiffcont
+box values 14687 11684 14721 11718
+paint psubdiffcont
+box values 14687 11757 14721 11791
+paint psubdiffcont
+box values 14687 11830 14721 11864
+paint psubdiffcont
+box values 14687 11904 14721 11938
+paint psubdiffcont
+box values 14687 11977 14721 12011
+paint psubdiffcont
+box values 14687 12050 14721 12084
+paint psubdiffcont
+box values 14687 12124 14721 12158
+paint psubdiffcont
+box values 14687 12197 14721 12231
+paint psubdiffcont
+box values 14687 12270 14721 12304
+paint psubdiffcont
+box values 14687 12344 14721 12378
+paint psubdiffcont
+box values 14687 12417 14721 12451
+paint psubdiffcont
+box values 14687 12490 14721 12524
+paint psubdiffcont
+box values 14687 12564 14721 12598
+paint psubdiffcont
+box values 14687 12637 14721 12671
+paint psubdiffcont
+box values 14687 12710 14721 12744
+paint psubdiffcont
+box values 14687 12784 14721 12818
+paint psubdiffcont
+box values 14687 12857 14721 12891
+paint psubdiffcont
+box values 14687 12930 14721 12964
+paint psubdiffcont
+box values 14687 13004 14721 13038
+paint psubdiffcont
+box values 14687 13077 14721 13111
+paint psubdiffcont
+box values 14687 13150 14721 13184
+paint psubdiffcont
+box values 14687 13224 14721 13258
+paint psubdiffcont
+box values 14687 13297 14721 13331
+paint psubdiffcont
+box values 14687 13370 14721 13404
+paint psubdiffcont
+box values 14687 13444 14721 13478
+paint psubdiffcont
+box values 14687 13517 14721 13551
+paint psubdiffcont
+box values 14687 13590 14721 13624
+paint psubdiffcont
+box values 14687 13664 14721 13698
+paint psubdiffcont
+box values 14687 13737 14721 13771
+paint psubdiffcont
+box values 14687 13810 14721 13844
+paint psubdiffcont
+box values 14687 13884 14721 13918
+paint psubdiffcont
+box values 14687 13957 14721 13991
+paint psubdiffcont
+box values 14687 14030 14721 14064
+paint psubdiffcont
+box values 14687 14104 14721 14138
+paint psubdiffcont
+box values 14687 14177 14721 14211
+paint psubdiffcont
+box values 14687 14250 14721 14284
+paint psubdiffcont
+box values 14687 14324 14721 14358
+paint psubdiffcont
+box values 14687 14397 14721 14431
+paint psubdiffcont
+box values -2663 -783 -2629 -749
 paint viali
-box values -2663 14397 14721 14431
+box values -2590 -783 -2556 -749
 paint viali
-box values -2663 -749 -2629 14397
+box values -2517 -783 -2483 -749
 paint viali
-box values 14687 -749 14721 14397
+box values -2443 -783 -2409 -749
+paint viali
+box values -2370 -783 -2336 -749
+paint viali
+box values -2297 -783 -2263 -749
+paint viali
+box values -2224 -783 -2190 -749
+paint viali
+box values -2151 -783 -2117 -749
+paint viali
+box values -2077 -783 -2043 -749
+paint viali
+box values -2004 -783 -1970 -749
+paint viali
+box values -1931 -783 -1897 -749
+paint viali
+box values -1858 -783 -1824 -749
+paint viali
+box values -1785 -783 -1751 -749
+paint viali
+box values -1711 -783 -1677 -749
+paint viali
+box values -1638 -783 -1604 -749
+paint viali
+box values -1565 -783 -1531 -749
+paint viali
+box values -1492 -783 -1458 -749
+paint viali
+box values -1418 -783 -1384 -749
+paint viali
+box values -1345 -783 -1311 -749
+paint viali
+box values -1272 -783 -1238 -749
+paint viali
+box values -1199 -783 -1165 -749
+paint viali
+box values -1126 -783 -1092 -749
+paint viali
+box values -1052 -783 -1018 -749
+paint viali
+box values -979 -783 -945 -749
+paint viali
+box values -906 -783 -872 -749
+paint viali
+box values -833 -783 -799 -749
+paint viali
+box values -760 -783 -726 -749
+paint viali
+box values -686 -783 -652 -749
+paint viali
+box values -613 -783 -579 -749
+paint viali
+box values -540 -783 -506 -749
+paint viali
+box values -467 -783 -433 -749
+paint viali
+box values -394 -783 -360 -749
+paint viali
+box values -320 -783 -286 -749
+paint viali
+box values -247 -783 -213 -749
+paint viali
+box values -174 -783 -140 -749
+paint viali
+box values -101 -783 -67 -749
+paint viali
+box values -28 -783 6 -749
+paint viali
+box values 46 -783 80 -749
+paint viali
+box values 119 -783 153 -749
+paint viali
+box values 192 -783 226 -749
+paint viali
+box values 265 -783 299 -749
+paint viali
+box values 338 -783 372 -749
+paint viali
+box values 412 -783 446 -749
+paint viali
+box values 485 -783 519 -749
+paint viali
+box values 558 -783 592 -749
+paint viali
+box values 631 -783 665 -749
+paint viali
+box values 705 -783 739 -749
+paint viali
+box values 778 -783 812 -749
+paint viali
+box values 851 -783 885 -749
+paint viali
+box values 924 -783 958 -749
+paint viali
+box values 997 -783 1031 -749
+paint viali
+box values 1071 -783 1105 -749
+paint viali
+box values 1144 -783 1178 -749
+paint viali
+box values 1217 -783 1251 -749
+paint viali
+box values 1290 -783 1324 -749
+paint viali
+box values 1363 -783 1397 -749
+paint viali
+box values 1437 -783 1471 -749
+paint viali
+box values 1510 -783 1544 -749
+paint viali
+box values 1583 -783 1617 -749
+paint viali
+box values 1656 -783 1690 -749
+paint viali
+box values 1729 -783 1763 -749
+paint viali
+box values 1803 -783 1837 -749
+paint viali
+box values 1876 -783 1910 -749
+paint viali
+box values 1949 -783 1983 -749
+paint viali
+box values 2022 -783 2056 -749
+paint viali
+box values 2095 -783 2129 -749
+paint viali
+box values 2169 -783 2203 -749
+paint viali
+box values 2242 -783 2276 -749
+paint viali
+box values 2315 -783 2349 -749
+paint viali
+box values 2388 -783 2422 -749
+paint viali
+box values 2461 -783 2495 -749
+paint viali
+box values 2535 -783 2569 -749
+paint viali
+box values 2608 -783 2642 -749
+paint viali
+box values 2681 -783 2715 -749
+paint viali
+box values 2754 -783 2788 -749
+paint viali
+box values 2828 -783 2862 -749
+paint viali
+box values 2901 -783 2935 -749
+paint viali
+box values 2974 -783 3008 -749
+paint viali
+box values 3047 -783 3081 -749
+paint viali
+box values 3120 -783 3154 -749
+paint viali
+box values 3194 -783 3228 -749
+paint viali
+box values 3267 -783 3301 -749
+paint viali
+box values 3340 -783 3374 -749
+paint viali
+box values 3413 -783 3447 -749
+paint viali
+box values 3486 -783 3520 -749
+paint viali
+box values 3560 -783 3594 -749
+paint viali
+box values 3633 -783 3667 -749
+paint viali
+box values 3706 -783 3740 -749
+paint viali
+box values 3779 -783 3813 -749
+paint viali
+box values 3852 -783 3886 -749
+paint viali
+box values 3926 -783 3960 -749
+paint viali
+box values 3999 -783 4033 -749
+paint viali
+box values 4072 -783 4106 -749
+paint viali
+box values 4145 -783 4179 -749
+paint viali
+box values 4218 -783 4252 -749
+paint viali
+box values 4292 -783 4326 -749
+paint viali
+box values 4365 -783 4399 -749
+paint viali
+box values 4438 -783 4472 -749
+paint viali
+box values 4511 -783 4545 -749
+paint viali
+box values 4584 -783 4618 -749
+paint viali
+box values 4658 -783 4692 -749
+paint viali
+box values 4731 -783 4765 -749
+paint viali
+box values 4804 -783 4838 -749
+paint viali
+box values 4877 -783 4911 -749
+paint viali
+box values 4951 -783 4985 -749
+paint viali
+box values 5024 -783 5058 -749
+paint viali
+box values 5097 -783 5131 -749
+paint viali
+box values 5170 -783 5204 -749
+paint viali
+box values 5243 -783 5277 -749
+paint viali
+box values 5317 -783 5351 -749
+paint viali
+box values 5390 -783 5424 -749
+paint viali
+box values 5463 -783 5497 -749
+paint viali
+box values 5536 -783 5570 -749
+paint viali
+box values 5609 -783 5643 -749
+paint viali
+box values 5683 -783 5717 -749
+paint viali
+box values 5756 -783 5790 -749
+paint viali
+box values 5829 -783 5863 -749
+paint viali
+box values 5902 -783 5936 -749
+paint viali
+box values 5975 -783 6009 -749
+paint viali
+box values 6049 -783 6083 -749
+paint viali
+box values 6122 -783 6156 -749
+paint viali
+box values 6195 -783 6229 -749
+paint viali
+box values 6268 -783 6302 -749
+paint viali
+box values 6341 -783 6375 -749
+paint viali
+box values 6415 -783 6449 -749
+paint viali
+box values 6488 -783 6522 -749
+paint viali
+box values 6561 -783 6595 -749
+paint viali
+box values 6634 -783 6668 -749
+paint viali
+box values 6707 -783 6741 -749
+paint viali
+box values 6781 -783 6815 -749
+paint viali
+box values 6854 -783 6888 -749
+paint viali
+box values 6927 -783 6961 -749
+paint viali
+box values 7000 -783 7034 -749
+paint viali
+box values 7073 -783 7107 -749
+paint viali
+box values 7147 -783 7181 -749
+paint viali
+box values 7220 -783 7254 -749
+paint viali
+box values 7293 -783 7327 -749
+paint viali
+box values 7366 -783 7400 -749
+paint viali
+box values 7440 -783 7474 -749
+paint viali
+box values 7513 -783 7547 -749
+paint viali
+box values 7586 -783 7620 -749
+paint viali
+box values 7659 -783 7693 -749
+paint viali
+box values 7732 -783 7766 -749
+paint viali
+box values 7806 -783 7840 -749
+paint viali
+box values 7879 -783 7913 -749
+paint viali
+box values 7952 -783 7986 -749
+paint viali
+box values 8025 -783 8059 -749
+paint viali
+box values 8098 -783 8132 -749
+paint viali
+box values 8172 -783 8206 -749
+paint viali
+box values 8245 -783 8279 -749
+paint viali
+box values 8318 -783 8352 -749
+paint viali
+box values 8391 -783 8425 -749
+paint viali
+box values 8464 -783 8498 -749
+paint viali
+box values 8538 -783 8572 -749
+paint viali
+box values 8611 -783 8645 -749
+paint viali
+box values 8684 -783 8718 -749
+paint viali
+box values 8757 -783 8791 -749
+paint viali
+box values 8830 -783 8864 -749
+paint viali
+box values 8904 -783 8938 -749
+paint viali
+box values 8977 -783 9011 -749
+paint viali
+box values 9050 -783 9084 -749
+paint viali
+box values 9123 -783 9157 -749
+paint viali
+box values 9196 -783 9230 -749
+paint viali
+box values 9270 -783 9304 -749
+paint viali
+box values 9343 -783 9377 -749
+paint viali
+box values 9416 -783 9450 -749
+paint viali
+box values 9489 -783 9523 -749
+paint viali
+box values 9563 -783 9597 -749
+paint viali
+box values 9636 -783 9670 -749
+paint viali
+box values 9709 -783 9743 -749
+paint viali
+box values 9782 -783 9816 -749
+paint viali
+box values 9855 -783 9889 -749
+paint viali
+box values 9929 -783 9963 -749
+paint viali
+box values 10002 -783 10036 -749
+paint viali
+box values 10075 -783 10109 -749
+paint viali
+box values 10148 -783 10182 -749
+paint viali
+box values 10221 -783 10255 -749
+paint viali
+box values 10295 -783 10329 -749
+paint viali
+box values 10368 -783 10402 -749
+paint viali
+box values 10441 -783 10475 -749
+paint viali
+box values 10514 -783 10548 -749
+paint viali
+box values 10587 -783 10621 -749
+paint viali
+box values 10661 -783 10695 -749
+paint viali
+box values 10734 -783 10768 -749
+paint viali
+box values 10807 -783 10841 -749
+paint viali
+box values 10880 -783 10914 -749
+paint viali
+box values 10953 -783 10987 -749
+paint viali
+box values 11027 -783 11061 -749
+paint viali
+box values 11100 -783 11134 -749
+paint viali
+box values 11173 -783 11207 -749
+paint viali
+box values 11246 -783 11280 -749
+paint viali
+box values 11319 -783 11353 -749
+paint viali
+box values 11393 -783 11427 -749
+paint viali
+box values 11466 -783 11500 -749
+paint viali
+box values 11539 -783 11573 -749
+paint viali
+box values 11612 -783 11646 -749
+paint viali
+box values 11686 -783 11720 -749
+paint viali
+box values 11759 -783 11793 -749
+paint viali
+box values 11832 -783 11866 -749
+paint viali
+box values 11905 -783 11939 -749
+paint viali
+box values 11978 -783 12012 -749
+paint viali
+box values 12052 -783 12086 -749
+paint viali
+box values 12125 -783 12159 -749
+paint viali
+box values 12198 -783 12232 -749
+paint viali
+box values 12271 -783 12305 -749
+paint viali
+box values 12344 -783 12378 -749
+paint viali
+box values 12418 -783 12452 -749
+paint viali
+box values 12491 -783 12525 -749
+paint viali
+box values 12564 -783 12598 -749
+paint viali
+box values 12637 -783 12671 -749
+paint viali
+box values 12710 -783 12744 -749
+paint viali
+box values 12784 -783 12818 -749
+paint viali
+box values 12857 -783 12891 -749
+paint viali
+box values 12930 -783 12964 -749
+paint viali
+box values 13003 -783 13037 -749
+paint viali
+box values 13076 -783 13110 -749
+paint viali
+box values 13150 -783 13184 -749
+paint viali
+box values 13223 -783 13257 -749
+paint viali
+box values 13296 -783 13330 -749
+paint viali
+box values 13369 -783 13403 -749
+paint viali
+box values 13442 -783 13476 -749
+paint viali
+box values 13516 -783 13550 -749
+paint viali
+box values 13589 -783 13623 -749
+paint viali
+box values 13662 -783 13696 -749
+paint viali
+box values 13735 -783 13769 -749
+paint viali
+box values 13809 -783 13843 -749
+paint viali
+box values 13882 -783 13916 -749
+paint viali
+box values 13955 -783 13989 -749
+paint viali
+box values 14028 -783 14062 -749
+paint viali
+box values 14101 -783 14135 -749
+paint viali
+box values 14175 -783 14209 -749
+paint viali
+box values 14248 -783 14282 -749
+paint viali
+box values 14321 -783 14355 -749
+paint viali
+box values 14394 -783 14428 -749
+paint viali
+box values 14467 -783 14501 -749
+paint viali
+box values 14541 -783 14575 -749
+paint viali
+box values 14614 -783 14648 -749
+paint viali
+box values 14687 -783 14721 -749
+paint viali
+box values -2663 14397 -2629 14431
+paint viali
+box values -2590 14397 -2556 14431
+paint viali
+box values -2517 14397 -2483 14431
+paint viali
+box values -2443 14397 -2409 14431
+paint viali
+box values -2370 14397 -2336 14431
+paint viali
+box values -2297 14397 -2263 14431
+paint viali
+box values -2224 14397 -2190 14431
+paint viali
+box values -2151 14397 -2117 14431
+paint viali
+box values -2077 14397 -2043 14431
+paint viali
+box values -2004 14397 -1970 14431
+paint viali
+box values -1931 14397 -1897 14431
+paint viali
+box values -1858 14397 -1824 14431
+paint viali
+box values -1785 14397 -1751 14431
+paint viali
+box values -1711 14397 -1677 14431
+paint viali
+box values -1638 14397 -1604 14431
+paint viali
+box values -1565 14397 -1531 14431
+paint viali
+box values -1492 14397 -1458 14431
+paint viali
+box values -1418 14397 -1384 14431
+paint viali
+box values -1345 14397 -1311 14431
+paint viali
+box values -1272 14397 -1238 14431
+paint viali
+box values -1199 14397 -1165 14431
+paint viali
+box values -1126 14397 -1092 14431
+paint viali
+box values -1052 14397 -1018 14431
+paint viali
+box values -979 14397 -945 14431
+paint viali
+box values -906 14397 -872 14431
+paint viali
+box values -833 14397 -799 14431
+paint viali
+box values -760 14397 -726 14431
+paint viali
+box values -686 14397 -652 14431
+paint viali
+box values -613 14397 -579 14431
+paint viali
+box values -540 14397 -506 14431
+paint viali
+box values -467 14397 -433 14431
+paint viali
+box values -394 14397 -360 14431
+paint viali
+box values -320 14397 -286 14431
+paint viali
+box values -247 14397 -213 14431
+paint viali
+box values -174 14397 -140 14431
+paint viali
+box values -101 14397 -67 14431
+paint viali
+box values -28 14397 6 14431
+paint viali
+box values 46 14397 80 14431
+paint viali
+box values 119 14397 153 14431
+paint viali
+box values 192 14397 226 14431
+paint viali
+box values 265 14397 299 14431
+paint viali
+box values 338 14397 372 14431
+paint viali
+box values 412 14397 446 14431
+paint viali
+box values 485 14397 519 14431
+paint viali
+box values 558 14397 592 14431
+paint viali
+box values 631 14397 665 14431
+paint viali
+box values 705 14397 739 14431
+paint viali
+box values 778 14397 812 14431
+paint viali
+box values 851 14397 885 14431
+paint viali
+box values 924 14397 958 14431
+paint viali
+box values 997 14397 1031 14431
+paint viali
+box values 1071 14397 1105 14431
+paint viali
+box values 1144 14397 1178 14431
+paint viali
+box values 1217 14397 1251 14431
+paint viali
+box values 1290 14397 1324 14431
+paint viali
+box values 1363 14397 1397 14431
+paint viali
+box values 1437 14397 1471 14431
+paint viali
+box values 1510 14397 1544 14431
+paint viali
+box values 1583 14397 1617 14431
+paint viali
+box values 1656 14397 1690 14431
+paint viali
+box values 1729 14397 1763 14431
+paint viali
+box values 1803 14397 1837 14431
+paint viali
+box values 1876 14397 1910 14431
+paint viali
+box values 1949 14397 1983 14431
+paint viali
+box values 2022 14397 2056 14431
+paint viali
+box values 2095 14397 2129 14431
+paint viali
+box values 2169 14397 2203 14431
+paint viali
+box values 2242 14397 2276 14431
+paint viali
+box values 2315 14397 2349 14431
+paint viali
+box values 2388 14397 2422 14431
+paint viali
+box values 2461 14397 2495 14431
+paint viali
+box values 2535 14397 2569 14431
+paint viali
+box values 2608 14397 2642 14431
+paint viali
+box values 2681 14397 2715 14431
+paint viali
+box values 2754 14397 2788 14431
+paint viali
+box values 2828 14397 2862 14431
+paint viali
+box values 2901 14397 2935 14431
+paint viali
+box values 2974 14397 3008 14431
+paint viali
+box values 3047 14397 3081 14431
+paint viali
+box values 3120 14397 3154 14431
+paint viali
+box values 3194 14397 3228 14431
+paint viali
+box values 3267 14397 3301 14431
+paint viali
+box values 3340 14397 3374 14431
+paint viali
+box values 3413 14397 3447 14431
+paint viali
+box values 3486 14397 3520 14431
+paint viali
+box values 3560 14397 3594 14431
+paint viali
+box values 3633 14397 3667 14431
+paint viali
+box values 3706 14397 3740 14431
+paint viali
+box values 3779 14397 3813 14431
+paint viali
+box values 3852 14397 3886 14431
+paint viali
+box values 3926 14397 3960 14431
+paint viali
+box values 3999 14397 4033 14431
+paint viali
+box values 4072 14397 4106 14431
+paint viali
+box values 4145 14397 4179 14431
+paint viali
+box values 4218 14397 4252 14431
+paint viali
+box values 4292 14397 4326 14431
+paint viali
+box values 4365 14397 4399 14431
+paint viali
+box values 4438 14397 4472 14431
+paint viali
+box values 4511 14397 4545 14431
+paint viali
+box values 4584 14397 4618 14431
+paint viali
+box values 4658 14397 4692 14431
+paint viali
+box values 4731 14397 4765 14431
+paint viali
+box values 4804 14397 4838 14431
+paint viali
+box values 4877 14397 4911 14431
+paint viali
+box values 4951 14397 4985 14431
+paint viali
+box values 5024 14397 5058 14431
+paint viali
+box values 5097 14397 5131 14431
+paint viali
+box values 5170 14397 5204 14431
+paint viali
+box values 5243 14397 5277 14431
+paint viali
+box values 5317 14397 5351 14431
+paint viali
+box values 5390 14397 5424 14431
+paint viali
+box values 5463 14397 5497 14431
+paint viali
+box values 5536 14397 5570 14431
+paint viali
+box values 5609 14397 5643 14431
+paint viali
+box values 5683 14397 5717 14431
+paint viali
+box values 5756 14397 5790 14431
+paint viali
+box values 5829 14397 5863 14431
+paint viali
+box values 5902 14397 5936 14431
+paint viali
+box values 5975 14397 6009 14431
+paint viali
+box values 6049 14397 6083 14431
+paint viali
+box values 6122 14397 6156 14431
+paint viali
+box values 6195 14397 6229 14431
+paint viali
+box values 6268 14397 6302 14431
+paint viali
+box values 6341 14397 6375 14431
+paint viali
+box values 6415 14397 6449 14431
+paint viali
+box values 6488 14397 6522 14431
+paint viali
+box values 6561 14397 6595 14431
+paint viali
+box values 6634 14397 6668 14431
+paint viali
+box values 6707 14397 6741 14431
+paint viali
+box values 6781 14397 6815 14431
+paint viali
+box values 6854 14397 6888 14431
+paint viali
+box values 6927 14397 6961 14431
+paint viali
+box values 7000 14397 7034 14431
+paint viali
+box values 7073 14397 7107 14431
+paint viali
+box values 7147 14397 7181 14431
+paint viali
+box values 7220 14397 7254 14431
+paint viali
+box values 7293 14397 7327 14431
+paint viali
+box values 7366 14397 7400 14431
+paint viali
+box values 7440 14397 7474 14431
+paint viali
+box values 7513 14397 7547 14431
+paint viali
+box values 7586 14397 7620 14431
+paint viali
+box values 7659 14397 7693 14431
+paint viali
+box values 7732 14397 7766 14431
+paint viali
+box values 7806 14397 7840 14431
+paint viali
+box values 7879 14397 7913 14431
+paint viali
+box values 7952 14397 7986 14431
+paint viali
+box values 8025 14397 8059 14431
+paint viali
+box values 8098 14397 8132 14431
+paint viali
+box values 8172 14397 8206 14431
+paint viali
+box values 8245 14397 8279 14431
+paint viali
+box values 8318 14397 8352 14431
+paint viali
+box values 8391 14397 8425 14431
+paint viali
+box values 8464 14397 8498 14431
+paint viali
+box values 8538 14397 8572 14431
+paint viali
+box values 8611 14397 8645 14431
+paint viali
+box values 8684 14397 8718 14431
+paint viali
+box values 8757 14397 8791 14431
+paint viali
+box values 8830 14397 8864 14431
+paint viali
+box values 8904 14397 8938 14431
+paint viali
+box values 8977 14397 9011 14431
+paint viali
+box values 9050 14397 9084 14431
+paint viali
+box values 9123 14397 9157 14431
+paint viali
+box values 9196 14397 9230 14431
+paint viali
+box values 9270 14397 9304 14431
+paint viali
+box values 9343 14397 9377 14431
+paint viali
+box values 9416 14397 9450 14431
+paint viali
+box values 9489 14397 9523 14431
+paint viali
+box values 9563 14397 9597 14431
+paint viali
+box values 9636 14397 9670 14431
+paint viali
+box values 9709 14397 9743 14431
+paint viali
+box values 9782 14397 9816 14431
+paint viali
+box values 9855 14397 9889 14431
+paint viali
+box values 9929 14397 9963 14431
+paint viali
+box values 10002 14397 10036 14431
+paint viali
+box values 10075 14397 10109 14431
+paint viali
+box values 10148 14397 10182 14431
+paint viali
+box values 10221 14397 10255 14431
+paint viali
+box values 10295 14397 10329 14431
+paint viali
+box values 10368 14397 10402 14431
+paint viali
+box values 10441 14397 10475 14431
+paint viali
+box values 10514 14397 10548 14431
+paint viali
+box values 10587 14397 10621 14431
+paint viali
+box values 10661 14397 10695 14431
+paint viali
+box values 10734 14397 10768 14431
+paint viali
+box values 10807 14397 10841 14431
+paint viali
+box values 10880 14397 10914 14431
+paint viali
+box values 10953 14397 10987 14431
+paint viali
+box values 11027 14397 11061 14431
+paint viali
+box values 11100 14397 11134 14431
+paint viali
+box values 11173 14397 11207 14431
+paint viali
+box values 11246 14397 11280 14431
+paint viali
+box values 11319 14397 11353 14431
+paint viali
+box values 11393 14397 11427 14431
+paint viali
+box values 11466 14397 11500 14431
+paint viali
+box values 11539 14397 11573 14431
+paint viali
+box values 11612 14397 11646 14431
+paint viali
+box values 11686 14397 11720 14431
+paint viali
+box values 11759 14397 11793 14431
+paint viali
+box values 11832 14397 11866 14431
+paint viali
+box values 11905 14397 11939 14431
+paint viali
+box values 11978 14397 12012 14431
+paint viali
+box values 12052 14397 12086 14431
+paint viali
+box values 12125 14397 12159 14431
+paint viali
+box values 12198 14397 12232 14431
+paint viali
+box values 12271 14397 12305 14431
+paint viali
+box values 12344 14397 12378 14431
+paint viali
+box values 12418 14397 12452 14431
+paint viali
+box values 12491 14397 12525 14431
+paint viali
+box values 12564 14397 12598 14431
+paint viali
+box values 12637 14397 12671 14431
+paint viali
+box values 12710 14397 12744 14431
+paint viali
+box values 12784 14397 12818 14431
+paint viali
+box values 12857 14397 12891 14431
+paint viali
+box values 12930 14397 12964 14431
+paint viali
+box values 13003 14397 13037 14431
+paint viali
+box values 13076 14397 13110 14431
+paint viali
+box values 13150 14397 13184 14431
+paint viali
+box values 13223 14397 13257 14431
+paint viali
+box values 13296 14397 13330 14431
+paint viali
+box values 13369 14397 13403 14431
+paint viali
+box values 13442 14397 13476 14431
+paint viali
+box values 13516 14397 13550 14431
+paint viali
+box values 13589 14397 13623 14431
+paint viali
+box values 13662 14397 13696 14431
+paint viali
+box values 13735 14397 13769 14431
+paint viali
+box values 13809 14397 13843 14431
+paint viali
+box values 13882 14397 13916 14431
+paint viali
+box values 13955 14397 13989 14431
+paint viali
+box values 14028 14397 14062 14431
+paint viali
+box values 14101 14397 14135 14431
+paint viali
+box values 14175 14397 14209 14431
+paint viali
+box values 14248 14397 14282 14431
+paint viali
+box values 14321 14397 14355 14431
+paint viali
+box values 14394 14397 14428 14431
+paint viali
+box values 14467 14397 14501 14431
+paint viali
+box values 14541 14397 14575 14431
+paint viali
+box values 14614 14397 14648 14431
+paint viali
+box values 14687 14397 14721 14431
+paint viali
+box values -2663 -783 -2629 -749
+paint viali
+box values -2663 -710 -2629 -676
+paint viali
+box values -2663 -636 -2629 -602
+paint viali
+box values -2663 -563 -2629 -529
+paint viali
+box values -2663 -490 -2629 -456
+paint viali
+box values -2663 -416 -2629 -382
+paint viali
+box values -2663 -343 -2629 -309
+paint viali
+box values -2663 -270 -2629 -236
+paint viali
+box values -2663 -196 -2629 -162
+paint viali
+box values -2663 -123 -2629 -89
+paint viali
+box values -2663 -50 -2629 -16
+paint viali
+box values -2663 24 -2629 58
+paint viali
+box values -2663 97 -2629 131
+paint viali
+box values -2663 170 -2629 204
+paint viali
+box values -2663 244 -2629 278
+paint viali
+box values -2663 317 -2629 351
+paint viali
+box values -2663 390 -2629 424
+paint viali
+box values -2663 464 -2629 498
+paint viali
+box values -2663 537 -2629 571
+paint viali
+box values -2663 610 -2629 644
+paint viali
+box values -2663 684 -2629 718
+paint viali
+box values -2663 757 -2629 791
+paint viali
+box values -2663 830 -2629 864
+paint viali
+box values -2663 904 -2629 938
+paint viali
+box values -2663 977 -2629 1011
+paint viali
+box values -2663 1050 -2629 1084
+paint viali
+box values -2663 1124 -2629 1158
+paint viali
+box values -2663 1197 -2629 1231
+paint viali
+box values -2663 1270 -2629 1304
+paint viali
+box values -2663 1344 -2629 1378
+paint viali
+box values -2663 1417 -2629 1451
+paint viali
+box values -2663 1490 -2629 1524
+paint viali
+box values -2663 1564 -2629 1598
+paint viali
+box values -2663 1637 -2629 1671
+paint viali
+box values -2663 1710 -2629 1744
+paint viali
+box values -2663 1784 -2629 1818
+paint viali
+box values -2663 1857 -2629 1891
+paint viali
+box values -2663 1930 -2629 1964
+paint viali
+box values -2663 2004 -2629 2038
+paint viali
+box values -2663 2077 -2629 2111
+paint viali
+box values -2663 2150 -2629 2184
+paint viali
+box values -2663 2224 -2629 2258
+paint viali
+box values -2663 2297 -2629 2331
+paint viali
+box values -2663 2370 -2629 2404
+paint viali
+box values -2663 2444 -2629 2478
+paint viali
+box values -2663 2517 -2629 2551
+paint viali
+box values -2663 2590 -2629 2624
+paint viali
+box values -2663 2664 -2629 2698
+paint viali
+box values -2663 2737 -2629 2771
+paint viali
+box values -2663 2810 -2629 2844
+paint viali
+box values -2663 2884 -2629 2918
+paint viali
+box values -2663 2957 -2629 2991
+paint viali
+box values -2663 3030 -2629 3064
+paint viali
+box values -2663 3104 -2629 3138
+paint viali
+box values -2663 3177 -2629 3211
+paint viali
+box values -2663 3250 -2629 3284
+paint viali
+box values -2663 3324 -2629 3358
+paint viali
+box values -2663 3397 -2629 3431
+paint viali
+box values -2663 3470 -2629 3504
+paint viali
+box values -2663 3544 -2629 3578
+paint viali
+box values -2663 3617 -2629 3651
+paint viali
+box values -2663 3690 -2629 3724
+paint viali
+box values -2663 3764 -2629 3798
+paint viali
+box values -2663 3837 -2629 3871
+paint viali
+box values -2663 3910 -2629 3944
+paint viali
+box values -2663 3984 -2629 4018
+paint viali
+box values -2663 4057 -2629 4091
+paint viali
+box values -2663 4130 -2629 4164
+paint viali
+box values -2663 4204 -2629 4238
+paint viali
+box values -2663 4277 -2629 4311
+paint viali
+box values -2663 4350 -2629 4384
+paint viali
+box values -2663 4424 -2629 4458
+paint viali
+box values -2663 4497 -2629 4531
+paint viali
+box values -2663 4570 -2629 4604
+paint viali
+box values -2663 4644 -2629 4678
+paint viali
+box values -2663 4717 -2629 4751
+paint viali
+box values -2663 4790 -2629 4824
+paint viali
+box values -2663 4864 -2629 4898
+paint viali
+box values -2663 4937 -2629 4971
+paint viali
+box values -2663 5010 -2629 5044
+paint viali
+box values -2663 5084 -2629 5118
+paint viali
+box values -2663 5157 -2629 5191
+paint viali
+box values -2663 5230 -2629 5264
+paint viali
+box values -2663 5304 -2629 5338
+paint viali
+box values -2663 5377 -2629 5411
+paint viali
+box values -2663 5450 -2629 5484
+paint viali
+box values -2663 5524 -2629 5558
+paint viali
+box values -2663 5597 -2629 5631
+paint viali
+box values -2663 5670 -2629 5704
+paint viali
+box values -2663 5744 -2629 5778
+paint viali
+box values -2663 5817 -2629 5851
+paint viali
+box values -2663 5890 -2629 5924
+paint viali
+box values -2663 5964 -2629 5998
+paint viali
+box values -2663 6037 -2629 6071
+paint viali
+box values -2663 6110 -2629 6144
+paint viali
+box values -2663 6184 -2629 6218
+paint viali
+box values -2663 6257 -2629 6291
+paint viali
+box values -2663 6330 -2629 6364
+paint viali
+box values -2663 6404 -2629 6438
+paint viali
+box values -2663 6477 -2629 6511
+paint viali
+box values -2663 6550 -2629 6584
+paint viali
+box values -2663 6624 -2629 6658
+paint viali
+box values -2663 6697 -2629 6731
+paint viali
+box values -2663 6770 -2629 6804
+paint viali
+box values -2663 6844 -2629 6878
+paint viali
+box values -2663 6917 -2629 6951
+paint viali
+box values -2663 6990 -2629 7024
+paint viali
+box values -2663 7064 -2629 7098
+paint viali
+box values -2663 7137 -2629 7171
+paint viali
+box values -2663 7210 -2629 7244
+paint viali
+box values -2663 7284 -2629 7318
+paint viali
+box values -2663 7357 -2629 7391
+paint viali
+box values -2663 7430 -2629 7464
+paint viali
+box values -2663 7504 -2629 7538
+paint viali
+box values -2663 7577 -2629 7611
+paint viali
+box values -2663 7650 -2629 7684
+paint viali
+box values -2663 7724 -2629 7758
+paint viali
+box values -2663 7797 -2629 7831
+paint viali
+box values -2663 7870 -2629 7904
+paint viali
+box values -2663 7944 -2629 7978
+paint viali
+box values -2663 8017 -2629 8051
+paint viali
+box values -2663 8090 -2629 8124
+paint viali
+box values -2663 8164 -2629 8198
+paint viali
+box values -2663 8237 -2629 8271
+paint viali
+box values -2663 8310 -2629 8344
+paint viali
+box values -2663 8384 -2629 8418
+paint viali
+box values -2663 8457 -2629 8491
+paint viali
+box values -2663 8530 -2629 8564
+paint viali
+box values -2663 8604 -2629 8638
+paint viali
+box values -2663 8677 -2629 8711
+paint viali
+box values -2663 8750 -2629 8784
+paint viali
+box values -2663 8824 -2629 8858
+paint viali
+box values -2663 8897 -2629 8931
+paint viali
+box values -2663 8970 -2629 9004
+paint viali
+box values -2663 9044 -2629 9078
+paint viali
+box values -2663 9117 -2629 9151
+paint viali
+box values -2663 9190 -2629 9224
+paint viali
+box values -2663 9264 -2629 9298
+paint viali
+box values -2663 9337 -2629 9371
+paint viali
+box values -2663 9410 -2629 9444
+paint viali
+box values -2663 9484 -2629 9518
+paint viali
+box values -2663 9557 -2629 9591
+paint viali
+box values -2663 9630 -2629 9664
+paint viali
+box values -2663 9704 -2629 9738
+paint viali
+box values -2663 9777 -2629 9811
+paint viali
+box values -2663 9850 -2629 9884
+paint viali
+box values -2663 9924 -2629 9958
+paint viali
+box values -2663 9997 -2629 10031
+paint viali
+box values -2663 10070 -2629 10104
+paint viali
+box values -2663 10144 -2629 10178
+paint viali
+box values -2663 10217 -2629 10251
+paint viali
+box values -2663 10290 -2629 10324
+paint viali
+box values -2663 10364 -2629 10398
+paint viali
+box values -2663 10437 -2629 10471
+paint viali
+box values -2663 10510 -2629 10544
+paint viali
+box values -2663 10584 -2629 10618
+paint viali
+box values -2663 10657 -2629 10691
+paint viali
+box values -2663 10730 -2629 10764
+paint viali
+box values -2663 10804 -2629 10838
+paint viali
+box values -2663 10877 -2629 10911
+paint viali
+box values -2663 10950 -2629 10984
+paint viali
+box values -2663 11024 -2629 11058
+paint viali
+box values -2663 11097 -2629 11131
+paint viali
+box values -2663 11170 -2629 11204
+paint viali
+box values -2663 11244 -2629 11278
+paint viali
+box values -2663 11317 -2629 11351
+paint viali
+box values -2663 11390 -2629 11424
+paint viali
+box values -2663 11464 -2629 11498
+paint viali
+box values -2663 11537 -2629 11571
+paint viali
+box values -2663 11610 -2629 11644
+paint viali
+box values -2663 11684 -2629 11718
+paint viali
+box values -2663 11757 -2629 11791
+paint viali
+box values -2663 11830 -2629 11864
+paint viali
+box values -2663 11904 -2629 11938
+paint viali
+box values -2663 11977 -2629 12011
+paint viali
+box values -2663 12050 -2629 12084
+paint viali
+box values -2663 12124 -2629 12158
+paint viali
+box values -2663 12197 -2629 12231
+paint viali
+box values -2663 12270 -2629 12304
+paint viali
+box values -2663 12344 -2629 12378
+paint viali
+box values -2663 12417 -2629 12451
+paint viali
+box values -2663 12490 -2629 12524
+paint viali
+box values -2663 12564 -2629 12598
+paint viali
+box values -2663 12637 -2629 12671
+paint viali
+box values -2663 12710 -2629 12744
+paint viali
+box values -2663 12784 -2629 12818
+paint viali
+box values -2663 12857 -2629 12891
+paint viali
+box values -2663 12930 -2629 12964
+paint viali
+box values -2663 13004 -2629 13038
+paint viali
+box values -2663 13077 -2629 13111
+paint viali
+box values -2663 13150 -2629 13184
+paint viali
+box values -2663 13224 -2629 13258
+paint viali
+box values -2663 13297 -2629 13331
+paint viali
+box values -2663 13370 -2629 13404
+paint viali
+box values -2663 13444 -2629 13478
+paint viali
+box values -2663 13517 -2629 13551
+paint viali
+box values -2663 13590 -2629 13624
+paint viali
+box values -2663 13664 -2629 13698
+paint viali
+box values -2663 13737 -2629 13771
+paint viali
+box values -2663 13810 -2629 13844
+paint viali
+box values -2663 13884 -2629 13918
+paint viali
+box values -2663 13957 -2629 13991
+paint viali
+box values -2663 14030 -2629 14064
+paint viali
+box values -2663 14104 -2629 14138
+paint viali
+box values -2663 14177 -2629 14211
+paint viali
+box values -2663 14250 -2629 14284
+paint viali
+box values -2663 14324 -2629 14358
+paint viali
+box values -2663 14397 -2629 14431
+paint viali
+box values 14687 -783 14721 -749
+paint viali
+box values 14687 -710 14721 -676
+paint viali
+box values 14687 -636 14721 -602
+paint viali
+box values 14687 -563 14721 -529
+paint viali
+box values 14687 -490 14721 -456
+paint viali
+box values 14687 -416 14721 -382
+paint viali
+box values 14687 -343 14721 -309
+paint viali
+box values 14687 -270 14721 -236
+paint viali
+box values 14687 -196 14721 -162
+paint viali
+box values 14687 -123 14721 -89
+paint viali
+box values 14687 -50 14721 -16
+paint viali
+box values 14687 24 14721 58
+paint viali
+box values 14687 97 14721 131
+paint viali
+box values 14687 170 14721 204
+paint viali
+box values 14687 244 14721 278
+paint viali
+box values 14687 317 14721 351
+paint viali
+box values 14687 390 14721 424
+paint viali
+box values 14687 464 14721 498
+paint viali
+box values 14687 537 14721 571
+paint viali
+box values 14687 610 14721 644
+paint viali
+box values 14687 684 14721 718
+paint viali
+box values 14687 757 14721 791
+paint viali
+box values 14687 830 14721 864
+paint viali
+box values 14687 904 14721 938
+paint viali
+box values 14687 977 14721 1011
+paint viali
+box values 14687 1050 14721 1084
+paint viali
+box values 14687 1124 14721 1158
+paint viali
+box values 14687 1197 14721 1231
+paint viali
+box values 14687 1270 14721 1304
+paint viali
+box values 14687 1344 14721 1378
+paint viali
+box values 14687 1417 14721 1451
+paint viali
+box values 14687 1490 14721 1524
+paint viali
+box values 14687 1564 14721 1598
+paint viali
+box values 14687 1637 14721 1671
+paint viali
+box values 14687 1710 14721 1744
+paint viali
+box values 14687 1784 14721 1818
+paint viali
+box values 14687 1857 14721 1891
+paint viali
+box values 14687 1930 14721 1964
+paint viali
+box values 14687 2004 14721 2038
+paint viali
+box values 14687 2077 14721 2111
+paint viali
+box values 14687 2150 14721 2184
+paint viali
+box values 14687 2224 14721 2258
+paint viali
+box values 14687 2297 14721 2331
+paint viali
+box values 14687 2370 14721 2404
+paint viali
+box values 14687 2444 14721 2478
+paint viali
+box values 14687 2517 14721 2551
+paint viali
+box values 14687 2590 14721 2624
+paint viali
+box values 14687 2664 14721 2698
+paint viali
+box values 14687 2737 14721 2771
+paint viali
+box values 14687 2810 14721 2844
+paint viali
+box values 14687 2884 14721 2918
+paint viali
+box values 14687 2957 14721 2991
+paint viali
+box values 14687 3030 14721 3064
+paint viali
+box values 14687 3104 14721 3138
+paint viali
+box values 14687 3177 14721 3211
+paint viali
+box values 14687 3250 14721 3284
+paint viali
+box values 14687 3324 14721 3358
+paint viali
+box values 14687 3397 14721 3431
+paint viali
+box values 14687 3470 14721 3504
+paint viali
+box values 14687 3544 14721 3578
+paint viali
+box values 14687 3617 14721 3651
+paint viali
+box values 14687 3690 14721 3724
+paint viali
+box values 14687 3764 14721 3798
+paint viali
+box values 14687 3837 14721 3871
+paint viali
+box values 14687 3910 14721 3944
+paint viali
+box values 14687 3984 14721 4018
+paint viali
+box values 14687 4057 14721 4091
+paint viali
+box values 14687 4130 14721 4164
+paint viali
+box values 14687 4204 14721 4238
+paint viali
+box values 14687 4277 14721 4311
+paint viali
+box values 14687 4350 14721 4384
+paint viali
+box values 14687 4424 14721 4458
+paint viali
+box values 14687 4497 14721 4531
+paint viali
+box values 14687 4570 14721 4604
+paint viali
+box values 14687 4644 14721 4678
+paint viali
+box values 14687 4717 14721 4751
+paint viali
+box values 14687 4790 14721 4824
+paint viali
+box values 14687 4864 14721 4898
+paint viali
+box values 14687 4937 14721 4971
+paint viali
+box values 14687 5010 14721 5044
+paint viali
+box values 14687 5084 14721 5118
+paint viali
+box values 14687 5157 14721 5191
+paint viali
+box values 14687 5230 14721 5264
+paint viali
+box values 14687 5304 14721 5338
+paint viali
+box values 14687 5377 14721 5411
+paint viali
+box values 14687 5450 14721 5484
+paint viali
+box values 14687 5524 14721 5558
+paint viali
+box values 14687 5597 14721 5631
+paint viali
+box values 14687 5670 14721 5704
+paint viali
+box values 14687 5744 14721 5778
+paint viali
+box values 14687 5817 14721 5851
+paint viali
+box values 14687 5890 14721 5924
+paint viali
+box values 14687 5964 14721 5998
+paint viali
+box values 14687 6037 14721 6071
+paint viali
+box values 14687 6110 14721 6144
+paint viali
+box values 14687 6184 14721 6218
+paint viali
+box values 14687 6257 14721 6291
+paint viali
+box values 14687 6330 14721 6364
+paint viali
+box values 14687 6404 14721 6438
+paint viali
+box values 14687 6477 14721 6511
+paint viali
+box values 14687 6550 14721 6584
+paint viali
+box values 14687 6624 14721 6658
+paint viali
+box values 14687 6697 14721 6731
+paint viali
+box values 14687 6770 14721 6804
+paint viali
+box values 14687 6844 14721 6878
+paint viali
+box values 14687 6917 14721 6951
+paint viali
+box values 14687 6990 14721 7024
+paint viali
+box values 14687 7064 14721 7098
+paint viali
+box values 14687 7137 14721 7171
+paint viali
+box values 14687 7210 14721 7244
+paint viali
+box values 14687 7284 14721 7318
+paint viali
+box values 14687 7357 14721 7391
+paint viali
+box values 14687 7430 14721 7464
+paint viali
+box values 14687 7504 14721 7538
+paint viali
+box values 14687 7577 14721 7611
+paint viali
+box values 14687 7650 14721 7684
+paint viali
+box values 14687 7724 14721 7758
+paint viali
+box values 14687 7797 14721 7831
+paint viali
+box values 14687 7870 14721 7904
+paint viali
+box values 14687 7944 14721 7978
+paint viali
+box values 14687 8017 14721 8051
+paint viali
+box values 14687 8090 14721 8124
+paint viali
+box values 14687 8164 14721 8198
+paint viali
+box values 14687 8237 14721 8271
+paint viali
+box values 14687 8310 14721 8344
+paint viali
+box values 14687 8384 14721 8418
+paint viali
+box values 14687 8457 14721 8491
+paint viali
+box values 14687 8530 14721 8564
+paint viali
+box values 14687 8604 14721 8638
+paint viali
+box values 14687 8677 14721 8711
+paint viali
+box values 14687 8750 14721 8784
+paint viali
+box values 14687 8824 14721 8858
+paint viali
+box values 14687 8897 14721 8931
+paint viali
+box values 14687 8970 14721 9004
+paint viali
+box values 14687 9044 14721 9078
+paint viali
+box values 14687 9117 14721 9151
+paint viali
+box values 14687 9190 14721 9224
+paint viali
+box values 14687 9264 14721 9298
+paint viali
+box values 14687 9337 14721 9371
+paint viali
+box values 14687 9410 14721 9444
+paint viali
+box values 14687 9484 14721 9518
+paint viali
+box values 14687 9557 14721 9591
+paint viali
+box values 14687 9630 14721 9664
+paint viali
+box values 14687 9704 14721 9738
+paint viali
+box values 14687 9777 14721 9811
+paint viali
+box values 14687 9850 14721 9884
+paint viali
+box values 14687 9924 14721 9958
+paint viali
+box values 14687 9997 14721 10031
+paint viali
+box values 14687 10070 14721 10104
+paint viali
+box values 14687 10144 14721 10178
+paint viali
+box values 14687 10217 14721 10251
+paint viali
+box values 14687 10290 14721 10324
+paint viali
+box values 14687 10364 14721 10398
+paint viali
+box values 14687 10437 14721 10471
+paint viali
+box values 14687 10510 14721 10544
+paint viali
+box values 14687 10584 14721 10618
+paint viali
+box values 14687 10657 14721 10691
+paint viali
+box values 14687 10730 14721 10764
+paint viali
+box values 14687 10804 14721 10838
+paint viali
+box values 14687 10877 14721 10911
+paint viali
+box values 14687 10950 14721 10984
+paint viali
+box values 14687 11024 14721 11058
+paint viali
+box values 14687 11097 14721 11131
+paint viali
+box values 14687 11170 14721 11204
+paint viali
+box values 14687 11244 14721 11278
+paint viali
+box values 14687 11317 14721 11351
+paint viali
+box values 14687 11390 14721 11424
+paint viali
+box values 14687 11464 14721 11498
+paint viali
+box values 14687 11537 14721 11571
+paint viali
+box values 14687 11610 14721 11644
+paint viali
+box values 14687 11684 14721 11718
+paint viali
+box values 14687 11757 14721 11791
+paint viali
+box values 14687 11830 14721 11864
+paint viali
+box values 14687 11904 14721 11938
+paint viali
+box values 14687 11977 14721 12011
+paint viali
+box values 14687 12050 14721 12084
+paint viali
+box values 14687 12124 14721 12158
+paint viali
+box values 14687 12197 14721 12231
+paint viali
+box values 14687 12270 14721 12304
+paint viali
+box values 14687 12344 14721 12378
+paint viali
+box values 14687 12417 14721 12451
+paint viali
+box values 14687 12490 14721 12524
+paint viali
+box values 14687 12564 14721 12598
+paint viali
+box values 14687 12637 14721 12671
+paint viali
+box values 14687 12710 14721 12744
+paint viali
+box values 14687 12784 14721 12818
+paint viali
+box values 14687 12857 14721 12891
+paint viali
+box values 14687 12930 14721 12964
+paint viali
+box values 14687 13004 14721 13038
+paint viali
+box values 14687 13077 14721 13111
+paint viali
+box values 14687 13150 14721 13184
+paint viali
+box values 14687 13224 14721 13258
+paint viali
+box values 14687 13297 14721 13331
+paint viali
+box values 14687 13370 14721 13404
+paint viali
+box values 14687 13444 14721 13478
+paint viali
+box values 14687 13517 14721 13551
+paint viali
+box values 14687 13590 14721 13624
+paint viali
+box values 14687 13664 14721 13698
+paint viali
+box values 14687 13737 14721 13771
+paint viali
+box values 14687 13810 14721 13844
+paint viali
+box values 14687 13884 14721 13918
+paint viali
+box values 14687 13957 14721 13991
+paint viali
+box values 14687 14030 14721 14064
+paint viali
+box values 14687 14104 14721 14138
+paint viali
+box values 14687 14177 14721 14211
+paint viali
+box values 14687 14250 14721 14284
+paint viali
+box values 14687 14324 14721 14358
+paint viali
+box values 14687 14397 14721 14431
 paint viali
 box values -1924 -826 -1524 -486
 paint metal3

@@ -112,21 +112,1133 @@ box values 9620 2367 9740 3330
 paint locali
 box values 9620 2367 9740 3330
 paint metal1
-box values 303 2410 9697 2444
+box values 303 2410 337 2444
 paint nsubdiffcont
-box values 303 3253 9697 3287
+box values 376 2410 410 2444
 paint nsubdiffcont
-box values 303 2444 337 3253
+box values 449 2410 483 2444
 paint nsubdiffcont
-box values 9663 2444 9697 3253
+box values 522 2410 556 2444
 paint nsubdiffcont
-box values 303 2410 9697 2444
+box values 595 2410 629 2444
+paint nsubdiffcont
+box values 669 2410 703 2444
+paint nsubdiffcont
+box values 742 2410 776 2444
+paint nsubdiffcont
+box values 815 2410 849 2444
+paint nsubdiffcont
+box values 888 2410 922 2444
+paint nsubdiffcont
+box values 961 2410 995 2444
+paint nsubdiffcont
+box values 1034 2410 1068 2444
+paint nsubdiffcont
+box values 1107 2410 1141 2444
+paint nsubdiffcont
+box values 1181 2410 1215 2444
+paint nsubdiffcont
+box values 1254 2410 1288 2444
+paint nsubdiffcont
+box values 1327 2410 1361 2444
+paint nsubdiffcont
+box values 1400 2410 1434 2444
+paint nsubdiffcont
+box values 1473 2410 1507 2444
+paint nsubdiffcont
+box values 1546 2410 1580 2444
+paint nsubdiffcont
+box values 1619 2410 1653 2444
+paint nsubdiffcont
+box values 1692 2410 1726 2444
+paint nsubdiffcont
+box values 1765 2410 1799 2444
+paint nsubdiffcont
+box values 1839 2410 1873 2444
+paint nsubdiffcont
+box values 1912 2410 1946 2444
+paint nsubdiffcont
+box values 1985 2410 2019 2444
+paint nsubdiffcont
+box values 2058 2410 2092 2444
+paint nsubdiffcont
+box values 2131 2410 2165 2444
+paint nsubdiffcont
+box values 2204 2410 2238 2444
+paint nsubdiffcont
+box values 2277 2410 2311 2444
+paint nsubdiffcont
+box values 2351 2410 2385 2444
+paint nsubdiffcont
+box values 2424 2410 2458 2444
+paint nsubdiffcont
+box values 2497 2410 2531 2444
+paint nsubdiffcont
+box values 2570 2410 2604 2444
+paint nsubdiffcont
+box values 2643 2410 2677 2444
+paint nsubdiffcont
+box values 2716 2410 2750 2444
+paint nsubdiffcont
+box values 2789 2410 2823 2444
+paint nsubdiffcont
+box values 2862 2410 2896 2444
+paint nsubdiffcont
+box values 2935 2410 2969 2444
+paint nsubdiffcont
+box values 3009 2410 3043 2444
+paint nsubdiffcont
+box values 3082 2410 3116 2444
+paint nsubdiffcont
+box values 3155 2410 3189 2444
+paint nsubdiffcont
+box values 3228 2410 3262 2444
+paint nsubdiffcont
+box values 3301 2410 3335 2444
+paint nsubdiffcont
+box values 3374 2410 3408 2444
+paint nsubdiffcont
+box values 3447 2410 3481 2444
+paint nsubdiffcont
+box values 3521 2410 3555 2444
+paint nsubdiffcont
+box values 3594 2410 3628 2444
+paint nsubdiffcont
+box values 3667 2410 3701 2444
+paint nsubdiffcont
+box values 3740 2410 3774 2444
+paint nsubdiffcont
+box values 3813 2410 3847 2444
+paint nsubdiffcont
+box values 3886 2410 3920 2444
+paint nsubdiffcont
+box values 3959 2410 3993 2444
+paint nsubdiffcont
+box values 4032 2410 4066 2444
+paint nsubdiffcont
+box values 4105 2410 4139 2444
+paint nsubdiffcont
+box values 4179 2410 4213 2444
+paint nsubdiffcont
+box values 4252 2410 4286 2444
+paint nsubdiffcont
+box values 4325 2410 4359 2444
+paint nsubdiffcont
+box values 4398 2410 4432 2444
+paint nsubdiffcont
+box values 4471 2410 4505 2444
+paint nsubdiffcont
+box values 4544 2410 4578 2444
+paint nsubdiffcont
+box values 4617 2410 4651 2444
+paint nsubdiffcont
+box values 4691 2410 4725 2444
+paint nsubdiffcont
+box values 4764 2410 4798 2444
+paint nsubdiffcont
+box values 4837 2410 4871 2444
+paint nsubdiffcont
+box values 4910 2410 4944 2444
+paint nsubdiffcont
+box values 4983 2410 5017 2444
+paint nsubdiffcont
+box values 5056 2410 5090 2444
+paint nsubdiffcont
+box values 5129 2410 5163 2444
+paint nsubdiffcont
+box values 5202 2410 5236 2444
+paint nsubdiffcont
+box values 5275 2410 5309 2444
+paint nsubdiffcont
+box values 5349 2410 5383 2444
+paint nsubdiffcont
+box values 5422 2410 5456 2444
+paint nsubdiffcont
+box values 5495 2410 5529 2444
+paint nsubdiffcont
+box values 5568 2410 5602 2444
+paint nsubdiffcont
+box values 5641 2410 5675 2444
+paint nsubdiffcont
+box values 5714 2410 5748 2444
+paint nsubdiffcont
+box values 5787 2410 5821 2444
+paint nsubdiffcont
+box values 5861 2410 5895 2444
+paint nsubdiffcont
+box values 5934 2410 5968 2444
+paint nsubdiffcont
+box values 6007 2410 6041 2444
+paint nsubdiffcont
+box values 6080 2410 6114 2444
+paint nsubdiffcont
+box values 6153 2410 6187 2444
+paint nsubdiffcont
+box values 6226 2410 6260 2444
+paint nsubdiffcont
+box values 6299 2410 6333 2444
+paint nsubdiffcont
+box values 6372 2410 6406 2444
+paint nsubdiffcont
+box values 6445 2410 6479 2444
+paint nsubdiffcont
+box values 6519 2410 6553 2444
+paint nsubdiffcont
+box values 6592 2410 6626 2444
+paint nsubdiffcont
+box values 6665 2410 6699 2444
+paint nsubdiffcont
+box values 6738 2410 6772 2444
+paint nsubdiffcont
+box values 6811 2410 6845 2444
+paint nsubdiffcont
+box values 6884 2410 6918 2444
+paint nsubdiffcont
+box values 6957 2410 6991 2444
+paint nsubdiffcont
+box values 7031 2410 7065 2444
+paint nsubdiffcont
+box values 7104 2410 7138 2444
+paint nsubdiffcont
+box values 7177 2410 7211 2444
+paint nsubdiffcont
+box values 7250 2410 7284 2444
+paint nsubdiffcont
+box values 7323 2410 7357 2444
+paint nsubdiffcont
+box values 7396 2410 7430 2444
+paint nsubdiffcont
+box values 7469 2410 7503 2444
+paint nsubdiffcont
+box values 7542 2410 7576 2444
+paint nsubdiffcont
+box values 7615 2410 7649 2444
+paint nsubdiffcont
+box values 7689 2410 7723 2444
+paint nsubdiffcont
+box values 7762 2410 7796 2444
+paint nsubdiffcont
+box values 7835 2410 7869 2444
+paint nsubdiffcont
+box values 7908 2410 7942 2444
+paint nsubdiffcont
+box values 7981 2410 8015 2444
+paint nsubdiffcont
+box values 8054 2410 8088 2444
+paint nsubdiffcont
+box values 8127 2410 8161 2444
+paint nsubdiffcont
+box values 8201 2410 8235 2444
+paint nsubdiffcont
+box values 8274 2410 8308 2444
+paint nsubdiffcont
+box values 8347 2410 8381 2444
+paint nsubdiffcont
+box values 8420 2410 8454 2444
+paint nsubdiffcont
+box values 8493 2410 8527 2444
+paint nsubdiffcont
+box values 8566 2410 8600 2444
+paint nsubdiffcont
+box values 8639 2410 8673 2444
+paint nsubdiffcont
+box values 8712 2410 8746 2444
+paint nsubdiffcont
+box values 8785 2410 8819 2444
+paint nsubdiffcont
+box values 8859 2410 8893 2444
+paint nsubdiffcont
+box values 8932 2410 8966 2444
+paint nsubdiffcont
+box values 9005 2410 9039 2444
+paint nsubdiffcont
+box values 9078 2410 9112 2444
+paint nsubdiffcont
+box values 9151 2410 9185 2444
+paint nsubdiffcont
+box values 9224 2410 9258 2444
+paint nsubdiffcont
+box values 9297 2410 9331 2444
+paint nsubdiffcont
+box values 9371 2410 9405 2444
+paint nsubdiffcont
+box values 9444 2410 9478 2444
+paint nsubdiffcont
+box values 9517 2410 9551 2444
+paint nsubdiffcont
+box values 9590 2410 9624 2444
+paint nsubdiffcont
+box values 9663 2410 9697 2444
+paint nsubdiffcont
+box values 303 3253 337 3287
+paint nsubdiffcont
+box values 376 3253 410 3287
+paint nsubdiffcont
+box values 449 3253 483 3287
+paint nsubdiffcont
+box values 522 3253 556 3287
+paint nsubdiffcont
+box values 595 3253 629 3287
+paint nsubdiffcont
+box values 669 3253 703 3287
+paint nsubdiffcont
+box values 742 3253 776 3287
+paint nsubdiffcont
+box values 815 3253 849 3287
+paint nsubdiffcont
+box values 888 3253 922 3287
+paint nsubdiffcont
+box values 961 3253 995 3287
+paint nsubdiffcont
+box values 1034 3253 1068 3287
+paint nsubdiffcont
+box values 1107 3253 1141 3287
+paint nsubdiffcont
+box values 1181 3253 1215 3287
+paint nsubdiffcont
+box values 1254 3253 1288 3287
+paint nsubdiffcont
+box values 1327 3253 1361 3287
+paint nsubdiffcont
+box values 1400 3253 1434 3287
+paint nsubdiffcont
+box values 1473 3253 1507 3287
+paint nsubdiffcont
+box values 1546 3253 1580 3287
+paint nsubdiffcont
+box values 1619 3253 1653 3287
+paint nsubdiffcont
+box values 1692 3253 1726 3287
+paint nsubdiffcont
+box values 1765 3253 1799 3287
+paint nsubdiffcont
+box values 1839 3253 1873 3287
+paint nsubdiffcont
+box values 1912 3253 1946 3287
+paint nsubdiffcont
+box values 1985 3253 2019 3287
+paint nsubdiffcont
+box values 2058 3253 2092 3287
+paint nsubdiffcont
+box values 2131 3253 2165 3287
+paint nsubdiffcont
+box values 2204 3253 2238 3287
+paint nsubdiffcont
+box values 2277 3253 2311 3287
+paint nsubdiffcont
+box values 2351 3253 2385 3287
+paint nsubdiffcont
+box values 2424 3253 2458 3287
+paint nsubdiffcont
+box values 2497 3253 2531 3287
+paint nsubdiffcont
+box values 2570 3253 2604 3287
+paint nsubdiffcont
+box values 2643 3253 2677 3287
+paint nsubdiffcont
+box values 2716 3253 2750 3287
+paint nsubdiffcont
+box values 2789 3253 2823 3287
+paint nsubdiffcont
+box values 2862 3253 2896 3287
+paint nsubdiffcont
+box values 2935 3253 2969 3287
+paint nsubdiffcont
+box values 3009 3253 3043 3287
+paint nsubdiffcont
+box values 3082 3253 3116 3287
+paint nsubdiffcont
+box values 3155 3253 3189 3287
+paint nsubdiffcont
+box values 3228 3253 3262 3287
+paint nsubdiffcont
+box values 3301 3253 3335 3287
+paint nsubdiffcont
+box values 3374 3253 3408 3287
+paint nsubdiffcont
+box values 3447 3253 3481 3287
+paint nsubdiffcont
+box values 3521 3253 3555 3287
+paint nsubdiffcont
+box values 3594 3253 3628 3287
+paint nsubdiffcont
+box values 3667 3253 3701 3287
+paint nsubdiffcont
+box values 3740 3253 3774 3287
+paint nsubdiffcont
+box values 3813 3253 3847 3287
+paint nsubdiffcont
+box values 3886 3253 3920 3287
+paint nsubdiffcont
+box values 3959 3253 3993 3287
+paint nsubdiffcont
+box values 4032 3253 4066 3287
+paint nsubdiffcont
+box values 4105 3253 4139 3287
+paint nsubdiffcont
+box values 4179 3253 4213 3287
+paint nsubdiffcont
+box values 4252 3253 4286 3287
+paint nsubdiffcont
+box values 4325 3253 4359 3287
+paint nsubdiffcont
+box values 4398 3253 4432 3287
+paint nsubdiffcont
+box values 4471 3253 4505 3287
+paint nsubdiffcont
+box values 4544 3253 4578 3287
+paint nsubdiffcont
+box values 4617 3253 4651 3287
+paint nsubdiffcont
+box values 4691 3253 4725 3287
+paint nsubdiffcont
+box values 4764 3253 4798 3287
+paint nsubdiffcont
+box values 4837 3253 4871 3287
+paint nsubdiffcont
+box values 4910 3253 4944 3287
+paint nsubdiffcont
+box values 4983 3253 5017 3287
+paint nsubdiffcont
+box values 5056 3253 5090 3287
+paint nsubdiffcont
+box values 5129 3253 5163 3287
+paint nsubdiffcont
+box values 5202 3253 5236 3287
+paint nsubdiffcont
+box values 5275 3253 5309 3287
+paint nsubdiffcont
+box values 5349 3253 5383 3287
+paint nsubdiffcont
+box values 5422 3253 5456 3287
+paint nsubdiffcont
+box values 5495 3253 5529 3287
+paint nsubdiffcont
+box values 5568 3253 5602 3287
+paint nsubdiffcont
+box values 5641 3253 5675 3287
+paint nsubdiffcont
+box values 5714 3253 5748 3287
+paint nsubdiffcont
+box values 5787 3253 5821 3287
+paint nsubdiffcont
+box values 5861 3253 5895 3287
+paint nsubdiffcont
+box values 5934 3253 5968 3287
+paint nsubdiffcont
+box values 6007 3253 6041 3287
+paint nsubdiffcont
+box values 6080 3253 6114 3287
+paint nsubdiffcont
+box values 6153 3253 6187 3287
+paint nsubdiffcont
+box values 6226 3253 6260 3287
+paint nsubdiffcont
+box values 6299 3253 6333 3287
+paint nsubdiffcont
+box values 6372 3253 6406 3287
+paint nsubdiffcont
+box values 6445 3253 6479 3287
+paint nsubdiffcont
+box values 6519 3253 6553 3287
+paint nsubdiffcont
+box values 6592 3253 6626 3287
+paint nsubdiffcont
+box values 6665 3253 6699 3287
+paint nsubdiffcont
+box values 6738 3253 6772 3287
+paint nsubdiffcont
+box values 6811 3253 6845 3287
+paint nsubdiffcont
+box values 6884 3253 6918 3287
+paint nsubdiffcont
+box values 6957 3253 6991 3287
+paint nsubdiffcont
+box values 7031 3253 7065 3287
+paint nsubdiffcont
+box values 7104 3253 7138 3287
+paint nsubdiffcont
+box values 7177 3253 7211 3287
+paint nsubdiffcont
+box values 7250 3253 7284 3287
+paint nsubdiffcont
+box values 7323 3253 7357 3287
+paint nsubdiffcont
+box values 7396 3253 7430 3287
+paint nsubdiffcont
+box values 7469 3253 7503 3287
+paint nsubdiffcont
+box values 7542 3253 7576 3287
+paint nsubdiffcont
+box values 7615 3253 7649 3287
+paint nsubdiffcont
+box values 7689 3253 7723 3287
+paint nsubdiffcont
+box values 7762 3253 7796 3287
+paint nsubdiffcont
+box values 7835 3253 7869 3287
+paint nsubdiffcont
+box values 7908 3253 7942 3287
+paint nsubdiffcont
+box values 7981 3253 8015 3287
+paint nsubdiffcont
+box values 8054 3253 8088 3287
+paint nsubdiffcont
+box values 8127 3253 8161 3287
+paint nsubdiffcont
+box values 8201 3253 8235 3287
+paint nsubdiffcont
+box values 8274 3253 8308 3287
+paint nsubdiffcont
+box values 8347 3253 8381 3287
+paint nsubdiffcont
+box values 8420 3253 8454 3287
+paint nsubdiffcont
+box values 8493 3253 8527 3287
+paint nsubdiffcont
+box values 8566 3253 8600 3287
+paint nsubdiffcont
+box values 8639 3253 8673 3287
+paint nsubdiffcont
+box values 8712 3253 8746 3287
+paint nsubdiffcont
+box values 8785 3253 8819 3287
+paint nsubdiffcont
+box values 8859 3253 8893 3287
+paint nsubdiffcont
+box values 8932 3253 8966 3287
+paint nsubdiffcont
+box values 9005 3253 9039 3287
+paint nsubdiffcont
+box values 9078 3253 9112 3287
+paint nsubdiffcont
+box values 9151 3253 9185 3287
+paint nsubdiffcont
+box values 9224 3253 9258 3287
+paint nsubdiffcont
+box values 9297 3253 9331 3287
+paint nsubdiffcont
+box values 9371 3253 9405 3287
+paint nsubdiffcont
+box values 9444 3253 9478 3287
+paint nsubdiffcont
+box values 9517 3253 9551 3287
+paint nsubdiffcont
+box values 9590 3253 9624 3287
+paint nsubdiffcont
+box values 9663 3253 9697 3287
+paint nsubdiffcont
+box values 303 2410 337 2444
+paint nsubdiffcont
+box values 303 2487 337 2521
+paint nsubdiffcont
+box values 303 2563 337 2597
+paint nsubdiffcont
+box values 303 2640 337 2674
+paint nsubdiffcont
+box values 303 2717 337 2751
+paint nsubdiffcont
+box values 303 2793 337 2827
+paint nsubdiffcont
+box values 303 2870 337 2904
+paint nsubdiffcont
+box values 303 2946 337 2980
+paint nsubdiffcont
+box values 303 3023 337 3057
+paint nsubdiffcont
+box values 303 3100 337 3134
+paint nsubdiffcont
+box values 303 3176 337 3210
+paint nsubdiffcont
+box values 303 3253 337 3287
+paint nsubdiffcont
+box values 9663 2410 9697 2444
+paint nsubdiffcont
+box values 9663 2487 9697 2521
+paint nsubdiffcont
+box values 9663 2563 9697 2597
+paint nsubdiffcont
+box values 9663 2640 9697 2674
+paint nsubdiffcont
+box values 9663 2717 9697 2751
+paint nsubdiffcont
+box values 9663 2793 9697 2827
+paint nsubdiffcont
+box values 9663 2870 9697 2904
+paint nsubdiffcont
+box values 9663 2946 9697 2980
+paint nsubdiffcont
+box values 9663 3023 9697 3057
+paint nsubdiffcont
+box values 9663 3100 9697 3134
+paint nsubdiffcont
+box values 9663 3176 9697 3210
+paint nsubdiffcont
+box values 9663 3253 9697 3287
+paint nsubdiffcont
+box values 303 2410 337 2444
 paint viali
-box values 303 3253 9697 3287
+box values 376 2410 410 2444
 paint viali
-box values 303 2444 337 3253
+box values 449 2410 483 2444
 paint viali
-box values 9663 2444 9697 3253
+box values 522 2410 556 2444
+paint viali
+box values 595 2410 629 2444
+paint viali
+box values 669 2410 703 2444
+paint viali
+box values 742 2410 776 2444
+paint viali
+box values 815 2410 849 2444
+paint viali
+box values 888 2410 922 2444
+paint viali
+box values 961 2410 995 2444
+paint viali
+box values 1034 2410 1068 2444
+paint viali
+box values 1107 2410 1141 2444
+paint viali
+box values 1181 2410 1215 2444
+paint viali
+box values 1254 2410 1288 2444
+paint viali
+box values 1327 2410 1361 2444
+paint viali
+box values 1400 2410 1434 2444
+paint viali
+box values 1473 2410 1507 2444
+paint viali
+box values 1546 2410 1580 2444
+paint viali
+box values 1619 2410 1653 2444
+paint viali
+box values 1692 2410 1726 2444
+paint viali
+box values 1765 2410 1799 2444
+paint viali
+box values 1839 2410 1873 2444
+paint viali
+box values 1912 2410 1946 2444
+paint viali
+box values 1985 2410 2019 2444
+paint viali
+box values 2058 2410 2092 2444
+paint viali
+box values 2131 2410 2165 2444
+paint viali
+box values 2204 2410 2238 2444
+paint viali
+box values 2277 2410 2311 2444
+paint viali
+box values 2351 2410 2385 2444
+paint viali
+box values 2424 2410 2458 2444
+paint viali
+box values 2497 2410 2531 2444
+paint viali
+box values 2570 2410 2604 2444
+paint viali
+box values 2643 2410 2677 2444
+paint viali
+box values 2716 2410 2750 2444
+paint viali
+box values 2789 2410 2823 2444
+paint viali
+box values 2862 2410 2896 2444
+paint viali
+box values 2935 2410 2969 2444
+paint viali
+box values 3009 2410 3043 2444
+paint viali
+box values 3082 2410 3116 2444
+paint viali
+box values 3155 2410 3189 2444
+paint viali
+box values 3228 2410 3262 2444
+paint viali
+box values 3301 2410 3335 2444
+paint viali
+box values 3374 2410 3408 2444
+paint viali
+box values 3447 2410 3481 2444
+paint viali
+box values 3521 2410 3555 2444
+paint viali
+box values 3594 2410 3628 2444
+paint viali
+box values 3667 2410 3701 2444
+paint viali
+box values 3740 2410 3774 2444
+paint viali
+box values 3813 2410 3847 2444
+paint viali
+box values 3886 2410 3920 2444
+paint viali
+box values 3959 2410 3993 2444
+paint viali
+box values 4032 2410 4066 2444
+paint viali
+box values 4105 2410 4139 2444
+paint viali
+box values 4179 2410 4213 2444
+paint viali
+box values 4252 2410 4286 2444
+paint viali
+box values 4325 2410 4359 2444
+paint viali
+box values 4398 2410 4432 2444
+paint viali
+box values 4471 2410 4505 2444
+paint viali
+box values 4544 2410 4578 2444
+paint viali
+box values 4617 2410 4651 2444
+paint viali
+box values 4691 2410 4725 2444
+paint viali
+box values 4764 2410 4798 2444
+paint viali
+box values 4837 2410 4871 2444
+paint viali
+box values 4910 2410 4944 2444
+paint viali
+box values 4983 2410 5017 2444
+paint viali
+box values 5056 2410 5090 2444
+paint viali
+box values 5129 2410 5163 2444
+paint viali
+box values 5202 2410 5236 2444
+paint viali
+box values 5275 2410 5309 2444
+paint viali
+box values 5349 2410 5383 2444
+paint viali
+box values 5422 2410 5456 2444
+paint viali
+box values 5495 2410 5529 2444
+paint viali
+box values 5568 2410 5602 2444
+paint viali
+box values 5641 2410 5675 2444
+paint viali
+box values 5714 2410 5748 2444
+paint viali
+box values 5787 2410 5821 2444
+paint viali
+box values 5861 2410 5895 2444
+paint viali
+box values 5934 2410 5968 2444
+paint viali
+box values 6007 2410 6041 2444
+paint viali
+box values 6080 2410 6114 2444
+paint viali
+box values 6153 2410 6187 2444
+paint viali
+box values 6226 2410 6260 2444
+paint viali
+box values 6299 2410 6333 2444
+paint viali
+box values 6372 2410 6406 2444
+paint viali
+box values 6445 2410 6479 2444
+paint viali
+box values 6519 2410 6553 2444
+paint viali
+box values 6592 2410 6626 2444
+paint viali
+box values 6665 2410 6699 2444
+paint viali
+box values 6738 2410 6772 2444
+paint viali
+box values 6811 2410 6845 2444
+paint viali
+box values 6884 2410 6918 2444
+paint viali
+box values 6957 2410 6991 2444
+paint viali
+box values 7031 2410 7065 2444
+paint viali
+box values 7104 2410 7138 2444
+paint viali
+box values 7177 2410 7211 2444
+paint viali
+box values 7250 2410 7284 2444
+paint viali
+box values 7323 2410 7357 2444
+paint viali
+box values 7396 2410 7430 2444
+paint viali
+box values 7469 2410 7503 2444
+paint viali
+box values 7542 2410 7576 2444
+paint viali
+box values 7615 2410 7649 2444
+paint viali
+box values 7689 2410 7723 2444
+paint viali
+box values 7762 2410 7796 2444
+paint viali
+box values 7835 2410 7869 2444
+paint viali
+box values 7908 2410 7942 2444
+paint viali
+box values 7981 2410 8015 2444
+paint viali
+box values 8054 2410 8088 2444
+paint viali
+box values 8127 2410 8161 2444
+paint viali
+box values 8201 2410 8235 2444
+paint viali
+box values 8274 2410 8308 2444
+paint viali
+box values 8347 2410 8381 2444
+paint viali
+box values 8420 2410 8454 2444
+paint viali
+box values 8493 2410 8527 2444
+paint viali
+box values 8566 2410 8600 2444
+paint viali
+box values 8639 2410 8673 2444
+paint viali
+box values 8712 2410 8746 2444
+paint viali
+box values 8785 2410 8819 2444
+paint viali
+box values 8859 2410 8893 2444
+paint viali
+box values 8932 2410 8966 2444
+paint viali
+box values 9005 2410 9039 2444
+paint viali
+box values 9078 2410 9112 2444
+paint viali
+box values 9151 2410 9185 2444
+paint viali
+box values 9224 2410 9258 2444
+paint viali
+box values 9297 2410 9331 2444
+paint viali
+box values 9371 2410 9405 2444
+paint viali
+box values 9444 2410 9478 2444
+paint viali
+box values 9517 2410 9551 2444
+paint viali
+box values 9590 2410 9624 2444
+paint viali
+box values 9663 2410 9697 2444
+paint viali
+box values 303 3253 337 3287
+paint viali
+box values 376 3253 410 3287
+paint viali
+box values 449 3253 483 3287
+paint viali
+box values 522 3253 556 3287
+paint viali
+box values 595 3253 629 3287
+paint viali
+box values 669 3253 703 3287
+paint viali
+box values 742 3253 776 3287
+paint viali
+box values 815 3253 849 3287
+paint viali
+box values 888 3253 922 3287
+paint viali
+box values 961 3253 995 3287
+paint viali
+box values 1034 3253 1068 3287
+paint viali
+box values 1107 3253 1141 3287
+paint viali
+box values 1181 3253 1215 3287
+paint viali
+box values 1254 3253 1288 3287
+paint viali
+box values 1327 3253 1361 3287
+paint viali
+box values 1400 3253 1434 3287
+paint viali
+box values 1473 3253 1507 3287
+paint viali
+box values 1546 3253 1580 3287
+paint viali
+box values 1619 3253 1653 3287
+paint viali
+box values 1692 3253 1726 3287
+paint viali
+box values 1765 3253 1799 3287
+paint viali
+box values 1839 3253 1873 3287
+paint viali
+box values 1912 3253 1946 3287
+paint viali
+box values 1985 3253 2019 3287
+paint viali
+box values 2058 3253 2092 3287
+paint viali
+box values 2131 3253 2165 3287
+paint viali
+box values 2204 3253 2238 3287
+paint viali
+box values 2277 3253 2311 3287
+paint viali
+box values 2351 3253 2385 3287
+paint viali
+box values 2424 3253 2458 3287
+paint viali
+box values 2497 3253 2531 3287
+paint viali
+box values 2570 3253 2604 3287
+paint viali
+box values 2643 3253 2677 3287
+paint viali
+box values 2716 3253 2750 3287
+paint viali
+box values 2789 3253 2823 3287
+paint viali
+box values 2862 3253 2896 3287
+paint viali
+box values 2935 3253 2969 3287
+paint viali
+box values 3009 3253 3043 3287
+paint viali
+box values 3082 3253 3116 3287
+paint viali
+box values 3155 3253 3189 3287
+paint viali
+box values 3228 3253 3262 3287
+paint viali
+box values 3301 3253 3335 3287
+paint viali
+box values 3374 3253 3408 3287
+paint viali
+box values 3447 3253 3481 3287
+paint viali
+box values 3521 3253 3555 3287
+paint viali
+box values 3594 3253 3628 3287
+paint viali
+box values 3667 3253 3701 3287
+paint viali
+box values 3740 3253 3774 3287
+paint viali
+box values 3813 3253 3847 3287
+paint viali
+box values 3886 3253 3920 3287
+paint viali
+box values 3959 3253 3993 3287
+paint viali
+box values 4032 3253 4066 3287
+paint viali
+box values 4105 3253 4139 3287
+paint viali
+box values 4179 3253 4213 3287
+paint viali
+box values 4252 3253 4286 3287
+paint viali
+box values 4325 3253 4359 3287
+paint viali
+box values 4398 3253 4432 3287
+paint viali
+box values 4471 3253 4505 3287
+paint viali
+box values 4544 3253 4578 3287
+paint viali
+box values 4617 3253 4651 3287
+paint viali
+box values 4691 3253 4725 3287
+paint viali
+box values 4764 3253 4798 3287
+paint viali
+box values 4837 3253 4871 3287
+paint viali
+box values 4910 3253 4944 3287
+paint viali
+box values 4983 3253 5017 3287
+paint viali
+box values 5056 3253 5090 3287
+paint viali
+box values 5129 3253 5163 3287
+paint viali
+box values 5202 3253 5236 3287
+paint viali
+box values 5275 3253 5309 3287
+paint viali
+box values 5349 3253 5383 3287
+paint viali
+box values 5422 3253 5456 3287
+paint viali
+box values 5495 3253 5529 3287
+paint viali
+box values 5568 3253 5602 3287
+paint viali
+box values 5641 3253 5675 3287
+paint viali
+box values 5714 3253 5748 3287
+paint viali
+box values 5787 3253 5821 3287
+paint viali
+box values 5861 3253 5895 3287
+paint viali
+box values 5934 3253 5968 3287
+paint viali
+box values 6007 3253 6041 3287
+paint viali
+box values 6080 3253 6114 3287
+paint viali
+box values 6153 3253 6187 3287
+paint viali
+box values 6226 3253 6260 3287
+paint viali
+box values 6299 3253 6333 3287
+paint viali
+box values 6372 3253 6406 3287
+paint viali
+box values 6445 3253 6479 3287
+paint viali
+box values 6519 3253 6553 3287
+paint viali
+box values 6592 3253 6626 3287
+paint viali
+box values 6665 3253 6699 3287
+paint viali
+box values 6738 3253 6772 3287
+paint viali
+box values 6811 3253 6845 3287
+paint viali
+box values 6884 3253 6918 3287
+paint viali
+box values 6957 3253 6991 3287
+paint viali
+box values 7031 3253 7065 3287
+paint viali
+box values 7104 3253 7138 3287
+paint viali
+box values 7177 3253 7211 3287
+paint viali
+box values 7250 3253 7284 3287
+paint viali
+box values 7323 3253 7357 3287
+paint viali
+box values 7396 3253 7430 3287
+paint viali
+box values 7469 3253 7503 3287
+paint viali
+box values 7542 3253 7576 3287
+paint viali
+box values 7615 3253 7649 3287
+paint viali
+box values 7689 3253 7723 3287
+paint viali
+box values 7762 3253 7796 3287
+paint viali
+box values 7835 3253 7869 3287
+paint viali
+box values 7908 3253 7942 3287
+paint viali
+box values 7981 3253 8015 3287
+paint viali
+box values 8054 3253 8088 3287
+paint viali
+box values 8127 3253 8161 3287
+paint viali
+box values 8201 3253 8235 3287
+paint viali
+box values 8274 3253 8308 3287
+paint viali
+box values 8347 3253 8381 3287
+paint viali
+box values 8420 3253 8454 3287
+paint viali
+box values 8493 3253 8527 3287
+paint viali
+box values 8566 3253 8600 3287
+paint viali
+box values 8639 3253 8673 3287
+paint viali
+box values 8712 3253 8746 3287
+paint viali
+box values 8785 3253 8819 3287
+paint viali
+box values 8859 3253 8893 3287
+paint viali
+box values 8932 3253 8966 3287
+paint viali
+box values 9005 3253 9039 3287
+paint viali
+box values 9078 3253 9112 3287
+paint viali
+box values 9151 3253 9185 3287
+paint viali
+box values 9224 3253 9258 3287
+paint viali
+box values 9297 3253 9331 3287
+paint viali
+box values 9371 3253 9405 3287
+paint viali
+box values 9444 3253 9478 3287
+paint viali
+box values 9517 3253 9551 3287
+paint viali
+box values 9590 3253 9624 3287
+paint viali
+box values 9663 3253 9697 3287
+paint viali
+box values 303 2410 337 2444
+paint viali
+box values 303 2487 337 2521
+paint viali
+box values 303 2563 337 2597
+paint viali
+box values 303 2640 337 2674
+paint viali
+box values 303 2717 337 2751
+paint viali
+box values 303 2793 337 2827
+paint viali
+box values 303 2870 337 2904
+paint viali
+box values 303 2946 337 2980
+paint viali
+box values 303 3023 337 3057
+paint viali
+box values 303 3100 337 3134
+paint viali
+box values 303 3176 337 3210
+paint viali
+box values 303 3253 337 3287
+paint viali
+box values 9663 2410 9697 2444
+paint viali
+box values 9663 2487 9697 2521
+paint viali
+box values 9663 2563 9697 2597
+paint viali
+box values 9663 2640 9697 2674
+paint viali
+box values 9663 2717 9697 2751
+paint viali
+box values 9663 2793 9697 2827
+paint viali
+box values 9663 2870 9697 2904
+paint viali
+box values 9663 2946 9697 2980
+paint viali
+box values 9663 3023 9697 3057
+paint viali
+box values 9663 3100 9697 3134
+paint viali
+box values 9663 3176 9697 3210
+paint viali
+box values 9663 3253 9697 3287
 paint viali
 box values 180 2287 9820 3410
 paint nwell
@@ -1060,21 +2172,1541 @@ box values 9980 -120 10100 3690
 paint locali
 box values 9980 -120 10100 3690
 paint metal1
-box values -197 -77 10057 -43
+box values -197 -77 -163 -43
 paint psubdiffcont
-box values -197 3613 10057 3647
+box values -124 -77 -90 -43
 paint psubdiffcont
-box values -197 -43 -163 3613
+box values -51 -77 -17 -43
 paint psubdiffcont
-box values 10023 -43 10057 3613
+box values 22 -77 56 -43
 paint psubdiffcont
-box values -197 -77 10057 -43
+box values 95 -77 129 -43
+paint psubdiffcont
+box values 168 -77 202 -43
+paint psubdiffcont
+box values 241 -77 275 -43
+paint psubdiffcont
+box values 314 -77 348 -43
+paint psubdiffcont
+box values 387 -77 421 -43
+paint psubdiffcont
+box values 460 -77 494 -43
+paint psubdiffcont
+box values 533 -77 567 -43
+paint psubdiffcont
+box values 606 -77 640 -43
+paint psubdiffcont
+box values 679 -77 713 -43
+paint psubdiffcont
+box values 752 -77 786 -43
+paint psubdiffcont
+box values 825 -77 859 -43
+paint psubdiffcont
+box values 898 -77 932 -43
+paint psubdiffcont
+box values 971 -77 1005 -43
+paint psubdiffcont
+box values 1044 -77 1078 -43
+paint psubdiffcont
+box values 1117 -77 1151 -43
+paint psubdiffcont
+box values 1190 -77 1224 -43
+paint psubdiffcont
+box values 1263 -77 1297 -43
+paint psubdiffcont
+box values 1336 -77 1370 -43
+paint psubdiffcont
+box values 1409 -77 1443 -43
+paint psubdiffcont
+box values 1482 -77 1516 -43
+paint psubdiffcont
+box values 1555 -77 1589 -43
+paint psubdiffcont
+box values 1628 -77 1662 -43
+paint psubdiffcont
+box values 1701 -77 1735 -43
+paint psubdiffcont
+box values 1774 -77 1808 -43
+paint psubdiffcont
+box values 1847 -77 1881 -43
+paint psubdiffcont
+box values 1920 -77 1954 -43
+paint psubdiffcont
+box values 1993 -77 2027 -43
+paint psubdiffcont
+box values 2066 -77 2100 -43
+paint psubdiffcont
+box values 2139 -77 2173 -43
+paint psubdiffcont
+box values 2212 -77 2246 -43
+paint psubdiffcont
+box values 2285 -77 2319 -43
+paint psubdiffcont
+box values 2358 -77 2392 -43
+paint psubdiffcont
+box values 2431 -77 2465 -43
+paint psubdiffcont
+box values 2504 -77 2538 -43
+paint psubdiffcont
+box values 2577 -77 2611 -43
+paint psubdiffcont
+box values 2650 -77 2684 -43
+paint psubdiffcont
+box values 2723 -77 2757 -43
+paint psubdiffcont
+box values 2796 -77 2830 -43
+paint psubdiffcont
+box values 2869 -77 2903 -43
+paint psubdiffcont
+box values 2942 -77 2976 -43
+paint psubdiffcont
+box values 3015 -77 3049 -43
+paint psubdiffcont
+box values 3088 -77 3122 -43
+paint psubdiffcont
+box values 3161 -77 3195 -43
+paint psubdiffcont
+box values 3234 -77 3268 -43
+paint psubdiffcont
+box values 3307 -77 3341 -43
+paint psubdiffcont
+box values 3380 -77 3414 -43
+paint psubdiffcont
+box values 3453 -77 3487 -43
+paint psubdiffcont
+box values 3526 -77 3560 -43
+paint psubdiffcont
+box values 3599 -77 3633 -43
+paint psubdiffcont
+box values 3672 -77 3706 -43
+paint psubdiffcont
+box values 3745 -77 3779 -43
+paint psubdiffcont
+box values 3818 -77 3852 -43
+paint psubdiffcont
+box values 3891 -77 3925 -43
+paint psubdiffcont
+box values 3964 -77 3998 -43
+paint psubdiffcont
+box values 4037 -77 4071 -43
+paint psubdiffcont
+box values 4110 -77 4144 -43
+paint psubdiffcont
+box values 4183 -77 4217 -43
+paint psubdiffcont
+box values 4256 -77 4290 -43
+paint psubdiffcont
+box values 4329 -77 4363 -43
+paint psubdiffcont
+box values 4402 -77 4436 -43
+paint psubdiffcont
+box values 4475 -77 4509 -43
+paint psubdiffcont
+box values 4548 -77 4582 -43
+paint psubdiffcont
+box values 4621 -77 4655 -43
+paint psubdiffcont
+box values 4694 -77 4728 -43
+paint psubdiffcont
+box values 4767 -77 4801 -43
+paint psubdiffcont
+box values 4840 -77 4874 -43
+paint psubdiffcont
+box values 4913 -77 4947 -43
+paint psubdiffcont
+box values 4986 -77 5020 -43
+paint psubdiffcont
+box values 5059 -77 5093 -43
+paint psubdiffcont
+box values 5132 -77 5166 -43
+paint psubdiffcont
+box values 5205 -77 5239 -43
+paint psubdiffcont
+box values 5278 -77 5312 -43
+paint psubdiffcont
+box values 5351 -77 5385 -43
+paint psubdiffcont
+box values 5424 -77 5458 -43
+paint psubdiffcont
+box values 5497 -77 5531 -43
+paint psubdiffcont
+box values 5570 -77 5604 -43
+paint psubdiffcont
+box values 5643 -77 5677 -43
+paint psubdiffcont
+box values 5716 -77 5750 -43
+paint psubdiffcont
+box values 5789 -77 5823 -43
+paint psubdiffcont
+box values 5862 -77 5896 -43
+paint psubdiffcont
+box values 5935 -77 5969 -43
+paint psubdiffcont
+box values 6008 -77 6042 -43
+paint psubdiffcont
+box values 6081 -77 6115 -43
+paint psubdiffcont
+box values 6154 -77 6188 -43
+paint psubdiffcont
+box values 6227 -77 6261 -43
+paint psubdiffcont
+box values 6300 -77 6334 -43
+paint psubdiffcont
+box values 6373 -77 6407 -43
+paint psubdiffcont
+box values 6446 -77 6480 -43
+paint psubdiffcont
+box values 6519 -77 6553 -43
+paint psubdiffcont
+box values 6592 -77 6626 -43
+paint psubdiffcont
+box values 6665 -77 6699 -43
+paint psubdiffcont
+box values 6738 -77 6772 -43
+paint psubdiffcont
+box values 6811 -77 6845 -43
+paint psubdiffcont
+box values 6884 -77 6918 -43
+paint psubdiffcont
+box values 6957 -77 6991 -43
+paint psubdiffcont
+box values 7030 -77 7064 -43
+paint psubdiffcont
+box values 7103 -77 7137 -43
+paint psubdiffcont
+box values 7176 -77 7210 -43
+paint psubdiffcont
+box values 7249 -77 7283 -43
+paint psubdiffcont
+box values 7322 -77 7356 -43
+paint psubdiffcont
+box values 7395 -77 7429 -43
+paint psubdiffcont
+box values 7468 -77 7502 -43
+paint psubdiffcont
+box values 7541 -77 7575 -43
+paint psubdiffcont
+box values 7614 -77 7648 -43
+paint psubdiffcont
+box values 7687 -77 7721 -43
+paint psubdiffcont
+box values 7760 -77 7794 -43
+paint psubdiffcont
+box values 7833 -77 7867 -43
+paint psubdiffcont
+box values 7906 -77 7940 -43
+paint psubdiffcont
+box values 7979 -77 8013 -43
+paint psubdiffcont
+box values 8052 -77 8086 -43
+paint psubdiffcont
+box values 8125 -77 8159 -43
+paint psubdiffcont
+box values 8198 -77 8232 -43
+paint psubdiffcont
+box values 8271 -77 8305 -43
+paint psubdiffcont
+box values 8344 -77 8378 -43
+paint psubdiffcont
+box values 8417 -77 8451 -43
+paint psubdiffcont
+box values 8490 -77 8524 -43
+paint psubdiffcont
+box values 8563 -77 8597 -43
+paint psubdiffcont
+box values 8636 -77 8670 -43
+paint psubdiffcont
+box values 8709 -77 8743 -43
+paint psubdiffcont
+box values 8782 -77 8816 -43
+paint psubdiffcont
+box values 8855 -77 8889 -43
+paint psubdiffcont
+box values 8928 -77 8962 -43
+paint psubdiffcont
+box values 9001 -77 9035 -43
+paint psubdiffcont
+box values 9074 -77 9108 -43
+paint psubdiffcont
+box values 9147 -77 9181 -43
+paint psubdiffcont
+box values 9220 -77 9254 -43
+paint psubdiffcont
+box values 9293 -77 9327 -43
+paint psubdiffcont
+box values 9366 -77 9400 -43
+paint psubdiffcont
+box values 9439 -77 9473 -43
+paint psubdiffcont
+box values 9512 -77 9546 -43
+paint psubdiffcont
+box values 9585 -77 9619 -43
+paint psubdiffcont
+box values 9658 -77 9692 -43
+paint psubdiffcont
+box values 9731 -77 9765 -43
+paint psubdiffcont
+box values 9804 -77 9838 -43
+paint psubdiffcont
+box values 9877 -77 9911 -43
+paint psubdiffcont
+box values 9950 -77 9984 -43
+paint psubdiffcont
+box values 10023 -77 10057 -43
+paint psubdiffcont
+box values -197 3613 -163 3647
+paint psubdiffcont
+box values -124 3613 -90 3647
+paint psubdiffcont
+box values -51 3613 -17 3647
+paint psubdiffcont
+box values 22 3613 56 3647
+paint psubdiffcont
+box values 95 3613 129 3647
+paint psubdiffcont
+box values 168 3613 202 3647
+paint psubdiffcont
+box values 241 3613 275 3647
+paint psubdiffcont
+box values 314 3613 348 3647
+paint psubdiffcont
+box values 387 3613 421 3647
+paint psubdiffcont
+box values 460 3613 494 3647
+paint psubdiffcont
+box values 533 3613 567 3647
+paint psubdiffcont
+box values 606 3613 640 3647
+paint psubdiffcont
+box values 679 3613 713 3647
+paint psubdiffcont
+box values 752 3613 786 3647
+paint psubdiffcont
+box values 825 3613 859 3647
+paint psubdiffcont
+box values 898 3613 932 3647
+paint psubdiffcont
+box values 971 3613 1005 3647
+paint psubdiffcont
+box values 1044 3613 1078 3647
+paint psubdiffcont
+box values 1117 3613 1151 3647
+paint psubdiffcont
+box values 1190 3613 1224 3647
+paint psubdiffcont
+box values 1263 3613 1297 3647
+paint psubdiffcont
+box values 1336 3613 1370 3647
+paint psubdiffcont
+box values 1409 3613 1443 3647
+paint psubdiffcont
+box values 1482 3613 1516 3647
+paint psubdiffcont
+box values 1555 3613 1589 3647
+paint psubdiffcont
+box values 1628 3613 1662 3647
+paint psubdiffcont
+box values 1701 3613 1735 3647
+paint psubdiffcont
+box values 1774 3613 1808 3647
+paint psubdiffcont
+box values 1847 3613 1881 3647
+paint psubdiffcont
+box values 1920 3613 1954 3647
+paint psubdiffcont
+box values 1993 3613 2027 3647
+paint psubdiffcont
+box values 2066 3613 2100 3647
+paint psubdiffcont
+box values 2139 3613 2173 3647
+paint psubdiffcont
+box values 2212 3613 2246 3647
+paint psubdiffcont
+box values 2285 3613 2319 3647
+paint psubdiffcont
+box values 2358 3613 2392 3647
+paint psubdiffcont
+box values 2431 3613 2465 3647
+paint psubdiffcont
+box values 2504 3613 2538 3647
+paint psubdiffcont
+box values 2577 3613 2611 3647
+paint psubdiffcont
+box values 2650 3613 2684 3647
+paint psubdiffcont
+box values 2723 3613 2757 3647
+paint psubdiffcont
+box values 2796 3613 2830 3647
+paint psubdiffcont
+box values 2869 3613 2903 3647
+paint psubdiffcont
+box values 2942 3613 2976 3647
+paint psubdiffcont
+box values 3015 3613 3049 3647
+paint psubdiffcont
+box values 3088 3613 3122 3647
+paint psubdiffcont
+box values 3161 3613 3195 3647
+paint psubdiffcont
+box values 3234 3613 3268 3647
+paint psubdiffcont
+box values 3307 3613 3341 3647
+paint psubdiffcont
+box values 3380 3613 3414 3647
+paint psubdiffcont
+box values 3453 3613 3487 3647
+paint psubdiffcont
+box values 3526 3613 3560 3647
+paint psubdiffcont
+box values 3599 3613 3633 3647
+paint psubdiffcont
+box values 3672 3613 3706 3647
+paint psubdiffcont
+box values 3745 3613 3779 3647
+paint psubdiffcont
+box values 3818 3613 3852 3647
+paint psubdiffcont
+box values 3891 3613 3925 3647
+paint psubdiffcont
+box values 3964 3613 3998 3647
+paint psubdiffcont
+box values 4037 3613 4071 3647
+paint psubdiffcont
+box values 4110 3613 4144 3647
+paint psubdiffcont
+box values 4183 3613 4217 3647
+paint psubdiffcont
+box values 4256 3613 4290 3647
+paint psubdiffcont
+box values 4329 3613 4363 3647
+paint psubdiffcont
+box values 4402 3613 4436 3647
+paint psubdiffcont
+box values 4475 3613 4509 3647
+paint psubdiffcont
+box values 4548 3613 4582 3647
+paint psubdiffcont
+box values 4621 3613 4655 3647
+paint psubdiffcont
+box values 4694 3613 4728 3647
+paint psubdiffcont
+box values 4767 3613 4801 3647
+paint psubdiffcont
+box values 4840 3613 4874 3647
+paint psubdiffcont
+box values 4913 3613 4947 3647
+paint psubdiffcont
+box values 4986 3613 5020 3647
+paint psubdiffcont
+box values 5059 3613 5093 3647
+paint psubdiffcont
+box values 5132 3613 5166 3647
+paint psubdiffcont
+box values 5205 3613 5239 3647
+paint psubdiffcont
+box values 5278 3613 5312 3647
+paint psubdiffcont
+box values 5351 3613 5385 3647
+paint psubdiffcont
+box values 5424 3613 5458 3647
+paint psubdiffcont
+box values 5497 3613 5531 3647
+paint psubdiffcont
+box values 5570 3613 5604 3647
+paint psubdiffcont
+box values 5643 3613 5677 3647
+paint psubdiffcont
+box values 5716 3613 5750 3647
+paint psubdiffcont
+box values 5789 3613 5823 3647
+paint psubdiffcont
+box values 5862 3613 5896 3647
+paint psubdiffcont
+box values 5935 3613 5969 3647
+paint psubdiffcont
+box values 6008 3613 6042 3647
+paint psubdiffcont
+box values 6081 3613 6115 3647
+paint psubdiffcont
+box values 6154 3613 6188 3647
+paint psubdiffcont
+box values 6227 3613 6261 3647
+paint psubdiffcont
+box values 6300 3613 6334 3647
+paint psubdiffcont
+box values 6373 3613 6407 3647
+paint psubdiffcont
+box values 6446 3613 6480 3647
+paint psubdiffcont
+box values 6519 3613 6553 3647
+paint psubdiffcont
+box values 6592 3613 6626 3647
+paint psubdiffcont
+box values 6665 3613 6699 3647
+paint psubdiffcont
+box values 6738 3613 6772 3647
+paint psubdiffcont
+box values 6811 3613 6845 3647
+paint psubdiffcont
+box values 6884 3613 6918 3647
+paint psubdiffcont
+box values 6957 3613 6991 3647
+paint psubdiffcont
+box values 7030 3613 7064 3647
+paint psubdiffcont
+box values 7103 3613 7137 3647
+paint psubdiffcont
+box values 7176 3613 7210 3647
+paint psubdiffcont
+box values 7249 3613 7283 3647
+paint psubdiffcont
+box values 7322 3613 7356 3647
+paint psubdiffcont
+box values 7395 3613 7429 3647
+paint psubdiffcont
+box values 7468 3613 7502 3647
+paint psubdiffcont
+box values 7541 3613 7575 3647
+paint psubdiffcont
+box values 7614 3613 7648 3647
+paint psubdiffcont
+box values 7687 3613 7721 3647
+paint psubdiffcont
+box values 7760 3613 7794 3647
+paint psubdiffcont
+box values 7833 3613 7867 3647
+paint psubdiffcont
+box values 7906 3613 7940 3647
+paint psubdiffcont
+box values 7979 3613 8013 3647
+paint psubdiffcont
+box values 8052 3613 8086 3647
+paint psubdiffcont
+box values 8125 3613 8159 3647
+paint psubdiffcont
+box values 8198 3613 8232 3647
+paint psubdiffcont
+box values 8271 3613 8305 3647
+paint psubdiffcont
+box values 8344 3613 8378 3647
+paint psubdiffcont
+box values 8417 3613 8451 3647
+paint psubdiffcont
+box values 8490 3613 8524 3647
+paint psubdiffcont
+box values 8563 3613 8597 3647
+paint psubdiffcont
+box values 8636 3613 8670 3647
+paint psubdiffcont
+box values 8709 3613 8743 3647
+paint psubdiffcont
+box values 8782 3613 8816 3647
+paint psubdiffcont
+box values 8855 3613 8889 3647
+paint psubdiffcont
+box values 8928 3613 8962 3647
+paint psubdiffcont
+box values 9001 3613 9035 3647
+paint psubdiffcont
+box values 9074 3613 9108 3647
+paint psubdiffcont
+box values 9147 3613 9181 3647
+paint psubdiffcont
+box values 9220 3613 9254 3647
+paint psubdiffcont
+box values 9293 3613 9327 3647
+paint psubdiffcont
+box values 9366 3613 9400 3647
+paint psubdiffcont
+box values 9439 3613 9473 3647
+paint psubdiffcont
+box values 9512 3613 9546 3647
+paint psubdiffcont
+box values 9585 3613 9619 3647
+paint psubdiffcont
+box values 9658 3613 9692 3647
+paint psubdiffcont
+box values 9731 3613 9765 3647
+paint psubdiffcont
+box values 9804 3613 9838 3647
+paint psubdiffcont
+box values 9877 3613 9911 3647
+paint psubdiffcont
+box values 9950 3613 9984 3647
+paint psubdiffcont
+box values 10023 3613 10057 3647
+paint psubdiffcont
+box values -197 -77 -163 -43
+paint psubdiffcont
+box values -197 -3 -163 31
+paint psubdiffcont
+box values -197 71 -163 105
+paint psubdiffcont
+box values -197 144 -163 178
+paint psubdiffcont
+box values -197 218 -163 252
+paint psubdiffcont
+box values -197 292 -163 326
+paint psubdiffcont
+box values -197 366 -163 400
+paint psubdiffcont
+box values -197 440 -163 474
+paint psubdiffcont
+box values -197 513 -163 547
+paint psubdiffcont
+box values -197 587 -163 621
+paint psubdiffcont
+box values -197 661 -163 695
+paint psubdiffcont
+box values -197 735 -163 769
+paint psubdiffcont
+box values -197 809 -163 843
+paint psubdiffcont
+box values -197 882 -163 916
+paint psubdiffcont
+box values -197 956 -163 990
+paint psubdiffcont
+box values -197 1030 -163 1064
+paint psubdiffcont
+box values -197 1104 -163 1138
+paint psubdiffcont
+box values -197 1178 -163 1212
+paint psubdiffcont
+box values -197 1251 -163 1285
+paint psubdiffcont
+box values -197 1325 -163 1359
+paint psubdiffcont
+box values -197 1399 -163 1433
+paint psubdiffcont
+box values -197 1473 -163 1507
+paint psubdiffcont
+box values -197 1547 -163 1581
+paint psubdiffcont
+box values -197 1620 -163 1654
+paint psubdiffcont
+box values -197 1694 -163 1728
+paint psubdiffcont
+box values -197 1768 -163 1802
+paint psubdiffcont
+box values -197 1842 -163 1876
+paint psubdiffcont
+box values -197 1916 -163 1950
+paint psubdiffcont
+box values -197 1989 -163 2023
+paint psubdiffcont
+box values -197 2063 -163 2097
+paint psubdiffcont
+box values -197 2137 -163 2171
+paint psubdiffcont
+box values -197 2211 -163 2245
+paint psubdiffcont
+box values -197 2285 -163 2319
+paint psubdiffcont
+box values -197 2358 -163 2392
+paint psubdiffcont
+box values -197 2432 -163 2466
+paint psubdiffcont
+box values -197 2506 -163 2540
+paint psubdiffcont
+box values -197 2580 -163 2614
+paint psubdiffcont
+box values -197 2654 -163 2688
+paint psubdiffcont
+box values -197 2727 -163 2761
+paint psubdiffcont
+box values -197 2801 -163 2835
+paint psubdiffcont
+box values -197 2875 -163 2909
+paint psubdiffcont
+box values -197 2949 -163 2983
+paint psubdiffcont
+box values -197 3023 -163 3057
+paint psubdiffcont
+box values -197 3096 -163 3130
+paint psubdiffcont
+box values -197 3170 -163 3204
+paint psubdiffcont
+box values -197 3244 -163 3278
+paint psubdiffcont
+box values -197 3318 -163 3352
+paint psubdiffcont
+box values -197 3392 -163 3426
+paint psubdiffcont
+box values -197 3465 -163 3499
+paint psubdiffcont
+box values -197 3539 -163 3573
+paint psubdiffcont
+box values -197 3613 -163 3647
+paint psubdiffcont
+box values 10023 -77 10057 -43
+paint psubdiffcont
+box values 10023 -3 10057 31
+paint psubdiffcont
+box values 10023 71 10057 105
+paint psubdiffcont
+box values 10023 144 10057 178
+paint psubdiffcont
+box values 10023 218 10057 252
+paint psubdiffcont
+box values 10023 292 10057 326
+paint psubdiffcont
+box values 10023 366 10057 400
+paint psubdiffcont
+box values 10023 440 10057 474
+paint psubdiffcont
+box values 10023 513 10057 547
+paint psubdiffcont
+box values 10023 587 10057 621
+paint psubdiffcont
+box values 10023 661 10057 695
+paint psubdiffcont
+box values 10023 735 10057 769
+paint psubdiffcont
+box values 10023 809 10057 843
+paint psubdiffcont
+box values 10023 882 10057 916
+paint psubdiffcont
+box values 10023 956 10057 990
+paint psubdiffcont
+box values 10023 1030 10057 1064
+paint psubdiffcont
+box values 10023 1104 10057 1138
+paint psubdiffcont
+box values 10023 1178 10057 1212
+paint psubdiffcont
+box values 10023 1251 10057 1285
+paint psubdiffcont
+box values 10023 1325 10057 1359
+paint psubdiffcont
+box values 10023 1399 10057 1433
+paint psubdiffcont
+box values 10023 1473 10057 1507
+paint psubdiffcont
+box values 10023 1547 10057 1581
+paint psubdiffcont
+box values 10023 1620 10057 1654
+paint psubdiffcont
+box values 10023 1694 10057 1728
+paint psubdiffcont
+box values 10023 1768 10057 1802
+paint psubdiffcont
+box values 10023 1842 10057 1876
+paint psubdiffcont
+box values 10023 1916 10057 1950
+paint psubdiffcont
+box values 10023 1989 10057 2023
+paint psubdiffcont
+box values 10023 2063 10057 2097
+paint psubdiffcont
+box values 10023 2137 10057 2171
+paint psubdiffcont
+box values 10023 2211 10057 2245
+paint psubdiffcont
+box values 10023 2285 10057 2319
+paint psubdiffcont
+box values 10023 2358 10057 2392
+paint psubdiffcont
+box values 10023 2432 10057 2466
+paint psubdiffcont
+box values 10023 2506 10057 2540
+paint psubdiffcont
+box values 10023 2580 10057 2614
+paint psubdiffcont
+box values 10023 2654 10057 2688
+paint psubdiffcont
+box values 10023 2727 10057 2761
+paint psubdiffcont
+box values 10023 2801 10057 2835
+paint psubdiffcont
+box values 10023 2875 10057 2909
+paint psubdiffcont
+box values 10023 2949 10057 2983
+paint psubdiffcont
+box values 10023 3023 10057 3057
+paint psubdiffcont
+box values 10023 3096 10057 3130
+paint psubdiffcont
+box values 10023 3170 10057 3204
+paint psubdiffcont
+box values 10023 3244 10057 3278
+paint psubdiffcont
+box values 10023 3318 10057 3352
+paint psubdiffcont
+box values 10023 3392 10057 3426
+paint psubdiffcont
+box values 10023 3465 10057 3499
+paint psubdiffcont
+box values 10023 3539 10057 3573
+paint psubdiffcont
+box values 10023 3613 10057 3647
+paint psubdiffcont
+box values -197 -77 -163 -43
 paint viali
-box values -197 3613 10057 3647
+box values -124 -77 -90 -43
 paint viali
-box values -197 -43 -163 3613
+box values -51 -77 -17 -43
 paint viali
-box values 10023 -43 10057 3613
+box values 22 -77 56 -43
+paint viali
+box values 95 -77 129 -43
+paint viali
+box values 168 -77 202 -43
+paint viali
+box values 241 -77 275 -43
+paint viali
+box values 314 -77 348 -43
+paint viali
+box values 387 -77 421 -43
+paint viali
+box values 460 -77 494 -43
+paint viali
+box values 533 -77 567 -43
+paint viali
+box values 606 -77 640 -43
+paint viali
+box values 679 -77 713 -43
+paint viali
+box values 752 -77 786 -43
+paint viali
+box values 825 -77 859 -43
+paint viali
+box values 898 -77 932 -43
+paint viali
+box values 971 -77 1005 -43
+paint viali
+box values 1044 -77 1078 -43
+paint viali
+box values 1117 -77 1151 -43
+paint viali
+box values 1190 -77 1224 -43
+paint viali
+box values 1263 -77 1297 -43
+paint viali
+box values 1336 -77 1370 -43
+paint viali
+box values 1409 -77 1443 -43
+paint viali
+box values 1482 -77 1516 -43
+paint viali
+box values 1555 -77 1589 -43
+paint viali
+box values 1628 -77 1662 -43
+paint viali
+box values 1701 -77 1735 -43
+paint viali
+box values 1774 -77 1808 -43
+paint viali
+box values 1847 -77 1881 -43
+paint viali
+box values 1920 -77 1954 -43
+paint viali
+box values 1993 -77 2027 -43
+paint viali
+box values 2066 -77 2100 -43
+paint viali
+box values 2139 -77 2173 -43
+paint viali
+box values 2212 -77 2246 -43
+paint viali
+box values 2285 -77 2319 -43
+paint viali
+box values 2358 -77 2392 -43
+paint viali
+box values 2431 -77 2465 -43
+paint viali
+box values 2504 -77 2538 -43
+paint viali
+box values 2577 -77 2611 -43
+paint viali
+box values 2650 -77 2684 -43
+paint viali
+box values 2723 -77 2757 -43
+paint viali
+box values 2796 -77 2830 -43
+paint viali
+box values 2869 -77 2903 -43
+paint viali
+box values 2942 -77 2976 -43
+paint viali
+box values 3015 -77 3049 -43
+paint viali
+box values 3088 -77 3122 -43
+paint viali
+box values 3161 -77 3195 -43
+paint viali
+box values 3234 -77 3268 -43
+paint viali
+box values 3307 -77 3341 -43
+paint viali
+box values 3380 -77 3414 -43
+paint viali
+box values 3453 -77 3487 -43
+paint viali
+box values 3526 -77 3560 -43
+paint viali
+box values 3599 -77 3633 -43
+paint viali
+box values 3672 -77 3706 -43
+paint viali
+box values 3745 -77 3779 -43
+paint viali
+box values 3818 -77 3852 -43
+paint viali
+box values 3891 -77 3925 -43
+paint viali
+box values 3964 -77 3998 -43
+paint viali
+box values 4037 -77 4071 -43
+paint viali
+box values 4110 -77 4144 -43
+paint viali
+box values 4183 -77 4217 -43
+paint viali
+box values 4256 -77 4290 -43
+paint viali
+box values 4329 -77 4363 -43
+paint viali
+box values 4402 -77 4436 -43
+paint viali
+box values 4475 -77 4509 -43
+paint viali
+box values 4548 -77 4582 -43
+paint viali
+box values 4621 -77 4655 -43
+paint viali
+box values 4694 -77 4728 -43
+paint viali
+box values 4767 -77 4801 -43
+paint viali
+box values 4840 -77 4874 -43
+paint viali
+box values 4913 -77 4947 -43
+paint viali
+box values 4986 -77 5020 -43
+paint viali
+box values 5059 -77 5093 -43
+paint viali
+box values 5132 -77 5166 -43
+paint viali
+box values 5205 -77 5239 -43
+paint viali
+box values 5278 -77 5312 -43
+paint viali
+box values 5351 -77 5385 -43
+paint viali
+box values 5424 -77 5458 -43
+paint viali
+box values 5497 -77 5531 -43
+paint viali
+box values 5570 -77 5604 -43
+paint viali
+box values 5643 -77 5677 -43
+paint viali
+box values 5716 -77 5750 -43
+paint viali
+box values 5789 -77 5823 -43
+paint viali
+box values 5862 -77 5896 -43
+paint viali
+box values 5935 -77 5969 -43
+paint viali
+box values 6008 -77 6042 -43
+paint viali
+box values 6081 -77 6115 -43
+paint viali
+box values 6154 -77 6188 -43
+paint viali
+box values 6227 -77 6261 -43
+paint viali
+box values 6300 -77 6334 -43
+paint viali
+box values 6373 -77 6407 -43
+paint viali
+box values 6446 -77 6480 -43
+paint viali
+box values 6519 -77 6553 -43
+paint viali
+box values 6592 -77 6626 -43
+paint viali
+box values 6665 -77 6699 -43
+paint viali
+box values 6738 -77 6772 -43
+paint viali
+box values 6811 -77 6845 -43
+paint viali
+box values 6884 -77 6918 -43
+paint viali
+box values 6957 -77 6991 -43
+paint viali
+box values 7030 -77 7064 -43
+paint viali
+box values 7103 -77 7137 -43
+paint viali
+box values 7176 -77 7210 -43
+paint viali
+box values 7249 -77 7283 -43
+paint viali
+box values 7322 -77 7356 -43
+paint viali
+box values 7395 -77 7429 -43
+paint viali
+box values 7468 -77 7502 -43
+paint viali
+box values 7541 -77 7575 -43
+paint viali
+box values 7614 -77 7648 -43
+paint viali
+box values 7687 -77 7721 -43
+paint viali
+box values 7760 -77 7794 -43
+paint viali
+box values 7833 -77 7867 -43
+paint viali
+box values 7906 -77 7940 -43
+paint viali
+box values 7979 -77 8013 -43
+paint viali
+box values 8052 -77 8086 -43
+paint viali
+box values 8125 -77 8159 -43
+paint viali
+box values 8198 -77 8232 -43
+paint viali
+box values 8271 -77 8305 -43
+paint viali
+box values 8344 -77 8378 -43
+paint viali
+box values 8417 -77 8451 -43
+paint viali
+box values 8490 -77 8524 -43
+paint viali
+box values 8563 -77 8597 -43
+paint viali
+box values 8636 -77 8670 -43
+paint viali
+box values 8709 -77 8743 -43
+paint viali
+box values 8782 -77 8816 -43
+paint viali
+box values 8855 -77 8889 -43
+paint viali
+box values 8928 -77 8962 -43
+paint viali
+box values 9001 -77 9035 -43
+paint viali
+box values 9074 -77 9108 -43
+paint viali
+box values 9147 -77 9181 -43
+paint viali
+box values 9220 -77 9254 -43
+paint viali
+box values 9293 -77 9327 -43
+paint viali
+box values 9366 -77 9400 -43
+paint viali
+box values 9439 -77 9473 -43
+paint viali
+box values 9512 -77 9546 -43
+paint viali
+box values 9585 -77 9619 -43
+paint viali
+box values 9658 -77 9692 -43
+paint viali
+box values 9731 -77 9765 -43
+paint viali
+box values 9804 -77 9838 -43
+paint viali
+box values 9877 -77 9911 -43
+paint viali
+box values 9950 -77 9984 -43
+paint viali
+box values 10023 -77 10057 -43
+paint viali
+box values -197 3613 -163 3647
+paint viali
+box values -124 3613 -90 3647
+paint viali
+box values -51 3613 -17 3647
+paint viali
+box values 22 3613 56 3647
+paint viali
+box values 95 3613 129 3647
+paint viali
+box values 168 3613 202 3647
+paint viali
+box values 241 3613 275 3647
+paint viali
+box values 314 3613 348 3647
+paint viali
+box values 387 3613 421 3647
+paint viali
+box values 460 3613 494 3647
+paint viali
+box values 533 3613 567 3647
+paint viali
+box values 606 3613 640 3647
+paint viali
+box values 679 3613 713 3647
+paint viali
+box values 752 3613 786 3647
+paint viali
+box values 825 3613 859 3647
+paint viali
+box values 898 3613 932 3647
+paint viali
+box values 971 3613 1005 3647
+paint viali
+box values 1044 3613 1078 3647
+paint viali
+box values 1117 3613 1151 3647
+paint viali
+box values 1190 3613 1224 3647
+paint viali
+box values 1263 3613 1297 3647
+paint viali
+box values 1336 3613 1370 3647
+paint viali
+box values 1409 3613 1443 3647
+paint viali
+box values 1482 3613 1516 3647
+paint viali
+box values 1555 3613 1589 3647
+paint viali
+box values 1628 3613 1662 3647
+paint viali
+box values 1701 3613 1735 3647
+paint viali
+box values 1774 3613 1808 3647
+paint viali
+box values 1847 3613 1881 3647
+paint viali
+box values 1920 3613 1954 3647
+paint viali
+box values 1993 3613 2027 3647
+paint viali
+box values 2066 3613 2100 3647
+paint viali
+box values 2139 3613 2173 3647
+paint viali
+box values 2212 3613 2246 3647
+paint viali
+box values 2285 3613 2319 3647
+paint viali
+box values 2358 3613 2392 3647
+paint viali
+box values 2431 3613 2465 3647
+paint viali
+box values 2504 3613 2538 3647
+paint viali
+box values 2577 3613 2611 3647
+paint viali
+box values 2650 3613 2684 3647
+paint viali
+box values 2723 3613 2757 3647
+paint viali
+box values 2796 3613 2830 3647
+paint viali
+box values 2869 3613 2903 3647
+paint viali
+box values 2942 3613 2976 3647
+paint viali
+box values 3015 3613 3049 3647
+paint viali
+box values 3088 3613 3122 3647
+paint viali
+box values 3161 3613 3195 3647
+paint viali
+box values 3234 3613 3268 3647
+paint viali
+box values 3307 3613 3341 3647
+paint viali
+box values 3380 3613 3414 3647
+paint viali
+box values 3453 3613 3487 3647
+paint viali
+box values 3526 3613 3560 3647
+paint viali
+box values 3599 3613 3633 3647
+paint viali
+box values 3672 3613 3706 3647
+paint viali
+box values 3745 3613 3779 3647
+paint viali
+box values 3818 3613 3852 3647
+paint viali
+box values 3891 3613 3925 3647
+paint viali
+box values 3964 3613 3998 3647
+paint viali
+box values 4037 3613 4071 3647
+paint viali
+box values 4110 3613 4144 3647
+paint viali
+box values 4183 3613 4217 3647
+paint viali
+box values 4256 3613 4290 3647
+paint viali
+box values 4329 3613 4363 3647
+paint viali
+box values 4402 3613 4436 3647
+paint viali
+box values 4475 3613 4509 3647
+paint viali
+box values 4548 3613 4582 3647
+paint viali
+box values 4621 3613 4655 3647
+paint viali
+box values 4694 3613 4728 3647
+paint viali
+box values 4767 3613 4801 3647
+paint viali
+box values 4840 3613 4874 3647
+paint viali
+box values 4913 3613 4947 3647
+paint viali
+box values 4986 3613 5020 3647
+paint viali
+box values 5059 3613 5093 3647
+paint viali
+box values 5132 3613 5166 3647
+paint viali
+box values 5205 3613 5239 3647
+paint viali
+box values 5278 3613 5312 3647
+paint viali
+box values 5351 3613 5385 3647
+paint viali
+box values 5424 3613 5458 3647
+paint viali
+box values 5497 3613 5531 3647
+paint viali
+box values 5570 3613 5604 3647
+paint viali
+box values 5643 3613 5677 3647
+paint viali
+box values 5716 3613 5750 3647
+paint viali
+box values 5789 3613 5823 3647
+paint viali
+box values 5862 3613 5896 3647
+paint viali
+box values 5935 3613 5969 3647
+paint viali
+box values 6008 3613 6042 3647
+paint viali
+box values 6081 3613 6115 3647
+paint viali
+box values 6154 3613 6188 3647
+paint viali
+box values 6227 3613 6261 3647
+paint viali
+box values 6300 3613 6334 3647
+paint viali
+box values 6373 3613 6407 3647
+paint viali
+box values 6446 3613 6480 3647
+paint viali
+box values 6519 3613 6553 3647
+paint viali
+box values 6592 3613 6626 3647
+paint viali
+box values 6665 3613 6699 3647
+paint viali
+box values 6738 3613 6772 3647
+paint viali
+box values 6811 3613 6845 3647
+paint viali
+box values 6884 3613 6918 3647
+paint viali
+box values 6957 3613 6991 3647
+paint viali
+box values 7030 3613 7064 3647
+paint viali
+box values 7103 3613 7137 3647
+paint viali
+box values 7176 3613 7210 3647
+paint viali
+box values 7249 3613 7283 3647
+paint viali
+box values 7322 3613 7356 3647
+paint viali
+box values 7395 3613 7429 3647
+paint viali
+box values 7468 3613 7502 3647
+paint viali
+box values 7541 3613 7575 3647
+paint viali
+box values 7614 3613 7648 3647
+paint viali
+box values 7687 3613 7721 3647
+paint viali
+box values 7760 3613 7794 3647
+paint viali
+box values 7833 3613 7867 3647
+paint viali
+box values 7906 3613 7940 3647
+paint viali
+box values 7979 3613 8013 3647
+paint viali
+box values 8052 3613 8086 3647
+paint viali
+box values 8125 3613 8159 3647
+paint viali
+box values 8198 3613 8232 3647
+paint viali
+box values 8271 3613 8305 3647
+paint viali
+box values 8344 3613 8378 3647
+paint viali
+box values 8417 3613 8451 3647
+paint viali
+box values 8490 3613 8524 3647
+paint viali
+box values 8563 3613 8597 3647
+paint viali
+box values 8636 3613 8670 3647
+paint viali
+box values 8709 3613 8743 3647
+paint viali
+box values 8782 3613 8816 3647
+paint viali
+box values 8855 3613 8889 3647
+paint viali
+box values 8928 3613 8962 3647
+paint viali
+box values 9001 3613 9035 3647
+paint viali
+box values 9074 3613 9108 3647
+paint viali
+box values 9147 3613 9181 3647
+paint viali
+box values 9220 3613 9254 3647
+paint viali
+box values 9293 3613 9327 3647
+paint viali
+box values 9366 3613 9400 3647
+paint viali
+box values 9439 3613 9473 3647
+paint viali
+box values 9512 3613 9546 3647
+paint viali
+box values 9585 3613 9619 3647
+paint viali
+box values 9658 3613 9692 3647
+paint viali
+box values 9731 3613 9765 3647
+paint viali
+box values 9804 3613 9838 3647
+paint viali
+box values 9877 3613 9911 3647
+paint viali
+box values 9950 3613 9984 3647
+paint viali
+box values 10023 3613 10057 3647
+paint viali
+box values -197 -77 -163 -43
+paint viali
+box values -197 -3 -163 31
+paint viali
+box values -197 71 -163 105
+paint viali
+box values -197 144 -163 178
+paint viali
+box values -197 218 -163 252
+paint viali
+box values -197 292 -163 326
+paint viali
+box values -197 366 -163 400
+paint viali
+box values -197 440 -163 474
+paint viali
+box values -197 513 -163 547
+paint viali
+box values -197 587 -163 621
+paint viali
+box values -197 661 -163 695
+paint viali
+box values -197 735 -163 769
+paint viali
+box values -197 809 -163 843
+paint viali
+box values -197 882 -163 916
+paint viali
+box values -197 956 -163 990
+paint viali
+box values -197 1030 -163 1064
+paint viali
+box values -197 1104 -163 1138
+paint viali
+box values -197 1178 -163 1212
+paint viali
+box values -197 1251 -163 1285
+paint viali
+box values -197 1325 -163 1359
+paint viali
+box values -197 1399 -163 1433
+paint viali
+box values -197 1473 -163 1507
+paint viali
+box values -197 1547 -163 1581
+paint viali
+box values -197 1620 -163 1654
+paint viali
+box values -197 1694 -163 1728
+paint viali
+box values -197 1768 -163 1802
+paint viali
+box values -197 1842 -163 1876
+paint viali
+box values -197 1916 -163 1950
+paint viali
+box values -197 1989 -163 2023
+paint viali
+box values -197 2063 -163 2097
+paint viali
+box values -197 2137 -163 2171
+paint viali
+box values -197 2211 -163 2245
+paint viali
+box values -197 2285 -163 2319
+paint viali
+box values -197 2358 -163 2392
+paint viali
+box values -197 2432 -163 2466
+paint viali
+box values -197 2506 -163 2540
+paint viali
+box values -197 2580 -163 2614
+paint viali
+box values -197 2654 -163 2688
+paint viali
+box values -197 2727 -163 2761
+paint viali
+box values -197 2801 -163 2835
+paint viali
+box values -197 2875 -163 2909
+paint viali
+box values -197 2949 -163 2983
+paint viali
+box values -197 3023 -163 3057
+paint viali
+box values -197 3096 -163 3130
+paint viali
+box values -197 3170 -163 3204
+paint viali
+box values -197 3244 -163 3278
+paint viali
+box values -197 3318 -163 3352
+paint viali
+box values -197 3392 -163 3426
+paint viali
+box values -197 3465 -163 3499
+paint viali
+box values -197 3539 -163 3573
+paint viali
+box values -197 3613 -163 3647
+paint viali
+box values 10023 -77 10057 -43
+paint viali
+box values 10023 -3 10057 31
+paint viali
+box values 10023 71 10057 105
+paint viali
+box values 10023 144 10057 178
+paint viali
+box values 10023 218 10057 252
+paint viali
+box values 10023 292 10057 326
+paint viali
+box values 10023 366 10057 400
+paint viali
+box values 10023 440 10057 474
+paint viali
+box values 10023 513 10057 547
+paint viali
+box values 10023 587 10057 621
+paint viali
+box values 10023 661 10057 695
+paint viali
+box values 10023 735 10057 769
+paint viali
+box values 10023 809 10057 843
+paint viali
+box values 10023 882 10057 916
+paint viali
+box values 10023 956 10057 990
+paint viali
+box values 10023 1030 10057 1064
+paint viali
+box values 10023 1104 10057 1138
+paint viali
+box values 10023 1178 10057 1212
+paint viali
+box values 10023 1251 10057 1285
+paint viali
+box values 10023 1325 10057 1359
+paint viali
+box values 10023 1399 10057 1433
+paint viali
+box values 10023 1473 10057 1507
+paint viali
+box values 10023 1547 10057 1581
+paint viali
+box values 10023 1620 10057 1654
+paint viali
+box values 10023 1694 10057 1728
+paint viali
+box values 10023 1768 10057 1802
+paint viali
+box values 10023 1842 10057 1876
+paint viali
+box values 10023 1916 10057 1950
+paint viali
+box values 10023 1989 10057 2023
+paint viali
+box values 10023 2063 10057 2097
+paint viali
+box values 10023 2137 10057 2171
+paint viali
+box values 10023 2211 10057 2245
+paint viali
+box values 10023 2285 10057 2319
+paint viali
+box values 10023 2358 10057 2392
+paint viali
+box values 10023 2432 10057 2466
+paint viali
+box values 10023 2506 10057 2540
+paint viali
+box values 10023 2580 10057 2614
+paint viali
+box values 10023 2654 10057 2688
+paint viali
+box values 10023 2727 10057 2761
+paint viali
+box values 10023 2801 10057 2835
+paint viali
+box values 10023 2875 10057 2909
+paint viali
+box values 10023 2949 10057 2983
+paint viali
+box values 10023 3023 10057 3057
+paint viali
+box values 10023 3096 10057 3130
+paint viali
+box values 10023 3170 10057 3204
+paint viali
+box values 10023 3244 10057 3278
+paint viali
+box values 10023 3318 10057 3352
+paint viali
+box values 10023 3392 10057 3426
+paint viali
+box values 10023 3465 10057 3499
+paint viali
+box values 10023 3539 10057 3573
+paint viali
+box values 10023 3613 10057 3647
 paint viali
 box values -260 637 -100 737
 paint metal2

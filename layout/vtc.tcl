@@ -106,21 +106,1125 @@ box values 55852 6745 55972 8638
 paint locali
 box values 55852 6745 55972 8638
 paint metal1
-box values 47555 6788 55929 6822
+box values 47555 6788 47589 6822
 paint nsubdiffcont
-box values 47555 8561 55929 8595
+box values 47628 6788 47662 6822
 paint nsubdiffcont
-box values 47555 6822 47589 8561
+box values 47701 6788 47735 6822
 paint nsubdiffcont
-box values 55895 6822 55929 8561
+box values 47774 6788 47808 6822
 paint nsubdiffcont
-box values 47555 6788 55929 6822
+box values 47848 6788 47882 6822
+paint nsubdiffcont
+box values 47921 6788 47955 6822
+paint nsubdiffcont
+box values 47994 6788 48028 6822
+paint nsubdiffcont
+box values 48067 6788 48101 6822
+paint nsubdiffcont
+box values 48140 6788 48174 6822
+paint nsubdiffcont
+box values 48213 6788 48247 6822
+paint nsubdiffcont
+box values 48287 6788 48321 6822
+paint nsubdiffcont
+box values 48360 6788 48394 6822
+paint nsubdiffcont
+box values 48433 6788 48467 6822
+paint nsubdiffcont
+box values 48506 6788 48540 6822
+paint nsubdiffcont
+box values 48579 6788 48613 6822
+paint nsubdiffcont
+box values 48652 6788 48686 6822
+paint nsubdiffcont
+box values 48726 6788 48760 6822
+paint nsubdiffcont
+box values 48799 6788 48833 6822
+paint nsubdiffcont
+box values 48872 6788 48906 6822
+paint nsubdiffcont
+box values 48945 6788 48979 6822
+paint nsubdiffcont
+box values 49018 6788 49052 6822
+paint nsubdiffcont
+box values 49091 6788 49125 6822
+paint nsubdiffcont
+box values 49164 6788 49198 6822
+paint nsubdiffcont
+box values 49238 6788 49272 6822
+paint nsubdiffcont
+box values 49311 6788 49345 6822
+paint nsubdiffcont
+box values 49384 6788 49418 6822
+paint nsubdiffcont
+box values 49457 6788 49491 6822
+paint nsubdiffcont
+box values 49530 6788 49564 6822
+paint nsubdiffcont
+box values 49603 6788 49637 6822
+paint nsubdiffcont
+box values 49677 6788 49711 6822
+paint nsubdiffcont
+box values 49750 6788 49784 6822
+paint nsubdiffcont
+box values 49823 6788 49857 6822
+paint nsubdiffcont
+box values 49896 6788 49930 6822
+paint nsubdiffcont
+box values 49969 6788 50003 6822
+paint nsubdiffcont
+box values 50042 6788 50076 6822
+paint nsubdiffcont
+box values 50116 6788 50150 6822
+paint nsubdiffcont
+box values 50189 6788 50223 6822
+paint nsubdiffcont
+box values 50262 6788 50296 6822
+paint nsubdiffcont
+box values 50335 6788 50369 6822
+paint nsubdiffcont
+box values 50408 6788 50442 6822
+paint nsubdiffcont
+box values 50481 6788 50515 6822
+paint nsubdiffcont
+box values 50554 6788 50588 6822
+paint nsubdiffcont
+box values 50628 6788 50662 6822
+paint nsubdiffcont
+box values 50701 6788 50735 6822
+paint nsubdiffcont
+box values 50774 6788 50808 6822
+paint nsubdiffcont
+box values 50847 6788 50881 6822
+paint nsubdiffcont
+box values 50920 6788 50954 6822
+paint nsubdiffcont
+box values 50993 6788 51027 6822
+paint nsubdiffcont
+box values 51067 6788 51101 6822
+paint nsubdiffcont
+box values 51140 6788 51174 6822
+paint nsubdiffcont
+box values 51213 6788 51247 6822
+paint nsubdiffcont
+box values 51286 6788 51320 6822
+paint nsubdiffcont
+box values 51359 6788 51393 6822
+paint nsubdiffcont
+box values 51432 6788 51466 6822
+paint nsubdiffcont
+box values 51506 6788 51540 6822
+paint nsubdiffcont
+box values 51579 6788 51613 6822
+paint nsubdiffcont
+box values 51652 6788 51686 6822
+paint nsubdiffcont
+box values 51725 6788 51759 6822
+paint nsubdiffcont
+box values 51798 6788 51832 6822
+paint nsubdiffcont
+box values 51871 6788 51905 6822
+paint nsubdiffcont
+box values 51944 6788 51978 6822
+paint nsubdiffcont
+box values 52018 6788 52052 6822
+paint nsubdiffcont
+box values 52091 6788 52125 6822
+paint nsubdiffcont
+box values 52164 6788 52198 6822
+paint nsubdiffcont
+box values 52237 6788 52271 6822
+paint nsubdiffcont
+box values 52310 6788 52344 6822
+paint nsubdiffcont
+box values 52383 6788 52417 6822
+paint nsubdiffcont
+box values 52457 6788 52491 6822
+paint nsubdiffcont
+box values 52530 6788 52564 6822
+paint nsubdiffcont
+box values 52603 6788 52637 6822
+paint nsubdiffcont
+box values 52676 6788 52710 6822
+paint nsubdiffcont
+box values 52749 6788 52783 6822
+paint nsubdiffcont
+box values 52822 6788 52856 6822
+paint nsubdiffcont
+box values 52896 6788 52930 6822
+paint nsubdiffcont
+box values 52969 6788 53003 6822
+paint nsubdiffcont
+box values 53042 6788 53076 6822
+paint nsubdiffcont
+box values 53115 6788 53149 6822
+paint nsubdiffcont
+box values 53188 6788 53222 6822
+paint nsubdiffcont
+box values 53261 6788 53295 6822
+paint nsubdiffcont
+box values 53334 6788 53368 6822
+paint nsubdiffcont
+box values 53408 6788 53442 6822
+paint nsubdiffcont
+box values 53481 6788 53515 6822
+paint nsubdiffcont
+box values 53554 6788 53588 6822
+paint nsubdiffcont
+box values 53627 6788 53661 6822
+paint nsubdiffcont
+box values 53700 6788 53734 6822
+paint nsubdiffcont
+box values 53773 6788 53807 6822
+paint nsubdiffcont
+box values 53847 6788 53881 6822
+paint nsubdiffcont
+box values 53920 6788 53954 6822
+paint nsubdiffcont
+box values 53993 6788 54027 6822
+paint nsubdiffcont
+box values 54066 6788 54100 6822
+paint nsubdiffcont
+box values 54139 6788 54173 6822
+paint nsubdiffcont
+box values 54212 6788 54246 6822
+paint nsubdiffcont
+box values 54286 6788 54320 6822
+paint nsubdiffcont
+box values 54359 6788 54393 6822
+paint nsubdiffcont
+box values 54432 6788 54466 6822
+paint nsubdiffcont
+box values 54505 6788 54539 6822
+paint nsubdiffcont
+box values 54578 6788 54612 6822
+paint nsubdiffcont
+box values 54651 6788 54685 6822
+paint nsubdiffcont
+box values 54724 6788 54758 6822
+paint nsubdiffcont
+box values 54798 6788 54832 6822
+paint nsubdiffcont
+box values 54871 6788 54905 6822
+paint nsubdiffcont
+box values 54944 6788 54978 6822
+paint nsubdiffcont
+box values 55017 6788 55051 6822
+paint nsubdiffcont
+box values 55090 6788 55124 6822
+paint nsubdiffcont
+box values 55163 6788 55197 6822
+paint nsubdiffcont
+box values 55237 6788 55271 6822
+paint nsubdiffcont
+box values 55310 6788 55344 6822
+paint nsubdiffcont
+box values 55383 6788 55417 6822
+paint nsubdiffcont
+box values 55456 6788 55490 6822
+paint nsubdiffcont
+box values 55529 6788 55563 6822
+paint nsubdiffcont
+box values 55602 6788 55636 6822
+paint nsubdiffcont
+box values 55676 6788 55710 6822
+paint nsubdiffcont
+box values 55749 6788 55783 6822
+paint nsubdiffcont
+box values 55822 6788 55856 6822
+paint nsubdiffcont
+box values 55895 6788 55929 6822
+paint nsubdiffcont
+box values 47555 8561 47589 8595
+paint nsubdiffcont
+box values 47628 8561 47662 8595
+paint nsubdiffcont
+box values 47701 8561 47735 8595
+paint nsubdiffcont
+box values 47774 8561 47808 8595
+paint nsubdiffcont
+box values 47848 8561 47882 8595
+paint nsubdiffcont
+box values 47921 8561 47955 8595
+paint nsubdiffcont
+box values 47994 8561 48028 8595
+paint nsubdiffcont
+box values 48067 8561 48101 8595
+paint nsubdiffcont
+box values 48140 8561 48174 8595
+paint nsubdiffcont
+box values 48213 8561 48247 8595
+paint nsubdiffcont
+box values 48287 8561 48321 8595
+paint nsubdiffcont
+box values 48360 8561 48394 8595
+paint nsubdiffcont
+box values 48433 8561 48467 8595
+paint nsubdiffcont
+box values 48506 8561 48540 8595
+paint nsubdiffcont
+box values 48579 8561 48613 8595
+paint nsubdiffcont
+box values 48652 8561 48686 8595
+paint nsubdiffcont
+box values 48726 8561 48760 8595
+paint nsubdiffcont
+box values 48799 8561 48833 8595
+paint nsubdiffcont
+box values 48872 8561 48906 8595
+paint nsubdiffcont
+box values 48945 8561 48979 8595
+paint nsubdiffcont
+box values 49018 8561 49052 8595
+paint nsubdiffcont
+box values 49091 8561 49125 8595
+paint nsubdiffcont
+box values 49164 8561 49198 8595
+paint nsubdiffcont
+box values 49238 8561 49272 8595
+paint nsubdiffcont
+box values 49311 8561 49345 8595
+paint nsubdiffcont
+box values 49384 8561 49418 8595
+paint nsubdiffcont
+box values 49457 8561 49491 8595
+paint nsubdiffcont
+box values 49530 8561 49564 8595
+paint nsubdiffcont
+box values 49603 8561 49637 8595
+paint nsubdiffcont
+box values 49677 8561 49711 8595
+paint nsubdiffcont
+box values 49750 8561 49784 8595
+paint nsubdiffcont
+box values 49823 8561 49857 8595
+paint nsubdiffcont
+box values 49896 8561 49930 8595
+paint nsubdiffcont
+box values 49969 8561 50003 8595
+paint nsubdiffcont
+box values 50042 8561 50076 8595
+paint nsubdiffcont
+box values 50116 8561 50150 8595
+paint nsubdiffcont
+box values 50189 8561 50223 8595
+paint nsubdiffcont
+box values 50262 8561 50296 8595
+paint nsubdiffcont
+box values 50335 8561 50369 8595
+paint nsubdiffcont
+box values 50408 8561 50442 8595
+paint nsubdiffcont
+box values 50481 8561 50515 8595
+paint nsubdiffcont
+box values 50554 8561 50588 8595
+paint nsubdiffcont
+box values 50628 8561 50662 8595
+paint nsubdiffcont
+box values 50701 8561 50735 8595
+paint nsubdiffcont
+box values 50774 8561 50808 8595
+paint nsubdiffcont
+box values 50847 8561 50881 8595
+paint nsubdiffcont
+box values 50920 8561 50954 8595
+paint nsubdiffcont
+box values 50993 8561 51027 8595
+paint nsubdiffcont
+box values 51067 8561 51101 8595
+paint nsubdiffcont
+box values 51140 8561 51174 8595
+paint nsubdiffcont
+box values 51213 8561 51247 8595
+paint nsubdiffcont
+box values 51286 8561 51320 8595
+paint nsubdiffcont
+box values 51359 8561 51393 8595
+paint nsubdiffcont
+box values 51432 8561 51466 8595
+paint nsubdiffcont
+box values 51506 8561 51540 8595
+paint nsubdiffcont
+box values 51579 8561 51613 8595
+paint nsubdiffcont
+box values 51652 8561 51686 8595
+paint nsubdiffcont
+box values 51725 8561 51759 8595
+paint nsubdiffcont
+box values 51798 8561 51832 8595
+paint nsubdiffcont
+box values 51871 8561 51905 8595
+paint nsubdiffcont
+box values 51944 8561 51978 8595
+paint nsubdiffcont
+box values 52018 8561 52052 8595
+paint nsubdiffcont
+box values 52091 8561 52125 8595
+paint nsubdiffcont
+box values 52164 8561 52198 8595
+paint nsubdiffcont
+box values 52237 8561 52271 8595
+paint nsubdiffcont
+box values 52310 8561 52344 8595
+paint nsubdiffcont
+box values 52383 8561 52417 8595
+paint nsubdiffcont
+box values 52457 8561 52491 8595
+paint nsubdiffcont
+box values 52530 8561 52564 8595
+paint nsubdiffcont
+box values 52603 8561 52637 8595
+paint nsubdiffcont
+box values 52676 8561 52710 8595
+paint nsubdiffcont
+box values 52749 8561 52783 8595
+paint nsubdiffcont
+box values 52822 8561 52856 8595
+paint nsubdiffcont
+box values 52896 8561 52930 8595
+paint nsubdiffcont
+box values 52969 8561 53003 8595
+paint nsubdiffcont
+box values 53042 8561 53076 8595
+paint nsubdiffcont
+box values 53115 8561 53149 8595
+paint nsubdiffcont
+box values 53188 8561 53222 8595
+paint nsubdiffcont
+box values 53261 8561 53295 8595
+paint nsubdiffcont
+box values 53334 8561 53368 8595
+paint nsubdiffcont
+box values 53408 8561 53442 8595
+paint nsubdiffcont
+box values 53481 8561 53515 8595
+paint nsubdiffcont
+box values 53554 8561 53588 8595
+paint nsubdiffcont
+box values 53627 8561 53661 8595
+paint nsubdiffcont
+box values 53700 8561 53734 8595
+paint nsubdiffcont
+box values 53773 8561 53807 8595
+paint nsubdiffcont
+box values 53847 8561 53881 8595
+paint nsubdiffcont
+box values 53920 8561 53954 8595
+paint nsubdiffcont
+box values 53993 8561 54027 8595
+paint nsubdiffcont
+box values 54066 8561 54100 8595
+paint nsubdiffcont
+box values 54139 8561 54173 8595
+paint nsubdiffcont
+box values 54212 8561 54246 8595
+paint nsubdiffcont
+box values 54286 8561 54320 8595
+paint nsubdiffcont
+box values 54359 8561 54393 8595
+paint nsubdiffcont
+box values 54432 8561 54466 8595
+paint nsubdiffcont
+box values 54505 8561 54539 8595
+paint nsubdiffcont
+box values 54578 8561 54612 8595
+paint nsubdiffcont
+box values 54651 8561 54685 8595
+paint nsubdiffcont
+box values 54724 8561 54758 8595
+paint nsubdiffcont
+box values 54798 8561 54832 8595
+paint nsubdiffcont
+box values 54871 8561 54905 8595
+paint nsubdiffcont
+box values 54944 8561 54978 8595
+paint nsubdiffcont
+box values 55017 8561 55051 8595
+paint nsubdiffcont
+box values 55090 8561 55124 8595
+paint nsubdiffcont
+box values 55163 8561 55197 8595
+paint nsubdiffcont
+box values 55237 8561 55271 8595
+paint nsubdiffcont
+box values 55310 8561 55344 8595
+paint nsubdiffcont
+box values 55383 8561 55417 8595
+paint nsubdiffcont
+box values 55456 8561 55490 8595
+paint nsubdiffcont
+box values 55529 8561 55563 8595
+paint nsubdiffcont
+box values 55602 8561 55636 8595
+paint nsubdiffcont
+box values 55676 8561 55710 8595
+paint nsubdiffcont
+box values 55749 8561 55783 8595
+paint nsubdiffcont
+box values 55822 8561 55856 8595
+paint nsubdiffcont
+box values 55895 8561 55929 8595
+paint nsubdiffcont
+box values 47555 6788 47589 6822
+paint nsubdiffcont
+box values 47555 6862 47589 6896
+paint nsubdiffcont
+box values 47555 6936 47589 6970
+paint nsubdiffcont
+box values 47555 7010 47589 7044
+paint nsubdiffcont
+box values 47555 7083 47589 7117
+paint nsubdiffcont
+box values 47555 7157 47589 7191
+paint nsubdiffcont
+box values 47555 7231 47589 7265
+paint nsubdiffcont
+box values 47555 7305 47589 7339
+paint nsubdiffcont
+box values 47555 7379 47589 7413
+paint nsubdiffcont
+box values 47555 7453 47589 7487
+paint nsubdiffcont
+box values 47555 7527 47589 7561
+paint nsubdiffcont
+box values 47555 7601 47589 7635
+paint nsubdiffcont
+box values 47555 7675 47589 7709
+paint nsubdiffcont
+box values 47555 7748 47589 7782
+paint nsubdiffcont
+box values 47555 7822 47589 7856
+paint nsubdiffcont
+box values 47555 7896 47589 7930
+paint nsubdiffcont
+box values 47555 7970 47589 8004
+paint nsubdiffcont
+box values 47555 8044 47589 8078
+paint nsubdiffcont
+box values 47555 8118 47589 8152
+paint nsubdiffcont
+box values 47555 8192 47589 8226
+paint nsubdiffcont
+box values 47555 8265 47589 8299
+paint nsubdiffcont
+box values 47555 8339 47589 8373
+paint nsubdiffcont
+box values 47555 8413 47589 8447
+paint nsubdiffcont
+box values 47555 8487 47589 8521
+paint nsubdiffcont
+box values 47555 8561 47589 8595
+paint nsubdiffcont
+box values 55895 6788 55929 6822
+paint nsubdiffcont
+box values 55895 6862 55929 6896
+paint nsubdiffcont
+box values 55895 6936 55929 6970
+paint nsubdiffcont
+box values 55895 7010 55929 7044
+paint nsubdiffcont
+box values 55895 7083 55929 7117
+paint nsubdiffcont
+box values 55895 7157 55929 7191
+paint nsubdiffcont
+box values 55895 7231 55929 7265
+paint nsubdiffcont
+box values 55895 7305 55929 7339
+paint nsubdiffcont
+box values 55895 7379 55929 7413
+paint nsubdiffcont
+box values 55895 7453 55929 7487
+paint nsubdiffcont
+box values 55895 7527 55929 7561
+paint nsubdiffcont
+box values 55895 7601 55929 7635
+paint nsubdiffcont
+box values 55895 7675 55929 7709
+paint nsubdiffcont
+box values 55895 7748 55929 7782
+paint nsubdiffcont
+box values 55895 7822 55929 7856
+paint nsubdiffcont
+box values 55895 7896 55929 7930
+paint nsubdiffcont
+box values 55895 7970 55929 8004
+paint nsubdiffcont
+box values 55895 8044 55929 8078
+paint nsubdiffcont
+box values 55895 8118 55929 8152
+paint nsubdiffcont
+box values 55895 8192 55929 8226
+paint nsubdiffcont
+box values 55895 8265 55929 8299
+paint nsubdiffcont
+box values 55895 8339 55929 8373
+paint nsubdiffcont
+box values 55895 8413 55929 8447
+paint nsubdiffcont
+box values 55895 8487 55929 8521
+paint nsubdiffcont
+box values 55895 8561 55929 8595
+paint nsubdiffcont
+box values 47555 6788 47589 6822
 paint viali
-box values 47555 8561 55929 8595
+box values 47628 6788 47662 6822
 paint viali
-box values 47555 6822 47589 8561
+box values 47701 6788 47735 6822
 paint viali
-box values 55895 6822 55929 8561
+box values 47774 6788 47808 6822
+paint viali
+box values 47848 6788 47882 6822
+paint viali
+box values 47921 6788 47955 6822
+paint viali
+box values 47994 6788 48028 6822
+paint viali
+box values 48067 6788 48101 6822
+paint viali
+box values 48140 6788 48174 6822
+paint viali
+box values 48213 6788 48247 6822
+paint viali
+box values 48287 6788 48321 6822
+paint viali
+box values 48360 6788 48394 6822
+paint viali
+box values 48433 6788 48467 6822
+paint viali
+box values 48506 6788 48540 6822
+paint viali
+box values 48579 6788 48613 6822
+paint viali
+box values 48652 6788 48686 6822
+paint viali
+box values 48726 6788 48760 6822
+paint viali
+box values 48799 6788 48833 6822
+paint viali
+box values 48872 6788 48906 6822
+paint viali
+box values 48945 6788 48979 6822
+paint viali
+box values 49018 6788 49052 6822
+paint viali
+box values 49091 6788 49125 6822
+paint viali
+box values 49164 6788 49198 6822
+paint viali
+box values 49238 6788 49272 6822
+paint viali
+box values 49311 6788 49345 6822
+paint viali
+box values 49384 6788 49418 6822
+paint viali
+box values 49457 6788 49491 6822
+paint viali
+box values 49530 6788 49564 6822
+paint viali
+box values 49603 6788 49637 6822
+paint viali
+box values 49677 6788 49711 6822
+paint viali
+box values 49750 6788 49784 6822
+paint viali
+box values 49823 6788 49857 6822
+paint viali
+box values 49896 6788 49930 6822
+paint viali
+box values 49969 6788 50003 6822
+paint viali
+box values 50042 6788 50076 6822
+paint viali
+box values 50116 6788 50150 6822
+paint viali
+box values 50189 6788 50223 6822
+paint viali
+box values 50262 6788 50296 6822
+paint viali
+box values 50335 6788 50369 6822
+paint viali
+box values 50408 6788 50442 6822
+paint viali
+box values 50481 6788 50515 6822
+paint viali
+box values 50554 6788 50588 6822
+paint viali
+box values 50628 6788 50662 6822
+paint viali
+box values 50701 6788 50735 6822
+paint viali
+box values 50774 6788 50808 6822
+paint viali
+box values 50847 6788 50881 6822
+paint viali
+box values 50920 6788 50954 6822
+paint viali
+box values 50993 6788 51027 6822
+paint viali
+box values 51067 6788 51101 6822
+paint viali
+box values 51140 6788 51174 6822
+paint viali
+box values 51213 6788 51247 6822
+paint viali
+box values 51286 6788 51320 6822
+paint viali
+box values 51359 6788 51393 6822
+paint viali
+box values 51432 6788 51466 6822
+paint viali
+box values 51506 6788 51540 6822
+paint viali
+box values 51579 6788 51613 6822
+paint viali
+box values 51652 6788 51686 6822
+paint viali
+box values 51725 6788 51759 6822
+paint viali
+box values 51798 6788 51832 6822
+paint viali
+box values 51871 6788 51905 6822
+paint viali
+box values 51944 6788 51978 6822
+paint viali
+box values 52018 6788 52052 6822
+paint viali
+box values 52091 6788 52125 6822
+paint viali
+box values 52164 6788 52198 6822
+paint viali
+box values 52237 6788 52271 6822
+paint viali
+box values 52310 6788 52344 6822
+paint viali
+box values 52383 6788 52417 6822
+paint viali
+box values 52457 6788 52491 6822
+paint viali
+box values 52530 6788 52564 6822
+paint viali
+box values 52603 6788 52637 6822
+paint viali
+box values 52676 6788 52710 6822
+paint viali
+box values 52749 6788 52783 6822
+paint viali
+box values 52822 6788 52856 6822
+paint viali
+box values 52896 6788 52930 6822
+paint viali
+box values 52969 6788 53003 6822
+paint viali
+box values 53042 6788 53076 6822
+paint viali
+box values 53115 6788 53149 6822
+paint viali
+box values 53188 6788 53222 6822
+paint viali
+box values 53261 6788 53295 6822
+paint viali
+box values 53334 6788 53368 6822
+paint viali
+box values 53408 6788 53442 6822
+paint viali
+box values 53481 6788 53515 6822
+paint viali
+box values 53554 6788 53588 6822
+paint viali
+box values 53627 6788 53661 6822
+paint viali
+box values 53700 6788 53734 6822
+paint viali
+box values 53773 6788 53807 6822
+paint viali
+box values 53847 6788 53881 6822
+paint viali
+box values 53920 6788 53954 6822
+paint viali
+box values 53993 6788 54027 6822
+paint viali
+box values 54066 6788 54100 6822
+paint viali
+box values 54139 6788 54173 6822
+paint viali
+box values 54212 6788 54246 6822
+paint viali
+box values 54286 6788 54320 6822
+paint viali
+box values 54359 6788 54393 6822
+paint viali
+box values 54432 6788 54466 6822
+paint viali
+box values 54505 6788 54539 6822
+paint viali
+box values 54578 6788 54612 6822
+paint viali
+box values 54651 6788 54685 6822
+paint viali
+box values 54724 6788 54758 6822
+paint viali
+box values 54798 6788 54832 6822
+paint viali
+box values 54871 6788 54905 6822
+paint viali
+box values 54944 6788 54978 6822
+paint viali
+box values 55017 6788 55051 6822
+paint viali
+box values 55090 6788 55124 6822
+paint viali
+box values 55163 6788 55197 6822
+paint viali
+box values 55237 6788 55271 6822
+paint viali
+box values 55310 6788 55344 6822
+paint viali
+box values 55383 6788 55417 6822
+paint viali
+box values 55456 6788 55490 6822
+paint viali
+box values 55529 6788 55563 6822
+paint viali
+box values 55602 6788 55636 6822
+paint viali
+box values 55676 6788 55710 6822
+paint viali
+box values 55749 6788 55783 6822
+paint viali
+box values 55822 6788 55856 6822
+paint viali
+box values 55895 6788 55929 6822
+paint viali
+box values 47555 8561 47589 8595
+paint viali
+box values 47628 8561 47662 8595
+paint viali
+box values 47701 8561 47735 8595
+paint viali
+box values 47774 8561 47808 8595
+paint viali
+box values 47848 8561 47882 8595
+paint viali
+box values 47921 8561 47955 8595
+paint viali
+box values 47994 8561 48028 8595
+paint viali
+box values 48067 8561 48101 8595
+paint viali
+box values 48140 8561 48174 8595
+paint viali
+box values 48213 8561 48247 8595
+paint viali
+box values 48287 8561 48321 8595
+paint viali
+box values 48360 8561 48394 8595
+paint viali
+box values 48433 8561 48467 8595
+paint viali
+box values 48506 8561 48540 8595
+paint viali
+box values 48579 8561 48613 8595
+paint viali
+box values 48652 8561 48686 8595
+paint viali
+box values 48726 8561 48760 8595
+paint viali
+box values 48799 8561 48833 8595
+paint viali
+box values 48872 8561 48906 8595
+paint viali
+box values 48945 8561 48979 8595
+paint viali
+box values 49018 8561 49052 8595
+paint viali
+box values 49091 8561 49125 8595
+paint viali
+box values 49164 8561 49198 8595
+paint viali
+box values 49238 8561 49272 8595
+paint viali
+box values 49311 8561 49345 8595
+paint viali
+box values 49384 8561 49418 8595
+paint viali
+box values 49457 8561 49491 8595
+paint viali
+box values 49530 8561 49564 8595
+paint viali
+box values 49603 8561 49637 8595
+paint viali
+box values 49677 8561 49711 8595
+paint viali
+box values 49750 8561 49784 8595
+paint viali
+box values 49823 8561 49857 8595
+paint viali
+box values 49896 8561 49930 8595
+paint viali
+box values 49969 8561 50003 8595
+paint viali
+box values 50042 8561 50076 8595
+paint viali
+box values 50116 8561 50150 8595
+paint viali
+box values 50189 8561 50223 8595
+paint viali
+box values 50262 8561 50296 8595
+paint viali
+box values 50335 8561 50369 8595
+paint viali
+box values 50408 8561 50442 8595
+paint viali
+box values 50481 8561 50515 8595
+paint viali
+box values 50554 8561 50588 8595
+paint viali
+box values 50628 8561 50662 8595
+paint viali
+box values 50701 8561 50735 8595
+paint viali
+box values 50774 8561 50808 8595
+paint viali
+box values 50847 8561 50881 8595
+paint viali
+box values 50920 8561 50954 8595
+paint viali
+box values 50993 8561 51027 8595
+paint viali
+box values 51067 8561 51101 8595
+paint viali
+box values 51140 8561 51174 8595
+paint viali
+box values 51213 8561 51247 8595
+paint viali
+box values 51286 8561 51320 8595
+paint viali
+box values 51359 8561 51393 8595
+paint viali
+box values 51432 8561 51466 8595
+paint viali
+box values 51506 8561 51540 8595
+paint viali
+box values 51579 8561 51613 8595
+paint viali
+box values 51652 8561 51686 8595
+paint viali
+box values 51725 8561 51759 8595
+paint viali
+box values 51798 8561 51832 8595
+paint viali
+box values 51871 8561 51905 8595
+paint viali
+box values 51944 8561 51978 8595
+paint viali
+box values 52018 8561 52052 8595
+paint viali
+box values 52091 8561 52125 8595
+paint viali
+box values 52164 8561 52198 8595
+paint viali
+box values 52237 8561 52271 8595
+paint viali
+box values 52310 8561 52344 8595
+paint viali
+box values 52383 8561 52417 8595
+paint viali
+box values 52457 8561 52491 8595
+paint viali
+box values 52530 8561 52564 8595
+paint viali
+box values 52603 8561 52637 8595
+paint viali
+box values 52676 8561 52710 8595
+paint viali
+box values 52749 8561 52783 8595
+paint viali
+box values 52822 8561 52856 8595
+paint viali
+box values 52896 8561 52930 8595
+paint viali
+box values 52969 8561 53003 8595
+paint viali
+box values 53042 8561 53076 8595
+paint viali
+box values 53115 8561 53149 8595
+paint viali
+box values 53188 8561 53222 8595
+paint viali
+box values 53261 8561 53295 8595
+paint viali
+box values 53334 8561 53368 8595
+paint viali
+box values 53408 8561 53442 8595
+paint viali
+box values 53481 8561 53515 8595
+paint viali
+box values 53554 8561 53588 8595
+paint viali
+box values 53627 8561 53661 8595
+paint viali
+box values 53700 8561 53734 8595
+paint viali
+box values 53773 8561 53807 8595
+paint viali
+box values 53847 8561 53881 8595
+paint viali
+box values 53920 8561 53954 8595
+paint viali
+box values 53993 8561 54027 8595
+paint viali
+box values 54066 8561 54100 8595
+paint viali
+box values 54139 8561 54173 8595
+paint viali
+box values 54212 8561 54246 8595
+paint viali
+box values 54286 8561 54320 8595
+paint viali
+box values 54359 8561 54393 8595
+paint viali
+box values 54432 8561 54466 8595
+paint viali
+box values 54505 8561 54539 8595
+paint viali
+box values 54578 8561 54612 8595
+paint viali
+box values 54651 8561 54685 8595
+paint viali
+box values 54724 8561 54758 8595
+paint viali
+box values 54798 8561 54832 8595
+paint viali
+box values 54871 8561 54905 8595
+paint viali
+box values 54944 8561 54978 8595
+paint viali
+box values 55017 8561 55051 8595
+paint viali
+box values 55090 8561 55124 8595
+paint viali
+box values 55163 8561 55197 8595
+paint viali
+box values 55237 8561 55271 8595
+paint viali
+box values 55310 8561 55344 8595
+paint viali
+box values 55383 8561 55417 8595
+paint viali
+box values 55456 8561 55490 8595
+paint viali
+box values 55529 8561 55563 8595
+paint viali
+box values 55602 8561 55636 8595
+paint viali
+box values 55676 8561 55710 8595
+paint viali
+box values 55749 8561 55783 8595
+paint viali
+box values 55822 8561 55856 8595
+paint viali
+box values 55895 8561 55929 8595
+paint viali
+box values 47555 6788 47589 6822
+paint viali
+box values 47555 6862 47589 6896
+paint viali
+box values 47555 6936 47589 6970
+paint viali
+box values 47555 7010 47589 7044
+paint viali
+box values 47555 7083 47589 7117
+paint viali
+box values 47555 7157 47589 7191
+paint viali
+box values 47555 7231 47589 7265
+paint viali
+box values 47555 7305 47589 7339
+paint viali
+box values 47555 7379 47589 7413
+paint viali
+box values 47555 7453 47589 7487
+paint viali
+box values 47555 7527 47589 7561
+paint viali
+box values 47555 7601 47589 7635
+paint viali
+box values 47555 7675 47589 7709
+paint viali
+box values 47555 7748 47589 7782
+paint viali
+box values 47555 7822 47589 7856
+paint viali
+box values 47555 7896 47589 7930
+paint viali
+box values 47555 7970 47589 8004
+paint viali
+box values 47555 8044 47589 8078
+paint viali
+box values 47555 8118 47589 8152
+paint viali
+box values 47555 8192 47589 8226
+paint viali
+box values 47555 8265 47589 8299
+paint viali
+box values 47555 8339 47589 8373
+paint viali
+box values 47555 8413 47589 8447
+paint viali
+box values 47555 8487 47589 8521
+paint viali
+box values 47555 8561 47589 8595
+paint viali
+box values 55895 6788 55929 6822
+paint viali
+box values 55895 6862 55929 6896
+paint viali
+box values 55895 6936 55929 6970
+paint viali
+box values 55895 7010 55929 7044
+paint viali
+box values 55895 7083 55929 7117
+paint viali
+box values 55895 7157 55929 7191
+paint viali
+box values 55895 7231 55929 7265
+paint viali
+box values 55895 7305 55929 7339
+paint viali
+box values 55895 7379 55929 7413
+paint viali
+box values 55895 7453 55929 7487
+paint viali
+box values 55895 7527 55929 7561
+paint viali
+box values 55895 7601 55929 7635
+paint viali
+box values 55895 7675 55929 7709
+paint viali
+box values 55895 7748 55929 7782
+paint viali
+box values 55895 7822 55929 7856
+paint viali
+box values 55895 7896 55929 7930
+paint viali
+box values 55895 7970 55929 8004
+paint viali
+box values 55895 8044 55929 8078
+paint viali
+box values 55895 8118 55929 8152
+paint viali
+box values 55895 8192 55929 8226
+paint viali
+box values 55895 8265 55929 8299
+paint viali
+box values 55895 8339 55929 8373
+paint viali
+box values 55895 8413 55929 8447
+paint viali
+box values 55895 8487 55929 8521
+paint viali
+box values 55895 8561 55929 8595
 paint viali
 box values 47432 6665 56052 8718
 paint nwell
@@ -774,21 +1878,7789 @@ box values 56612 -120 56732 14092
 paint locali
 box values 56612 -120 56732 14092
 paint metal1
-box values -197 -77 56689 -43
+box values -197 -77 -163 -43
 paint psubdiffcont
-box values -197 14015 56689 14049
+box values -124 -77 -90 -43
 paint psubdiffcont
-box values -197 -43 -163 14015
+box values -51 -77 -17 -43
 paint psubdiffcont
-box values 56655 -43 56689 14015
+box values 22 -77 56 -43
 paint psubdiffcont
-box values -197 -77 56689 -43
+box values 95 -77 129 -43
+paint psubdiffcont
+box values 168 -77 202 -43
+paint psubdiffcont
+box values 241 -77 275 -43
+paint psubdiffcont
+box values 315 -77 349 -43
+paint psubdiffcont
+box values 388 -77 422 -43
+paint psubdiffcont
+box values 461 -77 495 -43
+paint psubdiffcont
+box values 534 -77 568 -43
+paint psubdiffcont
+box values 607 -77 641 -43
+paint psubdiffcont
+box values 680 -77 714 -43
+paint psubdiffcont
+box values 753 -77 787 -43
+paint psubdiffcont
+box values 826 -77 860 -43
+paint psubdiffcont
+box values 899 -77 933 -43
+paint psubdiffcont
+box values 972 -77 1006 -43
+paint psubdiffcont
+box values 1045 -77 1079 -43
+paint psubdiffcont
+box values 1118 -77 1152 -43
+paint psubdiffcont
+box values 1191 -77 1225 -43
+paint psubdiffcont
+box values 1264 -77 1298 -43
+paint psubdiffcont
+box values 1338 -77 1372 -43
+paint psubdiffcont
+box values 1411 -77 1445 -43
+paint psubdiffcont
+box values 1484 -77 1518 -43
+paint psubdiffcont
+box values 1557 -77 1591 -43
+paint psubdiffcont
+box values 1630 -77 1664 -43
+paint psubdiffcont
+box values 1703 -77 1737 -43
+paint psubdiffcont
+box values 1776 -77 1810 -43
+paint psubdiffcont
+box values 1849 -77 1883 -43
+paint psubdiffcont
+box values 1922 -77 1956 -43
+paint psubdiffcont
+box values 1995 -77 2029 -43
+paint psubdiffcont
+box values 2068 -77 2102 -43
+paint psubdiffcont
+box values 2141 -77 2175 -43
+paint psubdiffcont
+box values 2214 -77 2248 -43
+paint psubdiffcont
+box values 2288 -77 2322 -43
+paint psubdiffcont
+box values 2361 -77 2395 -43
+paint psubdiffcont
+box values 2434 -77 2468 -43
+paint psubdiffcont
+box values 2507 -77 2541 -43
+paint psubdiffcont
+box values 2580 -77 2614 -43
+paint psubdiffcont
+box values 2653 -77 2687 -43
+paint psubdiffcont
+box values 2726 -77 2760 -43
+paint psubdiffcont
+box values 2799 -77 2833 -43
+paint psubdiffcont
+box values 2872 -77 2906 -43
+paint psubdiffcont
+box values 2945 -77 2979 -43
+paint psubdiffcont
+box values 3018 -77 3052 -43
+paint psubdiffcont
+box values 3091 -77 3125 -43
+paint psubdiffcont
+box values 3164 -77 3198 -43
+paint psubdiffcont
+box values 3238 -77 3272 -43
+paint psubdiffcont
+box values 3311 -77 3345 -43
+paint psubdiffcont
+box values 3384 -77 3418 -43
+paint psubdiffcont
+box values 3457 -77 3491 -43
+paint psubdiffcont
+box values 3530 -77 3564 -43
+paint psubdiffcont
+box values 3603 -77 3637 -43
+paint psubdiffcont
+box values 3676 -77 3710 -43
+paint psubdiffcont
+box values 3749 -77 3783 -43
+paint psubdiffcont
+box values 3822 -77 3856 -43
+paint psubdiffcont
+box values 3895 -77 3929 -43
+paint psubdiffcont
+box values 3968 -77 4002 -43
+paint psubdiffcont
+box values 4041 -77 4075 -43
+paint psubdiffcont
+box values 4114 -77 4148 -43
+paint psubdiffcont
+box values 4187 -77 4221 -43
+paint psubdiffcont
+box values 4261 -77 4295 -43
+paint psubdiffcont
+box values 4334 -77 4368 -43
+paint psubdiffcont
+box values 4407 -77 4441 -43
+paint psubdiffcont
+box values 4480 -77 4514 -43
+paint psubdiffcont
+box values 4553 -77 4587 -43
+paint psubdiffcont
+box values 4626 -77 4660 -43
+paint psubdiffcont
+box values 4699 -77 4733 -43
+paint psubdiffcont
+box values 4772 -77 4806 -43
+paint psubdiffcont
+box values 4845 -77 4879 -43
+paint psubdiffcont
+box values 4918 -77 4952 -43
+paint psubdiffcont
+box values 4991 -77 5025 -43
+paint psubdiffcont
+box values 5064 -77 5098 -43
+paint psubdiffcont
+box values 5137 -77 5171 -43
+paint psubdiffcont
+box values 5211 -77 5245 -43
+paint psubdiffcont
+box values 5284 -77 5318 -43
+paint psubdiffcont
+box values 5357 -77 5391 -43
+paint psubdiffcont
+box values 5430 -77 5464 -43
+paint psubdiffcont
+box values 5503 -77 5537 -43
+paint psubdiffcont
+box values 5576 -77 5610 -43
+paint psubdiffcont
+box values 5649 -77 5683 -43
+paint psubdiffcont
+box values 5722 -77 5756 -43
+paint psubdiffcont
+box values 5795 -77 5829 -43
+paint psubdiffcont
+box values 5868 -77 5902 -43
+paint psubdiffcont
+box values 5941 -77 5975 -43
+paint psubdiffcont
+box values 6014 -77 6048 -43
+paint psubdiffcont
+box values 6087 -77 6121 -43
+paint psubdiffcont
+box values 6160 -77 6194 -43
+paint psubdiffcont
+box values 6234 -77 6268 -43
+paint psubdiffcont
+box values 6307 -77 6341 -43
+paint psubdiffcont
+box values 6380 -77 6414 -43
+paint psubdiffcont
+box values 6453 -77 6487 -43
+paint psubdiffcont
+box values 6526 -77 6560 -43
+paint psubdiffcont
+box values 6599 -77 6633 -43
+paint psubdiffcont
+box values 6672 -77 6706 -43
+paint psubdiffcont
+box values 6745 -77 6779 -43
+paint psubdiffcont
+box values 6818 -77 6852 -43
+paint psubdiffcont
+box values 6891 -77 6925 -43
+paint psubdiffcont
+box values 6964 -77 6998 -43
+paint psubdiffcont
+box values 7037 -77 7071 -43
+paint psubdiffcont
+box values 7110 -77 7144 -43
+paint psubdiffcont
+box values 7184 -77 7218 -43
+paint psubdiffcont
+box values 7257 -77 7291 -43
+paint psubdiffcont
+box values 7330 -77 7364 -43
+paint psubdiffcont
+box values 7403 -77 7437 -43
+paint psubdiffcont
+box values 7476 -77 7510 -43
+paint psubdiffcont
+box values 7549 -77 7583 -43
+paint psubdiffcont
+box values 7622 -77 7656 -43
+paint psubdiffcont
+box values 7695 -77 7729 -43
+paint psubdiffcont
+box values 7768 -77 7802 -43
+paint psubdiffcont
+box values 7841 -77 7875 -43
+paint psubdiffcont
+box values 7914 -77 7948 -43
+paint psubdiffcont
+box values 7987 -77 8021 -43
+paint psubdiffcont
+box values 8060 -77 8094 -43
+paint psubdiffcont
+box values 8133 -77 8167 -43
+paint psubdiffcont
+box values 8207 -77 8241 -43
+paint psubdiffcont
+box values 8280 -77 8314 -43
+paint psubdiffcont
+box values 8353 -77 8387 -43
+paint psubdiffcont
+box values 8426 -77 8460 -43
+paint psubdiffcont
+box values 8499 -77 8533 -43
+paint psubdiffcont
+box values 8572 -77 8606 -43
+paint psubdiffcont
+box values 8645 -77 8679 -43
+paint psubdiffcont
+box values 8718 -77 8752 -43
+paint psubdiffcont
+box values 8791 -77 8825 -43
+paint psubdiffcont
+box values 8864 -77 8898 -43
+paint psubdiffcont
+box values 8937 -77 8971 -43
+paint psubdiffcont
+box values 9010 -77 9044 -43
+paint psubdiffcont
+box values 9083 -77 9117 -43
+paint psubdiffcont
+box values 9157 -77 9191 -43
+paint psubdiffcont
+box values 9230 -77 9264 -43
+paint psubdiffcont
+box values 9303 -77 9337 -43
+paint psubdiffcont
+box values 9376 -77 9410 -43
+paint psubdiffcont
+box values 9449 -77 9483 -43
+paint psubdiffcont
+box values 9522 -77 9556 -43
+paint psubdiffcont
+box values 9595 -77 9629 -43
+paint psubdiffcont
+box values 9668 -77 9702 -43
+paint psubdiffcont
+box values 9741 -77 9775 -43
+paint psubdiffcont
+box values 9814 -77 9848 -43
+paint psubdiffcont
+box values 9887 -77 9921 -43
+paint psubdiffcont
+box values 9960 -77 9994 -43
+paint psubdiffcont
+box values 10033 -77 10067 -43
+paint psubdiffcont
+box values 10107 -77 10141 -43
+paint psubdiffcont
+box values 10180 -77 10214 -43
+paint psubdiffcont
+box values 10253 -77 10287 -43
+paint psubdiffcont
+box values 10326 -77 10360 -43
+paint psubdiffcont
+box values 10399 -77 10433 -43
+paint psubdiffcont
+box values 10472 -77 10506 -43
+paint psubdiffcont
+box values 10545 -77 10579 -43
+paint psubdiffcont
+box values 10618 -77 10652 -43
+paint psubdiffcont
+box values 10691 -77 10725 -43
+paint psubdiffcont
+box values 10764 -77 10798 -43
+paint psubdiffcont
+box values 10837 -77 10871 -43
+paint psubdiffcont
+box values 10910 -77 10944 -43
+paint psubdiffcont
+box values 10983 -77 11017 -43
+paint psubdiffcont
+box values 11056 -77 11090 -43
+paint psubdiffcont
+box values 11130 -77 11164 -43
+paint psubdiffcont
+box values 11203 -77 11237 -43
+paint psubdiffcont
+box values 11276 -77 11310 -43
+paint psubdiffcont
+box values 11349 -77 11383 -43
+paint psubdiffcont
+box values 11422 -77 11456 -43
+paint psubdiffcont
+box values 11495 -77 11529 -43
+paint psubdiffcont
+box values 11568 -77 11602 -43
+paint psubdiffcont
+box values 11641 -77 11675 -43
+paint psubdiffcont
+box values 11714 -77 11748 -43
+paint psubdiffcont
+box values 11787 -77 11821 -43
+paint psubdiffcont
+box values 11860 -77 11894 -43
+paint psubdiffcont
+box values 11933 -77 11967 -43
+paint psubdiffcont
+box values 12006 -77 12040 -43
+paint psubdiffcont
+box values 12080 -77 12114 -43
+paint psubdiffcont
+box values 12153 -77 12187 -43
+paint psubdiffcont
+box values 12226 -77 12260 -43
+paint psubdiffcont
+box values 12299 -77 12333 -43
+paint psubdiffcont
+box values 12372 -77 12406 -43
+paint psubdiffcont
+box values 12445 -77 12479 -43
+paint psubdiffcont
+box values 12518 -77 12552 -43
+paint psubdiffcont
+box values 12591 -77 12625 -43
+paint psubdiffcont
+box values 12664 -77 12698 -43
+paint psubdiffcont
+box values 12737 -77 12771 -43
+paint psubdiffcont
+box values 12810 -77 12844 -43
+paint psubdiffcont
+box values 12883 -77 12917 -43
+paint psubdiffcont
+box values 12956 -77 12990 -43
+paint psubdiffcont
+box values 13029 -77 13063 -43
+paint psubdiffcont
+box values 13103 -77 13137 -43
+paint psubdiffcont
+box values 13176 -77 13210 -43
+paint psubdiffcont
+box values 13249 -77 13283 -43
+paint psubdiffcont
+box values 13322 -77 13356 -43
+paint psubdiffcont
+box values 13395 -77 13429 -43
+paint psubdiffcont
+box values 13468 -77 13502 -43
+paint psubdiffcont
+box values 13541 -77 13575 -43
+paint psubdiffcont
+box values 13614 -77 13648 -43
+paint psubdiffcont
+box values 13687 -77 13721 -43
+paint psubdiffcont
+box values 13760 -77 13794 -43
+paint psubdiffcont
+box values 13833 -77 13867 -43
+paint psubdiffcont
+box values 13906 -77 13940 -43
+paint psubdiffcont
+box values 13979 -77 14013 -43
+paint psubdiffcont
+box values 14053 -77 14087 -43
+paint psubdiffcont
+box values 14126 -77 14160 -43
+paint psubdiffcont
+box values 14199 -77 14233 -43
+paint psubdiffcont
+box values 14272 -77 14306 -43
+paint psubdiffcont
+box values 14345 -77 14379 -43
+paint psubdiffcont
+box values 14418 -77 14452 -43
+paint psubdiffcont
+box values 14491 -77 14525 -43
+paint psubdiffcont
+box values 14564 -77 14598 -43
+paint psubdiffcont
+box values 14637 -77 14671 -43
+paint psubdiffcont
+box values 14710 -77 14744 -43
+paint psubdiffcont
+box values 14783 -77 14817 -43
+paint psubdiffcont
+box values 14856 -77 14890 -43
+paint psubdiffcont
+box values 14929 -77 14963 -43
+paint psubdiffcont
+box values 15003 -77 15037 -43
+paint psubdiffcont
+box values 15076 -77 15110 -43
+paint psubdiffcont
+box values 15149 -77 15183 -43
+paint psubdiffcont
+box values 15222 -77 15256 -43
+paint psubdiffcont
+box values 15295 -77 15329 -43
+paint psubdiffcont
+box values 15368 -77 15402 -43
+paint psubdiffcont
+box values 15441 -77 15475 -43
+paint psubdiffcont
+box values 15514 -77 15548 -43
+paint psubdiffcont
+box values 15587 -77 15621 -43
+paint psubdiffcont
+box values 15660 -77 15694 -43
+paint psubdiffcont
+box values 15733 -77 15767 -43
+paint psubdiffcont
+box values 15806 -77 15840 -43
+paint psubdiffcont
+box values 15879 -77 15913 -43
+paint psubdiffcont
+box values 15952 -77 15986 -43
+paint psubdiffcont
+box values 16026 -77 16060 -43
+paint psubdiffcont
+box values 16099 -77 16133 -43
+paint psubdiffcont
+box values 16172 -77 16206 -43
+paint psubdiffcont
+box values 16245 -77 16279 -43
+paint psubdiffcont
+box values 16318 -77 16352 -43
+paint psubdiffcont
+box values 16391 -77 16425 -43
+paint psubdiffcont
+box values 16464 -77 16498 -43
+paint psubdiffcont
+box values 16537 -77 16571 -43
+paint psubdiffcont
+box values 16610 -77 16644 -43
+paint psubdiffcont
+box values 16683 -77 16717 -43
+paint psubdiffcont
+box values 16756 -77 16790 -43
+paint psubdiffcont
+box values 16829 -77 16863 -43
+paint psubdiffcont
+box values 16902 -77 16936 -43
+paint psubdiffcont
+box values 16976 -77 17010 -43
+paint psubdiffcont
+box values 17049 -77 17083 -43
+paint psubdiffcont
+box values 17122 -77 17156 -43
+paint psubdiffcont
+box values 17195 -77 17229 -43
+paint psubdiffcont
+box values 17268 -77 17302 -43
+paint psubdiffcont
+box values 17341 -77 17375 -43
+paint psubdiffcont
+box values 17414 -77 17448 -43
+paint psubdiffcont
+box values 17487 -77 17521 -43
+paint psubdiffcont
+box values 17560 -77 17594 -43
+paint psubdiffcont
+box values 17633 -77 17667 -43
+paint psubdiffcont
+box values 17706 -77 17740 -43
+paint psubdiffcont
+box values 17779 -77 17813 -43
+paint psubdiffcont
+box values 17852 -77 17886 -43
+paint psubdiffcont
+box values 17925 -77 17959 -43
+paint psubdiffcont
+box values 17999 -77 18033 -43
+paint psubdiffcont
+box values 18072 -77 18106 -43
+paint psubdiffcont
+box values 18145 -77 18179 -43
+paint psubdiffcont
+box values 18218 -77 18252 -43
+paint psubdiffcont
+box values 18291 -77 18325 -43
+paint psubdiffcont
+box values 18364 -77 18398 -43
+paint psubdiffcont
+box values 18437 -77 18471 -43
+paint psubdiffcont
+box values 18510 -77 18544 -43
+paint psubdiffcont
+box values 18583 -77 18617 -43
+paint psubdiffcont
+box values 18656 -77 18690 -43
+paint psubdiffcont
+box values 18729 -77 18763 -43
+paint psubdiffcont
+box values 18802 -77 18836 -43
+paint psubdiffcont
+box values 18875 -77 18909 -43
+paint psubdiffcont
+box values 18949 -77 18983 -43
+paint psubdiffcont
+box values 19022 -77 19056 -43
+paint psubdiffcont
+box values 19095 -77 19129 -43
+paint psubdiffcont
+box values 19168 -77 19202 -43
+paint psubdiffcont
+box values 19241 -77 19275 -43
+paint psubdiffcont
+box values 19314 -77 19348 -43
+paint psubdiffcont
+box values 19387 -77 19421 -43
+paint psubdiffcont
+box values 19460 -77 19494 -43
+paint psubdiffcont
+box values 19533 -77 19567 -43
+paint psubdiffcont
+box values 19606 -77 19640 -43
+paint psubdiffcont
+box values 19679 -77 19713 -43
+paint psubdiffcont
+box values 19752 -77 19786 -43
+paint psubdiffcont
+box values 19825 -77 19859 -43
+paint psubdiffcont
+box values 19899 -77 19933 -43
+paint psubdiffcont
+box values 19972 -77 20006 -43
+paint psubdiffcont
+box values 20045 -77 20079 -43
+paint psubdiffcont
+box values 20118 -77 20152 -43
+paint psubdiffcont
+box values 20191 -77 20225 -43
+paint psubdiffcont
+box values 20264 -77 20298 -43
+paint psubdiffcont
+box values 20337 -77 20371 -43
+paint psubdiffcont
+box values 20410 -77 20444 -43
+paint psubdiffcont
+box values 20483 -77 20517 -43
+paint psubdiffcont
+box values 20556 -77 20590 -43
+paint psubdiffcont
+box values 20629 -77 20663 -43
+paint psubdiffcont
+box values 20702 -77 20736 -43
+paint psubdiffcont
+box values 20775 -77 20809 -43
+paint psubdiffcont
+box values 20848 -77 20882 -43
+paint psubdiffcont
+box values 20922 -77 20956 -43
+paint psubdiffcont
+box values 20995 -77 21029 -43
+paint psubdiffcont
+box values 21068 -77 21102 -43
+paint psubdiffcont
+box values 21141 -77 21175 -43
+paint psubdiffcont
+box values 21214 -77 21248 -43
+paint psubdiffcont
+box values 21287 -77 21321 -43
+paint psubdiffcont
+box values 21360 -77 21394 -43
+paint psubdiffcont
+box values 21433 -77 21467 -43
+paint psubdiffcont
+box values 21506 -77 21540 -43
+paint psubdiffcont
+box values 21579 -77 21613 -43
+paint psubdiffcont
+box values 21652 -77 21686 -43
+paint psubdiffcont
+box values 21725 -77 21759 -43
+paint psubdiffcont
+box values 21798 -77 21832 -43
+paint psubdiffcont
+box values 21872 -77 21906 -43
+paint psubdiffcont
+box values 21945 -77 21979 -43
+paint psubdiffcont
+box values 22018 -77 22052 -43
+paint psubdiffcont
+box values 22091 -77 22125 -43
+paint psubdiffcont
+box values 22164 -77 22198 -43
+paint psubdiffcont
+box values 22237 -77 22271 -43
+paint psubdiffcont
+box values 22310 -77 22344 -43
+paint psubdiffcont
+box values 22383 -77 22417 -43
+paint psubdiffcont
+box values 22456 -77 22490 -43
+paint psubdiffcont
+box values 22529 -77 22563 -43
+paint psubdiffcont
+box values 22602 -77 22636 -43
+paint psubdiffcont
+box values 22675 -77 22709 -43
+paint psubdiffcont
+box values 22748 -77 22782 -43
+paint psubdiffcont
+box values 22821 -77 22855 -43
+paint psubdiffcont
+box values 22895 -77 22929 -43
+paint psubdiffcont
+box values 22968 -77 23002 -43
+paint psubdiffcont
+box values 23041 -77 23075 -43
+paint psubdiffcont
+box values 23114 -77 23148 -43
+paint psubdiffcont
+box values 23187 -77 23221 -43
+paint psubdiffcont
+box values 23260 -77 23294 -43
+paint psubdiffcont
+box values 23333 -77 23367 -43
+paint psubdiffcont
+box values 23406 -77 23440 -43
+paint psubdiffcont
+box values 23479 -77 23513 -43
+paint psubdiffcont
+box values 23552 -77 23586 -43
+paint psubdiffcont
+box values 23625 -77 23659 -43
+paint psubdiffcont
+box values 23698 -77 23732 -43
+paint psubdiffcont
+box values 23771 -77 23805 -43
+paint psubdiffcont
+box values 23845 -77 23879 -43
+paint psubdiffcont
+box values 23918 -77 23952 -43
+paint psubdiffcont
+box values 23991 -77 24025 -43
+paint psubdiffcont
+box values 24064 -77 24098 -43
+paint psubdiffcont
+box values 24137 -77 24171 -43
+paint psubdiffcont
+box values 24210 -77 24244 -43
+paint psubdiffcont
+box values 24283 -77 24317 -43
+paint psubdiffcont
+box values 24356 -77 24390 -43
+paint psubdiffcont
+box values 24429 -77 24463 -43
+paint psubdiffcont
+box values 24502 -77 24536 -43
+paint psubdiffcont
+box values 24575 -77 24609 -43
+paint psubdiffcont
+box values 24648 -77 24682 -43
+paint psubdiffcont
+box values 24721 -77 24755 -43
+paint psubdiffcont
+box values 24794 -77 24828 -43
+paint psubdiffcont
+box values 24868 -77 24902 -43
+paint psubdiffcont
+box values 24941 -77 24975 -43
+paint psubdiffcont
+box values 25014 -77 25048 -43
+paint psubdiffcont
+box values 25087 -77 25121 -43
+paint psubdiffcont
+box values 25160 -77 25194 -43
+paint psubdiffcont
+box values 25233 -77 25267 -43
+paint psubdiffcont
+box values 25306 -77 25340 -43
+paint psubdiffcont
+box values 25379 -77 25413 -43
+paint psubdiffcont
+box values 25452 -77 25486 -43
+paint psubdiffcont
+box values 25525 -77 25559 -43
+paint psubdiffcont
+box values 25598 -77 25632 -43
+paint psubdiffcont
+box values 25671 -77 25705 -43
+paint psubdiffcont
+box values 25744 -77 25778 -43
+paint psubdiffcont
+box values 25818 -77 25852 -43
+paint psubdiffcont
+box values 25891 -77 25925 -43
+paint psubdiffcont
+box values 25964 -77 25998 -43
+paint psubdiffcont
+box values 26037 -77 26071 -43
+paint psubdiffcont
+box values 26110 -77 26144 -43
+paint psubdiffcont
+box values 26183 -77 26217 -43
+paint psubdiffcont
+box values 26256 -77 26290 -43
+paint psubdiffcont
+box values 26329 -77 26363 -43
+paint psubdiffcont
+box values 26402 -77 26436 -43
+paint psubdiffcont
+box values 26475 -77 26509 -43
+paint psubdiffcont
+box values 26548 -77 26582 -43
+paint psubdiffcont
+box values 26621 -77 26655 -43
+paint psubdiffcont
+box values 26694 -77 26728 -43
+paint psubdiffcont
+box values 26768 -77 26802 -43
+paint psubdiffcont
+box values 26841 -77 26875 -43
+paint psubdiffcont
+box values 26914 -77 26948 -43
+paint psubdiffcont
+box values 26987 -77 27021 -43
+paint psubdiffcont
+box values 27060 -77 27094 -43
+paint psubdiffcont
+box values 27133 -77 27167 -43
+paint psubdiffcont
+box values 27206 -77 27240 -43
+paint psubdiffcont
+box values 27279 -77 27313 -43
+paint psubdiffcont
+box values 27352 -77 27386 -43
+paint psubdiffcont
+box values 27425 -77 27459 -43
+paint psubdiffcont
+box values 27498 -77 27532 -43
+paint psubdiffcont
+box values 27571 -77 27605 -43
+paint psubdiffcont
+box values 27644 -77 27678 -43
+paint psubdiffcont
+box values 27717 -77 27751 -43
+paint psubdiffcont
+box values 27791 -77 27825 -43
+paint psubdiffcont
+box values 27864 -77 27898 -43
+paint psubdiffcont
+box values 27937 -77 27971 -43
+paint psubdiffcont
+box values 28010 -77 28044 -43
+paint psubdiffcont
+box values 28083 -77 28117 -43
+paint psubdiffcont
+box values 28156 -77 28190 -43
+paint psubdiffcont
+box values 28229 -77 28263 -43
+paint psubdiffcont
+box values 28302 -77 28336 -43
+paint psubdiffcont
+box values 28375 -77 28409 -43
+paint psubdiffcont
+box values 28448 -77 28482 -43
+paint psubdiffcont
+box values 28521 -77 28555 -43
+paint psubdiffcont
+box values 28594 -77 28628 -43
+paint psubdiffcont
+box values 28667 -77 28701 -43
+paint psubdiffcont
+box values 28741 -77 28775 -43
+paint psubdiffcont
+box values 28814 -77 28848 -43
+paint psubdiffcont
+box values 28887 -77 28921 -43
+paint psubdiffcont
+box values 28960 -77 28994 -43
+paint psubdiffcont
+box values 29033 -77 29067 -43
+paint psubdiffcont
+box values 29106 -77 29140 -43
+paint psubdiffcont
+box values 29179 -77 29213 -43
+paint psubdiffcont
+box values 29252 -77 29286 -43
+paint psubdiffcont
+box values 29325 -77 29359 -43
+paint psubdiffcont
+box values 29398 -77 29432 -43
+paint psubdiffcont
+box values 29471 -77 29505 -43
+paint psubdiffcont
+box values 29544 -77 29578 -43
+paint psubdiffcont
+box values 29617 -77 29651 -43
+paint psubdiffcont
+box values 29690 -77 29724 -43
+paint psubdiffcont
+box values 29764 -77 29798 -43
+paint psubdiffcont
+box values 29837 -77 29871 -43
+paint psubdiffcont
+box values 29910 -77 29944 -43
+paint psubdiffcont
+box values 29983 -77 30017 -43
+paint psubdiffcont
+box values 30056 -77 30090 -43
+paint psubdiffcont
+box values 30129 -77 30163 -43
+paint psubdiffcont
+box values 30202 -77 30236 -43
+paint psubdiffcont
+box values 30275 -77 30309 -43
+paint psubdiffcont
+box values 30348 -77 30382 -43
+paint psubdiffcont
+box values 30421 -77 30455 -43
+paint psubdiffcont
+box values 30494 -77 30528 -43
+paint psubdiffcont
+box values 30567 -77 30601 -43
+paint psubdiffcont
+box values 30640 -77 30674 -43
+paint psubdiffcont
+box values 30714 -77 30748 -43
+paint psubdiffcont
+box values 30787 -77 30821 -43
+paint psubdiffcont
+box values 30860 -77 30894 -43
+paint psubdiffcont
+box values 30933 -77 30967 -43
+paint psubdiffcont
+box values 31006 -77 31040 -43
+paint psubdiffcont
+box values 31079 -77 31113 -43
+paint psubdiffcont
+box values 31152 -77 31186 -43
+paint psubdiffcont
+box values 31225 -77 31259 -43
+paint psubdiffcont
+box values 31298 -77 31332 -43
+paint psubdiffcont
+box values 31371 -77 31405 -43
+paint psubdiffcont
+box values 31444 -77 31478 -43
+paint psubdiffcont
+box values 31517 -77 31551 -43
+paint psubdiffcont
+box values 31590 -77 31624 -43
+paint psubdiffcont
+box values 31664 -77 31698 -43
+paint psubdiffcont
+box values 31737 -77 31771 -43
+paint psubdiffcont
+box values 31810 -77 31844 -43
+paint psubdiffcont
+box values 31883 -77 31917 -43
+paint psubdiffcont
+box values 31956 -77 31990 -43
+paint psubdiffcont
+box values 32029 -77 32063 -43
+paint psubdiffcont
+box values 32102 -77 32136 -43
+paint psubdiffcont
+box values 32175 -77 32209 -43
+paint psubdiffcont
+box values 32248 -77 32282 -43
+paint psubdiffcont
+box values 32321 -77 32355 -43
+paint psubdiffcont
+box values 32394 -77 32428 -43
+paint psubdiffcont
+box values 32467 -77 32501 -43
+paint psubdiffcont
+box values 32540 -77 32574 -43
+paint psubdiffcont
+box values 32613 -77 32647 -43
+paint psubdiffcont
+box values 32687 -77 32721 -43
+paint psubdiffcont
+box values 32760 -77 32794 -43
+paint psubdiffcont
+box values 32833 -77 32867 -43
+paint psubdiffcont
+box values 32906 -77 32940 -43
+paint psubdiffcont
+box values 32979 -77 33013 -43
+paint psubdiffcont
+box values 33052 -77 33086 -43
+paint psubdiffcont
+box values 33125 -77 33159 -43
+paint psubdiffcont
+box values 33198 -77 33232 -43
+paint psubdiffcont
+box values 33271 -77 33305 -43
+paint psubdiffcont
+box values 33344 -77 33378 -43
+paint psubdiffcont
+box values 33417 -77 33451 -43
+paint psubdiffcont
+box values 33490 -77 33524 -43
+paint psubdiffcont
+box values 33563 -77 33597 -43
+paint psubdiffcont
+box values 33637 -77 33671 -43
+paint psubdiffcont
+box values 33710 -77 33744 -43
+paint psubdiffcont
+box values 33783 -77 33817 -43
+paint psubdiffcont
+box values 33856 -77 33890 -43
+paint psubdiffcont
+box values 33929 -77 33963 -43
+paint psubdiffcont
+box values 34002 -77 34036 -43
+paint psubdiffcont
+box values 34075 -77 34109 -43
+paint psubdiffcont
+box values 34148 -77 34182 -43
+paint psubdiffcont
+box values 34221 -77 34255 -43
+paint psubdiffcont
+box values 34294 -77 34328 -43
+paint psubdiffcont
+box values 34367 -77 34401 -43
+paint psubdiffcont
+box values 34440 -77 34474 -43
+paint psubdiffcont
+box values 34513 -77 34547 -43
+paint psubdiffcont
+box values 34586 -77 34620 -43
+paint psubdiffcont
+box values 34660 -77 34694 -43
+paint psubdiffcont
+box values 34733 -77 34767 -43
+paint psubdiffcont
+box values 34806 -77 34840 -43
+paint psubdiffcont
+box values 34879 -77 34913 -43
+paint psubdiffcont
+box values 34952 -77 34986 -43
+paint psubdiffcont
+box values 35025 -77 35059 -43
+paint psubdiffcont
+box values 35098 -77 35132 -43
+paint psubdiffcont
+box values 35171 -77 35205 -43
+paint psubdiffcont
+box values 35244 -77 35278 -43
+paint psubdiffcont
+box values 35317 -77 35351 -43
+paint psubdiffcont
+box values 35390 -77 35424 -43
+paint psubdiffcont
+box values 35463 -77 35497 -43
+paint psubdiffcont
+box values 35536 -77 35570 -43
+paint psubdiffcont
+box values 35610 -77 35644 -43
+paint psubdiffcont
+box values 35683 -77 35717 -43
+paint psubdiffcont
+box values 35756 -77 35790 -43
+paint psubdiffcont
+box values 35829 -77 35863 -43
+paint psubdiffcont
+box values 35902 -77 35936 -43
+paint psubdiffcont
+box values 35975 -77 36009 -43
+paint psubdiffcont
+box values 36048 -77 36082 -43
+paint psubdiffcont
+box values 36121 -77 36155 -43
+paint psubdiffcont
+box values 36194 -77 36228 -43
+paint psubdiffcont
+box values 36267 -77 36301 -43
+paint psubdiffcont
+box values 36340 -77 36374 -43
+paint psubdiffcont
+box values 36413 -77 36447 -43
+paint psubdiffcont
+box values 36486 -77 36520 -43
+paint psubdiffcont
+box values 36559 -77 36593 -43
+paint psubdiffcont
+box values 36633 -77 36667 -43
+paint psubdiffcont
+box values 36706 -77 36740 -43
+paint psubdiffcont
+box values 36779 -77 36813 -43
+paint psubdiffcont
+box values 36852 -77 36886 -43
+paint psubdiffcont
+box values 36925 -77 36959 -43
+paint psubdiffcont
+box values 36998 -77 37032 -43
+paint psubdiffcont
+box values 37071 -77 37105 -43
+paint psubdiffcont
+box values 37144 -77 37178 -43
+paint psubdiffcont
+box values 37217 -77 37251 -43
+paint psubdiffcont
+box values 37290 -77 37324 -43
+paint psubdiffcont
+box values 37363 -77 37397 -43
+paint psubdiffcont
+box values 37436 -77 37470 -43
+paint psubdiffcont
+box values 37509 -77 37543 -43
+paint psubdiffcont
+box values 37583 -77 37617 -43
+paint psubdiffcont
+box values 37656 -77 37690 -43
+paint psubdiffcont
+box values 37729 -77 37763 -43
+paint psubdiffcont
+box values 37802 -77 37836 -43
+paint psubdiffcont
+box values 37875 -77 37909 -43
+paint psubdiffcont
+box values 37948 -77 37982 -43
+paint psubdiffcont
+box values 38021 -77 38055 -43
+paint psubdiffcont
+box values 38094 -77 38128 -43
+paint psubdiffcont
+box values 38167 -77 38201 -43
+paint psubdiffcont
+box values 38240 -77 38274 -43
+paint psubdiffcont
+box values 38313 -77 38347 -43
+paint psubdiffcont
+box values 38386 -77 38420 -43
+paint psubdiffcont
+box values 38459 -77 38493 -43
+paint psubdiffcont
+box values 38533 -77 38567 -43
+paint psubdiffcont
+box values 38606 -77 38640 -43
+paint psubdiffcont
+box values 38679 -77 38713 -43
+paint psubdiffcont
+box values 38752 -77 38786 -43
+paint psubdiffcont
+box values 38825 -77 38859 -43
+paint psubdiffcont
+box values 38898 -77 38932 -43
+paint psubdiffcont
+box values 38971 -77 39005 -43
+paint psubdiffcont
+box values 39044 -77 39078 -43
+paint psubdiffcont
+box values 39117 -77 39151 -43
+paint psubdiffcont
+box values 39190 -77 39224 -43
+paint psubdiffcont
+box values 39263 -77 39297 -43
+paint psubdiffcont
+box values 39336 -77 39370 -43
+paint psubdiffcont
+box values 39409 -77 39443 -43
+paint psubdiffcont
+box values 39482 -77 39516 -43
+paint psubdiffcont
+box values 39556 -77 39590 -43
+paint psubdiffcont
+box values 39629 -77 39663 -43
+paint psubdiffcont
+box values 39702 -77 39736 -43
+paint psubdiffcont
+box values 39775 -77 39809 -43
+paint psubdiffcont
+box values 39848 -77 39882 -43
+paint psubdiffcont
+box values 39921 -77 39955 -43
+paint psubdiffcont
+box values 39994 -77 40028 -43
+paint psubdiffcont
+box values 40067 -77 40101 -43
+paint psubdiffcont
+box values 40140 -77 40174 -43
+paint psubdiffcont
+box values 40213 -77 40247 -43
+paint psubdiffcont
+box values 40286 -77 40320 -43
+paint psubdiffcont
+box values 40359 -77 40393 -43
+paint psubdiffcont
+box values 40432 -77 40466 -43
+paint psubdiffcont
+box values 40506 -77 40540 -43
+paint psubdiffcont
+box values 40579 -77 40613 -43
+paint psubdiffcont
+box values 40652 -77 40686 -43
+paint psubdiffcont
+box values 40725 -77 40759 -43
+paint psubdiffcont
+box values 40798 -77 40832 -43
+paint psubdiffcont
+box values 40871 -77 40905 -43
+paint psubdiffcont
+box values 40944 -77 40978 -43
+paint psubdiffcont
+box values 41017 -77 41051 -43
+paint psubdiffcont
+box values 41090 -77 41124 -43
+paint psubdiffcont
+box values 41163 -77 41197 -43
+paint psubdiffcont
+box values 41236 -77 41270 -43
+paint psubdiffcont
+box values 41309 -77 41343 -43
+paint psubdiffcont
+box values 41382 -77 41416 -43
+paint psubdiffcont
+box values 41455 -77 41489 -43
+paint psubdiffcont
+box values 41529 -77 41563 -43
+paint psubdiffcont
+box values 41602 -77 41636 -43
+paint psubdiffcont
+box values 41675 -77 41709 -43
+paint psubdiffcont
+box values 41748 -77 41782 -43
+paint psubdiffcont
+box values 41821 -77 41855 -43
+paint psubdiffcont
+box values 41894 -77 41928 -43
+paint psubdiffcont
+box values 41967 -77 42001 -43
+paint psubdiffcont
+box values 42040 -77 42074 -43
+paint psubdiffcont
+box values 42113 -77 42147 -43
+paint psubdiffcont
+box values 42186 -77 42220 -43
+paint psubdiffcont
+box values 42259 -77 42293 -43
+paint psubdiffcont
+box values 42332 -77 42366 -43
+paint psubdiffcont
+box values 42405 -77 42439 -43
+paint psubdiffcont
+box values 42479 -77 42513 -43
+paint psubdiffcont
+box values 42552 -77 42586 -43
+paint psubdiffcont
+box values 42625 -77 42659 -43
+paint psubdiffcont
+box values 42698 -77 42732 -43
+paint psubdiffcont
+box values 42771 -77 42805 -43
+paint psubdiffcont
+box values 42844 -77 42878 -43
+paint psubdiffcont
+box values 42917 -77 42951 -43
+paint psubdiffcont
+box values 42990 -77 43024 -43
+paint psubdiffcont
+box values 43063 -77 43097 -43
+paint psubdiffcont
+box values 43136 -77 43170 -43
+paint psubdiffcont
+box values 43209 -77 43243 -43
+paint psubdiffcont
+box values 43282 -77 43316 -43
+paint psubdiffcont
+box values 43355 -77 43389 -43
+paint psubdiffcont
+box values 43429 -77 43463 -43
+paint psubdiffcont
+box values 43502 -77 43536 -43
+paint psubdiffcont
+box values 43575 -77 43609 -43
+paint psubdiffcont
+box values 43648 -77 43682 -43
+paint psubdiffcont
+box values 43721 -77 43755 -43
+paint psubdiffcont
+box values 43794 -77 43828 -43
+paint psubdiffcont
+box values 43867 -77 43901 -43
+paint psubdiffcont
+box values 43940 -77 43974 -43
+paint psubdiffcont
+box values 44013 -77 44047 -43
+paint psubdiffcont
+box values 44086 -77 44120 -43
+paint psubdiffcont
+box values 44159 -77 44193 -43
+paint psubdiffcont
+box values 44232 -77 44266 -43
+paint psubdiffcont
+box values 44305 -77 44339 -43
+paint psubdiffcont
+box values 44378 -77 44412 -43
+paint psubdiffcont
+box values 44452 -77 44486 -43
+paint psubdiffcont
+box values 44525 -77 44559 -43
+paint psubdiffcont
+box values 44598 -77 44632 -43
+paint psubdiffcont
+box values 44671 -77 44705 -43
+paint psubdiffcont
+box values 44744 -77 44778 -43
+paint psubdiffcont
+box values 44817 -77 44851 -43
+paint psubdiffcont
+box values 44890 -77 44924 -43
+paint psubdiffcont
+box values 44963 -77 44997 -43
+paint psubdiffcont
+box values 45036 -77 45070 -43
+paint psubdiffcont
+box values 45109 -77 45143 -43
+paint psubdiffcont
+box values 45182 -77 45216 -43
+paint psubdiffcont
+box values 45255 -77 45289 -43
+paint psubdiffcont
+box values 45328 -77 45362 -43
+paint psubdiffcont
+box values 45402 -77 45436 -43
+paint psubdiffcont
+box values 45475 -77 45509 -43
+paint psubdiffcont
+box values 45548 -77 45582 -43
+paint psubdiffcont
+box values 45621 -77 45655 -43
+paint psubdiffcont
+box values 45694 -77 45728 -43
+paint psubdiffcont
+box values 45767 -77 45801 -43
+paint psubdiffcont
+box values 45840 -77 45874 -43
+paint psubdiffcont
+box values 45913 -77 45947 -43
+paint psubdiffcont
+box values 45986 -77 46020 -43
+paint psubdiffcont
+box values 46059 -77 46093 -43
+paint psubdiffcont
+box values 46132 -77 46166 -43
+paint psubdiffcont
+box values 46205 -77 46239 -43
+paint psubdiffcont
+box values 46278 -77 46312 -43
+paint psubdiffcont
+box values 46351 -77 46385 -43
+paint psubdiffcont
+box values 46425 -77 46459 -43
+paint psubdiffcont
+box values 46498 -77 46532 -43
+paint psubdiffcont
+box values 46571 -77 46605 -43
+paint psubdiffcont
+box values 46644 -77 46678 -43
+paint psubdiffcont
+box values 46717 -77 46751 -43
+paint psubdiffcont
+box values 46790 -77 46824 -43
+paint psubdiffcont
+box values 46863 -77 46897 -43
+paint psubdiffcont
+box values 46936 -77 46970 -43
+paint psubdiffcont
+box values 47009 -77 47043 -43
+paint psubdiffcont
+box values 47082 -77 47116 -43
+paint psubdiffcont
+box values 47155 -77 47189 -43
+paint psubdiffcont
+box values 47228 -77 47262 -43
+paint psubdiffcont
+box values 47301 -77 47335 -43
+paint psubdiffcont
+box values 47375 -77 47409 -43
+paint psubdiffcont
+box values 47448 -77 47482 -43
+paint psubdiffcont
+box values 47521 -77 47555 -43
+paint psubdiffcont
+box values 47594 -77 47628 -43
+paint psubdiffcont
+box values 47667 -77 47701 -43
+paint psubdiffcont
+box values 47740 -77 47774 -43
+paint psubdiffcont
+box values 47813 -77 47847 -43
+paint psubdiffcont
+box values 47886 -77 47920 -43
+paint psubdiffcont
+box values 47959 -77 47993 -43
+paint psubdiffcont
+box values 48032 -77 48066 -43
+paint psubdiffcont
+box values 48105 -77 48139 -43
+paint psubdiffcont
+box values 48178 -77 48212 -43
+paint psubdiffcont
+box values 48251 -77 48285 -43
+paint psubdiffcont
+box values 48325 -77 48359 -43
+paint psubdiffcont
+box values 48398 -77 48432 -43
+paint psubdiffcont
+box values 48471 -77 48505 -43
+paint psubdiffcont
+box values 48544 -77 48578 -43
+paint psubdiffcont
+box values 48617 -77 48651 -43
+paint psubdiffcont
+box values 48690 -77 48724 -43
+paint psubdiffcont
+box values 48763 -77 48797 -43
+paint psubdiffcont
+box values 48836 -77 48870 -43
+paint psubdiffcont
+box values 48909 -77 48943 -43
+paint psubdiffcont
+box values 48982 -77 49016 -43
+paint psubdiffcont
+box values 49055 -77 49089 -43
+paint psubdiffcont
+box values 49128 -77 49162 -43
+paint psubdiffcont
+box values 49201 -77 49235 -43
+paint psubdiffcont
+box values 49274 -77 49308 -43
+paint psubdiffcont
+box values 49348 -77 49382 -43
+paint psubdiffcont
+box values 49421 -77 49455 -43
+paint psubdiffcont
+box values 49494 -77 49528 -43
+paint psubdiffcont
+box values 49567 -77 49601 -43
+paint psubdiffcont
+box values 49640 -77 49674 -43
+paint psubdiffcont
+box values 49713 -77 49747 -43
+paint psubdiffcont
+box values 49786 -77 49820 -43
+paint psubdiffcont
+box values 49859 -77 49893 -43
+paint psubdiffcont
+box values 49932 -77 49966 -43
+paint psubdiffcont
+box values 50005 -77 50039 -43
+paint psubdiffcont
+box values 50078 -77 50112 -43
+paint psubdiffcont
+box values 50151 -77 50185 -43
+paint psubdiffcont
+box values 50224 -77 50258 -43
+paint psubdiffcont
+box values 50298 -77 50332 -43
+paint psubdiffcont
+box values 50371 -77 50405 -43
+paint psubdiffcont
+box values 50444 -77 50478 -43
+paint psubdiffcont
+box values 50517 -77 50551 -43
+paint psubdiffcont
+box values 50590 -77 50624 -43
+paint psubdiffcont
+box values 50663 -77 50697 -43
+paint psubdiffcont
+box values 50736 -77 50770 -43
+paint psubdiffcont
+box values 50809 -77 50843 -43
+paint psubdiffcont
+box values 50882 -77 50916 -43
+paint psubdiffcont
+box values 50955 -77 50989 -43
+paint psubdiffcont
+box values 51028 -77 51062 -43
+paint psubdiffcont
+box values 51101 -77 51135 -43
+paint psubdiffcont
+box values 51174 -77 51208 -43
+paint psubdiffcont
+box values 51247 -77 51281 -43
+paint psubdiffcont
+box values 51321 -77 51355 -43
+paint psubdiffcont
+box values 51394 -77 51428 -43
+paint psubdiffcont
+box values 51467 -77 51501 -43
+paint psubdiffcont
+box values 51540 -77 51574 -43
+paint psubdiffcont
+box values 51613 -77 51647 -43
+paint psubdiffcont
+box values 51686 -77 51720 -43
+paint psubdiffcont
+box values 51759 -77 51793 -43
+paint psubdiffcont
+box values 51832 -77 51866 -43
+paint psubdiffcont
+box values 51905 -77 51939 -43
+paint psubdiffcont
+box values 51978 -77 52012 -43
+paint psubdiffcont
+box values 52051 -77 52085 -43
+paint psubdiffcont
+box values 52124 -77 52158 -43
+paint psubdiffcont
+box values 52197 -77 52231 -43
+paint psubdiffcont
+box values 52271 -77 52305 -43
+paint psubdiffcont
+box values 52344 -77 52378 -43
+paint psubdiffcont
+box values 52417 -77 52451 -43
+paint psubdiffcont
+box values 52490 -77 52524 -43
+paint psubdiffcont
+box values 52563 -77 52597 -43
+paint psubdiffcont
+box values 52636 -77 52670 -43
+paint psubdiffcont
+box values 52709 -77 52743 -43
+paint psubdiffcont
+box values 52782 -77 52816 -43
+paint psubdiffcont
+box values 52855 -77 52889 -43
+paint psubdiffcont
+box values 52928 -77 52962 -43
+paint psubdiffcont
+box values 53001 -77 53035 -43
+paint psubdiffcont
+box values 53074 -77 53108 -43
+paint psubdiffcont
+box values 53147 -77 53181 -43
+paint psubdiffcont
+box values 53220 -77 53254 -43
+paint psubdiffcont
+box values 53294 -77 53328 -43
+paint psubdiffcont
+box values 53367 -77 53401 -43
+paint psubdiffcont
+box values 53440 -77 53474 -43
+paint psubdiffcont
+box values 53513 -77 53547 -43
+paint psubdiffcont
+box values 53586 -77 53620 -43
+paint psubdiffcont
+box values 53659 -77 53693 -43
+paint psubdiffcont
+box values 53732 -77 53766 -43
+paint psubdiffcont
+box values 53805 -77 53839 -43
+paint psubdiffcont
+box values 53878 -77 53912 -43
+paint psubdiffcont
+box values 53951 -77 53985 -43
+paint psubdiffcont
+box values 54024 -77 54058 -43
+paint psubdiffcont
+box values 54097 -77 54131 -43
+paint psubdiffcont
+box values 54170 -77 54204 -43
+paint psubdiffcont
+box values 54244 -77 54278 -43
+paint psubdiffcont
+box values 54317 -77 54351 -43
+paint psubdiffcont
+box values 54390 -77 54424 -43
+paint psubdiffcont
+box values 54463 -77 54497 -43
+paint psubdiffcont
+box values 54536 -77 54570 -43
+paint psubdiffcont
+box values 54609 -77 54643 -43
+paint psubdiffcont
+box values 54682 -77 54716 -43
+paint psubdiffcont
+box values 54755 -77 54789 -43
+paint psubdiffcont
+box values 54828 -77 54862 -43
+paint psubdiffcont
+box values 54901 -77 54935 -43
+paint psubdiffcont
+box values 54974 -77 55008 -43
+paint psubdiffcont
+box values 55047 -77 55081 -43
+paint psubdiffcont
+box values 55120 -77 55154 -43
+paint psubdiffcont
+box values 55194 -77 55228 -43
+paint psubdiffcont
+box values 55267 -77 55301 -43
+paint psubdiffcont
+box values 55340 -77 55374 -43
+paint psubdiffcont
+box values 55413 -77 55447 -43
+paint psubdiffcont
+box values 55486 -77 55520 -43
+paint psubdiffcont
+box values 55559 -77 55593 -43
+paint psubdiffcont
+box values 55632 -77 55666 -43
+paint psubdiffcont
+box values 55705 -77 55739 -43
+paint psubdiffcont
+box values 55778 -77 55812 -43
+paint psubdiffcont
+box values 55851 -77 55885 -43
+paint psubdiffcont
+box values 55924 -77 55958 -43
+paint psubdiffcont
+box values 55997 -77 56031 -43
+paint psubdiffcont
+box values 56070 -77 56104 -43
+paint psubdiffcont
+box values 56143 -77 56177 -43
+paint psubdiffcont
+box values 56217 -77 56251 -43
+paint psubdiffcont
+box values 56290 -77 56324 -43
+paint psubdiffcont
+box values 56363 -77 56397 -43
+paint psubdiffcont
+box values 56436 -77 56470 -43
+paint psubdiffcont
+box values 56509 -77 56543 -43
+paint psubdiffcont
+box values 56582 -77 56616 -43
+paint psubdiffcont
+box values 56655 -77 56689 -43
+paint psubdiffcont
+box values -197 14015 -163 14049
+paint psubdiffcont
+box values -124 14015 -90 14049
+paint psubdiffcont
+box values -51 14015 -17 14049
+paint psubdiffcont
+box values 22 14015 56 14049
+paint psubdiffcont
+box values 95 14015 129 14049
+paint psubdiffcont
+box values 168 14015 202 14049
+paint psubdiffcont
+box values 241 14015 275 14049
+paint psubdiffcont
+box values 315 14015 349 14049
+paint psubdiffcont
+box values 388 14015 422 14049
+paint psubdiffcont
+box values 461 14015 495 14049
+paint psubdiffcont
+box values 534 14015 568 14049
+paint psubdiffcont
+box values 607 14015 641 14049
+paint psubdiffcont
+box values 680 14015 714 14049
+paint psubdiffcont
+box values 753 14015 787 14049
+paint psubdiffcont
+box values 826 14015 860 14049
+paint psubdiffcont
+box values 899 14015 933 14049
+paint psubdiffcont
+box values 972 14015 1006 14049
+paint psubdiffcont
+box values 1045 14015 1079 14049
+paint psubdiffcont
+box values 1118 14015 1152 14049
+paint psubdiffcont
+box values 1191 14015 1225 14049
+paint psubdiffcont
+box values 1264 14015 1298 14049
+paint psubdiffcont
+box values 1338 14015 1372 14049
+paint psubdiffcont
+box values 1411 14015 1445 14049
+paint psubdiffcont
+box values 1484 14015 1518 14049
+paint psubdiffcont
+box values 1557 14015 1591 14049
+paint psubdiffcont
+box values 1630 14015 1664 14049
+paint psubdiffcont
+box values 1703 14015 1737 14049
+paint psubdiffcont
+box values 1776 14015 1810 14049
+paint psubdiffcont
+box values 1849 14015 1883 14049
+paint psubdiffcont
+box values 1922 14015 1956 14049
+paint psubdiffcont
+box values 1995 14015 2029 14049
+paint psubdiffcont
+box values 2068 14015 2102 14049
+paint psubdiffcont
+box values 2141 14015 2175 14049
+paint psubdiffcont
+box values 2214 14015 2248 14049
+paint psubdiffcont
+box values 2288 14015 2322 14049
+paint psubdiffcont
+box values 2361 14015 2395 14049
+paint psubdiffcont
+box values 2434 14015 2468 14049
+paint psubdiffcont
+box values 2507 14015 2541 14049
+paint psubdiffcont
+box values 2580 14015 2614 14049
+paint psubdiffcont
+box values 2653 14015 2687 14049
+paint psubdiffcont
+box values 2726 14015 2760 14049
+paint psubdiffcont
+box values 2799 14015 2833 14049
+paint psubdiffcont
+box values 2872 14015 2906 14049
+paint psubdiffcont
+box values 2945 14015 2979 14049
+paint psubdiffcont
+box values 3018 14015 3052 14049
+paint psubdiffcont
+box values 3091 14015 3125 14049
+paint psubdiffcont
+box values 3164 14015 3198 14049
+paint psubdiffcont
+box values 3238 14015 3272 14049
+paint psubdiffcont
+box values 3311 14015 3345 14049
+paint psubdiffcont
+box values 3384 14015 3418 14049
+paint psubdiffcont
+box values 3457 14015 3491 14049
+paint psubdiffcont
+box values 3530 14015 3564 14049
+paint psubdiffcont
+box values 3603 14015 3637 14049
+paint psubdiffcont
+box values 3676 14015 3710 14049
+paint psubdiffcont
+box values 3749 14015 3783 14049
+paint psubdiffcont
+box values 3822 14015 3856 14049
+paint psubdiffcont
+box values 3895 14015 3929 14049
+paint psubdiffcont
+box values 3968 14015 4002 14049
+paint psubdiffcont
+box values 4041 14015 4075 14049
+paint psubdiffcont
+box values 4114 14015 4148 14049
+paint psubdiffcont
+box values 4187 14015 4221 14049
+paint psubdiffcont
+box values 4261 14015 4295 14049
+paint psubdiffcont
+box values 4334 14015 4368 14049
+paint psubdiffcont
+box values 4407 14015 4441 14049
+paint psubdiffcont
+box values 4480 14015 4514 14049
+paint psubdiffcont
+box values 4553 14015 4587 14049
+paint psubdiffcont
+box values 4626 14015 4660 14049
+paint psubdiffcont
+box values 4699 14015 4733 14049
+paint psubdiffcont
+box values 4772 14015 4806 14049
+paint psubdiffcont
+box values 4845 14015 4879 14049
+paint psubdiffcont
+box values 4918 14015 4952 14049
+paint psubdiffcont
+box values 4991 14015 5025 14049
+paint psubdiffcont
+box values 5064 14015 5098 14049
+paint psubdiffcont
+box values 5137 14015 5171 14049
+paint psubdiffcont
+box values 5211 14015 5245 14049
+paint psubdiffcont
+box values 5284 14015 5318 14049
+paint psubdiffcont
+box values 5357 14015 5391 14049
+paint psubdiffcont
+box values 5430 14015 5464 14049
+paint psubdiffcont
+box values 5503 14015 5537 14049
+paint psubdiffcont
+box values 5576 14015 5610 14049
+paint psubdiffcont
+box values 5649 14015 5683 14049
+paint psubdiffcont
+box values 5722 14015 5756 14049
+paint psubdiffcont
+box values 5795 14015 5829 14049
+paint psubdiffcont
+box values 5868 14015 5902 14049
+paint psubdiffcont
+box values 5941 14015 5975 14049
+paint psubdiffcont
+box values 6014 14015 6048 14049
+paint psubdiffcont
+box values 6087 14015 6121 14049
+paint psubdiffcont
+box values 6160 14015 6194 14049
+paint psubdiffcont
+box values 6234 14015 6268 14049
+paint psubdiffcont
+box values 6307 14015 6341 14049
+paint psubdiffcont
+box values 6380 14015 6414 14049
+paint psubdiffcont
+box values 6453 14015 6487 14049
+paint psubdiffcont
+box values 6526 14015 6560 14049
+paint psubdiffcont
+box values 6599 14015 6633 14049
+paint psubdiffcont
+box values 6672 14015 6706 14049
+paint psubdiffcont
+box values 6745 14015 6779 14049
+paint psubdiffcont
+box values 6818 14015 6852 14049
+paint psubdiffcont
+box values 6891 14015 6925 14049
+paint psubdiffcont
+box values 6964 14015 6998 14049
+paint psubdiffcont
+box values 7037 14015 7071 14049
+paint psubdiffcont
+box values 7110 14015 7144 14049
+paint psubdiffcont
+box values 7184 14015 7218 14049
+paint psubdiffcont
+box values 7257 14015 7291 14049
+paint psubdiffcont
+box values 7330 14015 7364 14049
+paint psubdiffcont
+box values 7403 14015 7437 14049
+paint psubdiffcont
+box values 7476 14015 7510 14049
+paint psubdiffcont
+box values 7549 14015 7583 14049
+paint psubdiffcont
+box values 7622 14015 7656 14049
+paint psubdiffcont
+box values 7695 14015 7729 14049
+paint psubdiffcont
+box values 7768 14015 7802 14049
+paint psubdiffcont
+box values 7841 14015 7875 14049
+paint psubdiffcont
+box values 7914 14015 7948 14049
+paint psubdiffcont
+box values 7987 14015 8021 14049
+paint psubdiffcont
+box values 8060 14015 8094 14049
+paint psubdiffcont
+box values 8133 14015 8167 14049
+paint psubdiffcont
+box values 8207 14015 8241 14049
+paint psubdiffcont
+box values 8280 14015 8314 14049
+paint psubdiffcont
+box values 8353 14015 8387 14049
+paint psubdiffcont
+box values 8426 14015 8460 14049
+paint psubdiffcont
+box values 8499 14015 8533 14049
+paint psubdiffcont
+box values 8572 14015 8606 14049
+paint psubdiffcont
+box values 8645 14015 8679 14049
+paint psubdiffcont
+box values 8718 14015 8752 14049
+paint psubdiffcont
+box values 8791 14015 8825 14049
+paint psubdiffcont
+box values 8864 14015 8898 14049
+paint psubdiffcont
+box values 8937 14015 8971 14049
+paint psubdiffcont
+box values 9010 14015 9044 14049
+paint psubdiffcont
+box values 9083 14015 9117 14049
+paint psubdiffcont
+box values 9157 14015 9191 14049
+paint psubdiffcont
+box values 9230 14015 9264 14049
+paint psubdiffcont
+box values 9303 14015 9337 14049
+paint psubdiffcont
+box values 9376 14015 9410 14049
+paint psubdiffcont
+box values 9449 14015 9483 14049
+paint psubdiffcont
+box values 9522 14015 9556 14049
+paint psubdiffcont
+box values 9595 14015 9629 14049
+paint psubdiffcont
+box values 9668 14015 9702 14049
+paint psubdiffcont
+box values 9741 14015 9775 14049
+paint psubdiffcont
+box values 9814 14015 9848 14049
+paint psubdiffcont
+box values 9887 14015 9921 14049
+paint psubdiffcont
+box values 9960 14015 9994 14049
+paint psubdiffcont
+box values 10033 14015 10067 14049
+paint psubdiffcont
+box values 10107 14015 10141 14049
+paint psubdiffcont
+box values 10180 14015 10214 14049
+paint psubdiffcont
+box values 10253 14015 10287 14049
+paint psubdiffcont
+box values 10326 14015 10360 14049
+paint psubdiffcont
+box values 10399 14015 10433 14049
+paint psubdiffcont
+box values 10472 14015 10506 14049
+paint psubdiffcont
+box values 10545 14015 10579 14049
+paint psubdiffcont
+box values 10618 14015 10652 14049
+paint psubdiffcont
+box values 10691 14015 10725 14049
+paint psubdiffcont
+box values 10764 14015 10798 14049
+paint psubdiffcont
+box values 10837 14015 10871 14049
+paint psubdiffcont
+box values 10910 14015 10944 14049
+paint psubdiffcont
+box values 10983 14015 11017 14049
+paint psubdiffcont
+box values 11056 14015 11090 14049
+paint psubdiffcont
+box values 11130 14015 11164 14049
+paint psubdiffcont
+box values 11203 14015 11237 14049
+paint psubdiffcont
+box values 11276 14015 11310 14049
+paint psubdiffcont
+box values 11349 14015 11383 14049
+paint psubdiffcont
+box values 11422 14015 11456 14049
+paint psubdiffcont
+box values 11495 14015 11529 14049
+paint psubdiffcont
+box values 11568 14015 11602 14049
+paint psubdiffcont
+box values 11641 14015 11675 14049
+paint psubdiffcont
+box values 11714 14015 11748 14049
+paint psubdiffcont
+box values 11787 14015 11821 14049
+paint psubdiffcont
+box values 11860 14015 11894 14049
+paint psubdiffcont
+box values 11933 14015 11967 14049
+paint psubdiffcont
+box values 12006 14015 12040 14049
+paint psubdiffcont
+box values 12080 14015 12114 14049
+paint psubdiffcont
+box values 12153 14015 12187 14049
+paint psubdiffcont
+box values 12226 14015 12260 14049
+paint psubdiffcont
+box values 12299 14015 12333 14049
+paint psubdiffcont
+box values 12372 14015 12406 14049
+paint psubdiffcont
+box values 12445 14015 12479 14049
+paint psubdiffcont
+box values 12518 14015 12552 14049
+paint psubdiffcont
+box values 12591 14015 12625 14049
+paint psubdiffcont
+box values 12664 14015 12698 14049
+paint psubdiffcont
+box values 12737 14015 12771 14049
+paint psubdiffcont
+box values 12810 14015 12844 14049
+paint psubdiffcont
+box values 12883 14015 12917 14049
+paint psubdiffcont
+box values 12956 14015 12990 14049
+paint psubdiffcont
+box values 13029 14015 13063 14049
+paint psubdiffcont
+box values 13103 14015 13137 14049
+paint psubdiffcont
+box values 13176 14015 13210 14049
+paint psubdiffcont
+box values 13249 14015 13283 14049
+paint psubdiffcont
+box values 13322 14015 13356 14049
+paint psubdiffcont
+box values 13395 14015 13429 14049
+paint psubdiffcont
+box values 13468 14015 13502 14049
+paint psubdiffcont
+box values 13541 14015 13575 14049
+paint psubdiffcont
+box values 13614 14015 13648 14049
+paint psubdiffcont
+box values 13687 14015 13721 14049
+paint psubdiffcont
+box values 13760 14015 13794 14049
+paint psubdiffcont
+box values 13833 14015 13867 14049
+paint psubdiffcont
+box values 13906 14015 13940 14049
+paint psubdiffcont
+box values 13979 14015 14013 14049
+paint psubdiffcont
+box values 14053 14015 14087 14049
+paint psubdiffcont
+box values 14126 14015 14160 14049
+paint psubdiffcont
+box values 14199 14015 14233 14049
+paint psubdiffcont
+box values 14272 14015 14306 14049
+paint psubdiffcont
+box values 14345 14015 14379 14049
+paint psubdiffcont
+box values 14418 14015 14452 14049
+paint psubdiffcont
+box values 14491 14015 14525 14049
+paint psubdiffcont
+box values 14564 14015 14598 14049
+paint psubdiffcont
+box values 14637 14015 14671 14049
+paint psubdiffcont
+box values 14710 14015 14744 14049
+paint psubdiffcont
+box values 14783 14015 14817 14049
+paint psubdiffcont
+box values 14856 14015 14890 14049
+paint psubdiffcont
+box values 14929 14015 14963 14049
+paint psubdiffcont
+box values 15003 14015 15037 14049
+paint psubdiffcont
+box values 15076 14015 15110 14049
+paint psubdiffcont
+box values 15149 14015 15183 14049
+paint psubdiffcont
+box values 15222 14015 15256 14049
+paint psubdiffcont
+box values 15295 14015 15329 14049
+paint psubdiffcont
+box values 15368 14015 15402 14049
+paint psubdiffcont
+box values 15441 14015 15475 14049
+paint psubdiffcont
+box values 15514 14015 15548 14049
+paint psubdiffcont
+box values 15587 14015 15621 14049
+paint psubdiffcont
+box values 15660 14015 15694 14049
+paint psubdiffcont
+box values 15733 14015 15767 14049
+paint psubdiffcont
+box values 15806 14015 15840 14049
+paint psubdiffcont
+box values 15879 14015 15913 14049
+paint psubdiffcont
+box values 15952 14015 15986 14049
+paint psubdiffcont
+box values 16026 14015 16060 14049
+paint psubdiffcont
+box values 16099 14015 16133 14049
+paint psubdiffcont
+box values 16172 14015 16206 14049
+paint psubdiffcont
+box values 16245 14015 16279 14049
+paint psubdiffcont
+box values 16318 14015 16352 14049
+paint psubdiffcont
+box values 16391 14015 16425 14049
+paint psubdiffcont
+box values 16464 14015 16498 14049
+paint psubdiffcont
+box values 16537 14015 16571 14049
+paint psubdiffcont
+box values 16610 14015 16644 14049
+paint psubdiffcont
+box values 16683 14015 16717 14049
+paint psubdiffcont
+box values 16756 14015 16790 14049
+paint psubdiffcont
+box values 16829 14015 16863 14049
+paint psubdiffcont
+box values 16902 14015 16936 14049
+paint psubdiffcont
+box values 16976 14015 17010 14049
+paint psubdiffcont
+box values 17049 14015 17083 14049
+paint psubdiffcont
+box values 17122 14015 17156 14049
+paint psubdiffcont
+box values 17195 14015 17229 14049
+paint psubdiffcont
+box values 17268 14015 17302 14049
+paint psubdiffcont
+box values 17341 14015 17375 14049
+paint psubdiffcont
+box values 17414 14015 17448 14049
+paint psubdiffcont
+box values 17487 14015 17521 14049
+paint psubdiffcont
+box values 17560 14015 17594 14049
+paint psubdiffcont
+box values 17633 14015 17667 14049
+paint psubdiffcont
+box values 17706 14015 17740 14049
+paint psubdiffcont
+box values 17779 14015 17813 14049
+paint psubdiffcont
+box values 17852 14015 17886 14049
+paint psubdiffcont
+box values 17925 14015 17959 14049
+paint psubdiffcont
+box values 17999 14015 18033 14049
+paint psubdiffcont
+box values 18072 14015 18106 14049
+paint psubdiffcont
+box values 18145 14015 18179 14049
+paint psubdiffcont
+box values 18218 14015 18252 14049
+paint psubdiffcont
+box values 18291 14015 18325 14049
+paint psubdiffcont
+box values 18364 14015 18398 14049
+paint psubdiffcont
+box values 18437 14015 18471 14049
+paint psubdiffcont
+box values 18510 14015 18544 14049
+paint psubdiffcont
+box values 18583 14015 18617 14049
+paint psubdiffcont
+box values 18656 14015 18690 14049
+paint psubdiffcont
+box values 18729 14015 18763 14049
+paint psubdiffcont
+box values 18802 14015 18836 14049
+paint psubdiffcont
+box values 18875 14015 18909 14049
+paint psubdiffcont
+box values 18949 14015 18983 14049
+paint psubdiffcont
+box values 19022 14015 19056 14049
+paint psubdiffcont
+box values 19095 14015 19129 14049
+paint psubdiffcont
+box values 19168 14015 19202 14049
+paint psubdiffcont
+box values 19241 14015 19275 14049
+paint psubdiffcont
+box values 19314 14015 19348 14049
+paint psubdiffcont
+box values 19387 14015 19421 14049
+paint psubdiffcont
+box values 19460 14015 19494 14049
+paint psubdiffcont
+box values 19533 14015 19567 14049
+paint psubdiffcont
+box values 19606 14015 19640 14049
+paint psubdiffcont
+box values 19679 14015 19713 14049
+paint psubdiffcont
+box values 19752 14015 19786 14049
+paint psubdiffcont
+box values 19825 14015 19859 14049
+paint psubdiffcont
+box values 19899 14015 19933 14049
+paint psubdiffcont
+box values 19972 14015 20006 14049
+paint psubdiffcont
+box values 20045 14015 20079 14049
+paint psubdiffcont
+box values 20118 14015 20152 14049
+paint psubdiffcont
+box values 20191 14015 20225 14049
+paint psubdiffcont
+box values 20264 14015 20298 14049
+paint psubdiffcont
+box values 20337 14015 20371 14049
+paint psubdiffcont
+box values 20410 14015 20444 14049
+paint psubdiffcont
+box values 20483 14015 20517 14049
+paint psubdiffcont
+box values 20556 14015 20590 14049
+paint psubdiffcont
+box values 20629 14015 20663 14049
+paint psubdiffcont
+box values 20702 14015 20736 14049
+paint psubdiffcont
+box values 20775 14015 20809 14049
+paint psubdiffcont
+box values 20848 14015 20882 14049
+paint psubdiffcont
+box values 20922 14015 20956 14049
+paint psubdiffcont
+box values 20995 14015 21029 14049
+paint psubdiffcont
+box values 21068 14015 21102 14049
+paint psubdiffcont
+box values 21141 14015 21175 14049
+paint psubdiffcont
+box values 21214 14015 21248 14049
+paint psubdiffcont
+box values 21287 14015 21321 14049
+paint psubdiffcont
+box values 21360 14015 21394 14049
+paint psubdiffcont
+box values 21433 14015 21467 14049
+paint psubdiffcont
+box values 21506 14015 21540 14049
+paint psubdiffcont
+box values 21579 14015 21613 14049
+paint psubdiffcont
+box values 21652 14015 21686 14049
+paint psubdiffcont
+box values 21725 14015 21759 14049
+paint psubdiffcont
+box values 21798 14015 21832 14049
+paint psubdiffcont
+box values 21872 14015 21906 14049
+paint psubdiffcont
+box values 21945 14015 21979 14049
+paint psubdiffcont
+box values 22018 14015 22052 14049
+paint psubdiffcont
+box values 22091 14015 22125 14049
+paint psubdiffcont
+box values 22164 14015 22198 14049
+paint psubdiffcont
+box values 22237 14015 22271 14049
+paint psubdiffcont
+box values 22310 14015 22344 14049
+paint psubdiffcont
+box values 22383 14015 22417 14049
+paint psubdiffcont
+box values 22456 14015 22490 14049
+paint psubdiffcont
+box values 22529 14015 22563 14049
+paint psubdiffcont
+box values 22602 14015 22636 14049
+paint psubdiffcont
+box values 22675 14015 22709 14049
+paint psubdiffcont
+box values 22748 14015 22782 14049
+paint psubdiffcont
+box values 22821 14015 22855 14049
+paint psubdiffcont
+box values 22895 14015 22929 14049
+paint psubdiffcont
+box values 22968 14015 23002 14049
+paint psubdiffcont
+box values 23041 14015 23075 14049
+paint psubdiffcont
+box values 23114 14015 23148 14049
+paint psubdiffcont
+box values 23187 14015 23221 14049
+paint psubdiffcont
+box values 23260 14015 23294 14049
+paint psubdiffcont
+box values 23333 14015 23367 14049
+paint psubdiffcont
+box values 23406 14015 23440 14049
+paint psubdiffcont
+box values 23479 14015 23513 14049
+paint psubdiffcont
+box values 23552 14015 23586 14049
+paint psubdiffcont
+box values 23625 14015 23659 14049
+paint psubdiffcont
+box values 23698 14015 23732 14049
+paint psubdiffcont
+box values 23771 14015 23805 14049
+paint psubdiffcont
+box values 23845 14015 23879 14049
+paint psubdiffcont
+box values 23918 14015 23952 14049
+paint psubdiffcont
+box values 23991 14015 24025 14049
+paint psubdiffcont
+box values 24064 14015 24098 14049
+paint psubdiffcont
+box values 24137 14015 24171 14049
+paint psubdiffcont
+box values 24210 14015 24244 14049
+paint psubdiffcont
+box values 24283 14015 24317 14049
+paint psubdiffcont
+box values 24356 14015 24390 14049
+paint psubdiffcont
+box values 24429 14015 24463 14049
+paint psubdiffcont
+box values 24502 14015 24536 14049
+paint psubdiffcont
+box values 24575 14015 24609 14049
+paint psubdiffcont
+box values 24648 14015 24682 14049
+paint psubdiffcont
+box values 24721 14015 24755 14049
+paint psubdiffcont
+box values 24794 14015 24828 14049
+paint psubdiffcont
+box values 24868 14015 24902 14049
+paint psubdiffcont
+box values 24941 14015 24975 14049
+paint psubdiffcont
+box values 25014 14015 25048 14049
+paint psubdiffcont
+box values 25087 14015 25121 14049
+paint psubdiffcont
+box values 25160 14015 25194 14049
+paint psubdiffcont
+box values 25233 14015 25267 14049
+paint psubdiffcont
+box values 25306 14015 25340 14049
+paint psubdiffcont
+box values 25379 14015 25413 14049
+paint psubdiffcont
+box values 25452 14015 25486 14049
+paint psubdiffcont
+box values 25525 14015 25559 14049
+paint psubdiffcont
+box values 25598 14015 25632 14049
+paint psubdiffcont
+box values 25671 14015 25705 14049
+paint psubdiffcont
+box values 25744 14015 25778 14049
+paint psubdiffcont
+box values 25818 14015 25852 14049
+paint psubdiffcont
+box values 25891 14015 25925 14049
+paint psubdiffcont
+box values 25964 14015 25998 14049
+paint psubdiffcont
+box values 26037 14015 26071 14049
+paint psubdiffcont
+box values 26110 14015 26144 14049
+paint psubdiffcont
+box values 26183 14015 26217 14049
+paint psubdiffcont
+box values 26256 14015 26290 14049
+paint psubdiffcont
+box values 26329 14015 26363 14049
+paint psubdiffcont
+box values 26402 14015 26436 14049
+paint psubdiffcont
+box values 26475 14015 26509 14049
+paint psubdiffcont
+box values 26548 14015 26582 14049
+paint psubdiffcont
+box values 26621 14015 26655 14049
+paint psubdiffcont
+box values 26694 14015 26728 14049
+paint psubdiffcont
+box values 26768 14015 26802 14049
+paint psubdiffcont
+box values 26841 14015 26875 14049
+paint psubdiffcont
+box values 26914 14015 26948 14049
+paint psubdiffcont
+box values 26987 14015 27021 14049
+paint psubdiffcont
+box values 27060 14015 27094 14049
+paint psubdiffcont
+box values 27133 14015 27167 14049
+paint psubdiffcont
+box values 27206 14015 27240 14049
+paint psubdiffcont
+box values 27279 14015 27313 14049
+paint psubdiffcont
+box values 27352 14015 27386 14049
+paint psubdiffcont
+box values 27425 14015 27459 14049
+paint psubdiffcont
+box values 27498 14015 27532 14049
+paint psubdiffcont
+box values 27571 14015 27605 14049
+paint psubdiffcont
+box values 27644 14015 27678 14049
+paint psubdiffcont
+box values 27717 14015 27751 14049
+paint psubdiffcont
+box values 27791 14015 27825 14049
+paint psubdiffcont
+box values 27864 14015 27898 14049
+paint psubdiffcont
+box values 27937 14015 27971 14049
+paint psubdiffcont
+box values 28010 14015 28044 14049
+paint psubdiffcont
+box values 28083 14015 28117 14049
+paint psubdiffcont
+box values 28156 14015 28190 14049
+paint psubdiffcont
+box values 28229 14015 28263 14049
+paint psubdiffcont
+box values 28302 14015 28336 14049
+paint psubdiffcont
+box values 28375 14015 28409 14049
+paint psubdiffcont
+box values 28448 14015 28482 14049
+paint psubdiffcont
+box values 28521 14015 28555 14049
+paint psubdiffcont
+box values 28594 14015 28628 14049
+paint psubdiffcont
+box values 28667 14015 28701 14049
+paint psubdiffcont
+box values 28741 14015 28775 14049
+paint psubdiffcont
+box values 28814 14015 28848 14049
+paint psubdiffcont
+box values 28887 14015 28921 14049
+paint psubdiffcont
+box values 28960 14015 28994 14049
+paint psubdiffcont
+box values 29033 14015 29067 14049
+paint psubdiffcont
+box values 29106 14015 29140 14049
+paint psubdiffcont
+box values 29179 14015 29213 14049
+paint psubdiffcont
+box values 29252 14015 29286 14049
+paint psubdiffcont
+box values 29325 14015 29359 14049
+paint psubdiffcont
+box values 29398 14015 29432 14049
+paint psubdiffcont
+box values 29471 14015 29505 14049
+paint psubdiffcont
+box values 29544 14015 29578 14049
+paint psubdiffcont
+box values 29617 14015 29651 14049
+paint psubdiffcont
+box values 29690 14015 29724 14049
+paint psubdiffcont
+box values 29764 14015 29798 14049
+paint psubdiffcont
+box values 29837 14015 29871 14049
+paint psubdiffcont
+box values 29910 14015 29944 14049
+paint psubdiffcont
+box values 29983 14015 30017 14049
+paint psubdiffcont
+box values 30056 14015 30090 14049
+paint psubdiffcont
+box values 30129 14015 30163 14049
+paint psubdiffcont
+box values 30202 14015 30236 14049
+paint psubdiffcont
+box values 30275 14015 30309 14049
+paint psubdiffcont
+box values 30348 14015 30382 14049
+paint psubdiffcont
+box values 30421 14015 30455 14049
+paint psubdiffcont
+box values 30494 14015 30528 14049
+paint psubdiffcont
+box values 30567 14015 30601 14049
+paint psubdiffcont
+box values 30640 14015 30674 14049
+paint psubdiffcont
+box values 30714 14015 30748 14049
+paint psubdiffcont
+box values 30787 14015 30821 14049
+paint psubdiffcont
+box values 30860 14015 30894 14049
+paint psubdiffcont
+box values 30933 14015 30967 14049
+paint psubdiffcont
+box values 31006 14015 31040 14049
+paint psubdiffcont
+box values 31079 14015 31113 14049
+paint psubdiffcont
+box values 31152 14015 31186 14049
+paint psubdiffcont
+box values 31225 14015 31259 14049
+paint psubdiffcont
+box values 31298 14015 31332 14049
+paint psubdiffcont
+box values 31371 14015 31405 14049
+paint psubdiffcont
+box values 31444 14015 31478 14049
+paint psubdiffcont
+box values 31517 14015 31551 14049
+paint psubdiffcont
+box values 31590 14015 31624 14049
+paint psubdiffcont
+box values 31664 14015 31698 14049
+paint psubdiffcont
+box values 31737 14015 31771 14049
+paint psubdiffcont
+box values 31810 14015 31844 14049
+paint psubdiffcont
+box values 31883 14015 31917 14049
+paint psubdiffcont
+box values 31956 14015 31990 14049
+paint psubdiffcont
+box values 32029 14015 32063 14049
+paint psubdiffcont
+box values 32102 14015 32136 14049
+paint psubdiffcont
+box values 32175 14015 32209 14049
+paint psubdiffcont
+box values 32248 14015 32282 14049
+paint psubdiffcont
+box values 32321 14015 32355 14049
+paint psubdiffcont
+box values 32394 14015 32428 14049
+paint psubdiffcont
+box values 32467 14015 32501 14049
+paint psubdiffcont
+box values 32540 14015 32574 14049
+paint psubdiffcont
+box values 32613 14015 32647 14049
+paint psubdiffcont
+box values 32687 14015 32721 14049
+paint psubdiffcont
+box values 32760 14015 32794 14049
+paint psubdiffcont
+box values 32833 14015 32867 14049
+paint psubdiffcont
+box values 32906 14015 32940 14049
+paint psubdiffcont
+box values 32979 14015 33013 14049
+paint psubdiffcont
+box values 33052 14015 33086 14049
+paint psubdiffcont
+box values 33125 14015 33159 14049
+paint psubdiffcont
+box values 33198 14015 33232 14049
+paint psubdiffcont
+box values 33271 14015 33305 14049
+paint psubdiffcont
+box values 33344 14015 33378 14049
+paint psubdiffcont
+box values 33417 14015 33451 14049
+paint psubdiffcont
+box values 33490 14015 33524 14049
+paint psubdiffcont
+box values 33563 14015 33597 14049
+paint psubdiffcont
+box values 33637 14015 33671 14049
+paint psubdiffcont
+box values 33710 14015 33744 14049
+paint psubdiffcont
+box values 33783 14015 33817 14049
+paint psubdiffcont
+box values 33856 14015 33890 14049
+paint psubdiffcont
+box values 33929 14015 33963 14049
+paint psubdiffcont
+box values 34002 14015 34036 14049
+paint psubdiffcont
+box values 34075 14015 34109 14049
+paint psubdiffcont
+box values 34148 14015 34182 14049
+paint psubdiffcont
+box values 34221 14015 34255 14049
+paint psubdiffcont
+box values 34294 14015 34328 14049
+paint psubdiffcont
+box values 34367 14015 34401 14049
+paint psubdiffcont
+box values 34440 14015 34474 14049
+paint psubdiffcont
+box values 34513 14015 34547 14049
+paint psubdiffcont
+box values 34586 14015 34620 14049
+paint psubdiffcont
+box values 34660 14015 34694 14049
+paint psubdiffcont
+box values 34733 14015 34767 14049
+paint psubdiffcont
+box values 34806 14015 34840 14049
+paint psubdiffcont
+box values 34879 14015 34913 14049
+paint psubdiffcont
+box values 34952 14015 34986 14049
+paint psubdiffcont
+box values 35025 14015 35059 14049
+paint psubdiffcont
+box values 35098 14015 35132 14049
+paint psubdiffcont
+box values 35171 14015 35205 14049
+paint psubdiffcont
+box values 35244 14015 35278 14049
+paint psubdiffcont
+box values 35317 14015 35351 14049
+paint psubdiffcont
+box values 35390 14015 35424 14049
+paint psubdiffcont
+box values 35463 14015 35497 14049
+paint psubdiffcont
+box values 35536 14015 35570 14049
+paint psubdiffcont
+box values 35610 14015 35644 14049
+paint psubdiffcont
+box values 35683 14015 35717 14049
+paint psubdiffcont
+box values 35756 14015 35790 14049
+paint psubdiffcont
+box values 35829 14015 35863 14049
+paint psubdiffcont
+box values 35902 14015 35936 14049
+paint psubdiffcont
+box values 35975 14015 36009 14049
+paint psubdiffcont
+box values 36048 14015 36082 14049
+paint psubdiffcont
+box values 36121 14015 36155 14049
+paint psubdiffcont
+box values 36194 14015 36228 14049
+paint psubdiffcont
+box values 36267 14015 36301 14049
+paint psubdiffcont
+box values 36340 14015 36374 14049
+paint psubdiffcont
+box values 36413 14015 36447 14049
+paint psubdiffcont
+box values 36486 14015 36520 14049
+paint psubdiffcont
+box values 36559 14015 36593 14049
+paint psubdiffcont
+box values 36633 14015 36667 14049
+paint psubdiffcont
+box values 36706 14015 36740 14049
+paint psubdiffcont
+box values 36779 14015 36813 14049
+paint psubdiffcont
+box values 36852 14015 36886 14049
+paint psubdiffcont
+box values 36925 14015 36959 14049
+paint psubdiffcont
+box values 36998 14015 37032 14049
+paint psubdiffcont
+box values 37071 14015 37105 14049
+paint psubdiffcont
+box values 37144 14015 37178 14049
+paint psubdiffcont
+box values 37217 14015 37251 14049
+paint psubdiffcont
+box values 37290 14015 37324 14049
+paint psubdiffcont
+box values 37363 14015 37397 14049
+paint psubdiffcont
+box values 37436 14015 37470 14049
+paint psubdiffcont
+box values 37509 14015 37543 14049
+paint psubdiffcont
+box values 37583 14015 37617 14049
+paint psubdiffcont
+box values 37656 14015 37690 14049
+paint psubdiffcont
+box values 37729 14015 37763 14049
+paint psubdiffcont
+box values 37802 14015 37836 14049
+paint psubdiffcont
+box values 37875 14015 37909 14049
+paint psubdiffcont
+box values 37948 14015 37982 14049
+paint psubdiffcont
+box values 38021 14015 38055 14049
+paint psubdiffcont
+box values 38094 14015 38128 14049
+paint psubdiffcont
+box values 38167 14015 38201 14049
+paint psubdiffcont
+box values 38240 14015 38274 14049
+paint psubdiffcont
+box values 38313 14015 38347 14049
+paint psubdiffcont
+box values 38386 14015 38420 14049
+paint psubdiffcont
+box values 38459 14015 38493 14049
+paint psubdiffcont
+box values 38533 14015 38567 14049
+paint psubdiffcont
+box values 38606 14015 38640 14049
+paint psubdiffcont
+box values 38679 14015 38713 14049
+paint psubdiffcont
+box values 38752 14015 38786 14049
+paint psubdiffcont
+box values 38825 14015 38859 14049
+paint psubdiffcont
+box values 38898 14015 38932 14049
+paint psubdiffcont
+box values 38971 14015 39005 14049
+paint psubdiffcont
+box values 39044 14015 39078 14049
+paint psubdiffcont
+box values 39117 14015 39151 14049
+paint psubdiffcont
+box values 39190 14015 39224 14049
+paint psubdiffcont
+box values 39263 14015 39297 14049
+paint psubdiffcont
+box values 39336 14015 39370 14049
+paint psubdiffcont
+box values 39409 14015 39443 14049
+paint psubdiffcont
+box values 39482 14015 39516 14049
+paint psubdiffcont
+box values 39556 14015 39590 14049
+paint psubdiffcont
+box values 39629 14015 39663 14049
+paint psubdiffcont
+box values 39702 14015 39736 14049
+paint psubdiffcont
+box values 39775 14015 39809 14049
+paint psubdiffcont
+box values 39848 14015 39882 14049
+paint psubdiffcont
+box values 39921 14015 39955 14049
+paint psubdiffcont
+box values 39994 14015 40028 14049
+paint psubdiffcont
+box values 40067 14015 40101 14049
+paint psubdiffcont
+box values 40140 14015 40174 14049
+paint psubdiffcont
+box values 40213 14015 40247 14049
+paint psubdiffcont
+box values 40286 14015 40320 14049
+paint psubdiffcont
+box values 40359 14015 40393 14049
+paint psubdiffcont
+box values 40432 14015 40466 14049
+paint psubdiffcont
+box values 40506 14015 40540 14049
+paint psubdiffcont
+box values 40579 14015 40613 14049
+paint psubdiffcont
+box values 40652 14015 40686 14049
+paint psubdiffcont
+box values 40725 14015 40759 14049
+paint psubdiffcont
+box values 40798 14015 40832 14049
+paint psubdiffcont
+box values 40871 14015 40905 14049
+paint psubdiffcont
+box values 40944 14015 40978 14049
+paint psubdiffcont
+box values 41017 14015 41051 14049
+paint psubdiffcont
+box values 41090 14015 41124 14049
+paint psubdiffcont
+box values 41163 14015 41197 14049
+paint psubdiffcont
+box values 41236 14015 41270 14049
+paint psubdiffcont
+box values 41309 14015 41343 14049
+paint psubdiffcont
+box values 41382 14015 41416 14049
+paint psubdiffcont
+box values 41455 14015 41489 14049
+paint psubdiffcont
+box values 41529 14015 41563 14049
+paint psubdiffcont
+box values 41602 14015 41636 14049
+paint psubdiffcont
+box values 41675 14015 41709 14049
+paint psubdiffcont
+box values 41748 14015 41782 14049
+paint psubdiffcont
+box values 41821 14015 41855 14049
+paint psubdiffcont
+box values 41894 14015 41928 14049
+paint psubdiffcont
+box values 41967 14015 42001 14049
+paint psubdiffcont
+box values 42040 14015 42074 14049
+paint psubdiffcont
+box values 42113 14015 42147 14049
+paint psubdiffcont
+box values 42186 14015 42220 14049
+paint psubdiffcont
+box values 42259 14015 42293 14049
+paint psubdiffcont
+box values 42332 14015 42366 14049
+paint psubdiffcont
+box values 42405 14015 42439 14049
+paint psubdiffcont
+box values 42479 14015 42513 14049
+paint psubdiffcont
+box values 42552 14015 42586 14049
+paint psubdiffcont
+box values 42625 14015 42659 14049
+paint psubdiffcont
+box values 42698 14015 42732 14049
+paint psubdiffcont
+box values 42771 14015 42805 14049
+paint psubdiffcont
+box values 42844 14015 42878 14049
+paint psubdiffcont
+box values 42917 14015 42951 14049
+paint psubdiffcont
+box values 42990 14015 43024 14049
+paint psubdiffcont
+box values 43063 14015 43097 14049
+paint psubdiffcont
+box values 43136 14015 43170 14049
+paint psubdiffcont
+box values 43209 14015 43243 14049
+paint psubdiffcont
+box values 43282 14015 43316 14049
+paint psubdiffcont
+box values 43355 14015 43389 14049
+paint psubdiffcont
+box values 43429 14015 43463 14049
+paint psubdiffcont
+box values 43502 14015 43536 14049
+paint psubdiffcont
+box values 43575 14015 43609 14049
+paint psubdiffcont
+box values 43648 14015 43682 14049
+paint psubdiffcont
+box values 43721 14015 43755 14049
+paint psubdiffcont
+box values 43794 14015 43828 14049
+paint psubdiffcont
+box values 43867 14015 43901 14049
+paint psubdiffcont
+box values 43940 14015 43974 14049
+paint psubdiffcont
+box values 44013 14015 44047 14049
+paint psubdiffcont
+box values 44086 14015 44120 14049
+paint psubdiffcont
+box values 44159 14015 44193 14049
+paint psubdiffcont
+box values 44232 14015 44266 14049
+paint psubdiffcont
+box values 44305 14015 44339 14049
+paint psubdiffcont
+box values 44378 14015 44412 14049
+paint psubdiffcont
+box values 44452 14015 44486 14049
+paint psubdiffcont
+box values 44525 14015 44559 14049
+paint psubdiffcont
+box values 44598 14015 44632 14049
+paint psubdiffcont
+box values 44671 14015 44705 14049
+paint psubdiffcont
+box values 44744 14015 44778 14049
+paint psubdiffcont
+box values 44817 14015 44851 14049
+paint psubdiffcont
+box values 44890 14015 44924 14049
+paint psubdiffcont
+box values 44963 14015 44997 14049
+paint psubdiffcont
+box values 45036 14015 45070 14049
+paint psubdiffcont
+box values 45109 14015 45143 14049
+paint psubdiffcont
+box values 45182 14015 45216 14049
+paint psubdiffcont
+box values 45255 14015 45289 14049
+paint psubdiffcont
+box values 45328 14015 45362 14049
+paint psubdiffcont
+box values 45402 14015 45436 14049
+paint psubdiffcont
+box values 45475 14015 45509 14049
+paint psubdiffcont
+box values 45548 14015 45582 14049
+paint psubdiffcont
+box values 45621 14015 45655 14049
+paint psubdiffcont
+box values 45694 14015 45728 14049
+paint psubdiffcont
+box values 45767 14015 45801 14049
+paint psubdiffcont
+box values 45840 14015 45874 14049
+paint psubdiffcont
+box values 45913 14015 45947 14049
+paint psubdiffcont
+box values 45986 14015 46020 14049
+paint psubdiffcont
+box values 46059 14015 46093 14049
+paint psubdiffcont
+box values 46132 14015 46166 14049
+paint psubdiffcont
+box values 46205 14015 46239 14049
+paint psubdiffcont
+box values 46278 14015 46312 14049
+paint psubdiffcont
+box values 46351 14015 46385 14049
+paint psubdiffcont
+box values 46425 14015 46459 14049
+paint psubdiffcont
+box values 46498 14015 46532 14049
+paint psubdiffcont
+box values 46571 14015 46605 14049
+paint psubdiffcont
+box values 46644 14015 46678 14049
+paint psubdiffcont
+box values 46717 14015 46751 14049
+paint psubdiffcont
+box values 46790 14015 46824 14049
+paint psubdiffcont
+box values 46863 14015 46897 14049
+paint psubdiffcont
+box values 46936 14015 46970 14049
+paint psubdiffcont
+box values 47009 14015 47043 14049
+paint psubdiffcont
+box values 47082 14015 47116 14049
+paint psubdiffcont
+box values 47155 14015 47189 14049
+paint psubdiffcont
+box values 47228 14015 47262 14049
+paint psubdiffcont
+box values 47301 14015 47335 14049
+paint psubdiffcont
+box values 47375 14015 47409 14049
+paint psubdiffcont
+box values 47448 14015 47482 14049
+paint psubdiffcont
+box values 47521 14015 47555 14049
+paint psubdiffcont
+box values 47594 14015 47628 14049
+paint psubdiffcont
+box values 47667 14015 47701 14049
+paint psubdiffcont
+box values 47740 14015 47774 14049
+paint psubdiffcont
+box values 47813 14015 47847 14049
+paint psubdiffcont
+box values 47886 14015 47920 14049
+paint psubdiffcont
+box values 47959 14015 47993 14049
+paint psubdiffcont
+box values 48032 14015 48066 14049
+paint psubdiffcont
+box values 48105 14015 48139 14049
+paint psubdiffcont
+box values 48178 14015 48212 14049
+paint psubdiffcont
+box values 48251 14015 48285 14049
+paint psubdiffcont
+box values 48325 14015 48359 14049
+paint psubdiffcont
+box values 48398 14015 48432 14049
+paint psubdiffcont
+box values 48471 14015 48505 14049
+paint psubdiffcont
+box values 48544 14015 48578 14049
+paint psubdiffcont
+box values 48617 14015 48651 14049
+paint psubdiffcont
+box values 48690 14015 48724 14049
+paint psubdiffcont
+box values 48763 14015 48797 14049
+paint psubdiffcont
+box values 48836 14015 48870 14049
+paint psubdiffcont
+box values 48909 14015 48943 14049
+paint psubdiffcont
+box values 48982 14015 49016 14049
+paint psubdiffcont
+box values 49055 14015 49089 14049
+paint psubdiffcont
+box values 49128 14015 49162 14049
+paint psubdiffcont
+box values 49201 14015 49235 14049
+paint psubdiffcont
+box values 49274 14015 49308 14049
+paint psubdiffcont
+box values 49348 14015 49382 14049
+paint psubdiffcont
+box values 49421 14015 49455 14049
+paint psubdiffcont
+box values 49494 14015 49528 14049
+paint psubdiffcont
+box values 49567 14015 49601 14049
+paint psubdiffcont
+box values 49640 14015 49674 14049
+paint psubdiffcont
+box values 49713 14015 49747 14049
+paint psubdiffcont
+box values 49786 14015 49820 14049
+paint psubdiffcont
+box values 49859 14015 49893 14049
+paint psubdiffcont
+box values 49932 14015 49966 14049
+paint psubdiffcont
+box values 50005 14015 50039 14049
+paint psubdiffcont
+box values 50078 14015 50112 14049
+paint psubdiffcont
+box values 50151 14015 50185 14049
+paint psubdiffcont
+box values 50224 14015 50258 14049
+paint psubdiffcont
+box values 50298 14015 50332 14049
+paint psubdiffcont
+box values 50371 14015 50405 14049
+paint psubdiffcont
+box values 50444 14015 50478 14049
+paint psubdiffcont
+box values 50517 14015 50551 14049
+paint psubdiffcont
+box values 50590 14015 50624 14049
+paint psubdiffcont
+box values 50663 14015 50697 14049
+paint psubdiffcont
+box values 50736 14015 50770 14049
+paint psubdiffcont
+box values 50809 14015 50843 14049
+paint psubdiffcont
+box values 50882 14015 50916 14049
+paint psubdiffcont
+box values 50955 14015 50989 14049
+paint psubdiffcont
+box values 51028 14015 51062 14049
+paint psubdiffcont
+box values 51101 14015 51135 14049
+paint psubdiffcont
+box values 51174 14015 51208 14049
+paint psubdiffcont
+box values 51247 14015 51281 14049
+paint psubdiffcont
+box values 51321 14015 51355 14049
+paint psubdiffcont
+box values 51394 14015 51428 14049
+paint psubdiffcont
+box values 51467 14015 51501 14049
+paint psubdiffcont
+box values 51540 14015 51574 14049
+paint psubdiffcont
+box values 51613 14015 51647 14049
+paint psubdiffcont
+box values 51686 14015 51720 14049
+paint psubdiffcont
+box values 51759 14015 51793 14049
+paint psubdiffcont
+box values 51832 14015 51866 14049
+paint psubdiffcont
+box values 51905 14015 51939 14049
+paint psubdiffcont
+box values 51978 14015 52012 14049
+paint psubdiffcont
+box values 52051 14015 52085 14049
+paint psubdiffcont
+box values 52124 14015 52158 14049
+paint psubdiffcont
+box values 52197 14015 52231 14049
+paint psubdiffcont
+box values 52271 14015 52305 14049
+paint psubdiffcont
+box values 52344 14015 52378 14049
+paint psubdiffcont
+box values 52417 14015 52451 14049
+paint psubdiffcont
+box values 52490 14015 52524 14049
+paint psubdiffcont
+box values 52563 14015 52597 14049
+paint psubdiffcont
+box values 52636 14015 52670 14049
+paint psubdiffcont
+box values 52709 14015 52743 14049
+paint psubdiffcont
+box values 52782 14015 52816 14049
+paint psubdiffcont
+box values 52855 14015 52889 14049
+paint psubdiffcont
+box values 52928 14015 52962 14049
+paint psubdiffcont
+box values 53001 14015 53035 14049
+paint psubdiffcont
+box values 53074 14015 53108 14049
+paint psubdiffcont
+box values 53147 14015 53181 14049
+paint psubdiffcont
+box values 53220 14015 53254 14049
+paint psubdiffcont
+box values 53294 14015 53328 14049
+paint psubdiffcont
+box values 53367 14015 53401 14049
+paint psubdiffcont
+box values 53440 14015 53474 14049
+paint psubdiffcont
+box values 53513 14015 53547 14049
+paint psubdiffcont
+box values 53586 14015 53620 14049
+paint psubdiffcont
+box values 53659 14015 53693 14049
+paint psubdiffcont
+box values 53732 14015 53766 14049
+paint psubdiffcont
+box values 53805 14015 53839 14049
+paint psubdiffcont
+box values 53878 14015 53912 14049
+paint psubdiffcont
+box values 53951 14015 53985 14049
+paint psubdiffcont
+box values 54024 14015 54058 14049
+paint psubdiffcont
+box values 54097 14015 54131 14049
+paint psubdiffcont
+box values 54170 14015 54204 14049
+paint psubdiffcont
+box values 54244 14015 54278 14049
+paint psubdiffcont
+box values 54317 14015 54351 14049
+paint psubdiffcont
+box values 54390 14015 54424 14049
+paint psubdiffcont
+box values 54463 14015 54497 14049
+paint psubdiffcont
+box values 54536 14015 54570 14049
+paint psubdiffcont
+box values 54609 14015 54643 14049
+paint psubdiffcont
+box values 54682 14015 54716 14049
+paint psubdiffcont
+box values 54755 14015 54789 14049
+paint psubdiffcont
+box values 54828 14015 54862 14049
+paint psubdiffcont
+box values 54901 14015 54935 14049
+paint psubdiffcont
+box values 54974 14015 55008 14049
+paint psubdiffcont
+box values 55047 14015 55081 14049
+paint psubdiffcont
+box values 55120 14015 55154 14049
+paint psubdiffcont
+box values 55194 14015 55228 14049
+paint psubdiffcont
+box values 55267 14015 55301 14049
+paint psubdiffcont
+box values 55340 14015 55374 14049
+paint psubdiffcont
+box values 55413 14015 55447 14049
+paint psubdiffcont
+box values 55486 14015 55520 14049
+paint psubdiffcont
+box values 55559 14015 55593 14049
+paint psubdiffcont
+box values 55632 14015 55666 14049
+paint psubdiffcont
+box values 55705 14015 55739 14049
+paint psubdiffcont
+box values 55778 14015 55812 14049
+paint psubdiffcont
+box values 55851 14015 55885 14049
+paint psubdiffcont
+box values 55924 14015 55958 14049
+paint psubdiffcont
+box values 55997 14015 56031 14049
+paint psubdiffcont
+box values 56070 14015 56104 14049
+paint psubdiffcont
+box values 56143 14015 56177 14049
+paint psubdiffcont
+box values 56217 14015 56251 14049
+paint psubdiffcont
+box values 56290 14015 56324 14049
+paint psubdiffcont
+box values 56363 14015 56397 14049
+paint psubdiffcont
+box values 56436 14015 56470 14049
+paint psubdiffcont
+box values 56509 14015 56543 14049
+paint psubdiffcont
+box values 56582 14015 56616 14049
+paint psubdiffcont
+box values 56655 14015 56689 14049
+paint psubdiffcont
+box values -197 -77 -163 -43
+paint psubdiffcont
+box values -197 -4 -163 30
+paint psubdiffcont
+box values -197 69 -163 103
+paint psubdiffcont
+box values -197 142 -163 176
+paint psubdiffcont
+box values -197 215 -163 249
+paint psubdiffcont
+box values -197 288 -163 322
+paint psubdiffcont
+box values -197 361 -163 395
+paint psubdiffcont
+box values -197 434 -163 468
+paint psubdiffcont
+box values -197 507 -163 541
+paint psubdiffcont
+box values -197 580 -163 614
+paint psubdiffcont
+box values -197 653 -163 687
+paint psubdiffcont
+box values -197 726 -163 760
+paint psubdiffcont
+box values -197 799 -163 833
+paint psubdiffcont
+box values -197 872 -163 906
+paint psubdiffcont
+box values -197 945 -163 979
+paint psubdiffcont
+box values -197 1018 -163 1052
+paint psubdiffcont
+box values -197 1091 -163 1125
+paint psubdiffcont
+box values -197 1164 -163 1198
+paint psubdiffcont
+box values -197 1237 -163 1271
+paint psubdiffcont
+box values -197 1310 -163 1344
+paint psubdiffcont
+box values -197 1383 -163 1417
+paint psubdiffcont
+box values -197 1456 -163 1490
+paint psubdiffcont
+box values -197 1529 -163 1563
+paint psubdiffcont
+box values -197 1602 -163 1636
+paint psubdiffcont
+box values -197 1675 -163 1709
+paint psubdiffcont
+box values -197 1748 -163 1782
+paint psubdiffcont
+box values -197 1821 -163 1855
+paint psubdiffcont
+box values -197 1894 -163 1928
+paint psubdiffcont
+box values -197 1967 -163 2001
+paint psubdiffcont
+box values -197 2040 -163 2074
+paint psubdiffcont
+box values -197 2113 -163 2147
+paint psubdiffcont
+box values -197 2186 -163 2220
+paint psubdiffcont
+box values -197 2259 -163 2293
+paint psubdiffcont
+box values -197 2333 -163 2367
+paint psubdiffcont
+box values -197 2406 -163 2440
+paint psubdiffcont
+box values -197 2479 -163 2513
+paint psubdiffcont
+box values -197 2552 -163 2586
+paint psubdiffcont
+box values -197 2625 -163 2659
+paint psubdiffcont
+box values -197 2698 -163 2732
+paint psubdiffcont
+box values -197 2771 -163 2805
+paint psubdiffcont
+box values -197 2844 -163 2878
+paint psubdiffcont
+box values -197 2917 -163 2951
+paint psubdiffcont
+box values -197 2990 -163 3024
+paint psubdiffcont
+box values -197 3063 -163 3097
+paint psubdiffcont
+box values -197 3136 -163 3170
+paint psubdiffcont
+box values -197 3209 -163 3243
+paint psubdiffcont
+box values -197 3282 -163 3316
+paint psubdiffcont
+box values -197 3355 -163 3389
+paint psubdiffcont
+box values -197 3428 -163 3462
+paint psubdiffcont
+box values -197 3501 -163 3535
+paint psubdiffcont
+box values -197 3574 -163 3608
+paint psubdiffcont
+box values -197 3647 -163 3681
+paint psubdiffcont
+box values -197 3720 -163 3754
+paint psubdiffcont
+box values -197 3793 -163 3827
+paint psubdiffcont
+box values -197 3866 -163 3900
+paint psubdiffcont
+box values -197 3939 -163 3973
+paint psubdiffcont
+box values -197 4012 -163 4046
+paint psubdiffcont
+box values -197 4085 -163 4119
+paint psubdiffcont
+box values -197 4158 -163 4192
+paint psubdiffcont
+box values -197 4231 -163 4265
+paint psubdiffcont
+box values -197 4304 -163 4338
+paint psubdiffcont
+box values -197 4377 -163 4411
+paint psubdiffcont
+box values -197 4450 -163 4484
+paint psubdiffcont
+box values -197 4523 -163 4557
+paint psubdiffcont
+box values -197 4596 -163 4630
+paint psubdiffcont
+box values -197 4669 -163 4703
+paint psubdiffcont
+box values -197 4742 -163 4776
+paint psubdiffcont
+box values -197 4815 -163 4849
+paint psubdiffcont
+box values -197 4888 -163 4922
+paint psubdiffcont
+box values -197 4961 -163 4995
+paint psubdiffcont
+box values -197 5034 -163 5068
+paint psubdiffcont
+box values -197 5107 -163 5141
+paint psubdiffcont
+box values -197 5180 -163 5214
+paint psubdiffcont
+box values -197 5253 -163 5287
+paint psubdiffcont
+box values -197 5326 -163 5360
+paint psubdiffcont
+box values -197 5399 -163 5433
+paint psubdiffcont
+box values -197 5472 -163 5506
+paint psubdiffcont
+box values -197 5545 -163 5579
+paint psubdiffcont
+box values -197 5618 -163 5652
+paint psubdiffcont
+box values -197 5691 -163 5725
+paint psubdiffcont
+box values -197 5764 -163 5798
+paint psubdiffcont
+box values -197 5837 -163 5871
+paint psubdiffcont
+box values -197 5910 -163 5944
+paint psubdiffcont
+box values -197 5983 -163 6017
+paint psubdiffcont
+box values -197 6056 -163 6090
+paint psubdiffcont
+box values -197 6129 -163 6163
+paint psubdiffcont
+box values -197 6202 -163 6236
+paint psubdiffcont
+box values -197 6275 -163 6309
+paint psubdiffcont
+box values -197 6348 -163 6382
+paint psubdiffcont
+box values -197 6421 -163 6455
+paint psubdiffcont
+box values -197 6494 -163 6528
+paint psubdiffcont
+box values -197 6567 -163 6601
+paint psubdiffcont
+box values -197 6640 -163 6674
+paint psubdiffcont
+box values -197 6713 -163 6747
+paint psubdiffcont
+box values -197 6786 -163 6820
+paint psubdiffcont
+box values -197 6859 -163 6893
+paint psubdiffcont
+box values -197 6932 -163 6966
+paint psubdiffcont
+box values -197 7006 -163 7040
+paint psubdiffcont
+box values -197 7079 -163 7113
+paint psubdiffcont
+box values -197 7152 -163 7186
+paint psubdiffcont
+box values -197 7225 -163 7259
+paint psubdiffcont
+box values -197 7298 -163 7332
+paint psubdiffcont
+box values -197 7371 -163 7405
+paint psubdiffcont
+box values -197 7444 -163 7478
+paint psubdiffcont
+box values -197 7517 -163 7551
+paint psubdiffcont
+box values -197 7590 -163 7624
+paint psubdiffcont
+box values -197 7663 -163 7697
+paint psubdiffcont
+box values -197 7736 -163 7770
+paint psubdiffcont
+box values -197 7809 -163 7843
+paint psubdiffcont
+box values -197 7882 -163 7916
+paint psubdiffcont
+box values -197 7955 -163 7989
+paint psubdiffcont
+box values -197 8028 -163 8062
+paint psubdiffcont
+box values -197 8101 -163 8135
+paint psubdiffcont
+box values -197 8174 -163 8208
+paint psubdiffcont
+box values -197 8247 -163 8281
+paint psubdiffcont
+box values -197 8320 -163 8354
+paint psubdiffcont
+box values -197 8393 -163 8427
+paint psubdiffcont
+box values -197 8466 -163 8500
+paint psubdiffcont
+box values -197 8539 -163 8573
+paint psubdiffcont
+box values -197 8612 -163 8646
+paint psubdiffcont
+box values -197 8685 -163 8719
+paint psubdiffcont
+box values -197 8758 -163 8792
+paint psubdiffcont
+box values -197 8831 -163 8865
+paint psubdiffcont
+box values -197 8904 -163 8938
+paint psubdiffcont
+box values -197 8977 -163 9011
+paint psubdiffcont
+box values -197 9050 -163 9084
+paint psubdiffcont
+box values -197 9123 -163 9157
+paint psubdiffcont
+box values -197 9196 -163 9230
+paint psubdiffcont
+box values -197 9269 -163 9303
+paint psubdiffcont
+box values -197 9342 -163 9376
+paint psubdiffcont
+box values -197 9415 -163 9449
+paint psubdiffcont
+box values -197 9488 -163 9522
+paint psubdiffcont
+box values -197 9561 -163 9595
+paint psubdiffcont
+box values -197 9634 -163 9668
+paint psubdiffcont
+box values -197 9707 -163 9741
+paint psubdiffcont
+box values -197 9780 -163 9814
+paint psubdiffcont
+box values -197 9853 -163 9887
+paint psubdiffcont
+box values -197 9926 -163 9960
+paint psubdiffcont
+box values -197 9999 -163 10033
+paint psubdiffcont
+box values -197 10072 -163 10106
+paint psubdiffcont
+box values -197 10145 -163 10179
+paint psubdiffcont
+box values -197 10218 -163 10252
+paint psubdiffcont
+box values -197 10291 -163 10325
+paint psubdiffcont
+box values -197 10364 -163 10398
+paint psubdiffcont
+box values -197 10437 -163 10471
+paint psubdiffcont
+box values -197 10510 -163 10544
+paint psubdiffcont
+box values -197 10583 -163 10617
+paint psubdiffcont
+box values -197 10656 -163 10690
+paint psubdiffcont
+box values -197 10729 -163 10763
+paint psubdiffcont
+box values -197 10802 -163 10836
+paint psubdiffcont
+box values -197 10875 -163 10909
+paint psubdiffcont
+box values -197 10948 -163 10982
+paint psubdiffcont
+box values -197 11021 -163 11055
+paint psubdiffcont
+box values -197 11094 -163 11128
+paint psubdiffcont
+box values -197 11167 -163 11201
+paint psubdiffcont
+box values -197 11240 -163 11274
+paint psubdiffcont
+box values -197 11313 -163 11347
+paint psubdiffcont
+box values -197 11386 -163 11420
+paint psubdiffcont
+box values -197 11459 -163 11493
+paint psubdiffcont
+box values -197 11532 -163 11566
+paint psubdiffcont
+box values -197 11605 -163 11639
+paint psubdiffcont
+box values -197 11679 -163 11713
+paint psubdiffcont
+box values -197 11752 -163 11786
+paint psubdiffcont
+box values -197 11825 -163 11859
+paint psubdiffcont
+box values -197 11898 -163 11932
+paint psubdiffcont
+box values -197 11971 -163 12005
+paint psubdiffcont
+box values -197 12044 -163 12078
+paint psubdiffcont
+box values -197 12117 -163 12151
+paint psubdiffcont
+box values -197 12190 -163 12224
+paint psubdiffcont
+box values -197 12263 -163 12297
+paint psubdiffcont
+box values -197 12336 -163 12370
+paint psubdiffcont
+box values -197 12409 -163 12443
+paint psubdiffcont
+box values -197 12482 -163 12516
+paint psubdiffcont
+box values -197 12555 -163 12589
+paint psubdiffcont
+box values -197 12628 -163 12662
+paint psubdiffcont
+box values -197 12701 -163 12735
+paint psubdiffcont
+box values -197 12774 -163 12808
+paint psubdiffcont
+box values -197 12847 -163 12881
+paint psubdiffcont
+box values -197 12920 -163 12954
+paint psubdiffcont
+box values -197 12993 -163 13027
+paint psubdiffcont
+box values -197 13066 -163 13100
+paint psubdiffcont
+box values -197 13139 -163 13173
+paint psubdiffcont
+box values -197 13212 -163 13246
+paint psubdiffcont
+box values -197 13285 -163 13319
+paint psubdiffcont
+box values -197 13358 -163 13392
+paint psubdiffcont
+box values -197 13431 -163 13465
+paint psubdiffcont
+box values -197 13504 -163 13538
+paint psubdiffcont
+box values -197 13577 -163 13611
+paint psubdiffcont
+box values -197 13650 -163 13684
+paint psubdiffcont
+box values -197 13723 -163 13757
+paint psubdiffcont
+box values -197 13796 -163 13830
+paint psubdiffcont
+box values -197 13869 -163 13903
+paint psubdiffcont
+box values -197 13942 -163 13976
+paint psubdiffcont
+box values -197 14015 -163 14049
+paint psubdiffcont
+box values 56655 -77 56689 -43
+paint psubdiffcont
+box values 56655 -4 56689 30
+paint psubdiffcont
+box values 56655 69 56689 103
+paint psubdiffcont
+box values 56655 142 56689 176
+paint psubdiffcont
+box values 56655 215 56689 249
+paint psubdiffcont
+box values 56655 288 56689 322
+paint psubdiffcont
+box values 56655 361 56689 395
+paint psubdiffcont
+box values 56655 434 56689 468
+paint psubdiffcont
+box values 56655 507 56689 541
+paint psubdiffcont
+box values 56655 580 56689 614
+paint psubdiffcont
+box values 56655 653 56689 687
+paint psubdiffcont
+box values 56655 726 56689 760
+paint psubdiffcont
+box values 56655 799 56689 833
+paint psubdiffcont
+box values 56655 872 56689 906
+paint psubdiffcont
+box values 56655 945 56689 979
+paint psubdiffcont
+box values 56655 1018 56689 1052
+paint psubdiffcont
+box values 56655 1091 56689 1125
+paint psubdiffcont
+box values 56655 1164 56689 1198
+paint psubdiffcont
+box values 56655 1237 56689 1271
+paint psubdiffcont
+box values 56655 1310 56689 1344
+paint psubdiffcont
+box values 56655 1383 56689 1417
+paint psubdiffcont
+box values 56655 1456 56689 1490
+paint psubdiffcont
+box values 56655 1529 56689 1563
+paint psubdiffcont
+box values 56655 1602 56689 1636
+paint psubdiffcont
+box values 56655 1675 56689 1709
+paint psubdiffcont
+box values 56655 1748 56689 1782
+paint psubdiffcont
+box values 56655 1821 56689 1855
+paint psubdiffcont
+box values 56655 1894 56689 1928
+paint psubdiffcont
+box values 56655 1967 56689 2001
+paint psubdiffcont
+box values 56655 2040 56689 2074
+paint psubdiffcont
+box values 56655 2113 56689 2147
+paint psubdiffcont
+box values 56655 2186 56689 2220
+paint psubdiffcont
+box values 56655 2259 56689 2293
+paint psubdiffcont
+box values 56655 2333 56689 2367
+paint psubdiffcont
+box values 56655 2406 56689 2440
+paint psubdiffcont
+box values 56655 2479 56689 2513
+paint psubdiffcont
+box values 56655 2552 56689 2586
+paint psubdiffcont
+box values 56655 2625 56689 2659
+paint psubdiffcont
+box values 56655 2698 56689 2732
+paint psubdiffcont
+box values 56655 2771 56689 2805
+paint psubdiffcont
+box values 56655 2844 56689 2878
+paint psubdiffcont
+box values 56655 2917 56689 2951
+paint psubdiffcont
+box values 56655 2990 56689 3024
+paint psubdiffcont
+box values 56655 3063 56689 3097
+paint psubdiffcont
+box values 56655 3136 56689 3170
+paint psubdiffcont
+box values 56655 3209 56689 3243
+paint psubdiffcont
+box values 56655 3282 56689 3316
+paint psubdiffcont
+box values 56655 3355 56689 3389
+paint psubdiffcont
+box values 56655 3428 56689 3462
+paint psubdiffcont
+box values 56655 3501 56689 3535
+paint psubdiffcont
+box values 56655 3574 56689 3608
+paint psubdiffcont
+box values 56655 3647 56689 3681
+paint psubdiffcont
+box values 56655 3720 56689 3754
+paint psubdiffcont
+box values 56655 3793 56689 3827
+paint psubdiffcont
+box values 56655 3866 56689 3900
+paint psubdiffcont
+box values 56655 3939 56689 3973
+paint psubdiffcont
+box values 56655 4012 56689 4046
+paint psubdiffcont
+box values 56655 4085 56689 4119
+paint psubdiffcont
+box values 56655 4158 56689 4192
+paint psubdiffcont
+box values 56655 4231 56689 4265
+paint psubdiffcont
+box values 56655 4304 56689 4338
+paint psubdiffcont
+box values 56655 4377 56689 4411
+paint psubdiffcont
+box values 56655 4450 56689 4484
+paint psubdiffcont
+box values 56655 4523 56689 4557
+paint psubdiffcont
+box values 56655 4596 56689 4630
+paint psubdiffcont
+box values 56655 4669 56689 4703
+paint psubdiffcont
+box values 56655 4742 56689 4776
+paint psubdiffcont
+box values 56655 4815 56689 4849
+paint psubdiffcont
+box values 56655 4888 56689 4922
+paint psubdiffcont
+box values 56655 4961 56689 4995
+paint psubdiffcont
+box values 56655 5034 56689 5068
+paint psubdiffcont
+box values 56655 5107 56689 5141
+paint psubdiffcont
+box values 56655 5180 56689 5214
+paint psubdiffcont
+box values 56655 5253 56689 5287
+paint psubdiffcont
+box values 56655 5326 56689 5360
+paint psubdiffcont
+box values 56655 5399 56689 5433
+paint psubdiffcont
+box values 56655 5472 56689 5506
+paint psubdiffcont
+box values 56655 5545 56689 5579
+paint psubdiffcont
+box values 56655 5618 56689 5652
+paint psubdiffcont
+box values 56655 5691 56689 5725
+paint psubdiffcont
+box values 56655 5764 56689 5798
+paint psubdiffcont
+box values 56655 5837 56689 5871
+paint psubdiffcont
+box values 56655 5910 56689 5944
+paint psubdiffcont
+box values 56655 5983 56689 6017
+paint psubdiffcont
+box values 56655 6056 56689 6090
+paint psubdiffcont
+box values 56655 6129 56689 6163
+paint psubdiffcont
+box values 56655 6202 56689 6236
+paint psubdiffcont
+box values 56655 6275 56689 6309
+paint psubdiffcont
+box values 56655 6348 56689 6382
+paint psubdiffcont
+box values 56655 6421 56689 6455
+paint psubdiffcont
+box values 56655 6494 56689 6528
+paint psubdiffcont
+box values 56655 6567 56689 6601
+paint psubdiffcont
+box values 56655 6640 56689 6674
+paint psubdiffcont
+box values 56655 6713 56689 6747
+paint psubdiffcont
+box values 56655 6786 56689 6820
+paint psubdiffcont
+box values 56655 6859 56689 6893
+paint psubdiffcont
+box values 56655 6932 56689 6966
+paint psubdiffcont
+box values 56655 7006 56689 7040
+paint psubdiffcont
+box values 56655 7079 56689 7113
+paint psubdiffcont
+box values 56655 7152 56689 7186
+paint psubdiffcont
+box values 56655 7225 56689 7259
+paint psubdiffcont
+box values 56655 7298 56689 7332
+paint psubdiffcont
+box values 56655 7371 56689 7405
+paint psubdiffcont
+box values 56655 7444 56689 7478
+paint psubdiffcont
+box values 56655 7517 56689 7551
+paint psubdiffcont
+box values 56655 7590 56689 7624
+paint psubdiffcont
+box values 56655 7663 56689 7697
+paint psubdiffcont
+box values 56655 7736 56689 7770
+paint psubdiffcont
+box values 56655 7809 56689 7843
+paint psubdiffcont
+box values 56655 7882 56689 7916
+paint psubdiffcont
+box values 56655 7955 56689 7989
+paint psubdiffcont
+box values 56655 8028 56689 8062
+paint psubdiffcont
+box values 56655 8101 56689 8135
+paint psubdiffcont
+box values 56655 8174 56689 8208
+paint psubdiffcont
+box values 56655 8247 56689 8281
+paint psubdiffcont
+box values 56655 8320 56689 8354
+paint psubdiffcont
+box values 56655 8393 56689 8427
+paint psubdiffcont
+box values 56655 8466 56689 8500
+paint psubdiffcont
+box values 56655 8539 56689 8573
+paint psubdiffcont
+box values 56655 8612 56689 8646
+paint psubdiffcont
+box values 56655 8685 56689 8719
+paint psubdiffcont
+box values 56655 8758 56689 8792
+paint psubdiffcont
+box values 56655 8831 56689 8865
+paint psubdiffcont
+box values 56655 8904 56689 8938
+paint psubdiffcont
+box values 56655 8977 56689 9011
+paint psubdiffcont
+box values 56655 9050 56689 9084
+paint psubdiffcont
+box values 56655 9123 56689 9157
+paint psubdiffcont
+box values 56655 9196 56689 9230
+paint psubdiffcont
+box values 56655 9269 56689 9303
+paint psubdiffcont
+box values 56655 9342 56689 9376
+paint psubdiffcont
+box values 56655 9415 56689 9449
+paint psubdiffcont
+box values 56655 9488 56689 9522
+paint psubdiffcont
+box values 56655 9561 56689 9595
+paint psubdiffcont
+box values 56655 9634 56689 9668
+paint psubdiffcont
+box values 56655 9707 56689 9741
+paint psubdiffcont
+box values 56655 9780 56689 9814
+paint psubdiffcont
+box values 56655 9853 56689 9887
+paint psubdiffcont
+box values 56655 9926 56689 9960
+paint psubdiffcont
+box values 56655 9999 56689 10033
+paint psubdiffcont
+box values 56655 10072 56689 10106
+paint psubdiffcont
+box values 56655 10145 56689 10179
+paint psubdiffcont
+box values 56655 10218 56689 10252
+paint psubdiffcont
+box values 56655 10291 56689 10325
+paint psubdiffcont
+box values 56655 10364 56689 10398
+paint psubdiffcont
+box values 56655 10437 56689 10471
+paint psubdiffcont
+box values 56655 10510 56689 10544
+paint psubdiffcont
+box values 56655 10583 56689 10617
+paint psubdiffcont
+box values 56655 10656 56689 10690
+paint psubdiffcont
+box values 56655 10729 56689 10763
+paint psubdiffcont
+box values 56655 10802 56689 10836
+paint psubdiffcont
+box values 56655 10875 56689 10909
+paint psubdiffcont
+box values 56655 10948 56689 10982
+paint psubdiffcont
+box values 56655 11021 56689 11055
+paint psubdiffcont
+box values 56655 11094 56689 11128
+paint psubdiffcont
+box values 56655 11167 56689 11201
+paint psubdiffcont
+box values 56655 11240 56689 11274
+paint psubdiffcont
+box values 56655 11313 56689 11347
+paint psubdiffcont
+box values 56655 11386 56689 11420
+paint psubdiffcont
+box values 56655 11459 56689 11493
+paint psubdiffcont
+box values 56655 11532 56689 11566
+paint psubdiffcont
+box values 56655 11605 56689 11639
+paint psubdiffcont
+box values 56655 11679 56689 11713
+paint psubdiffcont
+box values 56655 11752 56689 11786
+paint psubdiffcont
+box values 56655 11825 56689 11859
+paint psubdiffcont
+box values 56655 11898 56689 11932
+paint psubdiffcont
+box values 56655 11971 56689 12005
+paint psubdiffcont
+box values 56655 12044 56689 12078
+paint psubdiffcont
+box values 56655 12117 56689 12151
+paint psubdiffcont
+box values 56655 12190 56689 12224
+paint psubdiffcont
+box values 56655 12263 56689 12297
+paint psubdiffcont
+box values 56655 12336 56689 12370
+paint psubdiffcont
+box values 56655 12409 56689 12443
+paint psubdiffcont
+box values 56655 12482 56689 12516
+paint psubdiffcont
+box values 56655 12555 56689 12589
+paint psubdiffcont
+box values 56655 12628 56689 12662
+paint psubdiffcont
+box values 56655 12701 56689 12735
+paint psubdiffcont
+box values 56655 12774 56689 12808
+paint psubdiffcont
+box values 56655 12847 56689 12881
+paint psubdiffcont
+box values 56655 12920 56689 12954
+paint psubdiffcont
+box values 56655 12993 56689 13027
+paint psubdiffcont
+box values 56655 13066 56689 13100
+paint psubdiffcont
+box values 56655 13139 56689 13173
+paint psubdiffcont
+box values 56655 13212 56689 13246
+paint psubdiffcont
+box values 56655 13285 56689 13319
+paint psubdiffcont
+box values 56655 13358 56689 13392
+paint psubdiffcont
+box values 56655 13431 56689 13465
+paint psubdiffcont
+box values 56655 13504 56689 13538
+paint psubdiffcont
+box values 56655 13577 56689 13611
+paint psubdiffcont
+box values 56655 13650 56689 13684
+paint psubdiffcont
+box values 56655 13723 56689 13757
+paint psubdiffcont
+box values 56655 13796 56689 13830
+paint psubdiffcont
+box values 56655 13869 56689 13903
+paint psubdiffcont
+box values 56655 13942 56689 13976
+paint psubdiffcont
+box values 56655 14015 56689 14049
+paint psubdiffcont
+box values -197 -77 -163 -43
 paint viali
-box values -197 14015 56689 14049
+box values -124 -77 -90 -43
 paint viali
-box values -197 -43 -163 14015
+box values -51 -77 -17 -43
 paint viali
-box values 56655 -43 56689 14015
+box values 22 -77 56 -43
+paint viali
+box values 95 -77 129 -43
+paint viali
+box values 168 -77 202 -43
+paint viali
+box values 241 -77 275 -43
+paint viali
+box values 315 -77 349 -43
+paint viali
+box values 388 -77 422 -43
+paint viali
+box values 461 -77 495 -43
+paint viali
+box values 534 -77 568 -43
+paint viali
+box values 607 -77 641 -43
+paint viali
+box values 680 -77 714 -43
+paint viali
+box values 753 -77 787 -43
+paint viali
+box values 826 -77 860 -43
+paint viali
+box values 899 -77 933 -43
+paint viali
+box values 972 -77 1006 -43
+paint viali
+box values 1045 -77 1079 -43
+paint viali
+box values 1118 -77 1152 -43
+paint viali
+box values 1191 -77 1225 -43
+paint viali
+box values 1264 -77 1298 -43
+paint viali
+box values 1338 -77 1372 -43
+paint viali
+box values 1411 -77 1445 -43
+paint viali
+box values 1484 -77 1518 -43
+paint viali
+box values 1557 -77 1591 -43
+paint viali
+box values 1630 -77 1664 -43
+paint viali
+box values 1703 -77 1737 -43
+paint viali
+box values 1776 -77 1810 -43
+paint viali
+box values 1849 -77 1883 -43
+paint viali
+box values 1922 -77 1956 -43
+paint viali
+box values 1995 -77 2029 -43
+paint viali
+box values 2068 -77 2102 -43
+paint viali
+box values 2141 -77 2175 -43
+paint viali
+box values 2214 -77 2248 -43
+paint viali
+box values 2288 -77 2322 -43
+paint viali
+box values 2361 -77 2395 -43
+paint viali
+box values 2434 -77 2468 -43
+paint viali
+box values 2507 -77 2541 -43
+paint viali
+box values 2580 -77 2614 -43
+paint viali
+box values 2653 -77 2687 -43
+paint viali
+box values 2726 -77 2760 -43
+paint viali
+box values 2799 -77 2833 -43
+paint viali
+box values 2872 -77 2906 -43
+paint viali
+box values 2945 -77 2979 -43
+paint viali
+box values 3018 -77 3052 -43
+paint viali
+box values 3091 -77 3125 -43
+paint viali
+box values 3164 -77 3198 -43
+paint viali
+box values 3238 -77 3272 -43
+paint viali
+box values 3311 -77 3345 -43
+paint viali
+box values 3384 -77 3418 -43
+paint viali
+box values 3457 -77 3491 -43
+paint viali
+box values 3530 -77 3564 -43
+paint viali
+box values 3603 -77 3637 -43
+paint viali
+box values 3676 -77 3710 -43
+paint viali
+box values 3749 -77 3783 -43
+paint viali
+box values 3822 -77 3856 -43
+paint viali
+box values 3895 -77 3929 -43
+paint viali
+box values 3968 -77 4002 -43
+paint viali
+box values 4041 -77 4075 -43
+paint viali
+box values 4114 -77 4148 -43
+paint viali
+box values 4187 -77 4221 -43
+paint viali
+box values 4261 -77 4295 -43
+paint viali
+box values 4334 -77 4368 -43
+paint viali
+box values 4407 -77 4441 -43
+paint viali
+box values 4480 -77 4514 -43
+paint viali
+box values 4553 -77 4587 -43
+paint viali
+box values 4626 -77 4660 -43
+paint viali
+box values 4699 -77 4733 -43
+paint viali
+box values 4772 -77 4806 -43
+paint viali
+box values 4845 -77 4879 -43
+paint viali
+box values 4918 -77 4952 -43
+paint viali
+box values 4991 -77 5025 -43
+paint viali
+box values 5064 -77 5098 -43
+paint viali
+box values 5137 -77 5171 -43
+paint viali
+box values 5211 -77 5245 -43
+paint viali
+box values 5284 -77 5318 -43
+paint viali
+box values 5357 -77 5391 -43
+paint viali
+box values 5430 -77 5464 -43
+paint viali
+box values 5503 -77 5537 -43
+paint viali
+box values 5576 -77 5610 -43
+paint viali
+box values 5649 -77 5683 -43
+paint viali
+box values 5722 -77 5756 -43
+paint viali
+box values 5795 -77 5829 -43
+paint viali
+box values 5868 -77 5902 -43
+paint viali
+box values 5941 -77 5975 -43
+paint viali
+box values 6014 -77 6048 -43
+paint viali
+box values 6087 -77 6121 -43
+paint viali
+box values 6160 -77 6194 -43
+paint viali
+box values 6234 -77 6268 -43
+paint viali
+box values 6307 -77 6341 -43
+paint viali
+box values 6380 -77 6414 -43
+paint viali
+box values 6453 -77 6487 -43
+paint viali
+box values 6526 -77 6560 -43
+paint viali
+box values 6599 -77 6633 -43
+paint viali
+box values 6672 -77 6706 -43
+paint viali
+box values 6745 -77 6779 -43
+paint viali
+box values 6818 -77 6852 -43
+paint viali
+box values 6891 -77 6925 -43
+paint viali
+box values 6964 -77 6998 -43
+paint viali
+box values 7037 -77 7071 -43
+paint viali
+box values 7110 -77 7144 -43
+paint viali
+box values 7184 -77 7218 -43
+paint viali
+box values 7257 -77 7291 -43
+paint viali
+box values 7330 -77 7364 -43
+paint viali
+box values 7403 -77 7437 -43
+paint viali
+box values 7476 -77 7510 -43
+paint viali
+box values 7549 -77 7583 -43
+paint viali
+box values 7622 -77 7656 -43
+paint viali
+box values 7695 -77 7729 -43
+paint viali
+box values 7768 -77 7802 -43
+paint viali
+box values 7841 -77 7875 -43
+paint viali
+box values 7914 -77 7948 -43
+paint viali
+box values 7987 -77 8021 -43
+paint viali
+box values 8060 -77 8094 -43
+paint viali
+box values 8133 -77 8167 -43
+paint viali
+box values 8207 -77 8241 -43
+paint viali
+box values 8280 -77 8314 -43
+paint viali
+box values 8353 -77 8387 -43
+paint viali
+box values 8426 -77 8460 -43
+paint viali
+box values 8499 -77 8533 -43
+paint viali
+box values 8572 -77 8606 -43
+paint viali
+box values 8645 -77 8679 -43
+paint viali
+box values 8718 -77 8752 -43
+paint viali
+box values 8791 -77 8825 -43
+paint viali
+box values 8864 -77 8898 -43
+paint viali
+box values 8937 -77 8971 -43
+paint viali
+box values 9010 -77 9044 -43
+paint viali
+box values 9083 -77 9117 -43
+paint viali
+box values 9157 -77 9191 -43
+paint viali
+box values 9230 -77 9264 -43
+paint viali
+box values 9303 -77 9337 -43
+paint viali
+box values 9376 -77 9410 -43
+paint viali
+box values 9449 -77 9483 -43
+paint viali
+box values 9522 -77 9556 -43
+paint viali
+box values 9595 -77 9629 -43
+paint viali
+box values 9668 -77 9702 -43
+paint viali
+box values 9741 -77 9775 -43
+paint viali
+box values 9814 -77 9848 -43
+paint viali
+box values 9887 -77 9921 -43
+paint viali
+box values 9960 -77 9994 -43
+paint viali
+box values 10033 -77 10067 -43
+paint viali
+box values 10107 -77 10141 -43
+paint viali
+box values 10180 -77 10214 -43
+paint viali
+box values 10253 -77 10287 -43
+paint viali
+box values 10326 -77 10360 -43
+paint viali
+box values 10399 -77 10433 -43
+paint viali
+box values 10472 -77 10506 -43
+paint viali
+box values 10545 -77 10579 -43
+paint viali
+box values 10618 -77 10652 -43
+paint viali
+box values 10691 -77 10725 -43
+paint viali
+box values 10764 -77 10798 -43
+paint viali
+box values 10837 -77 10871 -43
+paint viali
+box values 10910 -77 10944 -43
+paint viali
+box values 10983 -77 11017 -43
+paint viali
+box values 11056 -77 11090 -43
+paint viali
+box values 11130 -77 11164 -43
+paint viali
+box values 11203 -77 11237 -43
+paint viali
+box values 11276 -77 11310 -43
+paint viali
+box values 11349 -77 11383 -43
+paint viali
+box values 11422 -77 11456 -43
+paint viali
+box values 11495 -77 11529 -43
+paint viali
+box values 11568 -77 11602 -43
+paint viali
+box values 11641 -77 11675 -43
+paint viali
+box values 11714 -77 11748 -43
+paint viali
+box values 11787 -77 11821 -43
+paint viali
+box values 11860 -77 11894 -43
+paint viali
+box values 11933 -77 11967 -43
+paint viali
+box values 12006 -77 12040 -43
+paint viali
+box values 12080 -77 12114 -43
+paint viali
+box values 12153 -77 12187 -43
+paint viali
+box values 12226 -77 12260 -43
+paint viali
+box values 12299 -77 12333 -43
+paint viali
+box values 12372 -77 12406 -43
+paint viali
+box values 12445 -77 12479 -43
+paint viali
+box values 12518 -77 12552 -43
+paint viali
+box values 12591 -77 12625 -43
+paint viali
+box values 12664 -77 12698 -43
+paint viali
+box values 12737 -77 12771 -43
+paint viali
+box values 12810 -77 12844 -43
+paint viali
+box values 12883 -77 12917 -43
+paint viali
+box values 12956 -77 12990 -43
+paint viali
+box values 13029 -77 13063 -43
+paint viali
+box values 13103 -77 13137 -43
+paint viali
+box values 13176 -77 13210 -43
+paint viali
+box values 13249 -77 13283 -43
+paint viali
+box values 13322 -77 13356 -43
+paint viali
+box values 13395 -77 13429 -43
+paint viali
+box values 13468 -77 13502 -43
+paint viali
+box values 13541 -77 13575 -43
+paint viali
+box values 13614 -77 13648 -43
+paint viali
+box values 13687 -77 13721 -43
+paint viali
+box values 13760 -77 13794 -43
+paint viali
+box values 13833 -77 13867 -43
+paint viali
+box values 13906 -77 13940 -43
+paint viali
+box values 13979 -77 14013 -43
+paint viali
+box values 14053 -77 14087 -43
+paint viali
+box values 14126 -77 14160 -43
+paint viali
+box values 14199 -77 14233 -43
+paint viali
+box values 14272 -77 14306 -43
+paint viali
+box values 14345 -77 14379 -43
+paint viali
+box values 14418 -77 14452 -43
+paint viali
+box values 14491 -77 14525 -43
+paint viali
+box values 14564 -77 14598 -43
+paint viali
+box values 14637 -77 14671 -43
+paint viali
+box values 14710 -77 14744 -43
+paint viali
+box values 14783 -77 14817 -43
+paint viali
+box values 14856 -77 14890 -43
+paint viali
+box values 14929 -77 14963 -43
+paint viali
+box values 15003 -77 15037 -43
+paint viali
+box values 15076 -77 15110 -43
+paint viali
+box values 15149 -77 15183 -43
+paint viali
+box values 15222 -77 15256 -43
+paint viali
+box values 15295 -77 15329 -43
+paint viali
+box values 15368 -77 15402 -43
+paint viali
+box values 15441 -77 15475 -43
+paint viali
+box values 15514 -77 15548 -43
+paint viali
+box values 15587 -77 15621 -43
+paint viali
+box values 15660 -77 15694 -43
+paint viali
+box values 15733 -77 15767 -43
+paint viali
+box values 15806 -77 15840 -43
+paint viali
+box values 15879 -77 15913 -43
+paint viali
+box values 15952 -77 15986 -43
+paint viali
+box values 16026 -77 16060 -43
+paint viali
+box values 16099 -77 16133 -43
+paint viali
+box values 16172 -77 16206 -43
+paint viali
+box values 16245 -77 16279 -43
+paint viali
+box values 16318 -77 16352 -43
+paint viali
+box values 16391 -77 16425 -43
+paint viali
+box values 16464 -77 16498 -43
+paint viali
+box values 16537 -77 16571 -43
+paint viali
+box values 16610 -77 16644 -43
+paint viali
+box values 16683 -77 16717 -43
+paint viali
+box values 16756 -77 16790 -43
+paint viali
+box values 16829 -77 16863 -43
+paint viali
+box values 16902 -77 16936 -43
+paint viali
+box values 16976 -77 17010 -43
+paint viali
+box values 17049 -77 17083 -43
+paint viali
+box values 17122 -77 17156 -43
+paint viali
+box values 17195 -77 17229 -43
+paint viali
+box values 17268 -77 17302 -43
+paint viali
+box values 17341 -77 17375 -43
+paint viali
+box values 17414 -77 17448 -43
+paint viali
+box values 17487 -77 17521 -43
+paint viali
+box values 17560 -77 17594 -43
+paint viali
+box values 17633 -77 17667 -43
+paint viali
+box values 17706 -77 17740 -43
+paint viali
+box values 17779 -77 17813 -43
+paint viali
+box values 17852 -77 17886 -43
+paint viali
+box values 17925 -77 17959 -43
+paint viali
+box values 17999 -77 18033 -43
+paint viali
+box values 18072 -77 18106 -43
+paint viali
+box values 18145 -77 18179 -43
+paint viali
+box values 18218 -77 18252 -43
+paint viali
+box values 18291 -77 18325 -43
+paint viali
+box values 18364 -77 18398 -43
+paint viali
+box values 18437 -77 18471 -43
+paint viali
+box values 18510 -77 18544 -43
+paint viali
+box values 18583 -77 18617 -43
+paint viali
+box values 18656 -77 18690 -43
+paint viali
+box values 18729 -77 18763 -43
+paint viali
+box values 18802 -77 18836 -43
+paint viali
+box values 18875 -77 18909 -43
+paint viali
+box values 18949 -77 18983 -43
+paint viali
+box values 19022 -77 19056 -43
+paint viali
+box values 19095 -77 19129 -43
+paint viali
+box values 19168 -77 19202 -43
+paint viali
+box values 19241 -77 19275 -43
+paint viali
+box values 19314 -77 19348 -43
+paint viali
+box values 19387 -77 19421 -43
+paint viali
+box values 19460 -77 19494 -43
+paint viali
+box values 19533 -77 19567 -43
+paint viali
+box values 19606 -77 19640 -43
+paint viali
+box values 19679 -77 19713 -43
+paint viali
+box values 19752 -77 19786 -43
+paint viali
+box values 19825 -77 19859 -43
+paint viali
+box values 19899 -77 19933 -43
+paint viali
+box values 19972 -77 20006 -43
+paint viali
+box values 20045 -77 20079 -43
+paint viali
+box values 20118 -77 20152 -43
+paint viali
+box values 20191 -77 20225 -43
+paint viali
+box values 20264 -77 20298 -43
+paint viali
+box values 20337 -77 20371 -43
+paint viali
+box values 20410 -77 20444 -43
+paint viali
+box values 20483 -77 20517 -43
+paint viali
+box values 20556 -77 20590 -43
+paint viali
+box values 20629 -77 20663 -43
+paint viali
+box values 20702 -77 20736 -43
+paint viali
+box values 20775 -77 20809 -43
+paint viali
+box values 20848 -77 20882 -43
+paint viali
+box values 20922 -77 20956 -43
+paint viali
+box values 20995 -77 21029 -43
+paint viali
+box values 21068 -77 21102 -43
+paint viali
+box values 21141 -77 21175 -43
+paint viali
+box values 21214 -77 21248 -43
+paint viali
+box values 21287 -77 21321 -43
+paint viali
+box values 21360 -77 21394 -43
+paint viali
+box values 21433 -77 21467 -43
+paint viali
+box values 21506 -77 21540 -43
+paint viali
+box values 21579 -77 21613 -43
+paint viali
+box values 21652 -77 21686 -43
+paint viali
+box values 21725 -77 21759 -43
+paint viali
+box values 21798 -77 21832 -43
+paint viali
+box values 21872 -77 21906 -43
+paint viali
+box values 21945 -77 21979 -43
+paint viali
+box values 22018 -77 22052 -43
+paint viali
+box values 22091 -77 22125 -43
+paint viali
+box values 22164 -77 22198 -43
+paint viali
+box values 22237 -77 22271 -43
+paint viali
+box values 22310 -77 22344 -43
+paint viali
+box values 22383 -77 22417 -43
+paint viali
+box values 22456 -77 22490 -43
+paint viali
+box values 22529 -77 22563 -43
+paint viali
+box values 22602 -77 22636 -43
+paint viali
+box values 22675 -77 22709 -43
+paint viali
+box values 22748 -77 22782 -43
+paint viali
+box values 22821 -77 22855 -43
+paint viali
+box values 22895 -77 22929 -43
+paint viali
+box values 22968 -77 23002 -43
+paint viali
+box values 23041 -77 23075 -43
+paint viali
+box values 23114 -77 23148 -43
+paint viali
+box values 23187 -77 23221 -43
+paint viali
+box values 23260 -77 23294 -43
+paint viali
+box values 23333 -77 23367 -43
+paint viali
+box values 23406 -77 23440 -43
+paint viali
+box values 23479 -77 23513 -43
+paint viali
+box values 23552 -77 23586 -43
+paint viali
+box values 23625 -77 23659 -43
+paint viali
+box values 23698 -77 23732 -43
+paint viali
+box values 23771 -77 23805 -43
+paint viali
+box values 23845 -77 23879 -43
+paint viali
+box values 23918 -77 23952 -43
+paint viali
+box values 23991 -77 24025 -43
+paint viali
+box values 24064 -77 24098 -43
+paint viali
+box values 24137 -77 24171 -43
+paint viali
+box values 24210 -77 24244 -43
+paint viali
+box values 24283 -77 24317 -43
+paint viali
+box values 24356 -77 24390 -43
+paint viali
+box values 24429 -77 24463 -43
+paint viali
+box values 24502 -77 24536 -43
+paint viali
+box values 24575 -77 24609 -43
+paint viali
+box values 24648 -77 24682 -43
+paint viali
+box values 24721 -77 24755 -43
+paint viali
+box values 24794 -77 24828 -43
+paint viali
+box values 24868 -77 24902 -43
+paint viali
+box values 24941 -77 24975 -43
+paint viali
+box values 25014 -77 25048 -43
+paint viali
+box values 25087 -77 25121 -43
+paint viali
+box values 25160 -77 25194 -43
+paint viali
+box values 25233 -77 25267 -43
+paint viali
+box values 25306 -77 25340 -43
+paint viali
+box values 25379 -77 25413 -43
+paint viali
+box values 25452 -77 25486 -43
+paint viali
+box values 25525 -77 25559 -43
+paint viali
+box values 25598 -77 25632 -43
+paint viali
+box values 25671 -77 25705 -43
+paint viali
+box values 25744 -77 25778 -43
+paint viali
+box values 25818 -77 25852 -43
+paint viali
+box values 25891 -77 25925 -43
+paint viali
+box values 25964 -77 25998 -43
+paint viali
+box values 26037 -77 26071 -43
+paint viali
+box values 26110 -77 26144 -43
+paint viali
+box values 26183 -77 26217 -43
+paint viali
+box values 26256 -77 26290 -43
+paint viali
+box values 26329 -77 26363 -43
+paint viali
+box values 26402 -77 26436 -43
+paint viali
+box values 26475 -77 26509 -43
+paint viali
+box values 26548 -77 26582 -43
+paint viali
+box values 26621 -77 26655 -43
+paint viali
+box values 26694 -77 26728 -43
+paint viali
+box values 26768 -77 26802 -43
+paint viali
+box values 26841 -77 26875 -43
+paint viali
+box values 26914 -77 26948 -43
+paint viali
+box values 26987 -77 27021 -43
+paint viali
+box values 27060 -77 27094 -43
+paint viali
+box values 27133 -77 27167 -43
+paint viali
+box values 27206 -77 27240 -43
+paint viali
+box values 27279 -77 27313 -43
+paint viali
+box values 27352 -77 27386 -43
+paint viali
+box values 27425 -77 27459 -43
+paint viali
+box values 27498 -77 27532 -43
+paint viali
+box values 27571 -77 27605 -43
+paint viali
+box values 27644 -77 27678 -43
+paint viali
+box values 27717 -77 27751 -43
+paint viali
+box values 27791 -77 27825 -43
+paint viali
+box values 27864 -77 27898 -43
+paint viali
+box values 27937 -77 27971 -43
+paint viali
+box values 28010 -77 28044 -43
+paint viali
+box values 28083 -77 28117 -43
+paint viali
+box values 28156 -77 28190 -43
+paint viali
+box values 28229 -77 28263 -43
+paint viali
+box values 28302 -77 28336 -43
+paint viali
+box values 28375 -77 28409 -43
+paint viali
+box values 28448 -77 28482 -43
+paint viali
+box values 28521 -77 28555 -43
+paint viali
+box values 28594 -77 28628 -43
+paint viali
+box values 28667 -77 28701 -43
+paint viali
+box values 28741 -77 28775 -43
+paint viali
+box values 28814 -77 28848 -43
+paint viali
+box values 28887 -77 28921 -43
+paint viali
+box values 28960 -77 28994 -43
+paint viali
+box values 29033 -77 29067 -43
+paint viali
+box values 29106 -77 29140 -43
+paint viali
+box values 29179 -77 29213 -43
+paint viali
+box values 29252 -77 29286 -43
+paint viali
+box values 29325 -77 29359 -43
+paint viali
+box values 29398 -77 29432 -43
+paint viali
+box values 29471 -77 29505 -43
+paint viali
+box values 29544 -77 29578 -43
+paint viali
+box values 29617 -77 29651 -43
+paint viali
+box values 29690 -77 29724 -43
+paint viali
+box values 29764 -77 29798 -43
+paint viali
+box values 29837 -77 29871 -43
+paint viali
+box values 29910 -77 29944 -43
+paint viali
+box values 29983 -77 30017 -43
+paint viali
+box values 30056 -77 30090 -43
+paint viali
+box values 30129 -77 30163 -43
+paint viali
+box values 30202 -77 30236 -43
+paint viali
+box values 30275 -77 30309 -43
+paint viali
+box values 30348 -77 30382 -43
+paint viali
+box values 30421 -77 30455 -43
+paint viali
+box values 30494 -77 30528 -43
+paint viali
+box values 30567 -77 30601 -43
+paint viali
+box values 30640 -77 30674 -43
+paint viali
+box values 30714 -77 30748 -43
+paint viali
+box values 30787 -77 30821 -43
+paint viali
+box values 30860 -77 30894 -43
+paint viali
+box values 30933 -77 30967 -43
+paint viali
+box values 31006 -77 31040 -43
+paint viali
+box values 31079 -77 31113 -43
+paint viali
+box values 31152 -77 31186 -43
+paint viali
+box values 31225 -77 31259 -43
+paint viali
+box values 31298 -77 31332 -43
+paint viali
+box values 31371 -77 31405 -43
+paint viali
+box values 31444 -77 31478 -43
+paint viali
+box values 31517 -77 31551 -43
+paint viali
+box values 31590 -77 31624 -43
+paint viali
+box values 31664 -77 31698 -43
+paint viali
+box values 31737 -77 31771 -43
+paint viali
+box values 31810 -77 31844 -43
+paint viali
+box values 31883 -77 31917 -43
+paint viali
+box values 31956 -77 31990 -43
+paint viali
+box values 32029 -77 32063 -43
+paint viali
+box values 32102 -77 32136 -43
+paint viali
+box values 32175 -77 32209 -43
+paint viali
+box values 32248 -77 32282 -43
+paint viali
+box values 32321 -77 32355 -43
+paint viali
+box values 32394 -77 32428 -43
+paint viali
+box values 32467 -77 32501 -43
+paint viali
+box values 32540 -77 32574 -43
+paint viali
+box values 32613 -77 32647 -43
+paint viali
+box values 32687 -77 32721 -43
+paint viali
+box values 32760 -77 32794 -43
+paint viali
+box values 32833 -77 32867 -43
+paint viali
+box values 32906 -77 32940 -43
+paint viali
+box values 32979 -77 33013 -43
+paint viali
+box values 33052 -77 33086 -43
+paint viali
+box values 33125 -77 33159 -43
+paint viali
+box values 33198 -77 33232 -43
+paint viali
+box values 33271 -77 33305 -43
+paint viali
+box values 33344 -77 33378 -43
+paint viali
+box values 33417 -77 33451 -43
+paint viali
+box values 33490 -77 33524 -43
+paint viali
+box values 33563 -77 33597 -43
+paint viali
+box values 33637 -77 33671 -43
+paint viali
+box values 33710 -77 33744 -43
+paint viali
+box values 33783 -77 33817 -43
+paint viali
+box values 33856 -77 33890 -43
+paint viali
+box values 33929 -77 33963 -43
+paint viali
+box values 34002 -77 34036 -43
+paint viali
+box values 34075 -77 34109 -43
+paint viali
+box values 34148 -77 34182 -43
+paint viali
+box values 34221 -77 34255 -43
+paint viali
+box values 34294 -77 34328 -43
+paint viali
+box values 34367 -77 34401 -43
+paint viali
+box values 34440 -77 34474 -43
+paint viali
+box values 34513 -77 34547 -43
+paint viali
+box values 34586 -77 34620 -43
+paint viali
+box values 34660 -77 34694 -43
+paint viali
+box values 34733 -77 34767 -43
+paint viali
+box values 34806 -77 34840 -43
+paint viali
+box values 34879 -77 34913 -43
+paint viali
+box values 34952 -77 34986 -43
+paint viali
+box values 35025 -77 35059 -43
+paint viali
+box values 35098 -77 35132 -43
+paint viali
+box values 35171 -77 35205 -43
+paint viali
+box values 35244 -77 35278 -43
+paint viali
+box values 35317 -77 35351 -43
+paint viali
+box values 35390 -77 35424 -43
+paint viali
+box values 35463 -77 35497 -43
+paint viali
+box values 35536 -77 35570 -43
+paint viali
+box values 35610 -77 35644 -43
+paint viali
+box values 35683 -77 35717 -43
+paint viali
+box values 35756 -77 35790 -43
+paint viali
+box values 35829 -77 35863 -43
+paint viali
+box values 35902 -77 35936 -43
+paint viali
+box values 35975 -77 36009 -43
+paint viali
+box values 36048 -77 36082 -43
+paint viali
+box values 36121 -77 36155 -43
+paint viali
+box values 36194 -77 36228 -43
+paint viali
+box values 36267 -77 36301 -43
+paint viali
+box values 36340 -77 36374 -43
+paint viali
+box values 36413 -77 36447 -43
+paint viali
+box values 36486 -77 36520 -43
+paint viali
+box values 36559 -77 36593 -43
+paint viali
+box values 36633 -77 36667 -43
+paint viali
+box values 36706 -77 36740 -43
+paint viali
+box values 36779 -77 36813 -43
+paint viali
+box values 36852 -77 36886 -43
+paint viali
+box values 36925 -77 36959 -43
+paint viali
+box values 36998 -77 37032 -43
+paint viali
+box values 37071 -77 37105 -43
+paint viali
+box values 37144 -77 37178 -43
+paint viali
+box values 37217 -77 37251 -43
+paint viali
+box values 37290 -77 37324 -43
+paint viali
+box values 37363 -77 37397 -43
+paint viali
+box values 37436 -77 37470 -43
+paint viali
+box values 37509 -77 37543 -43
+paint viali
+box values 37583 -77 37617 -43
+paint viali
+box values 37656 -77 37690 -43
+paint viali
+box values 37729 -77 37763 -43
+paint viali
+box values 37802 -77 37836 -43
+paint viali
+box values 37875 -77 37909 -43
+paint viali
+box values 37948 -77 37982 -43
+paint viali
+box values 38021 -77 38055 -43
+paint viali
+box values 38094 -77 38128 -43
+paint viali
+box values 38167 -77 38201 -43
+paint viali
+box values 38240 -77 38274 -43
+paint viali
+box values 38313 -77 38347 -43
+paint viali
+box values 38386 -77 38420 -43
+paint viali
+box values 38459 -77 38493 -43
+paint viali
+box values 38533 -77 38567 -43
+paint viali
+box values 38606 -77 38640 -43
+paint viali
+box values 38679 -77 38713 -43
+paint viali
+box values 38752 -77 38786 -43
+paint viali
+box values 38825 -77 38859 -43
+paint viali
+box values 38898 -77 38932 -43
+paint viali
+box values 38971 -77 39005 -43
+paint viali
+box values 39044 -77 39078 -43
+paint viali
+box values 39117 -77 39151 -43
+paint viali
+box values 39190 -77 39224 -43
+paint viali
+box values 39263 -77 39297 -43
+paint viali
+box values 39336 -77 39370 -43
+paint viali
+box values 39409 -77 39443 -43
+paint viali
+box values 39482 -77 39516 -43
+paint viali
+box values 39556 -77 39590 -43
+paint viali
+box values 39629 -77 39663 -43
+paint viali
+box values 39702 -77 39736 -43
+paint viali
+box values 39775 -77 39809 -43
+paint viali
+box values 39848 -77 39882 -43
+paint viali
+box values 39921 -77 39955 -43
+paint viali
+box values 39994 -77 40028 -43
+paint viali
+box values 40067 -77 40101 -43
+paint viali
+box values 40140 -77 40174 -43
+paint viali
+box values 40213 -77 40247 -43
+paint viali
+box values 40286 -77 40320 -43
+paint viali
+box values 40359 -77 40393 -43
+paint viali
+box values 40432 -77 40466 -43
+paint viali
+box values 40506 -77 40540 -43
+paint viali
+box values 40579 -77 40613 -43
+paint viali
+box values 40652 -77 40686 -43
+paint viali
+box values 40725 -77 40759 -43
+paint viali
+box values 40798 -77 40832 -43
+paint viali
+box values 40871 -77 40905 -43
+paint viali
+box values 40944 -77 40978 -43
+paint viali
+box values 41017 -77 41051 -43
+paint viali
+box values 41090 -77 41124 -43
+paint viali
+box values 41163 -77 41197 -43
+paint viali
+box values 41236 -77 41270 -43
+paint viali
+box values 41309 -77 41343 -43
+paint viali
+box values 41382 -77 41416 -43
+paint viali
+box values 41455 -77 41489 -43
+paint viali
+box values 41529 -77 41563 -43
+paint viali
+box values 41602 -77 41636 -43
+paint viali
+box values 41675 -77 41709 -43
+paint viali
+box values 41748 -77 41782 -43
+paint viali
+box values 41821 -77 41855 -43
+paint viali
+box values 41894 -77 41928 -43
+paint viali
+box values 41967 -77 42001 -43
+paint viali
+box values 42040 -77 42074 -43
+paint viali
+box values 42113 -77 42147 -43
+paint viali
+box values 42186 -77 42220 -43
+paint viali
+box values 42259 -77 42293 -43
+paint viali
+box values 42332 -77 42366 -43
+paint viali
+box values 42405 -77 42439 -43
+paint viali
+box values 42479 -77 42513 -43
+paint viali
+box values 42552 -77 42586 -43
+paint viali
+box values 42625 -77 42659 -43
+paint viali
+box values 42698 -77 42732 -43
+paint viali
+box values 42771 -77 42805 -43
+paint viali
+box values 42844 -77 42878 -43
+paint viali
+box values 42917 -77 42951 -43
+paint viali
+box values 42990 -77 43024 -43
+paint viali
+box values 43063 -77 43097 -43
+paint viali
+box values 43136 -77 43170 -43
+paint viali
+box values 43209 -77 43243 -43
+paint viali
+box values 43282 -77 43316 -43
+paint viali
+box values 43355 -77 43389 -43
+paint viali
+box values 43429 -77 43463 -43
+paint viali
+box values 43502 -77 43536 -43
+paint viali
+box values 43575 -77 43609 -43
+paint viali
+box values 43648 -77 43682 -43
+paint viali
+box values 43721 -77 43755 -43
+paint viali
+box values 43794 -77 43828 -43
+paint viali
+box values 43867 -77 43901 -43
+paint viali
+box values 43940 -77 43974 -43
+paint viali
+box values 44013 -77 44047 -43
+paint viali
+box values 44086 -77 44120 -43
+paint viali
+box values 44159 -77 44193 -43
+paint viali
+box values 44232 -77 44266 -43
+paint viali
+box values 44305 -77 44339 -43
+paint viali
+box values 44378 -77 44412 -43
+paint viali
+box values 44452 -77 44486 -43
+paint viali
+box values 44525 -77 44559 -43
+paint viali
+box values 44598 -77 44632 -43
+paint viali
+box values 44671 -77 44705 -43
+paint viali
+box values 44744 -77 44778 -43
+paint viali
+box values 44817 -77 44851 -43
+paint viali
+box values 44890 -77 44924 -43
+paint viali
+box values 44963 -77 44997 -43
+paint viali
+box values 45036 -77 45070 -43
+paint viali
+box values 45109 -77 45143 -43
+paint viali
+box values 45182 -77 45216 -43
+paint viali
+box values 45255 -77 45289 -43
+paint viali
+box values 45328 -77 45362 -43
+paint viali
+box values 45402 -77 45436 -43
+paint viali
+box values 45475 -77 45509 -43
+paint viali
+box values 45548 -77 45582 -43
+paint viali
+box values 45621 -77 45655 -43
+paint viali
+box values 45694 -77 45728 -43
+paint viali
+box values 45767 -77 45801 -43
+paint viali
+box values 45840 -77 45874 -43
+paint viali
+box values 45913 -77 45947 -43
+paint viali
+box values 45986 -77 46020 -43
+paint viali
+box values 46059 -77 46093 -43
+paint viali
+box values 46132 -77 46166 -43
+paint viali
+box values 46205 -77 46239 -43
+paint viali
+box values 46278 -77 46312 -43
+paint viali
+box values 46351 -77 46385 -43
+paint viali
+box values 46425 -77 46459 -43
+paint viali
+box values 46498 -77 46532 -43
+paint viali
+box values 46571 -77 46605 -43
+paint viali
+box values 46644 -77 46678 -43
+paint viali
+box values 46717 -77 46751 -43
+paint viali
+box values 46790 -77 46824 -43
+paint viali
+box values 46863 -77 46897 -43
+paint viali
+box values 46936 -77 46970 -43
+paint viali
+box values 47009 -77 47043 -43
+paint viali
+box values 47082 -77 47116 -43
+paint viali
+box values 47155 -77 47189 -43
+paint viali
+box values 47228 -77 47262 -43
+paint viali
+box values 47301 -77 47335 -43
+paint viali
+box values 47375 -77 47409 -43
+paint viali
+box values 47448 -77 47482 -43
+paint viali
+box values 47521 -77 47555 -43
+paint viali
+box values 47594 -77 47628 -43
+paint viali
+box values 47667 -77 47701 -43
+paint viali
+box values 47740 -77 47774 -43
+paint viali
+box values 47813 -77 47847 -43
+paint viali
+box values 47886 -77 47920 -43
+paint viali
+box values 47959 -77 47993 -43
+paint viali
+box values 48032 -77 48066 -43
+paint viali
+box values 48105 -77 48139 -43
+paint viali
+box values 48178 -77 48212 -43
+paint viali
+box values 48251 -77 48285 -43
+paint viali
+box values 48325 -77 48359 -43
+paint viali
+box values 48398 -77 48432 -43
+paint viali
+box values 48471 -77 48505 -43
+paint viali
+box values 48544 -77 48578 -43
+paint viali
+box values 48617 -77 48651 -43
+paint viali
+box values 48690 -77 48724 -43
+paint viali
+box values 48763 -77 48797 -43
+paint viali
+box values 48836 -77 48870 -43
+paint viali
+box values 48909 -77 48943 -43
+paint viali
+box values 48982 -77 49016 -43
+paint viali
+box values 49055 -77 49089 -43
+paint viali
+box values 49128 -77 49162 -43
+paint viali
+box values 49201 -77 49235 -43
+paint viali
+box values 49274 -77 49308 -43
+paint viali
+box values 49348 -77 49382 -43
+paint viali
+box values 49421 -77 49455 -43
+paint viali
+box values 49494 -77 49528 -43
+paint viali
+box values 49567 -77 49601 -43
+paint viali
+box values 49640 -77 49674 -43
+paint viali
+box values 49713 -77 49747 -43
+paint viali
+box values 49786 -77 49820 -43
+paint viali
+box values 49859 -77 49893 -43
+paint viali
+box values 49932 -77 49966 -43
+paint viali
+box values 50005 -77 50039 -43
+paint viali
+box values 50078 -77 50112 -43
+paint viali
+box values 50151 -77 50185 -43
+paint viali
+box values 50224 -77 50258 -43
+paint viali
+box values 50298 -77 50332 -43
+paint viali
+box values 50371 -77 50405 -43
+paint viali
+box values 50444 -77 50478 -43
+paint viali
+box values 50517 -77 50551 -43
+paint viali
+box values 50590 -77 50624 -43
+paint viali
+box values 50663 -77 50697 -43
+paint viali
+box values 50736 -77 50770 -43
+paint viali
+box values 50809 -77 50843 -43
+paint viali
+box values 50882 -77 50916 -43
+paint viali
+box values 50955 -77 50989 -43
+paint viali
+box values 51028 -77 51062 -43
+paint viali
+box values 51101 -77 51135 -43
+paint viali
+box values 51174 -77 51208 -43
+paint viali
+box values 51247 -77 51281 -43
+paint viali
+box values 51321 -77 51355 -43
+paint viali
+box values 51394 -77 51428 -43
+paint viali
+box values 51467 -77 51501 -43
+paint viali
+box values 51540 -77 51574 -43
+paint viali
+box values 51613 -77 51647 -43
+paint viali
+box values 51686 -77 51720 -43
+paint viali
+box values 51759 -77 51793 -43
+paint viali
+box values 51832 -77 51866 -43
+paint viali
+box values 51905 -77 51939 -43
+paint viali
+box values 51978 -77 52012 -43
+paint viali
+box values 52051 -77 52085 -43
+paint viali
+box values 52124 -77 52158 -43
+paint viali
+box values 52197 -77 52231 -43
+paint viali
+box values 52271 -77 52305 -43
+paint viali
+box values 52344 -77 52378 -43
+paint viali
+box values 52417 -77 52451 -43
+paint viali
+box values 52490 -77 52524 -43
+paint viali
+box values 52563 -77 52597 -43
+paint viali
+box values 52636 -77 52670 -43
+paint viali
+box values 52709 -77 52743 -43
+paint viali
+box values 52782 -77 52816 -43
+paint viali
+box values 52855 -77 52889 -43
+paint viali
+box values 52928 -77 52962 -43
+paint viali
+box values 53001 -77 53035 -43
+paint viali
+box values 53074 -77 53108 -43
+paint viali
+box values 53147 -77 53181 -43
+paint viali
+box values 53220 -77 53254 -43
+paint viali
+box values 53294 -77 53328 -43
+paint viali
+box values 53367 -77 53401 -43
+paint viali
+box values 53440 -77 53474 -43
+paint viali
+box values 53513 -77 53547 -43
+paint viali
+box values 53586 -77 53620 -43
+paint viali
+box values 53659 -77 53693 -43
+paint viali
+box values 53732 -77 53766 -43
+paint viali
+box values 53805 -77 53839 -43
+paint viali
+box values 53878 -77 53912 -43
+paint viali
+box values 53951 -77 53985 -43
+paint viali
+box values 54024 -77 54058 -43
+paint viali
+box values 54097 -77 54131 -43
+paint viali
+box values 54170 -77 54204 -43
+paint viali
+box values 54244 -77 54278 -43
+paint viali
+box values 54317 -77 54351 -43
+paint viali
+box values 54390 -77 54424 -43
+paint viali
+box values 54463 -77 54497 -43
+paint viali
+box values 54536 -77 54570 -43
+paint viali
+box values 54609 -77 54643 -43
+paint viali
+box values 54682 -77 54716 -43
+paint viali
+box values 54755 -77 54789 -43
+paint viali
+box values 54828 -77 54862 -43
+paint viali
+box values 54901 -77 54935 -43
+paint viali
+box values 54974 -77 55008 -43
+paint viali
+box values 55047 -77 55081 -43
+paint viali
+box values 55120 -77 55154 -43
+paint viali
+box values 55194 -77 55228 -43
+paint viali
+box values 55267 -77 55301 -43
+paint viali
+box values 55340 -77 55374 -43
+paint viali
+box values 55413 -77 55447 -43
+paint viali
+box values 55486 -77 55520 -43
+paint viali
+box values 55559 -77 55593 -43
+paint viali
+box values 55632 -77 55666 -43
+paint viali
+box values 55705 -77 55739 -43
+paint viali
+box values 55778 -77 55812 -43
+paint viali
+box values 55851 -77 55885 -43
+paint viali
+box values 55924 -77 55958 -43
+paint viali
+box values 55997 -77 56031 -43
+paint viali
+box values 56070 -77 56104 -43
+paint viali
+box values 56143 -77 56177 -43
+paint viali
+box values 56217 -77 56251 -43
+paint viali
+box values 56290 -77 56324 -43
+paint viali
+box values 56363 -77 56397 -43
+paint viali
+box values 56436 -77 56470 -43
+paint viali
+box values 56509 -77 56543 -43
+paint viali
+box values 56582 -77 56616 -43
+paint viali
+box values 56655 -77 56689 -43
+paint viali
+box values -197 14015 -163 14049
+paint viali
+box values -124 14015 -90 14049
+paint viali
+box values -51 14015 -17 14049
+paint viali
+box values 22 14015 56 14049
+paint viali
+box values 95 14015 129 14049
+paint viali
+box values 168 14015 202 14049
+paint viali
+box values 241 14015 275 14049
+paint viali
+box values 315 14015 349 14049
+paint viali
+box values 388 14015 422 14049
+paint viali
+box values 461 14015 495 14049
+paint viali
+box values 534 14015 568 14049
+paint viali
+box values 607 14015 641 14049
+paint viali
+box values 680 14015 714 14049
+paint viali
+box values 753 14015 787 14049
+paint viali
+box values 826 14015 860 14049
+paint viali
+box values 899 14015 933 14049
+paint viali
+box values 972 14015 1006 14049
+paint viali
+box values 1045 14015 1079 14049
+paint viali
+box values 1118 14015 1152 14049
+paint viali
+box values 1191 14015 1225 14049
+paint viali
+box values 1264 14015 1298 14049
+paint viali
+box values 1338 14015 1372 14049
+paint viali
+box values 1411 14015 1445 14049
+paint viali
+box values 1484 14015 1518 14049
+paint viali
+box values 1557 14015 1591 14049
+paint viali
+box values 1630 14015 1664 14049
+paint viali
+box values 1703 14015 1737 14049
+paint viali
+box values 1776 14015 1810 14049
+paint viali
+box values 1849 14015 1883 14049
+paint viali
+box values 1922 14015 1956 14049
+paint viali
+box values 1995 14015 2029 14049
+paint viali
+box values 2068 14015 2102 14049
+paint viali
+box values 2141 14015 2175 14049
+paint viali
+box values 2214 14015 2248 14049
+paint viali
+box values 2288 14015 2322 14049
+paint viali
+box values 2361 14015 2395 14049
+paint viali
+box values 2434 14015 2468 14049
+paint viali
+box values 2507 14015 2541 14049
+paint viali
+box values 2580 14015 2614 14049
+paint viali
+box values 2653 14015 2687 14049
+paint viali
+box values 2726 14015 2760 14049
+paint viali
+box values 2799 14015 2833 14049
+paint viali
+box values 2872 14015 2906 14049
+paint viali
+box values 2945 14015 2979 14049
+paint viali
+box values 3018 14015 3052 14049
+paint viali
+box values 3091 14015 3125 14049
+paint viali
+box values 3164 14015 3198 14049
+paint viali
+box values 3238 14015 3272 14049
+paint viali
+box values 3311 14015 3345 14049
+paint viali
+box values 3384 14015 3418 14049
+paint viali
+box values 3457 14015 3491 14049
+paint viali
+box values 3530 14015 3564 14049
+paint viali
+box values 3603 14015 3637 14049
+paint viali
+box values 3676 14015 3710 14049
+paint viali
+box values 3749 14015 3783 14049
+paint viali
+box values 3822 14015 3856 14049
+paint viali
+box values 3895 14015 3929 14049
+paint viali
+box values 3968 14015 4002 14049
+paint viali
+box values 4041 14015 4075 14049
+paint viali
+box values 4114 14015 4148 14049
+paint viali
+box values 4187 14015 4221 14049
+paint viali
+box values 4261 14015 4295 14049
+paint viali
+box values 4334 14015 4368 14049
+paint viali
+box values 4407 14015 4441 14049
+paint viali
+box values 4480 14015 4514 14049
+paint viali
+box values 4553 14015 4587 14049
+paint viali
+box values 4626 14015 4660 14049
+paint viali
+box values 4699 14015 4733 14049
+paint viali
+box values 4772 14015 4806 14049
+paint viali
+box values 4845 14015 4879 14049
+paint viali
+box values 4918 14015 4952 14049
+paint viali
+box values 4991 14015 5025 14049
+paint viali
+box values 5064 14015 5098 14049
+paint viali
+box values 5137 14015 5171 14049
+paint viali
+box values 5211 14015 5245 14049
+paint viali
+box values 5284 14015 5318 14049
+paint viali
+box values 5357 14015 5391 14049
+paint viali
+box values 5430 14015 5464 14049
+paint viali
+box values 5503 14015 5537 14049
+paint viali
+box values 5576 14015 5610 14049
+paint viali
+box values 5649 14015 5683 14049
+paint viali
+box values 5722 14015 5756 14049
+paint viali
+box values 5795 14015 5829 14049
+paint viali
+box values 5868 14015 5902 14049
+paint viali
+box values 5941 14015 5975 14049
+paint viali
+box values 6014 14015 6048 14049
+paint viali
+box values 6087 14015 6121 14049
+paint viali
+box values 6160 14015 6194 14049
+paint viali
+box values 6234 14015 6268 14049
+paint viali
+box values 6307 14015 6341 14049
+paint viali
+box values 6380 14015 6414 14049
+paint viali
+box values 6453 14015 6487 14049
+paint viali
+box values 6526 14015 6560 14049
+paint viali
+box values 6599 14015 6633 14049
+paint viali
+box values 6672 14015 6706 14049
+paint viali
+box values 6745 14015 6779 14049
+paint viali
+box values 6818 14015 6852 14049
+paint viali
+box values 6891 14015 6925 14049
+paint viali
+box values 6964 14015 6998 14049
+paint viali
+box values 7037 14015 7071 14049
+paint viali
+box values 7110 14015 7144 14049
+paint viali
+box values 7184 14015 7218 14049
+paint viali
+box values 7257 14015 7291 14049
+paint viali
+box values 7330 14015 7364 14049
+paint viali
+box values 7403 14015 7437 14049
+paint viali
+box values 7476 14015 7510 14049
+paint viali
+box values 7549 14015 7583 14049
+paint viali
+box values 7622 14015 7656 14049
+paint viali
+box values 7695 14015 7729 14049
+paint viali
+box values 7768 14015 7802 14049
+paint viali
+box values 7841 14015 7875 14049
+paint viali
+box values 7914 14015 7948 14049
+paint viali
+box values 7987 14015 8021 14049
+paint viali
+box values 8060 14015 8094 14049
+paint viali
+box values 8133 14015 8167 14049
+paint viali
+box values 8207 14015 8241 14049
+paint viali
+box values 8280 14015 8314 14049
+paint viali
+box values 8353 14015 8387 14049
+paint viali
+box values 8426 14015 8460 14049
+paint viali
+box values 8499 14015 8533 14049
+paint viali
+box values 8572 14015 8606 14049
+paint viali
+box values 8645 14015 8679 14049
+paint viali
+box values 8718 14015 8752 14049
+paint viali
+box values 8791 14015 8825 14049
+paint viali
+box values 8864 14015 8898 14049
+paint viali
+box values 8937 14015 8971 14049
+paint viali
+box values 9010 14015 9044 14049
+paint viali
+box values 9083 14015 9117 14049
+paint viali
+box values 9157 14015 9191 14049
+paint viali
+box values 9230 14015 9264 14049
+paint viali
+box values 9303 14015 9337 14049
+paint viali
+box values 9376 14015 9410 14049
+paint viali
+box values 9449 14015 9483 14049
+paint viali
+box values 9522 14015 9556 14049
+paint viali
+box values 9595 14015 9629 14049
+paint viali
+box values 9668 14015 9702 14049
+paint viali
+box values 9741 14015 9775 14049
+paint viali
+box values 9814 14015 9848 14049
+paint viali
+box values 9887 14015 9921 14049
+paint viali
+box values 9960 14015 9994 14049
+paint viali
+box values 10033 14015 10067 14049
+paint viali
+box values 10107 14015 10141 14049
+paint viali
+box values 10180 14015 10214 14049
+paint viali
+box values 10253 14015 10287 14049
+paint viali
+box values 10326 14015 10360 14049
+paint viali
+box values 10399 14015 10433 14049
+paint viali
+box values 10472 14015 10506 14049
+paint viali
+box values 10545 14015 10579 14049
+paint viali
+box values 10618 14015 10652 14049
+paint viali
+box values 10691 14015 10725 14049
+paint viali
+box values 10764 14015 10798 14049
+paint viali
+box values 10837 14015 10871 14049
+paint viali
+box values 10910 14015 10944 14049
+paint viali
+box values 10983 14015 11017 14049
+paint viali
+box values 11056 14015 11090 14049
+paint viali
+box values 11130 14015 11164 14049
+paint viali
+box values 11203 14015 11237 14049
+paint viali
+box values 11276 14015 11310 14049
+paint viali
+box values 11349 14015 11383 14049
+paint viali
+box values 11422 14015 11456 14049
+paint viali
+box values 11495 14015 11529 14049
+paint viali
+box values 11568 14015 11602 14049
+paint viali
+box values 11641 14015 11675 14049
+paint viali
+box values 11714 14015 11748 14049
+paint viali
+box values 11787 14015 11821 14049
+paint viali
+box values 11860 14015 11894 14049
+paint viali
+box values 11933 14015 11967 14049
+paint viali
+box values 12006 14015 12040 14049
+paint viali
+box values 12080 14015 12114 14049
+paint viali
+box values 12153 14015 12187 14049
+paint viali
+box values 12226 14015 12260 14049
+paint viali
+box values 12299 14015 12333 14049
+paint viali
+box values 12372 14015 12406 14049
+paint viali
+box values 12445 14015 12479 14049
+paint viali
+box values 12518 14015 12552 14049
+paint viali
+box values 12591 14015 12625 14049
+paint viali
+box values 12664 14015 12698 14049
+paint viali
+box values 12737 14015 12771 14049
+paint viali
+box values 12810 14015 12844 14049
+paint viali
+box values 12883 14015 12917 14049
+paint viali
+box values 12956 14015 12990 14049
+paint viali
+box values 13029 14015 13063 14049
+paint viali
+box values 13103 14015 13137 14049
+paint viali
+box values 13176 14015 13210 14049
+paint viali
+box values 13249 14015 13283 14049
+paint viali
+box values 13322 14015 13356 14049
+paint viali
+box values 13395 14015 13429 14049
+paint viali
+box values 13468 14015 13502 14049
+paint viali
+box values 13541 14015 13575 14049
+paint viali
+box values 13614 14015 13648 14049
+paint viali
+box values 13687 14015 13721 14049
+paint viali
+box values 13760 14015 13794 14049
+paint viali
+box values 13833 14015 13867 14049
+paint viali
+box values 13906 14015 13940 14049
+paint viali
+box values 13979 14015 14013 14049
+paint viali
+box values 14053 14015 14087 14049
+paint viali
+box values 14126 14015 14160 14049
+paint viali
+box values 14199 14015 14233 14049
+paint viali
+box values 14272 14015 14306 14049
+paint viali
+box values 14345 14015 14379 14049
+paint viali
+box values 14418 14015 14452 14049
+paint viali
+box values 14491 14015 14525 14049
+paint viali
+box values 14564 14015 14598 14049
+paint viali
+box values 14637 14015 14671 14049
+paint viali
+box values 14710 14015 14744 14049
+paint viali
+box values 14783 14015 14817 14049
+paint viali
+box values 14856 14015 14890 14049
+paint viali
+box values 14929 14015 14963 14049
+paint viali
+box values 15003 14015 15037 14049
+paint viali
+box values 15076 14015 15110 14049
+paint viali
+box values 15149 14015 15183 14049
+paint viali
+box values 15222 14015 15256 14049
+paint viali
+box values 15295 14015 15329 14049
+paint viali
+box values 15368 14015 15402 14049
+paint viali
+box values 15441 14015 15475 14049
+paint viali
+box values 15514 14015 15548 14049
+paint viali
+box values 15587 14015 15621 14049
+paint viali
+box values 15660 14015 15694 14049
+paint viali
+box values 15733 14015 15767 14049
+paint viali
+box values 15806 14015 15840 14049
+paint viali
+box values 15879 14015 15913 14049
+paint viali
+box values 15952 14015 15986 14049
+paint viali
+box values 16026 14015 16060 14049
+paint viali
+box values 16099 14015 16133 14049
+paint viali
+box values 16172 14015 16206 14049
+paint viali
+box values 16245 14015 16279 14049
+paint viali
+box values 16318 14015 16352 14049
+paint viali
+box values 16391 14015 16425 14049
+paint viali
+box values 16464 14015 16498 14049
+paint viali
+box values 16537 14015 16571 14049
+paint viali
+box values 16610 14015 16644 14049
+paint viali
+box values 16683 14015 16717 14049
+paint viali
+box values 16756 14015 16790 14049
+paint viali
+box values 16829 14015 16863 14049
+paint viali
+box values 16902 14015 16936 14049
+paint viali
+box values 16976 14015 17010 14049
+paint viali
+box values 17049 14015 17083 14049
+paint viali
+box values 17122 14015 17156 14049
+paint viali
+box values 17195 14015 17229 14049
+paint viali
+box values 17268 14015 17302 14049
+paint viali
+box values 17341 14015 17375 14049
+paint viali
+box values 17414 14015 17448 14049
+paint viali
+box values 17487 14015 17521 14049
+paint viali
+box values 17560 14015 17594 14049
+paint viali
+box values 17633 14015 17667 14049
+paint viali
+box values 17706 14015 17740 14049
+paint viali
+box values 17779 14015 17813 14049
+paint viali
+box values 17852 14015 17886 14049
+paint viali
+box values 17925 14015 17959 14049
+paint viali
+box values 17999 14015 18033 14049
+paint viali
+box values 18072 14015 18106 14049
+paint viali
+box values 18145 14015 18179 14049
+paint viali
+box values 18218 14015 18252 14049
+paint viali
+box values 18291 14015 18325 14049
+paint viali
+box values 18364 14015 18398 14049
+paint viali
+box values 18437 14015 18471 14049
+paint viali
+box values 18510 14015 18544 14049
+paint viali
+box values 18583 14015 18617 14049
+paint viali
+box values 18656 14015 18690 14049
+paint viali
+box values 18729 14015 18763 14049
+paint viali
+box values 18802 14015 18836 14049
+paint viali
+box values 18875 14015 18909 14049
+paint viali
+box values 18949 14015 18983 14049
+paint viali
+box values 19022 14015 19056 14049
+paint viali
+box values 19095 14015 19129 14049
+paint viali
+box values 19168 14015 19202 14049
+paint viali
+box values 19241 14015 19275 14049
+paint viali
+box values 19314 14015 19348 14049
+paint viali
+box values 19387 14015 19421 14049
+paint viali
+box values 19460 14015 19494 14049
+paint viali
+box values 19533 14015 19567 14049
+paint viali
+box values 19606 14015 19640 14049
+paint viali
+box values 19679 14015 19713 14049
+paint viali
+box values 19752 14015 19786 14049
+paint viali
+box values 19825 14015 19859 14049
+paint viali
+box values 19899 14015 19933 14049
+paint viali
+box values 19972 14015 20006 14049
+paint viali
+box values 20045 14015 20079 14049
+paint viali
+box values 20118 14015 20152 14049
+paint viali
+box values 20191 14015 20225 14049
+paint viali
+box values 20264 14015 20298 14049
+paint viali
+box values 20337 14015 20371 14049
+paint viali
+box values 20410 14015 20444 14049
+paint viali
+box values 20483 14015 20517 14049
+paint viali
+box values 20556 14015 20590 14049
+paint viali
+box values 20629 14015 20663 14049
+paint viali
+box values 20702 14015 20736 14049
+paint viali
+box values 20775 14015 20809 14049
+paint viali
+box values 20848 14015 20882 14049
+paint viali
+box values 20922 14015 20956 14049
+paint viali
+box values 20995 14015 21029 14049
+paint viali
+box values 21068 14015 21102 14049
+paint viali
+box values 21141 14015 21175 14049
+paint viali
+box values 21214 14015 21248 14049
+paint viali
+box values 21287 14015 21321 14049
+paint viali
+box values 21360 14015 21394 14049
+paint viali
+box values 21433 14015 21467 14049
+paint viali
+box values 21506 14015 21540 14049
+paint viali
+box values 21579 14015 21613 14049
+paint viali
+box values 21652 14015 21686 14049
+paint viali
+box values 21725 14015 21759 14049
+paint viali
+box values 21798 14015 21832 14049
+paint viali
+box values 21872 14015 21906 14049
+paint viali
+box values 21945 14015 21979 14049
+paint viali
+box values 22018 14015 22052 14049
+paint viali
+box values 22091 14015 22125 14049
+paint viali
+box values 22164 14015 22198 14049
+paint viali
+box values 22237 14015 22271 14049
+paint viali
+box values 22310 14015 22344 14049
+paint viali
+box values 22383 14015 22417 14049
+paint viali
+box values 22456 14015 22490 14049
+paint viali
+box values 22529 14015 22563 14049
+paint viali
+box values 22602 14015 22636 14049
+paint viali
+box values 22675 14015 22709 14049
+paint viali
+box values 22748 14015 22782 14049
+paint viali
+box values 22821 14015 22855 14049
+paint viali
+box values 22895 14015 22929 14049
+paint viali
+box values 22968 14015 23002 14049
+paint viali
+box values 23041 14015 23075 14049
+paint viali
+box values 23114 14015 23148 14049
+paint viali
+box values 23187 14015 23221 14049
+paint viali
+box values 23260 14015 23294 14049
+paint viali
+box values 23333 14015 23367 14049
+paint viali
+box values 23406 14015 23440 14049
+paint viali
+box values 23479 14015 23513 14049
+paint viali
+box values 23552 14015 23586 14049
+paint viali
+box values 23625 14015 23659 14049
+paint viali
+box values 23698 14015 23732 14049
+paint viali
+box values 23771 14015 23805 14049
+paint viali
+box values 23845 14015 23879 14049
+paint viali
+box values 23918 14015 23952 14049
+paint viali
+box values 23991 14015 24025 14049
+paint viali
+box values 24064 14015 24098 14049
+paint viali
+box values 24137 14015 24171 14049
+paint viali
+box values 24210 14015 24244 14049
+paint viali
+box values 24283 14015 24317 14049
+paint viali
+box values 24356 14015 24390 14049
+paint viali
+box values 24429 14015 24463 14049
+paint viali
+box values 24502 14015 24536 14049
+paint viali
+box values 24575 14015 24609 14049
+paint viali
+box values 24648 14015 24682 14049
+paint viali
+box values 24721 14015 24755 14049
+paint viali
+box values 24794 14015 24828 14049
+paint viali
+box values 24868 14015 24902 14049
+paint viali
+box values 24941 14015 24975 14049
+paint viali
+box values 25014 14015 25048 14049
+paint viali
+box values 25087 14015 25121 14049
+paint viali
+box values 25160 14015 25194 14049
+paint viali
+box values 25233 14015 25267 14049
+paint viali
+box values 25306 14015 25340 14049
+paint viali
+box values 25379 14015 25413 14049
+paint viali
+box values 25452 14015 25486 14049
+paint viali
+box values 25525 14015 25559 14049
+paint viali
+box values 25598 14015 25632 14049
+paint viali
+box values 25671 14015 25705 14049
+paint viali
+box values 25744 14015 25778 14049
+paint viali
+box values 25818 14015 25852 14049
+paint viali
+box values 25891 14015 25925 14049
+paint viali
+box values 25964 14015 25998 14049
+paint viali
+box values 26037 14015 26071 14049
+paint viali
+box values 26110 14015 26144 14049
+paint viali
+box values 26183 14015 26217 14049
+paint viali
+box values 26256 14015 26290 14049
+paint viali
+box values 26329 14015 26363 14049
+paint viali
+box values 26402 14015 26436 14049
+paint viali
+box values 26475 14015 26509 14049
+paint viali
+box values 26548 14015 26582 14049
+paint viali
+box values 26621 14015 26655 14049
+paint viali
+box values 26694 14015 26728 14049
+paint viali
+box values 26768 14015 26802 14049
+paint viali
+box values 26841 14015 26875 14049
+paint viali
+box values 26914 14015 26948 14049
+paint viali
+box values 26987 14015 27021 14049
+paint viali
+box values 27060 14015 27094 14049
+paint viali
+box values 27133 14015 27167 14049
+paint viali
+box values 27206 14015 27240 14049
+paint viali
+box values 27279 14015 27313 14049
+paint viali
+box values 27352 14015 27386 14049
+paint viali
+box values 27425 14015 27459 14049
+paint viali
+box values 27498 14015 27532 14049
+paint viali
+box values 27571 14015 27605 14049
+paint viali
+box values 27644 14015 27678 14049
+paint viali
+box values 27717 14015 27751 14049
+paint viali
+box values 27791 14015 27825 14049
+paint viali
+box values 27864 14015 27898 14049
+paint viali
+box values 27937 14015 27971 14049
+paint viali
+box values 28010 14015 28044 14049
+paint viali
+box values 28083 14015 28117 14049
+paint viali
+box values 28156 14015 28190 14049
+paint viali
+box values 28229 14015 28263 14049
+paint viali
+box values 28302 14015 28336 14049
+paint viali
+box values 28375 14015 28409 14049
+paint viali
+box values 28448 14015 28482 14049
+paint viali
+box values 28521 14015 28555 14049
+paint viali
+box values 28594 14015 28628 14049
+paint viali
+box values 28667 14015 28701 14049
+paint viali
+box values 28741 14015 28775 14049
+paint viali
+box values 28814 14015 28848 14049
+paint viali
+box values 28887 14015 28921 14049
+paint viali
+box values 28960 14015 28994 14049
+paint viali
+box values 29033 14015 29067 14049
+paint viali
+box values 29106 14015 29140 14049
+paint viali
+box values 29179 14015 29213 14049
+paint viali
+box values 29252 14015 29286 14049
+paint viali
+box values 29325 14015 29359 14049
+paint viali
+box values 29398 14015 29432 14049
+paint viali
+box values 29471 14015 29505 14049
+paint viali
+box values 29544 14015 29578 14049
+paint viali
+box values 29617 14015 29651 14049
+paint viali
+box values 29690 14015 29724 14049
+paint viali
+box values 29764 14015 29798 14049
+paint viali
+box values 29837 14015 29871 14049
+paint viali
+box values 29910 14015 29944 14049
+paint viali
+box values 29983 14015 30017 14049
+paint viali
+box values 30056 14015 30090 14049
+paint viali
+box values 30129 14015 30163 14049
+paint viali
+box values 30202 14015 30236 14049
+paint viali
+box values 30275 14015 30309 14049
+paint viali
+box values 30348 14015 30382 14049
+paint viali
+box values 30421 14015 30455 14049
+paint viali
+box values 30494 14015 30528 14049
+paint viali
+box values 30567 14015 30601 14049
+paint viali
+box values 30640 14015 30674 14049
+paint viali
+box values 30714 14015 30748 14049
+paint viali
+box values 30787 14015 30821 14049
+paint viali
+box values 30860 14015 30894 14049
+paint viali
+box values 30933 14015 30967 14049
+paint viali
+box values 31006 14015 31040 14049
+paint viali
+box values 31079 14015 31113 14049
+paint viali
+box values 31152 14015 31186 14049
+paint viali
+box values 31225 14015 31259 14049
+paint viali
+box values 31298 14015 31332 14049
+paint viali
+box values 31371 14015 31405 14049
+paint viali
+box values 31444 14015 31478 14049
+paint viali
+box values 31517 14015 31551 14049
+paint viali
+box values 31590 14015 31624 14049
+paint viali
+box values 31664 14015 31698 14049
+paint viali
+box values 31737 14015 31771 14049
+paint viali
+box values 31810 14015 31844 14049
+paint viali
+box values 31883 14015 31917 14049
+paint viali
+box values 31956 14015 31990 14049
+paint viali
+box values 32029 14015 32063 14049
+paint viali
+box values 32102 14015 32136 14049
+paint viali
+box values 32175 14015 32209 14049
+paint viali
+box values 32248 14015 32282 14049
+paint viali
+box values 32321 14015 32355 14049
+paint viali
+box values 32394 14015 32428 14049
+paint viali
+box values 32467 14015 32501 14049
+paint viali
+box values 32540 14015 32574 14049
+paint viali
+box values 32613 14015 32647 14049
+paint viali
+box values 32687 14015 32721 14049
+paint viali
+box values 32760 14015 32794 14049
+paint viali
+box values 32833 14015 32867 14049
+paint viali
+box values 32906 14015 32940 14049
+paint viali
+box values 32979 14015 33013 14049
+paint viali
+box values 33052 14015 33086 14049
+paint viali
+box values 33125 14015 33159 14049
+paint viali
+box values 33198 14015 33232 14049
+paint viali
+box values 33271 14015 33305 14049
+paint viali
+box values 33344 14015 33378 14049
+paint viali
+box values 33417 14015 33451 14049
+paint viali
+box values 33490 14015 33524 14049
+paint viali
+box values 33563 14015 33597 14049
+paint viali
+box values 33637 14015 33671 14049
+paint viali
+box values 33710 14015 33744 14049
+paint viali
+box values 33783 14015 33817 14049
+paint viali
+box values 33856 14015 33890 14049
+paint viali
+box values 33929 14015 33963 14049
+paint viali
+box values 34002 14015 34036 14049
+paint viali
+box values 34075 14015 34109 14049
+paint viali
+box values 34148 14015 34182 14049
+paint viali
+box values 34221 14015 34255 14049
+paint viali
+box values 34294 14015 34328 14049
+paint viali
+box values 34367 14015 34401 14049
+paint viali
+box values 34440 14015 34474 14049
+paint viali
+box values 34513 14015 34547 14049
+paint viali
+box values 34586 14015 34620 14049
+paint viali
+box values 34660 14015 34694 14049
+paint viali
+box values 34733 14015 34767 14049
+paint viali
+box values 34806 14015 34840 14049
+paint viali
+box values 34879 14015 34913 14049
+paint viali
+box values 34952 14015 34986 14049
+paint viali
+box values 35025 14015 35059 14049
+paint viali
+box values 35098 14015 35132 14049
+paint viali
+box values 35171 14015 35205 14049
+paint viali
+box values 35244 14015 35278 14049
+paint viali
+box values 35317 14015 35351 14049
+paint viali
+box values 35390 14015 35424 14049
+paint viali
+box values 35463 14015 35497 14049
+paint viali
+box values 35536 14015 35570 14049
+paint viali
+box values 35610 14015 35644 14049
+paint viali
+box values 35683 14015 35717 14049
+paint viali
+box values 35756 14015 35790 14049
+paint viali
+box values 35829 14015 35863 14049
+paint viali
+box values 35902 14015 35936 14049
+paint viali
+box values 35975 14015 36009 14049
+paint viali
+box values 36048 14015 36082 14049
+paint viali
+box values 36121 14015 36155 14049
+paint viali
+box values 36194 14015 36228 14049
+paint viali
+box values 36267 14015 36301 14049
+paint viali
+box values 36340 14015 36374 14049
+paint viali
+box values 36413 14015 36447 14049
+paint viali
+box values 36486 14015 36520 14049
+paint viali
+box values 36559 14015 36593 14049
+paint viali
+box values 36633 14015 36667 14049
+paint viali
+box values 36706 14015 36740 14049
+paint viali
+box values 36779 14015 36813 14049
+paint viali
+box values 36852 14015 36886 14049
+paint viali
+box values 36925 14015 36959 14049
+paint viali
+box values 36998 14015 37032 14049
+paint viali
+box values 37071 14015 37105 14049
+paint viali
+box values 37144 14015 37178 14049
+paint viali
+box values 37217 14015 37251 14049
+paint viali
+box values 37290 14015 37324 14049
+paint viali
+box values 37363 14015 37397 14049
+paint viali
+box values 37436 14015 37470 14049
+paint viali
+box values 37509 14015 37543 14049
+paint viali
+box values 37583 14015 37617 14049
+paint viali
+box values 37656 14015 37690 14049
+paint viali
+box values 37729 14015 37763 14049
+paint viali
+box values 37802 14015 37836 14049
+paint viali
+box values 37875 14015 37909 14049
+paint viali
+box values 37948 14015 37982 14049
+paint viali
+box values 38021 14015 38055 14049
+paint viali
+box values 38094 14015 38128 14049
+paint viali
+box values 38167 14015 38201 14049
+paint viali
+box values 38240 14015 38274 14049
+paint viali
+box values 38313 14015 38347 14049
+paint viali
+box values 38386 14015 38420 14049
+paint viali
+box values 38459 14015 38493 14049
+paint viali
+box values 38533 14015 38567 14049
+paint viali
+box values 38606 14015 38640 14049
+paint viali
+box values 38679 14015 38713 14049
+paint viali
+box values 38752 14015 38786 14049
+paint viali
+box values 38825 14015 38859 14049
+paint viali
+box values 38898 14015 38932 14049
+paint viali
+box values 38971 14015 39005 14049
+paint viali
+box values 39044 14015 39078 14049
+paint viali
+box values 39117 14015 39151 14049
+paint viali
+box values 39190 14015 39224 14049
+paint viali
+box values 39263 14015 39297 14049
+paint viali
+box values 39336 14015 39370 14049
+paint viali
+box values 39409 14015 39443 14049
+paint viali
+box values 39482 14015 39516 14049
+paint viali
+box values 39556 14015 39590 14049
+paint viali
+box values 39629 14015 39663 14049
+paint viali
+box values 39702 14015 39736 14049
+paint viali
+box values 39775 14015 39809 14049
+paint viali
+box values 39848 14015 39882 14049
+paint viali
+box values 39921 14015 39955 14049
+paint viali
+box values 39994 14015 40028 14049
+paint viali
+box values 40067 14015 40101 14049
+paint viali
+box values 40140 14015 40174 14049
+paint viali
+box values 40213 14015 40247 14049
+paint viali
+box values 40286 14015 40320 14049
+paint viali
+box values 40359 14015 40393 14049
+paint viali
+box values 40432 14015 40466 14049
+paint viali
+box values 40506 14015 40540 14049
+paint viali
+box values 40579 14015 40613 14049
+paint viali
+box values 40652 14015 40686 14049
+paint viali
+box values 40725 14015 40759 14049
+paint viali
+box values 40798 14015 40832 14049
+paint viali
+box values 40871 14015 40905 14049
+paint viali
+box values 40944 14015 40978 14049
+paint viali
+box values 41017 14015 41051 14049
+paint viali
+box values 41090 14015 41124 14049
+paint viali
+box values 41163 14015 41197 14049
+paint viali
+box values 41236 14015 41270 14049
+paint viali
+box values 41309 14015 41343 14049
+paint viali
+box values 41382 14015 41416 14049
+paint viali
+box values 41455 14015 41489 14049
+paint viali
+box values 41529 14015 41563 14049
+paint viali
+box values 41602 14015 41636 14049
+paint viali
+box values 41675 14015 41709 14049
+paint viali
+box values 41748 14015 41782 14049
+paint viali
+box values 41821 14015 41855 14049
+paint viali
+box values 41894 14015 41928 14049
+paint viali
+box values 41967 14015 42001 14049
+paint viali
+box values 42040 14015 42074 14049
+paint viali
+box values 42113 14015 42147 14049
+paint viali
+box values 42186 14015 42220 14049
+paint viali
+box values 42259 14015 42293 14049
+paint viali
+box values 42332 14015 42366 14049
+paint viali
+box values 42405 14015 42439 14049
+paint viali
+box values 42479 14015 42513 14049
+paint viali
+box values 42552 14015 42586 14049
+paint viali
+box values 42625 14015 42659 14049
+paint viali
+box values 42698 14015 42732 14049
+paint viali
+box values 42771 14015 42805 14049
+paint viali
+box values 42844 14015 42878 14049
+paint viali
+box values 42917 14015 42951 14049
+paint viali
+box values 42990 14015 43024 14049
+paint viali
+box values 43063 14015 43097 14049
+paint viali
+box values 43136 14015 43170 14049
+paint viali
+box values 43209 14015 43243 14049
+paint viali
+box values 43282 14015 43316 14049
+paint viali
+box values 43355 14015 43389 14049
+paint viali
+box values 43429 14015 43463 14049
+paint viali
+box values 43502 14015 43536 14049
+paint viali
+box values 43575 14015 43609 14049
+paint viali
+box values 43648 14015 43682 14049
+paint viali
+box values 43721 14015 43755 14049
+paint viali
+box values 43794 14015 43828 14049
+paint viali
+box values 43867 14015 43901 14049
+paint viali
+box values 43940 14015 43974 14049
+paint viali
+box values 44013 14015 44047 14049
+paint viali
+box values 44086 14015 44120 14049
+paint viali
+box values 44159 14015 44193 14049
+paint viali
+box values 44232 14015 44266 14049
+paint viali
+box values 44305 14015 44339 14049
+paint viali
+box values 44378 14015 44412 14049
+paint viali
+box values 44452 14015 44486 14049
+paint viali
+box values 44525 14015 44559 14049
+paint viali
+box values 44598 14015 44632 14049
+paint viali
+box values 44671 14015 44705 14049
+paint viali
+box values 44744 14015 44778 14049
+paint viali
+box values 44817 14015 44851 14049
+paint viali
+box values 44890 14015 44924 14049
+paint viali
+box values 44963 14015 44997 14049
+paint viali
+box values 45036 14015 45070 14049
+paint viali
+box values 45109 14015 45143 14049
+paint viali
+box values 45182 14015 45216 14049
+paint viali
+box values 45255 14015 45289 14049
+paint viali
+box values 45328 14015 45362 14049
+paint viali
+box values 45402 14015 45436 14049
+paint viali
+box values 45475 14015 45509 14049
+paint viali
+box values 45548 14015 45582 14049
+paint viali
+box values 45621 14015 45655 14049
+paint viali
+box values 45694 14015 45728 14049
+paint viali
+box values 45767 14015 45801 14049
+paint viali
+box values 45840 14015 45874 14049
+paint viali
+box values 45913 14015 45947 14049
+paint viali
+box values 45986 14015 46020 14049
+paint viali
+box values 46059 14015 46093 14049
+paint viali
+box values 46132 14015 46166 14049
+paint viali
+box values 46205 14015 46239 14049
+paint viali
+box values 46278 14015 46312 14049
+paint viali
+box values 46351 14015 46385 14049
+paint viali
+box values 46425 14015 46459 14049
+paint viali
+box values 46498 14015 46532 14049
+paint viali
+box values 46571 14015 46605 14049
+paint viali
+box values 46644 14015 46678 14049
+paint viali
+box values 46717 14015 46751 14049
+paint viali
+box values 46790 14015 46824 14049
+paint viali
+box values 46863 14015 46897 14049
+paint viali
+box values 46936 14015 46970 14049
+paint viali
+box values 47009 14015 47043 14049
+paint viali
+box values 47082 14015 47116 14049
+paint viali
+box values 47155 14015 47189 14049
+paint viali
+box values 47228 14015 47262 14049
+paint viali
+box values 47301 14015 47335 14049
+paint viali
+box values 47375 14015 47409 14049
+paint viali
+box values 47448 14015 47482 14049
+paint viali
+box values 47521 14015 47555 14049
+paint viali
+box values 47594 14015 47628 14049
+paint viali
+box values 47667 14015 47701 14049
+paint viali
+box values 47740 14015 47774 14049
+paint viali
+box values 47813 14015 47847 14049
+paint viali
+box values 47886 14015 47920 14049
+paint viali
+box values 47959 14015 47993 14049
+paint viali
+box values 48032 14015 48066 14049
+paint viali
+box values 48105 14015 48139 14049
+paint viali
+box values 48178 14015 48212 14049
+paint viali
+box values 48251 14015 48285 14049
+paint viali
+box values 48325 14015 48359 14049
+paint viali
+box values 48398 14015 48432 14049
+paint viali
+box values 48471 14015 48505 14049
+paint viali
+box values 48544 14015 48578 14049
+paint viali
+box values 48617 14015 48651 14049
+paint viali
+box values 48690 14015 48724 14049
+paint viali
+box values 48763 14015 48797 14049
+paint viali
+box values 48836 14015 48870 14049
+paint viali
+box values 48909 14015 48943 14049
+paint viali
+box values 48982 14015 49016 14049
+paint viali
+box values 49055 14015 49089 14049
+paint viali
+box values 49128 14015 49162 14049
+paint viali
+box values 49201 14015 49235 14049
+paint viali
+box values 49274 14015 49308 14049
+paint viali
+box values 49348 14015 49382 14049
+paint viali
+box values 49421 14015 49455 14049
+paint viali
+box values 49494 14015 49528 14049
+paint viali
+box values 49567 14015 49601 14049
+paint viali
+box values 49640 14015 49674 14049
+paint viali
+box values 49713 14015 49747 14049
+paint viali
+box values 49786 14015 49820 14049
+paint viali
+box values 49859 14015 49893 14049
+paint viali
+box values 49932 14015 49966 14049
+paint viali
+box values 50005 14015 50039 14049
+paint viali
+box values 50078 14015 50112 14049
+paint viali
+box values 50151 14015 50185 14049
+paint viali
+box values 50224 14015 50258 14049
+paint viali
+box values 50298 14015 50332 14049
+paint viali
+box values 50371 14015 50405 14049
+paint viali
+box values 50444 14015 50478 14049
+paint viali
+box values 50517 14015 50551 14049
+paint viali
+box values 50590 14015 50624 14049
+paint viali
+box values 50663 14015 50697 14049
+paint viali
+box values 50736 14015 50770 14049
+paint viali
+box values 50809 14015 50843 14049
+paint viali
+box values 50882 14015 50916 14049
+paint viali
+box values 50955 14015 50989 14049
+paint viali
+box values 51028 14015 51062 14049
+paint viali
+box values 51101 14015 51135 14049
+paint viali
+box values 51174 14015 51208 14049
+paint viali
+box values 51247 14015 51281 14049
+paint viali
+box values 51321 14015 51355 14049
+paint viali
+box values 51394 14015 51428 14049
+paint viali
+box values 51467 14015 51501 14049
+paint viali
+box values 51540 14015 51574 14049
+paint viali
+box values 51613 14015 51647 14049
+paint viali
+box values 51686 14015 51720 14049
+paint viali
+box values 51759 14015 51793 14049
+paint viali
+box values 51832 14015 51866 14049
+paint viali
+box values 51905 14015 51939 14049
+paint viali
+box values 51978 14015 52012 14049
+paint viali
+box values 52051 14015 52085 14049
+paint viali
+box values 52124 14015 52158 14049
+paint viali
+box values 52197 14015 52231 14049
+paint viali
+box values 52271 14015 52305 14049
+paint viali
+box values 52344 14015 52378 14049
+paint viali
+box values 52417 14015 52451 14049
+paint viali
+box values 52490 14015 52524 14049
+paint viali
+box values 52563 14015 52597 14049
+paint viali
+box values 52636 14015 52670 14049
+paint viali
+box values 52709 14015 52743 14049
+paint viali
+box values 52782 14015 52816 14049
+paint viali
+box values 52855 14015 52889 14049
+paint viali
+box values 52928 14015 52962 14049
+paint viali
+box values 53001 14015 53035 14049
+paint viali
+box values 53074 14015 53108 14049
+paint viali
+box values 53147 14015 53181 14049
+paint viali
+box values 53220 14015 53254 14049
+paint viali
+box values 53294 14015 53328 14049
+paint viali
+box values 53367 14015 53401 14049
+paint viali
+box values 53440 14015 53474 14049
+paint viali
+box values 53513 14015 53547 14049
+paint viali
+box values 53586 14015 53620 14049
+paint viali
+box values 53659 14015 53693 14049
+paint viali
+box values 53732 14015 53766 14049
+paint viali
+box values 53805 14015 53839 14049
+paint viali
+box values 53878 14015 53912 14049
+paint viali
+box values 53951 14015 53985 14049
+paint viali
+box values 54024 14015 54058 14049
+paint viali
+box values 54097 14015 54131 14049
+paint viali
+box values 54170 14015 54204 14049
+paint viali
+box values 54244 14015 54278 14049
+paint viali
+box values 54317 14015 54351 14049
+paint viali
+box values 54390 14015 54424 14049
+paint viali
+box values 54463 14015 54497 14049
+paint viali
+box values 54536 14015 54570 14049
+paint viali
+box values 54609 14015 54643 14049
+paint viali
+box values 54682 14015 54716 14049
+paint viali
+box values 54755 14015 54789 14049
+paint viali
+box values 54828 14015 54862 14049
+paint viali
+box values 54901 14015 54935 14049
+paint viali
+box values 54974 14015 55008 14049
+paint viali
+box values 55047 14015 55081 14049
+paint viali
+box values 55120 14015 55154 14049
+paint viali
+box values 55194 14015 55228 14049
+paint viali
+box values 55267 14015 55301 14049
+paint viali
+box values 55340 14015 55374 14049
+paint viali
+box values 55413 14015 55447 14049
+paint viali
+box values 55486 14015 55520 14049
+paint viali
+box values 55559 14015 55593 14049
+paint viali
+box values 55632 14015 55666 14049
+paint viali
+box values 55705 14015 55739 14049
+paint viali
+box values 55778 14015 55812 14049
+paint viali
+box values 55851 14015 55885 14049
+paint viali
+box values 55924 14015 55958 14049
+paint viali
+box values 55997 14015 56031 14049
+paint viali
+box values 56070 14015 56104 14049
+paint viali
+box values 56143 14015 56177 14049
+paint viali
+box values 56217 14015 56251 14049
+paint viali
+box values 56290 14015 56324 14049
+paint viali
+box values 56363 14015 56397 14049
+paint viali
+box values 56436 14015 56470 14049
+paint viali
+box values 56509 14015 56543 14049
+paint viali
+box values 56582 14015 56616 14049
+paint viali
+box values 56655 14015 56689 14049
+paint viali
+box values -197 -77 -163 -43
+paint viali
+box values -197 -4 -163 30
+paint viali
+box values -197 69 -163 103
+paint viali
+box values -197 142 -163 176
+paint viali
+box values -197 215 -163 249
+paint viali
+box values -197 288 -163 322
+paint viali
+box values -197 361 -163 395
+paint viali
+box values -197 434 -163 468
+paint viali
+box values -197 507 -163 541
+paint viali
+box values -197 580 -163 614
+paint viali
+box values -197 653 -163 687
+paint viali
+box values -197 726 -163 760
+paint viali
+box values -197 799 -163 833
+paint viali
+box values -197 872 -163 906
+paint viali
+box values -197 945 -163 979
+paint viali
+box values -197 1018 -163 1052
+paint viali
+box values -197 1091 -163 1125
+paint viali
+box values -197 1164 -163 1198
+paint viali
+box values -197 1237 -163 1271
+paint viali
+box values -197 1310 -163 1344
+paint viali
+box values -197 1383 -163 1417
+paint viali
+box values -197 1456 -163 1490
+paint viali
+box values -197 1529 -163 1563
+paint viali
+box values -197 1602 -163 1636
+paint viali
+box values -197 1675 -163 1709
+paint viali
+box values -197 1748 -163 1782
+paint viali
+box values -197 1821 -163 1855
+paint viali
+box values -197 1894 -163 1928
+paint viali
+box values -197 1967 -163 2001
+paint viali
+box values -197 2040 -163 2074
+paint viali
+box values -197 2113 -163 2147
+paint viali
+box values -197 2186 -163 2220
+paint viali
+box values -197 2259 -163 2293
+paint viali
+box values -197 2333 -163 2367
+paint viali
+box values -197 2406 -163 2440
+paint viali
+box values -197 2479 -163 2513
+paint viali
+box values -197 2552 -163 2586
+paint viali
+box values -197 2625 -163 2659
+paint viali
+box values -197 2698 -163 2732
+paint viali
+box values -197 2771 -163 2805
+paint viali
+box values -197 2844 -163 2878
+paint viali
+box values -197 2917 -163 2951
+paint viali
+box values -197 2990 -163 3024
+paint viali
+box values -197 3063 -163 3097
+paint viali
+box values -197 3136 -163 3170
+paint viali
+box values -197 3209 -163 3243
+paint viali
+box values -197 3282 -163 3316
+paint viali
+box values -197 3355 -163 3389
+paint viali
+box values -197 3428 -163 3462
+paint viali
+box values -197 3501 -163 3535
+paint viali
+box values -197 3574 -163 3608
+paint viali
+box values -197 3647 -163 3681
+paint viali
+box values -197 3720 -163 3754
+paint viali
+box values -197 3793 -163 3827
+paint viali
+box values -197 3866 -163 3900
+paint viali
+box values -197 3939 -163 3973
+paint viali
+box values -197 4012 -163 4046
+paint viali
+box values -197 4085 -163 4119
+paint viali
+box values -197 4158 -163 4192
+paint viali
+box values -197 4231 -163 4265
+paint viali
+box values -197 4304 -163 4338
+paint viali
+box values -197 4377 -163 4411
+paint viali
+box values -197 4450 -163 4484
+paint viali
+box values -197 4523 -163 4557
+paint viali
+box values -197 4596 -163 4630
+paint viali
+box values -197 4669 -163 4703
+paint viali
+box values -197 4742 -163 4776
+paint viali
+box values -197 4815 -163 4849
+paint viali
+box values -197 4888 -163 4922
+paint viali
+box values -197 4961 -163 4995
+paint viali
+box values -197 5034 -163 5068
+paint viali
+box values -197 5107 -163 5141
+paint viali
+box values -197 5180 -163 5214
+paint viali
+box values -197 5253 -163 5287
+paint viali
+box values -197 5326 -163 5360
+paint viali
+box values -197 5399 -163 5433
+paint viali
+box values -197 5472 -163 5506
+paint viali
+box values -197 5545 -163 5579
+paint viali
+box values -197 5618 -163 5652
+paint viali
+box values -197 5691 -163 5725
+paint viali
+box values -197 5764 -163 5798
+paint viali
+box values -197 5837 -163 5871
+paint viali
+box values -197 5910 -163 5944
+paint viali
+box values -197 5983 -163 6017
+paint viali
+box values -197 6056 -163 6090
+paint viali
+box values -197 6129 -163 6163
+paint viali
+box values -197 6202 -163 6236
+paint viali
+box values -197 6275 -163 6309
+paint viali
+box values -197 6348 -163 6382
+paint viali
+box values -197 6421 -163 6455
+paint viali
+box values -197 6494 -163 6528
+paint viali
+box values -197 6567 -163 6601
+paint viali
+box values -197 6640 -163 6674
+paint viali
+box values -197 6713 -163 6747
+paint viali
+box values -197 6786 -163 6820
+paint viali
+box values -197 6859 -163 6893
+paint viali
+box values -197 6932 -163 6966
+paint viali
+box values -197 7006 -163 7040
+paint viali
+box values -197 7079 -163 7113
+paint viali
+box values -197 7152 -163 7186
+paint viali
+box values -197 7225 -163 7259
+paint viali
+box values -197 7298 -163 7332
+paint viali
+box values -197 7371 -163 7405
+paint viali
+box values -197 7444 -163 7478
+paint viali
+box values -197 7517 -163 7551
+paint viali
+box values -197 7590 -163 7624
+paint viali
+box values -197 7663 -163 7697
+paint viali
+box values -197 7736 -163 7770
+paint viali
+box values -197 7809 -163 7843
+paint viali
+box values -197 7882 -163 7916
+paint viali
+box values -197 7955 -163 7989
+paint viali
+box values -197 8028 -163 8062
+paint viali
+box values -197 8101 -163 8135
+paint viali
+box values -197 8174 -163 8208
+paint viali
+box values -197 8247 -163 8281
+paint viali
+box values -197 8320 -163 8354
+paint viali
+box values -197 8393 -163 8427
+paint viali
+box values -197 8466 -163 8500
+paint viali
+box values -197 8539 -163 8573
+paint viali
+box values -197 8612 -163 8646
+paint viali
+box values -197 8685 -163 8719
+paint viali
+box values -197 8758 -163 8792
+paint viali
+box values -197 8831 -163 8865
+paint viali
+box values -197 8904 -163 8938
+paint viali
+box values -197 8977 -163 9011
+paint viali
+box values -197 9050 -163 9084
+paint viali
+box values -197 9123 -163 9157
+paint viali
+box values -197 9196 -163 9230
+paint viali
+box values -197 9269 -163 9303
+paint viali
+box values -197 9342 -163 9376
+paint viali
+box values -197 9415 -163 9449
+paint viali
+box values -197 9488 -163 9522
+paint viali
+box values -197 9561 -163 9595
+paint viali
+box values -197 9634 -163 9668
+paint viali
+box values -197 9707 -163 9741
+paint viali
+box values -197 9780 -163 9814
+paint viali
+box values -197 9853 -163 9887
+paint viali
+box values -197 9926 -163 9960
+paint viali
+box values -197 9999 -163 10033
+paint viali
+box values -197 10072 -163 10106
+paint viali
+box values -197 10145 -163 10179
+paint viali
+box values -197 10218 -163 10252
+paint viali
+box values -197 10291 -163 10325
+paint viali
+box values -197 10364 -163 10398
+paint viali
+box values -197 10437 -163 10471
+paint viali
+box values -197 10510 -163 10544
+paint viali
+box values -197 10583 -163 10617
+paint viali
+box values -197 10656 -163 10690
+paint viali
+box values -197 10729 -163 10763
+paint viali
+box values -197 10802 -163 10836
+paint viali
+box values -197 10875 -163 10909
+paint viali
+box values -197 10948 -163 10982
+paint viali
+box values -197 11021 -163 11055
+paint viali
+box values -197 11094 -163 11128
+paint viali
+box values -197 11167 -163 11201
+paint viali
+box values -197 11240 -163 11274
+paint viali
+box values -197 11313 -163 11347
+paint viali
+box values -197 11386 -163 11420
+paint viali
+box values -197 11459 -163 11493
+paint viali
+box values -197 11532 -163 11566
+paint viali
+box values -197 11605 -163 11639
+paint viali
+box values -197 11679 -163 11713
+paint viali
+box values -197 11752 -163 11786
+paint viali
+box values -197 11825 -163 11859
+paint viali
+box values -197 11898 -163 11932
+paint viali
+box values -197 11971 -163 12005
+paint viali
+box values -197 12044 -163 12078
+paint viali
+box values -197 12117 -163 12151
+paint viali
+box values -197 12190 -163 12224
+paint viali
+box values -197 12263 -163 12297
+paint viali
+box values -197 12336 -163 12370
+paint viali
+box values -197 12409 -163 12443
+paint viali
+box values -197 12482 -163 12516
+paint viali
+box values -197 12555 -163 12589
+paint viali
+box values -197 12628 -163 12662
+paint viali
+box values -197 12701 -163 12735
+paint viali
+box values -197 12774 -163 12808
+paint viali
+box values -197 12847 -163 12881
+paint viali
+box values -197 12920 -163 12954
+paint viali
+box values -197 12993 -163 13027
+paint viali
+box values -197 13066 -163 13100
+paint viali
+box values -197 13139 -163 13173
+paint viali
+box values -197 13212 -163 13246
+paint viali
+box values -197 13285 -163 13319
+paint viali
+box values -197 13358 -163 13392
+paint viali
+box values -197 13431 -163 13465
+paint viali
+box values -197 13504 -163 13538
+paint viali
+box values -197 13577 -163 13611
+paint viali
+box values -197 13650 -163 13684
+paint viali
+box values -197 13723 -163 13757
+paint viali
+box values -197 13796 -163 13830
+paint viali
+box values -197 13869 -163 13903
+paint viali
+box values -197 13942 -163 13976
+paint viali
+box values -197 14015 -163 14049
+paint viali
+box values 56655 -77 56689 -43
+paint viali
+box values 56655 -4 56689 30
+paint viali
+box values 56655 69 56689 103
+paint viali
+box values 56655 142 56689 176
+paint viali
+box values 56655 215 56689 249
+paint viali
+box values 56655 288 56689 322
+paint viali
+box values 56655 361 56689 395
+paint viali
+box values 56655 434 56689 468
+paint viali
+box values 56655 507 56689 541
+paint viali
+box values 56655 580 56689 614
+paint viali
+box values 56655 653 56689 687
+paint viali
+box values 56655 726 56689 760
+paint viali
+box values 56655 799 56689 833
+paint viali
+box values 56655 872 56689 906
+paint viali
+box values 56655 945 56689 979
+paint viali
+box values 56655 1018 56689 1052
+paint viali
+box values 56655 1091 56689 1125
+paint viali
+box values 56655 1164 56689 1198
+paint viali
+box values 56655 1237 56689 1271
+paint viali
+box values 56655 1310 56689 1344
+paint viali
+box values 56655 1383 56689 1417
+paint viali
+box values 56655 1456 56689 1490
+paint viali
+box values 56655 1529 56689 1563
+paint viali
+box values 56655 1602 56689 1636
+paint viali
+box values 56655 1675 56689 1709
+paint viali
+box values 56655 1748 56689 1782
+paint viali
+box values 56655 1821 56689 1855
+paint viali
+box values 56655 1894 56689 1928
+paint viali
+box values 56655 1967 56689 2001
+paint viali
+box values 56655 2040 56689 2074
+paint viali
+box values 56655 2113 56689 2147
+paint viali
+box values 56655 2186 56689 2220
+paint viali
+box values 56655 2259 56689 2293
+paint viali
+box values 56655 2333 56689 2367
+paint viali
+box values 56655 2406 56689 2440
+paint viali
+box values 56655 2479 56689 2513
+paint viali
+box values 56655 2552 56689 2586
+paint viali
+box values 56655 2625 56689 2659
+paint viali
+box values 56655 2698 56689 2732
+paint viali
+box values 56655 2771 56689 2805
+paint viali
+box values 56655 2844 56689 2878
+paint viali
+box values 56655 2917 56689 2951
+paint viali
+box values 56655 2990 56689 3024
+paint viali
+box values 56655 3063 56689 3097
+paint viali
+box values 56655 3136 56689 3170
+paint viali
+box values 56655 3209 56689 3243
+paint viali
+box values 56655 3282 56689 3316
+paint viali
+box values 56655 3355 56689 3389
+paint viali
+box values 56655 3428 56689 3462
+paint viali
+box values 56655 3501 56689 3535
+paint viali
+box values 56655 3574 56689 3608
+paint viali
+box values 56655 3647 56689 3681
+paint viali
+box values 56655 3720 56689 3754
+paint viali
+box values 56655 3793 56689 3827
+paint viali
+box values 56655 3866 56689 3900
+paint viali
+box values 56655 3939 56689 3973
+paint viali
+box values 56655 4012 56689 4046
+paint viali
+box values 56655 4085 56689 4119
+paint viali
+box values 56655 4158 56689 4192
+paint viali
+box values 56655 4231 56689 4265
+paint viali
+box values 56655 4304 56689 4338
+paint viali
+box values 56655 4377 56689 4411
+paint viali
+box values 56655 4450 56689 4484
+paint viali
+box values 56655 4523 56689 4557
+paint viali
+box values 56655 4596 56689 4630
+paint viali
+box values 56655 4669 56689 4703
+paint viali
+box values 56655 4742 56689 4776
+paint viali
+box values 56655 4815 56689 4849
+paint viali
+box values 56655 4888 56689 4922
+paint viali
+box values 56655 4961 56689 4995
+paint viali
+box values 56655 5034 56689 5068
+paint viali
+box values 56655 5107 56689 5141
+paint viali
+box values 56655 5180 56689 5214
+paint viali
+box values 56655 5253 56689 5287
+paint viali
+box values 56655 5326 56689 5360
+paint viali
+box values 56655 5399 56689 5433
+paint viali
+box values 56655 5472 56689 5506
+paint viali
+box values 56655 5545 56689 5579
+paint viali
+box values 56655 5618 56689 5652
+paint viali
+box values 56655 5691 56689 5725
+paint viali
+box values 56655 5764 56689 5798
+paint viali
+box values 56655 5837 56689 5871
+paint viali
+box values 56655 5910 56689 5944
+paint viali
+box values 56655 5983 56689 6017
+paint viali
+box values 56655 6056 56689 6090
+paint viali
+box values 56655 6129 56689 6163
+paint viali
+box values 56655 6202 56689 6236
+paint viali
+box values 56655 6275 56689 6309
+paint viali
+box values 56655 6348 56689 6382
+paint viali
+box values 56655 6421 56689 6455
+paint viali
+box values 56655 6494 56689 6528
+paint viali
+box values 56655 6567 56689 6601
+paint viali
+box values 56655 6640 56689 6674
+paint viali
+box values 56655 6713 56689 6747
+paint viali
+box values 56655 6786 56689 6820
+paint viali
+box values 56655 6859 56689 6893
+paint viali
+box values 56655 6932 56689 6966
+paint viali
+box values 56655 7006 56689 7040
+paint viali
+box values 56655 7079 56689 7113
+paint viali
+box values 56655 7152 56689 7186
+paint viali
+box values 56655 7225 56689 7259
+paint viali
+box values 56655 7298 56689 7332
+paint viali
+box values 56655 7371 56689 7405
+paint viali
+box values 56655 7444 56689 7478
+paint viali
+box values 56655 7517 56689 7551
+paint viali
+box values 56655 7590 56689 7624
+paint viali
+box values 56655 7663 56689 7697
+paint viali
+box values 56655 7736 56689 7770
+paint viali
+box values 56655 7809 56689 7843
+paint viali
+box values 56655 7882 56689 7916
+paint viali
+box values 56655 7955 56689 7989
+paint viali
+box values 56655 8028 56689 8062
+paint viali
+box values 56655 8101 56689 8135
+paint viali
+box values 56655 8174 56689 8208
+paint viali
+box values 56655 8247 56689 8281
+paint viali
+box values 56655 8320 56689 8354
+paint viali
+box values 56655 8393 56689 8427
+paint viali
+box values 56655 8466 56689 8500
+paint viali
+box values 56655 8539 56689 8573
+paint viali
+box values 56655 8612 56689 8646
+paint viali
+box values 56655 8685 56689 8719
+paint viali
+box values 56655 8758 56689 8792
+paint viali
+box values 56655 8831 56689 8865
+paint viali
+box values 56655 8904 56689 8938
+paint viali
+box values 56655 8977 56689 9011
+paint viali
+box values 56655 9050 56689 9084
+paint viali
+box values 56655 9123 56689 9157
+paint viali
+box values 56655 9196 56689 9230
+paint viali
+box values 56655 9269 56689 9303
+paint viali
+box values 56655 9342 56689 9376
+paint viali
+box values 56655 9415 56689 9449
+paint viali
+box values 56655 9488 56689 9522
+paint viali
+box values 56655 9561 56689 9595
+paint viali
+box values 56655 9634 56689 9668
+paint viali
+box values 56655 9707 56689 9741
+paint viali
+box values 56655 9780 56689 9814
+paint viali
+box values 56655 9853 56689 9887
+paint viali
+box values 56655 9926 56689 9960
+paint viali
+box values 56655 9999 56689 10033
+paint viali
+box values 56655 10072 56689 10106
+paint viali
+box values 56655 10145 56689 10179
+paint viali
+box values 56655 10218 56689 10252
+paint viali
+box values 56655 10291 56689 10325
+paint viali
+box values 56655 10364 56689 10398
+paint viali
+box values 56655 10437 56689 10471
+paint viali
+box values 56655 10510 56689 10544
+paint viali
+box values 56655 10583 56689 10617
+paint viali
+box values 56655 10656 56689 10690
+paint viali
+box values 56655 10729 56689 10763
+paint viali
+box values 56655 10802 56689 10836
+paint viali
+box values 56655 10875 56689 10909
+paint viali
+box values 56655 10948 56689 10982
+paint viali
+box values 56655 11021 56689 11055
+paint viali
+box values 56655 11094 56689 11128
+paint viali
+box values 56655 11167 56689 11201
+paint viali
+box values 56655 11240 56689 11274
+paint viali
+box values 56655 11313 56689 11347
+paint viali
+box values 56655 11386 56689 11420
+paint viali
+box values 56655 11459 56689 11493
+paint viali
+box values 56655 11532 56689 11566
+paint viali
+box values 56655 11605 56689 11639
+paint viali
+box values 56655 11679 56689 11713
+paint viali
+box values 56655 11752 56689 11786
+paint viali
+box values 56655 11825 56689 11859
+paint viali
+box values 56655 11898 56689 11932
+paint viali
+box values 56655 11971 56689 12005
+paint viali
+box values 56655 12044 56689 12078
+paint viali
+box values 56655 12117 56689 12151
+paint viali
+box values 56655 12190 56689 12224
+paint viali
+box values 56655 12263 56689 12297
+paint viali
+box values 56655 12336 56689 12370
+paint viali
+box values 56655 12409 56689 12443
+paint viali
+box values 56655 12482 56689 12516
+paint viali
+box values 56655 12555 56689 12589
+paint viali
+box values 56655 12628 56689 12662
+paint viali
+box values 56655 12701 56689 12735
+paint viali
+box values 56655 12774 56689 12808
+paint viali
+box values 56655 12847 56689 12881
+paint viali
+box values 56655 12920 56689 12954
+paint viali
+box values 56655 12993 56689 13027
+paint viali
+box values 56655 13066 56689 13100
+paint viali
+box values 56655 13139 56689 13173
+paint viali
+box values 56655 13212 56689 13246
+paint viali
+box values 56655 13285 56689 13319
+paint viali
+box values 56655 13358 56689 13392
+paint viali
+box values 56655 13431 56689 13465
+paint viali
+box values 56655 13504 56689 13538
+paint viali
+box values 56655 13577 56689 13611
+paint viali
+box values 56655 13650 56689 13684
+paint viali
+box values 56655 13723 56689 13757
+paint viali
+box values 56655 13796 56689 13830
+paint viali
+box values 56655 13869 56689 13903
+paint viali
+box values 56655 13942 56689 13976
+paint viali
+box values 56655 14015 56689 14049
 paint viali
 box values -260 3815 -100 3915
 paint metal2

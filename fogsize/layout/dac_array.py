@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fogsize import render, sizes
+from fogsize.layout.rows import cuts
 
 CELL = "dac_array"
 GENERATOR = "fogsize.layout.dac_array"
@@ -230,15 +231,11 @@ def build(design):
     for x0, y0, x1, y1 in ring:
         for layer in ("psubdiff", "locali", "metal1"):
             drawing.box(layer, x0, y0, x1, y1)
-    # one closed row of contacts along the middle of the ring
-    contact = 170
+    # one closed row of contacts along the middle of the ring, cut by cut
     low, high = left - RING_WIDTH / 2, right + RING_WIDTH / 2
     floor, ceiling = bottom - RING_WIDTH / 2, top + RING_WIDTH / 2
     for layer in ("psubdiffcont", "viali"):
-        for y in (floor, ceiling):
-            drawing.box(layer, low - contact / 2, y - contact / 2, high + contact / 2, y + contact / 2)
-        for x in (low, high):
-            drawing.box(layer, x - contact / 2, floor + contact / 2, x + contact / 2, ceiling - contact / 2)
+        cuts(drawing, layer, low, floor, high, ceiling)
     drawing.label("vss", "metal1", (left + right) / 2, top + RING_WIDTH / 2, RING_WIDTH)
 
     # dummy chain to the ring

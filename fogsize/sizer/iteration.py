@@ -35,7 +35,9 @@ RESIDUE_AIM = 0.2  # LSB, what the top-plate switch is widened for
 GUARD = 1.02
 CARRY_LIMIT = 0.05  # LSB at the 32-code carries of the nominal weights at tt
 OBJECTIVE = "supply.core_power_uw"
-STEPS = ("views", "layout", "sequencer")
+# make guard draws the layouts first and refuses a ring that the guard-ring
+# check does not pass, as CI would
+STEPS = ("views", "guard", "sequencer")
 
 
 class IterationError(RuntimeError):
