@@ -27,13 +27,13 @@ Design review
      - partly: the array gives the MSB termination its own bottom-plate net (``test_msb_termination_is_its_own_net``, and lvs of dac_array), and the only switch of that net in dac_switches goes to vrefn (``test_the_msb_termination_never_sees_vin``); the linearity bench measures vin's weight on the adc_core schematic at 31.989 to 32.002 of the 33 units at vout over 40 samples at three corners (linearity note, "Results on the schematic")
    * - DR-5 a kT/C-sized unit fails DNL on mismatch
      - C_U sized for mismatch, effective area of at least 15 um²
-     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.578 to 0.586 LSB at tt, ss_cold and ff_hot, beside the sizer's 0.587 LSB (linearity note, "Sizer comparison")
+     - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.421 to 0.438 LSB at tt, ss_cold and ff_hot with C_S trimmed for the parasitic on vx, and a median of 0.18 LSB, beside the sizer's 0.587 and 0.18 LSB (linearity note, "Sizer comparison")
    * - DR-6 the DAC was given the whole phase to settle
      - 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold
      - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
    * - DR-7 leakage and full C1 discharge broke 10 uW
      - hvt or long PMOS, discharge stops at cmp_out, leakage point at ff_hot
-     - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench on the adc_core schematic gives 4.70 uW at ff_hot while converting and prints the idle period's leakage apart, 0.115 uW (supply note, "Results"); on the extraction it does not run yet, as adc_core has no layout
+     - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench on the adc_core schematic gives 2.45 uW at ff_hot while converting with the sizes of the sizer's iteration (4.70 uW with the first cut) and prints the idle period's leakage apart, 0.116 uW (supply note, "Results"); on the extraction it does not run yet, as adc_core has no layout
    * - DR-8 the CI time table could not hold the fault runs
      - one process per linearity run, .ci/run prints each step's time
      - partly: .ci/run and ``make check`` print the time of install, pytest, build and signoff, and the conversion and supply benches print their analysis and post times; the linearity bench runs one process per sample and prints its ngspice, post and total CPU, 1.3 to 2.3 s of ngspice CPU a run (linearity note, "Cost")
@@ -48,16 +48,16 @@ Design review
      - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch the array's writer and the cell renderer, not design/sizes.toml, so that a resize leaves them applicable, and every patch is applied with ``patch --dry-run -p1`` in pytest (``test_every_patch_applies_to_the_tree``); open_bottom_plate_dnl stands in signoff/pending
    * - DR-12 the flip-flop's window was measured with sharp edges
      - resolution measured in place; a sharpening stage before the flip-flop
-     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges, in both directions of the decision, as its second method (comparator note, "Results" and "Second methods"); on the extraction it is not run yet, as the comparator has no layout
+     - each VTC has its sharpening inverters between M6 and the flip-flop, with a weak long pfet in the first; the comparator bench measures the resolution in place on the comparator schematic at tt, ss_cold and ff_hot, 31 to 57 uV, and tdc_flop alone driven by the recorded edges, in both directions of the decision, as its second method (comparator note, "Results" and "Second methods"); on the comparator's extraction, with the sizes of the sizer's iteration, it gives 28.3, 54.2 and 35.9 uV in place at tt, ss_cold and ff_hot, and tdc_flop cut out of the same extraction gives 27.7 to 53.4 uV for the falling decision (comparator note, "After the sizer's iteration"); the sizer's iteration corrects its resolution estimate by the figure on the extraction
    * - DR-13 comparator cases were placed about vcm on mismatch samples
      - each run finds its trip point by bisection first
      - every comparator run bisects its trip point first and places each case about it; a planted offset of 3 mV in series with the input moves the trip point by 3 mV and keeps the time gain within 2 % (``test_a_planted_offset_still_gives_the_time_gain``); the 40 samples of the offset row lie from -3.6 to +3.0 mV (comparator note, "Offset")
    * - DR-14 fault entries named rows that fail for want of a layout
      - schematic items until the layout lands, extracted items after
-     - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter names the noise/schematic item in the same way, and the quarter C1 gives 185 uV at ff_hot against the row's 150 uV (noise note, "Fault")
+     - cs_equals_cu names the dnl/schematic item, which the clean schematic passes, with ``make render`` as its build (signoff's faults check); it moves to the extracted item with the layout; c1_quarter names the noise item on the comparator's extraction, with ``make layout`` as its build, so that the quarter C1 reaches the GDS; with the sizes of the sizer's iteration it gives 243.1 uV at ff_hot against the row's 150 uV in signoff's faults check (noise note, "Fault")
    * - DR-15 the conversion bench's code limit lay inside offsets the design already has
      - the code error is held to a written offset budget
-     - the offset budget in the conversion note ("Offset budget") gives each term at three corners, now the injection and kick left between vout and hold, the reset residue and 3 sigma of the comparator's offset, and the code_error row of our configuration holds the converted codes to it, 20 LSB, at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench)
+     - the offset budget in the conversion note ("Offset budget") gives each term at three corners, now the injection and kick left between vout and hold, the reset residue and 3 sigma of the comparator's offset, and the code_error row of our configuration holds the converted codes to it, 20 LSB, at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench); with the sizes of the sizer's iteration the worst sum is 15.4 LSB and every converted code is exact
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
      - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
@@ -66,7 +66,7 @@ Design review
      - on stand-in figures a first cut that holds every constraint still steps down (``test_a_first_cut_that_holds_every_constraint_still_steps_down``), a step that saves under 2 % stops the descent and one that saves 2 % does not (``test_a_step_that_saves_under_two_percent_stops_the_descent``, ``test_a_step_that_saves_two_percent_goes_on``), a constraint that never holds ends it at the count with a non-zero exit that names it (``test_a_constraint_that_never_holds_ends_at_the_count_and_names_it``), and a missing or garbled figure stops it (``test_a_missing_figure_stops_the_descent``, ``test_a_garbled_power_stops_the_descent``); the constraints are every binding row with a bench at x1.25, our own rows in 10-bit and 6-bit mode, M4's margin, the reset residue and the 32-code carry, each at its worst place (``test_the_worst_corner_of_a_max_in_both_orders``, ``test_the_binding_constraint_in_both_orders``); the sizing note's iteration table ("Iteration") gives the five candidates of ``make size``, from 5.333 uW to 2.553 uW, with the constraints each broke, and an earlier run of the loop without the 2 % guard on the corrected estimates, whose folder is not kept, broke the decision time at its fourth candidate (805.6 ns at ss_cold) and the noise at its fifth (121.1 uV at ff_hot); c1_quarter and cs_equals_cu patch the cell renderer and the array's writer, so they apply after a resize (``test_every_patch_applies_to_the_tree``)
    * - DR-21 the supply hand check counted 13 decisions and credited returned power
      - decisions counted from the bench's compare edges, each side's C1 fall from its own waveform, and a source that takes power back counted as zero
-     - the supply bench's second method counts ten decisions a conversion from its compare edges and takes each side's fall from its own C1 node, 1.12 V on each side at mid-scale and 1.110 V against 1.119 V near vrefp at tt, and its sum lies within 1.2 % of core_power_uw at tt (supply note, "Second method"; ``test_the_c1_and_cmp_out_terms_follow_the_drops``); core_power_uw counts vrefn and vcm, which take power back, as zero and prints net_power_uw beside it (``test_a_source_that_takes_power_back_counts_as_zero``), with each source's sign taken from a resistor deck in ngspice (``test_each_source_delivers_the_power_of_its_resistors``)
+     - the supply bench's second method counts ten decisions a conversion from its compare edges and takes each side's fall from its own C1 node, 1.12 V on each side at mid-scale and 1.110 V against 1.119 V near vrefp at tt, and its sum lies within 1.2 % of core_power_uw at tt with the first-cut sizes of commit bb482da and within 1.8 % with the sizes of the sizer's iteration (supply note, "Second method"; ``test_the_c1_and_cmp_out_terms_follow_the_drops``); core_power_uw counts vrefn and vcm, which take power back, as zero and prints net_power_uw beside it (``test_a_source_that_takes_power_back_counts_as_zero``), with each source's sign taken from a resistor deck in ngspice (``test_each_source_delivers_the_power_of_its_resistors``)
 
 Second review
 -------------
@@ -84,7 +84,7 @@ These cases were found by reading the plan. Each held for the plan as written, a
    * - M6's noise is left out of the noise figure
      - the bench freezes the bias at mid-ramp, where M6 is off, and adds only the precharge term; the estimated M6 term (about 0.19 mV per side at r near 1) does not fall with C1
      - the noise bench adds the drain-current noise of both M6 devices, integrated through the cmp_out crossing and referred to the input by the measured gain, and the sizer counts this term when it sizes M6 and the cmp_out load
-     - the noise bench integrates the kit's drain-current noise into cmp_out at eight frozen points through the crossing, referred by the charging current and the measured gain, and the sizer counts the term and shares the noise between C1 and a MIM load on cmp_out (noise note; sizing note); on the extraction it is not run yet, as the bench reads M6's current by its schematic name (review:m6_noise)
+     - the noise bench integrates the kit's drain-current noise into cmp_out at eight frozen points through the crossing, referred by the charging current and the measured gain, and the sizer counts the term and shares the noise between C1 and a MIM load on cmp_out (noise note; sizing note); it runs on the comparator's extraction too, where the bench finds M6 among the extracted devices, and with the sizes of the sizer's iteration M6's term is 31.6, 18.4 and 60.5 uV of 68.4, 46.2 and 116.7 uV at tt, ss_cold and ff_hot; the iteration scales the sizer's M6 term by the figure on the extraction (noise note, "Results"; sizing note, "Iteration")
    * - kickback shifts the whole transfer curve
      - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
      - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin

@@ -46,7 +46,7 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize size` prints the device sizes, each with the constraint that set it and its margin (the note "Sizes" and design/sizes.toml). It characterises the kit's devices at three corners and the mismatch of M4, M6 and R1 at tt (fogsize.mismatch), sizes M4 and M6 for the offset row, and sizes the rest on its estimates. With `--record design/iteration.toml` the estimates carry the corrections that the ngspice iteration measured, which is how CI rebuilds the committed sizes.
 
-`make size` runs the ngspice iteration, `python3 -m fogsize.sizer.iteration`, which CI does not run. It builds every candidate in its own tree under build/iteration, measures it through `signoff sim` at ss_cold and ff_hot, corrects the estimates and resizes for the least core power with every constraint held, and writes the chosen corrections and every candidate's figures to design/iteration.toml (the note "Sizes", section Iteration). It takes about an hour and a quarter on eight cores.
+`make size` runs the ngspice iteration, `python3 -m fogsize.sizer.iteration`, which CI does not run. It builds every candidate in its own tree under build/iteration, measures it through `signoff sim` at ss_cold and ff_hot, corrects the estimates and resizes for the least core power with every constraint held, and writes the chosen corrections and every candidate's figures to design/iteration.toml (the note "Sizes", section Iteration). Its run of the sizing note took an hour on eight cores for five candidates, about 12 minutes and 32 to 39 minutes of CPU each.
 
 `python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries, the parasitic on vx in units of C_U and the C_S that would absorb it.
 

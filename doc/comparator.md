@@ -36,6 +36,18 @@ From `signoff sim signoff/adc_core.toml comparator --schematic` (run cmp_s2) on 
 
 All three rows hold on the schematic, and on the extraction (52.9 uV, 719 ns and 1.22 mV). The decision time is set by the reference side's ramp, and ss_cold is the slowest corner, as expected. M4 stays in saturation until its own side's edge rises at every corner; the least margin is 136 mV at ss_cold, where the C1 node falls by 1.22 V before the edge, and it is the margin this design has least of: the load on cmp_out, sized for M6's noise (the note "Noise bench"), makes M6 carry more current at the crossing, so the C1 node falls further than the 1.10 V it fell with no load.
 
+### After the sizer's iteration
+
+The sizes that the sizer's ngspice iteration chose (the sizing note, section Iteration: C1 0.917 pF, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, a 91 fF load on each cmp_out) give these figures on signoff's extraction of the comparator, from the spec check of the clean-clone CI run of the commit that took them:
+
+| corner | trip point | time gain | resolution rising / falling | decision | M4 margin | V_R1 | ΔV_out |
+|---|---|---|---|---|---|---|---|
+| tt | -109 uV | 1.390 ns/mV | 12.9 / 28.3 uV | 448 ns | 369 mV | 224.3 mV | 1092.9 mV |
+| ss_cold | -52 uV | 2.748 ns/mV | 13.9 / 54.2 uV | 762 ns | 147 mV | 191.2 mV | 1206.2 mV |
+| ff_hot | -136 uV | 0.650 ns/mV | 15.8 / 35.9 uV | 241 ns | 585 mV | 259.5 mV | 934.1 mV |
+
+The resolutions are in place, each direction's window over the time gain; the flip-flop alone on the recorded edges gives 13.4 / 27.7, 13.8 / 53.4 and 14.8 / 34.7 uV. All three rows hold: resolution 54.2 uV against 120, decision_time 762 ns against 1000 and offset_sigma 1.15 mV against 2. The iteration stepped R1 three times longer to hold the decision time at ss_cold at x1.25 (800 ns) with a third of the first cut's C1, so the decision time, not the noise, sets R1. M4's least margin from saturation is 147 mV at ss_cold, against the 50 mV that the iteration holds.
+
 The falling decision needs 2.8 to 4.6 times the difference that the rising one needs. When the decision falls, the data edge comes just after the clock edge, while the master's input gate shuts. The master node follows d through that gate with the gate's RC, so a data edge just after the clock still moves the node. The flip-flop samples a copy of d buffered by two inverters of driver size, through an input gate of the same size, so that RC is small. That change came from the extraction, where the node's wiring made the RC about five times the schematic's (the note "Comparator layout"), and it also cut the worst falling resolution on the schematic from 57.1 to 14.0 uV at ss_cold. Earlier versions of the flip-flop, driven straight from the sharpener's edge and run through the same bench on an earlier M4, M6, R1 and C1 (5 by 2.5 um, 4 by 0.5 um, 0.69 um wide, 0.618 pF), gave these falling resolutions; only the short keepers are kept:
 
 | flip-flop | falling resolution |
@@ -70,6 +82,8 @@ With the earlier C1 of 0.571 pF the degenerated gain was only 0.65 to 0.87 of th
 ## Offset
 
 The sizer sizes M4, M6 and R1 for the offset row from the kit's mismatch models (the sizing note): 60 copies of each device at tt give 4.26 mV um for M4, 5.75 mV um for M6 and 5.78 % um for R1, and each pair's term is referred to the input, R1's by k dR/R with k = I (1 + g_s R1) / g_m = 280 mV, M6's by k / ΔV_out. Its estimate is 0.84 mV from M4, 1.00 mV from R1 and 0.79 mV from M6, 1.53 mV in all. The bench's 40 samples at tt give a sigma of 1.33 mV, from -3.06 to +2.71 mV, 13 % under the estimate (run cmp_s2), and 1.22 mV, from -2.00 to +3.61 mV, on the extraction (run cmp_x2). A 10 mV source in series with one side's gate moved the trip point by 9.9 mV for M4 and by 3.0 mV for M6, against the referrals of 1 and k / ΔV_out = 0.26 that the estimate uses; a 1 % longer R1 on one side moved it by 2.07 mV, against k times 1 %, 2.8 mV (decks on the tt header and netlist of the third sizing's run below, with one side's copy of the vtc changed, run once outside signoff).
+
+With the sizes of the sizer's iteration (M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, R1 5.73 by 275.04 um) the sizer estimates 1.60 mV, and the 40 samples on the extraction give a sigma of 1.15 mV, from -2.04 to +2.28 mV, in the clean-clone CI run of the commit that took them. M4's area fell by a third, and the longer R1 cut R1's term.
 
 Three sizings led here, each measured by the same bench on 40 samples:
 

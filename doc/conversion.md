@@ -52,6 +52,21 @@ From `signoff sim signoff/adc_core.toml conversion --schematic` on the schematic
 
 Every row holds. Before the hold load the comparator's reference input was the vcm port, and every code lay 29 to 55 LSB below its ideal code, mostly from the kickback onto the floating vout (the previous commit's version of this note). With the hold load the codes are exact at tt and ff_hot. At ss_cold in 10-bit mode they lie 2 to 4 LSB low, from the reset residue below.
 
+### After the sizer's iteration
+
+With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by 4.15 um, the top-plate switches n 1.59 and p 30.06 um wide, C_S trimmed for 14.8 fF on vx; the sizing note, section Iteration), in the spec check of the clean-clone CI run of the commit that took them:
+
+| corner | mode | codes | ideal | code error | compare window | headroom | kick error |
+|---|---|---|---|---|---|---|---|
+| tt | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 418 mV (term_lsb) | 13.9 uV |
+| ss_cold | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 296 mV (vx) | 15.6 uV |
+| ff_hot | 10 bit | 24, 520, 1000 | 24, 520, 1000 | 0 LSB | 1057.7 ns | 401 mV (term_lsb) | 18.8 uV |
+| tt | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 421 mV (vx) | 13.4 uV |
+| ss_cold | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 419 mV (vx) | 14.9 uV |
+| ff_hot | 6 bit | 1, 32, 62 | 1, 32, 62 | 0 LSB | 1111.1 ns | 424 mV (vx) | 18.2 uV |
+
+Every code is exact now, at ss_cold in 10-bit mode too, where the first cut converted 2 to 4 LSB low: the iteration widened the top-plate switches 1.78 times for the reset residue, which fell from 1.316 mV to 0.090 mV at ss_cold. The kick on each input is 43, 32 and 59 mV at tt, ss_cold and ff_hot, against 56, 42 and 75 mV with the first cut, because M4's gate shrank from 51 to 34 um2. The kick error lies at 13 to 19 uV in every run, against 0.3 to 26 uV with the first cut, all under the 122 uV of the kickback row. It grew at tt and ff_hot although the kick is smaller; we have not separated why, and the wider top-plate switches, whose injection vout and hold receive through different charges, are one candidate.
+
 ## Offset budget
 
 The code error is an offset as much as a linearity figure. We hold it to the sum of the terms that the schematic leaves, each on vout and turned into LSB by the bench's lsb_mv in 10-bit mode, with the comparator's own offset, which the schematic has no mismatch to show.
@@ -64,11 +79,13 @@ The code error is an offset as much as a linearity figure. We hold it to the sum
 | comparator offset, 3 sigma | three times the 2 mV of the offset_sigma row | 6 mV, 15.96 LSB | 6 mV, 15.53 LSB | 6 mV, 16.47 LSB |
 | sum | | 16.1 LSB | 19.1 LSB | 16.6 LSB |
 
-The code_error row takes the worst corner's sum rounded up, 20 LSB, where it was 75 LSB before the hold load. What the comparator's offset is in the core, against the comparator bench's 1.33 mV of 40 samples (the note "Comparator bench", section Offset), has two more parts. M4's threshold mismatch changes its channel charge and so the kick on its own side, about 2/3 C_ox W L / C_vout = 0.16 of M4's own term, which raises M4's 0.84 mV to about 0.98 mV. The hold load and vout's capacitance differ in the kit's mismatch by a few hundredths of a percent, a few tens of microvolts of the 42 to 75 mV kick. Both lie inside the 2 mV that the budget takes.
+With the iteration's sizes (the CI run above; 10-bit LSB of 0.401, 0.409 and 0.392 mV on vout) the terms are: injection difference 0.067, 0.046 and 0.017 mV, or 0.17, 0.11 and 0.04 LSB; reset residue 0, 0.090 mV (0.22 LSB) and 0; kick error 0.03, 0.03 and 0.04 LSB; comparator offset, 3 sigma of 2 mV, 14.96, 14.66 and 15.30 LSB; sum 15.2, 15.0 and 15.4 LSB at tt, ss_cold and ff_hot.
+
+The code_error row takes the worst corner's sum of the first cut rounded up, 20 LSB, where it was 75 LSB before the hold load; with the iteration's sizes the worst sum is 15.4 LSB, and the row is left at 20 LSB. What the comparator's offset is in the core, against the comparator bench's 1.33 mV of 40 samples (the note "Comparator bench", section Offset), has two more parts. M4's threshold mismatch changes its channel charge and so the kick on its own side, about 2/3 C_ox W L / C_vout = 0.16 of M4's own term, which raises M4's 0.84 mV to about 0.98 mV. The hold load and vout's capacitance differ in the kit's mismatch by a few hundredths of a percent, a few tens of microvolts of the 42 to 75 mV kick. Both lie inside the 2 mV that the budget takes.
 
 The vout and hold steps themselves are large: the kick is 56 mV at tt, 42 mV at ss_cold and 75 mV at ff_hot on each input, against 17, 12 and 23 mV with the 5 by 2.5 um M4 before, because M4's gate grew four times for the offset row. Each input stays more than 300 mV from either rail through it.
 
-The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.3 mV above hold when the top plates open. The top-plate switch is not resized in this change, so the residue stays in the budget.
+The reset residue is the largest term after the offset, and it comes from the top-plate switch. With the sampling phase's 1.54 us for the reset, vout and hold settle from the previous conversion's levels with a time constant of about 300 ns at ss_cold; a deck of hold_array and its switch alone at ss_cold, run once outside signoff and not committed, gave 278 ns. The sizer took about 120 ns from the on-resistance of a 1 um wide pfet scaled to 16.94 um; the wide device conducts less per micron at vcm with 1.62 V of supply. Vout starts the reset about 136 mV from vcm, hold about 2 mV, so vout is left about 1.3 mV above hold when the top plates open. With the first cut the residue stayed in the budget. The sizer's iteration now widens the top-plate switches until the residue at ss_cold is under a quarter LSB, and holds them there (above).
 
 As a hand calculation: M4 leaves the linear region with its source at 0 for saturation with its source at V_R1 when compare rises, and its channel returns charge to its gate. The previous version of this note found about 33 fC for the 12.5 um2 gate at tt; scaled to the 51 um2 gate that is about 135 fC, onto about 1.75 pF on vout (33 units, C_S and M4's own gate), or 77 mV against the 56 mV the bench reads. The scaling keeps M4's bias of the previous design, while M4 now carries about four times the current at a lower V_R1; the hand value is meant to catch a factor of 2, not to predict the step.
 

@@ -31,6 +31,16 @@ From `signoff sim signoff/adc_core.toml noise --schematic` (run nz7) on the sche
 
 The row holds on the schematic at every corner, 95.6 uV at worst at ff_hot, and on the extraction, 86.9 uV at worst at ff_hot. The standard error of each ramp term from the decisions is 4.9 %.
 
+With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, a 91 fF load on each cmp_out, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um), signoff's extraction of the comparator gives, in the spec check of the clean-clone CI run of the commit that took them:
+
+| corner | input_noise_uv | ramp, decisions | ramp, density | precharge | M6 | time gain |
+|---|---|---|---|---|---|---|
+| tt | 68.4 uV | 54.7 uV | 52.6 uV | 26.4 uV | 31.6 uV | 1.368 ns/mV |
+| ss_cold | 46.2 uV | 39.1 uV | 37.4 uV | 16.5 uV | 18.4 uV | 2.739 ns/mV |
+| ff_hot | 116.7 uV | 88.4 uV | 84.7 uV | 46.2 uV | 60.5 uV | 0.626 ns/mV |
+
+The row holds at 116.7 uV at ff_hot, inside the 120 uV that the sizer's x1.25 margin on the 150 uV row leaves: the iteration sized C1 and the cmp_out load to that margin.
+
 The bench's time gain is taken on the sharpened edges that the flip-flop sees, and it is 7 % under the comparator bench's, which is taken on cmp_out through half the supply: the sharpener switches at about 0.7 V, and a side with more input reaches it with a steeper cmp_out, so its edge leads its cmp_out crossing by less.
 
 ## Second methods
@@ -50,14 +60,14 @@ The trnoise run (build/characterise/trnoise, `make characterise`) uses trnoise s
 
 The sizer's noise estimate was first kT/C1 (2r + r²) at ff_hot, which left out M6. On the earlier design (C1 0.571 pF, no load on cmp_out) this bench gave 144.7, 82.2 and 312.2 uV at tt, ss_cold and ff_hot, with M6's term alone 105, 57 and 216 uV: as the second review estimated from reading the plan, as large as the rest. M6 charges cmp_out in weak to moderate inversion while the C1 node falls slowly, and its noise charge up to the edge does not fall with C1. It falls with the load on cmp_out, as sqrt(1 / (C_out V_swing)), while M6's current at the edge grows with C_out and the edge keeps its rate.
 
-The sizer now counts three terms (sizing note): the ramp's 4kT (R1 + γ/g_m) over twice C1 ΔV_out / I, the precharge's kT/C1 times (k/ΔV_out)², and M6's (n U_T k/ΔV_out)² ρ q / (C_out V_swing), with n = 2.5, ρ = 0.65 and V_swing = 0.85 V from this bench on the earlier design. Each is scaled by what this bench measured over it on that design at ff_hot (2.75, 1.98 and 1.45 in variance), where the short ramp and M4's source capacitance made the formulas low. It shares the noise between C1 and a MIM load on cmp_out for the least charge a decision: 0.80 of the variance to C1 (2.10 pF) and 0.20 to the load (132 fF with the devices on cmp_out). Its estimate, 120 uV at ff_hot, is over the 95.6 uV measured here, because the scales came from a design where C1 was a quarter as large.
+The sizer now counts three terms (sizing note): the ramp's 4kT (R1 + γ/g_m) over twice C1 ΔV_out / I, the precharge's kT/C1 times (k/ΔV_out)², and M6's (n U_T k/ΔV_out)² ρ q / (C_out V_swing), with n = 2.5, ρ = 0.65 and V_swing = 0.85 V from this bench on the earlier design. It shares the noise between C1 and a MIM load on cmp_out for the least charge a decision. The first cut scaled each term by what this bench measured over it on that earlier design at ff_hot (2.75, 1.98 and 1.45 in variance), where the short ramp and M4's source capacitance made the formulas low; it gave C1 2.10 pF and 132 fF on each cmp_out, an estimate of 120 uV at ff_hot against the 95.6 uV measured here, and a power estimate of 4.19 uW at ff_hot.
 
-The cost is power: the sizer's estimate of the core rose from 1.33 to 4.19 uW at ff_hot, within the 10 uW row, mostly C1's charge a decision.
+The sizer's ngspice iteration (sizing note, section Iteration) takes the scales from this bench on the comparator's extraction of each candidate instead, each term at the worse of ss_cold and ff_hot, 2 % inside the row's margin. Its chosen candidate has scales of 0.823, 0.948 and 1.250 in variance, C1 0.917 pF, a 91 fF load on each cmp_out and 0.70 of the variance to C1, and this bench gave it 116.7 uV at ff_hot on the extraction (ramp 88.4, precharge 46.2 and M6 60.5 uV), against the 120 uV that the sizer's margin of x1.25 on the 150 uV row allows.
 
 ## Fault
 
-c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit in design/sizes.toml, about a quarter of its area, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. Run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV: ramp 159.3, precharge 61.1 and M6 72.7 uV. Signoff's faults check runs it on the extraction at every corner in CI; in the clean-clone CI run on commit 624abed it gave 160.4 uV at ff_hot, against 86.9 uV without the fault. That catch is closer to the limit than on the schematic, because the extraction's wiring adds about 125 fF to each quarter C1 and its time gain is higher.
+c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit where the cells are rendered from design/sizes.toml, about a quarter of its area, so that a resize leaves the patch applicable, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. With the first-cut sizes, run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV, and signoff's faults check on the extraction gave 160.4 uV at ff_hot in the clean-clone CI run on commit 624abed, against 86.9 uV without the fault. With the sizes of the sizer's iteration, in the clean-clone CI run of the commit that took them, the fault gives 243.1 uV at ff_hot on the extraction (ramp 212.3, precharge 85.3 and M6 82.2 uV), 132.5 uV at tt and 83.1 uV at ss_cold, against 116.7, 68.4 and 46.2 uV without it. The catch is wider than with the first cut, because the iteration sized C1 to the noise row's margin, so a quarter of it leaves no slack.
 
 ## Cost
 
-In run nz7 each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. On the extraction (run nz_x1) the three took 330 to 395 s each, 1084 s in all. The fault runs the bench again on the patched extraction.
+In run nz7 each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. On the extraction (run nz_x1) the three took 330 to 395 s each, 1084 s in all. With the sizes of the sizer's iteration, in the clean-clone CI run of the commit that took them, the decisions took 476 to 576 s of analysis a corner on the extraction, 1557 s for the three, because R1 is three times longer and each ramp lasts longer. The fault runs the bench again on the patched extraction.

@@ -48,6 +48,18 @@ Near vrefp the core takes 4.962, 5.231 and 4.633 uW. The row holds at every corn
 
 Of vdd's 99.0 pJ a period at tt, 88.0 pJ flows in the 300 ns after compare falls, when M1 recharges both C1 nodes, 9.6 pJ while compare is high (cmp_out, the sharpeners, the flip-flop and the logic) and 1.4 pJ in the rest. C1's charge is therefore the dominant term, as the architecture expects. The leakage is negligible at tt and 0.115 uW at ff_hot, 2.4 % of the core's power there.
 
+### After the sizer's iteration
+
+With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by 4.15 um, a 91 fF load on each cmp_out; the sizing note, section Iteration), in the spec check of the clean-clone CI run of the commit that took them, on the adc_core schematic. Powers are in uW.
+
+| corner | core_power_uw | worse input | vdd | vrefp | vrefn | vcm | net | vin | pJ a conversion | leakage |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.411 | mid-scale | 2.335 | 0.076 | -0.044 | 0.000 | 2.367 | 0.003 | 48.2 | 0.0007 |
+| ss_cold | 2.553 | mid-scale | 2.466 | 0.086 | -0.050 | 0.000 | 2.503 | -0.002 | 51.1 | 0.0004 |
+| ff_hot | 2.449 | mid-scale | 2.384 | 0.066 | -0.040 | -0.001 | 2.408 | 0.006 | 49.0 | 0.116 |
+
+Near vrefp the core takes 2.363, 2.449 and 2.396 uW. The worst corner is still ss_cold, at 2.553 uW against 5.403 uW with the first cut, and the row holds with 3.9 times margin. vdd delivers 96.9 % of the core's power at tt. The leakage at ff_hot is unchanged, 0.116 uW, and is now 4.7 % of the core's power there.
+
 ## Second method
 
 We add up the terms of the core's power from charges and capacitances, each from the bench's own waveforms and the drawn sizes, and the post script prints them at every corner. The comparison is made at tt.
@@ -77,9 +89,11 @@ The array term can also be held against each reference on its own. Near vrefp th
 
 At the other corners the sum over the bench is 0.917 at ss_cold and 1.079 at ff_hot. At ss_cold vdd delivers 96.6 pJ in the 300 ns after compare falls, where the C1 term is 86.9 pJ, so about 10 pJ a period, 0.5 uW, flows while C1 recharges and is in no term. M6 stays on until M1 brings its gate back within a threshold of vdd, while M7 already pulls cmp_out low, and the sharpener sees cmp_out fall slowly, so crowbar current in those devices is the likely cause. We have not measured it device by device. At ff_hot the sum is 0.37 uW above the bench, and the idle period's leakage and the drivers' gate capacitance are the least certain terms there.
 
+With the iteration's sizes the same sum at tt is C1 1.872, cmp_out 0.294, array 0.064, drivers 0.224 and leakage 0.001 uW at mid-scale, 2.455 uW against the bench's 2.411, 1.018 of it (1.021 near vrefp); at ss_cold 0.937 and at ff_hot 1.036 (the same CI run). C1's recharge is still the dominant term, 76 % of the sum at tt.
+
 ## Beside the sizer's estimate
 
-The sizer estimates the core's power at ff_hot only (the sizing note).
+The sizer estimates the core's power at ff_hot only (the sizing note). The table is for the first-cut sizes of commit bb482da.
 
 | uW at ff_hot | sizer | second method, mid-scale | bench |
 |---|---|---|---|
@@ -91,8 +105,10 @@ The sizer estimates the core's power at ff_hot only (the sizing note).
 
 The sizer is 11 % under the bench at ff_hot. Its comparator term takes each side's C1 drop as M6's trip at ff_hot, 0.890 V, where the bench's C1 nodes fall 0.97 V on average, and its leakage is about a third of the idle period's. The bench's worst corner is ss_cold, which the sizer does not estimate.
 
+With the iteration's sizes the estimate also counts the comparator's logic (the flip-flop, the sharpeners and the compare line): comparator 1.769, logic 0.177, array 0.063, drivers 0.296 and leakage 0.041 uW, 2.346 uW at ff_hot against the bench's 2.449 uW, 4 % under it, in the CI run above. The iteration does not minimise the estimate but the bench's figure at the worse of ss_cold and ff_hot.
+
 ## Cost
 
-Each corner takes 161 to 167 s of ngspice analysis when the three corners run side by side on an otherwise idle machine, about 8.2 minutes of CPU for the three, and 204 to 226 s in the run of the Results, which shared the machine with the test suite. The post script takes about 1 s. The three periods of conversion cost about 16 000 time points each and the idle period about 4 000. The deck needs the conversion bench's tolerances (reltol 1e-4, chgtol 1e-16) to convert correctly, and the architecture's CI budget gives the supply bench at most 3 conversions a corner, which it uses. Each run writes a 27 MB data file into its run folder.
+Each corner takes 161 to 167 s of ngspice analysis when the three corners run side by side on an otherwise idle machine, about 8.2 minutes of CPU for the three, and 204 to 226 s in the run of the Results, which shared the machine with the test suite. With the iteration's sizes each corner took 138 to 142 s of analysis in the clean-clone CI run of the commit that took them. The post script takes about 1 s. The three periods of conversion cost about 16 000 time points each and the idle period about 4 000. The deck needs the conversion bench's tolerances (reltol 1e-4, chgtol 1e-16) to convert correctly, and the architecture's CI budget gives the supply bench at most 3 conversions a corner, which it uses. Each run writes a 27 MB data file into its run folder.
 
 A clean-clone `.ci/run` with the supply bench and the first-cut sizes, before the sizer's iteration, under `taskset -c 0,1` took 63.8 minutes, about 4 minutes over the 60 that the architecture allows on two cores: install 7 s, pytest 192 s, build 12 s, signoff's spec check 1987 s and its faults 1626 s. The supply bench's three runs took 148 to 169 s of analysis there and ran beside the comparator and noise benches. The faults' serial path, c1_quarter rerunning the noise bench's three corners in one job, was most of the 27 minutes of faults. The overrun stands in signoff/pending (ci:two_core_budget).
