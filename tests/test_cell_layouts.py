@@ -151,6 +151,24 @@ def test_via_gets_its_extra_metal():
     assert layers["metal1"] == (84, 52) and layers["metal2"] == (84, 52)
 
 
+@pytest.mark.parametrize("layer", sorted(rows.CUT_PITCH))
+@pytest.mark.parametrize("span", [(10080, 7140), (10185, 7175), (10005, 6995)])
+def test_ring_contacts_span_whole_pitches_near_the_ring_line(layer, span):
+    # Magic's cuts are evenly spaced round a ring only where both spans are
+    # whole pitches; no side may move off the ring's centre line by more
+    # than a quarter pitch and the snap
+    drawing = rows.Drawing()
+    rows.contacts(drawing, layer, 0, 0, *span)
+    boxes = [[value * rows.GRID for value in box[1:]] for box in drawing.boxes if box[0] == layer]
+    rows_y = sorted((y0 + y1) / 2 for x0, y0, x1, y1 in boxes if y1 - y0 == rows.CONTACT)
+    columns_x = sorted((x0 + x1) / 2 for x0, y0, x1, y1 in boxes if x1 - x0 == rows.CONTACT)
+    assert len(boxes) == 4 and len(rows_y) == 2 and len(columns_x) == 2
+    pitch = rows.CUT_PITCH[layer]
+    for (first, last), want in ((columns_x, span[0]), (rows_y, span[1])):
+        assert (last - first) % pitch == 0
+        assert abs(first) <= pitch / 4 + rows.GRID and abs(last - want) <= pitch / 4 + rows.GRID
+
+
 def test_merge_moves_paint_and_keeps_labels_out():
     inner = rows.Drawing()
     inner.box("metal1", 0, 0, 100, 100)

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fogsize import render, sizes
-from fogsize.layout.rows import cuts
+from fogsize.layout.rows import contacts
 
 CELL = "dac_array"
 GENERATOR = "fogsize.layout.dac_array"
@@ -231,11 +231,11 @@ def build(design):
     for x0, y0, x1, y1 in ring:
         for layer in ("psubdiff", "locali", "metal1"):
             drawing.box(layer, x0, y0, x1, y1)
-    # one closed row of contacts along the middle of the ring, cut by cut
+    # one closed row of contacts along the middle of the ring
     low, high = left - RING_WIDTH / 2, right + RING_WIDTH / 2
     floor, ceiling = bottom - RING_WIDTH / 2, top + RING_WIDTH / 2
     for layer in ("psubdiffcont", "viali"):
-        cuts(drawing, layer, low, floor, high, ceiling)
+        contacts(drawing, layer, low, floor, high, ceiling)
     drawing.label("vss", "metal1", (left + right) / 2, top + RING_WIDTH / 2, RING_WIDTH)
 
     # dummy chain to the ring

@@ -28,9 +28,9 @@ VIA_METAL = {
 # RINGS in nm
 RING_WIDTH = 600
 CONTACT = 170
-# centre to centre of ring cuts: mcon's 0.17 um and 0.19 um space, with the 5 nm
-# snap of each centre kept clear of that space
-CUT_PITCH = 365
+# Magic's cut pitch of each contact layer of a ring: licon 0.17 um with 0.17 um
+# space, mcon 0.17 um with 0.19 um (the kit's cifoutput squares)
+CUT_PITCH = {"psubdiffcont": 340, "nsubdiffcont": 340, "viali": 360}
 NWELL_MARGIN = 400  # nwell beyond the n-tap ring
 ROW_CLEARANCE = 500  # diffusion and poly to the nearest ring
 
@@ -226,29 +226,37 @@ def ring(drawing, left, bottom, right, top, kind="p"):
     low, high = left - RING_WIDTH / 2, right + RING_WIDTH / 2
     floor, ceiling = bottom - RING_WIDTH / 2, top + RING_WIDTH / 2
     for layer in (contact, "viali"):
-        cuts(drawing, layer, low, floor, high, ceiling)
+        contacts(drawing, layer, low, floor, high, ceiling)
     if kind == "n":
         drawing.box("nwell", outer[0] - NWELL_MARGIN, outer[1] - NWELL_MARGIN,
                     outer[2] + NWELL_MARGIN, outer[3] + NWELL_MARGIN)
     return outer
 
 
-def cuts(drawing, layer, low, floor, high, ceiling):
-    """Contact cuts drawn one by one on the rectangle of centres from (low, floor) to (high, ceiling).
+def contacts(drawing, layer, low, floor, high, ceiling):
+    """A closed row of contact boxes on the rectangle of centres from (low, floor) to (high, ceiling).
 
-    Magic centres the cuts of a long contact box in each tile of the box, so
-    where two boxes meet at a corner the slack of both can leave a gap
-    longer than the guard-ring check allows. Cuts of the contact's own size
-    are placed where they are drawn: one at each corner, and the rest evenly
-    along each side, at least CUT_PITCH apart.
+    Magic fills a contact box with cuts at the layer's pitch, centred in
+    each tile of it. Where a span is not a whole number of pitches, the
+    slack of two tiles meets at a corner and can leave a space longer than
+    the guard-ring check allows (0.37 um between mcon cuts at two corners of
+    the iteration's dac_array ring). Each span is therefore rounded to a
+    whole number of pitches, moving each side by at most a quarter pitch,
+    which keeps the cuts well inside the ring.
     """
-    sides = (((low, floor), (high, floor)), ((low, ceiling), (high, ceiling)),
-             ((low, floor), (low, ceiling)), ((high, floor), (high, ceiling)))
-    for (x0, y0), (x1, y1) in sides:
-        count = max(1, int(max(abs(x1 - x0), abs(y1 - y0)) // CUT_PITCH))
-        for k in range(count + 1):
-            x, y = snap(x0 + (x1 - x0) * k / count), snap(y0 + (y1 - y0) * k / count)
-            drawing.box(layer, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+    pitch = CUT_PITCH[layer]
+
+    def fit(first, last):
+        span = round((last - first) / pitch) * pitch
+        first = snap(first + (last - first - span) / 2)
+        return first, first + span
+
+    low, high = fit(low, high)
+    floor, ceiling = fit(floor, ceiling)
+    for y in (floor, ceiling):
+        drawing.box(layer, low - CONTACT / 2, y - CONTACT / 2, high + CONTACT / 2, y + CONTACT / 2)
+    for x in (low, high):
+        drawing.box(layer, x - CONTACT / 2, floor + CONTACT / 2, x + CONTACT / 2, ceiling - CONTACT / 2)
 
 
 def strip(drawing, left, right, y, kind="p"):

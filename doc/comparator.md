@@ -38,7 +38,7 @@ All three rows hold on the schematic, and on the extraction (52.9 uV, 719 ns and
 
 ### After the sizer's iteration
 
-The sizes that the sizer's ngspice iteration chose (the sizing note, section Iteration: C1 0.917 pF, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, a 91 fF load on each cmp_out) give these figures on signoff's extraction of the comparator, from the spec check of the clean-clone CI run of the commit that took them:
+The sizes that the sizer's ngspice iteration chose (the sizing note, section Iteration: C1 0.917 pF, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, a 91 fF load on each cmp_out) give these figures on signoff's extraction of the comparator, from the spec check of the clean-clone CI run of commit 4d37478:
 
 | corner | trip point | time gain | resolution rising / falling | decision | M4 margin | V_R1 | ΔV_out |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ With the earlier C1 of 0.571 pF the degenerated gain was only 0.65 to 0.87 of th
 
 The sizer sizes M4, M6 and R1 for the offset row from the kit's mismatch models (the sizing note): 60 copies of each device at tt give 4.26 mV um for M4, 5.75 mV um for M6 and 5.78 % um for R1, and each pair's term is referred to the input, R1's by k dR/R with k = I (1 + g_s R1) / g_m = 280 mV, M6's by k / ΔV_out. Its estimate is 0.84 mV from M4, 1.00 mV from R1 and 0.79 mV from M6, 1.53 mV in all. The bench's 40 samples at tt give a sigma of 1.33 mV, from -3.06 to +2.71 mV, 13 % under the estimate (run cmp_s2), and 1.22 mV, from -2.00 to +3.61 mV, on the extraction (run cmp_x2). A 10 mV source in series with one side's gate moved the trip point by 9.9 mV for M4 and by 3.0 mV for M6, against the referrals of 1 and k / ΔV_out = 0.26 that the estimate uses; a 1 % longer R1 on one side moved it by 2.07 mV, against k times 1 %, 2.8 mV (decks on the tt header and netlist of the third sizing's run below, with one side's copy of the vtc changed, run once outside signoff).
 
-With the sizes of the sizer's iteration (M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, R1 5.73 by 275.04 um) the sizer estimates 1.60 mV, and the 40 samples on the extraction give a sigma of 1.15 mV, from -2.04 to +2.28 mV, in the clean-clone CI run of the commit that took them. M4's area fell by a third, and the longer R1 cut R1's term.
+With the sizes of the sizer's iteration (M4 8.20 by 4.15 um, M6 6.65 by 0.85 um, R1 5.73 by 275.04 um) the sizer estimates 1.60 mV, and the 40 samples on the extraction give a sigma of 1.15 mV, from -2.04 to +2.28 mV, in the clean-clone CI run of commit 4d37478. M4's area fell by a third, and the longer R1 cut R1's term.
 
 Three sizings led here, each measured by the same bench on 40 samples:
 

@@ -54,7 +54,7 @@ Every row holds. Before the hold load the comparator's reference input was the v
 
 ### After the sizer's iteration
 
-With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by 4.15 um, the top-plate switches n 1.59 and p 30.06 um wide, C_S trimmed for 14.8 fF on vx; the sizing note, section Iteration), in the spec check of the clean-clone CI run of the commit that took them:
+With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by 4.15 um, the top-plate switches n 1.59 and p 30.06 um wide, C_S trimmed for 14.8 fF on vx; the sizing note, section Iteration), in the spec check of the clean-clone CI run of commit 4d37478:
 
 | corner | mode | codes | ideal | code error | compare window | headroom | kick error |
 |---|---|---|---|---|---|---|---|

@@ -45,7 +45,7 @@ C_S replaces the dummy at row 3 of the left dummy column, mirrored so that its b
 - vx straps are joined by a metal4 joint left of the ring. vout straps reach a metal5 bus further left. C_S's bottom plate leaves from its left edge in metal3 and reaches that bus over metal5, which crosses only the vx joint.
 - Each column gap holds vss metal on three levels: a metal3 strip between the plates, a metal4 piece beside each bottom-plate contact stripe, and a metal2 cover over the lines. Without them, units beside a dummy lost the coupling of their contact stripe to the next top plate, the unit beside C_S coupled straight to vout, and the lines coupled to the top plates through the gaps, each by 0.1 to 0.2 fF. The gap is 2 um wide because capm keeps 1.34 um from unrelated metal3.
 - Dummies have their top and bottom plates shorted, and their plates are joined in metal3 into one chain tied to the ring through a via stack at the lower left corner. The gap strips join that chain in the dummy rows.
-- The guard ring is a closed band of tap, li1 and metal1, 0.6 um wide, with one row of licon1 and one of mcon along its middle.
+- The guard ring is a closed band of tap, li1 and metal1, 0.6 um wide, with one row of licon1 and one of mcon along its middle. Magic fills each contact box with cuts at the layer's pitch (0.34 um for licon1, 0.36 um for mcon), centred in each tile, so each row's rectangle of centres spans a whole number of pitches, moved off the ring's middle by at most a quarter pitch. Without that the iteration's array left 0.37 um between two mcon cuts at the ring's top corners, which the guard-ring check refused (the rows writer's rings take the same rule).
 
 ## Checks
 

@@ -31,7 +31,7 @@ From `signoff sim signoff/adc_core.toml noise --schematic` (run nz7) on the sche
 
 The row holds on the schematic at every corner, 95.6 uV at worst at ff_hot, and on the extraction, 86.9 uV at worst at ff_hot. The standard error of each ramp term from the decisions is 4.9 %.
 
-With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, a 91 fF load on each cmp_out, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um), signoff's extraction of the comparator gives, in the spec check of the clean-clone CI run of the commit that took them:
+With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, a 91 fF load on each cmp_out, R1 5.73 by 275.04 um, M4 8.20 by 4.15 um, M6 6.65 by 0.85 um), signoff's extraction of the comparator gives, in the spec check of the clean-clone CI run of commit 4d37478:
 
 | corner | input_noise_uv | ramp, decisions | ramp, density | precharge | M6 | time gain |
 |---|---|---|---|---|---|---|
@@ -66,8 +66,8 @@ The sizer's ngspice iteration (sizing note, section Iteration) takes the scales 
 
 ## Fault
 
-c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit where the cells are rendered from design/sizes.toml, about a quarter of its area, so that a resize leaves the patch applicable, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. With the first-cut sizes, run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV, and signoff's faults check on the extraction gave 160.4 uV at ff_hot in the clean-clone CI run on commit 624abed, against 86.9 uV without the fault. With the sizes of the sizer's iteration, in the clean-clone CI run of the commit that took them, the fault gives 243.1 uV at ff_hot on the extraction (ramp 212.3, precharge 85.3 and M6 82.2 uV), 132.5 uV at tt and 83.1 uV at ss_cold, against 116.7, 68.4 and 46.2 uV without it. The catch is wider than with the first cut, because the iteration sized C1 to the noise row's margin, so a quarter of it leaves no slack.
+c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit where the cells are rendered from design/sizes.toml, about a quarter of its area, so that a resize leaves the patch applicable, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. With the first-cut sizes, run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV, and signoff's faults check on the extraction gave 160.4 uV at ff_hot in the clean-clone CI run on commit 624abed, against 86.9 uV without the fault. With the sizes of the sizer's iteration, in the clean-clone CI run of commit 4d37478, the fault gives 243.1 uV at ff_hot on the extraction (ramp 212.3, precharge 85.3 and M6 82.2 uV), 132.5 uV at tt and 83.1 uV at ss_cold, against 116.7, 68.4 and 46.2 uV without it. The catch is wider than with the first cut, because the iteration sized C1 to the noise row's margin, so a quarter of it leaves no slack.
 
 ## Cost
 
-In run nz7 each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. On the extraction (run nz_x1) the three took 330 to 395 s each, 1084 s in all. With the sizes of the sizer's iteration, in the clean-clone CI run of the commit that took them, the decisions took 476 to 576 s of analysis a corner on the extraction, 1557 s for the three, because R1 is three times longer and each ramp lasts longer. The fault runs the bench again on the patched extraction.
+In run nz7 each corner took 252 to 284 s of CPU, all but 8 s of it the 1000 decisions, 798 s for the three. On the extraction (run nz_x1) the three took 330 to 395 s each, 1084 s in all. With the sizes of the sizer's iteration, in the clean-clone CI run of commit 4d37478, the decisions took 476 to 576 s of analysis a corner on the extraction, 1557 s for the three, because R1 is three times longer and each ramp lasts longer. The fault runs the bench again on the patched extraction.
