@@ -56,6 +56,13 @@ class SizingError(ValueError):
     pass
 
 
+def slack(value, bound, sense):
+    """Bound over value for a "max", value over bound for a "min": at least 1 where the bound holds."""
+    if sense == "max":
+        return math.inf if value <= 0 else bound / value
+    return value / bound if bound > 0 else (math.inf if value >= bound else 0.0)
+
+
 @dataclass
 class Choice:
     device: str

@@ -1,32 +1,13 @@
 import math
 
-import numpy as np
-
+from fogsize.files import toml_value
 from fogsize.sizer import (CMP_OUT_LOAD, FLOP_DELAY, FLOP_WINDOW, NONOVERLAP, OFFSET_MARGIN, SEEDS, SIGMA_SAMPLES, VCM,
-                           XHIGH_PO_WIDTH, first_cut)
+                           XHIGH_PO_WIDTH, first_cut, slack)
 
 GENERATOR = "python3 -m fogsize size"
 
 
 # OUTPUT
-def _value(value):
-    if isinstance(value, np.generic):
-        value = value.item()
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        if isinstance(value, float) and not math.isfinite(value):
-            return '"n/a"'
-        if isinstance(value, float):
-            # Twelve significant digits drop the last-bit noise of sums such
-            # as 1.3800000000000001 without touching a size.
-            value = float(f"{value:.12g}")
-        return repr(value)
-    if isinstance(value, dict):
-        return "{ " + ", ".join(f'"{key}" = {_value(item)}' for key, item in value.items()) + " }"
-    return '"' + str(value).replace('"', "'") + '"'
-
-
 SECTIONS = {
     "C_U": "dac.unit", "C_S": "dac.bridge", "bottom-plate switch, one unit": "dac.switch_bottom",
     "top-plate switch": "dac.switch_top", "hold load": "dac.hold", "R1": "comparator.r1", "C1": "comparator.c1",
@@ -44,18 +25,18 @@ def render_toml(choices, source, corrections=None, record=None):
     for name, value in (("flop_window_ps", FLOP_WINDOW * 1e12), ("flop_delay_ns", FLOP_DELAY * 1e9),
                         ("nonoverlap_ns", NONOVERLAP * 1e9), ("cmp_out_load_ff", CMP_OUT_LOAD * 1e15),
                         ("vcm", VCM), ("seeds", f"{SEEDS[0]} to {SEEDS[-1]}")):
-        lines.append(f"{name} = {_value(round(value, 6) if isinstance(value, float) else value)}")
-    lines += ["", "[corrections]", f"record = {_value(record or 'none, the first cut')}"]
+        lines.append(f"{name} = {toml_value(round(value, 6) if isinstance(value, float) else value)}")
+    lines += ["", "[corrections]", f"record = {toml_value(record or 'none, the first cut')}"]
     for name, value in (corrections or first_cut()).items():
-        lines.append(f"{name} = {_value({key: round(item, 6) for key, item in value.items()} if isinstance(value, dict) else round(value, 6))}")
+        lines.append(f"{name} = {toml_value({key: round(item, 6) for key, item in value.items()} if isinstance(value, dict) else round(value, 6))}")
     for choice in choices:
         lines += ["", f"[{SECTIONS[choice.device]}]"]
         if choice.device in ("C_U", "C_S", "hold load", "C1", "cmp_out load"):
             lines.append('device = "sky130_fd_pr__cap_mim_m3_1"')
         for key, value in choice.values.items():
-            lines.append(f"{key} = {_value(value)}")
-        lines.append(f"set_by = {_value(choice.set_by)}")
-        lines.append(f"margin = {_value(round(choice.margin, 3) if math.isfinite(choice.margin) else choice.margin)}")
+            lines.append(f"{key} = {toml_value(value)}")
+        lines.append(f"set_by = {toml_value(choice.set_by)}")
+        lines.append(f"margin = {toml_value(round(choice.margin, 3) if math.isfinite(choice.margin) else choice.margin)}")
     return "\n".join(lines) + "\n"
 
 
@@ -92,9 +73,7 @@ def nearest(entry):
     for name, result in entry.items():
         if name in RECORD_KEYS:
             continue
-        value, bound = result["value"], result["bound"]
-        slack = (bound / value if value > 0 else math.inf) if result["sense"] == "max" else value / bound
-        found.append((slack, name, result))
+        found.append((slack(result["value"], result["bound"], result["sense"]), name, result))
     if not found:
         raise ValueError(f"iteration {entry.get('index')} of the record holds no constraint")
     return min(found, key=lambda item: item[0])

@@ -111,4 +111,4 @@ With the iteration's sizes the estimate also counts the comparator's logic (the 
 
 Each corner takes 161 to 167 s of ngspice analysis when the three corners run side by side on an otherwise idle machine, about 8.2 minutes of CPU for the three, and 204 to 226 s in the run of the Results, which shared the machine with the test suite. With the iteration's sizes each corner took 138 to 142 s of analysis in the clean-clone CI run of commit 4d37478. The post script takes about 1 s. The three periods of conversion cost about 16 000 time points each and the idle period about 4 000. The deck needs the conversion bench's tolerances (reltol 1e-4, chgtol 1e-16) to convert correctly, and the architecture's CI budget gives the supply bench at most 3 conversions a corner, which it uses. Each run writes a 27 MB data file into its run folder.
 
-A clean-clone `.ci/run` with the supply bench and the first-cut sizes, before the sizer's iteration, under `taskset -c 0,1` took 63.8 minutes, about 4 minutes over the 60 that the architecture allows on two cores: install 7 s, pytest 192 s, build 12 s, signoff's spec check 1987 s and its faults 1626 s. The supply bench's three runs took 148 to 169 s of analysis there and ran beside the comparator and noise benches. The faults' serial path, c1_quarter rerunning the noise bench's three corners in one job, was most of the 27 minutes of faults. The overrun stood in signoff/pending as ci:two_core_budget. With the sizes of the sizer's iteration a clean-clone `.ci/run` of commit f35d585 under `taskset -c 0,1` took 56.3 minutes: install 5 s, pytest 172 s, build 18 s, signoff's spec check 1715 s and its faults 1468 s, c1_quarter again the longest of them. That is 3.7 minutes inside the 60, so the row is gone; the margin is small, and the carry bench of the architecture's bench table is not in it yet.
+A clean-clone `.ci/run` with the supply bench and the first-cut sizes, before the sizer's iteration, under `taskset -c 0,1` took 63.8 minutes, about 4 minutes over the 60 that the architecture allows on two cores: install 7 s, pytest 192 s, build 12 s, signoff's spec check 1987 s and its faults 1626 s. The supply bench's three runs took 148 to 169 s of analysis there and ran beside the comparator and noise benches. The faults' serial path, c1_quarter rerunning the noise bench's three corners in one job, was most of the 27 minutes of faults. The overrun stood in signoff/pending as ci:two_core_budget. With the sizes of the sizer's iteration a clean-clone `.ci/run` of commit f35d585 under `taskset -c 0,1` took 56.3 minutes: install 5 s, pytest 172 s, build 18 s, signoff's spec check 1715 s and its faults 1468 s, c1_quarter again the longest of them. That is 3.7 minutes inside the 60, so the row is gone; the margin is small, and the carry bench of the architecture's bench table is not in it yet. The benches and the faults' serial path are each still over their own shares of the budget, and the noise bench over its CPU a corner (signoff/pending, ci:step_budgets and ci:noise_cpu).
