@@ -39,6 +39,8 @@ render:
 	$(PYTHON) -m fogsize.layout.tdc_flop --tcl $(RENDER)/layout/tdc_flop.tcl
 	$(PYTHON) -m fogsize.layout.vtc --tcl $(RENDER)/layout/vtc.tcl
 	$(PYTHON) -m fogsize.layout.comparator --tcl $(RENDER)/layout/comparator.tcl
+	$(PYTHON) -m fogsize.layout.dac_switches --tcl $(RENDER)/layout/dac_switches.tcl
+	$(PYTHON) -m fogsize.layout.hold_array --tcl $(RENDER)/layout/hold_array.tcl
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
 	$(PYTHON) -m fogsize.benches.supply deck --deck $(RENDER)/benches/supply.sp
@@ -56,7 +58,7 @@ views:
 	cp $(RENDER)/doc/*.md doc/
 
 # The comparator reads the vtc and tdc_flop that Magic wrote before it.
-LAYOUTS = dac_array tdc_flop vtc comparator
+LAYOUTS = dac_array hold_array dac_switches tdc_flop vtc comparator
 
 layout: render
 	rm -rf build/layout && mkdir -p build/layout
@@ -68,16 +70,20 @@ layout: render
 
 # The check asks for a closed vss tap ring about every MIM device, so it has
 # nothing to judge in tdc_flop, which holds none.
-GUARDED = dac_array vtc comparator
+GUARDED = dac_array hold_array vtc comparator
 
 guard: layout
 	for cell in $(GUARDED); do \
 		$(PYTHON) -m fogsize.checks.guard_ring build/layout/$$cell.gds --cell $$cell --net vss || exit 1; \
 	done
 
-# The picture of the comparator in doc/, drawn again by hand after a change to its layout.
+# The pictures in doc/, drawn again by hand after a change to a layout.
 picture: layout
 	$(PYTHON) -m fogsize.layout.picture build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON) -m fogsize.layout.picture build/layout/hold_array.gds doc/hold_array_layout.png --width 1200 --height 700
+	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_layout.png --width 2000 --height 130
+	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_vout_end.png --width 1400 --height 560 \
+		--window $$($(PYTHON) -m fogsize.layout.dac_switches --vout-end)
 
 # The benches run the sequencer inside ngspice through d_cosim.
 sequencer: build/sequencer/sar_sequencer.vvp

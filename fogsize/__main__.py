@@ -25,6 +25,16 @@ def weights(arguments):
     return 0
 
 
+def hold(arguments):
+    try:
+        texts = [(Path(netlist).stem, Path(netlist).read_text()) for netlist in arguments.netlists]
+        sys.stdout.write(extracted.hold_report(texts, arguments.kick_mv, arguments.gain, arguments.cap))
+    except (OSError, extracted.NetlistError) as error:
+        print(f"hold: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def size(arguments):
     try:
         specification = spec.load(arguments.spec)
@@ -74,6 +84,13 @@ def main(argv=None):
     solve.add_argument("--cell", default="dac_array")
     solve.add_argument("--cap", default="nom", choices=["low", "nom", "high"])
     solve.set_defaults(run=weights)
+    balance = commands.add_parser("hold", help="capacitance of vout and of hold over extracted cells, and the kick error")
+    balance.add_argument("netlists", nargs="+", metavar="NETLIST",
+                         help="extracted netlists, each of the subcircuit that its file is named after")
+    balance.add_argument("--kick-mv", type=float, required=True, help="the kick on each input, in mV")
+    balance.add_argument("--gain", type=float, required=True, help="vout's step for a step at the input")
+    balance.add_argument("--cap", default="nom", choices=["low", "nom", "high"])
+    balance.set_defaults(run=hold)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -35,7 +35,10 @@ def hold_load(dac):
     units = hold.get("units")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise sizes.SizesError(f"[dac.hold] needs a whole number of units, not {units!r}")
-    return {key: hold[key] for key in ("units", "w", "l", "device")}
+    for key in ("trim_w", "trim_l"):
+        if isinstance(hold.get(key), bool) or not isinstance(hold.get(key), (int, float)) or hold[key] <= 0:
+            raise sizes.SizesError(f"[dac.hold] needs the trim unit's {key} in um, not {hold.get(key)!r}")
+    return {key: hold[key] for key in ("units", "w", "l", "trim_w", "trim_l", "device")}
 
 
 def context(design):

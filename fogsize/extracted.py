@@ -8,6 +8,7 @@ from fogsize.sizer import SizingError
 from fogsize.sizer.array import bridge_trim
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -26,8 +27,12 @@ def number(text):
     return float(value) * (SCALE[suffix[0].lower()] if suffix else 1.0)
 
 
-def capacitors(text, cap="nom"):
-    """Every capacitance of a flat netlist as (net, net, farads), MIMs at their effective area."""
+def capacitors(text, cap="nom", transistors=False):
+    """Every capacitance of a flat netlist as (net, net, farads), MIMs at their effective area.
+
+    With transistors, the MOSFETs of the netlist are passed over, and their
+    own capacitances, which their models hold, are not counted.
+    """
     found = []
     lines = text.replace("\n+", " ").splitlines()
     for line in lines:
@@ -47,6 +52,8 @@ def capacitors(text, cap="nom"):
             count = number(parameters.get("m", parameters.get("mult", "1")))
             farads = count * sizes.MIM_FF_PER_UM2 * 1e-15 * sizes.effective_area(w, l, cap)
             found.append((nets[0], nets[1], farads))
+        elif kind == "X" and transistors and any(FET.match(word) for word in words[1:]):
+            continue
         elif kind == "C":
             if len(words) < 4:
                 raise NetlistError(f"capacitor without a value: {line}")
@@ -122,4 +129,56 @@ def report(text, cell="dac_array", cap="nom"):
     lines.append(f"dnl_worst = {dnl[worst]:.4f}")
     lines.append(f"dnl_worst_code = {worst + 1}")
     lines.append(f"inl_worst = {inl[np.abs(inl).argmax()]:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+# HOLD AGAINST VOUT
+# The kick moves vout and hold by the same charge, so a difference of their
+# capacitances leaves the kick's share of it between the two inputs.
+def node_capacitance(found, node, floating=()):
+    """Capacitance into node with every other net held and the floating nets solved."""
+    nets = [node, *floating]
+    present = {net for a, b, _ in found for net in (a, b)}
+    for net in nets:
+        if net not in present:
+            raise NetlistError(f"net {net} is not in the netlist")
+    index = {net: k for k, net in enumerate(nets)}
+    matrix = np.zeros((len(nets), len(nets)))
+    for a, b, farads in found:
+        if a == b:
+            continue
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                matrix[index[here], index[here]] += farads
+                if there in index:
+                    matrix[index[here], index[there]] -= farads
+    if len(nets) == 1:
+        return float(matrix[0, 0])
+    return float(matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0]))
+
+
+def hold_balance(found, kick_mv, gain):
+    """vout's capacitance with vx floating, hold's, their difference and the input-referred kick error it leaves."""
+    if not kick_mv > 0 or not 0 < gain <= 1:
+        raise NetlistError(f"a kick of {kick_mv} mV and a gain of {gain} from the input to vout cannot be used")
+    vout = node_capacitance(found, "vout", ("vx",))
+    hold = node_capacitance(found, "hold")
+    difference = vout - hold
+    return {
+        "c_vout_fF": vout * 1e15,
+        "c_hold_fF": hold * 1e15,
+        "difference_fF": difference * 1e15,
+        "kick_error_uv": difference / vout * kick_mv * 1e3 / gain,
+    }
+
+
+def hold_report(texts, kick_mv, gain, cap="nom"):
+    """The balance over the extractions of the cells that carry vout, vx and hold, each as (cell, netlist)."""
+    found = []
+    for cell, text in texts:
+        found += capacitors(subcircuit(text, cell), cap, transistors=True)
+    figures = hold_balance(found, kick_mv, gain)
+    lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
+    lines.append(f"kick_mv = {kick_mv:g}")
+    lines.append(f"gain = {gain:g}")
     return "\n".join(lines) + "\n"

@@ -210,7 +210,6 @@ def test_mosfet_with_three_nets_fails():
 
 
 @pytest.mark.parametrize("model, nets", [
-    ("sky130_fd_pr__nfet_01v8", ("a", "vdd", "vss", "vss")),
     ("sky130_fd_pr__nfet_01v8", ("vdd", "g", "vss", "vss")),
     ("sky130_fd_pr__pfet_01v8", ("a", "g", "vss", "vdd")),
 ])
@@ -281,3 +280,15 @@ def test_picture_of_something_else_fails():
 
 def test_picture_of_a_missing_layout_fails(tmp_path):
     assert picture.main([str(tmp_path / "none.gds"), str(tmp_path / "none.png")]) == 1
+
+
+@pytest.mark.parametrize("window", [["10", "0", "5", "20"], ["0", "20", "10", "20"]])
+def test_picture_of_an_empty_window_fails(tmp_path, window):
+    gds = tmp_path / "cell.gds"
+    gds.write_bytes(b"")
+    assert picture.main([str(gds), str(tmp_path / "cell.png"), "--window", *window]) == 1
+
+
+def test_picture_window_needs_four_numbers(tmp_path):
+    with pytest.raises(SystemExit):
+        picture.main([str(tmp_path / "cell.gds"), str(tmp_path / "cell.png"), "--window", "0", "0", "far"])

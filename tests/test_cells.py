@@ -127,10 +127,13 @@ def test_the_hold_load_has_the_units_that_vout_sees(rendered):
     found = instances(rendered["hold_array"])
     assert design["dac"]["hold"]["units"] == 2 ** (cells.BITS // 2) + 1 == len(found) == 33
     assert len({name for name, _, _, _ in found}) == 33
+    hold = design["dac"]["hold"]
     for name, nets, model, parameters in found:
         assert model == unit["device"] == "sky130_fd_pr__cap_mim_m3_1"
         assert nets == ["hold", "vss"]
-        assert {key: float(value) for key, value in parameters.items()} == {"w": unit["w"], "l": unit["l"]}
+        size = {"w": hold["trim_w"], "l": hold["trim_l"]} if name == "xtrim" else {"w": unit["w"], "l": unit["l"]}
+        assert {key: float(value) for key, value in parameters.items()} == size
+    assert [name for name, _, _, _ in found].count("xtrim") == 1
 
     # top plate first, as the array's units put it on vout or vx
     array = instances(open("cells/dac_array.spice").read())
@@ -147,7 +150,8 @@ def test_the_comparator_compares_vout_with_hold(rendered):
 
 
 @pytest.mark.parametrize("garble", [lambda hold: hold.clear(), lambda hold: hold.update(units=32.5),
-                                    lambda hold: hold.update(units=0)])
+                                    lambda hold: hold.update(units=0), lambda hold: hold.pop("trim_w"),
+                                    lambda hold: hold.update(trim_l="wide"), lambda hold: hold.update(trim_w=0)])
 def test_the_hold_load_fails_without_its_sizes(garble):
     design = sizes.load()
     garble(design["dac"]["hold"])

@@ -91,18 +91,29 @@ def test_the_hold_load_matches_vout(specification, data):
     bridge = sizer.bridge_capacitor(UNIT, 0.0).values
     hold = sizer.hold_load(specification, data, UNIT, bridge).values
     assert (hold["units"], hold["w"], hold["l"]) == (33, UNIT["w"], UNIT["l"])
+    assert (hold["trim_w"], hold["trim_l"]) == (UNIT["w"], UNIT["l"])
     assert max(abs(error) for error in hold["capacitance_error_by_cap_corner"].values()) < 1e-4
     c_hot = 33 * sizer.mim_capacitance(UNIT["w"], UNIT["l"], data["ff_hot"])
     assert hold["ktc_uv_hot"] == pytest.approx(math.sqrt(1.380649e-23 * 398.15 / c_hot) * 1e6, abs=0.05)
 
 
-@pytest.mark.parametrize("bridge_units, sign", [(2.0, -1), (0.5, 1)])
-def test_the_hold_load_reports_a_wrong_bridge(specification, data, bridge_units, sign):
+def test_the_trim_unit_takes_what_c_px_adds_to_vout(specification, data):
+    # C_S = (32 C_U + C_PX) / 31 puts C_U + C_PX / 32 in series with the LSB
+    # side, so 62 fF on vx asks 1.94 fF, 0.97 um2, more of the trim unit
+    bridge = sizer.bridge_capacitor(UNIT, 62e-15).values
+    hold = sizer.hold_load(specification, data, UNIT, bridge, 62e-15).values
+    extra = (hold["trim_w"] + 0.15) * (hold["trim_l"] + 0.15) - (UNIT["w"] + 0.15) * (UNIT["l"] + 0.15)
+    assert extra == pytest.approx(62 / 32 / 2, abs=0.05)
+    assert max(abs(error) for error in hold["capacitance_error_by_cap_corner"].values()) < 5e-4
+
+
+@pytest.mark.parametrize("bridge_units, vout_units", [(2.0, 33.88), (0.5, 32.49)])
+def test_the_trim_unit_follows_a_wrong_bridge(specification, data, bridge_units, vout_units):
     # C_S of 2 units puts 33.88 units on vout, of half a unit 32.49
     side = ((UNIT["w"] + 0.15) ** 2 * bridge_units) ** 0.5 - 0.15
     hold = sizer.hold_load(specification, data, UNIT, {"w": side, "l": side}).values
-    error = hold["capacitance_error_by_cap_corner"]["nom"]
-    assert sign * error > 0.015
+    trim_units = (hold["trim_w"] + 0.15) ** 2 / (UNIT["w"] + 0.15) ** 2
+    assert trim_units == pytest.approx(vout_units - 32, abs=0.01)
 
 
 # SWITCHES

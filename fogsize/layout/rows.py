@@ -17,6 +17,8 @@ VIA1_SHORT = 260
 ACCESS = 450  # a source or drain via sits this far out from its stripe
 DEVICE_GAP = 400  # between the outer via pads of two neighbours
 TRACK_GAP = 1000  # between the last stub of one net and the first of the next on a shared track
+EXIT_WIDTH = 480  # metal4 from a track to the top or bottom edge, as wide as the via3 pad
+EXIT_SPACE = 800
 
 # metal beyond each via's contact box: (layer, in x, in y)
 VIA_METAL = {
@@ -297,6 +299,7 @@ class Block:
     pins: dict = field(default_factory=dict)  # net -> (x, y) of the pin at the block's edge
     bounds: tuple = ()  # outer edge of the outer ring
     marks: dict = field(default_factory=dict)
+    exits: dict = field(default_factory=dict)  # net -> (x, y) of its metal4 pin at the top or bottom edge
 
     def reach(self, net, x):
         low, high = self.spans.get(net, (x, x))
@@ -328,7 +331,7 @@ class Block:
         return self
 
 
-def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=(), whole=()):
+def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=(), whole=(), exits=None):
     """Draw the rows, rails and rings; below and above reserve room inside the outer ring.
 
     The devices stand in the order given, each in its own columns, so the two
@@ -344,17 +347,25 @@ def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=
     Every port's track runs to the right edge, or the left for those in left,
     with its pin there; nets in exposed too, with a label that is no port, so
     that a cell above can label them in its own top cell.
+    exits maps nets to "top" or "bottom": such a net leaves its track in the
+    middle of its stubs on a metal4 column over the rows and rings, with its
+    pin on metal4 at that edge of the block.
+    A gate on vdd or vss takes a stub to the supply's track.
     """
+    exits = dict(exits or {})
+    for net, edge in exits.items():
+        if edge not in ("top", "bottom"):
+            raise LayoutError(f"net {net} cannot leave at the {edge} edge, only at the top or the bottom")
     fets = [fet(element) for element in elements]
     nfets = [device for device in fets if device.n]
     pfets = [device for device in fets if not device.n]
     supplies = {"vdd", "vss"}
     for device in nfets:
-        if device.gate in supplies or "vdd" in (device.source, device.drain):
-            raise LayoutError(f"{device.name}: an nfet's gate, or a source or drain on vdd, has no rail")
+        if "vdd" in (device.source, device.drain):
+            raise LayoutError(f"{device.name}: an nfet's source or drain on vdd has no rail")
     for device in pfets:
-        if device.gate in supplies or "vss" in (device.source, device.drain):
-            raise LayoutError(f"{device.name}: a pfet's gate, or a source or drain on vss, has no rail")
+        if "vss" in (device.source, device.drain):
+            raise LayoutError(f"{device.name}: a pfet's source or drain on vss has no rail")
     drawing = Drawing()
 
     # nets in the channel, in order of first use
@@ -402,7 +413,8 @@ def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=
         spans[net] = (min(low, x), max(high, x))
 
     for device, x_at in placed:
-        reach(device.gate, x_at)
+        if device.gate not in supplies:
+            reach(device.gate, x_at)
         for side, net in (("source", device.source), ("drain", device.drain)):
             if net not in supplies:
                 reach(net, access(device, x_at, side))
@@ -413,7 +425,7 @@ def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=
         if net in whole:
             reach(net, inner_left)
             reach(net, inner_right)
-        if net in ports or net in exposed:
+        if (net in ports or net in exposed) and net not in exits:
             edge_x = inner_left - RING_WIDTH if net in left else inner_right + RING_WIDTH
             reach(net, edge_x)
             pins[net] = edge_x
@@ -499,6 +511,24 @@ def rows(ports, elements, drops=(), below=0, above=0, width=0, exposed=(), left=
     for x_at in (inner_left - RING_WIDTH / 2, inner_right + RING_WIDTH / 2):
         stack(drawing, x_at, vss_track)
         block.reach("vss", x_at + 150)
+    # exits on metal4, kept apart from each other at each edge
+    columns_at = {"top": [], "bottom": []}
+    for net, edge in exits.items():
+        if net not in spans:
+            raise LayoutError(f"net {net} leaves the block but reaches no device")
+        low, high = spans[net]
+        x_at = snap((low + high) / 2, 2 * GRID)
+        for other, other_x in columns_at[edge]:
+            if abs(other_x - x_at) < EXIT_WIDTH + EXIT_SPACE:
+                raise LayoutError(f"the exits of {other} and {net} meet at the {edge} edge")
+        columns_at[edge].append((net, x_at))
+        y_edge = block.bounds[3] if edge == "top" else block.bounds[1]
+        drawing.via("via3", x_at, tracks[net], VIA3, VIA3)
+        drawing.box("metal4", x_at - EXIT_WIDTH / 2, tracks[net], x_at + EXIT_WIDTH / 2, y_edge)
+        port = ports.index(net) + 1 if net in ports else None
+        inward = -1 if edge == "top" else 1
+        drawing.label(net, "metal4", x_at, y_edge + inward * EXIT_WIDTH / 2, EXIT_WIDTH, port=port)
+        block.exits[net] = (x_at, y_edge)
     block.marks = {"rail_y": rail_y, "drops": columns, "n_top": n_top, "row_right": row_right,
                    "inner": (inner_left, inner_bottom, inner_right, inner_top),
                    "above": n_ring_top + RING_WIDTH + NWELL_MARGIN + 800}

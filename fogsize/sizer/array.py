@@ -130,25 +130,35 @@ def bridge_trim(bit_weights, bridge_units, bits=10):
 # HOLD LOAD
 # The comparator's reference input sits on its own node with the capacitance
 # that vout sees, so M4's channel charge moves both inputs alike at compare.
+# The last unit is the trim: drawn wider by what C_PX adds to vout through
+# C_S, because the smallest MIM device that the kit draws (2 um a side,
+# about 9 fF) is several times the few femtofarads to be matched.
 def hold_load(spec, data, unit, bridge, vx_parasitic=0.0):
-    """2^(N/2) + 1 units of the unit's geometry, against the MSB units plus C_S in series with the LSB side."""
+    """2^(N/2) + 1 units of the unit's geometry, the last one trimmed, against the MSB units plus C_S in series with the LSB side."""
     hot = max(spec.corners.values(), key=lambda corner: corner.temp)
     units = 2 ** (hot.params["bits"] // 2)
     parasitic_area = vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)
-    errors = {}
-    for cap in sizes.MIM_DW_UM:
+
+    def vout_area(cap):
         unit_area = sizes.effective_area(unit["w"], unit["l"], cap)
         bridge_area = sizes.effective_area(bridge["w"], bridge["l"], cap)
         lsb_side = units * unit_area + parasitic_area
-        vout_area = units * unit_area + bridge_area * lsb_side / (bridge_area + lsb_side)
-        errors[cap] = round((units + 1) * unit_area / vout_area - 1, 6)
-    c_hold = (units + 1) * mim_capacitance(unit["w"], unit["l"], data[hot.name])
+        return units * unit_area + bridge_area * lsb_side / (bridge_area + lsb_side)
+
+    trim_area = vout_area("nom") - units * sizes.effective_area(unit["w"], unit["l"])
+    trim = round(math.sqrt(trim_area) - sizes.MIM_DW_UM["nom"], 2)
+    errors = {}
+    for cap in sizes.MIM_DW_UM:
+        hold_area = units * sizes.effective_area(unit["w"], unit["l"], cap) + sizes.effective_area(trim, trim, cap)
+        errors[cap] = round(hold_area / vout_area(cap) - 1, 6)
+    c_hold = units * mim_capacitance(unit["w"], unit["l"], data[hot.name]) + mim_capacitance(trim, trim, data[hot.name])
     return Choice(
         device="hold load",
-        size=f"{units + 1} x w {unit['w']:.2f} l {unit['l']:.2f} um",
+        size=f"{units} x w {unit['w']:.2f} l {unit['l']:.2f} um and a trim unit w {trim:.2f} l {trim:.2f} um",
         set_by=f"2^(N/2) + 1 units, the capacitance that vout sees, with C_PX {vx_parasitic * 1e15:g} fF",
         margin=float("nan"),
-        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "capacitance_error_by_cap_corner": errors,
+        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "trim_w": trim, "trim_l": trim,
+                "capacitance_error_by_cap_corner": errors,
                 "pf_hot": round(c_hold * 1e12, 3),
                 "ktc_uv_hot": round(math.sqrt(BOLTZMANN * kelvin(hot.temp) / c_hold) * 1e6, 1)},
     )

@@ -49,7 +49,7 @@ All four layouts are clean in signoff's drc (the kit's KLayout deck and Magic's 
 | vtc | 21 devices, 8 ports | 274.7 fF | 7688.5 um2 |
 | comparator | 68 devices, 6 ports | 686.9 fF | 20749 um2 |
 
-The project's guard-ring check (`make guard`) runs on dac_array, vtc and comparator. It asks for a closed vss tap ring around every MIM device, and tdc_flop has no MIM device, so the check does not apply to it. The flip-flop's ring is drawn in the same way as the others and is checked only by drc and lvs. The fault no_vtc_ring leaves out the outer ring of every row cell, and the check fails on the vtc.
+The project's guard-ring check (`make guard`) runs on dac_array, hold_array, vtc and comparator. It asks for a closed vss tap ring around every MIM device, and tdc_flop has no MIM device, so the check does not apply to it. The flip-flop's ring is drawn in the same way as the others and is checked only by drc and lvs. The fault no_vtc_ring leaves out the outer ring of every row cell, and the check fails on the vtc.
 
 The check walked the metal stack through every via3. A MIM's top plate reaches metal4 through via3 on capm, so the walk joined each top plate to its bottom plate. On the vtc, whose bottom plates are on vss, this reported the ring shorted to cap and cmp_out. The walk now leaves out via3 over capm. The array's check passes as before, and two new test cases hold the contact on capm (passes) and a via3 beside capm (fails).
 

@@ -10,7 +10,7 @@ C_U                            w 4.66 l 4.66 um                                 
 C_S                            w 4.76 l 4.76 um                                             (2^(N/2) C_U + C_PX) / (2^(N/2) - 1) with C_PX 14.7876 fF                                                                       -
 bottom-plate switch, one unit  n 1.22 p 1.49 / 0.15 um                                      MSB trial to 1/4 LSB in 57.2 ns tau at ss_cold                                                                                  x1.50
 top-plate switch               n 1.59 p 30.06 / 0.15 um                                     reset of 33 units at vcm within the sampling phase at ss_cold, widened x1.775 for the bench's residue                           x2.66
-hold load                      33 x w 4.66 l 4.66 um                                        2^(N/2) + 1 units, the capacitance that vout sees, with C_PX 14.7876 fF                                                         -
+hold load                      32 x w 4.66 l 4.66 um and a trim unit w 4.68 l 4.68 um       2^(N/2) + 1 units, the capacitance that vout sees, with C_PX 14.7876 fF                                                         -
 R1                             w 5.73 l 275.04 um, 97 kohm at tt                            decision within 800 ns at ss_cold                                                                                               x1.27
 C1                             1 x w 21.27 l 21.27 um, 0.92 pF                              ramp and precharge noise, 0.70 of the noise variance, least charge with the cmp_out load                                        x1.25
 cmp_out load                   w 5.58 l 5.58 um, 91 fF with 25 fF of devices                M6 noise, 0.30 of the noise variance                                                                                            x1.25
@@ -59,4 +59,4 @@ We load the kit's combined sky130A library once for each corner, from the files 
 - The stretch rows cost the core no power worth a trade. offset_sigma sets M4 and M6 by area, and of their capacitance only M6's drain sits on a node that the supply charges each decision, inside the 25 fF of devices that the cmp_out load assumes. enob follows the noise and linearity rows, and core_area is not measured until adc_core is laid out.
 - The noise estimate counts the ramp, the precharge and M6's noise through the cmp_out crossing, 88.7, 47.1 and 65.7 uV of both sides at ff_hot, each scaled by the noise bench's measurement over the formula (x0.823, x0.948 and x1.250 in variance, from the iteration's chosen candidate on the comparator's extraction). M6's term does not fall with C1 but with the load on cmp_out, so the sizer shares the noise between C1 and that load for the least charge a decision, 0.70 of the variance to C1. The noise bench measures the sum on the extraction (Noise bench, section Results).
 - The offset is sized from the kit's mismatch models: 4.247 mV um for M4, 5.75 mV um for M6 and 5.787 % um for R1, each the spread of 60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn 5.73 um wide, and M4 and M6 share what it leaves of the offset row over a x1.25 margin: 1.03 mV from M4, 0.654 mV from R1 and 1.032 mV from M6, 1.598 mV in all. The comparator bench measures the sigma of 40 samples on the schematic (Comparator bench, section Offset).
-- M4's gate (34.0 um2) kicks back onto the floating vout when compare rises. The comparator's other input is the node hold, 33 units of the unit's geometry reset to vcm by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs alike. The hold load adds its own kT/C, 64.9 uV rms on 1.306 pF at the hottest corner, sampled once a conversion.
+- M4's gate (34.0 um2) kicks back onto the floating vout when compare rises. The comparator's other input is the node hold, 32 units of the unit's geometry and a trim unit 4.68 um a side, reset to vcm by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs alike. The hold load adds its own kT/C, 64.9 uV rms on 1.306 pF at the hottest corner, sampled once a conversion.
