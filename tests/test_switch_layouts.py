@@ -115,6 +115,18 @@ def test_exits_far_apart_pass():
     assert block.exits["g2"][0] - block.exits["g1"][0] >= rows.EXIT_WIDTH + rows.EXIT_SPACE
 
 
+@pytest.mark.parametrize("space, passes", [(1520, True), (1530, False)])
+def test_exits_just_at_and_just_inside_the_spacing(monkeypatch, space, passes):
+    # the gates of two neighbours stand 2 um apart
+    monkeypatch.setattr(rows, "EXIT_SPACE", space)
+    elements = [nfet("xm1", ("a", "g1", "vss", "vss")), nfet("xm2", ("b", "g2", "vss", "vss"))]
+    if passes:
+        rows.rows(["a", "b", "g1", "g2", "vss"], elements, exits={"g1": "top", "g2": "top"})
+    else:
+        with pytest.raises(rows.LayoutError, match="meet"):
+            rows.rows(["a", "b", "g1", "g2", "vss"], elements, exits={"g1": "top", "g2": "top"})
+
+
 def test_exits_that_meet_fail():
     elements = [nfet("xm1", ("a", "g1", "vss", "vss"))]
     with pytest.raises(rows.LayoutError, match="meet"):
@@ -288,7 +300,12 @@ def test_a_garbled_capacitor_fails():
         extracted.capacitors("C1 hold vss twelve")
 
 
-@pytest.mark.parametrize("kick, gain", [(0, 0.8), (59, 0), (59, 1.2), (float("nan"), 0.8)])
+def test_a_gain_of_one_is_used():
+    figures = extracted.hold_balance(found(("dac_array", array_netlist()), ("hold_array", hold_netlist())), 59, 1.0)
+    assert figures["kick_error_uv"] == pytest.approx(figures["difference_fF"] / figures["c_vout_fF"] * 59e3)
+
+
+@pytest.mark.parametrize("kick, gain", [(0, 0.8), (59, 0), (59, 1.001), (float("nan"), 0.8)])
 def test_a_kick_or_gain_that_cannot_be_used_fails(kick, gain):
     with pytest.raises(extracted.NetlistError, match="cannot be used"):
         extracted.hold_balance(found(("dac_array", array_netlist()), ("hold_array", hold_netlist())), kick, gain)

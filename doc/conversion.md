@@ -67,6 +67,12 @@ With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by
 
 Every code is exact now, at ss_cold in 10-bit mode too, where the first cut converted 2 to 4 LSB low: the iteration widened the top-plate switches 1.78 times for the reset residue, which fell from 1.316 mV to 0.090 mV at ss_cold. The kick on each input is 43, 32 and 59 mV at tt, ss_cold and ff_hot, against 56, 42 and 75 mV with the first cut, because M4's gate shrank from 51 to 34 um2. The kick error lies at 13 to 19 uV in every run, against 0.3 to 26 uV with the first cut, all under the 122 uV of the kickback row. It grew at tt and ff_hot although the kick is smaller; we have not separated why, and the wider top-plate switches, whose injection vout and hold receive through different charges, are one candidate.
 
+### With hold's trim unit
+
+hold's 33rd unit is now drawn 4.68 um a side, C_U + C_PX/32 with the sizer's C_PX of 14.79 fF (the note "DAC switches and hold load layout"), where all 33 were units before. In the spec check of the clean-clone CI run of commit f3897e2 every code is still exact and the kick error is 2.77, 10.06 and 2.96 uV at tt, ss_cold and ff_hot in 10-bit mode, and 2.27, 7.89 and 2.45 uV in 6-bit mode.
+
+This explains the growth above. Before the trim, hold's capacitance lay 0.0287 % below vout's on the schematic, and the kick of 43 and 59 mV at tt and ff_hot through a gain of 0.822 and 0.803 predicts 15.0 and 21.1 uV from that difference, against 13.9 and 18.8 uV in the bench. With the trim the difference is 0.0034 %, which predicts 1.8 and 2.5 uV, against 2.77 and 2.96 uV. At ss_cold the reset residue adds its own share in both runs.
+
 ## Offset budget
 
 The code error is an offset as much as a linearity figure. We hold it to the sum of the terms that the schematic leaves, each on vout and turned into LSB by the bench's lsb_mv in 10-bit mode, with the comparator's own offset, which the schematic has no mismatch to show.

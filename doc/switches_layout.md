@@ -19,6 +19,8 @@ The cell follows the plan of the row cells (the note "Comparator layout", sectio
 - vout's switch and hold's copy are the same devices in the same order, side by side, hold's 18 um right of vout's, and each has its own exit. Their wiring in the extraction is 37.39 fF on vout and 37.51 fF on hold.
 - vx's switch brings 40.19 fF of wiring to vx, mostly the coupling of its eight fingers' drain stripes to vcm and reset_b. It adds to the parasitic on vx that C_S absorbs.
 
+The cell is long because every device has its own columns, and its tracks run nearly its whole length. The extraction gives 3348 fF of wiring, most of it on the supplies, the references and the control lines. reset_b, refs, sample_b, sample_on and reset_on carry 0.89 pF between them and each toggles once a conversion, about 0.15 uW at 50 kS/s and 1.8 V, which the supply bench will count once it runs on the adc_core extraction.
+
 | pin | edge | layer |
 |---|---|---|
 | bottom0 to bottom9, term_lsb, term_msb | top, above their groups | metal4 |
