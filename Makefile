@@ -82,8 +82,8 @@ picture: layout
 	$(PYTHON) -m fogsize.layout.picture build/layout/comparator.gds doc/comparator_layout.png
 	$(PYTHON) -m fogsize.layout.picture build/layout/hold_array.gds doc/hold_array_layout.png --width 1200 --height 700
 	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_layout.png --width 2000 --height 130
-	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_vout_end.png --width 1400 --height 560 \
-		--window $$($(PYTHON) -m fogsize.layout.dac_switches --vout-end)
+	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_top_switches.png --width 1200 --height 800 \
+		--window $$($(PYTHON) -m fogsize.layout.dac_switches --top-switches)
 
 # The benches run the sequencer inside ngspice through d_cosim.
 sequencer: build/sequencer/sar_sequencer.vvp

@@ -63,7 +63,7 @@ Design review
      - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
    * - DR-19 trimming C_S moves vout off hold, and hold could not be trimmed
      - hold_array carries a trim capacitor, sized in the same extraction loop as C_S, and |C(vout) - C(hold)| from the extraction is held to 0.6 fF
-     - partly: hold_array's 33rd unit is the trim, one unit drawn wider because the kit's smallest MIM device (about 9.2 fF) is larger than the femtofarads to follow, at the schematic's value for now, 4.68 um a side (``test_the_trim_unit_takes_what_c_px_adds_to_vout``, ``test_the_trim_unit_follows_a_wrong_bridge``); the hold block is drawn with the array's pitch, straps, shields and bus so that its units see vout's neighbours, and on signoff's extractions of dac_array, hold_array and dac_switches ``python3 -m fogsize hold`` gives hold 10.45 fF below vout, a predicted kick error of 440 uV at ff_hot (the note "DAC switches and hold load layout", section Hold against vout; ``test_vout_sees_the_msb_units_and_the_bridge_in_series_with_the_lsb_side``, ``test_kick_error_of_the_review_case``); on the adc_core schematic the trim brought the conversion bench's kick error at ff_hot from 18.8 to 2.96 uV, against 21.1 and 2.5 uV that the capacitance difference predicts (conversion note, "With hold's trim unit"); the trim from the adc_core extraction and the kickback row on that extraction are not built yet, as adc_core has no layout
+     - partly: hold_array's 33rd unit is the trim, one unit drawn wider because the kit's smallest MIM device (about 9.2 fF) is larger than the femtofarads to follow, at the schematic's value for now, 4.68 um a side (``test_the_trim_unit_takes_what_c_px_adds_to_vout``, ``test_the_trim_unit_follows_a_wrong_bridge``); the hold block is drawn with the array's pitch, straps, shields and bus so that its units see vout's neighbours, and on signoff's extractions of dac_array, hold_array and dac_switches ``python3 -m fogsize hold`` gives hold 10.44 fF below vout, a predicted kick error of 441 uV at ff_hot (the note "DAC switches and hold load layout", section Hold against vout; ``test_vout_sees_the_msb_units_and_the_bridge_in_series_with_the_lsb_side``, ``test_kick_error_of_the_review_case``); on the adc_core schematic the trim brought the conversion bench's kick error at ff_hot from 18.8 to 2.96 uV, against 21.1 and 2.5 uV that the capacitance difference predicts (conversion note, "With hold's trim unit"); the trim from the adc_core extraction and the kickback row on that extraction are not built yet, as adc_core has no layout
    * - DR-20 a loop that stopped at once, watched too little and broke the size faults
      - a descent that steps a held first cut down, judges every constraint at ss_cold and ff_hot, and size faults that a resize leaves applicable
      - on stand-in figures a first cut that holds every constraint still steps down (``test_a_first_cut_that_holds_every_constraint_still_steps_down``), a step that saves under 2 % stops the descent and one that saves 2 % does not (``test_a_step_that_saves_under_two_percent_stops_the_descent``, ``test_a_step_that_saves_two_percent_goes_on``), a constraint that never holds ends it at the count with a non-zero exit that names it (``test_a_constraint_that_never_holds_ends_at_the_count_and_names_it``), and a missing or garbled figure stops it (``test_a_missing_figure_stops_the_descent``, ``test_a_garbled_power_stops_the_descent``); the constraints are every binding row with a bench at x1.25, our own rows in 10-bit and 6-bit mode, M4's margin, the reset residue and the 32-code carry, each at its worst place (``test_the_worst_corner_of_a_max_in_both_orders``, ``test_the_binding_constraint_in_both_orders``); the sizing note's iteration table ("Iteration") gives the five candidates of ``make size``, from 5.333 uW to 2.553 uW, with the constraints each broke, and an earlier run of the loop without the 2 % guard on the corrected estimates, whose folder is not kept, broke the decision time at its fourth candidate (805.6 ns at ss_cold) and the noise at its fifth (121.1 uV at ff_hot); c1_quarter and cs_equals_cu patch the cell renderer and the array's writer, so they apply after a resize (``test_every_patch_applies_to_the_tree``)

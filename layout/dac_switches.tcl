@@ -6,9 +6,6 @@ scalegrid 1 2
 snap internal
 
 # DEVICES
-set nfet_01v8_1590_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.59 l 0.15 nf 1 guard 0 topc 1 botc 0]
-set pfet_01v8_3760_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.76 l 0.15 nf 1 guard 0 topc 0 botc 1]
-set pfet_01v8_3750_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set nfet_01v8_1000_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set pfet_01v8_hvt_2000_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_hvt w 2 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set nfet_01v8_420_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
@@ -23,1199 +20,1202 @@ set pfet_01v8_3980_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 
 set pfet_01v8_3970_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.97 l 0.15 nf 1 guard 0 topc 0 botc 1]
 set nfet_01v8_3910_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 3.91 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set nfet_01v8_3900_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 3.9 l 0.15 nf 1 guard 0 topc 1 botc 0]
+set nfet_01v8_1590_150 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.59 l 0.15 nf 1 guard 0 topc 1 botc 0]
+set pfet_01v8_3760_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.76 l 0.15 nf 1 guard 0 topc 0 botc 1]
+set pfet_01v8_3750_150 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 1 guard 0 topc 0 botc 1]
 load dac_switches
 
 # PLACEMENT
-box values 200 900 200 900
-getcell $nfet_01v8_1590_150  child 0 0
-identify xtop_vxn
-box values 600 6486 600 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f0
-box values 1000 6486 1000 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f1
-box values 1400 6486 1400 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f2
-box values 1800 6486 1800 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f3
-box values 2200 6486 2200 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f4
-box values 2600 6486 2600 6486
-getcell $pfet_01v8_3760_150  child 0 0
-identify xtop_vxp_f5
-box values 3000 6485 3000 6485
-getcell $pfet_01v8_3750_150  child 0 0
-identify xtop_vxp_f6
-box values 3400 6485 3400 6485
-getcell $pfet_01v8_3750_150  child 0 0
-identify xtop_vxp_f7
-box values 3800 959 3800 959
+box values 200 959 200 959
 getcell $nfet_01v8_1000_150  child 0 0
 identify xreset_invn
-box values 4200 6310 4200 6310
+box values 600 6070 600 6070
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xreset_invp
-box values 4600 959 4600 959
+box values 1000 959 1000 959
 getcell $nfet_01v8_1000_150  child 0 0
 identify xreset_bufn
-box values 5000 6310 5000 6310
+box values 1400 6070 1400 6070
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xreset_bufp
-box values 5400 959 5400 959
+box values 1800 959 1800 959
 getcell $nfet_01v8_1000_150  child 0 0
 identify xsample_invn
-box values 5800 6310 5800 6310
+box values 2200 6070 2200 6070
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xsample_invp
-box values 6200 959 6200 959
+box values 2600 959 2600 959
 getcell $nfet_01v8_1000_150  child 0 0
 identify xsample_bufn
-box values 6600 6310 6600 6310
+box values 3000 6070 3000 6070
 getcell $pfet_01v8_hvt_2000_150  child 0 0
 identify xsample_bufp
-box values 7000 1017 7000 1017
+box values 3400 1017 3400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xrefs_norn0
-box values 7400 1017 7400 1017
+box values 3800 1017 3800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xrefs_norn1
-box values 7800 6194 7800 6194
+box values 4200 5954 4200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrefs_norp0
-box values 8200 6194 8200 6194
+box values 4600 5954 4600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrefs_norp1
-box values 8600 1017 8600 1017
+box values 5000 1017 5000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xrefs_invn
-box values 9000 6194 9000 6194
+box values 5400 5954 5400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xrefs_invp
-box values 9400 937 9400 937
+box values 5800 937 5800 937
 getcell $nfet_01v8_1220_150  child 0 0
 identify xterm_lsb_vinn
-box values 9800 6259 9800 6259
+box values 6200 6019 6200 6019
 getcell $pfet_01v8_1490_150  child 0 0
 identify xterm_lsb_vinp
-box values 10200 937 10200 937
+box values 6600 937 6600 937
 getcell $nfet_01v8_1220_150  child 0 0
 identify xterm_lsb_vrefnn
-box values 10600 6259 10600 6259
+box values 7000 6019 7000 6019
 getcell $pfet_01v8_1490_150  child 0 0
 identify xterm_lsb_vrefnp
-box values 11000 1017 11000 1017
+box values 7400 1017 7400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_invn
-box values 11400 6194 11400 6194
+box values 7800 5954 7800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_invp
-box values 11800 1017 11800 1017
+box values 8200 1017 8200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_high_nandn0
-box values 12200 1017 12200 1017
+box values 8600 1017 8600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_high_nandn1
-box values 12600 1017 12600 1017
+box values 9000 1017 9000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_high_nandn2
-box values 13000 6194 13000 6194
+box values 9400 5954 9400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_high_nandp0
-box values 13400 6194 13400 6194
+box values 9800 5954 9800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_high_nandp1
-box values 13800 6194 13800 6194
+box values 10200 5954 10200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_high_nandp2
-box values 14200 1017 14200 1017
+box values 10600 1017 10600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_high_invn
-box values 14600 6194 14600 6194
+box values 11000 5954 11000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_high_invp
-box values 15000 1017 15000 1017
+box values 11400 1017 11400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_low_nandn0
-box values 15400 1017 15400 1017
+box values 11800 1017 11800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_low_nandn1
-box values 15800 1017 15800 1017
+box values 12200 1017 12200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_low_nandn2
-box values 16200 6194 16200 6194
+box values 12600 5954 12600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_low_nandp0
-box values 16600 6194 16600 6194
+box values 13000 5954 13000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_low_nandp1
-box values 17000 6194 17000 6194
+box values 13400 5954 13400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_low_nandp2
-box values 17400 1017 17400 1017
+box values 13800 1017 13800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb0_low_invn
-box values 17800 6194 17800 6194
+box values 14200 5954 14200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb0_low_invp
-box values 18200 937 18200 937
+box values 14600 937 14600 937
 getcell $nfet_01v8_1220_150  child 0 0
 identify xb0_vinn
-box values 18600 6259 18600 6259
+box values 15000 6019 15000 6019
 getcell $pfet_01v8_1490_150  child 0 0
 identify xb0_vinp
-box values 19000 937 19000 937
+box values 15400 937 15400 937
 getcell $nfet_01v8_1220_150  child 0 0
 identify xb0_vrefpn
-box values 19400 6259 19400 6259
+box values 15800 6019 15800 6019
 getcell $pfet_01v8_1490_150  child 0 0
 identify xb0_vrefpp
-box values 19800 937 19800 937
+box values 16200 937 16200 937
 getcell $nfet_01v8_1220_150  child 0 0
 identify xb0_vrefnn
-box values 20200 6259 20200 6259
+box values 16600 6019 16600 6019
 getcell $pfet_01v8_1490_150  child 0 0
 identify xb0_vrefnp
-box values 20600 1017 20600 1017
+box values 17000 1017 17000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_invn
-box values 21000 6194 21000 6194
+box values 17400 5954 17400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_invp
-box values 21400 1017 21400 1017
+box values 17800 1017 17800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_high_nandn0
-box values 21800 1017 21800 1017
+box values 18200 1017 18200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_high_nandn1
-box values 22200 1017 22200 1017
+box values 18600 1017 18600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_high_nandn2
-box values 22600 6194 22600 6194
+box values 19000 5954 19000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_high_nandp0
-box values 23000 6194 23000 6194
+box values 19400 5954 19400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_high_nandp1
-box values 23400 6194 23400 6194
+box values 19800 5954 19800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_high_nandp2
-box values 23800 1017 23800 1017
+box values 20200 1017 20200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_high_invn
-box values 24200 6194 24200 6194
+box values 20600 5954 20600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_high_invp
-box values 24600 1017 24600 1017
+box values 21000 1017 21000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_low_nandn0
-box values 25000 1017 25000 1017
+box values 21400 1017 21400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_low_nandn1
-box values 25400 1017 25400 1017
+box values 21800 1017 21800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_low_nandn2
-box values 25800 6194 25800 6194
+box values 22200 5954 22200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_low_nandp0
-box values 26200 6194 26200 6194
+box values 22600 5954 22600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_low_nandp1
-box values 26600 6194 26600 6194
+box values 23000 5954 23000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_low_nandp2
-box values 27000 1017 27000 1017
+box values 23400 1017 23400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb1_low_invn
-box values 27400 6194 27400 6194
+box values 23800 5954 23800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb1_low_invp
-box values 27800 815 27800 815
+box values 24200 815 24200 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb1_vinn
-box values 28200 6408 28200 6408
+box values 24600 6168 24600 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb1_vinp
-box values 28600 815 28600 815
+box values 25000 815 25000 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb1_vrefpn
-box values 29000 6408 29000 6408
+box values 25400 6168 25400 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb1_vrefpp
-box values 29400 815 29400 815
+box values 25800 815 25800 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb1_vrefnn
-box values 29800 6408 29800 6408
+box values 26200 6168 26200 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb1_vrefnp
-box values 30200 1017 30200 1017
+box values 26600 1017 26600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_invn
-box values 30600 6194 30600 6194
+box values 27000 5954 27000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_invp
-box values 31000 1017 31000 1017
+box values 27400 1017 27400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_high_nandn0
-box values 31400 1017 31400 1017
+box values 27800 1017 27800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_high_nandn1
-box values 31800 1017 31800 1017
+box values 28200 1017 28200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_high_nandn2
-box values 32200 6194 32200 6194
+box values 28600 5954 28600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_high_nandp0
-box values 32600 6194 32600 6194
+box values 29000 5954 29000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_high_nandp1
-box values 33000 6194 33000 6194
+box values 29400 5954 29400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_high_nandp2
-box values 33400 1017 33400 1017
+box values 29800 1017 29800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_high_invn
-box values 33800 6194 33800 6194
+box values 30200 5954 30200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_high_invp
-box values 34200 1017 34200 1017
+box values 30600 1017 30600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_low_nandn0
-box values 34600 1017 34600 1017
+box values 31000 1017 31000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_low_nandn1
-box values 35000 1017 35000 1017
+box values 31400 1017 31400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_low_nandn2
-box values 35400 6194 35400 6194
+box values 31800 5954 31800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_low_nandp0
-box values 35800 6194 35800 6194
+box values 32200 5954 32200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_low_nandp1
-box values 36200 6194 36200 6194
+box values 32600 5954 32600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_low_nandp2
-box values 36600 1017 36600 1017
+box values 33000 1017 33000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb2_low_invn
-box values 37000 6194 37000 6194
+box values 33400 5954 33400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb2_low_invp
-box values 37400 815 37400 815
+box values 33800 815 33800 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vinn_f0
-box values 37800 815 37800 815
+box values 34200 815 34200 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vinn_f1
-box values 38200 6408 38200 6408
+box values 34600 6168 34600 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vinp_f0
-box values 38600 6408 38600 6408
+box values 35000 6168 35000 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vinp_f1
-box values 39000 815 39000 815
+box values 35400 815 35400 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vrefpn_f0
-box values 39400 815 39400 815
+box values 35800 815 35800 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vrefpn_f1
-box values 39800 6408 39800 6408
+box values 36200 6168 36200 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vrefpp_f0
-box values 40200 6408 40200 6408
+box values 36600 6168 36600 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vrefpp_f1
-box values 40600 815 40600 815
+box values 37000 815 37000 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vrefnn_f0
-box values 41000 815 41000 815
+box values 37400 815 37400 815
 getcell $nfet_01v8_2440_150  child 0 0
 identify xb2_vrefnn_f1
-box values 41400 6408 41400 6408
+box values 37800 6168 37800 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vrefnp_f0
-box values 41800 6408 41800 6408
+box values 38200 6168 38200 6168
 getcell $pfet_01v8_2980_150  child 0 0
 identify xb2_vrefnp_f1
-box values 42200 1017 42200 1017
+box values 38600 1017 38600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_invn
-box values 42600 6194 42600 6194
+box values 39000 5954 39000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_invp
-box values 43000 1017 43000 1017
+box values 39400 1017 39400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_high_nandn0
-box values 43400 1017 43400 1017
+box values 39800 1017 39800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_high_nandn1
-box values 43800 1017 43800 1017
+box values 40200 1017 40200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_high_nandn2
-box values 44200 6194 44200 6194
+box values 40600 5954 40600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_high_nandp0
-box values 44600 6194 44600 6194
+box values 41000 5954 41000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_high_nandp1
-box values 45000 6194 45000 6194
+box values 41400 5954 41400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_high_nandp2
-box values 45400 1017 45400 1017
+box values 41800 1017 41800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_high_invn
-box values 45800 6194 45800 6194
+box values 42200 5954 42200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_high_invp
-box values 46200 1017 46200 1017
+box values 42600 1017 42600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_low_nandn0
-box values 46600 1017 46600 1017
+box values 43000 1017 43000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_low_nandn1
-box values 47000 1017 47000 1017
+box values 43400 1017 43400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_low_nandn2
-box values 47400 6194 47400 6194
+box values 43800 5954 43800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_low_nandp0
-box values 47800 6194 47800 6194
+box values 44200 5954 44200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_low_nandp1
-box values 48200 6194 48200 6194
+box values 44600 5954 44600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_low_nandp2
-box values 48600 1017 48600 1017
+box values 45000 1017 45000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb3_low_invn
-box values 49000 6194 49000 6194
+box values 45400 5954 45400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb3_low_invp
-box values 49400 733 49400 733
+box values 45800 733 45800 733
 getcell $nfet_01v8_3260_150  child 0 0
 identify xb3_vinn_f0
-box values 49800 734 49800 734
+box values 46200 734 46200 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vinn_f1
-box values 50200 734 50200 734
+box values 46600 734 46600 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vinn_f2
-box values 50600 6508 50600 6508
+box values 47000 6268 47000 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb3_vinp_f0
-box values 51000 6507 51000 6507
+box values 47400 6267 47400 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vinp_f1
-box values 51400 6507 51400 6507
+box values 47800 6267 47800 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vinp_f2
-box values 51800 733 51800 733
+box values 48200 733 48200 733
 getcell $nfet_01v8_3260_150  child 0 0
 identify xb3_vrefpn_f0
-box values 52200 734 52200 734
+box values 48600 734 48600 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vrefpn_f1
-box values 52600 734 52600 734
+box values 49000 734 49000 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vrefpn_f2
-box values 53000 6508 53000 6508
+box values 49400 6268 49400 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb3_vrefpp_f0
-box values 53400 6507 53400 6507
+box values 49800 6267 49800 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vrefpp_f1
-box values 53800 6507 53800 6507
+box values 50200 6267 50200 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vrefpp_f2
-box values 54200 733 54200 733
+box values 50600 733 50600 733
 getcell $nfet_01v8_3260_150  child 0 0
 identify xb3_vrefnn_f0
-box values 54600 734 54600 734
+box values 51000 734 51000 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vrefnn_f1
-box values 55000 734 55000 734
+box values 51400 734 51400 734
 getcell $nfet_01v8_3250_150  child 0 0
 identify xb3_vrefnn_f2
-box values 55400 6508 55400 6508
+box values 51800 6268 51800 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb3_vrefnp_f0
-box values 55800 6507 55800 6507
+box values 52200 6267 52200 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vrefnp_f1
-box values 56200 6507 56200 6507
+box values 52600 6267 52600 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb3_vrefnp_f2
-box values 56600 1017 56600 1017
+box values 53000 1017 53000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_invn
-box values 57000 6194 57000 6194
+box values 53400 5954 53400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_invp
-box values 57400 1017 57400 1017
+box values 53800 1017 53800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_high_nandn0
-box values 57800 1017 57800 1017
+box values 54200 1017 54200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_high_nandn1
-box values 58200 1017 58200 1017
+box values 54600 1017 54600 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_high_nandn2
-box values 58600 6194 58600 6194
+box values 55000 5954 55000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_high_nandp0
-box values 59000 6194 59000 6194
+box values 55400 5954 55400 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_high_nandp1
-box values 59400 6194 59400 6194
+box values 55800 5954 55800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_high_nandp2
-box values 59800 1017 59800 1017
+box values 56200 1017 56200 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_high_invn
-box values 60200 6194 60200 6194
+box values 56600 5954 56600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_high_invp
-box values 60600 1017 60600 1017
+box values 57000 1017 57000 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_low_nandn0
-box values 61000 1017 61000 1017
+box values 57400 1017 57400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_low_nandn1
-box values 61400 1017 61400 1017
+box values 57800 1017 57800 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_low_nandn2
-box values 61800 6194 61800 6194
+box values 58200 5954 58200 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_low_nandp0
-box values 62200 6194 62200 6194
+box values 58600 5954 58600 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_low_nandp1
-box values 62600 6194 62600 6194
+box values 59000 5954 59000 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_low_nandp2
-box values 63000 1017 63000 1017
+box values 59400 1017 59400 1017
 getcell $nfet_01v8_420_150  child 0 0
 identify xb4_low_invn
-box values 63400 6194 63400 6194
+box values 59800 5954 59800 5954
 getcell $pfet_01v8_hvt_840_150  child 0 0
 identify xb4_low_invp
-box values 63800 668 63800 668
+box values 60200 668 60200 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vinn_f0
-box values 64200 668 64200 668
+box values 60600 668 60600 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vinn_f1
-box values 64600 669 64600 669
+box values 61000 669 61000 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vinn_f2
-box values 65000 669 65000 669
+box values 61400 669 61400 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vinn_f3
-box values 65400 669 65400 669
+box values 61800 669 61800 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vinn_f4
-box values 65800 6508 65800 6508
+box values 62200 6268 62200 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vinp_f0
-box values 66200 6508 66200 6508
+box values 62600 6268 62600 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vinp_f1
-box values 66600 6507 66600 6507
+box values 63000 6267 63000 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vinp_f2
-box values 67000 6507 67000 6507
+box values 63400 6267 63400 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vinp_f3
-box values 67400 6507 67400 6507
+box values 63800 6267 63800 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vinp_f4
-box values 67800 6507 67800 6507
+box values 64200 6267 64200 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vinp_f5
-box values 68200 668 68200 668
+box values 64600 668 64600 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vrefpn_f0
-box values 68600 668 68600 668
+box values 65000 668 65000 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vrefpn_f1
-box values 69000 669 69000 669
+box values 65400 669 65400 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefpn_f2
-box values 69400 669 69400 669
+box values 65800 669 65800 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefpn_f3
-box values 69800 669 69800 669
+box values 66200 669 66200 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefpn_f4
-box values 70200 6508 70200 6508
+box values 66600 6268 66600 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vrefpp_f0
-box values 70600 6508 70600 6508
+box values 67000 6268 67000 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vrefpp_f1
-box values 71000 6507 71000 6507
+box values 67400 6267 67400 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefpp_f2
-box values 71400 6507 71400 6507
+box values 67800 6267 67800 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefpp_f3
-box values 71800 6507 71800 6507
+box values 68200 6267 68200 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefpp_f4
-box values 72200 6507 72200 6507
+box values 68600 6267 68600 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefpp_f5
-box values 72600 668 72600 668
+box values 69000 668 69000 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vrefnn_f0
-box values 73000 668 73000 668
+box values 69400 668 69400 668
 getcell $nfet_01v8_3910_150  child 0 0
 identify xb4_vrefnn_f1
-box values 73400 669 73400 669
+box values 69800 669 69800 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefnn_f2
-box values 73800 669 73800 669
+box values 70200 669 70200 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefnn_f3
-box values 74200 669 74200 669
+box values 70600 669 70600 669
 getcell $nfet_01v8_3900_150  child 0 0
 identify xb4_vrefnn_f4
-box values 74600 6508 74600 6508
+box values 71000 6268 71000 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vrefnp_f0
-box values 75000 6508 75000 6508
+box values 71400 6268 71400 6268
 getcell $pfet_01v8_3980_150  child 0 0
 identify xb4_vrefnp_f1
-box values 75400 6507 75400 6507
+box values 71800 6267 71800 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefnp_f2
-box values 75800 6507 75800 6507
+box values 72200 6267 72200 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefnp_f3
-box values 76200 6507 76200 6507
+box values 72600 6267 72600 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefnp_f4
-box values 76600 6507 76600 6507
+box values 73000 6267 73000 6267
 getcell $pfet_01v8_3970_150  child 0 0
 identify xb4_vrefnp_f5
-box values 77000 937 77000 937
-getcell $nfet_01v8_1220_150  child 0 0
-identify xterm_msb_vrefnn
-box values 77400 6259 77400 6259
-getcell $pfet_01v8_1490_150  child 0 0
-identify xterm_msb_vrefnp
-box values 77800 1017 77800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_invn
-box values 78200 6194 78200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_invp
-box values 78600 1017 78600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_high_nandn0
-box values 79000 1017 79000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_high_nandn1
-box values 79400 1017 79400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_high_nandn2
-box values 79800 6194 79800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_high_nandp0
-box values 80200 6194 80200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_high_nandp1
-box values 80600 6194 80600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_high_nandp2
-box values 81000 1017 81000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_high_invn
-box values 81400 6194 81400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_high_invp
-box values 81800 1017 81800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_low_nandn0
-box values 82200 1017 82200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_low_nandn1
-box values 82600 1017 82600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_low_nandn2
-box values 83000 6194 83000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_low_nandp0
-box values 83400 6194 83400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_low_nandp1
-box values 83800 6194 83800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_low_nandp2
-box values 84200 1017 84200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb5_low_invn
-box values 84600 6194 84600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb5_low_invp
-box values 85000 937 85000 937
-getcell $nfet_01v8_1220_150  child 0 0
-identify xb5_vinn
-box values 85400 6259 85400 6259
-getcell $pfet_01v8_1490_150  child 0 0
-identify xb5_vinp
-box values 85800 937 85800 937
-getcell $nfet_01v8_1220_150  child 0 0
-identify xb5_vrefpn
-box values 86200 6259 86200 6259
-getcell $pfet_01v8_1490_150  child 0 0
-identify xb5_vrefpp
-box values 86600 937 86600 937
-getcell $nfet_01v8_1220_150  child 0 0
-identify xb5_vrefnn
-box values 87000 6259 87000 6259
-getcell $pfet_01v8_1490_150  child 0 0
-identify xb5_vrefnp
-box values 87400 1017 87400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_invn
-box values 87800 6194 87800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_invp
-box values 88200 1017 88200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_high_nandn0
-box values 88600 1017 88600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_high_nandn1
-box values 89000 1017 89000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_high_nandn2
-box values 89400 6194 89400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_high_nandp0
-box values 89800 6194 89800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_high_nandp1
-box values 90200 6194 90200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_high_nandp2
-box values 90600 1017 90600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_high_invn
-box values 91000 6194 91000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_high_invp
-box values 91400 1017 91400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_low_nandn0
-box values 91800 1017 91800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_low_nandn1
-box values 92200 1017 92200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_low_nandn2
-box values 92600 6194 92600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_low_nandp0
-box values 93000 6194 93000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_low_nandp1
-box values 93400 6194 93400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_low_nandp2
-box values 93800 1017 93800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb6_low_invn
-box values 94200 6194 94200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb6_low_invp
-box values 94600 815 94600 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb6_vinn
-box values 95000 6408 95000 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb6_vinp
-box values 95400 815 95400 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb6_vrefpn
-box values 95800 6408 95800 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb6_vrefpp
-box values 96200 815 96200 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb6_vrefnn
-box values 96600 6408 96600 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb6_vrefnp
-box values 97000 1017 97000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_invn
-box values 97400 6194 97400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_invp
-box values 97800 1017 97800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_high_nandn0
-box values 98200 1017 98200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_high_nandn1
-box values 98600 1017 98600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_high_nandn2
-box values 99000 6194 99000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_high_nandp0
-box values 99400 6194 99400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_high_nandp1
-box values 99800 6194 99800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_high_nandp2
-box values 100200 1017 100200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_high_invn
-box values 100600 6194 100600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_high_invp
-box values 101000 1017 101000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_low_nandn0
-box values 101400 1017 101400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_low_nandn1
-box values 101800 1017 101800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_low_nandn2
-box values 102200 6194 102200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_low_nandp0
-box values 102600 6194 102600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_low_nandp1
-box values 103000 6194 103000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_low_nandp2
-box values 103400 1017 103400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb7_low_invn
-box values 103800 6194 103800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb7_low_invp
-box values 104200 815 104200 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vinn_f0
-box values 104600 815 104600 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vinn_f1
-box values 105000 6408 105000 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vinp_f0
-box values 105400 6408 105400 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vinp_f1
-box values 105800 815 105800 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vrefpn_f0
-box values 106200 815 106200 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vrefpn_f1
-box values 106600 6408 106600 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vrefpp_f0
-box values 107000 6408 107000 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vrefpp_f1
-box values 107400 815 107400 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vrefnn_f0
-box values 107800 815 107800 815
-getcell $nfet_01v8_2440_150  child 0 0
-identify xb7_vrefnn_f1
-box values 108200 6408 108200 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vrefnp_f0
-box values 108600 6408 108600 6408
-getcell $pfet_01v8_2980_150  child 0 0
-identify xb7_vrefnp_f1
-box values 109000 1017 109000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_invn
-box values 109400 6194 109400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_invp
-box values 109800 1017 109800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_high_nandn0
-box values 110200 1017 110200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_high_nandn1
-box values 110600 1017 110600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_high_nandn2
-box values 111000 6194 111000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_high_nandp0
-box values 111400 6194 111400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_high_nandp1
-box values 111800 6194 111800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_high_nandp2
-box values 112200 1017 112200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_high_invn
-box values 112600 6194 112600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_high_invp
-box values 113000 1017 113000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_low_nandn0
-box values 113400 1017 113400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_low_nandn1
-box values 113800 1017 113800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_low_nandn2
-box values 114200 6194 114200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_low_nandp0
-box values 114600 6194 114600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_low_nandp1
-box values 115000 6194 115000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_low_nandp2
-box values 115400 1017 115400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb8_low_invn
-box values 115800 6194 115800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb8_low_invp
-box values 116200 733 116200 733
-getcell $nfet_01v8_3260_150  child 0 0
-identify xb8_vinn_f0
-box values 116600 734 116600 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vinn_f1
-box values 117000 734 117000 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vinn_f2
-box values 117400 6508 117400 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb8_vinp_f0
-box values 117800 6507 117800 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vinp_f1
-box values 118200 6507 118200 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vinp_f2
-box values 118600 733 118600 733
-getcell $nfet_01v8_3260_150  child 0 0
-identify xb8_vrefpn_f0
-box values 119000 734 119000 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vrefpn_f1
-box values 119400 734 119400 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vrefpn_f2
-box values 119800 6508 119800 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb8_vrefpp_f0
-box values 120200 6507 120200 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vrefpp_f1
-box values 120600 6507 120600 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vrefpp_f2
-box values 121000 733 121000 733
-getcell $nfet_01v8_3260_150  child 0 0
-identify xb8_vrefnn_f0
-box values 121400 734 121400 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vrefnn_f1
-box values 121800 734 121800 734
-getcell $nfet_01v8_3250_150  child 0 0
-identify xb8_vrefnn_f2
-box values 122200 6508 122200 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb8_vrefnp_f0
-box values 122600 6507 122600 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vrefnp_f1
-box values 123000 6507 123000 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb8_vrefnp_f2
-box values 123400 1017 123400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_invn
-box values 123800 6194 123800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_invp
-box values 124200 1017 124200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_high_nandn0
-box values 124600 1017 124600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_high_nandn1
-box values 125000 1017 125000 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_high_nandn2
-box values 125400 6194 125400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_high_nandp0
-box values 125800 6194 125800 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_high_nandp1
-box values 126200 6194 126200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_high_nandp2
-box values 126600 1017 126600 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_high_invn
-box values 127000 6194 127000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_high_invp
-box values 127400 1017 127400 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_low_nandn0
-box values 127800 1017 127800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_low_nandn1
-box values 128200 1017 128200 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_low_nandn2
-box values 128600 6194 128600 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_low_nandp0
-box values 129000 6194 129000 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_low_nandp1
-box values 129400 6194 129400 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_low_nandp2
-box values 129800 1017 129800 1017
-getcell $nfet_01v8_420_150  child 0 0
-identify xb9_low_invn
-box values 130200 6194 130200 6194
-getcell $pfet_01v8_hvt_840_150  child 0 0
-identify xb9_low_invp
-box values 130600 668 130600 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vinn_f0
-box values 131000 668 131000 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vinn_f1
-box values 131400 669 131400 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vinn_f2
-box values 131800 669 131800 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vinn_f3
-box values 132200 669 132200 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vinn_f4
-box values 132600 6508 132600 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vinp_f0
-box values 133000 6508 133000 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vinp_f1
-box values 133400 6507 133400 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vinp_f2
-box values 133800 6507 133800 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vinp_f3
-box values 134200 6507 134200 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vinp_f4
-box values 134600 6507 134600 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vinp_f5
-box values 135000 668 135000 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vrefpn_f0
-box values 135400 668 135400 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vrefpn_f1
-box values 135800 669 135800 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefpn_f2
-box values 136200 669 136200 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefpn_f3
-box values 136600 669 136600 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefpn_f4
-box values 137000 6508 137000 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vrefpp_f0
-box values 137400 6508 137400 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vrefpp_f1
-box values 137800 6507 137800 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefpp_f2
-box values 138200 6507 138200 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefpp_f3
-box values 138600 6507 138600 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefpp_f4
-box values 139000 6507 139000 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefpp_f5
-box values 139400 668 139400 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vrefnn_f0
-box values 139800 668 139800 668
-getcell $nfet_01v8_3910_150  child 0 0
-identify xb9_vrefnn_f1
-box values 140200 669 140200 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefnn_f2
-box values 140600 669 140600 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefnn_f3
-box values 141000 669 141000 669
-getcell $nfet_01v8_3900_150  child 0 0
-identify xb9_vrefnn_f4
-box values 141400 6508 141400 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vrefnp_f0
-box values 141800 6508 141800 6508
-getcell $pfet_01v8_3980_150  child 0 0
-identify xb9_vrefnp_f1
-box values 142200 6507 142200 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefnp_f2
-box values 142600 6507 142600 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefnp_f3
-box values 143000 6507 143000 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefnp_f4
-box values 143400 6507 143400 6507
-getcell $pfet_01v8_3970_150  child 0 0
-identify xb9_vrefnp_f5
-box values 143800 900 143800 900
+box values 73400 900 73400 900
+getcell $nfet_01v8_1590_150  child 0 0
+identify xtop_vxn
+box values 73800 6246 73800 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f0
+box values 74200 6246 74200 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f1
+box values 74600 6246 74600 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f2
+box values 75000 6246 75000 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f3
+box values 75400 6246 75400 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f4
+box values 75800 6246 75800 6246
+getcell $pfet_01v8_3760_150  child 0 0
+identify xtop_vxp_f5
+box values 76200 6245 76200 6245
+getcell $pfet_01v8_3750_150  child 0 0
+identify xtop_vxp_f6
+box values 76600 6245 76600 6245
+getcell $pfet_01v8_3750_150  child 0 0
+identify xtop_vxp_f7
+box values 77000 900 77000 900
 getcell $nfet_01v8_1590_150  child 0 0
 identify xtop_voutn
-box values 144200 6486 144200 6486
+box values 77400 6246 77400 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f0
-box values 144600 6486 144600 6486
+box values 77800 6246 77800 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f1
-box values 145000 6486 145000 6486
+box values 78200 6246 78200 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f2
-box values 145400 6486 145400 6486
+box values 78600 6246 78600 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f3
-box values 145800 6486 145800 6486
+box values 79000 6246 79000 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f4
-box values 146200 6486 146200 6486
+box values 79400 6246 79400 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_voutp_f5
-box values 146600 6485 146600 6485
+box values 79800 6245 79800 6245
 getcell $pfet_01v8_3750_150  child 0 0
 identify xtop_voutp_f6
-box values 147000 6485 147000 6485
+box values 80200 6245 80200 6245
 getcell $pfet_01v8_3750_150  child 0 0
 identify xtop_voutp_f7
-box values 147400 900 147400 900
+box values 80600 900 80600 900
 getcell $nfet_01v8_1590_150  child 0 0
 identify xtop_holdn
-box values 147800 6486 147800 6486
+box values 81000 6246 81000 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f0
-box values 148200 6486 148200 6486
+box values 81400 6246 81400 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f1
-box values 148600 6486 148600 6486
+box values 81800 6246 81800 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f2
-box values 149000 6486 149000 6486
+box values 82200 6246 82200 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f3
-box values 149400 6486 149400 6486
+box values 82600 6246 82600 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f4
-box values 149800 6486 149800 6486
+box values 83000 6246 83000 6246
 getcell $pfet_01v8_3760_150  child 0 0
 identify xtop_holdp_f5
-box values 150200 6485 150200 6485
+box values 83400 6245 83400 6245
 getcell $pfet_01v8_3750_150  child 0 0
 identify xtop_holdp_f6
-box values 150600 6485 150600 6485
+box values 83800 6245 83800 6245
 getcell $pfet_01v8_3750_150  child 0 0
 identify xtop_holdp_f7
+box values 84200 937 84200 937
+getcell $nfet_01v8_1220_150  child 0 0
+identify xterm_msb_vrefnn
+box values 84600 6019 84600 6019
+getcell $pfet_01v8_1490_150  child 0 0
+identify xterm_msb_vrefnp
+box values 85000 1017 85000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_invn
+box values 85400 5954 85400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_invp
+box values 85800 1017 85800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_high_nandn0
+box values 86200 1017 86200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_high_nandn1
+box values 86600 1017 86600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_high_nandn2
+box values 87000 5954 87000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_high_nandp0
+box values 87400 5954 87400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_high_nandp1
+box values 87800 5954 87800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_high_nandp2
+box values 88200 1017 88200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_high_invn
+box values 88600 5954 88600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_high_invp
+box values 89000 1017 89000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_low_nandn0
+box values 89400 1017 89400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_low_nandn1
+box values 89800 1017 89800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_low_nandn2
+box values 90200 5954 90200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_low_nandp0
+box values 90600 5954 90600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_low_nandp1
+box values 91000 5954 91000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_low_nandp2
+box values 91400 1017 91400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb5_low_invn
+box values 91800 5954 91800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb5_low_invp
+box values 92200 937 92200 937
+getcell $nfet_01v8_1220_150  child 0 0
+identify xb5_vinn
+box values 92600 6019 92600 6019
+getcell $pfet_01v8_1490_150  child 0 0
+identify xb5_vinp
+box values 93000 937 93000 937
+getcell $nfet_01v8_1220_150  child 0 0
+identify xb5_vrefpn
+box values 93400 6019 93400 6019
+getcell $pfet_01v8_1490_150  child 0 0
+identify xb5_vrefpp
+box values 93800 937 93800 937
+getcell $nfet_01v8_1220_150  child 0 0
+identify xb5_vrefnn
+box values 94200 6019 94200 6019
+getcell $pfet_01v8_1490_150  child 0 0
+identify xb5_vrefnp
+box values 94600 1017 94600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_invn
+box values 95000 5954 95000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_invp
+box values 95400 1017 95400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_high_nandn0
+box values 95800 1017 95800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_high_nandn1
+box values 96200 1017 96200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_high_nandn2
+box values 96600 5954 96600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_high_nandp0
+box values 97000 5954 97000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_high_nandp1
+box values 97400 5954 97400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_high_nandp2
+box values 97800 1017 97800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_high_invn
+box values 98200 5954 98200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_high_invp
+box values 98600 1017 98600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_low_nandn0
+box values 99000 1017 99000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_low_nandn1
+box values 99400 1017 99400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_low_nandn2
+box values 99800 5954 99800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_low_nandp0
+box values 100200 5954 100200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_low_nandp1
+box values 100600 5954 100600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_low_nandp2
+box values 101000 1017 101000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb6_low_invn
+box values 101400 5954 101400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb6_low_invp
+box values 101800 815 101800 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb6_vinn
+box values 102200 6168 102200 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb6_vinp
+box values 102600 815 102600 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb6_vrefpn
+box values 103000 6168 103000 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb6_vrefpp
+box values 103400 815 103400 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb6_vrefnn
+box values 103800 6168 103800 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb6_vrefnp
+box values 104200 1017 104200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_invn
+box values 104600 5954 104600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_invp
+box values 105000 1017 105000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_high_nandn0
+box values 105400 1017 105400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_high_nandn1
+box values 105800 1017 105800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_high_nandn2
+box values 106200 5954 106200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_high_nandp0
+box values 106600 5954 106600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_high_nandp1
+box values 107000 5954 107000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_high_nandp2
+box values 107400 1017 107400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_high_invn
+box values 107800 5954 107800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_high_invp
+box values 108200 1017 108200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_low_nandn0
+box values 108600 1017 108600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_low_nandn1
+box values 109000 1017 109000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_low_nandn2
+box values 109400 5954 109400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_low_nandp0
+box values 109800 5954 109800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_low_nandp1
+box values 110200 5954 110200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_low_nandp2
+box values 110600 1017 110600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb7_low_invn
+box values 111000 5954 111000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb7_low_invp
+box values 111400 815 111400 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vinn_f0
+box values 111800 815 111800 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vinn_f1
+box values 112200 6168 112200 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vinp_f0
+box values 112600 6168 112600 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vinp_f1
+box values 113000 815 113000 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vrefpn_f0
+box values 113400 815 113400 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vrefpn_f1
+box values 113800 6168 113800 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vrefpp_f0
+box values 114200 6168 114200 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vrefpp_f1
+box values 114600 815 114600 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vrefnn_f0
+box values 115000 815 115000 815
+getcell $nfet_01v8_2440_150  child 0 0
+identify xb7_vrefnn_f1
+box values 115400 6168 115400 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vrefnp_f0
+box values 115800 6168 115800 6168
+getcell $pfet_01v8_2980_150  child 0 0
+identify xb7_vrefnp_f1
+box values 116200 1017 116200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_invn
+box values 116600 5954 116600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_invp
+box values 117000 1017 117000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_high_nandn0
+box values 117400 1017 117400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_high_nandn1
+box values 117800 1017 117800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_high_nandn2
+box values 118200 5954 118200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_high_nandp0
+box values 118600 5954 118600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_high_nandp1
+box values 119000 5954 119000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_high_nandp2
+box values 119400 1017 119400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_high_invn
+box values 119800 5954 119800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_high_invp
+box values 120200 1017 120200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_low_nandn0
+box values 120600 1017 120600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_low_nandn1
+box values 121000 1017 121000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_low_nandn2
+box values 121400 5954 121400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_low_nandp0
+box values 121800 5954 121800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_low_nandp1
+box values 122200 5954 122200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_low_nandp2
+box values 122600 1017 122600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb8_low_invn
+box values 123000 5954 123000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb8_low_invp
+box values 123400 733 123400 733
+getcell $nfet_01v8_3260_150  child 0 0
+identify xb8_vinn_f0
+box values 123800 734 123800 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vinn_f1
+box values 124200 734 124200 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vinn_f2
+box values 124600 6268 124600 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb8_vinp_f0
+box values 125000 6267 125000 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vinp_f1
+box values 125400 6267 125400 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vinp_f2
+box values 125800 733 125800 733
+getcell $nfet_01v8_3260_150  child 0 0
+identify xb8_vrefpn_f0
+box values 126200 734 126200 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vrefpn_f1
+box values 126600 734 126600 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vrefpn_f2
+box values 127000 6268 127000 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb8_vrefpp_f0
+box values 127400 6267 127400 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vrefpp_f1
+box values 127800 6267 127800 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vrefpp_f2
+box values 128200 733 128200 733
+getcell $nfet_01v8_3260_150  child 0 0
+identify xb8_vrefnn_f0
+box values 128600 734 128600 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vrefnn_f1
+box values 129000 734 129000 734
+getcell $nfet_01v8_3250_150  child 0 0
+identify xb8_vrefnn_f2
+box values 129400 6268 129400 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb8_vrefnp_f0
+box values 129800 6267 129800 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vrefnp_f1
+box values 130200 6267 130200 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb8_vrefnp_f2
+box values 130600 1017 130600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_invn
+box values 131000 5954 131000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_invp
+box values 131400 1017 131400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_high_nandn0
+box values 131800 1017 131800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_high_nandn1
+box values 132200 1017 132200 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_high_nandn2
+box values 132600 5954 132600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_high_nandp0
+box values 133000 5954 133000 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_high_nandp1
+box values 133400 5954 133400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_high_nandp2
+box values 133800 1017 133800 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_high_invn
+box values 134200 5954 134200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_high_invp
+box values 134600 1017 134600 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_low_nandn0
+box values 135000 1017 135000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_low_nandn1
+box values 135400 1017 135400 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_low_nandn2
+box values 135800 5954 135800 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_low_nandp0
+box values 136200 5954 136200 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_low_nandp1
+box values 136600 5954 136600 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_low_nandp2
+box values 137000 1017 137000 1017
+getcell $nfet_01v8_420_150  child 0 0
+identify xb9_low_invn
+box values 137400 5954 137400 5954
+getcell $pfet_01v8_hvt_840_150  child 0 0
+identify xb9_low_invp
+box values 137800 668 137800 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vinn_f0
+box values 138200 668 138200 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vinn_f1
+box values 138600 669 138600 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vinn_f2
+box values 139000 669 139000 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vinn_f3
+box values 139400 669 139400 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vinn_f4
+box values 139800 6268 139800 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vinp_f0
+box values 140200 6268 140200 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vinp_f1
+box values 140600 6267 140600 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vinp_f2
+box values 141000 6267 141000 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vinp_f3
+box values 141400 6267 141400 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vinp_f4
+box values 141800 6267 141800 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vinp_f5
+box values 142200 668 142200 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vrefpn_f0
+box values 142600 668 142600 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vrefpn_f1
+box values 143000 669 143000 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefpn_f2
+box values 143400 669 143400 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefpn_f3
+box values 143800 669 143800 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefpn_f4
+box values 144200 6268 144200 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vrefpp_f0
+box values 144600 6268 144600 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vrefpp_f1
+box values 145000 6267 145000 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefpp_f2
+box values 145400 6267 145400 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefpp_f3
+box values 145800 6267 145800 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefpp_f4
+box values 146200 6267 146200 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefpp_f5
+box values 146600 668 146600 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vrefnn_f0
+box values 147000 668 147000 668
+getcell $nfet_01v8_3910_150  child 0 0
+identify xb9_vrefnn_f1
+box values 147400 669 147400 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefnn_f2
+box values 147800 669 147800 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefnn_f3
+box values 148200 669 148200 669
+getcell $nfet_01v8_3900_150  child 0 0
+identify xb9_vrefnn_f4
+box values 148600 6268 148600 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vrefnp_f0
+box values 149000 6268 149000 6268
+getcell $pfet_01v8_3980_150  child 0 0
+identify xb9_vrefnp_f1
+box values 149400 6267 149400 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefnp_f2
+box values 149800 6267 149800 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefnp_f3
+box values 150200 6267 150200 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefnp_f4
+box values 150600 6267 150600 6267
+getcell $pfet_01v8_3970_150  child 0 0
+identify xb9_vrefnp_f5
 
 # WIRING
-box values 260 5829 150940 5949
+box values 260 5589 150940 5709
 paint nsubdiff
-box values 260 5829 150940 5949
+box values 260 5589 150940 5709
 paint locali
-box values 260 5829 150940 5949
+box values 260 5589 150940 5709
 paint metal1
-box values 260 7068 150940 7188
+box values 260 6828 150940 6948
 paint nsubdiff
-box values 260 7068 150940 7188
+box values 260 6828 150940 6948
 paint locali
-box values 260 7068 150940 7188
+box values 260 6828 150940 6948
 paint metal1
-box values 260 5829 380 7188
+box values 260 5589 380 6948
 paint nsubdiff
-box values 260 5829 380 7188
+box values 260 5589 380 6948
 paint locali
-box values 260 5829 380 7188
+box values 260 5589 380 6948
 paint metal1
-box values 150820 5829 150940 7188
+box values 150820 5589 150940 6948
 paint nsubdiff
-box values 150820 5829 150940 7188
+box values 150820 5589 150940 6948
 paint locali
-box values 150820 5829 150940 7188
+box values 150820 5589 150940 6948
 paint metal1
-box values 307 5879 150893 5913
+box values 307 5639 150893 5673
 paint nsubdiffcont
-box values 307 7103 150893 7137
+box values 307 6863 150893 6897
 paint nsubdiffcont
-box values 307 5913 341 7103
+box values 307 5673 341 6863
 paint nsubdiffcont
-box values 150859 5913 150893 7103
+box values 150859 5673 150893 6863
 paint nsubdiffcont
-box values 307 5879 150893 5913
+box values 307 5639 150893 5673
 paint viali
-box values 307 7103 150893 7137
+box values 307 6863 150893 6897
 paint viali
-box values 307 5913 341 7103
+box values 307 5673 341 6863
 paint viali
-box values 150859 5913 150893 7103
+box values 150859 5673 150893 6863
 paint viali
-box values 180 5749 151020 7268
+box values 180 5509 151020 7028
 paint nwell
-box values 260 5539 380 5949
+box values 260 5299 380 5709
 paint metal1
-box values 240 5539 400 5639
+box values 240 5299 400 5399
 paint metal2
-box values 264 5563 316 5615
+box values 264 5323 316 5375
 paint via1
-box values 254 5563 326 5615
+box values 254 5323 326 5375
 paint metal1
-box values 254 5563 326 5615
+box values 254 5323 326 5375
 paint metal2
-box values 320 5559 380 5619
+box values 320 5319 380 5379
 paint via2
-box values 310 5559 390 5619
+box values 310 5319 390 5379
 paint metal2
-box values 310 5559 390 5619
+box values 310 5319 390 5379
 paint metal3
 box values -120 0 151180 120
 paint psubdiff
@@ -1233,30 +1233,16 @@ box values 158 1057 242 1109
 paint metal1
 box values 158 1057 242 1109
 paint metal2
-box values 180 1083 220 1749
+box values 180 1083 220 1509
 paint metal2
-box values 170 1719 230 1779
+box values 170 1479 230 1539
 paint via2
-box values 160 1719 240 1779
+box values 160 1479 240 1539
 paint metal2
-box values 160 1719 240 1779
+box values 160 1479 240 1539
 paint metal3
-box values 40 964 179 1028
+box values 133 60 179 828
 paint metal1
-box values 40 964 92 1028
-paint via1
-box values 30 964 102 1028
-paint metal1
-box values 30 964 102 1028
-paint metal2
-box values 46 996 86 1509
-paint metal2
-box values 36 1479 96 1539
-paint via2
-box values 26 1479 106 1539
-paint metal2
-box values 26 1479 106 1539
-paint metal3
 box values 221 964 360 1028
 paint metal1
 box values 308 964 360 1028
@@ -1265,99 +1251,71 @@ box values 298 964 370 1028
 paint metal1
 box values 298 964 370 1028
 paint metal2
-box values 314 996 354 1989
+box values 314 996 354 1749
 paint metal2
-box values 304 1959 364 2019
+box values 304 1719 364 1779
 paint via2
-box values 294 1959 374 2019
+box values 294 1719 374 1779
 paint metal2
-box values 294 1959 374 2019
+box values 294 1719 374 1779
 paint metal3
-box values 568 6056 632 6108
+box values 568 5816 632 5868
 paint via1
-box values 558 6056 642 6108
+box values 558 5816 642 5868
 paint metal1
-box values 558 6056 642 6108
+box values 558 5816 642 5868
 paint metal2
-box values 580 2229 620 6082
+box values 580 1509 620 5842
 paint metal2
-box values 570 2199 630 2259
+box values 570 1479 630 1539
 paint via2
-box values 560 2199 640 2259
+box values 560 1479 640 1539
 paint metal2
-box values 560 2199 640 2259
+box values 560 1479 640 1539
 paint metal3
-box values 440 6146 579 6210
+box values 533 6306 579 6888
 paint metal1
-box values 440 6146 492 6210
+box values 621 5906 760 5970
+paint metal1
+box values 708 5906 760 5970
 paint via1
-box values 430 6146 502 6210
+box values 698 5906 770 5970
 paint metal1
-box values 430 6146 502 6210
+box values 698 5906 770 5970
 paint metal2
-box values 446 1509 486 6178
+box values 714 1749 754 5938
 paint metal2
-box values 436 1479 496 1539
+box values 704 1719 764 1779
 paint via2
-box values 426 1479 506 1539
+box values 694 1719 774 1779
 paint metal2
-box values 426 1479 506 1539
+box values 694 1719 774 1779
 paint metal3
-box values 621 6146 760 6210
-paint metal1
-box values 708 6146 760 6210
+box values 968 1057 1032 1109
 paint via1
-box values 698 6146 770 6210
+box values 958 1057 1042 1109
 paint metal1
-box values 698 6146 770 6210
+box values 958 1057 1042 1109
 paint metal2
-box values 714 1989 754 6178
+box values 980 1083 1020 1749
 paint metal2
-box values 704 1959 764 2019
+box values 970 1719 1030 1779
 paint via2
-box values 694 1959 774 2019
+box values 960 1719 1040 1779
 paint metal2
-box values 694 1959 774 2019
+box values 960 1719 1040 1779
 paint metal3
-box values 968 6056 1032 6108
+box values 933 60 979 828
+paint metal1
+box values 1021 964 1160 1028
+paint metal1
+box values 1108 964 1160 1028
 paint via1
-box values 958 6056 1042 6108
+box values 1098 964 1170 1028
 paint metal1
-box values 958 6056 1042 6108
+box values 1098 964 1170 1028
 paint metal2
-box values 980 2229 1020 6082
-paint metal2
-box values 970 2199 1030 2259
-paint via2
-box values 960 2199 1040 2259
-paint metal2
-box values 960 2199 1040 2259
-paint metal3
-box values 840 6146 979 6210
-paint metal1
-box values 840 6146 892 6210
-paint via1
-box values 830 6146 902 6210
-paint metal1
-box values 830 6146 902 6210
-paint metal2
-box values 846 1509 886 6178
-paint metal2
-box values 836 1479 896 1539
-paint via2
-box values 826 1479 906 1539
-paint metal2
-box values 826 1479 906 1539
-paint metal3
-box values 1021 6146 1160 6210
-paint metal1
-box values 1108 6146 1160 6210
-paint via1
-box values 1098 6146 1170 6210
-paint metal1
-box values 1098 6146 1170 6210
-paint metal2
-box values 1114 1989 1154 6178
+box values 1114 996 1154 1989
 paint metal2
 box values 1104 1959 1164 2019
 paint via2
@@ -1365,45 +1323,31 @@ box values 1094 1959 1174 2019
 paint metal2
 box values 1094 1959 1174 2019
 paint metal3
-box values 1368 6056 1432 6108
+box values 1368 5816 1432 5868
 paint via1
-box values 1358 6056 1442 6108
+box values 1358 5816 1442 5868
 paint metal1
-box values 1358 6056 1442 6108
+box values 1358 5816 1442 5868
 paint metal2
-box values 1380 2229 1420 6082
+box values 1380 1749 1420 5842
 paint metal2
-box values 1370 2199 1430 2259
+box values 1370 1719 1430 1779
 paint via2
-box values 1360 2199 1440 2259
+box values 1360 1719 1440 1779
 paint metal2
-box values 1360 2199 1440 2259
+box values 1360 1719 1440 1779
 paint metal3
-box values 1240 6146 1379 6210
+box values 1333 6306 1379 6888
 paint metal1
-box values 1240 6146 1292 6210
+box values 1421 5906 1560 5970
+paint metal1
+box values 1508 5906 1560 5970
 paint via1
-box values 1230 6146 1302 6210
+box values 1498 5906 1570 5970
 paint metal1
-box values 1230 6146 1302 6210
+box values 1498 5906 1570 5970
 paint metal2
-box values 1246 1509 1286 6178
-paint metal2
-box values 1236 1479 1296 1539
-paint via2
-box values 1226 1479 1306 1539
-paint metal2
-box values 1226 1479 1306 1539
-paint metal3
-box values 1421 6146 1560 6210
-paint metal1
-box values 1508 6146 1560 6210
-paint via1
-box values 1498 6146 1570 6210
-paint metal1
-box values 1498 6146 1570 6210
-paint metal2
-box values 1514 1989 1554 6178
+box values 1514 1989 1554 5938
 paint metal2
 box values 1504 1959 1564 2019
 paint via2
@@ -1411,13 +1355,13 @@ box values 1494 1959 1574 2019
 paint metal2
 box values 1494 1959 1574 2019
 paint metal3
-box values 1768 6056 1832 6108
+box values 1768 1057 1832 1109
 paint via1
-box values 1758 6056 1842 6108
+box values 1758 1057 1842 1109
 paint metal1
-box values 1758 6056 1842 6108
+box values 1758 1057 1842 1109
 paint metal2
-box values 1780 2229 1820 6082
+box values 1780 1083 1820 2229
 paint metal2
 box values 1770 2199 1830 2259
 paint via2
@@ -1425,45 +1369,31 @@ box values 1760 2199 1840 2259
 paint metal2
 box values 1760 2199 1840 2259
 paint metal3
-box values 1640 6146 1779 6210
+box values 1733 60 1779 828
 paint metal1
-box values 1640 6146 1692 6210
+box values 1821 964 1960 1028
+paint metal1
+box values 1908 964 1960 1028
 paint via1
-box values 1630 6146 1702 6210
+box values 1898 964 1970 1028
 paint metal1
-box values 1630 6146 1702 6210
+box values 1898 964 1970 1028
 paint metal2
-box values 1646 1509 1686 6178
+box values 1914 996 1954 2469
 paint metal2
-box values 1636 1479 1696 1539
+box values 1904 2439 1964 2499
 paint via2
-box values 1626 1479 1706 1539
+box values 1894 2439 1974 2499
 paint metal2
-box values 1626 1479 1706 1539
+box values 1894 2439 1974 2499
 paint metal3
-box values 1821 6146 1960 6210
-paint metal1
-box values 1908 6146 1960 6210
+box values 2168 5816 2232 5868
 paint via1
-box values 1898 6146 1970 6210
+box values 2158 5816 2242 5868
 paint metal1
-box values 1898 6146 1970 6210
+box values 2158 5816 2242 5868
 paint metal2
-box values 1914 1989 1954 6178
-paint metal2
-box values 1904 1959 1964 2019
-paint via2
-box values 1894 1959 1974 2019
-paint metal2
-box values 1894 1959 1974 2019
-paint metal3
-box values 2168 6056 2232 6108
-paint via1
-box values 2158 6056 2242 6108
-paint metal1
-box values 2158 6056 2242 6108
-paint metal2
-box values 2180 2229 2220 6082
+box values 2180 2229 2220 5842
 paint metal2
 box values 2170 2199 2230 2259
 paint via2
@@ -1471,137 +1401,95 @@ box values 2160 2199 2240 2259
 paint metal2
 box values 2160 2199 2240 2259
 paint metal3
-box values 2040 6146 2179 6210
+box values 2133 6306 2179 6888
 paint metal1
-box values 2040 6146 2092 6210
+box values 2221 5906 2360 5970
+paint metal1
+box values 2308 5906 2360 5970
 paint via1
-box values 2030 6146 2102 6210
+box values 2298 5906 2370 5970
 paint metal1
-box values 2030 6146 2102 6210
+box values 2298 5906 2370 5970
 paint metal2
-box values 2046 1509 2086 6178
+box values 2314 2469 2354 5938
 paint metal2
-box values 2036 1479 2096 1539
+box values 2304 2439 2364 2499
 paint via2
-box values 2026 1479 2106 1539
+box values 2294 2439 2374 2499
 paint metal2
-box values 2026 1479 2106 1539
+box values 2294 2439 2374 2499
 paint metal3
-box values 2221 6146 2360 6210
-paint metal1
-box values 2308 6146 2360 6210
+box values 2568 1057 2632 1109
 paint via1
-box values 2298 6146 2370 6210
+box values 2558 1057 2642 1109
 paint metal1
-box values 2298 6146 2370 6210
+box values 2558 1057 2642 1109
 paint metal2
-box values 2314 1989 2354 6178
+box values 2580 1083 2620 2469
 paint metal2
-box values 2304 1959 2364 2019
+box values 2570 2439 2630 2499
 paint via2
-box values 2294 1959 2374 2019
+box values 2560 2439 2640 2499
 paint metal2
-box values 2294 1959 2374 2019
+box values 2560 2439 2640 2499
 paint metal3
-box values 2568 6056 2632 6108
-paint via1
-box values 2558 6056 2642 6108
+box values 2533 60 2579 828
 paint metal1
-box values 2558 6056 2642 6108
+box values 2621 964 2760 1028
+paint metal1
+box values 2708 964 2760 1028
+paint via1
+box values 2698 964 2770 1028
+paint metal1
+box values 2698 964 2770 1028
 paint metal2
-box values 2580 2229 2620 6082
+box values 2714 996 2754 2709
 paint metal2
-box values 2570 2199 2630 2259
+box values 2704 2679 2764 2739
 paint via2
-box values 2560 2199 2640 2259
+box values 2694 2679 2774 2739
 paint metal2
-box values 2560 2199 2640 2259
+box values 2694 2679 2774 2739
 paint metal3
-box values 2440 6146 2579 6210
-paint metal1
-box values 2440 6146 2492 6210
+box values 2968 5816 3032 5868
 paint via1
-box values 2430 6146 2502 6210
+box values 2958 5816 3042 5868
 paint metal1
-box values 2430 6146 2502 6210
+box values 2958 5816 3042 5868
 paint metal2
-box values 2446 1509 2486 6178
+box values 2980 2469 3020 5842
 paint metal2
-box values 2436 1479 2496 1539
+box values 2970 2439 3030 2499
 paint via2
-box values 2426 1479 2506 1539
+box values 2960 2439 3040 2499
 paint metal2
-box values 2426 1479 2506 1539
+box values 2960 2439 3040 2499
 paint metal3
-box values 2621 6146 2760 6210
+box values 2933 6306 2979 6888
 paint metal1
-box values 2708 6146 2760 6210
+box values 3021 5906 3160 5970
+paint metal1
+box values 3108 5906 3160 5970
 paint via1
-box values 2698 6146 2770 6210
+box values 3098 5906 3170 5970
 paint metal1
-box values 2698 6146 2770 6210
+box values 3098 5906 3170 5970
 paint metal2
-box values 2714 1989 2754 6178
+box values 3114 2709 3154 5938
 paint metal2
-box values 2704 1959 2764 2019
+box values 3104 2679 3164 2739
 paint via2
-box values 2694 1959 2774 2019
+box values 3094 2679 3174 2739
 paint metal2
-box values 2694 1959 2774 2019
+box values 3094 2679 3174 2739
 paint metal3
-box values 2968 6056 3032 6108
+box values 3368 1057 3432 1109
 paint via1
-box values 2958 6056 3042 6108
+box values 3358 1057 3442 1109
 paint metal1
-box values 2958 6056 3042 6108
+box values 3358 1057 3442 1109
 paint metal2
-box values 2980 2229 3020 6082
-paint metal2
-box values 2970 2199 3030 2259
-paint via2
-box values 2960 2199 3040 2259
-paint metal2
-box values 2960 2199 3040 2259
-paint metal3
-box values 2840 6146 2979 6210
-paint metal1
-box values 2840 6146 2892 6210
-paint via1
-box values 2830 6146 2902 6210
-paint metal1
-box values 2830 6146 2902 6210
-paint metal2
-box values 2846 1509 2886 6178
-paint metal2
-box values 2836 1479 2896 1539
-paint via2
-box values 2826 1479 2906 1539
-paint metal2
-box values 2826 1479 2906 1539
-paint metal3
-box values 3021 6146 3160 6210
-paint metal1
-box values 3108 6146 3160 6210
-paint via1
-box values 3098 6146 3170 6210
-paint metal1
-box values 3098 6146 3170 6210
-paint metal2
-box values 3114 1989 3154 6178
-paint metal2
-box values 3104 1959 3164 2019
-paint via2
-box values 3094 1959 3174 2019
-paint metal2
-box values 3094 1959 3174 2019
-paint metal3
-box values 3368 6056 3432 6108
-paint via1
-box values 3358 6056 3442 6108
-paint metal1
-box values 3358 6056 3442 6108
-paint metal2
-box values 3380 2229 3420 6082
+box values 3380 1083 3420 2229
 paint metal2
 box values 3370 2199 3430 2259
 paint via2
@@ -1609,37 +1497,23 @@ box values 3360 2199 3440 2259
 paint metal2
 box values 3360 2199 3440 2259
 paint metal3
-box values 3240 6146 3379 6210
+box values 3333 60 3379 944
 paint metal1
-box values 3240 6146 3292 6210
+box values 3421 964 3560 1028
+paint metal1
+box values 3508 964 3560 1028
 paint via1
-box values 3230 6146 3302 6210
+box values 3498 964 3570 1028
 paint metal1
-box values 3230 6146 3302 6210
+box values 3498 964 3570 1028
 paint metal2
-box values 3246 1509 3286 6178
+box values 3514 996 3554 2949
 paint metal2
-box values 3236 1479 3296 1539
+box values 3504 2919 3564 2979
 paint via2
-box values 3226 1479 3306 1539
+box values 3494 2919 3574 2979
 paint metal2
-box values 3226 1479 3306 1539
-paint metal3
-box values 3421 6146 3560 6210
-paint metal1
-box values 3508 6146 3560 6210
-paint via1
-box values 3498 6146 3570 6210
-paint metal1
-box values 3498 6146 3570 6210
-paint metal2
-box values 3514 1989 3554 6178
-paint metal2
-box values 3504 1959 3564 2019
-paint via2
-box values 3494 1959 3574 2019
-paint metal2
-box values 3494 1959 3574 2019
+box values 3494 2919 3574 2979
 paint metal3
 box values 3768 1057 3832 1109
 paint via1
@@ -1647,15 +1521,15 @@ box values 3758 1057 3842 1109
 paint metal1
 box values 3758 1057 3842 1109
 paint metal2
-box values 3780 1083 3820 1989
+box values 3780 1083 3820 2709
 paint metal2
-box values 3770 1959 3830 2019
+box values 3770 2679 3830 2739
 paint via2
-box values 3760 1959 3840 2019
+box values 3760 2679 3840 2739
 paint metal2
-box values 3760 1959 3840 2019
+box values 3760 2679 3840 2739
 paint metal3
-box values 3733 60 3779 828
+box values 3733 60 3779 944
 paint metal1
 box values 3821 964 3960 1028
 paint metal1
@@ -1665,269 +1539,339 @@ box values 3898 964 3970 1028
 paint metal1
 box values 3898 964 3970 1028
 paint metal2
-box values 3914 996 3954 2229
+box values 3914 996 3954 2949
 paint metal2
-box values 3904 2199 3964 2259
+box values 3904 2919 3964 2979
 paint via2
-box values 3894 2199 3974 2259
+box values 3894 2919 3974 2979
 paint metal2
-box values 3894 2199 3974 2259
+box values 3894 2919 3974 2979
 paint metal3
-box values 4168 6056 4232 6108
+box values 4168 5816 4232 5868
 paint via1
-box values 4158 6056 4242 6108
+box values 4158 5816 4242 5868
 paint metal1
-box values 4158 6056 4242 6108
+box values 4158 5816 4242 5868
 paint metal2
-box values 4180 1989 4220 6082
+box values 4180 2229 4220 5842
 paint metal2
-box values 4170 1959 4230 2019
+box values 4170 2199 4230 2259
 paint via2
-box values 4160 1959 4240 2019
+box values 4160 2199 4240 2259
 paint metal2
-box values 4160 1959 4240 2019
+box values 4160 2199 4240 2259
 paint metal3
-box values 4133 6546 4179 7128
+box values 4040 5906 4179 5970
 paint metal1
-box values 4221 6146 4360 6210
-paint metal1
-box values 4308 6146 4360 6210
+box values 4040 5906 4092 5970
 paint via1
-box values 4298 6146 4370 6210
+box values 4030 5906 4102 5970
 paint metal1
-box values 4298 6146 4370 6210
+box values 4030 5906 4102 5970
 paint metal2
-box values 4314 2229 4354 6178
+box values 4046 3189 4086 5938
 paint metal2
-box values 4304 2199 4364 2259
+box values 4036 3159 4096 3219
 paint via2
-box values 4294 2199 4374 2259
+box values 4026 3159 4106 3219
 paint metal2
-box values 4294 2199 4374 2259
+box values 4026 3159 4106 3219
 paint metal3
-box values 4568 1057 4632 1109
-paint via1
-box values 4558 1057 4642 1109
+box values 4221 5906 4360 5970
 paint metal1
-box values 4558 1057 4642 1109
+box values 4308 5906 4360 5970
+paint via1
+box values 4298 5906 4370 5970
+paint metal1
+box values 4298 5906 4370 5970
 paint metal2
-box values 4580 1083 4620 2229
+box values 4314 2949 4354 5938
 paint metal2
-box values 4570 2199 4630 2259
+box values 4304 2919 4364 2979
 paint via2
-box values 4560 2199 4640 2259
+box values 4294 2919 4374 2979
 paint metal2
-box values 4560 2199 4640 2259
+box values 4294 2919 4374 2979
 paint metal3
-box values 4533 60 4579 828
-paint metal1
-box values 4621 964 4760 1028
-paint metal1
-box values 4708 964 4760 1028
+box values 4568 5816 4632 5868
 paint via1
-box values 4698 964 4770 1028
+box values 4558 5816 4642 5868
 paint metal1
-box values 4698 964 4770 1028
+box values 4558 5816 4642 5868
 paint metal2
-box values 4714 996 4754 1749
+box values 4580 2709 4620 5842
 paint metal2
-box values 4704 1719 4764 1779
+box values 4570 2679 4630 2739
 paint via2
-box values 4694 1719 4774 1779
+box values 4560 2679 4640 2739
 paint metal2
-box values 4694 1719 4774 1779
+box values 4560 2679 4640 2739
 paint metal3
-box values 4968 6056 5032 6108
-paint via1
-box values 4958 6056 5042 6108
+box values 4533 6074 4579 6888
 paint metal1
-box values 4958 6056 5042 6108
+box values 4621 5906 4760 5970
+paint metal1
+box values 4708 5906 4760 5970
+paint via1
+box values 4698 5906 4770 5970
+paint metal1
+box values 4698 5906 4770 5970
 paint metal2
-box values 4980 2229 5020 6082
+box values 4714 3189 4754 5938
 paint metal2
-box values 4970 2199 5030 2259
+box values 4704 3159 4764 3219
 paint via2
-box values 4960 2199 5040 2259
+box values 4694 3159 4774 3219
 paint metal2
-box values 4960 2199 5040 2259
+box values 4694 3159 4774 3219
 paint metal3
-box values 4933 6546 4979 7128
-paint metal1
-box values 5021 6146 5160 6210
-paint metal1
-box values 5108 6146 5160 6210
+box values 4968 1057 5032 1109
 paint via1
-box values 5098 6146 5170 6210
+box values 4958 1057 5042 1109
 paint metal1
-box values 5098 6146 5170 6210
+box values 4958 1057 5042 1109
 paint metal2
-box values 5114 1749 5154 6178
+box values 4980 1083 5020 2949
 paint metal2
-box values 5104 1719 5164 1779
+box values 4970 2919 5030 2979
 paint via2
-box values 5094 1719 5174 1779
+box values 4960 2919 5040 2979
 paint metal2
-box values 5094 1719 5174 1779
+box values 4960 2919 5040 2979
 paint metal3
-box values 5368 1057 5432 1109
-paint via1
-box values 5358 1057 5442 1109
+box values 4933 60 4979 944
 paint metal1
-box values 5358 1057 5442 1109
+box values 5021 964 5160 1028
+paint metal1
+box values 5108 964 5160 1028
+paint via1
+box values 5098 964 5170 1028
+paint metal1
+box values 5098 964 5170 1028
 paint metal2
-box values 5380 1083 5420 2469
+box values 5114 996 5154 3189
 paint metal2
-box values 5370 2439 5430 2499
+box values 5104 3159 5164 3219
 paint via2
-box values 5360 2439 5440 2499
+box values 5094 3159 5174 3219
 paint metal2
-box values 5360 2439 5440 2499
+box values 5094 3159 5174 3219
 paint metal3
-box values 5333 60 5379 828
-paint metal1
-box values 5421 964 5560 1028
-paint metal1
-box values 5508 964 5560 1028
+box values 5368 5816 5432 5868
 paint via1
-box values 5498 964 5570 1028
+box values 5358 5816 5442 5868
 paint metal1
-box values 5498 964 5570 1028
+box values 5358 5816 5442 5868
 paint metal2
-box values 5514 996 5554 2709
+box values 5380 2949 5420 5842
 paint metal2
-box values 5504 2679 5564 2739
+box values 5370 2919 5430 2979
 paint via2
-box values 5494 2679 5574 2739
+box values 5360 2919 5440 2979
 paint metal2
-box values 5494 2679 5574 2739
+box values 5360 2919 5440 2979
 paint metal3
-box values 5768 6056 5832 6108
-paint via1
-box values 5758 6056 5842 6108
+box values 5333 6074 5379 6888
 paint metal1
-box values 5758 6056 5842 6108
+box values 5421 5906 5560 5970
+paint metal1
+box values 5508 5906 5560 5970
+paint via1
+box values 5498 5906 5570 5970
+paint metal1
+box values 5498 5906 5570 5970
 paint metal2
-box values 5780 2469 5820 6082
+box values 5514 3189 5554 5938
 paint metal2
-box values 5770 2439 5830 2499
+box values 5504 3159 5564 3219
 paint via2
-box values 5760 2439 5840 2499
+box values 5494 3159 5574 3219
 paint metal2
-box values 5760 2439 5840 2499
+box values 5494 3159 5574 3219
 paint metal3
-box values 5733 6546 5779 7128
-paint metal1
-box values 5821 6146 5960 6210
-paint metal1
-box values 5908 6146 5960 6210
+box values 5768 1057 5832 1109
 paint via1
-box values 5898 6146 5970 6210
+box values 5758 1057 5842 1109
 paint metal1
-box values 5898 6146 5970 6210
+box values 5758 1057 5842 1109
 paint metal2
-box values 5914 2709 5954 6178
+box values 5780 1083 5820 2709
 paint metal2
-box values 5904 2679 5964 2739
+box values 5770 2679 5830 2739
 paint via2
-box values 5894 2679 5974 2739
+box values 5760 2679 5840 2739
 paint metal2
-box values 5894 2679 5974 2739
+box values 5760 2679 5840 2739
 paint metal3
-box values 6168 1057 6232 1109
-paint via1
-box values 6158 1057 6242 1109
+box values 5640 964 5779 1028
 paint metal1
-box values 6158 1057 6242 1109
+box values 5640 964 5692 1028
+paint via1
+box values 5630 964 5702 1028
+paint metal1
+box values 5630 964 5702 1028
 paint metal2
-box values 6180 1083 6220 2709
+box values 5646 996 5686 3429
 paint metal2
-box values 6170 2679 6230 2739
+box values 5636 3399 5696 3459
 paint via2
-box values 6160 2679 6240 2739
+box values 5626 3399 5706 3459
 paint metal2
-box values 6160 2679 6240 2739
+box values 5626 3399 5706 3459
 paint metal3
-box values 6133 60 6179 828
+box values 5821 964 5960 1028
 paint metal1
-box values 6221 964 6360 1028
-paint metal1
-box values 6308 964 6360 1028
+box values 5908 964 5960 1028
 paint via1
-box values 6298 964 6370 1028
+box values 5898 964 5970 1028
 paint metal1
-box values 6298 964 6370 1028
+box values 5898 964 5970 1028
 paint metal2
-box values 6314 996 6354 2949
+box values 5914 996 5954 3669
 paint metal2
-box values 6304 2919 6364 2979
+box values 5904 3639 5964 3699
 paint via2
-box values 6294 2919 6374 2979
+box values 5894 3639 5974 3699
 paint metal2
-box values 6294 2919 6374 2979
+box values 5894 3639 5974 3699
 paint metal3
-box values 6568 6056 6632 6108
+box values 6168 5816 6232 5868
 paint via1
-box values 6558 6056 6642 6108
+box values 6158 5816 6242 5868
 paint metal1
-box values 6558 6056 6642 6108
+box values 6158 5816 6242 5868
 paint metal2
-box values 6580 2709 6620 6082
+box values 6180 2469 6220 5842
 paint metal2
-box values 6570 2679 6630 2739
+box values 6170 2439 6230 2499
 paint via2
-box values 6560 2679 6640 2739
+box values 6160 2439 6240 2499
 paint metal2
-box values 6560 2679 6640 2739
+box values 6160 2439 6240 2499
 paint metal3
-box values 6533 6546 6579 7128
+box values 6040 5906 6179 5970
 paint metal1
-box values 6621 6146 6760 6210
-paint metal1
-box values 6708 6146 6760 6210
+box values 6040 5906 6092 5970
 paint via1
-box values 6698 6146 6770 6210
+box values 6030 5906 6102 5970
 paint metal1
-box values 6698 6146 6770 6210
+box values 6030 5906 6102 5970
 paint metal2
-box values 6714 2949 6754 6178
+box values 6046 3429 6086 5938
 paint metal2
-box values 6704 2919 6764 2979
+box values 6036 3399 6096 3459
 paint via2
-box values 6694 2919 6774 2979
+box values 6026 3399 6106 3459
 paint metal2
-box values 6694 2919 6774 2979
+box values 6026 3399 6106 3459
 paint metal3
-box values 6968 1057 7032 1109
-paint via1
-box values 6958 1057 7042 1109
+box values 6221 5906 6360 5970
 paint metal1
-box values 6958 1057 7042 1109
+box values 6308 5906 6360 5970
+paint via1
+box values 6298 5906 6370 5970
+paint metal1
+box values 6298 5906 6370 5970
 paint metal2
-box values 6980 1083 7020 2469
+box values 6314 3669 6354 5938
 paint metal2
-box values 6970 2439 7030 2499
+box values 6304 3639 6364 3699
 paint via2
-box values 6960 2439 7040 2499
+box values 6294 3639 6374 3699
 paint metal2
-box values 6960 2439 7040 2499
+box values 6294 3639 6374 3699
 paint metal3
-box values 6933 60 6979 944
-paint metal1
-box values 7021 964 7160 1028
-paint metal1
-box values 7108 964 7160 1028
+box values 6568 1057 6632 1109
 paint via1
-box values 7098 964 7170 1028
+box values 6558 1057 6642 1109
 paint metal1
-box values 7098 964 7170 1028
+box values 6558 1057 6642 1109
 paint metal2
-box values 7114 996 7154 3189
+box values 6580 1083 6620 2949
 paint metal2
-box values 7104 3159 7164 3219
+box values 6570 2919 6630 2979
 paint via2
-box values 7094 3159 7174 3219
+box values 6560 2919 6640 2979
 paint metal2
-box values 7094 3159 7174 3219
+box values 6560 2919 6640 2979
+paint metal3
+box values 6440 964 6579 1028
+paint metal1
+box values 6440 964 6492 1028
+paint via1
+box values 6430 964 6502 1028
+paint metal1
+box values 6430 964 6502 1028
+paint metal2
+box values 6446 996 6486 3909
+paint metal2
+box values 6436 3879 6496 3939
+paint via2
+box values 6426 3879 6506 3939
+paint metal2
+box values 6426 3879 6506 3939
+paint metal3
+box values 6621 964 6760 1028
+paint metal1
+box values 6708 964 6760 1028
+paint via1
+box values 6698 964 6770 1028
+paint metal1
+box values 6698 964 6770 1028
+paint metal2
+box values 6714 996 6754 3669
+paint metal2
+box values 6704 3639 6764 3699
+paint via2
+box values 6694 3639 6774 3699
+paint metal2
+box values 6694 3639 6774 3699
+paint metal3
+box values 6968 5816 7032 5868
+paint via1
+box values 6958 5816 7042 5868
+paint metal1
+box values 6958 5816 7042 5868
+paint metal2
+box values 6980 3189 7020 5842
+paint metal2
+box values 6970 3159 7030 3219
+paint via2
+box values 6960 3159 7040 3219
+paint metal2
+box values 6960 3159 7040 3219
+paint metal3
+box values 6840 5906 6979 5970
+paint metal1
+box values 6840 5906 6892 5970
+paint via1
+box values 6830 5906 6902 5970
+paint metal1
+box values 6830 5906 6902 5970
+paint metal2
+box values 6846 3909 6886 5938
+paint metal2
+box values 6836 3879 6896 3939
+paint via2
+box values 6826 3879 6906 3939
+paint metal2
+box values 6826 3879 6906 3939
+paint metal3
+box values 7021 5906 7160 5970
+paint metal1
+box values 7108 5906 7160 5970
+paint via1
+box values 7098 5906 7170 5970
+paint metal1
+box values 7098 5906 7170 5970
+paint metal2
+box values 7114 3669 7154 5938
+paint metal2
+box values 7104 3639 7164 3699
+paint via2
+box values 7094 3639 7174 3699
+paint metal2
+box values 7094 3639 7174 3699
 paint metal3
 box values 7368 1057 7432 1109
 paint via1
@@ -1935,13 +1879,13 @@ box values 7358 1057 7442 1109
 paint metal1
 box values 7358 1057 7442 1109
 paint metal2
-box values 7380 1083 7420 2949
+box values 7380 1083 7420 3189
 paint metal2
-box values 7370 2919 7430 2979
+box values 7370 3159 7430 3219
 paint via2
-box values 7360 2919 7440 2979
+box values 7360 3159 7440 3219
 paint metal2
-box values 7360 2919 7440 2979
+box values 7360 3159 7440 3219
 paint metal3
 box values 7333 60 7379 944
 paint metal1
@@ -1953,91 +1897,91 @@ box values 7498 964 7570 1028
 paint metal1
 box values 7498 964 7570 1028
 paint metal2
-box values 7514 996 7554 3189
+box values 7514 996 7554 3669
 paint metal2
-box values 7504 3159 7564 3219
+box values 7504 3639 7564 3699
 paint via2
-box values 7494 3159 7574 3219
+box values 7494 3639 7574 3699
 paint metal2
-box values 7494 3159 7574 3219
+box values 7494 3639 7574 3699
 paint metal3
-box values 7768 6056 7832 6108
+box values 7768 5816 7832 5868
 paint via1
-box values 7758 6056 7842 6108
+box values 7758 5816 7842 5868
 paint metal1
-box values 7758 6056 7842 6108
+box values 7758 5816 7842 5868
 paint metal2
-box values 7780 2469 7820 6082
+box values 7780 3189 7820 5842
 paint metal2
-box values 7770 2439 7830 2499
+box values 7770 3159 7830 3219
 paint via2
-box values 7760 2439 7840 2499
+box values 7760 3159 7840 3219
 paint metal2
-box values 7760 2439 7840 2499
+box values 7760 3159 7840 3219
 paint metal3
-box values 7640 6146 7779 6210
+box values 7733 6074 7779 6888
 paint metal1
-box values 7640 6146 7692 6210
+box values 7821 5906 7960 5970
+paint metal1
+box values 7908 5906 7960 5970
 paint via1
-box values 7630 6146 7702 6210
+box values 7898 5906 7970 5970
 paint metal1
-box values 7630 6146 7702 6210
+box values 7898 5906 7970 5970
 paint metal2
-box values 7646 3429 7686 6178
+box values 7914 3669 7954 5938
 paint metal2
-box values 7636 3399 7696 3459
+box values 7904 3639 7964 3699
 paint via2
-box values 7626 3399 7706 3459
+box values 7894 3639 7974 3699
 paint metal2
-box values 7626 3399 7706 3459
+box values 7894 3639 7974 3699
 paint metal3
-box values 7821 6146 7960 6210
-paint metal1
-box values 7908 6146 7960 6210
+box values 8168 1057 8232 1109
 paint via1
-box values 7898 6146 7970 6210
+box values 8158 1057 8242 1109
 paint metal1
-box values 7898 6146 7970 6210
+box values 8158 1057 8242 1109
 paint metal2
-box values 7914 3189 7954 6178
+box values 8180 1083 8220 3189
 paint metal2
-box values 7904 3159 7964 3219
+box values 8170 3159 8230 3219
 paint via2
-box values 7894 3159 7974 3219
+box values 8160 3159 8240 3219
 paint metal2
-box values 7894 3159 7974 3219
+box values 8160 3159 8240 3219
 paint metal3
-box values 8168 6056 8232 6108
-paint via1
-box values 8158 6056 8242 6108
+box values 8040 964 8179 1028
 paint metal1
-box values 8158 6056 8242 6108
+box values 8040 964 8092 1028
+paint via1
+box values 8030 964 8102 1028
+paint metal1
+box values 8030 964 8102 1028
 paint metal2
-box values 8180 2949 8220 6082
+box values 8046 996 8086 4149
 paint metal2
-box values 8170 2919 8230 2979
+box values 8036 4119 8096 4179
 paint via2
-box values 8160 2919 8240 2979
+box values 8026 4119 8106 4179
 paint metal2
-box values 8160 2919 8240 2979
+box values 8026 4119 8106 4179
 paint metal3
-box values 8133 6314 8179 7128
+box values 8221 964 8360 1028
 paint metal1
-box values 8221 6146 8360 6210
-paint metal1
-box values 8308 6146 8360 6210
+box values 8308 964 8360 1028
 paint via1
-box values 8298 6146 8370 6210
+box values 8298 964 8370 1028
 paint metal1
-box values 8298 6146 8370 6210
+box values 8298 964 8370 1028
 paint metal2
-box values 8314 3429 8354 6178
+box values 8314 996 8354 4389
 paint metal2
-box values 8304 3399 8364 3459
+box values 8304 4359 8364 4419
 paint via2
-box values 8294 3399 8374 3459
+box values 8294 4359 8374 4419
 paint metal2
-box values 8294 3399 8374 3459
+box values 8294 4359 8374 4419
 paint metal3
 box values 8568 1057 8632 1109
 paint via1
@@ -2045,16 +1989,30 @@ box values 8558 1057 8642 1109
 paint metal1
 box values 8558 1057 8642 1109
 paint metal2
-box values 8580 1083 8620 3189
+box values 8580 1083 8620 2949
 paint metal2
-box values 8570 3159 8630 3219
+box values 8570 2919 8630 2979
 paint via2
-box values 8560 3159 8640 3219
+box values 8560 2919 8640 2979
 paint metal2
-box values 8560 3159 8640 3219
+box values 8560 2919 8640 2979
 paint metal3
-box values 8533 60 8579 944
+box values 8440 964 8579 1028
 paint metal1
+box values 8440 964 8492 1028
+paint via1
+box values 8430 964 8502 1028
+paint metal1
+box values 8430 964 8502 1028
+paint metal2
+box values 8446 996 8486 4629
+paint metal2
+box values 8436 4599 8496 4659
+paint via2
+box values 8426 4599 8506 4659
+paint metal2
+box values 8426 4599 8506 4659
+paint metal3
 box values 8621 964 8760 1028
 paint metal1
 box values 8708 964 8760 1028
@@ -2063,293 +2021,251 @@ box values 8698 964 8770 1028
 paint metal1
 box values 8698 964 8770 1028
 paint metal2
-box values 8714 996 8754 3429
+box values 8714 996 8754 4149
 paint metal2
-box values 8704 3399 8764 3459
+box values 8704 4119 8764 4179
 paint via2
-box values 8694 3399 8774 3459
+box values 8694 4119 8774 4179
 paint metal2
-box values 8694 3399 8774 3459
+box values 8694 4119 8774 4179
 paint metal3
-box values 8968 6056 9032 6108
+box values 8968 1057 9032 1109
 paint via1
-box values 8958 6056 9042 6108
+box values 8958 1057 9042 1109
 paint metal1
-box values 8958 6056 9042 6108
+box values 8958 1057 9042 1109
 paint metal2
-box values 8980 3189 9020 6082
+box values 8980 1083 9020 4149
 paint metal2
-box values 8970 3159 9030 3219
+box values 8970 4119 9030 4179
 paint via2
-box values 8960 3159 9040 3219
+box values 8960 4119 9040 4179
 paint metal2
-box values 8960 3159 9040 3219
+box values 8960 4119 9040 4179
 paint metal3
-box values 8933 6314 8979 7128
+box values 8933 60 8979 944
 paint metal1
-box values 9021 6146 9160 6210
+box values 9021 964 9160 1028
 paint metal1
-box values 9108 6146 9160 6210
+box values 9108 964 9160 1028
 paint via1
-box values 9098 6146 9170 6210
+box values 9098 964 9170 1028
 paint metal1
-box values 9098 6146 9170 6210
+box values 9098 964 9170 1028
 paint metal2
-box values 9114 3429 9154 6178
+box values 9114 996 9154 4629
 paint metal2
-box values 9104 3399 9164 3459
+box values 9104 4599 9164 4659
 paint via2
-box values 9094 3399 9174 3459
+box values 9094 4599 9174 4659
 paint metal2
-box values 9094 3399 9174 3459
+box values 9094 4599 9174 4659
 paint metal3
-box values 9368 1057 9432 1109
+box values 9368 5816 9432 5868
 paint via1
-box values 9358 1057 9442 1109
+box values 9358 5816 9442 5868
 paint metal1
-box values 9358 1057 9442 1109
+box values 9358 5816 9442 5868
 paint metal2
-box values 9380 1083 9420 2949
+box values 9380 3189 9420 5842
 paint metal2
-box values 9370 2919 9430 2979
+box values 9370 3159 9430 3219
 paint via2
-box values 9360 2919 9440 2979
+box values 9360 3159 9440 3219
 paint metal2
-box values 9360 2919 9440 2979
+box values 9360 3159 9440 3219
 paint metal3
-box values 9240 964 9379 1028
+box values 9333 6074 9379 6888
 paint metal1
-box values 9240 964 9292 1028
+box values 9421 5906 9560 5970
+paint metal1
+box values 9508 5906 9560 5970
 paint via1
-box values 9230 964 9302 1028
+box values 9498 5906 9570 5970
 paint metal1
-box values 9230 964 9302 1028
+box values 9498 5906 9570 5970
 paint metal2
-box values 9246 996 9286 3669
+box values 9514 4389 9554 5938
 paint metal2
-box values 9236 3639 9296 3699
+box values 9504 4359 9564 4419
 paint via2
-box values 9226 3639 9306 3699
+box values 9494 4359 9574 4419
 paint metal2
-box values 9226 3639 9306 3699
+box values 9494 4359 9574 4419
 paint metal3
-box values 9421 964 9560 1028
-paint metal1
-box values 9508 964 9560 1028
+box values 9768 5816 9832 5868
 paint via1
-box values 9498 964 9570 1028
+box values 9758 5816 9842 5868
 paint metal1
-box values 9498 964 9570 1028
+box values 9758 5816 9842 5868
 paint metal2
-box values 9514 996 9554 3909
+box values 9780 2949 9820 5842
 paint metal2
-box values 9504 3879 9564 3939
+box values 9770 2919 9830 2979
 paint via2
-box values 9494 3879 9574 3939
+box values 9760 2919 9840 2979
 paint metal2
-box values 9494 3879 9574 3939
+box values 9760 2919 9840 2979
 paint metal3
-box values 9768 6056 9832 6108
-paint via1
-box values 9758 6056 9842 6108
+box values 9733 6074 9779 6888
 paint metal1
-box values 9758 6056 9842 6108
+box values 9821 5906 9960 5970
+paint metal1
+box values 9908 5906 9960 5970
+paint via1
+box values 9898 5906 9970 5970
+paint metal1
+box values 9898 5906 9970 5970
 paint metal2
-box values 9780 2709 9820 6082
+box values 9914 4389 9954 5938
 paint metal2
-box values 9770 2679 9830 2739
+box values 9904 4359 9964 4419
 paint via2
-box values 9760 2679 9840 2739
+box values 9894 4359 9974 4419
 paint metal2
-box values 9760 2679 9840 2739
+box values 9894 4359 9974 4419
 paint metal3
-box values 9640 6146 9779 6210
-paint metal1
-box values 9640 6146 9692 6210
+box values 10168 5816 10232 5868
 paint via1
-box values 9630 6146 9702 6210
+box values 10158 5816 10242 5868
 paint metal1
-box values 9630 6146 9702 6210
+box values 10158 5816 10242 5868
 paint metal2
-box values 9646 3669 9686 6178
+box values 10180 4149 10220 5842
 paint metal2
-box values 9636 3639 9696 3699
+box values 10170 4119 10230 4179
 paint via2
-box values 9626 3639 9706 3699
+box values 10160 4119 10240 4179
 paint metal2
-box values 9626 3639 9706 3699
+box values 10160 4119 10240 4179
 paint metal3
-box values 9821 6146 9960 6210
+box values 10133 6074 10179 6888
 paint metal1
-box values 9908 6146 9960 6210
+box values 10221 5906 10360 5970
+paint metal1
+box values 10308 5906 10360 5970
 paint via1
-box values 9898 6146 9970 6210
+box values 10298 5906 10370 5970
 paint metal1
-box values 9898 6146 9970 6210
+box values 10298 5906 10370 5970
 paint metal2
-box values 9914 3909 9954 6178
+box values 10314 4389 10354 5938
 paint metal2
-box values 9904 3879 9964 3939
+box values 10304 4359 10364 4419
 paint via2
-box values 9894 3879 9974 3939
+box values 10294 4359 10374 4419
 paint metal2
-box values 9894 3879 9974 3939
+box values 10294 4359 10374 4419
 paint metal3
-box values 10168 1057 10232 1109
+box values 10568 1057 10632 1109
 paint via1
-box values 10158 1057 10242 1109
+box values 10558 1057 10642 1109
 paint metal1
-box values 10158 1057 10242 1109
+box values 10558 1057 10642 1109
 paint metal2
-box values 10180 1083 10220 3189
+box values 10580 1083 10620 4389
 paint metal2
-box values 10170 3159 10230 3219
+box values 10570 4359 10630 4419
 paint via2
-box values 10160 3159 10240 3219
+box values 10560 4359 10640 4419
 paint metal2
-box values 10160 3159 10240 3219
+box values 10560 4359 10640 4419
 paint metal3
-box values 10040 964 10179 1028
+box values 10533 60 10579 944
 paint metal1
-box values 10040 964 10092 1028
+box values 10621 964 10760 1028
+paint metal1
+box values 10708 964 10760 1028
 paint via1
-box values 10030 964 10102 1028
+box values 10698 964 10770 1028
 paint metal1
-box values 10030 964 10102 1028
+box values 10698 964 10770 1028
 paint metal2
-box values 10046 996 10086 4149
+box values 10714 996 10754 3189
 paint metal2
-box values 10036 4119 10096 4179
+box values 10704 3159 10764 3219
 paint via2
-box values 10026 4119 10106 4179
+box values 10694 3159 10774 3219
 paint metal2
-box values 10026 4119 10106 4179
+box values 10694 3159 10774 3219
 paint metal3
-box values 10221 964 10360 1028
-paint metal1
-box values 10308 964 10360 1028
+box values 10968 5816 11032 5868
 paint via1
-box values 10298 964 10370 1028
+box values 10958 5816 11042 5868
 paint metal1
-box values 10298 964 10370 1028
+box values 10958 5816 11042 5868
 paint metal2
-box values 10314 996 10354 3909
+box values 10980 4389 11020 5842
 paint metal2
-box values 10304 3879 10364 3939
+box values 10970 4359 11030 4419
 paint via2
-box values 10294 3879 10374 3939
+box values 10960 4359 11040 4419
 paint metal2
-box values 10294 3879 10374 3939
+box values 10960 4359 11040 4419
 paint metal3
-box values 10568 6056 10632 6108
-paint via1
-box values 10558 6056 10642 6108
+box values 10933 6074 10979 6888
 paint metal1
-box values 10558 6056 10642 6108
+box values 11021 5906 11160 5970
+paint metal1
+box values 11108 5906 11160 5970
+paint via1
+box values 11098 5906 11170 5970
+paint metal1
+box values 11098 5906 11170 5970
 paint metal2
-box values 10580 3429 10620 6082
+box values 11114 3189 11154 5938
 paint metal2
-box values 10570 3399 10630 3459
+box values 11104 3159 11164 3219
 paint via2
-box values 10560 3399 10640 3459
+box values 11094 3159 11174 3219
 paint metal2
-box values 10560 3399 10640 3459
+box values 11094 3159 11174 3219
 paint metal3
-box values 10440 6146 10579 6210
-paint metal1
-box values 10440 6146 10492 6210
+box values 11368 1057 11432 1109
 paint via1
-box values 10430 6146 10502 6210
+box values 11358 1057 11442 1109
 paint metal1
-box values 10430 6146 10502 6210
+box values 11358 1057 11442 1109
 paint metal2
-box values 10446 4149 10486 6178
+box values 11380 1083 11420 3669
 paint metal2
-box values 10436 4119 10496 4179
+box values 11370 3639 11430 3699
 paint via2
-box values 10426 4119 10506 4179
+box values 11360 3639 11440 3699
 paint metal2
-box values 10426 4119 10506 4179
+box values 11360 3639 11440 3699
 paint metal3
-box values 10621 6146 10760 6210
+box values 11240 964 11379 1028
 paint metal1
-box values 10708 6146 10760 6210
+box values 11240 964 11292 1028
 paint via1
-box values 10698 6146 10770 6210
+box values 11230 964 11302 1028
 paint metal1
-box values 10698 6146 10770 6210
+box values 11230 964 11302 1028
 paint metal2
-box values 10714 3909 10754 6178
+box values 11246 996 11286 4629
 paint metal2
-box values 10704 3879 10764 3939
+box values 11236 4599 11296 4659
 paint via2
-box values 10694 3879 10774 3939
+box values 11226 4599 11306 4659
 paint metal2
-box values 10694 3879 10774 3939
+box values 11226 4599 11306 4659
 paint metal3
-box values 10968 1057 11032 1109
+box values 11421 964 11560 1028
+paint metal1
+box values 11508 964 11560 1028
 paint via1
-box values 10958 1057 11042 1109
+box values 11498 964 11570 1028
 paint metal1
-box values 10958 1057 11042 1109
+box values 11498 964 11570 1028
 paint metal2
-box values 10980 1083 11020 3429
+box values 11514 996 11554 4149
 paint metal2
-box values 10970 3399 11030 3459
+box values 11504 4119 11564 4179
 paint via2
-box values 10960 3399 11040 3459
+box values 11494 4119 11574 4179
 paint metal2
-box values 10960 3399 11040 3459
-paint metal3
-box values 10933 60 10979 944
-paint metal1
-box values 11021 964 11160 1028
-paint metal1
-box values 11108 964 11160 1028
-paint via1
-box values 11098 964 11170 1028
-paint metal1
-box values 11098 964 11170 1028
-paint metal2
-box values 11114 996 11154 3909
-paint metal2
-box values 11104 3879 11164 3939
-paint via2
-box values 11094 3879 11174 3939
-paint metal2
-box values 11094 3879 11174 3939
-paint metal3
-box values 11368 6056 11432 6108
-paint via1
-box values 11358 6056 11442 6108
-paint metal1
-box values 11358 6056 11442 6108
-paint metal2
-box values 11380 3429 11420 6082
-paint metal2
-box values 11370 3399 11430 3459
-paint via2
-box values 11360 3399 11440 3459
-paint metal2
-box values 11360 3399 11440 3459
-paint metal3
-box values 11333 6314 11379 7128
-paint metal1
-box values 11421 6146 11560 6210
-paint metal1
-box values 11508 6146 11560 6210
-paint via1
-box values 11498 6146 11570 6210
-paint metal1
-box values 11498 6146 11570 6210
-paint metal2
-box values 11514 3909 11554 6178
-paint metal2
-box values 11504 3879 11564 3939
-paint via2
-box values 11494 3879 11574 3939
-paint metal2
-box values 11494 3879 11574 3939
+box values 11494 4119 11574 4179
 paint metal3
 box values 11768 1057 11832 1109
 paint via1
@@ -2357,13 +2273,13 @@ box values 11758 1057 11842 1109
 paint metal1
 box values 11758 1057 11842 1109
 paint metal2
-box values 11780 1083 11820 3429
+box values 11780 1083 11820 2949
 paint metal2
-box values 11770 3399 11830 3459
+box values 11770 2919 11830 2979
 paint via2
-box values 11760 3399 11840 3459
+box values 11760 2919 11840 2979
 paint metal2
-box values 11760 3399 11840 3459
+box values 11760 2919 11840 2979
 paint metal3
 box values 11640 964 11779 1028
 paint metal1
@@ -2373,13 +2289,13 @@ box values 11630 964 11702 1028
 paint metal1
 box values 11630 964 11702 1028
 paint metal2
-box values 11646 996 11686 4389
+box values 11646 996 11686 4869
 paint metal2
-box values 11636 4359 11696 4419
+box values 11636 4839 11696 4899
 paint via2
-box values 11626 4359 11706 4419
+box values 11626 4839 11706 4899
 paint metal2
-box values 11626 4359 11706 4419
+box values 11626 4839 11706 4899
 paint metal3
 box values 11821 964 11960 1028
 paint metal1
@@ -2403,30 +2319,16 @@ box values 12158 1057 12242 1109
 paint metal1
 box values 12158 1057 12242 1109
 paint metal2
-box values 12180 1083 12220 3189
+box values 12180 1083 12220 4389
 paint metal2
-box values 12170 3159 12230 3219
+box values 12170 4359 12230 4419
 paint via2
-box values 12160 3159 12240 3219
+box values 12160 4359 12240 4419
 paint metal2
-box values 12160 3159 12240 3219
+box values 12160 4359 12240 4419
 paint metal3
-box values 12040 964 12179 1028
+box values 12133 60 12179 944
 paint metal1
-box values 12040 964 12092 1028
-paint via1
-box values 12030 964 12102 1028
-paint metal1
-box values 12030 964 12102 1028
-paint metal2
-box values 12046 996 12086 4869
-paint metal2
-box values 12036 4839 12096 4899
-paint via2
-box values 12026 4839 12106 4899
-paint metal2
-box values 12026 4839 12106 4899
-paint metal3
 box values 12221 964 12360 1028
 paint metal1
 box values 12308 964 12360 1028
@@ -2435,251 +2337,265 @@ box values 12298 964 12370 1028
 paint metal1
 box values 12298 964 12370 1028
 paint metal2
-box values 12314 996 12354 4389
+box values 12314 996 12354 4869
 paint metal2
-box values 12304 4359 12364 4419
+box values 12304 4839 12364 4899
 paint via2
-box values 12294 4359 12374 4419
+box values 12294 4839 12374 4899
 paint metal2
-box values 12294 4359 12374 4419
+box values 12294 4839 12374 4899
 paint metal3
-box values 12568 1057 12632 1109
+box values 12568 5816 12632 5868
 paint via1
-box values 12558 1057 12642 1109
+box values 12558 5816 12642 5868
 paint metal1
-box values 12558 1057 12642 1109
+box values 12558 5816 12642 5868
 paint metal2
-box values 12580 1083 12620 4389
+box values 12580 3669 12620 5842
 paint metal2
-box values 12570 4359 12630 4419
+box values 12570 3639 12630 3699
 paint via2
-box values 12560 4359 12640 4419
+box values 12560 3639 12640 3699
 paint metal2
-box values 12560 4359 12640 4419
+box values 12560 3639 12640 3699
 paint metal3
-box values 12533 60 12579 944
+box values 12533 6074 12579 6888
 paint metal1
-box values 12621 964 12760 1028
+box values 12621 5906 12760 5970
 paint metal1
-box values 12708 964 12760 1028
+box values 12708 5906 12760 5970
 paint via1
-box values 12698 964 12770 1028
+box values 12698 5906 12770 5970
 paint metal1
-box values 12698 964 12770 1028
+box values 12698 5906 12770 5970
 paint metal2
-box values 12714 996 12754 4869
+box values 12714 4149 12754 5938
 paint metal2
-box values 12704 4839 12764 4899
+box values 12704 4119 12764 4179
 paint via2
-box values 12694 4839 12774 4899
+box values 12694 4119 12774 4179
 paint metal2
-box values 12694 4839 12774 4899
+box values 12694 4119 12774 4179
 paint metal3
-box values 12968 6056 13032 6108
+box values 12968 5816 13032 5868
 paint via1
-box values 12958 6056 13042 6108
+box values 12958 5816 13042 5868
 paint metal1
-box values 12958 6056 13042 6108
+box values 12958 5816 13042 5868
 paint metal2
-box values 12980 3429 13020 6082
+box values 12980 2949 13020 5842
 paint metal2
-box values 12970 3399 13030 3459
+box values 12970 2919 13030 2979
 paint via2
-box values 12960 3399 13040 3459
+box values 12960 2919 13040 2979
 paint metal2
-box values 12960 3399 13040 3459
+box values 12960 2919 13040 2979
 paint metal3
-box values 12933 6314 12979 7128
+box values 12933 6074 12979 6888
 paint metal1
-box values 13021 6146 13160 6210
+box values 13021 5906 13160 5970
 paint metal1
-box values 13108 6146 13160 6210
+box values 13108 5906 13160 5970
 paint via1
-box values 13098 6146 13170 6210
+box values 13098 5906 13170 5970
 paint metal1
-box values 13098 6146 13170 6210
+box values 13098 5906 13170 5970
 paint metal2
-box values 13114 4629 13154 6178
+box values 13114 4149 13154 5938
 paint metal2
-box values 13104 4599 13164 4659
+box values 13104 4119 13164 4179
 paint via2
-box values 13094 4599 13174 4659
+box values 13094 4119 13174 4179
 paint metal2
-box values 13094 4599 13174 4659
+box values 13094 4119 13174 4179
 paint metal3
-box values 13368 6056 13432 6108
+box values 13368 5816 13432 5868
 paint via1
-box values 13358 6056 13442 6108
+box values 13358 5816 13442 5868
 paint metal1
-box values 13358 6056 13442 6108
+box values 13358 5816 13442 5868
 paint metal2
-box values 13380 3189 13420 6082
+box values 13380 4389 13420 5842
 paint metal2
-box values 13370 3159 13430 3219
+box values 13370 4359 13430 4419
 paint via2
-box values 13360 3159 13440 3219
+box values 13360 4359 13440 4419
 paint metal2
-box values 13360 3159 13440 3219
+box values 13360 4359 13440 4419
 paint metal3
-box values 13333 6314 13379 7128
+box values 13333 6074 13379 6888
 paint metal1
-box values 13421 6146 13560 6210
+box values 13421 5906 13560 5970
 paint metal1
-box values 13508 6146 13560 6210
+box values 13508 5906 13560 5970
 paint via1
-box values 13498 6146 13570 6210
+box values 13498 5906 13570 5970
 paint metal1
-box values 13498 6146 13570 6210
+box values 13498 5906 13570 5970
 paint metal2
-box values 13514 4629 13554 6178
+box values 13514 4149 13554 5938
 paint metal2
-box values 13504 4599 13564 4659
+box values 13504 4119 13564 4179
 paint via2
-box values 13494 4599 13574 4659
+box values 13494 4119 13574 4179
 paint metal2
-box values 13494 4599 13574 4659
+box values 13494 4119 13574 4179
 paint metal3
-box values 13768 6056 13832 6108
+box values 13768 1057 13832 1109
 paint via1
-box values 13758 6056 13842 6108
+box values 13758 1057 13842 1109
 paint metal1
-box values 13758 6056 13842 6108
+box values 13758 1057 13842 1109
 paint metal2
-box values 13780 4389 13820 6082
+box values 13780 1083 13820 4149
 paint metal2
-box values 13770 4359 13830 4419
+box values 13770 4119 13830 4179
 paint via2
-box values 13760 4359 13840 4419
+box values 13760 4119 13840 4179
 paint metal2
-box values 13760 4359 13840 4419
+box values 13760 4119 13840 4179
 paint metal3
-box values 13733 6314 13779 7128
+box values 13733 60 13779 944
 paint metal1
-box values 13821 6146 13960 6210
+box values 13821 964 13960 1028
 paint metal1
-box values 13908 6146 13960 6210
+box values 13908 964 13960 1028
 paint via1
-box values 13898 6146 13970 6210
+box values 13898 964 13970 1028
 paint metal1
-box values 13898 6146 13970 6210
+box values 13898 964 13970 1028
 paint metal2
-box values 13914 4629 13954 6178
+box values 13914 996 13954 3669
 paint metal2
-box values 13904 4599 13964 4659
+box values 13904 3639 13964 3699
 paint via2
-box values 13894 4599 13974 4659
+box values 13894 3639 13974 3699
 paint metal2
-box values 13894 4599 13974 4659
+box values 13894 3639 13974 3699
 paint metal3
-box values 14168 1057 14232 1109
+box values 14168 5816 14232 5868
 paint via1
-box values 14158 1057 14242 1109
+box values 14158 5816 14242 5868
 paint metal1
-box values 14158 1057 14242 1109
+box values 14158 5816 14242 5868
 paint metal2
-box values 14180 1083 14220 4629
+box values 14180 4149 14220 5842
 paint metal2
-box values 14170 4599 14230 4659
+box values 14170 4119 14230 4179
 paint via2
-box values 14160 4599 14240 4659
+box values 14160 4119 14240 4179
 paint metal2
-box values 14160 4599 14240 4659
+box values 14160 4119 14240 4179
 paint metal3
-box values 14133 60 14179 944
+box values 14133 6074 14179 6888
 paint metal1
-box values 14221 964 14360 1028
+box values 14221 5906 14360 5970
 paint metal1
-box values 14308 964 14360 1028
+box values 14308 5906 14360 5970
 paint via1
-box values 14298 964 14370 1028
+box values 14298 5906 14370 5970
 paint metal1
-box values 14298 964 14370 1028
+box values 14298 5906 14370 5970
 paint metal2
-box values 14314 996 14354 3429
+box values 14314 3669 14354 5938
 paint metal2
-box values 14304 3399 14364 3459
+box values 14304 3639 14364 3699
 paint via2
-box values 14294 3399 14374 3459
+box values 14294 3639 14374 3699
 paint metal2
-box values 14294 3399 14374 3459
+box values 14294 3639 14374 3699
 paint metal3
-box values 14568 6056 14632 6108
+box values 14568 1057 14632 1109
 paint via1
-box values 14558 6056 14642 6108
+box values 14558 1057 14642 1109
 paint metal1
-box values 14558 6056 14642 6108
+box values 14558 1057 14642 1109
 paint metal2
-box values 14580 4629 14620 6082
+box values 14580 1083 14620 2709
 paint metal2
-box values 14570 4599 14630 4659
+box values 14570 2679 14630 2739
 paint via2
-box values 14560 4599 14640 4659
+box values 14560 2679 14640 2739
 paint metal2
-box values 14560 4599 14640 4659
+box values 14560 2679 14640 2739
 paint metal3
-box values 14533 6314 14579 7128
+box values 14440 964 14579 1028
 paint metal1
-box values 14621 6146 14760 6210
-paint metal1
-box values 14708 6146 14760 6210
+box values 14440 964 14492 1028
 paint via1
-box values 14698 6146 14770 6210
+box values 14430 964 14502 1028
 paint metal1
-box values 14698 6146 14770 6210
+box values 14430 964 14502 1028
 paint metal2
-box values 14714 3429 14754 6178
+box values 14446 996 14486 3429
 paint metal2
-box values 14704 3399 14764 3459
+box values 14436 3399 14496 3459
 paint via2
-box values 14694 3399 14774 3459
+box values 14426 3399 14506 3459
 paint metal2
-box values 14694 3399 14774 3459
+box values 14426 3399 14506 3459
 paint metal3
-box values 14968 1057 15032 1109
-paint via1
-box values 14958 1057 15042 1109
+box values 14621 964 14760 1028
 paint metal1
-box values 14958 1057 15042 1109
+box values 14708 964 14760 1028
+paint via1
+box values 14698 964 14770 1028
+paint metal1
+box values 14698 964 14770 1028
 paint metal2
-box values 14980 1083 15020 3909
+box values 14714 996 14754 4629
 paint metal2
-box values 14970 3879 15030 3939
+box values 14704 4599 14764 4659
 paint via2
-box values 14960 3879 15040 3939
+box values 14694 4599 14774 4659
 paint metal2
-box values 14960 3879 15040 3939
+box values 14694 4599 14774 4659
 paint metal3
-box values 14840 964 14979 1028
-paint metal1
-box values 14840 964 14892 1028
+box values 14968 5816 15032 5868
 paint via1
-box values 14830 964 14902 1028
+box values 14958 5816 15042 5868
 paint metal1
-box values 14830 964 14902 1028
+box values 14958 5816 15042 5868
 paint metal2
-box values 14846 996 14886 4869
+box values 14980 2469 15020 5842
 paint metal2
-box values 14836 4839 14896 4899
+box values 14970 2439 15030 2499
 paint via2
-box values 14826 4839 14906 4899
+box values 14960 2439 15040 2499
 paint metal2
-box values 14826 4839 14906 4899
+box values 14960 2439 15040 2499
 paint metal3
-box values 15021 964 15160 1028
+box values 14840 5906 14979 5970
 paint metal1
-box values 15108 964 15160 1028
+box values 14840 5906 14892 5970
 paint via1
-box values 15098 964 15170 1028
+box values 14830 5906 14902 5970
 paint metal1
-box values 15098 964 15170 1028
+box values 14830 5906 14902 5970
 paint metal2
-box values 15114 996 15154 4389
+box values 14846 3429 14886 5938
 paint metal2
-box values 15104 4359 15164 4419
+box values 14836 3399 14896 3459
 paint via2
-box values 15094 4359 15174 4419
+box values 14826 3399 14906 3459
 paint metal2
-box values 15094 4359 15174 4419
+box values 14826 3399 14906 3459
+paint metal3
+box values 15021 5906 15160 5970
+paint metal1
+box values 15108 5906 15160 5970
+paint via1
+box values 15098 5906 15170 5970
+paint metal1
+box values 15098 5906 15170 5970
+paint metal2
+box values 15114 4629 15154 5938
+paint metal2
+box values 15104 4599 15164 4659
+paint via2
+box values 15094 4599 15174 4659
+paint metal2
+box values 15094 4599 15174 4659
 paint metal3
 box values 15368 1057 15432 1109
 paint via1
@@ -2703,13 +2619,13 @@ box values 15230 964 15302 1028
 paint metal1
 box values 15230 964 15302 1028
 paint metal2
-box values 15246 996 15286 5109
+box values 15246 996 15286 4869
 paint metal2
-box values 15236 5079 15296 5139
+box values 15236 4839 15296 4899
 paint via2
-box values 15226 5079 15306 5139
+box values 15226 4839 15306 4899
 paint metal2
-box values 15226 5079 15306 5139
+box values 15226 4839 15306 4899
 paint metal3
 box values 15421 964 15560 1028
 paint metal1
@@ -2719,205 +2635,261 @@ box values 15498 964 15570 1028
 paint metal1
 box values 15498 964 15570 1028
 paint metal2
-box values 15514 996 15554 4869
+box values 15514 996 15554 4629
 paint metal2
-box values 15504 4839 15564 4899
+box values 15504 4599 15564 4659
 paint via2
-box values 15494 4839 15574 4899
+box values 15494 4599 15574 4659
 paint metal2
-box values 15494 4839 15574 4899
+box values 15494 4599 15574 4659
 paint metal3
-box values 15768 1057 15832 1109
+box values 15768 5816 15832 5868
 paint via1
-box values 15758 1057 15842 1109
+box values 15758 5816 15842 5868
 paint metal1
-box values 15758 1057 15842 1109
+box values 15758 5816 15842 5868
 paint metal2
-box values 15780 1083 15820 4629
+box values 15780 4389 15820 5842
 paint metal2
-box values 15770 4599 15830 4659
+box values 15770 4359 15830 4419
 paint via2
-box values 15760 4599 15840 4659
+box values 15760 4359 15840 4419
 paint metal2
-box values 15760 4599 15840 4659
+box values 15760 4359 15840 4419
 paint metal3
-box values 15733 60 15779 944
+box values 15640 5906 15779 5970
 paint metal1
-box values 15821 964 15960 1028
-paint metal1
-box values 15908 964 15960 1028
+box values 15640 5906 15692 5970
 paint via1
-box values 15898 964 15970 1028
+box values 15630 5906 15702 5970
 paint metal1
-box values 15898 964 15970 1028
+box values 15630 5906 15702 5970
 paint metal2
-box values 15914 996 15954 5109
+box values 15646 4869 15686 5938
 paint metal2
-box values 15904 5079 15964 5139
+box values 15636 4839 15696 4899
 paint via2
-box values 15894 5079 15974 5139
+box values 15626 4839 15706 4899
 paint metal2
-box values 15894 5079 15974 5139
+box values 15626 4839 15706 4899
 paint metal3
-box values 16168 6056 16232 6108
-paint via1
-box values 16158 6056 16242 6108
+box values 15821 5906 15960 5970
 paint metal1
-box values 16158 6056 16242 6108
+box values 15908 5906 15960 5970
+paint via1
+box values 15898 5906 15970 5970
+paint metal1
+box values 15898 5906 15970 5970
 paint metal2
-box values 16180 3909 16220 6082
+box values 15914 4629 15954 5938
 paint metal2
-box values 16170 3879 16230 3939
+box values 15904 4599 15964 4659
 paint via2
-box values 16160 3879 16240 3939
+box values 15894 4599 15974 4659
 paint metal2
-box values 16160 3879 16240 3939
+box values 15894 4599 15974 4659
 paint metal3
-box values 16133 6314 16179 7128
-paint metal1
-box values 16221 6146 16360 6210
-paint metal1
-box values 16308 6146 16360 6210
+box values 16168 1057 16232 1109
 paint via1
-box values 16298 6146 16370 6210
+box values 16158 1057 16242 1109
 paint metal1
-box values 16298 6146 16370 6210
+box values 16158 1057 16242 1109
 paint metal2
-box values 16314 4389 16354 6178
+box values 16180 1083 16220 3669
 paint metal2
-box values 16304 4359 16364 4419
+box values 16170 3639 16230 3699
 paint via2
-box values 16294 4359 16374 4419
+box values 16160 3639 16240 3699
 paint metal2
-box values 16294 4359 16374 4419
+box values 16160 3639 16240 3699
 paint metal3
-box values 16568 6056 16632 6108
-paint via1
-box values 16558 6056 16642 6108
+box values 16040 964 16179 1028
 paint metal1
-box values 16558 6056 16642 6108
+box values 16040 964 16092 1028
+paint via1
+box values 16030 964 16102 1028
+paint metal1
+box values 16030 964 16102 1028
 paint metal2
-box values 16580 3189 16620 6082
+box values 16046 996 16086 3909
 paint metal2
-box values 16570 3159 16630 3219
+box values 16036 3879 16096 3939
 paint via2
-box values 16560 3159 16640 3219
+box values 16026 3879 16106 3939
 paint metal2
-box values 16560 3159 16640 3219
+box values 16026 3879 16106 3939
 paint metal3
-box values 16533 6314 16579 7128
+box values 16221 964 16360 1028
 paint metal1
-box values 16621 6146 16760 6210
-paint metal1
-box values 16708 6146 16760 6210
+box values 16308 964 16360 1028
 paint via1
-box values 16698 6146 16770 6210
+box values 16298 964 16370 1028
 paint metal1
-box values 16698 6146 16770 6210
+box values 16298 964 16370 1028
 paint metal2
-box values 16714 4389 16754 6178
+box values 16314 996 16354 4629
 paint metal2
-box values 16704 4359 16764 4419
+box values 16304 4599 16364 4659
 paint via2
-box values 16694 4359 16774 4419
+box values 16294 4599 16374 4659
 paint metal2
-box values 16694 4359 16774 4419
+box values 16294 4599 16374 4659
 paint metal3
-box values 16968 6056 17032 6108
+box values 16568 5816 16632 5868
 paint via1
-box values 16958 6056 17042 6108
+box values 16558 5816 16642 5868
 paint metal1
-box values 16958 6056 17042 6108
+box values 16558 5816 16642 5868
 paint metal2
-box values 16980 4629 17020 6082
+box values 16580 4149 16620 5842
 paint metal2
-box values 16970 4599 17030 4659
+box values 16570 4119 16630 4179
 paint via2
-box values 16960 4599 17040 4659
+box values 16560 4119 16640 4179
 paint metal2
-box values 16960 4599 17040 4659
+box values 16560 4119 16640 4179
 paint metal3
-box values 16933 6314 16979 7128
+box values 16440 5906 16579 5970
 paint metal1
-box values 17021 6146 17160 6210
-paint metal1
-box values 17108 6146 17160 6210
+box values 16440 5906 16492 5970
 paint via1
-box values 17098 6146 17170 6210
+box values 16430 5906 16502 5970
 paint metal1
-box values 17098 6146 17170 6210
+box values 16430 5906 16502 5970
 paint metal2
-box values 17114 4389 17154 6178
+box values 16446 3909 16486 5938
 paint metal2
-box values 17104 4359 17164 4419
+box values 16436 3879 16496 3939
 paint via2
-box values 17094 4359 17174 4419
+box values 16426 3879 16506 3939
 paint metal2
-box values 17094 4359 17174 4419
+box values 16426 3879 16506 3939
 paint metal3
-box values 17368 1057 17432 1109
-paint via1
-box values 17358 1057 17442 1109
+box values 16621 5906 16760 5970
 paint metal1
-box values 17358 1057 17442 1109
+box values 16708 5906 16760 5970
+paint via1
+box values 16698 5906 16770 5970
+paint metal1
+box values 16698 5906 16770 5970
 paint metal2
-box values 17380 1083 17420 4389
+box values 16714 4629 16754 5938
 paint metal2
-box values 17370 4359 17430 4419
+box values 16704 4599 16764 4659
 paint via2
-box values 17360 4359 17440 4419
+box values 16694 4599 16774 4659
 paint metal2
-box values 17360 4359 17440 4419
+box values 16694 4599 16774 4659
 paint metal3
-box values 17333 60 17379 944
-paint metal1
-box values 17421 964 17560 1028
-paint metal1
-box values 17508 964 17560 1028
+box values 16968 1057 17032 1109
 paint via1
-box values 17498 964 17570 1028
+box values 16958 1057 17042 1109
 paint metal1
-box values 17498 964 17570 1028
+box values 16958 1057 17042 1109
 paint metal2
-box values 17514 996 17554 3909
+box values 16980 1083 17020 3189
 paint metal2
-box values 17504 3879 17564 3939
+box values 16970 3159 17030 3219
 paint via2
-box values 17494 3879 17574 3939
+box values 16960 3159 17040 3219
 paint metal2
-box values 17494 3879 17574 3939
+box values 16960 3159 17040 3219
 paint metal3
-box values 17768 6056 17832 6108
-paint via1
-box values 17758 6056 17842 6108
+box values 16933 60 16979 944
 paint metal1
-box values 17758 6056 17842 6108
+box values 17021 964 17160 1028
+paint metal1
+box values 17108 964 17160 1028
+paint via1
+box values 17098 964 17170 1028
+paint metal1
+box values 17098 964 17170 1028
 paint metal2
-box values 17780 4389 17820 6082
+box values 17114 996 17154 3669
 paint metal2
-box values 17770 4359 17830 4419
+box values 17104 3639 17164 3699
 paint via2
-box values 17760 4359 17840 4419
+box values 17094 3639 17174 3699
 paint metal2
-box values 17760 4359 17840 4419
+box values 17094 3639 17174 3699
 paint metal3
-box values 17733 6314 17779 7128
-paint metal1
-box values 17821 6146 17960 6210
-paint metal1
-box values 17908 6146 17960 6210
+box values 17368 5816 17432 5868
 paint via1
-box values 17898 6146 17970 6210
+box values 17358 5816 17442 5868
 paint metal1
-box values 17898 6146 17970 6210
+box values 17358 5816 17442 5868
 paint metal2
-box values 17914 3909 17954 6178
+box values 17380 3189 17420 5842
 paint metal2
-box values 17904 3879 17964 3939
+box values 17370 3159 17430 3219
 paint via2
-box values 17894 3879 17974 3939
+box values 17360 3159 17440 3219
 paint metal2
-box values 17894 3879 17974 3939
+box values 17360 3159 17440 3219
+paint metal3
+box values 17333 6074 17379 6888
+paint metal1
+box values 17421 5906 17560 5970
+paint metal1
+box values 17508 5906 17560 5970
+paint via1
+box values 17498 5906 17570 5970
+paint metal1
+box values 17498 5906 17570 5970
+paint metal2
+box values 17514 3669 17554 5938
+paint metal2
+box values 17504 3639 17564 3699
+paint via2
+box values 17494 3639 17574 3699
+paint metal2
+box values 17494 3639 17574 3699
+paint metal3
+box values 17768 1057 17832 1109
+paint via1
+box values 17758 1057 17842 1109
+paint metal1
+box values 17758 1057 17842 1109
+paint metal2
+box values 17780 1083 17820 3189
+paint metal2
+box values 17770 3159 17830 3219
+paint via2
+box values 17760 3159 17840 3219
+paint metal2
+box values 17760 3159 17840 3219
+paint metal3
+box values 17640 964 17779 1028
+paint metal1
+box values 17640 964 17692 1028
+paint via1
+box values 17630 964 17702 1028
+paint metal1
+box values 17630 964 17702 1028
+paint metal2
+box values 17646 996 17686 4149
+paint metal2
+box values 17636 4119 17696 4179
+paint via2
+box values 17626 4119 17706 4179
+paint metal2
+box values 17626 4119 17706 4179
+paint metal3
+box values 17821 964 17960 1028
+paint metal1
+box values 17908 964 17960 1028
+paint via1
+box values 17898 964 17970 1028
+paint metal1
+box values 17898 964 17970 1028
+paint metal2
+box values 17914 996 17954 4389
+paint metal2
+box values 17904 4359 17964 4419
+paint via2
+box values 17894 4359 17974 4419
+paint metal2
+box values 17894 4359 17974 4419
 paint metal3
 box values 18168 1057 18232 1109
 paint via1
@@ -2941,13 +2913,13 @@ box values 18030 964 18102 1028
 paint metal1
 box values 18030 964 18102 1028
 paint metal2
-box values 18046 996 18086 3669
+box values 18046 996 18086 4629
 paint metal2
-box values 18036 3639 18096 3699
+box values 18036 4599 18096 4659
 paint via2
-box values 18026 3639 18106 3699
+box values 18026 4599 18106 4659
 paint metal2
-box values 18026 3639 18106 3699
+box values 18026 4599 18106 4659
 paint metal3
 box values 18221 964 18360 1028
 paint metal1
@@ -2957,205 +2929,149 @@ box values 18298 964 18370 1028
 paint metal1
 box values 18298 964 18370 1028
 paint metal2
-box values 18314 996 18354 4869
+box values 18314 996 18354 4149
 paint metal2
-box values 18304 4839 18364 4899
+box values 18304 4119 18364 4179
 paint via2
-box values 18294 4839 18374 4899
+box values 18294 4119 18374 4179
 paint metal2
-box values 18294 4839 18374 4899
+box values 18294 4119 18374 4179
 paint metal3
-box values 18568 6056 18632 6108
+box values 18568 1057 18632 1109
 paint via1
-box values 18558 6056 18642 6108
+box values 18558 1057 18642 1109
 paint metal1
-box values 18558 6056 18642 6108
+box values 18558 1057 18642 1109
 paint metal2
-box values 18580 2709 18620 6082
+box values 18580 1083 18620 4149
 paint metal2
-box values 18570 2679 18630 2739
+box values 18570 4119 18630 4179
 paint via2
-box values 18560 2679 18640 2739
+box values 18560 4119 18640 4179
 paint metal2
-box values 18560 2679 18640 2739
+box values 18560 4119 18640 4179
 paint metal3
-box values 18440 6146 18579 6210
+box values 18533 60 18579 944
 paint metal1
-box values 18440 6146 18492 6210
+box values 18621 964 18760 1028
+paint metal1
+box values 18708 964 18760 1028
 paint via1
-box values 18430 6146 18502 6210
+box values 18698 964 18770 1028
 paint metal1
-box values 18430 6146 18502 6210
+box values 18698 964 18770 1028
 paint metal2
-box values 18446 3669 18486 6178
+box values 18714 996 18754 4629
 paint metal2
-box values 18436 3639 18496 3699
+box values 18704 4599 18764 4659
 paint via2
-box values 18426 3639 18506 3699
+box values 18694 4599 18774 4659
 paint metal2
-box values 18426 3639 18506 3699
+box values 18694 4599 18774 4659
 paint metal3
-box values 18621 6146 18760 6210
-paint metal1
-box values 18708 6146 18760 6210
+box values 18968 5816 19032 5868
 paint via1
-box values 18698 6146 18770 6210
+box values 18958 5816 19042 5868
 paint metal1
-box values 18698 6146 18770 6210
+box values 18958 5816 19042 5868
 paint metal2
-box values 18714 4869 18754 6178
+box values 18980 3189 19020 5842
 paint metal2
-box values 18704 4839 18764 4899
+box values 18970 3159 19030 3219
 paint via2
-box values 18694 4839 18774 4899
+box values 18960 3159 19040 3219
 paint metal2
-box values 18694 4839 18774 4899
+box values 18960 3159 19040 3219
 paint metal3
-box values 18968 1057 19032 1109
-paint via1
-box values 18958 1057 19042 1109
+box values 18933 6074 18979 6888
 paint metal1
-box values 18958 1057 19042 1109
+box values 19021 5906 19160 5970
+paint metal1
+box values 19108 5906 19160 5970
+paint via1
+box values 19098 5906 19170 5970
+paint metal1
+box values 19098 5906 19170 5970
 paint metal2
-box values 18980 1083 19020 3429
+box values 19114 4389 19154 5938
 paint metal2
-box values 18970 3399 19030 3459
+box values 19104 4359 19164 4419
 paint via2
-box values 18960 3399 19040 3459
+box values 19094 4359 19174 4419
 paint metal2
-box values 18960 3399 19040 3459
+box values 19094 4359 19174 4419
 paint metal3
-box values 18840 964 18979 1028
-paint metal1
-box values 18840 964 18892 1028
+box values 19368 5816 19432 5868
 paint via1
-box values 18830 964 18902 1028
+box values 19358 5816 19442 5868
 paint metal1
-box values 18830 964 18902 1028
+box values 19358 5816 19442 5868
 paint metal2
-box values 18846 996 18886 5109
+box values 19380 2949 19420 5842
 paint metal2
-box values 18836 5079 18896 5139
+box values 19370 2919 19430 2979
 paint via2
-box values 18826 5079 18906 5139
+box values 19360 2919 19440 2979
 paint metal2
-box values 18826 5079 18906 5139
+box values 19360 2919 19440 2979
 paint metal3
-box values 19021 964 19160 1028
+box values 19333 6074 19379 6888
 paint metal1
-box values 19108 964 19160 1028
+box values 19421 5906 19560 5970
+paint metal1
+box values 19508 5906 19560 5970
 paint via1
-box values 19098 964 19170 1028
+box values 19498 5906 19570 5970
 paint metal1
-box values 19098 964 19170 1028
+box values 19498 5906 19570 5970
 paint metal2
-box values 19114 996 19154 4869
+box values 19514 4389 19554 5938
 paint metal2
-box values 19104 4839 19164 4899
+box values 19504 4359 19564 4419
 paint via2
-box values 19094 4839 19174 4899
+box values 19494 4359 19574 4419
 paint metal2
-box values 19094 4839 19174 4899
+box values 19494 4359 19574 4419
 paint metal3
-box values 19368 6056 19432 6108
+box values 19768 5816 19832 5868
 paint via1
-box values 19358 6056 19442 6108
+box values 19758 5816 19842 5868
 paint metal1
-box values 19358 6056 19442 6108
+box values 19758 5816 19842 5868
 paint metal2
-box values 19380 4629 19420 6082
+box values 19780 4149 19820 5842
 paint metal2
-box values 19370 4599 19430 4659
+box values 19770 4119 19830 4179
 paint via2
-box values 19360 4599 19440 4659
+box values 19760 4119 19840 4179
 paint metal2
-box values 19360 4599 19440 4659
+box values 19760 4119 19840 4179
 paint metal3
-box values 19240 6146 19379 6210
+box values 19733 6074 19779 6888
 paint metal1
-box values 19240 6146 19292 6210
+box values 19821 5906 19960 5970
+paint metal1
+box values 19908 5906 19960 5970
 paint via1
-box values 19230 6146 19302 6210
+box values 19898 5906 19970 5970
 paint metal1
-box values 19230 6146 19302 6210
+box values 19898 5906 19970 5970
 paint metal2
-box values 19246 5109 19286 6178
+box values 19914 4389 19954 5938
 paint metal2
-box values 19236 5079 19296 5139
+box values 19904 4359 19964 4419
 paint via2
-box values 19226 5079 19306 5139
+box values 19894 4359 19974 4419
 paint metal2
-box values 19226 5079 19306 5139
+box values 19894 4359 19974 4419
 paint metal3
-box values 19421 6146 19560 6210
-paint metal1
-box values 19508 6146 19560 6210
+box values 20168 1057 20232 1109
 paint via1
-box values 19498 6146 19570 6210
+box values 20158 1057 20242 1109
 paint metal1
-box values 19498 6146 19570 6210
+box values 20158 1057 20242 1109
 paint metal2
-box values 19514 4869 19554 6178
-paint metal2
-box values 19504 4839 19564 4899
-paint via2
-box values 19494 4839 19574 4899
-paint metal2
-box values 19494 4839 19574 4899
-paint metal3
-box values 19768 1057 19832 1109
-paint via1
-box values 19758 1057 19842 1109
-paint metal1
-box values 19758 1057 19842 1109
-paint metal2
-box values 19780 1083 19820 3909
-paint metal2
-box values 19770 3879 19830 3939
-paint via2
-box values 19760 3879 19840 3939
-paint metal2
-box values 19760 3879 19840 3939
-paint metal3
-box values 19640 964 19779 1028
-paint metal1
-box values 19640 964 19692 1028
-paint via1
-box values 19630 964 19702 1028
-paint metal1
-box values 19630 964 19702 1028
-paint metal2
-box values 19646 996 19686 4149
-paint metal2
-box values 19636 4119 19696 4179
-paint via2
-box values 19626 4119 19706 4179
-paint metal2
-box values 19626 4119 19706 4179
-paint metal3
-box values 19821 964 19960 1028
-paint metal1
-box values 19908 964 19960 1028
-paint via1
-box values 19898 964 19970 1028
-paint metal1
-box values 19898 964 19970 1028
-paint metal2
-box values 19914 996 19954 4869
-paint metal2
-box values 19904 4839 19964 4899
-paint via2
-box values 19894 4839 19974 4899
-paint metal2
-box values 19894 4839 19974 4899
-paint metal3
-box values 20168 6056 20232 6108
-paint via1
-box values 20158 6056 20242 6108
-paint metal1
-box values 20158 6056 20242 6108
-paint metal2
-box values 20180 4389 20220 6082
+box values 20180 1083 20220 4389
 paint metal2
 box values 20170 4359 20230 4419
 paint via2
@@ -3163,101 +3079,101 @@ box values 20160 4359 20240 4419
 paint metal2
 box values 20160 4359 20240 4419
 paint metal3
-box values 20040 6146 20179 6210
+box values 20133 60 20179 944
 paint metal1
-box values 20040 6146 20092 6210
+box values 20221 964 20360 1028
+paint metal1
+box values 20308 964 20360 1028
 paint via1
-box values 20030 6146 20102 6210
+box values 20298 964 20370 1028
 paint metal1
-box values 20030 6146 20102 6210
+box values 20298 964 20370 1028
 paint metal2
-box values 20046 4149 20086 6178
+box values 20314 996 20354 3189
 paint metal2
-box values 20036 4119 20096 4179
+box values 20304 3159 20364 3219
 paint via2
-box values 20026 4119 20106 4179
+box values 20294 3159 20374 3219
 paint metal2
-box values 20026 4119 20106 4179
+box values 20294 3159 20374 3219
 paint metal3
-box values 20221 6146 20360 6210
-paint metal1
-box values 20308 6146 20360 6210
+box values 20568 5816 20632 5868
 paint via1
-box values 20298 6146 20370 6210
+box values 20558 5816 20642 5868
 paint metal1
-box values 20298 6146 20370 6210
+box values 20558 5816 20642 5868
 paint metal2
-box values 20314 4869 20354 6178
+box values 20580 4389 20620 5842
 paint metal2
-box values 20304 4839 20364 4899
+box values 20570 4359 20630 4419
 paint via2
-box values 20294 4839 20374 4899
+box values 20560 4359 20640 4419
 paint metal2
-box values 20294 4839 20374 4899
+box values 20560 4359 20640 4419
 paint metal3
-box values 20568 1057 20632 1109
-paint via1
-box values 20558 1057 20642 1109
+box values 20533 6074 20579 6888
 paint metal1
-box values 20558 1057 20642 1109
+box values 20621 5906 20760 5970
+paint metal1
+box values 20708 5906 20760 5970
+paint via1
+box values 20698 5906 20770 5970
+paint metal1
+box values 20698 5906 20770 5970
 paint metal2
-box values 20580 1083 20620 3429
+box values 20714 3189 20754 5938
 paint metal2
-box values 20570 3399 20630 3459
+box values 20704 3159 20764 3219
 paint via2
-box values 20560 3399 20640 3459
+box values 20694 3159 20774 3219
 paint metal2
-box values 20560 3399 20640 3459
+box values 20694 3159 20774 3219
 paint metal3
-box values 20533 60 20579 944
-paint metal1
-box values 20621 964 20760 1028
-paint metal1
-box values 20708 964 20760 1028
+box values 20968 1057 21032 1109
 paint via1
-box values 20698 964 20770 1028
+box values 20958 1057 21042 1109
 paint metal1
-box values 20698 964 20770 1028
+box values 20958 1057 21042 1109
 paint metal2
-box values 20714 996 20754 3909
+box values 20980 1083 21020 3669
 paint metal2
-box values 20704 3879 20764 3939
+box values 20970 3639 21030 3699
 paint via2
-box values 20694 3879 20774 3939
+box values 20960 3639 21040 3699
 paint metal2
-box values 20694 3879 20774 3939
+box values 20960 3639 21040 3699
 paint metal3
-box values 20968 6056 21032 6108
-paint via1
-box values 20958 6056 21042 6108
+box values 20840 964 20979 1028
 paint metal1
-box values 20958 6056 21042 6108
+box values 20840 964 20892 1028
+paint via1
+box values 20830 964 20902 1028
+paint metal1
+box values 20830 964 20902 1028
 paint metal2
-box values 20980 3429 21020 6082
+box values 20846 996 20886 4629
 paint metal2
-box values 20970 3399 21030 3459
+box values 20836 4599 20896 4659
 paint via2
-box values 20960 3399 21040 3459
+box values 20826 4599 20906 4659
 paint metal2
-box values 20960 3399 21040 3459
+box values 20826 4599 20906 4659
 paint metal3
-box values 20933 6314 20979 7128
+box values 21021 964 21160 1028
 paint metal1
-box values 21021 6146 21160 6210
-paint metal1
-box values 21108 6146 21160 6210
+box values 21108 964 21160 1028
 paint via1
-box values 21098 6146 21170 6210
+box values 21098 964 21170 1028
 paint metal1
-box values 21098 6146 21170 6210
+box values 21098 964 21170 1028
 paint metal2
-box values 21114 3909 21154 6178
+box values 21114 996 21154 4149
 paint metal2
-box values 21104 3879 21164 3939
+box values 21104 4119 21164 4179
 paint via2
-box values 21094 3879 21174 3939
+box values 21094 4119 21174 4179
 paint metal2
-box values 21094 3879 21174 3939
+box values 21094 4119 21174 4179
 paint metal3
 box values 21368 1057 21432 1109
 paint via1
@@ -3265,13 +3181,13 @@ box values 21358 1057 21442 1109
 paint metal1
 box values 21358 1057 21442 1109
 paint metal2
-box values 21380 1083 21420 3429
+box values 21380 1083 21420 2949
 paint metal2
-box values 21370 3399 21430 3459
+box values 21370 2919 21430 2979
 paint via2
-box values 21360 3399 21440 3459
+box values 21360 2919 21440 2979
 paint metal2
-box values 21360 3399 21440 3459
+box values 21360 2919 21440 2979
 paint metal3
 box values 21240 964 21379 1028
 paint metal1
@@ -3281,13 +3197,13 @@ box values 21230 964 21302 1028
 paint metal1
 box values 21230 964 21302 1028
 paint metal2
-box values 21246 996 21286 4389
+box values 21246 996 21286 5109
 paint metal2
-box values 21236 4359 21296 4419
+box values 21236 5079 21296 5139
 paint via2
-box values 21226 4359 21306 4419
+box values 21226 5079 21306 5139
 paint metal2
-box values 21226 4359 21306 4419
+box values 21226 5079 21306 5139
 paint metal3
 box values 21421 964 21560 1028
 paint metal1
@@ -3311,30 +3227,16 @@ box values 21758 1057 21842 1109
 paint metal1
 box values 21758 1057 21842 1109
 paint metal2
-box values 21780 1083 21820 3189
+box values 21780 1083 21820 4389
 paint metal2
-box values 21770 3159 21830 3219
+box values 21770 4359 21830 4419
 paint via2
-box values 21760 3159 21840 3219
+box values 21760 4359 21840 4419
 paint metal2
-box values 21760 3159 21840 3219
+box values 21760 4359 21840 4419
 paint metal3
-box values 21640 964 21779 1028
+box values 21733 60 21779 944
 paint metal1
-box values 21640 964 21692 1028
-paint via1
-box values 21630 964 21702 1028
-paint metal1
-box values 21630 964 21702 1028
-paint metal2
-box values 21646 996 21686 4869
-paint metal2
-box values 21636 4839 21696 4899
-paint via2
-box values 21626 4839 21706 4899
-paint metal2
-box values 21626 4839 21706 4899
-paint metal3
 box values 21821 964 21960 1028
 paint metal1
 box values 21908 964 21960 1028
@@ -3343,251 +3245,265 @@ box values 21898 964 21970 1028
 paint metal1
 box values 21898 964 21970 1028
 paint metal2
-box values 21914 996 21954 4389
+box values 21914 996 21954 5109
 paint metal2
-box values 21904 4359 21964 4419
+box values 21904 5079 21964 5139
 paint via2
-box values 21894 4359 21974 4419
+box values 21894 5079 21974 5139
 paint metal2
-box values 21894 4359 21974 4419
+box values 21894 5079 21974 5139
 paint metal3
-box values 22168 1057 22232 1109
+box values 22168 5816 22232 5868
 paint via1
-box values 22158 1057 22242 1109
+box values 22158 5816 22242 5868
 paint metal1
-box values 22158 1057 22242 1109
+box values 22158 5816 22242 5868
 paint metal2
-box values 22180 1083 22220 4389
+box values 22180 3669 22220 5842
 paint metal2
-box values 22170 4359 22230 4419
+box values 22170 3639 22230 3699
 paint via2
-box values 22160 4359 22240 4419
+box values 22160 3639 22240 3699
 paint metal2
-box values 22160 4359 22240 4419
+box values 22160 3639 22240 3699
 paint metal3
-box values 22133 60 22179 944
+box values 22133 6074 22179 6888
 paint metal1
-box values 22221 964 22360 1028
+box values 22221 5906 22360 5970
 paint metal1
-box values 22308 964 22360 1028
+box values 22308 5906 22360 5970
 paint via1
-box values 22298 964 22370 1028
+box values 22298 5906 22370 5970
 paint metal1
-box values 22298 964 22370 1028
+box values 22298 5906 22370 5970
 paint metal2
-box values 22314 996 22354 4869
+box values 22314 4149 22354 5938
 paint metal2
-box values 22304 4839 22364 4899
+box values 22304 4119 22364 4179
 paint via2
-box values 22294 4839 22374 4899
+box values 22294 4119 22374 4179
 paint metal2
-box values 22294 4839 22374 4899
+box values 22294 4119 22374 4179
 paint metal3
-box values 22568 6056 22632 6108
+box values 22568 5816 22632 5868
 paint via1
-box values 22558 6056 22642 6108
+box values 22558 5816 22642 5868
 paint metal1
-box values 22558 6056 22642 6108
+box values 22558 5816 22642 5868
 paint metal2
-box values 22580 3429 22620 6082
+box values 22580 2949 22620 5842
 paint metal2
-box values 22570 3399 22630 3459
+box values 22570 2919 22630 2979
 paint via2
-box values 22560 3399 22640 3459
+box values 22560 2919 22640 2979
 paint metal2
-box values 22560 3399 22640 3459
+box values 22560 2919 22640 2979
 paint metal3
-box values 22533 6314 22579 7128
+box values 22533 6074 22579 6888
 paint metal1
-box values 22621 6146 22760 6210
+box values 22621 5906 22760 5970
 paint metal1
-box values 22708 6146 22760 6210
+box values 22708 5906 22760 5970
 paint via1
-box values 22698 6146 22770 6210
+box values 22698 5906 22770 5970
 paint metal1
-box values 22698 6146 22770 6210
+box values 22698 5906 22770 5970
 paint metal2
-box values 22714 4629 22754 6178
+box values 22714 4149 22754 5938
 paint metal2
-box values 22704 4599 22764 4659
+box values 22704 4119 22764 4179
 paint via2
-box values 22694 4599 22774 4659
+box values 22694 4119 22774 4179
 paint metal2
-box values 22694 4599 22774 4659
+box values 22694 4119 22774 4179
 paint metal3
-box values 22968 6056 23032 6108
+box values 22968 5816 23032 5868
 paint via1
-box values 22958 6056 23042 6108
+box values 22958 5816 23042 5868
 paint metal1
-box values 22958 6056 23042 6108
+box values 22958 5816 23042 5868
 paint metal2
-box values 22980 3189 23020 6082
+box values 22980 4389 23020 5842
 paint metal2
-box values 22970 3159 23030 3219
+box values 22970 4359 23030 4419
 paint via2
-box values 22960 3159 23040 3219
+box values 22960 4359 23040 4419
 paint metal2
-box values 22960 3159 23040 3219
+box values 22960 4359 23040 4419
 paint metal3
-box values 22933 6314 22979 7128
+box values 22933 6074 22979 6888
 paint metal1
-box values 23021 6146 23160 6210
+box values 23021 5906 23160 5970
 paint metal1
-box values 23108 6146 23160 6210
+box values 23108 5906 23160 5970
 paint via1
-box values 23098 6146 23170 6210
+box values 23098 5906 23170 5970
 paint metal1
-box values 23098 6146 23170 6210
+box values 23098 5906 23170 5970
 paint metal2
-box values 23114 4629 23154 6178
+box values 23114 4149 23154 5938
 paint metal2
-box values 23104 4599 23164 4659
+box values 23104 4119 23164 4179
 paint via2
-box values 23094 4599 23174 4659
+box values 23094 4119 23174 4179
 paint metal2
-box values 23094 4599 23174 4659
+box values 23094 4119 23174 4179
 paint metal3
-box values 23368 6056 23432 6108
+box values 23368 1057 23432 1109
 paint via1
-box values 23358 6056 23442 6108
+box values 23358 1057 23442 1109
 paint metal1
-box values 23358 6056 23442 6108
+box values 23358 1057 23442 1109
 paint metal2
-box values 23380 4389 23420 6082
+box values 23380 1083 23420 4149
 paint metal2
-box values 23370 4359 23430 4419
+box values 23370 4119 23430 4179
 paint via2
-box values 23360 4359 23440 4419
+box values 23360 4119 23440 4179
 paint metal2
-box values 23360 4359 23440 4419
+box values 23360 4119 23440 4179
 paint metal3
-box values 23333 6314 23379 7128
+box values 23333 60 23379 944
 paint metal1
-box values 23421 6146 23560 6210
+box values 23421 964 23560 1028
 paint metal1
-box values 23508 6146 23560 6210
+box values 23508 964 23560 1028
 paint via1
-box values 23498 6146 23570 6210
+box values 23498 964 23570 1028
 paint metal1
-box values 23498 6146 23570 6210
+box values 23498 964 23570 1028
 paint metal2
-box values 23514 4629 23554 6178
+box values 23514 996 23554 3669
 paint metal2
-box values 23504 4599 23564 4659
+box values 23504 3639 23564 3699
 paint via2
-box values 23494 4599 23574 4659
+box values 23494 3639 23574 3699
 paint metal2
-box values 23494 4599 23574 4659
+box values 23494 3639 23574 3699
 paint metal3
-box values 23768 1057 23832 1109
+box values 23768 5816 23832 5868
 paint via1
-box values 23758 1057 23842 1109
+box values 23758 5816 23842 5868
 paint metal1
-box values 23758 1057 23842 1109
+box values 23758 5816 23842 5868
 paint metal2
-box values 23780 1083 23820 4629
+box values 23780 4149 23820 5842
 paint metal2
-box values 23770 4599 23830 4659
+box values 23770 4119 23830 4179
 paint via2
-box values 23760 4599 23840 4659
+box values 23760 4119 23840 4179
 paint metal2
-box values 23760 4599 23840 4659
+box values 23760 4119 23840 4179
 paint metal3
-box values 23733 60 23779 944
+box values 23733 6074 23779 6888
 paint metal1
-box values 23821 964 23960 1028
+box values 23821 5906 23960 5970
 paint metal1
-box values 23908 964 23960 1028
+box values 23908 5906 23960 5970
 paint via1
-box values 23898 964 23970 1028
+box values 23898 5906 23970 5970
 paint metal1
-box values 23898 964 23970 1028
+box values 23898 5906 23970 5970
 paint metal2
-box values 23914 996 23954 3429
+box values 23914 3669 23954 5938
 paint metal2
-box values 23904 3399 23964 3459
+box values 23904 3639 23964 3699
 paint via2
-box values 23894 3399 23974 3459
+box values 23894 3639 23974 3699
 paint metal2
-box values 23894 3399 23974 3459
+box values 23894 3639 23974 3699
 paint metal3
-box values 24168 6056 24232 6108
+box values 24168 1057 24232 1109
 paint via1
-box values 24158 6056 24242 6108
+box values 24158 1057 24242 1109
 paint metal1
-box values 24158 6056 24242 6108
+box values 24158 1057 24242 1109
 paint metal2
-box values 24180 4629 24220 6082
+box values 24180 1083 24220 2709
 paint metal2
-box values 24170 4599 24230 4659
+box values 24170 2679 24230 2739
 paint via2
-box values 24160 4599 24240 4659
+box values 24160 2679 24240 2739
 paint metal2
-box values 24160 4599 24240 4659
+box values 24160 2679 24240 2739
 paint metal3
-box values 24133 6314 24179 7128
+box values 24040 964 24179 1028
 paint metal1
-box values 24221 6146 24360 6210
-paint metal1
-box values 24308 6146 24360 6210
+box values 24040 964 24092 1028
 paint via1
-box values 24298 6146 24370 6210
+box values 24030 964 24102 1028
 paint metal1
-box values 24298 6146 24370 6210
+box values 24030 964 24102 1028
 paint metal2
-box values 24314 3429 24354 6178
+box values 24046 996 24086 3429
 paint metal2
-box values 24304 3399 24364 3459
+box values 24036 3399 24096 3459
 paint via2
-box values 24294 3399 24374 3459
+box values 24026 3399 24106 3459
 paint metal2
-box values 24294 3399 24374 3459
+box values 24026 3399 24106 3459
 paint metal3
-box values 24568 1057 24632 1109
-paint via1
-box values 24558 1057 24642 1109
+box values 24221 964 24360 1028
 paint metal1
-box values 24558 1057 24642 1109
+box values 24308 964 24360 1028
+paint via1
+box values 24298 964 24370 1028
+paint metal1
+box values 24298 964 24370 1028
 paint metal2
-box values 24580 1083 24620 3909
+box values 24314 996 24354 4629
 paint metal2
-box values 24570 3879 24630 3939
+box values 24304 4599 24364 4659
 paint via2
-box values 24560 3879 24640 3939
+box values 24294 4599 24374 4659
 paint metal2
-box values 24560 3879 24640 3939
+box values 24294 4599 24374 4659
 paint metal3
-box values 24440 964 24579 1028
-paint metal1
-box values 24440 964 24492 1028
+box values 24568 5816 24632 5868
 paint via1
-box values 24430 964 24502 1028
+box values 24558 5816 24642 5868
 paint metal1
-box values 24430 964 24502 1028
+box values 24558 5816 24642 5868
 paint metal2
-box values 24446 996 24486 4869
+box values 24580 2469 24620 5842
 paint metal2
-box values 24436 4839 24496 4899
+box values 24570 2439 24630 2499
 paint via2
-box values 24426 4839 24506 4899
+box values 24560 2439 24640 2499
 paint metal2
-box values 24426 4839 24506 4899
+box values 24560 2439 24640 2499
 paint metal3
-box values 24621 964 24760 1028
+box values 24440 5906 24579 5970
 paint metal1
-box values 24708 964 24760 1028
+box values 24440 5906 24492 5970
 paint via1
-box values 24698 964 24770 1028
+box values 24430 5906 24502 5970
 paint metal1
-box values 24698 964 24770 1028
+box values 24430 5906 24502 5970
 paint metal2
-box values 24714 996 24754 4389
+box values 24446 3429 24486 5938
 paint metal2
-box values 24704 4359 24764 4419
+box values 24436 3399 24496 3459
 paint via2
-box values 24694 4359 24774 4419
+box values 24426 3399 24506 3459
 paint metal2
-box values 24694 4359 24774 4419
+box values 24426 3399 24506 3459
+paint metal3
+box values 24621 5906 24760 5970
+paint metal1
+box values 24708 5906 24760 5970
+paint via1
+box values 24698 5906 24770 5970
+paint metal1
+box values 24698 5906 24770 5970
+paint metal2
+box values 24714 4629 24754 5938
+paint metal2
+box values 24704 4599 24764 4659
+paint via2
+box values 24694 4599 24774 4659
+paint metal2
+box values 24694 4599 24774 4659
 paint metal3
 box values 24968 1057 25032 1109
 paint via1
@@ -3611,13 +3527,13 @@ box values 24830 964 24902 1028
 paint metal1
 box values 24830 964 24902 1028
 paint metal2
-box values 24846 996 24886 5349
+box values 24846 996 24886 4869
 paint metal2
-box values 24836 5319 24896 5379
+box values 24836 4839 24896 4899
 paint via2
-box values 24826 5319 24906 5379
+box values 24826 4839 24906 4899
 paint metal2
-box values 24826 5319 24906 5379
+box values 24826 4839 24906 4899
 paint metal3
 box values 25021 964 25160 1028
 paint metal1
@@ -3627,205 +3543,261 @@ box values 25098 964 25170 1028
 paint metal1
 box values 25098 964 25170 1028
 paint metal2
-box values 25114 996 25154 4869
+box values 25114 996 25154 4629
 paint metal2
-box values 25104 4839 25164 4899
+box values 25104 4599 25164 4659
 paint via2
-box values 25094 4839 25174 4899
+box values 25094 4599 25174 4659
 paint metal2
-box values 25094 4839 25174 4899
+box values 25094 4599 25174 4659
 paint metal3
-box values 25368 1057 25432 1109
+box values 25368 5816 25432 5868
 paint via1
-box values 25358 1057 25442 1109
+box values 25358 5816 25442 5868
 paint metal1
-box values 25358 1057 25442 1109
+box values 25358 5816 25442 5868
 paint metal2
-box values 25380 1083 25420 4629
+box values 25380 4389 25420 5842
 paint metal2
-box values 25370 4599 25430 4659
+box values 25370 4359 25430 4419
 paint via2
-box values 25360 4599 25440 4659
+box values 25360 4359 25440 4419
 paint metal2
-box values 25360 4599 25440 4659
+box values 25360 4359 25440 4419
 paint metal3
-box values 25333 60 25379 944
+box values 25240 5906 25379 5970
 paint metal1
-box values 25421 964 25560 1028
-paint metal1
-box values 25508 964 25560 1028
+box values 25240 5906 25292 5970
 paint via1
-box values 25498 964 25570 1028
+box values 25230 5906 25302 5970
 paint metal1
-box values 25498 964 25570 1028
+box values 25230 5906 25302 5970
 paint metal2
-box values 25514 996 25554 5349
+box values 25246 4869 25286 5938
 paint metal2
-box values 25504 5319 25564 5379
+box values 25236 4839 25296 4899
 paint via2
-box values 25494 5319 25574 5379
+box values 25226 4839 25306 4899
 paint metal2
-box values 25494 5319 25574 5379
+box values 25226 4839 25306 4899
 paint metal3
-box values 25768 6056 25832 6108
-paint via1
-box values 25758 6056 25842 6108
+box values 25421 5906 25560 5970
 paint metal1
-box values 25758 6056 25842 6108
+box values 25508 5906 25560 5970
+paint via1
+box values 25498 5906 25570 5970
+paint metal1
+box values 25498 5906 25570 5970
 paint metal2
-box values 25780 3909 25820 6082
+box values 25514 4629 25554 5938
 paint metal2
-box values 25770 3879 25830 3939
+box values 25504 4599 25564 4659
 paint via2
-box values 25760 3879 25840 3939
+box values 25494 4599 25574 4659
 paint metal2
-box values 25760 3879 25840 3939
+box values 25494 4599 25574 4659
 paint metal3
-box values 25733 6314 25779 7128
-paint metal1
-box values 25821 6146 25960 6210
-paint metal1
-box values 25908 6146 25960 6210
+box values 25768 1057 25832 1109
 paint via1
-box values 25898 6146 25970 6210
+box values 25758 1057 25842 1109
 paint metal1
-box values 25898 6146 25970 6210
+box values 25758 1057 25842 1109
 paint metal2
-box values 25914 4389 25954 6178
+box values 25780 1083 25820 3669
 paint metal2
-box values 25904 4359 25964 4419
+box values 25770 3639 25830 3699
 paint via2
-box values 25894 4359 25974 4419
+box values 25760 3639 25840 3699
 paint metal2
-box values 25894 4359 25974 4419
+box values 25760 3639 25840 3699
 paint metal3
-box values 26168 6056 26232 6108
-paint via1
-box values 26158 6056 26242 6108
+box values 25640 964 25779 1028
 paint metal1
-box values 26158 6056 26242 6108
+box values 25640 964 25692 1028
+paint via1
+box values 25630 964 25702 1028
+paint metal1
+box values 25630 964 25702 1028
 paint metal2
-box values 26180 3189 26220 6082
+box values 25646 996 25686 3909
 paint metal2
-box values 26170 3159 26230 3219
+box values 25636 3879 25696 3939
 paint via2
-box values 26160 3159 26240 3219
+box values 25626 3879 25706 3939
 paint metal2
-box values 26160 3159 26240 3219
+box values 25626 3879 25706 3939
 paint metal3
-box values 26133 6314 26179 7128
+box values 25821 964 25960 1028
 paint metal1
-box values 26221 6146 26360 6210
-paint metal1
-box values 26308 6146 26360 6210
+box values 25908 964 25960 1028
 paint via1
-box values 26298 6146 26370 6210
+box values 25898 964 25970 1028
 paint metal1
-box values 26298 6146 26370 6210
+box values 25898 964 25970 1028
 paint metal2
-box values 26314 4389 26354 6178
+box values 25914 996 25954 4629
 paint metal2
-box values 26304 4359 26364 4419
+box values 25904 4599 25964 4659
 paint via2
-box values 26294 4359 26374 4419
+box values 25894 4599 25974 4659
 paint metal2
-box values 26294 4359 26374 4419
+box values 25894 4599 25974 4659
 paint metal3
-box values 26568 6056 26632 6108
+box values 26168 5816 26232 5868
 paint via1
-box values 26558 6056 26642 6108
+box values 26158 5816 26242 5868
 paint metal1
-box values 26558 6056 26642 6108
+box values 26158 5816 26242 5868
 paint metal2
-box values 26580 4629 26620 6082
+box values 26180 4149 26220 5842
 paint metal2
-box values 26570 4599 26630 4659
+box values 26170 4119 26230 4179
 paint via2
-box values 26560 4599 26640 4659
+box values 26160 4119 26240 4179
 paint metal2
-box values 26560 4599 26640 4659
+box values 26160 4119 26240 4179
 paint metal3
-box values 26533 6314 26579 7128
+box values 26040 5906 26179 5970
 paint metal1
-box values 26621 6146 26760 6210
-paint metal1
-box values 26708 6146 26760 6210
+box values 26040 5906 26092 5970
 paint via1
-box values 26698 6146 26770 6210
+box values 26030 5906 26102 5970
 paint metal1
-box values 26698 6146 26770 6210
+box values 26030 5906 26102 5970
 paint metal2
-box values 26714 4389 26754 6178
+box values 26046 3909 26086 5938
 paint metal2
-box values 26704 4359 26764 4419
+box values 26036 3879 26096 3939
 paint via2
-box values 26694 4359 26774 4419
+box values 26026 3879 26106 3939
 paint metal2
-box values 26694 4359 26774 4419
+box values 26026 3879 26106 3939
 paint metal3
-box values 26968 1057 27032 1109
-paint via1
-box values 26958 1057 27042 1109
+box values 26221 5906 26360 5970
 paint metal1
-box values 26958 1057 27042 1109
+box values 26308 5906 26360 5970
+paint via1
+box values 26298 5906 26370 5970
+paint metal1
+box values 26298 5906 26370 5970
 paint metal2
-box values 26980 1083 27020 4389
+box values 26314 4629 26354 5938
 paint metal2
-box values 26970 4359 27030 4419
+box values 26304 4599 26364 4659
 paint via2
-box values 26960 4359 27040 4419
+box values 26294 4599 26374 4659
 paint metal2
-box values 26960 4359 27040 4419
+box values 26294 4599 26374 4659
 paint metal3
-box values 26933 60 26979 944
-paint metal1
-box values 27021 964 27160 1028
-paint metal1
-box values 27108 964 27160 1028
+box values 26568 1057 26632 1109
 paint via1
-box values 27098 964 27170 1028
+box values 26558 1057 26642 1109
 paint metal1
-box values 27098 964 27170 1028
+box values 26558 1057 26642 1109
 paint metal2
-box values 27114 996 27154 3909
+box values 26580 1083 26620 3189
 paint metal2
-box values 27104 3879 27164 3939
+box values 26570 3159 26630 3219
 paint via2
-box values 27094 3879 27174 3939
+box values 26560 3159 26640 3219
 paint metal2
-box values 27094 3879 27174 3939
+box values 26560 3159 26640 3219
 paint metal3
-box values 27368 6056 27432 6108
-paint via1
-box values 27358 6056 27442 6108
+box values 26533 60 26579 944
 paint metal1
-box values 27358 6056 27442 6108
+box values 26621 964 26760 1028
+paint metal1
+box values 26708 964 26760 1028
+paint via1
+box values 26698 964 26770 1028
+paint metal1
+box values 26698 964 26770 1028
 paint metal2
-box values 27380 4389 27420 6082
+box values 26714 996 26754 3669
 paint metal2
-box values 27370 4359 27430 4419
+box values 26704 3639 26764 3699
 paint via2
-box values 27360 4359 27440 4419
+box values 26694 3639 26774 3699
 paint metal2
-box values 27360 4359 27440 4419
+box values 26694 3639 26774 3699
 paint metal3
-box values 27333 6314 27379 7128
-paint metal1
-box values 27421 6146 27560 6210
-paint metal1
-box values 27508 6146 27560 6210
+box values 26968 5816 27032 5868
 paint via1
-box values 27498 6146 27570 6210
+box values 26958 5816 27042 5868
 paint metal1
-box values 27498 6146 27570 6210
+box values 26958 5816 27042 5868
 paint metal2
-box values 27514 3909 27554 6178
+box values 26980 3189 27020 5842
 paint metal2
-box values 27504 3879 27564 3939
+box values 26970 3159 27030 3219
 paint via2
-box values 27494 3879 27574 3939
+box values 26960 3159 27040 3219
 paint metal2
-box values 27494 3879 27574 3939
+box values 26960 3159 27040 3219
+paint metal3
+box values 26933 6074 26979 6888
+paint metal1
+box values 27021 5906 27160 5970
+paint metal1
+box values 27108 5906 27160 5970
+paint via1
+box values 27098 5906 27170 5970
+paint metal1
+box values 27098 5906 27170 5970
+paint metal2
+box values 27114 3669 27154 5938
+paint metal2
+box values 27104 3639 27164 3699
+paint via2
+box values 27094 3639 27174 3699
+paint metal2
+box values 27094 3639 27174 3699
+paint metal3
+box values 27368 1057 27432 1109
+paint via1
+box values 27358 1057 27442 1109
+paint metal1
+box values 27358 1057 27442 1109
+paint metal2
+box values 27380 1083 27420 3189
+paint metal2
+box values 27370 3159 27430 3219
+paint via2
+box values 27360 3159 27440 3219
+paint metal2
+box values 27360 3159 27440 3219
+paint metal3
+box values 27240 964 27379 1028
+paint metal1
+box values 27240 964 27292 1028
+paint via1
+box values 27230 964 27302 1028
+paint metal1
+box values 27230 964 27302 1028
+paint metal2
+box values 27246 996 27286 4149
+paint metal2
+box values 27236 4119 27296 4179
+paint via2
+box values 27226 4119 27306 4179
+paint metal2
+box values 27226 4119 27306 4179
+paint metal3
+box values 27421 964 27560 1028
+paint metal1
+box values 27508 964 27560 1028
+paint via1
+box values 27498 964 27570 1028
+paint metal1
+box values 27498 964 27570 1028
+paint metal2
+box values 27514 996 27554 4389
+paint metal2
+box values 27504 4359 27564 4419
+paint via2
+box values 27494 4359 27574 4419
+paint metal2
+box values 27494 4359 27574 4419
 paint metal3
 box values 27768 1057 27832 1109
 paint via1
@@ -3849,13 +3821,13 @@ box values 27630 964 27702 1028
 paint metal1
 box values 27630 964 27702 1028
 paint metal2
-box values 27646 996 27686 3669
+box values 27646 996 27686 4629
 paint metal2
-box values 27636 3639 27696 3699
+box values 27636 4599 27696 4659
 paint via2
-box values 27626 3639 27706 3699
+box values 27626 4599 27706 4659
 paint metal2
-box values 27626 3639 27706 3699
+box values 27626 4599 27706 4659
 paint metal3
 box values 27821 964 27960 1028
 paint metal1
@@ -3865,205 +3837,149 @@ box values 27898 964 27970 1028
 paint metal1
 box values 27898 964 27970 1028
 paint metal2
-box values 27914 996 27954 4869
+box values 27914 996 27954 4149
 paint metal2
-box values 27904 4839 27964 4899
+box values 27904 4119 27964 4179
 paint via2
-box values 27894 4839 27974 4899
+box values 27894 4119 27974 4179
 paint metal2
-box values 27894 4839 27974 4899
+box values 27894 4119 27974 4179
 paint metal3
-box values 28168 6056 28232 6108
+box values 28168 1057 28232 1109
 paint via1
-box values 28158 6056 28242 6108
+box values 28158 1057 28242 1109
 paint metal1
-box values 28158 6056 28242 6108
+box values 28158 1057 28242 1109
 paint metal2
-box values 28180 2709 28220 6082
+box values 28180 1083 28220 4149
 paint metal2
-box values 28170 2679 28230 2739
+box values 28170 4119 28230 4179
 paint via2
-box values 28160 2679 28240 2739
+box values 28160 4119 28240 4179
 paint metal2
-box values 28160 2679 28240 2739
+box values 28160 4119 28240 4179
 paint metal3
-box values 28040 6146 28179 6210
+box values 28133 60 28179 944
 paint metal1
-box values 28040 6146 28092 6210
+box values 28221 964 28360 1028
+paint metal1
+box values 28308 964 28360 1028
 paint via1
-box values 28030 6146 28102 6210
+box values 28298 964 28370 1028
 paint metal1
-box values 28030 6146 28102 6210
+box values 28298 964 28370 1028
 paint metal2
-box values 28046 3669 28086 6178
+box values 28314 996 28354 4629
 paint metal2
-box values 28036 3639 28096 3699
+box values 28304 4599 28364 4659
 paint via2
-box values 28026 3639 28106 3699
+box values 28294 4599 28374 4659
 paint metal2
-box values 28026 3639 28106 3699
+box values 28294 4599 28374 4659
 paint metal3
-box values 28221 6146 28360 6210
-paint metal1
-box values 28308 6146 28360 6210
+box values 28568 5816 28632 5868
 paint via1
-box values 28298 6146 28370 6210
+box values 28558 5816 28642 5868
 paint metal1
-box values 28298 6146 28370 6210
+box values 28558 5816 28642 5868
 paint metal2
-box values 28314 4869 28354 6178
+box values 28580 3189 28620 5842
 paint metal2
-box values 28304 4839 28364 4899
+box values 28570 3159 28630 3219
 paint via2
-box values 28294 4839 28374 4899
+box values 28560 3159 28640 3219
 paint metal2
-box values 28294 4839 28374 4899
+box values 28560 3159 28640 3219
 paint metal3
-box values 28568 1057 28632 1109
-paint via1
-box values 28558 1057 28642 1109
+box values 28533 6074 28579 6888
 paint metal1
-box values 28558 1057 28642 1109
+box values 28621 5906 28760 5970
+paint metal1
+box values 28708 5906 28760 5970
+paint via1
+box values 28698 5906 28770 5970
+paint metal1
+box values 28698 5906 28770 5970
 paint metal2
-box values 28580 1083 28620 3429
+box values 28714 4389 28754 5938
 paint metal2
-box values 28570 3399 28630 3459
+box values 28704 4359 28764 4419
 paint via2
-box values 28560 3399 28640 3459
+box values 28694 4359 28774 4419
 paint metal2
-box values 28560 3399 28640 3459
+box values 28694 4359 28774 4419
 paint metal3
-box values 28440 964 28579 1028
-paint metal1
-box values 28440 964 28492 1028
+box values 28968 5816 29032 5868
 paint via1
-box values 28430 964 28502 1028
+box values 28958 5816 29042 5868
 paint metal1
-box values 28430 964 28502 1028
+box values 28958 5816 29042 5868
 paint metal2
-box values 28446 996 28486 5109
+box values 28980 2949 29020 5842
 paint metal2
-box values 28436 5079 28496 5139
+box values 28970 2919 29030 2979
 paint via2
-box values 28426 5079 28506 5139
+box values 28960 2919 29040 2979
 paint metal2
-box values 28426 5079 28506 5139
+box values 28960 2919 29040 2979
 paint metal3
-box values 28621 964 28760 1028
+box values 28933 6074 28979 6888
 paint metal1
-box values 28708 964 28760 1028
+box values 29021 5906 29160 5970
+paint metal1
+box values 29108 5906 29160 5970
 paint via1
-box values 28698 964 28770 1028
+box values 29098 5906 29170 5970
 paint metal1
-box values 28698 964 28770 1028
+box values 29098 5906 29170 5970
 paint metal2
-box values 28714 996 28754 4869
+box values 29114 4389 29154 5938
 paint metal2
-box values 28704 4839 28764 4899
+box values 29104 4359 29164 4419
 paint via2
-box values 28694 4839 28774 4899
+box values 29094 4359 29174 4419
 paint metal2
-box values 28694 4839 28774 4899
+box values 29094 4359 29174 4419
 paint metal3
-box values 28968 6056 29032 6108
+box values 29368 5816 29432 5868
 paint via1
-box values 28958 6056 29042 6108
+box values 29358 5816 29442 5868
 paint metal1
-box values 28958 6056 29042 6108
+box values 29358 5816 29442 5868
 paint metal2
-box values 28980 4629 29020 6082
+box values 29380 4149 29420 5842
 paint metal2
-box values 28970 4599 29030 4659
+box values 29370 4119 29430 4179
 paint via2
-box values 28960 4599 29040 4659
+box values 29360 4119 29440 4179
 paint metal2
-box values 28960 4599 29040 4659
+box values 29360 4119 29440 4179
 paint metal3
-box values 28840 6146 28979 6210
+box values 29333 6074 29379 6888
 paint metal1
-box values 28840 6146 28892 6210
+box values 29421 5906 29560 5970
+paint metal1
+box values 29508 5906 29560 5970
 paint via1
-box values 28830 6146 28902 6210
+box values 29498 5906 29570 5970
 paint metal1
-box values 28830 6146 28902 6210
+box values 29498 5906 29570 5970
 paint metal2
-box values 28846 5109 28886 6178
+box values 29514 4389 29554 5938
 paint metal2
-box values 28836 5079 28896 5139
+box values 29504 4359 29564 4419
 paint via2
-box values 28826 5079 28906 5139
+box values 29494 4359 29574 4419
 paint metal2
-box values 28826 5079 28906 5139
+box values 29494 4359 29574 4419
 paint metal3
-box values 29021 6146 29160 6210
-paint metal1
-box values 29108 6146 29160 6210
+box values 29768 1057 29832 1109
 paint via1
-box values 29098 6146 29170 6210
+box values 29758 1057 29842 1109
 paint metal1
-box values 29098 6146 29170 6210
+box values 29758 1057 29842 1109
 paint metal2
-box values 29114 4869 29154 6178
-paint metal2
-box values 29104 4839 29164 4899
-paint via2
-box values 29094 4839 29174 4899
-paint metal2
-box values 29094 4839 29174 4899
-paint metal3
-box values 29368 1057 29432 1109
-paint via1
-box values 29358 1057 29442 1109
-paint metal1
-box values 29358 1057 29442 1109
-paint metal2
-box values 29380 1083 29420 3909
-paint metal2
-box values 29370 3879 29430 3939
-paint via2
-box values 29360 3879 29440 3939
-paint metal2
-box values 29360 3879 29440 3939
-paint metal3
-box values 29240 964 29379 1028
-paint metal1
-box values 29240 964 29292 1028
-paint via1
-box values 29230 964 29302 1028
-paint metal1
-box values 29230 964 29302 1028
-paint metal2
-box values 29246 996 29286 4149
-paint metal2
-box values 29236 4119 29296 4179
-paint via2
-box values 29226 4119 29306 4179
-paint metal2
-box values 29226 4119 29306 4179
-paint metal3
-box values 29421 964 29560 1028
-paint metal1
-box values 29508 964 29560 1028
-paint via1
-box values 29498 964 29570 1028
-paint metal1
-box values 29498 964 29570 1028
-paint metal2
-box values 29514 996 29554 4869
-paint metal2
-box values 29504 4839 29564 4899
-paint via2
-box values 29494 4839 29574 4899
-paint metal2
-box values 29494 4839 29574 4899
-paint metal3
-box values 29768 6056 29832 6108
-paint via1
-box values 29758 6056 29842 6108
-paint metal1
-box values 29758 6056 29842 6108
-paint metal2
-box values 29780 4389 29820 6082
+box values 29780 1083 29820 4389
 paint metal2
 box values 29770 4359 29830 4419
 paint via2
@@ -4071,101 +3987,101 @@ box values 29760 4359 29840 4419
 paint metal2
 box values 29760 4359 29840 4419
 paint metal3
-box values 29640 6146 29779 6210
+box values 29733 60 29779 944
 paint metal1
-box values 29640 6146 29692 6210
+box values 29821 964 29960 1028
+paint metal1
+box values 29908 964 29960 1028
 paint via1
-box values 29630 6146 29702 6210
+box values 29898 964 29970 1028
 paint metal1
-box values 29630 6146 29702 6210
+box values 29898 964 29970 1028
 paint metal2
-box values 29646 4149 29686 6178
+box values 29914 996 29954 3189
 paint metal2
-box values 29636 4119 29696 4179
+box values 29904 3159 29964 3219
 paint via2
-box values 29626 4119 29706 4179
+box values 29894 3159 29974 3219
 paint metal2
-box values 29626 4119 29706 4179
+box values 29894 3159 29974 3219
 paint metal3
-box values 29821 6146 29960 6210
-paint metal1
-box values 29908 6146 29960 6210
+box values 30168 5816 30232 5868
 paint via1
-box values 29898 6146 29970 6210
+box values 30158 5816 30242 5868
 paint metal1
-box values 29898 6146 29970 6210
+box values 30158 5816 30242 5868
 paint metal2
-box values 29914 4869 29954 6178
+box values 30180 4389 30220 5842
 paint metal2
-box values 29904 4839 29964 4899
+box values 30170 4359 30230 4419
 paint via2
-box values 29894 4839 29974 4899
+box values 30160 4359 30240 4419
 paint metal2
-box values 29894 4839 29974 4899
+box values 30160 4359 30240 4419
 paint metal3
-box values 30168 1057 30232 1109
-paint via1
-box values 30158 1057 30242 1109
+box values 30133 6074 30179 6888
 paint metal1
-box values 30158 1057 30242 1109
+box values 30221 5906 30360 5970
+paint metal1
+box values 30308 5906 30360 5970
+paint via1
+box values 30298 5906 30370 5970
+paint metal1
+box values 30298 5906 30370 5970
 paint metal2
-box values 30180 1083 30220 3429
+box values 30314 3189 30354 5938
 paint metal2
-box values 30170 3399 30230 3459
+box values 30304 3159 30364 3219
 paint via2
-box values 30160 3399 30240 3459
+box values 30294 3159 30374 3219
 paint metal2
-box values 30160 3399 30240 3459
+box values 30294 3159 30374 3219
 paint metal3
-box values 30133 60 30179 944
-paint metal1
-box values 30221 964 30360 1028
-paint metal1
-box values 30308 964 30360 1028
+box values 30568 1057 30632 1109
 paint via1
-box values 30298 964 30370 1028
+box values 30558 1057 30642 1109
 paint metal1
-box values 30298 964 30370 1028
+box values 30558 1057 30642 1109
 paint metal2
-box values 30314 996 30354 3909
+box values 30580 1083 30620 3669
 paint metal2
-box values 30304 3879 30364 3939
+box values 30570 3639 30630 3699
 paint via2
-box values 30294 3879 30374 3939
+box values 30560 3639 30640 3699
 paint metal2
-box values 30294 3879 30374 3939
+box values 30560 3639 30640 3699
 paint metal3
-box values 30568 6056 30632 6108
-paint via1
-box values 30558 6056 30642 6108
+box values 30440 964 30579 1028
 paint metal1
-box values 30558 6056 30642 6108
+box values 30440 964 30492 1028
+paint via1
+box values 30430 964 30502 1028
+paint metal1
+box values 30430 964 30502 1028
 paint metal2
-box values 30580 3429 30620 6082
+box values 30446 996 30486 4629
 paint metal2
-box values 30570 3399 30630 3459
+box values 30436 4599 30496 4659
 paint via2
-box values 30560 3399 30640 3459
+box values 30426 4599 30506 4659
 paint metal2
-box values 30560 3399 30640 3459
+box values 30426 4599 30506 4659
 paint metal3
-box values 30533 6314 30579 7128
+box values 30621 964 30760 1028
 paint metal1
-box values 30621 6146 30760 6210
-paint metal1
-box values 30708 6146 30760 6210
+box values 30708 964 30760 1028
 paint via1
-box values 30698 6146 30770 6210
+box values 30698 964 30770 1028
 paint metal1
-box values 30698 6146 30770 6210
+box values 30698 964 30770 1028
 paint metal2
-box values 30714 3909 30754 6178
+box values 30714 996 30754 4149
 paint metal2
-box values 30704 3879 30764 3939
+box values 30704 4119 30764 4179
 paint via2
-box values 30694 3879 30774 3939
+box values 30694 4119 30774 4179
 paint metal2
-box values 30694 3879 30774 3939
+box values 30694 4119 30774 4179
 paint metal3
 box values 30968 1057 31032 1109
 paint via1
@@ -4173,13 +4089,13 @@ box values 30958 1057 31042 1109
 paint metal1
 box values 30958 1057 31042 1109
 paint metal2
-box values 30980 1083 31020 3429
+box values 30980 1083 31020 2949
 paint metal2
-box values 30970 3399 31030 3459
+box values 30970 2919 31030 2979
 paint via2
-box values 30960 3399 31040 3459
+box values 30960 2919 31040 2979
 paint metal2
-box values 30960 3399 31040 3459
+box values 30960 2919 31040 2979
 paint metal3
 box values 30840 964 30979 1028
 paint metal1
@@ -4189,13 +4105,13 @@ box values 30830 964 30902 1028
 paint metal1
 box values 30830 964 30902 1028
 paint metal2
-box values 30846 996 30886 4389
+box values 30846 996 30886 5109
 paint metal2
-box values 30836 4359 30896 4419
+box values 30836 5079 30896 5139
 paint via2
-box values 30826 4359 30906 4419
+box values 30826 5079 30906 5139
 paint metal2
-box values 30826 4359 30906 4419
+box values 30826 5079 30906 5139
 paint metal3
 box values 31021 964 31160 1028
 paint metal1
@@ -4219,30 +4135,16 @@ box values 31358 1057 31442 1109
 paint metal1
 box values 31358 1057 31442 1109
 paint metal2
-box values 31380 1083 31420 3189
+box values 31380 1083 31420 4389
 paint metal2
-box values 31370 3159 31430 3219
+box values 31370 4359 31430 4419
 paint via2
-box values 31360 3159 31440 3219
+box values 31360 4359 31440 4419
 paint metal2
-box values 31360 3159 31440 3219
+box values 31360 4359 31440 4419
 paint metal3
-box values 31240 964 31379 1028
+box values 31333 60 31379 944
 paint metal1
-box values 31240 964 31292 1028
-paint via1
-box values 31230 964 31302 1028
-paint metal1
-box values 31230 964 31302 1028
-paint metal2
-box values 31246 996 31286 4869
-paint metal2
-box values 31236 4839 31296 4899
-paint via2
-box values 31226 4839 31306 4899
-paint metal2
-box values 31226 4839 31306 4899
-paint metal3
 box values 31421 964 31560 1028
 paint metal1
 box values 31508 964 31560 1028
@@ -4251,205 +4153,219 @@ box values 31498 964 31570 1028
 paint metal1
 box values 31498 964 31570 1028
 paint metal2
-box values 31514 996 31554 4389
+box values 31514 996 31554 5109
 paint metal2
-box values 31504 4359 31564 4419
+box values 31504 5079 31564 5139
 paint via2
-box values 31494 4359 31574 4419
+box values 31494 5079 31574 5139
 paint metal2
-box values 31494 4359 31574 4419
+box values 31494 5079 31574 5139
 paint metal3
-box values 31768 1057 31832 1109
+box values 31768 5816 31832 5868
 paint via1
-box values 31758 1057 31842 1109
+box values 31758 5816 31842 5868
 paint metal1
-box values 31758 1057 31842 1109
+box values 31758 5816 31842 5868
 paint metal2
-box values 31780 1083 31820 4389
+box values 31780 3669 31820 5842
 paint metal2
-box values 31770 4359 31830 4419
+box values 31770 3639 31830 3699
 paint via2
-box values 31760 4359 31840 4419
+box values 31760 3639 31840 3699
 paint metal2
-box values 31760 4359 31840 4419
+box values 31760 3639 31840 3699
 paint metal3
-box values 31733 60 31779 944
+box values 31733 6074 31779 6888
 paint metal1
-box values 31821 964 31960 1028
+box values 31821 5906 31960 5970
 paint metal1
-box values 31908 964 31960 1028
+box values 31908 5906 31960 5970
 paint via1
-box values 31898 964 31970 1028
+box values 31898 5906 31970 5970
 paint metal1
-box values 31898 964 31970 1028
+box values 31898 5906 31970 5970
 paint metal2
-box values 31914 996 31954 4869
+box values 31914 4149 31954 5938
 paint metal2
-box values 31904 4839 31964 4899
+box values 31904 4119 31964 4179
 paint via2
-box values 31894 4839 31974 4899
+box values 31894 4119 31974 4179
 paint metal2
-box values 31894 4839 31974 4899
+box values 31894 4119 31974 4179
 paint metal3
-box values 32168 6056 32232 6108
+box values 32168 5816 32232 5868
 paint via1
-box values 32158 6056 32242 6108
+box values 32158 5816 32242 5868
 paint metal1
-box values 32158 6056 32242 6108
+box values 32158 5816 32242 5868
 paint metal2
-box values 32180 3429 32220 6082
+box values 32180 2949 32220 5842
 paint metal2
-box values 32170 3399 32230 3459
+box values 32170 2919 32230 2979
 paint via2
-box values 32160 3399 32240 3459
+box values 32160 2919 32240 2979
 paint metal2
-box values 32160 3399 32240 3459
+box values 32160 2919 32240 2979
 paint metal3
-box values 32133 6314 32179 7128
+box values 32133 6074 32179 6888
 paint metal1
-box values 32221 6146 32360 6210
+box values 32221 5906 32360 5970
 paint metal1
-box values 32308 6146 32360 6210
+box values 32308 5906 32360 5970
 paint via1
-box values 32298 6146 32370 6210
+box values 32298 5906 32370 5970
 paint metal1
-box values 32298 6146 32370 6210
+box values 32298 5906 32370 5970
 paint metal2
-box values 32314 4629 32354 6178
+box values 32314 4149 32354 5938
 paint metal2
-box values 32304 4599 32364 4659
+box values 32304 4119 32364 4179
 paint via2
-box values 32294 4599 32374 4659
+box values 32294 4119 32374 4179
 paint metal2
-box values 32294 4599 32374 4659
+box values 32294 4119 32374 4179
 paint metal3
-box values 32568 6056 32632 6108
+box values 32568 5816 32632 5868
 paint via1
-box values 32558 6056 32642 6108
+box values 32558 5816 32642 5868
 paint metal1
-box values 32558 6056 32642 6108
+box values 32558 5816 32642 5868
 paint metal2
-box values 32580 3189 32620 6082
+box values 32580 4389 32620 5842
 paint metal2
-box values 32570 3159 32630 3219
+box values 32570 4359 32630 4419
 paint via2
-box values 32560 3159 32640 3219
+box values 32560 4359 32640 4419
 paint metal2
-box values 32560 3159 32640 3219
+box values 32560 4359 32640 4419
 paint metal3
-box values 32533 6314 32579 7128
+box values 32533 6074 32579 6888
 paint metal1
-box values 32621 6146 32760 6210
+box values 32621 5906 32760 5970
 paint metal1
-box values 32708 6146 32760 6210
+box values 32708 5906 32760 5970
 paint via1
-box values 32698 6146 32770 6210
+box values 32698 5906 32770 5970
 paint metal1
-box values 32698 6146 32770 6210
+box values 32698 5906 32770 5970
 paint metal2
-box values 32714 4629 32754 6178
+box values 32714 4149 32754 5938
 paint metal2
-box values 32704 4599 32764 4659
+box values 32704 4119 32764 4179
 paint via2
-box values 32694 4599 32774 4659
+box values 32694 4119 32774 4179
 paint metal2
-box values 32694 4599 32774 4659
+box values 32694 4119 32774 4179
 paint metal3
-box values 32968 6056 33032 6108
+box values 32968 1057 33032 1109
 paint via1
-box values 32958 6056 33042 6108
+box values 32958 1057 33042 1109
 paint metal1
-box values 32958 6056 33042 6108
+box values 32958 1057 33042 1109
 paint metal2
-box values 32980 4389 33020 6082
+box values 32980 1083 33020 4149
 paint metal2
-box values 32970 4359 33030 4419
+box values 32970 4119 33030 4179
 paint via2
-box values 32960 4359 33040 4419
+box values 32960 4119 33040 4179
 paint metal2
-box values 32960 4359 33040 4419
+box values 32960 4119 33040 4179
 paint metal3
-box values 32933 6314 32979 7128
+box values 32933 60 32979 944
 paint metal1
-box values 33021 6146 33160 6210
+box values 33021 964 33160 1028
 paint metal1
-box values 33108 6146 33160 6210
+box values 33108 964 33160 1028
 paint via1
-box values 33098 6146 33170 6210
+box values 33098 964 33170 1028
 paint metal1
-box values 33098 6146 33170 6210
+box values 33098 964 33170 1028
 paint metal2
-box values 33114 4629 33154 6178
+box values 33114 996 33154 3669
 paint metal2
-box values 33104 4599 33164 4659
+box values 33104 3639 33164 3699
 paint via2
-box values 33094 4599 33174 4659
+box values 33094 3639 33174 3699
 paint metal2
-box values 33094 4599 33174 4659
+box values 33094 3639 33174 3699
 paint metal3
-box values 33368 1057 33432 1109
+box values 33368 5816 33432 5868
 paint via1
-box values 33358 1057 33442 1109
+box values 33358 5816 33442 5868
 paint metal1
-box values 33358 1057 33442 1109
+box values 33358 5816 33442 5868
 paint metal2
-box values 33380 1083 33420 4629
+box values 33380 4149 33420 5842
 paint metal2
-box values 33370 4599 33430 4659
+box values 33370 4119 33430 4179
 paint via2
-box values 33360 4599 33440 4659
+box values 33360 4119 33440 4179
 paint metal2
-box values 33360 4599 33440 4659
+box values 33360 4119 33440 4179
 paint metal3
-box values 33333 60 33379 944
+box values 33333 6074 33379 6888
 paint metal1
-box values 33421 964 33560 1028
+box values 33421 5906 33560 5970
 paint metal1
-box values 33508 964 33560 1028
+box values 33508 5906 33560 5970
 paint via1
-box values 33498 964 33570 1028
+box values 33498 5906 33570 5970
 paint metal1
-box values 33498 964 33570 1028
+box values 33498 5906 33570 5970
 paint metal2
-box values 33514 996 33554 3429
+box values 33514 3669 33554 5938
 paint metal2
-box values 33504 3399 33564 3459
+box values 33504 3639 33564 3699
 paint via2
-box values 33494 3399 33574 3459
+box values 33494 3639 33574 3699
 paint metal2
-box values 33494 3399 33574 3459
+box values 33494 3639 33574 3699
 paint metal3
-box values 33768 6056 33832 6108
+box values 33768 1057 33832 1109
 paint via1
-box values 33758 6056 33842 6108
+box values 33758 1057 33842 1109
 paint metal1
-box values 33758 6056 33842 6108
+box values 33758 1057 33842 1109
 paint metal2
-box values 33780 4629 33820 6082
+box values 33780 1083 33820 2709
 paint metal2
-box values 33770 4599 33830 4659
+box values 33770 2679 33830 2739
 paint via2
-box values 33760 4599 33840 4659
+box values 33760 2679 33840 2739
 paint metal2
-box values 33760 4599 33840 4659
+box values 33760 2679 33840 2739
 paint metal3
-box values 33733 6314 33779 7128
+box values 33640 964 33779 1028
 paint metal1
-box values 33821 6146 33960 6210
-paint metal1
-box values 33908 6146 33960 6210
+box values 33640 964 33692 1028
 paint via1
-box values 33898 6146 33970 6210
+box values 33630 964 33702 1028
 paint metal1
-box values 33898 6146 33970 6210
+box values 33630 964 33702 1028
 paint metal2
-box values 33914 3429 33954 6178
+box values 33646 996 33686 3429
 paint metal2
-box values 33904 3399 33964 3459
+box values 33636 3399 33696 3459
 paint via2
-box values 33894 3399 33974 3459
+box values 33626 3399 33706 3459
 paint metal2
-box values 33894 3399 33974 3459
+box values 33626 3399 33706 3459
+paint metal3
+box values 33821 964 33960 1028
+paint metal1
+box values 33908 964 33960 1028
+paint via1
+box values 33898 964 33970 1028
+paint metal1
+box values 33898 964 33970 1028
+paint metal2
+box values 33914 996 33954 4629
+paint metal2
+box values 33904 4599 33964 4659
+paint via2
+box values 33894 4599 33974 4659
+paint metal2
+box values 33894 4599 33974 4659
 paint metal3
 box values 34168 1057 34232 1109
 paint via1
@@ -4457,13 +4373,13 @@ box values 34158 1057 34242 1109
 paint metal1
 box values 34158 1057 34242 1109
 paint metal2
-box values 34180 1083 34220 3909
+box values 34180 1083 34220 2709
 paint metal2
-box values 34170 3879 34230 3939
+box values 34170 2679 34230 2739
 paint via2
-box values 34160 3879 34240 3939
+box values 34160 2679 34240 2739
 paint metal2
-box values 34160 3879 34240 3939
+box values 34160 2679 34240 2739
 paint metal3
 box values 34040 964 34179 1028
 paint metal1
@@ -4473,13 +4389,13 @@ box values 34030 964 34102 1028
 paint metal1
 box values 34030 964 34102 1028
 paint metal2
-box values 34046 996 34086 4869
+box values 34046 996 34086 3429
 paint metal2
-box values 34036 4839 34096 4899
+box values 34036 3399 34096 3459
 paint via2
-box values 34026 4839 34106 4899
+box values 34026 3399 34106 3459
 paint metal2
-box values 34026 4839 34106 4899
+box values 34026 3399 34106 3459
 paint metal3
 box values 34221 964 34360 1028
 paint metal1
@@ -4489,131 +4405,159 @@ box values 34298 964 34370 1028
 paint metal1
 box values 34298 964 34370 1028
 paint metal2
-box values 34314 996 34354 4389
+box values 34314 996 34354 4629
 paint metal2
-box values 34304 4359 34364 4419
+box values 34304 4599 34364 4659
 paint via2
-box values 34294 4359 34374 4419
+box values 34294 4599 34374 4659
 paint metal2
-box values 34294 4359 34374 4419
+box values 34294 4599 34374 4659
 paint metal3
-box values 34568 1057 34632 1109
+box values 34568 5816 34632 5868
 paint via1
-box values 34558 1057 34642 1109
+box values 34558 5816 34642 5868
 paint metal1
-box values 34558 1057 34642 1109
+box values 34558 5816 34642 5868
 paint metal2
-box values 34580 1083 34620 3189
+box values 34580 2469 34620 5842
 paint metal2
-box values 34570 3159 34630 3219
+box values 34570 2439 34630 2499
 paint via2
-box values 34560 3159 34640 3219
+box values 34560 2439 34640 2499
 paint metal2
-box values 34560 3159 34640 3219
+box values 34560 2439 34640 2499
 paint metal3
-box values 34440 964 34579 1028
+box values 34440 5906 34579 5970
 paint metal1
-box values 34440 964 34492 1028
+box values 34440 5906 34492 5970
 paint via1
-box values 34430 964 34502 1028
+box values 34430 5906 34502 5970
 paint metal1
-box values 34430 964 34502 1028
+box values 34430 5906 34502 5970
 paint metal2
-box values 34446 996 34486 5349
+box values 34446 3429 34486 5938
 paint metal2
-box values 34436 5319 34496 5379
+box values 34436 3399 34496 3459
 paint via2
-box values 34426 5319 34506 5379
+box values 34426 3399 34506 3459
 paint metal2
-box values 34426 5319 34506 5379
+box values 34426 3399 34506 3459
 paint metal3
-box values 34621 964 34760 1028
+box values 34621 5906 34760 5970
 paint metal1
-box values 34708 964 34760 1028
+box values 34708 5906 34760 5970
 paint via1
-box values 34698 964 34770 1028
+box values 34698 5906 34770 5970
 paint metal1
-box values 34698 964 34770 1028
+box values 34698 5906 34770 5970
 paint metal2
-box values 34714 996 34754 4869
+box values 34714 4629 34754 5938
 paint metal2
-box values 34704 4839 34764 4899
+box values 34704 4599 34764 4659
 paint via2
-box values 34694 4839 34774 4899
+box values 34694 4599 34774 4659
 paint metal2
-box values 34694 4839 34774 4899
+box values 34694 4599 34774 4659
 paint metal3
-box values 34968 1057 35032 1109
+box values 34968 5816 35032 5868
 paint via1
-box values 34958 1057 35042 1109
+box values 34958 5816 35042 5868
 paint metal1
-box values 34958 1057 35042 1109
+box values 34958 5816 35042 5868
 paint metal2
-box values 34980 1083 35020 4629
+box values 34980 2469 35020 5842
 paint metal2
-box values 34970 4599 35030 4659
+box values 34970 2439 35030 2499
 paint via2
-box values 34960 4599 35040 4659
+box values 34960 2439 35040 2499
 paint metal2
-box values 34960 4599 35040 4659
+box values 34960 2439 35040 2499
 paint metal3
-box values 34933 60 34979 944
+box values 34840 5906 34979 5970
 paint metal1
-box values 35021 964 35160 1028
-paint metal1
-box values 35108 964 35160 1028
+box values 34840 5906 34892 5970
 paint via1
-box values 35098 964 35170 1028
+box values 34830 5906 34902 5970
 paint metal1
-box values 35098 964 35170 1028
+box values 34830 5906 34902 5970
 paint metal2
-box values 35114 996 35154 5349
+box values 34846 3429 34886 5938
 paint metal2
-box values 35104 5319 35164 5379
+box values 34836 3399 34896 3459
 paint via2
-box values 35094 5319 35174 5379
+box values 34826 3399 34906 3459
 paint metal2
-box values 35094 5319 35174 5379
+box values 34826 3399 34906 3459
 paint metal3
-box values 35368 6056 35432 6108
-paint via1
-box values 35358 6056 35442 6108
+box values 35021 5906 35160 5970
 paint metal1
-box values 35358 6056 35442 6108
+box values 35108 5906 35160 5970
+paint via1
+box values 35098 5906 35170 5970
+paint metal1
+box values 35098 5906 35170 5970
 paint metal2
-box values 35380 3909 35420 6082
+box values 35114 4629 35154 5938
 paint metal2
-box values 35370 3879 35430 3939
+box values 35104 4599 35164 4659
 paint via2
-box values 35360 3879 35440 3939
+box values 35094 4599 35174 4659
 paint metal2
-box values 35360 3879 35440 3939
+box values 35094 4599 35174 4659
 paint metal3
-box values 35333 6314 35379 7128
-paint metal1
-box values 35421 6146 35560 6210
-paint metal1
-box values 35508 6146 35560 6210
+box values 35368 1057 35432 1109
 paint via1
-box values 35498 6146 35570 6210
+box values 35358 1057 35442 1109
 paint metal1
-box values 35498 6146 35570 6210
+box values 35358 1057 35442 1109
 paint metal2
-box values 35514 4389 35554 6178
+box values 35380 1083 35420 3189
 paint metal2
-box values 35504 4359 35564 4419
+box values 35370 3159 35430 3219
 paint via2
-box values 35494 4359 35574 4419
+box values 35360 3159 35440 3219
 paint metal2
-box values 35494 4359 35574 4419
+box values 35360 3159 35440 3219
 paint metal3
-box values 35768 6056 35832 6108
-paint via1
-box values 35758 6056 35842 6108
+box values 35240 964 35379 1028
 paint metal1
-box values 35758 6056 35842 6108
+box values 35240 964 35292 1028
+paint via1
+box values 35230 964 35302 1028
+paint metal1
+box values 35230 964 35302 1028
 paint metal2
-box values 35780 3189 35820 6082
+box values 35246 996 35286 4869
+paint metal2
+box values 35236 4839 35296 4899
+paint via2
+box values 35226 4839 35306 4899
+paint metal2
+box values 35226 4839 35306 4899
+paint metal3
+box values 35421 964 35560 1028
+paint metal1
+box values 35508 964 35560 1028
+paint via1
+box values 35498 964 35570 1028
+paint metal1
+box values 35498 964 35570 1028
+paint metal2
+box values 35514 996 35554 4629
+paint metal2
+box values 35504 4599 35564 4659
+paint via2
+box values 35494 4599 35574 4659
+paint metal2
+box values 35494 4599 35574 4659
+paint metal3
+box values 35768 1057 35832 1109
+paint via1
+box values 35758 1057 35842 1109
+paint metal1
+box values 35758 1057 35842 1109
+paint metal2
+box values 35780 1083 35820 3189
 paint metal2
 box values 35770 3159 35830 3219
 paint via2
@@ -4621,63 +4565,91 @@ box values 35760 3159 35840 3219
 paint metal2
 box values 35760 3159 35840 3219
 paint metal3
-box values 35733 6314 35779 7128
+box values 35640 964 35779 1028
 paint metal1
-box values 35821 6146 35960 6210
-paint metal1
-box values 35908 6146 35960 6210
+box values 35640 964 35692 1028
 paint via1
-box values 35898 6146 35970 6210
+box values 35630 964 35702 1028
 paint metal1
-box values 35898 6146 35970 6210
+box values 35630 964 35702 1028
 paint metal2
-box values 35914 4389 35954 6178
+box values 35646 996 35686 4869
 paint metal2
-box values 35904 4359 35964 4419
+box values 35636 4839 35696 4899
 paint via2
-box values 35894 4359 35974 4419
+box values 35626 4839 35706 4899
 paint metal2
-box values 35894 4359 35974 4419
+box values 35626 4839 35706 4899
 paint metal3
-box values 36168 6056 36232 6108
-paint via1
-box values 36158 6056 36242 6108
+box values 35821 964 35960 1028
 paint metal1
-box values 36158 6056 36242 6108
+box values 35908 964 35960 1028
+paint via1
+box values 35898 964 35970 1028
+paint metal1
+box values 35898 964 35970 1028
 paint metal2
-box values 36180 4629 36220 6082
+box values 35914 996 35954 4629
 paint metal2
-box values 36170 4599 36230 4659
+box values 35904 4599 35964 4659
 paint via2
-box values 36160 4599 36240 4659
+box values 35894 4599 35974 4659
 paint metal2
-box values 36160 4599 36240 4659
+box values 35894 4599 35974 4659
 paint metal3
-box values 36133 6314 36179 7128
-paint metal1
-box values 36221 6146 36360 6210
-paint metal1
-box values 36308 6146 36360 6210
+box values 36168 5816 36232 5868
 paint via1
-box values 36298 6146 36370 6210
+box values 36158 5816 36242 5868
 paint metal1
-box values 36298 6146 36370 6210
+box values 36158 5816 36242 5868
 paint metal2
-box values 36314 4389 36354 6178
+box values 36180 4389 36220 5842
 paint metal2
-box values 36304 4359 36364 4419
+box values 36170 4359 36230 4419
 paint via2
-box values 36294 4359 36374 4419
+box values 36160 4359 36240 4419
 paint metal2
-box values 36294 4359 36374 4419
+box values 36160 4359 36240 4419
 paint metal3
-box values 36568 1057 36632 1109
-paint via1
-box values 36558 1057 36642 1109
+box values 36040 5906 36179 5970
 paint metal1
-box values 36558 1057 36642 1109
+box values 36040 5906 36092 5970
+paint via1
+box values 36030 5906 36102 5970
+paint metal1
+box values 36030 5906 36102 5970
 paint metal2
-box values 36580 1083 36620 4389
+box values 36046 4869 36086 5938
+paint metal2
+box values 36036 4839 36096 4899
+paint via2
+box values 36026 4839 36106 4899
+paint metal2
+box values 36026 4839 36106 4899
+paint metal3
+box values 36221 5906 36360 5970
+paint metal1
+box values 36308 5906 36360 5970
+paint via1
+box values 36298 5906 36370 5970
+paint metal1
+box values 36298 5906 36370 5970
+paint metal2
+box values 36314 4629 36354 5938
+paint metal2
+box values 36304 4599 36364 4659
+paint via2
+box values 36294 4599 36374 4659
+paint metal2
+box values 36294 4599 36374 4659
+paint metal3
+box values 36568 5816 36632 5868
+paint via1
+box values 36558 5816 36642 5868
+paint metal1
+box values 36558 5816 36642 5868
+paint metal2
+box values 36580 4389 36620 5842
 paint metal2
 box values 36570 4359 36630 4419
 paint via2
@@ -4685,55 +4657,83 @@ box values 36560 4359 36640 4419
 paint metal2
 box values 36560 4359 36640 4419
 paint metal3
-box values 36533 60 36579 944
+box values 36440 5906 36579 5970
 paint metal1
-box values 36621 964 36760 1028
-paint metal1
-box values 36708 964 36760 1028
+box values 36440 5906 36492 5970
 paint via1
-box values 36698 964 36770 1028
+box values 36430 5906 36502 5970
 paint metal1
-box values 36698 964 36770 1028
+box values 36430 5906 36502 5970
 paint metal2
-box values 36714 996 36754 3909
+box values 36446 4869 36486 5938
 paint metal2
-box values 36704 3879 36764 3939
+box values 36436 4839 36496 4899
 paint via2
-box values 36694 3879 36774 3939
+box values 36426 4839 36506 4899
 paint metal2
-box values 36694 3879 36774 3939
+box values 36426 4839 36506 4899
 paint metal3
-box values 36968 6056 37032 6108
-paint via1
-box values 36958 6056 37042 6108
+box values 36621 5906 36760 5970
 paint metal1
-box values 36958 6056 37042 6108
+box values 36708 5906 36760 5970
+paint via1
+box values 36698 5906 36770 5970
+paint metal1
+box values 36698 5906 36770 5970
 paint metal2
-box values 36980 4389 37020 6082
+box values 36714 4629 36754 5938
 paint metal2
-box values 36970 4359 37030 4419
+box values 36704 4599 36764 4659
 paint via2
-box values 36960 4359 37040 4419
+box values 36694 4599 36774 4659
 paint metal2
-box values 36960 4359 37040 4419
+box values 36694 4599 36774 4659
 paint metal3
-box values 36933 6314 36979 7128
-paint metal1
-box values 37021 6146 37160 6210
-paint metal1
-box values 37108 6146 37160 6210
+box values 36968 1057 37032 1109
 paint via1
-box values 37098 6146 37170 6210
+box values 36958 1057 37042 1109
 paint metal1
-box values 37098 6146 37170 6210
+box values 36958 1057 37042 1109
 paint metal2
-box values 37114 3909 37154 6178
+box values 36980 1083 37020 3669
 paint metal2
-box values 37104 3879 37164 3939
+box values 36970 3639 37030 3699
 paint via2
-box values 37094 3879 37174 3939
+box values 36960 3639 37040 3699
 paint metal2
-box values 37094 3879 37174 3939
+box values 36960 3639 37040 3699
+paint metal3
+box values 36840 964 36979 1028
+paint metal1
+box values 36840 964 36892 1028
+paint via1
+box values 36830 964 36902 1028
+paint metal1
+box values 36830 964 36902 1028
+paint metal2
+box values 36846 996 36886 3909
+paint metal2
+box values 36836 3879 36896 3939
+paint via2
+box values 36826 3879 36906 3939
+paint metal2
+box values 36826 3879 36906 3939
+paint metal3
+box values 37021 964 37160 1028
+paint metal1
+box values 37108 964 37160 1028
+paint via1
+box values 37098 964 37170 1028
+paint metal1
+box values 37098 964 37170 1028
+paint metal2
+box values 37114 996 37154 4629
+paint metal2
+box values 37104 4599 37164 4659
+paint via2
+box values 37094 4599 37174 4659
+paint metal2
+box values 37094 4599 37174 4659
 paint metal3
 box values 37368 1057 37432 1109
 paint via1
@@ -4741,13 +4741,13 @@ box values 37358 1057 37442 1109
 paint metal1
 box values 37358 1057 37442 1109
 paint metal2
-box values 37380 1083 37420 2949
+box values 37380 1083 37420 3669
 paint metal2
-box values 37370 2919 37430 2979
+box values 37370 3639 37430 3699
 paint via2
-box values 37360 2919 37440 2979
+box values 37360 3639 37440 3699
 paint metal2
-box values 37360 2919 37440 2979
+box values 37360 3639 37440 3699
 paint metal3
 box values 37240 964 37379 1028
 paint metal1
@@ -4757,13 +4757,13 @@ box values 37230 964 37302 1028
 paint metal1
 box values 37230 964 37302 1028
 paint metal2
-box values 37246 996 37286 3669
+box values 37246 996 37286 3909
 paint metal2
-box values 37236 3639 37296 3699
+box values 37236 3879 37296 3939
 paint via2
-box values 37226 3639 37306 3699
+box values 37226 3879 37306 3939
 paint metal2
-box values 37226 3639 37306 3699
+box values 37226 3879 37306 3939
 paint metal3
 box values 37421 964 37560 1028
 paint metal1
@@ -4773,197 +4773,169 @@ box values 37498 964 37570 1028
 paint metal1
 box values 37498 964 37570 1028
 paint metal2
-box values 37514 996 37554 4869
+box values 37514 996 37554 4629
 paint metal2
-box values 37504 4839 37564 4899
+box values 37504 4599 37564 4659
 paint via2
-box values 37494 4839 37574 4899
+box values 37494 4599 37574 4659
 paint metal2
-box values 37494 4839 37574 4899
+box values 37494 4599 37574 4659
 paint metal3
-box values 37768 1057 37832 1109
+box values 37768 5816 37832 5868
 paint via1
-box values 37758 1057 37842 1109
+box values 37758 5816 37842 5868
 paint metal1
-box values 37758 1057 37842 1109
+box values 37758 5816 37842 5868
 paint metal2
-box values 37780 1083 37820 2949
+box values 37780 4149 37820 5842
 paint metal2
-box values 37770 2919 37830 2979
+box values 37770 4119 37830 4179
 paint via2
-box values 37760 2919 37840 2979
+box values 37760 4119 37840 4179
 paint metal2
-box values 37760 2919 37840 2979
+box values 37760 4119 37840 4179
 paint metal3
-box values 37640 964 37779 1028
+box values 37640 5906 37779 5970
 paint metal1
-box values 37640 964 37692 1028
+box values 37640 5906 37692 5970
 paint via1
-box values 37630 964 37702 1028
+box values 37630 5906 37702 5970
 paint metal1
-box values 37630 964 37702 1028
+box values 37630 5906 37702 5970
 paint metal2
-box values 37646 996 37686 3669
+box values 37646 3909 37686 5938
 paint metal2
-box values 37636 3639 37696 3699
+box values 37636 3879 37696 3939
 paint via2
-box values 37626 3639 37706 3699
+box values 37626 3879 37706 3939
 paint metal2
-box values 37626 3639 37706 3699
+box values 37626 3879 37706 3939
 paint metal3
-box values 37821 964 37960 1028
+box values 37821 5906 37960 5970
 paint metal1
-box values 37908 964 37960 1028
+box values 37908 5906 37960 5970
 paint via1
-box values 37898 964 37970 1028
+box values 37898 5906 37970 5970
 paint metal1
-box values 37898 964 37970 1028
+box values 37898 5906 37970 5970
 paint metal2
-box values 37914 996 37954 4869
+box values 37914 4629 37954 5938
 paint metal2
-box values 37904 4839 37964 4899
+box values 37904 4599 37964 4659
 paint via2
-box values 37894 4839 37974 4899
+box values 37894 4599 37974 4659
 paint metal2
-box values 37894 4839 37974 4899
+box values 37894 4599 37974 4659
 paint metal3
-box values 38168 6056 38232 6108
+box values 38168 5816 38232 5868
 paint via1
-box values 38158 6056 38242 6108
+box values 38158 5816 38242 5868
 paint metal1
-box values 38158 6056 38242 6108
+box values 38158 5816 38242 5868
 paint metal2
-box values 38180 2709 38220 6082
+box values 38180 4149 38220 5842
 paint metal2
-box values 38170 2679 38230 2739
+box values 38170 4119 38230 4179
 paint via2
-box values 38160 2679 38240 2739
+box values 38160 4119 38240 4179
 paint metal2
-box values 38160 2679 38240 2739
+box values 38160 4119 38240 4179
 paint metal3
-box values 38040 6146 38179 6210
+box values 38040 5906 38179 5970
 paint metal1
-box values 38040 6146 38092 6210
+box values 38040 5906 38092 5970
 paint via1
-box values 38030 6146 38102 6210
+box values 38030 5906 38102 5970
 paint metal1
-box values 38030 6146 38102 6210
+box values 38030 5906 38102 5970
 paint metal2
-box values 38046 3669 38086 6178
+box values 38046 3909 38086 5938
 paint metal2
-box values 38036 3639 38096 3699
+box values 38036 3879 38096 3939
 paint via2
-box values 38026 3639 38106 3699
+box values 38026 3879 38106 3939
 paint metal2
-box values 38026 3639 38106 3699
+box values 38026 3879 38106 3939
 paint metal3
-box values 38221 6146 38360 6210
+box values 38221 5906 38360 5970
 paint metal1
-box values 38308 6146 38360 6210
+box values 38308 5906 38360 5970
 paint via1
-box values 38298 6146 38370 6210
+box values 38298 5906 38370 5970
 paint metal1
-box values 38298 6146 38370 6210
+box values 38298 5906 38370 5970
 paint metal2
-box values 38314 4869 38354 6178
+box values 38314 4629 38354 5938
 paint metal2
-box values 38304 4839 38364 4899
+box values 38304 4599 38364 4659
 paint via2
-box values 38294 4839 38374 4899
+box values 38294 4599 38374 4659
 paint metal2
-box values 38294 4839 38374 4899
+box values 38294 4599 38374 4659
 paint metal3
-box values 38568 6056 38632 6108
+box values 38568 1057 38632 1109
 paint via1
-box values 38558 6056 38642 6108
+box values 38558 1057 38642 1109
 paint metal1
-box values 38558 6056 38642 6108
+box values 38558 1057 38642 1109
 paint metal2
-box values 38580 2709 38620 6082
+box values 38580 1083 38620 3189
 paint metal2
-box values 38570 2679 38630 2739
+box values 38570 3159 38630 3219
 paint via2
-box values 38560 2679 38640 2739
+box values 38560 3159 38640 3219
 paint metal2
-box values 38560 2679 38640 2739
+box values 38560 3159 38640 3219
 paint metal3
-box values 38440 6146 38579 6210
+box values 38533 60 38579 944
 paint metal1
-box values 38440 6146 38492 6210
+box values 38621 964 38760 1028
+paint metal1
+box values 38708 964 38760 1028
 paint via1
-box values 38430 6146 38502 6210
+box values 38698 964 38770 1028
 paint metal1
-box values 38430 6146 38502 6210
+box values 38698 964 38770 1028
 paint metal2
-box values 38446 3669 38486 6178
+box values 38714 996 38754 3669
 paint metal2
-box values 38436 3639 38496 3699
+box values 38704 3639 38764 3699
 paint via2
-box values 38426 3639 38506 3699
+box values 38694 3639 38774 3699
 paint metal2
-box values 38426 3639 38506 3699
+box values 38694 3639 38774 3699
 paint metal3
-box values 38621 6146 38760 6210
-paint metal1
-box values 38708 6146 38760 6210
+box values 38968 5816 39032 5868
 paint via1
-box values 38698 6146 38770 6210
+box values 38958 5816 39042 5868
 paint metal1
-box values 38698 6146 38770 6210
+box values 38958 5816 39042 5868
 paint metal2
-box values 38714 4869 38754 6178
+box values 38980 3189 39020 5842
 paint metal2
-box values 38704 4839 38764 4899
+box values 38970 3159 39030 3219
 paint via2
-box values 38694 4839 38774 4899
+box values 38960 3159 39040 3219
 paint metal2
-box values 38694 4839 38774 4899
+box values 38960 3159 39040 3219
 paint metal3
-box values 38968 1057 39032 1109
+box values 38933 6074 38979 6888
+paint metal1
+box values 39021 5906 39160 5970
+paint metal1
+box values 39108 5906 39160 5970
 paint via1
-box values 38958 1057 39042 1109
+box values 39098 5906 39170 5970
 paint metal1
-box values 38958 1057 39042 1109
+box values 39098 5906 39170 5970
 paint metal2
-box values 38980 1083 39020 3429
+box values 39114 3669 39154 5938
 paint metal2
-box values 38970 3399 39030 3459
+box values 39104 3639 39164 3699
 paint via2
-box values 38960 3399 39040 3459
+box values 39094 3639 39174 3699
 paint metal2
-box values 38960 3399 39040 3459
-paint metal3
-box values 38840 964 38979 1028
-paint metal1
-box values 38840 964 38892 1028
-paint via1
-box values 38830 964 38902 1028
-paint metal1
-box values 38830 964 38902 1028
-paint metal2
-box values 38846 996 38886 5109
-paint metal2
-box values 38836 5079 38896 5139
-paint via2
-box values 38826 5079 38906 5139
-paint metal2
-box values 38826 5079 38906 5139
-paint metal3
-box values 39021 964 39160 1028
-paint metal1
-box values 39108 964 39160 1028
-paint via1
-box values 39098 964 39170 1028
-paint metal1
-box values 39098 964 39170 1028
-paint metal2
-box values 39114 996 39154 4869
-paint metal2
-box values 39104 4839 39164 4899
-paint via2
-box values 39094 4839 39174 4899
-paint metal2
-box values 39094 4839 39174 4899
+box values 39094 3639 39174 3699
 paint metal3
 box values 39368 1057 39432 1109
 paint via1
@@ -4971,13 +4943,13 @@ box values 39358 1057 39442 1109
 paint metal1
 box values 39358 1057 39442 1109
 paint metal2
-box values 39380 1083 39420 3429
+box values 39380 1083 39420 3189
 paint metal2
-box values 39370 3399 39430 3459
+box values 39370 3159 39430 3219
 paint via2
-box values 39360 3399 39440 3459
+box values 39360 3159 39440 3219
 paint metal2
-box values 39360 3399 39440 3459
+box values 39360 3159 39440 3219
 paint metal3
 box values 39240 964 39379 1028
 paint metal1
@@ -4987,13 +4959,13 @@ box values 39230 964 39302 1028
 paint metal1
 box values 39230 964 39302 1028
 paint metal2
-box values 39246 996 39286 5109
+box values 39246 996 39286 4149
 paint metal2
-box values 39236 5079 39296 5139
+box values 39236 4119 39296 4179
 paint via2
-box values 39226 5079 39306 5139
+box values 39226 4119 39306 4179
 paint metal2
-box values 39226 5079 39306 5139
+box values 39226 4119 39306 4179
 paint metal3
 box values 39421 964 39560 1028
 paint metal1
@@ -5003,251 +4975,195 @@ box values 39498 964 39570 1028
 paint metal1
 box values 39498 964 39570 1028
 paint metal2
-box values 39514 996 39554 4869
+box values 39514 996 39554 4389
 paint metal2
-box values 39504 4839 39564 4899
+box values 39504 4359 39564 4419
 paint via2
-box values 39494 4839 39574 4899
+box values 39494 4359 39574 4419
 paint metal2
-box values 39494 4839 39574 4899
+box values 39494 4359 39574 4419
 paint metal3
-box values 39768 6056 39832 6108
+box values 39768 1057 39832 1109
 paint via1
-box values 39758 6056 39842 6108
+box values 39758 1057 39842 1109
 paint metal1
-box values 39758 6056 39842 6108
+box values 39758 1057 39842 1109
 paint metal2
-box values 39780 4629 39820 6082
+box values 39780 1083 39820 2949
 paint metal2
-box values 39770 4599 39830 4659
+box values 39770 2919 39830 2979
 paint via2
-box values 39760 4599 39840 4659
+box values 39760 2919 39840 2979
 paint metal2
-box values 39760 4599 39840 4659
+box values 39760 2919 39840 2979
 paint metal3
-box values 39640 6146 39779 6210
+box values 39640 964 39779 1028
 paint metal1
-box values 39640 6146 39692 6210
+box values 39640 964 39692 1028
 paint via1
-box values 39630 6146 39702 6210
+box values 39630 964 39702 1028
 paint metal1
-box values 39630 6146 39702 6210
+box values 39630 964 39702 1028
 paint metal2
-box values 39646 5109 39686 6178
+box values 39646 996 39686 4629
 paint metal2
-box values 39636 5079 39696 5139
+box values 39636 4599 39696 4659
 paint via2
-box values 39626 5079 39706 5139
+box values 39626 4599 39706 4659
 paint metal2
-box values 39626 5079 39706 5139
+box values 39626 4599 39706 4659
 paint metal3
-box values 39821 6146 39960 6210
+box values 39821 964 39960 1028
 paint metal1
-box values 39908 6146 39960 6210
+box values 39908 964 39960 1028
 paint via1
-box values 39898 6146 39970 6210
+box values 39898 964 39970 1028
 paint metal1
-box values 39898 6146 39970 6210
+box values 39898 964 39970 1028
 paint metal2
-box values 39914 4869 39954 6178
+box values 39914 996 39954 4149
 paint metal2
-box values 39904 4839 39964 4899
+box values 39904 4119 39964 4179
 paint via2
-box values 39894 4839 39974 4899
+box values 39894 4119 39974 4179
 paint metal2
-box values 39894 4839 39974 4899
+box values 39894 4119 39974 4179
 paint metal3
-box values 40168 6056 40232 6108
+box values 40168 1057 40232 1109
 paint via1
-box values 40158 6056 40242 6108
+box values 40158 1057 40242 1109
 paint metal1
-box values 40158 6056 40242 6108
+box values 40158 1057 40242 1109
 paint metal2
-box values 40180 4629 40220 6082
+box values 40180 1083 40220 4149
 paint metal2
-box values 40170 4599 40230 4659
+box values 40170 4119 40230 4179
 paint via2
-box values 40160 4599 40240 4659
+box values 40160 4119 40240 4179
 paint metal2
-box values 40160 4599 40240 4659
+box values 40160 4119 40240 4179
 paint metal3
-box values 40040 6146 40179 6210
+box values 40133 60 40179 944
 paint metal1
-box values 40040 6146 40092 6210
+box values 40221 964 40360 1028
+paint metal1
+box values 40308 964 40360 1028
 paint via1
-box values 40030 6146 40102 6210
+box values 40298 964 40370 1028
 paint metal1
-box values 40030 6146 40102 6210
+box values 40298 964 40370 1028
 paint metal2
-box values 40046 5109 40086 6178
+box values 40314 996 40354 4629
 paint metal2
-box values 40036 5079 40096 5139
+box values 40304 4599 40364 4659
 paint via2
-box values 40026 5079 40106 5139
+box values 40294 4599 40374 4659
 paint metal2
-box values 40026 5079 40106 5139
+box values 40294 4599 40374 4659
 paint metal3
-box values 40221 6146 40360 6210
-paint metal1
-box values 40308 6146 40360 6210
+box values 40568 5816 40632 5868
 paint via1
-box values 40298 6146 40370 6210
+box values 40558 5816 40642 5868
 paint metal1
-box values 40298 6146 40370 6210
+box values 40558 5816 40642 5868
 paint metal2
-box values 40314 4869 40354 6178
+box values 40580 3189 40620 5842
 paint metal2
-box values 40304 4839 40364 4899
+box values 40570 3159 40630 3219
 paint via2
-box values 40294 4839 40374 4899
+box values 40560 3159 40640 3219
 paint metal2
-box values 40294 4839 40374 4899
+box values 40560 3159 40640 3219
 paint metal3
-box values 40568 1057 40632 1109
-paint via1
-box values 40558 1057 40642 1109
+box values 40533 6074 40579 6888
 paint metal1
-box values 40558 1057 40642 1109
+box values 40621 5906 40760 5970
+paint metal1
+box values 40708 5906 40760 5970
+paint via1
+box values 40698 5906 40770 5970
+paint metal1
+box values 40698 5906 40770 5970
 paint metal2
-box values 40580 1083 40620 3909
+box values 40714 4389 40754 5938
 paint metal2
-box values 40570 3879 40630 3939
+box values 40704 4359 40764 4419
 paint via2
-box values 40560 3879 40640 3939
+box values 40694 4359 40774 4419
 paint metal2
-box values 40560 3879 40640 3939
+box values 40694 4359 40774 4419
 paint metal3
-box values 40440 964 40579 1028
-paint metal1
-box values 40440 964 40492 1028
+box values 40968 5816 41032 5868
 paint via1
-box values 40430 964 40502 1028
+box values 40958 5816 41042 5868
 paint metal1
-box values 40430 964 40502 1028
+box values 40958 5816 41042 5868
 paint metal2
-box values 40446 996 40486 4149
+box values 40980 2949 41020 5842
 paint metal2
-box values 40436 4119 40496 4179
+box values 40970 2919 41030 2979
 paint via2
-box values 40426 4119 40506 4179
+box values 40960 2919 41040 2979
 paint metal2
-box values 40426 4119 40506 4179
+box values 40960 2919 41040 2979
 paint metal3
-box values 40621 964 40760 1028
+box values 40933 6074 40979 6888
 paint metal1
-box values 40708 964 40760 1028
+box values 41021 5906 41160 5970
+paint metal1
+box values 41108 5906 41160 5970
 paint via1
-box values 40698 964 40770 1028
+box values 41098 5906 41170 5970
 paint metal1
-box values 40698 964 40770 1028
+box values 41098 5906 41170 5970
 paint metal2
-box values 40714 996 40754 4869
+box values 41114 4389 41154 5938
 paint metal2
-box values 40704 4839 40764 4899
+box values 41104 4359 41164 4419
 paint via2
-box values 40694 4839 40774 4899
+box values 41094 4359 41174 4419
 paint metal2
-box values 40694 4839 40774 4899
+box values 41094 4359 41174 4419
 paint metal3
-box values 40968 1057 41032 1109
+box values 41368 5816 41432 5868
 paint via1
-box values 40958 1057 41042 1109
+box values 41358 5816 41442 5868
 paint metal1
-box values 40958 1057 41042 1109
+box values 41358 5816 41442 5868
 paint metal2
-box values 40980 1083 41020 3909
+box values 41380 4149 41420 5842
 paint metal2
-box values 40970 3879 41030 3939
+box values 41370 4119 41430 4179
 paint via2
-box values 40960 3879 41040 3939
+box values 41360 4119 41440 4179
 paint metal2
-box values 40960 3879 41040 3939
+box values 41360 4119 41440 4179
 paint metal3
-box values 40840 964 40979 1028
+box values 41333 6074 41379 6888
 paint metal1
-box values 40840 964 40892 1028
+box values 41421 5906 41560 5970
+paint metal1
+box values 41508 5906 41560 5970
 paint via1
-box values 40830 964 40902 1028
+box values 41498 5906 41570 5970
 paint metal1
-box values 40830 964 40902 1028
+box values 41498 5906 41570 5970
 paint metal2
-box values 40846 996 40886 4149
+box values 41514 4389 41554 5938
 paint metal2
-box values 40836 4119 40896 4179
+box values 41504 4359 41564 4419
 paint via2
-box values 40826 4119 40906 4179
+box values 41494 4359 41574 4419
 paint metal2
-box values 40826 4119 40906 4179
+box values 41494 4359 41574 4419
 paint metal3
-box values 41021 964 41160 1028
-paint metal1
-box values 41108 964 41160 1028
+box values 41768 1057 41832 1109
 paint via1
-box values 41098 964 41170 1028
+box values 41758 1057 41842 1109
 paint metal1
-box values 41098 964 41170 1028
+box values 41758 1057 41842 1109
 paint metal2
-box values 41114 996 41154 4869
-paint metal2
-box values 41104 4839 41164 4899
-paint via2
-box values 41094 4839 41174 4899
-paint metal2
-box values 41094 4839 41174 4899
-paint metal3
-box values 41368 6056 41432 6108
-paint via1
-box values 41358 6056 41442 6108
-paint metal1
-box values 41358 6056 41442 6108
-paint metal2
-box values 41380 4389 41420 6082
-paint metal2
-box values 41370 4359 41430 4419
-paint via2
-box values 41360 4359 41440 4419
-paint metal2
-box values 41360 4359 41440 4419
-paint metal3
-box values 41240 6146 41379 6210
-paint metal1
-box values 41240 6146 41292 6210
-paint via1
-box values 41230 6146 41302 6210
-paint metal1
-box values 41230 6146 41302 6210
-paint metal2
-box values 41246 4149 41286 6178
-paint metal2
-box values 41236 4119 41296 4179
-paint via2
-box values 41226 4119 41306 4179
-paint metal2
-box values 41226 4119 41306 4179
-paint metal3
-box values 41421 6146 41560 6210
-paint metal1
-box values 41508 6146 41560 6210
-paint via1
-box values 41498 6146 41570 6210
-paint metal1
-box values 41498 6146 41570 6210
-paint metal2
-box values 41514 4869 41554 6178
-paint metal2
-box values 41504 4839 41564 4899
-paint via2
-box values 41494 4839 41574 4899
-paint metal2
-box values 41494 4839 41574 4899
-paint metal3
-box values 41768 6056 41832 6108
-paint via1
-box values 41758 6056 41842 6108
-paint metal1
-box values 41758 6056 41842 6108
-paint metal2
-box values 41780 4389 41820 6082
+box values 41780 1083 41820 4389
 paint metal2
 box values 41770 4359 41830 4419
 paint via2
@@ -5255,101 +5171,101 @@ box values 41760 4359 41840 4419
 paint metal2
 box values 41760 4359 41840 4419
 paint metal3
-box values 41640 6146 41779 6210
+box values 41733 60 41779 944
 paint metal1
-box values 41640 6146 41692 6210
+box values 41821 964 41960 1028
+paint metal1
+box values 41908 964 41960 1028
 paint via1
-box values 41630 6146 41702 6210
+box values 41898 964 41970 1028
 paint metal1
-box values 41630 6146 41702 6210
+box values 41898 964 41970 1028
 paint metal2
-box values 41646 4149 41686 6178
+box values 41914 996 41954 3189
 paint metal2
-box values 41636 4119 41696 4179
+box values 41904 3159 41964 3219
 paint via2
-box values 41626 4119 41706 4179
+box values 41894 3159 41974 3219
 paint metal2
-box values 41626 4119 41706 4179
+box values 41894 3159 41974 3219
 paint metal3
-box values 41821 6146 41960 6210
-paint metal1
-box values 41908 6146 41960 6210
+box values 42168 5816 42232 5868
 paint via1
-box values 41898 6146 41970 6210
+box values 42158 5816 42242 5868
 paint metal1
-box values 41898 6146 41970 6210
+box values 42158 5816 42242 5868
 paint metal2
-box values 41914 4869 41954 6178
+box values 42180 4389 42220 5842
 paint metal2
-box values 41904 4839 41964 4899
+box values 42170 4359 42230 4419
 paint via2
-box values 41894 4839 41974 4899
+box values 42160 4359 42240 4419
 paint metal2
-box values 41894 4839 41974 4899
+box values 42160 4359 42240 4419
 paint metal3
-box values 42168 1057 42232 1109
-paint via1
-box values 42158 1057 42242 1109
+box values 42133 6074 42179 6888
 paint metal1
-box values 42158 1057 42242 1109
+box values 42221 5906 42360 5970
+paint metal1
+box values 42308 5906 42360 5970
+paint via1
+box values 42298 5906 42370 5970
+paint metal1
+box values 42298 5906 42370 5970
 paint metal2
-box values 42180 1083 42220 3429
+box values 42314 3189 42354 5938
 paint metal2
-box values 42170 3399 42230 3459
+box values 42304 3159 42364 3219
 paint via2
-box values 42160 3399 42240 3459
+box values 42294 3159 42374 3219
 paint metal2
-box values 42160 3399 42240 3459
+box values 42294 3159 42374 3219
 paint metal3
-box values 42133 60 42179 944
-paint metal1
-box values 42221 964 42360 1028
-paint metal1
-box values 42308 964 42360 1028
+box values 42568 1057 42632 1109
 paint via1
-box values 42298 964 42370 1028
+box values 42558 1057 42642 1109
 paint metal1
-box values 42298 964 42370 1028
+box values 42558 1057 42642 1109
 paint metal2
-box values 42314 996 42354 3909
+box values 42580 1083 42620 3669
 paint metal2
-box values 42304 3879 42364 3939
+box values 42570 3639 42630 3699
 paint via2
-box values 42294 3879 42374 3939
+box values 42560 3639 42640 3699
 paint metal2
-box values 42294 3879 42374 3939
+box values 42560 3639 42640 3699
 paint metal3
-box values 42568 6056 42632 6108
-paint via1
-box values 42558 6056 42642 6108
+box values 42440 964 42579 1028
 paint metal1
-box values 42558 6056 42642 6108
+box values 42440 964 42492 1028
+paint via1
+box values 42430 964 42502 1028
+paint metal1
+box values 42430 964 42502 1028
 paint metal2
-box values 42580 3429 42620 6082
+box values 42446 996 42486 4629
 paint metal2
-box values 42570 3399 42630 3459
+box values 42436 4599 42496 4659
 paint via2
-box values 42560 3399 42640 3459
+box values 42426 4599 42506 4659
 paint metal2
-box values 42560 3399 42640 3459
+box values 42426 4599 42506 4659
 paint metal3
-box values 42533 6314 42579 7128
+box values 42621 964 42760 1028
 paint metal1
-box values 42621 6146 42760 6210
-paint metal1
-box values 42708 6146 42760 6210
+box values 42708 964 42760 1028
 paint via1
-box values 42698 6146 42770 6210
+box values 42698 964 42770 1028
 paint metal1
-box values 42698 6146 42770 6210
+box values 42698 964 42770 1028
 paint metal2
-box values 42714 3909 42754 6178
+box values 42714 996 42754 4149
 paint metal2
-box values 42704 3879 42764 3939
+box values 42704 4119 42764 4179
 paint via2
-box values 42694 3879 42774 3939
+box values 42694 4119 42774 4179
 paint metal2
-box values 42694 3879 42774 3939
+box values 42694 4119 42774 4179
 paint metal3
 box values 42968 1057 43032 1109
 paint via1
@@ -5357,13 +5273,13 @@ box values 42958 1057 43042 1109
 paint metal1
 box values 42958 1057 43042 1109
 paint metal2
-box values 42980 1083 43020 3429
+box values 42980 1083 43020 2949
 paint metal2
-box values 42970 3399 43030 3459
+box values 42970 2919 43030 2979
 paint via2
-box values 42960 3399 43040 3459
+box values 42960 2919 43040 2979
 paint metal2
-box values 42960 3399 43040 3459
+box values 42960 2919 43040 2979
 paint metal3
 box values 42840 964 42979 1028
 paint metal1
@@ -5373,13 +5289,13 @@ box values 42830 964 42902 1028
 paint metal1
 box values 42830 964 42902 1028
 paint metal2
-box values 42846 996 42886 4389
+box values 42846 996 42886 5109
 paint metal2
-box values 42836 4359 42896 4419
+box values 42836 5079 42896 5139
 paint via2
-box values 42826 4359 42906 4419
+box values 42826 5079 42906 5139
 paint metal2
-box values 42826 4359 42906 4419
+box values 42826 5079 42906 5139
 paint metal3
 box values 43021 964 43160 1028
 paint metal1
@@ -5403,30 +5319,16 @@ box values 43358 1057 43442 1109
 paint metal1
 box values 43358 1057 43442 1109
 paint metal2
-box values 43380 1083 43420 3189
+box values 43380 1083 43420 4389
 paint metal2
-box values 43370 3159 43430 3219
+box values 43370 4359 43430 4419
 paint via2
-box values 43360 3159 43440 3219
+box values 43360 4359 43440 4419
 paint metal2
-box values 43360 3159 43440 3219
+box values 43360 4359 43440 4419
 paint metal3
-box values 43240 964 43379 1028
+box values 43333 60 43379 944
 paint metal1
-box values 43240 964 43292 1028
-paint via1
-box values 43230 964 43302 1028
-paint metal1
-box values 43230 964 43302 1028
-paint metal2
-box values 43246 996 43286 4869
-paint metal2
-box values 43236 4839 43296 4899
-paint via2
-box values 43226 4839 43306 4899
-paint metal2
-box values 43226 4839 43306 4899
-paint metal3
 box values 43421 964 43560 1028
 paint metal1
 box values 43508 964 43560 1028
@@ -5435,205 +5337,219 @@ box values 43498 964 43570 1028
 paint metal1
 box values 43498 964 43570 1028
 paint metal2
-box values 43514 996 43554 4389
+box values 43514 996 43554 5109
 paint metal2
-box values 43504 4359 43564 4419
+box values 43504 5079 43564 5139
 paint via2
-box values 43494 4359 43574 4419
+box values 43494 5079 43574 5139
 paint metal2
-box values 43494 4359 43574 4419
+box values 43494 5079 43574 5139
 paint metal3
-box values 43768 1057 43832 1109
+box values 43768 5816 43832 5868
 paint via1
-box values 43758 1057 43842 1109
+box values 43758 5816 43842 5868
 paint metal1
-box values 43758 1057 43842 1109
+box values 43758 5816 43842 5868
 paint metal2
-box values 43780 1083 43820 4389
+box values 43780 3669 43820 5842
 paint metal2
-box values 43770 4359 43830 4419
+box values 43770 3639 43830 3699
 paint via2
-box values 43760 4359 43840 4419
+box values 43760 3639 43840 3699
 paint metal2
-box values 43760 4359 43840 4419
+box values 43760 3639 43840 3699
 paint metal3
-box values 43733 60 43779 944
+box values 43733 6074 43779 6888
 paint metal1
-box values 43821 964 43960 1028
+box values 43821 5906 43960 5970
 paint metal1
-box values 43908 964 43960 1028
+box values 43908 5906 43960 5970
 paint via1
-box values 43898 964 43970 1028
+box values 43898 5906 43970 5970
 paint metal1
-box values 43898 964 43970 1028
+box values 43898 5906 43970 5970
 paint metal2
-box values 43914 996 43954 4869
+box values 43914 4149 43954 5938
 paint metal2
-box values 43904 4839 43964 4899
+box values 43904 4119 43964 4179
 paint via2
-box values 43894 4839 43974 4899
+box values 43894 4119 43974 4179
 paint metal2
-box values 43894 4839 43974 4899
+box values 43894 4119 43974 4179
 paint metal3
-box values 44168 6056 44232 6108
+box values 44168 5816 44232 5868
 paint via1
-box values 44158 6056 44242 6108
+box values 44158 5816 44242 5868
 paint metal1
-box values 44158 6056 44242 6108
+box values 44158 5816 44242 5868
 paint metal2
-box values 44180 3429 44220 6082
+box values 44180 2949 44220 5842
 paint metal2
-box values 44170 3399 44230 3459
+box values 44170 2919 44230 2979
 paint via2
-box values 44160 3399 44240 3459
+box values 44160 2919 44240 2979
 paint metal2
-box values 44160 3399 44240 3459
+box values 44160 2919 44240 2979
 paint metal3
-box values 44133 6314 44179 7128
+box values 44133 6074 44179 6888
 paint metal1
-box values 44221 6146 44360 6210
+box values 44221 5906 44360 5970
 paint metal1
-box values 44308 6146 44360 6210
+box values 44308 5906 44360 5970
 paint via1
-box values 44298 6146 44370 6210
+box values 44298 5906 44370 5970
 paint metal1
-box values 44298 6146 44370 6210
+box values 44298 5906 44370 5970
 paint metal2
-box values 44314 4629 44354 6178
+box values 44314 4149 44354 5938
 paint metal2
-box values 44304 4599 44364 4659
+box values 44304 4119 44364 4179
 paint via2
-box values 44294 4599 44374 4659
+box values 44294 4119 44374 4179
 paint metal2
-box values 44294 4599 44374 4659
+box values 44294 4119 44374 4179
 paint metal3
-box values 44568 6056 44632 6108
+box values 44568 5816 44632 5868
 paint via1
-box values 44558 6056 44642 6108
+box values 44558 5816 44642 5868
 paint metal1
-box values 44558 6056 44642 6108
+box values 44558 5816 44642 5868
 paint metal2
-box values 44580 3189 44620 6082
+box values 44580 4389 44620 5842
 paint metal2
-box values 44570 3159 44630 3219
+box values 44570 4359 44630 4419
 paint via2
-box values 44560 3159 44640 3219
+box values 44560 4359 44640 4419
 paint metal2
-box values 44560 3159 44640 3219
+box values 44560 4359 44640 4419
 paint metal3
-box values 44533 6314 44579 7128
+box values 44533 6074 44579 6888
 paint metal1
-box values 44621 6146 44760 6210
+box values 44621 5906 44760 5970
 paint metal1
-box values 44708 6146 44760 6210
+box values 44708 5906 44760 5970
 paint via1
-box values 44698 6146 44770 6210
+box values 44698 5906 44770 5970
 paint metal1
-box values 44698 6146 44770 6210
+box values 44698 5906 44770 5970
 paint metal2
-box values 44714 4629 44754 6178
+box values 44714 4149 44754 5938
 paint metal2
-box values 44704 4599 44764 4659
+box values 44704 4119 44764 4179
 paint via2
-box values 44694 4599 44774 4659
+box values 44694 4119 44774 4179
 paint metal2
-box values 44694 4599 44774 4659
+box values 44694 4119 44774 4179
 paint metal3
-box values 44968 6056 45032 6108
+box values 44968 1057 45032 1109
 paint via1
-box values 44958 6056 45042 6108
+box values 44958 1057 45042 1109
 paint metal1
-box values 44958 6056 45042 6108
+box values 44958 1057 45042 1109
 paint metal2
-box values 44980 4389 45020 6082
+box values 44980 1083 45020 4149
 paint metal2
-box values 44970 4359 45030 4419
+box values 44970 4119 45030 4179
 paint via2
-box values 44960 4359 45040 4419
+box values 44960 4119 45040 4179
 paint metal2
-box values 44960 4359 45040 4419
+box values 44960 4119 45040 4179
 paint metal3
-box values 44933 6314 44979 7128
+box values 44933 60 44979 944
 paint metal1
-box values 45021 6146 45160 6210
+box values 45021 964 45160 1028
 paint metal1
-box values 45108 6146 45160 6210
+box values 45108 964 45160 1028
 paint via1
-box values 45098 6146 45170 6210
+box values 45098 964 45170 1028
 paint metal1
-box values 45098 6146 45170 6210
+box values 45098 964 45170 1028
 paint metal2
-box values 45114 4629 45154 6178
+box values 45114 996 45154 3669
 paint metal2
-box values 45104 4599 45164 4659
+box values 45104 3639 45164 3699
 paint via2
-box values 45094 4599 45174 4659
+box values 45094 3639 45174 3699
 paint metal2
-box values 45094 4599 45174 4659
+box values 45094 3639 45174 3699
 paint metal3
-box values 45368 1057 45432 1109
+box values 45368 5816 45432 5868
 paint via1
-box values 45358 1057 45442 1109
+box values 45358 5816 45442 5868
 paint metal1
-box values 45358 1057 45442 1109
+box values 45358 5816 45442 5868
 paint metal2
-box values 45380 1083 45420 4629
+box values 45380 4149 45420 5842
 paint metal2
-box values 45370 4599 45430 4659
+box values 45370 4119 45430 4179
 paint via2
-box values 45360 4599 45440 4659
+box values 45360 4119 45440 4179
 paint metal2
-box values 45360 4599 45440 4659
+box values 45360 4119 45440 4179
 paint metal3
-box values 45333 60 45379 944
+box values 45333 6074 45379 6888
 paint metal1
-box values 45421 964 45560 1028
+box values 45421 5906 45560 5970
 paint metal1
-box values 45508 964 45560 1028
+box values 45508 5906 45560 5970
 paint via1
-box values 45498 964 45570 1028
+box values 45498 5906 45570 5970
 paint metal1
-box values 45498 964 45570 1028
+box values 45498 5906 45570 5970
 paint metal2
-box values 45514 996 45554 3429
+box values 45514 3669 45554 5938
 paint metal2
-box values 45504 3399 45564 3459
+box values 45504 3639 45564 3699
 paint via2
-box values 45494 3399 45574 3459
+box values 45494 3639 45574 3699
 paint metal2
-box values 45494 3399 45574 3459
+box values 45494 3639 45574 3699
 paint metal3
-box values 45768 6056 45832 6108
+box values 45768 1057 45832 1109
 paint via1
-box values 45758 6056 45842 6108
+box values 45758 1057 45842 1109
 paint metal1
-box values 45758 6056 45842 6108
+box values 45758 1057 45842 1109
 paint metal2
-box values 45780 4629 45820 6082
+box values 45780 1083 45820 2709
 paint metal2
-box values 45770 4599 45830 4659
+box values 45770 2679 45830 2739
 paint via2
-box values 45760 4599 45840 4659
+box values 45760 2679 45840 2739
 paint metal2
-box values 45760 4599 45840 4659
+box values 45760 2679 45840 2739
 paint metal3
-box values 45733 6314 45779 7128
+box values 45640 964 45779 1028
 paint metal1
-box values 45821 6146 45960 6210
-paint metal1
-box values 45908 6146 45960 6210
+box values 45640 964 45692 1028
 paint via1
-box values 45898 6146 45970 6210
+box values 45630 964 45702 1028
 paint metal1
-box values 45898 6146 45970 6210
+box values 45630 964 45702 1028
 paint metal2
-box values 45914 3429 45954 6178
+box values 45646 996 45686 3429
 paint metal2
-box values 45904 3399 45964 3459
+box values 45636 3399 45696 3459
 paint via2
-box values 45894 3399 45974 3459
+box values 45626 3399 45706 3459
 paint metal2
-box values 45894 3399 45974 3459
+box values 45626 3399 45706 3459
+paint metal3
+box values 45821 964 45960 1028
+paint metal1
+box values 45908 964 45960 1028
+paint via1
+box values 45898 964 45970 1028
+paint metal1
+box values 45898 964 45970 1028
+paint metal2
+box values 45914 996 45954 4629
+paint metal2
+box values 45904 4599 45964 4659
+paint via2
+box values 45894 4599 45974 4659
+paint metal2
+box values 45894 4599 45974 4659
 paint metal3
 box values 46168 1057 46232 1109
 paint via1
@@ -5641,13 +5557,13 @@ box values 46158 1057 46242 1109
 paint metal1
 box values 46158 1057 46242 1109
 paint metal2
-box values 46180 1083 46220 3909
+box values 46180 1083 46220 2709
 paint metal2
-box values 46170 3879 46230 3939
+box values 46170 2679 46230 2739
 paint via2
-box values 46160 3879 46240 3939
+box values 46160 2679 46240 2739
 paint metal2
-box values 46160 3879 46240 3939
+box values 46160 2679 46240 2739
 paint metal3
 box values 46040 964 46179 1028
 paint metal1
@@ -5657,13 +5573,13 @@ box values 46030 964 46102 1028
 paint metal1
 box values 46030 964 46102 1028
 paint metal2
-box values 46046 996 46086 4869
+box values 46046 996 46086 3429
 paint metal2
-box values 46036 4839 46096 4899
+box values 46036 3399 46096 3459
 paint via2
-box values 46026 4839 46106 4899
+box values 46026 3399 46106 3459
 paint metal2
-box values 46026 4839 46106 4899
+box values 46026 3399 46106 3459
 paint metal3
 box values 46221 964 46360 1028
 paint metal1
@@ -5673,13 +5589,13 @@ box values 46298 964 46370 1028
 paint metal1
 box values 46298 964 46370 1028
 paint metal2
-box values 46314 996 46354 4389
+box values 46314 996 46354 4629
 paint metal2
-box values 46304 4359 46364 4419
+box values 46304 4599 46364 4659
 paint via2
-box values 46294 4359 46374 4419
+box values 46294 4599 46374 4659
 paint metal2
-box values 46294 4359 46374 4419
+box values 46294 4599 46374 4659
 paint metal3
 box values 46568 1057 46632 1109
 paint via1
@@ -5687,13 +5603,13 @@ box values 46558 1057 46642 1109
 paint metal1
 box values 46558 1057 46642 1109
 paint metal2
-box values 46580 1083 46620 3189
+box values 46580 1083 46620 2709
 paint metal2
-box values 46570 3159 46630 3219
+box values 46570 2679 46630 2739
 paint via2
-box values 46560 3159 46640 3219
+box values 46560 2679 46640 2739
 paint metal2
-box values 46560 3159 46640 3219
+box values 46560 2679 46640 2739
 paint metal3
 box values 46440 964 46579 1028
 paint metal1
@@ -5703,13 +5619,13 @@ box values 46430 964 46502 1028
 paint metal1
 box values 46430 964 46502 1028
 paint metal2
-box values 46446 996 46486 5349
+box values 46446 996 46486 3429
 paint metal2
-box values 46436 5319 46496 5379
+box values 46436 3399 46496 3459
 paint via2
-box values 46426 5319 46506 5379
+box values 46426 3399 46506 3459
 paint metal2
-box values 46426 5319 46506 5379
+box values 46426 3399 46506 3459
 paint metal3
 box values 46621 964 46760 1028
 paint metal1
@@ -5719,141 +5635,197 @@ box values 46698 964 46770 1028
 paint metal1
 box values 46698 964 46770 1028
 paint metal2
-box values 46714 996 46754 4869
+box values 46714 996 46754 4629
 paint metal2
-box values 46704 4839 46764 4899
+box values 46704 4599 46764 4659
 paint via2
-box values 46694 4839 46774 4899
+box values 46694 4599 46774 4659
 paint metal2
-box values 46694 4839 46774 4899
+box values 46694 4599 46774 4659
 paint metal3
-box values 46968 1057 47032 1109
+box values 46968 5816 47032 5868
 paint via1
-box values 46958 1057 47042 1109
+box values 46958 5816 47042 5868
 paint metal1
-box values 46958 1057 47042 1109
+box values 46958 5816 47042 5868
 paint metal2
-box values 46980 1083 47020 4629
+box values 46980 2469 47020 5842
 paint metal2
-box values 46970 4599 47030 4659
+box values 46970 2439 47030 2499
 paint via2
-box values 46960 4599 47040 4659
+box values 46960 2439 47040 2499
 paint metal2
-box values 46960 4599 47040 4659
+box values 46960 2439 47040 2499
 paint metal3
-box values 46933 60 46979 944
+box values 46840 5906 46979 5970
 paint metal1
-box values 47021 964 47160 1028
-paint metal1
-box values 47108 964 47160 1028
+box values 46840 5906 46892 5970
 paint via1
-box values 47098 964 47170 1028
+box values 46830 5906 46902 5970
 paint metal1
-box values 47098 964 47170 1028
+box values 46830 5906 46902 5970
 paint metal2
-box values 47114 996 47154 5349
+box values 46846 3429 46886 5938
 paint metal2
-box values 47104 5319 47164 5379
+box values 46836 3399 46896 3459
 paint via2
-box values 47094 5319 47174 5379
+box values 46826 3399 46906 3459
 paint metal2
-box values 47094 5319 47174 5379
+box values 46826 3399 46906 3459
 paint metal3
-box values 47368 6056 47432 6108
-paint via1
-box values 47358 6056 47442 6108
+box values 47021 5906 47160 5970
 paint metal1
-box values 47358 6056 47442 6108
+box values 47108 5906 47160 5970
+paint via1
+box values 47098 5906 47170 5970
+paint metal1
+box values 47098 5906 47170 5970
 paint metal2
-box values 47380 3909 47420 6082
+box values 47114 4629 47154 5938
 paint metal2
-box values 47370 3879 47430 3939
+box values 47104 4599 47164 4659
 paint via2
-box values 47360 3879 47440 3939
+box values 47094 4599 47174 4659
 paint metal2
-box values 47360 3879 47440 3939
+box values 47094 4599 47174 4659
 paint metal3
-box values 47333 6314 47379 7128
-paint metal1
-box values 47421 6146 47560 6210
-paint metal1
-box values 47508 6146 47560 6210
+box values 47368 5816 47432 5868
 paint via1
-box values 47498 6146 47570 6210
+box values 47358 5816 47442 5868
 paint metal1
-box values 47498 6146 47570 6210
+box values 47358 5816 47442 5868
 paint metal2
-box values 47514 4389 47554 6178
+box values 47380 2469 47420 5842
 paint metal2
-box values 47504 4359 47564 4419
+box values 47370 2439 47430 2499
 paint via2
-box values 47494 4359 47574 4419
+box values 47360 2439 47440 2499
 paint metal2
-box values 47494 4359 47574 4419
+box values 47360 2439 47440 2499
 paint metal3
-box values 47768 6056 47832 6108
-paint via1
-box values 47758 6056 47842 6108
+box values 47240 5906 47379 5970
 paint metal1
-box values 47758 6056 47842 6108
+box values 47240 5906 47292 5970
+paint via1
+box values 47230 5906 47302 5970
+paint metal1
+box values 47230 5906 47302 5970
 paint metal2
-box values 47780 3189 47820 6082
+box values 47246 3429 47286 5938
 paint metal2
-box values 47770 3159 47830 3219
+box values 47236 3399 47296 3459
 paint via2
-box values 47760 3159 47840 3219
+box values 47226 3399 47306 3459
 paint metal2
-box values 47760 3159 47840 3219
+box values 47226 3399 47306 3459
 paint metal3
-box values 47733 6314 47779 7128
+box values 47421 5906 47560 5970
 paint metal1
-box values 47821 6146 47960 6210
-paint metal1
-box values 47908 6146 47960 6210
+box values 47508 5906 47560 5970
 paint via1
-box values 47898 6146 47970 6210
+box values 47498 5906 47570 5970
 paint metal1
-box values 47898 6146 47970 6210
+box values 47498 5906 47570 5970
 paint metal2
-box values 47914 4389 47954 6178
+box values 47514 4629 47554 5938
 paint metal2
-box values 47904 4359 47964 4419
+box values 47504 4599 47564 4659
 paint via2
-box values 47894 4359 47974 4419
+box values 47494 4599 47574 4659
 paint metal2
-box values 47894 4359 47974 4419
+box values 47494 4599 47574 4659
 paint metal3
-box values 48168 6056 48232 6108
+box values 47768 5816 47832 5868
 paint via1
-box values 48158 6056 48242 6108
+box values 47758 5816 47842 5868
 paint metal1
-box values 48158 6056 48242 6108
+box values 47758 5816 47842 5868
 paint metal2
-box values 48180 4629 48220 6082
+box values 47780 2469 47820 5842
 paint metal2
-box values 48170 4599 48230 4659
+box values 47770 2439 47830 2499
 paint via2
-box values 48160 4599 48240 4659
+box values 47760 2439 47840 2499
 paint metal2
-box values 48160 4599 48240 4659
+box values 47760 2439 47840 2499
 paint metal3
-box values 48133 6314 48179 7128
+box values 47640 5906 47779 5970
 paint metal1
-box values 48221 6146 48360 6210
-paint metal1
-box values 48308 6146 48360 6210
+box values 47640 5906 47692 5970
 paint via1
-box values 48298 6146 48370 6210
+box values 47630 5906 47702 5970
 paint metal1
-box values 48298 6146 48370 6210
+box values 47630 5906 47702 5970
 paint metal2
-box values 48314 4389 48354 6178
+box values 47646 3429 47686 5938
 paint metal2
-box values 48304 4359 48364 4419
+box values 47636 3399 47696 3459
 paint via2
-box values 48294 4359 48374 4419
+box values 47626 3399 47706 3459
 paint metal2
-box values 48294 4359 48374 4419
+box values 47626 3399 47706 3459
+paint metal3
+box values 47821 5906 47960 5970
+paint metal1
+box values 47908 5906 47960 5970
+paint via1
+box values 47898 5906 47970 5970
+paint metal1
+box values 47898 5906 47970 5970
+paint metal2
+box values 47914 4629 47954 5938
+paint metal2
+box values 47904 4599 47964 4659
+paint via2
+box values 47894 4599 47974 4659
+paint metal2
+box values 47894 4599 47974 4659
+paint metal3
+box values 48168 1057 48232 1109
+paint via1
+box values 48158 1057 48242 1109
+paint metal1
+box values 48158 1057 48242 1109
+paint metal2
+box values 48180 1083 48220 3189
+paint metal2
+box values 48170 3159 48230 3219
+paint via2
+box values 48160 3159 48240 3219
+paint metal2
+box values 48160 3159 48240 3219
+paint metal3
+box values 48040 964 48179 1028
+paint metal1
+box values 48040 964 48092 1028
+paint via1
+box values 48030 964 48102 1028
+paint metal1
+box values 48030 964 48102 1028
+paint metal2
+box values 48046 996 48086 4869
+paint metal2
+box values 48036 4839 48096 4899
+paint via2
+box values 48026 4839 48106 4899
+paint metal2
+box values 48026 4839 48106 4899
+paint metal3
+box values 48221 964 48360 1028
+paint metal1
+box values 48308 964 48360 1028
+paint via1
+box values 48298 964 48370 1028
+paint metal1
+box values 48298 964 48370 1028
+paint metal2
+box values 48314 996 48354 4629
+paint metal2
+box values 48304 4599 48364 4659
+paint via2
+box values 48294 4599 48374 4659
+paint metal2
+box values 48294 4599 48374 4659
 paint metal3
 box values 48568 1057 48632 1109
 paint via1
@@ -5861,16 +5833,30 @@ box values 48558 1057 48642 1109
 paint metal1
 box values 48558 1057 48642 1109
 paint metal2
-box values 48580 1083 48620 4389
+box values 48580 1083 48620 3189
 paint metal2
-box values 48570 4359 48630 4419
+box values 48570 3159 48630 3219
 paint via2
-box values 48560 4359 48640 4419
+box values 48560 3159 48640 3219
 paint metal2
-box values 48560 4359 48640 4419
+box values 48560 3159 48640 3219
 paint metal3
-box values 48533 60 48579 944
+box values 48440 964 48579 1028
 paint metal1
+box values 48440 964 48492 1028
+paint via1
+box values 48430 964 48502 1028
+paint metal1
+box values 48430 964 48502 1028
+paint metal2
+box values 48446 996 48486 4869
+paint metal2
+box values 48436 4839 48496 4899
+paint via2
+box values 48426 4839 48506 4899
+paint metal2
+box values 48426 4839 48506 4899
+paint metal3
 box values 48621 964 48760 1028
 paint metal1
 box values 48708 964 48760 1028
@@ -5879,597 +5865,583 @@ box values 48698 964 48770 1028
 paint metal1
 box values 48698 964 48770 1028
 paint metal2
-box values 48714 996 48754 3909
+box values 48714 996 48754 4629
 paint metal2
-box values 48704 3879 48764 3939
+box values 48704 4599 48764 4659
 paint via2
-box values 48694 3879 48774 3939
+box values 48694 4599 48774 4659
 paint metal2
-box values 48694 3879 48774 3939
+box values 48694 4599 48774 4659
 paint metal3
-box values 48968 6056 49032 6108
+box values 48968 1057 49032 1109
 paint via1
-box values 48958 6056 49042 6108
+box values 48958 1057 49042 1109
 paint metal1
-box values 48958 6056 49042 6108
+box values 48958 1057 49042 1109
 paint metal2
-box values 48980 4389 49020 6082
+box values 48980 1083 49020 3189
 paint metal2
-box values 48970 4359 49030 4419
+box values 48970 3159 49030 3219
 paint via2
-box values 48960 4359 49040 4419
+box values 48960 3159 49040 3219
 paint metal2
-box values 48960 4359 49040 4419
+box values 48960 3159 49040 3219
 paint metal3
-box values 48933 6314 48979 7128
+box values 48840 964 48979 1028
 paint metal1
-box values 49021 6146 49160 6210
-paint metal1
-box values 49108 6146 49160 6210
+box values 48840 964 48892 1028
 paint via1
-box values 49098 6146 49170 6210
+box values 48830 964 48902 1028
 paint metal1
-box values 49098 6146 49170 6210
+box values 48830 964 48902 1028
 paint metal2
-box values 49114 3909 49154 6178
+box values 48846 996 48886 4869
 paint metal2
-box values 49104 3879 49164 3939
+box values 48836 4839 48896 4899
 paint via2
-box values 49094 3879 49174 3939
+box values 48826 4839 48906 4899
 paint metal2
-box values 49094 3879 49174 3939
+box values 48826 4839 48906 4899
 paint metal3
-box values 49368 1057 49432 1109
-paint via1
-box values 49358 1057 49442 1109
+box values 49021 964 49160 1028
 paint metal1
-box values 49358 1057 49442 1109
+box values 49108 964 49160 1028
+paint via1
+box values 49098 964 49170 1028
+paint metal1
+box values 49098 964 49170 1028
 paint metal2
-box values 49380 1083 49420 2949
+box values 49114 996 49154 4629
 paint metal2
-box values 49370 2919 49430 2979
+box values 49104 4599 49164 4659
 paint via2
-box values 49360 2919 49440 2979
+box values 49094 4599 49174 4659
 paint metal2
-box values 49360 2919 49440 2979
+box values 49094 4599 49174 4659
 paint metal3
-box values 49240 964 49379 1028
-paint metal1
-box values 49240 964 49292 1028
+box values 49368 5816 49432 5868
 paint via1
-box values 49230 964 49302 1028
+box values 49358 5816 49442 5868
 paint metal1
-box values 49230 964 49302 1028
+box values 49358 5816 49442 5868
 paint metal2
-box values 49246 996 49286 3669
+box values 49380 4389 49420 5842
 paint metal2
-box values 49236 3639 49296 3699
+box values 49370 4359 49430 4419
 paint via2
-box values 49226 3639 49306 3699
+box values 49360 4359 49440 4419
 paint metal2
-box values 49226 3639 49306 3699
+box values 49360 4359 49440 4419
 paint metal3
-box values 49421 964 49560 1028
+box values 49240 5906 49379 5970
 paint metal1
-box values 49508 964 49560 1028
+box values 49240 5906 49292 5970
 paint via1
-box values 49498 964 49570 1028
+box values 49230 5906 49302 5970
 paint metal1
-box values 49498 964 49570 1028
+box values 49230 5906 49302 5970
 paint metal2
-box values 49514 996 49554 4869
+box values 49246 4869 49286 5938
 paint metal2
-box values 49504 4839 49564 4899
+box values 49236 4839 49296 4899
 paint via2
-box values 49494 4839 49574 4899
+box values 49226 4839 49306 4899
 paint metal2
-box values 49494 4839 49574 4899
+box values 49226 4839 49306 4899
 paint metal3
-box values 49768 1057 49832 1109
-paint via1
-box values 49758 1057 49842 1109
+box values 49421 5906 49560 5970
 paint metal1
-box values 49758 1057 49842 1109
+box values 49508 5906 49560 5970
+paint via1
+box values 49498 5906 49570 5970
+paint metal1
+box values 49498 5906 49570 5970
 paint metal2
-box values 49780 1083 49820 2949
+box values 49514 4629 49554 5938
 paint metal2
-box values 49770 2919 49830 2979
+box values 49504 4599 49564 4659
 paint via2
-box values 49760 2919 49840 2979
+box values 49494 4599 49574 4659
 paint metal2
-box values 49760 2919 49840 2979
+box values 49494 4599 49574 4659
 paint metal3
-box values 49640 964 49779 1028
-paint metal1
-box values 49640 964 49692 1028
+box values 49768 5816 49832 5868
 paint via1
-box values 49630 964 49702 1028
+box values 49758 5816 49842 5868
 paint metal1
-box values 49630 964 49702 1028
+box values 49758 5816 49842 5868
 paint metal2
-box values 49646 996 49686 3669
+box values 49780 4389 49820 5842
 paint metal2
-box values 49636 3639 49696 3699
+box values 49770 4359 49830 4419
 paint via2
-box values 49626 3639 49706 3699
+box values 49760 4359 49840 4419
 paint metal2
-box values 49626 3639 49706 3699
+box values 49760 4359 49840 4419
 paint metal3
-box values 49821 964 49960 1028
+box values 49640 5906 49779 5970
 paint metal1
-box values 49908 964 49960 1028
+box values 49640 5906 49692 5970
 paint via1
-box values 49898 964 49970 1028
+box values 49630 5906 49702 5970
 paint metal1
-box values 49898 964 49970 1028
+box values 49630 5906 49702 5970
 paint metal2
-box values 49914 996 49954 4869
+box values 49646 4869 49686 5938
 paint metal2
-box values 49904 4839 49964 4899
+box values 49636 4839 49696 4899
 paint via2
-box values 49894 4839 49974 4899
+box values 49626 4839 49706 4899
 paint metal2
-box values 49894 4839 49974 4899
+box values 49626 4839 49706 4899
 paint metal3
-box values 50168 1057 50232 1109
-paint via1
-box values 50158 1057 50242 1109
+box values 49821 5906 49960 5970
 paint metal1
-box values 50158 1057 50242 1109
+box values 49908 5906 49960 5970
+paint via1
+box values 49898 5906 49970 5970
+paint metal1
+box values 49898 5906 49970 5970
 paint metal2
-box values 50180 1083 50220 2949
+box values 49914 4629 49954 5938
 paint metal2
-box values 50170 2919 50230 2979
+box values 49904 4599 49964 4659
 paint via2
-box values 50160 2919 50240 2979
+box values 49894 4599 49974 4659
 paint metal2
-box values 50160 2919 50240 2979
+box values 49894 4599 49974 4659
 paint metal3
-box values 50040 964 50179 1028
-paint metal1
-box values 50040 964 50092 1028
+box values 50168 5816 50232 5868
 paint via1
-box values 50030 964 50102 1028
+box values 50158 5816 50242 5868
 paint metal1
-box values 50030 964 50102 1028
+box values 50158 5816 50242 5868
 paint metal2
-box values 50046 996 50086 3669
+box values 50180 4389 50220 5842
 paint metal2
-box values 50036 3639 50096 3699
+box values 50170 4359 50230 4419
 paint via2
-box values 50026 3639 50106 3699
+box values 50160 4359 50240 4419
 paint metal2
-box values 50026 3639 50106 3699
+box values 50160 4359 50240 4419
 paint metal3
-box values 50221 964 50360 1028
+box values 50040 5906 50179 5970
 paint metal1
-box values 50308 964 50360 1028
+box values 50040 5906 50092 5970
 paint via1
-box values 50298 964 50370 1028
+box values 50030 5906 50102 5970
 paint metal1
-box values 50298 964 50370 1028
+box values 50030 5906 50102 5970
 paint metal2
-box values 50314 996 50354 4869
+box values 50046 4869 50086 5938
 paint metal2
-box values 50304 4839 50364 4899
+box values 50036 4839 50096 4899
 paint via2
-box values 50294 4839 50374 4899
+box values 50026 4839 50106 4899
 paint metal2
-box values 50294 4839 50374 4899
+box values 50026 4839 50106 4899
 paint metal3
-box values 50568 6056 50632 6108
-paint via1
-box values 50558 6056 50642 6108
+box values 50221 5906 50360 5970
 paint metal1
-box values 50558 6056 50642 6108
+box values 50308 5906 50360 5970
+paint via1
+box values 50298 5906 50370 5970
+paint metal1
+box values 50298 5906 50370 5970
 paint metal2
-box values 50580 2709 50620 6082
+box values 50314 4629 50354 5938
 paint metal2
-box values 50570 2679 50630 2739
+box values 50304 4599 50364 4659
 paint via2
-box values 50560 2679 50640 2739
+box values 50294 4599 50374 4659
 paint metal2
-box values 50560 2679 50640 2739
+box values 50294 4599 50374 4659
 paint metal3
-box values 50440 6146 50579 6210
-paint metal1
-box values 50440 6146 50492 6210
+box values 50568 1057 50632 1109
 paint via1
-box values 50430 6146 50502 6210
+box values 50558 1057 50642 1109
 paint metal1
-box values 50430 6146 50502 6210
+box values 50558 1057 50642 1109
 paint metal2
-box values 50446 3669 50486 6178
+box values 50580 1083 50620 3669
 paint metal2
-box values 50436 3639 50496 3699
+box values 50570 3639 50630 3699
 paint via2
-box values 50426 3639 50506 3699
+box values 50560 3639 50640 3699
 paint metal2
-box values 50426 3639 50506 3699
+box values 50560 3639 50640 3699
 paint metal3
-box values 50621 6146 50760 6210
+box values 50440 964 50579 1028
 paint metal1
-box values 50708 6146 50760 6210
+box values 50440 964 50492 1028
 paint via1
-box values 50698 6146 50770 6210
+box values 50430 964 50502 1028
 paint metal1
-box values 50698 6146 50770 6210
+box values 50430 964 50502 1028
 paint metal2
-box values 50714 4869 50754 6178
+box values 50446 996 50486 3909
 paint metal2
-box values 50704 4839 50764 4899
+box values 50436 3879 50496 3939
 paint via2
-box values 50694 4839 50774 4899
+box values 50426 3879 50506 3939
 paint metal2
-box values 50694 4839 50774 4899
+box values 50426 3879 50506 3939
 paint metal3
-box values 50968 6056 51032 6108
-paint via1
-box values 50958 6056 51042 6108
+box values 50621 964 50760 1028
 paint metal1
-box values 50958 6056 51042 6108
+box values 50708 964 50760 1028
+paint via1
+box values 50698 964 50770 1028
+paint metal1
+box values 50698 964 50770 1028
 paint metal2
-box values 50980 2709 51020 6082
+box values 50714 996 50754 4629
 paint metal2
-box values 50970 2679 51030 2739
+box values 50704 4599 50764 4659
 paint via2
-box values 50960 2679 51040 2739
+box values 50694 4599 50774 4659
 paint metal2
-box values 50960 2679 51040 2739
+box values 50694 4599 50774 4659
 paint metal3
-box values 50840 6146 50979 6210
-paint metal1
-box values 50840 6146 50892 6210
+box values 50968 1057 51032 1109
 paint via1
-box values 50830 6146 50902 6210
+box values 50958 1057 51042 1109
 paint metal1
-box values 50830 6146 50902 6210
+box values 50958 1057 51042 1109
 paint metal2
-box values 50846 3669 50886 6178
+box values 50980 1083 51020 3669
 paint metal2
-box values 50836 3639 50896 3699
+box values 50970 3639 51030 3699
 paint via2
-box values 50826 3639 50906 3699
+box values 50960 3639 51040 3699
 paint metal2
-box values 50826 3639 50906 3699
+box values 50960 3639 51040 3699
 paint metal3
-box values 51021 6146 51160 6210
+box values 50840 964 50979 1028
 paint metal1
-box values 51108 6146 51160 6210
+box values 50840 964 50892 1028
 paint via1
-box values 51098 6146 51170 6210
+box values 50830 964 50902 1028
 paint metal1
-box values 51098 6146 51170 6210
+box values 50830 964 50902 1028
 paint metal2
-box values 51114 4869 51154 6178
+box values 50846 996 50886 3909
 paint metal2
-box values 51104 4839 51164 4899
+box values 50836 3879 50896 3939
 paint via2
-box values 51094 4839 51174 4899
+box values 50826 3879 50906 3939
 paint metal2
-box values 51094 4839 51174 4899
+box values 50826 3879 50906 3939
 paint metal3
-box values 51368 6056 51432 6108
-paint via1
-box values 51358 6056 51442 6108
+box values 51021 964 51160 1028
 paint metal1
-box values 51358 6056 51442 6108
+box values 51108 964 51160 1028
+paint via1
+box values 51098 964 51170 1028
+paint metal1
+box values 51098 964 51170 1028
 paint metal2
-box values 51380 2709 51420 6082
+box values 51114 996 51154 4629
 paint metal2
-box values 51370 2679 51430 2739
+box values 51104 4599 51164 4659
 paint via2
-box values 51360 2679 51440 2739
+box values 51094 4599 51174 4659
 paint metal2
-box values 51360 2679 51440 2739
+box values 51094 4599 51174 4659
 paint metal3
-box values 51240 6146 51379 6210
-paint metal1
-box values 51240 6146 51292 6210
+box values 51368 1057 51432 1109
 paint via1
-box values 51230 6146 51302 6210
+box values 51358 1057 51442 1109
 paint metal1
-box values 51230 6146 51302 6210
+box values 51358 1057 51442 1109
 paint metal2
-box values 51246 3669 51286 6178
+box values 51380 1083 51420 3669
 paint metal2
-box values 51236 3639 51296 3699
+box values 51370 3639 51430 3699
 paint via2
-box values 51226 3639 51306 3699
+box values 51360 3639 51440 3699
 paint metal2
-box values 51226 3639 51306 3699
+box values 51360 3639 51440 3699
 paint metal3
-box values 51421 6146 51560 6210
+box values 51240 964 51379 1028
 paint metal1
-box values 51508 6146 51560 6210
+box values 51240 964 51292 1028
 paint via1
-box values 51498 6146 51570 6210
+box values 51230 964 51302 1028
 paint metal1
-box values 51498 6146 51570 6210
+box values 51230 964 51302 1028
 paint metal2
-box values 51514 4869 51554 6178
+box values 51246 996 51286 3909
 paint metal2
-box values 51504 4839 51564 4899
+box values 51236 3879 51296 3939
 paint via2
-box values 51494 4839 51574 4899
+box values 51226 3879 51306 3939
 paint metal2
-box values 51494 4839 51574 4899
+box values 51226 3879 51306 3939
 paint metal3
-box values 51768 1057 51832 1109
-paint via1
-box values 51758 1057 51842 1109
+box values 51421 964 51560 1028
 paint metal1
-box values 51758 1057 51842 1109
+box values 51508 964 51560 1028
+paint via1
+box values 51498 964 51570 1028
+paint metal1
+box values 51498 964 51570 1028
 paint metal2
-box values 51780 1083 51820 3429
+box values 51514 996 51554 4629
 paint metal2
-box values 51770 3399 51830 3459
+box values 51504 4599 51564 4659
 paint via2
-box values 51760 3399 51840 3459
+box values 51494 4599 51574 4659
 paint metal2
-box values 51760 3399 51840 3459
+box values 51494 4599 51574 4659
 paint metal3
-box values 51640 964 51779 1028
-paint metal1
-box values 51640 964 51692 1028
+box values 51768 5816 51832 5868
 paint via1
-box values 51630 964 51702 1028
+box values 51758 5816 51842 5868
 paint metal1
-box values 51630 964 51702 1028
+box values 51758 5816 51842 5868
 paint metal2
-box values 51646 996 51686 5109
+box values 51780 4149 51820 5842
 paint metal2
-box values 51636 5079 51696 5139
+box values 51770 4119 51830 4179
 paint via2
-box values 51626 5079 51706 5139
+box values 51760 4119 51840 4179
 paint metal2
-box values 51626 5079 51706 5139
+box values 51760 4119 51840 4179
 paint metal3
-box values 51821 964 51960 1028
+box values 51640 5906 51779 5970
 paint metal1
-box values 51908 964 51960 1028
+box values 51640 5906 51692 5970
 paint via1
-box values 51898 964 51970 1028
+box values 51630 5906 51702 5970
 paint metal1
-box values 51898 964 51970 1028
+box values 51630 5906 51702 5970
 paint metal2
-box values 51914 996 51954 4869
+box values 51646 3909 51686 5938
 paint metal2
-box values 51904 4839 51964 4899
+box values 51636 3879 51696 3939
 paint via2
-box values 51894 4839 51974 4899
+box values 51626 3879 51706 3939
 paint metal2
-box values 51894 4839 51974 4899
+box values 51626 3879 51706 3939
 paint metal3
-box values 52168 1057 52232 1109
-paint via1
-box values 52158 1057 52242 1109
+box values 51821 5906 51960 5970
 paint metal1
-box values 52158 1057 52242 1109
+box values 51908 5906 51960 5970
+paint via1
+box values 51898 5906 51970 5970
+paint metal1
+box values 51898 5906 51970 5970
 paint metal2
-box values 52180 1083 52220 3429
+box values 51914 4629 51954 5938
 paint metal2
-box values 52170 3399 52230 3459
+box values 51904 4599 51964 4659
 paint via2
-box values 52160 3399 52240 3459
+box values 51894 4599 51974 4659
 paint metal2
-box values 52160 3399 52240 3459
+box values 51894 4599 51974 4659
 paint metal3
-box values 52040 964 52179 1028
-paint metal1
-box values 52040 964 52092 1028
+box values 52168 5816 52232 5868
 paint via1
-box values 52030 964 52102 1028
+box values 52158 5816 52242 5868
 paint metal1
-box values 52030 964 52102 1028
+box values 52158 5816 52242 5868
 paint metal2
-box values 52046 996 52086 5109
+box values 52180 4149 52220 5842
 paint metal2
-box values 52036 5079 52096 5139
+box values 52170 4119 52230 4179
 paint via2
-box values 52026 5079 52106 5139
+box values 52160 4119 52240 4179
 paint metal2
-box values 52026 5079 52106 5139
+box values 52160 4119 52240 4179
 paint metal3
-box values 52221 964 52360 1028
+box values 52040 5906 52179 5970
 paint metal1
-box values 52308 964 52360 1028
+box values 52040 5906 52092 5970
 paint via1
-box values 52298 964 52370 1028
+box values 52030 5906 52102 5970
 paint metal1
-box values 52298 964 52370 1028
+box values 52030 5906 52102 5970
 paint metal2
-box values 52314 996 52354 4869
+box values 52046 3909 52086 5938
 paint metal2
-box values 52304 4839 52364 4899
+box values 52036 3879 52096 3939
 paint via2
-box values 52294 4839 52374 4899
+box values 52026 3879 52106 3939
 paint metal2
-box values 52294 4839 52374 4899
+box values 52026 3879 52106 3939
 paint metal3
-box values 52568 1057 52632 1109
-paint via1
-box values 52558 1057 52642 1109
+box values 52221 5906 52360 5970
 paint metal1
-box values 52558 1057 52642 1109
+box values 52308 5906 52360 5970
+paint via1
+box values 52298 5906 52370 5970
+paint metal1
+box values 52298 5906 52370 5970
 paint metal2
-box values 52580 1083 52620 3429
+box values 52314 4629 52354 5938
 paint metal2
-box values 52570 3399 52630 3459
+box values 52304 4599 52364 4659
 paint via2
-box values 52560 3399 52640 3459
+box values 52294 4599 52374 4659
 paint metal2
-box values 52560 3399 52640 3459
+box values 52294 4599 52374 4659
 paint metal3
-box values 52440 964 52579 1028
-paint metal1
-box values 52440 964 52492 1028
+box values 52568 5816 52632 5868
 paint via1
-box values 52430 964 52502 1028
+box values 52558 5816 52642 5868
 paint metal1
-box values 52430 964 52502 1028
+box values 52558 5816 52642 5868
 paint metal2
-box values 52446 996 52486 5109
+box values 52580 4149 52620 5842
 paint metal2
-box values 52436 5079 52496 5139
+box values 52570 4119 52630 4179
 paint via2
-box values 52426 5079 52506 5139
+box values 52560 4119 52640 4179
 paint metal2
-box values 52426 5079 52506 5139
+box values 52560 4119 52640 4179
 paint metal3
-box values 52621 964 52760 1028
+box values 52440 5906 52579 5970
 paint metal1
-box values 52708 964 52760 1028
+box values 52440 5906 52492 5970
 paint via1
-box values 52698 964 52770 1028
+box values 52430 5906 52502 5970
 paint metal1
-box values 52698 964 52770 1028
+box values 52430 5906 52502 5970
 paint metal2
-box values 52714 996 52754 4869
+box values 52446 3909 52486 5938
 paint metal2
-box values 52704 4839 52764 4899
+box values 52436 3879 52496 3939
 paint via2
-box values 52694 4839 52774 4899
+box values 52426 3879 52506 3939
 paint metal2
-box values 52694 4839 52774 4899
+box values 52426 3879 52506 3939
 paint metal3
-box values 52968 6056 53032 6108
-paint via1
-box values 52958 6056 53042 6108
+box values 52621 5906 52760 5970
 paint metal1
-box values 52958 6056 53042 6108
+box values 52708 5906 52760 5970
+paint via1
+box values 52698 5906 52770 5970
+paint metal1
+box values 52698 5906 52770 5970
 paint metal2
-box values 52980 4629 53020 6082
+box values 52714 4629 52754 5938
 paint metal2
-box values 52970 4599 53030 4659
+box values 52704 4599 52764 4659
 paint via2
-box values 52960 4599 53040 4659
+box values 52694 4599 52774 4659
 paint metal2
-box values 52960 4599 53040 4659
+box values 52694 4599 52774 4659
 paint metal3
-box values 52840 6146 52979 6210
-paint metal1
-box values 52840 6146 52892 6210
+box values 52968 1057 53032 1109
 paint via1
-box values 52830 6146 52902 6210
+box values 52958 1057 53042 1109
 paint metal1
-box values 52830 6146 52902 6210
+box values 52958 1057 53042 1109
 paint metal2
-box values 52846 5109 52886 6178
+box values 52980 1083 53020 3189
 paint metal2
-box values 52836 5079 52896 5139
+box values 52970 3159 53030 3219
 paint via2
-box values 52826 5079 52906 5139
+box values 52960 3159 53040 3219
 paint metal2
-box values 52826 5079 52906 5139
+box values 52960 3159 53040 3219
 paint metal3
-box values 53021 6146 53160 6210
+box values 52933 60 52979 944
 paint metal1
-box values 53108 6146 53160 6210
+box values 53021 964 53160 1028
+paint metal1
+box values 53108 964 53160 1028
 paint via1
-box values 53098 6146 53170 6210
+box values 53098 964 53170 1028
 paint metal1
-box values 53098 6146 53170 6210
+box values 53098 964 53170 1028
 paint metal2
-box values 53114 4869 53154 6178
+box values 53114 996 53154 3669
 paint metal2
-box values 53104 4839 53164 4899
+box values 53104 3639 53164 3699
 paint via2
-box values 53094 4839 53174 4899
+box values 53094 3639 53174 3699
 paint metal2
-box values 53094 4839 53174 4899
+box values 53094 3639 53174 3699
 paint metal3
-box values 53368 6056 53432 6108
+box values 53368 5816 53432 5868
 paint via1
-box values 53358 6056 53442 6108
+box values 53358 5816 53442 5868
 paint metal1
-box values 53358 6056 53442 6108
+box values 53358 5816 53442 5868
 paint metal2
-box values 53380 4629 53420 6082
+box values 53380 3189 53420 5842
 paint metal2
-box values 53370 4599 53430 4659
+box values 53370 3159 53430 3219
 paint via2
-box values 53360 4599 53440 4659
+box values 53360 3159 53440 3219
 paint metal2
-box values 53360 4599 53440 4659
+box values 53360 3159 53440 3219
 paint metal3
-box values 53240 6146 53379 6210
+box values 53333 6074 53379 6888
 paint metal1
-box values 53240 6146 53292 6210
+box values 53421 5906 53560 5970
+paint metal1
+box values 53508 5906 53560 5970
 paint via1
-box values 53230 6146 53302 6210
+box values 53498 5906 53570 5970
 paint metal1
-box values 53230 6146 53302 6210
+box values 53498 5906 53570 5970
 paint metal2
-box values 53246 5109 53286 6178
+box values 53514 3669 53554 5938
 paint metal2
-box values 53236 5079 53296 5139
+box values 53504 3639 53564 3699
 paint via2
-box values 53226 5079 53306 5139
+box values 53494 3639 53574 3699
 paint metal2
-box values 53226 5079 53306 5139
+box values 53494 3639 53574 3699
 paint metal3
-box values 53421 6146 53560 6210
-paint metal1
-box values 53508 6146 53560 6210
+box values 53768 1057 53832 1109
 paint via1
-box values 53498 6146 53570 6210
+box values 53758 1057 53842 1109
 paint metal1
-box values 53498 6146 53570 6210
+box values 53758 1057 53842 1109
 paint metal2
-box values 53514 4869 53554 6178
+box values 53780 1083 53820 3189
 paint metal2
-box values 53504 4839 53564 4899
+box values 53770 3159 53830 3219
 paint via2
-box values 53494 4839 53574 4899
+box values 53760 3159 53840 3219
 paint metal2
-box values 53494 4839 53574 4899
+box values 53760 3159 53840 3219
 paint metal3
-box values 53768 6056 53832 6108
-paint via1
-box values 53758 6056 53842 6108
+box values 53640 964 53779 1028
 paint metal1
-box values 53758 6056 53842 6108
+box values 53640 964 53692 1028
+paint via1
+box values 53630 964 53702 1028
+paint metal1
+box values 53630 964 53702 1028
 paint metal2
-box values 53780 4629 53820 6082
+box values 53646 996 53686 4149
 paint metal2
-box values 53770 4599 53830 4659
+box values 53636 4119 53696 4179
 paint via2
-box values 53760 4599 53840 4659
+box values 53626 4119 53706 4179
 paint metal2
-box values 53760 4599 53840 4659
+box values 53626 4119 53706 4179
 paint metal3
-box values 53640 6146 53779 6210
+box values 53821 964 53960 1028
 paint metal1
-box values 53640 6146 53692 6210
+box values 53908 964 53960 1028
 paint via1
-box values 53630 6146 53702 6210
+box values 53898 964 53970 1028
 paint metal1
-box values 53630 6146 53702 6210
+box values 53898 964 53970 1028
 paint metal2
-box values 53646 5109 53686 6178
+box values 53914 996 53954 4389
 paint metal2
-box values 53636 5079 53696 5139
+box values 53904 4359 53964 4419
 paint via2
-box values 53626 5079 53706 5139
+box values 53894 4359 53974 4419
 paint metal2
-box values 53626 5079 53706 5139
-paint metal3
-box values 53821 6146 53960 6210
-paint metal1
-box values 53908 6146 53960 6210
-paint via1
-box values 53898 6146 53970 6210
-paint metal1
-box values 53898 6146 53970 6210
-paint metal2
-box values 53914 4869 53954 6178
-paint metal2
-box values 53904 4839 53964 4899
-paint via2
-box values 53894 4839 53974 4899
-paint metal2
-box values 53894 4839 53974 4899
+box values 53894 4359 53974 4419
 paint metal3
 box values 54168 1057 54232 1109
 paint via1
@@ -6477,13 +6449,13 @@ box values 54158 1057 54242 1109
 paint metal1
 box values 54158 1057 54242 1109
 paint metal2
-box values 54180 1083 54220 3909
+box values 54180 1083 54220 2949
 paint metal2
-box values 54170 3879 54230 3939
+box values 54170 2919 54230 2979
 paint via2
-box values 54160 3879 54240 3939
+box values 54160 2919 54240 2979
 paint metal2
-box values 54160 3879 54240 3939
+box values 54160 2919 54240 2979
 paint metal3
 box values 54040 964 54179 1028
 paint metal1
@@ -6493,13 +6465,13 @@ box values 54030 964 54102 1028
 paint metal1
 box values 54030 964 54102 1028
 paint metal2
-box values 54046 996 54086 4149
+box values 54046 996 54086 4629
 paint metal2
-box values 54036 4119 54096 4179
+box values 54036 4599 54096 4659
 paint via2
-box values 54026 4119 54106 4179
+box values 54026 4599 54106 4659
 paint metal2
-box values 54026 4119 54106 4179
+box values 54026 4599 54106 4659
 paint metal3
 box values 54221 964 54360 1028
 paint metal1
@@ -6509,13 +6481,13 @@ box values 54298 964 54370 1028
 paint metal1
 box values 54298 964 54370 1028
 paint metal2
-box values 54314 996 54354 4869
+box values 54314 996 54354 4149
 paint metal2
-box values 54304 4839 54364 4899
+box values 54304 4119 54364 4179
 paint via2
-box values 54294 4839 54374 4899
+box values 54294 4119 54374 4179
 paint metal2
-box values 54294 4839 54374 4899
+box values 54294 4119 54374 4179
 paint metal3
 box values 54568 1057 54632 1109
 paint via1
@@ -6523,30 +6495,16 @@ box values 54558 1057 54642 1109
 paint metal1
 box values 54558 1057 54642 1109
 paint metal2
-box values 54580 1083 54620 3909
+box values 54580 1083 54620 4149
 paint metal2
-box values 54570 3879 54630 3939
+box values 54570 4119 54630 4179
 paint via2
-box values 54560 3879 54640 3939
+box values 54560 4119 54640 4179
 paint metal2
-box values 54560 3879 54640 3939
+box values 54560 4119 54640 4179
 paint metal3
-box values 54440 964 54579 1028
+box values 54533 60 54579 944
 paint metal1
-box values 54440 964 54492 1028
-paint via1
-box values 54430 964 54502 1028
-paint metal1
-box values 54430 964 54502 1028
-paint metal2
-box values 54446 996 54486 4149
-paint metal2
-box values 54436 4119 54496 4179
-paint via2
-box values 54426 4119 54506 4179
-paint metal2
-box values 54426 4119 54506 4179
-paint metal3
 box values 54621 964 54760 1028
 paint metal1
 box values 54708 964 54760 1028
@@ -6555,159 +6513,117 @@ box values 54698 964 54770 1028
 paint metal1
 box values 54698 964 54770 1028
 paint metal2
-box values 54714 996 54754 4869
+box values 54714 996 54754 4629
 paint metal2
-box values 54704 4839 54764 4899
+box values 54704 4599 54764 4659
 paint via2
-box values 54694 4839 54774 4899
+box values 54694 4599 54774 4659
 paint metal2
-box values 54694 4839 54774 4899
+box values 54694 4599 54774 4659
 paint metal3
-box values 54968 1057 55032 1109
+box values 54968 5816 55032 5868
 paint via1
-box values 54958 1057 55042 1109
+box values 54958 5816 55042 5868
 paint metal1
-box values 54958 1057 55042 1109
+box values 54958 5816 55042 5868
 paint metal2
-box values 54980 1083 55020 3909
+box values 54980 3189 55020 5842
 paint metal2
-box values 54970 3879 55030 3939
+box values 54970 3159 55030 3219
 paint via2
-box values 54960 3879 55040 3939
+box values 54960 3159 55040 3219
 paint metal2
-box values 54960 3879 55040 3939
+box values 54960 3159 55040 3219
 paint metal3
-box values 54840 964 54979 1028
+box values 54933 6074 54979 6888
 paint metal1
-box values 54840 964 54892 1028
+box values 55021 5906 55160 5970
+paint metal1
+box values 55108 5906 55160 5970
 paint via1
-box values 54830 964 54902 1028
+box values 55098 5906 55170 5970
 paint metal1
-box values 54830 964 54902 1028
+box values 55098 5906 55170 5970
 paint metal2
-box values 54846 996 54886 4149
+box values 55114 4389 55154 5938
 paint metal2
-box values 54836 4119 54896 4179
+box values 55104 4359 55164 4419
 paint via2
-box values 54826 4119 54906 4179
+box values 55094 4359 55174 4419
 paint metal2
-box values 54826 4119 54906 4179
+box values 55094 4359 55174 4419
 paint metal3
-box values 55021 964 55160 1028
-paint metal1
-box values 55108 964 55160 1028
+box values 55368 5816 55432 5868
 paint via1
-box values 55098 964 55170 1028
+box values 55358 5816 55442 5868
 paint metal1
-box values 55098 964 55170 1028
+box values 55358 5816 55442 5868
 paint metal2
-box values 55114 996 55154 4869
+box values 55380 2949 55420 5842
 paint metal2
-box values 55104 4839 55164 4899
+box values 55370 2919 55430 2979
 paint via2
-box values 55094 4839 55174 4899
+box values 55360 2919 55440 2979
 paint metal2
-box values 55094 4839 55174 4899
+box values 55360 2919 55440 2979
 paint metal3
-box values 55368 6056 55432 6108
-paint via1
-box values 55358 6056 55442 6108
+box values 55333 6074 55379 6888
 paint metal1
-box values 55358 6056 55442 6108
+box values 55421 5906 55560 5970
+paint metal1
+box values 55508 5906 55560 5970
+paint via1
+box values 55498 5906 55570 5970
+paint metal1
+box values 55498 5906 55570 5970
 paint metal2
-box values 55380 4389 55420 6082
+box values 55514 4389 55554 5938
 paint metal2
-box values 55370 4359 55430 4419
+box values 55504 4359 55564 4419
 paint via2
-box values 55360 4359 55440 4419
+box values 55494 4359 55574 4419
 paint metal2
-box values 55360 4359 55440 4419
+box values 55494 4359 55574 4419
 paint metal3
-box values 55240 6146 55379 6210
-paint metal1
-box values 55240 6146 55292 6210
+box values 55768 5816 55832 5868
 paint via1
-box values 55230 6146 55302 6210
+box values 55758 5816 55842 5868
 paint metal1
-box values 55230 6146 55302 6210
+box values 55758 5816 55842 5868
 paint metal2
-box values 55246 4149 55286 6178
+box values 55780 4149 55820 5842
 paint metal2
-box values 55236 4119 55296 4179
+box values 55770 4119 55830 4179
 paint via2
-box values 55226 4119 55306 4179
+box values 55760 4119 55840 4179
 paint metal2
-box values 55226 4119 55306 4179
+box values 55760 4119 55840 4179
 paint metal3
-box values 55421 6146 55560 6210
+box values 55733 6074 55779 6888
 paint metal1
-box values 55508 6146 55560 6210
+box values 55821 5906 55960 5970
+paint metal1
+box values 55908 5906 55960 5970
 paint via1
-box values 55498 6146 55570 6210
+box values 55898 5906 55970 5970
 paint metal1
-box values 55498 6146 55570 6210
+box values 55898 5906 55970 5970
 paint metal2
-box values 55514 4869 55554 6178
+box values 55914 4389 55954 5938
 paint metal2
-box values 55504 4839 55564 4899
+box values 55904 4359 55964 4419
 paint via2
-box values 55494 4839 55574 4899
+box values 55894 4359 55974 4419
 paint metal2
-box values 55494 4839 55574 4899
+box values 55894 4359 55974 4419
 paint metal3
-box values 55768 6056 55832 6108
+box values 56168 1057 56232 1109
 paint via1
-box values 55758 6056 55842 6108
+box values 56158 1057 56242 1109
 paint metal1
-box values 55758 6056 55842 6108
+box values 56158 1057 56242 1109
 paint metal2
-box values 55780 4389 55820 6082
-paint metal2
-box values 55770 4359 55830 4419
-paint via2
-box values 55760 4359 55840 4419
-paint metal2
-box values 55760 4359 55840 4419
-paint metal3
-box values 55640 6146 55779 6210
-paint metal1
-box values 55640 6146 55692 6210
-paint via1
-box values 55630 6146 55702 6210
-paint metal1
-box values 55630 6146 55702 6210
-paint metal2
-box values 55646 4149 55686 6178
-paint metal2
-box values 55636 4119 55696 4179
-paint via2
-box values 55626 4119 55706 4179
-paint metal2
-box values 55626 4119 55706 4179
-paint metal3
-box values 55821 6146 55960 6210
-paint metal1
-box values 55908 6146 55960 6210
-paint via1
-box values 55898 6146 55970 6210
-paint metal1
-box values 55898 6146 55970 6210
-paint metal2
-box values 55914 4869 55954 6178
-paint metal2
-box values 55904 4839 55964 4899
-paint via2
-box values 55894 4839 55974 4899
-paint metal2
-box values 55894 4839 55974 4899
-paint metal3
-box values 56168 6056 56232 6108
-paint via1
-box values 56158 6056 56242 6108
-paint metal1
-box values 56158 6056 56242 6108
-paint metal2
-box values 56180 4389 56220 6082
+box values 56180 1083 56220 4389
 paint metal2
 box values 56170 4359 56230 4419
 paint via2
@@ -6715,101 +6631,101 @@ box values 56160 4359 56240 4419
 paint metal2
 box values 56160 4359 56240 4419
 paint metal3
-box values 56040 6146 56179 6210
+box values 56133 60 56179 944
 paint metal1
-box values 56040 6146 56092 6210
+box values 56221 964 56360 1028
+paint metal1
+box values 56308 964 56360 1028
 paint via1
-box values 56030 6146 56102 6210
+box values 56298 964 56370 1028
 paint metal1
-box values 56030 6146 56102 6210
+box values 56298 964 56370 1028
 paint metal2
-box values 56046 4149 56086 6178
+box values 56314 996 56354 3189
 paint metal2
-box values 56036 4119 56096 4179
+box values 56304 3159 56364 3219
 paint via2
-box values 56026 4119 56106 4179
+box values 56294 3159 56374 3219
 paint metal2
-box values 56026 4119 56106 4179
+box values 56294 3159 56374 3219
 paint metal3
-box values 56221 6146 56360 6210
-paint metal1
-box values 56308 6146 56360 6210
+box values 56568 5816 56632 5868
 paint via1
-box values 56298 6146 56370 6210
+box values 56558 5816 56642 5868
 paint metal1
-box values 56298 6146 56370 6210
+box values 56558 5816 56642 5868
 paint metal2
-box values 56314 4869 56354 6178
+box values 56580 4389 56620 5842
 paint metal2
-box values 56304 4839 56364 4899
+box values 56570 4359 56630 4419
 paint via2
-box values 56294 4839 56374 4899
+box values 56560 4359 56640 4419
 paint metal2
-box values 56294 4839 56374 4899
+box values 56560 4359 56640 4419
 paint metal3
-box values 56568 1057 56632 1109
-paint via1
-box values 56558 1057 56642 1109
+box values 56533 6074 56579 6888
 paint metal1
-box values 56558 1057 56642 1109
+box values 56621 5906 56760 5970
+paint metal1
+box values 56708 5906 56760 5970
+paint via1
+box values 56698 5906 56770 5970
+paint metal1
+box values 56698 5906 56770 5970
 paint metal2
-box values 56580 1083 56620 3429
+box values 56714 3189 56754 5938
 paint metal2
-box values 56570 3399 56630 3459
+box values 56704 3159 56764 3219
 paint via2
-box values 56560 3399 56640 3459
+box values 56694 3159 56774 3219
 paint metal2
-box values 56560 3399 56640 3459
+box values 56694 3159 56774 3219
 paint metal3
-box values 56533 60 56579 944
-paint metal1
-box values 56621 964 56760 1028
-paint metal1
-box values 56708 964 56760 1028
+box values 56968 1057 57032 1109
 paint via1
-box values 56698 964 56770 1028
+box values 56958 1057 57042 1109
 paint metal1
-box values 56698 964 56770 1028
+box values 56958 1057 57042 1109
 paint metal2
-box values 56714 996 56754 3909
+box values 56980 1083 57020 3669
 paint metal2
-box values 56704 3879 56764 3939
+box values 56970 3639 57030 3699
 paint via2
-box values 56694 3879 56774 3939
+box values 56960 3639 57040 3699
 paint metal2
-box values 56694 3879 56774 3939
+box values 56960 3639 57040 3699
 paint metal3
-box values 56968 6056 57032 6108
-paint via1
-box values 56958 6056 57042 6108
+box values 56840 964 56979 1028
 paint metal1
-box values 56958 6056 57042 6108
+box values 56840 964 56892 1028
+paint via1
+box values 56830 964 56902 1028
+paint metal1
+box values 56830 964 56902 1028
 paint metal2
-box values 56980 3429 57020 6082
+box values 56846 996 56886 4629
 paint metal2
-box values 56970 3399 57030 3459
+box values 56836 4599 56896 4659
 paint via2
-box values 56960 3399 57040 3459
+box values 56826 4599 56906 4659
 paint metal2
-box values 56960 3399 57040 3459
+box values 56826 4599 56906 4659
 paint metal3
-box values 56933 6314 56979 7128
+box values 57021 964 57160 1028
 paint metal1
-box values 57021 6146 57160 6210
-paint metal1
-box values 57108 6146 57160 6210
+box values 57108 964 57160 1028
 paint via1
-box values 57098 6146 57170 6210
+box values 57098 964 57170 1028
 paint metal1
-box values 57098 6146 57170 6210
+box values 57098 964 57170 1028
 paint metal2
-box values 57114 3909 57154 6178
+box values 57114 996 57154 4149
 paint metal2
-box values 57104 3879 57164 3939
+box values 57104 4119 57164 4179
 paint via2
-box values 57094 3879 57174 3939
+box values 57094 4119 57174 4179
 paint metal2
-box values 57094 3879 57174 3939
+box values 57094 4119 57174 4179
 paint metal3
 box values 57368 1057 57432 1109
 paint via1
@@ -6817,13 +6733,13 @@ box values 57358 1057 57442 1109
 paint metal1
 box values 57358 1057 57442 1109
 paint metal2
-box values 57380 1083 57420 3429
+box values 57380 1083 57420 2949
 paint metal2
-box values 57370 3399 57430 3459
+box values 57370 2919 57430 2979
 paint via2
-box values 57360 3399 57440 3459
+box values 57360 2919 57440 2979
 paint metal2
-box values 57360 3399 57440 3459
+box values 57360 2919 57440 2979
 paint metal3
 box values 57240 964 57379 1028
 paint metal1
@@ -6833,13 +6749,13 @@ box values 57230 964 57302 1028
 paint metal1
 box values 57230 964 57302 1028
 paint metal2
-box values 57246 996 57286 4389
+box values 57246 996 57286 5109
 paint metal2
-box values 57236 4359 57296 4419
+box values 57236 5079 57296 5139
 paint via2
-box values 57226 4359 57306 4419
+box values 57226 5079 57306 5139
 paint metal2
-box values 57226 4359 57306 4419
+box values 57226 5079 57306 5139
 paint metal3
 box values 57421 964 57560 1028
 paint metal1
@@ -6863,30 +6779,16 @@ box values 57758 1057 57842 1109
 paint metal1
 box values 57758 1057 57842 1109
 paint metal2
-box values 57780 1083 57820 3189
+box values 57780 1083 57820 4389
 paint metal2
-box values 57770 3159 57830 3219
+box values 57770 4359 57830 4419
 paint via2
-box values 57760 3159 57840 3219
+box values 57760 4359 57840 4419
 paint metal2
-box values 57760 3159 57840 3219
+box values 57760 4359 57840 4419
 paint metal3
-box values 57640 964 57779 1028
+box values 57733 60 57779 944
 paint metal1
-box values 57640 964 57692 1028
-paint via1
-box values 57630 964 57702 1028
-paint metal1
-box values 57630 964 57702 1028
-paint metal2
-box values 57646 996 57686 4869
-paint metal2
-box values 57636 4839 57696 4899
-paint via2
-box values 57626 4839 57706 4899
-paint metal2
-box values 57626 4839 57706 4899
-paint metal3
 box values 57821 964 57960 1028
 paint metal1
 box values 57908 964 57960 1028
@@ -6895,205 +6797,219 @@ box values 57898 964 57970 1028
 paint metal1
 box values 57898 964 57970 1028
 paint metal2
-box values 57914 996 57954 4389
+box values 57914 996 57954 5109
 paint metal2
-box values 57904 4359 57964 4419
+box values 57904 5079 57964 5139
 paint via2
-box values 57894 4359 57974 4419
+box values 57894 5079 57974 5139
 paint metal2
-box values 57894 4359 57974 4419
+box values 57894 5079 57974 5139
 paint metal3
-box values 58168 1057 58232 1109
+box values 58168 5816 58232 5868
 paint via1
-box values 58158 1057 58242 1109
+box values 58158 5816 58242 5868
 paint metal1
-box values 58158 1057 58242 1109
+box values 58158 5816 58242 5868
 paint metal2
-box values 58180 1083 58220 4389
+box values 58180 3669 58220 5842
 paint metal2
-box values 58170 4359 58230 4419
+box values 58170 3639 58230 3699
 paint via2
-box values 58160 4359 58240 4419
+box values 58160 3639 58240 3699
 paint metal2
-box values 58160 4359 58240 4419
+box values 58160 3639 58240 3699
 paint metal3
-box values 58133 60 58179 944
+box values 58133 6074 58179 6888
 paint metal1
-box values 58221 964 58360 1028
+box values 58221 5906 58360 5970
 paint metal1
-box values 58308 964 58360 1028
+box values 58308 5906 58360 5970
 paint via1
-box values 58298 964 58370 1028
+box values 58298 5906 58370 5970
 paint metal1
-box values 58298 964 58370 1028
+box values 58298 5906 58370 5970
 paint metal2
-box values 58314 996 58354 4869
+box values 58314 4149 58354 5938
 paint metal2
-box values 58304 4839 58364 4899
+box values 58304 4119 58364 4179
 paint via2
-box values 58294 4839 58374 4899
+box values 58294 4119 58374 4179
 paint metal2
-box values 58294 4839 58374 4899
+box values 58294 4119 58374 4179
 paint metal3
-box values 58568 6056 58632 6108
+box values 58568 5816 58632 5868
 paint via1
-box values 58558 6056 58642 6108
+box values 58558 5816 58642 5868
 paint metal1
-box values 58558 6056 58642 6108
+box values 58558 5816 58642 5868
 paint metal2
-box values 58580 3429 58620 6082
+box values 58580 2949 58620 5842
 paint metal2
-box values 58570 3399 58630 3459
+box values 58570 2919 58630 2979
 paint via2
-box values 58560 3399 58640 3459
+box values 58560 2919 58640 2979
 paint metal2
-box values 58560 3399 58640 3459
+box values 58560 2919 58640 2979
 paint metal3
-box values 58533 6314 58579 7128
+box values 58533 6074 58579 6888
 paint metal1
-box values 58621 6146 58760 6210
+box values 58621 5906 58760 5970
 paint metal1
-box values 58708 6146 58760 6210
+box values 58708 5906 58760 5970
 paint via1
-box values 58698 6146 58770 6210
+box values 58698 5906 58770 5970
 paint metal1
-box values 58698 6146 58770 6210
+box values 58698 5906 58770 5970
 paint metal2
-box values 58714 4629 58754 6178
+box values 58714 4149 58754 5938
 paint metal2
-box values 58704 4599 58764 4659
+box values 58704 4119 58764 4179
 paint via2
-box values 58694 4599 58774 4659
+box values 58694 4119 58774 4179
 paint metal2
-box values 58694 4599 58774 4659
+box values 58694 4119 58774 4179
 paint metal3
-box values 58968 6056 59032 6108
+box values 58968 5816 59032 5868
 paint via1
-box values 58958 6056 59042 6108
+box values 58958 5816 59042 5868
 paint metal1
-box values 58958 6056 59042 6108
+box values 58958 5816 59042 5868
 paint metal2
-box values 58980 3189 59020 6082
+box values 58980 4389 59020 5842
 paint metal2
-box values 58970 3159 59030 3219
+box values 58970 4359 59030 4419
 paint via2
-box values 58960 3159 59040 3219
+box values 58960 4359 59040 4419
 paint metal2
-box values 58960 3159 59040 3219
+box values 58960 4359 59040 4419
 paint metal3
-box values 58933 6314 58979 7128
+box values 58933 6074 58979 6888
 paint metal1
-box values 59021 6146 59160 6210
+box values 59021 5906 59160 5970
 paint metal1
-box values 59108 6146 59160 6210
+box values 59108 5906 59160 5970
 paint via1
-box values 59098 6146 59170 6210
+box values 59098 5906 59170 5970
 paint metal1
-box values 59098 6146 59170 6210
+box values 59098 5906 59170 5970
 paint metal2
-box values 59114 4629 59154 6178
+box values 59114 4149 59154 5938
 paint metal2
-box values 59104 4599 59164 4659
+box values 59104 4119 59164 4179
 paint via2
-box values 59094 4599 59174 4659
+box values 59094 4119 59174 4179
 paint metal2
-box values 59094 4599 59174 4659
+box values 59094 4119 59174 4179
 paint metal3
-box values 59368 6056 59432 6108
+box values 59368 1057 59432 1109
 paint via1
-box values 59358 6056 59442 6108
+box values 59358 1057 59442 1109
 paint metal1
-box values 59358 6056 59442 6108
+box values 59358 1057 59442 1109
 paint metal2
-box values 59380 4389 59420 6082
+box values 59380 1083 59420 4149
 paint metal2
-box values 59370 4359 59430 4419
+box values 59370 4119 59430 4179
 paint via2
-box values 59360 4359 59440 4419
+box values 59360 4119 59440 4179
 paint metal2
-box values 59360 4359 59440 4419
+box values 59360 4119 59440 4179
 paint metal3
-box values 59333 6314 59379 7128
+box values 59333 60 59379 944
 paint metal1
-box values 59421 6146 59560 6210
+box values 59421 964 59560 1028
 paint metal1
-box values 59508 6146 59560 6210
+box values 59508 964 59560 1028
 paint via1
-box values 59498 6146 59570 6210
+box values 59498 964 59570 1028
 paint metal1
-box values 59498 6146 59570 6210
+box values 59498 964 59570 1028
 paint metal2
-box values 59514 4629 59554 6178
+box values 59514 996 59554 3669
 paint metal2
-box values 59504 4599 59564 4659
+box values 59504 3639 59564 3699
 paint via2
-box values 59494 4599 59574 4659
+box values 59494 3639 59574 3699
 paint metal2
-box values 59494 4599 59574 4659
+box values 59494 3639 59574 3699
 paint metal3
-box values 59768 1057 59832 1109
+box values 59768 5816 59832 5868
 paint via1
-box values 59758 1057 59842 1109
+box values 59758 5816 59842 5868
 paint metal1
-box values 59758 1057 59842 1109
+box values 59758 5816 59842 5868
 paint metal2
-box values 59780 1083 59820 4629
+box values 59780 4149 59820 5842
 paint metal2
-box values 59770 4599 59830 4659
+box values 59770 4119 59830 4179
 paint via2
-box values 59760 4599 59840 4659
+box values 59760 4119 59840 4179
 paint metal2
-box values 59760 4599 59840 4659
+box values 59760 4119 59840 4179
 paint metal3
-box values 59733 60 59779 944
+box values 59733 6074 59779 6888
 paint metal1
-box values 59821 964 59960 1028
+box values 59821 5906 59960 5970
 paint metal1
-box values 59908 964 59960 1028
+box values 59908 5906 59960 5970
 paint via1
-box values 59898 964 59970 1028
+box values 59898 5906 59970 5970
 paint metal1
-box values 59898 964 59970 1028
+box values 59898 5906 59970 5970
 paint metal2
-box values 59914 996 59954 3429
+box values 59914 3669 59954 5938
 paint metal2
-box values 59904 3399 59964 3459
+box values 59904 3639 59964 3699
 paint via2
-box values 59894 3399 59974 3459
+box values 59894 3639 59974 3699
 paint metal2
-box values 59894 3399 59974 3459
+box values 59894 3639 59974 3699
 paint metal3
-box values 60168 6056 60232 6108
+box values 60168 1057 60232 1109
 paint via1
-box values 60158 6056 60242 6108
+box values 60158 1057 60242 1109
 paint metal1
-box values 60158 6056 60242 6108
+box values 60158 1057 60242 1109
 paint metal2
-box values 60180 4629 60220 6082
+box values 60180 1083 60220 2709
 paint metal2
-box values 60170 4599 60230 4659
+box values 60170 2679 60230 2739
 paint via2
-box values 60160 4599 60240 4659
+box values 60160 2679 60240 2739
 paint metal2
-box values 60160 4599 60240 4659
+box values 60160 2679 60240 2739
 paint metal3
-box values 60133 6314 60179 7128
+box values 60040 964 60179 1028
 paint metal1
-box values 60221 6146 60360 6210
-paint metal1
-box values 60308 6146 60360 6210
+box values 60040 964 60092 1028
 paint via1
-box values 60298 6146 60370 6210
+box values 60030 964 60102 1028
 paint metal1
-box values 60298 6146 60370 6210
+box values 60030 964 60102 1028
 paint metal2
-box values 60314 3429 60354 6178
+box values 60046 996 60086 3429
 paint metal2
-box values 60304 3399 60364 3459
+box values 60036 3399 60096 3459
 paint via2
-box values 60294 3399 60374 3459
+box values 60026 3399 60106 3459
 paint metal2
-box values 60294 3399 60374 3459
+box values 60026 3399 60106 3459
+paint metal3
+box values 60221 964 60360 1028
+paint metal1
+box values 60308 964 60360 1028
+paint via1
+box values 60298 964 60370 1028
+paint metal1
+box values 60298 964 60370 1028
+paint metal2
+box values 60314 996 60354 4629
+paint metal2
+box values 60304 4599 60364 4659
+paint via2
+box values 60294 4599 60374 4659
+paint metal2
+box values 60294 4599 60374 4659
 paint metal3
 box values 60568 1057 60632 1109
 paint via1
@@ -7101,13 +7017,13 @@ box values 60558 1057 60642 1109
 paint metal1
 box values 60558 1057 60642 1109
 paint metal2
-box values 60580 1083 60620 3909
+box values 60580 1083 60620 2709
 paint metal2
-box values 60570 3879 60630 3939
+box values 60570 2679 60630 2739
 paint via2
-box values 60560 3879 60640 3939
+box values 60560 2679 60640 2739
 paint metal2
-box values 60560 3879 60640 3939
+box values 60560 2679 60640 2739
 paint metal3
 box values 60440 964 60579 1028
 paint metal1
@@ -7117,13 +7033,13 @@ box values 60430 964 60502 1028
 paint metal1
 box values 60430 964 60502 1028
 paint metal2
-box values 60446 996 60486 4869
+box values 60446 996 60486 3429
 paint metal2
-box values 60436 4839 60496 4899
+box values 60436 3399 60496 3459
 paint via2
-box values 60426 4839 60506 4899
+box values 60426 3399 60506 3459
 paint metal2
-box values 60426 4839 60506 4899
+box values 60426 3399 60506 3459
 paint metal3
 box values 60621 964 60760 1028
 paint metal1
@@ -7133,13 +7049,13 @@ box values 60698 964 60770 1028
 paint metal1
 box values 60698 964 60770 1028
 paint metal2
-box values 60714 996 60754 4389
+box values 60714 996 60754 4629
 paint metal2
-box values 60704 4359 60764 4419
+box values 60704 4599 60764 4659
 paint via2
-box values 60694 4359 60774 4419
+box values 60694 4599 60774 4659
 paint metal2
-box values 60694 4359 60774 4419
+box values 60694 4599 60774 4659
 paint metal3
 box values 60968 1057 61032 1109
 paint via1
@@ -7147,13 +7063,13 @@ box values 60958 1057 61042 1109
 paint metal1
 box values 60958 1057 61042 1109
 paint metal2
-box values 60980 1083 61020 3189
+box values 60980 1083 61020 2709
 paint metal2
-box values 60970 3159 61030 3219
+box values 60970 2679 61030 2739
 paint via2
-box values 60960 3159 61040 3219
+box values 60960 2679 61040 2739
 paint metal2
-box values 60960 3159 61040 3219
+box values 60960 2679 61040 2739
 paint metal3
 box values 60840 964 60979 1028
 paint metal1
@@ -7163,13 +7079,13 @@ box values 60830 964 60902 1028
 paint metal1
 box values 60830 964 60902 1028
 paint metal2
-box values 60846 996 60886 5349
+box values 60846 996 60886 3429
 paint metal2
-box values 60836 5319 60896 5379
+box values 60836 3399 60896 3459
 paint via2
-box values 60826 5319 60906 5379
+box values 60826 3399 60906 3459
 paint metal2
-box values 60826 5319 60906 5379
+box values 60826 3399 60906 3459
 paint metal3
 box values 61021 964 61160 1028
 paint metal1
@@ -7179,13 +7095,13 @@ box values 61098 964 61170 1028
 paint metal1
 box values 61098 964 61170 1028
 paint metal2
-box values 61114 996 61154 4869
+box values 61114 996 61154 4629
 paint metal2
-box values 61104 4839 61164 4899
+box values 61104 4599 61164 4659
 paint via2
-box values 61094 4839 61174 4899
+box values 61094 4599 61174 4659
 paint metal2
-box values 61094 4839 61174 4899
+box values 61094 4599 61174 4659
 paint metal3
 box values 61368 1057 61432 1109
 paint via1
@@ -7193,16 +7109,30 @@ box values 61358 1057 61442 1109
 paint metal1
 box values 61358 1057 61442 1109
 paint metal2
-box values 61380 1083 61420 4629
+box values 61380 1083 61420 2709
 paint metal2
-box values 61370 4599 61430 4659
+box values 61370 2679 61430 2739
 paint via2
-box values 61360 4599 61440 4659
+box values 61360 2679 61440 2739
 paint metal2
-box values 61360 4599 61440 4659
+box values 61360 2679 61440 2739
 paint metal3
-box values 61333 60 61379 944
+box values 61240 964 61379 1028
 paint metal1
+box values 61240 964 61292 1028
+paint via1
+box values 61230 964 61302 1028
+paint metal1
+box values 61230 964 61302 1028
+paint metal2
+box values 61246 996 61286 3429
+paint metal2
+box values 61236 3399 61296 3459
+paint via2
+box values 61226 3399 61306 3459
+paint metal2
+box values 61226 3399 61306 3459
+paint metal3
 box values 61421 964 61560 1028
 paint metal1
 box values 61508 964 61560 1028
@@ -7211,265 +7141,335 @@ box values 61498 964 61570 1028
 paint metal1
 box values 61498 964 61570 1028
 paint metal2
-box values 61514 996 61554 5349
+box values 61514 996 61554 4629
 paint metal2
-box values 61504 5319 61564 5379
+box values 61504 4599 61564 4659
 paint via2
-box values 61494 5319 61574 5379
+box values 61494 4599 61574 4659
 paint metal2
-box values 61494 5319 61574 5379
+box values 61494 4599 61574 4659
 paint metal3
-box values 61768 6056 61832 6108
+box values 61768 1057 61832 1109
 paint via1
-box values 61758 6056 61842 6108
+box values 61758 1057 61842 1109
 paint metal1
-box values 61758 6056 61842 6108
+box values 61758 1057 61842 1109
 paint metal2
-box values 61780 3909 61820 6082
+box values 61780 1083 61820 2709
 paint metal2
-box values 61770 3879 61830 3939
+box values 61770 2679 61830 2739
 paint via2
-box values 61760 3879 61840 3939
+box values 61760 2679 61840 2739
 paint metal2
-box values 61760 3879 61840 3939
+box values 61760 2679 61840 2739
 paint metal3
-box values 61733 6314 61779 7128
+box values 61640 964 61779 1028
 paint metal1
-box values 61821 6146 61960 6210
-paint metal1
-box values 61908 6146 61960 6210
+box values 61640 964 61692 1028
 paint via1
-box values 61898 6146 61970 6210
+box values 61630 964 61702 1028
 paint metal1
-box values 61898 6146 61970 6210
+box values 61630 964 61702 1028
 paint metal2
-box values 61914 4389 61954 6178
+box values 61646 996 61686 3429
 paint metal2
-box values 61904 4359 61964 4419
+box values 61636 3399 61696 3459
 paint via2
-box values 61894 4359 61974 4419
+box values 61626 3399 61706 3459
 paint metal2
-box values 61894 4359 61974 4419
+box values 61626 3399 61706 3459
 paint metal3
-box values 62168 6056 62232 6108
-paint via1
-box values 62158 6056 62242 6108
+box values 61821 964 61960 1028
 paint metal1
-box values 62158 6056 62242 6108
+box values 61908 964 61960 1028
+paint via1
+box values 61898 964 61970 1028
+paint metal1
+box values 61898 964 61970 1028
 paint metal2
-box values 62180 3189 62220 6082
+box values 61914 996 61954 4629
 paint metal2
-box values 62170 3159 62230 3219
+box values 61904 4599 61964 4659
 paint via2
-box values 62160 3159 62240 3219
+box values 61894 4599 61974 4659
 paint metal2
-box values 62160 3159 62240 3219
+box values 61894 4599 61974 4659
 paint metal3
-box values 62133 6314 62179 7128
-paint metal1
-box values 62221 6146 62360 6210
-paint metal1
-box values 62308 6146 62360 6210
+box values 62168 5816 62232 5868
 paint via1
-box values 62298 6146 62370 6210
+box values 62158 5816 62242 5868
 paint metal1
-box values 62298 6146 62370 6210
+box values 62158 5816 62242 5868
 paint metal2
-box values 62314 4389 62354 6178
+box values 62180 2469 62220 5842
 paint metal2
-box values 62304 4359 62364 4419
+box values 62170 2439 62230 2499
 paint via2
-box values 62294 4359 62374 4419
+box values 62160 2439 62240 2499
 paint metal2
-box values 62294 4359 62374 4419
+box values 62160 2439 62240 2499
 paint metal3
-box values 62568 6056 62632 6108
-paint via1
-box values 62558 6056 62642 6108
+box values 62040 5906 62179 5970
 paint metal1
-box values 62558 6056 62642 6108
+box values 62040 5906 62092 5970
+paint via1
+box values 62030 5906 62102 5970
+paint metal1
+box values 62030 5906 62102 5970
 paint metal2
-box values 62580 4629 62620 6082
+box values 62046 3429 62086 5938
 paint metal2
-box values 62570 4599 62630 4659
+box values 62036 3399 62096 3459
 paint via2
-box values 62560 4599 62640 4659
+box values 62026 3399 62106 3459
 paint metal2
-box values 62560 4599 62640 4659
+box values 62026 3399 62106 3459
 paint metal3
-box values 62533 6314 62579 7128
+box values 62221 5906 62360 5970
 paint metal1
-box values 62621 6146 62760 6210
-paint metal1
-box values 62708 6146 62760 6210
+box values 62308 5906 62360 5970
 paint via1
-box values 62698 6146 62770 6210
+box values 62298 5906 62370 5970
 paint metal1
-box values 62698 6146 62770 6210
+box values 62298 5906 62370 5970
 paint metal2
-box values 62714 4389 62754 6178
+box values 62314 4629 62354 5938
 paint metal2
-box values 62704 4359 62764 4419
+box values 62304 4599 62364 4659
 paint via2
-box values 62694 4359 62774 4419
+box values 62294 4599 62374 4659
 paint metal2
-box values 62694 4359 62774 4419
+box values 62294 4599 62374 4659
 paint metal3
-box values 62968 1057 63032 1109
+box values 62568 5816 62632 5868
 paint via1
-box values 62958 1057 63042 1109
+box values 62558 5816 62642 5868
 paint metal1
-box values 62958 1057 63042 1109
+box values 62558 5816 62642 5868
 paint metal2
-box values 62980 1083 63020 4389
+box values 62580 2469 62620 5842
 paint metal2
-box values 62970 4359 63030 4419
+box values 62570 2439 62630 2499
 paint via2
-box values 62960 4359 63040 4419
+box values 62560 2439 62640 2499
 paint metal2
-box values 62960 4359 63040 4419
+box values 62560 2439 62640 2499
 paint metal3
-box values 62933 60 62979 944
+box values 62440 5906 62579 5970
 paint metal1
-box values 63021 964 63160 1028
-paint metal1
-box values 63108 964 63160 1028
+box values 62440 5906 62492 5970
 paint via1
-box values 63098 964 63170 1028
+box values 62430 5906 62502 5970
 paint metal1
-box values 63098 964 63170 1028
+box values 62430 5906 62502 5970
 paint metal2
-box values 63114 996 63154 3909
+box values 62446 3429 62486 5938
 paint metal2
-box values 63104 3879 63164 3939
+box values 62436 3399 62496 3459
 paint via2
-box values 63094 3879 63174 3939
+box values 62426 3399 62506 3459
 paint metal2
-box values 63094 3879 63174 3939
+box values 62426 3399 62506 3459
 paint metal3
-box values 63368 6056 63432 6108
-paint via1
-box values 63358 6056 63442 6108
+box values 62621 5906 62760 5970
 paint metal1
-box values 63358 6056 63442 6108
+box values 62708 5906 62760 5970
+paint via1
+box values 62698 5906 62770 5970
+paint metal1
+box values 62698 5906 62770 5970
 paint metal2
-box values 63380 4389 63420 6082
+box values 62714 4629 62754 5938
 paint metal2
-box values 63370 4359 63430 4419
+box values 62704 4599 62764 4659
 paint via2
-box values 63360 4359 63440 4419
+box values 62694 4599 62774 4659
 paint metal2
-box values 63360 4359 63440 4419
+box values 62694 4599 62774 4659
 paint metal3
-box values 63333 6314 63379 7128
-paint metal1
-box values 63421 6146 63560 6210
-paint metal1
-box values 63508 6146 63560 6210
+box values 62968 5816 63032 5868
 paint via1
-box values 63498 6146 63570 6210
+box values 62958 5816 63042 5868
 paint metal1
-box values 63498 6146 63570 6210
+box values 62958 5816 63042 5868
 paint metal2
-box values 63514 3909 63554 6178
+box values 62980 2469 63020 5842
 paint metal2
-box values 63504 3879 63564 3939
+box values 62970 2439 63030 2499
 paint via2
-box values 63494 3879 63574 3939
+box values 62960 2439 63040 2499
 paint metal2
-box values 63494 3879 63574 3939
+box values 62960 2439 63040 2499
 paint metal3
-box values 63768 1057 63832 1109
-paint via1
-box values 63758 1057 63842 1109
+box values 62840 5906 62979 5970
 paint metal1
-box values 63758 1057 63842 1109
+box values 62840 5906 62892 5970
+paint via1
+box values 62830 5906 62902 5970
+paint metal1
+box values 62830 5906 62902 5970
 paint metal2
-box values 63780 1083 63820 2949
+box values 62846 3429 62886 5938
 paint metal2
-box values 63770 2919 63830 2979
+box values 62836 3399 62896 3459
 paint via2
-box values 63760 2919 63840 2979
+box values 62826 3399 62906 3459
 paint metal2
-box values 63760 2919 63840 2979
+box values 62826 3399 62906 3459
 paint metal3
-box values 63640 964 63779 1028
+box values 63021 5906 63160 5970
 paint metal1
-box values 63640 964 63692 1028
+box values 63108 5906 63160 5970
 paint via1
-box values 63630 964 63702 1028
+box values 63098 5906 63170 5970
 paint metal1
-box values 63630 964 63702 1028
+box values 63098 5906 63170 5970
 paint metal2
-box values 63646 996 63686 3669
+box values 63114 4629 63154 5938
 paint metal2
-box values 63636 3639 63696 3699
+box values 63104 4599 63164 4659
 paint via2
-box values 63626 3639 63706 3699
+box values 63094 4599 63174 4659
 paint metal2
-box values 63626 3639 63706 3699
+box values 63094 4599 63174 4659
 paint metal3
-box values 63821 964 63960 1028
-paint metal1
-box values 63908 964 63960 1028
+box values 63368 5816 63432 5868
 paint via1
-box values 63898 964 63970 1028
+box values 63358 5816 63442 5868
 paint metal1
-box values 63898 964 63970 1028
+box values 63358 5816 63442 5868
 paint metal2
-box values 63914 996 63954 4869
+box values 63380 2469 63420 5842
 paint metal2
-box values 63904 4839 63964 4899
+box values 63370 2439 63430 2499
 paint via2
-box values 63894 4839 63974 4899
+box values 63360 2439 63440 2499
 paint metal2
-box values 63894 4839 63974 4899
+box values 63360 2439 63440 2499
 paint metal3
-box values 64168 1057 64232 1109
-paint via1
-box values 64158 1057 64242 1109
+box values 63240 5906 63379 5970
 paint metal1
-box values 64158 1057 64242 1109
+box values 63240 5906 63292 5970
+paint via1
+box values 63230 5906 63302 5970
+paint metal1
+box values 63230 5906 63302 5970
 paint metal2
-box values 64180 1083 64220 2949
+box values 63246 3429 63286 5938
 paint metal2
-box values 64170 2919 64230 2979
+box values 63236 3399 63296 3459
 paint via2
-box values 64160 2919 64240 2979
+box values 63226 3399 63306 3459
 paint metal2
-box values 64160 2919 64240 2979
+box values 63226 3399 63306 3459
 paint metal3
-box values 64040 964 64179 1028
+box values 63421 5906 63560 5970
 paint metal1
-box values 64040 964 64092 1028
+box values 63508 5906 63560 5970
 paint via1
-box values 64030 964 64102 1028
+box values 63498 5906 63570 5970
 paint metal1
-box values 64030 964 64102 1028
+box values 63498 5906 63570 5970
 paint metal2
-box values 64046 996 64086 3669
+box values 63514 4629 63554 5938
 paint metal2
-box values 64036 3639 64096 3699
+box values 63504 4599 63564 4659
 paint via2
-box values 64026 3639 64106 3699
+box values 63494 4599 63574 4659
 paint metal2
-box values 64026 3639 64106 3699
+box values 63494 4599 63574 4659
 paint metal3
-box values 64221 964 64360 1028
-paint metal1
-box values 64308 964 64360 1028
+box values 63768 5816 63832 5868
 paint via1
-box values 64298 964 64370 1028
+box values 63758 5816 63842 5868
 paint metal1
-box values 64298 964 64370 1028
+box values 63758 5816 63842 5868
 paint metal2
-box values 64314 996 64354 4869
+box values 63780 2469 63820 5842
 paint metal2
-box values 64304 4839 64364 4899
+box values 63770 2439 63830 2499
 paint via2
-box values 64294 4839 64374 4899
+box values 63760 2439 63840 2499
 paint metal2
-box values 64294 4839 64374 4899
+box values 63760 2439 63840 2499
+paint metal3
+box values 63640 5906 63779 5970
+paint metal1
+box values 63640 5906 63692 5970
+paint via1
+box values 63630 5906 63702 5970
+paint metal1
+box values 63630 5906 63702 5970
+paint metal2
+box values 63646 3429 63686 5938
+paint metal2
+box values 63636 3399 63696 3459
+paint via2
+box values 63626 3399 63706 3459
+paint metal2
+box values 63626 3399 63706 3459
+paint metal3
+box values 63821 5906 63960 5970
+paint metal1
+box values 63908 5906 63960 5970
+paint via1
+box values 63898 5906 63970 5970
+paint metal1
+box values 63898 5906 63970 5970
+paint metal2
+box values 63914 4629 63954 5938
+paint metal2
+box values 63904 4599 63964 4659
+paint via2
+box values 63894 4599 63974 4659
+paint metal2
+box values 63894 4599 63974 4659
+paint metal3
+box values 64168 5816 64232 5868
+paint via1
+box values 64158 5816 64242 5868
+paint metal1
+box values 64158 5816 64242 5868
+paint metal2
+box values 64180 2469 64220 5842
+paint metal2
+box values 64170 2439 64230 2499
+paint via2
+box values 64160 2439 64240 2499
+paint metal2
+box values 64160 2439 64240 2499
+paint metal3
+box values 64040 5906 64179 5970
+paint metal1
+box values 64040 5906 64092 5970
+paint via1
+box values 64030 5906 64102 5970
+paint metal1
+box values 64030 5906 64102 5970
+paint metal2
+box values 64046 3429 64086 5938
+paint metal2
+box values 64036 3399 64096 3459
+paint via2
+box values 64026 3399 64106 3459
+paint metal2
+box values 64026 3399 64106 3459
+paint metal3
+box values 64221 5906 64360 5970
+paint metal1
+box values 64308 5906 64360 5970
+paint via1
+box values 64298 5906 64370 5970
+paint metal1
+box values 64298 5906 64370 5970
+paint metal2
+box values 64314 4629 64354 5938
+paint metal2
+box values 64304 4599 64364 4659
+paint via2
+box values 64294 4599 64374 4659
+paint metal2
+box values 64294 4599 64374 4659
 paint metal3
 box values 64568 1057 64632 1109
 paint via1
@@ -7477,13 +7477,13 @@ box values 64558 1057 64642 1109
 paint metal1
 box values 64558 1057 64642 1109
 paint metal2
-box values 64580 1083 64620 2949
+box values 64580 1083 64620 3189
 paint metal2
-box values 64570 2919 64630 2979
+box values 64570 3159 64630 3219
 paint via2
-box values 64560 2919 64640 2979
+box values 64560 3159 64640 3219
 paint metal2
-box values 64560 2919 64640 2979
+box values 64560 3159 64640 3219
 paint metal3
 box values 64440 964 64579 1028
 paint metal1
@@ -7493,13 +7493,13 @@ box values 64430 964 64502 1028
 paint metal1
 box values 64430 964 64502 1028
 paint metal2
-box values 64446 996 64486 3669
+box values 64446 996 64486 4869
 paint metal2
-box values 64436 3639 64496 3699
+box values 64436 4839 64496 4899
 paint via2
-box values 64426 3639 64506 3699
+box values 64426 4839 64506 4899
 paint metal2
-box values 64426 3639 64506 3699
+box values 64426 4839 64506 4899
 paint metal3
 box values 64621 964 64760 1028
 paint metal1
@@ -7509,13 +7509,13 @@ box values 64698 964 64770 1028
 paint metal1
 box values 64698 964 64770 1028
 paint metal2
-box values 64714 996 64754 4869
+box values 64714 996 64754 4629
 paint metal2
-box values 64704 4839 64764 4899
+box values 64704 4599 64764 4659
 paint via2
-box values 64694 4839 64774 4899
+box values 64694 4599 64774 4659
 paint metal2
-box values 64694 4839 64774 4899
+box values 64694 4599 64774 4659
 paint metal3
 box values 64968 1057 65032 1109
 paint via1
@@ -7523,13 +7523,13 @@ box values 64958 1057 65042 1109
 paint metal1
 box values 64958 1057 65042 1109
 paint metal2
-box values 64980 1083 65020 2949
+box values 64980 1083 65020 3189
 paint metal2
-box values 64970 2919 65030 2979
+box values 64970 3159 65030 3219
 paint via2
-box values 64960 2919 65040 2979
+box values 64960 3159 65040 3219
 paint metal2
-box values 64960 2919 65040 2979
+box values 64960 3159 65040 3219
 paint metal3
 box values 64840 964 64979 1028
 paint metal1
@@ -7539,13 +7539,13 @@ box values 64830 964 64902 1028
 paint metal1
 box values 64830 964 64902 1028
 paint metal2
-box values 64846 996 64886 3669
+box values 64846 996 64886 4869
 paint metal2
-box values 64836 3639 64896 3699
+box values 64836 4839 64896 4899
 paint via2
-box values 64826 3639 64906 3699
+box values 64826 4839 64906 4899
 paint metal2
-box values 64826 3639 64906 3699
+box values 64826 4839 64906 4899
 paint metal3
 box values 65021 964 65160 1028
 paint metal1
@@ -7555,13 +7555,13 @@ box values 65098 964 65170 1028
 paint metal1
 box values 65098 964 65170 1028
 paint metal2
-box values 65114 996 65154 4869
+box values 65114 996 65154 4629
 paint metal2
-box values 65104 4839 65164 4899
+box values 65104 4599 65164 4659
 paint via2
-box values 65094 4839 65174 4899
+box values 65094 4599 65174 4659
 paint metal2
-box values 65094 4839 65174 4899
+box values 65094 4599 65174 4659
 paint metal3
 box values 65368 1057 65432 1109
 paint via1
@@ -7569,13 +7569,13 @@ box values 65358 1057 65442 1109
 paint metal1
 box values 65358 1057 65442 1109
 paint metal2
-box values 65380 1083 65420 2949
+box values 65380 1083 65420 3189
 paint metal2
-box values 65370 2919 65430 2979
+box values 65370 3159 65430 3219
 paint via2
-box values 65360 2919 65440 2979
+box values 65360 3159 65440 3219
 paint metal2
-box values 65360 2919 65440 2979
+box values 65360 3159 65440 3219
 paint metal3
 box values 65240 964 65379 1028
 paint metal1
@@ -7585,13 +7585,13 @@ box values 65230 964 65302 1028
 paint metal1
 box values 65230 964 65302 1028
 paint metal2
-box values 65246 996 65286 3669
+box values 65246 996 65286 4869
 paint metal2
-box values 65236 3639 65296 3699
+box values 65236 4839 65296 4899
 paint via2
-box values 65226 3639 65306 3699
+box values 65226 4839 65306 4899
 paint metal2
-box values 65226 3639 65306 3699
+box values 65226 4839 65306 4899
 paint metal3
 box values 65421 964 65560 1028
 paint metal1
@@ -7601,381 +7601,381 @@ box values 65498 964 65570 1028
 paint metal1
 box values 65498 964 65570 1028
 paint metal2
-box values 65514 996 65554 4869
+box values 65514 996 65554 4629
 paint metal2
-box values 65504 4839 65564 4899
+box values 65504 4599 65564 4659
 paint via2
-box values 65494 4839 65574 4899
+box values 65494 4599 65574 4659
 paint metal2
-box values 65494 4839 65574 4899
+box values 65494 4599 65574 4659
 paint metal3
-box values 65768 6056 65832 6108
+box values 65768 1057 65832 1109
 paint via1
-box values 65758 6056 65842 6108
+box values 65758 1057 65842 1109
 paint metal1
-box values 65758 6056 65842 6108
+box values 65758 1057 65842 1109
 paint metal2
-box values 65780 2709 65820 6082
+box values 65780 1083 65820 3189
 paint metal2
-box values 65770 2679 65830 2739
+box values 65770 3159 65830 3219
 paint via2
-box values 65760 2679 65840 2739
+box values 65760 3159 65840 3219
 paint metal2
-box values 65760 2679 65840 2739
+box values 65760 3159 65840 3219
 paint metal3
-box values 65640 6146 65779 6210
+box values 65640 964 65779 1028
 paint metal1
-box values 65640 6146 65692 6210
+box values 65640 964 65692 1028
 paint via1
-box values 65630 6146 65702 6210
+box values 65630 964 65702 1028
 paint metal1
-box values 65630 6146 65702 6210
+box values 65630 964 65702 1028
 paint metal2
-box values 65646 3669 65686 6178
+box values 65646 996 65686 4869
 paint metal2
-box values 65636 3639 65696 3699
+box values 65636 4839 65696 4899
 paint via2
-box values 65626 3639 65706 3699
+box values 65626 4839 65706 4899
 paint metal2
-box values 65626 3639 65706 3699
+box values 65626 4839 65706 4899
 paint metal3
-box values 65821 6146 65960 6210
+box values 65821 964 65960 1028
 paint metal1
-box values 65908 6146 65960 6210
+box values 65908 964 65960 1028
 paint via1
-box values 65898 6146 65970 6210
+box values 65898 964 65970 1028
 paint metal1
-box values 65898 6146 65970 6210
+box values 65898 964 65970 1028
 paint metal2
-box values 65914 4869 65954 6178
+box values 65914 996 65954 4629
 paint metal2
-box values 65904 4839 65964 4899
+box values 65904 4599 65964 4659
 paint via2
-box values 65894 4839 65974 4899
+box values 65894 4599 65974 4659
 paint metal2
-box values 65894 4839 65974 4899
+box values 65894 4599 65974 4659
 paint metal3
-box values 66168 6056 66232 6108
+box values 66168 1057 66232 1109
 paint via1
-box values 66158 6056 66242 6108
+box values 66158 1057 66242 1109
 paint metal1
-box values 66158 6056 66242 6108
+box values 66158 1057 66242 1109
 paint metal2
-box values 66180 2709 66220 6082
+box values 66180 1083 66220 3189
 paint metal2
-box values 66170 2679 66230 2739
+box values 66170 3159 66230 3219
 paint via2
-box values 66160 2679 66240 2739
+box values 66160 3159 66240 3219
 paint metal2
-box values 66160 2679 66240 2739
+box values 66160 3159 66240 3219
 paint metal3
-box values 66040 6146 66179 6210
+box values 66040 964 66179 1028
 paint metal1
-box values 66040 6146 66092 6210
+box values 66040 964 66092 1028
 paint via1
-box values 66030 6146 66102 6210
+box values 66030 964 66102 1028
 paint metal1
-box values 66030 6146 66102 6210
+box values 66030 964 66102 1028
 paint metal2
-box values 66046 3669 66086 6178
+box values 66046 996 66086 4869
 paint metal2
-box values 66036 3639 66096 3699
+box values 66036 4839 66096 4899
 paint via2
-box values 66026 3639 66106 3699
+box values 66026 4839 66106 4899
 paint metal2
-box values 66026 3639 66106 3699
+box values 66026 4839 66106 4899
 paint metal3
-box values 66221 6146 66360 6210
+box values 66221 964 66360 1028
 paint metal1
-box values 66308 6146 66360 6210
+box values 66308 964 66360 1028
 paint via1
-box values 66298 6146 66370 6210
+box values 66298 964 66370 1028
 paint metal1
-box values 66298 6146 66370 6210
+box values 66298 964 66370 1028
 paint metal2
-box values 66314 4869 66354 6178
+box values 66314 996 66354 4629
 paint metal2
-box values 66304 4839 66364 4899
+box values 66304 4599 66364 4659
 paint via2
-box values 66294 4839 66374 4899
+box values 66294 4599 66374 4659
 paint metal2
-box values 66294 4839 66374 4899
+box values 66294 4599 66374 4659
 paint metal3
-box values 66568 6056 66632 6108
+box values 66568 5816 66632 5868
 paint via1
-box values 66558 6056 66642 6108
+box values 66558 5816 66642 5868
 paint metal1
-box values 66558 6056 66642 6108
+box values 66558 5816 66642 5868
 paint metal2
-box values 66580 2709 66620 6082
+box values 66580 4389 66620 5842
 paint metal2
-box values 66570 2679 66630 2739
+box values 66570 4359 66630 4419
 paint via2
-box values 66560 2679 66640 2739
+box values 66560 4359 66640 4419
 paint metal2
-box values 66560 2679 66640 2739
+box values 66560 4359 66640 4419
 paint metal3
-box values 66440 6146 66579 6210
+box values 66440 5906 66579 5970
 paint metal1
-box values 66440 6146 66492 6210
+box values 66440 5906 66492 5970
 paint via1
-box values 66430 6146 66502 6210
+box values 66430 5906 66502 5970
 paint metal1
-box values 66430 6146 66502 6210
+box values 66430 5906 66502 5970
 paint metal2
-box values 66446 3669 66486 6178
+box values 66446 4869 66486 5938
 paint metal2
-box values 66436 3639 66496 3699
+box values 66436 4839 66496 4899
 paint via2
-box values 66426 3639 66506 3699
+box values 66426 4839 66506 4899
 paint metal2
-box values 66426 3639 66506 3699
+box values 66426 4839 66506 4899
 paint metal3
-box values 66621 6146 66760 6210
+box values 66621 5906 66760 5970
 paint metal1
-box values 66708 6146 66760 6210
+box values 66708 5906 66760 5970
 paint via1
-box values 66698 6146 66770 6210
+box values 66698 5906 66770 5970
 paint metal1
-box values 66698 6146 66770 6210
+box values 66698 5906 66770 5970
 paint metal2
-box values 66714 4869 66754 6178
+box values 66714 4629 66754 5938
 paint metal2
-box values 66704 4839 66764 4899
+box values 66704 4599 66764 4659
 paint via2
-box values 66694 4839 66774 4899
+box values 66694 4599 66774 4659
 paint metal2
-box values 66694 4839 66774 4899
+box values 66694 4599 66774 4659
 paint metal3
-box values 66968 6056 67032 6108
+box values 66968 5816 67032 5868
 paint via1
-box values 66958 6056 67042 6108
+box values 66958 5816 67042 5868
 paint metal1
-box values 66958 6056 67042 6108
+box values 66958 5816 67042 5868
 paint metal2
-box values 66980 2709 67020 6082
+box values 66980 4389 67020 5842
 paint metal2
-box values 66970 2679 67030 2739
+box values 66970 4359 67030 4419
 paint via2
-box values 66960 2679 67040 2739
+box values 66960 4359 67040 4419
 paint metal2
-box values 66960 2679 67040 2739
+box values 66960 4359 67040 4419
 paint metal3
-box values 66840 6146 66979 6210
+box values 66840 5906 66979 5970
 paint metal1
-box values 66840 6146 66892 6210
+box values 66840 5906 66892 5970
 paint via1
-box values 66830 6146 66902 6210
+box values 66830 5906 66902 5970
 paint metal1
-box values 66830 6146 66902 6210
+box values 66830 5906 66902 5970
 paint metal2
-box values 66846 3669 66886 6178
+box values 66846 4869 66886 5938
 paint metal2
-box values 66836 3639 66896 3699
+box values 66836 4839 66896 4899
 paint via2
-box values 66826 3639 66906 3699
+box values 66826 4839 66906 4899
 paint metal2
-box values 66826 3639 66906 3699
+box values 66826 4839 66906 4899
 paint metal3
-box values 67021 6146 67160 6210
+box values 67021 5906 67160 5970
 paint metal1
-box values 67108 6146 67160 6210
+box values 67108 5906 67160 5970
 paint via1
-box values 67098 6146 67170 6210
+box values 67098 5906 67170 5970
 paint metal1
-box values 67098 6146 67170 6210
+box values 67098 5906 67170 5970
 paint metal2
-box values 67114 4869 67154 6178
+box values 67114 4629 67154 5938
 paint metal2
-box values 67104 4839 67164 4899
+box values 67104 4599 67164 4659
 paint via2
-box values 67094 4839 67174 4899
+box values 67094 4599 67174 4659
 paint metal2
-box values 67094 4839 67174 4899
+box values 67094 4599 67174 4659
 paint metal3
-box values 67368 6056 67432 6108
+box values 67368 5816 67432 5868
 paint via1
-box values 67358 6056 67442 6108
+box values 67358 5816 67442 5868
 paint metal1
-box values 67358 6056 67442 6108
+box values 67358 5816 67442 5868
 paint metal2
-box values 67380 2709 67420 6082
+box values 67380 4389 67420 5842
 paint metal2
-box values 67370 2679 67430 2739
+box values 67370 4359 67430 4419
 paint via2
-box values 67360 2679 67440 2739
+box values 67360 4359 67440 4419
 paint metal2
-box values 67360 2679 67440 2739
+box values 67360 4359 67440 4419
 paint metal3
-box values 67240 6146 67379 6210
+box values 67240 5906 67379 5970
 paint metal1
-box values 67240 6146 67292 6210
+box values 67240 5906 67292 5970
 paint via1
-box values 67230 6146 67302 6210
+box values 67230 5906 67302 5970
 paint metal1
-box values 67230 6146 67302 6210
+box values 67230 5906 67302 5970
 paint metal2
-box values 67246 3669 67286 6178
+box values 67246 4869 67286 5938
 paint metal2
-box values 67236 3639 67296 3699
+box values 67236 4839 67296 4899
 paint via2
-box values 67226 3639 67306 3699
+box values 67226 4839 67306 4899
 paint metal2
-box values 67226 3639 67306 3699
+box values 67226 4839 67306 4899
 paint metal3
-box values 67421 6146 67560 6210
+box values 67421 5906 67560 5970
 paint metal1
-box values 67508 6146 67560 6210
+box values 67508 5906 67560 5970
 paint via1
-box values 67498 6146 67570 6210
+box values 67498 5906 67570 5970
 paint metal1
-box values 67498 6146 67570 6210
+box values 67498 5906 67570 5970
 paint metal2
-box values 67514 4869 67554 6178
+box values 67514 4629 67554 5938
 paint metal2
-box values 67504 4839 67564 4899
+box values 67504 4599 67564 4659
 paint via2
-box values 67494 4839 67574 4899
+box values 67494 4599 67574 4659
 paint metal2
-box values 67494 4839 67574 4899
+box values 67494 4599 67574 4659
 paint metal3
-box values 67768 6056 67832 6108
+box values 67768 5816 67832 5868
 paint via1
-box values 67758 6056 67842 6108
+box values 67758 5816 67842 5868
 paint metal1
-box values 67758 6056 67842 6108
+box values 67758 5816 67842 5868
 paint metal2
-box values 67780 2709 67820 6082
+box values 67780 4389 67820 5842
 paint metal2
-box values 67770 2679 67830 2739
+box values 67770 4359 67830 4419
 paint via2
-box values 67760 2679 67840 2739
+box values 67760 4359 67840 4419
 paint metal2
-box values 67760 2679 67840 2739
+box values 67760 4359 67840 4419
 paint metal3
-box values 67640 6146 67779 6210
+box values 67640 5906 67779 5970
 paint metal1
-box values 67640 6146 67692 6210
+box values 67640 5906 67692 5970
 paint via1
-box values 67630 6146 67702 6210
+box values 67630 5906 67702 5970
 paint metal1
-box values 67630 6146 67702 6210
+box values 67630 5906 67702 5970
 paint metal2
-box values 67646 3669 67686 6178
+box values 67646 4869 67686 5938
 paint metal2
-box values 67636 3639 67696 3699
+box values 67636 4839 67696 4899
 paint via2
-box values 67626 3639 67706 3699
+box values 67626 4839 67706 4899
 paint metal2
-box values 67626 3639 67706 3699
+box values 67626 4839 67706 4899
 paint metal3
-box values 67821 6146 67960 6210
+box values 67821 5906 67960 5970
 paint metal1
-box values 67908 6146 67960 6210
+box values 67908 5906 67960 5970
 paint via1
-box values 67898 6146 67970 6210
+box values 67898 5906 67970 5970
 paint metal1
-box values 67898 6146 67970 6210
+box values 67898 5906 67970 5970
 paint metal2
-box values 67914 4869 67954 6178
+box values 67914 4629 67954 5938
 paint metal2
-box values 67904 4839 67964 4899
+box values 67904 4599 67964 4659
 paint via2
-box values 67894 4839 67974 4899
+box values 67894 4599 67974 4659
 paint metal2
-box values 67894 4839 67974 4899
+box values 67894 4599 67974 4659
 paint metal3
-box values 68168 1057 68232 1109
+box values 68168 5816 68232 5868
 paint via1
-box values 68158 1057 68242 1109
+box values 68158 5816 68242 5868
 paint metal1
-box values 68158 1057 68242 1109
+box values 68158 5816 68242 5868
 paint metal2
-box values 68180 1083 68220 3429
+box values 68180 4389 68220 5842
 paint metal2
-box values 68170 3399 68230 3459
+box values 68170 4359 68230 4419
 paint via2
-box values 68160 3399 68240 3459
+box values 68160 4359 68240 4419
 paint metal2
-box values 68160 3399 68240 3459
+box values 68160 4359 68240 4419
 paint metal3
-box values 68040 964 68179 1028
+box values 68040 5906 68179 5970
 paint metal1
-box values 68040 964 68092 1028
+box values 68040 5906 68092 5970
 paint via1
-box values 68030 964 68102 1028
+box values 68030 5906 68102 5970
 paint metal1
-box values 68030 964 68102 1028
+box values 68030 5906 68102 5970
 paint metal2
-box values 68046 996 68086 5109
+box values 68046 4869 68086 5938
 paint metal2
-box values 68036 5079 68096 5139
+box values 68036 4839 68096 4899
 paint via2
-box values 68026 5079 68106 5139
+box values 68026 4839 68106 4899
 paint metal2
-box values 68026 5079 68106 5139
+box values 68026 4839 68106 4899
 paint metal3
-box values 68221 964 68360 1028
+box values 68221 5906 68360 5970
 paint metal1
-box values 68308 964 68360 1028
+box values 68308 5906 68360 5970
 paint via1
-box values 68298 964 68370 1028
+box values 68298 5906 68370 5970
 paint metal1
-box values 68298 964 68370 1028
+box values 68298 5906 68370 5970
 paint metal2
-box values 68314 996 68354 4869
+box values 68314 4629 68354 5938
 paint metal2
-box values 68304 4839 68364 4899
+box values 68304 4599 68364 4659
 paint via2
-box values 68294 4839 68374 4899
+box values 68294 4599 68374 4659
 paint metal2
-box values 68294 4839 68374 4899
+box values 68294 4599 68374 4659
 paint metal3
-box values 68568 1057 68632 1109
+box values 68568 5816 68632 5868
 paint via1
-box values 68558 1057 68642 1109
+box values 68558 5816 68642 5868
 paint metal1
-box values 68558 1057 68642 1109
+box values 68558 5816 68642 5868
 paint metal2
-box values 68580 1083 68620 3429
+box values 68580 4389 68620 5842
 paint metal2
-box values 68570 3399 68630 3459
+box values 68570 4359 68630 4419
 paint via2
-box values 68560 3399 68640 3459
+box values 68560 4359 68640 4419
 paint metal2
-box values 68560 3399 68640 3459
+box values 68560 4359 68640 4419
 paint metal3
-box values 68440 964 68579 1028
+box values 68440 5906 68579 5970
 paint metal1
-box values 68440 964 68492 1028
+box values 68440 5906 68492 5970
 paint via1
-box values 68430 964 68502 1028
+box values 68430 5906 68502 5970
 paint metal1
-box values 68430 964 68502 1028
+box values 68430 5906 68502 5970
 paint metal2
-box values 68446 996 68486 5109
+box values 68446 4869 68486 5938
 paint metal2
-box values 68436 5079 68496 5139
+box values 68436 4839 68496 4899
 paint via2
-box values 68426 5079 68506 5139
+box values 68426 4839 68506 4899
 paint metal2
-box values 68426 5079 68506 5139
+box values 68426 4839 68506 4899
 paint metal3
-box values 68621 964 68760 1028
+box values 68621 5906 68760 5970
 paint metal1
-box values 68708 964 68760 1028
+box values 68708 5906 68760 5970
 paint via1
-box values 68698 964 68770 1028
+box values 68698 5906 68770 5970
 paint metal1
-box values 68698 964 68770 1028
+box values 68698 5906 68770 5970
 paint metal2
-box values 68714 996 68754 4869
+box values 68714 4629 68754 5938
 paint metal2
-box values 68704 4839 68764 4899
+box values 68704 4599 68764 4659
 paint via2
-box values 68694 4839 68774 4899
+box values 68694 4599 68774 4659
 paint metal2
-box values 68694 4839 68774 4899
+box values 68694 4599 68774 4659
 paint metal3
 box values 68968 1057 69032 1109
 paint via1
@@ -7983,13 +7983,13 @@ box values 68958 1057 69042 1109
 paint metal1
 box values 68958 1057 69042 1109
 paint metal2
-box values 68980 1083 69020 3429
+box values 68980 1083 69020 3669
 paint metal2
-box values 68970 3399 69030 3459
+box values 68970 3639 69030 3699
 paint via2
-box values 68960 3399 69040 3459
+box values 68960 3639 69040 3699
 paint metal2
-box values 68960 3399 69040 3459
+box values 68960 3639 69040 3699
 paint metal3
 box values 68840 964 68979 1028
 paint metal1
@@ -7999,13 +7999,13 @@ box values 68830 964 68902 1028
 paint metal1
 box values 68830 964 68902 1028
 paint metal2
-box values 68846 996 68886 5109
+box values 68846 996 68886 3909
 paint metal2
-box values 68836 5079 68896 5139
+box values 68836 3879 68896 3939
 paint via2
-box values 68826 5079 68906 5139
+box values 68826 3879 68906 3939
 paint metal2
-box values 68826 5079 68906 5139
+box values 68826 3879 68906 3939
 paint metal3
 box values 69021 964 69160 1028
 paint metal1
@@ -8015,13 +8015,13 @@ box values 69098 964 69170 1028
 paint metal1
 box values 69098 964 69170 1028
 paint metal2
-box values 69114 996 69154 4869
+box values 69114 996 69154 4629
 paint metal2
-box values 69104 4839 69164 4899
+box values 69104 4599 69164 4659
 paint via2
-box values 69094 4839 69174 4899
+box values 69094 4599 69174 4659
 paint metal2
-box values 69094 4839 69174 4899
+box values 69094 4599 69174 4659
 paint metal3
 box values 69368 1057 69432 1109
 paint via1
@@ -8029,13 +8029,13 @@ box values 69358 1057 69442 1109
 paint metal1
 box values 69358 1057 69442 1109
 paint metal2
-box values 69380 1083 69420 3429
+box values 69380 1083 69420 3669
 paint metal2
-box values 69370 3399 69430 3459
+box values 69370 3639 69430 3699
 paint via2
-box values 69360 3399 69440 3459
+box values 69360 3639 69440 3699
 paint metal2
-box values 69360 3399 69440 3459
+box values 69360 3639 69440 3699
 paint metal3
 box values 69240 964 69379 1028
 paint metal1
@@ -8045,13 +8045,13 @@ box values 69230 964 69302 1028
 paint metal1
 box values 69230 964 69302 1028
 paint metal2
-box values 69246 996 69286 5109
+box values 69246 996 69286 3909
 paint metal2
-box values 69236 5079 69296 5139
+box values 69236 3879 69296 3939
 paint via2
-box values 69226 5079 69306 5139
+box values 69226 3879 69306 3939
 paint metal2
-box values 69226 5079 69306 5139
+box values 69226 3879 69306 3939
 paint metal3
 box values 69421 964 69560 1028
 paint metal1
@@ -8061,13 +8061,13 @@ box values 69498 964 69570 1028
 paint metal1
 box values 69498 964 69570 1028
 paint metal2
-box values 69514 996 69554 4869
+box values 69514 996 69554 4629
 paint metal2
-box values 69504 4839 69564 4899
+box values 69504 4599 69564 4659
 paint via2
-box values 69494 4839 69574 4899
+box values 69494 4599 69574 4659
 paint metal2
-box values 69494 4839 69574 4899
+box values 69494 4599 69574 4659
 paint metal3
 box values 69768 1057 69832 1109
 paint via1
@@ -8075,13 +8075,13 @@ box values 69758 1057 69842 1109
 paint metal1
 box values 69758 1057 69842 1109
 paint metal2
-box values 69780 1083 69820 3429
+box values 69780 1083 69820 3669
 paint metal2
-box values 69770 3399 69830 3459
+box values 69770 3639 69830 3699
 paint via2
-box values 69760 3399 69840 3459
+box values 69760 3639 69840 3699
 paint metal2
-box values 69760 3399 69840 3459
+box values 69760 3639 69840 3699
 paint metal3
 box values 69640 964 69779 1028
 paint metal1
@@ -8091,13 +8091,13 @@ box values 69630 964 69702 1028
 paint metal1
 box values 69630 964 69702 1028
 paint metal2
-box values 69646 996 69686 5109
+box values 69646 996 69686 3909
 paint metal2
-box values 69636 5079 69696 5139
+box values 69636 3879 69696 3939
 paint via2
-box values 69626 5079 69706 5139
+box values 69626 3879 69706 3939
 paint metal2
-box values 69626 5079 69706 5139
+box values 69626 3879 69706 3939
 paint metal3
 box values 69821 964 69960 1028
 paint metal1
@@ -8107,381 +8107,381 @@ box values 69898 964 69970 1028
 paint metal1
 box values 69898 964 69970 1028
 paint metal2
-box values 69914 996 69954 4869
+box values 69914 996 69954 4629
 paint metal2
-box values 69904 4839 69964 4899
+box values 69904 4599 69964 4659
 paint via2
-box values 69894 4839 69974 4899
+box values 69894 4599 69974 4659
 paint metal2
-box values 69894 4839 69974 4899
+box values 69894 4599 69974 4659
 paint metal3
-box values 70168 6056 70232 6108
+box values 70168 1057 70232 1109
 paint via1
-box values 70158 6056 70242 6108
+box values 70158 1057 70242 1109
 paint metal1
-box values 70158 6056 70242 6108
+box values 70158 1057 70242 1109
 paint metal2
-box values 70180 4629 70220 6082
+box values 70180 1083 70220 3669
 paint metal2
-box values 70170 4599 70230 4659
+box values 70170 3639 70230 3699
 paint via2
-box values 70160 4599 70240 4659
+box values 70160 3639 70240 3699
 paint metal2
-box values 70160 4599 70240 4659
+box values 70160 3639 70240 3699
 paint metal3
-box values 70040 6146 70179 6210
+box values 70040 964 70179 1028
 paint metal1
-box values 70040 6146 70092 6210
+box values 70040 964 70092 1028
 paint via1
-box values 70030 6146 70102 6210
+box values 70030 964 70102 1028
 paint metal1
-box values 70030 6146 70102 6210
+box values 70030 964 70102 1028
 paint metal2
-box values 70046 5109 70086 6178
+box values 70046 996 70086 3909
 paint metal2
-box values 70036 5079 70096 5139
+box values 70036 3879 70096 3939
 paint via2
-box values 70026 5079 70106 5139
+box values 70026 3879 70106 3939
 paint metal2
-box values 70026 5079 70106 5139
+box values 70026 3879 70106 3939
 paint metal3
-box values 70221 6146 70360 6210
+box values 70221 964 70360 1028
 paint metal1
-box values 70308 6146 70360 6210
+box values 70308 964 70360 1028
 paint via1
-box values 70298 6146 70370 6210
+box values 70298 964 70370 1028
 paint metal1
-box values 70298 6146 70370 6210
+box values 70298 964 70370 1028
 paint metal2
-box values 70314 4869 70354 6178
+box values 70314 996 70354 4629
 paint metal2
-box values 70304 4839 70364 4899
+box values 70304 4599 70364 4659
 paint via2
-box values 70294 4839 70374 4899
+box values 70294 4599 70374 4659
 paint metal2
-box values 70294 4839 70374 4899
+box values 70294 4599 70374 4659
 paint metal3
-box values 70568 6056 70632 6108
+box values 70568 1057 70632 1109
 paint via1
-box values 70558 6056 70642 6108
+box values 70558 1057 70642 1109
 paint metal1
-box values 70558 6056 70642 6108
+box values 70558 1057 70642 1109
 paint metal2
-box values 70580 4629 70620 6082
+box values 70580 1083 70620 3669
 paint metal2
-box values 70570 4599 70630 4659
+box values 70570 3639 70630 3699
 paint via2
-box values 70560 4599 70640 4659
+box values 70560 3639 70640 3699
 paint metal2
-box values 70560 4599 70640 4659
+box values 70560 3639 70640 3699
 paint metal3
-box values 70440 6146 70579 6210
+box values 70440 964 70579 1028
 paint metal1
-box values 70440 6146 70492 6210
+box values 70440 964 70492 1028
 paint via1
-box values 70430 6146 70502 6210
+box values 70430 964 70502 1028
 paint metal1
-box values 70430 6146 70502 6210
+box values 70430 964 70502 1028
 paint metal2
-box values 70446 5109 70486 6178
+box values 70446 996 70486 3909
 paint metal2
-box values 70436 5079 70496 5139
+box values 70436 3879 70496 3939
 paint via2
-box values 70426 5079 70506 5139
+box values 70426 3879 70506 3939
 paint metal2
-box values 70426 5079 70506 5139
+box values 70426 3879 70506 3939
 paint metal3
-box values 70621 6146 70760 6210
+box values 70621 964 70760 1028
 paint metal1
-box values 70708 6146 70760 6210
+box values 70708 964 70760 1028
 paint via1
-box values 70698 6146 70770 6210
+box values 70698 964 70770 1028
 paint metal1
-box values 70698 6146 70770 6210
+box values 70698 964 70770 1028
 paint metal2
-box values 70714 4869 70754 6178
+box values 70714 996 70754 4629
 paint metal2
-box values 70704 4839 70764 4899
+box values 70704 4599 70764 4659
 paint via2
-box values 70694 4839 70774 4899
+box values 70694 4599 70774 4659
 paint metal2
-box values 70694 4839 70774 4899
+box values 70694 4599 70774 4659
 paint metal3
-box values 70968 6056 71032 6108
+box values 70968 5816 71032 5868
 paint via1
-box values 70958 6056 71042 6108
+box values 70958 5816 71042 5868
 paint metal1
-box values 70958 6056 71042 6108
+box values 70958 5816 71042 5868
 paint metal2
-box values 70980 4629 71020 6082
+box values 70980 4149 71020 5842
 paint metal2
-box values 70970 4599 71030 4659
+box values 70970 4119 71030 4179
 paint via2
-box values 70960 4599 71040 4659
+box values 70960 4119 71040 4179
 paint metal2
-box values 70960 4599 71040 4659
+box values 70960 4119 71040 4179
 paint metal3
-box values 70840 6146 70979 6210
+box values 70840 5906 70979 5970
 paint metal1
-box values 70840 6146 70892 6210
+box values 70840 5906 70892 5970
 paint via1
-box values 70830 6146 70902 6210
+box values 70830 5906 70902 5970
 paint metal1
-box values 70830 6146 70902 6210
+box values 70830 5906 70902 5970
 paint metal2
-box values 70846 5109 70886 6178
+box values 70846 3909 70886 5938
 paint metal2
-box values 70836 5079 70896 5139
+box values 70836 3879 70896 3939
 paint via2
-box values 70826 5079 70906 5139
+box values 70826 3879 70906 3939
 paint metal2
-box values 70826 5079 70906 5139
+box values 70826 3879 70906 3939
 paint metal3
-box values 71021 6146 71160 6210
+box values 71021 5906 71160 5970
 paint metal1
-box values 71108 6146 71160 6210
+box values 71108 5906 71160 5970
 paint via1
-box values 71098 6146 71170 6210
+box values 71098 5906 71170 5970
 paint metal1
-box values 71098 6146 71170 6210
+box values 71098 5906 71170 5970
 paint metal2
-box values 71114 4869 71154 6178
+box values 71114 4629 71154 5938
 paint metal2
-box values 71104 4839 71164 4899
+box values 71104 4599 71164 4659
 paint via2
-box values 71094 4839 71174 4899
+box values 71094 4599 71174 4659
 paint metal2
-box values 71094 4839 71174 4899
+box values 71094 4599 71174 4659
 paint metal3
-box values 71368 6056 71432 6108
+box values 71368 5816 71432 5868
 paint via1
-box values 71358 6056 71442 6108
+box values 71358 5816 71442 5868
 paint metal1
-box values 71358 6056 71442 6108
+box values 71358 5816 71442 5868
 paint metal2
-box values 71380 4629 71420 6082
+box values 71380 4149 71420 5842
 paint metal2
-box values 71370 4599 71430 4659
+box values 71370 4119 71430 4179
 paint via2
-box values 71360 4599 71440 4659
+box values 71360 4119 71440 4179
 paint metal2
-box values 71360 4599 71440 4659
+box values 71360 4119 71440 4179
 paint metal3
-box values 71240 6146 71379 6210
+box values 71240 5906 71379 5970
 paint metal1
-box values 71240 6146 71292 6210
+box values 71240 5906 71292 5970
 paint via1
-box values 71230 6146 71302 6210
+box values 71230 5906 71302 5970
 paint metal1
-box values 71230 6146 71302 6210
+box values 71230 5906 71302 5970
 paint metal2
-box values 71246 5109 71286 6178
+box values 71246 3909 71286 5938
 paint metal2
-box values 71236 5079 71296 5139
+box values 71236 3879 71296 3939
 paint via2
-box values 71226 5079 71306 5139
+box values 71226 3879 71306 3939
 paint metal2
-box values 71226 5079 71306 5139
+box values 71226 3879 71306 3939
 paint metal3
-box values 71421 6146 71560 6210
+box values 71421 5906 71560 5970
 paint metal1
-box values 71508 6146 71560 6210
+box values 71508 5906 71560 5970
 paint via1
-box values 71498 6146 71570 6210
+box values 71498 5906 71570 5970
 paint metal1
-box values 71498 6146 71570 6210
+box values 71498 5906 71570 5970
 paint metal2
-box values 71514 4869 71554 6178
+box values 71514 4629 71554 5938
 paint metal2
-box values 71504 4839 71564 4899
+box values 71504 4599 71564 4659
 paint via2
-box values 71494 4839 71574 4899
+box values 71494 4599 71574 4659
 paint metal2
-box values 71494 4839 71574 4899
+box values 71494 4599 71574 4659
 paint metal3
-box values 71768 6056 71832 6108
+box values 71768 5816 71832 5868
 paint via1
-box values 71758 6056 71842 6108
+box values 71758 5816 71842 5868
 paint metal1
-box values 71758 6056 71842 6108
+box values 71758 5816 71842 5868
 paint metal2
-box values 71780 4629 71820 6082
+box values 71780 4149 71820 5842
 paint metal2
-box values 71770 4599 71830 4659
+box values 71770 4119 71830 4179
 paint via2
-box values 71760 4599 71840 4659
+box values 71760 4119 71840 4179
 paint metal2
-box values 71760 4599 71840 4659
+box values 71760 4119 71840 4179
 paint metal3
-box values 71640 6146 71779 6210
+box values 71640 5906 71779 5970
 paint metal1
-box values 71640 6146 71692 6210
+box values 71640 5906 71692 5970
 paint via1
-box values 71630 6146 71702 6210
+box values 71630 5906 71702 5970
 paint metal1
-box values 71630 6146 71702 6210
+box values 71630 5906 71702 5970
 paint metal2
-box values 71646 5109 71686 6178
+box values 71646 3909 71686 5938
 paint metal2
-box values 71636 5079 71696 5139
+box values 71636 3879 71696 3939
 paint via2
-box values 71626 5079 71706 5139
+box values 71626 3879 71706 3939
 paint metal2
-box values 71626 5079 71706 5139
+box values 71626 3879 71706 3939
 paint metal3
-box values 71821 6146 71960 6210
+box values 71821 5906 71960 5970
 paint metal1
-box values 71908 6146 71960 6210
+box values 71908 5906 71960 5970
 paint via1
-box values 71898 6146 71970 6210
+box values 71898 5906 71970 5970
 paint metal1
-box values 71898 6146 71970 6210
+box values 71898 5906 71970 5970
 paint metal2
-box values 71914 4869 71954 6178
+box values 71914 4629 71954 5938
 paint metal2
-box values 71904 4839 71964 4899
+box values 71904 4599 71964 4659
 paint via2
-box values 71894 4839 71974 4899
+box values 71894 4599 71974 4659
 paint metal2
-box values 71894 4839 71974 4899
+box values 71894 4599 71974 4659
 paint metal3
-box values 72168 6056 72232 6108
+box values 72168 5816 72232 5868
 paint via1
-box values 72158 6056 72242 6108
+box values 72158 5816 72242 5868
 paint metal1
-box values 72158 6056 72242 6108
+box values 72158 5816 72242 5868
 paint metal2
-box values 72180 4629 72220 6082
+box values 72180 4149 72220 5842
 paint metal2
-box values 72170 4599 72230 4659
+box values 72170 4119 72230 4179
 paint via2
-box values 72160 4599 72240 4659
+box values 72160 4119 72240 4179
 paint metal2
-box values 72160 4599 72240 4659
+box values 72160 4119 72240 4179
 paint metal3
-box values 72040 6146 72179 6210
+box values 72040 5906 72179 5970
 paint metal1
-box values 72040 6146 72092 6210
+box values 72040 5906 72092 5970
 paint via1
-box values 72030 6146 72102 6210
+box values 72030 5906 72102 5970
 paint metal1
-box values 72030 6146 72102 6210
+box values 72030 5906 72102 5970
 paint metal2
-box values 72046 5109 72086 6178
+box values 72046 3909 72086 5938
 paint metal2
-box values 72036 5079 72096 5139
+box values 72036 3879 72096 3939
 paint via2
-box values 72026 5079 72106 5139
+box values 72026 3879 72106 3939
 paint metal2
-box values 72026 5079 72106 5139
+box values 72026 3879 72106 3939
 paint metal3
-box values 72221 6146 72360 6210
+box values 72221 5906 72360 5970
 paint metal1
-box values 72308 6146 72360 6210
+box values 72308 5906 72360 5970
 paint via1
-box values 72298 6146 72370 6210
+box values 72298 5906 72370 5970
 paint metal1
-box values 72298 6146 72370 6210
+box values 72298 5906 72370 5970
 paint metal2
-box values 72314 4869 72354 6178
+box values 72314 4629 72354 5938
 paint metal2
-box values 72304 4839 72364 4899
+box values 72304 4599 72364 4659
 paint via2
-box values 72294 4839 72374 4899
+box values 72294 4599 72374 4659
 paint metal2
-box values 72294 4839 72374 4899
+box values 72294 4599 72374 4659
 paint metal3
-box values 72568 1057 72632 1109
+box values 72568 5816 72632 5868
 paint via1
-box values 72558 1057 72642 1109
+box values 72558 5816 72642 5868
 paint metal1
-box values 72558 1057 72642 1109
+box values 72558 5816 72642 5868
 paint metal2
-box values 72580 1083 72620 3909
+box values 72580 4149 72620 5842
 paint metal2
-box values 72570 3879 72630 3939
+box values 72570 4119 72630 4179
 paint via2
-box values 72560 3879 72640 3939
+box values 72560 4119 72640 4179
 paint metal2
-box values 72560 3879 72640 3939
+box values 72560 4119 72640 4179
 paint metal3
-box values 72440 964 72579 1028
+box values 72440 5906 72579 5970
 paint metal1
-box values 72440 964 72492 1028
+box values 72440 5906 72492 5970
 paint via1
-box values 72430 964 72502 1028
+box values 72430 5906 72502 5970
 paint metal1
-box values 72430 964 72502 1028
+box values 72430 5906 72502 5970
 paint metal2
-box values 72446 996 72486 4149
+box values 72446 3909 72486 5938
 paint metal2
-box values 72436 4119 72496 4179
+box values 72436 3879 72496 3939
 paint via2
-box values 72426 4119 72506 4179
+box values 72426 3879 72506 3939
 paint metal2
-box values 72426 4119 72506 4179
+box values 72426 3879 72506 3939
 paint metal3
-box values 72621 964 72760 1028
+box values 72621 5906 72760 5970
 paint metal1
-box values 72708 964 72760 1028
+box values 72708 5906 72760 5970
 paint via1
-box values 72698 964 72770 1028
+box values 72698 5906 72770 5970
 paint metal1
-box values 72698 964 72770 1028
+box values 72698 5906 72770 5970
 paint metal2
-box values 72714 996 72754 4869
+box values 72714 4629 72754 5938
 paint metal2
-box values 72704 4839 72764 4899
+box values 72704 4599 72764 4659
 paint via2
-box values 72694 4839 72774 4899
+box values 72694 4599 72774 4659
 paint metal2
-box values 72694 4839 72774 4899
+box values 72694 4599 72774 4659
 paint metal3
-box values 72968 1057 73032 1109
+box values 72968 5816 73032 5868
 paint via1
-box values 72958 1057 73042 1109
+box values 72958 5816 73042 5868
 paint metal1
-box values 72958 1057 73042 1109
+box values 72958 5816 73042 5868
 paint metal2
-box values 72980 1083 73020 3909
+box values 72980 4149 73020 5842
 paint metal2
-box values 72970 3879 73030 3939
+box values 72970 4119 73030 4179
 paint via2
-box values 72960 3879 73040 3939
+box values 72960 4119 73040 4179
 paint metal2
-box values 72960 3879 73040 3939
+box values 72960 4119 73040 4179
 paint metal3
-box values 72840 964 72979 1028
+box values 72840 5906 72979 5970
 paint metal1
-box values 72840 964 72892 1028
+box values 72840 5906 72892 5970
 paint via1
-box values 72830 964 72902 1028
+box values 72830 5906 72902 5970
 paint metal1
-box values 72830 964 72902 1028
+box values 72830 5906 72902 5970
 paint metal2
-box values 72846 996 72886 4149
+box values 72846 3909 72886 5938
 paint metal2
-box values 72836 4119 72896 4179
+box values 72836 3879 72896 3939
 paint via2
-box values 72826 4119 72906 4179
+box values 72826 3879 72906 3939
 paint metal2
-box values 72826 4119 72906 4179
+box values 72826 3879 72906 3939
 paint metal3
-box values 73021 964 73160 1028
+box values 73021 5906 73160 5970
 paint metal1
-box values 73108 964 73160 1028
+box values 73108 5906 73160 5970
 paint via1
-box values 73098 964 73170 1028
+box values 73098 5906 73170 5970
 paint metal1
-box values 73098 964 73170 1028
+box values 73098 5906 73170 5970
 paint metal2
-box values 73114 996 73154 4869
+box values 73114 4629 73154 5938
 paint metal2
-box values 73104 4839 73164 4899
+box values 73104 4599 73164 4659
 paint via2
-box values 73094 4839 73174 4899
+box values 73094 4599 73174 4659
 paint metal2
-box values 73094 4839 73174 4899
+box values 73094 4599 73174 4659
 paint metal3
 box values 73368 1057 73432 1109
 paint via1
@@ -8489,13 +8489,13 @@ box values 73358 1057 73442 1109
 paint metal1
 box values 73358 1057 73442 1109
 paint metal2
-box values 73380 1083 73420 3909
+box values 73380 1083 73420 1989
 paint metal2
-box values 73370 3879 73430 3939
+box values 73370 1959 73430 2019
 paint via2
-box values 73360 3879 73440 3939
+box values 73360 1959 73440 2019
 paint metal2
-box values 73360 3879 73440 3939
+box values 73360 1959 73440 2019
 paint metal3
 box values 73240 964 73379 1028
 paint metal1
@@ -8505,13 +8505,13 @@ box values 73230 964 73302 1028
 paint metal1
 box values 73230 964 73302 1028
 paint metal2
-box values 73246 996 73286 4149
+box values 73246 996 73286 3189
 paint metal2
-box values 73236 4119 73296 4179
+box values 73236 3159 73296 3219
 paint via2
-box values 73226 4119 73306 4179
+box values 73226 3159 73306 3219
 paint metal2
-box values 73226 4119 73306 4179
+box values 73226 3159 73306 3219
 paint metal3
 box values 73421 964 73560 1028
 paint metal1
@@ -8521,381 +8521,381 @@ box values 73498 964 73570 1028
 paint metal1
 box values 73498 964 73570 1028
 paint metal2
-box values 73514 996 73554 4869
+box values 73514 996 73554 3669
 paint metal2
-box values 73504 4839 73564 4899
+box values 73504 3639 73564 3699
 paint via2
-box values 73494 4839 73574 4899
+box values 73494 3639 73574 3699
 paint metal2
-box values 73494 4839 73574 4899
+box values 73494 3639 73574 3699
 paint metal3
-box values 73768 1057 73832 1109
+box values 73768 5816 73832 5868
 paint via1
-box values 73758 1057 73842 1109
+box values 73758 5816 73842 5868
 paint metal1
-box values 73758 1057 73842 1109
+box values 73758 5816 73842 5868
 paint metal2
-box values 73780 1083 73820 3909
+box values 73780 1749 73820 5842
 paint metal2
-box values 73770 3879 73830 3939
+box values 73770 1719 73830 1779
 paint via2
-box values 73760 3879 73840 3939
+box values 73760 1719 73840 1779
 paint metal2
-box values 73760 3879 73840 3939
+box values 73760 1719 73840 1779
 paint metal3
-box values 73640 964 73779 1028
+box values 73640 5906 73779 5970
 paint metal1
-box values 73640 964 73692 1028
+box values 73640 5906 73692 5970
 paint via1
-box values 73630 964 73702 1028
+box values 73630 5906 73702 5970
 paint metal1
-box values 73630 964 73702 1028
+box values 73630 5906 73702 5970
 paint metal2
-box values 73646 996 73686 4149
+box values 73646 3189 73686 5938
 paint metal2
-box values 73636 4119 73696 4179
+box values 73636 3159 73696 3219
 paint via2
-box values 73626 4119 73706 4179
+box values 73626 3159 73706 3219
 paint metal2
-box values 73626 4119 73706 4179
+box values 73626 3159 73706 3219
 paint metal3
-box values 73821 964 73960 1028
+box values 73821 5906 73960 5970
 paint metal1
-box values 73908 964 73960 1028
+box values 73908 5906 73960 5970
 paint via1
-box values 73898 964 73970 1028
+box values 73898 5906 73970 5970
 paint metal1
-box values 73898 964 73970 1028
+box values 73898 5906 73970 5970
 paint metal2
-box values 73914 996 73954 4869
+box values 73914 3669 73954 5938
 paint metal2
-box values 73904 4839 73964 4899
+box values 73904 3639 73964 3699
 paint via2
-box values 73894 4839 73974 4899
+box values 73894 3639 73974 3699
 paint metal2
-box values 73894 4839 73974 4899
+box values 73894 3639 73974 3699
 paint metal3
-box values 74168 1057 74232 1109
+box values 74168 5816 74232 5868
 paint via1
-box values 74158 1057 74242 1109
+box values 74158 5816 74242 5868
 paint metal1
-box values 74158 1057 74242 1109
+box values 74158 5816 74242 5868
 paint metal2
-box values 74180 1083 74220 3909
+box values 74180 1749 74220 5842
 paint metal2
-box values 74170 3879 74230 3939
+box values 74170 1719 74230 1779
 paint via2
-box values 74160 3879 74240 3939
+box values 74160 1719 74240 1779
 paint metal2
-box values 74160 3879 74240 3939
+box values 74160 1719 74240 1779
 paint metal3
-box values 74040 964 74179 1028
+box values 74040 5906 74179 5970
 paint metal1
-box values 74040 964 74092 1028
+box values 74040 5906 74092 5970
 paint via1
-box values 74030 964 74102 1028
+box values 74030 5906 74102 5970
 paint metal1
-box values 74030 964 74102 1028
+box values 74030 5906 74102 5970
 paint metal2
-box values 74046 996 74086 4149
+box values 74046 3189 74086 5938
 paint metal2
-box values 74036 4119 74096 4179
+box values 74036 3159 74096 3219
 paint via2
-box values 74026 4119 74106 4179
+box values 74026 3159 74106 3219
 paint metal2
-box values 74026 4119 74106 4179
+box values 74026 3159 74106 3219
 paint metal3
-box values 74221 964 74360 1028
+box values 74221 5906 74360 5970
 paint metal1
-box values 74308 964 74360 1028
+box values 74308 5906 74360 5970
 paint via1
-box values 74298 964 74370 1028
+box values 74298 5906 74370 5970
 paint metal1
-box values 74298 964 74370 1028
+box values 74298 5906 74370 5970
 paint metal2
-box values 74314 996 74354 4869
+box values 74314 3669 74354 5938
 paint metal2
-box values 74304 4839 74364 4899
+box values 74304 3639 74364 3699
 paint via2
-box values 74294 4839 74374 4899
+box values 74294 3639 74374 3699
 paint metal2
-box values 74294 4839 74374 4899
+box values 74294 3639 74374 3699
 paint metal3
-box values 74568 6056 74632 6108
+box values 74568 5816 74632 5868
 paint via1
-box values 74558 6056 74642 6108
+box values 74558 5816 74642 5868
 paint metal1
-box values 74558 6056 74642 6108
+box values 74558 5816 74642 5868
 paint metal2
-box values 74580 4389 74620 6082
+box values 74580 1749 74620 5842
 paint metal2
-box values 74570 4359 74630 4419
+box values 74570 1719 74630 1779
 paint via2
-box values 74560 4359 74640 4419
+box values 74560 1719 74640 1779
 paint metal2
-box values 74560 4359 74640 4419
+box values 74560 1719 74640 1779
 paint metal3
-box values 74440 6146 74579 6210
+box values 74440 5906 74579 5970
 paint metal1
-box values 74440 6146 74492 6210
+box values 74440 5906 74492 5970
 paint via1
-box values 74430 6146 74502 6210
+box values 74430 5906 74502 5970
 paint metal1
-box values 74430 6146 74502 6210
+box values 74430 5906 74502 5970
 paint metal2
-box values 74446 4149 74486 6178
+box values 74446 3189 74486 5938
 paint metal2
-box values 74436 4119 74496 4179
+box values 74436 3159 74496 3219
 paint via2
-box values 74426 4119 74506 4179
+box values 74426 3159 74506 3219
 paint metal2
-box values 74426 4119 74506 4179
+box values 74426 3159 74506 3219
 paint metal3
-box values 74621 6146 74760 6210
+box values 74621 5906 74760 5970
 paint metal1
-box values 74708 6146 74760 6210
+box values 74708 5906 74760 5970
 paint via1
-box values 74698 6146 74770 6210
+box values 74698 5906 74770 5970
 paint metal1
-box values 74698 6146 74770 6210
+box values 74698 5906 74770 5970
 paint metal2
-box values 74714 4869 74754 6178
+box values 74714 3669 74754 5938
 paint metal2
-box values 74704 4839 74764 4899
+box values 74704 3639 74764 3699
 paint via2
-box values 74694 4839 74774 4899
+box values 74694 3639 74774 3699
 paint metal2
-box values 74694 4839 74774 4899
+box values 74694 3639 74774 3699
 paint metal3
-box values 74968 6056 75032 6108
+box values 74968 5816 75032 5868
 paint via1
-box values 74958 6056 75042 6108
+box values 74958 5816 75042 5868
 paint metal1
-box values 74958 6056 75042 6108
+box values 74958 5816 75042 5868
 paint metal2
-box values 74980 4389 75020 6082
+box values 74980 1749 75020 5842
 paint metal2
-box values 74970 4359 75030 4419
+box values 74970 1719 75030 1779
 paint via2
-box values 74960 4359 75040 4419
+box values 74960 1719 75040 1779
 paint metal2
-box values 74960 4359 75040 4419
+box values 74960 1719 75040 1779
 paint metal3
-box values 74840 6146 74979 6210
+box values 74840 5906 74979 5970
 paint metal1
-box values 74840 6146 74892 6210
+box values 74840 5906 74892 5970
 paint via1
-box values 74830 6146 74902 6210
+box values 74830 5906 74902 5970
 paint metal1
-box values 74830 6146 74902 6210
+box values 74830 5906 74902 5970
 paint metal2
-box values 74846 4149 74886 6178
+box values 74846 3189 74886 5938
 paint metal2
-box values 74836 4119 74896 4179
+box values 74836 3159 74896 3219
 paint via2
-box values 74826 4119 74906 4179
+box values 74826 3159 74906 3219
 paint metal2
-box values 74826 4119 74906 4179
+box values 74826 3159 74906 3219
 paint metal3
-box values 75021 6146 75160 6210
+box values 75021 5906 75160 5970
 paint metal1
-box values 75108 6146 75160 6210
+box values 75108 5906 75160 5970
 paint via1
-box values 75098 6146 75170 6210
+box values 75098 5906 75170 5970
 paint metal1
-box values 75098 6146 75170 6210
+box values 75098 5906 75170 5970
 paint metal2
-box values 75114 4869 75154 6178
+box values 75114 3669 75154 5938
 paint metal2
-box values 75104 4839 75164 4899
+box values 75104 3639 75164 3699
 paint via2
-box values 75094 4839 75174 4899
+box values 75094 3639 75174 3699
 paint metal2
-box values 75094 4839 75174 4899
+box values 75094 3639 75174 3699
 paint metal3
-box values 75368 6056 75432 6108
+box values 75368 5816 75432 5868
 paint via1
-box values 75358 6056 75442 6108
+box values 75358 5816 75442 5868
 paint metal1
-box values 75358 6056 75442 6108
+box values 75358 5816 75442 5868
 paint metal2
-box values 75380 4389 75420 6082
+box values 75380 1749 75420 5842
 paint metal2
-box values 75370 4359 75430 4419
+box values 75370 1719 75430 1779
 paint via2
-box values 75360 4359 75440 4419
+box values 75360 1719 75440 1779
 paint metal2
-box values 75360 4359 75440 4419
+box values 75360 1719 75440 1779
 paint metal3
-box values 75240 6146 75379 6210
+box values 75240 5906 75379 5970
 paint metal1
-box values 75240 6146 75292 6210
+box values 75240 5906 75292 5970
 paint via1
-box values 75230 6146 75302 6210
+box values 75230 5906 75302 5970
 paint metal1
-box values 75230 6146 75302 6210
+box values 75230 5906 75302 5970
 paint metal2
-box values 75246 4149 75286 6178
+box values 75246 3189 75286 5938
 paint metal2
-box values 75236 4119 75296 4179
+box values 75236 3159 75296 3219
 paint via2
-box values 75226 4119 75306 4179
+box values 75226 3159 75306 3219
 paint metal2
-box values 75226 4119 75306 4179
+box values 75226 3159 75306 3219
 paint metal3
-box values 75421 6146 75560 6210
+box values 75421 5906 75560 5970
 paint metal1
-box values 75508 6146 75560 6210
+box values 75508 5906 75560 5970
 paint via1
-box values 75498 6146 75570 6210
+box values 75498 5906 75570 5970
 paint metal1
-box values 75498 6146 75570 6210
+box values 75498 5906 75570 5970
 paint metal2
-box values 75514 4869 75554 6178
+box values 75514 3669 75554 5938
 paint metal2
-box values 75504 4839 75564 4899
+box values 75504 3639 75564 3699
 paint via2
-box values 75494 4839 75574 4899
+box values 75494 3639 75574 3699
 paint metal2
-box values 75494 4839 75574 4899
+box values 75494 3639 75574 3699
 paint metal3
-box values 75768 6056 75832 6108
+box values 75768 5816 75832 5868
 paint via1
-box values 75758 6056 75842 6108
+box values 75758 5816 75842 5868
 paint metal1
-box values 75758 6056 75842 6108
+box values 75758 5816 75842 5868
 paint metal2
-box values 75780 4389 75820 6082
+box values 75780 1749 75820 5842
 paint metal2
-box values 75770 4359 75830 4419
+box values 75770 1719 75830 1779
 paint via2
-box values 75760 4359 75840 4419
+box values 75760 1719 75840 1779
 paint metal2
-box values 75760 4359 75840 4419
+box values 75760 1719 75840 1779
 paint metal3
-box values 75640 6146 75779 6210
+box values 75640 5906 75779 5970
 paint metal1
-box values 75640 6146 75692 6210
+box values 75640 5906 75692 5970
 paint via1
-box values 75630 6146 75702 6210
+box values 75630 5906 75702 5970
 paint metal1
-box values 75630 6146 75702 6210
+box values 75630 5906 75702 5970
 paint metal2
-box values 75646 4149 75686 6178
+box values 75646 3189 75686 5938
 paint metal2
-box values 75636 4119 75696 4179
+box values 75636 3159 75696 3219
 paint via2
-box values 75626 4119 75706 4179
+box values 75626 3159 75706 3219
 paint metal2
-box values 75626 4119 75706 4179
+box values 75626 3159 75706 3219
 paint metal3
-box values 75821 6146 75960 6210
+box values 75821 5906 75960 5970
 paint metal1
-box values 75908 6146 75960 6210
+box values 75908 5906 75960 5970
 paint via1
-box values 75898 6146 75970 6210
+box values 75898 5906 75970 5970
 paint metal1
-box values 75898 6146 75970 6210
+box values 75898 5906 75970 5970
 paint metal2
-box values 75914 4869 75954 6178
+box values 75914 3669 75954 5938
 paint metal2
-box values 75904 4839 75964 4899
+box values 75904 3639 75964 3699
 paint via2
-box values 75894 4839 75974 4899
+box values 75894 3639 75974 3699
 paint metal2
-box values 75894 4839 75974 4899
+box values 75894 3639 75974 3699
 paint metal3
-box values 76168 6056 76232 6108
+box values 76168 5816 76232 5868
 paint via1
-box values 76158 6056 76242 6108
+box values 76158 5816 76242 5868
 paint metal1
-box values 76158 6056 76242 6108
+box values 76158 5816 76242 5868
 paint metal2
-box values 76180 4389 76220 6082
+box values 76180 1749 76220 5842
 paint metal2
-box values 76170 4359 76230 4419
+box values 76170 1719 76230 1779
 paint via2
-box values 76160 4359 76240 4419
+box values 76160 1719 76240 1779
 paint metal2
-box values 76160 4359 76240 4419
+box values 76160 1719 76240 1779
 paint metal3
-box values 76040 6146 76179 6210
+box values 76040 5906 76179 5970
 paint metal1
-box values 76040 6146 76092 6210
+box values 76040 5906 76092 5970
 paint via1
-box values 76030 6146 76102 6210
+box values 76030 5906 76102 5970
 paint metal1
-box values 76030 6146 76102 6210
+box values 76030 5906 76102 5970
 paint metal2
-box values 76046 4149 76086 6178
+box values 76046 3189 76086 5938
 paint metal2
-box values 76036 4119 76096 4179
+box values 76036 3159 76096 3219
 paint via2
-box values 76026 4119 76106 4179
+box values 76026 3159 76106 3219
 paint metal2
-box values 76026 4119 76106 4179
+box values 76026 3159 76106 3219
 paint metal3
-box values 76221 6146 76360 6210
+box values 76221 5906 76360 5970
 paint metal1
-box values 76308 6146 76360 6210
+box values 76308 5906 76360 5970
 paint via1
-box values 76298 6146 76370 6210
+box values 76298 5906 76370 5970
 paint metal1
-box values 76298 6146 76370 6210
+box values 76298 5906 76370 5970
 paint metal2
-box values 76314 4869 76354 6178
+box values 76314 3669 76354 5938
 paint metal2
-box values 76304 4839 76364 4899
+box values 76304 3639 76364 3699
 paint via2
-box values 76294 4839 76374 4899
+box values 76294 3639 76374 3699
 paint metal2
-box values 76294 4839 76374 4899
+box values 76294 3639 76374 3699
 paint metal3
-box values 76568 6056 76632 6108
+box values 76568 5816 76632 5868
 paint via1
-box values 76558 6056 76642 6108
+box values 76558 5816 76642 5868
 paint metal1
-box values 76558 6056 76642 6108
+box values 76558 5816 76642 5868
 paint metal2
-box values 76580 4389 76620 6082
+box values 76580 1749 76620 5842
 paint metal2
-box values 76570 4359 76630 4419
+box values 76570 1719 76630 1779
 paint via2
-box values 76560 4359 76640 4419
+box values 76560 1719 76640 1779
 paint metal2
-box values 76560 4359 76640 4419
+box values 76560 1719 76640 1779
 paint metal3
-box values 76440 6146 76579 6210
+box values 76440 5906 76579 5970
 paint metal1
-box values 76440 6146 76492 6210
+box values 76440 5906 76492 5970
 paint via1
-box values 76430 6146 76502 6210
+box values 76430 5906 76502 5970
 paint metal1
-box values 76430 6146 76502 6210
+box values 76430 5906 76502 5970
 paint metal2
-box values 76446 4149 76486 6178
+box values 76446 3189 76486 5938
 paint metal2
-box values 76436 4119 76496 4179
+box values 76436 3159 76496 3219
 paint via2
-box values 76426 4119 76506 4179
+box values 76426 3159 76506 3219
 paint metal2
-box values 76426 4119 76506 4179
+box values 76426 3159 76506 3219
 paint metal3
-box values 76621 6146 76760 6210
+box values 76621 5906 76760 5970
 paint metal1
-box values 76708 6146 76760 6210
+box values 76708 5906 76760 5970
 paint via1
-box values 76698 6146 76770 6210
+box values 76698 5906 76770 5970
 paint metal1
-box values 76698 6146 76770 6210
+box values 76698 5906 76770 5970
 paint metal2
-box values 76714 4869 76754 6178
+box values 76714 3669 76754 5938
 paint metal2
-box values 76704 4839 76764 4899
+box values 76704 3639 76764 3699
 paint via2
-box values 76694 4839 76774 4899
+box values 76694 3639 76774 3699
 paint metal2
-box values 76694 4839 76774 4899
+box values 76694 3639 76774 3699
 paint metal3
 box values 76968 1057 77032 1109
 paint via1
@@ -8903,13 +8903,13 @@ box values 76958 1057 77042 1109
 paint metal1
 box values 76958 1057 77042 1109
 paint metal2
-box values 76980 1083 77020 5589
+box values 76980 1083 77020 1989
 paint metal2
-box values 76970 5559 77030 5619
+box values 76970 1959 77030 2019
 paint via2
-box values 76960 5559 77040 5619
+box values 76960 1959 77040 2019
 paint metal2
-box values 76960 5559 77040 5619
+box values 76960 1959 77040 2019
 paint metal3
 box values 76840 964 76979 1028
 paint metal1
@@ -8919,13 +8919,13 @@ box values 76830 964 76902 1028
 paint metal1
 box values 76830 964 76902 1028
 paint metal2
-box values 76846 996 76886 4149
+box values 76846 996 76886 3189
 paint metal2
-box values 76836 4119 76896 4179
+box values 76836 3159 76896 3219
 paint via2
-box values 76826 4119 76906 4179
+box values 76826 3159 76906 3219
 paint metal2
-box values 76826 4119 76906 4179
+box values 76826 3159 76906 3219
 paint metal3
 box values 77021 964 77160 1028
 paint metal1
@@ -8935,627 +8935,795 @@ box values 77098 964 77170 1028
 paint metal1
 box values 77098 964 77170 1028
 paint metal2
-box values 77114 996 77154 3429
+box values 77114 996 77154 3669
 paint metal2
-box values 77104 3399 77164 3459
+box values 77104 3639 77164 3699
 paint via2
-box values 77094 3399 77174 3459
+box values 77094 3639 77174 3699
 paint metal2
-box values 77094 3399 77174 3459
+box values 77094 3639 77174 3699
 paint metal3
-box values 77368 6056 77432 6108
+box values 77368 5816 77432 5868
 paint via1
-box values 77358 6056 77442 6108
+box values 77358 5816 77442 5868
 paint metal1
-box values 77358 6056 77442 6108
+box values 77358 5816 77442 5868
 paint metal2
-box values 77380 1269 77420 6082
+box values 77380 1749 77420 5842
 paint metal2
-box values 77370 1239 77430 1299
+box values 77370 1719 77430 1779
 paint via2
-box values 77360 1239 77440 1299
+box values 77360 1719 77440 1779
 paint metal2
-box values 77360 1239 77440 1299
+box values 77360 1719 77440 1779
 paint metal3
-box values 77240 6146 77379 6210
+box values 77240 5906 77379 5970
 paint metal1
-box values 77240 6146 77292 6210
+box values 77240 5906 77292 5970
 paint via1
-box values 77230 6146 77302 6210
+box values 77230 5906 77302 5970
 paint metal1
-box values 77230 6146 77302 6210
+box values 77230 5906 77302 5970
 paint metal2
-box values 77246 4149 77286 6178
+box values 77246 3189 77286 5938
 paint metal2
-box values 77236 4119 77296 4179
+box values 77236 3159 77296 3219
 paint via2
-box values 77226 4119 77306 4179
+box values 77226 3159 77306 3219
 paint metal2
-box values 77226 4119 77306 4179
+box values 77226 3159 77306 3219
 paint metal3
-box values 77421 6146 77560 6210
+box values 77421 5906 77560 5970
 paint metal1
-box values 77508 6146 77560 6210
+box values 77508 5906 77560 5970
 paint via1
-box values 77498 6146 77570 6210
+box values 77498 5906 77570 5970
 paint metal1
-box values 77498 6146 77570 6210
+box values 77498 5906 77570 5970
 paint metal2
-box values 77514 3429 77554 6178
+box values 77514 3669 77554 5938
 paint metal2
-box values 77504 3399 77564 3459
+box values 77504 3639 77564 3699
 paint via2
-box values 77494 3399 77574 3459
+box values 77494 3639 77574 3699
 paint metal2
-box values 77494 3399 77574 3459
+box values 77494 3639 77574 3699
 paint metal3
-box values 77768 1057 77832 1109
+box values 77768 5816 77832 5868
 paint via1
-box values 77758 1057 77842 1109
+box values 77758 5816 77842 5868
 paint metal1
-box values 77758 1057 77842 1109
+box values 77758 5816 77842 5868
 paint metal2
-box values 77780 1083 77820 3429
+box values 77780 1749 77820 5842
 paint metal2
-box values 77770 3399 77830 3459
+box values 77770 1719 77830 1779
 paint via2
-box values 77760 3399 77840 3459
+box values 77760 1719 77840 1779
 paint metal2
-box values 77760 3399 77840 3459
+box values 77760 1719 77840 1779
 paint metal3
-box values 77733 60 77779 944
+box values 77640 5906 77779 5970
 paint metal1
-box values 77821 964 77960 1028
-paint metal1
-box values 77908 964 77960 1028
+box values 77640 5906 77692 5970
 paint via1
-box values 77898 964 77970 1028
+box values 77630 5906 77702 5970
 paint metal1
-box values 77898 964 77970 1028
+box values 77630 5906 77702 5970
 paint metal2
-box values 77914 996 77954 3909
+box values 77646 3189 77686 5938
 paint metal2
-box values 77904 3879 77964 3939
+box values 77636 3159 77696 3219
 paint via2
-box values 77894 3879 77974 3939
+box values 77626 3159 77706 3219
 paint metal2
-box values 77894 3879 77974 3939
+box values 77626 3159 77706 3219
 paint metal3
-box values 78168 6056 78232 6108
-paint via1
-box values 78158 6056 78242 6108
+box values 77821 5906 77960 5970
 paint metal1
-box values 78158 6056 78242 6108
+box values 77908 5906 77960 5970
+paint via1
+box values 77898 5906 77970 5970
+paint metal1
+box values 77898 5906 77970 5970
 paint metal2
-box values 78180 3429 78220 6082
+box values 77914 3669 77954 5938
 paint metal2
-box values 78170 3399 78230 3459
+box values 77904 3639 77964 3699
 paint via2
-box values 78160 3399 78240 3459
+box values 77894 3639 77974 3699
 paint metal2
-box values 78160 3399 78240 3459
+box values 77894 3639 77974 3699
 paint metal3
-box values 78133 6314 78179 7128
-paint metal1
-box values 78221 6146 78360 6210
-paint metal1
-box values 78308 6146 78360 6210
+box values 78168 5816 78232 5868
 paint via1
-box values 78298 6146 78370 6210
+box values 78158 5816 78242 5868
 paint metal1
-box values 78298 6146 78370 6210
+box values 78158 5816 78242 5868
 paint metal2
-box values 78314 3909 78354 6178
+box values 78180 1749 78220 5842
 paint metal2
-box values 78304 3879 78364 3939
+box values 78170 1719 78230 1779
 paint via2
-box values 78294 3879 78374 3939
+box values 78160 1719 78240 1779
 paint metal2
-box values 78294 3879 78374 3939
+box values 78160 1719 78240 1779
 paint metal3
-box values 78568 1057 78632 1109
-paint via1
-box values 78558 1057 78642 1109
+box values 78040 5906 78179 5970
 paint metal1
-box values 78558 1057 78642 1109
+box values 78040 5906 78092 5970
+paint via1
+box values 78030 5906 78102 5970
+paint metal1
+box values 78030 5906 78102 5970
 paint metal2
-box values 78580 1083 78620 3429
+box values 78046 3189 78086 5938
 paint metal2
-box values 78570 3399 78630 3459
+box values 78036 3159 78096 3219
 paint via2
-box values 78560 3399 78640 3459
+box values 78026 3159 78106 3219
 paint metal2
-box values 78560 3399 78640 3459
+box values 78026 3159 78106 3219
 paint metal3
-box values 78440 964 78579 1028
+box values 78221 5906 78360 5970
 paint metal1
-box values 78440 964 78492 1028
+box values 78308 5906 78360 5970
 paint via1
-box values 78430 964 78502 1028
+box values 78298 5906 78370 5970
 paint metal1
-box values 78430 964 78502 1028
+box values 78298 5906 78370 5970
 paint metal2
-box values 78446 996 78486 4389
+box values 78314 3669 78354 5938
 paint metal2
-box values 78436 4359 78496 4419
+box values 78304 3639 78364 3699
 paint via2
-box values 78426 4359 78506 4419
+box values 78294 3639 78374 3699
 paint metal2
-box values 78426 4359 78506 4419
+box values 78294 3639 78374 3699
 paint metal3
-box values 78621 964 78760 1028
-paint metal1
-box values 78708 964 78760 1028
+box values 78568 5816 78632 5868
 paint via1
-box values 78698 964 78770 1028
+box values 78558 5816 78642 5868
 paint metal1
-box values 78698 964 78770 1028
+box values 78558 5816 78642 5868
 paint metal2
-box values 78714 996 78754 4629
+box values 78580 1749 78620 5842
 paint metal2
-box values 78704 4599 78764 4659
+box values 78570 1719 78630 1779
 paint via2
-box values 78694 4599 78774 4659
+box values 78560 1719 78640 1779
 paint metal2
-box values 78694 4599 78774 4659
+box values 78560 1719 78640 1779
 paint metal3
-box values 78968 1057 79032 1109
-paint via1
-box values 78958 1057 79042 1109
+box values 78440 5906 78579 5970
 paint metal1
-box values 78958 1057 79042 1109
+box values 78440 5906 78492 5970
+paint via1
+box values 78430 5906 78502 5970
+paint metal1
+box values 78430 5906 78502 5970
 paint metal2
-box values 78980 1083 79020 3189
+box values 78446 3189 78486 5938
 paint metal2
-box values 78970 3159 79030 3219
+box values 78436 3159 78496 3219
 paint via2
-box values 78960 3159 79040 3219
+box values 78426 3159 78506 3219
 paint metal2
-box values 78960 3159 79040 3219
+box values 78426 3159 78506 3219
 paint metal3
-box values 78840 964 78979 1028
+box values 78621 5906 78760 5970
 paint metal1
-box values 78840 964 78892 1028
+box values 78708 5906 78760 5970
 paint via1
-box values 78830 964 78902 1028
+box values 78698 5906 78770 5970
 paint metal1
-box values 78830 964 78902 1028
+box values 78698 5906 78770 5970
 paint metal2
-box values 78846 996 78886 4869
+box values 78714 3669 78754 5938
 paint metal2
-box values 78836 4839 78896 4899
+box values 78704 3639 78764 3699
 paint via2
-box values 78826 4839 78906 4899
+box values 78694 3639 78774 3699
 paint metal2
-box values 78826 4839 78906 4899
+box values 78694 3639 78774 3699
 paint metal3
-box values 79021 964 79160 1028
-paint metal1
-box values 79108 964 79160 1028
+box values 78968 5816 79032 5868
 paint via1
-box values 79098 964 79170 1028
+box values 78958 5816 79042 5868
 paint metal1
-box values 79098 964 79170 1028
+box values 78958 5816 79042 5868
 paint metal2
-box values 79114 996 79154 4389
+box values 78980 1749 79020 5842
 paint metal2
-box values 79104 4359 79164 4419
+box values 78970 1719 79030 1779
 paint via2
-box values 79094 4359 79174 4419
+box values 78960 1719 79040 1779
 paint metal2
-box values 79094 4359 79174 4419
+box values 78960 1719 79040 1779
 paint metal3
-box values 79368 1057 79432 1109
-paint via1
-box values 79358 1057 79442 1109
+box values 78840 5906 78979 5970
 paint metal1
-box values 79358 1057 79442 1109
+box values 78840 5906 78892 5970
+paint via1
+box values 78830 5906 78902 5970
+paint metal1
+box values 78830 5906 78902 5970
 paint metal2
-box values 79380 1083 79420 4389
+box values 78846 3189 78886 5938
 paint metal2
-box values 79370 4359 79430 4419
+box values 78836 3159 78896 3219
 paint via2
-box values 79360 4359 79440 4419
+box values 78826 3159 78906 3219
 paint metal2
-box values 79360 4359 79440 4419
+box values 78826 3159 78906 3219
 paint metal3
-box values 79333 60 79379 944
+box values 79021 5906 79160 5970
 paint metal1
-box values 79421 964 79560 1028
-paint metal1
-box values 79508 964 79560 1028
+box values 79108 5906 79160 5970
 paint via1
-box values 79498 964 79570 1028
+box values 79098 5906 79170 5970
 paint metal1
-box values 79498 964 79570 1028
+box values 79098 5906 79170 5970
 paint metal2
-box values 79514 996 79554 4869
+box values 79114 3669 79154 5938
 paint metal2
-box values 79504 4839 79564 4899
+box values 79104 3639 79164 3699
 paint via2
-box values 79494 4839 79574 4899
+box values 79094 3639 79174 3699
 paint metal2
-box values 79494 4839 79574 4899
+box values 79094 3639 79174 3699
 paint metal3
-box values 79768 6056 79832 6108
+box values 79368 5816 79432 5868
 paint via1
-box values 79758 6056 79842 6108
+box values 79358 5816 79442 5868
 paint metal1
-box values 79758 6056 79842 6108
+box values 79358 5816 79442 5868
 paint metal2
-box values 79780 3429 79820 6082
+box values 79380 1749 79420 5842
 paint metal2
-box values 79770 3399 79830 3459
+box values 79370 1719 79430 1779
 paint via2
-box values 79760 3399 79840 3459
+box values 79360 1719 79440 1779
 paint metal2
-box values 79760 3399 79840 3459
+box values 79360 1719 79440 1779
 paint metal3
-box values 79733 6314 79779 7128
+box values 79240 5906 79379 5970
 paint metal1
-box values 79821 6146 79960 6210
-paint metal1
-box values 79908 6146 79960 6210
+box values 79240 5906 79292 5970
 paint via1
-box values 79898 6146 79970 6210
+box values 79230 5906 79302 5970
 paint metal1
-box values 79898 6146 79970 6210
+box values 79230 5906 79302 5970
 paint metal2
-box values 79914 4629 79954 6178
+box values 79246 3189 79286 5938
 paint metal2
-box values 79904 4599 79964 4659
+box values 79236 3159 79296 3219
 paint via2
-box values 79894 4599 79974 4659
+box values 79226 3159 79306 3219
 paint metal2
-box values 79894 4599 79974 4659
+box values 79226 3159 79306 3219
 paint metal3
-box values 80168 6056 80232 6108
-paint via1
-box values 80158 6056 80242 6108
+box values 79421 5906 79560 5970
 paint metal1
-box values 80158 6056 80242 6108
+box values 79508 5906 79560 5970
+paint via1
+box values 79498 5906 79570 5970
+paint metal1
+box values 79498 5906 79570 5970
 paint metal2
-box values 80180 3189 80220 6082
+box values 79514 3669 79554 5938
 paint metal2
-box values 80170 3159 80230 3219
+box values 79504 3639 79564 3699
 paint via2
-box values 80160 3159 80240 3219
+box values 79494 3639 79574 3699
 paint metal2
-box values 80160 3159 80240 3219
+box values 79494 3639 79574 3699
 paint metal3
-box values 80133 6314 80179 7128
-paint metal1
-box values 80221 6146 80360 6210
-paint metal1
-box values 80308 6146 80360 6210
+box values 79768 5816 79832 5868
 paint via1
-box values 80298 6146 80370 6210
+box values 79758 5816 79842 5868
 paint metal1
-box values 80298 6146 80370 6210
+box values 79758 5816 79842 5868
 paint metal2
-box values 80314 4629 80354 6178
+box values 79780 1749 79820 5842
 paint metal2
-box values 80304 4599 80364 4659
+box values 79770 1719 79830 1779
 paint via2
-box values 80294 4599 80374 4659
+box values 79760 1719 79840 1779
 paint metal2
-box values 80294 4599 80374 4659
+box values 79760 1719 79840 1779
 paint metal3
-box values 80568 6056 80632 6108
-paint via1
-box values 80558 6056 80642 6108
+box values 79640 5906 79779 5970
 paint metal1
-box values 80558 6056 80642 6108
+box values 79640 5906 79692 5970
+paint via1
+box values 79630 5906 79702 5970
+paint metal1
+box values 79630 5906 79702 5970
 paint metal2
-box values 80580 4389 80620 6082
+box values 79646 3189 79686 5938
 paint metal2
-box values 80570 4359 80630 4419
+box values 79636 3159 79696 3219
 paint via2
-box values 80560 4359 80640 4419
+box values 79626 3159 79706 3219
 paint metal2
-box values 80560 4359 80640 4419
+box values 79626 3159 79706 3219
 paint metal3
-box values 80533 6314 80579 7128
+box values 79821 5906 79960 5970
 paint metal1
-box values 80621 6146 80760 6210
-paint metal1
-box values 80708 6146 80760 6210
+box values 79908 5906 79960 5970
 paint via1
-box values 80698 6146 80770 6210
+box values 79898 5906 79970 5970
 paint metal1
-box values 80698 6146 80770 6210
+box values 79898 5906 79970 5970
 paint metal2
-box values 80714 4629 80754 6178
+box values 79914 3669 79954 5938
 paint metal2
-box values 80704 4599 80764 4659
+box values 79904 3639 79964 3699
 paint via2
-box values 80694 4599 80774 4659
+box values 79894 3639 79974 3699
 paint metal2
-box values 80694 4599 80774 4659
+box values 79894 3639 79974 3699
 paint metal3
-box values 80968 1057 81032 1109
+box values 80168 5816 80232 5868
 paint via1
-box values 80958 1057 81042 1109
+box values 80158 5816 80242 5868
 paint metal1
-box values 80958 1057 81042 1109
+box values 80158 5816 80242 5868
 paint metal2
-box values 80980 1083 81020 4629
+box values 80180 1749 80220 5842
 paint metal2
-box values 80970 4599 81030 4659
+box values 80170 1719 80230 1779
 paint via2
-box values 80960 4599 81040 4659
+box values 80160 1719 80240 1779
 paint metal2
-box values 80960 4599 81040 4659
+box values 80160 1719 80240 1779
 paint metal3
-box values 80933 60 80979 944
+box values 80040 5906 80179 5970
 paint metal1
-box values 81021 964 81160 1028
-paint metal1
-box values 81108 964 81160 1028
+box values 80040 5906 80092 5970
 paint via1
-box values 81098 964 81170 1028
+box values 80030 5906 80102 5970
 paint metal1
-box values 81098 964 81170 1028
+box values 80030 5906 80102 5970
 paint metal2
-box values 81114 996 81154 3429
+box values 80046 3189 80086 5938
 paint metal2
-box values 81104 3399 81164 3459
+box values 80036 3159 80096 3219
 paint via2
-box values 81094 3399 81174 3459
+box values 80026 3159 80106 3219
 paint metal2
-box values 81094 3399 81174 3459
+box values 80026 3159 80106 3219
 paint metal3
-box values 81368 6056 81432 6108
-paint via1
-box values 81358 6056 81442 6108
+box values 80221 5906 80360 5970
 paint metal1
-box values 81358 6056 81442 6108
+box values 80308 5906 80360 5970
+paint via1
+box values 80298 5906 80370 5970
+paint metal1
+box values 80298 5906 80370 5970
 paint metal2
-box values 81380 4629 81420 6082
+box values 80314 3669 80354 5938
 paint metal2
-box values 81370 4599 81430 4659
+box values 80304 3639 80364 3699
 paint via2
-box values 81360 4599 81440 4659
+box values 80294 3639 80374 3699
 paint metal2
-box values 81360 4599 81440 4659
+box values 80294 3639 80374 3699
 paint metal3
-box values 81333 6314 81379 7128
-paint metal1
-box values 81421 6146 81560 6210
-paint metal1
-box values 81508 6146 81560 6210
+box values 80568 1057 80632 1109
 paint via1
-box values 81498 6146 81570 6210
+box values 80558 1057 80642 1109
 paint metal1
-box values 81498 6146 81570 6210
+box values 80558 1057 80642 1109
 paint metal2
-box values 81514 3429 81554 6178
+box values 80580 1083 80620 1989
 paint metal2
-box values 81504 3399 81564 3459
+box values 80570 1959 80630 2019
 paint via2
-box values 81494 3399 81574 3459
+box values 80560 1959 80640 2019
 paint metal2
-box values 81494 3399 81574 3459
+box values 80560 1959 80640 2019
 paint metal3
-box values 81768 1057 81832 1109
-paint via1
-box values 81758 1057 81842 1109
+box values 80440 964 80579 1028
 paint metal1
-box values 81758 1057 81842 1109
+box values 80440 964 80492 1028
+paint via1
+box values 80430 964 80502 1028
+paint metal1
+box values 80430 964 80502 1028
 paint metal2
-box values 81780 1083 81820 3909
+box values 80446 996 80486 3189
 paint metal2
-box values 81770 3879 81830 3939
+box values 80436 3159 80496 3219
 paint via2
-box values 81760 3879 81840 3939
+box values 80426 3159 80506 3219
 paint metal2
-box values 81760 3879 81840 3939
+box values 80426 3159 80506 3219
 paint metal3
-box values 81640 964 81779 1028
+box values 80621 964 80760 1028
 paint metal1
-box values 81640 964 81692 1028
+box values 80708 964 80760 1028
 paint via1
-box values 81630 964 81702 1028
+box values 80698 964 80770 1028
 paint metal1
-box values 81630 964 81702 1028
+box values 80698 964 80770 1028
 paint metal2
-box values 81646 996 81686 4869
+box values 80714 996 80754 3669
 paint metal2
-box values 81636 4839 81696 4899
+box values 80704 3639 80764 3699
 paint via2
-box values 81626 4839 81706 4899
+box values 80694 3639 80774 3699
 paint metal2
-box values 81626 4839 81706 4899
+box values 80694 3639 80774 3699
 paint metal3
-box values 81821 964 81960 1028
-paint metal1
-box values 81908 964 81960 1028
+box values 80968 5816 81032 5868
 paint via1
-box values 81898 964 81970 1028
+box values 80958 5816 81042 5868
 paint metal1
-box values 81898 964 81970 1028
+box values 80958 5816 81042 5868
 paint metal2
-box values 81914 996 81954 4389
+box values 80980 1749 81020 5842
 paint metal2
-box values 81904 4359 81964 4419
+box values 80970 1719 81030 1779
 paint via2
-box values 81894 4359 81974 4419
+box values 80960 1719 81040 1779
 paint metal2
-box values 81894 4359 81974 4419
+box values 80960 1719 81040 1779
 paint metal3
-box values 82168 1057 82232 1109
-paint via1
-box values 82158 1057 82242 1109
+box values 80840 5906 80979 5970
 paint metal1
-box values 82158 1057 82242 1109
+box values 80840 5906 80892 5970
+paint via1
+box values 80830 5906 80902 5970
+paint metal1
+box values 80830 5906 80902 5970
 paint metal2
-box values 82180 1083 82220 3189
+box values 80846 3189 80886 5938
 paint metal2
-box values 82170 3159 82230 3219
+box values 80836 3159 80896 3219
 paint via2
-box values 82160 3159 82240 3219
+box values 80826 3159 80906 3219
 paint metal2
-box values 82160 3159 82240 3219
+box values 80826 3159 80906 3219
 paint metal3
-box values 82040 964 82179 1028
+box values 81021 5906 81160 5970
 paint metal1
-box values 82040 964 82092 1028
+box values 81108 5906 81160 5970
 paint via1
-box values 82030 964 82102 1028
+box values 81098 5906 81170 5970
 paint metal1
-box values 82030 964 82102 1028
+box values 81098 5906 81170 5970
 paint metal2
-box values 82046 996 82086 5349
+box values 81114 3669 81154 5938
 paint metal2
-box values 82036 5319 82096 5379
+box values 81104 3639 81164 3699
 paint via2
-box values 82026 5319 82106 5379
+box values 81094 3639 81174 3699
 paint metal2
-box values 82026 5319 82106 5379
+box values 81094 3639 81174 3699
 paint metal3
-box values 82221 964 82360 1028
-paint metal1
-box values 82308 964 82360 1028
+box values 81368 5816 81432 5868
 paint via1
-box values 82298 964 82370 1028
+box values 81358 5816 81442 5868
 paint metal1
-box values 82298 964 82370 1028
+box values 81358 5816 81442 5868
 paint metal2
-box values 82314 996 82354 4869
+box values 81380 1749 81420 5842
 paint metal2
-box values 82304 4839 82364 4899
+box values 81370 1719 81430 1779
 paint via2
-box values 82294 4839 82374 4899
+box values 81360 1719 81440 1779
 paint metal2
-box values 82294 4839 82374 4899
+box values 81360 1719 81440 1779
 paint metal3
-box values 82568 1057 82632 1109
-paint via1
-box values 82558 1057 82642 1109
+box values 81240 5906 81379 5970
 paint metal1
-box values 82558 1057 82642 1109
+box values 81240 5906 81292 5970
+paint via1
+box values 81230 5906 81302 5970
+paint metal1
+box values 81230 5906 81302 5970
 paint metal2
-box values 82580 1083 82620 4629
+box values 81246 3189 81286 5938
 paint metal2
-box values 82570 4599 82630 4659
+box values 81236 3159 81296 3219
 paint via2
-box values 82560 4599 82640 4659
+box values 81226 3159 81306 3219
 paint metal2
-box values 82560 4599 82640 4659
+box values 81226 3159 81306 3219
 paint metal3
-box values 82533 60 82579 944
+box values 81421 5906 81560 5970
 paint metal1
-box values 82621 964 82760 1028
-paint metal1
-box values 82708 964 82760 1028
+box values 81508 5906 81560 5970
 paint via1
-box values 82698 964 82770 1028
+box values 81498 5906 81570 5970
 paint metal1
-box values 82698 964 82770 1028
+box values 81498 5906 81570 5970
 paint metal2
-box values 82714 996 82754 5349
+box values 81514 3669 81554 5938
 paint metal2
-box values 82704 5319 82764 5379
+box values 81504 3639 81564 3699
 paint via2
-box values 82694 5319 82774 5379
+box values 81494 3639 81574 3699
 paint metal2
-box values 82694 5319 82774 5379
+box values 81494 3639 81574 3699
 paint metal3
-box values 82968 6056 83032 6108
+box values 81768 5816 81832 5868
 paint via1
-box values 82958 6056 83042 6108
+box values 81758 5816 81842 5868
 paint metal1
-box values 82958 6056 83042 6108
+box values 81758 5816 81842 5868
 paint metal2
-box values 82980 3909 83020 6082
+box values 81780 1749 81820 5842
 paint metal2
-box values 82970 3879 83030 3939
+box values 81770 1719 81830 1779
 paint via2
-box values 82960 3879 83040 3939
+box values 81760 1719 81840 1779
 paint metal2
-box values 82960 3879 83040 3939
+box values 81760 1719 81840 1779
 paint metal3
-box values 82933 6314 82979 7128
+box values 81640 5906 81779 5970
 paint metal1
-box values 83021 6146 83160 6210
-paint metal1
-box values 83108 6146 83160 6210
+box values 81640 5906 81692 5970
 paint via1
-box values 83098 6146 83170 6210
+box values 81630 5906 81702 5970
 paint metal1
-box values 83098 6146 83170 6210
+box values 81630 5906 81702 5970
 paint metal2
-box values 83114 4389 83154 6178
+box values 81646 3189 81686 5938
 paint metal2
-box values 83104 4359 83164 4419
+box values 81636 3159 81696 3219
 paint via2
-box values 83094 4359 83174 4419
+box values 81626 3159 81706 3219
 paint metal2
-box values 83094 4359 83174 4419
+box values 81626 3159 81706 3219
 paint metal3
-box values 83368 6056 83432 6108
-paint via1
-box values 83358 6056 83442 6108
+box values 81821 5906 81960 5970
 paint metal1
-box values 83358 6056 83442 6108
+box values 81908 5906 81960 5970
+paint via1
+box values 81898 5906 81970 5970
+paint metal1
+box values 81898 5906 81970 5970
 paint metal2
-box values 83380 3189 83420 6082
+box values 81914 3669 81954 5938
 paint metal2
-box values 83370 3159 83430 3219
+box values 81904 3639 81964 3699
 paint via2
-box values 83360 3159 83440 3219
+box values 81894 3639 81974 3699
 paint metal2
-box values 83360 3159 83440 3219
+box values 81894 3639 81974 3699
 paint metal3
-box values 83333 6314 83379 7128
-paint metal1
-box values 83421 6146 83560 6210
-paint metal1
-box values 83508 6146 83560 6210
+box values 82168 5816 82232 5868
 paint via1
-box values 83498 6146 83570 6210
+box values 82158 5816 82242 5868
 paint metal1
-box values 83498 6146 83570 6210
+box values 82158 5816 82242 5868
 paint metal2
-box values 83514 4389 83554 6178
+box values 82180 1749 82220 5842
 paint metal2
-box values 83504 4359 83564 4419
+box values 82170 1719 82230 1779
 paint via2
-box values 83494 4359 83574 4419
+box values 82160 1719 82240 1779
 paint metal2
-box values 83494 4359 83574 4419
+box values 82160 1719 82240 1779
 paint metal3
-box values 83768 6056 83832 6108
-paint via1
-box values 83758 6056 83842 6108
+box values 82040 5906 82179 5970
 paint metal1
-box values 83758 6056 83842 6108
+box values 82040 5906 82092 5970
+paint via1
+box values 82030 5906 82102 5970
+paint metal1
+box values 82030 5906 82102 5970
 paint metal2
-box values 83780 4629 83820 6082
+box values 82046 3189 82086 5938
 paint metal2
-box values 83770 4599 83830 4659
+box values 82036 3159 82096 3219
 paint via2
-box values 83760 4599 83840 4659
+box values 82026 3159 82106 3219
 paint metal2
-box values 83760 4599 83840 4659
+box values 82026 3159 82106 3219
 paint metal3
-box values 83733 6314 83779 7128
+box values 82221 5906 82360 5970
 paint metal1
-box values 83821 6146 83960 6210
-paint metal1
-box values 83908 6146 83960 6210
+box values 82308 5906 82360 5970
 paint via1
-box values 83898 6146 83970 6210
+box values 82298 5906 82370 5970
 paint metal1
-box values 83898 6146 83970 6210
+box values 82298 5906 82370 5970
 paint metal2
-box values 83914 4389 83954 6178
+box values 82314 3669 82354 5938
 paint metal2
-box values 83904 4359 83964 4419
+box values 82304 3639 82364 3699
 paint via2
-box values 83894 4359 83974 4419
+box values 82294 3639 82374 3699
 paint metal2
-box values 83894 4359 83974 4419
+box values 82294 3639 82374 3699
+paint metal3
+box values 82568 5816 82632 5868
+paint via1
+box values 82558 5816 82642 5868
+paint metal1
+box values 82558 5816 82642 5868
+paint metal2
+box values 82580 1749 82620 5842
+paint metal2
+box values 82570 1719 82630 1779
+paint via2
+box values 82560 1719 82640 1779
+paint metal2
+box values 82560 1719 82640 1779
+paint metal3
+box values 82440 5906 82579 5970
+paint metal1
+box values 82440 5906 82492 5970
+paint via1
+box values 82430 5906 82502 5970
+paint metal1
+box values 82430 5906 82502 5970
+paint metal2
+box values 82446 3189 82486 5938
+paint metal2
+box values 82436 3159 82496 3219
+paint via2
+box values 82426 3159 82506 3219
+paint metal2
+box values 82426 3159 82506 3219
+paint metal3
+box values 82621 5906 82760 5970
+paint metal1
+box values 82708 5906 82760 5970
+paint via1
+box values 82698 5906 82770 5970
+paint metal1
+box values 82698 5906 82770 5970
+paint metal2
+box values 82714 3669 82754 5938
+paint metal2
+box values 82704 3639 82764 3699
+paint via2
+box values 82694 3639 82774 3699
+paint metal2
+box values 82694 3639 82774 3699
+paint metal3
+box values 82968 5816 83032 5868
+paint via1
+box values 82958 5816 83042 5868
+paint metal1
+box values 82958 5816 83042 5868
+paint metal2
+box values 82980 1749 83020 5842
+paint metal2
+box values 82970 1719 83030 1779
+paint via2
+box values 82960 1719 83040 1779
+paint metal2
+box values 82960 1719 83040 1779
+paint metal3
+box values 82840 5906 82979 5970
+paint metal1
+box values 82840 5906 82892 5970
+paint via1
+box values 82830 5906 82902 5970
+paint metal1
+box values 82830 5906 82902 5970
+paint metal2
+box values 82846 3189 82886 5938
+paint metal2
+box values 82836 3159 82896 3219
+paint via2
+box values 82826 3159 82906 3219
+paint metal2
+box values 82826 3159 82906 3219
+paint metal3
+box values 83021 5906 83160 5970
+paint metal1
+box values 83108 5906 83160 5970
+paint via1
+box values 83098 5906 83170 5970
+paint metal1
+box values 83098 5906 83170 5970
+paint metal2
+box values 83114 3669 83154 5938
+paint metal2
+box values 83104 3639 83164 3699
+paint via2
+box values 83094 3639 83174 3699
+paint metal2
+box values 83094 3639 83174 3699
+paint metal3
+box values 83368 5816 83432 5868
+paint via1
+box values 83358 5816 83442 5868
+paint metal1
+box values 83358 5816 83442 5868
+paint metal2
+box values 83380 1749 83420 5842
+paint metal2
+box values 83370 1719 83430 1779
+paint via2
+box values 83360 1719 83440 1779
+paint metal2
+box values 83360 1719 83440 1779
+paint metal3
+box values 83240 5906 83379 5970
+paint metal1
+box values 83240 5906 83292 5970
+paint via1
+box values 83230 5906 83302 5970
+paint metal1
+box values 83230 5906 83302 5970
+paint metal2
+box values 83246 3189 83286 5938
+paint metal2
+box values 83236 3159 83296 3219
+paint via2
+box values 83226 3159 83306 3219
+paint metal2
+box values 83226 3159 83306 3219
+paint metal3
+box values 83421 5906 83560 5970
+paint metal1
+box values 83508 5906 83560 5970
+paint via1
+box values 83498 5906 83570 5970
+paint metal1
+box values 83498 5906 83570 5970
+paint metal2
+box values 83514 3669 83554 5938
+paint metal2
+box values 83504 3639 83564 3699
+paint via2
+box values 83494 3639 83574 3699
+paint metal2
+box values 83494 3639 83574 3699
+paint metal3
+box values 83768 5816 83832 5868
+paint via1
+box values 83758 5816 83842 5868
+paint metal1
+box values 83758 5816 83842 5868
+paint metal2
+box values 83780 1749 83820 5842
+paint metal2
+box values 83770 1719 83830 1779
+paint via2
+box values 83760 1719 83840 1779
+paint metal2
+box values 83760 1719 83840 1779
+paint metal3
+box values 83640 5906 83779 5970
+paint metal1
+box values 83640 5906 83692 5970
+paint via1
+box values 83630 5906 83702 5970
+paint metal1
+box values 83630 5906 83702 5970
+paint metal2
+box values 83646 3189 83686 5938
+paint metal2
+box values 83636 3159 83696 3219
+paint via2
+box values 83626 3159 83706 3219
+paint metal2
+box values 83626 3159 83706 3219
+paint metal3
+box values 83821 5906 83960 5970
+paint metal1
+box values 83908 5906 83960 5970
+paint via1
+box values 83898 5906 83970 5970
+paint metal1
+box values 83898 5906 83970 5970
+paint metal2
+box values 83914 3669 83954 5938
+paint metal2
+box values 83904 3639 83964 3699
+paint via2
+box values 83894 3639 83974 3699
+paint metal2
+box values 83894 3639 83974 3699
 paint metal3
 box values 84168 1057 84232 1109
 paint via1
@@ -9563,16 +9731,30 @@ box values 84158 1057 84242 1109
 paint metal1
 box values 84158 1057 84242 1109
 paint metal2
-box values 84180 1083 84220 4389
+box values 84180 1083 84220 5349
 paint metal2
-box values 84170 4359 84230 4419
+box values 84170 5319 84230 5379
 paint via2
-box values 84160 4359 84240 4419
+box values 84160 5319 84240 5379
 paint metal2
-box values 84160 4359 84240 4419
+box values 84160 5319 84240 5379
 paint metal3
-box values 84133 60 84179 944
+box values 84040 964 84179 1028
 paint metal1
+box values 84040 964 84092 1028
+paint via1
+box values 84030 964 84102 1028
+paint metal1
+box values 84030 964 84102 1028
+paint metal2
+box values 84046 996 84086 3909
+paint metal2
+box values 84036 3879 84096 3939
+paint via2
+box values 84026 3879 84106 3939
+paint metal2
+box values 84026 3879 84106 3939
+paint metal3
 box values 84221 964 84360 1028
 paint metal1
 box values 84308 964 84360 1028
@@ -9581,45 +9763,59 @@ box values 84298 964 84370 1028
 paint metal1
 box values 84298 964 84370 1028
 paint metal2
-box values 84314 996 84354 3909
+box values 84314 996 84354 1749
 paint metal2
-box values 84304 3879 84364 3939
+box values 84304 1719 84364 1779
 paint via2
-box values 84294 3879 84374 3939
+box values 84294 1719 84374 1779
 paint metal2
-box values 84294 3879 84374 3939
+box values 84294 1719 84374 1779
 paint metal3
-box values 84568 6056 84632 6108
+box values 84568 5816 84632 5868
 paint via1
-box values 84558 6056 84642 6108
+box values 84558 5816 84642 5868
 paint metal1
-box values 84558 6056 84642 6108
+box values 84558 5816 84642 5868
 paint metal2
-box values 84580 4389 84620 6082
+box values 84580 1269 84620 5842
 paint metal2
-box values 84570 4359 84630 4419
+box values 84570 1239 84630 1299
 paint via2
-box values 84560 4359 84640 4419
+box values 84560 1239 84640 1299
 paint metal2
-box values 84560 4359 84640 4419
+box values 84560 1239 84640 1299
 paint metal3
-box values 84533 6314 84579 7128
+box values 84440 5906 84579 5970
 paint metal1
-box values 84621 6146 84760 6210
-paint metal1
-box values 84708 6146 84760 6210
+box values 84440 5906 84492 5970
 paint via1
-box values 84698 6146 84770 6210
+box values 84430 5906 84502 5970
 paint metal1
-box values 84698 6146 84770 6210
+box values 84430 5906 84502 5970
 paint metal2
-box values 84714 3909 84754 6178
+box values 84446 3909 84486 5938
 paint metal2
-box values 84704 3879 84764 3939
+box values 84436 3879 84496 3939
 paint via2
-box values 84694 3879 84774 3939
+box values 84426 3879 84506 3939
 paint metal2
-box values 84694 3879 84774 3939
+box values 84426 3879 84506 3939
+paint metal3
+box values 84621 5906 84760 5970
+paint metal1
+box values 84708 5906 84760 5970
+paint via1
+box values 84698 5906 84770 5970
+paint metal1
+box values 84698 5906 84770 5970
+paint metal2
+box values 84714 1749 84754 5938
+paint metal2
+box values 84704 1719 84764 1779
+paint via2
+box values 84694 1719 84774 1779
+paint metal2
+box values 84694 1719 84774 1779
 paint metal3
 box values 84968 1057 85032 1109
 paint via1
@@ -9627,30 +9823,16 @@ box values 84958 1057 85042 1109
 paint metal1
 box values 84958 1057 85042 1109
 paint metal2
-box values 84980 1083 85020 2949
+box values 84980 1083 85020 1749
 paint metal2
-box values 84970 2919 85030 2979
+box values 84970 1719 85030 1779
 paint via2
-box values 84960 2919 85040 2979
+box values 84960 1719 85040 1779
 paint metal2
-box values 84960 2919 85040 2979
+box values 84960 1719 85040 1779
 paint metal3
-box values 84840 964 84979 1028
+box values 84933 60 84979 944
 paint metal1
-box values 84840 964 84892 1028
-paint via1
-box values 84830 964 84902 1028
-paint metal1
-box values 84830 964 84902 1028
-paint metal2
-box values 84846 996 84886 3669
-paint metal2
-box values 84836 3639 84896 3699
-paint via2
-box values 84826 3639 84906 3699
-paint metal2
-box values 84826 3639 84906 3699
-paint metal3
 box values 85021 964 85160 1028
 paint metal1
 box values 85108 964 85160 1028
@@ -9659,59 +9841,45 @@ box values 85098 964 85170 1028
 paint metal1
 box values 85098 964 85170 1028
 paint metal2
-box values 85114 996 85154 4869
+box values 85114 996 85154 1989
 paint metal2
-box values 85104 4839 85164 4899
+box values 85104 1959 85164 2019
 paint via2
-box values 85094 4839 85174 4899
+box values 85094 1959 85174 2019
 paint metal2
-box values 85094 4839 85174 4899
+box values 85094 1959 85174 2019
 paint metal3
-box values 85368 6056 85432 6108
+box values 85368 5816 85432 5868
 paint via1
-box values 85358 6056 85442 6108
+box values 85358 5816 85442 5868
 paint metal1
-box values 85358 6056 85442 6108
+box values 85358 5816 85442 5868
 paint metal2
-box values 85380 2709 85420 6082
+box values 85380 1749 85420 5842
 paint metal2
-box values 85370 2679 85430 2739
+box values 85370 1719 85430 1779
 paint via2
-box values 85360 2679 85440 2739
+box values 85360 1719 85440 1779
 paint metal2
-box values 85360 2679 85440 2739
+box values 85360 1719 85440 1779
 paint metal3
-box values 85240 6146 85379 6210
+box values 85333 6074 85379 6888
 paint metal1
-box values 85240 6146 85292 6210
+box values 85421 5906 85560 5970
+paint metal1
+box values 85508 5906 85560 5970
 paint via1
-box values 85230 6146 85302 6210
+box values 85498 5906 85570 5970
 paint metal1
-box values 85230 6146 85302 6210
+box values 85498 5906 85570 5970
 paint metal2
-box values 85246 3669 85286 6178
+box values 85514 1989 85554 5938
 paint metal2
-box values 85236 3639 85296 3699
+box values 85504 1959 85564 2019
 paint via2
-box values 85226 3639 85306 3699
+box values 85494 1959 85574 2019
 paint metal2
-box values 85226 3639 85306 3699
-paint metal3
-box values 85421 6146 85560 6210
-paint metal1
-box values 85508 6146 85560 6210
-paint via1
-box values 85498 6146 85570 6210
-paint metal1
-box values 85498 6146 85570 6210
-paint metal2
-box values 85514 4869 85554 6178
-paint metal2
-box values 85504 4839 85564 4899
-paint via2
-box values 85494 4839 85574 4899
-paint metal2
-box values 85494 4839 85574 4899
+box values 85494 1959 85574 2019
 paint metal3
 box values 85768 1057 85832 1109
 paint via1
@@ -9719,13 +9887,13 @@ box values 85758 1057 85842 1109
 paint metal1
 box values 85758 1057 85842 1109
 paint metal2
-box values 85780 1083 85820 3429
+box values 85780 1083 85820 1749
 paint metal2
-box values 85770 3399 85830 3459
+box values 85770 1719 85830 1779
 paint via2
-box values 85760 3399 85840 3459
+box values 85760 1719 85840 1779
 paint metal2
-box values 85760 3399 85840 3459
+box values 85760 1719 85840 1779
 paint metal3
 box values 85640 964 85779 1028
 paint metal1
@@ -9735,13 +9903,13 @@ box values 85630 964 85702 1028
 paint metal1
 box values 85630 964 85702 1028
 paint metal2
-box values 85646 996 85686 5109
+box values 85646 996 85686 3669
 paint metal2
-box values 85636 5079 85696 5139
+box values 85636 3639 85696 3699
 paint via2
-box values 85626 5079 85706 5139
+box values 85626 3639 85706 3699
 paint metal2
-box values 85626 5079 85706 5139
+box values 85626 3639 85706 3699
 paint metal3
 box values 85821 964 85960 1028
 paint metal1
@@ -9751,59 +9919,59 @@ box values 85898 964 85970 1028
 paint metal1
 box values 85898 964 85970 1028
 paint metal2
-box values 85914 996 85954 4869
+box values 85914 996 85954 4149
 paint metal2
-box values 85904 4839 85964 4899
+box values 85904 4119 85964 4179
 paint via2
-box values 85894 4839 85974 4899
+box values 85894 4119 85974 4179
 paint metal2
-box values 85894 4839 85974 4899
+box values 85894 4119 85974 4179
 paint metal3
-box values 86168 6056 86232 6108
+box values 86168 1057 86232 1109
 paint via1
-box values 86158 6056 86242 6108
+box values 86158 1057 86242 1109
 paint metal1
-box values 86158 6056 86242 6108
+box values 86158 1057 86242 1109
 paint metal2
-box values 86180 4629 86220 6082
+box values 86180 1083 86220 2949
 paint metal2
-box values 86170 4599 86230 4659
+box values 86170 2919 86230 2979
 paint via2
-box values 86160 4599 86240 4659
+box values 86160 2919 86240 2979
 paint metal2
-box values 86160 4599 86240 4659
+box values 86160 2919 86240 2979
 paint metal3
-box values 86040 6146 86179 6210
+box values 86040 964 86179 1028
 paint metal1
-box values 86040 6146 86092 6210
+box values 86040 964 86092 1028
 paint via1
-box values 86030 6146 86102 6210
+box values 86030 964 86102 1028
 paint metal1
-box values 86030 6146 86102 6210
+box values 86030 964 86102 1028
 paint metal2
-box values 86046 5109 86086 6178
+box values 86046 996 86086 4389
 paint metal2
-box values 86036 5079 86096 5139
+box values 86036 4359 86096 4419
 paint via2
-box values 86026 5079 86106 5139
+box values 86026 4359 86106 4419
 paint metal2
-box values 86026 5079 86106 5139
+box values 86026 4359 86106 4419
 paint metal3
-box values 86221 6146 86360 6210
+box values 86221 964 86360 1028
 paint metal1
-box values 86308 6146 86360 6210
+box values 86308 964 86360 1028
 paint via1
-box values 86298 6146 86370 6210
+box values 86298 964 86370 1028
 paint metal1
-box values 86298 6146 86370 6210
+box values 86298 964 86370 1028
 paint metal2
-box values 86314 4869 86354 6178
+box values 86314 996 86354 3669
 paint metal2
-box values 86304 4839 86364 4899
+box values 86304 3639 86364 3699
 paint via2
-box values 86294 4839 86374 4899
+box values 86294 3639 86374 3699
 paint metal2
-box values 86294 4839 86374 4899
+box values 86294 3639 86374 3699
 paint metal3
 box values 86568 1057 86632 1109
 paint via1
@@ -9811,30 +9979,16 @@ box values 86558 1057 86642 1109
 paint metal1
 box values 86558 1057 86642 1109
 paint metal2
-box values 86580 1083 86620 3909
+box values 86580 1083 86620 3669
 paint metal2
-box values 86570 3879 86630 3939
+box values 86570 3639 86630 3699
 paint via2
-box values 86560 3879 86640 3939
+box values 86560 3639 86640 3699
 paint metal2
-box values 86560 3879 86640 3939
+box values 86560 3639 86640 3699
 paint metal3
-box values 86440 964 86579 1028
+box values 86533 60 86579 944
 paint metal1
-box values 86440 964 86492 1028
-paint via1
-box values 86430 964 86502 1028
-paint metal1
-box values 86430 964 86502 1028
-paint metal2
-box values 86446 996 86486 4149
-paint metal2
-box values 86436 4119 86496 4179
-paint via2
-box values 86426 4119 86506 4179
-paint metal2
-box values 86426 4119 86506 4179
-paint metal3
 box values 86621 964 86760 1028
 paint metal1
 box values 86708 964 86760 1028
@@ -9843,123 +9997,109 @@ box values 86698 964 86770 1028
 paint metal1
 box values 86698 964 86770 1028
 paint metal2
-box values 86714 996 86754 4869
+box values 86714 996 86754 4389
 paint metal2
-box values 86704 4839 86764 4899
+box values 86704 4359 86764 4419
 paint via2
-box values 86694 4839 86774 4899
+box values 86694 4359 86774 4419
 paint metal2
-box values 86694 4839 86774 4899
+box values 86694 4359 86774 4419
 paint metal3
-box values 86968 6056 87032 6108
+box values 86968 5816 87032 5868
 paint via1
-box values 86958 6056 87042 6108
+box values 86958 5816 87042 5868
 paint metal1
-box values 86958 6056 87042 6108
+box values 86958 5816 87042 5868
 paint metal2
-box values 86980 4389 87020 6082
+box values 86980 1749 87020 5842
 paint metal2
-box values 86970 4359 87030 4419
+box values 86970 1719 87030 1779
 paint via2
-box values 86960 4359 87040 4419
+box values 86960 1719 87040 1779
 paint metal2
-box values 86960 4359 87040 4419
+box values 86960 1719 87040 1779
 paint metal3
-box values 86840 6146 86979 6210
+box values 86933 6074 86979 6888
 paint metal1
-box values 86840 6146 86892 6210
+box values 87021 5906 87160 5970
+paint metal1
+box values 87108 5906 87160 5970
 paint via1
-box values 86830 6146 86902 6210
+box values 87098 5906 87170 5970
 paint metal1
-box values 86830 6146 86902 6210
+box values 87098 5906 87170 5970
 paint metal2
-box values 86846 4149 86886 6178
+box values 87114 4149 87154 5938
 paint metal2
-box values 86836 4119 86896 4179
+box values 87104 4119 87164 4179
 paint via2
-box values 86826 4119 86906 4179
+box values 87094 4119 87174 4179
 paint metal2
-box values 86826 4119 86906 4179
+box values 87094 4119 87174 4179
 paint metal3
-box values 87021 6146 87160 6210
-paint metal1
-box values 87108 6146 87160 6210
+box values 87368 5816 87432 5868
 paint via1
-box values 87098 6146 87170 6210
+box values 87358 5816 87442 5868
 paint metal1
-box values 87098 6146 87170 6210
+box values 87358 5816 87442 5868
 paint metal2
-box values 87114 4869 87154 6178
+box values 87380 2949 87420 5842
 paint metal2
-box values 87104 4839 87164 4899
+box values 87370 2919 87430 2979
 paint via2
-box values 87094 4839 87174 4899
+box values 87360 2919 87440 2979
 paint metal2
-box values 87094 4839 87174 4899
+box values 87360 2919 87440 2979
 paint metal3
-box values 87368 1057 87432 1109
-paint via1
-box values 87358 1057 87442 1109
+box values 87333 6074 87379 6888
 paint metal1
-box values 87358 1057 87442 1109
+box values 87421 5906 87560 5970
+paint metal1
+box values 87508 5906 87560 5970
+paint via1
+box values 87498 5906 87570 5970
+paint metal1
+box values 87498 5906 87570 5970
 paint metal2
-box values 87380 1083 87420 3429
+box values 87514 4149 87554 5938
 paint metal2
-box values 87370 3399 87430 3459
+box values 87504 4119 87564 4179
 paint via2
-box values 87360 3399 87440 3459
+box values 87494 4119 87574 4179
 paint metal2
-box values 87360 3399 87440 3459
+box values 87494 4119 87574 4179
 paint metal3
-box values 87333 60 87379 944
-paint metal1
-box values 87421 964 87560 1028
-paint metal1
-box values 87508 964 87560 1028
+box values 87768 5816 87832 5868
 paint via1
-box values 87498 964 87570 1028
+box values 87758 5816 87842 5868
 paint metal1
-box values 87498 964 87570 1028
+box values 87758 5816 87842 5868
 paint metal2
-box values 87514 996 87554 3909
+box values 87780 3669 87820 5842
 paint metal2
-box values 87504 3879 87564 3939
+box values 87770 3639 87830 3699
 paint via2
-box values 87494 3879 87574 3939
+box values 87760 3639 87840 3699
 paint metal2
-box values 87494 3879 87574 3939
+box values 87760 3639 87840 3699
 paint metal3
-box values 87768 6056 87832 6108
+box values 87733 6074 87779 6888
+paint metal1
+box values 87821 5906 87960 5970
+paint metal1
+box values 87908 5906 87960 5970
 paint via1
-box values 87758 6056 87842 6108
+box values 87898 5906 87970 5970
 paint metal1
-box values 87758 6056 87842 6108
+box values 87898 5906 87970 5970
 paint metal2
-box values 87780 3429 87820 6082
+box values 87914 4149 87954 5938
 paint metal2
-box values 87770 3399 87830 3459
+box values 87904 4119 87964 4179
 paint via2
-box values 87760 3399 87840 3459
+box values 87894 4119 87974 4179
 paint metal2
-box values 87760 3399 87840 3459
-paint metal3
-box values 87733 6314 87779 7128
-paint metal1
-box values 87821 6146 87960 6210
-paint metal1
-box values 87908 6146 87960 6210
-paint via1
-box values 87898 6146 87970 6210
-paint metal1
-box values 87898 6146 87970 6210
-paint metal2
-box values 87914 3909 87954 6178
-paint metal2
-box values 87904 3879 87964 3939
-paint via2
-box values 87894 3879 87974 3939
-paint metal2
-box values 87894 3879 87974 3939
+box values 87894 4119 87974 4179
 paint metal3
 box values 88168 1057 88232 1109
 paint via1
@@ -9967,30 +10107,16 @@ box values 88158 1057 88242 1109
 paint metal1
 box values 88158 1057 88242 1109
 paint metal2
-box values 88180 1083 88220 3429
+box values 88180 1083 88220 4149
 paint metal2
-box values 88170 3399 88230 3459
+box values 88170 4119 88230 4179
 paint via2
-box values 88160 3399 88240 3459
+box values 88160 4119 88240 4179
 paint metal2
-box values 88160 3399 88240 3459
+box values 88160 4119 88240 4179
 paint metal3
-box values 88040 964 88179 1028
+box values 88133 60 88179 944
 paint metal1
-box values 88040 964 88092 1028
-paint via1
-box values 88030 964 88102 1028
-paint metal1
-box values 88030 964 88102 1028
-paint metal2
-box values 88046 996 88086 4389
-paint metal2
-box values 88036 4359 88096 4419
-paint via2
-box values 88026 4359 88106 4419
-paint metal2
-box values 88026 4359 88106 4419
-paint metal3
 box values 88221 964 88360 1028
 paint metal1
 box values 88308 964 88360 1028
@@ -9999,59 +10125,45 @@ box values 88298 964 88370 1028
 paint metal1
 box values 88298 964 88370 1028
 paint metal2
-box values 88314 996 88354 4629
+box values 88314 996 88354 1749
 paint metal2
-box values 88304 4599 88364 4659
+box values 88304 1719 88364 1779
 paint via2
-box values 88294 4599 88374 4659
+box values 88294 1719 88374 1779
 paint metal2
-box values 88294 4599 88374 4659
+box values 88294 1719 88374 1779
 paint metal3
-box values 88568 1057 88632 1109
+box values 88568 5816 88632 5868
 paint via1
-box values 88558 1057 88642 1109
+box values 88558 5816 88642 5868
 paint metal1
-box values 88558 1057 88642 1109
+box values 88558 5816 88642 5868
 paint metal2
-box values 88580 1083 88620 3189
+box values 88580 4149 88620 5842
 paint metal2
-box values 88570 3159 88630 3219
+box values 88570 4119 88630 4179
 paint via2
-box values 88560 3159 88640 3219
+box values 88560 4119 88640 4179
 paint metal2
-box values 88560 3159 88640 3219
+box values 88560 4119 88640 4179
 paint metal3
-box values 88440 964 88579 1028
+box values 88533 6074 88579 6888
 paint metal1
-box values 88440 964 88492 1028
+box values 88621 5906 88760 5970
+paint metal1
+box values 88708 5906 88760 5970
 paint via1
-box values 88430 964 88502 1028
+box values 88698 5906 88770 5970
 paint metal1
-box values 88430 964 88502 1028
+box values 88698 5906 88770 5970
 paint metal2
-box values 88446 996 88486 4869
+box values 88714 1749 88754 5938
 paint metal2
-box values 88436 4839 88496 4899
+box values 88704 1719 88764 1779
 paint via2
-box values 88426 4839 88506 4899
+box values 88694 1719 88774 1779
 paint metal2
-box values 88426 4839 88506 4899
-paint metal3
-box values 88621 964 88760 1028
-paint metal1
-box values 88708 964 88760 1028
-paint via1
-box values 88698 964 88770 1028
-paint metal1
-box values 88698 964 88770 1028
-paint metal2
-box values 88714 996 88754 4389
-paint metal2
-box values 88704 4359 88764 4419
-paint via2
-box values 88694 4359 88774 4419
-paint metal2
-box values 88694 4359 88774 4419
+box values 88694 1719 88774 1779
 paint metal3
 box values 88968 1057 89032 1109
 paint via1
@@ -10059,16 +10171,30 @@ box values 88958 1057 89042 1109
 paint metal1
 box values 88958 1057 89042 1109
 paint metal2
-box values 88980 1083 89020 4389
+box values 88980 1083 89020 1989
 paint metal2
-box values 88970 4359 89030 4419
+box values 88970 1959 89030 2019
 paint via2
-box values 88960 4359 89040 4419
+box values 88960 1959 89040 2019
 paint metal2
-box values 88960 4359 89040 4419
+box values 88960 1959 89040 2019
 paint metal3
-box values 88933 60 88979 944
+box values 88840 964 88979 1028
 paint metal1
+box values 88840 964 88892 1028
+paint via1
+box values 88830 964 88902 1028
+paint metal1
+box values 88830 964 88902 1028
+paint metal2
+box values 88846 996 88886 4389
+paint metal2
+box values 88836 4359 88896 4419
+paint via2
+box values 88826 4359 88906 4419
+paint metal2
+box values 88826 4359 88906 4419
+paint metal3
 box values 89021 964 89160 1028
 paint metal1
 box values 89108 964 89160 1028
@@ -10077,71 +10203,85 @@ box values 89098 964 89170 1028
 paint metal1
 box values 89098 964 89170 1028
 paint metal2
-box values 89114 996 89154 4869
+box values 89114 996 89154 3669
 paint metal2
-box values 89104 4839 89164 4899
+box values 89104 3639 89164 3699
 paint via2
-box values 89094 4839 89174 4899
+box values 89094 3639 89174 3699
 paint metal2
-box values 89094 4839 89174 4899
+box values 89094 3639 89174 3699
 paint metal3
-box values 89368 6056 89432 6108
+box values 89368 1057 89432 1109
 paint via1
-box values 89358 6056 89442 6108
+box values 89358 1057 89442 1109
 paint metal1
-box values 89358 6056 89442 6108
+box values 89358 1057 89442 1109
 paint metal2
-box values 89380 3429 89420 6082
+box values 89380 1083 89420 2949
 paint metal2
-box values 89370 3399 89430 3459
+box values 89370 2919 89430 2979
 paint via2
-box values 89360 3399 89440 3459
+box values 89360 2919 89440 2979
 paint metal2
-box values 89360 3399 89440 3459
+box values 89360 2919 89440 2979
 paint metal3
-box values 89333 6314 89379 7128
+box values 89240 964 89379 1028
 paint metal1
-box values 89421 6146 89560 6210
-paint metal1
-box values 89508 6146 89560 6210
+box values 89240 964 89292 1028
 paint via1
-box values 89498 6146 89570 6210
+box values 89230 964 89302 1028
 paint metal1
-box values 89498 6146 89570 6210
+box values 89230 964 89302 1028
 paint metal2
-box values 89514 4629 89554 6178
+box values 89246 996 89286 4629
 paint metal2
-box values 89504 4599 89564 4659
+box values 89236 4599 89296 4659
 paint via2
-box values 89494 4599 89574 4659
+box values 89226 4599 89306 4659
 paint metal2
-box values 89494 4599 89574 4659
+box values 89226 4599 89306 4659
 paint metal3
-box values 89768 6056 89832 6108
-paint via1
-box values 89758 6056 89842 6108
+box values 89421 964 89560 1028
 paint metal1
-box values 89758 6056 89842 6108
+box values 89508 964 89560 1028
+paint via1
+box values 89498 964 89570 1028
+paint metal1
+box values 89498 964 89570 1028
 paint metal2
-box values 89780 3189 89820 6082
+box values 89514 996 89554 4389
 paint metal2
-box values 89770 3159 89830 3219
+box values 89504 4359 89564 4419
 paint via2
-box values 89760 3159 89840 3219
+box values 89494 4359 89574 4419
 paint metal2
-box values 89760 3159 89840 3219
+box values 89494 4359 89574 4419
 paint metal3
-box values 89733 6314 89779 7128
-paint metal1
-box values 89821 6146 89960 6210
-paint metal1
-box values 89908 6146 89960 6210
+box values 89768 1057 89832 1109
 paint via1
-box values 89898 6146 89970 6210
+box values 89758 1057 89842 1109
 paint metal1
-box values 89898 6146 89970 6210
+box values 89758 1057 89842 1109
 paint metal2
-box values 89914 4629 89954 6178
+box values 89780 1083 89820 4149
+paint metal2
+box values 89770 4119 89830 4179
+paint via2
+box values 89760 4119 89840 4179
+paint metal2
+box values 89760 4119 89840 4179
+paint metal3
+box values 89733 60 89779 944
+paint metal1
+box values 89821 964 89960 1028
+paint metal1
+box values 89908 964 89960 1028
+paint via1
+box values 89898 964 89970 1028
+paint metal1
+box values 89898 964 89970 1028
+paint metal2
+box values 89914 996 89954 4629
 paint metal2
 box values 89904 4599 89964 4659
 paint via2
@@ -10149,101 +10289,101 @@ box values 89894 4599 89974 4659
 paint metal2
 box values 89894 4599 89974 4659
 paint metal3
-box values 90168 6056 90232 6108
+box values 90168 5816 90232 5868
 paint via1
-box values 90158 6056 90242 6108
+box values 90158 5816 90242 5868
 paint metal1
-box values 90158 6056 90242 6108
+box values 90158 5816 90242 5868
 paint metal2
-box values 90180 4389 90220 6082
+box values 90180 1989 90220 5842
 paint metal2
-box values 90170 4359 90230 4419
+box values 90170 1959 90230 2019
 paint via2
-box values 90160 4359 90240 4419
+box values 90160 1959 90240 2019
 paint metal2
-box values 90160 4359 90240 4419
+box values 90160 1959 90240 2019
 paint metal3
-box values 90133 6314 90179 7128
+box values 90133 6074 90179 6888
 paint metal1
-box values 90221 6146 90360 6210
+box values 90221 5906 90360 5970
 paint metal1
-box values 90308 6146 90360 6210
+box values 90308 5906 90360 5970
 paint via1
-box values 90298 6146 90370 6210
+box values 90298 5906 90370 5970
 paint metal1
-box values 90298 6146 90370 6210
+box values 90298 5906 90370 5970
 paint metal2
-box values 90314 4629 90354 6178
+box values 90314 3669 90354 5938
 paint metal2
-box values 90304 4599 90364 4659
+box values 90304 3639 90364 3699
 paint via2
-box values 90294 4599 90374 4659
+box values 90294 3639 90374 3699
 paint metal2
-box values 90294 4599 90374 4659
+box values 90294 3639 90374 3699
 paint metal3
-box values 90568 1057 90632 1109
+box values 90568 5816 90632 5868
 paint via1
-box values 90558 1057 90642 1109
+box values 90558 5816 90642 5868
 paint metal1
-box values 90558 1057 90642 1109
+box values 90558 5816 90642 5868
 paint metal2
-box values 90580 1083 90620 4629
+box values 90580 2949 90620 5842
 paint metal2
-box values 90570 4599 90630 4659
+box values 90570 2919 90630 2979
 paint via2
-box values 90560 4599 90640 4659
+box values 90560 2919 90640 2979
 paint metal2
-box values 90560 4599 90640 4659
+box values 90560 2919 90640 2979
 paint metal3
-box values 90533 60 90579 944
+box values 90533 6074 90579 6888
 paint metal1
-box values 90621 964 90760 1028
+box values 90621 5906 90760 5970
 paint metal1
-box values 90708 964 90760 1028
+box values 90708 5906 90760 5970
 paint via1
-box values 90698 964 90770 1028
+box values 90698 5906 90770 5970
 paint metal1
-box values 90698 964 90770 1028
+box values 90698 5906 90770 5970
 paint metal2
-box values 90714 996 90754 3429
+box values 90714 3669 90754 5938
 paint metal2
-box values 90704 3399 90764 3459
+box values 90704 3639 90764 3699
 paint via2
-box values 90694 3399 90774 3459
+box values 90694 3639 90774 3699
 paint metal2
-box values 90694 3399 90774 3459
+box values 90694 3639 90774 3699
 paint metal3
-box values 90968 6056 91032 6108
+box values 90968 5816 91032 5868
 paint via1
-box values 90958 6056 91042 6108
+box values 90958 5816 91042 5868
 paint metal1
-box values 90958 6056 91042 6108
+box values 90958 5816 91042 5868
 paint metal2
-box values 90980 4629 91020 6082
+box values 90980 4149 91020 5842
 paint metal2
-box values 90970 4599 91030 4659
+box values 90970 4119 91030 4179
 paint via2
-box values 90960 4599 91040 4659
+box values 90960 4119 91040 4179
 paint metal2
-box values 90960 4599 91040 4659
+box values 90960 4119 91040 4179
 paint metal3
-box values 90933 6314 90979 7128
+box values 90933 6074 90979 6888
 paint metal1
-box values 91021 6146 91160 6210
+box values 91021 5906 91160 5970
 paint metal1
-box values 91108 6146 91160 6210
+box values 91108 5906 91160 5970
 paint via1
-box values 91098 6146 91170 6210
+box values 91098 5906 91170 5970
 paint metal1
-box values 91098 6146 91170 6210
+box values 91098 5906 91170 5970
 paint metal2
-box values 91114 3429 91154 6178
+box values 91114 3669 91154 5938
 paint metal2
-box values 91104 3399 91164 3459
+box values 91104 3639 91164 3699
 paint via2
-box values 91094 3399 91174 3459
+box values 91094 3639 91174 3699
 paint metal2
-box values 91094 3399 91174 3459
+box values 91094 3639 91174 3699
 paint metal3
 box values 91368 1057 91432 1109
 paint via1
@@ -10251,30 +10391,16 @@ box values 91358 1057 91442 1109
 paint metal1
 box values 91358 1057 91442 1109
 paint metal2
-box values 91380 1083 91420 3909
+box values 91380 1083 91420 3669
 paint metal2
-box values 91370 3879 91430 3939
+box values 91370 3639 91430 3699
 paint via2
-box values 91360 3879 91440 3939
+box values 91360 3639 91440 3699
 paint metal2
-box values 91360 3879 91440 3939
+box values 91360 3639 91440 3699
 paint metal3
-box values 91240 964 91379 1028
+box values 91333 60 91379 944
 paint metal1
-box values 91240 964 91292 1028
-paint via1
-box values 91230 964 91302 1028
-paint metal1
-box values 91230 964 91302 1028
-paint metal2
-box values 91246 996 91286 4869
-paint metal2
-box values 91236 4839 91296 4899
-paint via2
-box values 91226 4839 91306 4899
-paint metal2
-box values 91226 4839 91306 4899
-paint metal3
 box values 91421 964 91560 1028
 paint metal1
 box values 91508 964 91560 1028
@@ -10283,59 +10409,45 @@ box values 91498 964 91570 1028
 paint metal1
 box values 91498 964 91570 1028
 paint metal2
-box values 91514 996 91554 4389
+box values 91514 996 91554 1989
 paint metal2
-box values 91504 4359 91564 4419
+box values 91504 1959 91564 2019
 paint via2
-box values 91494 4359 91574 4419
+box values 91494 1959 91574 2019
 paint metal2
-box values 91494 4359 91574 4419
+box values 91494 1959 91574 2019
 paint metal3
-box values 91768 1057 91832 1109
+box values 91768 5816 91832 5868
 paint via1
-box values 91758 1057 91842 1109
+box values 91758 5816 91842 5868
 paint metal1
-box values 91758 1057 91842 1109
+box values 91758 5816 91842 5868
 paint metal2
-box values 91780 1083 91820 3189
+box values 91780 3669 91820 5842
 paint metal2
-box values 91770 3159 91830 3219
+box values 91770 3639 91830 3699
 paint via2
-box values 91760 3159 91840 3219
+box values 91760 3639 91840 3699
 paint metal2
-box values 91760 3159 91840 3219
+box values 91760 3639 91840 3699
 paint metal3
-box values 91640 964 91779 1028
+box values 91733 6074 91779 6888
 paint metal1
-box values 91640 964 91692 1028
+box values 91821 5906 91960 5970
+paint metal1
+box values 91908 5906 91960 5970
 paint via1
-box values 91630 964 91702 1028
+box values 91898 5906 91970 5970
 paint metal1
-box values 91630 964 91702 1028
+box values 91898 5906 91970 5970
 paint metal2
-box values 91646 996 91686 5349
+box values 91914 1989 91954 5938
 paint metal2
-box values 91636 5319 91696 5379
+box values 91904 1959 91964 2019
 paint via2
-box values 91626 5319 91706 5379
+box values 91894 1959 91974 2019
 paint metal2
-box values 91626 5319 91706 5379
-paint metal3
-box values 91821 964 91960 1028
-paint metal1
-box values 91908 964 91960 1028
-paint via1
-box values 91898 964 91970 1028
-paint metal1
-box values 91898 964 91970 1028
-paint metal2
-box values 91914 996 91954 4869
-paint metal2
-box values 91904 4839 91964 4899
-paint via2
-box values 91894 4839 91974 4899
-paint metal2
-box values 91894 4839 91974 4899
+box values 91894 1959 91974 2019
 paint metal3
 box values 92168 1057 92232 1109
 paint via1
@@ -10343,16 +10455,30 @@ box values 92158 1057 92242 1109
 paint metal1
 box values 92158 1057 92242 1109
 paint metal2
-box values 92180 1083 92220 4629
+box values 92180 1083 92220 2709
 paint metal2
-box values 92170 4599 92230 4659
+box values 92170 2679 92230 2739
 paint via2
-box values 92160 4599 92240 4659
+box values 92160 2679 92240 2739
 paint metal2
-box values 92160 4599 92240 4659
+box values 92160 2679 92240 2739
 paint metal3
-box values 92133 60 92179 944
+box values 92040 964 92179 1028
 paint metal1
+box values 92040 964 92092 1028
+paint via1
+box values 92030 964 92102 1028
+paint metal1
+box values 92030 964 92102 1028
+paint metal2
+box values 92046 996 92086 3429
+paint metal2
+box values 92036 3399 92096 3459
+paint via2
+box values 92026 3399 92106 3459
+paint metal2
+box values 92026 3399 92106 3459
+paint metal3
 box values 92221 964 92360 1028
 paint metal1
 box values 92308 964 92360 1028
@@ -10361,39 +10487,53 @@ box values 92298 964 92370 1028
 paint metal1
 box values 92298 964 92370 1028
 paint metal2
-box values 92314 996 92354 5349
+box values 92314 996 92354 4389
 paint metal2
-box values 92304 5319 92364 5379
+box values 92304 4359 92364 4419
 paint via2
-box values 92294 5319 92374 5379
+box values 92294 4359 92374 4419
 paint metal2
-box values 92294 5319 92374 5379
+box values 92294 4359 92374 4419
 paint metal3
-box values 92568 6056 92632 6108
+box values 92568 5816 92632 5868
 paint via1
-box values 92558 6056 92642 6108
+box values 92558 5816 92642 5868
 paint metal1
-box values 92558 6056 92642 6108
+box values 92558 5816 92642 5868
 paint metal2
-box values 92580 3909 92620 6082
+box values 92580 2469 92620 5842
 paint metal2
-box values 92570 3879 92630 3939
+box values 92570 2439 92630 2499
 paint via2
-box values 92560 3879 92640 3939
+box values 92560 2439 92640 2499
 paint metal2
-box values 92560 3879 92640 3939
+box values 92560 2439 92640 2499
 paint metal3
-box values 92533 6314 92579 7128
+box values 92440 5906 92579 5970
 paint metal1
-box values 92621 6146 92760 6210
-paint metal1
-box values 92708 6146 92760 6210
+box values 92440 5906 92492 5970
 paint via1
-box values 92698 6146 92770 6210
+box values 92430 5906 92502 5970
 paint metal1
-box values 92698 6146 92770 6210
+box values 92430 5906 92502 5970
 paint metal2
-box values 92714 4389 92754 6178
+box values 92446 3429 92486 5938
+paint metal2
+box values 92436 3399 92496 3459
+paint via2
+box values 92426 3399 92506 3459
+paint metal2
+box values 92426 3399 92506 3459
+paint metal3
+box values 92621 5906 92760 5970
+paint metal1
+box values 92708 5906 92760 5970
+paint via1
+box values 92698 5906 92770 5970
+paint metal1
+box values 92698 5906 92770 5970
+paint metal2
+box values 92714 4389 92754 5938
 paint metal2
 box values 92704 4359 92764 4419
 paint via2
@@ -10401,31 +10541,45 @@ box values 92694 4359 92774 4419
 paint metal2
 box values 92694 4359 92774 4419
 paint metal3
-box values 92968 6056 93032 6108
+box values 92968 1057 93032 1109
 paint via1
-box values 92958 6056 93042 6108
+box values 92958 1057 93042 1109
 paint metal1
-box values 92958 6056 93042 6108
+box values 92958 1057 93042 1109
 paint metal2
-box values 92980 3189 93020 6082
+box values 92980 1083 93020 1749
 paint metal2
-box values 92970 3159 93030 3219
+box values 92970 1719 93030 1779
 paint via2
-box values 92960 3159 93040 3219
+box values 92960 1719 93040 1779
 paint metal2
-box values 92960 3159 93040 3219
+box values 92960 1719 93040 1779
 paint metal3
-box values 92933 6314 92979 7128
+box values 92840 964 92979 1028
 paint metal1
-box values 93021 6146 93160 6210
-paint metal1
-box values 93108 6146 93160 6210
+box values 92840 964 92892 1028
 paint via1
-box values 93098 6146 93170 6210
+box values 92830 964 92902 1028
 paint metal1
-box values 93098 6146 93170 6210
+box values 92830 964 92902 1028
 paint metal2
-box values 93114 4389 93154 6178
+box values 92846 996 92886 4869
+paint metal2
+box values 92836 4839 92896 4899
+paint via2
+box values 92826 4839 92906 4899
+paint metal2
+box values 92826 4839 92906 4899
+paint metal3
+box values 93021 964 93160 1028
+paint metal1
+box values 93108 964 93160 1028
+paint via1
+box values 93098 964 93170 1028
+paint metal1
+box values 93098 964 93170 1028
+paint metal2
+box values 93114 996 93154 4389
 paint metal2
 box values 93104 4359 93164 4419
 paint via2
@@ -10433,31 +10587,45 @@ box values 93094 4359 93174 4419
 paint metal2
 box values 93094 4359 93174 4419
 paint metal3
-box values 93368 6056 93432 6108
+box values 93368 5816 93432 5868
 paint via1
-box values 93358 6056 93442 6108
+box values 93358 5816 93442 5868
 paint metal1
-box values 93358 6056 93442 6108
+box values 93358 5816 93442 5868
 paint metal2
-box values 93380 4629 93420 6082
+box values 93380 4149 93420 5842
 paint metal2
-box values 93370 4599 93430 4659
+box values 93370 4119 93430 4179
 paint via2
-box values 93360 4599 93440 4659
+box values 93360 4119 93440 4179
 paint metal2
-box values 93360 4599 93440 4659
+box values 93360 4119 93440 4179
 paint metal3
-box values 93333 6314 93379 7128
+box values 93240 5906 93379 5970
 paint metal1
-box values 93421 6146 93560 6210
-paint metal1
-box values 93508 6146 93560 6210
+box values 93240 5906 93292 5970
 paint via1
-box values 93498 6146 93570 6210
+box values 93230 5906 93302 5970
 paint metal1
-box values 93498 6146 93570 6210
+box values 93230 5906 93302 5970
 paint metal2
-box values 93514 4389 93554 6178
+box values 93246 4869 93286 5938
+paint metal2
+box values 93236 4839 93296 4899
+paint via2
+box values 93226 4839 93306 4899
+paint metal2
+box values 93226 4839 93306 4899
+paint metal3
+box values 93421 5906 93560 5970
+paint metal1
+box values 93508 5906 93560 5970
+paint via1
+box values 93498 5906 93570 5970
+paint metal1
+box values 93498 5906 93570 5970
+paint metal2
+box values 93514 4389 93554 5938
 paint metal2
 box values 93504 4359 93564 4419
 paint via2
@@ -10471,16 +10639,30 @@ box values 93758 1057 93842 1109
 paint metal1
 box values 93758 1057 93842 1109
 paint metal2
-box values 93780 1083 93820 4389
+box values 93780 1083 93820 1989
 paint metal2
-box values 93770 4359 93830 4419
+box values 93770 1959 93830 2019
 paint via2
-box values 93760 4359 93840 4419
+box values 93760 1959 93840 2019
 paint metal2
-box values 93760 4359 93840 4419
+box values 93760 1959 93840 2019
 paint metal3
-box values 93733 60 93779 944
+box values 93640 964 93779 1028
 paint metal1
+box values 93640 964 93692 1028
+paint via1
+box values 93630 964 93702 1028
+paint metal1
+box values 93630 964 93702 1028
+paint metal2
+box values 93646 996 93686 3909
+paint metal2
+box values 93636 3879 93696 3939
+paint via2
+box values 93626 3879 93706 3939
+paint metal2
+box values 93626 3879 93706 3939
+paint metal3
 box values 93821 964 93960 1028
 paint metal1
 box values 93908 964 93960 1028
@@ -10489,45 +10671,59 @@ box values 93898 964 93970 1028
 paint metal1
 box values 93898 964 93970 1028
 paint metal2
-box values 93914 996 93954 3909
+box values 93914 996 93954 4389
 paint metal2
-box values 93904 3879 93964 3939
+box values 93904 4359 93964 4419
 paint via2
-box values 93894 3879 93974 3939
+box values 93894 4359 93974 4419
 paint metal2
-box values 93894 3879 93974 3939
+box values 93894 4359 93974 4419
 paint metal3
-box values 94168 6056 94232 6108
+box values 94168 5816 94232 5868
 paint via1
-box values 94158 6056 94242 6108
+box values 94158 5816 94242 5868
 paint metal1
-box values 94158 6056 94242 6108
+box values 94158 5816 94242 5868
 paint metal2
-box values 94180 4389 94220 6082
+box values 94180 3669 94220 5842
 paint metal2
-box values 94170 4359 94230 4419
+box values 94170 3639 94230 3699
 paint via2
-box values 94160 4359 94240 4419
+box values 94160 3639 94240 3699
 paint metal2
-box values 94160 4359 94240 4419
+box values 94160 3639 94240 3699
 paint metal3
-box values 94133 6314 94179 7128
+box values 94040 5906 94179 5970
 paint metal1
-box values 94221 6146 94360 6210
-paint metal1
-box values 94308 6146 94360 6210
+box values 94040 5906 94092 5970
 paint via1
-box values 94298 6146 94370 6210
+box values 94030 5906 94102 5970
 paint metal1
-box values 94298 6146 94370 6210
+box values 94030 5906 94102 5970
 paint metal2
-box values 94314 3909 94354 6178
+box values 94046 3909 94086 5938
 paint metal2
-box values 94304 3879 94364 3939
+box values 94036 3879 94096 3939
 paint via2
-box values 94294 3879 94374 3939
+box values 94026 3879 94106 3939
 paint metal2
-box values 94294 3879 94374 3939
+box values 94026 3879 94106 3939
+paint metal3
+box values 94221 5906 94360 5970
+paint metal1
+box values 94308 5906 94360 5970
+paint via1
+box values 94298 5906 94370 5970
+paint metal1
+box values 94298 5906 94370 5970
+paint metal2
+box values 94314 4389 94354 5938
+paint metal2
+box values 94304 4359 94364 4419
+paint via2
+box values 94294 4359 94374 4419
+paint metal2
+box values 94294 4359 94374 4419
 paint metal3
 box values 94568 1057 94632 1109
 paint via1
@@ -10535,30 +10731,16 @@ box values 94558 1057 94642 1109
 paint metal1
 box values 94558 1057 94642 1109
 paint metal2
-box values 94580 1083 94620 2949
+box values 94580 1083 94620 1749
 paint metal2
-box values 94570 2919 94630 2979
+box values 94570 1719 94630 1779
 paint via2
-box values 94560 2919 94640 2979
+box values 94560 1719 94640 1779
 paint metal2
-box values 94560 2919 94640 2979
+box values 94560 1719 94640 1779
 paint metal3
-box values 94440 964 94579 1028
+box values 94533 60 94579 944
 paint metal1
-box values 94440 964 94492 1028
-paint via1
-box values 94430 964 94502 1028
-paint metal1
-box values 94430 964 94502 1028
-paint metal2
-box values 94446 996 94486 3669
-paint metal2
-box values 94436 3639 94496 3699
-paint via2
-box values 94426 3639 94506 3699
-paint metal2
-box values 94426 3639 94506 3699
-paint metal3
 box values 94621 964 94760 1028
 paint metal1
 box values 94708 964 94760 1028
@@ -10567,59 +10749,45 @@ box values 94698 964 94770 1028
 paint metal1
 box values 94698 964 94770 1028
 paint metal2
-box values 94714 996 94754 4869
+box values 94714 996 94754 1989
 paint metal2
-box values 94704 4839 94764 4899
+box values 94704 1959 94764 2019
 paint via2
-box values 94694 4839 94774 4899
+box values 94694 1959 94774 2019
 paint metal2
-box values 94694 4839 94774 4899
+box values 94694 1959 94774 2019
 paint metal3
-box values 94968 6056 95032 6108
+box values 94968 5816 95032 5868
 paint via1
-box values 94958 6056 95042 6108
+box values 94958 5816 95042 5868
 paint metal1
-box values 94958 6056 95042 6108
+box values 94958 5816 95042 5868
 paint metal2
-box values 94980 2709 95020 6082
+box values 94980 1749 95020 5842
 paint metal2
-box values 94970 2679 95030 2739
+box values 94970 1719 95030 1779
 paint via2
-box values 94960 2679 95040 2739
+box values 94960 1719 95040 1779
 paint metal2
-box values 94960 2679 95040 2739
+box values 94960 1719 95040 1779
 paint metal3
-box values 94840 6146 94979 6210
+box values 94933 6074 94979 6888
 paint metal1
-box values 94840 6146 94892 6210
+box values 95021 5906 95160 5970
+paint metal1
+box values 95108 5906 95160 5970
 paint via1
-box values 94830 6146 94902 6210
+box values 95098 5906 95170 5970
 paint metal1
-box values 94830 6146 94902 6210
+box values 95098 5906 95170 5970
 paint metal2
-box values 94846 3669 94886 6178
+box values 95114 1989 95154 5938
 paint metal2
-box values 94836 3639 94896 3699
+box values 95104 1959 95164 2019
 paint via2
-box values 94826 3639 94906 3699
+box values 95094 1959 95174 2019
 paint metal2
-box values 94826 3639 94906 3699
-paint metal3
-box values 95021 6146 95160 6210
-paint metal1
-box values 95108 6146 95160 6210
-paint via1
-box values 95098 6146 95170 6210
-paint metal1
-box values 95098 6146 95170 6210
-paint metal2
-box values 95114 4869 95154 6178
-paint metal2
-box values 95104 4839 95164 4899
-paint via2
-box values 95094 4839 95174 4899
-paint metal2
-box values 95094 4839 95174 4899
+box values 95094 1959 95174 2019
 paint metal3
 box values 95368 1057 95432 1109
 paint via1
@@ -10627,13 +10795,13 @@ box values 95358 1057 95442 1109
 paint metal1
 box values 95358 1057 95442 1109
 paint metal2
-box values 95380 1083 95420 3429
+box values 95380 1083 95420 1749
 paint metal2
-box values 95370 3399 95430 3459
+box values 95370 1719 95430 1779
 paint via2
-box values 95360 3399 95440 3459
+box values 95360 1719 95440 1779
 paint metal2
-box values 95360 3399 95440 3459
+box values 95360 1719 95440 1779
 paint metal3
 box values 95240 964 95379 1028
 paint metal1
@@ -10643,13 +10811,13 @@ box values 95230 964 95302 1028
 paint metal1
 box values 95230 964 95302 1028
 paint metal2
-box values 95246 996 95286 5109
+box values 95246 996 95286 3669
 paint metal2
-box values 95236 5079 95296 5139
+box values 95236 3639 95296 3699
 paint via2
-box values 95226 5079 95306 5139
+box values 95226 3639 95306 3699
 paint metal2
-box values 95226 5079 95306 5139
+box values 95226 3639 95306 3699
 paint metal3
 box values 95421 964 95560 1028
 paint metal1
@@ -10659,59 +10827,59 @@ box values 95498 964 95570 1028
 paint metal1
 box values 95498 964 95570 1028
 paint metal2
-box values 95514 996 95554 4869
+box values 95514 996 95554 4149
 paint metal2
-box values 95504 4839 95564 4899
+box values 95504 4119 95564 4179
 paint via2
-box values 95494 4839 95574 4899
+box values 95494 4119 95574 4179
 paint metal2
-box values 95494 4839 95574 4899
+box values 95494 4119 95574 4179
 paint metal3
-box values 95768 6056 95832 6108
+box values 95768 1057 95832 1109
 paint via1
-box values 95758 6056 95842 6108
+box values 95758 1057 95842 1109
 paint metal1
-box values 95758 6056 95842 6108
+box values 95758 1057 95842 1109
 paint metal2
-box values 95780 4629 95820 6082
+box values 95780 1083 95820 2949
 paint metal2
-box values 95770 4599 95830 4659
+box values 95770 2919 95830 2979
 paint via2
-box values 95760 4599 95840 4659
+box values 95760 2919 95840 2979
 paint metal2
-box values 95760 4599 95840 4659
+box values 95760 2919 95840 2979
 paint metal3
-box values 95640 6146 95779 6210
+box values 95640 964 95779 1028
 paint metal1
-box values 95640 6146 95692 6210
+box values 95640 964 95692 1028
 paint via1
-box values 95630 6146 95702 6210
+box values 95630 964 95702 1028
 paint metal1
-box values 95630 6146 95702 6210
+box values 95630 964 95702 1028
 paint metal2
-box values 95646 5109 95686 6178
+box values 95646 996 95686 4389
 paint metal2
-box values 95636 5079 95696 5139
+box values 95636 4359 95696 4419
 paint via2
-box values 95626 5079 95706 5139
+box values 95626 4359 95706 4419
 paint metal2
-box values 95626 5079 95706 5139
+box values 95626 4359 95706 4419
 paint metal3
-box values 95821 6146 95960 6210
+box values 95821 964 95960 1028
 paint metal1
-box values 95908 6146 95960 6210
+box values 95908 964 95960 1028
 paint via1
-box values 95898 6146 95970 6210
+box values 95898 964 95970 1028
 paint metal1
-box values 95898 6146 95970 6210
+box values 95898 964 95970 1028
 paint metal2
-box values 95914 4869 95954 6178
+box values 95914 996 95954 3669
 paint metal2
-box values 95904 4839 95964 4899
+box values 95904 3639 95964 3699
 paint via2
-box values 95894 4839 95974 4899
+box values 95894 3639 95974 3699
 paint metal2
-box values 95894 4839 95974 4899
+box values 95894 3639 95974 3699
 paint metal3
 box values 96168 1057 96232 1109
 paint via1
@@ -10719,30 +10887,16 @@ box values 96158 1057 96242 1109
 paint metal1
 box values 96158 1057 96242 1109
 paint metal2
-box values 96180 1083 96220 3909
+box values 96180 1083 96220 3669
 paint metal2
-box values 96170 3879 96230 3939
+box values 96170 3639 96230 3699
 paint via2
-box values 96160 3879 96240 3939
+box values 96160 3639 96240 3699
 paint metal2
-box values 96160 3879 96240 3939
+box values 96160 3639 96240 3699
 paint metal3
-box values 96040 964 96179 1028
+box values 96133 60 96179 944
 paint metal1
-box values 96040 964 96092 1028
-paint via1
-box values 96030 964 96102 1028
-paint metal1
-box values 96030 964 96102 1028
-paint metal2
-box values 96046 996 96086 4149
-paint metal2
-box values 96036 4119 96096 4179
-paint via2
-box values 96026 4119 96106 4179
-paint metal2
-box values 96026 4119 96106 4179
-paint metal3
 box values 96221 964 96360 1028
 paint metal1
 box values 96308 964 96360 1028
@@ -10751,123 +10905,109 @@ box values 96298 964 96370 1028
 paint metal1
 box values 96298 964 96370 1028
 paint metal2
-box values 96314 996 96354 4869
+box values 96314 996 96354 4389
 paint metal2
-box values 96304 4839 96364 4899
+box values 96304 4359 96364 4419
 paint via2
-box values 96294 4839 96374 4899
+box values 96294 4359 96374 4419
 paint metal2
-box values 96294 4839 96374 4899
+box values 96294 4359 96374 4419
 paint metal3
-box values 96568 6056 96632 6108
+box values 96568 5816 96632 5868
 paint via1
-box values 96558 6056 96642 6108
+box values 96558 5816 96642 5868
 paint metal1
-box values 96558 6056 96642 6108
+box values 96558 5816 96642 5868
 paint metal2
-box values 96580 4389 96620 6082
+box values 96580 1749 96620 5842
 paint metal2
-box values 96570 4359 96630 4419
+box values 96570 1719 96630 1779
 paint via2
-box values 96560 4359 96640 4419
+box values 96560 1719 96640 1779
 paint metal2
-box values 96560 4359 96640 4419
+box values 96560 1719 96640 1779
 paint metal3
-box values 96440 6146 96579 6210
+box values 96533 6074 96579 6888
 paint metal1
-box values 96440 6146 96492 6210
+box values 96621 5906 96760 5970
+paint metal1
+box values 96708 5906 96760 5970
 paint via1
-box values 96430 6146 96502 6210
+box values 96698 5906 96770 5970
 paint metal1
-box values 96430 6146 96502 6210
+box values 96698 5906 96770 5970
 paint metal2
-box values 96446 4149 96486 6178
+box values 96714 4149 96754 5938
 paint metal2
-box values 96436 4119 96496 4179
+box values 96704 4119 96764 4179
 paint via2
-box values 96426 4119 96506 4179
+box values 96694 4119 96774 4179
 paint metal2
-box values 96426 4119 96506 4179
+box values 96694 4119 96774 4179
 paint metal3
-box values 96621 6146 96760 6210
-paint metal1
-box values 96708 6146 96760 6210
+box values 96968 5816 97032 5868
 paint via1
-box values 96698 6146 96770 6210
+box values 96958 5816 97042 5868
 paint metal1
-box values 96698 6146 96770 6210
+box values 96958 5816 97042 5868
 paint metal2
-box values 96714 4869 96754 6178
+box values 96980 2949 97020 5842
 paint metal2
-box values 96704 4839 96764 4899
+box values 96970 2919 97030 2979
 paint via2
-box values 96694 4839 96774 4899
+box values 96960 2919 97040 2979
 paint metal2
-box values 96694 4839 96774 4899
+box values 96960 2919 97040 2979
 paint metal3
-box values 96968 1057 97032 1109
-paint via1
-box values 96958 1057 97042 1109
+box values 96933 6074 96979 6888
 paint metal1
-box values 96958 1057 97042 1109
+box values 97021 5906 97160 5970
+paint metal1
+box values 97108 5906 97160 5970
+paint via1
+box values 97098 5906 97170 5970
+paint metal1
+box values 97098 5906 97170 5970
 paint metal2
-box values 96980 1083 97020 3429
+box values 97114 4149 97154 5938
 paint metal2
-box values 96970 3399 97030 3459
+box values 97104 4119 97164 4179
 paint via2
-box values 96960 3399 97040 3459
+box values 97094 4119 97174 4179
 paint metal2
-box values 96960 3399 97040 3459
+box values 97094 4119 97174 4179
 paint metal3
-box values 96933 60 96979 944
-paint metal1
-box values 97021 964 97160 1028
-paint metal1
-box values 97108 964 97160 1028
+box values 97368 5816 97432 5868
 paint via1
-box values 97098 964 97170 1028
+box values 97358 5816 97442 5868
 paint metal1
-box values 97098 964 97170 1028
+box values 97358 5816 97442 5868
 paint metal2
-box values 97114 996 97154 3909
+box values 97380 3669 97420 5842
 paint metal2
-box values 97104 3879 97164 3939
+box values 97370 3639 97430 3699
 paint via2
-box values 97094 3879 97174 3939
+box values 97360 3639 97440 3699
 paint metal2
-box values 97094 3879 97174 3939
+box values 97360 3639 97440 3699
 paint metal3
-box values 97368 6056 97432 6108
+box values 97333 6074 97379 6888
+paint metal1
+box values 97421 5906 97560 5970
+paint metal1
+box values 97508 5906 97560 5970
 paint via1
-box values 97358 6056 97442 6108
+box values 97498 5906 97570 5970
 paint metal1
-box values 97358 6056 97442 6108
+box values 97498 5906 97570 5970
 paint metal2
-box values 97380 3429 97420 6082
+box values 97514 4149 97554 5938
 paint metal2
-box values 97370 3399 97430 3459
+box values 97504 4119 97564 4179
 paint via2
-box values 97360 3399 97440 3459
+box values 97494 4119 97574 4179
 paint metal2
-box values 97360 3399 97440 3459
-paint metal3
-box values 97333 6314 97379 7128
-paint metal1
-box values 97421 6146 97560 6210
-paint metal1
-box values 97508 6146 97560 6210
-paint via1
-box values 97498 6146 97570 6210
-paint metal1
-box values 97498 6146 97570 6210
-paint metal2
-box values 97514 3909 97554 6178
-paint metal2
-box values 97504 3879 97564 3939
-paint via2
-box values 97494 3879 97574 3939
-paint metal2
-box values 97494 3879 97574 3939
+box values 97494 4119 97574 4179
 paint metal3
 box values 97768 1057 97832 1109
 paint via1
@@ -10875,30 +11015,16 @@ box values 97758 1057 97842 1109
 paint metal1
 box values 97758 1057 97842 1109
 paint metal2
-box values 97780 1083 97820 3429
+box values 97780 1083 97820 4149
 paint metal2
-box values 97770 3399 97830 3459
+box values 97770 4119 97830 4179
 paint via2
-box values 97760 3399 97840 3459
+box values 97760 4119 97840 4179
 paint metal2
-box values 97760 3399 97840 3459
+box values 97760 4119 97840 4179
 paint metal3
-box values 97640 964 97779 1028
+box values 97733 60 97779 944
 paint metal1
-box values 97640 964 97692 1028
-paint via1
-box values 97630 964 97702 1028
-paint metal1
-box values 97630 964 97702 1028
-paint metal2
-box values 97646 996 97686 4389
-paint metal2
-box values 97636 4359 97696 4419
-paint via2
-box values 97626 4359 97706 4419
-paint metal2
-box values 97626 4359 97706 4419
-paint metal3
 box values 97821 964 97960 1028
 paint metal1
 box values 97908 964 97960 1028
@@ -10907,59 +11033,45 @@ box values 97898 964 97970 1028
 paint metal1
 box values 97898 964 97970 1028
 paint metal2
-box values 97914 996 97954 4629
+box values 97914 996 97954 1749
 paint metal2
-box values 97904 4599 97964 4659
+box values 97904 1719 97964 1779
 paint via2
-box values 97894 4599 97974 4659
+box values 97894 1719 97974 1779
 paint metal2
-box values 97894 4599 97974 4659
+box values 97894 1719 97974 1779
 paint metal3
-box values 98168 1057 98232 1109
+box values 98168 5816 98232 5868
 paint via1
-box values 98158 1057 98242 1109
+box values 98158 5816 98242 5868
 paint metal1
-box values 98158 1057 98242 1109
+box values 98158 5816 98242 5868
 paint metal2
-box values 98180 1083 98220 3189
+box values 98180 4149 98220 5842
 paint metal2
-box values 98170 3159 98230 3219
+box values 98170 4119 98230 4179
 paint via2
-box values 98160 3159 98240 3219
+box values 98160 4119 98240 4179
 paint metal2
-box values 98160 3159 98240 3219
+box values 98160 4119 98240 4179
 paint metal3
-box values 98040 964 98179 1028
+box values 98133 6074 98179 6888
 paint metal1
-box values 98040 964 98092 1028
+box values 98221 5906 98360 5970
+paint metal1
+box values 98308 5906 98360 5970
 paint via1
-box values 98030 964 98102 1028
+box values 98298 5906 98370 5970
 paint metal1
-box values 98030 964 98102 1028
+box values 98298 5906 98370 5970
 paint metal2
-box values 98046 996 98086 4869
+box values 98314 1749 98354 5938
 paint metal2
-box values 98036 4839 98096 4899
+box values 98304 1719 98364 1779
 paint via2
-box values 98026 4839 98106 4899
+box values 98294 1719 98374 1779
 paint metal2
-box values 98026 4839 98106 4899
-paint metal3
-box values 98221 964 98360 1028
-paint metal1
-box values 98308 964 98360 1028
-paint via1
-box values 98298 964 98370 1028
-paint metal1
-box values 98298 964 98370 1028
-paint metal2
-box values 98314 996 98354 4389
-paint metal2
-box values 98304 4359 98364 4419
-paint via2
-box values 98294 4359 98374 4419
-paint metal2
-box values 98294 4359 98374 4419
+box values 98294 1719 98374 1779
 paint metal3
 box values 98568 1057 98632 1109
 paint via1
@@ -10967,16 +11079,30 @@ box values 98558 1057 98642 1109
 paint metal1
 box values 98558 1057 98642 1109
 paint metal2
-box values 98580 1083 98620 4389
+box values 98580 1083 98620 1989
 paint metal2
-box values 98570 4359 98630 4419
+box values 98570 1959 98630 2019
 paint via2
-box values 98560 4359 98640 4419
+box values 98560 1959 98640 2019
 paint metal2
-box values 98560 4359 98640 4419
+box values 98560 1959 98640 2019
 paint metal3
-box values 98533 60 98579 944
+box values 98440 964 98579 1028
 paint metal1
+box values 98440 964 98492 1028
+paint via1
+box values 98430 964 98502 1028
+paint metal1
+box values 98430 964 98502 1028
+paint metal2
+box values 98446 996 98486 4389
+paint metal2
+box values 98436 4359 98496 4419
+paint via2
+box values 98426 4359 98506 4419
+paint metal2
+box values 98426 4359 98506 4419
+paint metal3
 box values 98621 964 98760 1028
 paint metal1
 box values 98708 964 98760 1028
@@ -10985,71 +11111,85 @@ box values 98698 964 98770 1028
 paint metal1
 box values 98698 964 98770 1028
 paint metal2
-box values 98714 996 98754 4869
+box values 98714 996 98754 3669
 paint metal2
-box values 98704 4839 98764 4899
+box values 98704 3639 98764 3699
 paint via2
-box values 98694 4839 98774 4899
+box values 98694 3639 98774 3699
 paint metal2
-box values 98694 4839 98774 4899
+box values 98694 3639 98774 3699
 paint metal3
-box values 98968 6056 99032 6108
+box values 98968 1057 99032 1109
 paint via1
-box values 98958 6056 99042 6108
+box values 98958 1057 99042 1109
 paint metal1
-box values 98958 6056 99042 6108
+box values 98958 1057 99042 1109
 paint metal2
-box values 98980 3429 99020 6082
+box values 98980 1083 99020 2949
 paint metal2
-box values 98970 3399 99030 3459
+box values 98970 2919 99030 2979
 paint via2
-box values 98960 3399 99040 3459
+box values 98960 2919 99040 2979
 paint metal2
-box values 98960 3399 99040 3459
+box values 98960 2919 99040 2979
 paint metal3
-box values 98933 6314 98979 7128
+box values 98840 964 98979 1028
 paint metal1
-box values 99021 6146 99160 6210
-paint metal1
-box values 99108 6146 99160 6210
+box values 98840 964 98892 1028
 paint via1
-box values 99098 6146 99170 6210
+box values 98830 964 98902 1028
 paint metal1
-box values 99098 6146 99170 6210
+box values 98830 964 98902 1028
 paint metal2
-box values 99114 4629 99154 6178
+box values 98846 996 98886 4629
 paint metal2
-box values 99104 4599 99164 4659
+box values 98836 4599 98896 4659
 paint via2
-box values 99094 4599 99174 4659
+box values 98826 4599 98906 4659
 paint metal2
-box values 99094 4599 99174 4659
+box values 98826 4599 98906 4659
 paint metal3
-box values 99368 6056 99432 6108
-paint via1
-box values 99358 6056 99442 6108
+box values 99021 964 99160 1028
 paint metal1
-box values 99358 6056 99442 6108
+box values 99108 964 99160 1028
+paint via1
+box values 99098 964 99170 1028
+paint metal1
+box values 99098 964 99170 1028
 paint metal2
-box values 99380 3189 99420 6082
+box values 99114 996 99154 4389
 paint metal2
-box values 99370 3159 99430 3219
+box values 99104 4359 99164 4419
 paint via2
-box values 99360 3159 99440 3219
+box values 99094 4359 99174 4419
 paint metal2
-box values 99360 3159 99440 3219
+box values 99094 4359 99174 4419
 paint metal3
-box values 99333 6314 99379 7128
-paint metal1
-box values 99421 6146 99560 6210
-paint metal1
-box values 99508 6146 99560 6210
+box values 99368 1057 99432 1109
 paint via1
-box values 99498 6146 99570 6210
+box values 99358 1057 99442 1109
 paint metal1
-box values 99498 6146 99570 6210
+box values 99358 1057 99442 1109
 paint metal2
-box values 99514 4629 99554 6178
+box values 99380 1083 99420 4149
+paint metal2
+box values 99370 4119 99430 4179
+paint via2
+box values 99360 4119 99440 4179
+paint metal2
+box values 99360 4119 99440 4179
+paint metal3
+box values 99333 60 99379 944
+paint metal1
+box values 99421 964 99560 1028
+paint metal1
+box values 99508 964 99560 1028
+paint via1
+box values 99498 964 99570 1028
+paint metal1
+box values 99498 964 99570 1028
+paint metal2
+box values 99514 996 99554 4629
 paint metal2
 box values 99504 4599 99564 4659
 paint via2
@@ -11057,101 +11197,101 @@ box values 99494 4599 99574 4659
 paint metal2
 box values 99494 4599 99574 4659
 paint metal3
-box values 99768 6056 99832 6108
+box values 99768 5816 99832 5868
 paint via1
-box values 99758 6056 99842 6108
+box values 99758 5816 99842 5868
 paint metal1
-box values 99758 6056 99842 6108
+box values 99758 5816 99842 5868
 paint metal2
-box values 99780 4389 99820 6082
+box values 99780 1989 99820 5842
 paint metal2
-box values 99770 4359 99830 4419
+box values 99770 1959 99830 2019
 paint via2
-box values 99760 4359 99840 4419
+box values 99760 1959 99840 2019
 paint metal2
-box values 99760 4359 99840 4419
+box values 99760 1959 99840 2019
 paint metal3
-box values 99733 6314 99779 7128
+box values 99733 6074 99779 6888
 paint metal1
-box values 99821 6146 99960 6210
+box values 99821 5906 99960 5970
 paint metal1
-box values 99908 6146 99960 6210
+box values 99908 5906 99960 5970
 paint via1
-box values 99898 6146 99970 6210
+box values 99898 5906 99970 5970
 paint metal1
-box values 99898 6146 99970 6210
+box values 99898 5906 99970 5970
 paint metal2
-box values 99914 4629 99954 6178
+box values 99914 3669 99954 5938
 paint metal2
-box values 99904 4599 99964 4659
+box values 99904 3639 99964 3699
 paint via2
-box values 99894 4599 99974 4659
+box values 99894 3639 99974 3699
 paint metal2
-box values 99894 4599 99974 4659
+box values 99894 3639 99974 3699
 paint metal3
-box values 100168 1057 100232 1109
+box values 100168 5816 100232 5868
 paint via1
-box values 100158 1057 100242 1109
+box values 100158 5816 100242 5868
 paint metal1
-box values 100158 1057 100242 1109
+box values 100158 5816 100242 5868
 paint metal2
-box values 100180 1083 100220 4629
+box values 100180 2949 100220 5842
 paint metal2
-box values 100170 4599 100230 4659
+box values 100170 2919 100230 2979
 paint via2
-box values 100160 4599 100240 4659
+box values 100160 2919 100240 2979
 paint metal2
-box values 100160 4599 100240 4659
+box values 100160 2919 100240 2979
 paint metal3
-box values 100133 60 100179 944
+box values 100133 6074 100179 6888
 paint metal1
-box values 100221 964 100360 1028
+box values 100221 5906 100360 5970
 paint metal1
-box values 100308 964 100360 1028
+box values 100308 5906 100360 5970
 paint via1
-box values 100298 964 100370 1028
+box values 100298 5906 100370 5970
 paint metal1
-box values 100298 964 100370 1028
+box values 100298 5906 100370 5970
 paint metal2
-box values 100314 996 100354 3429
+box values 100314 3669 100354 5938
 paint metal2
-box values 100304 3399 100364 3459
+box values 100304 3639 100364 3699
 paint via2
-box values 100294 3399 100374 3459
+box values 100294 3639 100374 3699
 paint metal2
-box values 100294 3399 100374 3459
+box values 100294 3639 100374 3699
 paint metal3
-box values 100568 6056 100632 6108
+box values 100568 5816 100632 5868
 paint via1
-box values 100558 6056 100642 6108
+box values 100558 5816 100642 5868
 paint metal1
-box values 100558 6056 100642 6108
+box values 100558 5816 100642 5868
 paint metal2
-box values 100580 4629 100620 6082
+box values 100580 4149 100620 5842
 paint metal2
-box values 100570 4599 100630 4659
+box values 100570 4119 100630 4179
 paint via2
-box values 100560 4599 100640 4659
+box values 100560 4119 100640 4179
 paint metal2
-box values 100560 4599 100640 4659
+box values 100560 4119 100640 4179
 paint metal3
-box values 100533 6314 100579 7128
+box values 100533 6074 100579 6888
 paint metal1
-box values 100621 6146 100760 6210
+box values 100621 5906 100760 5970
 paint metal1
-box values 100708 6146 100760 6210
+box values 100708 5906 100760 5970
 paint via1
-box values 100698 6146 100770 6210
+box values 100698 5906 100770 5970
 paint metal1
-box values 100698 6146 100770 6210
+box values 100698 5906 100770 5970
 paint metal2
-box values 100714 3429 100754 6178
+box values 100714 3669 100754 5938
 paint metal2
-box values 100704 3399 100764 3459
+box values 100704 3639 100764 3699
 paint via2
-box values 100694 3399 100774 3459
+box values 100694 3639 100774 3699
 paint metal2
-box values 100694 3399 100774 3459
+box values 100694 3639 100774 3699
 paint metal3
 box values 100968 1057 101032 1109
 paint via1
@@ -11159,30 +11299,16 @@ box values 100958 1057 101042 1109
 paint metal1
 box values 100958 1057 101042 1109
 paint metal2
-box values 100980 1083 101020 3909
+box values 100980 1083 101020 3669
 paint metal2
-box values 100970 3879 101030 3939
+box values 100970 3639 101030 3699
 paint via2
-box values 100960 3879 101040 3939
+box values 100960 3639 101040 3699
 paint metal2
-box values 100960 3879 101040 3939
+box values 100960 3639 101040 3699
 paint metal3
-box values 100840 964 100979 1028
+box values 100933 60 100979 944
 paint metal1
-box values 100840 964 100892 1028
-paint via1
-box values 100830 964 100902 1028
-paint metal1
-box values 100830 964 100902 1028
-paint metal2
-box values 100846 996 100886 4869
-paint metal2
-box values 100836 4839 100896 4899
-paint via2
-box values 100826 4839 100906 4899
-paint metal2
-box values 100826 4839 100906 4899
-paint metal3
 box values 101021 964 101160 1028
 paint metal1
 box values 101108 964 101160 1028
@@ -11191,59 +11317,45 @@ box values 101098 964 101170 1028
 paint metal1
 box values 101098 964 101170 1028
 paint metal2
-box values 101114 996 101154 4389
+box values 101114 996 101154 1989
 paint metal2
-box values 101104 4359 101164 4419
+box values 101104 1959 101164 2019
 paint via2
-box values 101094 4359 101174 4419
+box values 101094 1959 101174 2019
 paint metal2
-box values 101094 4359 101174 4419
+box values 101094 1959 101174 2019
 paint metal3
-box values 101368 1057 101432 1109
+box values 101368 5816 101432 5868
 paint via1
-box values 101358 1057 101442 1109
+box values 101358 5816 101442 5868
 paint metal1
-box values 101358 1057 101442 1109
+box values 101358 5816 101442 5868
 paint metal2
-box values 101380 1083 101420 3189
+box values 101380 3669 101420 5842
 paint metal2
-box values 101370 3159 101430 3219
+box values 101370 3639 101430 3699
 paint via2
-box values 101360 3159 101440 3219
+box values 101360 3639 101440 3699
 paint metal2
-box values 101360 3159 101440 3219
+box values 101360 3639 101440 3699
 paint metal3
-box values 101240 964 101379 1028
+box values 101333 6074 101379 6888
 paint metal1
-box values 101240 964 101292 1028
+box values 101421 5906 101560 5970
+paint metal1
+box values 101508 5906 101560 5970
 paint via1
-box values 101230 964 101302 1028
+box values 101498 5906 101570 5970
 paint metal1
-box values 101230 964 101302 1028
+box values 101498 5906 101570 5970
 paint metal2
-box values 101246 996 101286 5349
+box values 101514 1989 101554 5938
 paint metal2
-box values 101236 5319 101296 5379
+box values 101504 1959 101564 2019
 paint via2
-box values 101226 5319 101306 5379
+box values 101494 1959 101574 2019
 paint metal2
-box values 101226 5319 101306 5379
-paint metal3
-box values 101421 964 101560 1028
-paint metal1
-box values 101508 964 101560 1028
-paint via1
-box values 101498 964 101570 1028
-paint metal1
-box values 101498 964 101570 1028
-paint metal2
-box values 101514 996 101554 4869
-paint metal2
-box values 101504 4839 101564 4899
-paint via2
-box values 101494 4839 101574 4899
-paint metal2
-box values 101494 4839 101574 4899
+box values 101494 1959 101574 2019
 paint metal3
 box values 101768 1057 101832 1109
 paint via1
@@ -11251,16 +11363,30 @@ box values 101758 1057 101842 1109
 paint metal1
 box values 101758 1057 101842 1109
 paint metal2
-box values 101780 1083 101820 4629
+box values 101780 1083 101820 2709
 paint metal2
-box values 101770 4599 101830 4659
+box values 101770 2679 101830 2739
 paint via2
-box values 101760 4599 101840 4659
+box values 101760 2679 101840 2739
 paint metal2
-box values 101760 4599 101840 4659
+box values 101760 2679 101840 2739
 paint metal3
-box values 101733 60 101779 944
+box values 101640 964 101779 1028
 paint metal1
+box values 101640 964 101692 1028
+paint via1
+box values 101630 964 101702 1028
+paint metal1
+box values 101630 964 101702 1028
+paint metal2
+box values 101646 996 101686 3429
+paint metal2
+box values 101636 3399 101696 3459
+paint via2
+box values 101626 3399 101706 3459
+paint metal2
+box values 101626 3399 101706 3459
+paint metal3
 box values 101821 964 101960 1028
 paint metal1
 box values 101908 964 101960 1028
@@ -11269,39 +11395,53 @@ box values 101898 964 101970 1028
 paint metal1
 box values 101898 964 101970 1028
 paint metal2
-box values 101914 996 101954 5349
+box values 101914 996 101954 4389
 paint metal2
-box values 101904 5319 101964 5379
+box values 101904 4359 101964 4419
 paint via2
-box values 101894 5319 101974 5379
+box values 101894 4359 101974 4419
 paint metal2
-box values 101894 5319 101974 5379
+box values 101894 4359 101974 4419
 paint metal3
-box values 102168 6056 102232 6108
+box values 102168 5816 102232 5868
 paint via1
-box values 102158 6056 102242 6108
+box values 102158 5816 102242 5868
 paint metal1
-box values 102158 6056 102242 6108
+box values 102158 5816 102242 5868
 paint metal2
-box values 102180 3909 102220 6082
+box values 102180 2469 102220 5842
 paint metal2
-box values 102170 3879 102230 3939
+box values 102170 2439 102230 2499
 paint via2
-box values 102160 3879 102240 3939
+box values 102160 2439 102240 2499
 paint metal2
-box values 102160 3879 102240 3939
+box values 102160 2439 102240 2499
 paint metal3
-box values 102133 6314 102179 7128
+box values 102040 5906 102179 5970
 paint metal1
-box values 102221 6146 102360 6210
-paint metal1
-box values 102308 6146 102360 6210
+box values 102040 5906 102092 5970
 paint via1
-box values 102298 6146 102370 6210
+box values 102030 5906 102102 5970
 paint metal1
-box values 102298 6146 102370 6210
+box values 102030 5906 102102 5970
 paint metal2
-box values 102314 4389 102354 6178
+box values 102046 3429 102086 5938
+paint metal2
+box values 102036 3399 102096 3459
+paint via2
+box values 102026 3399 102106 3459
+paint metal2
+box values 102026 3399 102106 3459
+paint metal3
+box values 102221 5906 102360 5970
+paint metal1
+box values 102308 5906 102360 5970
+paint via1
+box values 102298 5906 102370 5970
+paint metal1
+box values 102298 5906 102370 5970
+paint metal2
+box values 102314 4389 102354 5938
 paint metal2
 box values 102304 4359 102364 4419
 paint via2
@@ -11309,31 +11449,45 @@ box values 102294 4359 102374 4419
 paint metal2
 box values 102294 4359 102374 4419
 paint metal3
-box values 102568 6056 102632 6108
+box values 102568 1057 102632 1109
 paint via1
-box values 102558 6056 102642 6108
+box values 102558 1057 102642 1109
 paint metal1
-box values 102558 6056 102642 6108
+box values 102558 1057 102642 1109
 paint metal2
-box values 102580 3189 102620 6082
+box values 102580 1083 102620 1749
 paint metal2
-box values 102570 3159 102630 3219
+box values 102570 1719 102630 1779
 paint via2
-box values 102560 3159 102640 3219
+box values 102560 1719 102640 1779
 paint metal2
-box values 102560 3159 102640 3219
+box values 102560 1719 102640 1779
 paint metal3
-box values 102533 6314 102579 7128
+box values 102440 964 102579 1028
 paint metal1
-box values 102621 6146 102760 6210
-paint metal1
-box values 102708 6146 102760 6210
+box values 102440 964 102492 1028
 paint via1
-box values 102698 6146 102770 6210
+box values 102430 964 102502 1028
 paint metal1
-box values 102698 6146 102770 6210
+box values 102430 964 102502 1028
 paint metal2
-box values 102714 4389 102754 6178
+box values 102446 996 102486 4869
+paint metal2
+box values 102436 4839 102496 4899
+paint via2
+box values 102426 4839 102506 4899
+paint metal2
+box values 102426 4839 102506 4899
+paint metal3
+box values 102621 964 102760 1028
+paint metal1
+box values 102708 964 102760 1028
+paint via1
+box values 102698 964 102770 1028
+paint metal1
+box values 102698 964 102770 1028
+paint metal2
+box values 102714 996 102754 4389
 paint metal2
 box values 102704 4359 102764 4419
 paint via2
@@ -11341,31 +11495,45 @@ box values 102694 4359 102774 4419
 paint metal2
 box values 102694 4359 102774 4419
 paint metal3
-box values 102968 6056 103032 6108
+box values 102968 5816 103032 5868
 paint via1
-box values 102958 6056 103042 6108
+box values 102958 5816 103042 5868
 paint metal1
-box values 102958 6056 103042 6108
+box values 102958 5816 103042 5868
 paint metal2
-box values 102980 4629 103020 6082
+box values 102980 4149 103020 5842
 paint metal2
-box values 102970 4599 103030 4659
+box values 102970 4119 103030 4179
 paint via2
-box values 102960 4599 103040 4659
+box values 102960 4119 103040 4179
 paint metal2
-box values 102960 4599 103040 4659
+box values 102960 4119 103040 4179
 paint metal3
-box values 102933 6314 102979 7128
+box values 102840 5906 102979 5970
 paint metal1
-box values 103021 6146 103160 6210
-paint metal1
-box values 103108 6146 103160 6210
+box values 102840 5906 102892 5970
 paint via1
-box values 103098 6146 103170 6210
+box values 102830 5906 102902 5970
 paint metal1
-box values 103098 6146 103170 6210
+box values 102830 5906 102902 5970
 paint metal2
-box values 103114 4389 103154 6178
+box values 102846 4869 102886 5938
+paint metal2
+box values 102836 4839 102896 4899
+paint via2
+box values 102826 4839 102906 4899
+paint metal2
+box values 102826 4839 102906 4899
+paint metal3
+box values 103021 5906 103160 5970
+paint metal1
+box values 103108 5906 103160 5970
+paint via1
+box values 103098 5906 103170 5970
+paint metal1
+box values 103098 5906 103170 5970
+paint metal2
+box values 103114 4389 103154 5938
 paint metal2
 box values 103104 4359 103164 4419
 paint via2
@@ -11379,16 +11547,30 @@ box values 103358 1057 103442 1109
 paint metal1
 box values 103358 1057 103442 1109
 paint metal2
-box values 103380 1083 103420 4389
+box values 103380 1083 103420 1989
 paint metal2
-box values 103370 4359 103430 4419
+box values 103370 1959 103430 2019
 paint via2
-box values 103360 4359 103440 4419
+box values 103360 1959 103440 2019
 paint metal2
-box values 103360 4359 103440 4419
+box values 103360 1959 103440 2019
 paint metal3
-box values 103333 60 103379 944
+box values 103240 964 103379 1028
 paint metal1
+box values 103240 964 103292 1028
+paint via1
+box values 103230 964 103302 1028
+paint metal1
+box values 103230 964 103302 1028
+paint metal2
+box values 103246 996 103286 3909
+paint metal2
+box values 103236 3879 103296 3939
+paint via2
+box values 103226 3879 103306 3939
+paint metal2
+box values 103226 3879 103306 3939
+paint metal3
 box values 103421 964 103560 1028
 paint metal1
 box values 103508 964 103560 1028
@@ -11397,45 +11579,59 @@ box values 103498 964 103570 1028
 paint metal1
 box values 103498 964 103570 1028
 paint metal2
-box values 103514 996 103554 3909
+box values 103514 996 103554 4389
 paint metal2
-box values 103504 3879 103564 3939
+box values 103504 4359 103564 4419
 paint via2
-box values 103494 3879 103574 3939
+box values 103494 4359 103574 4419
 paint metal2
-box values 103494 3879 103574 3939
+box values 103494 4359 103574 4419
 paint metal3
-box values 103768 6056 103832 6108
+box values 103768 5816 103832 5868
 paint via1
-box values 103758 6056 103842 6108
+box values 103758 5816 103842 5868
 paint metal1
-box values 103758 6056 103842 6108
+box values 103758 5816 103842 5868
 paint metal2
-box values 103780 4389 103820 6082
+box values 103780 3669 103820 5842
 paint metal2
-box values 103770 4359 103830 4419
+box values 103770 3639 103830 3699
 paint via2
-box values 103760 4359 103840 4419
+box values 103760 3639 103840 3699
 paint metal2
-box values 103760 4359 103840 4419
+box values 103760 3639 103840 3699
 paint metal3
-box values 103733 6314 103779 7128
+box values 103640 5906 103779 5970
 paint metal1
-box values 103821 6146 103960 6210
-paint metal1
-box values 103908 6146 103960 6210
+box values 103640 5906 103692 5970
 paint via1
-box values 103898 6146 103970 6210
+box values 103630 5906 103702 5970
 paint metal1
-box values 103898 6146 103970 6210
+box values 103630 5906 103702 5970
 paint metal2
-box values 103914 3909 103954 6178
+box values 103646 3909 103686 5938
 paint metal2
-box values 103904 3879 103964 3939
+box values 103636 3879 103696 3939
 paint via2
-box values 103894 3879 103974 3939
+box values 103626 3879 103706 3939
 paint metal2
-box values 103894 3879 103974 3939
+box values 103626 3879 103706 3939
+paint metal3
+box values 103821 5906 103960 5970
+paint metal1
+box values 103908 5906 103960 5970
+paint via1
+box values 103898 5906 103970 5970
+paint metal1
+box values 103898 5906 103970 5970
+paint metal2
+box values 103914 4389 103954 5938
+paint metal2
+box values 103904 4359 103964 4419
+paint via2
+box values 103894 4359 103974 4419
+paint metal2
+box values 103894 4359 103974 4419
 paint metal3
 box values 104168 1057 104232 1109
 paint via1
@@ -11443,30 +11639,16 @@ box values 104158 1057 104242 1109
 paint metal1
 box values 104158 1057 104242 1109
 paint metal2
-box values 104180 1083 104220 2949
+box values 104180 1083 104220 1749
 paint metal2
-box values 104170 2919 104230 2979
+box values 104170 1719 104230 1779
 paint via2
-box values 104160 2919 104240 2979
+box values 104160 1719 104240 1779
 paint metal2
-box values 104160 2919 104240 2979
+box values 104160 1719 104240 1779
 paint metal3
-box values 104040 964 104179 1028
+box values 104133 60 104179 944
 paint metal1
-box values 104040 964 104092 1028
-paint via1
-box values 104030 964 104102 1028
-paint metal1
-box values 104030 964 104102 1028
-paint metal2
-box values 104046 996 104086 3669
-paint metal2
-box values 104036 3639 104096 3699
-paint via2
-box values 104026 3639 104106 3699
-paint metal2
-box values 104026 3639 104106 3699
-paint metal3
 box values 104221 964 104360 1028
 paint metal1
 box values 104308 964 104360 1028
@@ -11475,83 +11657,69 @@ box values 104298 964 104370 1028
 paint metal1
 box values 104298 964 104370 1028
 paint metal2
-box values 104314 996 104354 4869
+box values 104314 996 104354 1989
 paint metal2
-box values 104304 4839 104364 4899
+box values 104304 1959 104364 2019
 paint via2
-box values 104294 4839 104374 4899
+box values 104294 1959 104374 2019
 paint metal2
-box values 104294 4839 104374 4899
+box values 104294 1959 104374 2019
 paint metal3
-box values 104568 1057 104632 1109
+box values 104568 5816 104632 5868
 paint via1
-box values 104558 1057 104642 1109
+box values 104558 5816 104642 5868
 paint metal1
-box values 104558 1057 104642 1109
+box values 104558 5816 104642 5868
 paint metal2
-box values 104580 1083 104620 2949
+box values 104580 1749 104620 5842
 paint metal2
-box values 104570 2919 104630 2979
+box values 104570 1719 104630 1779
 paint via2
-box values 104560 2919 104640 2979
+box values 104560 1719 104640 1779
 paint metal2
-box values 104560 2919 104640 2979
+box values 104560 1719 104640 1779
 paint metal3
-box values 104440 964 104579 1028
+box values 104533 6074 104579 6888
 paint metal1
-box values 104440 964 104492 1028
+box values 104621 5906 104760 5970
+paint metal1
+box values 104708 5906 104760 5970
 paint via1
-box values 104430 964 104502 1028
+box values 104698 5906 104770 5970
 paint metal1
-box values 104430 964 104502 1028
+box values 104698 5906 104770 5970
 paint metal2
-box values 104446 996 104486 3669
+box values 104714 1989 104754 5938
 paint metal2
-box values 104436 3639 104496 3699
+box values 104704 1959 104764 2019
 paint via2
-box values 104426 3639 104506 3699
+box values 104694 1959 104774 2019
 paint metal2
-box values 104426 3639 104506 3699
+box values 104694 1959 104774 2019
 paint metal3
-box values 104621 964 104760 1028
-paint metal1
-box values 104708 964 104760 1028
+box values 104968 1057 105032 1109
 paint via1
-box values 104698 964 104770 1028
+box values 104958 1057 105042 1109
 paint metal1
-box values 104698 964 104770 1028
+box values 104958 1057 105042 1109
 paint metal2
-box values 104714 996 104754 4869
+box values 104980 1083 105020 1749
 paint metal2
-box values 104704 4839 104764 4899
+box values 104970 1719 105030 1779
 paint via2
-box values 104694 4839 104774 4899
+box values 104960 1719 105040 1779
 paint metal2
-box values 104694 4839 104774 4899
+box values 104960 1719 105040 1779
 paint metal3
-box values 104968 6056 105032 6108
+box values 104840 964 104979 1028
+paint metal1
+box values 104840 964 104892 1028
 paint via1
-box values 104958 6056 105042 6108
+box values 104830 964 104902 1028
 paint metal1
-box values 104958 6056 105042 6108
+box values 104830 964 104902 1028
 paint metal2
-box values 104980 2709 105020 6082
-paint metal2
-box values 104970 2679 105030 2739
-paint via2
-box values 104960 2679 105040 2739
-paint metal2
-box values 104960 2679 105040 2739
-paint metal3
-box values 104840 6146 104979 6210
-paint metal1
-box values 104840 6146 104892 6210
-paint via1
-box values 104830 6146 104902 6210
-paint metal1
-box values 104830 6146 104902 6210
-paint metal2
-box values 104846 3669 104886 6178
+box values 104846 996 104886 3669
 paint metal2
 box values 104836 3639 104896 3699
 paint via2
@@ -11559,67 +11727,67 @@ box values 104826 3639 104906 3699
 paint metal2
 box values 104826 3639 104906 3699
 paint metal3
-box values 105021 6146 105160 6210
+box values 105021 964 105160 1028
 paint metal1
-box values 105108 6146 105160 6210
+box values 105108 964 105160 1028
 paint via1
-box values 105098 6146 105170 6210
+box values 105098 964 105170 1028
 paint metal1
-box values 105098 6146 105170 6210
+box values 105098 964 105170 1028
 paint metal2
-box values 105114 4869 105154 6178
+box values 105114 996 105154 4149
 paint metal2
-box values 105104 4839 105164 4899
+box values 105104 4119 105164 4179
 paint via2
-box values 105094 4839 105174 4899
+box values 105094 4119 105174 4179
 paint metal2
-box values 105094 4839 105174 4899
+box values 105094 4119 105174 4179
 paint metal3
-box values 105368 6056 105432 6108
+box values 105368 1057 105432 1109
 paint via1
-box values 105358 6056 105442 6108
+box values 105358 1057 105442 1109
 paint metal1
-box values 105358 6056 105442 6108
+box values 105358 1057 105442 1109
 paint metal2
-box values 105380 2709 105420 6082
+box values 105380 1083 105420 2949
 paint metal2
-box values 105370 2679 105430 2739
+box values 105370 2919 105430 2979
 paint via2
-box values 105360 2679 105440 2739
+box values 105360 2919 105440 2979
 paint metal2
-box values 105360 2679 105440 2739
+box values 105360 2919 105440 2979
 paint metal3
-box values 105240 6146 105379 6210
+box values 105240 964 105379 1028
 paint metal1
-box values 105240 6146 105292 6210
+box values 105240 964 105292 1028
 paint via1
-box values 105230 6146 105302 6210
+box values 105230 964 105302 1028
 paint metal1
-box values 105230 6146 105302 6210
+box values 105230 964 105302 1028
 paint metal2
-box values 105246 3669 105286 6178
+box values 105246 996 105286 4389
 paint metal2
-box values 105236 3639 105296 3699
+box values 105236 4359 105296 4419
 paint via2
-box values 105226 3639 105306 3699
+box values 105226 4359 105306 4419
 paint metal2
-box values 105226 3639 105306 3699
+box values 105226 4359 105306 4419
 paint metal3
-box values 105421 6146 105560 6210
+box values 105421 964 105560 1028
 paint metal1
-box values 105508 6146 105560 6210
+box values 105508 964 105560 1028
 paint via1
-box values 105498 6146 105570 6210
+box values 105498 964 105570 1028
 paint metal1
-box values 105498 6146 105570 6210
+box values 105498 964 105570 1028
 paint metal2
-box values 105514 4869 105554 6178
+box values 105514 996 105554 3669
 paint metal2
-box values 105504 4839 105564 4899
+box values 105504 3639 105564 3699
 paint via2
-box values 105494 4839 105574 4899
+box values 105494 3639 105574 3699
 paint metal2
-box values 105494 4839 105574 4899
+box values 105494 3639 105574 3699
 paint metal3
 box values 105768 1057 105832 1109
 paint via1
@@ -11627,30 +11795,16 @@ box values 105758 1057 105842 1109
 paint metal1
 box values 105758 1057 105842 1109
 paint metal2
-box values 105780 1083 105820 3429
+box values 105780 1083 105820 3669
 paint metal2
-box values 105770 3399 105830 3459
+box values 105770 3639 105830 3699
 paint via2
-box values 105760 3399 105840 3459
+box values 105760 3639 105840 3699
 paint metal2
-box values 105760 3399 105840 3459
+box values 105760 3639 105840 3699
 paint metal3
-box values 105640 964 105779 1028
+box values 105733 60 105779 944
 paint metal1
-box values 105640 964 105692 1028
-paint via1
-box values 105630 964 105702 1028
-paint metal1
-box values 105630 964 105702 1028
-paint metal2
-box values 105646 996 105686 5109
-paint metal2
-box values 105636 5079 105696 5139
-paint via2
-box values 105626 5079 105706 5139
-paint metal2
-box values 105626 5079 105706 5139
-paint metal3
 box values 105821 964 105960 1028
 paint metal1
 box values 105908 964 105960 1028
@@ -11659,151 +11813,109 @@ box values 105898 964 105970 1028
 paint metal1
 box values 105898 964 105970 1028
 paint metal2
-box values 105914 996 105954 4869
+box values 105914 996 105954 4389
 paint metal2
-box values 105904 4839 105964 4899
+box values 105904 4359 105964 4419
 paint via2
-box values 105894 4839 105974 4899
+box values 105894 4359 105974 4419
 paint metal2
-box values 105894 4839 105974 4899
+box values 105894 4359 105974 4419
 paint metal3
-box values 106168 1057 106232 1109
+box values 106168 5816 106232 5868
 paint via1
-box values 106158 1057 106242 1109
+box values 106158 5816 106242 5868
 paint metal1
-box values 106158 1057 106242 1109
+box values 106158 5816 106242 5868
 paint metal2
-box values 106180 1083 106220 3429
+box values 106180 1749 106220 5842
 paint metal2
-box values 106170 3399 106230 3459
+box values 106170 1719 106230 1779
 paint via2
-box values 106160 3399 106240 3459
+box values 106160 1719 106240 1779
 paint metal2
-box values 106160 3399 106240 3459
+box values 106160 1719 106240 1779
 paint metal3
-box values 106040 964 106179 1028
+box values 106133 6074 106179 6888
 paint metal1
-box values 106040 964 106092 1028
+box values 106221 5906 106360 5970
+paint metal1
+box values 106308 5906 106360 5970
 paint via1
-box values 106030 964 106102 1028
+box values 106298 5906 106370 5970
 paint metal1
-box values 106030 964 106102 1028
+box values 106298 5906 106370 5970
 paint metal2
-box values 106046 996 106086 5109
+box values 106314 4149 106354 5938
 paint metal2
-box values 106036 5079 106096 5139
+box values 106304 4119 106364 4179
 paint via2
-box values 106026 5079 106106 5139
+box values 106294 4119 106374 4179
 paint metal2
-box values 106026 5079 106106 5139
+box values 106294 4119 106374 4179
 paint metal3
-box values 106221 964 106360 1028
-paint metal1
-box values 106308 964 106360 1028
+box values 106568 5816 106632 5868
 paint via1
-box values 106298 964 106370 1028
+box values 106558 5816 106642 5868
 paint metal1
-box values 106298 964 106370 1028
+box values 106558 5816 106642 5868
 paint metal2
-box values 106314 996 106354 4869
+box values 106580 2949 106620 5842
 paint metal2
-box values 106304 4839 106364 4899
+box values 106570 2919 106630 2979
 paint via2
-box values 106294 4839 106374 4899
+box values 106560 2919 106640 2979
 paint metal2
-box values 106294 4839 106374 4899
+box values 106560 2919 106640 2979
 paint metal3
-box values 106568 6056 106632 6108
-paint via1
-box values 106558 6056 106642 6108
+box values 106533 6074 106579 6888
 paint metal1
-box values 106558 6056 106642 6108
+box values 106621 5906 106760 5970
+paint metal1
+box values 106708 5906 106760 5970
+paint via1
+box values 106698 5906 106770 5970
+paint metal1
+box values 106698 5906 106770 5970
 paint metal2
-box values 106580 4629 106620 6082
+box values 106714 4149 106754 5938
 paint metal2
-box values 106570 4599 106630 4659
+box values 106704 4119 106764 4179
 paint via2
-box values 106560 4599 106640 4659
+box values 106694 4119 106774 4179
 paint metal2
-box values 106560 4599 106640 4659
+box values 106694 4119 106774 4179
 paint metal3
-box values 106440 6146 106579 6210
-paint metal1
-box values 106440 6146 106492 6210
+box values 106968 5816 107032 5868
 paint via1
-box values 106430 6146 106502 6210
+box values 106958 5816 107042 5868
 paint metal1
-box values 106430 6146 106502 6210
+box values 106958 5816 107042 5868
 paint metal2
-box values 106446 5109 106486 6178
+box values 106980 3669 107020 5842
 paint metal2
-box values 106436 5079 106496 5139
+box values 106970 3639 107030 3699
 paint via2
-box values 106426 5079 106506 5139
+box values 106960 3639 107040 3699
 paint metal2
-box values 106426 5079 106506 5139
+box values 106960 3639 107040 3699
 paint metal3
-box values 106621 6146 106760 6210
+box values 106933 6074 106979 6888
 paint metal1
-box values 106708 6146 106760 6210
+box values 107021 5906 107160 5970
+paint metal1
+box values 107108 5906 107160 5970
 paint via1
-box values 106698 6146 106770 6210
+box values 107098 5906 107170 5970
 paint metal1
-box values 106698 6146 106770 6210
+box values 107098 5906 107170 5970
 paint metal2
-box values 106714 4869 106754 6178
+box values 107114 4149 107154 5938
 paint metal2
-box values 106704 4839 106764 4899
+box values 107104 4119 107164 4179
 paint via2
-box values 106694 4839 106774 4899
+box values 107094 4119 107174 4179
 paint metal2
-box values 106694 4839 106774 4899
-paint metal3
-box values 106968 6056 107032 6108
-paint via1
-box values 106958 6056 107042 6108
-paint metal1
-box values 106958 6056 107042 6108
-paint metal2
-box values 106980 4629 107020 6082
-paint metal2
-box values 106970 4599 107030 4659
-paint via2
-box values 106960 4599 107040 4659
-paint metal2
-box values 106960 4599 107040 4659
-paint metal3
-box values 106840 6146 106979 6210
-paint metal1
-box values 106840 6146 106892 6210
-paint via1
-box values 106830 6146 106902 6210
-paint metal1
-box values 106830 6146 106902 6210
-paint metal2
-box values 106846 5109 106886 6178
-paint metal2
-box values 106836 5079 106896 5139
-paint via2
-box values 106826 5079 106906 5139
-paint metal2
-box values 106826 5079 106906 5139
-paint metal3
-box values 107021 6146 107160 6210
-paint metal1
-box values 107108 6146 107160 6210
-paint via1
-box values 107098 6146 107170 6210
-paint metal1
-box values 107098 6146 107170 6210
-paint metal2
-box values 107114 4869 107154 6178
-paint metal2
-box values 107104 4839 107164 4899
-paint via2
-box values 107094 4839 107174 4899
-paint metal2
-box values 107094 4839 107174 4899
+box values 107094 4119 107174 4179
 paint metal3
 box values 107368 1057 107432 1109
 paint via1
@@ -11811,30 +11923,16 @@ box values 107358 1057 107442 1109
 paint metal1
 box values 107358 1057 107442 1109
 paint metal2
-box values 107380 1083 107420 3909
+box values 107380 1083 107420 4149
 paint metal2
-box values 107370 3879 107430 3939
+box values 107370 4119 107430 4179
 paint via2
-box values 107360 3879 107440 3939
+box values 107360 4119 107440 4179
 paint metal2
-box values 107360 3879 107440 3939
+box values 107360 4119 107440 4179
 paint metal3
-box values 107240 964 107379 1028
+box values 107333 60 107379 944
 paint metal1
-box values 107240 964 107292 1028
-paint via1
-box values 107230 964 107302 1028
-paint metal1
-box values 107230 964 107302 1028
-paint metal2
-box values 107246 996 107286 4149
-paint metal2
-box values 107236 4119 107296 4179
-paint via2
-box values 107226 4119 107306 4179
-paint metal2
-box values 107226 4119 107306 4179
-paint metal3
 box values 107421 964 107560 1028
 paint metal1
 box values 107508 964 107560 1028
@@ -11843,151 +11941,137 @@ box values 107498 964 107570 1028
 paint metal1
 box values 107498 964 107570 1028
 paint metal2
-box values 107514 996 107554 4869
+box values 107514 996 107554 1749
 paint metal2
-box values 107504 4839 107564 4899
+box values 107504 1719 107564 1779
 paint via2
-box values 107494 4839 107574 4899
+box values 107494 1719 107574 1779
 paint metal2
-box values 107494 4839 107574 4899
+box values 107494 1719 107574 1779
 paint metal3
-box values 107768 1057 107832 1109
+box values 107768 5816 107832 5868
 paint via1
-box values 107758 1057 107842 1109
+box values 107758 5816 107842 5868
 paint metal1
-box values 107758 1057 107842 1109
+box values 107758 5816 107842 5868
 paint metal2
-box values 107780 1083 107820 3909
+box values 107780 4149 107820 5842
 paint metal2
-box values 107770 3879 107830 3939
+box values 107770 4119 107830 4179
 paint via2
-box values 107760 3879 107840 3939
+box values 107760 4119 107840 4179
 paint metal2
-box values 107760 3879 107840 3939
+box values 107760 4119 107840 4179
 paint metal3
-box values 107640 964 107779 1028
+box values 107733 6074 107779 6888
 paint metal1
-box values 107640 964 107692 1028
+box values 107821 5906 107960 5970
+paint metal1
+box values 107908 5906 107960 5970
 paint via1
-box values 107630 964 107702 1028
+box values 107898 5906 107970 5970
 paint metal1
-box values 107630 964 107702 1028
+box values 107898 5906 107970 5970
 paint metal2
-box values 107646 996 107686 4149
+box values 107914 1749 107954 5938
 paint metal2
-box values 107636 4119 107696 4179
+box values 107904 1719 107964 1779
 paint via2
-box values 107626 4119 107706 4179
+box values 107894 1719 107974 1779
 paint metal2
-box values 107626 4119 107706 4179
+box values 107894 1719 107974 1779
 paint metal3
-box values 107821 964 107960 1028
-paint metal1
-box values 107908 964 107960 1028
+box values 108168 1057 108232 1109
 paint via1
-box values 107898 964 107970 1028
+box values 108158 1057 108242 1109
 paint metal1
-box values 107898 964 107970 1028
+box values 108158 1057 108242 1109
 paint metal2
-box values 107914 996 107954 4869
+box values 108180 1083 108220 1989
 paint metal2
-box values 107904 4839 107964 4899
+box values 108170 1959 108230 2019
 paint via2
-box values 107894 4839 107974 4899
+box values 108160 1959 108240 2019
 paint metal2
-box values 107894 4839 107974 4899
+box values 108160 1959 108240 2019
 paint metal3
-box values 108168 6056 108232 6108
-paint via1
-box values 108158 6056 108242 6108
+box values 108040 964 108179 1028
 paint metal1
-box values 108158 6056 108242 6108
+box values 108040 964 108092 1028
+paint via1
+box values 108030 964 108102 1028
+paint metal1
+box values 108030 964 108102 1028
 paint metal2
-box values 108180 4389 108220 6082
+box values 108046 996 108086 4389
 paint metal2
-box values 108170 4359 108230 4419
+box values 108036 4359 108096 4419
 paint via2
-box values 108160 4359 108240 4419
+box values 108026 4359 108106 4419
 paint metal2
-box values 108160 4359 108240 4419
+box values 108026 4359 108106 4419
 paint metal3
-box values 108040 6146 108179 6210
+box values 108221 964 108360 1028
 paint metal1
-box values 108040 6146 108092 6210
+box values 108308 964 108360 1028
 paint via1
-box values 108030 6146 108102 6210
+box values 108298 964 108370 1028
 paint metal1
-box values 108030 6146 108102 6210
+box values 108298 964 108370 1028
 paint metal2
-box values 108046 4149 108086 6178
+box values 108314 996 108354 3669
 paint metal2
-box values 108036 4119 108096 4179
+box values 108304 3639 108364 3699
 paint via2
-box values 108026 4119 108106 4179
+box values 108294 3639 108374 3699
 paint metal2
-box values 108026 4119 108106 4179
+box values 108294 3639 108374 3699
 paint metal3
-box values 108221 6146 108360 6210
-paint metal1
-box values 108308 6146 108360 6210
+box values 108568 1057 108632 1109
 paint via1
-box values 108298 6146 108370 6210
+box values 108558 1057 108642 1109
 paint metal1
-box values 108298 6146 108370 6210
+box values 108558 1057 108642 1109
 paint metal2
-box values 108314 4869 108354 6178
+box values 108580 1083 108620 2949
 paint metal2
-box values 108304 4839 108364 4899
+box values 108570 2919 108630 2979
 paint via2
-box values 108294 4839 108374 4899
+box values 108560 2919 108640 2979
 paint metal2
-box values 108294 4839 108374 4899
+box values 108560 2919 108640 2979
 paint metal3
-box values 108568 6056 108632 6108
-paint via1
-box values 108558 6056 108642 6108
+box values 108440 964 108579 1028
 paint metal1
-box values 108558 6056 108642 6108
+box values 108440 964 108492 1028
+paint via1
+box values 108430 964 108502 1028
+paint metal1
+box values 108430 964 108502 1028
 paint metal2
-box values 108580 4389 108620 6082
+box values 108446 996 108486 4629
 paint metal2
-box values 108570 4359 108630 4419
+box values 108436 4599 108496 4659
 paint via2
-box values 108560 4359 108640 4419
+box values 108426 4599 108506 4659
 paint metal2
-box values 108560 4359 108640 4419
+box values 108426 4599 108506 4659
 paint metal3
-box values 108440 6146 108579 6210
+box values 108621 964 108760 1028
 paint metal1
-box values 108440 6146 108492 6210
+box values 108708 964 108760 1028
 paint via1
-box values 108430 6146 108502 6210
+box values 108698 964 108770 1028
 paint metal1
-box values 108430 6146 108502 6210
+box values 108698 964 108770 1028
 paint metal2
-box values 108446 4149 108486 6178
+box values 108714 996 108754 4389
 paint metal2
-box values 108436 4119 108496 4179
+box values 108704 4359 108764 4419
 paint via2
-box values 108426 4119 108506 4179
+box values 108694 4359 108774 4419
 paint metal2
-box values 108426 4119 108506 4179
-paint metal3
-box values 108621 6146 108760 6210
-paint metal1
-box values 108708 6146 108760 6210
-paint via1
-box values 108698 6146 108770 6210
-paint metal1
-box values 108698 6146 108770 6210
-paint metal2
-box values 108714 4869 108754 6178
-paint metal2
-box values 108704 4839 108764 4899
-paint via2
-box values 108694 4839 108774 4899
-paint metal2
-box values 108694 4839 108774 4899
+box values 108694 4359 108774 4419
 paint metal3
 box values 108968 1057 109032 1109
 paint via1
@@ -11995,13 +12079,13 @@ box values 108958 1057 109042 1109
 paint metal1
 box values 108958 1057 109042 1109
 paint metal2
-box values 108980 1083 109020 3429
+box values 108980 1083 109020 4149
 paint metal2
-box values 108970 3399 109030 3459
+box values 108970 4119 109030 4179
 paint via2
-box values 108960 3399 109040 3459
+box values 108960 4119 109040 4179
 paint metal2
-box values 108960 3399 109040 3459
+box values 108960 4119 109040 4179
 paint metal3
 box values 108933 60 108979 944
 paint metal1
@@ -12013,137 +12097,109 @@ box values 109098 964 109170 1028
 paint metal1
 box values 109098 964 109170 1028
 paint metal2
-box values 109114 996 109154 3909
+box values 109114 996 109154 4629
 paint metal2
-box values 109104 3879 109164 3939
+box values 109104 4599 109164 4659
 paint via2
-box values 109094 3879 109174 3939
+box values 109094 4599 109174 4659
 paint metal2
-box values 109094 3879 109174 3939
+box values 109094 4599 109174 4659
 paint metal3
-box values 109368 6056 109432 6108
+box values 109368 5816 109432 5868
 paint via1
-box values 109358 6056 109442 6108
+box values 109358 5816 109442 5868
 paint metal1
-box values 109358 6056 109442 6108
+box values 109358 5816 109442 5868
 paint metal2
-box values 109380 3429 109420 6082
+box values 109380 1989 109420 5842
 paint metal2
-box values 109370 3399 109430 3459
+box values 109370 1959 109430 2019
 paint via2
-box values 109360 3399 109440 3459
+box values 109360 1959 109440 2019
 paint metal2
-box values 109360 3399 109440 3459
+box values 109360 1959 109440 2019
 paint metal3
-box values 109333 6314 109379 7128
+box values 109333 6074 109379 6888
 paint metal1
-box values 109421 6146 109560 6210
+box values 109421 5906 109560 5970
 paint metal1
-box values 109508 6146 109560 6210
+box values 109508 5906 109560 5970
 paint via1
-box values 109498 6146 109570 6210
+box values 109498 5906 109570 5970
 paint metal1
-box values 109498 6146 109570 6210
+box values 109498 5906 109570 5970
 paint metal2
-box values 109514 3909 109554 6178
+box values 109514 3669 109554 5938
 paint metal2
-box values 109504 3879 109564 3939
+box values 109504 3639 109564 3699
 paint via2
-box values 109494 3879 109574 3939
+box values 109494 3639 109574 3699
 paint metal2
-box values 109494 3879 109574 3939
+box values 109494 3639 109574 3699
 paint metal3
-box values 109768 1057 109832 1109
+box values 109768 5816 109832 5868
 paint via1
-box values 109758 1057 109842 1109
+box values 109758 5816 109842 5868
 paint metal1
-box values 109758 1057 109842 1109
+box values 109758 5816 109842 5868
 paint metal2
-box values 109780 1083 109820 3429
+box values 109780 2949 109820 5842
 paint metal2
-box values 109770 3399 109830 3459
+box values 109770 2919 109830 2979
 paint via2
-box values 109760 3399 109840 3459
+box values 109760 2919 109840 2979
 paint metal2
-box values 109760 3399 109840 3459
+box values 109760 2919 109840 2979
 paint metal3
-box values 109640 964 109779 1028
+box values 109733 6074 109779 6888
 paint metal1
-box values 109640 964 109692 1028
+box values 109821 5906 109960 5970
+paint metal1
+box values 109908 5906 109960 5970
 paint via1
-box values 109630 964 109702 1028
+box values 109898 5906 109970 5970
 paint metal1
-box values 109630 964 109702 1028
+box values 109898 5906 109970 5970
 paint metal2
-box values 109646 996 109686 4389
+box values 109914 3669 109954 5938
 paint metal2
-box values 109636 4359 109696 4419
+box values 109904 3639 109964 3699
 paint via2
-box values 109626 4359 109706 4419
+box values 109894 3639 109974 3699
 paint metal2
-box values 109626 4359 109706 4419
+box values 109894 3639 109974 3699
 paint metal3
-box values 109821 964 109960 1028
-paint metal1
-box values 109908 964 109960 1028
+box values 110168 5816 110232 5868
 paint via1
-box values 109898 964 109970 1028
+box values 110158 5816 110242 5868
 paint metal1
-box values 109898 964 109970 1028
+box values 110158 5816 110242 5868
 paint metal2
-box values 109914 996 109954 4629
+box values 110180 4149 110220 5842
 paint metal2
-box values 109904 4599 109964 4659
+box values 110170 4119 110230 4179
 paint via2
-box values 109894 4599 109974 4659
+box values 110160 4119 110240 4179
 paint metal2
-box values 109894 4599 109974 4659
+box values 110160 4119 110240 4179
 paint metal3
-box values 110168 1057 110232 1109
+box values 110133 6074 110179 6888
+paint metal1
+box values 110221 5906 110360 5970
+paint metal1
+box values 110308 5906 110360 5970
 paint via1
-box values 110158 1057 110242 1109
+box values 110298 5906 110370 5970
 paint metal1
-box values 110158 1057 110242 1109
+box values 110298 5906 110370 5970
 paint metal2
-box values 110180 1083 110220 3189
+box values 110314 3669 110354 5938
 paint metal2
-box values 110170 3159 110230 3219
+box values 110304 3639 110364 3699
 paint via2
-box values 110160 3159 110240 3219
+box values 110294 3639 110374 3699
 paint metal2
-box values 110160 3159 110240 3219
-paint metal3
-box values 110040 964 110179 1028
-paint metal1
-box values 110040 964 110092 1028
-paint via1
-box values 110030 964 110102 1028
-paint metal1
-box values 110030 964 110102 1028
-paint metal2
-box values 110046 996 110086 4869
-paint metal2
-box values 110036 4839 110096 4899
-paint via2
-box values 110026 4839 110106 4899
-paint metal2
-box values 110026 4839 110106 4899
-paint metal3
-box values 110221 964 110360 1028
-paint metal1
-box values 110308 964 110360 1028
-paint via1
-box values 110298 964 110370 1028
-paint metal1
-box values 110298 964 110370 1028
-paint metal2
-box values 110314 996 110354 4389
-paint metal2
-box values 110304 4359 110364 4419
-paint via2
-box values 110294 4359 110374 4419
-paint metal2
-box values 110294 4359 110374 4419
+box values 110294 3639 110374 3699
 paint metal3
 box values 110568 1057 110632 1109
 paint via1
@@ -12151,13 +12207,13 @@ box values 110558 1057 110642 1109
 paint metal1
 box values 110558 1057 110642 1109
 paint metal2
-box values 110580 1083 110620 4389
+box values 110580 1083 110620 3669
 paint metal2
-box values 110570 4359 110630 4419
+box values 110570 3639 110630 3699
 paint via2
-box values 110560 4359 110640 4419
+box values 110560 3639 110640 3699
 paint metal2
-box values 110560 4359 110640 4419
+box values 110560 3639 110640 3699
 paint metal3
 box values 110533 60 110579 944
 paint metal1
@@ -12169,173 +12225,229 @@ box values 110698 964 110770 1028
 paint metal1
 box values 110698 964 110770 1028
 paint metal2
-box values 110714 996 110754 4869
+box values 110714 996 110754 1989
 paint metal2
-box values 110704 4839 110764 4899
+box values 110704 1959 110764 2019
 paint via2
-box values 110694 4839 110774 4899
+box values 110694 1959 110774 2019
 paint metal2
-box values 110694 4839 110774 4899
+box values 110694 1959 110774 2019
 paint metal3
-box values 110968 6056 111032 6108
+box values 110968 5816 111032 5868
 paint via1
-box values 110958 6056 111042 6108
+box values 110958 5816 111042 5868
 paint metal1
-box values 110958 6056 111042 6108
+box values 110958 5816 111042 5868
 paint metal2
-box values 110980 3429 111020 6082
+box values 110980 3669 111020 5842
 paint metal2
-box values 110970 3399 111030 3459
+box values 110970 3639 111030 3699
 paint via2
-box values 110960 3399 111040 3459
+box values 110960 3639 111040 3699
 paint metal2
-box values 110960 3399 111040 3459
+box values 110960 3639 111040 3699
 paint metal3
-box values 110933 6314 110979 7128
+box values 110933 6074 110979 6888
 paint metal1
-box values 111021 6146 111160 6210
+box values 111021 5906 111160 5970
 paint metal1
-box values 111108 6146 111160 6210
+box values 111108 5906 111160 5970
 paint via1
-box values 111098 6146 111170 6210
+box values 111098 5906 111170 5970
 paint metal1
-box values 111098 6146 111170 6210
+box values 111098 5906 111170 5970
 paint metal2
-box values 111114 4629 111154 6178
+box values 111114 1989 111154 5938
 paint metal2
-box values 111104 4599 111164 4659
+box values 111104 1959 111164 2019
 paint via2
-box values 111094 4599 111174 4659
+box values 111094 1959 111174 2019
 paint metal2
-box values 111094 4599 111174 4659
+box values 111094 1959 111174 2019
 paint metal3
-box values 111368 6056 111432 6108
+box values 111368 1057 111432 1109
 paint via1
-box values 111358 6056 111442 6108
+box values 111358 1057 111442 1109
 paint metal1
-box values 111358 6056 111442 6108
+box values 111358 1057 111442 1109
 paint metal2
-box values 111380 3189 111420 6082
+box values 111380 1083 111420 2709
 paint metal2
-box values 111370 3159 111430 3219
+box values 111370 2679 111430 2739
 paint via2
-box values 111360 3159 111440 3219
+box values 111360 2679 111440 2739
 paint metal2
-box values 111360 3159 111440 3219
+box values 111360 2679 111440 2739
 paint metal3
-box values 111333 6314 111379 7128
+box values 111240 964 111379 1028
 paint metal1
-box values 111421 6146 111560 6210
-paint metal1
-box values 111508 6146 111560 6210
+box values 111240 964 111292 1028
 paint via1
-box values 111498 6146 111570 6210
+box values 111230 964 111302 1028
 paint metal1
-box values 111498 6146 111570 6210
+box values 111230 964 111302 1028
 paint metal2
-box values 111514 4629 111554 6178
+box values 111246 996 111286 3429
 paint metal2
-box values 111504 4599 111564 4659
+box values 111236 3399 111296 3459
 paint via2
-box values 111494 4599 111574 4659
+box values 111226 3399 111306 3459
 paint metal2
-box values 111494 4599 111574 4659
+box values 111226 3399 111306 3459
 paint metal3
-box values 111768 6056 111832 6108
-paint via1
-box values 111758 6056 111842 6108
+box values 111421 964 111560 1028
 paint metal1
-box values 111758 6056 111842 6108
+box values 111508 964 111560 1028
+paint via1
+box values 111498 964 111570 1028
+paint metal1
+box values 111498 964 111570 1028
 paint metal2
-box values 111780 4389 111820 6082
+box values 111514 996 111554 4389
 paint metal2
-box values 111770 4359 111830 4419
+box values 111504 4359 111564 4419
 paint via2
-box values 111760 4359 111840 4419
+box values 111494 4359 111574 4419
 paint metal2
-box values 111760 4359 111840 4419
+box values 111494 4359 111574 4419
 paint metal3
-box values 111733 6314 111779 7128
-paint metal1
-box values 111821 6146 111960 6210
-paint metal1
-box values 111908 6146 111960 6210
+box values 111768 1057 111832 1109
 paint via1
-box values 111898 6146 111970 6210
+box values 111758 1057 111842 1109
 paint metal1
-box values 111898 6146 111970 6210
+box values 111758 1057 111842 1109
 paint metal2
-box values 111914 4629 111954 6178
+box values 111780 1083 111820 2709
 paint metal2
-box values 111904 4599 111964 4659
+box values 111770 2679 111830 2739
 paint via2
-box values 111894 4599 111974 4659
+box values 111760 2679 111840 2739
 paint metal2
-box values 111894 4599 111974 4659
+box values 111760 2679 111840 2739
 paint metal3
-box values 112168 1057 112232 1109
-paint via1
-box values 112158 1057 112242 1109
+box values 111640 964 111779 1028
 paint metal1
-box values 112158 1057 112242 1109
+box values 111640 964 111692 1028
+paint via1
+box values 111630 964 111702 1028
+paint metal1
+box values 111630 964 111702 1028
 paint metal2
-box values 112180 1083 112220 4629
+box values 111646 996 111686 3429
 paint metal2
-box values 112170 4599 112230 4659
+box values 111636 3399 111696 3459
 paint via2
-box values 112160 4599 112240 4659
+box values 111626 3399 111706 3459
 paint metal2
-box values 112160 4599 112240 4659
+box values 111626 3399 111706 3459
 paint metal3
-box values 112133 60 112179 944
+box values 111821 964 111960 1028
 paint metal1
-box values 112221 964 112360 1028
-paint metal1
-box values 112308 964 112360 1028
+box values 111908 964 111960 1028
 paint via1
-box values 112298 964 112370 1028
+box values 111898 964 111970 1028
 paint metal1
-box values 112298 964 112370 1028
+box values 111898 964 111970 1028
 paint metal2
-box values 112314 996 112354 3429
+box values 111914 996 111954 4389
 paint metal2
-box values 112304 3399 112364 3459
+box values 111904 4359 111964 4419
 paint via2
-box values 112294 3399 112374 3459
+box values 111894 4359 111974 4419
 paint metal2
-box values 112294 3399 112374 3459
+box values 111894 4359 111974 4419
 paint metal3
-box values 112568 6056 112632 6108
+box values 112168 5816 112232 5868
 paint via1
-box values 112558 6056 112642 6108
+box values 112158 5816 112242 5868
 paint metal1
-box values 112558 6056 112642 6108
+box values 112158 5816 112242 5868
 paint metal2
-box values 112580 4629 112620 6082
+box values 112180 2469 112220 5842
 paint metal2
-box values 112570 4599 112630 4659
+box values 112170 2439 112230 2499
 paint via2
-box values 112560 4599 112640 4659
+box values 112160 2439 112240 2499
 paint metal2
-box values 112560 4599 112640 4659
+box values 112160 2439 112240 2499
 paint metal3
-box values 112533 6314 112579 7128
+box values 112040 5906 112179 5970
 paint metal1
-box values 112621 6146 112760 6210
-paint metal1
-box values 112708 6146 112760 6210
+box values 112040 5906 112092 5970
 paint via1
-box values 112698 6146 112770 6210
+box values 112030 5906 112102 5970
 paint metal1
-box values 112698 6146 112770 6210
+box values 112030 5906 112102 5970
 paint metal2
-box values 112714 3429 112754 6178
+box values 112046 3429 112086 5938
 paint metal2
-box values 112704 3399 112764 3459
+box values 112036 3399 112096 3459
 paint via2
-box values 112694 3399 112774 3459
+box values 112026 3399 112106 3459
 paint metal2
-box values 112694 3399 112774 3459
+box values 112026 3399 112106 3459
+paint metal3
+box values 112221 5906 112360 5970
+paint metal1
+box values 112308 5906 112360 5970
+paint via1
+box values 112298 5906 112370 5970
+paint metal1
+box values 112298 5906 112370 5970
+paint metal2
+box values 112314 4389 112354 5938
+paint metal2
+box values 112304 4359 112364 4419
+paint via2
+box values 112294 4359 112374 4419
+paint metal2
+box values 112294 4359 112374 4419
+paint metal3
+box values 112568 5816 112632 5868
+paint via1
+box values 112558 5816 112642 5868
+paint metal1
+box values 112558 5816 112642 5868
+paint metal2
+box values 112580 2469 112620 5842
+paint metal2
+box values 112570 2439 112630 2499
+paint via2
+box values 112560 2439 112640 2499
+paint metal2
+box values 112560 2439 112640 2499
+paint metal3
+box values 112440 5906 112579 5970
+paint metal1
+box values 112440 5906 112492 5970
+paint via1
+box values 112430 5906 112502 5970
+paint metal1
+box values 112430 5906 112502 5970
+paint metal2
+box values 112446 3429 112486 5938
+paint metal2
+box values 112436 3399 112496 3459
+paint via2
+box values 112426 3399 112506 3459
+paint metal2
+box values 112426 3399 112506 3459
+paint metal3
+box values 112621 5906 112760 5970
+paint metal1
+box values 112708 5906 112760 5970
+paint via1
+box values 112698 5906 112770 5970
+paint metal1
+box values 112698 5906 112770 5970
+paint metal2
+box values 112714 4389 112754 5938
+paint metal2
+box values 112704 4359 112764 4419
+paint via2
+box values 112694 4359 112774 4419
+paint metal2
+box values 112694 4359 112774 4419
 paint metal3
 box values 112968 1057 113032 1109
 paint via1
@@ -12343,13 +12455,13 @@ box values 112958 1057 113042 1109
 paint metal1
 box values 112958 1057 113042 1109
 paint metal2
-box values 112980 1083 113020 3909
+box values 112980 1083 113020 1749
 paint metal2
-box values 112970 3879 113030 3939
+box values 112970 1719 113030 1779
 paint via2
-box values 112960 3879 113040 3939
+box values 112960 1719 113040 1779
 paint metal2
-box values 112960 3879 113040 3939
+box values 112960 1719 113040 1779
 paint metal3
 box values 112840 964 112979 1028
 paint metal1
@@ -12389,13 +12501,13 @@ box values 113358 1057 113442 1109
 paint metal1
 box values 113358 1057 113442 1109
 paint metal2
-box values 113380 1083 113420 3189
+box values 113380 1083 113420 1749
 paint metal2
-box values 113370 3159 113430 3219
+box values 113370 1719 113430 1779
 paint via2
-box values 113360 3159 113440 3219
+box values 113360 1719 113440 1779
 paint metal2
-box values 113360 3159 113440 3219
+box values 113360 1719 113440 1779
 paint metal3
 box values 113240 964 113379 1028
 paint metal1
@@ -12405,13 +12517,13 @@ box values 113230 964 113302 1028
 paint metal1
 box values 113230 964 113302 1028
 paint metal2
-box values 113246 996 113286 5349
+box values 113246 996 113286 4869
 paint metal2
-box values 113236 5319 113296 5379
+box values 113236 4839 113296 4899
 paint via2
-box values 113226 5319 113306 5379
+box values 113226 4839 113306 4899
 paint metal2
-box values 113226 5319 113306 5379
+box values 113226 4839 113306 4899
 paint metal3
 box values 113421 964 113560 1028
 paint metal1
@@ -12421,71 +12533,99 @@ box values 113498 964 113570 1028
 paint metal1
 box values 113498 964 113570 1028
 paint metal2
-box values 113514 996 113554 4869
+box values 113514 996 113554 4389
 paint metal2
-box values 113504 4839 113564 4899
+box values 113504 4359 113564 4419
 paint via2
-box values 113494 4839 113574 4899
+box values 113494 4359 113574 4419
 paint metal2
-box values 113494 4839 113574 4899
+box values 113494 4359 113574 4419
 paint metal3
-box values 113768 1057 113832 1109
+box values 113768 5816 113832 5868
 paint via1
-box values 113758 1057 113842 1109
+box values 113758 5816 113842 5868
 paint metal1
-box values 113758 1057 113842 1109
+box values 113758 5816 113842 5868
 paint metal2
-box values 113780 1083 113820 4629
+box values 113780 4149 113820 5842
 paint metal2
-box values 113770 4599 113830 4659
+box values 113770 4119 113830 4179
 paint via2
-box values 113760 4599 113840 4659
+box values 113760 4119 113840 4179
 paint metal2
-box values 113760 4599 113840 4659
+box values 113760 4119 113840 4179
 paint metal3
-box values 113733 60 113779 944
+box values 113640 5906 113779 5970
 paint metal1
-box values 113821 964 113960 1028
-paint metal1
-box values 113908 964 113960 1028
+box values 113640 5906 113692 5970
 paint via1
-box values 113898 964 113970 1028
+box values 113630 5906 113702 5970
 paint metal1
-box values 113898 964 113970 1028
+box values 113630 5906 113702 5970
 paint metal2
-box values 113914 996 113954 5349
+box values 113646 4869 113686 5938
 paint metal2
-box values 113904 5319 113964 5379
+box values 113636 4839 113696 4899
 paint via2
-box values 113894 5319 113974 5379
+box values 113626 4839 113706 4899
 paint metal2
-box values 113894 5319 113974 5379
+box values 113626 4839 113706 4899
 paint metal3
-box values 114168 6056 114232 6108
-paint via1
-box values 114158 6056 114242 6108
+box values 113821 5906 113960 5970
 paint metal1
-box values 114158 6056 114242 6108
+box values 113908 5906 113960 5970
+paint via1
+box values 113898 5906 113970 5970
+paint metal1
+box values 113898 5906 113970 5970
 paint metal2
-box values 114180 3909 114220 6082
+box values 113914 4389 113954 5938
 paint metal2
-box values 114170 3879 114230 3939
+box values 113904 4359 113964 4419
 paint via2
-box values 114160 3879 114240 3939
+box values 113894 4359 113974 4419
 paint metal2
-box values 114160 3879 114240 3939
+box values 113894 4359 113974 4419
 paint metal3
-box values 114133 6314 114179 7128
-paint metal1
-box values 114221 6146 114360 6210
-paint metal1
-box values 114308 6146 114360 6210
+box values 114168 5816 114232 5868
 paint via1
-box values 114298 6146 114370 6210
+box values 114158 5816 114242 5868
 paint metal1
-box values 114298 6146 114370 6210
+box values 114158 5816 114242 5868
 paint metal2
-box values 114314 4389 114354 6178
+box values 114180 4149 114220 5842
+paint metal2
+box values 114170 4119 114230 4179
+paint via2
+box values 114160 4119 114240 4179
+paint metal2
+box values 114160 4119 114240 4179
+paint metal3
+box values 114040 5906 114179 5970
+paint metal1
+box values 114040 5906 114092 5970
+paint via1
+box values 114030 5906 114102 5970
+paint metal1
+box values 114030 5906 114102 5970
+paint metal2
+box values 114046 4869 114086 5938
+paint metal2
+box values 114036 4839 114096 4899
+paint via2
+box values 114026 4839 114106 4899
+paint metal2
+box values 114026 4839 114106 4899
+paint metal3
+box values 114221 5906 114360 5970
+paint metal1
+box values 114308 5906 114360 5970
+paint via1
+box values 114298 5906 114370 5970
+paint metal1
+box values 114298 5906 114370 5970
+paint metal2
+box values 114314 4389 114354 5938
 paint metal2
 box values 114304 4359 114364 4419
 paint via2
@@ -12493,31 +12633,45 @@ box values 114294 4359 114374 4419
 paint metal2
 box values 114294 4359 114374 4419
 paint metal3
-box values 114568 6056 114632 6108
+box values 114568 1057 114632 1109
 paint via1
-box values 114558 6056 114642 6108
+box values 114558 1057 114642 1109
 paint metal1
-box values 114558 6056 114642 6108
+box values 114558 1057 114642 1109
 paint metal2
-box values 114580 3189 114620 6082
+box values 114580 1083 114620 1989
 paint metal2
-box values 114570 3159 114630 3219
+box values 114570 1959 114630 2019
 paint via2
-box values 114560 3159 114640 3219
+box values 114560 1959 114640 2019
 paint metal2
-box values 114560 3159 114640 3219
+box values 114560 1959 114640 2019
 paint metal3
-box values 114533 6314 114579 7128
+box values 114440 964 114579 1028
 paint metal1
-box values 114621 6146 114760 6210
-paint metal1
-box values 114708 6146 114760 6210
+box values 114440 964 114492 1028
 paint via1
-box values 114698 6146 114770 6210
+box values 114430 964 114502 1028
 paint metal1
-box values 114698 6146 114770 6210
+box values 114430 964 114502 1028
 paint metal2
-box values 114714 4389 114754 6178
+box values 114446 996 114486 3909
+paint metal2
+box values 114436 3879 114496 3939
+paint via2
+box values 114426 3879 114506 3939
+paint metal2
+box values 114426 3879 114506 3939
+paint metal3
+box values 114621 964 114760 1028
+paint metal1
+box values 114708 964 114760 1028
+paint via1
+box values 114698 964 114770 1028
+paint metal1
+box values 114698 964 114770 1028
+paint metal2
+box values 114714 996 114754 4389
 paint metal2
 box values 114704 4359 114764 4419
 paint via2
@@ -12525,31 +12679,45 @@ box values 114694 4359 114774 4419
 paint metal2
 box values 114694 4359 114774 4419
 paint metal3
-box values 114968 6056 115032 6108
+box values 114968 1057 115032 1109
 paint via1
-box values 114958 6056 115042 6108
+box values 114958 1057 115042 1109
 paint metal1
-box values 114958 6056 115042 6108
+box values 114958 1057 115042 1109
 paint metal2
-box values 114980 4629 115020 6082
+box values 114980 1083 115020 1989
 paint metal2
-box values 114970 4599 115030 4659
+box values 114970 1959 115030 2019
 paint via2
-box values 114960 4599 115040 4659
+box values 114960 1959 115040 2019
 paint metal2
-box values 114960 4599 115040 4659
+box values 114960 1959 115040 2019
 paint metal3
-box values 114933 6314 114979 7128
+box values 114840 964 114979 1028
 paint metal1
-box values 115021 6146 115160 6210
-paint metal1
-box values 115108 6146 115160 6210
+box values 114840 964 114892 1028
 paint via1
-box values 115098 6146 115170 6210
+box values 114830 964 114902 1028
 paint metal1
-box values 115098 6146 115170 6210
+box values 114830 964 114902 1028
 paint metal2
-box values 115114 4389 115154 6178
+box values 114846 996 114886 3909
+paint metal2
+box values 114836 3879 114896 3939
+paint via2
+box values 114826 3879 114906 3939
+paint metal2
+box values 114826 3879 114906 3939
+paint metal3
+box values 115021 964 115160 1028
+paint metal1
+box values 115108 964 115160 1028
+paint via1
+box values 115098 964 115170 1028
+paint metal1
+box values 115098 964 115170 1028
+paint metal2
+box values 115114 996 115154 4389
 paint metal2
 box values 115104 4359 115164 4419
 paint via2
@@ -12557,69 +12725,97 @@ box values 115094 4359 115174 4419
 paint metal2
 box values 115094 4359 115174 4419
 paint metal3
-box values 115368 1057 115432 1109
+box values 115368 5816 115432 5868
 paint via1
-box values 115358 1057 115442 1109
+box values 115358 5816 115442 5868
 paint metal1
-box values 115358 1057 115442 1109
+box values 115358 5816 115442 5868
 paint metal2
-box values 115380 1083 115420 4389
+box values 115380 3669 115420 5842
 paint metal2
-box values 115370 4359 115430 4419
+box values 115370 3639 115430 3699
 paint via2
-box values 115360 4359 115440 4419
+box values 115360 3639 115440 3699
 paint metal2
-box values 115360 4359 115440 4419
+box values 115360 3639 115440 3699
 paint metal3
-box values 115333 60 115379 944
+box values 115240 5906 115379 5970
 paint metal1
-box values 115421 964 115560 1028
-paint metal1
-box values 115508 964 115560 1028
+box values 115240 5906 115292 5970
 paint via1
-box values 115498 964 115570 1028
+box values 115230 5906 115302 5970
 paint metal1
-box values 115498 964 115570 1028
+box values 115230 5906 115302 5970
 paint metal2
-box values 115514 996 115554 3909
+box values 115246 3909 115286 5938
 paint metal2
-box values 115504 3879 115564 3939
+box values 115236 3879 115296 3939
 paint via2
-box values 115494 3879 115574 3939
+box values 115226 3879 115306 3939
 paint metal2
-box values 115494 3879 115574 3939
+box values 115226 3879 115306 3939
 paint metal3
-box values 115768 6056 115832 6108
-paint via1
-box values 115758 6056 115842 6108
+box values 115421 5906 115560 5970
 paint metal1
-box values 115758 6056 115842 6108
+box values 115508 5906 115560 5970
+paint via1
+box values 115498 5906 115570 5970
+paint metal1
+box values 115498 5906 115570 5970
 paint metal2
-box values 115780 4389 115820 6082
+box values 115514 4389 115554 5938
 paint metal2
-box values 115770 4359 115830 4419
+box values 115504 4359 115564 4419
 paint via2
-box values 115760 4359 115840 4419
+box values 115494 4359 115574 4419
 paint metal2
-box values 115760 4359 115840 4419
+box values 115494 4359 115574 4419
 paint metal3
-box values 115733 6314 115779 7128
-paint metal1
-box values 115821 6146 115960 6210
-paint metal1
-box values 115908 6146 115960 6210
+box values 115768 5816 115832 5868
 paint via1
-box values 115898 6146 115970 6210
+box values 115758 5816 115842 5868
 paint metal1
-box values 115898 6146 115970 6210
+box values 115758 5816 115842 5868
 paint metal2
-box values 115914 3909 115954 6178
+box values 115780 3669 115820 5842
 paint metal2
-box values 115904 3879 115964 3939
+box values 115770 3639 115830 3699
 paint via2
-box values 115894 3879 115974 3939
+box values 115760 3639 115840 3699
 paint metal2
-box values 115894 3879 115974 3939
+box values 115760 3639 115840 3699
+paint metal3
+box values 115640 5906 115779 5970
+paint metal1
+box values 115640 5906 115692 5970
+paint via1
+box values 115630 5906 115702 5970
+paint metal1
+box values 115630 5906 115702 5970
+paint metal2
+box values 115646 3909 115686 5938
+paint metal2
+box values 115636 3879 115696 3939
+paint via2
+box values 115626 3879 115706 3939
+paint metal2
+box values 115626 3879 115706 3939
+paint metal3
+box values 115821 5906 115960 5970
+paint metal1
+box values 115908 5906 115960 5970
+paint via1
+box values 115898 5906 115970 5970
+paint metal1
+box values 115898 5906 115970 5970
+paint metal2
+box values 115914 4389 115954 5938
+paint metal2
+box values 115904 4359 115964 4419
+paint via2
+box values 115894 4359 115974 4419
+paint metal2
+box values 115894 4359 115974 4419
 paint metal3
 box values 116168 1057 116232 1109
 paint via1
@@ -12627,30 +12823,16 @@ box values 116158 1057 116242 1109
 paint metal1
 box values 116158 1057 116242 1109
 paint metal2
-box values 116180 1083 116220 2949
+box values 116180 1083 116220 1749
 paint metal2
-box values 116170 2919 116230 2979
+box values 116170 1719 116230 1779
 paint via2
-box values 116160 2919 116240 2979
+box values 116160 1719 116240 1779
 paint metal2
-box values 116160 2919 116240 2979
+box values 116160 1719 116240 1779
 paint metal3
-box values 116040 964 116179 1028
+box values 116133 60 116179 944
 paint metal1
-box values 116040 964 116092 1028
-paint via1
-box values 116030 964 116102 1028
-paint metal1
-box values 116030 964 116102 1028
-paint metal2
-box values 116046 996 116086 3669
-paint metal2
-box values 116036 3639 116096 3699
-paint via2
-box values 116026 3639 116106 3699
-paint metal2
-box values 116026 3639 116106 3699
-paint metal3
 box values 116221 964 116360 1028
 paint metal1
 box values 116308 964 116360 1028
@@ -12659,59 +12841,45 @@ box values 116298 964 116370 1028
 paint metal1
 box values 116298 964 116370 1028
 paint metal2
-box values 116314 996 116354 4869
+box values 116314 996 116354 1989
 paint metal2
-box values 116304 4839 116364 4899
+box values 116304 1959 116364 2019
 paint via2
-box values 116294 4839 116374 4899
+box values 116294 1959 116374 2019
 paint metal2
-box values 116294 4839 116374 4899
+box values 116294 1959 116374 2019
 paint metal3
-box values 116568 1057 116632 1109
+box values 116568 5816 116632 5868
 paint via1
-box values 116558 1057 116642 1109
+box values 116558 5816 116642 5868
 paint metal1
-box values 116558 1057 116642 1109
+box values 116558 5816 116642 5868
 paint metal2
-box values 116580 1083 116620 2949
+box values 116580 1749 116620 5842
 paint metal2
-box values 116570 2919 116630 2979
+box values 116570 1719 116630 1779
 paint via2
-box values 116560 2919 116640 2979
+box values 116560 1719 116640 1779
 paint metal2
-box values 116560 2919 116640 2979
+box values 116560 1719 116640 1779
 paint metal3
-box values 116440 964 116579 1028
+box values 116533 6074 116579 6888
 paint metal1
-box values 116440 964 116492 1028
+box values 116621 5906 116760 5970
+paint metal1
+box values 116708 5906 116760 5970
 paint via1
-box values 116430 964 116502 1028
+box values 116698 5906 116770 5970
 paint metal1
-box values 116430 964 116502 1028
+box values 116698 5906 116770 5970
 paint metal2
-box values 116446 996 116486 3669
+box values 116714 1989 116754 5938
 paint metal2
-box values 116436 3639 116496 3699
+box values 116704 1959 116764 2019
 paint via2
-box values 116426 3639 116506 3699
+box values 116694 1959 116774 2019
 paint metal2
-box values 116426 3639 116506 3699
-paint metal3
-box values 116621 964 116760 1028
-paint metal1
-box values 116708 964 116760 1028
-paint via1
-box values 116698 964 116770 1028
-paint metal1
-box values 116698 964 116770 1028
-paint metal2
-box values 116714 996 116754 4869
-paint metal2
-box values 116704 4839 116764 4899
-paint via2
-box values 116694 4839 116774 4899
-paint metal2
-box values 116694 4839 116774 4899
+box values 116694 1959 116774 2019
 paint metal3
 box values 116968 1057 117032 1109
 paint via1
@@ -12719,13 +12887,13 @@ box values 116958 1057 117042 1109
 paint metal1
 box values 116958 1057 117042 1109
 paint metal2
-box values 116980 1083 117020 2949
+box values 116980 1083 117020 1749
 paint metal2
-box values 116970 2919 117030 2979
+box values 116970 1719 117030 1779
 paint via2
-box values 116960 2919 117040 2979
+box values 116960 1719 117040 1779
 paint metal2
-box values 116960 2919 117040 2979
+box values 116960 1719 117040 1779
 paint metal3
 box values 116840 964 116979 1028
 paint metal1
@@ -12751,243 +12919,187 @@ box values 117098 964 117170 1028
 paint metal1
 box values 117098 964 117170 1028
 paint metal2
-box values 117114 996 117154 4869
+box values 117114 996 117154 4149
 paint metal2
-box values 117104 4839 117164 4899
+box values 117104 4119 117164 4179
 paint via2
-box values 117094 4839 117174 4899
+box values 117094 4119 117174 4179
 paint metal2
-box values 117094 4839 117174 4899
+box values 117094 4119 117174 4179
 paint metal3
-box values 117368 6056 117432 6108
+box values 117368 1057 117432 1109
 paint via1
-box values 117358 6056 117442 6108
+box values 117358 1057 117442 1109
 paint metal1
-box values 117358 6056 117442 6108
+box values 117358 1057 117442 1109
 paint metal2
-box values 117380 2709 117420 6082
+box values 117380 1083 117420 2949
 paint metal2
-box values 117370 2679 117430 2739
+box values 117370 2919 117430 2979
 paint via2
-box values 117360 2679 117440 2739
+box values 117360 2919 117440 2979
 paint metal2
-box values 117360 2679 117440 2739
+box values 117360 2919 117440 2979
 paint metal3
-box values 117240 6146 117379 6210
+box values 117240 964 117379 1028
 paint metal1
-box values 117240 6146 117292 6210
+box values 117240 964 117292 1028
 paint via1
-box values 117230 6146 117302 6210
+box values 117230 964 117302 1028
 paint metal1
-box values 117230 6146 117302 6210
+box values 117230 964 117302 1028
 paint metal2
-box values 117246 3669 117286 6178
+box values 117246 996 117286 4389
 paint metal2
-box values 117236 3639 117296 3699
+box values 117236 4359 117296 4419
 paint via2
-box values 117226 3639 117306 3699
+box values 117226 4359 117306 4419
 paint metal2
-box values 117226 3639 117306 3699
+box values 117226 4359 117306 4419
 paint metal3
-box values 117421 6146 117560 6210
+box values 117421 964 117560 1028
 paint metal1
-box values 117508 6146 117560 6210
+box values 117508 964 117560 1028
 paint via1
-box values 117498 6146 117570 6210
+box values 117498 964 117570 1028
 paint metal1
-box values 117498 6146 117570 6210
+box values 117498 964 117570 1028
 paint metal2
-box values 117514 4869 117554 6178
+box values 117514 996 117554 3669
 paint metal2
-box values 117504 4839 117564 4899
+box values 117504 3639 117564 3699
 paint via2
-box values 117494 4839 117574 4899
+box values 117494 3639 117574 3699
 paint metal2
-box values 117494 4839 117574 4899
+box values 117494 3639 117574 3699
 paint metal3
-box values 117768 6056 117832 6108
+box values 117768 1057 117832 1109
 paint via1
-box values 117758 6056 117842 6108
+box values 117758 1057 117842 1109
 paint metal1
-box values 117758 6056 117842 6108
+box values 117758 1057 117842 1109
 paint metal2
-box values 117780 2709 117820 6082
+box values 117780 1083 117820 3669
 paint metal2
-box values 117770 2679 117830 2739
+box values 117770 3639 117830 3699
 paint via2
-box values 117760 2679 117840 2739
+box values 117760 3639 117840 3699
 paint metal2
-box values 117760 2679 117840 2739
+box values 117760 3639 117840 3699
 paint metal3
-box values 117640 6146 117779 6210
+box values 117733 60 117779 944
 paint metal1
-box values 117640 6146 117692 6210
+box values 117821 964 117960 1028
+paint metal1
+box values 117908 964 117960 1028
 paint via1
-box values 117630 6146 117702 6210
+box values 117898 964 117970 1028
 paint metal1
-box values 117630 6146 117702 6210
+box values 117898 964 117970 1028
 paint metal2
-box values 117646 3669 117686 6178
+box values 117914 996 117954 4389
 paint metal2
-box values 117636 3639 117696 3699
+box values 117904 4359 117964 4419
 paint via2
-box values 117626 3639 117706 3699
+box values 117894 4359 117974 4419
 paint metal2
-box values 117626 3639 117706 3699
+box values 117894 4359 117974 4419
 paint metal3
-box values 117821 6146 117960 6210
-paint metal1
-box values 117908 6146 117960 6210
+box values 118168 5816 118232 5868
 paint via1
-box values 117898 6146 117970 6210
+box values 118158 5816 118242 5868
 paint metal1
-box values 117898 6146 117970 6210
+box values 118158 5816 118242 5868
 paint metal2
-box values 117914 4869 117954 6178
+box values 118180 1749 118220 5842
 paint metal2
-box values 117904 4839 117964 4899
+box values 118170 1719 118230 1779
 paint via2
-box values 117894 4839 117974 4899
+box values 118160 1719 118240 1779
 paint metal2
-box values 117894 4839 117974 4899
+box values 118160 1719 118240 1779
 paint metal3
-box values 118168 6056 118232 6108
-paint via1
-box values 118158 6056 118242 6108
+box values 118133 6074 118179 6888
 paint metal1
-box values 118158 6056 118242 6108
+box values 118221 5906 118360 5970
+paint metal1
+box values 118308 5906 118360 5970
+paint via1
+box values 118298 5906 118370 5970
+paint metal1
+box values 118298 5906 118370 5970
 paint metal2
-box values 118180 2709 118220 6082
+box values 118314 4149 118354 5938
 paint metal2
-box values 118170 2679 118230 2739
+box values 118304 4119 118364 4179
 paint via2
-box values 118160 2679 118240 2739
+box values 118294 4119 118374 4179
 paint metal2
-box values 118160 2679 118240 2739
+box values 118294 4119 118374 4179
 paint metal3
-box values 118040 6146 118179 6210
-paint metal1
-box values 118040 6146 118092 6210
+box values 118568 5816 118632 5868
 paint via1
-box values 118030 6146 118102 6210
+box values 118558 5816 118642 5868
 paint metal1
-box values 118030 6146 118102 6210
+box values 118558 5816 118642 5868
 paint metal2
-box values 118046 3669 118086 6178
+box values 118580 2949 118620 5842
 paint metal2
-box values 118036 3639 118096 3699
+box values 118570 2919 118630 2979
 paint via2
-box values 118026 3639 118106 3699
+box values 118560 2919 118640 2979
 paint metal2
-box values 118026 3639 118106 3699
+box values 118560 2919 118640 2979
 paint metal3
-box values 118221 6146 118360 6210
+box values 118533 6074 118579 6888
 paint metal1
-box values 118308 6146 118360 6210
+box values 118621 5906 118760 5970
+paint metal1
+box values 118708 5906 118760 5970
 paint via1
-box values 118298 6146 118370 6210
+box values 118698 5906 118770 5970
 paint metal1
-box values 118298 6146 118370 6210
+box values 118698 5906 118770 5970
 paint metal2
-box values 118314 4869 118354 6178
+box values 118714 4149 118754 5938
 paint metal2
-box values 118304 4839 118364 4899
+box values 118704 4119 118764 4179
 paint via2
-box values 118294 4839 118374 4899
+box values 118694 4119 118774 4179
 paint metal2
-box values 118294 4839 118374 4899
+box values 118694 4119 118774 4179
 paint metal3
-box values 118568 1057 118632 1109
+box values 118968 5816 119032 5868
 paint via1
-box values 118558 1057 118642 1109
+box values 118958 5816 119042 5868
 paint metal1
-box values 118558 1057 118642 1109
+box values 118958 5816 119042 5868
 paint metal2
-box values 118580 1083 118620 3429
+box values 118980 3669 119020 5842
 paint metal2
-box values 118570 3399 118630 3459
+box values 118970 3639 119030 3699
 paint via2
-box values 118560 3399 118640 3459
+box values 118960 3639 119040 3699
 paint metal2
-box values 118560 3399 118640 3459
+box values 118960 3639 119040 3699
 paint metal3
-box values 118440 964 118579 1028
+box values 118933 6074 118979 6888
 paint metal1
-box values 118440 964 118492 1028
+box values 119021 5906 119160 5970
+paint metal1
+box values 119108 5906 119160 5970
 paint via1
-box values 118430 964 118502 1028
+box values 119098 5906 119170 5970
 paint metal1
-box values 118430 964 118502 1028
+box values 119098 5906 119170 5970
 paint metal2
-box values 118446 996 118486 5109
+box values 119114 4149 119154 5938
 paint metal2
-box values 118436 5079 118496 5139
+box values 119104 4119 119164 4179
 paint via2
-box values 118426 5079 118506 5139
+box values 119094 4119 119174 4179
 paint metal2
-box values 118426 5079 118506 5139
-paint metal3
-box values 118621 964 118760 1028
-paint metal1
-box values 118708 964 118760 1028
-paint via1
-box values 118698 964 118770 1028
-paint metal1
-box values 118698 964 118770 1028
-paint metal2
-box values 118714 996 118754 4869
-paint metal2
-box values 118704 4839 118764 4899
-paint via2
-box values 118694 4839 118774 4899
-paint metal2
-box values 118694 4839 118774 4899
-paint metal3
-box values 118968 1057 119032 1109
-paint via1
-box values 118958 1057 119042 1109
-paint metal1
-box values 118958 1057 119042 1109
-paint metal2
-box values 118980 1083 119020 3429
-paint metal2
-box values 118970 3399 119030 3459
-paint via2
-box values 118960 3399 119040 3459
-paint metal2
-box values 118960 3399 119040 3459
-paint metal3
-box values 118840 964 118979 1028
-paint metal1
-box values 118840 964 118892 1028
-paint via1
-box values 118830 964 118902 1028
-paint metal1
-box values 118830 964 118902 1028
-paint metal2
-box values 118846 996 118886 5109
-paint metal2
-box values 118836 5079 118896 5139
-paint via2
-box values 118826 5079 118906 5139
-paint metal2
-box values 118826 5079 118906 5139
-paint metal3
-box values 119021 964 119160 1028
-paint metal1
-box values 119108 964 119160 1028
-paint via1
-box values 119098 964 119170 1028
-paint metal1
-box values 119098 964 119170 1028
-paint metal2
-box values 119114 996 119154 4869
-paint metal2
-box values 119104 4839 119164 4899
-paint via2
-box values 119094 4839 119174 4899
-paint metal2
-box values 119094 4839 119174 4899
+box values 119094 4119 119174 4179
 paint metal3
 box values 119368 1057 119432 1109
 paint via1
@@ -12995,30 +13107,16 @@ box values 119358 1057 119442 1109
 paint metal1
 box values 119358 1057 119442 1109
 paint metal2
-box values 119380 1083 119420 3429
+box values 119380 1083 119420 4149
 paint metal2
-box values 119370 3399 119430 3459
+box values 119370 4119 119430 4179
 paint via2
-box values 119360 3399 119440 3459
+box values 119360 4119 119440 4179
 paint metal2
-box values 119360 3399 119440 3459
+box values 119360 4119 119440 4179
 paint metal3
-box values 119240 964 119379 1028
+box values 119333 60 119379 944
 paint metal1
-box values 119240 964 119292 1028
-paint via1
-box values 119230 964 119302 1028
-paint metal1
-box values 119230 964 119302 1028
-paint metal2
-box values 119246 996 119286 5109
-paint metal2
-box values 119236 5079 119296 5139
-paint via2
-box values 119226 5079 119306 5139
-paint metal2
-box values 119226 5079 119306 5139
-paint metal3
 box values 119421 964 119560 1028
 paint metal1
 box values 119508 964 119560 1028
@@ -13027,151 +13125,137 @@ box values 119498 964 119570 1028
 paint metal1
 box values 119498 964 119570 1028
 paint metal2
-box values 119514 996 119554 4869
+box values 119514 996 119554 1749
 paint metal2
-box values 119504 4839 119564 4899
+box values 119504 1719 119564 1779
 paint via2
-box values 119494 4839 119574 4899
+box values 119494 1719 119574 1779
 paint metal2
-box values 119494 4839 119574 4899
+box values 119494 1719 119574 1779
 paint metal3
-box values 119768 6056 119832 6108
+box values 119768 5816 119832 5868
 paint via1
-box values 119758 6056 119842 6108
+box values 119758 5816 119842 5868
 paint metal1
-box values 119758 6056 119842 6108
+box values 119758 5816 119842 5868
 paint metal2
-box values 119780 4629 119820 6082
+box values 119780 4149 119820 5842
 paint metal2
-box values 119770 4599 119830 4659
+box values 119770 4119 119830 4179
 paint via2
-box values 119760 4599 119840 4659
+box values 119760 4119 119840 4179
 paint metal2
-box values 119760 4599 119840 4659
+box values 119760 4119 119840 4179
 paint metal3
-box values 119640 6146 119779 6210
+box values 119733 6074 119779 6888
 paint metal1
-box values 119640 6146 119692 6210
+box values 119821 5906 119960 5970
+paint metal1
+box values 119908 5906 119960 5970
 paint via1
-box values 119630 6146 119702 6210
+box values 119898 5906 119970 5970
 paint metal1
-box values 119630 6146 119702 6210
+box values 119898 5906 119970 5970
 paint metal2
-box values 119646 5109 119686 6178
+box values 119914 1749 119954 5938
 paint metal2
-box values 119636 5079 119696 5139
+box values 119904 1719 119964 1779
 paint via2
-box values 119626 5079 119706 5139
+box values 119894 1719 119974 1779
 paint metal2
-box values 119626 5079 119706 5139
+box values 119894 1719 119974 1779
 paint metal3
-box values 119821 6146 119960 6210
-paint metal1
-box values 119908 6146 119960 6210
+box values 120168 1057 120232 1109
 paint via1
-box values 119898 6146 119970 6210
+box values 120158 1057 120242 1109
 paint metal1
-box values 119898 6146 119970 6210
+box values 120158 1057 120242 1109
 paint metal2
-box values 119914 4869 119954 6178
+box values 120180 1083 120220 1989
 paint metal2
-box values 119904 4839 119964 4899
+box values 120170 1959 120230 2019
 paint via2
-box values 119894 4839 119974 4899
+box values 120160 1959 120240 2019
 paint metal2
-box values 119894 4839 119974 4899
+box values 120160 1959 120240 2019
 paint metal3
-box values 120168 6056 120232 6108
-paint via1
-box values 120158 6056 120242 6108
+box values 120040 964 120179 1028
 paint metal1
-box values 120158 6056 120242 6108
+box values 120040 964 120092 1028
+paint via1
+box values 120030 964 120102 1028
+paint metal1
+box values 120030 964 120102 1028
 paint metal2
-box values 120180 4629 120220 6082
+box values 120046 996 120086 4389
 paint metal2
-box values 120170 4599 120230 4659
+box values 120036 4359 120096 4419
 paint via2
-box values 120160 4599 120240 4659
+box values 120026 4359 120106 4419
 paint metal2
-box values 120160 4599 120240 4659
+box values 120026 4359 120106 4419
 paint metal3
-box values 120040 6146 120179 6210
+box values 120221 964 120360 1028
 paint metal1
-box values 120040 6146 120092 6210
+box values 120308 964 120360 1028
 paint via1
-box values 120030 6146 120102 6210
+box values 120298 964 120370 1028
 paint metal1
-box values 120030 6146 120102 6210
+box values 120298 964 120370 1028
 paint metal2
-box values 120046 5109 120086 6178
+box values 120314 996 120354 3669
 paint metal2
-box values 120036 5079 120096 5139
+box values 120304 3639 120364 3699
 paint via2
-box values 120026 5079 120106 5139
+box values 120294 3639 120374 3699
 paint metal2
-box values 120026 5079 120106 5139
+box values 120294 3639 120374 3699
 paint metal3
-box values 120221 6146 120360 6210
-paint metal1
-box values 120308 6146 120360 6210
+box values 120568 1057 120632 1109
 paint via1
-box values 120298 6146 120370 6210
+box values 120558 1057 120642 1109
 paint metal1
-box values 120298 6146 120370 6210
+box values 120558 1057 120642 1109
 paint metal2
-box values 120314 4869 120354 6178
+box values 120580 1083 120620 2949
 paint metal2
-box values 120304 4839 120364 4899
+box values 120570 2919 120630 2979
 paint via2
-box values 120294 4839 120374 4899
+box values 120560 2919 120640 2979
 paint metal2
-box values 120294 4839 120374 4899
+box values 120560 2919 120640 2979
 paint metal3
-box values 120568 6056 120632 6108
-paint via1
-box values 120558 6056 120642 6108
+box values 120440 964 120579 1028
 paint metal1
-box values 120558 6056 120642 6108
+box values 120440 964 120492 1028
+paint via1
+box values 120430 964 120502 1028
+paint metal1
+box values 120430 964 120502 1028
 paint metal2
-box values 120580 4629 120620 6082
+box values 120446 996 120486 4629
 paint metal2
-box values 120570 4599 120630 4659
+box values 120436 4599 120496 4659
 paint via2
-box values 120560 4599 120640 4659
+box values 120426 4599 120506 4659
 paint metal2
-box values 120560 4599 120640 4659
+box values 120426 4599 120506 4659
 paint metal3
-box values 120440 6146 120579 6210
+box values 120621 964 120760 1028
 paint metal1
-box values 120440 6146 120492 6210
+box values 120708 964 120760 1028
 paint via1
-box values 120430 6146 120502 6210
+box values 120698 964 120770 1028
 paint metal1
-box values 120430 6146 120502 6210
+box values 120698 964 120770 1028
 paint metal2
-box values 120446 5109 120486 6178
+box values 120714 996 120754 4389
 paint metal2
-box values 120436 5079 120496 5139
+box values 120704 4359 120764 4419
 paint via2
-box values 120426 5079 120506 5139
+box values 120694 4359 120774 4419
 paint metal2
-box values 120426 5079 120506 5139
-paint metal3
-box values 120621 6146 120760 6210
-paint metal1
-box values 120708 6146 120760 6210
-paint via1
-box values 120698 6146 120770 6210
-paint metal1
-box values 120698 6146 120770 6210
-paint metal2
-box values 120714 4869 120754 6178
-paint metal2
-box values 120704 4839 120764 4899
-paint via2
-box values 120694 4839 120774 4899
-paint metal2
-box values 120694 4839 120774 4899
+box values 120694 4359 120774 4419
 paint metal3
 box values 120968 1057 121032 1109
 paint via1
@@ -13179,30 +13263,16 @@ box values 120958 1057 121042 1109
 paint metal1
 box values 120958 1057 121042 1109
 paint metal2
-box values 120980 1083 121020 3909
+box values 120980 1083 121020 4149
 paint metal2
-box values 120970 3879 121030 3939
+box values 120970 4119 121030 4179
 paint via2
-box values 120960 3879 121040 3939
+box values 120960 4119 121040 4179
 paint metal2
-box values 120960 3879 121040 3939
+box values 120960 4119 121040 4179
 paint metal3
-box values 120840 964 120979 1028
+box values 120933 60 120979 944
 paint metal1
-box values 120840 964 120892 1028
-paint via1
-box values 120830 964 120902 1028
-paint metal1
-box values 120830 964 120902 1028
-paint metal2
-box values 120846 996 120886 4149
-paint metal2
-box values 120836 4119 120896 4179
-paint via2
-box values 120826 4119 120906 4179
-paint metal2
-box values 120826 4119 120906 4179
-paint metal3
 box values 121021 964 121160 1028
 paint metal1
 box values 121108 964 121160 1028
@@ -13211,243 +13281,173 @@ box values 121098 964 121170 1028
 paint metal1
 box values 121098 964 121170 1028
 paint metal2
-box values 121114 996 121154 4869
+box values 121114 996 121154 4629
 paint metal2
-box values 121104 4839 121164 4899
+box values 121104 4599 121164 4659
 paint via2
-box values 121094 4839 121174 4899
+box values 121094 4599 121174 4659
 paint metal2
-box values 121094 4839 121174 4899
+box values 121094 4599 121174 4659
 paint metal3
-box values 121368 1057 121432 1109
+box values 121368 5816 121432 5868
 paint via1
-box values 121358 1057 121442 1109
+box values 121358 5816 121442 5868
 paint metal1
-box values 121358 1057 121442 1109
+box values 121358 5816 121442 5868
 paint metal2
-box values 121380 1083 121420 3909
+box values 121380 1989 121420 5842
 paint metal2
-box values 121370 3879 121430 3939
+box values 121370 1959 121430 2019
 paint via2
-box values 121360 3879 121440 3939
+box values 121360 1959 121440 2019
 paint metal2
-box values 121360 3879 121440 3939
+box values 121360 1959 121440 2019
 paint metal3
-box values 121240 964 121379 1028
+box values 121333 6074 121379 6888
 paint metal1
-box values 121240 964 121292 1028
+box values 121421 5906 121560 5970
+paint metal1
+box values 121508 5906 121560 5970
 paint via1
-box values 121230 964 121302 1028
+box values 121498 5906 121570 5970
 paint metal1
-box values 121230 964 121302 1028
+box values 121498 5906 121570 5970
 paint metal2
-box values 121246 996 121286 4149
+box values 121514 3669 121554 5938
 paint metal2
-box values 121236 4119 121296 4179
+box values 121504 3639 121564 3699
 paint via2
-box values 121226 4119 121306 4179
+box values 121494 3639 121574 3699
 paint metal2
-box values 121226 4119 121306 4179
+box values 121494 3639 121574 3699
 paint metal3
-box values 121421 964 121560 1028
-paint metal1
-box values 121508 964 121560 1028
+box values 121768 5816 121832 5868
 paint via1
-box values 121498 964 121570 1028
+box values 121758 5816 121842 5868
 paint metal1
-box values 121498 964 121570 1028
+box values 121758 5816 121842 5868
 paint metal2
-box values 121514 996 121554 4869
+box values 121780 2949 121820 5842
 paint metal2
-box values 121504 4839 121564 4899
+box values 121770 2919 121830 2979
 paint via2
-box values 121494 4839 121574 4899
+box values 121760 2919 121840 2979
 paint metal2
-box values 121494 4839 121574 4899
+box values 121760 2919 121840 2979
 paint metal3
-box values 121768 1057 121832 1109
-paint via1
-box values 121758 1057 121842 1109
+box values 121733 6074 121779 6888
 paint metal1
-box values 121758 1057 121842 1109
+box values 121821 5906 121960 5970
+paint metal1
+box values 121908 5906 121960 5970
+paint via1
+box values 121898 5906 121970 5970
+paint metal1
+box values 121898 5906 121970 5970
 paint metal2
-box values 121780 1083 121820 3909
+box values 121914 3669 121954 5938
 paint metal2
-box values 121770 3879 121830 3939
+box values 121904 3639 121964 3699
 paint via2
-box values 121760 3879 121840 3939
+box values 121894 3639 121974 3699
 paint metal2
-box values 121760 3879 121840 3939
+box values 121894 3639 121974 3699
 paint metal3
-box values 121640 964 121779 1028
-paint metal1
-box values 121640 964 121692 1028
+box values 122168 5816 122232 5868
 paint via1
-box values 121630 964 121702 1028
+box values 122158 5816 122242 5868
 paint metal1
-box values 121630 964 121702 1028
+box values 122158 5816 122242 5868
 paint metal2
-box values 121646 996 121686 4149
+box values 122180 4149 122220 5842
 paint metal2
-box values 121636 4119 121696 4179
+box values 122170 4119 122230 4179
 paint via2
-box values 121626 4119 121706 4179
+box values 122160 4119 122240 4179
 paint metal2
-box values 121626 4119 121706 4179
+box values 122160 4119 122240 4179
 paint metal3
-box values 121821 964 121960 1028
+box values 122133 6074 122179 6888
 paint metal1
-box values 121908 964 121960 1028
+box values 122221 5906 122360 5970
+paint metal1
+box values 122308 5906 122360 5970
 paint via1
-box values 121898 964 121970 1028
+box values 122298 5906 122370 5970
 paint metal1
-box values 121898 964 121970 1028
+box values 122298 5906 122370 5970
 paint metal2
-box values 121914 996 121954 4869
+box values 122314 3669 122354 5938
 paint metal2
-box values 121904 4839 121964 4899
+box values 122304 3639 122364 3699
 paint via2
-box values 121894 4839 121974 4899
+box values 122294 3639 122374 3699
 paint metal2
-box values 121894 4839 121974 4899
+box values 122294 3639 122374 3699
 paint metal3
-box values 122168 6056 122232 6108
+box values 122568 1057 122632 1109
 paint via1
-box values 122158 6056 122242 6108
+box values 122558 1057 122642 1109
 paint metal1
-box values 122158 6056 122242 6108
+box values 122558 1057 122642 1109
 paint metal2
-box values 122180 4389 122220 6082
+box values 122580 1083 122620 3669
 paint metal2
-box values 122170 4359 122230 4419
+box values 122570 3639 122630 3699
 paint via2
-box values 122160 4359 122240 4419
+box values 122560 3639 122640 3699
 paint metal2
-box values 122160 4359 122240 4419
+box values 122560 3639 122640 3699
 paint metal3
-box values 122040 6146 122179 6210
+box values 122533 60 122579 944
 paint metal1
-box values 122040 6146 122092 6210
+box values 122621 964 122760 1028
+paint metal1
+box values 122708 964 122760 1028
 paint via1
-box values 122030 6146 122102 6210
+box values 122698 964 122770 1028
 paint metal1
-box values 122030 6146 122102 6210
+box values 122698 964 122770 1028
 paint metal2
-box values 122046 4149 122086 6178
+box values 122714 996 122754 1989
 paint metal2
-box values 122036 4119 122096 4179
+box values 122704 1959 122764 2019
 paint via2
-box values 122026 4119 122106 4179
+box values 122694 1959 122774 2019
 paint metal2
-box values 122026 4119 122106 4179
+box values 122694 1959 122774 2019
 paint metal3
-box values 122221 6146 122360 6210
-paint metal1
-box values 122308 6146 122360 6210
+box values 122968 5816 123032 5868
 paint via1
-box values 122298 6146 122370 6210
+box values 122958 5816 123042 5868
 paint metal1
-box values 122298 6146 122370 6210
+box values 122958 5816 123042 5868
 paint metal2
-box values 122314 4869 122354 6178
+box values 122980 3669 123020 5842
 paint metal2
-box values 122304 4839 122364 4899
+box values 122970 3639 123030 3699
 paint via2
-box values 122294 4839 122374 4899
+box values 122960 3639 123040 3699
 paint metal2
-box values 122294 4839 122374 4899
+box values 122960 3639 123040 3699
 paint metal3
-box values 122568 6056 122632 6108
+box values 122933 6074 122979 6888
+paint metal1
+box values 123021 5906 123160 5970
+paint metal1
+box values 123108 5906 123160 5970
 paint via1
-box values 122558 6056 122642 6108
+box values 123098 5906 123170 5970
 paint metal1
-box values 122558 6056 122642 6108
+box values 123098 5906 123170 5970
 paint metal2
-box values 122580 4389 122620 6082
+box values 123114 1989 123154 5938
 paint metal2
-box values 122570 4359 122630 4419
+box values 123104 1959 123164 2019
 paint via2
-box values 122560 4359 122640 4419
+box values 123094 1959 123174 2019
 paint metal2
-box values 122560 4359 122640 4419
-paint metal3
-box values 122440 6146 122579 6210
-paint metal1
-box values 122440 6146 122492 6210
-paint via1
-box values 122430 6146 122502 6210
-paint metal1
-box values 122430 6146 122502 6210
-paint metal2
-box values 122446 4149 122486 6178
-paint metal2
-box values 122436 4119 122496 4179
-paint via2
-box values 122426 4119 122506 4179
-paint metal2
-box values 122426 4119 122506 4179
-paint metal3
-box values 122621 6146 122760 6210
-paint metal1
-box values 122708 6146 122760 6210
-paint via1
-box values 122698 6146 122770 6210
-paint metal1
-box values 122698 6146 122770 6210
-paint metal2
-box values 122714 4869 122754 6178
-paint metal2
-box values 122704 4839 122764 4899
-paint via2
-box values 122694 4839 122774 4899
-paint metal2
-box values 122694 4839 122774 4899
-paint metal3
-box values 122968 6056 123032 6108
-paint via1
-box values 122958 6056 123042 6108
-paint metal1
-box values 122958 6056 123042 6108
-paint metal2
-box values 122980 4389 123020 6082
-paint metal2
-box values 122970 4359 123030 4419
-paint via2
-box values 122960 4359 123040 4419
-paint metal2
-box values 122960 4359 123040 4419
-paint metal3
-box values 122840 6146 122979 6210
-paint metal1
-box values 122840 6146 122892 6210
-paint via1
-box values 122830 6146 122902 6210
-paint metal1
-box values 122830 6146 122902 6210
-paint metal2
-box values 122846 4149 122886 6178
-paint metal2
-box values 122836 4119 122896 4179
-paint via2
-box values 122826 4119 122906 4179
-paint metal2
-box values 122826 4119 122906 4179
-paint metal3
-box values 123021 6146 123160 6210
-paint metal1
-box values 123108 6146 123160 6210
-paint via1
-box values 123098 6146 123170 6210
-paint metal1
-box values 123098 6146 123170 6210
-paint metal2
-box values 123114 4869 123154 6178
-paint metal2
-box values 123104 4839 123164 4899
-paint via2
-box values 123094 4839 123174 4899
-paint metal2
-box values 123094 4839 123174 4899
+box values 123094 1959 123174 2019
 paint metal3
 box values 123368 1057 123432 1109
 paint via1
@@ -13455,16 +13455,30 @@ box values 123358 1057 123442 1109
 paint metal1
 box values 123358 1057 123442 1109
 paint metal2
-box values 123380 1083 123420 3429
+box values 123380 1083 123420 2709
 paint metal2
-box values 123370 3399 123430 3459
+box values 123370 2679 123430 2739
 paint via2
-box values 123360 3399 123440 3459
+box values 123360 2679 123440 2739
 paint metal2
-box values 123360 3399 123440 3459
+box values 123360 2679 123440 2739
 paint metal3
-box values 123333 60 123379 944
+box values 123240 964 123379 1028
 paint metal1
+box values 123240 964 123292 1028
+paint via1
+box values 123230 964 123302 1028
+paint metal1
+box values 123230 964 123302 1028
+paint metal2
+box values 123246 996 123286 3429
+paint metal2
+box values 123236 3399 123296 3459
+paint via2
+box values 123226 3399 123306 3459
+paint metal2
+box values 123226 3399 123306 3459
+paint metal3
 box values 123421 964 123560 1028
 paint metal1
 box values 123508 964 123560 1028
@@ -13473,45 +13487,59 @@ box values 123498 964 123570 1028
 paint metal1
 box values 123498 964 123570 1028
 paint metal2
-box values 123514 996 123554 3909
+box values 123514 996 123554 4389
 paint metal2
-box values 123504 3879 123564 3939
+box values 123504 4359 123564 4419
 paint via2
-box values 123494 3879 123574 3939
+box values 123494 4359 123574 4419
 paint metal2
-box values 123494 3879 123574 3939
+box values 123494 4359 123574 4419
 paint metal3
-box values 123768 6056 123832 6108
+box values 123768 1057 123832 1109
 paint via1
-box values 123758 6056 123842 6108
+box values 123758 1057 123842 1109
 paint metal1
-box values 123758 6056 123842 6108
+box values 123758 1057 123842 1109
 paint metal2
-box values 123780 3429 123820 6082
+box values 123780 1083 123820 2709
 paint metal2
-box values 123770 3399 123830 3459
+box values 123770 2679 123830 2739
 paint via2
-box values 123760 3399 123840 3459
+box values 123760 2679 123840 2739
 paint metal2
-box values 123760 3399 123840 3459
+box values 123760 2679 123840 2739
 paint metal3
-box values 123733 6314 123779 7128
+box values 123640 964 123779 1028
 paint metal1
-box values 123821 6146 123960 6210
-paint metal1
-box values 123908 6146 123960 6210
+box values 123640 964 123692 1028
 paint via1
-box values 123898 6146 123970 6210
+box values 123630 964 123702 1028
 paint metal1
-box values 123898 6146 123970 6210
+box values 123630 964 123702 1028
 paint metal2
-box values 123914 3909 123954 6178
+box values 123646 996 123686 3429
 paint metal2
-box values 123904 3879 123964 3939
+box values 123636 3399 123696 3459
 paint via2
-box values 123894 3879 123974 3939
+box values 123626 3399 123706 3459
 paint metal2
-box values 123894 3879 123974 3939
+box values 123626 3399 123706 3459
+paint metal3
+box values 123821 964 123960 1028
+paint metal1
+box values 123908 964 123960 1028
+paint via1
+box values 123898 964 123970 1028
+paint metal1
+box values 123898 964 123970 1028
+paint metal2
+box values 123914 996 123954 4389
+paint metal2
+box values 123904 4359 123964 4419
+paint via2
+box values 123894 4359 123974 4419
+paint metal2
+box values 123894 4359 123974 4419
 paint metal3
 box values 124168 1057 124232 1109
 paint via1
@@ -13519,13 +13547,13 @@ box values 124158 1057 124242 1109
 paint metal1
 box values 124158 1057 124242 1109
 paint metal2
-box values 124180 1083 124220 3429
+box values 124180 1083 124220 2709
 paint metal2
-box values 124170 3399 124230 3459
+box values 124170 2679 124230 2739
 paint via2
-box values 124160 3399 124240 3459
+box values 124160 2679 124240 2739
 paint metal2
-box values 124160 3399 124240 3459
+box values 124160 2679 124240 2739
 paint metal3
 box values 124040 964 124179 1028
 paint metal1
@@ -13535,13 +13563,13 @@ box values 124030 964 124102 1028
 paint metal1
 box values 124030 964 124102 1028
 paint metal2
-box values 124046 996 124086 4389
+box values 124046 996 124086 3429
 paint metal2
-box values 124036 4359 124096 4419
+box values 124036 3399 124096 3459
 paint via2
-box values 124026 4359 124106 4419
+box values 124026 3399 124106 3459
 paint metal2
-box values 124026 4359 124106 4419
+box values 124026 3399 124106 3459
 paint metal3
 box values 124221 964 124360 1028
 paint metal1
@@ -13551,53 +13579,53 @@ box values 124298 964 124370 1028
 paint metal1
 box values 124298 964 124370 1028
 paint metal2
-box values 124314 996 124354 4629
+box values 124314 996 124354 4389
 paint metal2
-box values 124304 4599 124364 4659
+box values 124304 4359 124364 4419
 paint via2
-box values 124294 4599 124374 4659
+box values 124294 4359 124374 4419
 paint metal2
-box values 124294 4599 124374 4659
+box values 124294 4359 124374 4419
 paint metal3
-box values 124568 1057 124632 1109
+box values 124568 5816 124632 5868
 paint via1
-box values 124558 1057 124642 1109
+box values 124558 5816 124642 5868
 paint metal1
-box values 124558 1057 124642 1109
+box values 124558 5816 124642 5868
 paint metal2
-box values 124580 1083 124620 3189
+box values 124580 2469 124620 5842
 paint metal2
-box values 124570 3159 124630 3219
+box values 124570 2439 124630 2499
 paint via2
-box values 124560 3159 124640 3219
+box values 124560 2439 124640 2499
 paint metal2
-box values 124560 3159 124640 3219
+box values 124560 2439 124640 2499
 paint metal3
-box values 124440 964 124579 1028
+box values 124440 5906 124579 5970
 paint metal1
-box values 124440 964 124492 1028
+box values 124440 5906 124492 5970
 paint via1
-box values 124430 964 124502 1028
+box values 124430 5906 124502 5970
 paint metal1
-box values 124430 964 124502 1028
+box values 124430 5906 124502 5970
 paint metal2
-box values 124446 996 124486 4869
+box values 124446 3429 124486 5938
 paint metal2
-box values 124436 4839 124496 4899
+box values 124436 3399 124496 3459
 paint via2
-box values 124426 4839 124506 4899
+box values 124426 3399 124506 3459
 paint metal2
-box values 124426 4839 124506 4899
+box values 124426 3399 124506 3459
 paint metal3
-box values 124621 964 124760 1028
+box values 124621 5906 124760 5970
 paint metal1
-box values 124708 964 124760 1028
+box values 124708 5906 124760 5970
 paint via1
-box values 124698 964 124770 1028
+box values 124698 5906 124770 5970
 paint metal1
-box values 124698 964 124770 1028
+box values 124698 5906 124770 5970
 paint metal2
-box values 124714 996 124754 4389
+box values 124714 4389 124754 5938
 paint metal2
 box values 124704 4359 124764 4419
 paint via2
@@ -13605,133 +13633,189 @@ box values 124694 4359 124774 4419
 paint metal2
 box values 124694 4359 124774 4419
 paint metal3
-box values 124968 1057 125032 1109
+box values 124968 5816 125032 5868
 paint via1
-box values 124958 1057 125042 1109
+box values 124958 5816 125042 5868
 paint metal1
-box values 124958 1057 125042 1109
+box values 124958 5816 125042 5868
 paint metal2
-box values 124980 1083 125020 4389
+box values 124980 2469 125020 5842
 paint metal2
-box values 124970 4359 125030 4419
+box values 124970 2439 125030 2499
 paint via2
-box values 124960 4359 125040 4419
+box values 124960 2439 125040 2499
 paint metal2
-box values 124960 4359 125040 4419
+box values 124960 2439 125040 2499
 paint metal3
-box values 124933 60 124979 944
+box values 124840 5906 124979 5970
 paint metal1
-box values 125021 964 125160 1028
-paint metal1
-box values 125108 964 125160 1028
+box values 124840 5906 124892 5970
 paint via1
-box values 125098 964 125170 1028
+box values 124830 5906 124902 5970
 paint metal1
-box values 125098 964 125170 1028
+box values 124830 5906 124902 5970
 paint metal2
-box values 125114 996 125154 4869
+box values 124846 3429 124886 5938
 paint metal2
-box values 125104 4839 125164 4899
+box values 124836 3399 124896 3459
 paint via2
-box values 125094 4839 125174 4899
+box values 124826 3399 124906 3459
 paint metal2
-box values 125094 4839 125174 4899
+box values 124826 3399 124906 3459
 paint metal3
-box values 125368 6056 125432 6108
-paint via1
-box values 125358 6056 125442 6108
+box values 125021 5906 125160 5970
 paint metal1
-box values 125358 6056 125442 6108
+box values 125108 5906 125160 5970
+paint via1
+box values 125098 5906 125170 5970
+paint metal1
+box values 125098 5906 125170 5970
 paint metal2
-box values 125380 3429 125420 6082
+box values 125114 4389 125154 5938
 paint metal2
-box values 125370 3399 125430 3459
+box values 125104 4359 125164 4419
 paint via2
-box values 125360 3399 125440 3459
+box values 125094 4359 125174 4419
 paint metal2
-box values 125360 3399 125440 3459
+box values 125094 4359 125174 4419
 paint metal3
-box values 125333 6314 125379 7128
-paint metal1
-box values 125421 6146 125560 6210
-paint metal1
-box values 125508 6146 125560 6210
+box values 125368 5816 125432 5868
 paint via1
-box values 125498 6146 125570 6210
+box values 125358 5816 125442 5868
 paint metal1
-box values 125498 6146 125570 6210
+box values 125358 5816 125442 5868
 paint metal2
-box values 125514 4629 125554 6178
+box values 125380 2469 125420 5842
 paint metal2
-box values 125504 4599 125564 4659
+box values 125370 2439 125430 2499
 paint via2
-box values 125494 4599 125574 4659
+box values 125360 2439 125440 2499
 paint metal2
-box values 125494 4599 125574 4659
+box values 125360 2439 125440 2499
 paint metal3
-box values 125768 6056 125832 6108
-paint via1
-box values 125758 6056 125842 6108
+box values 125240 5906 125379 5970
 paint metal1
-box values 125758 6056 125842 6108
+box values 125240 5906 125292 5970
+paint via1
+box values 125230 5906 125302 5970
+paint metal1
+box values 125230 5906 125302 5970
 paint metal2
-box values 125780 3189 125820 6082
+box values 125246 3429 125286 5938
 paint metal2
-box values 125770 3159 125830 3219
+box values 125236 3399 125296 3459
 paint via2
-box values 125760 3159 125840 3219
+box values 125226 3399 125306 3459
 paint metal2
-box values 125760 3159 125840 3219
+box values 125226 3399 125306 3459
 paint metal3
-box values 125733 6314 125779 7128
+box values 125421 5906 125560 5970
 paint metal1
-box values 125821 6146 125960 6210
-paint metal1
-box values 125908 6146 125960 6210
+box values 125508 5906 125560 5970
 paint via1
-box values 125898 6146 125970 6210
+box values 125498 5906 125570 5970
 paint metal1
-box values 125898 6146 125970 6210
+box values 125498 5906 125570 5970
 paint metal2
-box values 125914 4629 125954 6178
+box values 125514 4389 125554 5938
 paint metal2
-box values 125904 4599 125964 4659
+box values 125504 4359 125564 4419
 paint via2
-box values 125894 4599 125974 4659
+box values 125494 4359 125574 4419
 paint metal2
-box values 125894 4599 125974 4659
+box values 125494 4359 125574 4419
 paint metal3
-box values 126168 6056 126232 6108
+box values 125768 1057 125832 1109
 paint via1
-box values 126158 6056 126242 6108
+box values 125758 1057 125842 1109
 paint metal1
-box values 126158 6056 126242 6108
+box values 125758 1057 125842 1109
 paint metal2
-box values 126180 4389 126220 6082
+box values 125780 1083 125820 1749
 paint metal2
-box values 126170 4359 126230 4419
+box values 125770 1719 125830 1779
 paint via2
-box values 126160 4359 126240 4419
+box values 125760 1719 125840 1779
 paint metal2
-box values 126160 4359 126240 4419
+box values 125760 1719 125840 1779
 paint metal3
-box values 126133 6314 126179 7128
+box values 125640 964 125779 1028
 paint metal1
-box values 126221 6146 126360 6210
-paint metal1
-box values 126308 6146 126360 6210
+box values 125640 964 125692 1028
 paint via1
-box values 126298 6146 126370 6210
+box values 125630 964 125702 1028
 paint metal1
-box values 126298 6146 126370 6210
+box values 125630 964 125702 1028
 paint metal2
-box values 126314 4629 126354 6178
+box values 125646 996 125686 4869
 paint metal2
-box values 126304 4599 126364 4659
+box values 125636 4839 125696 4899
 paint via2
-box values 126294 4599 126374 4659
+box values 125626 4839 125706 4899
 paint metal2
-box values 126294 4599 126374 4659
+box values 125626 4839 125706 4899
+paint metal3
+box values 125821 964 125960 1028
+paint metal1
+box values 125908 964 125960 1028
+paint via1
+box values 125898 964 125970 1028
+paint metal1
+box values 125898 964 125970 1028
+paint metal2
+box values 125914 996 125954 4389
+paint metal2
+box values 125904 4359 125964 4419
+paint via2
+box values 125894 4359 125974 4419
+paint metal2
+box values 125894 4359 125974 4419
+paint metal3
+box values 126168 1057 126232 1109
+paint via1
+box values 126158 1057 126242 1109
+paint metal1
+box values 126158 1057 126242 1109
+paint metal2
+box values 126180 1083 126220 1749
+paint metal2
+box values 126170 1719 126230 1779
+paint via2
+box values 126160 1719 126240 1779
+paint metal2
+box values 126160 1719 126240 1779
+paint metal3
+box values 126040 964 126179 1028
+paint metal1
+box values 126040 964 126092 1028
+paint via1
+box values 126030 964 126102 1028
+paint metal1
+box values 126030 964 126102 1028
+paint metal2
+box values 126046 996 126086 4869
+paint metal2
+box values 126036 4839 126096 4899
+paint via2
+box values 126026 4839 126106 4899
+paint metal2
+box values 126026 4839 126106 4899
+paint metal3
+box values 126221 964 126360 1028
+paint metal1
+box values 126308 964 126360 1028
+paint via1
+box values 126298 964 126370 1028
+paint metal1
+box values 126298 964 126370 1028
+paint metal2
+box values 126314 996 126354 4389
+paint metal2
+box values 126304 4359 126364 4419
+paint via2
+box values 126294 4359 126374 4419
+paint metal2
+box values 126294 4359 126374 4419
 paint metal3
 box values 126568 1057 126632 1109
 paint via1
@@ -13739,16 +13823,30 @@ box values 126558 1057 126642 1109
 paint metal1
 box values 126558 1057 126642 1109
 paint metal2
-box values 126580 1083 126620 4629
+box values 126580 1083 126620 1749
 paint metal2
-box values 126570 4599 126630 4659
+box values 126570 1719 126630 1779
 paint via2
-box values 126560 4599 126640 4659
+box values 126560 1719 126640 1779
 paint metal2
-box values 126560 4599 126640 4659
+box values 126560 1719 126640 1779
 paint metal3
-box values 126533 60 126579 944
+box values 126440 964 126579 1028
 paint metal1
+box values 126440 964 126492 1028
+paint via1
+box values 126430 964 126502 1028
+paint metal1
+box values 126430 964 126502 1028
+paint metal2
+box values 126446 996 126486 4869
+paint metal2
+box values 126436 4839 126496 4899
+paint via2
+box values 126426 4839 126506 4899
+paint metal2
+box values 126426 4839 126506 4899
+paint metal3
 box values 126621 964 126760 1028
 paint metal1
 box values 126708 964 126760 1028
@@ -13757,69 +13855,83 @@ box values 126698 964 126770 1028
 paint metal1
 box values 126698 964 126770 1028
 paint metal2
-box values 126714 996 126754 3429
+box values 126714 996 126754 4389
 paint metal2
-box values 126704 3399 126764 3459
+box values 126704 4359 126764 4419
 paint via2
-box values 126694 3399 126774 3459
+box values 126694 4359 126774 4419
 paint metal2
-box values 126694 3399 126774 3459
+box values 126694 4359 126774 4419
 paint metal3
-box values 126968 6056 127032 6108
+box values 126968 5816 127032 5868
 paint via1
-box values 126958 6056 127042 6108
+box values 126958 5816 127042 5868
 paint metal1
-box values 126958 6056 127042 6108
+box values 126958 5816 127042 5868
 paint metal2
-box values 126980 4629 127020 6082
+box values 126980 4149 127020 5842
 paint metal2
-box values 126970 4599 127030 4659
+box values 126970 4119 127030 4179
 paint via2
-box values 126960 4599 127040 4659
+box values 126960 4119 127040 4179
 paint metal2
-box values 126960 4599 127040 4659
+box values 126960 4119 127040 4179
 paint metal3
-box values 126933 6314 126979 7128
+box values 126840 5906 126979 5970
 paint metal1
-box values 127021 6146 127160 6210
-paint metal1
-box values 127108 6146 127160 6210
+box values 126840 5906 126892 5970
 paint via1
-box values 127098 6146 127170 6210
+box values 126830 5906 126902 5970
 paint metal1
-box values 127098 6146 127170 6210
+box values 126830 5906 126902 5970
 paint metal2
-box values 127114 3429 127154 6178
+box values 126846 4869 126886 5938
 paint metal2
-box values 127104 3399 127164 3459
+box values 126836 4839 126896 4899
 paint via2
-box values 127094 3399 127174 3459
+box values 126826 4839 126906 4899
 paint metal2
-box values 127094 3399 127174 3459
+box values 126826 4839 126906 4899
 paint metal3
-box values 127368 1057 127432 1109
-paint via1
-box values 127358 1057 127442 1109
+box values 127021 5906 127160 5970
 paint metal1
-box values 127358 1057 127442 1109
+box values 127108 5906 127160 5970
+paint via1
+box values 127098 5906 127170 5970
+paint metal1
+box values 127098 5906 127170 5970
 paint metal2
-box values 127380 1083 127420 3909
+box values 127114 4389 127154 5938
 paint metal2
-box values 127370 3879 127430 3939
+box values 127104 4359 127164 4419
 paint via2
-box values 127360 3879 127440 3939
+box values 127094 4359 127174 4419
 paint metal2
-box values 127360 3879 127440 3939
+box values 127094 4359 127174 4419
 paint metal3
-box values 127240 964 127379 1028
-paint metal1
-box values 127240 964 127292 1028
+box values 127368 5816 127432 5868
 paint via1
-box values 127230 964 127302 1028
+box values 127358 5816 127442 5868
 paint metal1
-box values 127230 964 127302 1028
+box values 127358 5816 127442 5868
 paint metal2
-box values 127246 996 127286 4869
+box values 127380 4149 127420 5842
+paint metal2
+box values 127370 4119 127430 4179
+paint via2
+box values 127360 4119 127440 4179
+paint metal2
+box values 127360 4119 127440 4179
+paint metal3
+box values 127240 5906 127379 5970
+paint metal1
+box values 127240 5906 127292 5970
+paint via1
+box values 127230 5906 127302 5970
+paint metal1
+box values 127230 5906 127302 5970
+paint metal2
+box values 127246 4869 127286 5938
 paint metal2
 box values 127236 4839 127296 4899
 paint via2
@@ -13827,15 +13939,15 @@ box values 127226 4839 127306 4899
 paint metal2
 box values 127226 4839 127306 4899
 paint metal3
-box values 127421 964 127560 1028
+box values 127421 5906 127560 5970
 paint metal1
-box values 127508 964 127560 1028
+box values 127508 5906 127560 5970
 paint via1
-box values 127498 964 127570 1028
+box values 127498 5906 127570 5970
 paint metal1
-box values 127498 964 127570 1028
+box values 127498 5906 127570 5970
 paint metal2
-box values 127514 996 127554 4389
+box values 127514 4389 127554 5938
 paint metal2
 box values 127504 4359 127564 4419
 paint via2
@@ -13843,51 +13955,51 @@ box values 127494 4359 127574 4419
 paint metal2
 box values 127494 4359 127574 4419
 paint metal3
-box values 127768 1057 127832 1109
+box values 127768 5816 127832 5868
 paint via1
-box values 127758 1057 127842 1109
+box values 127758 5816 127842 5868
 paint metal1
-box values 127758 1057 127842 1109
+box values 127758 5816 127842 5868
 paint metal2
-box values 127780 1083 127820 3189
+box values 127780 4149 127820 5842
 paint metal2
-box values 127770 3159 127830 3219
+box values 127770 4119 127830 4179
 paint via2
-box values 127760 3159 127840 3219
+box values 127760 4119 127840 4179
 paint metal2
-box values 127760 3159 127840 3219
+box values 127760 4119 127840 4179
 paint metal3
-box values 127640 964 127779 1028
+box values 127640 5906 127779 5970
 paint metal1
-box values 127640 964 127692 1028
+box values 127640 5906 127692 5970
 paint via1
-box values 127630 964 127702 1028
+box values 127630 5906 127702 5970
 paint metal1
-box values 127630 964 127702 1028
+box values 127630 5906 127702 5970
 paint metal2
-box values 127646 996 127686 5349
+box values 127646 4869 127686 5938
 paint metal2
-box values 127636 5319 127696 5379
+box values 127636 4839 127696 4899
 paint via2
-box values 127626 5319 127706 5379
+box values 127626 4839 127706 4899
 paint metal2
-box values 127626 5319 127706 5379
+box values 127626 4839 127706 4899
 paint metal3
-box values 127821 964 127960 1028
+box values 127821 5906 127960 5970
 paint metal1
-box values 127908 964 127960 1028
+box values 127908 5906 127960 5970
 paint via1
-box values 127898 964 127970 1028
+box values 127898 5906 127970 5970
 paint metal1
-box values 127898 964 127970 1028
+box values 127898 5906 127970 5970
 paint metal2
-box values 127914 996 127954 4869
+box values 127914 4389 127954 5938
 paint metal2
-box values 127904 4839 127964 4899
+box values 127904 4359 127964 4419
 paint via2
-box values 127894 4839 127974 4899
+box values 127894 4359 127974 4419
 paint metal2
-box values 127894 4839 127974 4899
+box values 127894 4359 127974 4419
 paint metal3
 box values 128168 1057 128232 1109
 paint via1
@@ -13895,16 +14007,30 @@ box values 128158 1057 128242 1109
 paint metal1
 box values 128158 1057 128242 1109
 paint metal2
-box values 128180 1083 128220 4629
+box values 128180 1083 128220 1989
 paint metal2
-box values 128170 4599 128230 4659
+box values 128170 1959 128230 2019
 paint via2
-box values 128160 4599 128240 4659
+box values 128160 1959 128240 2019
 paint metal2
-box values 128160 4599 128240 4659
+box values 128160 1959 128240 2019
 paint metal3
-box values 128133 60 128179 944
+box values 128040 964 128179 1028
 paint metal1
+box values 128040 964 128092 1028
+paint via1
+box values 128030 964 128102 1028
+paint metal1
+box values 128030 964 128102 1028
+paint metal2
+box values 128046 996 128086 3909
+paint metal2
+box values 128036 3879 128096 3939
+paint via2
+box values 128026 3879 128106 3939
+paint metal2
+box values 128026 3879 128106 3939
+paint metal3
 box values 128221 964 128360 1028
 paint metal1
 box values 128308 964 128360 1028
@@ -13913,39 +14039,53 @@ box values 128298 964 128370 1028
 paint metal1
 box values 128298 964 128370 1028
 paint metal2
-box values 128314 996 128354 5349
+box values 128314 996 128354 4389
 paint metal2
-box values 128304 5319 128364 5379
+box values 128304 4359 128364 4419
 paint via2
-box values 128294 5319 128374 5379
+box values 128294 4359 128374 4419
 paint metal2
-box values 128294 5319 128374 5379
+box values 128294 4359 128374 4419
 paint metal3
-box values 128568 6056 128632 6108
+box values 128568 1057 128632 1109
 paint via1
-box values 128558 6056 128642 6108
+box values 128558 1057 128642 1109
 paint metal1
-box values 128558 6056 128642 6108
+box values 128558 1057 128642 1109
 paint metal2
-box values 128580 3909 128620 6082
+box values 128580 1083 128620 1989
 paint metal2
-box values 128570 3879 128630 3939
+box values 128570 1959 128630 2019
 paint via2
-box values 128560 3879 128640 3939
+box values 128560 1959 128640 2019
 paint metal2
-box values 128560 3879 128640 3939
+box values 128560 1959 128640 2019
 paint metal3
-box values 128533 6314 128579 7128
+box values 128440 964 128579 1028
 paint metal1
-box values 128621 6146 128760 6210
-paint metal1
-box values 128708 6146 128760 6210
+box values 128440 964 128492 1028
 paint via1
-box values 128698 6146 128770 6210
+box values 128430 964 128502 1028
 paint metal1
-box values 128698 6146 128770 6210
+box values 128430 964 128502 1028
 paint metal2
-box values 128714 4389 128754 6178
+box values 128446 996 128486 3909
+paint metal2
+box values 128436 3879 128496 3939
+paint via2
+box values 128426 3879 128506 3939
+paint metal2
+box values 128426 3879 128506 3939
+paint metal3
+box values 128621 964 128760 1028
+paint metal1
+box values 128708 964 128760 1028
+paint via1
+box values 128698 964 128770 1028
+paint metal1
+box values 128698 964 128770 1028
+paint metal2
+box values 128714 996 128754 4389
 paint metal2
 box values 128704 4359 128764 4419
 paint via2
@@ -13953,31 +14093,45 @@ box values 128694 4359 128774 4419
 paint metal2
 box values 128694 4359 128774 4419
 paint metal3
-box values 128968 6056 129032 6108
+box values 128968 1057 129032 1109
 paint via1
-box values 128958 6056 129042 6108
+box values 128958 1057 129042 1109
 paint metal1
-box values 128958 6056 129042 6108
+box values 128958 1057 129042 1109
 paint metal2
-box values 128980 3189 129020 6082
+box values 128980 1083 129020 1989
 paint metal2
-box values 128970 3159 129030 3219
+box values 128970 1959 129030 2019
 paint via2
-box values 128960 3159 129040 3219
+box values 128960 1959 129040 2019
 paint metal2
-box values 128960 3159 129040 3219
+box values 128960 1959 129040 2019
 paint metal3
-box values 128933 6314 128979 7128
+box values 128840 964 128979 1028
 paint metal1
-box values 129021 6146 129160 6210
-paint metal1
-box values 129108 6146 129160 6210
+box values 128840 964 128892 1028
 paint via1
-box values 129098 6146 129170 6210
+box values 128830 964 128902 1028
 paint metal1
-box values 129098 6146 129170 6210
+box values 128830 964 128902 1028
 paint metal2
-box values 129114 4389 129154 6178
+box values 128846 996 128886 3909
+paint metal2
+box values 128836 3879 128896 3939
+paint via2
+box values 128826 3879 128906 3939
+paint metal2
+box values 128826 3879 128906 3939
+paint metal3
+box values 129021 964 129160 1028
+paint metal1
+box values 129108 964 129160 1028
+paint via1
+box values 129098 964 129170 1028
+paint metal1
+box values 129098 964 129170 1028
+paint metal2
+box values 129114 996 129154 4389
 paint metal2
 box values 129104 4359 129164 4419
 paint via2
@@ -13985,31 +14139,45 @@ box values 129094 4359 129174 4419
 paint metal2
 box values 129094 4359 129174 4419
 paint metal3
-box values 129368 6056 129432 6108
+box values 129368 5816 129432 5868
 paint via1
-box values 129358 6056 129442 6108
+box values 129358 5816 129442 5868
 paint metal1
-box values 129358 6056 129442 6108
+box values 129358 5816 129442 5868
 paint metal2
-box values 129380 4629 129420 6082
+box values 129380 3669 129420 5842
 paint metal2
-box values 129370 4599 129430 4659
+box values 129370 3639 129430 3699
 paint via2
-box values 129360 4599 129440 4659
+box values 129360 3639 129440 3699
 paint metal2
-box values 129360 4599 129440 4659
+box values 129360 3639 129440 3699
 paint metal3
-box values 129333 6314 129379 7128
+box values 129240 5906 129379 5970
 paint metal1
-box values 129421 6146 129560 6210
-paint metal1
-box values 129508 6146 129560 6210
+box values 129240 5906 129292 5970
 paint via1
-box values 129498 6146 129570 6210
+box values 129230 5906 129302 5970
 paint metal1
-box values 129498 6146 129570 6210
+box values 129230 5906 129302 5970
 paint metal2
-box values 129514 4389 129554 6178
+box values 129246 3909 129286 5938
+paint metal2
+box values 129236 3879 129296 3939
+paint via2
+box values 129226 3879 129306 3939
+paint metal2
+box values 129226 3879 129306 3939
+paint metal3
+box values 129421 5906 129560 5970
+paint metal1
+box values 129508 5906 129560 5970
+paint via1
+box values 129498 5906 129570 5970
+paint metal1
+box values 129498 5906 129570 5970
+paint metal2
+box values 129514 4389 129554 5938
 paint metal2
 box values 129504 4359 129564 4419
 paint via2
@@ -14017,69 +14185,97 @@ box values 129494 4359 129574 4419
 paint metal2
 box values 129494 4359 129574 4419
 paint metal3
-box values 129768 1057 129832 1109
+box values 129768 5816 129832 5868
 paint via1
-box values 129758 1057 129842 1109
+box values 129758 5816 129842 5868
 paint metal1
-box values 129758 1057 129842 1109
+box values 129758 5816 129842 5868
 paint metal2
-box values 129780 1083 129820 4389
+box values 129780 3669 129820 5842
 paint metal2
-box values 129770 4359 129830 4419
+box values 129770 3639 129830 3699
 paint via2
-box values 129760 4359 129840 4419
+box values 129760 3639 129840 3699
 paint metal2
-box values 129760 4359 129840 4419
+box values 129760 3639 129840 3699
 paint metal3
-box values 129733 60 129779 944
+box values 129640 5906 129779 5970
 paint metal1
-box values 129821 964 129960 1028
-paint metal1
-box values 129908 964 129960 1028
+box values 129640 5906 129692 5970
 paint via1
-box values 129898 964 129970 1028
+box values 129630 5906 129702 5970
 paint metal1
-box values 129898 964 129970 1028
+box values 129630 5906 129702 5970
 paint metal2
-box values 129914 996 129954 3189
+box values 129646 3909 129686 5938
 paint metal2
-box values 129904 3159 129964 3219
+box values 129636 3879 129696 3939
 paint via2
-box values 129894 3159 129974 3219
+box values 129626 3879 129706 3939
 paint metal2
-box values 129894 3159 129974 3219
+box values 129626 3879 129706 3939
 paint metal3
-box values 130168 6056 130232 6108
-paint via1
-box values 130158 6056 130242 6108
+box values 129821 5906 129960 5970
 paint metal1
-box values 130158 6056 130242 6108
+box values 129908 5906 129960 5970
+paint via1
+box values 129898 5906 129970 5970
+paint metal1
+box values 129898 5906 129970 5970
 paint metal2
-box values 130180 4389 130220 6082
+box values 129914 4389 129954 5938
 paint metal2
-box values 130170 4359 130230 4419
+box values 129904 4359 129964 4419
 paint via2
-box values 130160 4359 130240 4419
+box values 129894 4359 129974 4419
 paint metal2
-box values 130160 4359 130240 4419
+box values 129894 4359 129974 4419
 paint metal3
-box values 130133 6314 130179 7128
-paint metal1
-box values 130221 6146 130360 6210
-paint metal1
-box values 130308 6146 130360 6210
+box values 130168 5816 130232 5868
 paint via1
-box values 130298 6146 130370 6210
+box values 130158 5816 130242 5868
 paint metal1
-box values 130298 6146 130370 6210
+box values 130158 5816 130242 5868
 paint metal2
-box values 130314 3189 130354 6178
+box values 130180 3669 130220 5842
 paint metal2
-box values 130304 3159 130364 3219
+box values 130170 3639 130230 3699
 paint via2
-box values 130294 3159 130374 3219
+box values 130160 3639 130240 3699
 paint metal2
-box values 130294 3159 130374 3219
+box values 130160 3639 130240 3699
+paint metal3
+box values 130040 5906 130179 5970
+paint metal1
+box values 130040 5906 130092 5970
+paint via1
+box values 130030 5906 130102 5970
+paint metal1
+box values 130030 5906 130102 5970
+paint metal2
+box values 130046 3909 130086 5938
+paint metal2
+box values 130036 3879 130096 3939
+paint via2
+box values 130026 3879 130106 3939
+paint metal2
+box values 130026 3879 130106 3939
+paint metal3
+box values 130221 5906 130360 5970
+paint metal1
+box values 130308 5906 130360 5970
+paint via1
+box values 130298 5906 130370 5970
+paint metal1
+box values 130298 5906 130370 5970
+paint metal2
+box values 130314 4389 130354 5938
+paint metal2
+box values 130304 4359 130364 4419
+paint via2
+box values 130294 4359 130374 4419
+paint metal2
+box values 130294 4359 130374 4419
 paint metal3
 box values 130568 1057 130632 1109
 paint via1
@@ -14087,30 +14283,16 @@ box values 130558 1057 130642 1109
 paint metal1
 box values 130558 1057 130642 1109
 paint metal2
-box values 130580 1083 130620 2949
+box values 130580 1083 130620 1749
 paint metal2
-box values 130570 2919 130630 2979
+box values 130570 1719 130630 1779
 paint via2
-box values 130560 2919 130640 2979
+box values 130560 1719 130640 1779
 paint metal2
-box values 130560 2919 130640 2979
+box values 130560 1719 130640 1779
 paint metal3
-box values 130440 964 130579 1028
+box values 130533 60 130579 944
 paint metal1
-box values 130440 964 130492 1028
-paint via1
-box values 130430 964 130502 1028
-paint metal1
-box values 130430 964 130502 1028
-paint metal2
-box values 130446 996 130486 3669
-paint metal2
-box values 130436 3639 130496 3699
-paint via2
-box values 130426 3639 130506 3699
-paint metal2
-box values 130426 3639 130506 3699
-paint metal3
 box values 130621 964 130760 1028
 paint metal1
 box values 130708 964 130760 1028
@@ -14119,59 +14301,45 @@ box values 130698 964 130770 1028
 paint metal1
 box values 130698 964 130770 1028
 paint metal2
-box values 130714 996 130754 3909
+box values 130714 996 130754 1989
 paint metal2
-box values 130704 3879 130764 3939
+box values 130704 1959 130764 2019
 paint via2
-box values 130694 3879 130774 3939
+box values 130694 1959 130774 2019
 paint metal2
-box values 130694 3879 130774 3939
+box values 130694 1959 130774 2019
 paint metal3
-box values 130968 1057 131032 1109
+box values 130968 5816 131032 5868
 paint via1
-box values 130958 1057 131042 1109
+box values 130958 5816 131042 5868
 paint metal1
-box values 130958 1057 131042 1109
+box values 130958 5816 131042 5868
 paint metal2
-box values 130980 1083 131020 2949
+box values 130980 1749 131020 5842
 paint metal2
-box values 130970 2919 131030 2979
+box values 130970 1719 131030 1779
 paint via2
-box values 130960 2919 131040 2979
+box values 130960 1719 131040 1779
 paint metal2
-box values 130960 2919 131040 2979
+box values 130960 1719 131040 1779
 paint metal3
-box values 130840 964 130979 1028
+box values 130933 6074 130979 6888
 paint metal1
-box values 130840 964 130892 1028
+box values 131021 5906 131160 5970
+paint metal1
+box values 131108 5906 131160 5970
 paint via1
-box values 130830 964 130902 1028
+box values 131098 5906 131170 5970
 paint metal1
-box values 130830 964 130902 1028
+box values 131098 5906 131170 5970
 paint metal2
-box values 130846 996 130886 3669
+box values 131114 1989 131154 5938
 paint metal2
-box values 130836 3639 130896 3699
+box values 131104 1959 131164 2019
 paint via2
-box values 130826 3639 130906 3699
+box values 131094 1959 131174 2019
 paint metal2
-box values 130826 3639 130906 3699
-paint metal3
-box values 131021 964 131160 1028
-paint metal1
-box values 131108 964 131160 1028
-paint via1
-box values 131098 964 131170 1028
-paint metal1
-box values 131098 964 131170 1028
-paint metal2
-box values 131114 996 131154 3909
-paint metal2
-box values 131104 3879 131164 3939
-paint via2
-box values 131094 3879 131174 3939
-paint metal2
-box values 131094 3879 131174 3939
+box values 131094 1959 131174 2019
 paint metal3
 box values 131368 1057 131432 1109
 paint via1
@@ -14179,13 +14347,13 @@ box values 131358 1057 131442 1109
 paint metal1
 box values 131358 1057 131442 1109
 paint metal2
-box values 131380 1083 131420 2949
+box values 131380 1083 131420 1749
 paint metal2
-box values 131370 2919 131430 2979
+box values 131370 1719 131430 1779
 paint via2
-box values 131360 2919 131440 2979
+box values 131360 1719 131440 1779
 paint metal2
-box values 131360 2919 131440 2979
+box values 131360 1719 131440 1779
 paint metal3
 box values 131240 964 131379 1028
 paint metal1
@@ -14211,13 +14379,13 @@ box values 131498 964 131570 1028
 paint metal1
 box values 131498 964 131570 1028
 paint metal2
-box values 131514 996 131554 3909
+box values 131514 996 131554 4149
 paint metal2
-box values 131504 3879 131564 3939
+box values 131504 4119 131564 4179
 paint via2
-box values 131494 3879 131574 3939
+box values 131494 4119 131574 4179
 paint metal2
-box values 131494 3879 131574 3939
+box values 131494 4119 131574 4179
 paint metal3
 box values 131768 1057 131832 1109
 paint via1
@@ -14241,13 +14409,13 @@ box values 131630 964 131702 1028
 paint metal1
 box values 131630 964 131702 1028
 paint metal2
-box values 131646 996 131686 3669
+box values 131646 996 131686 4389
 paint metal2
-box values 131636 3639 131696 3699
+box values 131636 4359 131696 4419
 paint via2
-box values 131626 3639 131706 3699
+box values 131626 4359 131706 4419
 paint metal2
-box values 131626 3639 131706 3699
+box values 131626 4359 131706 4419
 paint metal3
 box values 131821 964 131960 1028
 paint metal1
@@ -14257,13 +14425,13 @@ box values 131898 964 131970 1028
 paint metal1
 box values 131898 964 131970 1028
 paint metal2
-box values 131914 996 131954 3909
+box values 131914 996 131954 3669
 paint metal2
-box values 131904 3879 131964 3939
+box values 131904 3639 131964 3699
 paint via2
-box values 131894 3879 131974 3939
+box values 131894 3639 131974 3699
 paint metal2
-box values 131894 3879 131974 3939
+box values 131894 3639 131974 3699
 paint metal3
 box values 132168 1057 132232 1109
 paint via1
@@ -14271,30 +14439,16 @@ box values 132158 1057 132242 1109
 paint metal1
 box values 132158 1057 132242 1109
 paint metal2
-box values 132180 1083 132220 2949
+box values 132180 1083 132220 3669
 paint metal2
-box values 132170 2919 132230 2979
+box values 132170 3639 132230 3699
 paint via2
-box values 132160 2919 132240 2979
+box values 132160 3639 132240 3699
 paint metal2
-box values 132160 2919 132240 2979
+box values 132160 3639 132240 3699
 paint metal3
-box values 132040 964 132179 1028
+box values 132133 60 132179 944
 paint metal1
-box values 132040 964 132092 1028
-paint via1
-box values 132030 964 132102 1028
-paint metal1
-box values 132030 964 132102 1028
-paint metal2
-box values 132046 996 132086 3669
-paint metal2
-box values 132036 3639 132096 3699
-paint via2
-box values 132026 3639 132106 3699
-paint metal2
-box values 132026 3639 132106 3699
-paint metal3
 box values 132221 964 132360 1028
 paint metal1
 box values 132308 964 132360 1028
@@ -14303,289 +14457,219 @@ box values 132298 964 132370 1028
 paint metal1
 box values 132298 964 132370 1028
 paint metal2
-box values 132314 996 132354 3909
+box values 132314 996 132354 4389
 paint metal2
-box values 132304 3879 132364 3939
+box values 132304 4359 132364 4419
 paint via2
-box values 132294 3879 132374 3939
+box values 132294 4359 132374 4419
 paint metal2
-box values 132294 3879 132374 3939
+box values 132294 4359 132374 4419
 paint metal3
-box values 132568 6056 132632 6108
+box values 132568 5816 132632 5868
 paint via1
-box values 132558 6056 132642 6108
+box values 132558 5816 132642 5868
 paint metal1
-box values 132558 6056 132642 6108
+box values 132558 5816 132642 5868
 paint metal2
-box values 132580 2709 132620 6082
+box values 132580 1749 132620 5842
 paint metal2
-box values 132570 2679 132630 2739
+box values 132570 1719 132630 1779
 paint via2
-box values 132560 2679 132640 2739
+box values 132560 1719 132640 1779
 paint metal2
-box values 132560 2679 132640 2739
+box values 132560 1719 132640 1779
 paint metal3
-box values 132440 6146 132579 6210
+box values 132533 6074 132579 6888
 paint metal1
-box values 132440 6146 132492 6210
+box values 132621 5906 132760 5970
+paint metal1
+box values 132708 5906 132760 5970
 paint via1
-box values 132430 6146 132502 6210
+box values 132698 5906 132770 5970
 paint metal1
-box values 132430 6146 132502 6210
+box values 132698 5906 132770 5970
 paint metal2
-box values 132446 3669 132486 6178
+box values 132714 4149 132754 5938
 paint metal2
-box values 132436 3639 132496 3699
+box values 132704 4119 132764 4179
 paint via2
-box values 132426 3639 132506 3699
+box values 132694 4119 132774 4179
 paint metal2
-box values 132426 3639 132506 3699
+box values 132694 4119 132774 4179
 paint metal3
-box values 132621 6146 132760 6210
-paint metal1
-box values 132708 6146 132760 6210
+box values 132968 5816 133032 5868
 paint via1
-box values 132698 6146 132770 6210
+box values 132958 5816 133042 5868
 paint metal1
-box values 132698 6146 132770 6210
+box values 132958 5816 133042 5868
 paint metal2
-box values 132714 3909 132754 6178
+box values 132980 2949 133020 5842
 paint metal2
-box values 132704 3879 132764 3939
+box values 132970 2919 133030 2979
 paint via2
-box values 132694 3879 132774 3939
+box values 132960 2919 133040 2979
 paint metal2
-box values 132694 3879 132774 3939
+box values 132960 2919 133040 2979
 paint metal3
-box values 132968 6056 133032 6108
-paint via1
-box values 132958 6056 133042 6108
+box values 132933 6074 132979 6888
 paint metal1
-box values 132958 6056 133042 6108
+box values 133021 5906 133160 5970
+paint metal1
+box values 133108 5906 133160 5970
+paint via1
+box values 133098 5906 133170 5970
+paint metal1
+box values 133098 5906 133170 5970
 paint metal2
-box values 132980 2709 133020 6082
+box values 133114 4149 133154 5938
 paint metal2
-box values 132970 2679 133030 2739
+box values 133104 4119 133164 4179
 paint via2
-box values 132960 2679 133040 2739
+box values 133094 4119 133174 4179
 paint metal2
-box values 132960 2679 133040 2739
+box values 133094 4119 133174 4179
 paint metal3
-box values 132840 6146 132979 6210
-paint metal1
-box values 132840 6146 132892 6210
+box values 133368 5816 133432 5868
 paint via1
-box values 132830 6146 132902 6210
+box values 133358 5816 133442 5868
 paint metal1
-box values 132830 6146 132902 6210
+box values 133358 5816 133442 5868
 paint metal2
-box values 132846 3669 132886 6178
+box values 133380 3669 133420 5842
 paint metal2
-box values 132836 3639 132896 3699
+box values 133370 3639 133430 3699
 paint via2
-box values 132826 3639 132906 3699
+box values 133360 3639 133440 3699
 paint metal2
-box values 132826 3639 132906 3699
+box values 133360 3639 133440 3699
 paint metal3
-box values 133021 6146 133160 6210
+box values 133333 6074 133379 6888
 paint metal1
-box values 133108 6146 133160 6210
+box values 133421 5906 133560 5970
+paint metal1
+box values 133508 5906 133560 5970
 paint via1
-box values 133098 6146 133170 6210
+box values 133498 5906 133570 5970
 paint metal1
-box values 133098 6146 133170 6210
+box values 133498 5906 133570 5970
 paint metal2
-box values 133114 3909 133154 6178
+box values 133514 4149 133554 5938
 paint metal2
-box values 133104 3879 133164 3939
+box values 133504 4119 133564 4179
 paint via2
-box values 133094 3879 133174 3939
+box values 133494 4119 133574 4179
 paint metal2
-box values 133094 3879 133174 3939
+box values 133494 4119 133574 4179
 paint metal3
-box values 133368 6056 133432 6108
+box values 133768 1057 133832 1109
 paint via1
-box values 133358 6056 133442 6108
+box values 133758 1057 133842 1109
 paint metal1
-box values 133358 6056 133442 6108
+box values 133758 1057 133842 1109
 paint metal2
-box values 133380 2709 133420 6082
+box values 133780 1083 133820 4149
 paint metal2
-box values 133370 2679 133430 2739
+box values 133770 4119 133830 4179
 paint via2
-box values 133360 2679 133440 2739
+box values 133760 4119 133840 4179
 paint metal2
-box values 133360 2679 133440 2739
+box values 133760 4119 133840 4179
 paint metal3
-box values 133240 6146 133379 6210
+box values 133733 60 133779 944
 paint metal1
-box values 133240 6146 133292 6210
+box values 133821 964 133960 1028
+paint metal1
+box values 133908 964 133960 1028
 paint via1
-box values 133230 6146 133302 6210
+box values 133898 964 133970 1028
 paint metal1
-box values 133230 6146 133302 6210
+box values 133898 964 133970 1028
 paint metal2
-box values 133246 3669 133286 6178
+box values 133914 996 133954 1749
 paint metal2
-box values 133236 3639 133296 3699
+box values 133904 1719 133964 1779
 paint via2
-box values 133226 3639 133306 3699
+box values 133894 1719 133974 1779
 paint metal2
-box values 133226 3639 133306 3699
+box values 133894 1719 133974 1779
 paint metal3
-box values 133421 6146 133560 6210
-paint metal1
-box values 133508 6146 133560 6210
+box values 134168 5816 134232 5868
 paint via1
-box values 133498 6146 133570 6210
+box values 134158 5816 134242 5868
 paint metal1
-box values 133498 6146 133570 6210
+box values 134158 5816 134242 5868
 paint metal2
-box values 133514 3909 133554 6178
+box values 134180 4149 134220 5842
 paint metal2
-box values 133504 3879 133564 3939
+box values 134170 4119 134230 4179
 paint via2
-box values 133494 3879 133574 3939
+box values 134160 4119 134240 4179
 paint metal2
-box values 133494 3879 133574 3939
+box values 134160 4119 134240 4179
 paint metal3
-box values 133768 6056 133832 6108
-paint via1
-box values 133758 6056 133842 6108
+box values 134133 6074 134179 6888
 paint metal1
-box values 133758 6056 133842 6108
+box values 134221 5906 134360 5970
+paint metal1
+box values 134308 5906 134360 5970
+paint via1
+box values 134298 5906 134370 5970
+paint metal1
+box values 134298 5906 134370 5970
 paint metal2
-box values 133780 2709 133820 6082
+box values 134314 1749 134354 5938
 paint metal2
-box values 133770 2679 133830 2739
+box values 134304 1719 134364 1779
 paint via2
-box values 133760 2679 133840 2739
+box values 134294 1719 134374 1779
 paint metal2
-box values 133760 2679 133840 2739
+box values 134294 1719 134374 1779
 paint metal3
-box values 133640 6146 133779 6210
-paint metal1
-box values 133640 6146 133692 6210
+box values 134568 1057 134632 1109
 paint via1
-box values 133630 6146 133702 6210
+box values 134558 1057 134642 1109
 paint metal1
-box values 133630 6146 133702 6210
+box values 134558 1057 134642 1109
 paint metal2
-box values 133646 3669 133686 6178
+box values 134580 1083 134620 1989
 paint metal2
-box values 133636 3639 133696 3699
+box values 134570 1959 134630 2019
 paint via2
-box values 133626 3639 133706 3699
+box values 134560 1959 134640 2019
 paint metal2
-box values 133626 3639 133706 3699
+box values 134560 1959 134640 2019
 paint metal3
-box values 133821 6146 133960 6210
+box values 134440 964 134579 1028
 paint metal1
-box values 133908 6146 133960 6210
+box values 134440 964 134492 1028
 paint via1
-box values 133898 6146 133970 6210
+box values 134430 964 134502 1028
 paint metal1
-box values 133898 6146 133970 6210
+box values 134430 964 134502 1028
 paint metal2
-box values 133914 3909 133954 6178
+box values 134446 996 134486 4389
 paint metal2
-box values 133904 3879 133964 3939
+box values 134436 4359 134496 4419
 paint via2
-box values 133894 3879 133974 3939
+box values 134426 4359 134506 4419
 paint metal2
-box values 133894 3879 133974 3939
+box values 134426 4359 134506 4419
 paint metal3
-box values 134168 6056 134232 6108
+box values 134621 964 134760 1028
+paint metal1
+box values 134708 964 134760 1028
 paint via1
-box values 134158 6056 134242 6108
+box values 134698 964 134770 1028
 paint metal1
-box values 134158 6056 134242 6108
+box values 134698 964 134770 1028
 paint metal2
-box values 134180 2709 134220 6082
+box values 134714 996 134754 3669
 paint metal2
-box values 134170 2679 134230 2739
+box values 134704 3639 134764 3699
 paint via2
-box values 134160 2679 134240 2739
+box values 134694 3639 134774 3699
 paint metal2
-box values 134160 2679 134240 2739
-paint metal3
-box values 134040 6146 134179 6210
-paint metal1
-box values 134040 6146 134092 6210
-paint via1
-box values 134030 6146 134102 6210
-paint metal1
-box values 134030 6146 134102 6210
-paint metal2
-box values 134046 3669 134086 6178
-paint metal2
-box values 134036 3639 134096 3699
-paint via2
-box values 134026 3639 134106 3699
-paint metal2
-box values 134026 3639 134106 3699
-paint metal3
-box values 134221 6146 134360 6210
-paint metal1
-box values 134308 6146 134360 6210
-paint via1
-box values 134298 6146 134370 6210
-paint metal1
-box values 134298 6146 134370 6210
-paint metal2
-box values 134314 3909 134354 6178
-paint metal2
-box values 134304 3879 134364 3939
-paint via2
-box values 134294 3879 134374 3939
-paint metal2
-box values 134294 3879 134374 3939
-paint metal3
-box values 134568 6056 134632 6108
-paint via1
-box values 134558 6056 134642 6108
-paint metal1
-box values 134558 6056 134642 6108
-paint metal2
-box values 134580 2709 134620 6082
-paint metal2
-box values 134570 2679 134630 2739
-paint via2
-box values 134560 2679 134640 2739
-paint metal2
-box values 134560 2679 134640 2739
-paint metal3
-box values 134440 6146 134579 6210
-paint metal1
-box values 134440 6146 134492 6210
-paint via1
-box values 134430 6146 134502 6210
-paint metal1
-box values 134430 6146 134502 6210
-paint metal2
-box values 134446 3669 134486 6178
-paint metal2
-box values 134436 3639 134496 3699
-paint via2
-box values 134426 3639 134506 3699
-paint metal2
-box values 134426 3639 134506 3699
-paint metal3
-box values 134621 6146 134760 6210
-paint metal1
-box values 134708 6146 134760 6210
-paint via1
-box values 134698 6146 134770 6210
-paint metal1
-box values 134698 6146 134770 6210
-paint metal2
-box values 134714 3909 134754 6178
-paint metal2
-box values 134704 3879 134764 3939
-paint via2
-box values 134694 3879 134774 3939
-paint metal2
-box values 134694 3879 134774 3939
+box values 134694 3639 134774 3699
 paint metal3
 box values 134968 1057 135032 1109
 paint via1
@@ -14593,13 +14677,13 @@ box values 134958 1057 135042 1109
 paint metal1
 box values 134958 1057 135042 1109
 paint metal2
-box values 134980 1083 135020 3429
+box values 134980 1083 135020 2949
 paint metal2
-box values 134970 3399 135030 3459
+box values 134970 2919 135030 2979
 paint via2
-box values 134960 3399 135040 3459
+box values 134960 2919 135040 2979
 paint metal2
-box values 134960 3399 135040 3459
+box values 134960 2919 135040 2979
 paint metal3
 box values 134840 964 134979 1028
 paint metal1
@@ -14609,13 +14693,13 @@ box values 134830 964 134902 1028
 paint metal1
 box values 134830 964 134902 1028
 paint metal2
-box values 134846 996 134886 5109
+box values 134846 996 134886 4629
 paint metal2
-box values 134836 5079 134896 5139
+box values 134836 4599 134896 4659
 paint via2
-box values 134826 5079 134906 5139
+box values 134826 4599 134906 4659
 paint metal2
-box values 134826 5079 134906 5139
+box values 134826 4599 134906 4659
 paint metal3
 box values 135021 964 135160 1028
 paint metal1
@@ -14625,13 +14709,13 @@ box values 135098 964 135170 1028
 paint metal1
 box values 135098 964 135170 1028
 paint metal2
-box values 135114 996 135154 3909
+box values 135114 996 135154 4389
 paint metal2
-box values 135104 3879 135164 3939
+box values 135104 4359 135164 4419
 paint via2
-box values 135094 3879 135174 3939
+box values 135094 4359 135174 4419
 paint metal2
-box values 135094 3879 135174 3939
+box values 135094 4359 135174 4419
 paint metal3
 box values 135368 1057 135432 1109
 paint via1
@@ -14639,30 +14723,16 @@ box values 135358 1057 135442 1109
 paint metal1
 box values 135358 1057 135442 1109
 paint metal2
-box values 135380 1083 135420 3429
+box values 135380 1083 135420 4149
 paint metal2
-box values 135370 3399 135430 3459
+box values 135370 4119 135430 4179
 paint via2
-box values 135360 3399 135440 3459
+box values 135360 4119 135440 4179
 paint metal2
-box values 135360 3399 135440 3459
+box values 135360 4119 135440 4179
 paint metal3
-box values 135240 964 135379 1028
+box values 135333 60 135379 944
 paint metal1
-box values 135240 964 135292 1028
-paint via1
-box values 135230 964 135302 1028
-paint metal1
-box values 135230 964 135302 1028
-paint metal2
-box values 135246 996 135286 5109
-paint metal2
-box values 135236 5079 135296 5139
-paint via2
-box values 135226 5079 135306 5139
-paint metal2
-box values 135226 5079 135306 5139
-paint metal3
 box values 135421 964 135560 1028
 paint metal1
 box values 135508 964 135560 1028
@@ -14671,427 +14741,357 @@ box values 135498 964 135570 1028
 paint metal1
 box values 135498 964 135570 1028
 paint metal2
-box values 135514 996 135554 3909
+box values 135514 996 135554 4629
 paint metal2
-box values 135504 3879 135564 3939
+box values 135504 4599 135564 4659
 paint via2
-box values 135494 3879 135574 3939
+box values 135494 4599 135574 4659
 paint metal2
-box values 135494 3879 135574 3939
+box values 135494 4599 135574 4659
 paint metal3
-box values 135768 1057 135832 1109
+box values 135768 5816 135832 5868
 paint via1
-box values 135758 1057 135842 1109
+box values 135758 5816 135842 5868
 paint metal1
-box values 135758 1057 135842 1109
+box values 135758 5816 135842 5868
 paint metal2
-box values 135780 1083 135820 3429
+box values 135780 1989 135820 5842
 paint metal2
-box values 135770 3399 135830 3459
+box values 135770 1959 135830 2019
 paint via2
-box values 135760 3399 135840 3459
+box values 135760 1959 135840 2019
 paint metal2
-box values 135760 3399 135840 3459
+box values 135760 1959 135840 2019
 paint metal3
-box values 135640 964 135779 1028
+box values 135733 6074 135779 6888
 paint metal1
-box values 135640 964 135692 1028
+box values 135821 5906 135960 5970
+paint metal1
+box values 135908 5906 135960 5970
 paint via1
-box values 135630 964 135702 1028
+box values 135898 5906 135970 5970
 paint metal1
-box values 135630 964 135702 1028
+box values 135898 5906 135970 5970
 paint metal2
-box values 135646 996 135686 5109
+box values 135914 3669 135954 5938
 paint metal2
-box values 135636 5079 135696 5139
+box values 135904 3639 135964 3699
 paint via2
-box values 135626 5079 135706 5139
+box values 135894 3639 135974 3699
 paint metal2
-box values 135626 5079 135706 5139
+box values 135894 3639 135974 3699
 paint metal3
-box values 135821 964 135960 1028
-paint metal1
-box values 135908 964 135960 1028
+box values 136168 5816 136232 5868
 paint via1
-box values 135898 964 135970 1028
+box values 136158 5816 136242 5868
 paint metal1
-box values 135898 964 135970 1028
+box values 136158 5816 136242 5868
 paint metal2
-box values 135914 996 135954 3909
+box values 136180 2949 136220 5842
 paint metal2
-box values 135904 3879 135964 3939
+box values 136170 2919 136230 2979
 paint via2
-box values 135894 3879 135974 3939
+box values 136160 2919 136240 2979
 paint metal2
-box values 135894 3879 135974 3939
+box values 136160 2919 136240 2979
 paint metal3
-box values 136168 1057 136232 1109
-paint via1
-box values 136158 1057 136242 1109
+box values 136133 6074 136179 6888
 paint metal1
-box values 136158 1057 136242 1109
+box values 136221 5906 136360 5970
+paint metal1
+box values 136308 5906 136360 5970
+paint via1
+box values 136298 5906 136370 5970
+paint metal1
+box values 136298 5906 136370 5970
 paint metal2
-box values 136180 1083 136220 3429
+box values 136314 3669 136354 5938
 paint metal2
-box values 136170 3399 136230 3459
+box values 136304 3639 136364 3699
 paint via2
-box values 136160 3399 136240 3459
+box values 136294 3639 136374 3699
 paint metal2
-box values 136160 3399 136240 3459
+box values 136294 3639 136374 3699
 paint metal3
-box values 136040 964 136179 1028
-paint metal1
-box values 136040 964 136092 1028
+box values 136568 5816 136632 5868
 paint via1
-box values 136030 964 136102 1028
+box values 136558 5816 136642 5868
 paint metal1
-box values 136030 964 136102 1028
+box values 136558 5816 136642 5868
 paint metal2
-box values 136046 996 136086 5109
+box values 136580 4149 136620 5842
 paint metal2
-box values 136036 5079 136096 5139
+box values 136570 4119 136630 4179
 paint via2
-box values 136026 5079 136106 5139
+box values 136560 4119 136640 4179
 paint metal2
-box values 136026 5079 136106 5139
+box values 136560 4119 136640 4179
 paint metal3
-box values 136221 964 136360 1028
+box values 136533 6074 136579 6888
 paint metal1
-box values 136308 964 136360 1028
+box values 136621 5906 136760 5970
+paint metal1
+box values 136708 5906 136760 5970
 paint via1
-box values 136298 964 136370 1028
+box values 136698 5906 136770 5970
 paint metal1
-box values 136298 964 136370 1028
+box values 136698 5906 136770 5970
 paint metal2
-box values 136314 996 136354 3909
+box values 136714 3669 136754 5938
 paint metal2
-box values 136304 3879 136364 3939
+box values 136704 3639 136764 3699
 paint via2
-box values 136294 3879 136374 3939
+box values 136694 3639 136774 3699
 paint metal2
-box values 136294 3879 136374 3939
+box values 136694 3639 136774 3699
 paint metal3
-box values 136568 1057 136632 1109
+box values 136968 1057 137032 1109
 paint via1
-box values 136558 1057 136642 1109
+box values 136958 1057 137042 1109
 paint metal1
-box values 136558 1057 136642 1109
+box values 136958 1057 137042 1109
 paint metal2
-box values 136580 1083 136620 3429
+box values 136980 1083 137020 3669
 paint metal2
-box values 136570 3399 136630 3459
+box values 136970 3639 137030 3699
 paint via2
-box values 136560 3399 136640 3459
+box values 136960 3639 137040 3699
 paint metal2
-box values 136560 3399 136640 3459
+box values 136960 3639 137040 3699
 paint metal3
-box values 136440 964 136579 1028
+box values 136933 60 136979 944
 paint metal1
-box values 136440 964 136492 1028
+box values 137021 964 137160 1028
+paint metal1
+box values 137108 964 137160 1028
 paint via1
-box values 136430 964 136502 1028
+box values 137098 964 137170 1028
 paint metal1
-box values 136430 964 136502 1028
+box values 137098 964 137170 1028
 paint metal2
-box values 136446 996 136486 5109
+box values 137114 996 137154 1989
 paint metal2
-box values 136436 5079 136496 5139
+box values 137104 1959 137164 2019
 paint via2
-box values 136426 5079 136506 5139
+box values 137094 1959 137174 2019
 paint metal2
-box values 136426 5079 136506 5139
+box values 137094 1959 137174 2019
 paint metal3
-box values 136621 964 136760 1028
-paint metal1
-box values 136708 964 136760 1028
+box values 137368 5816 137432 5868
 paint via1
-box values 136698 964 136770 1028
+box values 137358 5816 137442 5868
 paint metal1
-box values 136698 964 136770 1028
+box values 137358 5816 137442 5868
 paint metal2
-box values 136714 996 136754 3909
+box values 137380 3669 137420 5842
 paint metal2
-box values 136704 3879 136764 3939
+box values 137370 3639 137430 3699
 paint via2
-box values 136694 3879 136774 3939
+box values 137360 3639 137440 3699
 paint metal2
-box values 136694 3879 136774 3939
+box values 137360 3639 137440 3699
 paint metal3
-box values 136968 6056 137032 6108
-paint via1
-box values 136958 6056 137042 6108
+box values 137333 6074 137379 6888
 paint metal1
-box values 136958 6056 137042 6108
+box values 137421 5906 137560 5970
+paint metal1
+box values 137508 5906 137560 5970
+paint via1
+box values 137498 5906 137570 5970
+paint metal1
+box values 137498 5906 137570 5970
 paint metal2
-box values 136980 4629 137020 6082
+box values 137514 1989 137554 5938
 paint metal2
-box values 136970 4599 137030 4659
+box values 137504 1959 137564 2019
 paint via2
-box values 136960 4599 137040 4659
+box values 137494 1959 137574 2019
 paint metal2
-box values 136960 4599 137040 4659
+box values 137494 1959 137574 2019
 paint metal3
-box values 136840 6146 136979 6210
-paint metal1
-box values 136840 6146 136892 6210
+box values 137768 1057 137832 1109
 paint via1
-box values 136830 6146 136902 6210
+box values 137758 1057 137842 1109
 paint metal1
-box values 136830 6146 136902 6210
+box values 137758 1057 137842 1109
 paint metal2
-box values 136846 5109 136886 6178
+box values 137780 1083 137820 2709
 paint metal2
-box values 136836 5079 136896 5139
+box values 137770 2679 137830 2739
 paint via2
-box values 136826 5079 136906 5139
+box values 137760 2679 137840 2739
 paint metal2
-box values 136826 5079 136906 5139
+box values 137760 2679 137840 2739
 paint metal3
-box values 137021 6146 137160 6210
+box values 137640 964 137779 1028
 paint metal1
-box values 137108 6146 137160 6210
+box values 137640 964 137692 1028
 paint via1
-box values 137098 6146 137170 6210
+box values 137630 964 137702 1028
 paint metal1
-box values 137098 6146 137170 6210
+box values 137630 964 137702 1028
 paint metal2
-box values 137114 3909 137154 6178
+box values 137646 996 137686 3429
 paint metal2
-box values 137104 3879 137164 3939
+box values 137636 3399 137696 3459
 paint via2
-box values 137094 3879 137174 3939
+box values 137626 3399 137706 3459
 paint metal2
-box values 137094 3879 137174 3939
+box values 137626 3399 137706 3459
 paint metal3
-box values 137368 6056 137432 6108
-paint via1
-box values 137358 6056 137442 6108
+box values 137821 964 137960 1028
 paint metal1
-box values 137358 6056 137442 6108
+box values 137908 964 137960 1028
+paint via1
+box values 137898 964 137970 1028
+paint metal1
+box values 137898 964 137970 1028
 paint metal2
-box values 137380 4629 137420 6082
+box values 137914 996 137954 2949
 paint metal2
-box values 137370 4599 137430 4659
+box values 137904 2919 137964 2979
 paint via2
-box values 137360 4599 137440 4659
+box values 137894 2919 137974 2979
 paint metal2
-box values 137360 4599 137440 4659
+box values 137894 2919 137974 2979
 paint metal3
-box values 137240 6146 137379 6210
-paint metal1
-box values 137240 6146 137292 6210
+box values 138168 1057 138232 1109
 paint via1
-box values 137230 6146 137302 6210
+box values 138158 1057 138242 1109
 paint metal1
-box values 137230 6146 137302 6210
+box values 138158 1057 138242 1109
 paint metal2
-box values 137246 5109 137286 6178
+box values 138180 1083 138220 2709
 paint metal2
-box values 137236 5079 137296 5139
+box values 138170 2679 138230 2739
 paint via2
-box values 137226 5079 137306 5139
+box values 138160 2679 138240 2739
 paint metal2
-box values 137226 5079 137306 5139
+box values 138160 2679 138240 2739
 paint metal3
-box values 137421 6146 137560 6210
+box values 138040 964 138179 1028
 paint metal1
-box values 137508 6146 137560 6210
+box values 138040 964 138092 1028
 paint via1
-box values 137498 6146 137570 6210
+box values 138030 964 138102 1028
 paint metal1
-box values 137498 6146 137570 6210
+box values 138030 964 138102 1028
 paint metal2
-box values 137514 3909 137554 6178
+box values 138046 996 138086 3429
 paint metal2
-box values 137504 3879 137564 3939
+box values 138036 3399 138096 3459
 paint via2
-box values 137494 3879 137574 3939
+box values 138026 3399 138106 3459
 paint metal2
-box values 137494 3879 137574 3939
+box values 138026 3399 138106 3459
 paint metal3
-box values 137768 6056 137832 6108
-paint via1
-box values 137758 6056 137842 6108
+box values 138221 964 138360 1028
 paint metal1
-box values 137758 6056 137842 6108
+box values 138308 964 138360 1028
+paint via1
+box values 138298 964 138370 1028
+paint metal1
+box values 138298 964 138370 1028
 paint metal2
-box values 137780 4629 137820 6082
+box values 138314 996 138354 2949
 paint metal2
-box values 137770 4599 137830 4659
+box values 138304 2919 138364 2979
 paint via2
-box values 137760 4599 137840 4659
+box values 138294 2919 138374 2979
 paint metal2
-box values 137760 4599 137840 4659
+box values 138294 2919 138374 2979
 paint metal3
-box values 137640 6146 137779 6210
-paint metal1
-box values 137640 6146 137692 6210
+box values 138568 1057 138632 1109
 paint via1
-box values 137630 6146 137702 6210
+box values 138558 1057 138642 1109
 paint metal1
-box values 137630 6146 137702 6210
+box values 138558 1057 138642 1109
 paint metal2
-box values 137646 5109 137686 6178
+box values 138580 1083 138620 2709
 paint metal2
-box values 137636 5079 137696 5139
+box values 138570 2679 138630 2739
 paint via2
-box values 137626 5079 137706 5139
+box values 138560 2679 138640 2739
 paint metal2
-box values 137626 5079 137706 5139
+box values 138560 2679 138640 2739
 paint metal3
-box values 137821 6146 137960 6210
+box values 138440 964 138579 1028
 paint metal1
-box values 137908 6146 137960 6210
+box values 138440 964 138492 1028
 paint via1
-box values 137898 6146 137970 6210
+box values 138430 964 138502 1028
 paint metal1
-box values 137898 6146 137970 6210
+box values 138430 964 138502 1028
 paint metal2
-box values 137914 3909 137954 6178
+box values 138446 996 138486 3429
 paint metal2
-box values 137904 3879 137964 3939
+box values 138436 3399 138496 3459
 paint via2
-box values 137894 3879 137974 3939
+box values 138426 3399 138506 3459
 paint metal2
-box values 137894 3879 137974 3939
+box values 138426 3399 138506 3459
 paint metal3
-box values 138168 6056 138232 6108
-paint via1
-box values 138158 6056 138242 6108
+box values 138621 964 138760 1028
 paint metal1
-box values 138158 6056 138242 6108
+box values 138708 964 138760 1028
+paint via1
+box values 138698 964 138770 1028
+paint metal1
+box values 138698 964 138770 1028
 paint metal2
-box values 138180 4629 138220 6082
+box values 138714 996 138754 2949
 paint metal2
-box values 138170 4599 138230 4659
+box values 138704 2919 138764 2979
 paint via2
-box values 138160 4599 138240 4659
+box values 138694 2919 138774 2979
 paint metal2
-box values 138160 4599 138240 4659
+box values 138694 2919 138774 2979
 paint metal3
-box values 138040 6146 138179 6210
-paint metal1
-box values 138040 6146 138092 6210
+box values 138968 1057 139032 1109
 paint via1
-box values 138030 6146 138102 6210
+box values 138958 1057 139042 1109
 paint metal1
-box values 138030 6146 138102 6210
+box values 138958 1057 139042 1109
 paint metal2
-box values 138046 5109 138086 6178
+box values 138980 1083 139020 2709
 paint metal2
-box values 138036 5079 138096 5139
+box values 138970 2679 139030 2739
 paint via2
-box values 138026 5079 138106 5139
+box values 138960 2679 139040 2739
 paint metal2
-box values 138026 5079 138106 5139
+box values 138960 2679 139040 2739
 paint metal3
-box values 138221 6146 138360 6210
+box values 138840 964 138979 1028
 paint metal1
-box values 138308 6146 138360 6210
+box values 138840 964 138892 1028
 paint via1
-box values 138298 6146 138370 6210
+box values 138830 964 138902 1028
 paint metal1
-box values 138298 6146 138370 6210
+box values 138830 964 138902 1028
 paint metal2
-box values 138314 3909 138354 6178
+box values 138846 996 138886 3429
 paint metal2
-box values 138304 3879 138364 3939
+box values 138836 3399 138896 3459
 paint via2
-box values 138294 3879 138374 3939
+box values 138826 3399 138906 3459
 paint metal2
-box values 138294 3879 138374 3939
+box values 138826 3399 138906 3459
 paint metal3
-box values 138568 6056 138632 6108
+box values 139021 964 139160 1028
+paint metal1
+box values 139108 964 139160 1028
 paint via1
-box values 138558 6056 138642 6108
+box values 139098 964 139170 1028
 paint metal1
-box values 138558 6056 138642 6108
+box values 139098 964 139170 1028
 paint metal2
-box values 138580 4629 138620 6082
+box values 139114 996 139154 2949
 paint metal2
-box values 138570 4599 138630 4659
+box values 139104 2919 139164 2979
 paint via2
-box values 138560 4599 138640 4659
+box values 139094 2919 139174 2979
 paint metal2
-box values 138560 4599 138640 4659
-paint metal3
-box values 138440 6146 138579 6210
-paint metal1
-box values 138440 6146 138492 6210
-paint via1
-box values 138430 6146 138502 6210
-paint metal1
-box values 138430 6146 138502 6210
-paint metal2
-box values 138446 5109 138486 6178
-paint metal2
-box values 138436 5079 138496 5139
-paint via2
-box values 138426 5079 138506 5139
-paint metal2
-box values 138426 5079 138506 5139
-paint metal3
-box values 138621 6146 138760 6210
-paint metal1
-box values 138708 6146 138760 6210
-paint via1
-box values 138698 6146 138770 6210
-paint metal1
-box values 138698 6146 138770 6210
-paint metal2
-box values 138714 3909 138754 6178
-paint metal2
-box values 138704 3879 138764 3939
-paint via2
-box values 138694 3879 138774 3939
-paint metal2
-box values 138694 3879 138774 3939
-paint metal3
-box values 138968 6056 139032 6108
-paint via1
-box values 138958 6056 139042 6108
-paint metal1
-box values 138958 6056 139042 6108
-paint metal2
-box values 138980 4629 139020 6082
-paint metal2
-box values 138970 4599 139030 4659
-paint via2
-box values 138960 4599 139040 4659
-paint metal2
-box values 138960 4599 139040 4659
-paint metal3
-box values 138840 6146 138979 6210
-paint metal1
-box values 138840 6146 138892 6210
-paint via1
-box values 138830 6146 138902 6210
-paint metal1
-box values 138830 6146 138902 6210
-paint metal2
-box values 138846 5109 138886 6178
-paint metal2
-box values 138836 5079 138896 5139
-paint via2
-box values 138826 5079 138906 5139
-paint metal2
-box values 138826 5079 138906 5139
-paint metal3
-box values 139021 6146 139160 6210
-paint metal1
-box values 139108 6146 139160 6210
-paint via1
-box values 139098 6146 139170 6210
-paint metal1
-box values 139098 6146 139170 6210
-paint metal2
-box values 139114 3909 139154 6178
-paint metal2
-box values 139104 3879 139164 3939
-paint via2
-box values 139094 3879 139174 3939
-paint metal2
-box values 139094 3879 139174 3939
+box values 139094 2919 139174 2979
 paint metal3
 box values 139368 1057 139432 1109
 paint via1
@@ -15099,13 +15099,13 @@ box values 139358 1057 139442 1109
 paint metal1
 box values 139358 1057 139442 1109
 paint metal2
-box values 139380 1083 139420 3189
+box values 139380 1083 139420 2709
 paint metal2
-box values 139370 3159 139430 3219
+box values 139370 2679 139430 2739
 paint via2
-box values 139360 3159 139440 3219
+box values 139360 2679 139440 2739
 paint metal2
-box values 139360 3159 139440 3219
+box values 139360 2679 139440 2739
 paint metal3
 box values 139240 964 139379 1028
 paint metal1
@@ -15115,13 +15115,13 @@ box values 139230 964 139302 1028
 paint metal1
 box values 139230 964 139302 1028
 paint metal2
-box values 139246 996 139286 4149
+box values 139246 996 139286 3429
 paint metal2
-box values 139236 4119 139296 4179
+box values 139236 3399 139296 3459
 paint via2
-box values 139226 4119 139306 4179
+box values 139226 3399 139306 3459
 paint metal2
-box values 139226 4119 139306 4179
+box values 139226 3399 139306 3459
 paint metal3
 box values 139421 964 139560 1028
 paint metal1
@@ -15131,473 +15131,473 @@ box values 139498 964 139570 1028
 paint metal1
 box values 139498 964 139570 1028
 paint metal2
-box values 139514 996 139554 3909
+box values 139514 996 139554 2949
 paint metal2
-box values 139504 3879 139564 3939
+box values 139504 2919 139564 2979
 paint via2
-box values 139494 3879 139574 3939
+box values 139494 2919 139574 2979
 paint metal2
-box values 139494 3879 139574 3939
+box values 139494 2919 139574 2979
 paint metal3
-box values 139768 1057 139832 1109
+box values 139768 5816 139832 5868
 paint via1
-box values 139758 1057 139842 1109
+box values 139758 5816 139842 5868
 paint metal1
-box values 139758 1057 139842 1109
+box values 139758 5816 139842 5868
 paint metal2
-box values 139780 1083 139820 3189
+box values 139780 2469 139820 5842
 paint metal2
-box values 139770 3159 139830 3219
+box values 139770 2439 139830 2499
 paint via2
-box values 139760 3159 139840 3219
+box values 139760 2439 139840 2499
 paint metal2
-box values 139760 3159 139840 3219
+box values 139760 2439 139840 2499
 paint metal3
-box values 139640 964 139779 1028
+box values 139640 5906 139779 5970
 paint metal1
-box values 139640 964 139692 1028
+box values 139640 5906 139692 5970
 paint via1
-box values 139630 964 139702 1028
+box values 139630 5906 139702 5970
 paint metal1
-box values 139630 964 139702 1028
+box values 139630 5906 139702 5970
 paint metal2
-box values 139646 996 139686 4149
+box values 139646 3429 139686 5938
 paint metal2
-box values 139636 4119 139696 4179
+box values 139636 3399 139696 3459
 paint via2
-box values 139626 4119 139706 4179
+box values 139626 3399 139706 3459
 paint metal2
-box values 139626 4119 139706 4179
+box values 139626 3399 139706 3459
 paint metal3
-box values 139821 964 139960 1028
+box values 139821 5906 139960 5970
 paint metal1
-box values 139908 964 139960 1028
+box values 139908 5906 139960 5970
 paint via1
-box values 139898 964 139970 1028
+box values 139898 5906 139970 5970
 paint metal1
-box values 139898 964 139970 1028
+box values 139898 5906 139970 5970
 paint metal2
-box values 139914 996 139954 3909
+box values 139914 2949 139954 5938
 paint metal2
-box values 139904 3879 139964 3939
+box values 139904 2919 139964 2979
 paint via2
-box values 139894 3879 139974 3939
+box values 139894 2919 139974 2979
 paint metal2
-box values 139894 3879 139974 3939
+box values 139894 2919 139974 2979
 paint metal3
-box values 140168 1057 140232 1109
+box values 140168 5816 140232 5868
 paint via1
-box values 140158 1057 140242 1109
+box values 140158 5816 140242 5868
 paint metal1
-box values 140158 1057 140242 1109
+box values 140158 5816 140242 5868
 paint metal2
-box values 140180 1083 140220 3189
+box values 140180 2469 140220 5842
 paint metal2
-box values 140170 3159 140230 3219
+box values 140170 2439 140230 2499
 paint via2
-box values 140160 3159 140240 3219
+box values 140160 2439 140240 2499
 paint metal2
-box values 140160 3159 140240 3219
+box values 140160 2439 140240 2499
 paint metal3
-box values 140040 964 140179 1028
+box values 140040 5906 140179 5970
 paint metal1
-box values 140040 964 140092 1028
+box values 140040 5906 140092 5970
 paint via1
-box values 140030 964 140102 1028
+box values 140030 5906 140102 5970
 paint metal1
-box values 140030 964 140102 1028
+box values 140030 5906 140102 5970
 paint metal2
-box values 140046 996 140086 4149
+box values 140046 3429 140086 5938
 paint metal2
-box values 140036 4119 140096 4179
+box values 140036 3399 140096 3459
 paint via2
-box values 140026 4119 140106 4179
+box values 140026 3399 140106 3459
 paint metal2
-box values 140026 4119 140106 4179
+box values 140026 3399 140106 3459
 paint metal3
-box values 140221 964 140360 1028
+box values 140221 5906 140360 5970
 paint metal1
-box values 140308 964 140360 1028
+box values 140308 5906 140360 5970
 paint via1
-box values 140298 964 140370 1028
+box values 140298 5906 140370 5970
 paint metal1
-box values 140298 964 140370 1028
+box values 140298 5906 140370 5970
 paint metal2
-box values 140314 996 140354 3909
+box values 140314 2949 140354 5938
 paint metal2
-box values 140304 3879 140364 3939
+box values 140304 2919 140364 2979
 paint via2
-box values 140294 3879 140374 3939
+box values 140294 2919 140374 2979
 paint metal2
-box values 140294 3879 140374 3939
+box values 140294 2919 140374 2979
 paint metal3
-box values 140568 1057 140632 1109
+box values 140568 5816 140632 5868
 paint via1
-box values 140558 1057 140642 1109
+box values 140558 5816 140642 5868
 paint metal1
-box values 140558 1057 140642 1109
+box values 140558 5816 140642 5868
 paint metal2
-box values 140580 1083 140620 3189
+box values 140580 2469 140620 5842
 paint metal2
-box values 140570 3159 140630 3219
+box values 140570 2439 140630 2499
 paint via2
-box values 140560 3159 140640 3219
+box values 140560 2439 140640 2499
 paint metal2
-box values 140560 3159 140640 3219
+box values 140560 2439 140640 2499
 paint metal3
-box values 140440 964 140579 1028
+box values 140440 5906 140579 5970
 paint metal1
-box values 140440 964 140492 1028
+box values 140440 5906 140492 5970
 paint via1
-box values 140430 964 140502 1028
+box values 140430 5906 140502 5970
 paint metal1
-box values 140430 964 140502 1028
+box values 140430 5906 140502 5970
 paint metal2
-box values 140446 996 140486 4149
+box values 140446 3429 140486 5938
 paint metal2
-box values 140436 4119 140496 4179
+box values 140436 3399 140496 3459
 paint via2
-box values 140426 4119 140506 4179
+box values 140426 3399 140506 3459
 paint metal2
-box values 140426 4119 140506 4179
+box values 140426 3399 140506 3459
 paint metal3
-box values 140621 964 140760 1028
+box values 140621 5906 140760 5970
 paint metal1
-box values 140708 964 140760 1028
+box values 140708 5906 140760 5970
 paint via1
-box values 140698 964 140770 1028
+box values 140698 5906 140770 5970
 paint metal1
-box values 140698 964 140770 1028
+box values 140698 5906 140770 5970
 paint metal2
-box values 140714 996 140754 3909
+box values 140714 2949 140754 5938
 paint metal2
-box values 140704 3879 140764 3939
+box values 140704 2919 140764 2979
 paint via2
-box values 140694 3879 140774 3939
+box values 140694 2919 140774 2979
 paint metal2
-box values 140694 3879 140774 3939
+box values 140694 2919 140774 2979
 paint metal3
-box values 140968 1057 141032 1109
+box values 140968 5816 141032 5868
 paint via1
-box values 140958 1057 141042 1109
+box values 140958 5816 141042 5868
 paint metal1
-box values 140958 1057 141042 1109
+box values 140958 5816 141042 5868
 paint metal2
-box values 140980 1083 141020 3189
+box values 140980 2469 141020 5842
 paint metal2
-box values 140970 3159 141030 3219
+box values 140970 2439 141030 2499
 paint via2
-box values 140960 3159 141040 3219
+box values 140960 2439 141040 2499
 paint metal2
-box values 140960 3159 141040 3219
+box values 140960 2439 141040 2499
 paint metal3
-box values 140840 964 140979 1028
+box values 140840 5906 140979 5970
 paint metal1
-box values 140840 964 140892 1028
+box values 140840 5906 140892 5970
 paint via1
-box values 140830 964 140902 1028
+box values 140830 5906 140902 5970
 paint metal1
-box values 140830 964 140902 1028
+box values 140830 5906 140902 5970
 paint metal2
-box values 140846 996 140886 4149
+box values 140846 3429 140886 5938
 paint metal2
-box values 140836 4119 140896 4179
+box values 140836 3399 140896 3459
 paint via2
-box values 140826 4119 140906 4179
+box values 140826 3399 140906 3459
 paint metal2
-box values 140826 4119 140906 4179
+box values 140826 3399 140906 3459
 paint metal3
-box values 141021 964 141160 1028
+box values 141021 5906 141160 5970
 paint metal1
-box values 141108 964 141160 1028
+box values 141108 5906 141160 5970
 paint via1
-box values 141098 964 141170 1028
+box values 141098 5906 141170 5970
 paint metal1
-box values 141098 964 141170 1028
+box values 141098 5906 141170 5970
 paint metal2
-box values 141114 996 141154 3909
+box values 141114 2949 141154 5938
 paint metal2
-box values 141104 3879 141164 3939
+box values 141104 2919 141164 2979
 paint via2
-box values 141094 3879 141174 3939
+box values 141094 2919 141174 2979
 paint metal2
-box values 141094 3879 141174 3939
+box values 141094 2919 141174 2979
 paint metal3
-box values 141368 6056 141432 6108
+box values 141368 5816 141432 5868
 paint via1
-box values 141358 6056 141442 6108
+box values 141358 5816 141442 5868
 paint metal1
-box values 141358 6056 141442 6108
+box values 141358 5816 141442 5868
 paint metal2
-box values 141380 4389 141420 6082
+box values 141380 2469 141420 5842
 paint metal2
-box values 141370 4359 141430 4419
+box values 141370 2439 141430 2499
 paint via2
-box values 141360 4359 141440 4419
+box values 141360 2439 141440 2499
 paint metal2
-box values 141360 4359 141440 4419
+box values 141360 2439 141440 2499
 paint metal3
-box values 141240 6146 141379 6210
+box values 141240 5906 141379 5970
 paint metal1
-box values 141240 6146 141292 6210
+box values 141240 5906 141292 5970
 paint via1
-box values 141230 6146 141302 6210
+box values 141230 5906 141302 5970
 paint metal1
-box values 141230 6146 141302 6210
+box values 141230 5906 141302 5970
 paint metal2
-box values 141246 4149 141286 6178
+box values 141246 3429 141286 5938
 paint metal2
-box values 141236 4119 141296 4179
+box values 141236 3399 141296 3459
 paint via2
-box values 141226 4119 141306 4179
+box values 141226 3399 141306 3459
 paint metal2
-box values 141226 4119 141306 4179
+box values 141226 3399 141306 3459
 paint metal3
-box values 141421 6146 141560 6210
+box values 141421 5906 141560 5970
 paint metal1
-box values 141508 6146 141560 6210
+box values 141508 5906 141560 5970
 paint via1
-box values 141498 6146 141570 6210
+box values 141498 5906 141570 5970
 paint metal1
-box values 141498 6146 141570 6210
+box values 141498 5906 141570 5970
 paint metal2
-box values 141514 3909 141554 6178
+box values 141514 2949 141554 5938
 paint metal2
-box values 141504 3879 141564 3939
+box values 141504 2919 141564 2979
 paint via2
-box values 141494 3879 141574 3939
+box values 141494 2919 141574 2979
 paint metal2
-box values 141494 3879 141574 3939
+box values 141494 2919 141574 2979
 paint metal3
-box values 141768 6056 141832 6108
+box values 141768 5816 141832 5868
 paint via1
-box values 141758 6056 141842 6108
+box values 141758 5816 141842 5868
 paint metal1
-box values 141758 6056 141842 6108
+box values 141758 5816 141842 5868
 paint metal2
-box values 141780 4389 141820 6082
+box values 141780 2469 141820 5842
 paint metal2
-box values 141770 4359 141830 4419
+box values 141770 2439 141830 2499
 paint via2
-box values 141760 4359 141840 4419
+box values 141760 2439 141840 2499
 paint metal2
-box values 141760 4359 141840 4419
+box values 141760 2439 141840 2499
 paint metal3
-box values 141640 6146 141779 6210
+box values 141640 5906 141779 5970
 paint metal1
-box values 141640 6146 141692 6210
+box values 141640 5906 141692 5970
 paint via1
-box values 141630 6146 141702 6210
+box values 141630 5906 141702 5970
 paint metal1
-box values 141630 6146 141702 6210
+box values 141630 5906 141702 5970
 paint metal2
-box values 141646 4149 141686 6178
+box values 141646 3429 141686 5938
 paint metal2
-box values 141636 4119 141696 4179
+box values 141636 3399 141696 3459
 paint via2
-box values 141626 4119 141706 4179
+box values 141626 3399 141706 3459
 paint metal2
-box values 141626 4119 141706 4179
+box values 141626 3399 141706 3459
 paint metal3
-box values 141821 6146 141960 6210
+box values 141821 5906 141960 5970
 paint metal1
-box values 141908 6146 141960 6210
+box values 141908 5906 141960 5970
 paint via1
-box values 141898 6146 141970 6210
+box values 141898 5906 141970 5970
 paint metal1
-box values 141898 6146 141970 6210
+box values 141898 5906 141970 5970
 paint metal2
-box values 141914 3909 141954 6178
+box values 141914 2949 141954 5938
 paint metal2
-box values 141904 3879 141964 3939
+box values 141904 2919 141964 2979
 paint via2
-box values 141894 3879 141974 3939
+box values 141894 2919 141974 2979
 paint metal2
-box values 141894 3879 141974 3939
+box values 141894 2919 141974 2979
 paint metal3
-box values 142168 6056 142232 6108
+box values 142168 1057 142232 1109
 paint via1
-box values 142158 6056 142242 6108
+box values 142158 1057 142242 1109
 paint metal1
-box values 142158 6056 142242 6108
+box values 142158 1057 142242 1109
 paint metal2
-box values 142180 4389 142220 6082
+box values 142180 1083 142220 1749
 paint metal2
-box values 142170 4359 142230 4419
+box values 142170 1719 142230 1779
 paint via2
-box values 142160 4359 142240 4419
+box values 142160 1719 142240 1779
 paint metal2
-box values 142160 4359 142240 4419
+box values 142160 1719 142240 1779
 paint metal3
-box values 142040 6146 142179 6210
+box values 142040 964 142179 1028
 paint metal1
-box values 142040 6146 142092 6210
+box values 142040 964 142092 1028
 paint via1
-box values 142030 6146 142102 6210
+box values 142030 964 142102 1028
 paint metal1
-box values 142030 6146 142102 6210
+box values 142030 964 142102 1028
 paint metal2
-box values 142046 4149 142086 6178
+box values 142046 996 142086 4869
 paint metal2
-box values 142036 4119 142096 4179
+box values 142036 4839 142096 4899
 paint via2
-box values 142026 4119 142106 4179
+box values 142026 4839 142106 4899
 paint metal2
-box values 142026 4119 142106 4179
+box values 142026 4839 142106 4899
 paint metal3
-box values 142221 6146 142360 6210
+box values 142221 964 142360 1028
 paint metal1
-box values 142308 6146 142360 6210
+box values 142308 964 142360 1028
 paint via1
-box values 142298 6146 142370 6210
+box values 142298 964 142370 1028
 paint metal1
-box values 142298 6146 142370 6210
+box values 142298 964 142370 1028
 paint metal2
-box values 142314 3909 142354 6178
+box values 142314 996 142354 2949
 paint metal2
-box values 142304 3879 142364 3939
+box values 142304 2919 142364 2979
 paint via2
-box values 142294 3879 142374 3939
+box values 142294 2919 142374 2979
 paint metal2
-box values 142294 3879 142374 3939
+box values 142294 2919 142374 2979
 paint metal3
-box values 142568 6056 142632 6108
+box values 142568 1057 142632 1109
 paint via1
-box values 142558 6056 142642 6108
+box values 142558 1057 142642 1109
 paint metal1
-box values 142558 6056 142642 6108
+box values 142558 1057 142642 1109
 paint metal2
-box values 142580 4389 142620 6082
+box values 142580 1083 142620 1749
 paint metal2
-box values 142570 4359 142630 4419
+box values 142570 1719 142630 1779
 paint via2
-box values 142560 4359 142640 4419
+box values 142560 1719 142640 1779
 paint metal2
-box values 142560 4359 142640 4419
+box values 142560 1719 142640 1779
 paint metal3
-box values 142440 6146 142579 6210
+box values 142440 964 142579 1028
 paint metal1
-box values 142440 6146 142492 6210
+box values 142440 964 142492 1028
 paint via1
-box values 142430 6146 142502 6210
+box values 142430 964 142502 1028
 paint metal1
-box values 142430 6146 142502 6210
+box values 142430 964 142502 1028
 paint metal2
-box values 142446 4149 142486 6178
+box values 142446 996 142486 4869
 paint metal2
-box values 142436 4119 142496 4179
+box values 142436 4839 142496 4899
 paint via2
-box values 142426 4119 142506 4179
+box values 142426 4839 142506 4899
 paint metal2
-box values 142426 4119 142506 4179
+box values 142426 4839 142506 4899
 paint metal3
-box values 142621 6146 142760 6210
+box values 142621 964 142760 1028
 paint metal1
-box values 142708 6146 142760 6210
+box values 142708 964 142760 1028
 paint via1
-box values 142698 6146 142770 6210
+box values 142698 964 142770 1028
 paint metal1
-box values 142698 6146 142770 6210
+box values 142698 964 142770 1028
 paint metal2
-box values 142714 3909 142754 6178
+box values 142714 996 142754 2949
 paint metal2
-box values 142704 3879 142764 3939
+box values 142704 2919 142764 2979
 paint via2
-box values 142694 3879 142774 3939
+box values 142694 2919 142774 2979
 paint metal2
-box values 142694 3879 142774 3939
+box values 142694 2919 142774 2979
 paint metal3
-box values 142968 6056 143032 6108
+box values 142968 1057 143032 1109
 paint via1
-box values 142958 6056 143042 6108
+box values 142958 1057 143042 1109
 paint metal1
-box values 142958 6056 143042 6108
+box values 142958 1057 143042 1109
 paint metal2
-box values 142980 4389 143020 6082
+box values 142980 1083 143020 1749
 paint metal2
-box values 142970 4359 143030 4419
+box values 142970 1719 143030 1779
 paint via2
-box values 142960 4359 143040 4419
+box values 142960 1719 143040 1779
 paint metal2
-box values 142960 4359 143040 4419
+box values 142960 1719 143040 1779
 paint metal3
-box values 142840 6146 142979 6210
+box values 142840 964 142979 1028
 paint metal1
-box values 142840 6146 142892 6210
+box values 142840 964 142892 1028
 paint via1
-box values 142830 6146 142902 6210
+box values 142830 964 142902 1028
 paint metal1
-box values 142830 6146 142902 6210
+box values 142830 964 142902 1028
 paint metal2
-box values 142846 4149 142886 6178
+box values 142846 996 142886 4869
 paint metal2
-box values 142836 4119 142896 4179
+box values 142836 4839 142896 4899
 paint via2
-box values 142826 4119 142906 4179
+box values 142826 4839 142906 4899
 paint metal2
-box values 142826 4119 142906 4179
+box values 142826 4839 142906 4899
 paint metal3
-box values 143021 6146 143160 6210
+box values 143021 964 143160 1028
 paint metal1
-box values 143108 6146 143160 6210
+box values 143108 964 143160 1028
 paint via1
-box values 143098 6146 143170 6210
+box values 143098 964 143170 1028
 paint metal1
-box values 143098 6146 143170 6210
+box values 143098 964 143170 1028
 paint metal2
-box values 143114 3909 143154 6178
+box values 143114 996 143154 2949
 paint metal2
-box values 143104 3879 143164 3939
+box values 143104 2919 143164 2979
 paint via2
-box values 143094 3879 143174 3939
+box values 143094 2919 143174 2979
 paint metal2
-box values 143094 3879 143174 3939
+box values 143094 2919 143174 2979
 paint metal3
-box values 143368 6056 143432 6108
+box values 143368 1057 143432 1109
 paint via1
-box values 143358 6056 143442 6108
+box values 143358 1057 143442 1109
 paint metal1
-box values 143358 6056 143442 6108
+box values 143358 1057 143442 1109
 paint metal2
-box values 143380 4389 143420 6082
+box values 143380 1083 143420 1749
 paint metal2
-box values 143370 4359 143430 4419
+box values 143370 1719 143430 1779
 paint via2
-box values 143360 4359 143440 4419
+box values 143360 1719 143440 1779
 paint metal2
-box values 143360 4359 143440 4419
+box values 143360 1719 143440 1779
 paint metal3
-box values 143240 6146 143379 6210
+box values 143240 964 143379 1028
 paint metal1
-box values 143240 6146 143292 6210
+box values 143240 964 143292 1028
 paint via1
-box values 143230 6146 143302 6210
+box values 143230 964 143302 1028
 paint metal1
-box values 143230 6146 143302 6210
+box values 143230 964 143302 1028
 paint metal2
-box values 143246 4149 143286 6178
+box values 143246 996 143286 4869
 paint metal2
-box values 143236 4119 143296 4179
+box values 143236 4839 143296 4899
 paint via2
-box values 143226 4119 143306 4179
+box values 143226 4839 143306 4899
 paint metal2
-box values 143226 4119 143306 4179
+box values 143226 4839 143306 4899
 paint metal3
-box values 143421 6146 143560 6210
+box values 143421 964 143560 1028
 paint metal1
-box values 143508 6146 143560 6210
+box values 143508 964 143560 1028
 paint via1
-box values 143498 6146 143570 6210
+box values 143498 964 143570 1028
 paint metal1
-box values 143498 6146 143570 6210
+box values 143498 964 143570 1028
 paint metal2
-box values 143514 3909 143554 6178
+box values 143514 996 143554 2949
 paint metal2
-box values 143504 3879 143564 3939
+box values 143504 2919 143564 2979
 paint via2
-box values 143494 3879 143574 3939
+box values 143494 2919 143574 2979
 paint metal2
-box values 143494 3879 143574 3939
+box values 143494 2919 143574 2979
 paint metal3
 box values 143768 1057 143832 1109
 paint via1
@@ -15621,13 +15621,13 @@ box values 143630 964 143702 1028
 paint metal1
 box values 143630 964 143702 1028
 paint metal2
-box values 143646 996 143686 1509
+box values 143646 996 143686 4869
 paint metal2
-box values 143636 1479 143696 1539
+box values 143636 4839 143696 4899
 paint via2
-box values 143626 1479 143706 1539
+box values 143626 4839 143706 4899
 paint metal2
-box values 143626 1479 143706 1539
+box values 143626 4839 143706 4899
 paint metal3
 box values 143821 964 143960 1028
 paint metal1
@@ -15637,381 +15637,381 @@ box values 143898 964 143970 1028
 paint metal1
 box values 143898 964 143970 1028
 paint metal2
-box values 143914 996 143954 2709
+box values 143914 996 143954 2949
 paint metal2
-box values 143904 2679 143964 2739
+box values 143904 2919 143964 2979
 paint via2
-box values 143894 2679 143974 2739
+box values 143894 2919 143974 2979
 paint metal2
-box values 143894 2679 143974 2739
+box values 143894 2919 143974 2979
 paint metal3
-box values 144168 6056 144232 6108
+box values 144168 5816 144232 5868
 paint via1
-box values 144158 6056 144242 6108
+box values 144158 5816 144242 5868
 paint metal1
-box values 144158 6056 144242 6108
+box values 144158 5816 144242 5868
 paint metal2
-box values 144180 2229 144220 6082
+box values 144180 4149 144220 5842
 paint metal2
-box values 144170 2199 144230 2259
+box values 144170 4119 144230 4179
 paint via2
-box values 144160 2199 144240 2259
+box values 144160 4119 144240 4179
 paint metal2
-box values 144160 2199 144240 2259
+box values 144160 4119 144240 4179
 paint metal3
-box values 144040 6146 144179 6210
+box values 144040 5906 144179 5970
 paint metal1
-box values 144040 6146 144092 6210
+box values 144040 5906 144092 5970
 paint via1
-box values 144030 6146 144102 6210
+box values 144030 5906 144102 5970
 paint metal1
-box values 144030 6146 144102 6210
+box values 144030 5906 144102 5970
 paint metal2
-box values 144046 1509 144086 6178
+box values 144046 4869 144086 5938
 paint metal2
-box values 144036 1479 144096 1539
+box values 144036 4839 144096 4899
 paint via2
-box values 144026 1479 144106 1539
+box values 144026 4839 144106 4899
 paint metal2
-box values 144026 1479 144106 1539
+box values 144026 4839 144106 4899
 paint metal3
-box values 144221 6146 144360 6210
+box values 144221 5906 144360 5970
 paint metal1
-box values 144308 6146 144360 6210
+box values 144308 5906 144360 5970
 paint via1
-box values 144298 6146 144370 6210
+box values 144298 5906 144370 5970
 paint metal1
-box values 144298 6146 144370 6210
+box values 144298 5906 144370 5970
 paint metal2
-box values 144314 2709 144354 6178
+box values 144314 2949 144354 5938
 paint metal2
-box values 144304 2679 144364 2739
+box values 144304 2919 144364 2979
 paint via2
-box values 144294 2679 144374 2739
+box values 144294 2919 144374 2979
 paint metal2
-box values 144294 2679 144374 2739
+box values 144294 2919 144374 2979
 paint metal3
-box values 144568 6056 144632 6108
+box values 144568 5816 144632 5868
 paint via1
-box values 144558 6056 144642 6108
+box values 144558 5816 144642 5868
 paint metal1
-box values 144558 6056 144642 6108
+box values 144558 5816 144642 5868
 paint metal2
-box values 144580 2229 144620 6082
+box values 144580 4149 144620 5842
 paint metal2
-box values 144570 2199 144630 2259
+box values 144570 4119 144630 4179
 paint via2
-box values 144560 2199 144640 2259
+box values 144560 4119 144640 4179
 paint metal2
-box values 144560 2199 144640 2259
+box values 144560 4119 144640 4179
 paint metal3
-box values 144440 6146 144579 6210
+box values 144440 5906 144579 5970
 paint metal1
-box values 144440 6146 144492 6210
+box values 144440 5906 144492 5970
 paint via1
-box values 144430 6146 144502 6210
+box values 144430 5906 144502 5970
 paint metal1
-box values 144430 6146 144502 6210
+box values 144430 5906 144502 5970
 paint metal2
-box values 144446 1509 144486 6178
+box values 144446 4869 144486 5938
 paint metal2
-box values 144436 1479 144496 1539
+box values 144436 4839 144496 4899
 paint via2
-box values 144426 1479 144506 1539
+box values 144426 4839 144506 4899
 paint metal2
-box values 144426 1479 144506 1539
+box values 144426 4839 144506 4899
 paint metal3
-box values 144621 6146 144760 6210
+box values 144621 5906 144760 5970
 paint metal1
-box values 144708 6146 144760 6210
+box values 144708 5906 144760 5970
 paint via1
-box values 144698 6146 144770 6210
+box values 144698 5906 144770 5970
 paint metal1
-box values 144698 6146 144770 6210
+box values 144698 5906 144770 5970
 paint metal2
-box values 144714 2709 144754 6178
+box values 144714 2949 144754 5938
 paint metal2
-box values 144704 2679 144764 2739
+box values 144704 2919 144764 2979
 paint via2
-box values 144694 2679 144774 2739
+box values 144694 2919 144774 2979
 paint metal2
-box values 144694 2679 144774 2739
+box values 144694 2919 144774 2979
 paint metal3
-box values 144968 6056 145032 6108
+box values 144968 5816 145032 5868
 paint via1
-box values 144958 6056 145042 6108
+box values 144958 5816 145042 5868
 paint metal1
-box values 144958 6056 145042 6108
+box values 144958 5816 145042 5868
 paint metal2
-box values 144980 2229 145020 6082
+box values 144980 4149 145020 5842
 paint metal2
-box values 144970 2199 145030 2259
+box values 144970 4119 145030 4179
 paint via2
-box values 144960 2199 145040 2259
+box values 144960 4119 145040 4179
 paint metal2
-box values 144960 2199 145040 2259
+box values 144960 4119 145040 4179
 paint metal3
-box values 144840 6146 144979 6210
+box values 144840 5906 144979 5970
 paint metal1
-box values 144840 6146 144892 6210
+box values 144840 5906 144892 5970
 paint via1
-box values 144830 6146 144902 6210
+box values 144830 5906 144902 5970
 paint metal1
-box values 144830 6146 144902 6210
+box values 144830 5906 144902 5970
 paint metal2
-box values 144846 1509 144886 6178
+box values 144846 4869 144886 5938
 paint metal2
-box values 144836 1479 144896 1539
+box values 144836 4839 144896 4899
 paint via2
-box values 144826 1479 144906 1539
+box values 144826 4839 144906 4899
 paint metal2
-box values 144826 1479 144906 1539
+box values 144826 4839 144906 4899
 paint metal3
-box values 145021 6146 145160 6210
+box values 145021 5906 145160 5970
 paint metal1
-box values 145108 6146 145160 6210
+box values 145108 5906 145160 5970
 paint via1
-box values 145098 6146 145170 6210
+box values 145098 5906 145170 5970
 paint metal1
-box values 145098 6146 145170 6210
+box values 145098 5906 145170 5970
 paint metal2
-box values 145114 2709 145154 6178
+box values 145114 2949 145154 5938
 paint metal2
-box values 145104 2679 145164 2739
+box values 145104 2919 145164 2979
 paint via2
-box values 145094 2679 145174 2739
+box values 145094 2919 145174 2979
 paint metal2
-box values 145094 2679 145174 2739
+box values 145094 2919 145174 2979
 paint metal3
-box values 145368 6056 145432 6108
+box values 145368 5816 145432 5868
 paint via1
-box values 145358 6056 145442 6108
+box values 145358 5816 145442 5868
 paint metal1
-box values 145358 6056 145442 6108
+box values 145358 5816 145442 5868
 paint metal2
-box values 145380 2229 145420 6082
+box values 145380 4149 145420 5842
 paint metal2
-box values 145370 2199 145430 2259
+box values 145370 4119 145430 4179
 paint via2
-box values 145360 2199 145440 2259
+box values 145360 4119 145440 4179
 paint metal2
-box values 145360 2199 145440 2259
+box values 145360 4119 145440 4179
 paint metal3
-box values 145240 6146 145379 6210
+box values 145240 5906 145379 5970
 paint metal1
-box values 145240 6146 145292 6210
+box values 145240 5906 145292 5970
 paint via1
-box values 145230 6146 145302 6210
+box values 145230 5906 145302 5970
 paint metal1
-box values 145230 6146 145302 6210
+box values 145230 5906 145302 5970
 paint metal2
-box values 145246 1509 145286 6178
+box values 145246 4869 145286 5938
 paint metal2
-box values 145236 1479 145296 1539
+box values 145236 4839 145296 4899
 paint via2
-box values 145226 1479 145306 1539
+box values 145226 4839 145306 4899
 paint metal2
-box values 145226 1479 145306 1539
+box values 145226 4839 145306 4899
 paint metal3
-box values 145421 6146 145560 6210
+box values 145421 5906 145560 5970
 paint metal1
-box values 145508 6146 145560 6210
+box values 145508 5906 145560 5970
 paint via1
-box values 145498 6146 145570 6210
+box values 145498 5906 145570 5970
 paint metal1
-box values 145498 6146 145570 6210
+box values 145498 5906 145570 5970
 paint metal2
-box values 145514 2709 145554 6178
+box values 145514 2949 145554 5938
 paint metal2
-box values 145504 2679 145564 2739
+box values 145504 2919 145564 2979
 paint via2
-box values 145494 2679 145574 2739
+box values 145494 2919 145574 2979
 paint metal2
-box values 145494 2679 145574 2739
+box values 145494 2919 145574 2979
 paint metal3
-box values 145768 6056 145832 6108
+box values 145768 5816 145832 5868
 paint via1
-box values 145758 6056 145842 6108
+box values 145758 5816 145842 5868
 paint metal1
-box values 145758 6056 145842 6108
+box values 145758 5816 145842 5868
 paint metal2
-box values 145780 2229 145820 6082
+box values 145780 4149 145820 5842
 paint metal2
-box values 145770 2199 145830 2259
+box values 145770 4119 145830 4179
 paint via2
-box values 145760 2199 145840 2259
+box values 145760 4119 145840 4179
 paint metal2
-box values 145760 2199 145840 2259
+box values 145760 4119 145840 4179
 paint metal3
-box values 145640 6146 145779 6210
+box values 145640 5906 145779 5970
 paint metal1
-box values 145640 6146 145692 6210
+box values 145640 5906 145692 5970
 paint via1
-box values 145630 6146 145702 6210
+box values 145630 5906 145702 5970
 paint metal1
-box values 145630 6146 145702 6210
+box values 145630 5906 145702 5970
 paint metal2
-box values 145646 1509 145686 6178
+box values 145646 4869 145686 5938
 paint metal2
-box values 145636 1479 145696 1539
+box values 145636 4839 145696 4899
 paint via2
-box values 145626 1479 145706 1539
+box values 145626 4839 145706 4899
 paint metal2
-box values 145626 1479 145706 1539
+box values 145626 4839 145706 4899
 paint metal3
-box values 145821 6146 145960 6210
+box values 145821 5906 145960 5970
 paint metal1
-box values 145908 6146 145960 6210
+box values 145908 5906 145960 5970
 paint via1
-box values 145898 6146 145970 6210
+box values 145898 5906 145970 5970
 paint metal1
-box values 145898 6146 145970 6210
+box values 145898 5906 145970 5970
 paint metal2
-box values 145914 2709 145954 6178
+box values 145914 2949 145954 5938
 paint metal2
-box values 145904 2679 145964 2739
+box values 145904 2919 145964 2979
 paint via2
-box values 145894 2679 145974 2739
+box values 145894 2919 145974 2979
 paint metal2
-box values 145894 2679 145974 2739
+box values 145894 2919 145974 2979
 paint metal3
-box values 146168 6056 146232 6108
+box values 146168 5816 146232 5868
 paint via1
-box values 146158 6056 146242 6108
+box values 146158 5816 146242 5868
 paint metal1
-box values 146158 6056 146242 6108
+box values 146158 5816 146242 5868
 paint metal2
-box values 146180 2229 146220 6082
+box values 146180 4149 146220 5842
 paint metal2
-box values 146170 2199 146230 2259
+box values 146170 4119 146230 4179
 paint via2
-box values 146160 2199 146240 2259
+box values 146160 4119 146240 4179
 paint metal2
-box values 146160 2199 146240 2259
+box values 146160 4119 146240 4179
 paint metal3
-box values 146040 6146 146179 6210
+box values 146040 5906 146179 5970
 paint metal1
-box values 146040 6146 146092 6210
+box values 146040 5906 146092 5970
 paint via1
-box values 146030 6146 146102 6210
+box values 146030 5906 146102 5970
 paint metal1
-box values 146030 6146 146102 6210
+box values 146030 5906 146102 5970
 paint metal2
-box values 146046 1509 146086 6178
+box values 146046 4869 146086 5938
 paint metal2
-box values 146036 1479 146096 1539
+box values 146036 4839 146096 4899
 paint via2
-box values 146026 1479 146106 1539
+box values 146026 4839 146106 4899
 paint metal2
-box values 146026 1479 146106 1539
+box values 146026 4839 146106 4899
 paint metal3
-box values 146221 6146 146360 6210
+box values 146221 5906 146360 5970
 paint metal1
-box values 146308 6146 146360 6210
+box values 146308 5906 146360 5970
 paint via1
-box values 146298 6146 146370 6210
+box values 146298 5906 146370 5970
 paint metal1
-box values 146298 6146 146370 6210
+box values 146298 5906 146370 5970
 paint metal2
-box values 146314 2709 146354 6178
+box values 146314 2949 146354 5938
 paint metal2
-box values 146304 2679 146364 2739
+box values 146304 2919 146364 2979
 paint via2
-box values 146294 2679 146374 2739
+box values 146294 2919 146374 2979
 paint metal2
-box values 146294 2679 146374 2739
+box values 146294 2919 146374 2979
 paint metal3
-box values 146568 6056 146632 6108
+box values 146568 1057 146632 1109
 paint via1
-box values 146558 6056 146642 6108
+box values 146558 1057 146642 1109
 paint metal1
-box values 146558 6056 146642 6108
+box values 146558 1057 146642 1109
 paint metal2
-box values 146580 2229 146620 6082
+box values 146580 1083 146620 1989
 paint metal2
-box values 146570 2199 146630 2259
+box values 146570 1959 146630 2019
 paint via2
-box values 146560 2199 146640 2259
+box values 146560 1959 146640 2019
 paint metal2
-box values 146560 2199 146640 2259
+box values 146560 1959 146640 2019
 paint metal3
-box values 146440 6146 146579 6210
+box values 146440 964 146579 1028
 paint metal1
-box values 146440 6146 146492 6210
+box values 146440 964 146492 1028
 paint via1
-box values 146430 6146 146502 6210
+box values 146430 964 146502 1028
 paint metal1
-box values 146430 6146 146502 6210
+box values 146430 964 146502 1028
 paint metal2
-box values 146446 1509 146486 6178
+box values 146446 996 146486 3909
 paint metal2
-box values 146436 1479 146496 1539
+box values 146436 3879 146496 3939
 paint via2
-box values 146426 1479 146506 1539
+box values 146426 3879 146506 3939
 paint metal2
-box values 146426 1479 146506 1539
+box values 146426 3879 146506 3939
 paint metal3
-box values 146621 6146 146760 6210
+box values 146621 964 146760 1028
 paint metal1
-box values 146708 6146 146760 6210
+box values 146708 964 146760 1028
 paint via1
-box values 146698 6146 146770 6210
+box values 146698 964 146770 1028
 paint metal1
-box values 146698 6146 146770 6210
+box values 146698 964 146770 1028
 paint metal2
-box values 146714 2709 146754 6178
+box values 146714 996 146754 2949
 paint metal2
-box values 146704 2679 146764 2739
+box values 146704 2919 146764 2979
 paint via2
-box values 146694 2679 146774 2739
+box values 146694 2919 146774 2979
 paint metal2
-box values 146694 2679 146774 2739
+box values 146694 2919 146774 2979
 paint metal3
-box values 146968 6056 147032 6108
+box values 146968 1057 147032 1109
 paint via1
-box values 146958 6056 147042 6108
+box values 146958 1057 147042 1109
 paint metal1
-box values 146958 6056 147042 6108
+box values 146958 1057 147042 1109
 paint metal2
-box values 146980 2229 147020 6082
+box values 146980 1083 147020 1989
 paint metal2
-box values 146970 2199 147030 2259
+box values 146970 1959 147030 2019
 paint via2
-box values 146960 2199 147040 2259
+box values 146960 1959 147040 2019
 paint metal2
-box values 146960 2199 147040 2259
+box values 146960 1959 147040 2019
 paint metal3
-box values 146840 6146 146979 6210
+box values 146840 964 146979 1028
 paint metal1
-box values 146840 6146 146892 6210
+box values 146840 964 146892 1028
 paint via1
-box values 146830 6146 146902 6210
+box values 146830 964 146902 1028
 paint metal1
-box values 146830 6146 146902 6210
+box values 146830 964 146902 1028
 paint metal2
-box values 146846 1509 146886 6178
+box values 146846 996 146886 3909
 paint metal2
-box values 146836 1479 146896 1539
+box values 146836 3879 146896 3939
 paint via2
-box values 146826 1479 146906 1539
+box values 146826 3879 146906 3939
 paint metal2
-box values 146826 1479 146906 1539
+box values 146826 3879 146906 3939
 paint metal3
-box values 147021 6146 147160 6210
+box values 147021 964 147160 1028
 paint metal1
-box values 147108 6146 147160 6210
+box values 147108 964 147160 1028
 paint via1
-box values 147098 6146 147170 6210
+box values 147098 964 147170 1028
 paint metal1
-box values 147098 6146 147170 6210
+box values 147098 964 147170 1028
 paint metal2
-box values 147114 2709 147154 6178
+box values 147114 996 147154 2949
 paint metal2
-box values 147104 2679 147164 2739
+box values 147104 2919 147164 2979
 paint via2
-box values 147094 2679 147174 2739
+box values 147094 2919 147174 2979
 paint metal2
-box values 147094 2679 147174 2739
+box values 147094 2919 147174 2979
 paint metal3
 box values 147368 1057 147432 1109
 paint via1
@@ -16019,13 +16019,13 @@ box values 147358 1057 147442 1109
 paint metal1
 box values 147358 1057 147442 1109
 paint metal2
-box values 147380 1083 147420 1749
+box values 147380 1083 147420 1989
 paint metal2
-box values 147370 1719 147430 1779
+box values 147370 1959 147430 2019
 paint via2
-box values 147360 1719 147440 1779
+box values 147360 1959 147440 2019
 paint metal2
-box values 147360 1719 147440 1779
+box values 147360 1959 147440 2019
 paint metal3
 box values 147240 964 147379 1028
 paint metal1
@@ -16035,13 +16035,13 @@ box values 147230 964 147302 1028
 paint metal1
 box values 147230 964 147302 1028
 paint metal2
-box values 147246 996 147286 1509
+box values 147246 996 147286 3909
 paint metal2
-box values 147236 1479 147296 1539
+box values 147236 3879 147296 3939
 paint via2
-box values 147226 1479 147306 1539
+box values 147226 3879 147306 3939
 paint metal2
-box values 147226 1479 147306 1539
+box values 147226 3879 147306 3939
 paint metal3
 box values 147421 964 147560 1028
 paint metal1
@@ -16051,381 +16051,381 @@ box values 147498 964 147570 1028
 paint metal1
 box values 147498 964 147570 1028
 paint metal2
-box values 147514 996 147554 2709
+box values 147514 996 147554 2949
 paint metal2
-box values 147504 2679 147564 2739
+box values 147504 2919 147564 2979
 paint via2
-box values 147494 2679 147574 2739
+box values 147494 2919 147574 2979
 paint metal2
-box values 147494 2679 147574 2739
+box values 147494 2919 147574 2979
 paint metal3
-box values 147768 6056 147832 6108
+box values 147768 1057 147832 1109
 paint via1
-box values 147758 6056 147842 6108
+box values 147758 1057 147842 1109
 paint metal1
-box values 147758 6056 147842 6108
+box values 147758 1057 147842 1109
 paint metal2
-box values 147780 2229 147820 6082
+box values 147780 1083 147820 1989
 paint metal2
-box values 147770 2199 147830 2259
+box values 147770 1959 147830 2019
 paint via2
-box values 147760 2199 147840 2259
+box values 147760 1959 147840 2019
 paint metal2
-box values 147760 2199 147840 2259
+box values 147760 1959 147840 2019
 paint metal3
-box values 147640 6146 147779 6210
+box values 147640 964 147779 1028
 paint metal1
-box values 147640 6146 147692 6210
+box values 147640 964 147692 1028
 paint via1
-box values 147630 6146 147702 6210
+box values 147630 964 147702 1028
 paint metal1
-box values 147630 6146 147702 6210
+box values 147630 964 147702 1028
 paint metal2
-box values 147646 1509 147686 6178
+box values 147646 996 147686 3909
 paint metal2
-box values 147636 1479 147696 1539
+box values 147636 3879 147696 3939
 paint via2
-box values 147626 1479 147706 1539
+box values 147626 3879 147706 3939
 paint metal2
-box values 147626 1479 147706 1539
+box values 147626 3879 147706 3939
 paint metal3
-box values 147821 6146 147960 6210
+box values 147821 964 147960 1028
 paint metal1
-box values 147908 6146 147960 6210
+box values 147908 964 147960 1028
 paint via1
-box values 147898 6146 147970 6210
+box values 147898 964 147970 1028
 paint metal1
-box values 147898 6146 147970 6210
+box values 147898 964 147970 1028
 paint metal2
-box values 147914 2709 147954 6178
+box values 147914 996 147954 2949
 paint metal2
-box values 147904 2679 147964 2739
+box values 147904 2919 147964 2979
 paint via2
-box values 147894 2679 147974 2739
+box values 147894 2919 147974 2979
 paint metal2
-box values 147894 2679 147974 2739
+box values 147894 2919 147974 2979
 paint metal3
-box values 148168 6056 148232 6108
+box values 148168 1057 148232 1109
 paint via1
-box values 148158 6056 148242 6108
+box values 148158 1057 148242 1109
 paint metal1
-box values 148158 6056 148242 6108
+box values 148158 1057 148242 1109
 paint metal2
-box values 148180 2229 148220 6082
+box values 148180 1083 148220 1989
 paint metal2
-box values 148170 2199 148230 2259
+box values 148170 1959 148230 2019
 paint via2
-box values 148160 2199 148240 2259
+box values 148160 1959 148240 2019
 paint metal2
-box values 148160 2199 148240 2259
+box values 148160 1959 148240 2019
 paint metal3
-box values 148040 6146 148179 6210
+box values 148040 964 148179 1028
 paint metal1
-box values 148040 6146 148092 6210
+box values 148040 964 148092 1028
 paint via1
-box values 148030 6146 148102 6210
+box values 148030 964 148102 1028
 paint metal1
-box values 148030 6146 148102 6210
+box values 148030 964 148102 1028
 paint metal2
-box values 148046 1509 148086 6178
+box values 148046 996 148086 3909
 paint metal2
-box values 148036 1479 148096 1539
+box values 148036 3879 148096 3939
 paint via2
-box values 148026 1479 148106 1539
+box values 148026 3879 148106 3939
 paint metal2
-box values 148026 1479 148106 1539
+box values 148026 3879 148106 3939
 paint metal3
-box values 148221 6146 148360 6210
+box values 148221 964 148360 1028
 paint metal1
-box values 148308 6146 148360 6210
+box values 148308 964 148360 1028
 paint via1
-box values 148298 6146 148370 6210
+box values 148298 964 148370 1028
 paint metal1
-box values 148298 6146 148370 6210
+box values 148298 964 148370 1028
 paint metal2
-box values 148314 2709 148354 6178
+box values 148314 996 148354 2949
 paint metal2
-box values 148304 2679 148364 2739
+box values 148304 2919 148364 2979
 paint via2
-box values 148294 2679 148374 2739
+box values 148294 2919 148374 2979
 paint metal2
-box values 148294 2679 148374 2739
+box values 148294 2919 148374 2979
 paint metal3
-box values 148568 6056 148632 6108
+box values 148568 5816 148632 5868
 paint via1
-box values 148558 6056 148642 6108
+box values 148558 5816 148642 5868
 paint metal1
-box values 148558 6056 148642 6108
+box values 148558 5816 148642 5868
 paint metal2
-box values 148580 2229 148620 6082
+box values 148580 3669 148620 5842
 paint metal2
-box values 148570 2199 148630 2259
+box values 148570 3639 148630 3699
 paint via2
-box values 148560 2199 148640 2259
+box values 148560 3639 148640 3699
 paint metal2
-box values 148560 2199 148640 2259
+box values 148560 3639 148640 3699
 paint metal3
-box values 148440 6146 148579 6210
+box values 148440 5906 148579 5970
 paint metal1
-box values 148440 6146 148492 6210
+box values 148440 5906 148492 5970
 paint via1
-box values 148430 6146 148502 6210
+box values 148430 5906 148502 5970
 paint metal1
-box values 148430 6146 148502 6210
+box values 148430 5906 148502 5970
 paint metal2
-box values 148446 1509 148486 6178
+box values 148446 3909 148486 5938
 paint metal2
-box values 148436 1479 148496 1539
+box values 148436 3879 148496 3939
 paint via2
-box values 148426 1479 148506 1539
+box values 148426 3879 148506 3939
 paint metal2
-box values 148426 1479 148506 1539
+box values 148426 3879 148506 3939
 paint metal3
-box values 148621 6146 148760 6210
+box values 148621 5906 148760 5970
 paint metal1
-box values 148708 6146 148760 6210
+box values 148708 5906 148760 5970
 paint via1
-box values 148698 6146 148770 6210
+box values 148698 5906 148770 5970
 paint metal1
-box values 148698 6146 148770 6210
+box values 148698 5906 148770 5970
 paint metal2
-box values 148714 2709 148754 6178
+box values 148714 2949 148754 5938
 paint metal2
-box values 148704 2679 148764 2739
+box values 148704 2919 148764 2979
 paint via2
-box values 148694 2679 148774 2739
+box values 148694 2919 148774 2979
 paint metal2
-box values 148694 2679 148774 2739
+box values 148694 2919 148774 2979
 paint metal3
-box values 148968 6056 149032 6108
+box values 148968 5816 149032 5868
 paint via1
-box values 148958 6056 149042 6108
+box values 148958 5816 149042 5868
 paint metal1
-box values 148958 6056 149042 6108
+box values 148958 5816 149042 5868
 paint metal2
-box values 148980 2229 149020 6082
+box values 148980 3669 149020 5842
 paint metal2
-box values 148970 2199 149030 2259
+box values 148970 3639 149030 3699
 paint via2
-box values 148960 2199 149040 2259
+box values 148960 3639 149040 3699
 paint metal2
-box values 148960 2199 149040 2259
+box values 148960 3639 149040 3699
 paint metal3
-box values 148840 6146 148979 6210
+box values 148840 5906 148979 5970
 paint metal1
-box values 148840 6146 148892 6210
+box values 148840 5906 148892 5970
 paint via1
-box values 148830 6146 148902 6210
+box values 148830 5906 148902 5970
 paint metal1
-box values 148830 6146 148902 6210
+box values 148830 5906 148902 5970
 paint metal2
-box values 148846 1509 148886 6178
+box values 148846 3909 148886 5938
 paint metal2
-box values 148836 1479 148896 1539
+box values 148836 3879 148896 3939
 paint via2
-box values 148826 1479 148906 1539
+box values 148826 3879 148906 3939
 paint metal2
-box values 148826 1479 148906 1539
+box values 148826 3879 148906 3939
 paint metal3
-box values 149021 6146 149160 6210
+box values 149021 5906 149160 5970
 paint metal1
-box values 149108 6146 149160 6210
+box values 149108 5906 149160 5970
 paint via1
-box values 149098 6146 149170 6210
+box values 149098 5906 149170 5970
 paint metal1
-box values 149098 6146 149170 6210
+box values 149098 5906 149170 5970
 paint metal2
-box values 149114 2709 149154 6178
+box values 149114 2949 149154 5938
 paint metal2
-box values 149104 2679 149164 2739
+box values 149104 2919 149164 2979
 paint via2
-box values 149094 2679 149174 2739
+box values 149094 2919 149174 2979
 paint metal2
-box values 149094 2679 149174 2739
+box values 149094 2919 149174 2979
 paint metal3
-box values 149368 6056 149432 6108
+box values 149368 5816 149432 5868
 paint via1
-box values 149358 6056 149442 6108
+box values 149358 5816 149442 5868
 paint metal1
-box values 149358 6056 149442 6108
+box values 149358 5816 149442 5868
 paint metal2
-box values 149380 2229 149420 6082
+box values 149380 3669 149420 5842
 paint metal2
-box values 149370 2199 149430 2259
+box values 149370 3639 149430 3699
 paint via2
-box values 149360 2199 149440 2259
+box values 149360 3639 149440 3699
 paint metal2
-box values 149360 2199 149440 2259
+box values 149360 3639 149440 3699
 paint metal3
-box values 149240 6146 149379 6210
+box values 149240 5906 149379 5970
 paint metal1
-box values 149240 6146 149292 6210
+box values 149240 5906 149292 5970
 paint via1
-box values 149230 6146 149302 6210
+box values 149230 5906 149302 5970
 paint metal1
-box values 149230 6146 149302 6210
+box values 149230 5906 149302 5970
 paint metal2
-box values 149246 1509 149286 6178
+box values 149246 3909 149286 5938
 paint metal2
-box values 149236 1479 149296 1539
+box values 149236 3879 149296 3939
 paint via2
-box values 149226 1479 149306 1539
+box values 149226 3879 149306 3939
 paint metal2
-box values 149226 1479 149306 1539
+box values 149226 3879 149306 3939
 paint metal3
-box values 149421 6146 149560 6210
+box values 149421 5906 149560 5970
 paint metal1
-box values 149508 6146 149560 6210
+box values 149508 5906 149560 5970
 paint via1
-box values 149498 6146 149570 6210
+box values 149498 5906 149570 5970
 paint metal1
-box values 149498 6146 149570 6210
+box values 149498 5906 149570 5970
 paint metal2
-box values 149514 2709 149554 6178
+box values 149514 2949 149554 5938
 paint metal2
-box values 149504 2679 149564 2739
+box values 149504 2919 149564 2979
 paint via2
-box values 149494 2679 149574 2739
+box values 149494 2919 149574 2979
 paint metal2
-box values 149494 2679 149574 2739
+box values 149494 2919 149574 2979
 paint metal3
-box values 149768 6056 149832 6108
+box values 149768 5816 149832 5868
 paint via1
-box values 149758 6056 149842 6108
+box values 149758 5816 149842 5868
 paint metal1
-box values 149758 6056 149842 6108
+box values 149758 5816 149842 5868
 paint metal2
-box values 149780 2229 149820 6082
+box values 149780 3669 149820 5842
 paint metal2
-box values 149770 2199 149830 2259
+box values 149770 3639 149830 3699
 paint via2
-box values 149760 2199 149840 2259
+box values 149760 3639 149840 3699
 paint metal2
-box values 149760 2199 149840 2259
+box values 149760 3639 149840 3699
 paint metal3
-box values 149640 6146 149779 6210
+box values 149640 5906 149779 5970
 paint metal1
-box values 149640 6146 149692 6210
+box values 149640 5906 149692 5970
 paint via1
-box values 149630 6146 149702 6210
+box values 149630 5906 149702 5970
 paint metal1
-box values 149630 6146 149702 6210
+box values 149630 5906 149702 5970
 paint metal2
-box values 149646 1509 149686 6178
+box values 149646 3909 149686 5938
 paint metal2
-box values 149636 1479 149696 1539
+box values 149636 3879 149696 3939
 paint via2
-box values 149626 1479 149706 1539
+box values 149626 3879 149706 3939
 paint metal2
-box values 149626 1479 149706 1539
+box values 149626 3879 149706 3939
 paint metal3
-box values 149821 6146 149960 6210
+box values 149821 5906 149960 5970
 paint metal1
-box values 149908 6146 149960 6210
+box values 149908 5906 149960 5970
 paint via1
-box values 149898 6146 149970 6210
+box values 149898 5906 149970 5970
 paint metal1
-box values 149898 6146 149970 6210
+box values 149898 5906 149970 5970
 paint metal2
-box values 149914 2709 149954 6178
+box values 149914 2949 149954 5938
 paint metal2
-box values 149904 2679 149964 2739
+box values 149904 2919 149964 2979
 paint via2
-box values 149894 2679 149974 2739
+box values 149894 2919 149974 2979
 paint metal2
-box values 149894 2679 149974 2739
+box values 149894 2919 149974 2979
 paint metal3
-box values 150168 6056 150232 6108
+box values 150168 5816 150232 5868
 paint via1
-box values 150158 6056 150242 6108
+box values 150158 5816 150242 5868
 paint metal1
-box values 150158 6056 150242 6108
+box values 150158 5816 150242 5868
 paint metal2
-box values 150180 2229 150220 6082
+box values 150180 3669 150220 5842
 paint metal2
-box values 150170 2199 150230 2259
+box values 150170 3639 150230 3699
 paint via2
-box values 150160 2199 150240 2259
+box values 150160 3639 150240 3699
 paint metal2
-box values 150160 2199 150240 2259
+box values 150160 3639 150240 3699
 paint metal3
-box values 150040 6146 150179 6210
+box values 150040 5906 150179 5970
 paint metal1
-box values 150040 6146 150092 6210
+box values 150040 5906 150092 5970
 paint via1
-box values 150030 6146 150102 6210
+box values 150030 5906 150102 5970
 paint metal1
-box values 150030 6146 150102 6210
+box values 150030 5906 150102 5970
 paint metal2
-box values 150046 1509 150086 6178
+box values 150046 3909 150086 5938
 paint metal2
-box values 150036 1479 150096 1539
+box values 150036 3879 150096 3939
 paint via2
-box values 150026 1479 150106 1539
+box values 150026 3879 150106 3939
 paint metal2
-box values 150026 1479 150106 1539
+box values 150026 3879 150106 3939
 paint metal3
-box values 150221 6146 150360 6210
+box values 150221 5906 150360 5970
 paint metal1
-box values 150308 6146 150360 6210
+box values 150308 5906 150360 5970
 paint via1
-box values 150298 6146 150370 6210
+box values 150298 5906 150370 5970
 paint metal1
-box values 150298 6146 150370 6210
+box values 150298 5906 150370 5970
 paint metal2
-box values 150314 2709 150354 6178
+box values 150314 2949 150354 5938
 paint metal2
-box values 150304 2679 150364 2739
+box values 150304 2919 150364 2979
 paint via2
-box values 150294 2679 150374 2739
+box values 150294 2919 150374 2979
 paint metal2
-box values 150294 2679 150374 2739
+box values 150294 2919 150374 2979
 paint metal3
-box values 150568 6056 150632 6108
+box values 150568 5816 150632 5868
 paint via1
-box values 150558 6056 150642 6108
+box values 150558 5816 150642 5868
 paint metal1
-box values 150558 6056 150642 6108
+box values 150558 5816 150642 5868
 paint metal2
-box values 150580 2229 150620 6082
+box values 150580 3669 150620 5842
 paint metal2
-box values 150570 2199 150630 2259
+box values 150570 3639 150630 3699
 paint via2
-box values 150560 2199 150640 2259
+box values 150560 3639 150640 3699
 paint metal2
-box values 150560 2199 150640 2259
+box values 150560 3639 150640 3699
 paint metal3
-box values 150440 6146 150579 6210
+box values 150440 5906 150579 5970
 paint metal1
-box values 150440 6146 150492 6210
+box values 150440 5906 150492 5970
 paint via1
-box values 150430 6146 150502 6210
+box values 150430 5906 150502 5970
 paint metal1
-box values 150430 6146 150502 6210
+box values 150430 5906 150502 5970
 paint metal2
-box values 150446 1509 150486 6178
+box values 150446 3909 150486 5938
 paint metal2
-box values 150436 1479 150496 1539
+box values 150436 3879 150496 3939
 paint via2
-box values 150426 1479 150506 1539
+box values 150426 3879 150506 3939
 paint metal2
-box values 150426 1479 150506 1539
+box values 150426 3879 150506 3939
 paint metal3
-box values 150621 6146 150760 6210
+box values 150621 5906 150760 5970
 paint metal1
-box values 150708 6146 150760 6210
+box values 150708 5906 150760 5970
 paint via1
-box values 150698 6146 150770 6210
+box values 150698 5906 150770 5970
 paint metal1
-box values 150698 6146 150770 6210
+box values 150698 5906 150770 5970
 paint metal2
-box values 150714 2709 150754 6178
+box values 150714 2949 150754 5938
 paint metal2
-box values 150704 2679 150764 2739
+box values 150704 2919 150764 2979
 paint via2
-box values 150694 2679 150774 2739
+box values 150694 2919 150774 2979
 paint metal2
-box values 150694 2679 150774 2739
+box values 150694 2919 150774 2979
 paint metal3
 box values -240 -120 151300 0
 paint psubdiff
@@ -16433,39 +16433,39 @@ box values -240 -120 151300 0
 paint locali
 box values -240 -120 151300 0
 paint metal1
-box values -240 7428 151300 7548
+box values -240 7188 151300 7308
 paint psubdiff
-box values -240 7428 151300 7548
+box values -240 7188 151300 7308
 paint locali
-box values -240 7428 151300 7548
+box values -240 7188 151300 7308
 paint metal1
-box values -240 -120 -120 7548
+box values -240 -120 -120 7308
 paint psubdiff
-box values -240 -120 -120 7548
+box values -240 -120 -120 7308
 paint locali
-box values -240 -120 -120 7548
+box values -240 -120 -120 7308
 paint metal1
-box values 151180 -120 151300 7548
+box values 151180 -120 151300 7308
 paint psubdiff
-box values 151180 -120 151300 7548
+box values 151180 -120 151300 7308
 paint locali
-box values 151180 -120 151300 7548
+box values 151180 -120 151300 7308
 paint metal1
-box values -205 -77 151265 -43
+box values -205 -61 151265 -27
 paint psubdiffcont
-box values -205 7471 151265 7505
+box values -205 7215 151265 7249
 paint psubdiffcont
-box values -205 -43 -171 7471
+box values -205 -27 -171 7215
 paint psubdiffcont
-box values 151231 -43 151265 7471
+box values 151231 -27 151265 7215
 paint psubdiffcont
-box values -195 -83 151255 -49
+box values -195 -95 151255 -61
 paint viali
-box values -195 7477 151255 7511
+box values -195 7249 151255 7283
 paint viali
-box values -195 -49 -161 7477
+box values -195 -61 -161 7249
 paint viali
-box values 151221 -49 151255 7477
+box values 151221 -61 151255 7249
 paint viali
 box values -260 1219 -100 1319
 paint metal2
@@ -16495,565 +16495,565 @@ box values 151230 1239 151310 1299
 paint metal2
 box values 151230 1239 151310 1299
 paint metal3
-box values 19294 4829 19374 4909
+box values 15694 4589 15774 4669
 paint via3
-box values 19284 4829 19384 4909
+box values 15684 4589 15784 4669
 paint metal3
-box values 19286 4821 19382 4917
+box values 15686 4581 15782 4677
 paint metal4
-box values 19286 4869 19382 7548
+box values 15686 4629 15782 7308
 paint metal4
-box values 28894 4829 28974 4909
+box values 25294 4589 25374 4669
 paint via3
-box values 28884 4829 28984 4909
+box values 25284 4589 25384 4669
 paint metal3
-box values 28886 4821 28982 4917
+box values 25286 4581 25382 4677
 paint metal4
-box values 28886 4869 28982 7548
+box values 25286 4629 25382 7308
 paint metal4
-box values 39694 4829 39774 4909
+box values 36094 4589 36174 4669
 paint via3
-box values 39684 4829 39784 4909
+box values 36084 4589 36184 4669
 paint metal3
-box values 39686 4821 39782 4917
+box values 36086 4581 36182 4677
 paint metal4
-box values 39686 4869 39782 7548
+box values 36086 4629 36182 7308
 paint metal4
-box values 52894 4829 52974 4909
+box values 49294 4589 49374 4669
 paint via3
-box values 52884 4829 52984 4909
+box values 49284 4589 49384 4669
 paint metal3
-box values 52886 4821 52982 4917
+box values 49286 4581 49382 4677
 paint metal4
-box values 52886 4869 52982 7548
+box values 49286 4629 49382 7308
 paint metal4
-box values 70294 4829 70374 4909
+box values 66694 4589 66774 4669
 paint via3
-box values 70284 4829 70384 4909
+box values 66684 4589 66784 4669
 paint metal3
-box values 70286 4821 70382 4917
+box values 66686 4581 66782 4677
 paint metal4
-box values 70286 4869 70382 7548
+box values 66686 4629 66782 7308
 paint metal4
-box values 86094 4829 86174 4909
+box values 93294 4349 93374 4429
 paint via3
-box values 86084 4829 86184 4909
+box values 93284 4349 93384 4429
 paint metal3
-box values 86086 4821 86182 4917
+box values 93286 4341 93382 4437
 paint metal4
-box values 86086 4869 86182 7548
+box values 93286 4389 93382 7308
 paint metal4
-box values 95694 4829 95774 4909
+box values 102894 4349 102974 4429
 paint via3
-box values 95684 4829 95784 4909
+box values 102884 4349 102984 4429
 paint metal3
-box values 95686 4821 95782 4917
+box values 102886 4341 102982 4437
 paint metal4
-box values 95686 4869 95782 7548
+box values 102886 4389 102982 7308
 paint metal4
-box values 106494 4829 106574 4909
+box values 113694 4349 113774 4429
 paint via3
-box values 106484 4829 106584 4909
+box values 113684 4349 113784 4429
 paint metal3
-box values 106486 4821 106582 4917
+box values 113686 4341 113782 4437
 paint metal4
-box values 106486 4869 106582 7548
+box values 113686 4389 113782 7308
 paint metal4
-box values 119694 4829 119774 4909
+box values 126894 4349 126974 4429
 paint via3
-box values 119684 4829 119784 4909
+box values 126884 4349 126984 4429
 paint metal3
-box values 119686 4821 119782 4917
+box values 126886 4341 126982 4437
 paint metal4
-box values 119686 4869 119782 7548
+box values 126886 4389 126982 7308
 paint metal4
-box values 137094 3869 137174 3949
+box values 144294 2909 144374 2989
 paint via3
-box values 137084 3869 137184 3949
+box values 144284 2909 144384 2989
 paint metal3
-box values 137086 3861 137182 3957
+box values 144286 2901 144382 2997
 paint metal4
-box values 137086 3909 137182 7548
+box values 144286 2949 144382 7308
 paint metal4
-box values 10094 3869 10174 3949
+box values 6494 3629 6574 3709
 paint via3
-box values 10084 3869 10184 3949
+box values 6484 3629 6584 3709
 paint metal3
-box values 10086 3861 10182 3957
+box values 6486 3621 6582 3717
 paint metal4
-box values 10086 3909 10182 7548
+box values 6486 3669 6582 7308
 paint metal4
-box values 77294 3389 77374 3469
+box values 84494 1709 84574 1789
 paint via3
-box values 77284 3389 77384 3469
+box values 84484 1709 84584 1789
 paint metal3
-box values 77286 3381 77382 3477
+box values 84486 1701 84582 1797
 paint metal4
-box values 77286 3429 77382 7548
+box values 84486 1749 84582 7308
 paint metal4
-box values 1894 1949 1974 2029
+box values 75094 3629 75174 3709
 paint via3
-box values 1884 1949 1984 2029
+box values 75084 3629 75184 3709
 paint metal3
-box values 1886 1941 1982 2037
+box values 75086 3621 75182 3717
 paint metal4
-box values 1886 1989 1982 7548
+box values 75086 3669 75182 7308
 paint metal4
-box values 145494 2669 145574 2749
+box values 78694 3629 78774 3709
 paint via3
-box values 145484 2669 145584 2749
+box values 78684 3629 78784 3709
 paint metal3
-box values 145486 2661 145582 2757
+box values 78686 3621 78782 3717
 paint metal4
-box values 145486 2709 145582 7548
+box values 78686 3669 78782 7308
 paint metal4
-box values 149094 2669 149174 2749
+box values 82294 3629 82374 3709
 paint via3
-box values 149084 2669 149184 2749
+box values 82284 3629 82384 3709
 paint metal3
-box values 149086 2661 149182 2757
+box values 82286 3621 82382 3717
 paint metal4
-box values 149086 2709 149182 7548
+box values 82286 3669 82382 7308
 paint metal4
-box values 11960 3389 12040 3469
+box values 8360 3149 8440 3229
 paint via3
-box values 11950 3389 12050 3469
+box values 8350 3149 8450 3229
 paint metal3
-box values 11952 3381 12048 3477
+box values 8352 3141 8448 3237
 paint metal4
-box values 11952 -120 12048 3429
+box values 8352 -120 8448 3189
 paint metal4
-box values 21560 3389 21640 3469
+box values 17960 3149 18040 3229
 paint via3
-box values 21550 3389 21650 3469
+box values 17950 3149 18050 3229
 paint metal3
-box values 21552 3381 21648 3477
+box values 17952 3141 18048 3237
 paint metal4
-box values 21552 -120 21648 3429
+box values 17952 -120 18048 3189
 paint metal4
-box values 31160 3389 31240 3469
+box values 27560 3149 27640 3229
 paint via3
-box values 31150 3389 31250 3469
+box values 27550 3149 27650 3229
 paint metal3
-box values 31152 3381 31248 3477
+box values 27552 3141 27648 3237
 paint metal4
-box values 31152 -120 31248 3429
+box values 27552 -120 27648 3189
 paint metal4
-box values 43160 3389 43240 3469
+box values 39560 3149 39640 3229
 paint via3
-box values 43150 3389 43250 3469
+box values 39550 3149 39650 3229
 paint metal3
-box values 43152 3381 43248 3477
+box values 39552 3141 39648 3237
 paint metal4
-box values 43152 -120 43248 3429
+box values 39552 -120 39648 3189
 paint metal4
-box values 57560 3389 57640 3469
+box values 53960 3149 54040 3229
 paint via3
-box values 57550 3389 57650 3469
+box values 53950 3149 54050 3229
 paint metal3
-box values 57552 3381 57648 3477
+box values 53952 3141 54048 3237
 paint metal4
-box values 57552 -120 57648 3429
+box values 53952 -120 54048 3189
 paint metal4
-box values 78760 3389 78840 3469
+box values 85960 1709 86040 1789
 paint via3
-box values 78750 3389 78850 3469
+box values 85950 1709 86050 1789
 paint metal3
-box values 78752 3381 78848 3477
+box values 85952 1701 86048 1797
 paint metal4
-box values 78752 -120 78848 3429
+box values 85952 -120 86048 1749
 paint metal4
-box values 88360 3389 88440 3469
+box values 95560 1709 95640 1789
 paint via3
-box values 88350 3389 88450 3469
+box values 95550 1709 95650 1789
 paint metal3
-box values 88352 3381 88448 3477
+box values 95552 1701 95648 1797
 paint metal4
-box values 88352 -120 88448 3429
+box values 95552 -120 95648 1749
 paint metal4
-box values 97960 3389 98040 3469
+box values 105160 1709 105240 1789
 paint via3
-box values 97950 3389 98050 3469
+box values 105150 1709 105250 1789
 paint metal3
-box values 97952 3381 98048 3477
+box values 105152 1701 105248 1797
 paint metal4
-box values 97952 -120 98048 3429
+box values 105152 -120 105248 1749
 paint metal4
-box values 109960 3389 110040 3469
+box values 117160 1709 117240 1789
 paint via3
-box values 109950 3389 110050 3469
+box values 117150 1709 117250 1789
 paint metal3
-box values 109952 3381 110048 3477
+box values 117152 1701 117248 1797
 paint metal4
-box values 109952 -120 110048 3429
+box values 117152 -120 117248 1749
 paint metal4
-box values 124360 3389 124440 3469
+box values 131560 1709 131640 1789
 paint via3
-box values 124350 3389 124450 3469
+box values 131550 1709 131650 1789
 paint metal3
-box values 124352 3381 124448 3477
+box values 131552 1701 131648 1797
 paint metal4
-box values 124352 -120 124448 3429
+box values 131552 -120 131648 1749
 paint metal4
 box values -200 1229 151350 1309
 paint metal3
-box values 150 1709 147450 1789
+box values 150 1469 151350 1549
 paint metal3
-box values 16 1469 151350 1549
+box values 284 1709 83850 1789
 paint metal3
-box values 284 1949 3584 2029
+box values 1084 1949 80650 2029
 paint metal3
-box values 550 2189 150650 2269
+box values 1750 2189 151350 2269
 paint metal3
-box values 3750 1949 151350 2029
+box values 1884 2429 141850 2509
 paint metal3
-box values 5350 2429 151350 2509
+box values 2684 2669 139450 2749
 paint metal3
-box values 5484 2669 134650 2749
+box values 3484 2909 136250 2989
 paint metal3
-box values 6284 2909 132250 2989
+box values 4016 3149 4784 3229
 paint metal3
-box values 7084 3149 129050 3229
+box values 5084 3149 7050 3229
 paint metal3
-box values 7616 3389 8384 3469
+box values 5616 3389 151350 3469
 paint metal3
-box values 8684 3389 10650 3469
+box values 5884 3629 7184 3709
 paint metal3
-box values 9216 3629 151350 3709
+box values 6416 3869 151350 3949
 paint metal3
-box values 9484 3869 10784 3949
+box values 7350 3149 9450 3229
 paint metal3
-box values 10016 4109 151350 4189
+box values 7484 3629 12650 3709
 paint metal3
-box values 10950 3389 13050 3469
+box values 8016 4109 8784 4189
 paint metal3
-box values 11084 3869 16250 3949
+box values 8284 4349 15850 4429
 paint metal3
-box values 11616 4349 12384 4429
+box values 8416 4589 9184 4669
 paint metal3
-box values 11884 4589 19450 4669
+box values 8950 4109 16650 4189
 paint metal3
-box values 12016 4829 12784 4909
+box values 10684 3149 15450 3229
 paint metal3
-box values 12550 4349 20250 4429
+box values 11216 4589 11984 4669
 paint metal3
-box values 14284 3389 19050 3469
+box values 11616 4829 12384 4909
 paint metal3
-box values 14816 4829 15584 4909
+box values 13884 3629 16250 3709
 paint metal3
-box values 15216 5069 15984 5149
+box values 14684 4589 16784 4669
 paint metal3
-box values 17484 3869 19850 3949
+box values 15216 4829 151350 4909
 paint metal3
-box values 18284 4829 20384 4909
+box values 16950 3149 19050 3229
 paint metal3
-box values 18816 5069 151350 5149
+box values 17084 3629 22250 3709
 paint metal3
-box values 20550 3389 22650 3469
+box values 17616 4109 18384 4189
 paint metal3
-box values 20684 3869 25850 3949
+box values 17884 4349 25450 4429
 paint metal3
-box values 21216 4349 21984 4429
+box values 18016 4589 18784 4669
 paint metal3
-box values 21484 4589 29050 4669
+box values 18550 4109 26250 4189
 paint metal3
-box values 21616 4829 22384 4909
+box values 20284 3149 25050 3229
 paint metal3
-box values 22150 4349 29850 4429
+box values 20816 4589 21584 4669
 paint metal3
-box values 23884 3389 28650 3469
+box values 21216 5069 21984 5149
 paint metal3
-box values 24416 4829 25184 4909
+box values 23484 3629 25850 3709
 paint metal3
-box values 24816 5309 25584 5389
+box values 24284 4589 26384 4669
 paint metal3
-box values 27084 3869 29450 3949
+box values 26550 3149 28650 3229
 paint metal3
-box values 27884 4829 29984 4909
+box values 26684 3629 31850 3709
 paint metal3
-box values 30150 3389 32250 3469
+box values 27216 4109 27984 4189
 paint metal3
-box values 30284 3869 35450 3949
+box values 27484 4349 36650 4429
 paint metal3
-box values 30816 4349 31584 4429
+box values 27616 4589 28384 4669
 paint metal3
-box values 31084 4589 40250 4669
+box values 28150 4109 38250 4189
 paint metal3
-box values 31216 4829 31984 4909
+box values 29884 3149 35850 3229
 paint metal3
-box values 31750 4349 41850 4429
+box values 30416 4589 31184 4669
 paint metal3
-box values 33484 3389 39450 3469
+box values 30816 5069 31584 5149
 paint metal3
-box values 34016 4829 34784 4909
+box values 33084 3629 37450 3709
 paint metal3
-box values 34416 5309 35184 5389
+box values 33884 4589 38384 4669
 paint metal3
-box values 36684 3869 41050 3949
+box values 38550 3149 40650 3229
 paint metal3
-box values 37484 4829 41984 4909
+box values 38684 3629 43850 3709
 paint metal3
-box values 42150 3389 44250 3469
+box values 39216 4109 39984 4189
 paint metal3
-box values 42284 3869 47450 3949
+box values 39484 4349 50250 4429
 paint metal3
-box values 42816 4349 43584 4429
+box values 39616 4589 40384 4669
 paint metal3
-box values 43084 4589 53850 4669
+box values 40150 4109 52650 4189
 paint metal3
-box values 43216 4829 43984 4909
+box values 41884 3149 49050 3229
 paint metal3
-box values 43750 4349 56250 4429
+box values 42416 4589 43184 4669
 paint metal3
-box values 45484 3389 52650 3469
+box values 42816 5069 43584 5149
 paint metal3
-box values 46016 4829 46784 4909
+box values 45084 3629 51450 3709
 paint metal3
-box values 46416 5309 47184 5389
+box values 45884 4589 52784 4669
 paint metal3
-box values 48684 3869 55050 3949
+box values 52950 3149 55050 3229
 paint metal3
-box values 49484 4829 56384 4909
+box values 53084 3629 58250 3709
 paint metal3
-box values 56550 3389 58650 3469
+box values 53616 4109 54384 4189
 paint metal3
-box values 56684 3869 61850 3949
+box values 53884 4349 68650 4429
 paint metal3
-box values 57216 4349 57984 4429
+box values 54016 4589 54784 4669
 paint metal3
-box values 57484 4589 72250 4669
+box values 54550 4109 73050 4189
 paint metal3
-box values 57616 4829 58384 4909
+box values 56284 3149 66250 3229
 paint metal3
-box values 58150 4349 76650 4429
+box values 56816 4589 57584 4669
 paint metal3
-box values 59884 3389 69850 3469
+box values 57216 5069 57984 5149
 paint metal3
-box values 60416 4829 61184 4909
+box values 59484 3629 70650 3709
 paint metal3
-box values 60816 5309 61584 5389
+box values 60284 4589 73184 4669
 paint metal3
-box values 63084 3869 74250 3949
+box values 73216 3149 151350 3229
 paint metal3
-box values 63884 4829 76784 4909
+box values 73484 3629 76784 3709
 paint metal3
-box values 77084 3389 77584 3469
+box values 77084 3629 80384 3709
 paint metal3
-box values 77750 3389 79850 3469
+box values 80684 3629 83984 3709
 paint metal3
-box values 77884 3869 83050 3949
+box values 84284 1709 84784 1789
 paint metal3
-box values 78416 4349 79184 4429
+box values 84950 1709 87050 1789
 paint metal3
-box values 78684 4589 86250 4669
+box values 85084 1949 90250 2029
 paint metal3
-box values 78816 4829 79584 4909
+box values 85616 3629 86384 3709
 paint metal3
-box values 79350 4349 87050 4429
+box values 85884 4109 93450 4189
 paint metal3
-box values 81084 3389 85850 3469
+box values 86016 4349 86784 4429
 paint metal3
-box values 81616 4829 82384 4909
+box values 86550 3629 94250 3709
 paint metal3
-box values 82016 5309 82784 5389
+box values 88284 1709 93050 1789
 paint metal3
-box values 84284 3869 86650 3949
+box values 88816 4349 89584 4429
 paint metal3
-box values 85084 4829 87184 4909
+box values 89216 4589 89984 4669
 paint metal3
-box values 87350 3389 89450 3469
+box values 91484 1949 93850 2029
 paint metal3
-box values 87484 3869 92650 3949
+box values 92284 4349 94384 4429
 paint metal3
-box values 88016 4349 88784 4429
+box values 94550 1709 96650 1789
 paint metal3
-box values 88284 4589 95850 4669
+box values 94684 1949 99850 2029
 paint metal3
-box values 88416 4829 89184 4909
+box values 95216 3629 95984 3709
 paint metal3
-box values 88950 4349 96650 4429
+box values 95484 4109 103050 4189
 paint metal3
-box values 90684 3389 95450 3469
+box values 95616 4349 96384 4429
 paint metal3
-box values 91216 4829 91984 4909
+box values 96150 3629 103850 3709
 paint metal3
-box values 91616 5309 92384 5389
+box values 97884 1709 102650 1789
 paint metal3
-box values 93884 3869 96250 3949
+box values 98416 4349 99184 4429
 paint metal3
-box values 94684 4829 96784 4909
+box values 98816 4589 99584 4669
 paint metal3
-box values 96950 3389 99050 3469
+box values 101084 1949 103450 2029
 paint metal3
-box values 97084 3869 102250 3949
+box values 101884 4349 103984 4429
 paint metal3
-box values 97616 4349 98384 4429
+box values 104150 1709 106250 1789
 paint metal3
-box values 97884 4589 107050 4669
+box values 104284 1949 109450 2029
 paint metal3
-box values 98016 4829 98784 4909
+box values 104816 3629 105584 3709
 paint metal3
-box values 98550 4349 108650 4429
+box values 105084 4109 114250 4189
 paint metal3
-box values 100284 3389 106250 3469
+box values 105216 4349 105984 4429
 paint metal3
-box values 100816 4829 101584 4909
+box values 105750 3629 115850 3709
 paint metal3
-box values 101216 5309 101984 5389
+box values 107484 1709 113450 1789
 paint metal3
-box values 103484 3869 107850 3949
+box values 108016 4349 108784 4429
 paint metal3
-box values 104284 4829 108784 4909
+box values 108416 4589 109184 4669
 paint metal3
-box values 108950 3389 111050 3469
+box values 110684 1949 115050 2029
 paint metal3
-box values 109084 3869 114250 3949
+box values 111484 4349 115984 4429
 paint metal3
-box values 109616 4349 110384 4429
+box values 116150 1709 118250 1789
 paint metal3
-box values 109884 4589 120650 4669
+box values 116284 1949 121450 2029
 paint metal3
-box values 110016 4829 110784 4909
+box values 116816 3629 117584 3709
 paint metal3
-box values 110550 4349 123050 4429
+box values 117084 4109 127850 4189
 paint metal3
-box values 112284 3389 119450 3469
+box values 117216 4349 117984 4429
 paint metal3
-box values 112816 4829 113584 4909
+box values 117750 3629 130250 3709
 paint metal3
-box values 113216 5309 113984 5389
+box values 119484 1709 126650 1789
 paint metal3
-box values 115484 3869 121850 3949
+box values 120016 4349 120784 4429
 paint metal3
-box values 116284 4829 123184 4909
+box values 120416 4589 121184 4669
 paint metal3
-box values 123350 3389 125450 3469
+box values 122684 1949 129050 2029
 paint metal3
-box values 123484 3869 128650 3949
+box values 123484 4349 130384 4429
 paint metal3
-box values 124016 4349 124784 4429
+box values 130550 1709 132650 1789
 paint metal3
-box values 124284 4589 139050 4669
+box values 130684 1949 135850 2029
 paint metal3
-box values 124416 4829 125184 4909
+box values 131216 3629 131984 3709
 paint metal3
-box values 124950 4349 143450 4429
+box values 131484 4109 146250 4189
 paint metal3
-box values 126684 3389 136650 3469
+box values 131616 4349 132384 4429
 paint metal3
-box values 127216 4829 127984 4909
+box values 132150 3629 150650 3709
 paint metal3
-box values 127616 5309 128384 5389
+box values 133884 1709 143850 1789
 paint metal3
-box values 129884 3149 141050 3229
+box values 134416 4349 135184 4429
 paint metal3
-box values 130684 3869 143584 3949
+box values 134816 4589 135584 4669
 paint metal3
-box values 143884 2669 147184 2749
+box values 137084 1949 148250 2029
 paint metal3
-box values 147484 2669 150784 2749
+box values 137884 2909 150784 2989
 paint metal3
-box values 300 5549 151350 5629
+box values 300 5309 151350 5389
 paint metal3
 
 # LABELS
-box values 19286 7452 19382 7548
+box values 15686 7212 15782 7308
 label bottom0 FreeSans 0.4 0 0 0 c metal4
 port make 29
-box values 28886 7452 28982 7548
+box values 25286 7212 25382 7308
 label bottom1 FreeSans 0.4 0 0 0 c metal4
 port make 28
-box values 39686 7452 39782 7548
+box values 36086 7212 36182 7308
 label bottom2 FreeSans 0.4 0 0 0 c metal4
 port make 27
-box values 52886 7452 52982 7548
+box values 49286 7212 49382 7308
 label bottom3 FreeSans 0.4 0 0 0 c metal4
 port make 26
-box values 70286 7452 70382 7548
+box values 66686 7212 66782 7308
 label bottom4 FreeSans 0.4 0 0 0 c metal4
 port make 25
-box values 86086 7452 86182 7548
+box values 93286 7212 93382 7308
 label bottom5 FreeSans 0.4 0 0 0 c metal4
 port make 24
-box values 95686 7452 95782 7548
+box values 102886 7212 102982 7308
 label bottom6 FreeSans 0.4 0 0 0 c metal4
 port make 23
-box values 106486 7452 106582 7548
+box values 113686 7212 113782 7308
 label bottom7 FreeSans 0.4 0 0 0 c metal4
 port make 22
-box values 119686 7452 119782 7548
+box values 126886 7212 126982 7308
 label bottom8 FreeSans 0.4 0 0 0 c metal4
 port make 21
-box values 137086 7452 137182 7548
+box values 144286 7212 144382 7308
 label bottom9 FreeSans 0.4 0 0 0 c metal4
 port make 20
-box values 10086 7452 10182 7548
+box values 6486 7212 6582 7308
 label term_lsb FreeSans 0.4 0 0 0 c metal4
 port make 31
-box values 77286 7452 77382 7548
+box values 84486 7212 84582 7308
 label term_msb FreeSans 0.4 0 0 0 c metal4
 port make 30
-box values 1886 7452 1982 7548
+box values 75086 7212 75182 7308
 label vx FreeSans 0.4 0 0 0 c metal4
 port make 17
-box values 145486 7452 145582 7548
+box values 78686 7212 78782 7308
 label vout FreeSans 0.4 0 0 0 c metal4
 port make 18
-box values 149086 7452 149182 7548
+box values 82286 7212 82382 7308
 label hold FreeSans 0.4 0 0 0 c metal4
 port make 19
-box values 11952 -120 12048 -24
+box values 8352 -120 8448 -24
 label bit0 FreeSans 0.4 0 0 0 c metal4
 port make 16
-box values 21552 -120 21648 -24
+box values 17952 -120 18048 -24
 label bit1 FreeSans 0.4 0 0 0 c metal4
 port make 15
-box values 31152 -120 31248 -24
+box values 27552 -120 27648 -24
 label bit2 FreeSans 0.4 0 0 0 c metal4
 port make 14
-box values 43152 -120 43248 -24
+box values 39552 -120 39648 -24
 label bit3 FreeSans 0.4 0 0 0 c metal4
 port make 13
-box values 57552 -120 57648 -24
+box values 53952 -120 54048 -24
 label bit4 FreeSans 0.4 0 0 0 c metal4
 port make 12
-box values 78752 -120 78848 -24
+box values 85952 -120 86048 -24
 label bit5 FreeSans 0.4 0 0 0 c metal4
 port make 11
-box values 88352 -120 88448 -24
+box values 95552 -120 95648 -24
 label bit6 FreeSans 0.4 0 0 0 c metal4
 port make 10
-box values 97952 -120 98048 -24
+box values 105152 -120 105248 -24
 label bit7 FreeSans 0.4 0 0 0 c metal4
 port make 9
-box values 109952 -120 110048 -24
+box values 117152 -120 117248 -24
 label bit8 FreeSans 0.4 0 0 0 c metal4
 port make 8
-box values 124352 -120 124448 -24
+box values 131552 -120 131648 -24
 label bit9 FreeSans 0.4 0 0 0 c metal4
 port make 7
 box values 151220 1469 151300 1549
-label vcm FreeSans 0.4 0 0 0 c metal3
-port make 4
-box values 151220 1949 151300 2029
 label reset FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 151220 2429 151300 2509
+box values 151220 2189 151300 2269
 label sample FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 151220 3629 151300 3709
+box values 151220 3389 151300 3469
 label vin FreeSans 0.4 0 0 0 c metal3
 port make 1
-box values 151220 4109 151300 4189
+box values 151220 3869 151300 3949
 label vrefn FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 151220 5069 151300 5149
+box values 151220 4829 151300 4909
 label vrefp FreeSans 0.4 0 0 0 c metal3
 port make 2
+box values 151220 3149 151300 3229
+label vcm FreeSans 0.4 0 0 0 c metal3
+port make 4
 box values 151220 1229 151300 1309
 label vss FreeSans 0.4 0 0 0 c metal3
 port make 33
-box values 151220 5549 151300 5629
+box values 151220 5309 151300 5389
 label vdd FreeSans 0.4 0 0 0 c metal3
 port make 32
 
@@ -17061,6 +17061,6 @@ port make 32
 # Only this cell and its own devices are saved: cells that an earlier run
 # wrote are read here and left as they are on disk.
 select top cell
-writeall force dac_switches $nfet_01v8_1590_150 $pfet_01v8_3760_150 $pfet_01v8_3750_150 $nfet_01v8_1000_150 $pfet_01v8_hvt_2000_150 $nfet_01v8_420_150 $pfet_01v8_hvt_840_150 $nfet_01v8_1220_150 $pfet_01v8_1490_150 $nfet_01v8_2440_150 $pfet_01v8_2980_150 $nfet_01v8_3260_150 $nfet_01v8_3250_150 $pfet_01v8_3980_150 $pfet_01v8_3970_150 $nfet_01v8_3910_150 $nfet_01v8_3900_150
+writeall force dac_switches $nfet_01v8_1000_150 $pfet_01v8_hvt_2000_150 $nfet_01v8_420_150 $pfet_01v8_hvt_840_150 $nfet_01v8_1220_150 $pfet_01v8_1490_150 $nfet_01v8_2440_150 $pfet_01v8_2980_150 $nfet_01v8_3260_150 $nfet_01v8_3250_150 $pfet_01v8_3980_150 $pfet_01v8_3970_150 $nfet_01v8_3910_150 $nfet_01v8_3900_150 $nfet_01v8_1590_150 $pfet_01v8_3760_150 $pfet_01v8_3750_150
 gds write dac_switches
 quit -noprompt

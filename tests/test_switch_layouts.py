@@ -64,7 +64,7 @@ def group_spans(switches):
     return spans
 
 
-def test_groups_run_from_the_vx_end_to_the_vout_end(switches):
+def test_groups_run_from_the_lsb_side_to_the_msb_side_with_the_top_switches_between(switches):
     spans = group_spans(switches)
     ordered = sorted(spans, key=lambda group: spans[group][0])
     assert ordered == list(dac_switches.ORDER)
@@ -75,8 +75,9 @@ def test_groups_run_from_the_vx_end_to_the_vout_end(switches):
 def test_bottom_plates_leave_at_the_top_from_the_lsb_side_to_the_msb_side(switches):
     xs = [switches.exits[f"bottom{bit}"][0] for bit in range(cells.BITS)]
     assert xs == sorted(xs)
-    assert switches.exits["vx"][0] < switches.exits["term_lsb"][0] < xs[0]
-    assert xs[-1] < switches.exits["vout"][0] < switches.exits["hold"][0]
+    assert switches.exits["term_lsb"][0] < xs[0]
+    assert xs[4] < switches.exits["vx"][0] < switches.exits["vout"][0] < switches.exits["hold"][0]
+    assert switches.exits["hold"][0] < switches.exits["term_msb"][0] < xs[5]
     top = switches.bounds[3]
     assert all(switches.exits[net][1] == top for net in dac_switches.EXITS if dac_switches.EXITS[net] == "top")
     assert all(switches.exits[f"bit{bit}"][1] == switches.bounds[1] for bit in range(cells.BITS))
@@ -154,12 +155,12 @@ def test_unknown_switch_fails():
         dac_switches.group_of(nfet("xmystery", ("a", "g", "b", "vss")))
 
 
-def test_the_vout_end_window_holds_bit_9_and_both_top_switches(switches, capsys):
-    dac_switches.main(["--vout-end"])
+def test_the_picture_window_holds_the_three_top_switches(switches, capsys):
+    dac_switches.main(["--top-switches"])
     x0, y0, x1, y1 = map(float, capsys.readouterr().out.split())
-    for net in ("bottom9", "vout", "hold"):
+    for net in ("vx", "vout", "hold"):
         assert x0 < switches.exits[net][0] / 1000 < x1
-    assert x0 > switches.exits["bottom8"][0] / 1000
+    assert x0 > switches.exits["bottom4"][0] / 1000 and x1 < switches.exits["term_msb"][0] / 1000
     assert y0 < switches.bounds[1] / 1000 and y1 > switches.bounds[3] / 1000
 
 

@@ -46,10 +46,12 @@ def group_of(element):
     raise rows.LayoutError(f"{element.name}: no place for it in dac_switches")
 
 
-# From the vx end to the vout end: vx's switch, the shared control, the LSB
-# side's groups and the MSB side's, then vout's switch and hold's copy, side
-# by side.
-ORDER = ("top_vx", "reset", "sample", "refs", *LSB_SIDE, *MSB_SIDE, "top_vout", "top_hold")
+# The LSB side's groups on the left and the MSB side's on the right, with the
+# top-plate switches between them: vx's at the LSB side's end, then vout's and
+# hold's copy side by side, so that the array and the comparator above and
+# below the middle of the strip reach all three on short routes. The shared
+# control stands at the left end.
+ORDER = ("reset", "sample", "refs", *LSB_SIDE, "top_vx", "top_vout", "top_hold", *MSB_SIDE)
 EXITS = {
     **{f"bottom{bit}": "top" for bit in range(cells.BITS)},
     "term_lsb": "top", "term_msb": "top", "vx": "top", "vout": "top", "hold": "top",
@@ -72,25 +74,26 @@ def build(design):
     return rows.rows(ports, ordered(elements), exits=EXITS).finish()
 
 
-def vout_end(block, first="b9"):
-    """The box in um from the first device of a group to the block's right edge, for a picture."""
-    xs = [x * rows.GRID for _, name, x, *_ in block.drawing.instances if name.startswith(f"x{first}_")]
+def top_switches(block, margin=3000):
+    """The box in um about the three top-plate switches, across the block, for a picture."""
+    xs = [x * rows.GRID for _, name, x, *_ in block.drawing.instances if name.startswith("xtop_")]
     if not xs:
-        raise rows.LayoutError(f"dac_switches has no group {first}")
-    left, bottom, right, top = block.bounds
-    return [(min(xs) - 3000) / 1000, bottom / 1000 - 1, right / 1000 + 1, top / 1000 + 1]
+        raise rows.LayoutError("dac_switches has no top-plate switches")
+    _, bottom, _, top = block.bounds
+    return [(min(xs) - margin) / 1000, bottom / 1000 - 1, (max(xs) + margin) / 1000, top / 1000 + 1]
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if "--vout-end" not in argv:
+    if "--top-switches" not in argv:
         rows.command(CELL, GENERATOR, lambda design: build(design).drawing, argv)
         return
     parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}")
-    parser.add_argument("--vout-end", action="store_true", help="print the picture's window of the vout end, in um")
+    parser.add_argument("--top-switches", action="store_true",
+                        help="print the picture's window about the top-plate switches, in um")
     parser.add_argument("--sizes", default=str(sizes.SIZES))
     arguments = parser.parse_args(argv)
-    print(" ".join(f"{value:g}" for value in vout_end(build(sizes.load(arguments.sizes)))))
+    print(" ".join(f"{value:g}" for value in top_switches(build(sizes.load(arguments.sizes)))))
 
 
 if __name__ == "__main__":

@@ -6,20 +6,20 @@ dac_switches and hold_array are drawn by Python writers (fogsize/layout/dac_swit
 
 ![dac_switches layout](dac_switches_layout.png)
 
-![vout end of dac_switches](dac_switches_vout_end.png)
+![top-plate switches of dac_switches](dac_switches_top_switches.png)
 
-The pictures are drawn by `make picture` from build/layout/dac_switches.gds: the whole cell, and its right end from bit 9's group to the edge (the window that `python3 -m fogsize.layout.dac_switches --vout-end` gives).
+The pictures are drawn by `make picture` from build/layout/dac_switches.gds: the whole cell, and its middle about the three top-plate switches (the window that `python3 -m fogsize.layout.dac_switches --top-switches` gives).
 
 The cell follows the plan of the row cells (the note "Comparator layout", section Row cells): nfets in a row under a routing channel, pfets in a row over it in an nwell with its own n-tap ring, metal2 stubs to shared metal3 tracks, and a p-tap ring about the whole.
 
 - A switch wider than 4 um is drawn as one-finger devices of nearly equal width whose widths add up to the schematic's exactly (bit 9's 19.52 um nfets as five fingers, the 30.06 um top-plate pfets as eight). LVS adds the widths of devices in parallel, so the 266 devices of the schematic match the 377 that are drawn. The 4 um finger keeps both rows low, because the row's tallest device sets its height.
-- The devices stand from the vx end to the vout end: vx's top-plate switch, the reset and sample control, the LSB side's groups (term_lsb, then bits 0 to 4) and the MSB side's (term_msb, then bits 5 to 9), and last vout's top-plate switch with hold's copy. Each group holds its inverter, its two NAND3 gates and their inverters, and then its vin, vrefp and vrefn switches with the nfet and pfet fingers of each side by side.
+- The devices stand from the LSB side to the MSB side: the reset and sample control at the left end, the LSB side's groups (term_lsb, then bits 0 to 4), the top-plate switches, and the MSB side's groups (term_msb, then bits 5 to 9). The top-plate switches stand in the middle, vx's at the LSB side's end and then vout's with hold's copy beside it, so that the array and hold above the middle of the strip and the comparator below it reach all three on short routes. A first order, with vx's switch at the left end and vout's and hold's at the right, left them 720 um apart. Each group holds its inverter, its two NAND3 gates and their inverters, and then its vin, vrefp and vrefn switches with the nfet and pfet fingers of each side by side.
 - Every bottom-plate net, both terminations, vx, vout and hold leave their tracks at the middle of their stubs on a metal4 column to the top edge, toward the array, and carry their pins there on metal4. The bit inputs leave in the same way at the bottom edge. The references, vcm, reset, sample and the supplies have their pins on metal3 at the right edge.
 - The MSB termination's switch is always on, with its gates on vdd and vss. Those gates take stubs to the supply tracks.
-- vout's switch and hold's copy are the same devices in the same order, side by side, hold's 18 um right of vout's, and each has its own exit. Their wiring in the extraction is 37.39 fF on vout and 37.51 fF on hold.
-- vx's switch brings 40.19 fF of wiring to vx, mostly the coupling of its eight fingers' drain stripes to vcm and reset_b. It adds to the parasitic on vx that C_S absorbs.
+- vout's switch and hold's copy are the same devices in the same order, side by side, hold's 18 um right of vout's, and each has its own exit. Their wiring in the extraction is 30.89 fF on vout and 31.02 fF on hold.
+- vx's switch brings 30.90 fF of wiring to vx, mostly the coupling of its eight fingers' drain stripes to vcm and reset_b. It adds to the parasitic on vx that C_S absorbs.
 
-The cell is long because every device has its own columns, and its tracks run nearly its whole length. The extraction gives 3348 fF of wiring, most of it on the supplies, the references and the control lines. reset_b, refs, sample_b, sample_on and reset_on carry 0.89 pF between them and each toggles once a conversion, about 0.15 uW at 50 kS/s and 1.8 V, which the supply bench will count once it runs on the adc_core extraction.
+The cell is long because every device has its own columns, and its tracks run nearly its whole length. The extraction gives 3168 fF of wiring, most of it on the supplies, the references and the control lines. reset_b, refs, sample_b, sample_on and reset_on carry 0.79 pF between them and each toggles once a conversion, about 0.13 uW at 50 kS/s and 1.8 V, which the supply bench will count once it runs on the adc_core extraction.
 
 | pin | edge | layer |
 |---|---|---|
@@ -49,18 +49,18 @@ On signoff's extractions of this commit (`signoff run signoff/adc_core.toml --on
 | part, in fF | vout | hold |
 |---|---|---|
 | units | 32 x 46.27 = 1480.7 | 32 x 46.27 + trim 46.66 = 1527.4 |
-| through vx (C_S and 4.7 fF of strap coupling, in series with the LSB side) | 51.2 | |
+| through vx (C_S and 4.7 fF of strap coupling, in series with the LSB side) | 51.3 | |
 | wiring in the array or the hold block | 176.3 | 170.4 |
-| wiring in dac_switches | 37.4 | 37.5 |
-| total | 1745.7 | 1735.2 |
+| wiring in dac_switches | 30.9 | 31.0 |
+| total | 1739.2 | 1728.8 |
 
-hold lies 10.45 fF below vout. With the kick on each input in the spec check of the clean-clone CI run of commit 4d37478 (the note "Conversion bench", section After the sizer's iteration: 43, 32 and 59 mV at tt, ss_cold and ff_hot) and the gain that vout's LSB gives in that run (0.401, 0.409 and 0.392 mV over 0.488 mV at the input, 0.822, 0.838 and 0.803), the difference predicts a kick error of 313, 229 and 440 uV at the input, against the kickback row's 122 uV. The kit's cap corners move the difference by under 0.06 fF (10.48 fF at low, 10.42 fF at high).
+hold lies 10.44 fF below vout. With the kick on each input in the spec check of the clean-clone CI run of commit 4d37478 (the note "Conversion bench", section After the sizer's iteration: 43, 32 and 59 mV at tt, ss_cold and ff_hot) and the gain that vout's LSB gives in that run (0.401, 0.409 and 0.392 mV over 0.488 mV at the input, 0.822, 0.838 and 0.803), the difference predicts a kick error of 314, 229 and 441 uV at the input, against the kickback row's 122 uV. The kit's cap corners move the difference by under 0.06 fF (10.46 fF at low, 10.41 fF at high).
 
 Two parts make the difference. C_S is drawn for the sizer's 14.79 fF on vx, while the array's extraction has about 148 fF of wiring on vx, so the path through vx gives vout 4.6 fF more than the trim adds to hold. vout's wiring in the array is also 5.9 fF above hold's, from its bus along the whole array and C_S's metal5 route to it. Neither is in the schematic, so hold's trim is sized from the extraction of the whole core, with M4's gates and the routes to them, in the same loop as C_S. On these cells, it would have to grow by about 5.2 um² of effective area, to about 5.19 um a side.
 
 A first hold block in three rows of eleven, with four straps on a metal4 joint, lay 25.6 fF below vout (a predicted 1.08 mV at ff_hot). The rows of eight in pairs, six straps and the metal5 bus halved that difference.
 
-The figures are checked against hand calculations. On the extraction, hold's capacitance is 32 units of 46.27 fF, the trim of 46.66 fF and its 170.37 fF of wiring, 1697.7 fF, which the command gives for the hold block alone. tests/test_switch_layouts.py holds vout's figure to 32 C_U plus C_S in series with the LSB side on a netlist built by hand, and the kick error to the design review's case, 1.9 fF on 1.5 pF under 75 mV with a gain of 0.75, about 127 uV.
+The figures are checked against hand calculations. On the extraction, hold's capacitance is 32 units of 46.27 fF, the trim of 46.66 fF and its 170.37 fF of wiring, 1697.7 fF, which the command gives for the hold block alone. tests/test_switch_layouts.py holds vout's figure to 32 C_U plus C_S in series with the LSB side on a netlist built by hand, and the kick error to the design review's case, 1.9 fF on 1.5 pF under 75 mV with a gain of 0.75, about 127 uV. The prediction is also checked against a second simulation: on the schematic, where hold lay C_PX/32 below vout before the trim, the capacitance difference predicts 21.1 uV at ff_hot against the conversion bench's 18.8 uV, and 2.5 uV against 2.96 uV with the trim (the note "Conversion bench", section With hold's trim unit).
 
 ## Checks
 
@@ -68,9 +68,9 @@ All figures come from `signoff run signoff/adc_core.toml --only drc,lvs,pex` on 
 
 | cell | drc | lvs | wiring from pex | area |
 |---|---|---|---|---|
-| dac_switches | no violation | 266 devices and 33 ports match | 3348 fF | 29254 um² (757.7 by 38.3 um inside its ring's outer edge) |
+| dac_switches | no violation | 266 devices and 33 ports match | 3168 fF | 28344 um² (757.7 by 37.1 um inside its ring's outer edge) |
 | hold_array | no violation | 33 devices and 2 ports match | 170.4 fF | 4372.6 um² |
 
 - The guard-ring check (`make guard`) runs on hold_array too, and finds the ring about its 60 MIM devices closed, 0.6 um wide and on vss. The fault no_hold_ring leaves that ring out, and the check fails on it (signoff's faults check).
 - tests/test_switch_layouts.py holds the fingers to the schematic's widths, the order of the groups and of the bottom-plate exits, vout's and hold's switches drawn alike, the labels of both cells, the hold block's pitch, straps and bus against the array's, and the capacitance command.
-- Magic writes dac_switches in 0.9 s and hold_array in 0.4 s. The drc, lvs and pex groups of signoff for the six laid-out cells took 18.2, 4.5 and 4.4 s.
+- Magic writes dac_switches in 0.9 s and hold_array in 0.4 s. The drc, lvs and pex groups of signoff for the six laid-out cells took 17.9, 4.6 and 4.6 s on eight cores.
