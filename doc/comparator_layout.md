@@ -41,13 +41,13 @@ The vtc adds its passive parts to this plan. R1 lies along the bottom of the cel
 
 ## Checks
 
-All four layouts are clean in signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex. The figures come from `signoff run signoff/adc_core.toml --only drc,lvs,pex` on the layouts of this commit.
+All four layouts are clean in signoff's drc (the kit's KLayout deck and Magic's full rules), lvs and pex. The figures come from `signoff run signoff/adc_core.toml --only drc,lvs,pex` on the layouts of commit 5db7d60, with the sizes of the sizer's iteration, whose C1 is one unit and whose R1 is 275 um long. The first cut's layouts gave 21, 68 devices, 274.7 and 686.9 fF of wiring and 7688.5 and 20749 um2 for the vtc and the comparator.
 
 | cell | lvs | wiring from pex | area |
 |---|---|---|---|
 | tdc_flop | 24 devices, 5 ports | 104.4 fF | 1007.5 um2 |
-| vtc | 21 devices, 8 ports | 274.7 fF | 7688.5 um2 |
-| comparator | 68 devices, 6 ports | 686.9 fF | 20749 um2 |
+| vtc | 20 devices, 8 ports | 243.7 fF | 20340 um2 |
+| comparator | 66 devices, 6 ports | 624.4 fF | 46976 um2 |
 
 The project's guard-ring check (`make guard`) runs on dac_array, hold_array, vtc and comparator. It asks for a closed vss tap ring around every MIM device, and tdc_flop has no MIM device, so the check does not apply to it. The flip-flop's ring is drawn in the same way as the others and is checked only by drc and lvs. The fault no_vtc_ring leaves out the outer ring of every row cell, and the check fails on the vtc.
 
