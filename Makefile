@@ -41,6 +41,7 @@ render:
 	$(PYTHON) -m fogsize.layout.comparator --tcl $(RENDER)/layout/comparator.tcl
 	$(PYTHON) -m fogsize.layout.dac_switches --tcl $(RENDER)/layout/dac_switches.tcl
 	$(PYTHON) -m fogsize.layout.hold_array --tcl $(RENDER)/layout/hold_array.tcl
+	$(PYTHON) -m fogsize.layout.adc_core --tcl $(RENDER)/layout/adc_core.tcl
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
 	$(PYTHON) -m fogsize.benches.supply deck --deck $(RENDER)/benches/supply.sp
@@ -57,8 +58,9 @@ views:
 	cp $(RENDER)/benches/*.sp benches/
 	cp $(RENDER)/doc/*.md doc/
 
-# The comparator reads the vtc and tdc_flop that Magic wrote before it.
-LAYOUTS = dac_array hold_array dac_switches tdc_flop vtc comparator
+# The comparator reads the vtc and tdc_flop that Magic wrote before it, and
+# adc_core every cell before it.
+LAYOUTS = dac_array hold_array dac_switches tdc_flop vtc comparator adc_core
 
 layout: render
 	rm -rf build/layout && mkdir -p build/layout
@@ -70,7 +72,7 @@ layout: render
 
 # The check asks for a closed vss tap ring about every MIM device, so it has
 # nothing to judge in tdc_flop, which holds none.
-GUARDED = dac_array hold_array vtc comparator
+GUARDED = dac_array hold_array vtc comparator adc_core
 
 guard: layout
 	for cell in $(GUARDED); do \
@@ -80,6 +82,7 @@ guard: layout
 # The pictures in doc/, drawn again by hand after a change to a layout.
 picture: layout
 	$(PYTHON) -m fogsize.layout.picture build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON) -m fogsize.layout.picture build/layout/adc_core.gds doc/adc_core_layout.png --width 1600 --height 500
 	$(PYTHON) -m fogsize.layout.picture build/layout/hold_array.gds doc/hold_array_layout.png --width 1200 --height 700
 	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_layout.png --width 2000 --height 130
 	$(PYTHON) -m fogsize.layout.picture build/layout/dac_switches.gds doc/dac_switches_top_switches.png --width 1200 --height 800 \

@@ -8,7 +8,7 @@ from fogsize.sizer import SizingError
 from fogsize.sizer.array import bridge_trim
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+FET = re.compile(r"^sky130_fd_pr__(?:[np]fet_\w+|res_\w+)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -30,8 +30,9 @@ def number(text):
 def capacitors(text, cap="nom", transistors=False):
     """Every capacitance of a flat netlist as (net, net, farads), MIMs at their effective area.
 
-    With transistors, the MOSFETs of the netlist are passed over, and their
-    own capacitances, which their models hold, are not counted.
+    With transistors, the MOSFETs and resistors of the netlist are passed
+    over, and their own capacitances, which their models hold, are not
+    counted.
     """
     found = []
     lines = text.replace("\n+", " ").splitlines()

@@ -281,6 +281,11 @@ def test_the_switches_add_their_wiring_and_their_transistors_do_not_count():
     assert with_switches["difference_fF"] - without["difference_fF"] == pytest.approx(1.0, abs=1e-9)
 
 
+def test_the_comparator_s_resistor_is_passed_over_with_the_transistors():
+    netlist = "X0 src vss vss sky130_fd_pr__res_xhigh_po_5p73 l=275.04\nC1 vout vss 2f"
+    assert extracted.capacitors(netlist, transistors=True) == [("vout", "vss", 2e-15)]
+
+
 def test_a_transistor_outside_the_switches_is_no_capacitor():
     with pytest.raises(extracted.NetlistError, match="not a capacitor"):
         extracted.capacitors("X0 vout g vcm vdd sky130_fd_pr__pfet_01v8 w=3.76 l=0.15\nC1 vout vss 2f")

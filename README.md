@@ -64,6 +64,6 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
 
-`make layout` runs Magic on the Tcl of dac_array, hold_array, dac_switches, tdc_flop, vtc and comparator, in that order, into build/layout/. The writers `python3 -m fogsize.layout.hold_array`, `fogsize.layout.dac_switches`, `fogsize.layout.tdc_flop`, `fogsize.layout.vtc` and `fogsize.layout.comparator` read each cell's schematic as rendered from the sizes (the notes "Comparator layout" and "DAC switches and hold load layout"). `make guard` runs the guard-ring check on dac_array, hold_array, vtc and comparator. `make picture` draws the pictures in those two notes again from the GDS. `python3 -m fogsize hold` compares the capacitance of vout and of hold over extracted netlists.
+`make layout` runs Magic on the Tcl of dac_array, hold_array, dac_switches, tdc_flop, vtc, comparator and adc_core, in that order, into build/layout/. The writers `python3 -m fogsize.layout.hold_array`, `fogsize.layout.dac_switches`, `fogsize.layout.tdc_flop`, `fogsize.layout.vtc`, `fogsize.layout.comparator` and `fogsize.layout.adc_core` read each cell's schematic as rendered from the sizes (the notes "Comparator layout", "DAC switches and hold load layout" and "Core layout"). `make guard` runs the guard-ring check on dac_array, hold_array, vtc, comparator and adc_core. `make picture` draws the pictures in those notes again from the GDS. `python3 -m fogsize hold` compares the capacitance of vout and of hold over extracted netlists.
 
 `python3 -m fogsize.benches.differences` writes the note "Comparator figures, schematic and extraction" from four `signoff sim` runs of the comparator and noise benches, two with `--schematic` and two on the extraction.

@@ -1,0 +1,44 @@
+# Core layout
+
+fogsize/layout/adc_core.py places and routes dac_array, hold_array, dac_switches and the comparator, and writes layout/adc_core.tcl, held equal to a fresh render by signoff. `make layout` draws it last, from the cells that Magic wrote before it.
+
+![adc_core layout](adc_core_layout.png)
+
+The picture is drawn by `make picture` from build/layout/adc_core.gds.
+
+## Floor plan
+
+- dac_switches lies along the bottom. Its bit inputs leave at the core's bottom edge, and its reference, vcm, control and supply pins sit at the core's right edge.
+- The array stands above the strip, mirrored, so that its vx joint and vout bus face the middle of the strip, where the top-plate switches are. Its vx joint lies straight over vx's switch. hold_array stands on the other side of the axis through the middle of vout's and hold's switches, with its bus as far right of the axis as vout's bus is left of it.
+- The comparator stands over both, centred on that axis.
+- The core measures 757.7 by 212.1 um, 160882 um² by signoff's figure.
+
+## Routing
+
+- Each bottom-plate net rises from its exit on metal3 to a metal2 track of its own in a channel over the strip, runs along it to the array's bus and rises up that bus on metal3. The tracks cross vx, vout and hold only where those rise on metal5 between the arrays.
+- vx rises on metal5 from its switch to the lowest point of the array's vx joint, 42 um over the channel and the array's two lowest rows, where it crosses vout's straps.
+- vout and hold rise on metal5 from their switches as a pair mirrored about the axis, jog outward together over the arrays and rise to the comparator's inputs. Each has a branch of the same length to its own array's bus. vdd rises on metal4 up the axis between them, from the strip's vdd track to the comparator's.
+- vss joins the strip's ring, the arrays' rings and the comparator's ring through metal1 bridges.
+- compare and decision leave the comparator on metal4 at the core's top edge.
+- Every port is labelled on metal in the top cell, and vout, vx and hold are labelled there too, on their metal5 routes.
+
+## Checks
+
+The core is not yet entered in signoff's configuration, because the benches that signoff would then run on its extraction are not ready for it (below). A run of `signoff run signoff/adc_core.toml --only drc,lvs,pex` on the layout of this commit, with adc_core's layout entered in a copy of the configuration that is not committed, gave:
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 465 devices and 20 ports match |
+| pex | 5057 fF of wiring |
+| area | 160882 um² |
+
+The guard-ring check (`make guard`) runs on adc_core too and finds 164 MIM devices inside closed vss rings. tests/test_core_layout.py holds the pair's mirror image, vx's straight rise, a track for each bottom-plate net, the labels and the placement.
+
+## First figures from the extraction
+
+These come from the same uncommitted configuration, at tt, and are not judged by signoff.
+
+- `python3 -m fogsize hold build/signoff/adc_core/netlists/adc_core.spice --kick-mv 59 --gain 0.803` gives 1766.2 fF on vout against 1754.0 fF on hold, hold 12.26 fF low, which predicts 510 uV of kick error at ff_hot. On the cells alone the difference was 10.44 fF (the note "DAC switches and hold load layout"), so the core's routes add about 1.8 fF to vout.
+- `signoff sim signoff/adc_core.toml linearity --corner tt --samples 0` gives a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with the LSB side's weights 1.332, 2.359, 4.396, 8.439 and 16.579 and bit 9's 506.72 against bit 5's 32. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. A run of the bench's deck by hand, with vrefp driven and no bit raised, showed 0.195 LSB at vout, which the bench adds to every bit's weight because it drives vrefp. The bench must take that baseline off before C_S is trimmed on the extraction.
+- The conversion and supply benches ran at tt on the extraction (about 3 and 3.8 minutes of CPU a run) but their post scripts found no columns for the comparator's inner nets, which the extraction names xcomparator_edge_p and so on, where the scripts ask for xcomparator.edge_p.
