@@ -61,6 +61,9 @@ Design review
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
      - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
+   * - DR-18 open_bottom_plate_dnl would crash instead of failing
+     - the linearity deck solves a netlist with a floating bottom plate and prints a failing figure
+     - partly: the deck puts 1e15 ohm from every node to ground, and a schematic netlist with the first unit of bit 9 floating gives 32.98 LSB of DNL at code 511 and no error, where the bench had stopped on vout's bias at 0.62 V (``test_a_floating_bottom_plate_gives_a_failing_dnl_and_no_error``), while the clean weights stay within one part in a million (``test_the_shunt_leaves_the_clean_weights_as_they_were``; linearity note, "Method"); the fault on the adc_core extraction is not built yet, as signoff does not yet judge the core's layout
    * - DR-19 trimming C_S moves vout off hold, and hold could not be trimmed
      - hold_array carries a trim capacitor, sized in the same extraction loop as C_S, and |C(vout) - C(hold)| from the extraction is held to 0.6 fF
      - partly: hold_array's 33rd unit is the trim, one unit drawn wider because the kit's smallest MIM device (about 9.2 fF) is larger than the femtofarads to follow, at the schematic's value for now, 4.68 um a side (``test_the_trim_unit_takes_what_c_px_adds_to_vout``, ``test_the_trim_unit_follows_a_wrong_bridge``); the hold block is drawn with the array's pitch, straps, shields and bus so that its units see vout's neighbours, and on signoff's extractions of dac_array, hold_array and dac_switches ``python3 -m fogsize hold`` gives hold 10.44 fF below vout, a predicted kick error of 441 uV at ff_hot (the note "DAC switches and hold load layout", section Hold against vout; ``test_vout_sees_the_msb_units_and_the_bridge_in_series_with_the_lsb_side``, ``test_kick_error_of_the_review_case``); on the adc_core schematic the trim brought the conversion bench's kick error at ff_hot from 18.8 to 2.96 uV, against 21.1 and 2.5 uV that the capacitance difference predicts (conversion note, "With hold's trim unit"); the trim from the adc_core extraction and the kickback row on that extraction are not built yet, as adc_core has no layout

@@ -85,3 +85,17 @@ def test_a_label_drawn_twice_fails():
 def test_a_joint_that_is_not_drawn_fails():
     with pytest.raises(rows.LayoutError, match="no metal4 box"):
         adc_core.tall_box([("metal3", 0, 0, 10, 100)], "metal4", 25)
+
+
+def test_the_core_still_builds_when_the_array_has_no_ring(design, monkeypatch):
+    # no_guard_ring takes the array's ring away, and signoff builds every layout under it
+    build = dac_array.build
+
+    def without_ring(design):
+        layout = build(design)
+        layout["drawing"].boxes[:] = [box for box in layout["drawing"].boxes
+                                      if box[0] not in ("psubdiff", "psubdiffcont", "locali", "viali")]
+        return layout
+
+    monkeypatch.setattr(dac_array, "build", without_ring)
+    assert adc_core.build(design)["places"]["xarray"][0] > 0

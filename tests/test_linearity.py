@@ -13,9 +13,10 @@ VCM = 0.9
 RANGE = 0.5
 
 
-def values_of(bit_weights, vin=None, total=None, bias=VCM):
+def values_of(bit_weights, vin=None, total=None, bias=VCM, base=0.0):
     bit_weights = np.asarray(bit_weights, dtype=float)
-    values = {f"weight_bit{k}": w for k, w in enumerate(bit_weights)}
+    values = {f"weight_bit{k}": w + base for k, w in enumerate(bit_weights)}
+    values["weight_base"] = base
     values["weight_vin"] = vin if vin is not None else bit_weights.sum() * 32 / 31.96875
     values["weight_total"] = total if total is not None else values["weight_vin"] * 33 / 32
     values["bias_vout"] = values["bias_vx"] = bias
@@ -48,6 +49,25 @@ def test_the_weights_are_printed_in_lsb_of_the_msb_side():
     assert found["weights_lsb"][5] == pytest.approx(32) and found["weights_lsb"][9] == pytest.approx(512)
     printed = dict(line.split(" = ") for line in linearity.report(found).splitlines() if " = " in line)
     assert float(printed["weight_bit5"]) == pytest.approx(32) and float(printed["carry_31_lsb"]) > 0.9
+
+
+@pytest.mark.parametrize("base", [0.3, -0.3])
+def test_the_baseline_of_vrefp_is_taken_off_every_bit(base):
+    # an extraction's vrefp wiring reaches vout whichever bit is raised
+    bit_weights, vin = ideal()
+    clean = linearity.measure(values_of(bit_weights, vin=vin), VCM, RANGE)
+    lsb = bit_weights[5] / 32
+    found = linearity.measure(values_of(bit_weights, vin=vin, base=base * lsb), VCM, RANGE)
+    assert found["dnl_lsb"] == pytest.approx(clean["dnl_lsb"], abs=1e-9)
+    kept = dict(values_of(bit_weights, vin=vin, base=base * lsb), weight_base=0.0)
+    assert linearity.measure(kept, VCM, RANGE)["dnl_lsb"] > 5 * abs(base)
+
+
+def test_a_run_without_the_baseline_fails():
+    values = values_of(ideal()[0])
+    del values["weight_base"]
+    with pytest.raises(BenchError, match="weight_base"):
+        linearity.weights(values, VCM)
 
 
 def test_a_dnl_just_past_the_row():
@@ -200,6 +220,24 @@ def test_the_schematic_weights_follow_the_mim_areas(measured):
     # across the bridge the parasitics on vx count, so the ratio is looser
     assert bit_weights[5] / bit_weights[4] == pytest.approx(nominal[5] / nominal[4], rel=0.02)
     assert vin / total * 33 == pytest.approx(32, abs=0.01)
+
+
+def test_a_floating_bottom_plate_gives_a_failing_dnl_and_no_error(tmp_path):
+    # the first unit of bit 9 loses its bottom plate, as the layout fault leaves it
+    floating = netlist(tmp_path, lambda text: text.replace("xu_0_0 vout bottom9 ", "xu_0_0 vout float_0_0 "))
+    ran = command(tmp_path, header(tmp_path), floating)
+    assert ran.returncode == 0, ran.stderr
+    printed = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
+    assert float(printed["dnl_lsb"]) > 0.9
+
+
+def test_the_shunt_leaves_the_clean_weights_as_they_were(tmp_path, measured):
+    values, _ = measured
+    without = ngspice.run(linearity.deck(str(header(tmp_path)), str(netlist(tmp_path)), VCM, rshunt=None),
+                          tmp_path / "without", expect=linearity.expected(), name="linearity")
+    shunted, _, _ = linearity.weights(values, VCM)
+    clean, _, _ = linearity.weights(without, VCM)
+    assert shunted == pytest.approx(clean, rel=1e-6)
 
 
 def test_the_command_prints_its_figures(measured):

@@ -1,6 +1,7 @@
 """What the command benches share: their error, signoff's environment and ngspice's data files."""
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -44,6 +45,19 @@ def load_table(path):
         raise BenchError(f"{path}: not a table of numbers ({error})") from None
 
 
+def flattened(name):
+    """The column of an inner net in a run on an extraction, whose netlist is flat.
+
+    Magic names a net inside an instance by the instance and the net joined
+    with an underscore, so the schematic's v(xdut.xcomparator.edge_p) is
+    v(xdut.xcomparator_edge_p) there.
+    """
+    match = re.fullmatch(r"v\(xdut\.(.+)\)", name)
+    if not match or "." not in match.group(1):
+        return None
+    return f"v(xdut.{match.group(1).replace('.', '_')})"
+
+
 def read_waveforms(path, wanted):
     """The columns of an ngspice wrdata file with its vector names, by name.
 
@@ -67,6 +81,9 @@ def read_waveforms(path, wanted):
     if not np.all(np.isfinite(rows)):
         raise BenchError(f"{path}: a value is not finite")
     data = {name: rows[:, k] for k, name in enumerate(names)}
+    for name in wanted:
+        if name not in data and flattened(name) in data:
+            data[name] = data[flattened(name)]
     missing = [name for name in ["time", *wanted] if name not in data]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")

@@ -14,6 +14,9 @@ from fogsize.cells import BIT_PORTS
 GENERATOR = "python3 -m fogsize.benches.linearity"
 FREQUENCY = 100e3  # bottom-plate switches pass it whole, the holding resistors do not
 HOLD = 1e8  # ohm from vx and vout to vcm
+# ohm from every node to ground, so that a floating plate has a DC path and
+# ngspice finds an operating point; 1 fF is 1.6e9 ohm at FREQUENCY
+RSHUNT = 1e15
 BIAS_LIMIT = 0.05  # V of vx or vout from vcm before the weights stop being about vcm
 UNITS_SEEN = 33  # unit capacitors at vout, of which vin drives all but the MSB termination
 
@@ -27,24 +30,24 @@ NOISE_SEED = 1
 
 # DECK
 
-def deck(header, netlist, vcm):
+def deck(header, netlist, vcm, rshunt=RSHUNT):
     return render.environment().get_template("linearity.sp.j2").render(
         generator=GENERATOR, header=header, netlist=netlist, vcm=vcm, bits=BIT_PORTS,
-        frequency=f"{FREQUENCY:g}", hold=HOLD)
+        frequency=f"{FREQUENCY:g}", hold=HOLD, rshunt=rshunt)
 
 
 def expected():
-    return ["bias_vout", "bias_vx", *[f"weight_{bit}" for bit in BIT_PORTS], "weight_vin", "weight_total"]
+    return ["bias_vout", "bias_vx", "weight_base", *[f"weight_{bit}" for bit in BIT_PORTS], "weight_vin", "weight_total"]
 
 
 # FIGURES
 
 def weights(values, vcm):
-    """Bit weights, bit 0 first, and vin's weight, from the run's printed values."""
+    """Bit weights, bit 0 first, each less the baseline that vrefp gives alone, and vin's weight, from the run's printed values."""
     missing = [name for name in expected() if name not in values]
     if missing:
         raise BenchError(f"the run printed no {', '.join(missing)}")
-    bit_weights = np.array([values[f"weight_bit{k}"] for k in range(len(BIT_PORTS))])
+    bit_weights = np.array([values[f"weight_bit{k}"] for k in range(len(BIT_PORTS))]) - values["weight_base"]
     every = [*bit_weights, values["weight_vin"], values["weight_total"]]
     if not any(every):
         raise BenchError("vout answers no bottom plate; the netlist may lack the net vout of adc_core")

@@ -72,9 +72,9 @@ def build(design):
     # array, mirrored, with its vx joint over vx's exit
     joint_layer, joint_x, _ = label_centre(array["drawing"].labels, "vx")
     _, vout_bus_x, vout_bus_y = label_centre(array["drawing"].labels, "vout")
-    array_boxes = [(layer, x0, y0, x1, y1) for layer, x0, y0, x1, y1 in array["drawing"].boxes]
-    ring_bottom = min(y0 for layer, _, y0, _, _ in array_boxes if layer == "psubdiff") * rows.GRID
-    ring_top = max(y1 for layer, _, _, _, y1 in array_boxes if layer == "psubdiff") * rows.GRID
+    # the array's outline from all it draws, so that a fault that drops its ring still builds
+    ring_bottom = min(y0 for _, _, y0, _, _ in array["drawing"].boxes) * rows.GRID
+    ring_top = max(y1 for _, _, _, _, y1 in array["drawing"].boxes) * rows.GRID
     tracks_top = strip_top + CHANNEL_FIRST + CHANNEL_PITCH * (len(BOTTOM_NETS) - 1)
     base = tracks_top + CHANNEL_LAST
     array_x = rows.snap(strip.exits["vx"][0] + joint_x, 2 * rows.GRID)

@@ -40,5 +40,6 @@ The guard-ring check (`make guard`) runs on adc_core too and finds 164 MIM devic
 These come from the same uncommitted configuration, at tt, and are not judged by signoff.
 
 - `python3 -m fogsize hold build/signoff/adc_core/netlists/adc_core.spice --kick-mv 59 --gain 0.803` gives 1766.2 fF on vout against 1754.0 fF on hold, hold 12.26 fF low, which predicts 510 uV of kick error at ff_hot. On the cells alone the difference was 10.44 fF (the note "DAC switches and hold load layout"), so the core's routes add about 1.8 fF to vout.
-- `signoff sim signoff/adc_core.toml linearity --corner tt --samples 0` gives a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with the LSB side's weights 1.332, 2.359, 4.396, 8.439 and 16.579 and bit 9's 506.72 against bit 5's 32. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. A run of the bench's deck by hand, with vrefp driven and no bit raised, showed 0.195 LSB at vout, which the bench adds to every bit's weight because it drives vrefp. The bench must take that baseline off before C_S is trimmed on the extraction.
-- The conversion and supply benches ran at tt on the extraction (about 3 and 3.8 minutes of CPU a run) but their post scripts found no columns for the comparator's inner nets, which the extraction names xcomparator_edge_p and so on, where the scripts ask for xcomparator.edge_p.
+- The linearity bench at tt without mismatch (`signoff sim CONFIG linearity --corner tt --samples 0`) gave a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with bit 9's weight 506.72 against bit 5's 32. Part of that was the bench's own: driving vrefp reached vout through vrefp's wiring whichever bit was raised, 0.195 LSB. The bench now measures that baseline and takes it off (linearity note, "Method"), and gives 1.12 LSB at code 511 and -0.81 LSB at the 31/32 carry, with the LSB side's weights 1.021, 2.058, 4.115, 8.199 and 16.422 and bit 9's 511.54. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. The LSB side weighs 2.6 % too much, so C_S is too large for the extraction, and its trim is not made yet.
+- The conversion and supply benches' post scripts first found no columns for the comparator's inner nets, which the extraction names xcomparator_edge_p and so on where the schematic has xcomparator.edge_p. They now read either name (tests/test_bench_common.py). At tt on the extraction, the conversion bench then gives exact codes in both modes, a compare window of 1057.7 ns, 449 mV of headroom and a kick error of 318.9 uV in 10-bit mode and 307.7 uV in 6-bit mode, past the kickback row's 122 uV, against the 363 uV that the capacitance difference above predicts at tt. The supply bench gives 3.705 uW of core power at mid-scale, against 2.411 uW on the schematic, still inside the 10 uW row.
+- Each conversion run took about 3.3 minutes of CPU on the extraction and the supply run 4.2 minutes, against about 1.9 and 2.3 minutes on the schematic, and each linearity run about 8 s against 2 s.

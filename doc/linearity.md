@@ -10,6 +10,8 @@ One ngspice process reads signoff's header (models, corner, sample) and netlist 
 - Reset, sample and compare are low, so the top plates float, the comparator precharges and every group rests on vrefn until its bit is raised.
 - For each group, its bit is raised (its bottom plate moves to vrefp), and an .ac at 100 kHz with 1 V on vrefp gives the group's weight as the real part of v(vout). vin's weight comes the same way with sample high and 1 V on vin, and the total with 1 V on vrefn and every bit low.
 - The weights are simulated responses, never capacitor values read from the netlist, so any coupling between vout and vx counts.
+- Before the groups, the same .ac with 1 V on vrefp and every bit low gives a baseline, which is taken off each group's weight. On an extraction vrefp's wiring reaches vout whichever bit is raised, while in a conversion vrefp stands still. On the schematic the baseline is about 1e-12 of a volt. On the first extraction of adc_core it was 0.195 LSB, and without it the bench gave 3.71 LSB of DNL at code 511 at tt where the weights alone give 1.12 LSB (the note "Core layout").
+- ngspice puts 1e15 ohm from every node to ground (`.option rshunt`), so that a bottom plate that has lost its switch still has a DC path and the operating point is found. At 100 kHz that is far above the impedance of every capacitance that the weights are made of (1.6e9 ohm for 1 fF). Without it, a netlist with one floating plate left vout at 0.62 V and the bench stopped on its bias check; with it the same netlist gives 32.98 LSB of DNL at code 511 on the schematic at tt, a missing unit of bit 9 (tests/test_linearity.py), and the clean schematic's weights move by less than one part in a million.
 - The behavioural SAR loop (fogsize/behavioural.py) turns the weights into transitions, and DNL and INL against the end-point line. ENOB comes from a coherent FFT of 4096 conversions of a sine of 67 cycles at 0.999 of full scale, with 150 uV rms of comparator noise, the noise row's limit, on every decision, drawn from a generator of seed 1.
 
 The bench prints dnl_lsb, inl_lsb and enob_bits, the code of the worst DNL and INL (dnl_code, inl_code), and vin_units, vin's weight in units of the 33 unit capacitors that vout sees. With the MSB termination on vrefn (review DR-4), vin must weigh 32 of them. A missing node or port, a garbled netlist, a failed measure or an ngspice error exits non-zero with a message that names it (review DR-9), and the tests in tests/test_linearity.py run each of these.
