@@ -40,6 +40,6 @@ The guard-ring check (`make guard`) runs on adc_core too and finds 164 MIM devic
 These come from the same uncommitted configuration, at tt, and are not judged by signoff.
 
 - `python3 -m fogsize hold build/signoff/adc_core/netlists/adc_core.spice --kick-mv 59 --gain 0.803` gives 1766.2 fF on vout against 1754.0 fF on hold, hold 12.26 fF low, which predicts 510 uV of kick error at ff_hot. On the cells alone the difference was 10.44 fF (the note "DAC switches and hold load layout"), so the core's routes add about 1.8 fF to vout.
-- The linearity bench at tt without mismatch (`signoff sim CONFIG linearity --corner tt --samples 0`) gave a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with bit 9's weight 506.72 against bit 5's 32. Part of that was the bench's own: driving vrefp reached vout through vrefp's wiring whichever bit was raised, 0.195 LSB. The bench now measures that baseline and takes it off (linearity note, "Method"), and gives 1.12 LSB at code 511 and -0.81 LSB at the 31/32 carry, with the LSB side's weights 1.021, 2.058, 4.115, 8.199 and 16.422 and bit 9's 511.54. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. The LSB side weighs 2.6 % too much, so C_S is too large for the extraction, and its trim is not made yet.
+- The linearity bench at tt without mismatch (`signoff sim CONFIG linearity --corner tt --samples 0`) gave a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with bit 9's weight 506.72 against bit 5's 32. Part of that was the bench's own: driving vrefp reached vout through vrefp's wiring whichever bit was raised, 0.195 LSB. The bench now measures that baseline and takes it off (linearity note, "Method"), and gives 1.12 LSB at code 511 and -0.81 LSB at the 31/32 carry, with the LSB side's weights 1.021, 2.058, 4.115, 8.199 and 16.422 and bit 9's 511.54. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. The LSB side weighs 2.6 % too much, so C_S is too large for the extraction, and its trim is not made yet. The sizer's trim function (fogsize.sizer.array.bridge_trim) on these weights, with the extraction's 55.35 fF between vx and vout (48.22 fF of C_S's MIM and 7.13 fF of wiring) over a unit of 49.24 fF, gives 1.93 units (94.9 fF) of parasitic on vx and asks for a bridge of 1.0945 units where 1.1242 stand, so C_S's MIM would shrink to 46.75 fF, about 4.68 um a side. That moves vout by about -1.4 fF through vx, and hold's trim unit would then grow by about 10.9 fF, to about 5.21 um a side. Both trims change the sizes that the schematic's benches run on, so they wait until the core's extraction replaces the schematic in signoff.
 - The conversion and supply benches' post scripts first found no columns for the comparator's inner nets, which the extraction names xcomparator_edge_p and so on where the schematic has xcomparator.edge_p. They now read either name (tests/test_bench_common.py). At tt on the extraction, the conversion bench then gives exact codes in both modes, a compare window of 1057.7 ns, 449 mV of headroom and a kick error of 318.9 uV in 10-bit mode and 307.7 uV in 6-bit mode, past the kickback row's 122 uV, against the 363 uV that the capacitance difference above predicts at tt. The supply bench gives 3.705 uW of core power at mid-scale, against 2.411 uW on the schematic, still inside the 10 uW row.
 - Each conversion run took about 3.3 minutes of CPU on the extraction and the supply run 4.2 minutes, against about 1.9 and 2.3 minutes on the schematic, and each linearity run about 8 s against 2 s.
