@@ -8,7 +8,7 @@ from fogsize.sizer import SizingError
 from fogsize.sizer.array import bridge_trim
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-FET = re.compile(r"^sky130_fd_pr__(?:[np]fet_\w+|res_\w+)$")
+MODELLED = re.compile(r"^sky130_fd_pr__(?:[np]fet_\w+|res_\w+)$")  # devices whose models hold their own capacitance
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
@@ -27,10 +27,10 @@ def number(text):
     return float(value) * (SCALE[suffix[0].lower()] if suffix else 1.0)
 
 
-def capacitors(text, cap="nom", transistors=False):
+def capacitors(text, cap="nom", devices=False):
     """Every capacitance of a flat netlist as (net, net, farads), MIMs at their effective area.
 
-    With transistors, the MOSFETs and resistors of the netlist are passed
+    With devices, the MOSFETs and resistors of the netlist are passed
     over, and their own capacitances, which their models hold, are not
     counted.
     """
@@ -53,7 +53,7 @@ def capacitors(text, cap="nom", transistors=False):
             count = number(parameters.get("m", parameters.get("mult", "1")))
             farads = count * sizes.MIM_FF_PER_UM2 * 1e-15 * sizes.effective_area(w, l, cap)
             found.append((nets[0], nets[1], farads))
-        elif kind == "X" and transistors and any(FET.match(word) for word in words[1:]):
+        elif kind == "X" and devices and any(MODELLED.match(word) for word in words[1:]):
             continue
         elif kind == "C":
             if len(words) < 4:
@@ -177,7 +177,7 @@ def hold_report(texts, kick_mv, gain, cap="nom"):
     """The balance over the extractions of the cells that carry vout, vx and hold, each as (cell, netlist)."""
     found = []
     for cell, text in texts:
-        found += capacitors(subcircuit(text, cell), cap, transistors=True)
+        found += capacitors(subcircuit(text, cell), cap, devices=True)
     figures = hold_balance(found, kick_mv, gain)
     lines = [f"{name} = {value:.3f}" for name, value in figures.items()]
     lines.append(f"kick_mv = {kick_mv:g}")

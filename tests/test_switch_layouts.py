@@ -242,7 +242,7 @@ def hold_netlist(trim=UNIT):
 def found(*texts):
     result = []
     for cell, text in texts:
-        result += extracted.capacitors(extracted.subcircuit(text, cell), transistors=True)
+        result += extracted.capacitors(extracted.subcircuit(text, cell), devices=True)
     return result
 
 
@@ -283,7 +283,7 @@ def test_the_switches_add_their_wiring_and_their_transistors_do_not_count():
 
 def test_the_comparator_s_resistor_is_passed_over_with_the_transistors():
     netlist = "X0 src vss vss sky130_fd_pr__res_xhigh_po_5p73 l=275.04\nC1 vout vss 2f"
-    assert extracted.capacitors(netlist, transistors=True) == [("vout", "vss", 2e-15)]
+    assert extracted.capacitors(netlist, devices=True) == [("vout", "vss", 2e-15)]
 
 
 def test_a_transistor_outside_the_switches_is_no_capacitor():
@@ -293,7 +293,7 @@ def test_a_transistor_outside_the_switches_is_no_capacitor():
 
 def test_an_unknown_model_fails_among_transistors():
     with pytest.raises(extracted.NetlistError, match="not a capacitor"):
-        extracted.capacitors("X0 vout g vcm vdd mystery_fet w=3.76\nC1 vout vss 2f", transistors=True)
+        extracted.capacitors("X0 vout g vcm vdd mystery_fet w=3.76\nC1 vout vss 2f", devices=True)
 
 
 def test_a_netlist_without_hold_fails():
