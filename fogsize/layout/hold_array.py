@@ -100,8 +100,7 @@ def build(design):
     drawing.rect("via1", x + 500, bottom - rows.RING_WIDTH / 2, VIA2, VIA2)
 
     # bottom plates on a metal1 line under each row, run into the ring on the right
-    # The line sits where the array's first bottom-plate line of a row does,
-    # and reaches each plate through the same via2 lane.
+    # Each plate reaches the line through the via2 lane that the array's units use.
     for row in range(ROWS):
         _, y = centre(row, 0)
         lanes = [centre(row, column)[0] + devices[name].via2_lane()
