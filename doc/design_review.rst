@@ -73,6 +73,9 @@ Design review
    * - DR-21 the supply hand check counted 13 decisions and credited returned power
      - decisions counted from the bench's compare edges, each side's C1 fall from its own waveform, and a source that takes power back counted as zero
      - the supply bench's second method counts ten decisions a conversion from its compare edges and takes each side's fall from its own C1 node, 1.12 V on each side at mid-scale and 1.110 V against 1.119 V near vrefp at tt, and its sum lies within 1.2 % of core_power_uw at tt with the first-cut sizes of commit bb482da and within 1.8 % with the sizes of the sizer's iteration (supply note, "Second method"; ``test_the_c1_and_cmp_out_terms_follow_the_drops``); core_power_uw counts vrefn and vcm, which take power back, as zero and prints net_power_uw beside it (``test_a_source_that_takes_power_back_counts_as_zero``), with each source's sign taken from a resistor deck in ngspice (``test_each_source_delivers_the_power_of_its_resistors``)
+   * - DR-22 the MSB bit lines coupled to vout
+     - a vss guard line on metal1 above and below each row's bottom-plate lines, joined to the ring at both ends, and a row of our own, msb_carry_error, that holds the MSB carries of the array's extracted weights to 0.1 LSB with the 31/32 carry made exact
+     - the array_weights bench on signoff's extraction of dac_array, with nominal MIMs, gives 0.194 LSB at 511/512 on the array before the guard lines (commit 669c2a4) and 0.0017 LSB at 255/256 after them, 0.0016 to 0.0017 LSB over the three corners (the array's note, "Weights on the extraction"); the bench fails a case just past 0.1 LSB and passes one just inside (``test_just_past_and_just_inside_the_row``), finds the worst carry in either order (``test_worst_is_found_in_either_order``) and fails on a netlist that lacks a bit's net or is garbled (``test_broken_netlists_fail``)
 
 Second review
 -------------

@@ -1160,6 +1160,38 @@ box values 17404 11064 17524 11264
 paint metal3
 box values 17644 7720 17764 7920
 paint metal3
+box values -2706 932 14764 1012
+paint metal1
+box values -2706 1772 14764 1852
+paint metal1
+box values -2706 2324 14764 2404
+paint metal1
+box values -2706 3164 14764 3244
+paint metal1
+box values -2706 4276 14764 4356
+paint metal1
+box values -2706 5116 14764 5196
+paint metal1
+box values -2706 5668 14764 5748
+paint metal1
+box values -2706 6508 14764 6588
+paint metal1
+box values -2706 7060 14764 7140
+paint metal1
+box values -2706 7900 14764 7980
+paint metal1
+box values -2706 8452 14764 8532
+paint metal1
+box values -2706 9292 14764 9372
+paint metal1
+box values -2706 10404 14764 10484
+paint metal1
+box values -2706 11244 14764 11324
+paint metal1
+box values -2706 11796 14764 11876
+paint metal1
+box values -2706 12636 14764 12716
+paint metal1
 box values -4066 596 13792 796
 paint metal4
 box values -4096 566 -3836 826

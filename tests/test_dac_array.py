@@ -114,3 +114,26 @@ def test_sizes_without_bridge_fail(tmp_path):
     path.write_text("[dac.unit]\nw = 4.0\nl = 4.0\n")
     with pytest.raises(sizes.SizesError, match=r"\[dac.bridge\]"):
         sizes.load(path)
+
+
+def test_guard_lines_flank_each_rows_bottom_plate_lines(layout):
+    # in 5 nm grid units: every metal1 line that carries a bottom plate lies
+    # between two vss guard lines of its row, and those reach the ring's
+    # metal1 on both sides
+    boxes = layout["drawing"].boxes
+    grid = dac_array.GRID
+    ring = [box for box in boxes if box[0] == "metal1" and box[4] - box[2] > 20 * (box[3] - box[1])]
+    ring_x = sorted({box[1] for box in ring} | {box[3] for box in ring})
+    guards = [box for box in boxes if box[0] == "metal1" and box[4] - box[2] == dac_array.GUARD_WIDTH // grid
+              and box[1] == ring_x[0] and box[3] == ring_x[-1]]
+    lines = [box for box in boxes if box[0] == "metal1" and box[4] - box[2] == dac_array.LINE_WIDTH // grid
+             and box not in guards]
+    assert len(guards) == 2 * dac_array.ROWS
+    assert len(lines) == sum(len({dac_array.net_name(*group) for (row, _), group in dac_array.placement().items()
+                                  if row == r}) for r in range(dac_array.ROWS))
+    centres = sorted((box[2] + box[4]) / 2 for box in guards)
+    for low, high in zip(centres[::2], centres[1::2]):
+        assert high - low == 2 * dac_array.GUARD_OFFSET // grid
+        inside = [box for box in lines if low < (box[2] + box[4]) / 2 < high]
+        assert inside and all(low + dac_array.GUARD_WIDTH // grid // 2 < box[2] and
+                              box[4] < high - dac_array.GUARD_WIDTH // grid // 2 for box in inside)

@@ -35,6 +35,9 @@ RING_WIDTH = 600
 RING_CLEARANCE = 1000  # dummy plates to the tap ring
 LINE_WIDTH = 400
 LINE_PITCH = 1000
+GUARD_OFFSET = 2100  # row centre to each vss guard line beside the bottom-plate lines
+GUARD_WIDTH = 400
+METAL1_SPACE = 140
 BUS_WIDTH = 600
 BUS_PITCH = 1200
 BUS_OFFSET = 1500  # ring to the first bottom-plate bus
@@ -282,6 +285,24 @@ def build(design):
         low, high = bus_span[net]
         drawing.box("metal3", x - BUS_WIDTH / 2, low - 500, x + BUS_WIDTH / 2, high + 500)
         drawing.label(net, "metal3", x, low - 250, BUS_WIDTH)
+
+    # guard lines
+    # The outermost line of a row lies nearest the straps of the channels
+    # above and below it, and through the gap between the plates it picked
+    # up about 0.02 fF per column from vout, which made bits 6 to 8 heavy
+    # against bits 5 and 9. A vss line on metal1 above and below each row's
+    # lines, joined to the ring at both ends, takes that coupling instead.
+    for row in range(ROWS):
+        _, y_row = centre(row, 0)
+        count = len({net_name(*units[(row, column)]) for column in range(COLUMNS)})
+        outermost = (count - 1) / 2 * LINE_PITCH + LINE_WIDTH / 2
+        if GUARD_OFFSET - GUARD_WIDTH / 2 - outermost < METAL1_SPACE:
+            raise ValueError(f"row {row}: the guard lines do not clear its {count} lines")
+        if GUARD_OFFSET + GUARD_WIDTH / 2 > unit.half_height:
+            raise ValueError(f"row {row}: the guard lines stand out from under the plates")
+        for side in (-1, 1):
+            y = y_row + side * GUARD_OFFSET
+            drawing.box("metal1", left - RING_WIDTH, y - GUARD_WIDTH / 2, right + RING_WIDTH, y + GUARD_WIDTH / 2)
 
     # top plates
     # Magic refuses via4 over the MIM contact, so every top plate reaches the

@@ -58,6 +58,8 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.benches.linearity` is the linearity bench, which signoff runs once for each corner and mismatch sample (the note "Linearity bench"). Its `steps` command compares the weights about vcm with large floating steps, and its `summary` command writes the worst figures of a signoff run to design/linearity.toml for the sizing note.
 
+`python3 -m fogsize.benches.array_weights` is the array's weights bench, which signoff runs on the extracted dac_array once for each corner (the array's note, "Weights on the extraction"): each bit's weight solved from the extracted capacitances, and the worst DNL at the MSB carries once the LSB side is scaled so that the 31/32 carry is exact, about one second of CPU a corner.
+
 `python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the extracted comparator once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
 
 `python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the extracted comparator once for each corner (the note "Noise bench"): the ramp term from 1000 seeded decisions and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.

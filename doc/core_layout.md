@@ -30,14 +30,14 @@ The core is not yet entered in signoff's configuration, because the benches that
 |---|---|
 | drc | no violation |
 | lvs | 465 devices and 20 ports match |
-| pex | 5057 fF of wiring |
+| pex | 5120 fF of wiring (5057 fF before the array's guard lines) |
 | area | 160882 um² |
 
 The guard-ring check (`make guard`) runs on adc_core too and finds 164 MIM devices inside closed vss rings. tests/test_core_layout.py holds the pair's mirror image, vx's straight rise, a track for each bottom-plate net, the labels and the placement.
 
 ## First figures from the extraction
 
-These come from the same uncommitted configuration, at tt, and are not judged by signoff.
+These come from the same uncommitted configuration, at tt, on the layout of commit 7958da2, before the array's guard lines, and are not judged by signoff.
 
 - `python3 -m fogsize hold build/signoff/adc_core/netlists/adc_core.spice --kick-mv 59 --gain 0.803` gives 1766.2 fF on vout against 1754.0 fF on hold, hold 12.26 fF low, which predicts 510 uV of kick error at ff_hot. On the cells alone the difference was 10.44 fF (the note "DAC switches and hold load layout"), so the core's routes add about 1.8 fF to vout.
 - The linearity bench at tt without mismatch (`signoff sim CONFIG linearity --corner tt --samples 0`) gave a DNL of 3.71 LSB at code 511 and -2.11 LSB at the 31/32 carry, with bit 9's weight 506.72 against bit 5's 32. Part of that was the bench's own: driving vrefp reached vout through vrefp's wiring whichever bit was raised, 0.195 LSB. The bench now measures that baseline and takes it off (linearity note, "Method"), and gives 1.12 LSB at code 511 and -0.81 LSB at the 31/32 carry, with the LSB side's weights 1.021, 2.058, 4.115, 8.199 and 16.422 and bit 9's 511.54. Solving the extracted capacitors alone for the weights gives 1.030 to 16.570 and 511.54. The LSB side weighs 2.6 % too much, so C_S is too large for the extraction, and its trim is not made yet. The sizer's trim function (fogsize.sizer.array.bridge_trim) on these weights, with the extraction's 55.35 fF between vx and vout (48.22 fF of C_S's MIM and 7.13 fF of wiring) over a unit of 49.24 fF, gives 1.93 units (94.9 fF) of parasitic on vx and asks for a bridge of 1.0945 units where 1.1242 stand, so C_S's MIM would shrink to 46.75 fF, about 4.68 um a side. That moves vout by about -1.4 fF through vx, and hold's trim unit would then grow by about 10.9 fF, to about 5.21 um a side. Both trims change the sizes that the schematic's benches run on, so they wait until the core's extraction replaces the schematic in signoff.

@@ -30,7 +30,7 @@ All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB a
 
 The sizes are those that the sizer's ngspice iteration chose (the sizing note, section Iteration). With the first-cut sizes of commit bb482da the same run gave a worst DNL of 0.578 to 0.586 LSB (sample 16, code 511), a median of 0.314 to 0.316 LSB and a worst INL of 0.354 to 0.357 LSB. The fall comes from C_S: the first cut drew it for no parasitic on vx, and the LSB group weighed 0.65 % less than half of the next group, because the top-plate reset switch of vx loads vx with its drain junction and overlap, about 0.19 of a unit as the weights showed. That put 0.20 LSB at every 32-code carry and at 511/512 in the schematic without mismatch. The iteration now trims C_S from the nominal weights at tt, (32 C_U + C_PX) / 31 with C_PX 14.8 fF, and the weights run of its chosen candidate (tt, no mismatch, in build/iteration/iteration_4 of that `make size`) gives a carry of 0.026 LSB at 31/32 and a worst DNL of 0.026 LSB without mismatch. The layout loop will trim C_S again to the extracted value.
 
-`python3 -m fogsize weights` runs the same trim on an extraction's capacitors. On signoff's extraction of dac_array alone in the clean-clone CI run of commit 4d37478 (build/signoff/adc_core/netlists/dac_array.spice there), it gives a bridge of 1.0751 units between vx and vout, where 1.0420 are drawn, because the wiring of vx and vout couples them, and a parasitic on vx of 0.912 units, from which the trim asks for a bridge of 1.0617 units. Without mismatch that extraction has -0.380 LSB at 31/32 and -0.574 LSB at 511/512. The array alone lacks the top-plate switch of vx in dac_switches, whose junction and overlap add about 0.32 units on the schematic, and the bottom-plate wiring to the switches, so C_S is not trimmed from it: the adc_core layout trims it from its own extraction with the same function. Until then the 0.57 LSB at 511/512 is a warning that the layout's coupling can take half the DNL row before mismatch.
+`python3 -m fogsize weights` runs the same trim on an extraction's capacitors. On signoff's extraction of dac_array alone in the clean-clone CI run of commit 4d37478 (build/signoff/adc_core/netlists/dac_array.spice there), it gives a bridge of 1.0751 units between vx and vout, where 1.0420 are drawn, because the wiring of vx and vout couples them, and a parasitic on vx of 0.912 units, from which the trim asks for a bridge of 1.0617 units. Without mismatch that extraction has -0.380 LSB at 31/32 and -0.574 LSB at 511/512. The array alone lacks the top-plate switch of vx in dac_switches, whose junction and overlap add about 0.32 units on the schematic, and the bottom-plate wiring to the switches, so C_S is not trimmed from it: the adc_core layout trims it from its own extraction with the same function. Of the 0.57 LSB at 511/512, 0.19 LSB stayed after that trim, an error of the MSB bits' own weights from the coupling of their bottom-plate lines to vout; the array now draws vss guard lines beside those lines, and the array_weights bench holds what a trim leaves at the MSB carries to 0.1 LSB (the array's note, "Weights on the extraction").
 
 ## Second methods
 
