@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size render views layout guard picture sequencer build signoff pending check characterise clean
+.PHONY: all install size trim render views layout guard picture sequencer build signoff pending check characterise clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -23,6 +23,19 @@ size: install
 	$(PYTHON) -m fogsize.sizer.iteration --folder build/iteration
 	$(MAKE) --no-print-directory views
 
+# One round of the C_S and hold trims, by hand after a change to a layout:
+# the linearity bench's nominal weights at tt on adc_core's extraction, read
+# with that netlist into design/trim.toml, then a fresh render of the views.
+# A round whose carries and hold difference hold leaves the record's choice.
+TRIM_SIM = signoff sim $(CONFIG) linearity --corner tt --samples 0
+TRIM_RUN = build/signoff/adc_core.sim.linearity
+
+trim: build
+	$(TRIM_SIM)
+	$(PYTHON) -m fogsize trim --netlist $(TRIM_RUN)/netlists/adc_core.spice \
+		--weights $(TRIM_RUN)/spec/linearity/tt/command.log --source "$(TRIM_SIM)"
+	$(MAKE) --no-print-directory views
+
 # Once outside CI: the noise bench's decisions with trnoise, which does not
 # repeat under a seed, against the density that the seeded bench uses.
 characterise: install
@@ -30,7 +43,7 @@ characterise: install
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
-SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --record design/iteration.toml --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
+SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --record design/iteration.toml --trim design/trim.toml --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
 
 render:
 	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches

@@ -63,10 +63,10 @@ Design review
      - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
    * - DR-18 open_bottom_plate_dnl would crash instead of failing
      - the linearity deck solves a netlist with a floating bottom plate and prints a failing figure
-     - partly: the deck puts 1e15 ohm from every node to ground, and a schematic netlist with the first unit of bit 9 floating gives 32.98 LSB of DNL at code 511 and no error, where the bench had stopped on vout's bias at 0.62 V (``test_a_floating_bottom_plate_gives_a_failing_dnl_and_no_error``), while the clean weights stay within one part in a million (``test_the_shunt_leaves_the_clean_weights_as_they_were``; linearity note, "Method"); the fault on the adc_core extraction is not built yet, as signoff does not yet judge the core's layout
+     - the deck puts 1e15 ohm from every node to ground, and a schematic netlist with the first unit of bit 9 floating gives 32.98 LSB of DNL at code 511 and no error, where the bench had stopped on vout's bias at 0.62 V (``test_a_floating_bottom_plate_gives_a_failing_dnl_and_no_error``), while the clean weights stay within one part in a million (``test_the_shunt_leaves_the_clean_weights_as_they_were``; linearity note, "Method"); the fault open_bottom_plate_dnl patches the array's writer as open_bottom_plate_lvs does, is built with ``make layout`` and fails the dnl row on the core's extraction in signoff's faults check with all 120 values from 32.58 to 33.52 LSB and no error (linearity note, "Fault")
    * - DR-19 trimming C_S moves vout off hold, and hold could not be trimmed
      - hold_array carries a trim capacitor, sized in the same extraction loop as C_S, and |C(vout) - C(hold)| from the extraction is held to 0.6 fF
-     - partly: hold_array's 33rd unit is the trim, one unit drawn wider because the kit's smallest MIM device (about 9.2 fF) is larger than the femtofarads to follow, at the schematic's value for now, 4.68 um a side (``test_the_trim_unit_takes_what_c_px_adds_to_vout``, ``test_the_trim_unit_follows_a_wrong_bridge``); the hold block is drawn with the array's pitch, straps, shields and bus so that its units see vout's neighbours, and on signoff's extractions of dac_array, hold_array and dac_switches ``python3 -m fogsize hold`` gives hold 10.44 fF below vout, a predicted kick error of 441 uV at ff_hot (the note "DAC switches and hold load layout", section Hold against vout; ``test_vout_sees_the_msb_units_and_the_bridge_in_series_with_the_lsb_side``, ``test_kick_error_of_the_review_case``); on the adc_core schematic the trim brought the conversion bench's kick error at ff_hot from 18.8 to 2.96 uV, against 21.1 and 2.5 uV that the capacitance difference predicts (conversion note, "With hold's trim unit"); the trim from the adc_core extraction and the kickback row on that extraction are not built yet, as adc_core has no layout
+     - hold_array's 33rd unit is the trim, one unit drawn wider because the kit's smallest MIM device (about 9.2 fF) is larger than the femtofarads to follow (``test_the_trim_unit_takes_what_c_px_adds_to_vout``, ``test_the_trim_unit_follows_a_wrong_bridge``, ``test_the_trim_unit_grows_by_the_extractions_offset``); the hold block is drawn with the array's pitch, straps, shields and bus so that its units see vout's neighbours, and on signoff's extractions of dac_array, hold_array and dac_switches alone, before the trim from the core, ``python3 -m fogsize hold`` gave hold 10.44 fF below vout, a predicted kick error of 441 uV at ff_hot (the note "DAC switches and hold load layout", section Hold against vout; ``test_vout_sees_the_msb_units_and_the_bridge_in_series_with_the_lsb_side``, ``test_kick_error_of_the_review_case``); on the adc_core schematic the trim brought the conversion bench's kick error at ff_hot from 18.8 to 2.96 uV, against 21.1 and 2.5 uV that the capacitance difference predicts (conversion note, "With hold's trim unit"); the trim unit is now sized with C_S in the trim rounds on the core's extraction (``make trim``, design/trim.toml), as long as a unit and 5.82 um wide, and the extraction puts hold 0.31 fF below vout at tt, held to 0.6 fF by the row hold_balance of our configuration (``test_just_past_and_just_inside_the_row_on_either_side``); on the extraction the kickback row gives 7.0 uV at tt and 62.3 uV at ff_hot, against 8.5 and 22.4 uV that the capacitance difference at each corner's MIM edge predicts, and 159.7 uV at ss_cold in 10-bit mode against 1.0 uV, past the row's 122 uV, which stands in signoff/pending with what was seen (the note "Core layout", section Kickback)
    * - DR-20 a loop that stopped at once, watched too little and broke the size faults
      - a descent that steps a held first cut down, judges every constraint at ss_cold and ff_hot, and size faults that a resize leaves applicable
      - on stand-in figures a first cut that holds every constraint still steps down (``test_a_first_cut_that_holds_every_constraint_still_steps_down``), a step that saves under 2 % stops the descent and one that saves 2 % does not (``test_a_step_that_saves_under_two_percent_stops_the_descent``, ``test_a_step_that_saves_two_percent_goes_on``), a constraint that never holds ends it at the count with a non-zero exit that names it (``test_a_constraint_that_never_holds_ends_at_the_count_and_names_it``), and a missing or garbled figure stops it (``test_a_missing_figure_stops_the_descent``, ``test_a_garbled_power_stops_the_descent``); the constraints are every binding row with a bench at x1.25, our own rows in 10-bit and 6-bit mode, M4's margin, the reset residue and the 32-code carry, each at its worst place (``test_the_worst_corner_of_a_max_in_both_orders``, ``test_the_binding_constraint_in_both_orders``); the sizing note's iteration table ("Iteration") gives the five candidates of ``make size``, from 5.333 uW to 2.553 uW, with the constraints each broke, and an earlier run of the loop without the 2 % guard on the corrected estimates, whose folder is not kept, broke the decision time at its fourth candidate (805.6 ns at ss_cold) and the noise at its fifth (121.1 uV at ff_hot); c1_quarter and cs_equals_cu patch the cell renderer and the array's writer, so they apply after a resize (``test_every_patch_applies_to_the_tree``)
@@ -97,7 +97,7 @@ These cases were found by reading the plan. Each held for the plan as written, a
    * - kickback shifts the whole transfer curve
      - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
      - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin
-     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 42 to 76 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 26 uV at worst (conversion note, "Results"); the carry run's void rule is not built yet (review:kickback)
+     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 42 to 76 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 26 uV at worst (conversion note, "Results"); on the core's extraction it holds at tt and ff_hot (7.0 and 62.3 uV) and is missed at ss_cold in 10-bit mode (159.7 uV, adc_core:spec:kickback in signoff/pending); the carry run's void rule is not built yet (review:kickback)
    * - the compare window can be shorter than the allowed decision time
      - in 8-bit mode at 50 kS/s a master-clock tick is 114 ns, so the longest window under 1 us is 909 ns, below the 1000 ns the decision_time row allows, and every locked corner runs 10 bits
      - compare stays high for at least 1 us in every mode, with ticks rounded up (11 ticks in 10-bit mode), the switch tau limit drops to about 55 ns, and a bench case runs below 10 bits

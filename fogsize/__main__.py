@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from fogsize import extracted, paper, sizer, spec
+from fogsize import extracted, paper, sizer, sizes, spec, trim
 from fogsize.sizer import iteration
 
 
@@ -41,8 +41,9 @@ def size(arguments):
         corrections = iteration.read_record(arguments.record) if arguments.record else sizer.first_cut()
         if arguments.vx_parasitic is not None:
             corrections["vx_parasitic_ff"] = arguments.vx_parasitic
-        choices, _ = sizer.run(specification, Path(arguments.folder), corrections)
-    except (spec.SpecError, sizer.SizingError, iteration.IterationError) as error:
+        trims = trim.read_record(arguments.trim)[0] if arguments.trim else None
+        choices, _ = sizer.run(specification, Path(arguments.folder), corrections, trim=trims)
+    except (spec.SpecError, sizer.SizingError, iteration.IterationError, trim.TrimError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     table = sizer.render_table(choices)
@@ -58,7 +59,22 @@ def size(arguments):
                 print(f"size: {arguments.measured}: {error}", file=sys.stderr)
                 return 1
         record = tomllib.loads(Path(arguments.record).read_text()) if arguments.record else None
-        Path(arguments.doc).write_text(sizer.render_document(choices, table, measured, record, corrections))
+        Path(arguments.doc).write_text(sizer.render_document(choices, table, measured, record, corrections,
+                                                                  trimmed=bool(arguments.trim)))
+    return 0
+
+
+def trim_round(arguments):
+    try:
+        design = sizes.load(arguments.sizes)
+        entry, chosen = trim.trim(arguments.netlist, arguments.weights, design, arguments.record, arguments.source)
+    except (OSError, sizes.SizesError, extracted.NetlistError, trim.TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for key, value in entry.items():
+        print(f"{key} = {value}")
+    word = "held, so the corrections stay" if entry["held"] else "not held, so the next drawing takes"
+    print(f"round {entry['index']}: {word} " + ", ".join(f"{key} {value:g}" for key, value in chosen.items()))
     return 0
 
 
@@ -74,6 +90,7 @@ def main(argv=None):
                         help="parasitic capacitance on vx, in fF, that the bridge capacitor absorbs, over the record's")
     sizing.add_argument("--record", metavar="FILE",
                         help="the ngspice iteration's record, whose chosen corrections apply to the first cut")
+    sizing.add_argument("--trim", metavar="FILE", help="the trim record of adc_core's extraction, whose chosen corrections apply")
     sizing.add_argument("--folder", default="build/size", help="run folder of the characterisation")
     sizing.add_argument("--sizes", metavar="FILE", help="write the sizes to FILE")
     sizing.add_argument("--doc", metavar="FILE", help="write the sizing note to FILE")
@@ -84,6 +101,13 @@ def main(argv=None):
     solve.add_argument("--cell", default="dac_array")
     solve.add_argument("--cap", default="nom", choices=["low", "nom", "high"])
     solve.set_defaults(run=weights)
+    trimming = commands.add_parser("trim", help="one round of the C_S and hold trims from adc_core's extraction")
+    trimming.add_argument("--netlist", required=True, help="adc_core's extracted netlist")
+    trimming.add_argument("--weights", required=True, help="the log of the linearity bench at tt without mismatch on it")
+    trimming.add_argument("--sizes", default=str(sizes.SIZES), help="the sizes that the layout was drawn from")
+    trimming.add_argument("--record", default=str(trim.RECORD))
+    trimming.add_argument("--source", default="", help="the run that made the netlist and the weights, for the record")
+    trimming.set_defaults(run=trim_round)
     balance = commands.add_parser("hold", help="capacitance of vout and of hold over extracted cells, and the kick error")
     balance.add_argument("netlists", nargs="+", metavar="NETLIST",
                          help="extracted netlists, each of the subcircuit that its file is named after")

@@ -115,13 +115,19 @@ def convert(x, bit_weights, bits=None):
 
 
 def nominal_weights(design, cap="nom"):
-    """Bit weights and vin's weight of the drawn units, from their effective areas alone."""
+    """Bit weights and vin's weight of the drawn units, from their effective areas, in um2 of MIM.
+
+    The wiring beside each unit and beside C_S and the parasitic on vx that
+    C_S is drawn for (the sizes' bridge entry) count as MIM area of the same
+    capacitance.
+    """
     unit = design["dac"]["unit"]
     bridge = design["dac"]["bridge"]
-    c_unit = sizes.effective_area(unit["w"], unit["l"], cap)
-    c_bridge = sizes.effective_area(bridge["w"], bridge["l"], cap)
+    per_fF = 1 / sizes.MIM_FF_PER_UM2
+    c_unit = sizes.effective_area(unit["w"], unit["l"], cap) + bridge.get("unit_wiring_fF", 0.0) * per_fF
+    c_bridge = sizes.effective_area(bridge["w"], bridge["l"], cap) + bridge.get("bridge_wiring_fF", 0.0) * per_fF
     capacitors = array_capacitors(c_unit, c_bridge)
-    return weights(capacitors["lsb"], capacitors["msb"], c_bridge)
+    return weights(capacitors["lsb"], capacitors["msb"], c_bridge, vx_parasitic=bridge.get("vx_parasitic_fF", 0.0) * per_fF)
 
 
 def convert_all(x, bit_weights, noise=0.0, rng=None):

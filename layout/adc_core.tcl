@@ -12,13 +12,13 @@ load adc_core
 box values 0 0 0 0
 getcell dac_switches  child 0 0
 identify xswitches
-box values 71828 11574 71828 11574
+box values 71846 11774 71846 11774
 getcell dac_array h child 0 0
 identify xarray
-box values 89240 11584 89240 11584
+box values 89334 11778 89334 11778
 getcell hold_array  child 0 0
 identify xhold
-box values 80534 27288 80534 27288
+box values 80534 27380 80534 27380
 getcell comparator  child 0 0
 identify xcomparator
 
@@ -27,55 +27,55 @@ box values 78604 7308 78864 7568
 paint metal4
 box values 78616 7320 78852 7556
 paint via4
-box values 78574 7278 78894 26608
+box values 78574 7278 78894 26700
 paint metal5
-box values 74664 26288 78894 26608
+box values 74664 26380 78894 26700
 paint metal5
-box values 74664 26288 74984 33473
+box values 74664 26380 74984 33565
 paint metal5
-box values 74784 33273 74864 33353
+box values 74784 33365 74864 33445
 paint via3
-box values 74774 33273 74874 33353
+box values 74774 33365 74874 33445
 paint metal3
-box values 74776 33265 74872 33361
+box values 74776 33357 74872 33453
 paint metal4
-box values 74694 33183 74954 33443
+box values 74694 33275 74954 33535
 paint metal4
-box values 74706 33195 74942 33431
+box values 74706 33287 74942 33523
 paint via4
-box values 75634 18238 78894 18558
+box values 75634 18384 78894 18704
 paint metal5
 box values 82204 7308 82464 7568
 paint metal4
 box values 82216 7320 82452 7556
 paint via4
-box values 82174 7278 82494 26608
+box values 82174 7278 82494 26700
 paint metal5
-box values 82174 26288 86404 26608
+box values 82174 26380 86404 26700
 paint metal5
-box values 86084 26288 86404 33473
+box values 86084 26380 86404 33565
 paint metal5
-box values 86204 33273 86284 33353
+box values 86204 33365 86284 33445
 paint via3
-box values 86194 33273 86294 33353
+box values 86194 33365 86294 33445
 paint metal3
-box values 86196 33265 86292 33361
+box values 86196 33357 86292 33453
 paint metal4
-box values 86114 33183 86374 33443
+box values 86114 33275 86374 33535
 paint metal4
-box values 86126 33195 86362 33431
+box values 86126 33287 86362 33523
 paint via4
-box values 82174 15184 85434 15504
+box values 82174 15348 85434 15668
 paint metal5
 box values 75004 7308 75264 7568
 paint metal4
 box values 75016 7320 75252 7556
 paint via4
-box values 74974 7278 75294 15774
+box values 74974 7278 75294 15944
 paint metal5
-box values 75004 15484 75264 15744
+box values 75004 15654 75264 15914
 paint metal4
-box values 75016 15496 75252 15732
+box values 75016 15666 75252 15902
 paint via4
 box values 144286 7288 144382 7428
 paint metal4
@@ -85,23 +85,23 @@ box values 144284 7328 144384 7408
 paint metal3
 box values 144286 7320 144382 7416
 paint metal4
-box values 144284 7328 144384 7758
+box values 144284 7328 144384 7958
 paint metal3
-box values 144304 7678 144364 7738
+box values 144304 7878 144364 7938
 paint via2
-box values 144294 7678 144374 7738
+box values 144294 7878 144374 7938
 paint metal2
-box values 144294 7678 144374 7738
+box values 144294 7878 144374 7938
 paint metal3
-box values 56724 7668 144374 7748
+box values 56838 7868 144374 7948
 paint metal2
-box values 56734 7678 56794 7738
+box values 56848 7878 56908 7938
 paint via2
-box values 56724 7678 56804 7738
+box values 56838 7878 56918 7938
 paint metal2
-box values 56724 7678 56804 7738
+box values 56838 7878 56918 7938
 paint metal3
-box values 56704 7658 56824 12616
+box values 56818 7858 56938 12804
 paint metal3
 box values 126886 7288 126982 7428
 paint metal4
@@ -111,23 +111,23 @@ box values 126884 7328 126984 7408
 paint metal3
 box values 126886 7320 126982 7416
 paint metal4
-box values 126884 7328 126984 7998
+box values 126884 7328 126984 8198
 paint metal3
-box values 126904 7918 126964 7978
+box values 126904 8118 126964 8178
 paint via2
-box values 126894 7918 126974 7978
+box values 126894 8118 126974 8178
 paint metal2
-box values 126894 7918 126974 7978
+box values 126894 8118 126974 8178
 paint metal3
-box values 56484 7908 126974 7988
+box values 56598 8108 126974 8188
 paint metal2
-box values 56494 7918 56554 7978
+box values 56608 8118 56668 8178
 paint via2
-box values 56484 7918 56564 7978
+box values 56598 8118 56678 8178
 paint metal2
-box values 56484 7918 56564 7978
+box values 56598 8118 56678 8178
 paint metal3
-box values 56464 7898 56584 12816
+box values 56578 8098 56698 13004
 paint metal3
 box values 113686 7288 113782 7428
 paint metal4
@@ -137,23 +137,23 @@ box values 113684 7328 113784 7408
 paint metal3
 box values 113686 7320 113782 7416
 paint metal4
-box values 113684 7328 113784 8238
+box values 113684 7328 113784 8438
 paint metal3
-box values 113704 8158 113764 8218
+box values 113704 8358 113764 8418
 paint via2
-box values 113694 8158 113774 8218
+box values 113694 8358 113774 8418
 paint metal2
-box values 113694 8158 113774 8218
+box values 113694 8358 113774 8418
 paint metal3
-box values 56244 8148 113774 8228
+box values 56358 8348 113774 8428
 paint metal2
-box values 56254 8158 56314 8218
+box values 56368 8358 56428 8418
 paint via2
-box values 56244 8158 56324 8218
+box values 56358 8358 56438 8418
 paint metal2
-box values 56244 8158 56324 8218
+box values 56358 8358 56438 8418
 paint metal3
-box values 56224 8138 56344 13016
+box values 56338 8338 56458 13204
 paint metal3
 box values 102886 7288 102982 7428
 paint metal4
@@ -163,23 +163,23 @@ box values 102884 7328 102984 7408
 paint metal3
 box values 102886 7320 102982 7416
 paint metal4
-box values 102884 7328 102984 8478
+box values 102884 7328 102984 8678
 paint metal3
-box values 102904 8398 102964 8458
+box values 102904 8598 102964 8658
 paint via2
-box values 102894 8398 102974 8458
+box values 102894 8598 102974 8658
 paint metal2
-box values 102894 8398 102974 8458
+box values 102894 8598 102974 8658
 paint metal3
-box values 56004 8388 102974 8468
+box values 56118 8588 102974 8668
 paint metal2
-box values 56014 8398 56074 8458
+box values 56128 8598 56188 8658
 paint via2
-box values 56004 8398 56084 8458
+box values 56118 8598 56198 8658
 paint metal2
-box values 56004 8398 56084 8458
+box values 56118 8598 56198 8658
 paint metal3
-box values 55984 8378 56104 13216
+box values 56098 8578 56218 13404
 paint metal3
 box values 93286 7288 93382 7428
 paint metal4
@@ -189,23 +189,23 @@ box values 93284 7328 93384 7408
 paint metal3
 box values 93286 7320 93382 7416
 paint metal4
-box values 93284 7328 93384 8718
+box values 93284 7328 93384 8918
 paint metal3
-box values 93304 8638 93364 8698
+box values 93304 8838 93364 8898
 paint via2
-box values 93294 8638 93374 8698
+box values 93294 8838 93374 8898
 paint metal2
-box values 93294 8638 93374 8698
+box values 93294 8838 93374 8898
 paint metal3
-box values 55764 8628 93374 8708
+box values 55878 8828 93374 8908
 paint metal2
-box values 55774 8638 55834 8698
+box values 55888 8838 55948 8898
 paint via2
-box values 55764 8638 55844 8698
+box values 55878 8838 55958 8898
 paint metal2
-box values 55764 8638 55844 8698
+box values 55878 8838 55958 8898
 paint metal3
-box values 55744 8618 55864 14408
+box values 55858 8818 55978 14584
 paint metal3
 box values 66686 7288 66782 7428
 paint metal4
@@ -215,23 +215,23 @@ box values 66684 7328 66784 7408
 paint metal3
 box values 66686 7320 66782 7416
 paint metal4
-box values 66684 7328 66784 8958
+box values 66684 7328 66784 9158
 paint metal3
-box values 66704 8878 66764 8938
+box values 66704 9078 66764 9138
 paint via2
-box values 66694 8878 66774 8938
+box values 66694 9078 66774 9138
 paint metal2
-box values 66694 8878 66774 8938
+box values 66694 9078 66774 9138
 paint metal3
-box values 55524 8868 66774 8948
+box values 55638 9068 66774 9148
 paint metal2
-box values 55534 8878 55594 8938
+box values 55648 9078 55708 9138
 paint via2
-box values 55524 8878 55604 8938
+box values 55638 9078 55718 9138
 paint metal2
-box values 55524 8878 55604 8938
+box values 55638 9078 55718 9138
 paint metal3
-box values 55504 8858 55624 15960
+box values 55618 9058 55738 16124
 paint metal3
 box values 49286 7288 49382 7428
 paint metal4
@@ -241,23 +241,23 @@ box values 49284 7328 49384 7408
 paint metal3
 box values 49286 7320 49382 7416
 paint metal4
-box values 49284 7328 49384 9198
+box values 49284 7328 49384 9398
 paint metal3
-box values 49304 9118 49364 9178
+box values 49304 9318 49364 9378
 paint via2
-box values 49294 9118 49374 9178
+box values 49294 9318 49374 9378
 paint metal2
-box values 49294 9118 49374 9178
+box values 49294 9318 49374 9378
 paint metal3
-box values 49294 9108 55364 9188
+box values 49294 9308 55478 9388
 paint metal2
-box values 55294 9118 55354 9178
+box values 55408 9318 55468 9378
 paint via2
-box values 55284 9118 55364 9178
+box values 55398 9318 55478 9378
 paint metal2
-box values 55284 9118 55364 9178
+box values 55398 9318 55478 9378
 paint metal3
-box values 55264 9098 55384 16160
+box values 55378 9298 55498 16324
 paint metal3
 box values 36086 7288 36182 7428
 paint metal4
@@ -267,23 +267,23 @@ box values 36084 7328 36184 7408
 paint metal3
 box values 36086 7320 36182 7416
 paint metal4
-box values 36084 7328 36184 9438
+box values 36084 7328 36184 9638
 paint metal3
-box values 36104 9358 36164 9418
+box values 36104 9558 36164 9618
 paint via2
-box values 36094 9358 36174 9418
+box values 36094 9558 36174 9618
 paint metal2
-box values 36094 9358 36174 9418
+box values 36094 9558 36174 9618
 paint metal3
-box values 36094 9348 55124 9428
+box values 36094 9548 55238 9628
 paint metal2
-box values 55054 9358 55114 9418
+box values 55168 9558 55228 9618
 paint via2
-box values 55044 9358 55124 9418
+box values 55158 9558 55238 9618
 paint metal2
-box values 55044 9358 55124 9418
+box values 55158 9558 55238 9618
 paint metal3
-box values 55024 9338 55144 16360
+box values 55138 9538 55258 16524
 paint metal3
 box values 25286 7288 25382 7428
 paint metal4
@@ -293,23 +293,23 @@ box values 25284 7328 25384 7408
 paint metal3
 box values 25286 7320 25382 7416
 paint metal4
-box values 25284 7328 25384 9678
+box values 25284 7328 25384 9878
 paint metal3
-box values 25304 9598 25364 9658
+box values 25304 9798 25364 9858
 paint via2
-box values 25294 9598 25374 9658
+box values 25294 9798 25374 9858
 paint metal2
-box values 25294 9598 25374 9658
+box values 25294 9798 25374 9858
 paint metal3
-box values 25294 9588 54884 9668
+box values 25294 9788 54998 9868
 paint metal2
-box values 54814 9598 54874 9658
+box values 54928 9798 54988 9858
 paint via2
-box values 54804 9598 54884 9658
+box values 54918 9798 54998 9858
 paint metal2
-box values 54804 9598 54884 9658
+box values 54918 9798 54998 9858
 paint metal3
-box values 54784 9578 54904 16560
+box values 54898 9778 55018 16724
 paint metal3
 box values 15686 7288 15782 7428
 paint metal4
@@ -319,23 +319,23 @@ box values 15684 7328 15784 7408
 paint metal3
 box values 15686 7320 15782 7416
 paint metal4
-box values 15684 7328 15784 9918
+box values 15684 7328 15784 10118
 paint metal3
-box values 15704 9838 15764 9898
+box values 15704 10038 15764 10098
 paint via2
-box values 15694 9838 15774 9898
+box values 15694 10038 15774 10098
 paint metal2
-box values 15694 9838 15774 9898
+box values 15694 10038 15774 10098
 paint metal3
-box values 15694 9828 54644 9908
+box values 15694 10028 54758 10108
 paint metal2
-box values 54574 9838 54634 9898
+box values 54688 10038 54748 10098
 paint via2
-box values 54564 9838 54644 9898
+box values 54678 10038 54758 10098
 paint metal2
-box values 54564 9838 54644 9898
+box values 54678 10038 54758 10098
 paint metal3
-box values 54544 9818 54664 17752
+box values 54658 10018 54778 17904
 paint metal3
 box values 84486 7288 84582 7428
 paint metal4
@@ -345,23 +345,23 @@ box values 84484 7328 84584 7408
 paint metal3
 box values 84486 7320 84582 7416
 paint metal4
-box values 84484 7328 84584 10158
+box values 84484 7328 84584 10358
 paint metal3
-box values 84504 10078 84564 10138
+box values 84504 10278 84564 10338
 paint via2
-box values 84494 10078 84574 10138
+box values 84494 10278 84574 10338
 paint metal2
-box values 84494 10078 84574 10138
+box values 84494 10278 84574 10338
 paint metal3
-box values 54324 10068 84574 10148
+box values 54438 10268 84574 10348
 paint metal2
-box values 54334 10078 54394 10138
+box values 54448 10278 54508 10338
 paint via2
-box values 54324 10078 54404 10138
+box values 54438 10278 54518 10338
 paint metal2
-box values 54324 10078 54404 10138
+box values 54438 10278 54518 10338
 paint metal3
-box values 54304 10058 54424 22688
+box values 54418 10258 54538 22804
 paint metal3
 box values 6486 7288 6582 7428
 paint metal4
@@ -371,74 +371,90 @@ box values 6484 7328 6584 7408
 paint metal3
 box values 6486 7320 6582 7416
 paint metal4
-box values 6484 7328 6584 10398
+box values 6484 7328 6584 10598
 paint metal3
-box values 6504 10318 6564 10378
+box values 6504 10518 6564 10578
 paint via2
-box values 6494 10318 6574 10378
+box values 6494 10518 6574 10578
 paint metal2
-box values 6494 10318 6574 10378
+box values 6494 10518 6574 10578
 paint metal3
-box values 6494 10308 54164 10388
+box values 6494 10508 54278 10588
 paint metal2
-box values 54094 10318 54154 10378
+box values 54208 10518 54268 10578
 paint via2
-box values 54084 10318 54164 10378
+box values 54198 10518 54278 10578
 paint metal2
-box values 54084 10318 54164 10378
+box values 54198 10518 54278 10578
 paint metal3
-box values 54064 10298 54184 19344
+box values 54178 10498 54298 19484
 paint metal3
+box values 73458 7648 79294 11218
+paint metal4
+box values 73518 11078 73598 11158
+paint via3
+box values 73508 11078 73608 11158
+paint metal3
+box values 73510 11070 73606 11166
+paint metal4
+box values 81774 7648 87610 11220
+paint metal4
+box values 87470 11080 87550 11160
+paint via3
+box values 87460 11080 87560 11160
+paint metal3
+box values 87462 11072 87558 11168
+paint metal4
 box values 80494 5309 80574 5389
 paint via3
 box values 80484 5309 80584 5389
 paint metal3
 box values 80486 5301 80582 5397
 paint metal4
-box values 80494 33753 80574 33833
+box values 80494 33845 80574 33925
 paint via3
-box values 80484 33753 80584 33833
+box values 80484 33845 80584 33925
 paint metal3
-box values 80486 33745 80582 33841
+box values 80486 33837 80582 33933
 paint metal4
-box values 80434 5349 80634 33793
+box values 80434 5349 80634 33885
 paint metal4
-box values 59828 7248 60028 10808
+box values 59846 7248 60046 11008
 paint metal1
-box values 95240 7248 95440 10808
+box values 95334 7248 95534 11008
 paint metal1
-box values 59828 25988 60028 26908
+box values 59846 26080 60046 27000
 paint metal1
-box values 95240 19880 95440 26908
+box values 95334 20008 95534 27000
 paint metal1
-box values 82094 31833 82174 31913
+box values 82094 31925 82174 32005
 paint via3
-box values 82084 31833 82184 31913
+box values 82084 31925 82184 32005
 paint metal3
-box values 82086 31825 82182 31921
+box values 82086 31917 82182 32013
 paint metal4
-box values 82086 31873 82182 42300
+box values 82086 31965 82182 42392
 paint metal4
-box values 85524 35099 85604 35179
+box values 85524 35191 85604 35271
 paint via3
-box values 85514 35099 85614 35179
+box values 85514 35191 85614 35271
 paint metal3
-box values 85516 35091 85612 35187
+box values 85516 35183 85612 35279
 paint metal4
-box values 85516 35139 85612 42300
+box values 85516 35231 85612 42392
 paint metal4
 
 # LABELS
-box values 78574 12758 78894 13078
+box values 78574 12831 78894 13151
 label vout FreeSans 0.4 0 0 0 c metal5
-box values 82174 11231 82494 11551
+box values 82174 11313 82494 11633
 label hold FreeSans 0.4 0 0 0 c metal5
-box values 74974 11366 75294 11686
+box values 74974 11451 75294 11771
 label vx FreeSans 0.4 0 0 0 c metal5
-box values 82086 42204 82182 42300
+box values 82086 42296 82182 42392
 label compare FreeSans 0.4 0 0 0 c metal4
 port make 19
-box values 85516 42204 85612 42300
+box values 85516 42296 85612 42392
 label decision FreeSans 0.4 0 0 0 c metal4
 port make 20
 box values 151220 1469 151300 1549

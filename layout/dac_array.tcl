@@ -4,2035 +4,2035 @@ snap internal
 
 # DEVICES
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.66 l 4.66]
-set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.76 l 4.76]
+set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.7 l 4.7]
 load dac_array
 
 # PLACEMENT
-box values 0 1392 0 1392
+box values 0 1380 0 1380
 getcell $unit  child 0 0
 identify u_0_0
-box values 1724 1392 1724 1392
+box values 1712 1380 1712 1380
 getcell $unit  child 0 0
 identify u_0_1
-box values 3448 1392 3448 1392
+box values 3424 1380 3424 1380
 getcell $unit  child 0 0
 identify u_0_2
-box values 5172 1392 5172 1392
+box values 5136 1380 5136 1380
 getcell $unit  child 0 0
 identify u_0_3
-box values 6896 1392 6896 1392
+box values 6848 1380 6848 1380
 getcell $unit  child 0 0
 identify u_0_4
-box values 8620 1392 8620 1392
+box values 8560 1380 8560 1380
 getcell $unit  child 0 0
 identify u_0_5
-box values 10344 1392 10344 1392
+box values 10272 1380 10272 1380
 getcell $unit  child 0 0
 identify u_0_6
-box values 12068 1392 12068 1392
+box values 11984 1380 11984 1380
 getcell $unit  child 0 0
 identify u_0_7
-box values 0 2784 0 2784
+box values 0 2760 0 2760
 getcell $unit  child 0 0
 identify u_1_0
-box values 1724 2784 1724 2784
+box values 1712 2760 1712 2760
 getcell $unit  child 0 0
 identify u_1_1
-box values 3448 2784 3448 2784
+box values 3424 2760 3424 2760
 getcell $unit  child 0 0
 identify u_1_2
-box values 5172 2784 5172 2784
+box values 5136 2760 5136 2760
 getcell $unit  child 0 0
 identify u_1_3
-box values 6896 2784 6896 2784
+box values 6848 2760 6848 2760
 getcell $unit  child 0 0
 identify u_1_4
-box values 8620 2784 8620 2784
+box values 8560 2760 8560 2760
 getcell $unit  child 0 0
 identify u_1_5
-box values 10344 2784 10344 2784
+box values 10272 2760 10272 2760
 getcell $unit  child 0 0
 identify u_1_6
-box values 12068 2784 12068 2784
+box values 11984 2760 11984 2760
 getcell $unit  child 0 0
 identify u_1_7
-box values 0 4736 0 4736
+box values 0 4700 0 4700
 getcell $unit  child 0 0
 identify u_2_0
-box values 1724 4736 1724 4736
+box values 1712 4700 1712 4700
 getcell $unit  child 0 0
 identify u_2_1
-box values 3448 4736 3448 4736
+box values 3424 4700 3424 4700
 getcell $unit  child 0 0
 identify u_2_2
-box values 5172 4736 5172 4736
+box values 5136 4700 5136 4700
 getcell $unit  child 0 0
 identify u_2_3
-box values 6896 4736 6896 4736
+box values 6848 4700 6848 4700
 getcell $unit  child 0 0
 identify u_2_4
-box values 8620 4736 8620 4736
+box values 8560 4700 8560 4700
 getcell $unit  child 0 0
 identify u_2_5
-box values 10344 4736 10344 4736
+box values 10272 4700 10272 4700
 getcell $unit  child 0 0
 identify u_2_6
-box values 12068 4736 12068 4736
+box values 11984 4700 11984 4700
 getcell $unit  child 0 0
 identify u_2_7
-box values 0 6128 0 6128
+box values 0 6080 0 6080
 getcell $unit  child 0 0
 identify u_3_0
-box values 1724 6128 1724 6128
+box values 1712 6080 1712 6080
 getcell $unit  child 0 0
 identify u_3_1
-box values 3448 6128 3448 6128
+box values 3424 6080 3424 6080
 getcell $unit  child 0 0
 identify u_3_2
-box values 5172 6128 5172 6128
+box values 5136 6080 5136 6080
 getcell $unit  child 0 0
 identify u_3_3
-box values 6896 6128 6896 6128
+box values 6848 6080 6848 6080
 getcell $unit  child 0 0
 identify u_3_4
-box values 8620 6128 8620 6128
+box values 8560 6080 8560 6080
 getcell $unit  child 0 0
 identify u_3_5
-box values 10344 6128 10344 6128
+box values 10272 6080 10272 6080
 getcell $unit  child 0 0
 identify u_3_6
-box values 12068 6128 12068 6128
+box values 11984 6080 11984 6080
 getcell $unit  child 0 0
 identify u_3_7
-box values 0 7520 0 7520
+box values 0 7460 0 7460
 getcell $unit  child 0 0
 identify u_4_0
-box values 1724 7520 1724 7520
+box values 1712 7460 1712 7460
 getcell $unit  child 0 0
 identify u_4_1
-box values 3448 7520 3448 7520
+box values 3424 7460 3424 7460
 getcell $unit  child 0 0
 identify u_4_2
-box values 5172 7520 5172 7520
+box values 5136 7460 5136 7460
 getcell $unit  child 0 0
 identify u_4_3
-box values 6896 7520 6896 7520
+box values 6848 7460 6848 7460
 getcell $unit  child 0 0
 identify u_4_4
-box values 8620 7520 8620 7520
+box values 8560 7460 8560 7460
 getcell $unit  child 0 0
 identify u_4_5
-box values 10344 7520 10344 7520
+box values 10272 7460 10272 7460
 getcell $unit  child 0 0
 identify u_4_6
-box values 12068 7520 12068 7520
+box values 11984 7460 11984 7460
 getcell $unit  child 0 0
 identify u_4_7
-box values 0 8912 0 8912
+box values 0 8840 0 8840
 getcell $unit  child 0 0
 identify u_5_0
-box values 1724 8912 1724 8912
+box values 1712 8840 1712 8840
 getcell $unit  child 0 0
 identify u_5_1
-box values 3448 8912 3448 8912
+box values 3424 8840 3424 8840
 getcell $unit  child 0 0
 identify u_5_2
-box values 5172 8912 5172 8912
+box values 5136 8840 5136 8840
 getcell $unit  child 0 0
 identify u_5_3
-box values 6896 8912 6896 8912
+box values 6848 8840 6848 8840
 getcell $unit  child 0 0
 identify u_5_4
-box values 8620 8912 8620 8912
+box values 8560 8840 8560 8840
 getcell $unit  child 0 0
 identify u_5_5
-box values 10344 8912 10344 8912
+box values 10272 8840 10272 8840
 getcell $unit  child 0 0
 identify u_5_6
-box values 12068 8912 12068 8912
+box values 11984 8840 11984 8840
 getcell $unit  child 0 0
 identify u_5_7
-box values 0 10864 0 10864
+box values 0 10780 0 10780
 getcell $unit  child 0 0
 identify u_6_0
-box values 1724 10864 1724 10864
+box values 1712 10780 1712 10780
 getcell $unit  child 0 0
 identify u_6_1
-box values 3448 10864 3448 10864
+box values 3424 10780 3424 10780
 getcell $unit  child 0 0
 identify u_6_2
-box values 5172 10864 5172 10864
+box values 5136 10780 5136 10780
 getcell $unit  child 0 0
 identify u_6_3
-box values 6896 10864 6896 10864
+box values 6848 10780 6848 10780
 getcell $unit  child 0 0
 identify u_6_4
-box values 8620 10864 8620 10864
+box values 8560 10780 8560 10780
 getcell $unit  child 0 0
 identify u_6_5
-box values 10344 10864 10344 10864
+box values 10272 10780 10272 10780
 getcell $unit  child 0 0
 identify u_6_6
-box values 12068 10864 12068 10864
+box values 11984 10780 11984 10780
 getcell $unit  child 0 0
 identify u_6_7
-box values 0 12256 0 12256
+box values 0 12160 0 12160
 getcell $unit  child 0 0
 identify u_7_0
-box values 1724 12256 1724 12256
+box values 1712 12160 1712 12160
 getcell $unit  child 0 0
 identify u_7_1
-box values 3448 12256 3448 12256
+box values 3424 12160 3424 12160
 getcell $unit  child 0 0
 identify u_7_2
-box values 5172 12256 5172 12256
+box values 5136 12160 5136 12160
 getcell $unit  child 0 0
 identify u_7_3
-box values 6896 12256 6896 12256
+box values 6848 12160 6848 12160
 getcell $unit  child 0 0
 identify u_7_4
-box values 8620 12256 8620 12256
+box values 8560 12160 8560 12160
 getcell $unit  child 0 0
 identify u_7_5
-box values 10344 12256 10344 12256
+box values 10272 12160 10272 12160
 getcell $unit  child 0 0
 identify u_7_6
-box values 12068 12256 12068 12256
+box values 11984 12160 11984 12160
 getcell $unit  child 0 0
 identify u_7_7
-box values -1724 0 -1724 0
+box values -1712 0 -1712 0
 getcell $unit  child 0 0
 identify d_0_0
 box values 0 0 0 0
 getcell $unit  child 0 0
 identify d_0_1
-box values 1724 0 1724 0
+box values 1712 0 1712 0
 getcell $unit  child 0 0
 identify d_0_2
-box values 3448 0 3448 0
+box values 3424 0 3424 0
 getcell $unit  child 0 0
 identify d_0_3
-box values 5172 0 5172 0
+box values 5136 0 5136 0
 getcell $unit  child 0 0
 identify d_0_4
-box values 6896 0 6896 0
+box values 6848 0 6848 0
 getcell $unit  child 0 0
 identify d_0_5
-box values 8620 0 8620 0
+box values 8560 0 8560 0
 getcell $unit  child 0 0
 identify d_0_6
-box values 10344 0 10344 0
+box values 10272 0 10272 0
 getcell $unit  child 0 0
 identify d_0_7
-box values 12068 0 12068 0
+box values 11984 0 11984 0
 getcell $unit  child 0 0
 identify d_0_8
-box values 13792 0 13792 0
+box values 13696 0 13696 0
 getcell $unit  child 0 0
 identify d_0_9
-box values -1724 1392 -1724 1392
+box values -1712 1380 -1712 1380
 getcell $unit  child 0 0
 identify d_1_0
-box values 13792 1392 13792 1392
+box values 13696 1380 13696 1380
 getcell $unit  child 0 0
 identify d_1_9
-box values -1724 2784 -1724 2784
+box values -1712 2760 -1712 2760
 getcell $unit  child 0 0
 identify d_2_0
-box values 13792 2784 13792 2784
+box values 13696 2760 13696 2760
 getcell $unit  child 0 0
 identify d_2_9
-box values -1724 4736 -1724 4736
+box values -1712 4700 -1712 4700
 getcell $unit  child 0 0
 identify d_3_0
-box values 13792 4736 13792 4736
+box values 13696 4700 13696 4700
 getcell $unit  child 0 0
 identify d_3_9
-box values 13792 6128 13792 6128
+box values 13696 6080 13696 6080
 getcell $unit  child 0 0
 identify d_4_9
-box values -1724 7520 -1724 7520
+box values -1712 7460 -1712 7460
 getcell $unit  child 0 0
 identify d_5_0
-box values 13792 7520 13792 7520
+box values 13696 7460 13696 7460
 getcell $unit  child 0 0
 identify d_5_9
-box values -1724 8912 -1724 8912
+box values -1712 8840 -1712 8840
 getcell $unit  child 0 0
 identify d_6_0
-box values 13792 8912 13792 8912
+box values 13696 8840 13696 8840
 getcell $unit  child 0 0
 identify d_6_9
-box values -1724 10864 -1724 10864
+box values -1712 10780 -1712 10780
 getcell $unit  child 0 0
 identify d_7_0
-box values 13792 10864 13792 10864
+box values 13696 10780 13696 10780
 getcell $unit  child 0 0
 identify d_7_9
-box values -1724 12256 -1724 12256
+box values -1712 12160 -1712 12160
 getcell $unit  child 0 0
 identify d_8_0
-box values 13792 12256 13792 12256
+box values 13696 12160 13696 12160
 getcell $unit  child 0 0
 identify d_8_9
-box values -1724 13648 -1724 13648
+box values -1712 13540 -1712 13540
 getcell $unit  child 0 0
 identify d_9_0
-box values 0 13648 0 13648
+box values 0 13540 0 13540
 getcell $unit  child 0 0
 identify d_9_1
-box values 1724 13648 1724 13648
+box values 1712 13540 1712 13540
 getcell $unit  child 0 0
 identify d_9_2
-box values 3448 13648 3448 13648
+box values 3424 13540 3424 13540
 getcell $unit  child 0 0
 identify d_9_3
-box values 5172 13648 5172 13648
+box values 5136 13540 5136 13540
 getcell $unit  child 0 0
 identify d_9_4
-box values 6896 13648 6896 13648
+box values 6848 13540 6848 13540
 getcell $unit  child 0 0
 identify d_9_5
-box values 8620 13648 8620 13648
+box values 8560 13540 8560 13540
 getcell $unit  child 0 0
 identify d_9_6
-box values 10344 13648 10344 13648
+box values 10272 13540 10272 13540
 getcell $unit  child 0 0
 identify d_9_7
-box values 12068 13648 12068 13648
+box values 11984 13540 11984 13540
 getcell $unit  child 0 0
 identify d_9_8
-box values 13792 13648 13792 13648
+box values 13696 13540 13696 13540
 getcell $unit  child 0 0
 identify d_9_9
-box values -1724 6128 -1724 6128
+box values -1712 6080 -1712 6080
 getcell $bridge  child 0 0
 identify cs
 
 # WIRING
-box values -1870 -100 -1096 100
+box values -1858 -100 -1084 100
 paint metal4
 box values -146 -100 628 100
 paint metal4
-box values 1578 -100 2352 100
+box values 1566 -100 2340 100
 paint metal4
-box values 3302 -100 4076 100
+box values 3278 -100 4052 100
 paint metal4
-box values 5026 -100 5800 100
+box values 4990 -100 5764 100
 paint metal4
-box values 6750 -100 7524 100
+box values 6702 -100 7476 100
 paint metal4
-box values 8474 -100 9248 100
+box values 8414 -100 9188 100
 paint metal4
-box values 10198 -100 10972 100
+box values 10126 -100 10900 100
 paint metal4
-box values 11922 -100 12696 100
+box values 11838 -100 12612 100
 paint metal4
-box values 13646 -100 14420 100
+box values 13550 -100 14324 100
 paint metal4
-box values -1870 1292 -1096 1492
+box values -1858 1280 -1084 1480
 paint metal4
-box values 13646 1292 14420 1492
+box values 13550 1280 14324 1480
 paint metal4
-box values -1870 2684 -1096 2884
+box values -1858 2660 -1084 2860
 paint metal4
-box values 13646 2684 14420 2884
+box values 13550 2660 14324 2860
 paint metal4
-box values -1870 4636 -1096 4836
+box values -1858 4600 -1084 4800
 paint metal4
-box values 13646 4636 14420 4836
+box values 13550 4600 14324 4800
 paint metal4
-box values 13646 6028 14420 6228
+box values 13550 5980 14324 6180
 paint metal4
-box values -1870 7420 -1096 7620
+box values -1858 7360 -1084 7560
 paint metal4
-box values 13646 7420 14420 7620
+box values 13550 7360 14324 7560
 paint metal4
-box values -1870 8812 -1096 9012
+box values -1858 8740 -1084 8940
 paint metal4
-box values 13646 8812 14420 9012
+box values 13550 8740 14324 8940
 paint metal4
-box values -1870 10764 -1096 10964
+box values -1858 10680 -1084 10880
 paint metal4
-box values 13646 10764 14420 10964
+box values 13550 10680 14324 10880
 paint metal4
-box values -1870 12156 -1096 12356
+box values -1858 12060 -1084 12260
 paint metal4
-box values 13646 12156 14420 12356
+box values 13550 12060 14324 12260
 paint metal4
-box values -1870 13548 -1096 13748
+box values -1858 13440 -1084 13640
 paint metal4
-box values -146 13548 628 13748
+box values -146 13440 628 13640
 paint metal4
-box values 1578 13548 2352 13748
+box values 1566 13440 2340 13640
 paint metal4
-box values 3302 13548 4076 13748
+box values 3278 13440 4052 13640
 paint metal4
-box values 5026 13548 5800 13748
+box values 4990 13440 5764 13640
 paint metal4
-box values 6750 13548 7524 13748
+box values 6702 13440 7476 13640
 paint metal4
-box values 8474 13548 9248 13748
+box values 8414 13440 9188 13640
 paint metal4
-box values 10198 13548 10972 13748
+box values 10126 13440 10900 13640
 paint metal4
-box values 11922 13548 12696 13748
+box values 11838 13440 12612 13640
 paint metal4
-box values 13646 13548 14420 13748
+box values 13550 13440 14324 13640
 paint metal4
-box values -1724 -506 0 506
+box values -1712 -506 0 506
 paint metal3
-box values -2376 0 -1072 1392
+box values -2364 0 -1060 1380
 paint metal3
-box values 0 -506 1724 506
+box values 0 -506 1712 506
 paint metal3
-box values 1724 -506 3448 506
+box values 1712 -506 3424 506
 paint metal3
-box values 3448 -506 5172 506
+box values 3424 -506 5136 506
 paint metal3
-box values 5172 -506 6896 506
+box values 5136 -506 6848 506
 paint metal3
-box values 6896 -506 8620 506
+box values 6848 -506 8560 506
 paint metal3
-box values 8620 -506 10344 506
+box values 8560 -506 10272 506
 paint metal3
-box values 10344 -506 12068 506
+box values 10272 -506 11984 506
 paint metal3
-box values 12068 -506 13792 506
+box values 11984 -506 13696 506
 paint metal3
-box values 13140 0 14444 1392
+box values 13044 0 14348 1380
 paint metal3
-box values -2376 1392 -1072 2784
+box values -2364 1380 -1060 2760
 paint metal3
-box values 13140 1392 14444 2784
+box values 13044 1380 14348 2760
 paint metal3
-box values -2376 2784 -1072 4736
+box values -2364 2760 -1060 4700
 paint metal3
-box values 13140 2784 14444 4736
+box values 13044 2760 14348 4700
 paint metal3
-box values 13140 4736 14444 6128
+box values 13044 4700 14348 6080
 paint metal3
-box values 13140 6128 14444 7520
+box values 13044 6080 14348 7460
 paint metal3
-box values -2376 7520 -1072 8912
+box values -2364 7460 -1060 8840
 paint metal3
-box values 13140 7520 14444 8912
+box values 13044 7460 14348 8840
 paint metal3
-box values -2376 8912 -1072 10864
+box values -2364 8840 -1060 10780
 paint metal3
-box values 13140 8912 14444 10864
+box values 13044 8840 14348 10780
 paint metal3
-box values -2376 10864 -1072 12256
+box values -2364 10780 -1060 12160
 paint metal3
-box values 13140 10864 14444 12256
+box values 13044 10780 14348 12160
 paint metal3
-box values -2376 12256 -1072 13648
+box values -2364 12160 -1060 13540
 paint metal3
-box values 13140 12256 14444 13648
+box values 13044 12160 14348 13540
 paint metal3
-box values -1724 13142 0 14154
+box values -1712 13034 0 14046
 paint metal3
-box values 0 13142 1724 14154
+box values 0 13034 1712 14046
 paint metal3
-box values 1724 13142 3448 14154
+box values 1712 13034 3424 14046
 paint metal3
-box values 3448 13142 5172 14154
+box values 3424 13034 5136 14046
 paint metal3
-box values 5172 13142 6896 14154
+box values 5136 13034 6848 14046
 paint metal3
-box values 6896 13142 8620 14154
+box values 6848 13034 8560 14046
 paint metal3
-box values 8620 13142 10344 14154
+box values 8560 13034 10272 14046
 paint metal3
-box values 10344 13142 12068 14154
+box values 10272 13034 11984 14046
 paint metal3
-box values 12068 13142 13792 14154
+box values 11984 13034 13696 14046
 paint metal3
-box values -2706 -826 14764 -706
+box values -2688 -826 14668 -706
 paint psubdiff
-box values -2706 -826 14764 -706
+box values -2688 -826 14668 -706
 paint locali
-box values -2706 -826 14764 -706
+box values -2688 -826 14668 -706
 paint metal1
-box values -2706 14354 14764 14474
+box values -2688 14246 14668 14366
 paint psubdiff
-box values -2706 14354 14764 14474
+box values -2688 14246 14668 14366
 paint locali
-box values -2706 14354 14764 14474
+box values -2688 14246 14668 14366
 paint metal1
-box values -2706 -826 -2586 14474
+box values -2688 -826 -2568 14366
 paint psubdiff
-box values -2706 -826 -2586 14474
+box values -2688 -826 -2568 14366
 paint locali
-box values -2706 -826 -2586 14474
+box values -2688 -826 -2568 14366
 paint metal1
-box values 14644 -826 14764 14474
+box values 14548 -826 14668 14366
 paint psubdiff
-box values 14644 -826 14764 14474
+box values 14548 -826 14668 14366
 paint locali
-box values 14644 -826 14764 14474
+box values 14548 -826 14668 14366
 paint metal1
-box values -2658 -775 14716 -741
+box values -2629 -795 14609 -761
 paint psubdiffcont
-box values -2658 14389 14716 14423
+box values -2629 14301 14609 14335
 paint psubdiffcont
-box values -2658 -741 -2624 14389
+box values -2629 -761 -2595 14301
 paint psubdiffcont
-box values 14682 -741 14716 14389
+box values 14575 -761 14609 14301
 paint psubdiffcont
-box values -2664 -789 14722 -755
+box values -2631 -771 14611 -737
 paint viali
-box values -2664 14403 14722 14437
+box values -2631 14277 14611 14311
 paint viali
-box values -2664 -755 -2630 14403
+box values -2631 -737 -2597 14277
 paint viali
-box values 14688 -755 14722 14403
+box values 14577 -737 14611 14277
 paint viali
-box values -1924 -826 -1524 -486
+box values -1912 -826 -1512 -486
 paint metal3
-box values -1904 -826 -1544 -706
+box values -1892 -826 -1532 -706
 paint metal2
-box values -1864 -806 -1784 -726
+box values -1852 -806 -1772 -726
 paint via2
-box values -1664 -806 -1584 -726
+box values -1652 -806 -1572 -726
 paint via1
-box values 436 1052 14584 1132
+box values 436 1040 14488 1120
 paint metal1
-box values 336 1042 536 1142
+box values 336 1030 536 1130
 paint metal2
-box values 346 1052 426 1132
+box values 346 1040 426 1120
 paint via2
-box values 456 1062 516 1122
+box values 456 1050 516 1110
 paint via1
-box values 3784 1042 3984 1142
+box values 3760 1030 3960 1130
 paint metal2
-box values 3794 1052 3874 1132
+box values 3770 1040 3850 1120
 paint via2
-box values 3904 1062 3964 1122
+box values 3880 1050 3940 1110
 paint via1
-box values 8956 1042 9156 1142
+box values 8896 1030 9096 1130
 paint metal2
-box values 8966 1052 9046 1132
+box values 8906 1040 8986 1120
 paint via2
-box values 9076 1062 9136 1122
+box values 9016 1050 9076 1110
 paint via1
-box values 12404 1042 12604 1142
+box values 12320 1030 12520 1130
 paint metal2
-box values 12414 1052 12494 1132
+box values 12330 1040 12410 1120
 paint via2
-box values 12524 1062 12584 1122
+box values 12440 1050 12500 1110
 paint via1
-box values 14514 1062 14574 1122
+box values 14418 1050 14478 1110
 paint via1
-box values 14504 1052 15124 1132
+box values 14408 1040 15028 1120
 paint metal2
-box values 15024 1052 15104 1132
+box values 14928 1040 15008 1120
 paint via2
-box values 2160 1252 14584 1332
+box values 2148 1240 14488 1320
 paint metal1
-box values 2060 1242 2260 1342
+box values 2048 1230 2248 1330
 paint metal2
-box values 2070 1252 2150 1332
+box values 2058 1240 2138 1320
 paint via2
-box values 2180 1262 2240 1322
+box values 2168 1250 2228 1310
 paint via1
-box values 10680 1242 10880 1342
+box values 10608 1230 10808 1330
 paint metal2
-box values 10690 1252 10770 1332
+box values 10618 1240 10698 1320
 paint via2
-box values 10800 1262 10860 1322
+box values 10728 1250 10788 1310
 paint via1
-box values 14514 1262 14574 1322
+box values 14418 1250 14478 1310
 paint via1
-box values 14504 1252 15364 1332
+box values 14408 1240 15268 1320
 paint metal2
-box values 15264 1252 15344 1332
+box values 15168 1240 15248 1320
 paint via2
-box values 5608 1452 14584 1532
+box values 5572 1440 14488 1520
 paint metal1
-box values 5508 1442 5708 1542
+box values 5472 1430 5672 1530
 paint metal2
-box values 5518 1452 5598 1532
+box values 5482 1440 5562 1520
 paint via2
-box values 5628 1462 5688 1522
+box values 5592 1450 5652 1510
 paint via1
-box values 14514 1462 14574 1522
+box values 14418 1450 14478 1510
 paint via1
-box values 14504 1452 15604 1532
+box values 14408 1440 15508 1520
 paint metal2
-box values 15504 1452 15584 1532
+box values 15408 1440 15488 1520
 paint via2
-box values 7332 1652 14584 1732
+box values 7284 1640 14488 1720
 paint metal1
-box values 7232 1642 7432 1742
+box values 7184 1630 7384 1730
 paint metal2
-box values 7242 1652 7322 1732
+box values 7194 1640 7274 1720
 paint via2
-box values 7352 1662 7412 1722
+box values 7304 1650 7364 1710
 paint via1
-box values 14514 1662 14574 1722
+box values 14418 1650 14478 1710
 paint via1
-box values 14504 1652 15844 1732
+box values 14408 1640 15748 1720
 paint metal2
-box values 15744 1652 15824 1732
+box values 15648 1640 15728 1720
 paint via2
-box values 436 2444 14584 2524
+box values 436 2420 14488 2500
 paint metal1
-box values 336 2434 536 2534
+box values 336 2410 536 2510
 paint metal2
-box values 346 2444 426 2524
+box values 346 2420 426 2500
 paint via2
-box values 456 2454 516 2514
+box values 456 2430 516 2490
 paint via1
-box values 12404 2434 12604 2534
+box values 12320 2410 12520 2510
 paint metal2
-box values 12414 2444 12494 2524
+box values 12330 2420 12410 2500
 paint via2
-box values 12524 2454 12584 2514
+box values 12440 2430 12500 2490
 paint via1
-box values 14514 2454 14574 2514
+box values 14418 2430 14478 2490
 paint via1
-box values 14504 2444 15364 2524
+box values 14408 2420 15268 2500
 paint metal2
-box values 15264 2444 15344 2524
+box values 15168 2420 15248 2500
 paint via2
-box values 2160 2644 14584 2724
+box values 2148 2620 14488 2700
 paint metal1
-box values 2060 2634 2260 2734
+box values 2048 2610 2248 2710
 paint metal2
-box values 2070 2644 2150 2724
+box values 2058 2620 2138 2700
 paint via2
-box values 2180 2654 2240 2714
+box values 2168 2630 2228 2690
 paint via1
-box values 3784 2634 3984 2734
+box values 3760 2610 3960 2710
 paint metal2
-box values 3794 2644 3874 2724
+box values 3770 2620 3850 2700
 paint via2
-box values 3904 2654 3964 2714
+box values 3880 2630 3940 2690
 paint via1
-box values 8956 2634 9156 2734
+box values 8896 2610 9096 2710
 paint metal2
-box values 8966 2644 9046 2724
+box values 8906 2620 8986 2700
 paint via2
-box values 9076 2654 9136 2714
+box values 9016 2630 9076 2690
 paint via1
-box values 10680 2634 10880 2734
+box values 10608 2610 10808 2710
 paint metal2
-box values 10690 2644 10770 2724
+box values 10618 2620 10698 2700
 paint via2
-box values 10800 2654 10860 2714
+box values 10728 2630 10788 2690
 paint via1
-box values 14514 2654 14574 2714
+box values 14418 2630 14478 2690
 paint via1
-box values 14504 2644 15124 2724
+box values 14408 2620 15028 2700
 paint metal2
-box values 15024 2644 15104 2724
+box values 14928 2620 15008 2700
 paint via2
-box values 5608 2844 14584 2924
+box values 5572 2820 14488 2900
 paint metal1
-box values 5508 2834 5708 2934
+box values 5472 2810 5672 2910
 paint metal2
-box values 5518 2844 5598 2924
+box values 5482 2820 5562 2900
 paint via2
-box values 5628 2854 5688 2914
+box values 5592 2830 5652 2890
 paint via1
-box values 14514 2854 14574 2914
+box values 14418 2830 14478 2890
 paint via1
-box values 14504 2844 16084 2924
+box values 14408 2820 15988 2900
 paint metal2
-box values 15984 2844 16064 2924
+box values 15888 2820 15968 2900
 paint via2
-box values 7332 3044 14584 3124
+box values 7284 3020 14488 3100
 paint metal1
-box values 7232 3034 7432 3134
+box values 7184 3010 7384 3110
 paint metal2
-box values 7242 3044 7322 3124
+box values 7194 3020 7274 3100
 paint via2
-box values 7352 3054 7412 3114
+box values 7304 3030 7364 3090
 paint via1
-box values 14514 3054 14574 3114
+box values 14418 3030 14478 3090
 paint via1
-box values 14504 3044 15604 3124
+box values 14408 3020 15508 3100
 paint metal2
-box values 15504 3044 15584 3124
+box values 15408 3020 15488 3100
 paint via2
-box values 436 4396 14584 4476
+box values 436 4360 14488 4440
 paint metal1
-box values 336 4386 536 4486
+box values 336 4350 536 4450
 paint metal2
-box values 346 4396 426 4476
+box values 346 4360 426 4440
 paint via2
-box values 456 4406 516 4466
+box values 456 4370 516 4430
 paint via1
-box values 3784 4386 3984 4486
+box values 3760 4350 3960 4450
 paint metal2
-box values 3794 4396 3874 4476
+box values 3770 4360 3850 4440
 paint via2
-box values 3904 4406 3964 4466
+box values 3880 4370 3940 4430
 paint via1
-box values 8956 4386 9156 4486
+box values 8896 4350 9096 4450
 paint metal2
-box values 8966 4396 9046 4476
+box values 8906 4360 8986 4440
 paint via2
-box values 9076 4406 9136 4466
+box values 9016 4370 9076 4430
 paint via1
-box values 12404 4386 12604 4486
+box values 12320 4350 12520 4450
 paint metal2
-box values 12414 4396 12494 4476
+box values 12330 4360 12410 4440
 paint via2
-box values 12524 4406 12584 4466
+box values 12440 4370 12500 4430
 paint via1
-box values 14514 4406 14574 4466
+box values 14418 4370 14478 4430
 paint via1
-box values 14504 4396 16324 4476
+box values 14408 4360 16228 4440
 paint metal2
-box values 16224 4396 16304 4476
+box values 16128 4360 16208 4440
 paint via2
-box values 2160 4596 14584 4676
+box values 2148 4560 14488 4640
 paint metal1
-box values 2060 4586 2260 4686
+box values 2048 4550 2248 4650
 paint metal2
-box values 2070 4596 2150 4676
+box values 2058 4560 2138 4640
 paint via2
-box values 2180 4606 2240 4666
+box values 2168 4570 2228 4630
 paint via1
-box values 10680 4586 10880 4686
+box values 10608 4550 10808 4650
 paint metal2
-box values 10690 4596 10770 4676
+box values 10618 4560 10698 4640
 paint via2
-box values 10800 4606 10860 4666
+box values 10728 4570 10788 4630
 paint via1
-box values 14514 4606 14574 4666
+box values 14418 4570 14478 4630
 paint via1
-box values 14504 4596 16564 4676
+box values 14408 4560 16468 4640
 paint metal2
-box values 16464 4596 16544 4676
+box values 16368 4560 16448 4640
 paint via2
-box values 5608 4796 14584 4876
+box values 5572 4760 14488 4840
 paint metal1
-box values 5508 4786 5708 4886
+box values 5472 4750 5672 4850
 paint metal2
-box values 5518 4796 5598 4876
+box values 5482 4760 5562 4840
 paint via2
-box values 5628 4806 5688 4866
+box values 5592 4770 5652 4830
 paint via1
-box values 14514 4806 14574 4866
+box values 14418 4770 14478 4830
 paint via1
-box values 14504 4796 16804 4876
+box values 14408 4760 16708 4840
 paint metal2
-box values 16704 4796 16784 4876
+box values 16608 4760 16688 4840
 paint via2
-box values 7332 4996 14584 5076
+box values 7284 4960 14488 5040
 paint metal1
-box values 7232 4986 7432 5086
+box values 7184 4950 7384 5050
 paint metal2
-box values 7242 4996 7322 5076
+box values 7194 4960 7274 5040
 paint via2
-box values 7352 5006 7412 5066
+box values 7304 4970 7364 5030
 paint via1
-box values 14514 5006 14574 5066
+box values 14418 4970 14478 5030
 paint via1
-box values 14504 4996 17044 5076
+box values 14408 4960 16948 5040
 paint metal2
-box values 16944 4996 17024 5076
+box values 16848 4960 16928 5040
 paint via2
-box values 436 5788 14584 5868
+box values 436 5740 14488 5820
 paint metal1
-box values 336 5778 536 5878
+box values 336 5730 536 5830
 paint metal2
-box values 346 5788 426 5868
+box values 346 5740 426 5820
 paint via2
-box values 456 5798 516 5858
+box values 456 5750 516 5810
 paint via1
-box values 12404 5778 12604 5878
+box values 12320 5730 12520 5830
 paint metal2
-box values 12414 5788 12494 5868
+box values 12330 5740 12410 5820
 paint via2
-box values 12524 5798 12584 5858
+box values 12440 5750 12500 5810
 paint via1
-box values 14514 5798 14574 5858
+box values 14418 5750 14478 5810
 paint via1
-box values 14504 5788 16564 5868
+box values 14408 5740 16468 5820
 paint metal2
-box values 16464 5788 16544 5868
+box values 16368 5740 16448 5820
 paint via2
-box values 2160 5988 14584 6068
+box values 2148 5940 14488 6020
 paint metal1
-box values 2060 5978 2260 6078
+box values 2048 5930 2248 6030
 paint metal2
-box values 2070 5988 2150 6068
+box values 2058 5940 2138 6020
 paint via2
-box values 2180 5998 2240 6058
+box values 2168 5950 2228 6010
 paint via1
-box values 3784 5978 3984 6078
+box values 3760 5930 3960 6030
 paint metal2
-box values 3794 5988 3874 6068
+box values 3770 5940 3850 6020
 paint via2
-box values 3904 5998 3964 6058
+box values 3880 5950 3940 6010
 paint via1
-box values 8956 5978 9156 6078
+box values 8896 5930 9096 6030
 paint metal2
-box values 8966 5988 9046 6068
+box values 8906 5940 8986 6020
 paint via2
-box values 9076 5998 9136 6058
+box values 9016 5950 9076 6010
 paint via1
-box values 10680 5978 10880 6078
+box values 10608 5930 10808 6030
 paint metal2
-box values 10690 5988 10770 6068
+box values 10618 5940 10698 6020
 paint via2
-box values 10800 5998 10860 6058
+box values 10728 5950 10788 6010
 paint via1
-box values 14514 5998 14574 6058
+box values 14418 5950 14478 6010
 paint via1
-box values 14504 5988 16324 6068
+box values 14408 5940 16228 6020
 paint metal2
-box values 16224 5988 16304 6068
+box values 16128 5940 16208 6020
 paint via2
-box values 5608 6188 14584 6268
+box values 5572 6140 14488 6220
 paint metal1
-box values 5508 6178 5708 6278
+box values 5472 6130 5672 6230
 paint metal2
-box values 5518 6188 5598 6268
+box values 5482 6140 5562 6220
 paint via2
-box values 5628 6198 5688 6258
+box values 5592 6150 5652 6210
 paint via1
-box values 14514 6198 14574 6258
+box values 14418 6150 14478 6210
 paint via1
-box values 14504 6188 17284 6268
+box values 14408 6140 17188 6220
 paint metal2
-box values 17184 6188 17264 6268
+box values 17088 6140 17168 6220
 paint via2
-box values 7332 6388 14584 6468
+box values 7284 6340 14488 6420
 paint metal1
-box values 7232 6378 7432 6478
+box values 7184 6330 7384 6430
 paint metal2
-box values 7242 6388 7322 6468
+box values 7194 6340 7274 6420
 paint via2
-box values 7352 6398 7412 6458
+box values 7304 6350 7364 6410
 paint via1
-box values 14514 6398 14574 6458
+box values 14418 6350 14478 6410
 paint via1
-box values 14504 6388 16804 6468
+box values 14408 6340 16708 6420
 paint metal2
-box values 16704 6388 16784 6468
+box values 16608 6340 16688 6420
 paint via2
-box values 436 7180 14584 7260
+box values 436 7120 14488 7200
 paint metal1
-box values 336 7170 536 7270
+box values 336 7110 536 7210
 paint metal2
-box values 346 7180 426 7260
+box values 346 7120 426 7200
 paint via2
-box values 456 7190 516 7250
+box values 456 7130 516 7190
 paint via1
-box values 12404 7170 12604 7270
+box values 12320 7110 12520 7210
 paint metal2
-box values 12414 7180 12494 7260
+box values 12330 7120 12410 7200
 paint via2
-box values 12524 7190 12584 7250
+box values 12440 7130 12500 7190
 paint via1
-box values 14514 7190 14574 7250
+box values 14418 7130 14478 7190
 paint via1
-box values 14504 7180 16564 7260
+box values 14408 7120 16468 7200
 paint metal2
-box values 16464 7180 16544 7260
+box values 16368 7120 16448 7200
 paint via2
-box values 2160 7380 14584 7460
+box values 2148 7320 14488 7400
 paint metal1
-box values 2060 7370 2260 7470
+box values 2048 7310 2248 7410
 paint metal2
-box values 2070 7380 2150 7460
+box values 2058 7320 2138 7400
 paint via2
-box values 2180 7390 2240 7450
+box values 2168 7330 2228 7390
 paint via1
-box values 3784 7370 3984 7470
+box values 3760 7310 3960 7410
 paint metal2
-box values 3794 7380 3874 7460
+box values 3770 7320 3850 7400
 paint via2
-box values 3904 7390 3964 7450
+box values 3880 7330 3940 7390
 paint via1
-box values 8956 7370 9156 7470
+box values 8896 7310 9096 7410
 paint metal2
-box values 8966 7380 9046 7460
+box values 8906 7320 8986 7400
 paint via2
-box values 9076 7390 9136 7450
+box values 9016 7330 9076 7390
 paint via1
-box values 10680 7370 10880 7470
+box values 10608 7310 10808 7410
 paint metal2
-box values 10690 7380 10770 7460
+box values 10618 7320 10698 7400
 paint via2
-box values 10800 7390 10860 7450
+box values 10728 7330 10788 7390
 paint via1
-box values 14514 7390 14574 7450
+box values 14418 7330 14478 7390
 paint via1
-box values 14504 7380 16324 7460
+box values 14408 7320 16228 7400
 paint metal2
-box values 16224 7380 16304 7460
+box values 16128 7320 16208 7400
 paint via2
-box values 5608 7580 14584 7660
+box values 5572 7520 14488 7600
 paint metal1
-box values 5508 7570 5708 7670
+box values 5472 7510 5672 7610
 paint metal2
-box values 5518 7580 5598 7660
+box values 5482 7520 5562 7600
 paint via2
-box values 5628 7590 5688 7650
+box values 5592 7530 5652 7590
 paint via1
-box values 14514 7590 14574 7650
+box values 14418 7530 14478 7590
 paint via1
-box values 14504 7580 16804 7660
+box values 14408 7520 16708 7600
 paint metal2
-box values 16704 7580 16784 7660
+box values 16608 7520 16688 7600
 paint via2
-box values 7332 7780 14584 7860
+box values 7284 7720 14488 7800
 paint metal1
-box values 7232 7770 7432 7870
+box values 7184 7710 7384 7810
 paint metal2
-box values 7242 7780 7322 7860
+box values 7194 7720 7274 7800
 paint via2
-box values 7352 7790 7412 7850
+box values 7304 7730 7364 7790
 paint via1
-box values 14514 7790 14574 7850
+box values 14418 7730 14478 7790
 paint via1
-box values 14504 7780 17764 7860
+box values 14408 7720 17668 7800
 paint metal2
-box values 17664 7780 17744 7860
+box values 17568 7720 17648 7800
 paint via2
-box values 436 8572 14584 8652
+box values 436 8500 14488 8580
 paint metal1
-box values 336 8562 536 8662
+box values 336 8490 536 8590
 paint metal2
-box values 346 8572 426 8652
+box values 346 8500 426 8580
 paint via2
-box values 456 8582 516 8642
+box values 456 8510 516 8570
 paint via1
-box values 3784 8562 3984 8662
+box values 3760 8490 3960 8590
 paint metal2
-box values 3794 8572 3874 8652
+box values 3770 8500 3850 8580
 paint via2
-box values 3904 8582 3964 8642
+box values 3880 8510 3940 8570
 paint via1
-box values 8956 8562 9156 8662
+box values 8896 8490 9096 8590
 paint metal2
-box values 8966 8572 9046 8652
+box values 8906 8500 8986 8580
 paint via2
-box values 9076 8582 9136 8642
+box values 9016 8510 9076 8570
 paint via1
-box values 12404 8562 12604 8662
+box values 12320 8490 12520 8590
 paint metal2
-box values 12414 8572 12494 8652
+box values 12330 8500 12410 8580
 paint via2
-box values 12524 8582 12584 8642
+box values 12440 8510 12500 8570
 paint via1
-box values 14514 8582 14574 8642
+box values 14418 8510 14478 8570
 paint via1
-box values 14504 8572 16324 8652
+box values 14408 8500 16228 8580
 paint metal2
-box values 16224 8572 16304 8652
+box values 16128 8500 16208 8580
 paint via2
-box values 2160 8772 14584 8852
+box values 2148 8700 14488 8780
 paint metal1
-box values 2060 8762 2260 8862
+box values 2048 8690 2248 8790
 paint metal2
-box values 2070 8772 2150 8852
+box values 2058 8700 2138 8780
 paint via2
-box values 2180 8782 2240 8842
+box values 2168 8710 2228 8770
 paint via1
-box values 10680 8762 10880 8862
+box values 10608 8690 10808 8790
 paint metal2
-box values 10690 8772 10770 8852
+box values 10618 8700 10698 8780
 paint via2
-box values 10800 8782 10860 8842
+box values 10728 8710 10788 8770
 paint via1
-box values 14514 8782 14574 8842
+box values 14418 8710 14478 8770
 paint via1
-box values 14504 8772 16564 8852
+box values 14408 8700 16468 8780
 paint metal2
-box values 16464 8772 16544 8852
+box values 16368 8700 16448 8780
 paint via2
-box values 5608 8972 14584 9052
+box values 5572 8900 14488 8980
 paint metal1
-box values 5508 8962 5708 9062
+box values 5472 8890 5672 8990
 paint metal2
-box values 5518 8972 5598 9052
+box values 5482 8900 5562 8980
 paint via2
-box values 5628 8982 5688 9042
+box values 5592 8910 5652 8970
 paint via1
-box values 14514 8982 14574 9042
+box values 14418 8910 14478 8970
 paint via1
-box values 14504 8972 17044 9052
+box values 14408 8900 16948 8980
 paint metal2
-box values 16944 8972 17024 9052
+box values 16848 8900 16928 8980
 paint via2
-box values 7332 9172 14584 9252
+box values 7284 9100 14488 9180
 paint metal1
-box values 7232 9162 7432 9262
+box values 7184 9090 7384 9190
 paint metal2
-box values 7242 9172 7322 9252
+box values 7194 9100 7274 9180
 paint via2
-box values 7352 9182 7412 9242
+box values 7304 9110 7364 9170
 paint via1
-box values 14514 9182 14574 9242
+box values 14418 9110 14478 9170
 paint via1
-box values 14504 9172 16804 9252
+box values 14408 9100 16708 9180
 paint metal2
-box values 16704 9172 16784 9252
+box values 16608 9100 16688 9180
 paint via2
-box values 436 10524 14584 10604
+box values 436 10440 14488 10520
 paint metal1
-box values 336 10514 536 10614
+box values 336 10430 536 10530
 paint metal2
-box values 346 10524 426 10604
+box values 346 10440 426 10520
 paint via2
-box values 456 10534 516 10594
+box values 456 10450 516 10510
 paint via1
-box values 12404 10514 12604 10614
+box values 12320 10430 12520 10530
 paint metal2
-box values 12414 10524 12494 10604
+box values 12330 10440 12410 10520
 paint via2
-box values 12524 10534 12584 10594
+box values 12440 10450 12500 10510
 paint via1
-box values 14514 10534 14574 10594
+box values 14418 10450 14478 10510
 paint via1
-box values 14504 10524 15364 10604
+box values 14408 10440 15268 10520
 paint metal2
-box values 15264 10524 15344 10604
+box values 15168 10440 15248 10520
 paint via2
-box values 2160 10724 14584 10804
+box values 2148 10640 14488 10720
 paint metal1
-box values 2060 10714 2260 10814
+box values 2048 10630 2248 10730
 paint metal2
-box values 2070 10724 2150 10804
+box values 2058 10640 2138 10720
 paint via2
-box values 2180 10734 2240 10794
+box values 2168 10650 2228 10710
 paint via1
-box values 3784 10714 3984 10814
+box values 3760 10630 3960 10730
 paint metal2
-box values 3794 10724 3874 10804
+box values 3770 10640 3850 10720
 paint via2
-box values 3904 10734 3964 10794
+box values 3880 10650 3940 10710
 paint via1
-box values 8956 10714 9156 10814
+box values 8896 10630 9096 10730
 paint metal2
-box values 8966 10724 9046 10804
+box values 8906 10640 8986 10720
 paint via2
-box values 9076 10734 9136 10794
+box values 9016 10650 9076 10710
 paint via1
-box values 10680 10714 10880 10814
+box values 10608 10630 10808 10730
 paint metal2
-box values 10690 10724 10770 10804
+box values 10618 10640 10698 10720
 paint via2
-box values 10800 10734 10860 10794
+box values 10728 10650 10788 10710
 paint via1
-box values 14514 10734 14574 10794
+box values 14418 10650 14478 10710
 paint via1
-box values 14504 10724 15124 10804
+box values 14408 10640 15028 10720
 paint metal2
-box values 15024 10724 15104 10804
+box values 14928 10640 15008 10720
 paint via2
-box values 5608 10924 14584 11004
+box values 5572 10840 14488 10920
 paint metal1
-box values 5508 10914 5708 11014
+box values 5472 10830 5672 10930
 paint metal2
-box values 5518 10924 5598 11004
+box values 5482 10840 5562 10920
 paint via2
-box values 5628 10934 5688 10994
+box values 5592 10850 5652 10910
 paint via1
-box values 14514 10934 14574 10994
+box values 14418 10850 14478 10910
 paint via1
-box values 14504 10924 15604 11004
+box values 14408 10840 15508 10920
 paint metal2
-box values 15504 10924 15584 11004
+box values 15408 10840 15488 10920
 paint via2
-box values 7332 11124 14584 11204
+box values 7284 11040 14488 11120
 paint metal1
-box values 7232 11114 7432 11214
+box values 7184 11030 7384 11130
 paint metal2
-box values 7242 11124 7322 11204
+box values 7194 11040 7274 11120
 paint via2
-box values 7352 11134 7412 11194
+box values 7304 11050 7364 11110
 paint via1
-box values 14514 11134 14574 11194
+box values 14418 11050 14478 11110
 paint via1
-box values 14504 11124 17524 11204
+box values 14408 11040 17428 11120
 paint metal2
-box values 17424 11124 17504 11204
+box values 17328 11040 17408 11120
 paint via2
-box values 436 11916 14584 11996
+box values 436 11820 14488 11900
 paint metal1
-box values 336 11906 536 12006
+box values 336 11810 536 11910
 paint metal2
-box values 346 11916 426 11996
+box values 346 11820 426 11900
 paint via2
-box values 456 11926 516 11986
+box values 456 11830 516 11890
 paint via1
-box values 3784 11906 3984 12006
+box values 3760 11810 3960 11910
 paint metal2
-box values 3794 11916 3874 11996
+box values 3770 11820 3850 11900
 paint via2
-box values 3904 11926 3964 11986
+box values 3880 11830 3940 11890
 paint via1
-box values 8956 11906 9156 12006
+box values 8896 11810 9096 11910
 paint metal2
-box values 8966 11916 9046 11996
+box values 8906 11820 8986 11900
 paint via2
-box values 9076 11926 9136 11986
+box values 9016 11830 9076 11890
 paint via1
-box values 12404 11906 12604 12006
+box values 12320 11810 12520 11910
 paint metal2
-box values 12414 11916 12494 11996
+box values 12330 11820 12410 11900
 paint via2
-box values 12524 11926 12584 11986
+box values 12440 11830 12500 11890
 paint via1
-box values 14514 11926 14574 11986
+box values 14418 11830 14478 11890
 paint via1
-box values 14504 11916 15124 11996
+box values 14408 11820 15028 11900
 paint metal2
-box values 15024 11916 15104 11996
+box values 14928 11820 15008 11900
 paint via2
-box values 2160 12116 14584 12196
+box values 2148 12020 14488 12100
 paint metal1
-box values 2060 12106 2260 12206
+box values 2048 12010 2248 12110
 paint metal2
-box values 2070 12116 2150 12196
+box values 2058 12020 2138 12100
 paint via2
-box values 2180 12126 2240 12186
+box values 2168 12030 2228 12090
 paint via1
-box values 10680 12106 10880 12206
+box values 10608 12010 10808 12110
 paint metal2
-box values 10690 12116 10770 12196
+box values 10618 12020 10698 12100
 paint via2
-box values 10800 12126 10860 12186
+box values 10728 12030 10788 12090
 paint via1
-box values 14514 12126 14574 12186
+box values 14418 12030 14478 12090
 paint via1
-box values 14504 12116 15364 12196
+box values 14408 12020 15268 12100
 paint metal2
-box values 15264 12116 15344 12196
+box values 15168 12020 15248 12100
 paint via2
-box values 5608 12316 14584 12396
+box values 5572 12220 14488 12300
 paint metal1
-box values 5508 12306 5708 12406
+box values 5472 12210 5672 12310
 paint metal2
-box values 5518 12316 5598 12396
+box values 5482 12220 5562 12300
 paint via2
-box values 5628 12326 5688 12386
+box values 5592 12230 5652 12290
 paint via1
-box values 14514 12326 14574 12386
+box values 14418 12230 14478 12290
 paint via1
-box values 14504 12316 15844 12396
+box values 14408 12220 15748 12300
 paint metal2
-box values 15744 12316 15824 12396
+box values 15648 12220 15728 12300
 paint via2
-box values 7332 12516 14584 12596
+box values 7284 12420 14488 12500
 paint metal1
-box values 7232 12506 7432 12606
+box values 7184 12410 7384 12510
 paint metal2
-box values 7242 12516 7322 12596
+box values 7194 12420 7274 12500
 paint via2
-box values 7352 12526 7412 12586
+box values 7304 12430 7364 12490
 paint via1
-box values 14514 12526 14574 12586
+box values 14418 12430 14478 12490
 paint via1
-box values 14504 12516 15604 12596
+box values 14408 12420 15508 12500
 paint metal2
-box values 15504 12516 15584 12596
+box values 15408 12420 15488 12500
 paint via2
-box values 15004 992 15124 12056
+box values 14908 980 15028 11960
 paint metal3
-box values 15244 1192 15364 12256
+box values 15148 1180 15268 12160
 paint metal3
-box values 15484 1392 15604 12656
+box values 15388 1380 15508 12560
 paint metal3
-box values 15724 1592 15844 12456
+box values 15628 1580 15748 12360
 paint metal3
-box values 15964 2784 16084 2984
+box values 15868 2760 15988 2960
 paint metal3
-box values 16204 4336 16324 8712
+box values 16108 4300 16228 8640
 paint metal3
-box values 16444 4536 16564 8912
+box values 16348 4500 16468 8840
 paint metal3
-box values 16684 4736 16804 9312
+box values 16588 4700 16708 9240
 paint metal3
-box values 16924 4936 17044 9112
+box values 16828 4900 16948 9040
 paint metal3
-box values 17164 6128 17284 6328
+box values 17068 6080 17188 6280
 paint metal3
-box values 17404 11064 17524 11264
+box values 17308 10980 17428 11180
 paint metal3
-box values 17644 7720 17764 7920
+box values 17548 7660 17668 7860
 paint metal3
-box values -2706 932 14764 1012
+box values -2688 920 14668 1000
 paint metal1
-box values -2706 1772 14764 1852
+box values -2688 1760 14668 1840
 paint metal1
-box values -2706 2324 14764 2404
+box values -2688 2300 14668 2380
 paint metal1
-box values -2706 3164 14764 3244
+box values -2688 3140 14668 3220
 paint metal1
-box values -2706 4276 14764 4356
+box values -2688 4240 14668 4320
 paint metal1
-box values -2706 5116 14764 5196
+box values -2688 5080 14668 5160
 paint metal1
-box values -2706 5668 14764 5748
+box values -2688 5620 14668 5700
 paint metal1
-box values -2706 6508 14764 6588
+box values -2688 6460 14668 6540
 paint metal1
-box values -2706 7060 14764 7140
+box values -2688 7000 14668 7080
 paint metal1
-box values -2706 7900 14764 7980
+box values -2688 7840 14668 7920
 paint metal1
-box values -2706 8452 14764 8532
+box values -2688 8380 14668 8460
 paint metal1
-box values -2706 9292 14764 9372
+box values -2688 9220 14668 9300
 paint metal1
-box values -2706 10404 14764 10484
+box values -2688 10320 14668 10400
 paint metal1
-box values -2706 11244 14764 11324
+box values -2688 11160 14668 11240
 paint metal1
-box values -2706 11796 14764 11876
+box values -2688 11700 14668 11780
 paint metal1
-box values -2706 12636 14764 12716
+box values -2688 12540 14668 12620
 paint metal1
-box values -4066 596 13792 796
+box values -4048 590 13696 790
 paint metal4
-box values -4096 566 -3836 826
+box values -4078 560 -3818 820
 paint metal4
-box values -4084 578 -3848 814
+box values -4066 572 -3830 808
 paint via4
-box values -4066 1988 13792 2188
+box values -4048 1970 13696 2170
 paint metal4
-box values -4096 1958 -3836 2218
+box values -4078 1940 -3818 2200
 paint metal4
-box values -4084 1970 -3848 2206
+box values -4066 1952 -3830 2188
 paint via4
-box values -246 1392 -46 2088
+box values -246 1380 -46 2070
 paint metal4
-box values 1478 1392 1678 2088
+box values 1466 1380 1666 2070
 paint metal4
-box values 3202 1392 3402 2088
+box values 3178 1380 3378 2070
 paint metal4
-box values 4926 1392 5126 2088
+box values 4890 1380 5090 2070
 paint metal4
-box values 6650 1392 6850 2088
+box values 6602 1380 6802 2070
 paint metal4
-box values 8374 1392 8574 2088
+box values 8314 1380 8514 2070
 paint metal4
-box values 10098 1392 10298 2088
+box values 10026 1380 10226 2070
 paint metal4
-box values 11822 1392 12022 2088
+box values 11738 1380 11938 2070
 paint metal4
-box values -4066 3380 13792 3580
+box values -4048 3350 13696 3550
 paint metal4
-box values -4096 3350 -3836 3610
+box values -4078 3320 -3818 3580
 paint metal4
-box values -4084 3362 -3848 3598
+box values -4066 3332 -3830 3568
 paint via4
-box values -246 2784 -46 3480
+box values -246 2760 -46 3450
 paint metal4
-box values 1478 2784 1678 3480
+box values 1466 2760 1666 3450
 paint metal4
-box values 3202 2784 3402 3480
+box values 3178 2760 3378 3450
 paint metal4
-box values 4926 2784 5126 3480
+box values 4890 2760 5090 3450
 paint metal4
-box values 6650 2784 6850 3480
+box values 6602 2760 6802 3450
 paint metal4
-box values 8374 2784 8574 3480
+box values 8314 2760 8514 3450
 paint metal4
-box values 10098 2784 10298 3480
+box values 10026 2760 10226 3450
 paint metal4
-box values 11822 2784 12022 3480
+box values 11738 2760 11938 3450
 paint metal4
-box values -1924 3700 13992 3820
+box values -1912 3670 13896 3790
 paint metal4
-box values -1764 3720 -1684 3800
+box values -1752 3690 -1672 3770
 paint via3
-box values 13752 3720 13832 3800
+box values 13656 3690 13736 3770
 paint via3
-box values -3406 3940 13792 4140
+box values -3388 3910 13696 4110
 paint metal4
-box values -3406 5332 13792 5532
+box values -3388 5290 13696 5490
 paint metal4
-box values -246 4736 -46 5432
+box values -246 4700 -46 5390
 paint metal4
-box values 1478 4736 1678 5432
+box values 1466 4700 1666 5390
 paint metal4
-box values 3202 4736 3402 5432
+box values 3178 4700 3378 5390
 paint metal4
-box values 4926 4736 5126 5432
+box values 4890 4700 5090 5390
 paint metal4
-box values 6650 4736 6850 5432
+box values 6602 4700 6802 5390
 paint metal4
-box values 8374 4736 8574 5432
+box values 8314 4700 8514 5390
 paint metal4
-box values 10098 4736 10298 5432
+box values 10026 4700 10226 5390
 paint metal4
-box values 11822 4736 12022 5432
+box values 11738 4700 11938 5390
 paint metal4
-box values -3406 6724 13792 6924
+box values -3388 6670 13696 6870
 paint metal4
-box values -246 6128 -46 6824
+box values -246 6080 -46 6770
 paint metal4
-box values 1478 6128 1678 6824
+box values 1466 6080 1666 6770
 paint metal4
-box values 3202 6128 3402 6824
+box values 3178 6080 3378 6770
 paint metal4
-box values 4926 6128 5126 6824
+box values 4890 6080 5090 6770
 paint metal4
-box values 6650 6128 6850 6824
+box values 6602 6080 6802 6770
 paint metal4
-box values 8374 6128 8574 6824
+box values 8314 6080 8514 6770
 paint metal4
-box values 10098 6128 10298 6824
+box values 10026 6080 10226 6770
 paint metal4
-box values 11822 6128 12022 6824
+box values 11738 6080 11938 6770
 paint metal4
-box values -3406 8116 13792 8316
+box values -3388 8050 13696 8250
 paint metal4
-box values -246 7520 -46 8216
+box values -246 7460 -46 8150
 paint metal4
-box values 1478 7520 1678 8216
+box values 1466 7460 1666 8150
 paint metal4
-box values 3202 7520 3402 8216
+box values 3178 7460 3378 8150
 paint metal4
-box values 4926 7520 5126 8216
+box values 4890 7460 5090 8150
 paint metal4
-box values 6650 7520 6850 8216
+box values 6602 7460 6802 8150
 paint metal4
-box values 8374 7520 8574 8216
+box values 8314 7460 8514 8150
 paint metal4
-box values 10098 7520 10298 8216
+box values 10026 7460 10226 8150
 paint metal4
-box values 11822 7520 12022 8216
+box values 11738 7460 11938 8150
 paint metal4
-box values -3406 9508 13792 9708
+box values -3388 9430 13696 9630
 paint metal4
-box values -246 8912 -46 9608
+box values -246 8840 -46 9530
 paint metal4
-box values 1478 8912 1678 9608
+box values 1466 8840 1666 9530
 paint metal4
-box values 3202 8912 3402 9608
+box values 3178 8840 3378 9530
 paint metal4
-box values 4926 8912 5126 9608
+box values 4890 8840 5090 9530
 paint metal4
-box values 6650 8912 6850 9608
+box values 6602 8840 6802 9530
 paint metal4
-box values 8374 8912 8574 9608
+box values 8314 8840 8514 9530
 paint metal4
-box values 10098 8912 10298 9608
+box values 10026 8840 10226 9530
 paint metal4
-box values 11822 8912 12022 9608
+box values 11738 8840 11938 9530
 paint metal4
-box values -1924 9828 13992 9948
+box values -1912 9750 13896 9870
 paint metal4
-box values -1764 9848 -1684 9928
+box values -1752 9770 -1672 9850
 paint via3
-box values 13752 9848 13832 9928
+box values 13656 9770 13736 9850
 paint via3
-box values -4066 10068 13792 10268
+box values -4048 9990 13696 10190
 paint metal4
-box values -4096 10038 -3836 10298
+box values -4078 9960 -3818 10220
 paint metal4
-box values -4084 10050 -3848 10286
+box values -4066 9972 -3830 10208
 paint via4
-box values -4066 11460 13792 11660
+box values -4048 11370 13696 11570
 paint metal4
-box values -4096 11430 -3836 11690
+box values -4078 11340 -3818 11600
 paint metal4
-box values -4084 11442 -3848 11678
+box values -4066 11352 -3830 11588
 paint via4
-box values -246 10864 -46 11560
+box values -246 10780 -46 11470
 paint metal4
-box values 1478 10864 1678 11560
+box values 1466 10780 1666 11470
 paint metal4
-box values 3202 10864 3402 11560
+box values 3178 10780 3378 11470
 paint metal4
-box values 4926 10864 5126 11560
+box values 4890 10780 5090 11470
 paint metal4
-box values 6650 10864 6850 11560
+box values 6602 10780 6802 11470
 paint metal4
-box values 8374 10864 8574 11560
+box values 8314 10780 8514 11470
 paint metal4
-box values 10098 10864 10298 11560
+box values 10026 10780 10226 11470
 paint metal4
-box values 11822 10864 12022 11560
+box values 11738 10780 11938 11470
 paint metal4
-box values -4066 12852 13792 13052
+box values -4048 12750 13696 12950
 paint metal4
-box values -4096 12822 -3836 13082
+box values -4078 12720 -3818 12980
 paint metal4
-box values -4084 12834 -3848 13070
+box values -4066 12732 -3830 12968
 paint via4
-box values -246 12256 -46 12952
+box values -246 12160 -46 12850
 paint metal4
-box values 1478 12256 1678 12952
+box values 1466 12160 1666 12850
 paint metal4
-box values 3202 12256 3402 12952
+box values 3178 12160 3378 12850
 paint metal4
-box values 4926 12256 5126 12952
+box values 4890 12160 5090 12850
 paint metal4
-box values 6650 12256 6850 12952
+box values 6602 12160 6802 12850
 paint metal4
-box values 8374 12256 8574 12952
+box values 8314 12160 8514 12850
 paint metal4
-box values 10098 12256 10298 12952
+box values 10026 12160 10226 12850
 paint metal4
-box values 11822 12256 12022 12952
+box values 11738 12160 11938 12850
 paint metal4
-box values -3406 3940 -3206 9708
+box values -3388 3910 -3188 9630
 paint metal4
-box values -4126 536 -3806 13112
+box values -4108 530 -3788 13010
 paint metal5
-box values -1970 6128 -1770 6824
+box values -1958 6080 -1758 6770
 paint metal4
-box values -3036 5998 -2366 6258
+box values -3018 5950 -2348 6210
 paint metal3
-box values -3036 5998 -2776 6258
+box values -3018 5950 -2758 6210
 paint metal4
-box values -2946 6088 -2866 6168
+box values -2928 6040 -2848 6120
 paint via3
-box values -3024 6010 -2788 6246
+box values -3006 5962 -2770 6198
 paint via4
-box values -4126 5968 -2746 6288
+box values -4108 5920 -2728 6240
 paint metal5
-box values -960 0 -880 13648
+box values -960 0 -880 13540
 paint metal3
-box values -960 906 -880 1878
+box values -960 894 -880 1866
 paint metal4
-box values -952 1360 -888 1424
+box values -952 1348 -888 1412
 paint via3
-box values -1122 906 -592 1878
+box values -1116 894 -592 1866
 paint metal2
-box values -948 1750 -892 1806
+box values -948 1738 -892 1794
 paint via2
-box values -960 2298 -880 3270
+box values -960 2274 -880 3246
 paint metal4
-box values -952 2752 -888 2816
+box values -952 2728 -888 2792
 paint via3
-box values -1122 2298 -592 3270
+box values -1116 2274 -592 3246
 paint metal2
-box values -948 3142 -892 3198
+box values -948 3118 -892 3174
 paint via2
-box values -960 4250 -880 5222
+box values -960 4214 -880 5186
 paint metal4
-box values -952 4704 -888 4768
+box values -952 4668 -888 4732
 paint via3
-box values -1122 4250 -592 5222
+box values -1116 4214 -592 5186
 paint metal2
-box values -948 5094 -892 5150
+box values -948 5058 -892 5114
 paint via2
-box values -960 5642 -880 6614
+box values -960 5594 -880 6566
 paint metal4
-box values -952 6096 -888 6160
+box values -952 6048 -888 6112
 paint via3
-box values -1122 5642 -592 6614
+box values -1116 5594 -592 6566
 paint metal2
-box values -948 6486 -892 6542
+box values -948 6438 -892 6494
 paint via2
-box values -960 7034 -880 8006
+box values -960 6974 -880 7946
 paint metal4
-box values -952 7488 -888 7552
+box values -952 7428 -888 7492
 paint via3
-box values -1122 7034 -592 8006
+box values -1116 6974 -592 7946
 paint metal2
-box values -948 7878 -892 7934
+box values -948 7818 -892 7874
 paint via2
-box values -960 8426 -880 9398
+box values -960 8354 -880 9326
 paint metal4
-box values -952 8880 -888 8944
+box values -952 8808 -888 8872
 paint via3
-box values -1122 8426 -592 9398
+box values -1116 8354 -592 9326
 paint metal2
-box values -948 9270 -892 9326
+box values -948 9198 -892 9254
 paint via2
-box values -960 10378 -880 11350
+box values -960 10294 -880 11266
 paint metal4
-box values -952 10832 -888 10896
+box values -952 10748 -888 10812
 paint via3
-box values -1122 10378 -592 11350
+box values -1116 10294 -592 11266
 paint metal2
-box values -948 11222 -892 11278
+box values -948 11138 -892 11194
 paint via2
-box values -960 11770 -880 12742
+box values -960 11674 -880 12646
 paint metal4
-box values -952 12224 -888 12288
+box values -952 12128 -888 12192
 paint via3
-box values -1122 11770 -592 12742
+box values -1116 11674 -592 12646
 paint metal2
-box values -948 12614 -892 12670
+box values -948 12518 -892 12574
 paint via2
-box values 764 0 844 13648
+box values 752 0 832 13540
 paint metal3
-box values 764 906 844 1878
+box values 752 894 832 1866
 paint metal4
-box values 772 1360 836 1424
+box values 760 1348 824 1412
 paint via3
-box values 602 906 1132 1878
+box values 596 894 1120 1866
 paint metal2
-box values 776 1750 832 1806
+box values 764 1738 820 1794
 paint via2
-box values 764 2298 844 3270
+box values 752 2274 832 3246
 paint metal4
-box values 772 2752 836 2816
+box values 760 2728 824 2792
 paint via3
-box values 602 2298 1132 3270
+box values 596 2274 1120 3246
 paint metal2
-box values 776 3142 832 3198
+box values 764 3118 820 3174
 paint via2
-box values 764 4250 844 5222
+box values 752 4214 832 5186
 paint metal4
-box values 772 4704 836 4768
+box values 760 4668 824 4732
 paint via3
-box values 602 4250 1132 5222
+box values 596 4214 1120 5186
 paint metal2
-box values 776 5094 832 5150
+box values 764 5058 820 5114
 paint via2
-box values 764 5642 844 6614
+box values 752 5594 832 6566
 paint metal4
-box values 772 6096 836 6160
+box values 760 6048 824 6112
 paint via3
-box values 602 5642 1132 6614
+box values 596 5594 1120 6566
 paint metal2
-box values 776 6486 832 6542
+box values 764 6438 820 6494
 paint via2
-box values 764 7034 844 8006
+box values 752 6974 832 7946
 paint metal4
-box values 772 7488 836 7552
+box values 760 7428 824 7492
 paint via3
-box values 602 7034 1132 8006
+box values 596 6974 1120 7946
 paint metal2
-box values 776 7878 832 7934
+box values 764 7818 820 7874
 paint via2
-box values 764 8426 844 9398
+box values 752 8354 832 9326
 paint metal4
-box values 772 8880 836 8944
+box values 760 8808 824 8872
 paint via3
-box values 602 8426 1132 9398
+box values 596 8354 1120 9326
 paint metal2
-box values 776 9270 832 9326
+box values 764 9198 820 9254
 paint via2
-box values 764 10378 844 11350
+box values 752 10294 832 11266
 paint metal4
-box values 772 10832 836 10896
+box values 760 10748 824 10812
 paint via3
-box values 602 10378 1132 11350
+box values 596 10294 1120 11266
 paint metal2
-box values 776 11222 832 11278
+box values 764 11138 820 11194
 paint via2
-box values 764 11770 844 12742
+box values 752 11674 832 12646
 paint metal4
-box values 772 12224 836 12288
+box values 760 12128 824 12192
 paint via3
-box values 602 11770 1132 12742
+box values 596 11674 1120 12646
 paint metal2
-box values 776 12614 832 12670
+box values 764 12518 820 12574
 paint via2
-box values 2488 0 2568 13648
+box values 2464 0 2544 13540
 paint metal3
-box values 2488 906 2568 1878
+box values 2464 894 2544 1866
 paint metal4
-box values 2496 1360 2560 1424
+box values 2472 1348 2536 1412
 paint via3
-box values 2326 906 2856 1878
+box values 2308 894 2832 1866
 paint metal2
-box values 2500 1750 2556 1806
+box values 2476 1738 2532 1794
 paint via2
-box values 2488 2298 2568 3270
+box values 2464 2274 2544 3246
 paint metal4
-box values 2496 2752 2560 2816
+box values 2472 2728 2536 2792
 paint via3
-box values 2326 2298 2856 3270
+box values 2308 2274 2832 3246
 paint metal2
-box values 2500 3142 2556 3198
+box values 2476 3118 2532 3174
 paint via2
-box values 2488 4250 2568 5222
+box values 2464 4214 2544 5186
 paint metal4
-box values 2496 4704 2560 4768
+box values 2472 4668 2536 4732
 paint via3
-box values 2326 4250 2856 5222
+box values 2308 4214 2832 5186
 paint metal2
-box values 2500 5094 2556 5150
+box values 2476 5058 2532 5114
 paint via2
-box values 2488 5642 2568 6614
+box values 2464 5594 2544 6566
 paint metal4
-box values 2496 6096 2560 6160
+box values 2472 6048 2536 6112
 paint via3
-box values 2326 5642 2856 6614
+box values 2308 5594 2832 6566
 paint metal2
-box values 2500 6486 2556 6542
+box values 2476 6438 2532 6494
 paint via2
-box values 2488 7034 2568 8006
+box values 2464 6974 2544 7946
 paint metal4
-box values 2496 7488 2560 7552
+box values 2472 7428 2536 7492
 paint via3
-box values 2326 7034 2856 8006
+box values 2308 6974 2832 7946
 paint metal2
-box values 2500 7878 2556 7934
+box values 2476 7818 2532 7874
 paint via2
-box values 2488 8426 2568 9398
+box values 2464 8354 2544 9326
 paint metal4
-box values 2496 8880 2560 8944
+box values 2472 8808 2536 8872
 paint via3
-box values 2326 8426 2856 9398
+box values 2308 8354 2832 9326
 paint metal2
-box values 2500 9270 2556 9326
+box values 2476 9198 2532 9254
 paint via2
-box values 2488 10378 2568 11350
+box values 2464 10294 2544 11266
 paint metal4
-box values 2496 10832 2560 10896
+box values 2472 10748 2536 10812
 paint via3
-box values 2326 10378 2856 11350
+box values 2308 10294 2832 11266
 paint metal2
-box values 2500 11222 2556 11278
+box values 2476 11138 2532 11194
 paint via2
-box values 2488 11770 2568 12742
+box values 2464 11674 2544 12646
 paint metal4
-box values 2496 12224 2560 12288
+box values 2472 12128 2536 12192
 paint via3
-box values 2326 11770 2856 12742
+box values 2308 11674 2832 12646
 paint metal2
-box values 2500 12614 2556 12670
+box values 2476 12518 2532 12574
 paint via2
-box values 4212 0 4292 13648
+box values 4176 0 4256 13540
 paint metal3
-box values 4212 906 4292 1878
+box values 4176 894 4256 1866
 paint metal4
-box values 4220 1360 4284 1424
+box values 4184 1348 4248 1412
 paint via3
-box values 4050 906 4580 1878
+box values 4020 894 4544 1866
 paint metal2
-box values 4224 1750 4280 1806
+box values 4188 1738 4244 1794
 paint via2
-box values 4212 2298 4292 3270
+box values 4176 2274 4256 3246
 paint metal4
-box values 4220 2752 4284 2816
+box values 4184 2728 4248 2792
 paint via3
-box values 4050 2298 4580 3270
+box values 4020 2274 4544 3246
 paint metal2
-box values 4224 3142 4280 3198
+box values 4188 3118 4244 3174
 paint via2
-box values 4212 4250 4292 5222
+box values 4176 4214 4256 5186
 paint metal4
-box values 4220 4704 4284 4768
+box values 4184 4668 4248 4732
 paint via3
-box values 4050 4250 4580 5222
+box values 4020 4214 4544 5186
 paint metal2
-box values 4224 5094 4280 5150
+box values 4188 5058 4244 5114
 paint via2
-box values 4212 5642 4292 6614
+box values 4176 5594 4256 6566
 paint metal4
-box values 4220 6096 4284 6160
+box values 4184 6048 4248 6112
 paint via3
-box values 4050 5642 4580 6614
+box values 4020 5594 4544 6566
 paint metal2
-box values 4224 6486 4280 6542
+box values 4188 6438 4244 6494
 paint via2
-box values 4212 7034 4292 8006
+box values 4176 6974 4256 7946
 paint metal4
-box values 4220 7488 4284 7552
+box values 4184 7428 4248 7492
 paint via3
-box values 4050 7034 4580 8006
+box values 4020 6974 4544 7946
 paint metal2
-box values 4224 7878 4280 7934
+box values 4188 7818 4244 7874
 paint via2
-box values 4212 8426 4292 9398
+box values 4176 8354 4256 9326
 paint metal4
-box values 4220 8880 4284 8944
+box values 4184 8808 4248 8872
 paint via3
-box values 4050 8426 4580 9398
+box values 4020 8354 4544 9326
 paint metal2
-box values 4224 9270 4280 9326
+box values 4188 9198 4244 9254
 paint via2
-box values 4212 10378 4292 11350
+box values 4176 10294 4256 11266
 paint metal4
-box values 4220 10832 4284 10896
+box values 4184 10748 4248 10812
 paint via3
-box values 4050 10378 4580 11350
+box values 4020 10294 4544 11266
 paint metal2
-box values 4224 11222 4280 11278
+box values 4188 11138 4244 11194
 paint via2
-box values 4212 11770 4292 12742
+box values 4176 11674 4256 12646
 paint metal4
-box values 4220 12224 4284 12288
+box values 4184 12128 4248 12192
 paint via3
-box values 4050 11770 4580 12742
+box values 4020 11674 4544 12646
 paint metal2
-box values 4224 12614 4280 12670
+box values 4188 12518 4244 12574
 paint via2
-box values 5936 0 6016 13648
+box values 5888 0 5968 13540
 paint metal3
-box values 5936 906 6016 1878
+box values 5888 894 5968 1866
 paint metal4
-box values 5944 1360 6008 1424
+box values 5896 1348 5960 1412
 paint via3
-box values 5774 906 6304 1878
+box values 5732 894 6256 1866
 paint metal2
-box values 5948 1750 6004 1806
+box values 5900 1738 5956 1794
 paint via2
-box values 5936 2298 6016 3270
+box values 5888 2274 5968 3246
 paint metal4
-box values 5944 2752 6008 2816
+box values 5896 2728 5960 2792
 paint via3
-box values 5774 2298 6304 3270
+box values 5732 2274 6256 3246
 paint metal2
-box values 5948 3142 6004 3198
+box values 5900 3118 5956 3174
 paint via2
-box values 5936 4250 6016 5222
+box values 5888 4214 5968 5186
 paint metal4
-box values 5944 4704 6008 4768
+box values 5896 4668 5960 4732
 paint via3
-box values 5774 4250 6304 5222
+box values 5732 4214 6256 5186
 paint metal2
-box values 5948 5094 6004 5150
+box values 5900 5058 5956 5114
 paint via2
-box values 5936 5642 6016 6614
+box values 5888 5594 5968 6566
 paint metal4
-box values 5944 6096 6008 6160
+box values 5896 6048 5960 6112
 paint via3
-box values 5774 5642 6304 6614
+box values 5732 5594 6256 6566
 paint metal2
-box values 5948 6486 6004 6542
+box values 5900 6438 5956 6494
 paint via2
-box values 5936 7034 6016 8006
+box values 5888 6974 5968 7946
 paint metal4
-box values 5944 7488 6008 7552
+box values 5896 7428 5960 7492
 paint via3
-box values 5774 7034 6304 8006
+box values 5732 6974 6256 7946
 paint metal2
-box values 5948 7878 6004 7934
+box values 5900 7818 5956 7874
 paint via2
-box values 5936 8426 6016 9398
+box values 5888 8354 5968 9326
 paint metal4
-box values 5944 8880 6008 8944
+box values 5896 8808 5960 8872
 paint via3
-box values 5774 8426 6304 9398
+box values 5732 8354 6256 9326
 paint metal2
-box values 5948 9270 6004 9326
+box values 5900 9198 5956 9254
 paint via2
-box values 5936 10378 6016 11350
+box values 5888 10294 5968 11266
 paint metal4
-box values 5944 10832 6008 10896
+box values 5896 10748 5960 10812
 paint via3
-box values 5774 10378 6304 11350
+box values 5732 10294 6256 11266
 paint metal2
-box values 5948 11222 6004 11278
+box values 5900 11138 5956 11194
 paint via2
-box values 5936 11770 6016 12742
+box values 5888 11674 5968 12646
 paint metal4
-box values 5944 12224 6008 12288
+box values 5896 12128 5960 12192
 paint via3
-box values 5774 11770 6304 12742
+box values 5732 11674 6256 12646
 paint metal2
-box values 5948 12614 6004 12670
+box values 5900 12518 5956 12574
 paint via2
-box values 7660 0 7740 13648
+box values 7600 0 7680 13540
 paint metal3
-box values 7660 906 7740 1878
+box values 7600 894 7680 1866
 paint metal4
-box values 7668 1360 7732 1424
+box values 7608 1348 7672 1412
 paint via3
-box values 7498 906 8028 1878
+box values 7444 894 7968 1866
 paint metal2
-box values 7672 1750 7728 1806
+box values 7612 1738 7668 1794
 paint via2
-box values 7660 2298 7740 3270
+box values 7600 2274 7680 3246
 paint metal4
-box values 7668 2752 7732 2816
+box values 7608 2728 7672 2792
 paint via3
-box values 7498 2298 8028 3270
+box values 7444 2274 7968 3246
 paint metal2
-box values 7672 3142 7728 3198
+box values 7612 3118 7668 3174
 paint via2
-box values 7660 4250 7740 5222
+box values 7600 4214 7680 5186
 paint metal4
-box values 7668 4704 7732 4768
+box values 7608 4668 7672 4732
 paint via3
-box values 7498 4250 8028 5222
+box values 7444 4214 7968 5186
 paint metal2
-box values 7672 5094 7728 5150
+box values 7612 5058 7668 5114
 paint via2
-box values 7660 5642 7740 6614
+box values 7600 5594 7680 6566
 paint metal4
-box values 7668 6096 7732 6160
+box values 7608 6048 7672 6112
 paint via3
-box values 7498 5642 8028 6614
+box values 7444 5594 7968 6566
 paint metal2
-box values 7672 6486 7728 6542
+box values 7612 6438 7668 6494
 paint via2
-box values 7660 7034 7740 8006
+box values 7600 6974 7680 7946
 paint metal4
-box values 7668 7488 7732 7552
+box values 7608 7428 7672 7492
 paint via3
-box values 7498 7034 8028 8006
+box values 7444 6974 7968 7946
 paint metal2
-box values 7672 7878 7728 7934
+box values 7612 7818 7668 7874
 paint via2
-box values 7660 8426 7740 9398
+box values 7600 8354 7680 9326
 paint metal4
-box values 7668 8880 7732 8944
+box values 7608 8808 7672 8872
 paint via3
-box values 7498 8426 8028 9398
+box values 7444 8354 7968 9326
 paint metal2
-box values 7672 9270 7728 9326
+box values 7612 9198 7668 9254
 paint via2
-box values 7660 10378 7740 11350
+box values 7600 10294 7680 11266
 paint metal4
-box values 7668 10832 7732 10896
+box values 7608 10748 7672 10812
 paint via3
-box values 7498 10378 8028 11350
+box values 7444 10294 7968 11266
 paint metal2
-box values 7672 11222 7728 11278
+box values 7612 11138 7668 11194
 paint via2
-box values 7660 11770 7740 12742
+box values 7600 11674 7680 12646
 paint metal4
-box values 7668 12224 7732 12288
+box values 7608 12128 7672 12192
 paint via3
-box values 7498 11770 8028 12742
+box values 7444 11674 7968 12646
 paint metal2
-box values 7672 12614 7728 12670
+box values 7612 12518 7668 12574
 paint via2
-box values 9384 0 9464 13648
+box values 9312 0 9392 13540
 paint metal3
-box values 9384 906 9464 1878
+box values 9312 894 9392 1866
 paint metal4
-box values 9392 1360 9456 1424
+box values 9320 1348 9384 1412
 paint via3
-box values 9222 906 9752 1878
+box values 9156 894 9680 1866
 paint metal2
-box values 9396 1750 9452 1806
+box values 9324 1738 9380 1794
 paint via2
-box values 9384 2298 9464 3270
+box values 9312 2274 9392 3246
 paint metal4
-box values 9392 2752 9456 2816
+box values 9320 2728 9384 2792
 paint via3
-box values 9222 2298 9752 3270
+box values 9156 2274 9680 3246
 paint metal2
-box values 9396 3142 9452 3198
+box values 9324 3118 9380 3174
 paint via2
-box values 9384 4250 9464 5222
+box values 9312 4214 9392 5186
 paint metal4
-box values 9392 4704 9456 4768
+box values 9320 4668 9384 4732
 paint via3
-box values 9222 4250 9752 5222
+box values 9156 4214 9680 5186
 paint metal2
-box values 9396 5094 9452 5150
+box values 9324 5058 9380 5114
 paint via2
-box values 9384 5642 9464 6614
+box values 9312 5594 9392 6566
 paint metal4
-box values 9392 6096 9456 6160
+box values 9320 6048 9384 6112
 paint via3
-box values 9222 5642 9752 6614
+box values 9156 5594 9680 6566
 paint metal2
-box values 9396 6486 9452 6542
+box values 9324 6438 9380 6494
 paint via2
-box values 9384 7034 9464 8006
+box values 9312 6974 9392 7946
 paint metal4
-box values 9392 7488 9456 7552
+box values 9320 7428 9384 7492
 paint via3
-box values 9222 7034 9752 8006
+box values 9156 6974 9680 7946
 paint metal2
-box values 9396 7878 9452 7934
+box values 9324 7818 9380 7874
 paint via2
-box values 9384 8426 9464 9398
+box values 9312 8354 9392 9326
 paint metal4
-box values 9392 8880 9456 8944
+box values 9320 8808 9384 8872
 paint via3
-box values 9222 8426 9752 9398
+box values 9156 8354 9680 9326
 paint metal2
-box values 9396 9270 9452 9326
+box values 9324 9198 9380 9254
 paint via2
-box values 9384 10378 9464 11350
+box values 9312 10294 9392 11266
 paint metal4
-box values 9392 10832 9456 10896
+box values 9320 10748 9384 10812
 paint via3
-box values 9222 10378 9752 11350
+box values 9156 10294 9680 11266
 paint metal2
-box values 9396 11222 9452 11278
+box values 9324 11138 9380 11194
 paint via2
-box values 9384 11770 9464 12742
+box values 9312 11674 9392 12646
 paint metal4
-box values 9392 12224 9456 12288
+box values 9320 12128 9384 12192
 paint via3
-box values 9222 11770 9752 12742
+box values 9156 11674 9680 12646
 paint metal2
-box values 9396 12614 9452 12670
+box values 9324 12518 9380 12574
 paint via2
-box values 11108 0 11188 13648
+box values 11024 0 11104 13540
 paint metal3
-box values 11108 906 11188 1878
+box values 11024 894 11104 1866
 paint metal4
-box values 11116 1360 11180 1424
+box values 11032 1348 11096 1412
 paint via3
-box values 10946 906 11476 1878
+box values 10868 894 11392 1866
 paint metal2
-box values 11120 1750 11176 1806
+box values 11036 1738 11092 1794
 paint via2
-box values 11108 2298 11188 3270
+box values 11024 2274 11104 3246
 paint metal4
-box values 11116 2752 11180 2816
+box values 11032 2728 11096 2792
 paint via3
-box values 10946 2298 11476 3270
+box values 10868 2274 11392 3246
 paint metal2
-box values 11120 3142 11176 3198
+box values 11036 3118 11092 3174
 paint via2
-box values 11108 4250 11188 5222
+box values 11024 4214 11104 5186
 paint metal4
-box values 11116 4704 11180 4768
+box values 11032 4668 11096 4732
 paint via3
-box values 10946 4250 11476 5222
+box values 10868 4214 11392 5186
 paint metal2
-box values 11120 5094 11176 5150
+box values 11036 5058 11092 5114
 paint via2
-box values 11108 5642 11188 6614
+box values 11024 5594 11104 6566
 paint metal4
-box values 11116 6096 11180 6160
+box values 11032 6048 11096 6112
 paint via3
-box values 10946 5642 11476 6614
+box values 10868 5594 11392 6566
 paint metal2
-box values 11120 6486 11176 6542
+box values 11036 6438 11092 6494
 paint via2
-box values 11108 7034 11188 8006
+box values 11024 6974 11104 7946
 paint metal4
-box values 11116 7488 11180 7552
+box values 11032 7428 11096 7492
 paint via3
-box values 10946 7034 11476 8006
+box values 10868 6974 11392 7946
 paint metal2
-box values 11120 7878 11176 7934
+box values 11036 7818 11092 7874
 paint via2
-box values 11108 8426 11188 9398
+box values 11024 8354 11104 9326
 paint metal4
-box values 11116 8880 11180 8944
+box values 11032 8808 11096 8872
 paint via3
-box values 10946 8426 11476 9398
+box values 10868 8354 11392 9326
 paint metal2
-box values 11120 9270 11176 9326
+box values 11036 9198 11092 9254
 paint via2
-box values 11108 10378 11188 11350
+box values 11024 10294 11104 11266
 paint metal4
-box values 11116 10832 11180 10896
+box values 11032 10748 11096 10812
 paint via3
-box values 10946 10378 11476 11350
+box values 10868 10294 11392 11266
 paint metal2
-box values 11120 11222 11176 11278
+box values 11036 11138 11092 11194
 paint via2
-box values 11108 11770 11188 12742
+box values 11024 11674 11104 12646
 paint metal4
-box values 11116 12224 11180 12288
+box values 11032 12128 11096 12192
 paint via3
-box values 10946 11770 11476 12742
+box values 10868 11674 11392 12646
 paint metal2
-box values 11120 12614 11176 12670
+box values 11036 12518 11092 12574
 paint via2
-box values 12832 0 12912 13648
+box values 12736 0 12816 13540
 paint metal3
-box values 12832 906 12912 1878
+box values 12736 894 12816 1866
 paint metal4
-box values 12840 1360 12904 1424
+box values 12744 1348 12808 1412
 paint via3
-box values 12670 906 13200 1878
+box values 12580 894 13104 1866
 paint metal2
-box values 12844 1750 12900 1806
+box values 12748 1738 12804 1794
 paint via2
-box values 12832 2298 12912 3270
+box values 12736 2274 12816 3246
 paint metal4
-box values 12840 2752 12904 2816
+box values 12744 2728 12808 2792
 paint via3
-box values 12670 2298 13200 3270
+box values 12580 2274 13104 3246
 paint metal2
-box values 12844 3142 12900 3198
+box values 12748 3118 12804 3174
 paint via2
-box values 12832 4250 12912 5222
+box values 12736 4214 12816 5186
 paint metal4
-box values 12840 4704 12904 4768
+box values 12744 4668 12808 4732
 paint via3
-box values 12670 4250 13200 5222
+box values 12580 4214 13104 5186
 paint metal2
-box values 12844 5094 12900 5150
+box values 12748 5058 12804 5114
 paint via2
-box values 12832 5642 12912 6614
+box values 12736 5594 12816 6566
 paint metal4
-box values 12840 6096 12904 6160
+box values 12744 6048 12808 6112
 paint via3
-box values 12670 5642 13200 6614
+box values 12580 5594 13104 6566
 paint metal2
-box values 12844 6486 12900 6542
+box values 12748 6438 12804 6494
 paint via2
-box values 12832 7034 12912 8006
+box values 12736 6974 12816 7946
 paint metal4
-box values 12840 7488 12904 7552
+box values 12744 7428 12808 7492
 paint via3
-box values 12670 7034 13200 8006
+box values 12580 6974 13104 7946
 paint metal2
-box values 12844 7878 12900 7934
+box values 12748 7818 12804 7874
 paint via2
-box values 12832 8426 12912 9398
+box values 12736 8354 12816 9326
 paint metal4
-box values 12840 8880 12904 8944
+box values 12744 8808 12808 8872
 paint via3
-box values 12670 8426 13200 9398
+box values 12580 8354 13104 9326
 paint metal2
-box values 12844 9270 12900 9326
+box values 12748 9198 12804 9254
 paint via2
-box values 12832 10378 12912 11350
+box values 12736 10294 12816 11266
 paint metal4
-box values 12840 10832 12904 10896
+box values 12744 10748 12808 10812
 paint via3
-box values 12670 10378 13200 11350
+box values 12580 10294 13104 11266
 paint metal2
-box values 12844 11222 12900 11278
+box values 12748 11138 12804 11194
 paint via2
-box values 12832 11770 12912 12742
+box values 12736 11674 12816 12646
 paint metal4
-box values 12840 12224 12904 12288
+box values 12744 12128 12808 12192
 paint via3
-box values 12670 11770 13200 12742
+box values 12580 11674 13104 12646
 paint metal2
-box values 12844 12614 12900 12670
+box values 12748 12518 12804 12574
 paint via2
 
 # PORTS
-box values 5969 14354 6089 14474
+box values 5930 14246 6050 14366
 label vss FreeSans 0.4 0 0 0 c metal1
 port make 15
-box values 15004 982 15124 1102
+box values 14908 970 15028 1090
 label bottom9 FreeSans 0.4 0 0 0 c metal3
 port make 3
-box values 15244 1182 15364 1302
+box values 15148 1170 15268 1290
 label bottom8 FreeSans 0.4 0 0 0 c metal3
 port make 4
-box values 15484 1382 15604 1502
+box values 15388 1370 15508 1490
 label bottom7 FreeSans 0.4 0 0 0 c metal3
 port make 5
-box values 15724 1582 15844 1702
+box values 15628 1570 15748 1690
 label bottom6 FreeSans 0.4 0 0 0 c metal3
 port make 6
-box values 15964 2774 16084 2894
+box values 15868 2750 15988 2870
 label bottom5 FreeSans 0.4 0 0 0 c metal3
 port make 7
-box values 16204 4326 16324 4446
+box values 16108 4290 16228 4410
 label bottom4 FreeSans 0.4 0 0 0 c metal3
 port make 8
-box values 16444 4526 16564 4646
+box values 16348 4490 16468 4610
 label bottom3 FreeSans 0.4 0 0 0 c metal3
 port make 9
-box values 16684 4726 16804 4846
+box values 16588 4690 16708 4810
 label bottom2 FreeSans 0.4 0 0 0 c metal3
 port make 10
-box values 16924 4926 17044 5046
+box values 16828 4890 16948 5010
 label bottom1 FreeSans 0.4 0 0 0 c metal3
 port make 11
-box values 17164 6118 17284 6238
+box values 17068 6070 17188 6190
 label bottom0 FreeSans 0.4 0 0 0 c metal3
 port make 12
-box values 17404 11054 17524 11174
+box values 17308 10970 17428 11090
 label term_msb FreeSans 0.4 0 0 0 c metal3
 port make 13
-box values 17644 7710 17764 7830
+box values 17548 7650 17668 7770
 label term_lsb FreeSans 0.4 0 0 0 c metal3
 port make 14
-box values -3406 6724 -3206 6924
+box values -3388 6670 -3188 6870
 label vx FreeSans 0.4 0 0 0 c metal4
 port make 2
-box values -4126 6664 -3806 6984
+box values -4108 6610 -3788 6930
 label vout FreeSans 0.4 0 0 0 c metal5
 port make 1
 

@@ -7,974 +7,974 @@ snap internal
 
 # DEVICES
 set mim_4660_4660 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.66 l 4.66]
-set mim_4680_4680 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.68 l 4.68]
+set mim_5820_4660 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5.82 l 4.66]
 load hold_array
 
 # PLACEMENT
-box values 0 1392 0 1392
+box values 0 1380 0 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_0
-box values 1724 1392 1724 1392
+box values 1712 1380 1712 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_1
-box values 3448 1392 3448 1392
+box values 3424 1380 3424 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_2
-box values 5172 1392 5172 1392
+box values 5136 1380 5136 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_3
-box values 6896 1392 6896 1392
+box values 6848 1380 6848 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_4
-box values 8620 1392 8620 1392
+box values 8560 1380 8560 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_5
-box values 10344 1392 10344 1392
+box values 10272 1380 10272 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_6
-box values 12068 1392 12068 1392
+box values 11984 1380 11984 1380
 getcell $mim_4660_4660  child 0 0
 identify xunit_7
-box values 0 2784 0 2784
+box values 0 2760 0 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_8
-box values 1724 2784 1724 2784
+box values 1712 2760 1712 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_9
-box values 3448 2784 3448 2784
+box values 3424 2760 3424 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_10
-box values 5172 2784 5172 2784
+box values 5136 2760 5136 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_11
-box values 6896 2784 6896 2784
+box values 6848 2760 6848 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_12
-box values 8620 2784 8620 2784
+box values 8560 2760 8560 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_13
-box values 10344 2784 10344 2784
+box values 10272 2760 10272 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_14
-box values 12068 2784 12068 2784
+box values 11984 2760 11984 2760
 getcell $mim_4660_4660  child 0 0
 identify xunit_15
-box values 0 4736 0 4736
+box values 0 4700 0 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_16
-box values 1724 4736 1724 4736
+box values 1712 4700 1712 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_17
-box values 3448 4736 3448 4736
+box values 3424 4700 3424 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_18
-box values 5172 4736 5172 4736
+box values 5136 4700 5136 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_19
-box values 6896 4736 6896 4736
+box values 6848 4700 6848 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_20
-box values 8620 4736 8620 4736
+box values 8560 4700 8560 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_21
-box values 10344 4736 10344 4736
+box values 10272 4700 10272 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_22
-box values 12068 4736 12068 4736
+box values 11984 4700 11984 4700
 getcell $mim_4660_4660  child 0 0
 identify xunit_23
-box values 0 6128 0 6128
+box values 0 6080 0 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_24
-box values 1724 6128 1724 6128
+box values 1712 6080 1712 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_25
-box values 3448 6128 3448 6128
+box values 3424 6080 3424 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_26
-box values 5172 6128 5172 6128
+box values 5136 6080 5136 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_27
-box values 6896 6128 6896 6128
+box values 6848 6080 6848 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_28
-box values 8620 6128 8620 6128
+box values 8560 6080 8560 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_29
-box values 10344 6128 10344 6128
+box values 10272 6080 10272 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_30
-box values 12068 6128 12068 6128
+box values 11984 6080 11984 6080
 getcell $mim_4660_4660  child 0 0
 identify xunit_31
-box values -1724 1392 -1724 1392
-getcell $mim_4680_4680  child 0 0
+box values -1824 1380 -1824 1380
+getcell $mim_5820_4660  child 0 0
 identify xtrim
-box values -1724 0 -1724 0
+box values -1824 0 -1824 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_0
 box values 0 0 0 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_1
-box values 1724 0 1724 0
+box values 1712 0 1712 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_2
-box values 3448 0 3448 0
+box values 3424 0 3424 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_3
-box values 5172 0 5172 0
+box values 5136 0 5136 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_4
-box values 6896 0 6896 0
+box values 6848 0 6848 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_5
-box values 8620 0 8620 0
+box values 8560 0 8560 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_6
-box values 10344 0 10344 0
+box values 10272 0 10272 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_7
-box values 12068 0 12068 0
+box values 11984 0 11984 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_8
-box values 13792 0 13792 0
+box values 13696 0 13696 0
 getcell $mim_4660_4660  child 0 0
 identify d_0_9
-box values 13792 1392 13792 1392
+box values 13696 1380 13696 1380
 getcell $mim_4660_4660  child 0 0
 identify d_1_9
-box values -1724 2784 -1724 2784
+box values -1824 2760 -1824 2760
 getcell $mim_4660_4660  child 0 0
 identify d_2_0
-box values 13792 2784 13792 2784
+box values 13696 2760 13696 2760
 getcell $mim_4660_4660  child 0 0
 identify d_2_9
-box values -1724 4736 -1724 4736
+box values -1824 4700 -1824 4700
 getcell $mim_4660_4660  child 0 0
 identify d_3_0
-box values 13792 4736 13792 4736
+box values 13696 4700 13696 4700
 getcell $mim_4660_4660  child 0 0
 identify d_3_9
-box values -1724 6128 -1724 6128
+box values -1824 6080 -1824 6080
 getcell $mim_4660_4660  child 0 0
 identify d_4_0
-box values 13792 6128 13792 6128
+box values 13696 6080 13696 6080
 getcell $mim_4660_4660  child 0 0
 identify d_4_9
-box values -1724 7520 -1724 7520
+box values -1824 7460 -1824 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_0
-box values 0 7520 0 7520
+box values 0 7460 0 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_1
-box values 1724 7520 1724 7520
+box values 1712 7460 1712 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_2
-box values 3448 7520 3448 7520
+box values 3424 7460 3424 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_3
-box values 5172 7520 5172 7520
+box values 5136 7460 5136 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_4
-box values 6896 7520 6896 7520
+box values 6848 7460 6848 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_5
-box values 8620 7520 8620 7520
+box values 8560 7460 8560 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_6
-box values 10344 7520 10344 7520
+box values 10272 7460 10272 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_7
-box values 12068 7520 12068 7520
+box values 11984 7460 11984 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_8
-box values 13792 7520 13792 7520
+box values 13696 7460 13696 7460
 getcell $mim_4660_4660  child 0 0
 identify d_5_9
 
 # WIRING
-box values -1870 -100 -1096 100
+box values -1970 -100 -1196 100
 paint metal4
 box values -146 -100 628 100
 paint metal4
-box values 1578 -100 2352 100
+box values 1566 -100 2340 100
 paint metal4
-box values 3302 -100 4076 100
+box values 3278 -100 4052 100
 paint metal4
-box values 5026 -100 5800 100
+box values 4990 -100 5764 100
 paint metal4
-box values 6750 -100 7524 100
+box values 6702 -100 7476 100
 paint metal4
-box values 8474 -100 9248 100
+box values 8414 -100 9188 100
 paint metal4
-box values 10198 -100 10972 100
+box values 10126 -100 10900 100
 paint metal4
-box values 11922 -100 12696 100
+box values 11838 -100 12612 100
 paint metal4
-box values 13646 -100 14420 100
+box values 13550 -100 14324 100
 paint metal4
-box values 13646 1292 14420 1492
+box values 13550 1280 14324 1480
 paint metal4
-box values -1870 2684 -1096 2884
+box values -1970 2660 -1196 2860
 paint metal4
-box values 13646 2684 14420 2884
+box values 13550 2660 14324 2860
 paint metal4
-box values -1870 4636 -1096 4836
+box values -1970 4600 -1196 4800
 paint metal4
-box values 13646 4636 14420 4836
+box values 13550 4600 14324 4800
 paint metal4
-box values -1870 6028 -1096 6228
+box values -1970 5980 -1196 6180
 paint metal4
-box values 13646 6028 14420 6228
+box values 13550 5980 14324 6180
 paint metal4
-box values -1870 7420 -1096 7620
+box values -1970 7360 -1196 7560
 paint metal4
-box values -146 7420 628 7620
+box values -146 7360 628 7560
 paint metal4
-box values 1578 7420 2352 7620
+box values 1566 7360 2340 7560
 paint metal4
-box values 3302 7420 4076 7620
+box values 3278 7360 4052 7560
 paint metal4
-box values 5026 7420 5800 7620
+box values 4990 7360 5764 7560
 paint metal4
-box values 6750 7420 7524 7620
+box values 6702 7360 7476 7560
 paint metal4
-box values 8474 7420 9248 7620
+box values 8414 7360 9188 7560
 paint metal4
-box values 10198 7420 10972 7620
+box values 10126 7360 10900 7560
 paint metal4
-box values 11922 7420 12696 7620
+box values 11838 7360 12612 7560
 paint metal4
-box values 13646 7420 14420 7620
+box values 13550 7360 14324 7560
 paint metal4
-box values -1724 -506 0 506
+box values -1824 -506 0 506
 paint metal3
-box values 0 -506 1724 506
+box values 0 -506 1712 506
 paint metal3
-box values 1724 -506 3448 506
+box values 1712 -506 3424 506
 paint metal3
-box values 3448 -506 5172 506
+box values 3424 -506 5136 506
 paint metal3
-box values 5172 -506 6896 506
+box values 5136 -506 6848 506
 paint metal3
-box values 6896 -506 8620 506
+box values 6848 -506 8560 506
 paint metal3
-box values 8620 -506 10344 506
+box values 8560 -506 10272 506
 paint metal3
-box values 10344 -506 12068 506
+box values 10272 -506 11984 506
 paint metal3
-box values 12068 -506 13792 506
+box values 11984 -506 13696 506
 paint metal3
-box values 13140 0 14444 1392
+box values 13044 0 14348 1380
 paint metal3
-box values 13140 1392 14444 2784
+box values 13044 1380 14348 2760
 paint metal3
-box values -2376 2784 -1072 4736
+box values -2476 2760 -1172 4700
 paint metal3
-box values 13140 2784 14444 4736
+box values 13044 2760 14348 4700
 paint metal3
-box values -2376 4736 -1072 6128
+box values -2476 4700 -1172 6080
 paint metal3
-box values 13140 4736 14444 6128
+box values 13044 4700 14348 6080
 paint metal3
-box values -2376 6128 -1072 7520
+box values -2476 6080 -1172 7460
 paint metal3
-box values 13140 6128 14444 7520
+box values 13044 6080 14348 7460
 paint metal3
-box values -1724 7014 0 8026
+box values -1824 6954 0 7966
 paint metal3
-box values 0 7014 1724 8026
+box values 0 6954 1712 7966
 paint metal3
-box values 1724 7014 3448 8026
+box values 1712 6954 3424 7966
 paint metal3
-box values 3448 7014 5172 8026
+box values 3424 6954 5136 7966
 paint metal3
-box values 5172 7014 6896 8026
+box values 5136 6954 6848 7966
 paint metal3
-box values 6896 7014 8620 8026
+box values 6848 6954 8560 7966
 paint metal3
-box values 8620 7014 10344 8026
+box values 8560 6954 10272 7966
 paint metal3
-box values 10344 7014 12068 8026
+box values 10272 6954 11984 7966
 paint metal3
-box values 12068 7014 13792 8026
+box values 11984 6954 13696 7966
 paint metal3
-box values -2706 -836 14774 -716
+box values -2800 -830 14672 -710
 paint psubdiff
-box values -2706 -836 14774 -716
+box values -2800 -830 14672 -710
 paint locali
-box values -2706 -836 14774 -716
+box values -2800 -830 14672 -710
 paint metal1
-box values -2706 8236 14774 8356
+box values -2800 8170 14672 8290
 paint psubdiff
-box values -2706 8236 14774 8356
+box values -2800 8170 14672 8290
 paint locali
-box values -2706 8236 14774 8356
+box values -2800 8170 14672 8290
 paint metal1
-box values -2706 -836 -2586 8356
+box values -2800 -830 -2680 8290
 paint psubdiff
-box values -2706 -836 -2586 8356
+box values -2800 -830 -2680 8290
 paint locali
-box values -2706 -836 -2586 8356
+box values -2800 -830 -2680 8290
 paint metal1
-box values 14654 -836 14774 8356
+box values 14552 -830 14672 8290
 paint psubdiff
-box values 14654 -836 14774 8356
+box values 14552 -830 14672 8290
 paint locali
-box values 14654 -836 14774 8356
+box values 14552 -830 14672 8290
 paint metal1
-box values -2653 -779 14721 -745
+box values -2751 -775 14623 -741
 paint psubdiffcont
-box values -2653 8265 14721 8299
+box values -2751 8201 14623 8235
 paint psubdiffcont
-box values -2653 -745 -2619 8265
+box values -2751 -741 -2717 8201
 paint psubdiffcont
-box values 14687 -745 14721 8265
+box values 14589 -741 14623 8201
 paint psubdiffcont
-box values -2659 -793 14727 -759
+box values -2757 -787 14629 -753
 paint viali
-box values -2659 8279 14727 8313
+box values -2757 8213 14629 8247
 paint viali
-box values -2659 -759 -2625 8279
+box values -2757 -753 -2723 8213
 paint viali
-box values 14693 -759 14727 8279
+box values 14595 -753 14629 8213
 paint viali
-box values -1924 -836 -1524 -486
+box values -2024 -830 -1624 -486
 paint metal3
-box values -1904 -836 -1544 -716
+box values -2004 -830 -1644 -710
 paint metal2
-box values -1864 -816 -1784 -736
+box values -1964 -810 -1884 -730
 paint via2
-box values -1664 -816 -1584 -736
+box values -1764 -810 -1684 -730
 paint via1
-box values -1286 1352 14714 1432
+box values -1272 1340 14612 1420
 paint metal1
-box values 336 1342 536 1442
+box values 336 1330 536 1430
 paint metal2
-box values 346 1352 426 1432
+box values 346 1340 426 1420
 paint via2
-box values 456 1362 516 1422
+box values 456 1350 516 1410
 paint via1
-box values 2060 1342 2260 1442
+box values 2048 1330 2248 1430
 paint metal2
-box values 2070 1352 2150 1432
+box values 2058 1340 2138 1420
 paint via2
-box values 2180 1362 2240 1422
+box values 2168 1350 2228 1410
 paint via1
-box values 3784 1342 3984 1442
+box values 3760 1330 3960 1430
 paint metal2
-box values 3794 1352 3874 1432
+box values 3770 1340 3850 1420
 paint via2
-box values 3904 1362 3964 1422
+box values 3880 1350 3940 1410
 paint via1
-box values 5508 1342 5708 1442
+box values 5472 1330 5672 1430
 paint metal2
-box values 5518 1352 5598 1432
+box values 5482 1340 5562 1420
 paint via2
-box values 5628 1362 5688 1422
+box values 5592 1350 5652 1410
 paint via1
-box values 7232 1342 7432 1442
+box values 7184 1330 7384 1430
 paint metal2
-box values 7242 1352 7322 1432
+box values 7194 1340 7274 1420
 paint via2
-box values 7352 1362 7412 1422
+box values 7304 1350 7364 1410
 paint via1
-box values 8956 1342 9156 1442
+box values 8896 1330 9096 1430
 paint metal2
-box values 8966 1352 9046 1432
+box values 8906 1340 8986 1420
 paint via2
-box values 9076 1362 9136 1422
+box values 9016 1350 9076 1410
 paint via1
-box values 10680 1342 10880 1442
+box values 10608 1330 10808 1430
 paint metal2
-box values 10690 1352 10770 1432
+box values 10618 1340 10698 1420
 paint via2
-box values 10800 1362 10860 1422
+box values 10728 1350 10788 1410
 paint via1
-box values 12404 1342 12604 1442
+box values 12320 1330 12520 1430
 paint metal2
-box values 12414 1352 12494 1432
+box values 12330 1340 12410 1420
 paint via2
-box values 12524 1362 12584 1422
+box values 12440 1350 12500 1410
 paint via1
-box values -1386 1342 -1186 1442
+box values -1372 1330 -1172 1430
 paint metal2
-box values -1376 1352 -1296 1432
+box values -1362 1340 -1282 1420
 paint via2
-box values -1266 1362 -1206 1422
+box values -1252 1350 -1192 1410
 paint via1
-box values 436 2744 14714 2824
+box values 436 2720 14612 2800
 paint metal1
-box values 336 2734 536 2834
+box values 336 2710 536 2810
 paint metal2
-box values 346 2744 426 2824
+box values 346 2720 426 2800
 paint via2
-box values 456 2754 516 2814
+box values 456 2730 516 2790
 paint via1
-box values 2060 2734 2260 2834
+box values 2048 2710 2248 2810
 paint metal2
-box values 2070 2744 2150 2824
+box values 2058 2720 2138 2800
 paint via2
-box values 2180 2754 2240 2814
+box values 2168 2730 2228 2790
 paint via1
-box values 3784 2734 3984 2834
+box values 3760 2710 3960 2810
 paint metal2
-box values 3794 2744 3874 2824
+box values 3770 2720 3850 2800
 paint via2
-box values 3904 2754 3964 2814
+box values 3880 2730 3940 2790
 paint via1
-box values 5508 2734 5708 2834
+box values 5472 2710 5672 2810
 paint metal2
-box values 5518 2744 5598 2824
+box values 5482 2720 5562 2800
 paint via2
-box values 5628 2754 5688 2814
+box values 5592 2730 5652 2790
 paint via1
-box values 7232 2734 7432 2834
+box values 7184 2710 7384 2810
 paint metal2
-box values 7242 2744 7322 2824
+box values 7194 2720 7274 2800
 paint via2
-box values 7352 2754 7412 2814
+box values 7304 2730 7364 2790
 paint via1
-box values 8956 2734 9156 2834
+box values 8896 2710 9096 2810
 paint metal2
-box values 8966 2744 9046 2824
+box values 8906 2720 8986 2800
 paint via2
-box values 9076 2754 9136 2814
+box values 9016 2730 9076 2790
 paint via1
-box values 10680 2734 10880 2834
+box values 10608 2710 10808 2810
 paint metal2
-box values 10690 2744 10770 2824
+box values 10618 2720 10698 2800
 paint via2
-box values 10800 2754 10860 2814
+box values 10728 2730 10788 2790
 paint via1
-box values 12404 2734 12604 2834
+box values 12320 2710 12520 2810
 paint metal2
-box values 12414 2744 12494 2824
+box values 12330 2720 12410 2800
 paint via2
-box values 12524 2754 12584 2814
+box values 12440 2730 12500 2790
 paint via1
-box values 436 4696 14714 4776
+box values 436 4660 14612 4740
 paint metal1
-box values 336 4686 536 4786
+box values 336 4650 536 4750
 paint metal2
-box values 346 4696 426 4776
+box values 346 4660 426 4740
 paint via2
-box values 456 4706 516 4766
+box values 456 4670 516 4730
 paint via1
-box values 2060 4686 2260 4786
+box values 2048 4650 2248 4750
 paint metal2
-box values 2070 4696 2150 4776
+box values 2058 4660 2138 4740
 paint via2
-box values 2180 4706 2240 4766
+box values 2168 4670 2228 4730
 paint via1
-box values 3784 4686 3984 4786
+box values 3760 4650 3960 4750
 paint metal2
-box values 3794 4696 3874 4776
+box values 3770 4660 3850 4740
 paint via2
-box values 3904 4706 3964 4766
+box values 3880 4670 3940 4730
 paint via1
-box values 5508 4686 5708 4786
+box values 5472 4650 5672 4750
 paint metal2
-box values 5518 4696 5598 4776
+box values 5482 4660 5562 4740
 paint via2
-box values 5628 4706 5688 4766
+box values 5592 4670 5652 4730
 paint via1
-box values 7232 4686 7432 4786
+box values 7184 4650 7384 4750
 paint metal2
-box values 7242 4696 7322 4776
+box values 7194 4660 7274 4740
 paint via2
-box values 7352 4706 7412 4766
+box values 7304 4670 7364 4730
 paint via1
-box values 8956 4686 9156 4786
+box values 8896 4650 9096 4750
 paint metal2
-box values 8966 4696 9046 4776
+box values 8906 4660 8986 4740
 paint via2
-box values 9076 4706 9136 4766
+box values 9016 4670 9076 4730
 paint via1
-box values 10680 4686 10880 4786
+box values 10608 4650 10808 4750
 paint metal2
-box values 10690 4696 10770 4776
+box values 10618 4660 10698 4740
 paint via2
-box values 10800 4706 10860 4766
+box values 10728 4670 10788 4730
 paint via1
-box values 12404 4686 12604 4786
+box values 12320 4650 12520 4750
 paint metal2
-box values 12414 4696 12494 4776
+box values 12330 4660 12410 4740
 paint via2
-box values 12524 4706 12584 4766
+box values 12440 4670 12500 4730
 paint via1
-box values 436 6088 14714 6168
+box values 436 6040 14612 6120
 paint metal1
-box values 336 6078 536 6178
+box values 336 6030 536 6130
 paint metal2
-box values 346 6088 426 6168
+box values 346 6040 426 6120
 paint via2
-box values 456 6098 516 6158
+box values 456 6050 516 6110
 paint via1
-box values 2060 6078 2260 6178
+box values 2048 6030 2248 6130
 paint metal2
-box values 2070 6088 2150 6168
+box values 2058 6040 2138 6120
 paint via2
-box values 2180 6098 2240 6158
+box values 2168 6050 2228 6110
 paint via1
-box values 3784 6078 3984 6178
+box values 3760 6030 3960 6130
 paint metal2
-box values 3794 6088 3874 6168
+box values 3770 6040 3850 6120
 paint via2
-box values 3904 6098 3964 6158
+box values 3880 6050 3940 6110
 paint via1
-box values 5508 6078 5708 6178
+box values 5472 6030 5672 6130
 paint metal2
-box values 5518 6088 5598 6168
+box values 5482 6040 5562 6120
 paint via2
-box values 5628 6098 5688 6158
+box values 5592 6050 5652 6110
 paint via1
-box values 7232 6078 7432 6178
+box values 7184 6030 7384 6130
 paint metal2
-box values 7242 6088 7322 6168
+box values 7194 6040 7274 6120
 paint via2
-box values 7352 6098 7412 6158
+box values 7304 6050 7364 6110
 paint via1
-box values 8956 6078 9156 6178
+box values 8896 6030 9096 6130
 paint metal2
-box values 8966 6088 9046 6168
+box values 8906 6040 8986 6120
 paint via2
-box values 9076 6098 9136 6158
+box values 9016 6050 9076 6110
 paint via1
-box values 10680 6078 10880 6178
+box values 10608 6030 10808 6130
 paint metal2
-box values 10690 6088 10770 6168
+box values 10618 6040 10698 6120
 paint via2
-box values 10800 6098 10860 6158
+box values 10728 6050 10788 6110
 paint via1
-box values 12404 6078 12604 6178
+box values 12320 6030 12520 6130
 paint metal2
-box values 12414 6088 12494 6168
+box values 12330 6040 12410 6120
 paint via2
-box values 12524 6098 12584 6158
+box values 12440 6050 12500 6110
 paint via1
-box values -4066 596 13792 796
+box values -4160 590 13696 790
 paint metal4
-box values -4096 566 -3836 826
+box values -4190 560 -3930 820
 paint metal4
-box values -4084 578 -3848 814
+box values -4178 572 -3942 808
 paint via4
-box values -4066 1988 13792 2188
+box values -4160 1970 13696 2170
 paint metal4
-box values -4096 1958 -3836 2218
+box values -4190 1940 -3930 2200
 paint metal4
-box values -4084 1970 -3848 2206
+box values -4178 1952 -3942 2188
 paint via4
-box values -246 1392 -46 2088
+box values -246 1380 -46 2070
 paint metal4
-box values 1478 1392 1678 2088
+box values 1466 1380 1666 2070
 paint metal4
-box values 3202 1392 3402 2088
+box values 3178 1380 3378 2070
 paint metal4
-box values 4926 1392 5126 2088
+box values 4890 1380 5090 2070
 paint metal4
-box values 6650 1392 6850 2088
+box values 6602 1380 6802 2070
 paint metal4
-box values 8374 1392 8574 2088
+box values 8314 1380 8514 2070
 paint metal4
-box values 10098 1392 10298 2088
+box values 10026 1380 10226 2070
 paint metal4
-box values 11822 1392 12022 2088
+box values 11738 1380 11938 2070
 paint metal4
-box values -1970 1392 -1770 2088
+box values -2070 1380 -1870 2070
 paint metal4
-box values -4066 3380 13792 3580
+box values -4160 3350 13696 3550
 paint metal4
-box values -4096 3350 -3836 3610
+box values -4190 3320 -3930 3580
 paint metal4
-box values -4084 3362 -3848 3598
+box values -4178 3332 -3942 3568
 paint via4
-box values -246 2784 -46 3480
+box values -246 2760 -46 3450
 paint metal4
-box values 1478 2784 1678 3480
+box values 1466 2760 1666 3450
 paint metal4
-box values 3202 2784 3402 3480
+box values 3178 2760 3378 3450
 paint metal4
-box values 4926 2784 5126 3480
+box values 4890 2760 5090 3450
 paint metal4
-box values 6650 2784 6850 3480
+box values 6602 2760 6802 3450
 paint metal4
-box values 8374 2784 8574 3480
+box values 8314 2760 8514 3450
 paint metal4
-box values 10098 2784 10298 3480
+box values 10026 2760 10226 3450
 paint metal4
-box values 11822 2784 12022 3480
+box values 11738 2760 11938 3450
 paint metal4
-box values -1924 3700 13992 3820
+box values -2024 3670 13896 3790
 paint metal4
-box values -1764 3720 -1684 3800
+box values -1864 3690 -1784 3770
 paint via3
-box values 13752 3720 13832 3800
+box values 13656 3690 13736 3770
 paint via3
-box values -4066 3940 13792 4140
+box values -4160 3910 13696 4110
 paint metal4
-box values -4096 3910 -3836 4170
+box values -4190 3880 -3930 4140
 paint metal4
-box values -4084 3922 -3848 4158
+box values -4178 3892 -3942 4128
 paint via4
-box values -4066 5332 13792 5532
+box values -4160 5290 13696 5490
 paint metal4
-box values -4096 5302 -3836 5562
+box values -4190 5260 -3930 5520
 paint metal4
-box values -4084 5314 -3848 5550
+box values -4178 5272 -3942 5508
 paint via4
-box values -246 4736 -46 5432
+box values -246 4700 -46 5390
 paint metal4
-box values 1478 4736 1678 5432
+box values 1466 4700 1666 5390
 paint metal4
-box values 3202 4736 3402 5432
+box values 3178 4700 3378 5390
 paint metal4
-box values 4926 4736 5126 5432
+box values 4890 4700 5090 5390
 paint metal4
-box values 6650 4736 6850 5432
+box values 6602 4700 6802 5390
 paint metal4
-box values 8374 4736 8574 5432
+box values 8314 4700 8514 5390
 paint metal4
-box values 10098 4736 10298 5432
+box values 10026 4700 10226 5390
 paint metal4
-box values 11822 4736 12022 5432
+box values 11738 4700 11938 5390
 paint metal4
-box values -4066 6724 13792 6924
+box values -4160 6670 13696 6870
 paint metal4
-box values -4096 6694 -3836 6954
+box values -4190 6640 -3930 6900
 paint metal4
-box values -4084 6706 -3848 6942
+box values -4178 6652 -3942 6888
 paint via4
-box values -246 6128 -46 6824
+box values -246 6080 -46 6770
 paint metal4
-box values 1478 6128 1678 6824
+box values 1466 6080 1666 6770
 paint metal4
-box values 3202 6128 3402 6824
+box values 3178 6080 3378 6770
 paint metal4
-box values 4926 6128 5126 6824
+box values 4890 6080 5090 6770
 paint metal4
-box values 6650 6128 6850 6824
+box values 6602 6080 6802 6770
 paint metal4
-box values 8374 6128 8574 6824
+box values 8314 6080 8514 6770
 paint metal4
-box values 10098 6128 10298 6824
+box values 10026 6080 10226 6770
 paint metal4
-box values 11822 6128 12022 6824
+box values 11738 6080 11938 6770
 paint metal4
-box values -4126 536 -3806 6984
+box values -4220 530 -3900 6930
 paint metal5
-box values -970 0 -890 7520
+box values -964 0 -884 7460
 paint metal3
-box values -970 896 -890 1888
+box values -964 890 -884 1870
 paint metal4
-box values -962 1360 -898 1424
+box values -956 1348 -892 1412
 paint via3
-box values -1122 896 -602 1888
+box values -1116 890 -596 1870
 paint metal2
-box values -958 1760 -902 1816
+box values -952 1742 -896 1798
 paint via2
-box values -970 2288 -890 3280
+box values -964 2270 -884 3250
 paint metal4
-box values -962 2752 -898 2816
+box values -956 2728 -892 2792
 paint via3
-box values -1122 2288 -602 3280
+box values -1116 2270 -596 3250
 paint metal2
-box values -958 3152 -902 3208
+box values -952 3122 -896 3178
 paint via2
-box values -970 4240 -890 5232
+box values -964 4210 -884 5190
 paint metal4
-box values -962 4704 -898 4768
+box values -956 4668 -892 4732
 paint via3
-box values -1122 4240 -602 5232
+box values -1116 4210 -596 5190
 paint metal2
-box values -958 5104 -902 5160
+box values -952 5062 -896 5118
 paint via2
-box values -970 5632 -890 6624
+box values -964 5590 -884 6570
 paint metal4
-box values -962 6096 -898 6160
+box values -956 6048 -892 6112
 paint via3
-box values -1122 5632 -602 6624
+box values -1116 5590 -596 6570
 paint metal2
-box values -958 6496 -902 6552
+box values -952 6442 -896 6498
 paint via2
-box values 754 0 834 7520
+box values 748 0 828 7460
 paint metal3
-box values 754 896 834 1888
+box values 748 890 828 1870
 paint metal4
-box values 762 1360 826 1424
+box values 756 1348 820 1412
 paint via3
-box values 602 896 1122 1888
+box values 596 890 1116 1870
 paint metal2
-box values 766 1760 822 1816
+box values 760 1742 816 1798
 paint via2
-box values 754 2288 834 3280
+box values 748 2270 828 3250
 paint metal4
-box values 762 2752 826 2816
+box values 756 2728 820 2792
 paint via3
-box values 602 2288 1122 3280
+box values 596 2270 1116 3250
 paint metal2
-box values 766 3152 822 3208
+box values 760 3122 816 3178
 paint via2
-box values 754 4240 834 5232
+box values 748 4210 828 5190
 paint metal4
-box values 762 4704 826 4768
+box values 756 4668 820 4732
 paint via3
-box values 602 4240 1122 5232
+box values 596 4210 1116 5190
 paint metal2
-box values 766 5104 822 5160
+box values 760 5062 816 5118
 paint via2
-box values 754 5632 834 6624
+box values 748 5590 828 6570
 paint metal4
-box values 762 6096 826 6160
+box values 756 6048 820 6112
 paint via3
-box values 602 5632 1122 6624
+box values 596 5590 1116 6570
 paint metal2
-box values 766 6496 822 6552
+box values 760 6442 816 6498
 paint via2
-box values 2478 0 2558 7520
+box values 2460 0 2540 7460
 paint metal3
-box values 2478 896 2558 1888
+box values 2460 890 2540 1870
 paint metal4
-box values 2486 1360 2550 1424
+box values 2468 1348 2532 1412
 paint via3
-box values 2326 896 2846 1888
+box values 2308 890 2828 1870
 paint metal2
-box values 2490 1760 2546 1816
+box values 2472 1742 2528 1798
 paint via2
-box values 2478 2288 2558 3280
+box values 2460 2270 2540 3250
 paint metal4
-box values 2486 2752 2550 2816
+box values 2468 2728 2532 2792
 paint via3
-box values 2326 2288 2846 3280
+box values 2308 2270 2828 3250
 paint metal2
-box values 2490 3152 2546 3208
+box values 2472 3122 2528 3178
 paint via2
-box values 2478 4240 2558 5232
+box values 2460 4210 2540 5190
 paint metal4
-box values 2486 4704 2550 4768
+box values 2468 4668 2532 4732
 paint via3
-box values 2326 4240 2846 5232
+box values 2308 4210 2828 5190
 paint metal2
-box values 2490 5104 2546 5160
+box values 2472 5062 2528 5118
 paint via2
-box values 2478 5632 2558 6624
+box values 2460 5590 2540 6570
 paint metal4
-box values 2486 6096 2550 6160
+box values 2468 6048 2532 6112
 paint via3
-box values 2326 5632 2846 6624
+box values 2308 5590 2828 6570
 paint metal2
-box values 2490 6496 2546 6552
+box values 2472 6442 2528 6498
 paint via2
-box values 4202 0 4282 7520
+box values 4172 0 4252 7460
 paint metal3
-box values 4202 896 4282 1888
+box values 4172 890 4252 1870
 paint metal4
-box values 4210 1360 4274 1424
+box values 4180 1348 4244 1412
 paint via3
-box values 4050 896 4570 1888
+box values 4020 890 4540 1870
 paint metal2
-box values 4214 1760 4270 1816
+box values 4184 1742 4240 1798
 paint via2
-box values 4202 2288 4282 3280
+box values 4172 2270 4252 3250
 paint metal4
-box values 4210 2752 4274 2816
+box values 4180 2728 4244 2792
 paint via3
-box values 4050 2288 4570 3280
+box values 4020 2270 4540 3250
 paint metal2
-box values 4214 3152 4270 3208
+box values 4184 3122 4240 3178
 paint via2
-box values 4202 4240 4282 5232
+box values 4172 4210 4252 5190
 paint metal4
-box values 4210 4704 4274 4768
+box values 4180 4668 4244 4732
 paint via3
-box values 4050 4240 4570 5232
+box values 4020 4210 4540 5190
 paint metal2
-box values 4214 5104 4270 5160
+box values 4184 5062 4240 5118
 paint via2
-box values 4202 5632 4282 6624
+box values 4172 5590 4252 6570
 paint metal4
-box values 4210 6096 4274 6160
+box values 4180 6048 4244 6112
 paint via3
-box values 4050 5632 4570 6624
+box values 4020 5590 4540 6570
 paint metal2
-box values 4214 6496 4270 6552
+box values 4184 6442 4240 6498
 paint via2
-box values 5926 0 6006 7520
+box values 5884 0 5964 7460
 paint metal3
-box values 5926 896 6006 1888
+box values 5884 890 5964 1870
 paint metal4
-box values 5934 1360 5998 1424
+box values 5892 1348 5956 1412
 paint via3
-box values 5774 896 6294 1888
+box values 5732 890 6252 1870
 paint metal2
-box values 5938 1760 5994 1816
+box values 5896 1742 5952 1798
 paint via2
-box values 5926 2288 6006 3280
+box values 5884 2270 5964 3250
 paint metal4
-box values 5934 2752 5998 2816
+box values 5892 2728 5956 2792
 paint via3
-box values 5774 2288 6294 3280
+box values 5732 2270 6252 3250
 paint metal2
-box values 5938 3152 5994 3208
+box values 5896 3122 5952 3178
 paint via2
-box values 5926 4240 6006 5232
+box values 5884 4210 5964 5190
 paint metal4
-box values 5934 4704 5998 4768
+box values 5892 4668 5956 4732
 paint via3
-box values 5774 4240 6294 5232
+box values 5732 4210 6252 5190
 paint metal2
-box values 5938 5104 5994 5160
+box values 5896 5062 5952 5118
 paint via2
-box values 5926 5632 6006 6624
+box values 5884 5590 5964 6570
 paint metal4
-box values 5934 6096 5998 6160
+box values 5892 6048 5956 6112
 paint via3
-box values 5774 5632 6294 6624
+box values 5732 5590 6252 6570
 paint metal2
-box values 5938 6496 5994 6552
+box values 5896 6442 5952 6498
 paint via2
-box values 7650 0 7730 7520
+box values 7596 0 7676 7460
 paint metal3
-box values 7650 896 7730 1888
+box values 7596 890 7676 1870
 paint metal4
-box values 7658 1360 7722 1424
+box values 7604 1348 7668 1412
 paint via3
-box values 7498 896 8018 1888
+box values 7444 890 7964 1870
 paint metal2
-box values 7662 1760 7718 1816
+box values 7608 1742 7664 1798
 paint via2
-box values 7650 2288 7730 3280
+box values 7596 2270 7676 3250
 paint metal4
-box values 7658 2752 7722 2816
+box values 7604 2728 7668 2792
 paint via3
-box values 7498 2288 8018 3280
+box values 7444 2270 7964 3250
 paint metal2
-box values 7662 3152 7718 3208
+box values 7608 3122 7664 3178
 paint via2
-box values 7650 4240 7730 5232
+box values 7596 4210 7676 5190
 paint metal4
-box values 7658 4704 7722 4768
+box values 7604 4668 7668 4732
 paint via3
-box values 7498 4240 8018 5232
+box values 7444 4210 7964 5190
 paint metal2
-box values 7662 5104 7718 5160
+box values 7608 5062 7664 5118
 paint via2
-box values 7650 5632 7730 6624
+box values 7596 5590 7676 6570
 paint metal4
-box values 7658 6096 7722 6160
+box values 7604 6048 7668 6112
 paint via3
-box values 7498 5632 8018 6624
+box values 7444 5590 7964 6570
 paint metal2
-box values 7662 6496 7718 6552
+box values 7608 6442 7664 6498
 paint via2
-box values 9374 0 9454 7520
+box values 9308 0 9388 7460
 paint metal3
-box values 9374 896 9454 1888
+box values 9308 890 9388 1870
 paint metal4
-box values 9382 1360 9446 1424
+box values 9316 1348 9380 1412
 paint via3
-box values 9222 896 9742 1888
+box values 9156 890 9676 1870
 paint metal2
-box values 9386 1760 9442 1816
+box values 9320 1742 9376 1798
 paint via2
-box values 9374 2288 9454 3280
+box values 9308 2270 9388 3250
 paint metal4
-box values 9382 2752 9446 2816
+box values 9316 2728 9380 2792
 paint via3
-box values 9222 2288 9742 3280
+box values 9156 2270 9676 3250
 paint metal2
-box values 9386 3152 9442 3208
+box values 9320 3122 9376 3178
 paint via2
-box values 9374 4240 9454 5232
+box values 9308 4210 9388 5190
 paint metal4
-box values 9382 4704 9446 4768
+box values 9316 4668 9380 4732
 paint via3
-box values 9222 4240 9742 5232
+box values 9156 4210 9676 5190
 paint metal2
-box values 9386 5104 9442 5160
+box values 9320 5062 9376 5118
 paint via2
-box values 9374 5632 9454 6624
+box values 9308 5590 9388 6570
 paint metal4
-box values 9382 6096 9446 6160
+box values 9316 6048 9380 6112
 paint via3
-box values 9222 5632 9742 6624
+box values 9156 5590 9676 6570
 paint metal2
-box values 9386 6496 9442 6552
+box values 9320 6442 9376 6498
 paint via2
-box values 11098 0 11178 7520
+box values 11020 0 11100 7460
 paint metal3
-box values 11098 896 11178 1888
+box values 11020 890 11100 1870
 paint metal4
-box values 11106 1360 11170 1424
+box values 11028 1348 11092 1412
 paint via3
-box values 10946 896 11466 1888
+box values 10868 890 11388 1870
 paint metal2
-box values 11110 1760 11166 1816
+box values 11032 1742 11088 1798
 paint via2
-box values 11098 2288 11178 3280
+box values 11020 2270 11100 3250
 paint metal4
-box values 11106 2752 11170 2816
+box values 11028 2728 11092 2792
 paint via3
-box values 10946 2288 11466 3280
+box values 10868 2270 11388 3250
 paint metal2
-box values 11110 3152 11166 3208
+box values 11032 3122 11088 3178
 paint via2
-box values 11098 4240 11178 5232
+box values 11020 4210 11100 5190
 paint metal4
-box values 11106 4704 11170 4768
+box values 11028 4668 11092 4732
 paint via3
-box values 10946 4240 11466 5232
+box values 10868 4210 11388 5190
 paint metal2
-box values 11110 5104 11166 5160
+box values 11032 5062 11088 5118
 paint via2
-box values 11098 5632 11178 6624
+box values 11020 5590 11100 6570
 paint metal4
-box values 11106 6096 11170 6160
+box values 11028 6048 11092 6112
 paint via3
-box values 10946 5632 11466 6624
+box values 10868 5590 11388 6570
 paint metal2
-box values 11110 6496 11166 6552
+box values 11032 6442 11088 6498
 paint via2
-box values 12822 0 12902 7520
+box values 12732 0 12812 7460
 paint metal3
-box values 12822 896 12902 1888
+box values 12732 890 12812 1870
 paint metal4
-box values 12830 1360 12894 1424
+box values 12740 1348 12804 1412
 paint via3
-box values 12670 896 13190 1888
+box values 12580 890 13100 1870
 paint metal2
-box values 12834 1760 12890 1816
+box values 12744 1742 12800 1798
 paint via2
-box values 12822 2288 12902 3280
+box values 12732 2270 12812 3250
 paint metal4
-box values 12830 2752 12894 2816
+box values 12740 2728 12804 2792
 paint via3
-box values 12670 2288 13190 3280
+box values 12580 2270 13100 3250
 paint metal2
-box values 12834 3152 12890 3208
+box values 12744 3122 12800 3178
 paint via2
-box values 12822 4240 12902 5232
+box values 12732 4210 12812 5190
 paint metal4
-box values 12830 4704 12894 4768
+box values 12740 4668 12804 4732
 paint via3
-box values 12670 4240 13190 5232
+box values 12580 4210 13100 5190
 paint metal2
-box values 12834 5104 12890 5160
+box values 12744 5062 12800 5118
 paint via2
-box values 12822 5632 12902 6624
+box values 12732 5590 12812 6570
 paint metal4
-box values 12830 6096 12894 6160
+box values 12740 6048 12804 6112
 paint via3
-box values 12670 5632 13190 6624
+box values 12580 5590 13100 6570
 paint metal2
-box values 12834 6496 12890 6552
+box values 12744 6442 12800 6498
 paint via2
 
 # LABELS
-box values -4126 3600 -3806 3920
+box values -4220 3570 -3900 3890
 label hold FreeSans 0.4 0 0 0 c metal5
 port make 1
-box values 5974 8236 6094 8356
+box values 5876 8170 5996 8290
 label vss FreeSans 0.4 0 0 0 c metal1
 port make 2
 
@@ -982,6 +982,6 @@ port make 2
 # Only this cell and its own devices are saved: cells that an earlier run
 # wrote are read here and left as they are on disk.
 select top cell
-writeall force hold_array $mim_4660_4660 $mim_4680_4680
+writeall force hold_array $mim_4660_4660 $mim_5820_4660
 gds write hold_array
 quit -noprompt

@@ -99,3 +99,18 @@ def test_the_core_still_builds_when_the_array_has_no_ring(design, monkeypatch):
 
     monkeypatch.setattr(dac_array, "build", without_ring)
     assert adc_core.build(design)["places"]["xarray"][0] > 0
+
+
+def test_a_vss_shield_lies_under_each_riser_over_every_track(core, strip):
+    # in nm: the MSB side's tracks pass under vx, vout and hold on metal2
+    tracks = core["tracks"].values()
+    shields = core["shields"]
+    for net in ("vx", "vout", "hold"):
+        x = strip.exits[net][0]
+        under = [box for box in shields if box[0] <= x - adc_core.M5 / 2 - adc_core.SHIELD_MARGIN
+                 and x + adc_core.M5 / 2 + adc_core.SHIELD_MARGIN <= box[2]]
+        assert len(under) == 1, net
+        assert under[0][1] < min(tracks) - 1000 and max(tracks) + 1000 < under[0][3]
+    vdd = (core["axis"] - 500, core["axis"] + 500)
+    for x0, _, x1, _ in shields:
+        assert x1 + 300 <= vdd[0] or vdd[1] + 300 <= x0

@@ -73,10 +73,16 @@ def test_bridge_effective_area(design):
     unit, bridge = design["dac"]["unit"], design["dac"]["bridge"]
     assert sizes.effective_area(unit["w"], unit["l"]) >= 15
     ratio = sizes.effective_area(bridge["w"], bridge["l"]) / sizes.effective_area(unit["w"], unit["l"])
-    # C_S = (32 C_U + C_PX) / 31, with C_PX the parasitic on vx that the bridge absorbs
-    parasitic = bridge["vx_parasitic_fF"] / (sizes.effective_area(unit["w"], unit["l"]) * sizes.MIM_FF_PER_UM2)
-    assert 0 <= parasitic < 1
-    assert ratio == pytest.approx((32 + parasitic) / 31, rel=1e-3)
+    # C_S = (32 C_U + C_PX) / 31, with C_PX the parasitic on vx that the
+    # bridge absorbs, C_U with the wiring beside each unit and C_S's MIM
+    # less the wiring beside it, all in units of the unit's MIM
+    unit_ff = sizes.effective_area(unit["w"], unit["l"]) * sizes.MIM_FF_PER_UM2
+    parasitic = bridge["vx_parasitic_fF"] / unit_ff
+    unit_wiring = bridge.get("unit_wiring_fF", 0.0) / unit_ff
+    bridge_wiring = bridge.get("bridge_wiring_fF", 0.0) / unit_ff
+    # the core's extraction puts about two units on vx; past three a route would have gone wrong
+    assert 0 <= parasitic < 3
+    assert ratio == pytest.approx((32 * (1 + unit_wiring) + parasitic) / 31 - bridge_wiring, rel=1e-3)
 
 
 def test_bridge_ratio_check_catches_a_square_bridge(design):

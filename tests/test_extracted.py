@@ -25,11 +25,17 @@ def test_hand_network():
 
 
 def test_rendered_schematic_is_binary_with_the_parasitic_that_c_s_absorbs(schematic):
-    # C_S is drawn for the parasitic on vx that the schematic's bench showed;
-    # the capacitors of the netlist alone lack it
-    parasitic = sizes.load()["dac"]["bridge"]["vx_parasitic_fF"] * 1e-15
+    # C_S is drawn for the parasitic on vx and the wiring beside each unit and
+    # beside C_S that the core's extraction showed (the sizes' bridge entry);
+    # the capacitors of the netlist alone lack them
+    bridge = sizes.load()["dac"]["bridge"]
+    parasitic = bridge["vx_parasitic_fF"] * 1e-15
     found = extracted.capacitors(extracted.subcircuit(schematic, "dac_array"))
-    bits = extracted.bit_weights(extracted.weights([*found, ("vx", "vss", parasitic)]))
+    unit_wiring = bridge.get("unit_wiring_fF", 0.0) * 1e-15
+    wiring = [("vx", "vss", parasitic), ("vx", "vout", bridge.get("bridge_wiring_fF", 0.0) * 1e-15),
+              ("term_lsb", "vx", unit_wiring), ("term_msb", "vout", unit_wiring)]
+    wiring += [(f"bottom{k}", "vx" if k < 5 else "vout", 2 ** (k % 5) * unit_wiring) for k in range(10)]
+    bits = extracted.bit_weights(extracted.weights([*found, *wiring]))
     assert bits / bits[0] == pytest.approx([2 ** k for k in range(10)], rel=2e-3)
     if parasitic > 0:
         bare = extracted.bit_weights(extracted.weights(found))

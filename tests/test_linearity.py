@@ -212,7 +212,10 @@ def measured(tmp_path_factory):
 def test_the_schematic_weights_follow_the_mim_areas(measured):
     values, _ = measured
     bit_weights, vin, total = linearity.weights(values, VCM)
-    nominal, nominal_vin = behavioural.nominal_weights(sizes.load())
+    # the schematic has the MIMs without the extraction's wiring beside them
+    design = sizes.load()
+    bare = {**design["dac"]["bridge"], "unit_wiring_fF": 0.0, "bridge_wiring_fF": 0.0, "vx_parasitic_fF": 0.0}
+    nominal, nominal_vin = behavioural.nominal_weights({**design, "dac": {**design["dac"], "bridge": bare}})
     # the same side shares one node, so only the unit areas set the ratios
     for side in (range(0, 5), range(5, 10)):
         ratios = bit_weights[list(side)] / bit_weights[side[0]]

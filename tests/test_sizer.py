@@ -104,6 +104,7 @@ def test_the_trim_unit_takes_what_c_px_adds_to_vout(specification, data):
     hold = sizer.hold_load(specification, data, UNIT, bridge, 62e-15).values
     extra = (hold["trim_w"] + 0.15) * (hold["trim_l"] + 0.15) - (UNIT["w"] + 0.15) * (UNIT["l"] + 0.15)
     assert extra == pytest.approx(62 / 32 / 2, abs=0.05)
+    assert hold["trim_l"] == UNIT["l"]
     assert max(abs(error) for error in hold["capacitance_error_by_cap_corner"].values()) < 5e-4
 
 
@@ -112,7 +113,8 @@ def test_the_trim_unit_follows_a_wrong_bridge(specification, data, bridge_units,
     # C_S of 2 units puts 33.88 units on vout, of half a unit 32.49
     side = ((UNIT["w"] + 0.15) ** 2 * bridge_units) ** 0.5 - 0.15
     hold = sizer.hold_load(specification, data, UNIT, {"w": side, "l": side}).values
-    trim_units = (hold["trim_w"] + 0.15) ** 2 / (UNIT["w"] + 0.15) ** 2
+    trim_units = (hold["trim_w"] + 0.15) * (hold["trim_l"] + 0.15) / (UNIT["w"] + 0.15) ** 2
+    assert hold["trim_l"] == UNIT["l"]
     assert trim_units == pytest.approx(vout_units - 32, abs=0.01)
 
 
@@ -404,3 +406,29 @@ def test_sizing_that_does_not_settle_fails(specification, tmp_path, monkeypatch)
     monkeypatch.setattr(stages, "OFFSET_PASSES", 1)
     with pytest.raises(sizer.SizingError, match="still changed after 1 characterisations"):
         sizer.run(specification, tmp_path)
+
+
+def test_the_bridge_takes_the_extractions_wiring():
+    # 3 fF beside each unit asks 32 x 3 / 31 fF more of C_S, 7 fF beside C_S
+    # 7 fF less, and 100 fF on vx 100 / 31 fF more; the MIM gives 2 fF/um2
+    unit_area = (UNIT["w"] + 0.15) * (UNIT["l"] + 0.15)
+    bridge = sizer.bridge_capacitor(UNIT, 100e-15, unit_wiring=3e-15, bridge_wiring=7e-15).values
+    target = (32 * (unit_area + 1.5) + 50) / 31 - 3.5
+    assert bridge["target_area_um2"] == pytest.approx(target, abs=1e-3)
+    assert bridge["effective_area_um2"] == pytest.approx(target, rel=2e-3)
+    assert (bridge["unit_wiring_fF"], bridge["bridge_wiring_fF"]) == (3.0, 7.0)
+    with pytest.raises(sizer.SizingError, match="no MIM"):
+        sizer.bridge_capacitor(UNIT, 0.0, bridge_wiring=100e-15)
+
+
+@pytest.mark.parametrize("offset", [2e-15, -2e-15])
+def test_the_trim_unit_grows_by_the_extractions_offset(specification, data, offset):
+    # 2 fF is 1 um2 of MIM, which a trim as long as a unit takes in its width
+    bridge = sizer.bridge_capacitor(UNIT, 0.0).values
+    plain = sizer.hold_load(specification, data, UNIT, bridge).values
+    moved = sizer.hold_load(specification, data, UNIT, bridge, offset=offset).values
+    grown = (moved["trim_w"] - plain["trim_w"]) * (UNIT["l"] + 0.15)
+    # each trim is rounded to 0.01 um of width, 0.024 um2 at most
+    assert grown == pytest.approx(offset / 2e-15, abs=0.05)
+    assert moved["extraction_offset_fF"] == pytest.approx(offset * 1e15)
+    assert max(abs(error) for error in moved["capacitance_error_by_cap_corner"].values()) < 5e-4

@@ -191,6 +191,25 @@ def test_hold_units_sit_at_the_array_pitch_with_as_many_straps_as_vout(design, h
     assert len(hold["straps"]) == vout_straps == 6
 
 
+def test_only_the_dummy_column_stands_out_for_a_wider_trim(design, hold):
+    # in 5 nm units: the units of column 0 keep the array's pitch from column 1,
+    # and the trim's column stands out by what the trim is wider than a unit
+    placed = {name: (x * rows.GRID, y * rows.GRID) for _, name, x, y, _ in hold["drawing"].instances}
+    pitch = hold["pitch"][0]
+    trim, unit = hold["devices"]["xtrim"], hold["devices"]["xunit_0"]
+    assert trim.l == unit.l and trim.w > unit.w
+    columns = {column: placed[name][0] for name, (row, column) in hold["places"].items() if row == 0}
+    assert columns[1] - columns[0] == pitch
+    assert columns[0] - columns[-1] == pitch + trim.half_width - max(unit.half_width, dac_array.Device(
+        rows.nm(design["dac"]["bridge"]["w"]), rows.nm(design["dac"]["bridge"]["l"])).half_width)
+
+
+def test_a_trim_taller_than_a_unit_fails(design):
+    taller = {**design, "dac": {**design["dac"], "hold": {**design["dac"]["hold"], "trim_l": 6.0}}}
+    with pytest.raises(rows.LayoutError, match="larger than the array's units"):
+        hold_array.build(taller)
+
+
 def test_hold_ports_labelled(hold):
     labels = {text: (port, layer) for text, port, layer, *_ in hold["drawing"].labels}
     assert labels == {"hold": (1, "metal5"), "vss": (2, "metal1")}

@@ -6,15 +6,12 @@ edge loss, scales the LSB side so that the 31/32 carry is exact, and prints
 the worst |DNL| of the carries 63/64, 127/128, 255/256 and 511/512. What is
 left there is an error of the MSB bits' weights, which no C_S trim removes.
 """
-import argparse
-import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from fogsize import behavioural, extracted, spec
-from fogsize.benches.common import BenchError, environment
+from fogsize import behavioural, extracted
+from fogsize.benches.common import BenchError, capacitance_command
 
 GENERATOR = "python3 -m fogsize.benches.array_weights"
 CELL = "dac_array"
@@ -83,25 +80,7 @@ def report(bit_weights, found):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="run once a corner by signoff on dac_array's extraction")
-    parser.add_argument("--spec", default=str(spec.SPEC))
-    parser.add_argument("--netlist", help="a netlist to read in place of $SIGNOFF_NETLIST")
-    parser.add_argument("--cap", choices=spec.LEVELS, help="the MIM corner in place of $SIGNOFF_CORNER's")
-    arguments = parser.parse_args(argv)
-    try:
-        path = Path(arguments.netlist or environment("SIGNOFF_NETLIST"))
-        cap = arguments.cap or spec.load(arguments.spec).corner(environment("SIGNOFF_CORNER")).cap
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-        bit_weights, found = measure(path.read_text(), cap)
-        text = report(bit_weights, found)
-    except (BenchError, extracted.NetlistError, spec.SpecError, OSError) as error:
-        print(f"array_weights: {error}", file=sys.stderr)
-        return 1
-    sys.stdout.write(text)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"step total: {own.ru_utime + own.ru_stime:.2f} s of CPU")
-    return 0
+    return capacitance_command("array_weights", GENERATOR, "run once a corner by signoff on dac_array's extraction", lambda text, cap: report(*measure(text, cap)), argv)
 
 
 if __name__ == "__main__":

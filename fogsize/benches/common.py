@@ -1,4 +1,5 @@
 """What the command benches share: their error, signoff's environment and ngspice's data files."""
+import argparse
 import math
 import os
 import re
@@ -8,6 +9,8 @@ import time
 from pathlib import Path
 
 import numpy as np
+
+from fogsize import extracted, spec
 
 
 class BenchError(RuntimeError):
@@ -139,3 +142,33 @@ def print_steps(steps):
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"step python: {own.ru_utime + own.ru_stime:.2f} s of CPU")
     print(f"step total: {own.ru_utime + own.ru_stime + child.ru_utime + child.ru_stime:.2f} s of CPU, Python and ngspice")
+
+
+# CAPACITANCE BENCHES
+# Benches that read an extraction's capacitors, with no simulation: the
+# netlist is signoff's, and the MIMs' edge loss that of the corner's cap level.
+
+def capacitance_command(name, generator, description, work, argv=None):
+    """Parse the arguments, run work(netlist text, cap level) and print what it returns; non-zero on any error.
+
+    work may raise BenchError, NetlistError, SpecError or OSError, each of
+    which is printed under the bench's name.
+    """
+    parser = argparse.ArgumentParser(prog=generator, description=description)
+    parser.add_argument("--spec", default=str(spec.SPEC))
+    parser.add_argument("--netlist", help="a netlist to read in place of $SIGNOFF_NETLIST")
+    parser.add_argument("--cap", choices=spec.LEVELS, help="the MIM corner in place of $SIGNOFF_CORNER's")
+    arguments = parser.parse_args(argv)
+    try:
+        path = Path(arguments.netlist or environment("SIGNOFF_NETLIST"))
+        cap = arguments.cap or spec.load(arguments.spec).corner(environment("SIGNOFF_CORNER")).cap
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        text = work(path.read_text(), cap)
+    except (BenchError, extracted.NetlistError, spec.SpecError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"step total: {own.ru_utime + own.ru_stime:.2f} s of CPU")
+    return 0

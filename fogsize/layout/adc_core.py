@@ -18,7 +18,7 @@ NETS = {
 # middle of vout's and hold's switches, and the comparator stands over both,
 # centred on that axis. vout and hold rise as a mirrored pair on metal5 from
 # their switches to the comparator's inputs, with vdd on metal4 between them.
-CHANNEL_FIRST = 2000  # strip to the first bottom-plate track
+CHANNEL_FIRST = 3000  # strip to the first bottom-plate track, clear of the risers' via4 pads
 CHANNEL_PITCH = 1200
 CHANNEL_LAST = 2000  # last track to the arrays
 JOG_SPACE = 2000  # arrays to the pair's jog, and the jog to the comparator
@@ -28,6 +28,8 @@ PAD4 = 1300  # metal4 under a via4
 VIA4 = 1180
 COMPARE_X = 8000  # compare's exit right of the axis, clear of vdd's
 BRIDGE = 1000  # metal1 between two tap rings
+SHIELD_MARGIN = 1500  # metal4 shield beyond each metal5 riser's edges
+SHIELD_GAP = 400  # a via4 pad's metal4 to the shield
 
 
 def label_centre(labels, text):
@@ -46,6 +48,15 @@ def tall_box(boxes, layer, x):
     if not found:
         raise rows.LayoutError(f"no {layer} box on x = {x} nm")
     _, x0, y0, x1, y1 = max(found)
+    return [value * rows.GRID for value in (x0, y0, x1, y1)]
+
+
+def chain_foot(boxes):
+    """The dummy chain's metal3 where it meets a cell's ring: the metal3 box that reaches lowest, in nm."""
+    found = [box for box in boxes if box[0] == "metal3"]
+    if not found:
+        raise rows.LayoutError("the cell draws no metal3")
+    _, x0, y0, x1, y1 = min(found, key=lambda box: box[2])
     return [value * rows.GRID for value in (x0, y0, x1, y1)]
 
 
@@ -156,6 +167,27 @@ def build(design):
         drawing.via("via2", bus_x, track, rows.VIA2, rows.VIA2)
         drawing.box("metal3", bus_x - dac_array.BUS_WIDTH / 2, track - 250, bus_x + dac_array.BUS_WIDTH / 2, bus_y)
 
+    # shields under the risers
+    # The MSB side's tracks pass under vx, vout and hold on their way to the
+    # array. Each crossing put about 0.05 fF between the bit's net and the
+    # riser, alike for every bit, so bit 5 came out heavy against bits 6 to 9
+    # by 0.1 %. A vss plate on metal4 lies under the risers over the whole
+    # channel, one on each side of vdd, and each meets the dummy chain of the
+    # array beside it where that chain meets its ring.
+    array_foot = chain_foot(array["drawing"].boxes)
+    array_foot = (array_x - (array_foot[0] + array_foot[2]) / 2, array_y + (array_foot[1] + array_foot[3]) / 2)
+    hold_foot = chain_foot(hold["drawing"].boxes)
+    hold_foot = (hold_x + (hold_foot[0] + hold_foot[2]) / 2, hold_y + (hold_foot[1] + hold_foot[3]) / 2)
+    shield_low = strip_top + PAD4 + SHIELD_GAP
+    shields = []
+    for (x0, x1), foot in (((array_foot[0], strip.exits["vout"][0] + M5 / 2 + SHIELD_MARGIN), array_foot),
+                           ((strip.exits["hold"][0] - M5 / 2 - SHIELD_MARGIN, hold_foot[0]), hold_foot)):
+        if not (x0 < x1 and (x1 < axis - 800 or x0 > axis + 800)):
+            raise rows.LayoutError(f"a riser shield from {x0} to {x1} nm meets vdd on the axis")
+        drawing.box("metal4", x0 - 500, shield_low, x1 + 500, foot[1] + 500)
+        shields.append((x0 - 500, shield_low, x1 + 500, foot[1] + 500))
+        drawing.via("via3", foot[0], foot[1], rows.VIA3, rows.VIA3)
+
     # vdd on metal4 up the axis, from the strip's vdd track to the comparator's
     vdd_low = strip.tracks["vdd"]
     vdd_high = pins["vdd"][1]
@@ -193,6 +225,7 @@ def build(design):
     if missing:
         raise rows.LayoutError(f"ports not labelled in adc_core: {', '.join(missing)}")
     return {"drawing": drawing, "ports": ports, "labels": labels, "axis": axis, "routes": routes, "tracks": tracks,
+            "shields": shields,
             "joint": in_array(joint_x, 0)[0],
             "places": {"xswitches": (0, 0), "xarray": (array_x, array_y), "xhold": (hold_x, hold_y),
                        "xcomparator": (axis, comparator_y)},

@@ -42,12 +42,18 @@ def build(design):
     devices = {element.name: dac_array.Device(rows.nm(element.parameters["w"]), rows.nm(element.parameters["l"]))
                for element in units}
 
-    # the array's pitch, so that each unit sees the neighbours that vout's units see
+    # the array's pitch, so that each unit sees the neighbours that vout's
+    # units see; the trim unit, as long as a unit and wider, widens only the
+    # dummy column's gap, by what it stands out beyond the widest unit
     unit = dac_array.Device(dac_array.nm(design["dac"]["unit"]["w"]), dac_array.nm(design["dac"]["unit"]["l"]))
     bridge = dac_array.Device(dac_array.nm(design["dac"]["bridge"]["w"]), dac_array.nm(design["dac"]["bridge"]["l"]))
-    widest = max(unit.half_width, bridge.half_width, *(device.half_width for device in devices.values()))
-    tallest = max(unit.half_height, bridge.half_height, *(device.half_height for device in devices.values()))
+    widest = max(unit.half_width, bridge.half_width)
+    tallest = max(unit.half_height, bridge.half_height)
+    for name, device in devices.items():
+        if device.half_height > tallest or (name != "xtrim" and device.half_width > widest):
+            raise rows.LayoutError(f"{name}: {rows.um(device.w)} by {rows.um(device.l)} um is larger than the array's units")
     pitch_x = 2 * widest + GAP_X
+    trim_extra = max(0, devices["xtrim"].half_width - widest)
     drawing = rows.Drawing()
 
     # row heights: a wider channel where the shield runs
@@ -61,7 +67,7 @@ def build(design):
         row_y[row] = row_y[row - 1] + 2 * tallest + channel_width(row - 1)
 
     def centre(row, column):
-        return column * pitch_x, row_y[row]
+        return column * pitch_x - (trim_extra if column < 0 else 0), row_y[row]
 
     # units
     places = dict(zip((element.name for element in units), placement(len(units))))
@@ -83,7 +89,7 @@ def build(design):
     for row, column in dummies:
         x, y = centre(row, column)
         if (row, column + 1) in dummy_set:
-            drawing.box("metal3", x, y - unit.half_height, x + pitch_x, y + unit.half_height)
+            drawing.box("metal3", x, y - unit.half_height, centre(row, column + 1)[0], y + unit.half_height)
         if (row + 1, column) in dummy_set:
             drawing.box("metal3", x - unit.half_width, y, x + unit.half_width, centre(row + 1, column)[1])
 
@@ -148,7 +154,7 @@ def build(design):
         right_plate = centre(0, column + 1)[0] - widest
         x1 = right_plate - (CAPM_CLEARANCE - 200)
         x0 = x1 - GAP_SHIELD
-        left_plate = centre(0, column)[0] + widest
+        left_plate = centre(0, column)[0] + widest + (trim_extra if column < 0 else 0)
         if x0 - left_plate < GAP_SPACE:
             raise rows.LayoutError(f"gap shield {x0 - left_plate} nm from the plate at column {column}")
         drawing.box("metal3", x0, centre(-1, 0)[1], x1, centre(ROWS, 0)[1])

@@ -100,17 +100,21 @@ from fogsize.sizer.switches import settling_budget, switches
 
 
 # SIZING
-def size(spec, data, devices, coefficients, vcm=VCM, corrections=None):
+def size(spec, data, devices, coefficients, vcm=VCM, corrections=None, trim=None):
+    """Every block's choice. trim, the extraction's C_S and hold trims, replaces the schematic's parasitic on vx."""
     corrections = corrections or first_cut()
     bits = spec.corner("tt").params["bits"]
     decision = spec.limit("decision_time") * 1e-9
-    vx_parasitic = corrections["vx_parasitic_ff"] * 1e-15
+    trim = {"vx_parasitic_ff": corrections["vx_parasitic_ff"], "unit_wiring_ff": 0.0, "bridge_wiring_ff": 0.0,
+            "hold_offset_ff": 0.0, **(trim or {})}
+    vx_parasitic, unit_wiring, bridge_wiring, offset = (
+        trim[key] * 1e-15 for key in ("vx_parasitic_ff", "unit_wiring_ff", "bridge_wiring_ff", "hold_offset_ff"))
 
     unit = unit_capacitor(spec, data)
-    bridge = bridge_capacitor(unit.values, vx_parasitic, bits)
+    bridge = bridge_capacitor(unit.values, vx_parasitic, bits, unit_wiring, bridge_wiring)
     c_unit_high = max(mim_capacitance(unit.values["w"], unit.values["l"], corner_data) for corner_data in data.values())
     bottom, top = switches(spec, data, c_unit_high, vcm, decision, corrections["top_scale"])
-    hold = hold_load(spec, data, unit.values, bridge.values, vx_parasitic)
+    hold = hold_load(spec, data, unit.values, bridge.values, vx_parasitic, offset)
 
     ramp = comparator_for_noise(spec, data, vcm, corrections)
     comparator_rows = comparator_choices(spec, data, ramp, devices, coefficients, vcm)
@@ -118,7 +122,7 @@ def size(spec, data, devices, coefficients, vcm=VCM, corrections=None):
     return [unit, bridge, bottom, top, hold, *comparator_rows, *logic_choices(), supply]
 
 
-def run(spec, folder, corrections=None, vcm=VCM):
+def run(spec, folder, corrections=None, vcm=VCM, trim=None):
     """Characterise, measure the offset devices' mismatch and settle M4 and M6, then size every block on the last pass."""
     folder = Path(folder)
     corrections = corrections or first_cut()
@@ -126,4 +130,4 @@ def run(spec, folder, corrections=None, vcm=VCM):
     data = characterisation(spec, devices, folder / "pass_0")
     coefficients = mismatch_run(spec, devices, data, folder / "mismatch", vcm, corrections)
     devices, data = offset_passes(spec, devices, data, coefficients, folder, vcm, corrections)
-    return size(spec, data, devices, coefficients, vcm, corrections), data
+    return size(spec, data, devices, coefficients, vcm, corrections, trim), data

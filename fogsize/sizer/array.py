@@ -73,12 +73,21 @@ def unit_capacitor(spec, data, seeds=SEEDS):
 
 
 # BRIDGE CAPACITOR
-def bridge_capacitor(unit, vx_parasitic, bits=10):
-    """C_S = (2^(N/2) C_U + C_PX) / (2^(N/2) - 1), drawn on effective dimensions."""
+def bridge_capacitor(unit, vx_parasitic, bits=10, unit_wiring=0.0, bridge_wiring=0.0):
+    """C_S = (2^(N/2) C_U + C_PX) / (2^(N/2) - 1), drawn on effective dimensions.
+
+    On an extraction each unit carries unit_wiring beside its MIM, from its
+    bottom plate's wiring to its own top net, and the wiring of vx and vout
+    puts bridge_wiring beside C_S, so C_S's MIM is drawn that much smaller.
+    """
     units = 2 ** (bits // 2)
     dw = sizes.MIM_DW_UM["nom"]
+    per_area = sizes.MIM_FF_PER_UM2 * 1e-15
     unit_area = sizes.effective_area(unit["w"], unit["l"])
-    target = (units * unit_area + vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)) / (units - 1)
+    target = ((units * (unit_area + unit_wiring / per_area) + vx_parasitic / per_area) / (units - 1)
+              - bridge_wiring / per_area)
+    if target <= 0:
+        raise SizingError(f"C_S would have no MIM: {bridge_wiring * 1e15:g} fF of wiring beside it is more than it needs")
     side = math.sqrt(target)
 
     best = None
@@ -97,7 +106,9 @@ def bridge_capacitor(unit, vx_parasitic, bits=10):
     return Choice(
         device="C_S",
         size=f"w {w:.2f} l {l:.2f} um",
-        set_by=f"(2^(N/2) C_U + C_PX) / (2^(N/2) - 1) with C_PX {vx_parasitic * 1e15:g} fF",
+        set_by=f"(2^(N/2) C_U + C_PX) / (2^(N/2) - 1) with C_PX {vx_parasitic * 1e15:g} fF"
+               + (f", less {bridge_wiring * 1e15:g} fF of wiring beside C_S and with {unit_wiring * 1e15:g} fF beside each unit"
+                  if unit_wiring or bridge_wiring else ""),
         margin=float("nan"),
         values={
             "w": w, "l": l,
@@ -106,6 +117,8 @@ def bridge_capacitor(unit, vx_parasitic, bits=10):
             "area_error": round(error, 6),
             "ratio_error_by_cap_corner": corners,
             "vx_parasitic_fF": vx_parasitic * 1e15,
+            "unit_wiring_fF": round(unit_wiring * 1e15, 4),
+            "bridge_wiring_fF": round(bridge_wiring * 1e15, 4),
         },
     )
 
@@ -133,11 +146,17 @@ def bridge_trim(bit_weights, bridge_units, bits=10):
 # The last unit is the trim: drawn wider by what C_PX adds to vout through
 # C_S, because the smallest MIM device that the kit draws (2 um a side,
 # about 9 fF) is several times the few femtofarads to be matched.
-def hold_load(spec, data, unit, bridge, vx_parasitic=0.0):
-    """2^(N/2) + 1 units of the unit's geometry, the last one trimmed, against the MSB units plus C_S in series with the LSB side."""
+def hold_load(spec, data, unit, bridge, vx_parasitic=0.0, offset=0.0):
+    """2^(N/2) + 1 units of the unit's geometry, the last one trimmed, against the MSB units plus C_S in series with the LSB side.
+
+    The reckoning counts MIMs only. offset is what an extraction found on
+    vout beyond hold, wiring and all, when the layout was drawn from this
+    reckoning with the offset before it, and the trim unit grows by it.
+    """
     hot = max(spec.corners.values(), key=lambda corner: corner.temp)
     units = 2 ** (hot.params["bits"] // 2)
-    parasitic_area = vx_parasitic / (sizes.MIM_FF_PER_UM2 * 1e-15)
+    per_area = sizes.MIM_FF_PER_UM2 * 1e-15
+    parasitic_area = vx_parasitic / per_area
 
     def vout_area(cap):
         unit_area = sizes.effective_area(unit["w"], unit["l"], cap)
@@ -145,19 +164,27 @@ def hold_load(spec, data, unit, bridge, vx_parasitic=0.0):
         lsb_side = units * unit_area + parasitic_area
         return units * unit_area + bridge_area * lsb_side / (bridge_area + lsb_side)
 
-    trim_area = vout_area("nom") - units * sizes.effective_area(unit["w"], unit["l"])
-    trim = round(math.sqrt(trim_area) - sizes.MIM_DW_UM["nom"], 2)
+    # the trim keeps the unit's length, so that it fits the rows, and takes
+    # the rest in its width, which the dummy column widens for
+    trim_area = vout_area("nom") - units * sizes.effective_area(unit["w"], unit["l"]) + offset / per_area
+    dw = sizes.MIM_DW_UM["nom"]
+    trim_l = unit["l"]
+    trim = round(trim_area / (trim_l + dw) - dw, 2)
+    if not MIM_MIN_SIDE <= trim <= MIM_MAX_SIDE:
+        raise SizingError(f"hold's trim unit would be {trim:g} um wide, outside the kit's {MIM_MIN_SIDE:g} to {MIM_MAX_SIDE:g} um")
     errors = {}
     for cap in sizes.MIM_DW_UM:
-        hold_area = units * sizes.effective_area(unit["w"], unit["l"], cap) + sizes.effective_area(trim, trim, cap)
-        errors[cap] = round(hold_area / vout_area(cap) - 1, 6)
-    c_hold = units * mim_capacitance(unit["w"], unit["l"], data[hot.name]) + mim_capacitance(trim, trim, data[hot.name])
+        hold_area = units * sizes.effective_area(unit["w"], unit["l"], cap) + sizes.effective_area(trim, trim_l, cap)
+        errors[cap] = round(hold_area / (vout_area(cap) + offset / per_area) - 1, 6)
+    c_hold = units * mim_capacitance(unit["w"], unit["l"], data[hot.name]) + mim_capacitance(trim, trim_l, data[hot.name])
     return Choice(
         device="hold load",
-        size=f"{units} x w {unit['w']:.2f} l {unit['l']:.2f} um and a trim unit w {trim:.2f} l {trim:.2f} um",
-        set_by=f"2^(N/2) + 1 units, the capacitance that vout sees, with C_PX {vx_parasitic * 1e15:g} fF",
+        size=f"{units} x w {unit['w']:.2f} l {unit['l']:.2f} um and a trim unit w {trim:.2f} l {trim_l:.2f} um",
+        set_by=f"2^(N/2) + 1 units, the capacitance that vout sees, with C_PX {vx_parasitic * 1e15:g} fF"
+               + (f" and {offset * 1e15:g} fF more from the extraction" if offset else ""),
         margin=float("nan"),
-        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "trim_w": trim, "trim_l": trim,
+        values={"units": units + 1, "w": unit["w"], "l": unit["l"], "trim_w": trim, "trim_l": trim_l,
+                "extraction_offset_fF": round(offset * 1e15, 4),
                 "capacitance_error_by_cap_corner": errors,
                 "pf_hot": round(c_hold * 1e12, 3),
                 "ktc_uv_hot": round(math.sqrt(BOLTZMANN * kelvin(hot.temp) / c_hold) * 1e6, 1)},

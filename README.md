@@ -60,11 +60,15 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.benches.array_weights` is the array's weights bench, which signoff runs on the extracted dac_array once for each corner (the array's note, "Weights on the extraction"): each bit's weight solved from the extracted capacitances, and the worst DNL at the MSB carries once the LSB side is scaled so that the 31/32 carry is exact, about one second of CPU a corner.
 
+`python3 -m fogsize.benches.hold_balance` is the hold balance bench, which signoff runs on the extracted adc_core at tt: the capacitance into vout, with vx floating, against hold's, about one second of CPU.
+
 `python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the extracted comparator once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
 
 `python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the extracted comparator once for each corner (the note "Noise bench"): the ramp term from 1000 seeded decisions and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.
 
 `make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
+
+`make trim` runs one round of the C_S and hold trims on adc_core's extraction, which CI does not run: the linearity bench's nominal weights at tt through `signoff sim`, read with the extracted netlist by `python3 -m fogsize trim` into design/trim.toml, whose chosen corrections the sizer applies, and then `make views`. A round whose 32-code carries lie within 0.05 LSB and whose hold difference lies within 0.6 fF leaves the corrections as they are (the note "Core layout", section Trims from the extraction). A round took under a minute on eight cores here.
 
 `make layout` runs Magic on the Tcl of dac_array, hold_array, dac_switches, tdc_flop, vtc, comparator and adc_core, in that order, into build/layout/. The writers `python3 -m fogsize.layout.hold_array`, `fogsize.layout.dac_switches`, `fogsize.layout.tdc_flop`, `fogsize.layout.vtc`, `fogsize.layout.comparator` and `fogsize.layout.adc_core` read each cell's schematic as rendered from the sizes (the notes "Comparator layout", "DAC switches and hold load layout" and "Core layout"). `make guard` runs the guard-ring check on dac_array, hold_array, vtc, comparator and adc_core. `make picture` draws the pictures in those notes again from the GDS. `python3 -m fogsize hold` compares the capacitance of vout and of hold over extracted netlists.
 

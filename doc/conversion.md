@@ -8,11 +8,11 @@ Each input lies half an LSB inside a 10-bit code that is also eight codes into a
 
 | input | 10-bit code | 6-bit code | fraction of the range |
 |---|---|---|---|
-| near vrefn | 24 | 1 | 0.023908 |
-| mid-scale | 520 | 32 | 0.508307 |
-| near vrefp | 1000 | 62 | 0.977068 |
+| near vrefn | 24 | 1 | 0.023910 |
+| mid-scale | 520 | 32 | 0.508306 |
+| near vrefp | 1000 | 62 | 0.977066 |
 
-The fractions and the ideal codes come from the behavioural SAR loop (fogsize.behavioural.convert) on the nominal weights of the drawn units in design/sizes.toml, and are written into benches/conversion.sp when it is rendered. That loop is the second simulation of the code error. The input steps to its next level two ticks before each sampling phase.
+The fractions and the ideal codes come from the behavioural SAR loop (fogsize.behavioural.convert) on the nominal weights of the drawn units in design/sizes.toml, with the wiring beside each unit and C_S and the parasitic on vx that C_S is drawn for (the trims from the core's extraction), and are written into benches/conversion.sp when it is rendered. That loop is the second simulation of the code error. The input steps to its next level two ticks before each sampling phase.
 
 ## Figures
 
@@ -72,6 +72,10 @@ Every code is exact now, at ss_cold in 10-bit mode too, where the first cut conv
 hold's 33rd unit is now drawn 4.68 um a side, C_U + C_PX/32 with the sizer's C_PX of 14.79 fF (the note "DAC switches and hold load layout"), where all 33 were units before. In the spec check of the clean-clone CI run of commit f3897e2 every code is still exact and the kick error is 2.77, 10.06 and 2.96 uV at tt, ss_cold and ff_hot in 10-bit mode, and 2.27, 7.89 and 2.45 uV in 6-bit mode.
 
 This explains the growth above. Before the trim, hold's capacitance lay 0.0287 % below vout's on the schematic, and the kick of 43 and 59 mV at tt and ff_hot through a gain of 0.822 and 0.803 predicts 15.0 and 21.1 uV from that difference, against 13.9 and 18.8 uV in the bench. With the trim the difference is 0.0034 %, which predicts 1.8 and 2.5 uV, against 2.77 and 2.96 uV. At ss_cold the reset residue adds its own share in both runs.
+
+### On the core's extraction
+
+signoff now runs the bench on adc_core's extraction, with C_S and hold's trim from the trim rounds (the note "Core layout"). In a run of signoff's spec check on the tree of the commit that brought the core into signoff's configuration, the least headroom is 371.6 mV (ss_cold, 10-bit mode), the compare window 1057.7 ns in 10-bit mode, and every conversion lands on its ideal code in 6-bit mode and one code below it in 10-bit mode (code_error 1 LSB). The kick error is 7.0, 159.7 and 62.3 uV at tt, ss_cold and ff_hot in 10-bit mode and 12.2, 35.5 and 65.1 uV in 6-bit mode; the 159.7 uV at ss_cold is past the kickback row, and the core layout note, section Kickback, sets it beside what the capacitance difference predicts. Its 10-bit run at ss_cold took 232 s of analysis, where all six runs on the schematic took 679 s (clean-clone CI run of commit 4d37478).
 
 ## Offset budget
 

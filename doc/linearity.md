@@ -18,7 +18,7 @@ The bench prints dnl_lsb, inl_lsb and enob_bits, the code of the worst DNL and I
 
 ## Results on the schematic
 
-From `signoff sim signoff/adc_core.toml linearity --schematic --corner tt,ss_cold,ff_hot --samples 40` on the schematics of this commit, summarised into design/linearity.toml by `python3 -m fogsize.benches.linearity summary`.
+From `signoff sim signoff/adc_core.toml linearity --schematic --corner tt,ss_cold,ff_hot --samples 40` on the schematics with the sizes of the sizer's iteration, before the trims from the core's extraction, summarised then into design/linearity.toml by `python3 -m fogsize.benches.linearity summary`.
 
 | corner | worst DNL of 40 | its sample and code | median DNL | worst INL | least ENOB | vin's units |
 |---|---|---|---|---|---|---|
@@ -28,9 +28,21 @@ From `signoff sim signoff/adc_core.toml linearity --schematic --corner tt,ss_col
 
 All three rows hold on the schematic: DNL at most 0.9 LSB, INL at most 1.5 LSB and ENOB at least 9.0 bits. The worst sample is the same at each corner because signoff's samples draw the same mismatch at each corner. The ENOB of 9.40 bits is set by the 150 uV of comparator noise the bench assumes, which alone takes an ideal converter to 9.46 bits.
 
-The sizes are those that the sizer's ngspice iteration chose (the sizing note, section Iteration). With the first-cut sizes of commit bb482da the same run gave a worst DNL of 0.578 to 0.586 LSB (sample 16, code 511), a median of 0.314 to 0.316 LSB and a worst INL of 0.354 to 0.357 LSB. The fall comes from C_S: the first cut drew it for no parasitic on vx, and the LSB group weighed 0.65 % less than half of the next group, because the top-plate reset switch of vx loads vx with its drain junction and overlap, about 0.19 of a unit as the weights showed. That put 0.20 LSB at every 32-code carry and at 511/512 in the schematic without mismatch. The iteration now trims C_S from the nominal weights at tt, (32 C_U + C_PX) / 31 with C_PX 14.8 fF, and the weights run of its chosen candidate (tt, no mismatch, in build/iteration/iteration_4 of that `make size`) gives a carry of 0.026 LSB at 31/32 and a worst DNL of 0.026 LSB without mismatch. The layout loop will trim C_S again to the extracted value.
+The sizes are those that the sizer's ngspice iteration chose (the sizing note, section Iteration). With the first-cut sizes of commit bb482da the same run gave a worst DNL of 0.578 to 0.586 LSB (sample 16, code 511), a median of 0.314 to 0.316 LSB and a worst INL of 0.354 to 0.357 LSB. The fall comes from C_S: the first cut drew it for no parasitic on vx, and the LSB group weighed 0.65 % less than half of the next group, because the top-plate reset switch of vx loads vx with its drain junction and overlap, about 0.19 of a unit as the weights showed. That put 0.20 LSB at every 32-code carry and at 511/512 in the schematic without mismatch. The iteration now trims C_S from the nominal weights at tt, (32 C_U + C_PX) / 31 with C_PX 14.8 fF, and the weights run of its chosen candidate (tt, no mismatch, in build/iteration/iteration_4 of that `make size`) gives a carry of 0.026 LSB at 31/32 and a worst DNL of 0.026 LSB without mismatch. The trim rounds on the core's extraction have since drawn C_S for the extracted value (the note "Core layout").
 
 `python3 -m fogsize weights` runs the same trim on an extraction's capacitors. On signoff's extraction of dac_array alone in the clean-clone CI run of commit 4d37478 (build/signoff/adc_core/netlists/dac_array.spice there), it gives a bridge of 1.0751 units between vx and vout, where 1.0420 are drawn, because the wiring of vx and vout couples them, and a parasitic on vx of 0.912 units, from which the trim asks for a bridge of 1.0617 units. Without mismatch that extraction has -0.380 LSB at 31/32 and -0.574 LSB at 511/512. The array alone lacks the top-plate switch of vx in dac_switches, whose junction and overlap add about 0.32 units on the schematic, and the bottom-plate wiring to the switches, so C_S is not trimmed from it: the adc_core layout trims it from its own extraction with the same function. Of the 0.57 LSB at 511/512, 0.19 LSB stayed after that trim, an error of the MSB bits' own weights from the coupling of their bottom-plate lines to vout; the array now draws vss guard lines beside those lines, and the array_weights bench holds what a trim leaves at the MSB carries to 0.1 LSB (the array's note, "Weights on the extraction").
+
+## Results on the extraction
+
+signoff now judges the three rows on adc_core's extraction. From `signoff sim signoff/adc_core.toml linearity` on the extraction of the commit that wrote design/linearity.toml, with C_S and hold's trim from the trim rounds (the note "Core layout", section Trims from the extraction), summarised into that file:
+
+| corner | worst DNL of 40 | its sample and code | median DNL | worst INL | least ENOB | vin's units |
+|---|---|---|---|---|---|---|
+| tt | 0.397 LSB | 38, 511 | 0.162 LSB | 0.252 LSB | 9.38 bit | 31.991 to 31.995 |
+| ss_cold | 0.419 LSB | 37, 511 | 0.208 LSB | 0.286 LSB | 9.41 bit | 31.972 to 31.979 |
+| ff_hot | 0.498 LSB | 38, 511 | 0.193 LSB | 0.295 LSB | 9.38 bit | 31.990 to 31.994 |
+
+Without mismatch the extraction's worst carry at tt is +0.021 LSB (the last trim round), so the worst of 40 is again the largest MSB mismatch at 511/512. It lies below the schematic's at tt and ss_cold and 0.06 LSB above it at ff_hot. C_S is trimmed at tt, and the wiring beside the MIMs does not follow their edge loss at the other cap corners (on the array alone the untrimmed 31/32 carry moves by 0.044 LSB between the high and low cap corners, by the array_weights bench); the nominal weights at ss_cold and ff_hot were not run here. vin weighs 31.97 to 31.99 of the 33 units, a little less than on the schematic, because the extraction's wiring on vout and vx does not sample vin.
 
 ## Second methods
 
@@ -64,4 +76,6 @@ Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s o
 
 ## Fault
 
-cs_equals_cu (tests/faults/cs_equals_cu.patch) gives the bridge the unit's geometry where the cells are rendered and where the array's layout is written, so that a resize leaves the patch applicable, and signoff's faults check rebuilds the cells with `make render` and expects the dnl/schematic item to fail. By the hand case above it puts about +0.94 LSB at every 32-code carry, past the 0.9 LSB row, and mismatch adds to it in most samples. When adc_core is laid out, the entry moves to the extracted item with a build that redraws the layout.
+cs_equals_cu (tests/faults/cs_equals_cu.patch) gives the bridge the unit's geometry where the cells are rendered and where the array's layout is written, so that a resize leaves the patch applicable, and signoff's faults check redraws the layout with `make layout` and expects the dnl row on the core's extraction to fail. By the hand case above it puts about +0.94 LSB at every 32-code carry on the schematic; on the extraction, C_S trimmed for 2.1 units of parasitic on vx falls to 1 unit with its wiring still beside it, and that moves the carries by much less: without mismatch at tt the bench gives +0.456 LSB at every 32-code carry, where the trimmed core has +0.021 LSB. With mismatch the row still fails, but only just: in a run of signoff's faults check on this commit's tree the worst of 120 was 1.017 LSB at ss_cold, sample 30, and only 2 of the 120 values lay past 0.9 LSB. The architecture's reckoning of +0.94 LSB assumed a C_S with no wiring beside it; here 7.06 fF of wiring beside C_S stays when its MIM takes the unit's size, which takes half the fault's error away.
+
+open_bottom_plate_dnl (tests/faults/open_bottom_plate_dnl.patch) is the patch of open_bottom_plate_lvs: the first unit of bit 9 loses its via to its line, and its bottom plate floats. Built with `make layout`, it must fail the dnl row on the extraction. In the same faults run all 120 values failed, from 32.58 to 33.52 LSB (ff_hot, sample 38). Without mismatch at tt the opened unit moves the DNL at code 511 from +0.021 to +33.01 LSB, bit 9's weight from 511.93 to 480.04 LSB, 31.89 LSB of the unit's 32: the floating plate still moves vout by about 0.1 LSB when its line moves, through the wiring that it still couples to. The deck's shunt gives the floating plate its operating point (section Method), so the bench prints the figure and exits cleanly.

@@ -60,6 +60,10 @@ With the sizes that the sizer's ngspice iteration chose (C1 0.917 pF, M4 8.20 by
 
 Near vrefp the core takes 2.363, 2.449 and 2.396 uW. The worst corner is still ss_cold, at 2.553 uW against 5.403 uW with the first cut, and the row holds with 3.9 times margin. vdd delivers 96.9 % of the core's power at tt. The leakage at ff_hot is unchanged, 0.116 uW, and is now 4.7 % of the core's power there.
 
+### On the core's extraction
+
+signoff now runs the bench on adc_core's extraction. In a run of signoff's spec check on the tree of the commit that brought the core into signoff's configuration, the core takes 3.52 uW at least and 4.11 uW at most, at ff_hot, over the three corners, against 2.41 to 2.55 uW on the schematic above, and the row holds with 2.4 times margin. The extraction adds the wiring's capacitance to every node that the supply charges each conversion; the per-source figures of that run were not kept.
+
 ## Second method
 
 We add up the terms of the core's power from charges and capacitances, each from the bench's own waveforms and the drawn sizes, and the post script prints them at every corner. The comparison is made at tt.

@@ -34,9 +34,9 @@ The cell is long because every device has its own columns, and its tracks run ne
 
 The picture is drawn by `make picture` from build/layout/hold_array.gds.
 
-- 32 units stand in four rows of eight at the array's pitch (8.62 um), in two pairs of rows with a vss shield between the pairs, as vout's units lie in rows 0 and 1 and rows 6 and 7 of the array. Each unit therefore sees a strap of its own net 0.4 um above and below its plate, the array's gap shields on its sides and the array's via lane to its bottom plate, as vout's units do.
+- 32 units stand in four rows of eight at the array's pitch (8.56 um with C_S trimmed from the core's extraction; 8.62 um when the figures below were taken), in two pairs of rows with a vss shield between the pairs, as vout's units lie in rows 0 and 1 and rows 6 and 7 of the array. Each unit therefore sees a strap of its own net 0.4 um above and below its plate, the array's gap shields on its sides and the array's via lane to its bottom plate, as vout's units do.
 - hold has six straps, as vout has, running on to the middle of the dummy column on the right and, on the left, to a metal5 bus as far from the ring as vout's bus is in the array.
-- The 33rd unit is the trim. It stands in the dummy column, where the array has C_S, and is drawn at the schematic's value, 4.68 um a side, which the sizer sets to C_U + C_PX/32 with its estimate of C_PX, 14.79 fF (the note "Sizing"). The kit's smallest MIM device, 2 um a side, is about 9.2 fF, several times the femtofarads that hold must follow, so the trim is a unit drawn wider and not a device of its own. A step of 0.01 um on its side moves it by about 0.19 fF.
+- The 33rd unit is the trim. It stands in the dummy column, where the array has C_S. The kit's smallest MIM device, 2 um a side, is about 9.2 fF, several times the femtofarads that hold must follow, so the trim is a unit drawn wider and not a device of its own. It keeps the unit's length, 4.66 um, so that it fits the rows, and takes what it needs in its width, and the dummy column stands further out by what it is wider than a unit, so that the other units keep the array's pitch. A step of 0.01 um on its width moves it by about 0.1 fF. The sizer sets it to what vout sees, C_U + C_PX/32 with the parasitic on vx, and more by the offset that the trim rounds on the core's extraction find (the note "Core layout", section Trims from the extraction): it is now 5.82 by 4.66 um. The figures below were taken with the schematic's value, 4.68 um a side, before those rounds.
 - A ring of 27 dummy units, with top and bottom plates shorted and joined in metal3, and a ptap guard ring on vss enclose the block. Bottom plates reach a metal1 line under each row that runs into the ring.
 - hold is labelled on the metal5 bus and vss on the ring's metal1.
 
