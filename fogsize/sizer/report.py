@@ -192,7 +192,7 @@ def render_document(choices, table, measured=None, record=None, corrections=None
         "- The stretch rows cost the core no power worth a trade. offset_sigma sets M4 and M6 by area, and of "
         "their capacitance only M6's drain sits on a node that the supply charges each decision, inside the "
         f"{CMP_OUT_LOAD * 1e15:g} fF of devices that the cmp_out load assumes. enob follows the noise and "
-        "linearity rows, and core_area is not measured until adc_core is laid out.\n"
+        "linearity rows, and core_area, measured on the core's layout, is set by its floor plan more than by these sizes (the note \"Core layout\").\n"
         f"- The noise estimate counts the ramp, the precharge and M6's noise through the cmp_out crossing, "
         f"{noise['ramp_uv']}, {noise['precharge_uv']} and {noise['m6_uv']} uV of both sides at "
         f"{noise['corner']}, each scaled by the noise bench's measurement over the formula (x{scale['ramp']:.3f}, "

@@ -89,4 +89,8 @@ The kick error that the capacitance difference predicts is the difference over v
 | ss_cold | 0.052 fF | 27.5 mV | 0.790 | 1.0 uV | 36.5 uV | 159.7 uV |
 | ff_hot | 0.575 fF | 49.7 mV | 0.747 | 22.4 uV | 61.9 uV | 62.3 uV |
 
-At tt the bench and the prediction agree. At ff_hot and ss_cold the bench finds more than the capacitance difference explains, and at ss_cold the reading just before the first side fires is past the kickback row's 122 uV, which stays in signoff/pending. Read off the same run's waveforms at ss_cold (`signoff sim signoff/adc_core.toml conversion --corner ss_cold --at bits=10 --samples 0`), the difference between vout and hold moves by at most 2.2 uV from 100 ns to 500 ns after the edge at each of the nine trials within 1 mV of hold, and moves in the last 180 ns before the first side fires, by -0.073 mV at the trial 0.017 mV above hold and by -0.017 mV at the trial 0.057 mV below it, the pair that brackets the trip point. In those 180 ns both inputs fall by about 0.8 mV as M4's drains fall, and vout falls further than hold at both trials. Which of the two readings stands for the decision, and what part of that late move comes from the comparator's own layout, was not settled in this issue; the bench takes the worse reading, as it did on the schematic.
+At tt the bench and the prediction agree. At ff_hot and ss_cold the bench finds more than the capacitance difference explains, and at ss_cold the reading just before the first side fires is past the kickback row's 122 uV, which stays in signoff/pending. Read off the same run's waveforms at ss_cold (`signoff sim signoff/adc_core.toml conversion --corner ss_cold --at bits=10 --samples 0`), the difference between vout and hold moves by at most 2.2 uV from 100 ns to 500 ns after the edge at each of the nine trials within 1 mV of hold, and moves in the last 180 ns before the first side fires, by -0.073 mV at the trial 0.017 mV above hold and by -0.017 mV at the trial 0.057 mV below it, the pair that brackets the trip point. In those 180 ns both inputs fall by about 0.8 mV as M4's drains fall, and vout falls further than hold at both trials. The decisions of that pair follow their gaps' signs: at the trial 0.017 mV above hold the vout side's edge came first (680.48 ns against 680.70 ns after compare rose), at the trial 0.057 mV below it the hold side's (680.66 against 680.68 ns). The whole trip point, the comparator's offset with the kick, therefore lies between -0.057 and +0.017 mV at vout, -73 to +22 uV at the input, while the reading just before the first side fires puts the kick's trip gap alone at 0.126 mV at vout, outside that bracket. Taking the mean of the difference over the ramp, from 20 ns after the edge to the first side's firing, in place of its value at either instant, the same pair gives a trip gap of -0.018 mV, 22.6 uV at the input. Which reading stands for the decision, and what part of the late move comes from the comparator's own layout, was not settled in this issue; the bench still takes the worse of its two readings, as it did on the schematic, and the kickback row stays open with its figure.
+
+## Cost
+
+From the clean-clone CI run of commit bd42775 (eight cores, six of them given to it): signoff's spec check took 743 s and its faults 1319 s. On the core's extraction the conversion bench took 1013 s of analysis over its six runs (679 s on the schematic), the supply bench 596 s over its three, the linearity bench 368 s of CPU over its 120 runs (3.1 s a run), the hold_balance bench and the array_weights bench under a second each. Of the faults, cs_equals_cu and open_bottom_plate_dnl each took about 6.5 minutes, a layout build and the linearity bench's 120 runs on the extraction (379 and 385 s of CPU), beside c1_quarter's 21.8 minutes. The same commit under `taskset -c 0,1` took 64.7 minutes, past the 60 of the architecture's CI budget (spec check 33.1 minutes, faults 28.6 minutes), which signoff/pending records as ci:two_core_budget.

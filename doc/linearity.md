@@ -72,7 +72,7 @@ The sizer estimates a worst DNL of 40 samples of 0.587 LSB from its own numpy dr
 
 ## Cost
 
-Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s of analysis) and 0.01 s of post, within the 5 s each run was given (review DR-8). The 120 runs of the first-cut run of commit bb482da took 181 s of ngspice CPU in all, with Python's start, about 0.7 s a run, on top. Each run prints its step times: ngspice, post and the total of the process with ngspice.
+Each run costs 1.3 to 2.3 s of ngspice CPU with the library load (0.5 to 1.1 s of analysis) and 0.01 s of post, within the 5 s each run was given (review DR-8). The 120 runs of the first-cut run of commit bb482da took 181 s of ngspice CPU in all, with Python's start, about 0.7 s a run, on top. Each run prints its step times: ngspice, post and the total of the process with ngspice. On the core's extraction each run costs about 3.1 s of CPU in all, 368 s over the 120 runs of the clean-clone CI run of commit bd42775.
 
 ## Fault
 

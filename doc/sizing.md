@@ -56,7 +56,7 @@ We load the kit's combined sky130A library once for each corner, from the files 
 - Mid-rail at ss_cold both halves of a transmission gate are nearly off, so the top-plate switch, which only passes vcm, is mostly pfet.
 - M6 is a pfet_01v8 6.65 by 0.85 um, and it trips only after the C1 node has fallen by 1177 mV at ss_cold and 874 mV at ff_hot. That keeps r = V_R1/dV_out near 0.30, so C1 stays small, but it takes M4's drain close to its source at ss_cold. The comparator bench prints M4's margin from saturation.
 - The iteration does not step M6's trip. A deeper trip would cut C1's charge a decision, as the precharge term needs C1 in proportion to 1/dV_out^2 while the charge grows with dV_out, but it spends M4's margin from saturation first, and M6's size, which sets the trip, comes from the offset row.
-- The stretch rows cost the core no power worth a trade. offset_sigma sets M4 and M6 by area, and of their capacitance only M6's drain sits on a node that the supply charges each decision, inside the 25 fF of devices that the cmp_out load assumes. enob follows the noise and linearity rows, and core_area is not measured until adc_core is laid out.
+- The stretch rows cost the core no power worth a trade. offset_sigma sets M4 and M6 by area, and of their capacitance only M6's drain sits on a node that the supply charges each decision, inside the 25 fF of devices that the cmp_out load assumes. enob follows the noise and linearity rows, and core_area, measured on the core's layout, is set by its floor plan more than by these sizes (the note "Core layout").
 - The noise estimate counts the ramp, the precharge and M6's noise through the cmp_out crossing, 88.7, 47.1 and 65.7 uV of both sides at ff_hot, each scaled by the noise bench's measurement over the formula (x0.823, x0.948 and x1.250 in variance, from the iteration's chosen candidate on the comparator's extraction). M6's term does not fall with C1 but with the load on cmp_out, so the sizer shares the noise between C1 and that load for the least charge a decision, 0.70 of the variance to C1. The noise bench measures the sum on the extraction (Noise bench, section Results).
 - The offset is sized from the kit's mismatch models: 4.247 mV um for M4, 5.75 mV um for M6 and 5.787 % um for R1, each the spread of 60 copies at tt times the root of the copy's area (fogsize.mismatch, seed 1). R1 is drawn 5.73 um wide, and M4 and M6 share what it leaves of the offset row over a x1.25 margin: 1.03 mV from M4, 0.654 mV from R1 and 1.032 mV from M6, 1.598 mV in all. The comparator bench measures the sigma of 40 samples on the schematic (Comparator bench, section Offset).
 - M4's gate (34.0 um2) kicks back onto the floating vout when compare rises. The comparator's other input is the node hold, 32 units of the unit's geometry and a trim unit 5.82 um a side, reset to vcm by a copy of vout's top-plate switch, so the kickback and the top-plate injection move both inputs alike. The hold load adds its own kT/C, 64.6 uV rms on 1.316 pF at the hottest corner, sampled once a conversion.
