@@ -23,7 +23,7 @@ size: install
 	$(PYTHON) -m fogsize.sizer.iteration --folder build/iteration
 	$(MAKE) --no-print-directory views
 
-# One round of the C_S and hold trims, by hand after a change to a layout:
+# One round of the C_S and hold trims, run outside CI after a change to a layout:
 # the linearity bench's nominal weights at tt on adc_core's extraction, read
 # with that netlist into design/trim.toml, then a fresh render of the views.
 # A round whose carries and hold difference hold leaves the record's choice.
@@ -92,7 +92,7 @@ guard: layout
 		$(PYTHON) -m fogsize.checks.guard_ring build/layout/$$cell.gds --cell $$cell --net vss || exit 1; \
 	done
 
-# The pictures in doc/, drawn again by hand after a change to a layout.
+# The pictures in doc/, drawn again outside CI after a change to a layout.
 picture: layout
 	$(PYTHON) -m fogsize.layout.picture build/layout/comparator.gds doc/comparator_layout.png
 	$(PYTHON) -m fogsize.layout.picture build/layout/adc_core.gds doc/adc_core_layout.png --width 1600 --height 500

@@ -1,4 +1,4 @@
-* A split array drawn by hand in units of 1 fF: binary groups on each side,
+* A split array written out in units of 1 fF: binary groups on each side,
 * C_S of 32/31 units so that the LSB side weighs 1/32 of the MSB side's unit,
 * and a parasitic on each top net that moves no ratio of weights.
 .subckt dac_array vout vx bottom9 bottom8 bottom7 bottom6 bottom5 bottom4 bottom3 bottom2 bottom1 bottom0 term_msb term_lsb vss

@@ -1,4 +1,4 @@
-* A split array with its hold load, drawn by hand: MIM units of 4 um a side,
+* A split array with its hold load, written out line by line: MIM units of 4 um a side,
 * C_S of 4.1 um, 2 fF of wiring beside C_S, 50 fF from vx and 5 fF from vout
 * to vss, and hold's 32 units with a trim unit of 5 by 4 um and 1 fF of wiring.
 .subckt adc_core vdd vss vin vrefp vrefn vcm reset sample bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 compare decision
