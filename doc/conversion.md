@@ -75,7 +75,7 @@ This explains the growth above. Before the trim, hold's capacitance lay 0.0287 %
 
 ### On the core's extraction
 
-signoff now runs the bench on adc_core's extraction, with C_S and hold's trim from the trim rounds (the note "Core layout"). In a run of signoff's spec check on the tree of the commit that brought the core into signoff's configuration, the least headroom is 371.6 mV (ss_cold, 10-bit mode), the compare window 1057.7 ns in 10-bit mode, and every conversion lands on its ideal code in 6-bit mode and one code below it in 10-bit mode (code_error 1 LSB). The kick error is 7.0, 159.7 and 62.3 uV at tt, ss_cold and ff_hot in 10-bit mode and 12.2, 35.5 and 65.1 uV in 6-bit mode; the 159.7 uV at ss_cold is past the kickback row, and the core layout note, section Kickback, sets it beside what the capacitance difference predicts. Its 10-bit run at ss_cold took 232 s of analysis, where all six runs on the schematic took 679 s (clean-clone CI run of commit 4d37478).
+signoff now runs the bench on adc_core's extraction, with C_S and hold's trim from the trim rounds (the note "Core layout"). In a run of signoff's spec check on the tree of the commit that brought the core into signoff's configuration, the least headroom is 371.6 mV (ss_cold, 10-bit mode), the compare window 1057.7 ns in 10-bit mode, and in 10-bit mode the worst conversion lands one code below its ideal code at each corner (code_error 1 LSB; at ss_cold all three inputs do), while in 6-bit mode every code is exact. The kick error is 7.0, 159.7 and 62.3 uV at tt, ss_cold and ff_hot in 10-bit mode and 12.2, 35.5 and 65.1 uV in 6-bit mode; the 159.7 uV at ss_cold is past the kickback row, and the core layout note, section Kickback, sets it beside what the capacitance difference predicts. Its 10-bit run at ss_cold took 232 s of analysis, where all six runs on the schematic took 679 s (clean-clone CI run of commit 4d37478).
 
 ## Offset budget
 

@@ -57,7 +57,7 @@ C_S and hold's trim unit are sized from the core's extraction at tt, in rounds o
 Round 1 was drawn with the sizes of the schematic's iteration and the riser shields above. In rounds 1 to 4 the trim unit was square, and hold_array took its pitch from its widest device, so each larger trim moved every hold unit away from its neighbours and the hold block grew from 4373 to 5045 um². From round 5 the trim keeps the unit's length, 4.66 um, and takes the rest in its width, and only the dummy column's gap widens for it, so the hold units keep the array's pitch (4337 um²). That change moved hold by 4.3 fF, which round 6 took back. Rounds 1 to 6 ran the same commands one at a time; round 7 is `make trim` run whole on the drawing of round 6, and it changed nothing.
 
 - vx's extracted parasitic is 104.15 fF, 2.117 units of the extraction's 49.20 fF unit, against the 14.8 fF that the schematic's iteration found. The extraction's capacitors put 93.6 fF on vx beside its units and C_S (65.5 fF to vss, 13.4 fF to vcm, 7.2 fF to the reset switch's gate), and the other 10.5 fF are the junctions and overlaps of vx's reset switch, which ngspice's models hold. On the schematic the same switch showed 14.8 fF.
-- That moved C_S from 4.76 um a side (48.22 fF of MIM, drawn for the schematic's 14.8 fF) to 4.70 um (47.05 fF), and with its 7.06 fF of wiring the bridge from 1.1245 to 1.0998 units, where 1.1005 are asked. The LSB side's 2.2 % excess at 31/32 went with it (-0.67 LSB to +0.02 LSB).
+- That moved C_S from 4.76 um a side (48.22 fF of MIM, drawn for the schematic's 14.8 fF) to 4.70 um (47.05 fF), and with its 7.06 fF of wiring the bridge from 1.1255 to 1.0998 units, where 1.1006 are asked. The LSB side's 2.2 % excess at 31/32 went with it (-0.67 LSB to +0.02 LSB).
 - hold's trim unit went from 4.68 by 4.68 um (the schematic's value) to 5.82 by 4.66 um, 11.76 fF more than the MIMs alone ask.
 
 ## Figures on the extraction
@@ -77,7 +77,7 @@ From the run of signoff's spec check named under Checks, all rows on the core's 
 | msb_carry_error | 0.0017 LSB | ff_hot | 0.1 |
 | hold_balance | 0.31 fF | tt | 0.6 |
 
-Every conversion lands one code below its input's ideal code in 10-bit mode, as the inputs lie half an LSB inside their codes and the comparator's offset with the reset's injection difference (0.17 mV at vout, 0.44 LSB) moves the transitions by more than that; the code_error row holds such offsets to 20 LSB.
+In 10-bit mode the worst conversion lands one code below its input's ideal code at each corner, and at ss_cold all three do, as the inputs lie half an LSB inside their codes and the comparator's offset with the reset's injection difference (0.17 mV at vout at ss_cold, 0.44 LSB) moves the transitions by more than that; the code_error row holds such offsets to 20 LSB.
 
 ### Kickback
 
