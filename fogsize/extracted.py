@@ -158,12 +158,20 @@ def node_capacitance(found, node, floating=()):
     return float(matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0]))
 
 
+def hold_capacitances(found):
+    """vout's capacitance with vx floating and hold's, in farads, every other net held."""
+    vout = node_capacitance(found, "vout", ("vx",))
+    hold = node_capacitance(found, "hold")
+    if not vout > 0 or not hold > 0:
+        raise NetlistError("vout or hold has no capacitance")
+    return vout, hold
+
+
 def hold_balance(found, kick_mv, gain):
     """vout's capacitance with vx floating, hold's, their difference and the input-referred kick error it leaves."""
     if not kick_mv > 0 or not 0 < gain <= 1:
         raise NetlistError(f"a kick of {kick_mv} mV and a gain of {gain} from the input to vout cannot be used")
-    vout = node_capacitance(found, "vout", ("vx",))
-    hold = node_capacitance(found, "hold")
+    vout, hold = hold_capacitances(found)
     difference = vout - hold
     return {
         "c_vout_fF": vout * 1e15,

@@ -70,7 +70,7 @@ def worst_carry(carries):
     return max(carries, key=lambda code: abs(carries[code]))
 
 
-def measure(text, weights, kick_mv=1.0, gain=1.0):
+def measure(text, weights):
     """The extraction's figures at nominal MIMs: units, wiring, parasitic on vx, carries and hold's balance."""
     body = extracted.subcircuit(text, CELL)
     found = extracted.capacitors(body, devices=True)
@@ -86,7 +86,7 @@ def measure(text, weights, kick_mv=1.0, gain=1.0):
     dnl, _ = behavioural.linearity(weights)
     carries = {code: float(behavioural.carry_dnl(dnl, code)) for code in range(31, 2 ** BITS - 1, 32)}
     worst = worst_carry(carries)
-    balance = extracted.hold_balance(found, kick_mv, gain)
+    vout, hold = extracted.hold_capacitances(found)
     return {
         "unit_ff": unit * 1e15,
         "unit_wiring_ff": (unit - unit_mim) * 1e15,
@@ -101,9 +101,9 @@ def measure(text, weights, kick_mv=1.0, gain=1.0):
         "carry_511_lsb": carries[511],
         "carry_worst_lsb": carries[worst],
         "carry_worst_code": worst,
-        "c_vout_ff": balance["c_vout_fF"],
-        "c_hold_ff": balance["c_hold_fF"],
-        "hold_difference_ff": balance["difference_fF"],
+        "c_vout_ff": vout * 1e15,
+        "c_hold_ff": hold * 1e15,
+        "hold_difference_ff": (vout - hold) * 1e15,
     }
 
 

@@ -80,7 +80,8 @@ def report(bit_weights, found):
 
 
 def main(argv=None):
-    return capacitance_command("array_weights", GENERATOR, "run once a corner by signoff on dac_array's extraction", lambda text, cap: report(*measure(text, cap)), argv)
+    return capacitance_command("array_weights", GENERATOR, "run once a corner by signoff on dac_array's extraction",
+                               lambda text, cap: report(*measure(text, cap)), argv)
 
 
 if __name__ == "__main__":

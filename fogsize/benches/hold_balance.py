@@ -11,7 +11,7 @@ kick that stays between them.
 import sys
 
 from fogsize import extracted
-from fogsize.benches.common import BenchError, capacitance_command
+from fogsize.benches.common import capacitance_command
 
 GENERATOR = "python3 -m fogsize.benches.hold_balance"
 CELL = "adc_core"
@@ -19,10 +19,7 @@ CELL = "adc_core"
 
 def measure(text, cap="nom", cell=CELL):
     found = extracted.capacitors(extracted.subcircuit(text, cell), cap, devices=True)
-    vout = extracted.node_capacitance(found, "vout", ("vx",))
-    hold = extracted.node_capacitance(found, "hold")
-    if not vout > 0 or not hold > 0:
-        raise BenchError("vout or hold has no capacitance")
+    vout, hold = extracted.hold_capacitances(found)
     return {"c_vout_ff": vout * 1e15, "c_hold_ff": hold * 1e15, "difference_ff": (vout - hold) * 1e15}
 
 
@@ -33,7 +30,8 @@ def report(figures):
 
 
 def main(argv=None):
-    return capacitance_command("hold_balance", GENERATOR, "run once a corner by signoff on adc_core's extraction", lambda text, cap: report(measure(text, cap)), argv)
+    return capacitance_command("hold_balance", GENERATOR, "run once a corner by signoff on adc_core's extraction",
+                               lambda text, cap: report(measure(text, cap)), argv)
 
 
 if __name__ == "__main__":
