@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 from statistics import NormalDist
 
 import numpy as np
@@ -39,6 +40,14 @@ def test_a_swapped_sense_fails():
 def test_a_trip_point_past_the_gain_step_fails():
     with pytest.raises(BenchError, match="outside the gain step"):
         noise.gain_and_trip({"lead_up": 3.2e-9, "lead_down": 1.2e-9, "gain": 0, "trip": 0})
+
+
+def test_a_trip_point_just_past_the_gain_step_fails():
+    # 1 ns/mV, with zero lead 1.001 mV below vcm, then 0.999 mV below it
+    with pytest.raises(BenchError, match="outside the gain step"):
+        noise.gain_and_trip({"lead_up": 2.001e-9, "lead_down": 0.001e-9, "gain": 0, "trip": 0})
+    _, trip = noise.gain_and_trip({"lead_up": 1.999e-9, "lead_down": -0.001e-9, "gain": 0, "trip": 0})
+    assert trip == pytest.approx(-0.999e-3)
 
 
 def test_a_missing_lead_fails():
@@ -202,15 +211,40 @@ def test_a_garbled_spectrum_fails(tmp_path):
 
 # DECISIONS
 
+def interleaved(above, below):
+    ones = np.empty(len(above) + len(below), dtype=bool)
+    ones[0::2], ones[1::2] = above, below
+    return ones
+
+
 def test_sigma_from_the_fractions_against_the_hand_value():
     # Phi(+1) of 1000 above and Phi(-1) below: sigma is the offset
     above = np.arange(500) < round(500 * NormalDist().cdf(1))
     below = np.arange(500) < round(500 * NormalDist().cdf(-1))
-    ones = np.empty(1000, dtype=bool)
-    ones[0::2], ones[1::2] = above, below
-    found = noise.sigma_from_fractions(ones, 50e-6)
+    found = noise.sigma_from_fractions(interleaved(above, below), 50e-6)
     assert found["sigma"] == pytest.approx(50e-6, rel=0.01)
     assert 0.04 < found["relative_error"] < 0.07
+
+
+def test_the_standard_error_of_the_bench_placement():
+    # 150 decisions each side at 1.57 sigma: sqrt(p (1 - p) / N) / (z phi(z)) of N = 300
+    normal, z = NormalDist(), noise.OFFSET
+    above = np.arange(150) < round(150 * normal.cdf(z))
+    below = np.arange(150) < round(150 * normal.cdf(-z))
+    found = noise.sigma_from_fractions(interleaved(above, below), z * 50e-6)
+    assert found["sigma"] == pytest.approx(50e-6, rel=0.03)
+    p = normal.cdf(z)
+    hand = math.sqrt(p * (1 - p) / 300) / (z * normal.pdf(z))
+    assert found["relative_error"] == pytest.approx(hand, rel=0.05)
+    assert 0.07 < hand < 0.08
+
+
+def test_one_decision_too_few_on_a_side_fails():
+    with pytest.raises(BenchError, match="too few"):
+        noise.sigma_from_fractions(np.array([True, False, False]), 50e-6)
+    # with two on each side the count passes, and these fractions then fail on their order
+    with pytest.raises(BenchError, match="sense is swapped"):
+        noise.sigma_from_fractions(np.array([True, False, False, True]), 50e-6)
 
 
 def test_a_swapped_order_of_fractions_fails():
@@ -255,6 +289,74 @@ def test_a_compare_in_which_a_side_never_fires_fails(tmp_path):
     np.savetxt(tmp_path / "decisions.data", np.column_stack([times, edge_p, times, edge_n]))
     with pytest.raises(BenchError, match="did not fire in compare 1"):
         noise.read_decisions(tmp_path / "decisions.data", timing, 2, DRIVE)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text", [None, "", "1 2 3\n", "0 nan 0 1\n" * 20, "edge data\n"])
+def test_a_missing_or_garbled_decisions_file_fails(tmp_path, text):
+    path = tmp_path / "decisions.data"
+    if text is not None:
+        path.write_text(text)
+    timing = {"start": 150e-9, "period": 400e-9, "width": 250e-9}
+    with pytest.raises(BenchError):
+        noise.read_decisions(path, timing, 2, DRIVE)
+
+
+@pytest.mark.parametrize("p, n", [(300e-9, 310e-9), (310e-9, 300e-9)])
+def test_the_decisions_are_timed_on_the_longer_ramp(p, n):
+    timing = noise.decision_timing({"p": {"ramp": p}, "n": {"ramp": n}})
+    assert timing["ramp"] == 310e-9
+    assert timing["width"] == pytest.approx(noise.COMPARE_STRETCH * 310e-9)
+    assert timing["period"] == pytest.approx(noise.PRECHARGE + timing["width"] + noise.EDGE)
+
+
+# PARTS
+
+def test_the_decisions_split_into_even_parts():
+    assert noise.part_counts(noise.DECISIONS, noise.PARTS) == [noise.DECISIONS // noise.PARTS] * noise.PARTS
+    assert noise.part_counts(6, 3) == [2, 2, 2]
+    assert noise.part_counts(294, 3) == [98] * 3
+
+
+@pytest.mark.parametrize("decisions, parts", [(302, 3), (4, 3), (300, 0), (303, 1)])
+def test_a_count_that_does_not_split_evenly_fails(decisions, parts):
+    with pytest.raises(BenchError, match="do not split"):
+        noise.part_counts(decisions, parts)
+
+
+def fake_parts(monkeypatch, leads_of_seed, missing=()):
+    """ngspice.run replaced by a writer of each part's edges, with the leads that its seed gives."""
+    timing = {"start": 150e-9, "period": 400e-9, "width": 250e-9}
+    decks = []
+
+    def run(deck, folder, expect=(), name="run"):
+        seed = int(deck.split()[1])
+        decks.append((Path(folder).name, seed))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(f"Total analysis time (seconds) = {seed / 2}\n")
+        if seed not in missing:
+            times, edge_p, edge_n = edges(leads_of_seed[seed], timing)
+            np.savetxt(folder / noise.EDGES_FILE, np.column_stack([times, edge_p, times, edge_n]))
+        return {}
+
+    monkeypatch.setattr(noise.ngspice, "run", run)
+    return timing, decks
+
+
+def test_the_parts_run_in_folders_of_their_own_with_seeds_of_their_own(tmp_path, monkeypatch):
+    leads = {1: [1e-9, -1e-9], 2: [-1e-9, -1e-9], 3: [1e-9, 1e-9]}
+    timing, decks = fake_parts(monkeypatch, leads)
+    ones, steps = noise.run_parts(lambda count, seed: f"seed {seed} count {count}", tmp_path, "decisions",
+                                  [2, 2, 2], timing, DRIVE)
+    assert list(ones) == [True, False, False, False, True, True]
+    assert sorted(decks) == [("decisions_1", 1), ("decisions_2", 2), ("decisions_3", 3)]
+    assert steps == {"decisions_1": 0.5, "decisions_2": 1.0, "decisions_3": 1.5}
+
+
+def test_a_part_that_wrote_no_decisions_fails(tmp_path, monkeypatch):
+    timing, _ = fake_parts(monkeypatch, {1: [1e-9, -1e-9], 2: [1e-9, -1e-9]}, missing=(2,))
+    with pytest.raises(BenchError, match="decisions_2.*no such file"):
+        noise.run_parts(lambda count, seed: f"seed {seed}", tmp_path, "decisions", [2, 2], timing, DRIVE)
 
 
 # TOTAL
@@ -329,15 +431,15 @@ def test_the_command_fails_on_a_garbled_netlist(tmp_path):
 
 
 def test_a_short_run_on_the_schematic(tmp_path):
-    # 40 decisions, so the fractions give the ramp term to about 25 %
+    # 60 decisions, so the fractions give the ramp term to about 17 %
     header, netlist = schematic(tmp_path)
     names = netlists.names(netlist, netlist.read_text())
-    found, steps = noise.run(header, netlist, tmp_path / "run", VCM, DRIVE, 27, names, decisions=40)
+    found, steps = noise.run(header, netlist, tmp_path / "run", VCM, DRIVE, 27, names, decisions=60)
     for name in ("ramp_uv", "ramp_density_uv", "precharge_uv", "m6_uv"):
         assert found[name] > 0, name
     assert found["ramp_uv"] == pytest.approx(found["ramp_density_uv"], rel=0.5)
     assert found["input_noise_uv"] >= max(found["ramp_uv"], found["precharge_uv"], found["m6_uv"])
-    assert set(steps) == {"levels", "frozen", "decisions"}
+    assert set(steps) == {"levels", "frozen"} | {f"decisions_{k}" for k in range(1, noise.PARTS + 1)}
 
 
 def test_the_spread_of_trnoise_over_a_ramp():
@@ -353,6 +455,8 @@ def test_the_decisions_deck_takes_either_source():
     timing = {"start": 150e-9, "ramp": 200e-9, "period": 451e-9, "width": 300e-9}
     seeded = noise.decisions_deck("h.spice", "n.spice", VCM, 1e-5, 5e-5, 5e-5, timing, decisions=10)
     assert "trrandom(2 451.0000n" in seeded and "trnoise" not in seeded.split("vnoise")[1].split("\n")[0]
+    assert "setseed 1" in seeded and "seed=" not in seeded
+    assert "setseed 3" in noise.decisions_deck("h.spice", "n.spice", VCM, 1e-5, 5e-5, 5e-5, timing, 10, seed=3)
     free = noise.decisions_deck("h.spice", "n.spice", VCM, 1e-5, 5e-5, 5e-5, timing, decisions=10, trnoise=True)
     line = next(text for text in free.splitlines() if text.startswith("vnoise"))
     sigma = float(line.split("trnoise(")[1].split()[0])

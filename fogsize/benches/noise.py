@@ -1,18 +1,7 @@
-"""Noise bench: the comparator's input-referred noise and its four terms, once at each corner.
-
-Each run measures its own time gain and levels at the trip point, then:
-- the ramp's input-referred density by .noise at a frozen mid-ramp bias, each side referred to its own input;
-- the ramp term from the fraction of ones of DECISIONS decisions with a seeded gaussian source of that
-  density at the input, about the trip point;
-- the precharge term, the noise M1 leaves on C1, over the C1 node's slope and the time gain;
-- the M6 term, the current noise into cmp_out from frozen points through the crossing, integrated up to the
-  crossing over the charging current and the time gain.
-The total is three of them in quadrature: the ramp term from the decisions, and the precharge and M6 terms of
-both sides. The ramp term from the density is printed beside it as its second method.
-"""
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
@@ -44,15 +33,16 @@ M6_POINTS = 8  # frozen points through the crossing, M6's current halving from o
 # reach the C1 node through M4's source capacitance at frequencies where the
 # device noise it stands for does not: one held for a twentieth of the ramp
 # gave 1.2 to 1.8 times the ramp term at tt, ss_cold and ff_hot.
-DECISIONS = 1000
-SEED = 1
-COMPARE_STRETCH = 1.5  # compare stays high this many ramps
-PRECHARGE = 150e-9
-# At reltol 1e-4 the lead of the two edges moved by up to 100 ps from one
-# noiseless compare to the next, more than the noise it is to show; at 1e-5
-# it repeats within 0.1 ps.
-DECISION_RELTOL = "1e-5"
-DECISION_MAX_STEP = 5e-9
+DECISIONS = 300  # in all, over the parts
+PARTS = 3  # ngspice processes, each in its own folder with its own seed
+SEED = 1  # of the first part, one more for each next
+OFFSET = 1.57  # sigmas of the density's ramp term, where a decision tells most about sigma
+COMPARE_STRETCH = 1.1  # compare stays high this many ramps
+PRECHARGE = 100e-9
+# Against reltol 1e-5 and 5 ns steps, these moved no lead by more than 4 ps,
+# where the noise spreads the lead by 53 to 102 ps rms on the extraction.
+DECISION_RELTOL = "1e-4"
+DECISION_MAX_STEP = 20e-9
 SOURCE_LAG = 3e-9  # the source changes this long after the input, so their steps do not meet
 SIDES = ({"name": "p", "input": "vvinp", "other": "vvinn", "instance": "xsignal"},
          {"name": "n", "input": "vvinn", "other": "vvinp", "instance": "xreference"})
@@ -308,18 +298,44 @@ def read_decisions(path, timing, decisions, drive):
     ones = []
     for k in range(decisions):
         start = timing["start"] + k * timing["period"]
-        end = start + EDGE + timing["width"]
+        low = np.searchsorted(times, start, side="left")
+        high = np.searchsorted(times, start + timing["width"] + 2 * EDGE, side="right")
+        t = times[low:high]
         fired = []
         for edge in (edge_p, edge_n):
-            inside = (times >= start) & (times <= end + EDGE)
-            crossing = np.flatnonzero((edge[inside][1:] >= drive / 2) & (edge[inside][:-1] < drive / 2))
+            v = edge[low:high]
+            crossing = np.flatnonzero((v[1:] >= drive / 2) & (v[:-1] < drive / 2))
             if not len(crossing):
-                raise BenchError(f"a side did not fire in compare {k}")
-            t, v = times[inside], edge[inside]
+                raise BenchError(f"{path}: a side did not fire in compare {k}")
             j = crossing[0]
             fired.append(t[j] + (drive / 2 - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j]))
         ones.append(fired[0] < fired[1])
     return np.array(ones)
+
+
+def part_counts(decisions=DECISIONS, parts=PARTS):
+    """Each part's count of decisions, even so that every part alternates above and below the trip point."""
+    if parts < 1 or decisions < 2 * parts or decisions % (2 * parts):
+        raise BenchError(f"{decisions} decisions do not split into {parts} parts of an even count")
+    return [decisions // parts] * parts
+
+
+def run_parts(deck, folder, prefix, counts, timing, drive):
+    """Every part at once, each one ngspice process in its own folder with seed SEED + k.
+
+    deck(count, seed) gives a part's deck. The decisions come back in the
+    order of the parts, with each part's analysis time.
+    """
+    def one(k):
+        part = Path(folder) / f"{prefix}_{k + 1}"
+        ngspice.run(deck(counts[k], SEED + k), part, name="decisions")
+        ones = read_decisions(part / EDGES_FILE, timing, counts[k], drive)
+        return ones, ngspice.analysis_time((part / "decisions.log").read_text())
+
+    with ThreadPoolExecutor(max_workers=len(counts)) as pool:
+        found = list(pool.map(one, range(len(counts))))
+    steps = {f"{prefix}_{k + 1}": analysis for k, (_, analysis) in enumerate(found)}
+    return np.concatenate([ones for ones, _ in found]), steps
 
 
 def sigma_from_fractions(ones, offset):
@@ -372,9 +388,8 @@ def figures(ramp, ramp_density, precharge, m6, levels, temperature):
     }
 
 
-
-def run(header, netlist, folder, vcm, drive, temperature, names, decisions=DECISIONS, trnoise=False):
-    folder = Path(folder)
+def prepare(header, netlist, folder, vcm, drive, names):
+    """Levels and frozen biases: the gain, the trip point, each side's levels, and the three terms from .noise."""
     steps = {}
     values = ngspice.run(levels_deck(header, netlist, vcm, names), folder, name="levels",
                          expect=("lead_up", "lead_down", "gain", "trip"))
@@ -391,30 +406,52 @@ def run(header, netlist, folder, vcm, drive, temperature, names, decisions=DECIS
                          + [f"m6_{side['name']}_{k}" for side in SIDES for k in range(M6_POINTS)])
     steps["frozen"] = ngspice.analysis_time((folder / "frozen.log").read_text())
     spectra = {side["name"]: read_spectrum(folder / f"ramp_{side['name']}.data") for side in SIDES}
-    ramp_density = math.sqrt(sum(ramp_term(spectra, levels).values()))
-    precharge = precharge_term(frozen, levels, gain)
-    m6 = m6_term(frozen, levels, gain)
+    return {"gain": gain, "trip": trip, "levels": levels, "steps": steps,
+            "ramp_density": math.sqrt(sum(ramp_term(spectra, levels).values())),
+            "precharge": precharge_term(frozen, levels, gain), "m6": m6_term(frozen, levels, gain)}
 
-    # The source stands for both sides' ramp noise at vinp: one value a
-    # compare, whose sigma is the ramp term from the density.
-    timing = decision_timing(levels)
-    # the offset of the decisions from the trip point is the same sigma, so the fractions sit near 0.84 and 0.16
-    ngspice.run(decisions_deck(header, netlist, vcm, trip, ramp_density, ramp_density, timing, decisions,
-                               trnoise=trnoise),
-                folder, name="decisions")
-    steps["decisions"] = ngspice.analysis_time((folder / "decisions.log").read_text())
-    fractions = sigma_from_fractions(read_decisions(folder / EDGES_FILE, timing, decisions, drive), ramp_density)
 
-    found = figures(fractions["sigma"], ramp_density, precharge, m6, levels, temperature)
+def decide(header, netlist, folder, vcm, drive, prepared, counts, prefix="decisions", trnoise=False):
+    """The ramp term from the decisions of every part, with each part's analysis time.
+
+    The source stands for both sides' ramp noise at vinp: one value a compare,
+    whose sigma is the ramp term from the density.
+    """
+    sigma = prepared["ramp_density"]
+    timing = decision_timing(prepared["levels"])
+
+    def deck(count, seed):
+        return decisions_deck(header, netlist, vcm, prepared["trip"], OFFSET * sigma, sigma, timing, count,
+                              seed=seed, trnoise=trnoise)
+
+    ones, steps = run_parts(deck, folder, prefix, counts, timing, drive)
+    return sigma_from_fractions(ones, OFFSET * sigma), steps
+
+
+def run(header, netlist, folder, vcm, drive, temperature, names, decisions=DECISIONS, parts=PARTS, trnoise=False):
+    counts = part_counts(decisions, parts)
+    folder = Path(folder)
+    # the parts run in folders of their own
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    prepared = prepare(header, netlist, folder, vcm, drive, names)
+    fractions, steps = decide(header, netlist, folder, vcm, drive, prepared, counts, trnoise=trnoise)
+    return summary(prepared, fractions, temperature, counts), {**prepared["steps"], **steps}
+
+
+def summary(prepared, fractions, temperature, counts):
+    levels = prepared["levels"]
+    found = figures(fractions["sigma"], prepared["ramp_density"], prepared["precharge"], prepared["m6"], levels,
+                    temperature)
     found.update({
-        "time_gain_ns_per_mv": gain * 1e-3 * 1e9, "trip_uv": trip * 1e6, "offset_uv": ramp_density * 1e6,
+        "time_gain_ns_per_mv": prepared["gain"] * 1e-3 * 1e9, "trip_uv": prepared["trip"] * 1e6,
+        "offset_uv": OFFSET * prepared["ramp_density"] * 1e6,
         "fraction_above": fractions["high"], "fraction_below": fractions["low"],
         "ramp_relative_error": fractions["relative_error"],
         "vr1_mv": levels["n"]["vr1"] * 1e3, "dvout_mv": levels["n"]["drop"] * 1e3,
         "ramp_ns": levels["n"]["ramp"] * 1e9, "switch_mv": levels["n"]["switch"] * 1e3,
-        "c1_pf": levels["n"]["c1"] * 1e12, "decisions": decisions,
+        "c1_pf": levels["n"]["c1"] * 1e12, "decisions": sum(counts), "parts": len(counts),
     })
-    return found, steps
+    return found
 
 
 # REPORT
@@ -424,7 +461,8 @@ def report(found):
         f"trip point {found['trip_uv']:+.1f} uV from vcm, time gain {found['time_gain_ns_per_mv']:.4f} ns/mV",
         f"reference side: V_R1 {found['vr1_mv']:.1f} mV, C1 drop {found['dvout_mv']:.1f} mV, ramp "
         f"{found['ramp_ns']:.1f} ns, C1 node {found['c1_pf']:.3f} pF, cmp_out at the edge {found['switch_mv']:.0f} mV",
-        f"{found['decisions']} decisions at the trip point plus and minus {found['offset_uv']:.1f} uV: "
+        f"{found['decisions']} decisions in {found['parts']} processes at the trip point plus and minus "
+        f"{found['offset_uv']:.1f} uV ({OFFSET} sigma of the density's ramp term): "
         f"{found['fraction_above']:.3f} ones above, {found['fraction_below']:.3f} below, "
         f"standard error {found['ramp_relative_error'] * 100:.1f} %",
         f"M6 on the {found['m6_worse_side']} side: density at the crossing {found['m6_shot_ratio']:.3f} of 2 q I, "
@@ -438,7 +476,7 @@ def report(found):
 
 
 def trnoise_run(folder, sizes_path):
-    """Once outside CI: the committed schematic at tt with a trnoise source in place of trrandom."""
+    """Once outside CI: the committed schematic at tt, its decisions with trrandom and again with trnoise."""
     from fogsize import spec
 
     folder = Path(folder).resolve()
@@ -452,13 +490,27 @@ def trnoise_run(folder, sizes_path):
     header.write_text(ngspice.library(corner.process, corner.res, corner.cap)
                       + f".temp {corner.temp}\n.param vdd={corner.vdd}\n")
     names = netlists.names(netlist, rendered)
-    found, steps = run(header, netlist, folder, design["assumptions"]["vcm"], corner.vdd, corner.temp, names,
-                       trnoise=True)
-    sys.stdout.write(report(found))
-    error = found["ramp_relative_error"] * found["ramp_density_uv"]
-    print(f"trnoise against the density: {found['ramp_uv']:.2f} uV against {found['ramp_density_uv']:.2f} uV, "
-          f"{(found['ramp_uv'] - found['ramp_density_uv']) / error:+.2f} standard errors of {error:.2f} uV")
-    print_steps(steps)
+    vcm, counts = design["assumptions"]["vcm"], part_counts()
+    prepared = prepare(header, netlist, folder, vcm, corner.vdd, names)
+    seeded, steps = decide(header, netlist, folder, vcm, corner.vdd, prepared, counts)
+    free, free_steps = decide(header, netlist, folder, vcm, corner.vdd, prepared, counts, prefix="trnoise",
+                              trnoise=True)
+    steps.update(free_steps)
+    sys.stdout.write(report(summary(prepared, free, corner.temp, counts)))
+
+    # RAMP TERMS
+    density = prepared["ramp_density"]
+    seeded_error, free_error = seeded["relative_error"] * seeded["sigma"], free["relative_error"] * free["sigma"]
+    both = math.hypot(seeded_error, free_error)
+    print(f"trrandom: {seeded['sigma'] * 1e6:.2f} uV, standard error {seeded_error * 1e6:.2f} uV; "
+          f"trnoise: {free['sigma'] * 1e6:.2f} uV, standard error {free_error * 1e6:.2f} uV; "
+          f"density: {density * 1e6:.2f} uV")
+    print(f"trnoise against trrandom: {(free['sigma'] - seeded['sigma']) * 1e6:+.2f} uV, "
+          f"{(free['sigma'] - seeded['sigma']) / seeded_error:+.2f} standard errors of trrandom's, "
+          f"{(free['sigma'] - seeded['sigma']) / both:+.2f} of the difference")
+    print(f"trnoise against the density: {(free['sigma'] - density) / free_error:+.2f} standard errors; "
+          f"trrandom against the density: {(seeded['sigma'] - density) / seeded_error:+.2f}")
+    print_steps({**prepared["steps"], **steps})
     return 0
 
 
