@@ -39,7 +39,7 @@ SEED = 1  # of the first part, one more for each next
 OFFSET = 1.57  # sigmas of the density's ramp term, where a decision tells most about sigma
 COMPARE_STRETCH = 1.1  # compare stays high this many ramps
 PRECHARGE = 100e-9
-# Against reltol 1e-5 and 5 ns steps, these moved no lead by more than 4 ps,
+# Against reltol 1e-5 and 5 ns steps, these moved no lead by more than 4.3 ps,
 # where the noise spreads the lead by 53 to 102 ps rms on the extraction.
 DECISION_RELTOL = "1e-4"
 DECISION_MAX_STEP = 20e-9
