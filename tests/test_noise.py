@@ -442,6 +442,20 @@ def test_a_short_run_on_the_schematic(tmp_path):
     assert set(steps) == {"levels", "frozen"} | {f"decisions_{k}" for k in range(1, noise.PARTS + 1)}
 
 
+def test_trnoise_against_the_seeded_decisions():
+    # 60 uV at 5 % against 50 uV at 6 %: +10 uV, 3 uV and 3 uV of error, sqrt(18) uV for the difference
+    found = noise.agreement({"sigma": 50e-6, "relative_error": 0.06}, {"sigma": 60e-6, "relative_error": 0.05}, 55e-6)
+    assert found["difference_uv"] == pytest.approx(10)
+    assert found["seeded_errors"] == pytest.approx(10 / 3)
+    assert found["difference_errors"] == pytest.approx(10 / math.sqrt(18))
+    assert found["trnoise_from_density"] == pytest.approx(5 / 3)
+    assert found["seeded_from_density"] == pytest.approx(-5 / 3)
+    # the other order turns only the signs
+    back = noise.agreement({"sigma": 60e-6, "relative_error": 0.05}, {"sigma": 50e-6, "relative_error": 0.06}, 55e-6)
+    assert back["difference_uv"] == pytest.approx(-10)
+    assert back["difference_errors"] == pytest.approx(-found["difference_errors"])
+
+
 def test_the_spread_of_trnoise_over_a_ramp():
     # a ramp centred half way through the period weighs two samples equally: sqrt(1/2)
     timing = {"start": 150e-9, "ramp": 200e-9, "period": 500e-9, "width": 300e-9}

@@ -475,6 +475,18 @@ def report(found):
     return "\n".join(lines) + "\n"
 
 
+def agreement(seeded, free, density):
+    """The trnoise decisions' ramp term against the seeded decisions' and the density's, in uV and standard errors."""
+    seeded_error, free_error = seeded["relative_error"] * seeded["sigma"], free["relative_error"] * free["sigma"]
+    difference = free["sigma"] - seeded["sigma"]
+    return {"seeded_uv": seeded["sigma"] * 1e6, "seeded_error_uv": seeded_error * 1e6,
+            "trnoise_uv": free["sigma"] * 1e6, "trnoise_error_uv": free_error * 1e6, "density_uv": density * 1e6,
+            "difference_uv": difference * 1e6, "seeded_errors": difference / seeded_error,
+            "difference_errors": difference / math.hypot(seeded_error, free_error),
+            "trnoise_from_density": (free["sigma"] - density) / free_error,
+            "seeded_from_density": (seeded["sigma"] - density) / seeded_error}
+
+
 def trnoise_run(folder, sizes_path):
     """Once outside CI: the committed schematic at tt, its decisions with trrandom and again with trnoise."""
     from fogsize import spec
@@ -498,18 +510,14 @@ def trnoise_run(folder, sizes_path):
     steps.update(free_steps)
     sys.stdout.write(report(summary(prepared, free, corner.temp, counts)))
 
-    # RAMP TERMS
-    density = prepared["ramp_density"]
-    seeded_error, free_error = seeded["relative_error"] * seeded["sigma"], free["relative_error"] * free["sigma"]
-    both = math.hypot(seeded_error, free_error)
-    print(f"trrandom: {seeded['sigma'] * 1e6:.2f} uV, standard error {seeded_error * 1e6:.2f} uV; "
-          f"trnoise: {free['sigma'] * 1e6:.2f} uV, standard error {free_error * 1e6:.2f} uV; "
-          f"density: {density * 1e6:.2f} uV")
-    print(f"trnoise against trrandom: {(free['sigma'] - seeded['sigma']) * 1e6:+.2f} uV, "
-          f"{(free['sigma'] - seeded['sigma']) / seeded_error:+.2f} standard errors of trrandom's, "
-          f"{(free['sigma'] - seeded['sigma']) / both:+.2f} of the difference")
-    print(f"trnoise against the density: {(free['sigma'] - density) / free_error:+.2f} standard errors; "
-          f"trrandom against the density: {(seeded['sigma'] - density) / seeded_error:+.2f}")
+    found = agreement(seeded, free, prepared["ramp_density"])
+    print(f"trrandom: {found['seeded_uv']:.2f} uV, standard error {found['seeded_error_uv']:.2f} uV; "
+          f"trnoise: {found['trnoise_uv']:.2f} uV, standard error {found['trnoise_error_uv']:.2f} uV; "
+          f"density: {found['density_uv']:.2f} uV")
+    print(f"trnoise against trrandom: {found['difference_uv']:+.2f} uV, {found['seeded_errors']:+.2f} standard errors "
+          f"of trrandom's, {found['difference_errors']:+.2f} of the difference")
+    print(f"trnoise against the density: {found['trnoise_from_density']:+.2f} standard errors; "
+          f"trrandom against the density: {found['seeded_from_density']:+.2f}")
     print_steps({**prepared["steps"], **steps})
     return 0
 
