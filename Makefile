@@ -37,9 +37,23 @@ trim: build
 	$(MAKE) --no-print-directory views
 
 # Once outside CI: the noise bench's decisions with trnoise, which does not
-# repeat under a seed, against the density that the seeded bench uses.
-characterise: install
+# repeat under a seed, against the density that the seeded bench uses; then
+# the carry bench at every corner, its second method at ss_cold on that run's
+# netlist (whole-conversion bisection of its six transitions, recorded in
+# design/carry_bisection.toml) and its long form, all four major carries, at
+# every corner.
+CARRY_RUN = build/characterise/carry_sim
+
+characterise: build
 	$(PYTHON) -m fogsize.benches.noise --trnoise build/characterise/trnoise
+	signoff sim $(CONFIG) carry
+	rm -rf $(CARRY_RUN) && cp -r build/signoff/adc_core.sim.carry/spec/carry $(CARRY_RUN)
+	$(PYTHON) -m fogsize.benches.carry bisect --header $(CARRY_RUN)/ss_cold/header.spice \
+		--netlist $(CARRY_RUN)/ss_cold/cells.spice --folder build/characterise/carry_bisect \
+		--record design/carry_bisection.toml --run "make characterise" --corner ss_cold
+	printf '%s\n' tt ss_cold ff_hot | xargs -P 3 -I {} sh -c '$(PYTHON) -m fogsize.benches.carry long \
+		--header $(CARRY_RUN)/{}/header.spice --netlist $(CARRY_RUN)/{}/cells.spice \
+		--folder build/characterise/carry_long_{} > build/characterise/carry_long_{}.txt'
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
@@ -58,6 +72,7 @@ render:
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
 	$(PYTHON) -m fogsize.benches.supply deck --deck $(RENDER)/benches/supply.sp
+	$(PYTHON) -m fogsize.benches.carry deck --deck $(RENDER)/benches/carry.sp
 	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
 
 # Sizes first, because the cells and the array render from the committed sizes.

@@ -152,12 +152,13 @@ def read_data(path):
 
 # MEASURES
 
-def codes(data, settings):
-    """The code of each conversion, read half way through its end phase."""
+def codes(data, settings, count=None):
+    """The code of each conversion, read half way through its end phase; count defaults to one an ideal code."""
     half = settings["vdd"] / 2
+    count = len(settings["ideal"]) if count is None else count
     ends = crossings(data["time"], data["v(end_conv)"], half, True)
-    if len(ends) != len(settings["ideal"]):
-        raise BenchError(f"{len(ends)} conversions ended, expected {len(settings['ideal'])}")
+    if len(ends) != count:
+        raise BenchError(f"{len(ends)} conversions ended, expected {count}")
     found = []
     for end in ends:
         at = end + sequencer.TICKS / 2 * settings["tick"]
