@@ -30,7 +30,7 @@ Design review
      - the sizer sets C_U from the worst of 40 seeded samples of the array's weights at each cap corner and reports sigma(DNL) at 511/512 (``test_matching_binds_the_unit_at_the_specified_range``, ``test_sigma_of_the_sizer_against_the_formula``); the matching bound of fogsize.equations gives 0.33 LSB at the kT/C unit (``test_matching_bound_at_the_ktc_unit``) and agrees with a seeded Monte Carlo of the carry (``test_matching_bound_against_monte_carlo``); signoff's 40 samples of the linearity bench on the adc_core schematic give a worst DNL of 0.421 to 0.438 LSB at tt, ss_cold and ff_hot with C_S trimmed for the parasitic on vx, and a median of 0.18 LSB, beside the sizer's 0.587 and 0.18 LSB (linearity note, "Sizer comparison")
    * - DR-6 the DAC was given the whole phase to settle
      - 1/4 LSB settling before compare, tau at most about 60 ns at ss_cold
-     - partly: the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; the carry bench at ss_cold is not built yet
+     - the sizer gives the bottom-plate switches the time left after an 11-tick compare window, 57 ns of tau at ss_cold, from ngspice on-resistance over the whole reference range (``test_switch_meets_its_tau``, ``test_settling_budget_just_inside_and_past_the_phase``); the conversion bench converts at ss_cold with the sequencer's timing; on the core's extraction at ss_cold no trial of the carry bench has a ramp mean that departs from its conversion's k and ramp offset by more than 0.038 LSB, against the settling rule's 1/16 LSB, the MSB trial of the conversion at the middle of code 511 among them (the note "Carry bench", section Results)
    * - DR-7 leakage and full C1 discharge broke 10 uW
      - hvt or long PMOS, discharge stops at cmp_out, leakage point at ff_hot
      - partly: every pfet of every cell that can hold the supply is hvt or at least 0.5 um long (``test_every_pmos_that_can_hold_the_supply_is_hvt_or_long``), each VTC ends its own discharge once its edge rises (``test_each_side_stops_its_own_discharge``), and the sizer's power estimate counts the leakage that ngspice gives at ff_hot (``test_whole_sizing_and_power``); the supply bench on the adc_core schematic gives 2.45 uW at ff_hot while converting with the sizes of the sizer's iteration (4.70 uW with the first cut) and prints the idle period's leakage apart, 0.116 uW (supply note, "Results"); on the extraction it does not run yet, as adc_core has no layout
@@ -42,7 +42,7 @@ Design review
      - partly: vout and vx are ports labelled in dac_array's top cell (``test_every_port_labelled``, lvs) and nets of the adc_core schematic that the conversion and linearity benches read; the linearity bench fails with a message on a netlist without vout, a garbled netlist and a missing environment (``test_the_command_fails_without_vout``, ``test_the_command_fails_on_a_garbled_netlist``, ``test_the_command_fails_without_its_environment``); adc_core's layout is not built yet
    * - DR-10 the carry bench could not see transistor-level errors
      - offset taken out at code 16, at least 5 steps an edge, void without both codes
-     - not built yet: carry bench
+     - the carry bench reads each transition as the input plus the residue of the trial that tries it, so that an offset shared by every trial moves every transition alike and no DNL (``test_one_decision_against_its_residue_sign_is_not_a_fault``, ``test_an_offset_that_every_trial_of_a_conversion_shares_is_not_settling``); the run is void when a needed transition is missing (``test_a_missing_transition_voids_the_run``, ``test_a_code_two_away_from_its_place_fails``, ``test_transitions_moved_past_the_places_reach_void_the_run``) or code 16's transition lies more than 4 LSB from its ideal input (``test_code_16_more_than_four_lsb_from_its_ideal_input_voids_the_run``); the second method bisects each of the six transitions with whole conversions at ss_cold, 6 steps each, whose DNLs agree with the residues' within 0.042 LSB against the 1/16 LSB allowed (design/carry_bisection.toml; the note "Carry bench", section Second method); the bench prints the behavioural loop's DNL on its own weights beside each carry's, and the two differ by at most 0.052 LSB at tt and ss_cold and by up to 0.175 LSB at ff_hot, where leakage moves vout against hold between a conversion's MSB trial and its last (the note "Carry bench", section Results)
    * - DR-11 fault entries landed before they could be caught
      - each entry comes with its part, patches a source and rebuilds
      - open_bottom_plate_lvs and no_guard_ring patch the array's layout writer and rebuild with ``make layout``, caught by signoff's faults check; cs_equals_cu and c1_quarter patch the array's writer and the cell renderer, not design/sizes.toml, so that a resize leaves them applicable, and every patch is applied with ``patch --dry-run -p1`` in pytest (``test_every_patch_applies_to_the_tree``); open_bottom_plate_dnl stands in signoff/pending
@@ -60,7 +60,10 @@ Design review
      - the offset budget in the conversion note ("Offset budget") gives each term at three corners, now the injection and kick left between vout and hold, the reset residue and 3 sigma of the comparator's offset, and the code_error row of our configuration holds the converted codes to it, 20 LSB, at tt, ss_cold and ff_hot in 10-bit and 6-bit mode (signoff's conversion bench); with the sizes of the sizer's iteration the worst sum is 15.4 LSB and every converted code is exact
    * - DR-16 weights from large floating steps carried M4's gate capacitance
      - weights measured about vout = vcm
-     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps")
+     - the linearity bench measures each weight by .ac about vout = vcm; ``python3 -m fogsize.benches.linearity steps`` at ss_cold sample 1 shows weights from large floating steps 0.24 % apart and the DNL at 511/512 moved by 0.73 LSB with the 10.1 by 5.05 um M4 (linearity note, "Large floating steps"); on the core's extraction at ss_cold the carry bench's transistor-level conversions give +0.0645 LSB of DNL at 511, where the behavioural loop on the bench's .ac weights gives +0.0907 LSB (the note "Carry bench", section Results)
+   * - DR-17 the carry residue at the edge was not the trial's transition
+     - the residue is the gap 1 ns before compare rises; a trial whose ramp mean departs from k times its residue by more than 1/16 LSB voids the run; only an inverted pair voids for sign; inputs placed on the bench's own weights; whole-conversion bisection as the second method
+     - the settling rule, taken against k from the large-gap trials and the ramp offset that every trial of a conversion shares (``test_a_trial_still_settling_voids_the_run_just_past_a_sixteenth``, ``test_a_drawn_trial_that_drifts_in_its_ramp_voids_the_run``, ``test_an_offset_that_every_trial_of_a_conversion_shares_is_not_settling``, ``test_k_is_taken_from_the_large_gaps``); the inverted pair, and single decisions against their residue's sign that do not void (``test_an_inverted_pair_voids_the_run``, ``test_one_decision_against_its_residue_sign_is_not_a_fault``); on the core's extraction k is 1.084 to 1.112 and the ramp offset -0.11 to +0.10 LSB; whole-conversion bisection at ss_cold, within 0.042 LSB of the residues' DNL at each of the four carries (the note "Carry bench", section Second method)
    * - DR-18 open_bottom_plate_dnl would crash instead of failing
      - the linearity deck solves a netlist with a floating bottom plate and prints a failing figure
      - the deck puts 1e15 ohm from every node to ground, and a schematic netlist with the first unit of bit 9 floating gives 32.98 LSB of DNL at code 511 and no error, where the bench had stopped on vout's bias at 0.62 V (``test_a_floating_bottom_plate_gives_a_failing_dnl_and_no_error``), while the clean weights stay within one part in a million (``test_the_shunt_leaves_the_clean_weights_as_they_were``; linearity note, "Method"); the fault open_bottom_plate_dnl patches the array's writer as open_bottom_plate_lvs does, is built with ``make layout`` and fails the dnl row on the core's extraction in signoff's faults check with all 120 values from 32.58 to 33.52 LSB and no error (linearity note, "Fault")
@@ -97,7 +100,7 @@ These cases were found by reading the plan. Each held for the plan as written, a
    * - kickback shifts the whole transfer curve
      - M4's channel charge returns to the floating vout when compare rises (about 29 fC on 1 pF, near 60 LSB), the vcm side is held by its port, and no row sees a common shift
      - the core cancels the kickback (an oppositely switched dummy on vout, or an equivalent), and the carry run is voided when the code-16 edge lies more than a stated few LSB from its ideal vin
-     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 42 to 76 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 26 uV at worst (conversion note, "Results"); on the core's extraction it holds at tt and ff_hot (7.0 and 62.3 uV) and is missed at ss_cold in 10-bit mode (159.7 uV, adc_core:spec:kickback in signoff/pending); the carry run's void rule is not built yet (review:kickback)
+     - cancelled on the schematic: the comparator's reference input is the node hold, 33 units reset and released with vout by a copy of its top-plate switch (``test_the_comparator_compares_vout_with_hold``, ``test_the_hold_load_has_the_units_that_vout_sees``); the kick of 42 to 76 mV lands on both inputs, and the kickback row of our configuration holds the error it leaves to 122 uV at three corners in both modes, 26 uV at worst (conversion note, "Results"); on the core's extraction it holds at tt and ff_hot (7.0 and 62.3 uV) and is missed at ss_cold in 10-bit mode (159.7 uV, adc_core:spec:kickback in signoff/pending); the carry run is void when code 16's transition lies more than 4 LSB from its ideal input (``test_code_16_more_than_four_lsb_from_its_ideal_input_voids_the_run``), and on the core's extraction it lies +0.41, +0.34 and +0.43 LSB from it at tt, ss_cold and ff_hot (the note "Carry bench", section Results)
    * - the compare window can be shorter than the allowed decision time
      - in 8-bit mode at 50 kS/s a master-clock tick is 114 ns, so the longest window under 1 us is 909 ns, below the 1000 ns the decision_time row allows, and every locked corner runs 10 bits
      - compare stays high for at least 1 us in every mode, with ticks rounded up (11 ticks in 10-bit mode), the switch tau limit drops to about 55 ns, and a bench case runs below 10 bits

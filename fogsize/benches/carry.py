@@ -18,11 +18,11 @@ BITS = 10
 # Each input after the first conversion, as a code and a share of its width
 # above its transition. A conversion at the middle of an odd code n that
 # lands on n or n - 1 gives T(n) at its last trial, and its MSB or bit-5
-# trial gives the transition of the carry beside it. The transistor-level
-# transitions lie 0.6 to 1.0 LSB above the behavioural loop's, from the
-# injection left between vout and hold and the comparator's trip, so that
-# nearly every conversion lands a code low: the middle of code 32 or 512
-# would then try neither 33 nor 513.
+# trial gives the transition of the carry beside it. On the extraction the
+# transistor-level transitions lie more than half an LSB above the
+# behavioural loop's, from the injection left between vout and hold and the
+# comparator's trip, so that nearly every conversion lands a code low: the
+# middle of code 32 or 512 would then try neither 33 nor 513.
 PLACES = ((16, 0.5), (31, 0.5), (33, 0.5), (511, 0.5), (513, 0.5))
 LONG_PLACES = ((16, 0.5), (31, 0.5), (33, 0.5), (255, 0.5), (257, 0.5), (511, 0.5), (513, 0.5), (767, 0.5),
                (769, 0.5))
@@ -461,15 +461,22 @@ def bisect(folder, header, netlist, vcm, estimates, steps=BISECTION_STEPS, jobs=
 
 
 def compare(found, brackets, carries=CARRIES):
-    """Each carry's DNL by both methods and the largest difference of a transition, in LSB."""
+    """Each carry's DNL by both methods, and the largest difference of the two, in LSB.
+
+    The comparator's trip and the reset's residue differ between the bench's
+    conversions and the bisection's, which follow other conversions, so the
+    transitions of one pair move together by some tenths of an LSB; the
+    methods are compared on the DNL, their difference.
+    """
     rows, largest = [], 0.0
     for code in carries:
         lower, upper = found["transitions"][code]
         bisected = [sum(brackets[n]) / 2 for n in (code, code + 1)]
-        differences = [bisected[0] - lower, bisected[1] - upper]
-        largest = max(largest, *map(abs, differences))
-        rows.append({"code": code, "residues": found["dnl"][code], "bisection": bisected[1] - bisected[0] - 1,
-                     "differences": differences})
+        row = {"code": code, "residues": found["dnl"][code], "bisection": bisected[1] - bisected[0] - 1,
+               "shifts": [bisected[0] - lower, bisected[1] - upper]}
+        row["difference"] = row["bisection"] - row["residues"]
+        largest = max(largest, abs(row["difference"]))
+        rows.append(row)
     return rows, largest
 
 
@@ -479,9 +486,8 @@ def render_record(rows, largest, brackets, run, corner):
              f"largest_difference_lsb = {largest:.4f}", f"agrees = {str(largest <= SETTLING_LIMIT).lower()}"]
     for row in rows:
         lines += ["", f"[dnl_{row['code']}]", f"residues = {row['residues']:.4f}",
-                  f"bisection = {row['bisection']:.4f}",
-                  f"difference_low_lsb = {row['differences'][0]:.4f}",
-                  f"difference_high_lsb = {row['differences'][1]:.4f}"]
+                  f"bisection = {row['bisection']:.4f}", f"difference = {row['difference']:.4f}",
+                  f"shift_low_lsb = {row['shifts'][0]:.4f}", f"shift_high_lsb = {row['shifts'][1]:.4f}"]
     lines += ["", "[brackets]"]
     lines += [f"t{code} = [{low:.5f}, {high:.5f}]" for code, (low, high) in sorted(brackets.items())]
     return "\n".join(lines) + "\n"
@@ -499,9 +505,10 @@ def second_method(arguments):
     brackets = bisect(folder, header, netlist, vcm, estimates, jobs=arguments.jobs)
     rows, largest = compare(found, brackets)
     for row in rows:
-        low, high = row["differences"]
-        print(f"dnl at {row['code']}: residues {row['residues']:+.4f}, bisection {row['bisection']:+.4f} LSB; "
-              f"transitions apart by {low:+.4f} and {high:+.4f} LSB")
+        low, high = row["shifts"]
+        print(f"dnl at {row['code']}: residues {row['residues']:+.4f}, bisection {row['bisection']:+.4f} LSB, "
+              f"{row['difference']:+.4f} apart; the bisected transitions lie {low:+.4f} and {high:+.4f} LSB "
+              "from the residues'")
     print(f"largest_difference_lsb = {largest:.4f}")
     if arguments.record:
         Path(arguments.record).write_text(render_record(rows, largest, brackets, arguments.run, arguments.corner))

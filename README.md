@@ -64,7 +64,9 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.benches.comparator` is the comparator bench, which signoff runs on the extracted comparator once for each corner and mismatch sample (the note "Comparator bench"): trip point, time gain, resolution in place and on the flip-flop alone, decision time, M4's margin from saturation, and the offset.
 
-`python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the extracted comparator once for each corner (the note "Noise bench"): the ramp term from 1000 seeded decisions and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.
+`python3 -m fogsize.benches.noise` is the noise bench, which signoff runs on the extracted comparator once for each corner (the note "Noise bench"): the ramp term from 300 seeded decisions in three ngspice processes and from the .noise density, the precharge term and M6's term through the cmp_out crossing. `make characterise` runs its decisions once with trnoise, outside CI, for the comparison in that note.
+
+`python3 -m fogsize.benches.carry` is the carry bench, which signoff runs on the extracted adc_core once for each corner (the note "Carry bench"): the weights by .ac, then six transistor-level 10-bit conversions with the sequencer (benches/carry.sp), and the DNL at codes 31, 32, 511 and 512 from the residue of each trial before compare rises, with the rules that void a run. `make characterise` also runs its second method, whole-conversion bisection of its six transitions at ss_cold into design/carry_bisection.toml, and its long form, all four major carries at every corner; both are outside CI.
 
 `make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
 

@@ -93,4 +93,4 @@ At tt the bench and the prediction agree. At ff_hot and ss_cold the bench finds 
 
 ## Cost
 
-From the clean-clone CI run of commit bd42775 (eight cores, six of them given to it): signoff's spec check took 743 s and its faults 1319 s. On the core's extraction the conversion bench took 1013 s of analysis over its six runs (679 s on the schematic), the supply bench 596 s over its three, the linearity bench 368 s of CPU over its 120 runs (3.1 s a run), the hold_balance bench and the array_weights bench under a second each. Of the faults, cs_equals_cu and open_bottom_plate_dnl each took about 6.5 minutes, a layout build and the linearity bench's 120 runs on the extraction (379 and 385 s of CPU), beside c1_quarter's 21.8 minutes. The same commit under `taskset -c 0,1` took 64.7 minutes, past the 60 of the architecture's CI budget (spec check 33.1 minutes, faults 28.6 minutes), which signoff/pending records as ci:two_core_budget.
+From the clean-clone CI run of commit bd42775 (eight cores, six of them given to it): signoff's spec check took 743 s and its faults 1319 s. On the core's extraction the conversion bench took 1013 s of analysis over its six runs (679 s on the schematic), the supply bench 596 s over its three, the linearity bench 368 s of CPU over its 120 runs (3.1 s a run), the hold_balance bench and the array_weights bench under a second each. Of the faults, cs_equals_cu and open_bottom_plate_dnl each took about 6.5 minutes, a layout build and the linearity bench's 120 runs on the extraction (379 and 385 s of CPU), beside c1_quarter's 21.8 minutes. The same commit under `taskset -c 0,1` took 64.7 minutes, past the 60 of the architecture's CI budget (spec check 33.1 minutes, faults 28.6 minutes), which signoff/pending recorded as ci:two_core_budget until the noise bench's cheaper decisions brought the two-core run of commit b703bda, with the carry bench, to 49.7 minutes (the note "CI budget").

@@ -80,7 +80,7 @@ The sizer's ngspice iteration (sizing note, section Iteration) takes the scales 
 
 c1_quarter (tests/faults/c1_quarter.patch) halves the side of each C1 unit where the cells are rendered from design/sizes.toml, about a quarter of its area, so that a resize leaves the patch applicable, and signoff redraws the layout from it with `make layout`, so the quarter C1 reaches the GDS and the extraction. It names the noise item on the extraction (review DR-14); before the layout it named the noise/schematic item. With the first-cut sizes, run once outside signoff on a patched copy, `signoff sim signoff/adc_core.toml noise --schematic --corner ff_hot` gave 185.4 uV against the row's 150 uV, and signoff's faults check on the extraction gave 160.4 uV at ff_hot in the clean-clone CI run on commit 624abed, against 86.9 uV without the fault. With the sizes of the sizer's iteration, in the clean-clone CI run of commit 4d37478, the fault gives 243.1 uV at ff_hot on the extraction (ramp 212.3, precharge 85.3 and M6 82.2 uV), 132.5 uV at tt and 83.1 uV at ss_cold, against 116.7, 68.4 and 46.2 uV without it. The catch is wider than with the first cut, because the iteration sized C1 to the noise row's margin, so a quarter of it leaves no slack.
 
-With 300 decisions we planted the fault in a copy of commit d597dd9 (`patch -p1` and `make layout`) and ran `signoff sim signoff/adc_core.toml noise --corner CORNER` there at each corner (runs nz_q_tt, nz_q_ss_cold and nz_q_ff_hot, copies of that copy's build/signoff/adc_core.sim.noise). We did not run signoff's faults check itself.
+With 300 decisions we planted the fault in a copy of commit d597dd9 (`patch -p1` and `make layout`) and ran `signoff sim signoff/adc_core.toml noise --corner CORNER` there at each corner (runs nz_q_tt, nz_q_ss_cold and nz_q_ff_hot, copies of that copy's build/signoff/adc_core.sim.noise). Signoff's faults check in the clean-clone CI run of commit b703bda on two cores gave the same 233.8 uV at ff_hot and counted the fault caught.
 
 | corner | input_noise_uv | ramp, decisions | ramp, density | precharge | M6 | without the fault | 1000 decisions, commit 4d37478 |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Every figure below comes from the bench's own step lines, which count the CPU of
 | ss_cold | 516.9 s | 529.8 s | 75.7 s | 80.0 s | 31 s |
 | ff_hot | 418.6 s | 428.0 s | 64.6 s | 69.0 s | 28 s |
 
-The 1000 decisions are those of the clean-clone CI run of commit 667bcc2 and the 300 those of runs nz_p_tt, nz_p_ss_cold and nz_p_ff_hot. The whole bench now takes 69 to 80 s of CPU a corner, inside the 120 s of the CI budget, and 220 s for the three corners against 1435 s. The levels take about 2 s of analysis, the frozen biases 0.1 s and the Python process 0.4 s, where it took 7 to 9 s with 1000 decisions. The wall time is that of `signoff sim` on eight shared cores. The three parts run at once, so a corner's wall time is about two fifths of its CPU here, and on two cores the parts share them.
+The 1000 decisions are those of the clean-clone CI run of commit 667bcc2 and the 300 those of runs nz_p_tt, nz_p_ss_cold and nz_p_ff_hot. The whole bench now takes 69 to 80 s of CPU a corner, inside the 120 s of the CI budget, and 220 s for the three corners against 1435 s. In the spec check of the clean-clone CI run of commit b703bda on two cores it took 83.5, 85.3 and 65.3 s at tt, ss_cold and ff_hot (the note "CI budget"). The levels take about 2 s of analysis, the frozen biases 0.1 s and the Python process 0.4 s, where it took 7 to 9 s with 1000 decisions. The wall time is that of `signoff sim` on eight shared cores. The three parts run at once, so a corner's wall time is about two fifths of its CPU here, and on two cores the parts share them.
 
 A decision costs about 0.22 to 0.25 s of analysis, where it cost 0.42 to 0.52 s with the old settings. Fewer decisions give the rest of the saving. The c1_quarter runs took 59.5, 67.0 and 71.5 s of CPU at ff_hot, tt and ss_cold, because the quarter C1 shortens each ramp. The trnoise run makes twice the decisions of a corner, outside CI.
 
