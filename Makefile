@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size trim render views layout guard picture sequencer build signoff pending check characterise clean
+.PHONY: all install size trim render views layout guard picture sequencer build signoff pending check characterise offsets datasheet clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -54,6 +54,21 @@ characterise: build
 	printf '%s\n' tt ss_cold ff_hot | xargs -P 3 -I {} sh -c '$(PYTHON) -m fogsize.benches.carry long \
 		--header $(CARRY_RUN)/{}/header.spice --netlist $(CARRY_RUN)/{}/cells.spice \
 		--folder build/characterise/carry_long_{} > build/characterise/carry_long_{}.txt'
+
+# Once outside CI: the comparator bench at tt on 300 mismatch samples, of
+# which seeds 41 to 300 are ones that signoff's own run does not use, into the
+# record that the datasheet quotes beside signoff's 40-sample sigma.
+OFFSET_SIM = signoff sim $(CONFIG) comparator --corner tt --samples 300
+
+offsets: build
+	$(OFFSET_SIM)
+	$(PYTHON) -m fogsize.views offsets build/signoff/adc_core.sim.comparator/spec/comparator --first 41 --last 300 \
+		--source "$(OFFSET_SIM)"
+
+# doc/datasheet.md and its plot from the last whole signoff run; after
+# signoff, `make check` holds the committed datasheet's figures to that run's.
+datasheet:
+	$(PYTHON) -m fogsize.views datasheet --commit $$(git rev-parse --short HEAD) --command "signoff run $(CONFIG)"
 
 # The committed sizes, cells/, layout/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
@@ -141,6 +156,7 @@ check: install
 	@$(call STEP,pytest,$(PYTHON) -m pytest -q)
 	@$(call STEP,build,$(MAKE) --no-print-directory build)
 	@$(call STEP,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call STEP,datasheet,$(PYTHON) -m fogsize.views datasheet --check doc/datasheet.md)
 
 clean:
 	rm -rf build
