@@ -55,12 +55,12 @@ characterise: build
 		--header $(CARRY_RUN)/{}/header.spice --netlist $(CARRY_RUN)/{}/cells.spice \
 		--folder build/characterise/carry_long_{} > build/characterise/carry_long_{}.txt'
 
-# The committed sizes, cells/, layout/ and generated documents are views; signoff holds
+# The committed sizes, cells/, layout/, views/ and generated documents are views; signoff holds
 # them equal to this render. The layout is built from the committed sizes.
 SIZE_VIEWS = $(PYTHON) -m fogsize size --folder build/size --record design/iteration.toml --trim design/trim.toml --sizes $(RENDER)/design/sizes.toml --doc $(RENDER)/doc/sizing.md --measured design/linearity.toml > /dev/null
 
 render:
-	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches
+	mkdir -p $(RENDER)/cells $(RENDER)/layout $(RENDER)/doc $(RENDER)/design $(RENDER)/benches $(RENDER)/views
 	$(SIZE_VIEWS)
 	$(PYTHON) -m fogsize.layout.dac_array --tcl $(RENDER)/layout/dac_array.tcl --spice $(RENDER)/cells/dac_array.spice
 	$(PYTHON) -m fogsize.layout.tdc_flop --tcl $(RENDER)/layout/tdc_flop.tcl
@@ -70,6 +70,7 @@ render:
 	$(PYTHON) -m fogsize.layout.hold_array --tcl $(RENDER)/layout/hold_array.tcl
 	$(PYTHON) -m fogsize.layout.adc_core --tcl $(RENDER)/layout/adc_core.tcl
 	$(PYTHON) -m fogsize.cells --folder $(RENDER)/cells
+	$(PYTHON) -m fogsize.views symbol --netlist $(RENDER)/cells/adc_core.spice --write $(RENDER)/views/adc_core.sym
 	$(PYTHON) -m fogsize.benches.conversion deck --deck $(RENDER)/benches/conversion.sp
 	$(PYTHON) -m fogsize.benches.supply deck --deck $(RENDER)/benches/supply.sp
 	$(PYTHON) -m fogsize.benches.carry deck --deck $(RENDER)/benches/carry.sp
@@ -85,6 +86,7 @@ views:
 	cp $(RENDER)/layout/*.tcl layout/
 	cp $(RENDER)/benches/*.sp benches/
 	cp $(RENDER)/doc/*.md doc/
+	cp $(RENDER)/views/*.sym views/
 
 # The comparator reads the vtc and tdc_flop that Magic wrote before it, and
 # adc_core every cell before it.

@@ -79,6 +79,9 @@ Design review
    * - DR-22 the MSB bit lines coupled to vout
      - a vss guard line on metal1 above and below each row's bottom-plate lines, joined to the ring at both ends, and a row of our own, msb_carry_error, that holds the MSB carries of the array's extracted weights to 0.1 LSB with the 31/32 carry made exact
      - the array_weights bench on signoff's extraction of dac_array, with nominal MIMs, gives 0.194 LSB at 511/512 on the array before the guard lines (commit 669c2a4) and 0.0017 LSB at 255/256 after them, 0.0016 to 0.0017 LSB over the three corners (the array's note, "Weights on the extraction"); the bench fails a case just past 0.1 LSB and passes one just inside (``test_just_past_and_just_inside_the_row``), finds the worst carry in either order (``test_worst_is_found_in_either_order``) and fails on a netlist that lacks a bit's net or is garbled (``test_broken_netlists_fail``)
+   * - DR-27 a subcircuit symbol wrote an empty adc_core into the netlist
+     - adc_core's symbol is a primitive with a format string, and its test fails on an empty adc_core body
+     - xschem netlists a test schematic that places the symbol and drives every pin, in batch and without a display, and the instance line lists the nets in the .subckt order of cells/adc_core.spice with no adc_core body in the netlist (``test_xschem_lists_the_nets_in_subckt_order_and_writes_no_body``); a copy of the symbol with vin and vrefp swapped fails on the order (``test_two_swapped_pins_fail``), and a copy of type subcircuit fails on the empty body that xschem then writes (``test_a_subcircuit_symbol_without_a_schematic_fails``)
 
 Second review
 -------------

@@ -25,6 +25,7 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | KLayout (Python module `klayout`) | DRC through signoff, and the guard-ring check |
 | ngspice | benches, through signoff |
 | Icarus Verilog (`iverilog`, `vvp`) | the SAR sequencer, which the benches run inside ngspice through d_cosim |
+| xschem | the test of adc_core's symbol, which netlists it in batch |
 
 `signoff run signoff/adc_core.toml` judges the design against the locked table in `signoff/adc_core.limits.toml`. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. A release needs that list empty.
 
@@ -51,6 +52,8 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 `python3 -m fogsize weights NETLIST` solves an array netlist, such as signoff's extraction, for the weight of each bit and prints the DNL at the carries, the parasitic on vx in units of C_U and the C_S that would absorb it.
 
 `python3 -m fogsize.cells` renders the schematics of hold_array, dac_switches, vtc, tdc_flop, comparator and adc_core from the sizes.
+
+`views/adc_core.sym` is adc_core's xschem symbol, written by `python3 -m fogsize.views symbol` from the .subckt line of cells/adc_core.spice with one pin for each port in that order. vdd is at the top and vss at the bottom, decision is the only output, on the right, and every other port is an input on the left, the bits below the controls. The symbol is a primitive, so xschem writes only its instance line and never a body of its own, and a netlist that uses it must include cells/adc_core.spice. `make render` builds it into build/render/views/, signoff holds the committed file equal to that build, and `make views` copies it into views/.
 
 `make sequencer` compiles the sequencer for d_cosim into build/sequencer/. The conversion bench (the note "Conversion bench") and the supply bench run it against the adc_core schematic.
 
