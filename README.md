@@ -73,7 +73,7 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.views datasheet` writes doc/datasheet.md from the report.json, spec/table.md and spec/values.csv of a whole `signoff run` (`make datasheet` from the last one): the converter's timing and ports, every row of the specification with its worst figure, corner and margin, the energy a conversion and the Walden figure of merit, the comparator's offset sigma beside that of further samples, the layout and a plot of the worst sample's DNL and INL, drawn with matplotlib, the project's plotting library. After signoff, `make check` compares the committed datasheet's figures with the run's and fails on a missing row or a figure that differs beyond its last printed digit. `make offsets`, outside CI, runs the comparator bench on 300 samples and records the offset sigma of seeds 41 to 300, which signoff's own run does not use, in design/offset_samples.toml.
 
-`make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
+`make views` copies a fresh render over cells/, benches/, layout/ and views/ after a change to a writer, a template or the sizes; it builds nothing that `make build` does not.
 
 `make trim` runs one round of the C_S and hold trims on adc_core's extraction, which CI does not run: the linearity bench's nominal weights at tt through `signoff sim`, read with the extracted netlist by `python3 -m fogsize trim` into design/trim.toml, whose chosen corrections the sizer applies, and then `make views`. A round whose 32-code carries lie within 0.05 LSB and whose hold difference lies within 0.6 fF leaves the corrections as they are (the note "Core layout", section Trims from the extraction). A round took under a minute on eight cores here.
 
