@@ -5,7 +5,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/adc_core.toml
 RENDER = build/render
 
-.PHONY: all install size trim render views layout guard picture sequencer build signoff pending check characterise clean
+.PHONY: all install size trim render views layout lef guard picture sequencer build signoff pending check characterise clean
 
 all: install
 	$(MAKE) --no-print-directory build
@@ -75,7 +75,8 @@ render:
 	$(PYTHON) -m fogsize.benches.carry deck --deck $(RENDER)/benches/carry.sp
 	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
 
-# Sizes first, because the cells and the array render from the committed sizes.
+# Sizes first, because the cells and the array render from the committed sizes,
+# and the LEF last, from a layout of the fresh render.
 views:
 	mkdir -p $(RENDER)/design $(RENDER)/doc
 	$(SIZE_VIEWS)
@@ -85,6 +86,8 @@ views:
 	cp $(RENDER)/layout/*.tcl layout/
 	cp $(RENDER)/benches/*.sp benches/
 	cp $(RENDER)/doc/*.md doc/
+	$(MAKE) --no-print-directory lef
+	mkdir -p views && cp build/layout/adc_core.lef views/
 
 # The comparator reads the vtc and tdc_flop that Magic wrote before it, and
 # adc_core every cell before it.
@@ -97,6 +100,12 @@ layout: render
 			|| { tail -20 magic_$$cell.log; exit 1; }; \
 		test -s $$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
 	done
+
+# adc_core's LEF, abstracted by Magic from the GDS that signoff judges.
+lef: layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../templates/lef.tcl > magic_lef.log 2>&1 \
+		|| { tail -20 magic_lef.log; exit 1; }
+	test -s build/layout/adc_core.lef || { echo "Magic wrote no adc_core.lef"; exit 1; }
 
 # The check asks for a closed vss tap ring about every MIM device, so it has
 # nothing to judge in tdc_flop, which holds none.
@@ -123,7 +132,7 @@ build/sequencer/sar_sequencer.vvp: rtl/sar_sequencer.v
 	mkdir -p build/sequencer
 	iverilog -g2005 -o $@ $<
 
-build: layout guard sequencer
+build: layout guard lef sequencer
 
 pending:
 	@echo "signoff/pending:"

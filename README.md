@@ -33,13 +33,14 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 | path | contents |
 |---|---|
 | fogsize/ | the tool: specification, equations, sizer, characterisation, cell and layout writers, bench scripts, own checks |
-| templates/ | Jinja2 sources of netlists, bench decks and Magic Tcl |
+| templates/ | Jinja2 sources of netlists, bench decks and Magic Tcl, and the Tcl that Magic runs for the LEF |
 | cells/, benches/, layout/ | rendered netlists, bench decks and Magic Tcl, held equal to a fresh render by signoff |
 | rtl/ | the SAR sequencer |
 | design/sizes.toml | device sizes |
 | design/iteration.toml | the ngspice iteration's chosen corrections and every candidate's figures |
 | signoff/ | the configuration, the locked table and the pending list |
 | tests/ | pytest cases, own inputs in tests/cases, planted faults in tests/faults |
+| views/ | adc_core's views for the level above, held equal to a fresh build by signoff |
 | doc/ | design notes and the review table |
 
 `python3 -m fogsize equations` prints the numbers of the converter paper recomputed with our equations, beside the paper's own (the note "Comparison with the paper").
@@ -68,10 +69,12 @@ The project needs these on the PATH, with the SKY130 kit in `$PDK_ROOT`:
 
 `python3 -m fogsize.benches.carry` is the carry bench, which signoff runs on the extracted adc_core once for each corner (the note "Carry bench"): the weights by .ac, then six transistor-level 10-bit conversions with the sequencer (benches/carry.sp), and the DNL at codes 31, 32, 511 and 512 from the residue of each trial before compare rises, with the rules that void a run. `make characterise` also runs its second method, whole-conversion bisection of its six transitions at ss_cold into design/carry_bisection.toml, and its long form, all four major carries at every corner; both are outside CI.
 
-`make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes.
+`make views` copies a fresh render over cells/, benches/ and layout/ after a change to a writer, a template or the sizes, and then the LEF of a layout drawn from that render over views/.
 
 `make trim` runs one round of the C_S and hold trims on adc_core's extraction, which CI does not run: the linearity bench's nominal weights at tt through `signoff sim`, read with the extracted netlist by `python3 -m fogsize trim` into design/trim.toml, whose chosen corrections the sizer applies, and then `make views`. A round whose 32-code carries lie within 0.05 LSB and whose hold difference lies within 0.6 fF leaves the corrections as they are (the note "Core layout", section Trims from the extraction). A round took under a minute on eight cores here.
 
 `make layout` runs Magic on the Tcl of dac_array, hold_array, dac_switches, tdc_flop, vtc, comparator and adc_core, in that order, into build/layout/. The writers `python3 -m fogsize.layout.hold_array`, `fogsize.layout.dac_switches`, `fogsize.layout.tdc_flop`, `fogsize.layout.vtc`, `fogsize.layout.comparator` and `fogsize.layout.adc_core` read each cell's schematic as rendered from the sizes (the notes "Comparator layout", "DAC switches and hold load layout" and "Core layout"). `make guard` runs the guard-ring check on dac_array, hold_array, vtc, comparator and adc_core. `make picture` draws the pictures in those notes again from the GDS. `python3 -m fogsize hold` compares the capacitance of vout and of hold over extracted netlists.
+
+`views/adc_core.lef` is adc_core's LEF abstract. `make build` writes it to build/layout/adc_core.lef with templates/lef.tcl, in which Magic reads build/layout/adc_core.gds and runs `lef write adc_core.lef -hide`. The twenty ports become pins, and each layer that the core draws becomes one obstruction over that layer's extent, with the pins cut out. The LEF's first line is a comment naming those commands. Signoff's lef check judges the committed copy against the layout, and [[rebuilt]] holds it equal to the build. The step takes about 13 s of CPU.
 
 `python3 -m fogsize.benches.differences` writes the note "Comparator figures, schematic and extraction" from four `signoff sim` runs of the comparator and noise benches, two with `--schematic` and two on the extraction.
