@@ -91,20 +91,18 @@ render:
 	$(PYTHON) -m fogsize.benches.carry deck --deck $(RENDER)/benches/carry.sp
 	$(PYTHON) -m fogsize equations --write $(RENDER)/doc/paper-comparison.md
 
-# Sizes first, because the cells and the array render from the committed sizes,
-# and the LEF last, from a layout of the fresh render.
+# Sizes first, because the cells and the array render from the committed sizes;
+# the LEF target renders, draws the layout and writes the LEF from that render.
 views:
 	mkdir -p $(RENDER)/design $(RENDER)/doc
 	$(SIZE_VIEWS)
 	cp $(RENDER)/design/sizes.toml design/
-	$(MAKE) --no-print-directory render
+	$(MAKE) --no-print-directory lef
 	cp $(RENDER)/cells/*.spice cells/
 	cp $(RENDER)/layout/*.tcl layout/
 	cp $(RENDER)/benches/*.sp benches/
 	cp $(RENDER)/doc/*.md doc/
-	cp $(RENDER)/views/*.sym views/
-	$(MAKE) --no-print-directory lef
-	mkdir -p views && cp build/layout/adc_core.lef views/
+	mkdir -p views && cp $(RENDER)/views/*.sym build/layout/adc_core.lef views/
 
 # The comparator reads the vtc and tdc_flop that Magic wrote before it, and
 # adc_core every cell before it.
